@@ -1,0 +1,89 @@
+# ============================================================================
+# Makefile   Build, test and sign-off targets of surlock
+# ============================================================================
+
+SHELL        := /bin/bash
+.SHELLFLAGS  := -e -o pipefail -c
+export PDK   := ihp-sg13g2
+PDK_ROOT     ?= /opt/pdk
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV         := build/venv
+PYTHON       := $(VENV)/bin/python3
+# signoff starts the bench scripts as python3 from PATH: the project's
+# environment comes first.
+export PATH  := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG       := signoff/surlock.toml
+
+CELLS        := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS     := $(CELLS:%=build/xschem/%.spice)
+MODELS       := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
+
+.PHONY: all netlists models test lock vco deadzone plots signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists models
+
+# ----------------------------------------------------------------------------
+# Leaf-cell netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt, and leaves a kit device out of the
+# netlist with only an "IS MISSING" comment when the kit's symbols are not found.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/raw $<
+	@if grep -q "IS MISSING" build/xschem/raw/$*.spice; then \
+	  echo "$<: kit symbols not found"; grep "IS MISSING" build/xschem/raw/$*.spice; exit 1; fi
+	@grep -q '^\*\*\.subckt $* ' build/xschem/raw/$*.spice || { echo "$<: no subcircuit $* in the netlist"; exit 1; }
+	@grep -qE '^[XxMmQq]' build/xschem/raw/$*.spice || { echo "$<: the netlist holds no device"; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice > $@
+
+# ----------------------------------------------------------------------------
+# Behavioural models
+# ----------------------------------------------------------------------------
+
+models: $(MODELS)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+
+# The environment sees the machine's packages, so pip fetches only what is missing.
+$(VENV)/ok: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: $(VENV)/ok netlists models
+	$(PYTHON) -m pytest -q
+
+lock: $(VENV)/ok netlists models
+	signoff sim $(CONFIG) loop --corner tt
+
+vco: $(VENV)/ok netlists
+	signoff sim $(CONFIG) vco --corner tt
+
+deadzone: $(VENV)/ok netlists
+	signoff sim $(CONFIG) deadzone --corner tt
+
+# From the last make vco, make deadzone and make lock.
+SIM := build/signoff/surlock.sim
+plots: $(VENV)/ok
+	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
+	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"
+	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt/loop_waves.txt doc/plots/lock_tt.png \
+	  --caption "Closed loop from a 200 ps step, bench loop at tt (schematic, every block transistors)"
+	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
+	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic)"
+
+signoff: $(VENV)/ok netlists models
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

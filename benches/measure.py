@@ -1,0 +1,236 @@
+# ============================================================================
+# measure.py   Edge, count, power and band measurements
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform tables
+# ----------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    missing = [name for name in ("time", *names) if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not a finite number")
+    table = {name: data[:, columns[name.lower()]] for name in ("time", *names)}
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value need the same length, two points or more")
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(edges):
+    """Mean frequency of a train of same-direction edges."""
+    edges = np.asarray(edges, float)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges are too few for a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_offsets(reference, feedback):
+    """For each reference edge, the nearest feedback edge minus it (positive when feedback lags)."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to compare")
+    place = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
+    before, after = feedback[place - 1], feedback[np.minimum(place, feedback.size - 1)]
+    return np.where(np.abs(after - reference) < np.abs(before - reference), after, before) - reference
+
+
+def step_timing(reference, feedback, probe_delay, period, step, settled):
+    """Reference delay that makes the last settled feedback edge lag its reference edge by step.
+
+    reference and feedback are rising edges of a probe run whose source starts at
+    probe_delay; the driver's delay is read from it. Returns the delay and the
+    time of that feedback edge.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    feedback = feedback[feedback > settled]
+    if feedback.size < 2 or reference.size < 2:
+        raise MeasureError("too few reference or feedback edges in the probe run")
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    driver = float(np.median(reference - (probe_delay + period * np.round((reference - probe_delay) / period))))
+    compared = float(feedback[-1])
+    return (compared - step - driver) % period, compared
+
+
+def lock_error(reference, feedback, cycles=10):
+    """Largest magnitude of the edge offset over the last cycles reference edges."""
+    reference = np.asarray(reference, float)
+    if reference.size < cycles:
+        raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
+    return float(np.max(np.abs(edge_offsets(reference[-cycles:], feedback))))
+
+
+def count_error(reference, feedback, start, stop):
+    """Feedback edges minus reference edges in [start, stop), magnitude."""
+    if stop <= start:
+        raise MeasureError("the count window is empty")
+    inside = lambda edges: int(np.count_nonzero((np.asarray(edges) >= start) & (np.asarray(edges) < stop)))
+    if inside(reference) == 0:
+        raise MeasureError("no reference edge in the count window")
+    return abs(inside(feedback) - inside(reference))
+
+
+def correction_sign(vctrl_change, phase_error, kvco_sign=1):
+    """1 when the change of the control voltage reduces the phase error, -1 when it raises it.
+
+    phase_error is feedback minus reference: a late feedback edge needs a faster oscillator.
+    """
+    if not (math.isfinite(vctrl_change) and math.isfinite(phase_error)) or phase_error == 0 or kvco_sign == 0:
+        raise MeasureError("the change and the error need finite, nonzero values")
+    if vctrl_change == 0:
+        return -1
+    return 1 if np.sign(vctrl_change) * np.sign(kvco_sign) == np.sign(phase_error) else -1
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def average_power(time, supplies, start, stop):
+    """Mean power in [start, stop] of {volts: current drawn} pairs, in watts."""
+    time = np.asarray(time, float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the power window holds fewer than two points")
+    total = 0.0
+    for volts, current in supplies:
+        current = np.asarray(current, float)
+        if current.shape != time.shape:
+            raise MeasureError("a supply current has another length than time")
+        total += volts * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Oscillator bands
+# ----------------------------------------------------------------------------
+
+POINT = re.compile(r"^VCO band=(\S+) vctrl=(\S+) f_ghz=(\S+)\s*$")
+
+
+def read_band_points(text):
+    """{band: [(vctrl, GHz)]} from the oscillator bench's VCO lines."""
+    points = {}
+    for line in text.split("\n"):
+        if not line.startswith("VCO "):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise MeasureError(f"unreadable line: {line!r}")
+        try:
+            band, vctrl, ghz = int(match[1]), float(match[2]), float(match[3])
+        except ValueError:
+            raise MeasureError(f"unreadable line: {line!r}") from None
+        if not (math.isfinite(ghz) and ghz > 0):
+            raise MeasureError(f"band {band} at {vctrl} V has no frequency")
+        points.setdefault(band, []).append((vctrl, ghz))
+    return points
+
+
+def band_figures(points, bands=16, per_band=5):
+    """(lowest GHz, highest GHz, smallest overlap of adjacent bands in % of frequency)."""
+    if sorted(points) != list(range(bands)):
+        raise MeasureError(f"bands {sorted(points)} measured, 0 to {bands - 1} needed")
+    spans = []
+    for band in range(bands):
+        if len(points[band]) != per_band:
+            raise MeasureError(f"band {band} has {len(points[band])} points, {per_band} needed")
+        values = [ghz for _, ghz in points[band]]
+        spans.append((min(values), max(values)))
+    overlaps = []
+    for (low, high), (next_low, next_high) in zip(spans, spans[1:]):
+        top, bottom = min(high, next_high), max(low, next_low)
+        overlaps.append(200 * (top - bottom) / (top + bottom))
+    return min(low for low, _ in spans), max(high for _, high in spans), min(overlaps)
+
+
+# ----------------------------------------------------------------------------
+# Detector dead zone
+# ----------------------------------------------------------------------------
+
+SWEEP = re.compile(r"^DEADZONE phase_ps=(\S+) charge_fc=(\S+)\s*$")
+
+
+def read_sweep(text):
+    """[(phase error in ps, net charge in fC)] from the dead-zone deck's lines, in phase order."""
+    points = []
+    for line in text.split("\n"):
+        if not line.startswith("DEADZONE "):
+            continue
+        match = SWEEP.match(line)
+        try:
+            point = (float(match[1]), float(match[2])) if match else None
+        except ValueError:
+            point = None
+        if point is None or not all(map(math.isfinite, point)):
+            raise MeasureError(f"unreadable line: {line!r}")
+        points.append(point)
+    return sorted(points)
+
+
+def flat_steps(points, share=0.25, least=5):
+    """Steps of the sweep whose charge rises by less than share of the mean slope.
+
+    Every step counts as flat when the charge does not rise with the phase error
+    across the sweep, since then the pump corrects the wrong way.
+    """
+    if len(points) < least:
+        raise MeasureError(f"{len(points)} points in the sweep, {least} or more needed")
+    phases, charges = np.array(points).T
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("the sweep repeats a phase error")
+    slope = (charges[-1] - charges[0]) / (phases[-1] - phases[0])
+    if slope <= 0:
+        return len(points) - 1
+    return int(np.count_nonzero(np.diff(charges) / np.diff(phases) < share * slope))

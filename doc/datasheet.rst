@@ -1,0 +1,495 @@
+.. ============================================================================
+.. datasheet.rst   surlock clock PLL datasheet
+.. ============================================================================
+
+=========================================
+surlock 2.4 to 3.2 GHz fabric clock PLL
+=========================================
+
+1. Design
+=========
+
+surlock multiplies a 100 MHz reference by N = 24, 28 or 32 to give a 2.4, 2.8
+or 3.2 GHz CML clock for the network-on-chip fabric. The oscillator is a ring of
+three differential npn13G2 CML stages whose sg13_hv PMOS loads are set by a
+replica, so the swing stays at 350 mV while the tail current tunes the
+frequency. A 4-bit band current sets the coarse frequency, and VCTRL (integral
+path) and VZ (proportional path) add fine current through two degenerated
+V-to-I inputs.
+
+The feedback path is a CML divide-by-2, a second CML divide-by-2, a CML-to-CMOS
+converter and a TSPC counter dividing by 6, 7 or 8. The interleaved PFD divides
+the reference and the feedback by 2, compares rising edges in one PFD and
+falling edges in another, merges them with OR gates, and removes the reset pulse
+with an inverter-AND network. The inverter leg of that network carries a
+deliberate delay t_d, so at lock both UP and DN carry a pulse of width t_d and
+the pumps have no dead zone. Each PFD runs at 50 MHz, half the comparison rate.
+
+The main pump charges C1 (20 pF) and the aux pump drives VZ, which rests on VMID
+through 20 kOhm with C2 (1 pF) across it. Both pumps mirror a current from the
+ring bias, so Icp follows the ring's tail current and the loop gain
+Icp Kvco / N stays nearly constant over process, as in a self-biased PLL.
+
+2. Blocks
+=========
+
+Each leaf block is an xschem cell in ``xschem/``. The levels above are SPICE
+subcircuits in ``spice/``. The following table lists the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Supply
+     - Function
+   * - CML delay stage
+     - vco_stage
+     - VCC
+     - npn13G2 pair, sg13_hv PMOS loads set by the replica, mirrored tail
+   * - Ring bias
+     - vco_bias
+     - VCC
+     - Replica at 350 mV swing, 4-bit band current, VCTRL and VZ V-to-I inputs,
+       start-up, VMID reference, pump reference currents
+   * - CML divide-by-2
+     - cml_div2
+     - VCC
+     - Master-slave npn13G2 latches with rppd loads (two instances)
+   * - CML to CMOS
+     - cml2cmos
+     - VCC, VDD
+     - CML to 1.2 V rail-to-rail clock
+   * - Counter
+     - tspc_div678
+     - VDD
+     - sg13_lv TSPC counter dividing by 6, 7 or 8
+   * - Interleaved PFD
+     - ipfd
+     - VDD
+     - Divide-by-2 flops, two PFDs, OR merge, inverter-AND network with t_d
+   * - Plain PFD
+     - pfd_plain
+     - VDD
+     - Conventional PFD of the same flops, for the comparison bench only
+   * - Level shifter
+     - lvlshift
+     - VDD, VCC
+     - 1.2 V to VCC for BAND, TRIM and PRESET
+   * - Main pump
+     - cp_main
+     - VCC, VDD
+     - Self-biased pump into C1 with 3-bit static trim
+   * - Aux pump
+     - cp_aux
+     - VCC, VDD
+     - Second pump into VZ
+   * - Loop filter
+     - loop_filter
+     - VCC
+     - C1, C2 and the VZ resistor, preset switches to VMID
+   * - Output buffer
+     - outbuf
+     - VCC
+     - CML buffer into 150 fF per side
+
+3. Ports
+========
+
+The analog top level ``surlock`` (``spice/surlock.sp``) has the ports in the
+following table. Logic levels are 1.2 V CMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VCC
+     - supply
+     - 3.3 V +-5 %
+   * - VDD
+     - supply
+     - 1.2 V +-5 %
+   * - VSS
+     - ground
+     - Common ground
+   * - REF
+     - input
+     - 100 MHz reference
+   * - ENABLE
+     - input
+     - Low holds every flop of the PFD in reset, high runs the loop
+   * - PRESET
+     - input
+     - High holds VCTRL and VZ at VMID
+   * - BAND0 to BAND3
+     - input
+     - Band code, static
+   * - NSEL0, NSEL1
+     - input
+     - Ratio: 0 for 24, 1 for 28, 2 for 32
+   * - TRIM0 to TRIM2
+     - input
+     - Pump trim, static, code 4 nominal
+   * - OUTP, OUTN
+     - output
+     - 2.4 to 3.2 GHz CML into 150 fF per side
+   * - FB
+     - output
+     - Feedback clock, 100 MHz, for the control logic's counters
+
+4. Block results
+================
+
+The figures in this section come from each block's own bench on the schematic,
+run with
+``signoff sim`` at the three corners of the specification: tt (1.2 V, 3.3 V,
+27 C), ss (1.14 V, 3.135 V, 125 C, slow passives and bipolars) and ff (1.26 V,
+3.465 V, -40 C, fast passives and bipolars). No mismatch samples and no
+extracted layout were run for them. The MOS junction areas and perimeters are
+those that the kit's device wrapper computes from each width before layout
+(diffusion lengths of 0.34 um at the ends and 0.38 um between fingers), and
+each schematic carries its estimated wire loads as kit wire capacitors.
+
+4.1 Ring oscillator
+-------------------
+
+The ring is loaded by the first divider, which drives the second, and by the
+output buffer into 150 fF per side. The following table gives bench ``vco``
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lowest frequency, band 0 at 0.8 V (GHz)
+     - 1.479
+     - 1.274
+     - 1.760
+   * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
+     - 4.131
+     - 3.458
+     - 5.122
+   * - Smallest overlap of adjacent bands (%)
+     - 12.5
+     - 9.6
+     - 14.9
+   * - Band and VCTRL for 2.8 GHz
+     - 7, 1.506 V
+     - 11, 1.53 V
+     - 3, 1.55 V
+   * - Kvco at 2.8 GHz (MHz/V)
+     - 402
+     - 299
+     - 614
+   * - Ring and bias power, band 7 at 1.6 V (mW)
+     - 9.9
+     - 8.8
+     - 11.6
+   * - Tail reference current at 2.8 GHz (mA)
+     - 0.53
+     - 0.62
+     - 0.46
+   * - Tail reference degeneration at 2.8 GHz (V)
+     - 0.84
+     - 1.11
+     - 0.65
+   * - Pump reference IBM = IBA at 2.8 GHz (uA)
+     - 51.5
+     - 59.8
+     - 45.4
+   * - VMID (V)
+     - 1.595
+     - 1.506
+     - 1.679
+   * - Replica loop time constant after a VZ step (ns)
+     - 2.0
+     - 3.1 to 3.8
+     - 1.4 to 1.6
+
+Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
++35 % (ff) of its typical value, outside the +-25 % budget at ff. The replica
+loop reaches its 100 MHz bandwidth goal only at ff. The fine range near
+3.2 GHz at ss is 13.3 to 13.8 %, just under the 14 % goal. With the band held
+at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
++-5 %. These are open items of the ring.
+
+4.2 Feedback dividers
+---------------------
+
+The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc``
+(schematic). The divider chain bench drives the first divider through 400 Ohm
+per side with 25 % edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Dividers correct at 1.0, 2.4, 3.2, 4.0 and 4.5 GHz input
+     - yes
+     - yes
+     - yes
+   * - Highest divider input frequency searched, divides (GHz)
+     - 10
+     - 10
+     - 10
+   * - Power per CML divider (mW)
+     - 3.47
+     - 2.84
+     - 4.28
+   * - Converter duty cycle, 300 MHz to 1.2 GHz (%)
+     - 49.3 to 49.9
+     - 49.0 to 49.8
+     - 49.9 to 50.1
+   * - Converter power at 800 MHz (mW)
+     - 0.22
+     - 0.19
+     - 0.29
+   * - Counter ratios at 300 MHz, 700 MHz and 1.2 GHz
+     - 6, 7, 8
+     - 6, 7, 8
+     - 6, 7, 8
+   * - Counter CK to FB delay at 700 MHz (ps)
+     - 177
+     - 244
+     - 133
+   * - Counter power at 700 MHz (mW)
+     - 0.06 to 0.07
+     - 0.05 to 0.06
+     - 0.07 to 0.08
+
+At the slow-cold crossing (ss at -40 C, 1.14 V) the converter gives runt pulses
+for about 15 ns at 1.2 GHz before it settles at 32 % duty, and the counter
+miscounts during the runts. This case is open.
+
+4.3 Interleaved PFD
+-------------------
+
+The following table gives bench ``pfd`` (schematic), with each output loaded by
+20 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - t_d (ps)
+     - 96.9
+     - 134.5
+     - 67.6
+   * - Reset pulse at lock (ps)
+     - 485
+     - 683
+     - 347
+   * - UP - DN slope near lock (ideal 2)
+     - 2.35
+     - 2.33
+     - 2.55
+   * - Lock offset between the rising and falling halves (ps)
+     - 0.015
+     - 0.018
+     - 0.003
+   * - REF to UP delay (ps)
+     - 641
+     - 895
+     - 460
+   * - Power at 100 MHz (mW)
+     - 0.10
+     - 0.09
+     - 0.12
+
+The narrower of UP and DN loses width in each gate, so the gain near lock is
+17 to 28 % above the plan's 2, and it falls to 1 (the error plus t_d) once the
+narrower pulse vanishes at 35 ps (tt), 55 ps (ss) or 25 ps (ff). The transfer
+stays monotonic with no flat region. All six flops are held in reset while
+ENABLE is low, and with FB 15 ns late at the release both halves start cleared.
+
+4.4 Output buffer and level shifter
+-----------------------------------
+
+The following table gives benches ``outbuf`` and ``lvlshift`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Output swing at 3.2 GHz into 150 fF, single-ended (mV)
+     - 381
+     - 342
+     - 414
+   * - Output buffer power at 2.8 GHz (mW)
+     - 6.66
+     - 5.47
+     - 8.09
+   * - Level shifter delay with its 20 fF wire, rise and fall (ns)
+     - 0.38, 0.94
+     - 0.63, 1.44
+     - 0.24, 0.65
+   * - Level shifter static current (nA)
+     - 0.05
+     - 0.46
+     - 0.05
+
+4.5 Charge pumps and loop filter
+--------------------------------
+
+The following table gives bench ``pump`` (schematic). The pumps are driven by
+kit inverters with real edges, mirror the IBM and IBA lines of a ring bias
+loaded by three stages, at band 8 and trim code 4, and VCTRL and VZ are held
+by sources through 10 Ohm, so a period's charge is read from their currents.
+The window runs from 0.8 V to VCC - 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Main pump current at the window centre, UP and DN (uA)
+     - 55.4, 55.4
+     - 52.4, 52.5
+     - 61.5, 61.5
+   * - Pump current over its reference IB
+     - 1.009
+     - 1.014
+     - 1.011
+   * - UP over DN mismatch at the low end, centre and top (%)
+     - 0.40, -0.05, -0.61
+     - 0.45, -0.17, -1.01
+     - 0.69, 0.01, -0.66
+   * - Pump current over the window, following IB (uA)
+     - 49 to 62
+     - 48 to 57
+     - 53 to 70
+   * - Pump current at trim codes 0 and 7 (uA)
+     - 28.3, 75.4
+     - 26.4, 70.3
+     - 31.7, 83.6
+   * - Aux pump current at the centre (uA)
+     - 55.3
+     - 52.4
+     - 61.4
+   * - Narrowest pulse within 5 % of its full charge, UP and DN (ps)
+     - 66, 56
+     - 74, 75
+     - 72, 53
+   * - Static phase error with UP and DN both 120 ps, low end, centre, top (ps)
+     - 5.4, 0.9, -1.1
+     - 5.9, -0.3, -1.8
+     - 7.5, 2.0, -1.2
+   * - Preset settling of VCTRL from 0 V (ns)
+     - 224
+     - 347
+     - 154
+   * - Net current into VCTRL with the pumps off, keep-alive residue (nA)
+     - 3.2
+     - 3.4
+     - 4.7
+   * - Shift of the lock point by that current (ps)
+     - 0.58
+     - 0.65
+     - 0.76
+   * - Pump and filter supply current from VCC (uA)
+     - 403
+     - 381
+     - 448
+
+Each pump keeps about 0.55 uA flowing in its UP mirror and takes the copy back
+from its output with a twin sink, so the mirror never idles below threshold
+(Design failures, note 7.6). The narrowest full-charge pulse is below the
+detector's t_d at every corner (97 ps tt, 135 ps ss, 68 ps ff), so at lock both
+pumps deliver their full pulse. The static phase error of this table comes from
+the pumps alone, driven by kit inverters with set pulse widths. The
+specification's static phase error rows are judged with the detector bench,
+which is not built yet.
+
+5. Closed loop
+==============
+
+Bench ``loop`` runs the whole surlock top level on transistors, every block
+as its schematic, at 2.8 GHz (N = 28). It first measures the ring with its
+feedback divider at the corner and picks the band whose frequency at VMID is
+nearest 2.8 GHz, and the VCTRL that gives 2.8 GHz in it. The loop deck then
+starts with VCTRL, VZ and the ring nodes at that locked point, holds ENABLE low
+while the divider chain runs, and releases both divide-by-2 flops together so
+that the first compared edges are 200 ps apart (FB late). REF comes from a
+pulse source through 200 Ohm and a kit buffer with 80 ps edges, and OUTP and
+OUTN each drive 150 fF. The run lasts 50 reference cycles, and the figures
+are taken over the last ten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, and VCTRL for 2.8 GHz (V)
+     - BAND_TT
+     - BAND_SS
+     - BAND_FF
+   * - Kvco in that band (MHz/V)
+     - KVCO_TT
+     - KVCO_SS
+     - KVCO_FF
+   * - Largest FB - REF offset over the last ten cycles (ps)
+     - LOCK_TT
+     - LOCK_SS
+     - LOCK_FF
+   * - Feedback count error over those cycles
+     - COUNT_TT
+     - COUNT_SS
+     - COUNT_FF
+   * - Correction sign (1 when VCTRL moves to reduce the step)
+     - SIGN_TT
+     - SIGN_SS
+     - SIGN_FF
+   * - Power from VCC and VDD in lock (mW)
+     - POWER_TT
+     - POWER_SS
+     - POWER_FF
+   * - CPU time per reference cycle, one thread (s)
+     - CPU_TT
+     - CPU_SS
+     - CPU_FF
+
+The CPU time per reference cycle is above the 30 s budget, so the corner and
+mismatch runs of the loop will take the two-run form, in which the transistor
+run covers only what the comparison with the model needs.
+
+.. figure:: plots/lock_tt.png
+
+   Closed loop after a 200 ps step, bench ``loop`` at tt (schematic, every
+   block on transistors).
+
+.. figure:: plots/deadzone_tt.png
+
+   Net pump charge per comparison against phase error, bench ``deadzone`` at
+   tt (schematic). The interleaved PFD drives both pumps, which are loaded by
+   the ring bias, and the charge is read on C1 over two comparisons.
+
+.. figure:: plots/tuning_tt.png
+
+   Ring tuning over the 16 bands and the control window, bench ``vco`` at tt
+   (schematic).
+
+6. Open items
+=============
+
+Every row of the specification that is not met yet, and every part not built
+yet, is listed with its reason in ``signoff/pending``. The control logic, the
+behavioural loop model with its noise budget, the C bring-up code, the drawn
+PFD and the four planted faults are not built yet.

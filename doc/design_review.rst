@@ -1,0 +1,180 @@
+.. ============================================================================
+.. design_review.rst   Findings against the plan and their tests
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, with only the specification
+and the plan to hand. Every finding below was worked through as a concrete case
+and checked by hand calculation before the plan was fixed. No requirement was
+eased. The last column names the test or run that covers each finding, and says
+so plainly where that test comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Dead zone at the lock point. A 20 ps pulse set by a bleed must pass an
+       and2 gate (103 ps at the slow corner) and a level shifter, so the pump
+       moves no charge and the lock point walks past 60 ps.
+     - serious
+     - The inverter leg of the detector's output network carries a delay
+       t_d of about 120 ps at the slow corner, so UP and DN always carry a full
+       pulse. No bleed. The pumps' sg13_lv steering pairs are driven at 1.2 V
+       with no level shifter in the path.
+     - Dead-zone deck (bench ``deadzone``, row ``deadzone_flat_steps``) at the
+       typical corner. The sweep at every corner and the static phase error rows
+       come with the detector bench, which is not built yet.
+   * - 2
+     - The band search ends below the target. Keeping a bit while the count is
+       below W leaves the target up to one step and one count above the band,
+       more than the fine range reaches.
+     - serious
+     - After the binary search, band b + 1 is counted too and the nearer count
+       is kept. Fine range of at least 14 % at every corner, centred on VPRESET.
+       CAL_FAIL past half the largest step plus two counts.
+     - Logic bench cases near a band edge, between bands and outside every band,
+       and a model relock at the fast corner near 2.4 GHz. Both come with the
+       logic and the model, which are not built yet. The loop bench's own search
+       keeps the nearer of b and b + 1 already.
+   * - 3
+     - The lock detector accepts a slipping loop. With VCTRL railed the loop
+       slips a cycle every 0.76 us, yet a 64-cycle window counts 63 or 64.
+     - serious
+     - LOCKED needs four consecutive windows summing to 4W +-1. LOST is set when
+       one sum leaves 4W +-2.
+     - Logic bench case with a slipping loop model, and a model case with the
+       target out of reach. Not built yet.
+   * - 4
+     - The bus hangs when REF stops, since PREADY was stretched across the
+       crossing into the REF domain.
+     - serious
+     - Bus, registers and STATUS in the PCLK domain, fields cross by
+       synchronisers and a toggle handshake, PREADY always high.
+     - Logic bench and model case that remove REF during an access, and the
+       row bringup_no_reference. Not built yet.
+   * - 5
+     - Reference watchdog false alarm. REF sampled by PCLK can look constant for
+       about 600 cycles with 200 ppm between crystals.
+     - serious
+     - REF toggles a flop on every eighth edge, two PCLK flops synchronise it,
+       and REF_LOST needs 64 PCLK cycles without a change.
+     - Logic bench at PCLK of 25, 50 and 100 MHz with REF 200 ppm off. Not built
+       yet.
+   * - 6
+     - The transistor lock run cannot show lock. A pole at 0.20 MHz left up to
+       800 ps of error after 60 cycles.
+     - serious
+     - C1 20 pF, 20 kOhm on VZ, C2 1 pF. The run starts from the corner's locked
+       point with a 200 ps step and runs 50 cycles. Its cost per cycle is
+       recorded.
+     - Bench ``loop``, rows lock_tt, lock_corners, lock_count and
+       lock_correction. The CPU time per reference cycle is in the datasheet.
+   * - 7
+     - The divide-by-2 flops start apart, so half the starts begin with a 10 ns
+       error.
+     - serious
+     - Both flops are held in reset while the loop is disabled and released
+       together.
+     - Bench ``pfd`` and the loop run, which releases both flops together.
+   * - 8
+     - Shared tail-bias noise was missing from the jitter budget. A 50 uA
+       undegenerated reference alone gives 8.8 ps.
+     - moderate
+     - Budget line of 1.5 ps. The tail reference runs at 0.2 mA or more with
+       0.5 V or more of degeneration.
+     - .noise on vco_bias in the jitter table and the jitter row. Not built yet.
+   * - 9
+     - C2 on the current summing node forms no pole, so the aux pump's charge
+       reaches the tails unfiltered (about -38 dBc at 100 MHz).
+     - moderate
+     - The proportional path has its own node VZ (20 kOhm with C2 across it),
+       converted by a second V-to-I input of vco_bias. The detector bench loads
+       the pumps with the ring bias.
+     - Spur rows at every corner and over mismatch. Not built yet.
+   * - 10
+     - CI time. The benches add up to about 190 CPU-minutes, and the loop bench
+       is a chain of at least 35 minutes.
+     - moderate
+     - The loop bench fits only what the comparison needs, and the transistor
+       run is sized by its measured cost a cycle.
+     - CI wall time and the slowest bench are recorded in the datasheet.
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised five more cases. No
+simulation was made for that reading. The table below gives each case that
+held, with the state of its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The fine range leaves no room for drift after the band search. A band
+       chosen 5.3 % from the target at -40 C leaves 1.7 % of the fine range, so
+       drift of 0.01 %/C or a supply step of 5 % takes VCTRL out of its window.
+     - serious
+     - The fine range must cover the search error plus the drift of a fixed band
+       over the full temperature and supply ranges. Kvco and Icp are to be
+       rebalanced once the drift is measured.
+     - A bench that keeps the band found at one extreme and reads VCTRL at the
+       other. Not built yet, listed as ``drift_hold`` in signoff/pending.
+   * - 12
+     - The PFD latches were not reset with the divide-by-2 flops, so after a
+       relock the loop can settle with its halves in antiphase, every count
+       right and the pumps corrected only every 20 ns.
+     - serious
+     - All four PFD flip-flops are held in reset with the divide-by-2 flops and
+       released with them.
+     - Bench ``pfd``, a case that resets a PFD while it holds DN and brings FB
+       back 15 ns behind REF at the release, row ``pfd_release_dn``. A lock
+       detector check for antiphase halves comes with the logic.
+   * - 13
+     - The band search drives the feedback divider above its 800 MHz, and a
+       divider that drops pulses makes the search keep too high a band.
+     - serious
+     - Both CML dividers divide above the ring's highest frequency, and the
+       converter and counter run to 1.2 GHz at every corner. The logic's
+       FB-domain constraints follow.
+     - Benches ``cml_div2``, ``cml2cmos`` and ``tspc`` at every corner, rows
+       ``divider_top``, ``converter_duty_low``, ``converter_duty_high`` and
+       ``counter_top``. The converter at the slow-cold crossing still gives runt
+       pulses at 1.2 GHz, and the ring's top band gives it 1.28 GHz at ff. Both
+       cases are open under ``bench_crossings`` in signoff/pending.
+   * - 14
+     - Old STATUS bits answer the bring-up code before a new search has started,
+       so it can report lock at the old ratio.
+     - serious
+     - A CAL write clears LOCKED, CAL_DONE, CAL_FAIL, LOST and REF_LOST in the
+       PCLK domain, restarts the watchdog, and masks REF-domain status until
+       the search is acknowledged. This also clears a REF_LOST set while PCLK
+       ran before REF at power-up.
+     - Logic bench case. Not built yet, listed as ``status_after_cal`` in
+       signoff/pending.
+   * - 15
+     - The replica loop's pole is missing from the model that judges bandwidth
+       and peaking. A 20 MHz pole at +25 % gain raises peaking to 2.0 dB.
+     - moderate
+     - The replica loop needs at least 100 MHz of bandwidth in every band and
+       corner, measured as the response to a VZ step on transistors, and its
+       fitted pole goes into the model.
+     - VZ-step measurement in the model's fits. Not built yet, listed as
+       ``replica_pole`` in signoff/pending.

@@ -1,0 +1,417 @@
+.. ============================================================================
+.. failures.rst   Design failures met and how each was mended
+.. ============================================================================
+
+===============
+Design failures
+===============
+
+Each note gives what failed, its cause and its fix. Notes are grouped by block
+and kept in the order met.
+
+1. Output buffer
+================
+
+1.1 Swing below 300 mV at the slow corner
+-----------------------------------------
+
+The first outbuf gave 298 mV single-ended at 3.2 GHz at ss. The tail (Nx = 4 at
+1.4 mA) ran at another current density than its reference (Nx = 1 at 0.2 mA), so
+their PTAT Vbe difference ate into 0.28 V of degeneration and cut the tail by
+8 % at 125 C. The tail was made Nx = 8 at equal density and raised to 1.6 mA
+with 260 Ohm loads, which gives 341 mV at the worst crossing.
+
+1.2 Bench measures that printed nothing
+---------------------------------------
+
+A ``.meas ac`` beside the ``.tran`` printed nothing in batch mode, and a
+``.meas`` in a ``.control`` block cannot read brace expressions such as
+``{vdd/2}``. The AC measure now runs from its own ``.control`` block, and
+thresholds are netlist-level ``.meas`` lines.
+
+2. Loop deck and tools
+======================
+
+2.1 ngspice crashed on an initial condition beside XSPICE models
+----------------------------------------------------------------
+
+The first behavioural loop (Verilog-A oscillator, XSPICE divider and PFD)
+stopped with a segmentation fault before its first step whenever the deck held
+a ``.ic`` or ``.nodeset`` card, for example on a node driven by a source. The
+behavioural loop now starts from the preset switches, which hold VCTRL and VZ
+at VMID, and only the transistor decks use ``.ic``.
+
+2.2 A digital node named like a port of its subcircuit
+------------------------------------------------------
+
+The XSPICE PFD model named its digital copy of REF ``ref``. ngspice names are
+not case-sensitive, so the digital node was the analog port and the flops never
+clocked. The digital nodes now carry the suffix ``_in``.
+
+3. Counter
+==========
+
+3.1 Swallow signal too slow at the slow corner
+----------------------------------------------
+
+At ss and 2.0 GHz the counter divided by 8 with NSEL = 1, and its top frequency
+at ss was 1.6 GHz. The count-by-3 stage was clocked by the prescaler's second
+flop, which left the modulus control one CK period to settle. It is now clocked
+by the first flop, which gives the modulus control and the FB decode two
+periods. The top frequency at ss rose to 2.6 GHz.
+
+3.2 Leakage at the fast-hot crossing
+------------------------------------
+
+At ff, 125 C and 1.14 V the counter miscounted below 200 MHz, because the
+precharged node of a TSPC flop drooped during long CK-high phases. Weak keepers
+on the precharged node and on each flop output hold them, and the counter now
+divides at 20 MHz there.
+
+3.3 Bench comparisons read as redirection
+-----------------------------------------
+
+The first counter bench used ``<`` and ``>`` in ngspice ``let`` and ``if``
+statements, which ngspice reads as file redirection, so cases were skipped
+without a message. The bench uses ``lt``, ``gt`` and ``eq``.
+
+3.4 Start-up periods counted as errors
+--------------------------------------
+
+A forced start state may give one wrong period before the counter settles, and
+the converter's settling moved FB periods by a few ps, which tripped a timed
+check. The bench starts checking 10 CK periods after the supply ramp and counts
+CK edges per FB period instead of timing it.
+
+4. Interleaved PFD
+==================
+
+4.1 First reset-removal network lost narrow pulses
+--------------------------------------------------
+
+A weak nand2b and a pass gate into an inv_4 gave 80 to 140 ps edges, so t_d
+came out near zero and pulses under about 60 ps vanished. The network now uses
+wide matched complement pairs, nand2_2 and nor2_2 gating and a tapered
+inv_2, inv_2, inv_4 driver.
+
+4.2 Detector gain of 2.6 to 3.0 near lock
+-----------------------------------------
+
+With t_d at 85 to 90 ps (tt) the narrower of UP and DN lost width in every gate,
+so UP - DN rose 2.6 to 3 times the phase error instead of 2. Sharper inv_4
+drivers on the merged and delayed signals and t_d raised to 135 ps at ss bring
+it to 2.33 to 2.55. The rest is kept, and the loop budget takes the measured
+gain. A t_d of about 170 ps at ss would give 2.05.
+
+4.3 Reset NAND on Q
+-------------------
+
+A reset NAND on the flops' Q outputs loaded the later flop with a Miller
+capacitance that depended on the other flop's state, which added 10 % to the gain
+and about 1 ps of offset. The reset is now taken from Q_N through nor2_1 and
+nor2b_1, with RSTN on B_N.
+
+4.4 Falling-half clock early
+----------------------------
+
+Q_N of the divide-by-2 flop is 44 ps ahead of Q, and an inv_1 on Q still left
+the halves 5.7 ps (tt) and 16 ps (ss) apart. A 1u/1.5u inverter on Q matches
+them within 3.8 ps at every corner.
+
+4.5 Bench widths scattered by 1 ps
+----------------------------------
+
+The default truncation tolerance scattered the measured widths by 1 ps, a tenth
+of the sweep step. The bench runs with ``trtol=1 reltol=1e-4``, which holds them
+to about 0.1 ps.
+
+5. CML dividers and converter
+=============================
+
+5.1 First converter had no headroom at the slow corner
+------------------------------------------------------
+
+The first cml2cmos, an emitter follower and rppd divider into a complementary
+self-biased amplifier, gave 44.8 % duty at ss and 800 MHz, no output at ss and
+1.2 GHz, and none at all at ss and -40 C. Vtn + Vtp of about 1.07 V left no
+headroom at 1.14 V, and the divider cut the swing to +-95 mV. The converter is
+now AC-coupled through 150 fF MIM capacitors into self-biased inverters, which
+each sit at their own trip point.
+
+5.2 Self-heating in the bipolar model stopped transients
+--------------------------------------------------------
+
+Transients stopped with a time step too small on random npn13G2 instances, with
+the model's temperature limiting function receiving NaN, at maximum steps of 10
+to 30 ps. Self-heating is switched off (``selft=0``) on every npn13G2 of the
+dividers, where the largest temperature rise would be about 4 K, and the benches
+set ``rshunt=1e11``, which cleared the rare failures (1 run in 24) that
+remained.
+
+5.3 Tail bias bounce
+--------------------
+
+Kicks through the collector-base capacitance of the six-unit tails moved the
+diode reference by 10 to 25 mV and raised the swing by about 13 %. A 5 kOhm and
+55 fF filter between the reference diode and the tail bases holds it.
+
+5.4 Metastable start
+--------------------
+
+The dividers have no reset and stayed at their symmetric operating point for
+several cycles at ss, since a noiseless run has nothing to tip them. The benches
+give each divider a 50 uA, 100 ps current kick at the start. An initial
+condition on the outputs pushed the operating point into gmin stepping.
+
+5.5 Operating point with the counter at full supply
+---------------------------------------------------
+
+With the counter at full VDD, gmin and source stepping failed with NaN at ss
+and ff, because a TSPC stage with its clock high or at mid-rail is
+ill-conditioned at DC. The divider benches ramp the counter's own supply from
+zero in 0.5 ns.
+
+5.6 Converter driver too weak for the counter
+---------------------------------------------
+
+The counter's clock input is about 20 fF, not the 5 fF first estimated, which
+gave 110 ps edges at tt and 150 ps at ss. The last stage is now n3/p6.
+
+5.7 Converter at the slow-cold crossing
+---------------------------------------
+
+At ss, -40 C and 1.2 GHz the converter gave 6 edges of 8, with 228 ps edges,
+because its minimum-size self-biased stages ran in weak inversion. The first
+two stages were doubled to n2/p4.
+
+5.8 Converter low-frequency corner
+----------------------------------
+
+150 kOhm with 75 fF coupling gave a small-signal corner of 100 to 190 MHz, too
+close to the lowest clock. 300 kOhm with 150 fF moves it down, at the cost of
+about 30 ns for the bias to recover after a VDD step.
+
+6. Ring oscillator
+==================
+
+6.1 Top band with 3 % of fine range
+-----------------------------------
+
+Band 15 tuned only +-3 %. The NMOS band switches had their sources at VBT,
+about 2.2 V, and body effect left them nearly off. Steered PMOS switches with
+local inverters replace them.
+
+6.2 No operating point at the fast corner
+-----------------------------------------
+
+The replica's npn13G2 had its base tied straight to VCC, and the model's
+self-heating gave NaN. A base resistor was added and self-heating is off in
+every npn13G2 of the ring.
+
+6.3 PTAT current wrong at the slow corner
+-----------------------------------------
+
+The PTAT core's PMOS (1/4 um) was too weak at ss and saturated Q2. It is now
+6/1.5 um.
+
+6.4 Top bands compressed at the slow corner
+-------------------------------------------
+
+The band bank's PMOS units went into triode at 125 C. They were widened to
+8/1 um with 0.15 V of source degeneration.
+
+6.5 Replica loop peaking of 12.9 dB
+-----------------------------------
+
+The first replica loop peaked 12.9 dB at 668 MHz with 6 degrees of phase
+margin, because the triode load's gain varied about 60 times over bands and
+corners. An rppd shunt on each load, an amplifier tail that follows the ring
+current, a half-size replica, a second Vbe of level shift and a 490 fF
+dominant-pole capacitor give at least 44 degrees at every corner.
+
+6.6 Replica amplifier tail collapsed at high bands
+--------------------------------------------------
+
+Its npn copy from VBT saturated. It is now an NMOS copy from the pump bias line.
+
+6.7 Slow VZ path
+----------------
+
+The path from VZ to VBT had a 1.9 ns time constant, set by a large PMOS mirror
+at L = 1 um. The mirror was cut to L = 0.5 um.
+
+6.8 Replica amplifier gain lost at the slow corner
+--------------------------------------------------
+
+Its mirror nodes saturated the npn pair. A second Vbe shift was added.
+
+6.9 VMID output resistance of 1.8 kOhm
+--------------------------------------
+
+The VMID buffer's 128 uA tail ran out at 100 uA of load at ss. It is now
+192 uA, giving 0.68 kOhm at ss.
+
+6.10 Pump reference compliance
+------------------------------
+
+An npn sink copied from VBT saturated with 0.9 V of degeneration, so IBM did not
+hold down to 1.0 V. The outputs are now NMOS mirrors.
+
+6.11 Collector voltage above the limit at the fast corner
+---------------------------------------------------------
+
+The tail, PTAT and VMID devices saw more than 1.6 V collector to emitter at ff.
+They are now npn13G2v, rated to 2.2 V.
+
+6.12 Frequency drift of 23 % over temperature
+---------------------------------------------
+
+An all-PTAT band bank over-compensated, and a fixed band moved 23 % from -40 to
+125 C, which would need about 1.6 V of VCTRL. The bank is now half PTAT and half
+supply-referenced, with rppd in the V-to-I inputs, and VCTRL moves 0.25 V over
+the range at 2.8 GHz.
+
+6.13 Bench frequencies 0.7 % off
+--------------------------------
+
+The start kick adds false crossings in the first periods. The bench measures
+from 1 ns.
+
+6.14 Runs stopped with a time step too small
+--------------------------------------------
+
+Plain trapezoidal integration rang on the quiet bias nodes, and the output
+buffer's bipolar self-heating gave NaN at the operating point. The benches use
+``xmu=0.49`` and ``rshunt``, and self-heating is off in outbuf's npn13G2 as
+well.
+
+6.15 Deck overrode the corner supply
+------------------------------------
+
+A ``.param vcc`` line in the bench came after the corner's and won. It was
+removed, since signoff supplies ``vcc``.
+
+7. Charge pumps and loop filter
+===============================
+
+7.1 Operating point stalled on the kit resistors
+------------------------------------------------
+
+The kit's rppd resistors carry a thermal node that floats without a shunt, and
+the pump bench's operating point stalled on it. The pump bench sets
+``rshunt=1e12``, a 1 TOhm shunt on every node, 3 pA at VCC.
+
+7.2 Time step stalled on the capacitor series resistance
+--------------------------------------------------------
+
+VCTRL and VZ are held by sources in the pump bench, so that the charge of a
+period is read from their currents. The MIM capacitors' series resistance
+straight onto those sources made a femtosecond mode that stalled the time step.
+A 10 Ohm resistor in series with each holding source damps it.
+
+7.3 Time step collapsed on the pulse breakpoints
+------------------------------------------------
+
+With the step capped at 20 ps, which divides the 10 ns period, the time grid
+landed on the pulse breakpoints and the step collapsed in the ring bias at
+181 ns. The cap is 19 ps.
+
+7.4 Recovery current after an UP pulse
+--------------------------------------
+
+The UP mirror keeps delivering a small recovery current for tens of ns after its
+last pulse, which moved the DN widths read after it. The bench sweeps DN first
+and UP after. The recovery current itself is part of the static phase error
+that the detector bench will measure.
+
+7.5 No operating point with the detector attached
+-------------------------------------------------
+
+The first dead-zone deck, with the interleaved PFD driving the pumps and the
+ring bias loading them, stopped at the operating point with a time step too
+small in the bias reference's npn13G2v diode (Q20 of vco_bias). The same deck
+without the detector converged, and so did the deck with the detector once VCTRL
+and VZ started at the middle of the window by ``.ic``, the level the preset
+puts them at. The loop deck does the same.
+
+8. Closed loop on transistors
+=============================
+
+8.1 Operating point of the whole loop
+-------------------------------------
+
+The first whole-transistor deck stopped at its operating point: plain
+trapezoidal integration rang on the quiet bias nodes, and the bipolar model
+stalled Newton's iteration. Slight damping (``xmu=0.49``) and a 100 GOhm shunt
+on each node (33 pA at VCC) cure both, and VCTRL, VZ and the ring nodes start
+from the corner's locked point by ``.ic``.
+
+8.2 Loop run over its time-out
+------------------------------
+
+The first run of bench ``loop`` was stopped by its 45-minute time-out. The deck
+costs about 4.85 s of CPU per simulated ns, and the interleaved PFD's kit flops
+take about 38 % of it. The KLU solver broke the operating point, and relaxed
+``abstol`` and ``vntol`` saved only 11 %. The bench now saves only the six
+vectors it reads, and its time-out is 80 minutes. The cost per reference cycle
+is recorded in the datasheet. It is above the 30 s budget, so the corners take
+the two-run form later.
+
+8.3 Ring search lost its variables in an included control block
+---------------------------------------------------------------
+
+The band search's ``.control`` block read VMID into a variable and used it as
+``$&level`` in an ``alter``. From an included file the substitution failed and
+the run stepped through the bands at 0 V. The control block is now written into
+the deck itself, and VMID is kept in the ``const`` plot, which every later plot
+can read.
+
+7.6 Dead zone from an idle UP mirror
+------------------------------------
+
+The first dead-zone sweep at tt (bench ``deadzone``) gave 5 flat steps: from
++35 to +60 ps, where the detector gives UP alone, the net charge of the first
+two comparisons after the release was 0.04 to 0.13 fC instead of about 8 fC,
+and at 0 ps, with UP and DN both 99 ps wide, it was -5 fC, the DN pulse alone.
+The UP path steers its tail into a PMOS diode stack that mirrors it to OUT, and
+with UP off that stack carries no current. Its gate sat 0.17 V below VCC, and a
+150 ps UP pulse moved it by only 0.35 V without turning the mirror on, so the
+charge stayed on the gates and reached OUT tens of ns later. The pump bench had
+not shown it, because its pulses repeat every 10 ns and keep the mirror warm.
+A keep-alive of about 0.55 uA (1 % of the pump current) now flows through the
+mirror, and a twin sink takes its copy back from OUT. With it, UP alone at
++50 ps gives 6.6 and 8.2 fC in the first two comparisons, the same as DN alone
+at -50 ps.
+
+8.4 Loop started far from its locked point
+------------------------------------------
+
+The first complete run of bench ``loop`` at tt ended 2.9 ns from lock after 50
+cycles, with no slipped count in the last ten. VCTRL had started at 0.90 V
+instead of the locked 1.66 V: gmin and source stepping failed on the TSPC
+counter at full VDD, ngspice fell back to a pseudo-transient operating point,
+and that drops every ``.ic``. The loop then had to pull VCTRL up by 0.76 V and
+reached 1.43 V in the 50 cycles. In the deck VDD now powers up from zero in
+0.5 ns, as in the divider benches, so source stepping converges and VCTRL and
+VZ start at their locked values. The converter's self-bias then takes about
+30 ns to recover (note 5.8), and FB starts at 34 ns, so the probe run that
+times the release is 70 ns long and reads the feedback edges after 45 ns.
+
+8.5 Ring search failed at the slow and fast corners
+---------------------------------------------------
+
+The loop bench's band search stepped through the 16 bands in 9 ns runs and
+read ten ring periods from 1.5 ns. At ss the lowest bands gave fewer than ten
+periods in that window, and at ff the operating point of a later band failed
+on the TSPC counter, as in note 8.4. The runs are now 12 ns long, and VDD
+powers up in each of them.
+
+8.6 No operating point of the whole loop at ff
+----------------------------------------------
+
+At ff the loop deck's operating point failed in gmin and source stepping, and
+the pseudo-transient that follows stopped with a time step too small in the
+bias reference's npn13G2v diode (Q20 of vco_bias), as in note 7.5. A larger
+node shunt did not help, nor did initial conditions on the reference's nodes.
+A ``.nodeset`` on its four nodes, with the values of the corner's own ring
+search, lets source stepping converge.

@@ -1,0 +1,257 @@
+# ============================================================================
+# test_measure.py   Known answers for the bench measurements
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(period, delay, stop, step=1e-12, rise=20e-12):
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay, period) / period
+    value = np.clip(np.minimum(phase, 1 - phase) * period / rise * 2 - period / (2 * rise) + 0.5, 0, 1) * 1.2
+    return time, value
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def test_crossings_find_rising_and_falling_edges():
+    time = np.array([0, 1, 2, 3, 4.0])
+    value = np.array([0, 1, 0, 1, 0.0])
+    assert measure.crossings(time, value, 0.5).tolist() == [0.5, 2.5]
+    assert measure.crossings(time, value, 0.5, rising=False).tolist() == [1.5, 3.5]
+
+
+def test_frequency_of_a_known_square_wave():
+    time, value = square(10e-9, 1e-9, 200e-9)
+    edges = measure.crossings(time, value, 0.6)
+    assert measure.frequency(edges) == pytest.approx(100e6, rel=1e-4)
+
+
+def test_offset_sign_is_positive_when_feedback_lags():
+    reference = np.arange(10) * 10e-9
+    assert measure.edge_offsets(reference, reference + 200e-12) == pytest.approx(np.full(10, 200e-12))
+    assert measure.edge_offsets(reference, reference - 200e-12) == pytest.approx(np.full(10, -200e-12))
+
+
+def test_step_timing_puts_the_reference_a_step_ahead_of_the_last_feedback_edge():
+    # probe source at 1 ns, pad driver 150 ps, feedback edges at 3.4, 13.4 and 23.4 ns
+    reference = 1e-9 + 150e-12 + np.arange(3) * 10e-9
+    feedback = np.array([3.4e-9, 13.4e-9, 23.4e-9])
+    delay, compared = measure.step_timing(reference, feedback, 1e-9, 10e-9, 200e-12, 12e-9)
+    assert compared == pytest.approx(23.4e-9)
+    assert delay == pytest.approx(3.05e-9)
+    # the reference edge of the run then leads that feedback edge by the step
+    assert compared - (delay + 150e-12 + 20e-9) == pytest.approx(200e-12)
+
+
+def test_step_timing_ignores_feedback_edges_before_settling():
+    reference = 1e-9 + np.arange(3) * 10e-9
+    with pytest.raises(MeasureError):
+        measure.step_timing(reference, np.array([3.4e-9, 13.4e-9]), 1e-9, 10e-9, 200e-12, 12e-9)
+
+
+def test_step_timing_refuses_missing_edges_or_period():
+    with pytest.raises(MeasureError):
+        measure.step_timing(np.array([]), np.array([13e-9, 23e-9]), 1e-9, 10e-9, 200e-12, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.step_timing(np.array([1e-9, 11e-9]), np.array([13e-9, 23e-9]), 1e-9, 0.0, 200e-12, 12e-9)
+
+
+def test_lock_error_takes_the_largest_magnitude_in_either_order():
+    reference = np.arange(20) * 10e-9
+    offsets = np.zeros(20)
+    offsets[12], offsets[15] = 5e-12, -30e-12
+    assert measure.lock_error(reference, reference + offsets) == pytest.approx(30e-12)
+    offsets[12], offsets[15] = -30e-12, 5e-12
+    assert measure.lock_error(reference, reference + offsets) == pytest.approx(30e-12)
+
+
+def test_lock_error_looks_only_at_the_last_cycles():
+    reference = np.arange(20) * 10e-9
+    offsets = np.full(20, 2e-12)
+    offsets[5] = 400e-12
+    assert measure.lock_error(reference, reference + offsets, cycles=10) == pytest.approx(2e-12)
+
+
+def test_lock_error_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        measure.lock_error(np.arange(5) * 10e-9, np.arange(5) * 10e-9)
+
+
+def test_count_error_sees_a_missing_and_an_extra_edge():
+    reference = np.arange(12) * 10e-9 + 1e-9
+    assert measure.count_error(reference, reference, 0, 100e-9) == 0
+    assert measure.count_error(reference, np.delete(reference, 4), 0, 100e-9) == 1
+    assert measure.count_error(reference, np.sort(np.append(reference, 35e-9)), 0, 100e-9) == 1
+
+
+def test_count_error_refuses_an_empty_window():
+    with pytest.raises(MeasureError):
+        measure.count_error(np.arange(5) * 1e-9, np.arange(5) * 1e-9, 2e-9, 2e-9)
+
+
+def test_correction_sign_follows_the_error_and_the_gain():
+    assert measure.correction_sign(+0.01, +200e-12) == 1
+    assert measure.correction_sign(-0.01, +200e-12) == -1
+    assert measure.correction_sign(-0.01, -200e-12) == 1
+    assert measure.correction_sign(+0.01, -200e-12) == -1
+    assert measure.correction_sign(+0.01, +200e-12, kvco_sign=-1) == -1
+    assert measure.correction_sign(0.0, +200e-12) == -1
+
+
+def test_correction_sign_refuses_a_missing_value():
+    with pytest.raises(MeasureError):
+        measure.correction_sign(float("nan"), 200e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_sign(0.01, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_average_power_of_two_supplies():
+    time = np.linspace(0, 10e-9, 1001)
+    vcc_current = np.full_like(time, 10e-3)
+    vdd_current = np.where(time < 5e-9, 0.0, 2e-3)
+    power = measure.average_power(time, [(3.3, vcc_current), (1.2, vdd_current)], 0, 10e-9)
+    assert power == pytest.approx(3.3 * 10e-3 + 1.2 * 1e-3, rel=1e-3)
+
+
+def test_average_power_refuses_an_empty_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power(time, [(3.3, np.ones(11))], 20e-9, 30e-9)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_read_table_returns_named_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(ref) v(fb)\n 0 0 1\n 1e-9 1.2 0\n")
+    table = measure.read_table(path, ["v(ref)", "v(fb)"])
+    assert table["v(fb)"].tolist() == [1, 0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v(ref) time\n 0 0\n 1 1\n",
+    " time v(ref)\n 0 0\n",
+    " time v(ref)\n 0 0\n 1e-9 abc\n",
+    " time v(ref)\n 0 0\n 1e-9\n",
+    " time v(ref)\n 1e-9 0\n 0 1\n",
+    " time v(ref)\n 0 0\n 1e-9 nan\n",
+])
+def test_read_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["v(ref)"])
+
+
+def test_read_table_refuses_a_missing_file_or_column(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt", ["v(ref)"])
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(ref)\n 0 0\n 1e-9 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["v(fb)"])
+
+
+# ----------------------------------------------------------------------------
+# Oscillator bands
+# ----------------------------------------------------------------------------
+
+def band_text(low=2.0, step=0.1, span=0.3, bands=16, points=5, worst=None):
+    lines = []
+    for band in range(bands):
+        base = low + step * band
+        top = base + span - (0.25 if band == worst else 0)
+        for k in range(points):
+            lines.append(f"VCO band={band} vctrl={0.8 + 0.4 * k:.2f} f_ghz={base + (top - base) * k / (points - 1):.4f}")
+    return "\n".join(["Circuit: vco", *lines, "done"])
+
+
+def test_band_figures_of_a_known_table():
+    low, high, overlap = measure.band_figures(measure.read_band_points(band_text()))
+    assert low == pytest.approx(2.0)
+    assert high == pytest.approx(2.0 + 1.5 + 0.3)
+    assert overlap == pytest.approx(200 * 0.2 / (2.0 + 1.4 + 0.3 + 2.0 + 1.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("worst", [3, 11])
+def test_band_overlap_takes_the_smallest_wherever_it_lies(worst):
+    _, _, overlap = measure.band_figures(measure.read_band_points(band_text(worst=worst)))
+    top, bottom = 2.0 + 0.1 * worst + 0.05, 2.0 + 0.1 * (worst + 1)
+    assert overlap == pytest.approx(200 * (top - bottom) / (top + bottom), rel=1e-6)
+
+
+def test_band_overlap_is_negative_for_a_gap():
+    _, _, overlap = measure.band_figures(measure.read_band_points(band_text(step=0.4)))
+    assert overlap < 0
+
+
+def test_band_points_refuse_garbled_or_missing_lines():
+    with pytest.raises(MeasureError):
+        measure.read_band_points("VCO band=3 vctrl=1.0 f_ghz=oops")
+    with pytest.raises(MeasureError):
+        measure.read_band_points("VCO band=3 vctrl=1.0")
+    text = "\n".join(line for line in band_text().split("\n") if "band=7 " not in line)
+    with pytest.raises(MeasureError):
+        measure.band_figures(measure.read_band_points(text))
+    text = "\n".join(line for line in band_text().split("\n") if not line.startswith("VCO band=2 vctrl=1.20 "))
+    with pytest.raises(MeasureError):
+        measure.band_figures(measure.read_band_points(text))
+
+
+# ----------------------------------------------------------------------------
+# Detector dead zone
+# ----------------------------------------------------------------------------
+
+def sweep_text(charge):
+    return "\n".join(f"DEADZONE phase_ps={phase} charge_fc={charge(phase):.4f}" for phase in range(-60, 65, 5))
+
+
+def test_a_linear_detector_has_no_flat_step():
+    points = measure.read_sweep(sweep_text(lambda phase: 0.1 * phase))
+    assert len(points) == 25
+    assert measure.flat_steps(points) == 0
+
+
+def test_a_dead_zone_shows_as_flat_steps():
+    zone = lambda phase: 0.1 * (phase - 15 if phase > 15 else phase + 15 if phase < -15 else 0)
+    assert measure.flat_steps(measure.read_sweep(sweep_text(zone))) == 6
+
+
+def test_a_swapped_sign_makes_every_step_flat():
+    assert measure.flat_steps(measure.read_sweep(sweep_text(lambda phase: -0.1 * phase))) == 24
+
+
+def test_halved_gain_in_one_region_is_not_flat_but_a_quarter_is():
+    half = lambda phase: 0.1 * phase if phase < 0 else 0.05 * phase
+    assert measure.flat_steps(measure.read_sweep(sweep_text(half))) == 0
+    tenth = lambda phase: 0.1 * phase if phase < 0 else 0.01 * phase
+    assert measure.flat_steps(measure.read_sweep(sweep_text(tenth))) == 12
+
+
+def test_sweep_refuses_garbled_or_short_input():
+    with pytest.raises(MeasureError):
+        measure.read_sweep("DEADZONE phase_ps=5 charge_fc=nan")
+    with pytest.raises(MeasureError):
+        measure.read_sweep("DEADZONE phase_ps=5")
+    with pytest.raises(MeasureError):
+        measure.flat_steps(measure.read_sweep(sweep_text(lambda phase: phase).split("\n", 22)[-1]))
+    with pytest.raises(MeasureError):
+        measure.flat_steps([(0, 0), (0, 1), (5, 2), (10, 3), (15, 4)])

@@ -1,0 +1,77 @@
+<!-- ========================================================================
+     README.md   surlock clock PLL IP
+     ======================================================================== -->
+
+# surlock
+
+surlock is a 2.4 to 3.2 GHz integer-N clock PLL for the network-on-chip fabric
+of a SiGe BiCMOS switch chip on IHP SG13G2. A 100 MHz reference is multiplied by
+N = 24, 28 or 32. The oscillator is a ring of three differential npn13G2 CML
+stages with replica-biased sg13_hv loads and a 4-bit band bank. Phase is
+detected by an interleaved PFD, and a self-biased pair of charge pumps keeps
+the loop gain constant over process. Every analog block is a transistor-level
+circuit on the PDK.
+
+```
+REF 100 MHz --> interleaved PFD --UP/DN--> main pump -> C1 (VCTRL) ----> ring VCO --+--> CML buffer --> OUTP/OUTN
+                (/2 flops, rise                aux pump -> VZ (20k || C2) -> (3 CML    |    2.4-3.2 GHz
+                 and fall PFDs,                                             stages,   |
+                 OR, INV-AND)                                               4-bit     |
+                   ^                                                        bands)    |
+                   |  FB 100 MHz                                                      |
+                   +---- TSPC /6,/7,/8 <-- CML to CMOS <-- CML /2 <-- CML /2 <--------+
+```
+
+## Results
+
+The following table gives the figures reached so far. Each names the run that
+made it and whether it comes from the model, the schematic or an extracted
+layout. No layout has been extracted yet. Rows that are not met, and parts of
+the specification not built yet, are listed in `signoff/pending`.
+
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lock error over the last ten of 50 cycles after a 200 ps step, 2.8 GHz (ps) | LOCK_TT | LOCK_SS | LOCK_FF | 60 | bench loop | schematic |
+| Feedback count error over those ten cycles | COUNT_TT | COUNT_SS | COUNT_FF | 0 | bench loop | schematic |
+| Power from both supplies in lock at 2.8 GHz (mW) | POWER_TT | POWER_SS | POWER_FF | 45 at tt | bench loop | schematic |
+| CPU time per reference cycle of the loop run, one thread (s) | CPU_TT | CPU_SS | CPU_FF | 30, budget | bench loop | schematic |
+| Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
+| Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
+| Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 14.9 | at least 3 | bench vco | schematic |
+| Flat steps of the -60 to +60 ps pump charge sweep | 0 | | | 0 | bench deadzone | schematic |
+
+Only `signoff run signoff/surlock.toml` signs these figures off. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design
+machine, besides ngspice, xschem, OpenVAF, Python 3 and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The make targets set up a Python environment in `build/venv` with
+numpy, scipy, matplotlib and pytest.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Builds the netlists and models and runs the closed loop on transistors at the typical corner, about an hour (main job) |
+| `make test` | Builds the netlists and models and runs the pytest suite |
+| `make vco` | Oscillator tuning bench at the typical corner |
+| `make deadzone` | Pump charge against phase error at the typical corner |
+| `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
+| `make signoff` | The whole sign-off run over every corner, about 90 minutes on 8 cores |
+
+The datasheet is `doc/datasheet.rst`, the design review is
+`doc/design_review.rst`, and the design failures met so far are in
+`doc/failures.rst`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells |
+| spice/ | Levels above the leaves (ring, divider chain, pump core, top) |
+| benches/ | ngspice decks, the characterisation script and its measurements |
+| model/ | Behavioural blocks (Verilog-A and XSPICE) |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review, design failures, plots |
+| tests/ | pytest for the measurement code |
