@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -32,10 +33,19 @@ def tuning(log, output, caption):
     figure.savefig(output)
 
 
+def release_time(deck):
+    """ENABLE's rise in the loop deck that wrote the waves."""
+    found = re.search(r"(?m)^\.param t_enable=(\S+)\s*$", Path(deck).read_text())
+    if not found:
+        raise measure.MeasureError(f"{deck}: no t_enable")
+    return float(found[1])
+
+
 def lock(waves, output, caption, vdd):
     table = measure.read_table(waves, ["v(ref)", "v(fb)", "v(xpll.vctrl)"])
     reference = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
     feedback = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    reference = reference[reference > release_time(Path(waves).with_name("loop.sp"))]
     offsets = measure.edge_offsets(reference, feedback)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
     upper.plot(reference * 1e9, offsets * 1e12, marker=".", linewidth=1)

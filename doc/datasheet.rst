@@ -438,37 +438,51 @@ are taken over the last ten.
      - ss
      - ff
    * - Band, and VCTRL for 2.8 GHz (V)
-     - BAND_TT
-     - BAND_SS
-     - BAND_FF
+     - 6, 1.657
+     - 11, 1.326
+     - 2, 1.719
    * - Kvco in that band (MHz/V)
-     - KVCO_TT
-     - KVCO_SS
-     - KVCO_FF
+     - 424
+     - 306
+     - 658
    * - Largest FB - REF offset over the last ten cycles (ps)
-     - LOCK_TT
-     - LOCK_SS
-     - LOCK_FF
+     - 3.96
+     - 17.4
+     - 7.11
    * - Feedback count error over those cycles
-     - COUNT_TT
-     - COUNT_SS
-     - COUNT_FF
+     - 0
+     - 0
+     - 0
    * - Correction sign (1 when VCTRL moves to reduce the step)
-     - SIGN_TT
-     - SIGN_SS
-     - SIGN_FF
+     - 1
+     - 1
+     - 1
    * - Power from VCC and VDD in lock (mW)
-     - POWER_TT
-     - POWER_SS
-     - POWER_FF
+     - 24.8
+     - 22.5
+     - 28.1
    * - CPU time per reference cycle, one thread (s)
-     - CPU_TT
-     - CPU_SS
-     - CPU_FF
+     - 40.1
+     - 37.0
+     - 57.2
+
+At tt the feedback edge crosses REF after eight cycles, undershoots to -34 ps
+and settles at about -4 ps, the static phase error of the detector and pumps at
+this point. At ss it undershoots to -82 ps and is still settling, at -15 to
+-17 ps, after 50 cycles. At ff it crosses after six cycles, undershoots to
+-39 ps and settles at about -7 ps. The bench measures the ring with the divider
+chain as its load and VZ at VMID, so its band and VCTRL differ from those of
+bench ``vco``. The figures come from ``signoff sim`` runs of bench ``loop`` at
+each corner. The runs at tt and ss were made just before the loop deck took the
+operating-point hint of note 8.6 of the design failures, which changes how the
+operating point is found and nothing else.
 
 The CPU time per reference cycle is above the 30 s budget, so the corner and
 mismatch runs of the loop will take the two-run form, in which the transistor
-run covers only what the comparison with the model needs.
+run covers only what the comparison with the model needs. Bench ``loop`` is the
+slowest bench, at about 50 minutes at tt on one thread, of which the band
+search takes 6 and the release timing 5. At ff it took 71 minutes beside other
+runs, so its time-out is 150 minutes.
 
 .. figure:: plots/lock_tt.png
 

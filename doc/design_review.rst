@@ -109,7 +109,8 @@ so plainly where that test comes with a later part.
      - moderate
      - The loop bench fits only what the comparison needs, and the transistor
        run is sized by its measured cost a cycle.
-     - CI wall time and the slowest bench are recorded in the datasheet.
+     - The slowest bench and the loop run's CPU time per reference cycle are
+       recorded in the datasheet, and .ci/run prints its wall time.
 
 2. Second review
 ================

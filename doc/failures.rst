@@ -353,7 +353,7 @@ The first run of bench ``loop`` was stopped by its 45-minute time-out. The deck
 costs about 4.85 s of CPU per simulated ns, and the interleaved PFD's kit flops
 take about 38 % of it. The KLU solver broke the operating point, and relaxed
 ``abstol`` and ``vntol`` saved only 11 %. The bench now saves only the six
-vectors it reads, and its time-out is 80 minutes. The cost per reference cycle
+vectors it reads, and its time-out is 150 minutes. The cost per reference cycle
 is recorded in the datasheet. It is above the 30 s budget, so the corners take
 the two-run form later.
 

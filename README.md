@@ -24,17 +24,21 @@ REF 100 MHz --> interleaved PFD --UP/DN--> main pump -> C1 (VCTRL) ----> ring VC
 
 ## Results
 
-The following table gives the figures reached so far. Each names the run that
-made it and whether it comes from the model, the schematic or an extracted
-layout. No layout has been extracted yet. Rows that are not met, and parts of
-the specification not built yet, are listed in `signoff/pending`.
+The following table gives the figures reached so far. Each names the bench
+that made it, run with `signoff sim` at each corner from the sources of this
+revision, and whether it comes from the model, the schematic or an extracted
+layout. The loop runs at tt and ss were made just before the loop deck took
+the operating-point hint of Design failures note 8.6, which changes how the
+operating point is found and nothing else. No layout has been extracted yet.
+Rows that are not met, and parts of the specification not built yet, are listed
+in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 50 cycles after a 200 ps step, 2.8 GHz (ps) | LOCK_TT | LOCK_SS | LOCK_FF | 60 | bench loop | schematic |
-| Feedback count error over those ten cycles | COUNT_TT | COUNT_SS | COUNT_FF | 0 | bench loop | schematic |
-| Power from both supplies in lock at 2.8 GHz (mW) | POWER_TT | POWER_SS | POWER_FF | 45 at tt | bench loop | schematic |
-| CPU time per reference cycle of the loop run, one thread (s) | CPU_TT | CPU_SS | CPU_FF | 30, budget | bench loop | schematic |
+| Lock error over the last ten of 50 cycles after a 200 ps step, 2.8 GHz (ps) | 3.96 | 17.4 | 7.11 | 60 | bench loop | schematic |
+| Feedback count error over those ten cycles | 0 | 0 | 0 | 0 | bench loop | schematic |
+| Power from both supplies in lock at 2.8 GHz (mW) | 24.8 | 22.5 | 28.1 | 45 at tt | bench loop | schematic |
+| CPU time per reference cycle of the loop run, one thread (s) | 40.1 | 37.0 | 57.2 | 30, budget | bench loop | schematic |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 14.9 | at least 3 | bench vco | schematic |
@@ -53,7 +57,7 @@ numpy, scipy, matplotlib and pytest.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the netlists and models and runs the closed loop on transistors at the typical corner, about an hour (main job) |
+| `make lock` | Builds the netlists and models and runs the closed loop on transistors at the typical corner, about an hour (main job). It judges the loop's rows, and exits with an error while the row agreement, which needs the loop model, has no value |
 | `make test` | Builds the netlists and models and runs the pytest suite |
 | `make vco` | Oscillator tuning bench at the typical corner |
 | `make deadzone` | Pump charge against phase error at the typical corner |
