@@ -17,6 +17,15 @@ import numpy as np  # noqa: E402
 import measure  # noqa: E402
 
 
+def finish(figure, axes, labels, caption, output):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(caption, fontsize=8)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def tuning(log, output, caption):
     points = measure.read_band_points(Path(log).read_text(errors="replace"))
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
@@ -25,12 +34,7 @@ def tuning(log, output, caption):
         axes.plot(vctrl, ghz, marker=".", linewidth=1, color=plt.cm.viridis(band / 15))
         axes.annotate(str(band), (vctrl[-1], ghz[-1]), fontsize=6, xytext=(2, 0), textcoords="offset points")
     axes.axhspan(2.4, 3.2, color="0.9", zorder=0)
-    axes.set_xlabel("VCTRL (V)")
-    axes.set_ylabel("Frequency (GHz)")
-    axes.set_title(caption, fontsize=8)
-    axes.grid(linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("VCTRL (V)", "Frequency (GHz)"), caption, output)
 
 
 def release_time(deck):
@@ -67,12 +71,7 @@ def deadzone(log, output, caption):
     axes.plot(phase, charge, marker=".", linewidth=1)
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.axvline(0, color="0.5", linewidth=0.5)
-    axes.set_xlabel("FB - REF (ps)")
-    axes.set_ylabel("Net pump charge per comparison (fC)")
-    axes.set_title(caption, fontsize=8)
-    axes.grid(linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("FB - REF (ps)", "Net pump charge per comparison (fC)"), caption, output)
 
 
 def main():
