@@ -416,6 +416,12 @@ the pumps alone, driven by kit inverters with set pulse widths. The
 specification's static phase error rows are judged with the detector bench,
 which is not built yet.
 
+Bench ``deadzone`` drives both pumps from the interleaved PFD, loads them with
+the ring bias and sweeps the phase error from -60 to +60 ps in 5 ps steps. The
+net charge rises at every step at tt, ss and ff, with no flat step. Near lock
+it rises by about 0.13 fC/ps at tt, 2.4 times the main pump current, as the
+detector's gain of 2.35 gives.
+
 5. Closed loop
 ==============
 

@@ -33,9 +33,9 @@ so plainly where that test comes with a later part.
        t_d of about 120 ps at the slow corner, so UP and DN always carry a full
        pulse. No bleed. The pumps' sg13_lv steering pairs are driven at 1.2 V
        with no level shifter in the path.
-     - Dead-zone deck (bench ``deadzone``, row ``deadzone_flat_steps``) at the
-       typical corner. The sweep at every corner and the static phase error rows
-       come with the detector bench, which is not built yet.
+     - Dead-zone deck (bench ``deadzone``, row ``deadzone_flat_steps``) at
+       every corner. The static phase error rows come with the detector bench,
+       which is not built yet.
    * - 2
      - The band search ends below the target. Keeping a bit while the count is
        below W leaves the target up to one step and one count above the band,

@@ -42,7 +42,7 @@ in `signoff/pending`.
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 14.9 | at least 3 | bench vco | schematic |
-| Flat steps of the -60 to +60 ps pump charge sweep | 0 | | | 0 | bench deadzone | schematic |
+| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 | bench deadzone | schematic |
 
 Only `signoff run signoff/surlock.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
