@@ -14,6 +14,7 @@
 
 vcc  vcc  0 {vcc}
 vccl vccl 0 {vcc}
+vdd  vdd  0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Controls
@@ -24,19 +25,16 @@ vctrl vctrl_src 0 0.8
 rctrl vctrl_src vctrl 1k
 cctrl vctrl 0 20p
 
-* band code through the level shifters' output resistance and routes
-vb0 b0_src 0 0
-vb1 b1_src 0 0
-vb2 b2_src 0 0
-vb3 b3_src 0 0
-rb0 b0_src b0 1k
-rb1 b1_src b1 1k
-rb2 b2_src b2 1k
-rb3 b3_src b3 1k
-cb0 b0 0 20f
-cb1 b1 0 20f
-cb2 b2 0 20f
-cb3 b3 0 20f
+* band code at VDD levels through the IP's level shifters, which carry
+* their routes
+vb0 a0 0 0
+vb1 a1 0 0
+vb2 a2 0 0
+vb3 a3 0 0
+xls0 a0 b0 vdd vccl 0 lvlshift
+xls1 a1 b1 vdd vccl 0 lvlshift
+xls2 a2 b2 vdd vccl 0 lvlshift
+xls3 a3 b3 vdd vccl 0 lvlshift
 
 * VZ rests on VMID through the filter's zero resistor
 rz vz vmid 20k
@@ -87,6 +85,8 @@ set noaskquit
 op
 let supply = v(vcc)
 set supply   = "$&supply"
+let logic = v(vdd)
+set logic    = "$&logic"
 set first_lo = 1.1e9
 set first_hi = 2.2e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -95,10 +95,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit1 = floor(bits / 2) - 2 * floor(bits / 4)
   let bit2 = floor(bits / 4) - 2 * floor(bits / 8)
   let bit3 = floor(bits / 8)
-  let bit0 = bit0 * $supply
-  let bit1 = bit1 * $supply
-  let bit2 = bit2 * $supply
-  let bit3 = bit3 * $supply
+  let bit0 = bit0 * $logic
+  let bit1 = bit1 * $logic
+  let bit2 = bit2 * $logic
+  let bit3 = bit3 * $logic
   alter vb0 dc = $&bit0
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
