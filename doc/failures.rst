@@ -48,6 +48,16 @@ The XSPICE PFD model named its digital copy of REF ``ref``. ngspice names are
 not case-sensitive, so the digital node was the analog port and the flops never
 clocked. The digital nodes now carry the suffix ``_in``.
 
+2.3 Oscillator bench judged without VDD
+---------------------------------------
+
+The first whole sign-off run stopped the rows range_low, range_high and
+band_overlap with an error, because the oscillator bench never used the
+corner's VDD. The bench drove the band code at VCC levels through 1 kOhm,
+where the IP drives it from VDD-level pins through its level shifters. It now
+drives the code through four lvlshift cells from VDD levels, and gives the same
+frequencies at tt, ss and ff.
+
 3. Counter
 ==========
 
