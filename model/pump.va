@@ -30,6 +30,7 @@ module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
     parameter real high    = 2.4    from (0:inf);
     parameter real vth     = 0.6    from (0:inf);    // logic threshold (V)
     parameter real ron     = 1e3    from (0:inf);    // preset switch (Ohm)
+    parameter real rleak   = 1e12   from (0:inf);    // keeps VCTRL defined at the operating point (Ohm)
 
     integer band;
     real icp_main, icp_aux, on_up, on_dn, hold, pump;
@@ -64,7 +65,7 @@ module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
         // sink side at the bottom, so VCTRL and VZ clamp there.
         pump = gain * (on_up * 0.5 * (1 - tanh((V(vctrl) - high) / 0.02))
                      - on_dn * 0.5 * (1 + tanh((V(vctrl) - low) / 0.02)));
-        I(vctrl) <+ -icp_main * pump + c1 * ddt(V(vctrl)) + hold * (V(vctrl) - vmid) / ron;
+        I(vctrl) <+ -icp_main * pump + c1 * ddt(V(vctrl)) + hold * (V(vctrl) - vmid) / ron + (V(vctrl) - vmid) / rleak;
 
         pump = gain * (on_up * 0.5 * (1 - tanh((V(vz) - high) / 0.02))
                      - on_dn * 0.5 * (1 + tanh((V(vz) - low) / 0.02)));

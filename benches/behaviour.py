@@ -1,0 +1,446 @@
+# ============================================================================
+# behaviour.py   Runs of the behavioural loop model
+# ============================================================================
+
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from measure import MeasureError, edge_offsets                    # noqa: E402
+from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402,F401
+
+OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
+LOGIC         = ROOT / "build/cosim/surlock_ctrl.so"
+MASTER        = ROOT / "build/cosim/bringup.so"
+HEADER        = ROOT / "sw/bringup.h"
+
+# ----------------------------------------------------------------------------
+# Fixed model values
+# ----------------------------------------------------------------------------
+
+PHASE_DIVIDE  = 4            # the oscillator's output runs at the ring over 4, for the two CML /2
+COUNTER_DELAY = 180e-12      # TSPC CK to FB
+GATE_DELAY    = 20e-12
+BRIDGE_EDGE   = 20e-12
+REF_EDGE      = 50e-12
+PCLK_HZ       = 50e6
+RESET_LOW     = 100e-9       # PRESETN
+LOGIC_DELAY   = 100e-12
+MASTER_DELAY  = 1e-9
+CHARGE_BAND   = 8            # band of the detector bench's charge sweep
+CHARGE_LIMIT  = 0.10         # largest charge error over the sweep, share of its span
+SETTLED_PS    = 30.0
+HOLD_CYCLES   = 50           # reference cycles the error must stay settled
+STEP_S        = 200e-12
+STEP_RATIO    = 28
+STEP_RELEASE  = 0.1e-6
+STEP_AT       = 3e-6
+STEP_CYCLES   = 100
+
+RUN_US = {"bringup": 14.0, "noref": 6.0, "relock": 26.0}
+NOREF_STOP = 3e-6
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|could not find|is not a valid|cannot open|"
+                    r"d_cosim failed|no entry function|singular matrix|master: ", re.I | re.M)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Detector charge curve
+# ----------------------------------------------------------------------------
+
+def charge_curve(phase, gain, reach, offset, current):
+    """Net charge per comparison of the model's detector: both pulses lose the
+    same width, so the narrower vanishes beyond reach from the lock point."""
+    error = np.asarray(phase, float) - offset
+    return gain * current * (np.maximum(0.0, reach + error) - np.maximum(0.0, reach - error))
+
+
+def charge_fit(phase, charge, current):
+    """Gain, reach and offset that fit a measured net charge sweep, and the
+    largest error of the fit as a share of the sweep's span."""
+    phase, charge = np.asarray(phase, float), np.asarray(charge, float)
+    if phase.size < 5 or phase.size != charge.size or not np.all(np.isfinite(charge)) or not np.all(np.isfinite(phase)):
+        raise ModelError("the charge sweep needs five finite points or more, phase and charge alike")
+    if not current > 0:
+        raise ModelError("the pump current of the charge sweep must be positive")
+    span = charge.max() - charge.min()
+    if not span > 0 or np.corrcoef(phase, charge)[0, 1] <= 0:
+        raise ModelError("the net charge does not rise with phase error")
+
+    reaches = np.arange(1e-12, 200e-12, 0.5e-12)
+    offsets = np.arange(-30e-12, 30.01e-12, 0.25e-12)
+    error = phase[None, None, :] - offsets[None, :, None]
+    shape = np.maximum(0.0, reaches[:, None, None] + error) - np.maximum(0.0, reaches[:, None, None] - error)
+    gain = np.sum(shape * charge, axis=2) / np.maximum(np.sum(shape * shape, axis=2), 1e-60) / current
+    residue = np.max(np.abs(gain[..., None] * current * shape - charge), axis=2)
+    best = np.unravel_index(np.argmin(residue), residue.shape)
+    return float(gain[best]), float(reaches[best[0]]), float(offsets[best[1]]), float(residue[best] / span)
+
+
+def detector_fit(params):
+    gain, reach, offset, miss = charge_fit(params.charge_phase_s, params.charge_c, params.icp_main_a[CHARGE_BAND])
+    if miss > CHARGE_LIMIT:
+        raise ModelError(f"the detector model misses the charge sweep by {100 * miss:.1f} % of its span")
+    return gain, reach, offset, miss
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def ref_source(edges, period, stop=None):
+    """PWL of REF rising at each given time; each edge has a breakpoint at its
+    threshold crossing, so the bridge switches exactly there."""
+    points = ["0 0"]
+    half, ramp = period / 2, REF_EDGE / 2
+    for rise in edges:
+        if stop is not None and rise + half > stop:
+            break
+        points += [f"{rise - ramp:.6e} 0", f"{rise:.6e} {{vup}}", f"{rise + ramp:.6e} {{vdd}}",
+                   f"{rise + half - ramp:.6e} {{vdd}}", f"{rise + half:.6e} {{vdown}}", f"{rise + half + ramp:.6e} 0"]
+    lines = ["vref ref 0 pwl("]
+    for start in range(0, len(points), 6):
+        lines.append("+ " + " ".join(points[start:start + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def table_parameters(prefix, values):
+    return " ".join(f"{prefix}{band}={value:.6e}" for band, value in enumerate(values))
+
+
+def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None):
+    """The loop's deck text. control is "logic" (control logic and bus master
+    through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE)."""
+    gain, reach, offset, _ = detector_fit(params)
+    shrink = params.detector_td_s - reach
+    if shrink < 0:
+        raise ModelError(f"the charge sweep's reach {reach * 1e12:.1f} ps exceeds t_d")
+    flop = params.detector_delay_s - (3 * GATE_DELAY + GATE_DELAY + shrink + BRIDGE_EDGE / 2 + GATE_DELAY)
+    if flop < GATE_DELAY:
+        raise ModelError(f"the detector delay {params.detector_delay_s * 1e12:.0f} ps is shorter than the model's gates")
+    if control == "logic" and not (LOGIC.is_file() and MASTER.is_file()):
+        raise ModelError(f"{LOGIC.name} or {MASTER.name} is missing: run make all")
+    for path in OSDI:
+        if not path.is_file():
+            raise ModelError(f"{path} is missing: run make all")
+
+    lines = [f"* surlock behavioural loop, {name} at {params.corner}",
+             f".param vdd={params.vdd} vcc={params.vcc}",
+             ".param vup={vdd / 2 + 1m} vdown={vdd / 2 - 1m}",
+             ""]
+
+    # reference
+    lines += ["* reference", ref_source(ref_edges, 1 / REFERENCE_HZ, ref_stop),
+              "aref [ref] [ref_d] ref_bridge",
+              ".model ref_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+              ""]
+
+    # oscillator, its phase already divided by PHASE_DIVIDE
+    lines += ["* oscillator and counter",
+              "nvco vctrl vz b0 b1 b2 b3 outp outn ring",
+              f".model ring surlock_vco {table_parameters('f', params.band_hz)}",
+              f"+ {table_parameters('kv', params.kvco_hz_per_v)}",
+              f"+ {table_parameters('kz', params.kz_hz_per_v)}",
+              f"+ vmid={params.vmid} vth={{vdd / 2}} tau={params.replica_tau_s:.6e} divide={PHASE_DIVIDE}",
+              "aclock [%vd(outp outn)] [quarter] clock_bridge",
+              ".model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)"]
+    for count in (6, 7, 8):
+        lines += [f"adiv{count} quarter fb{count} divide{count}",
+                  f".model divide{count} d_fdiv(div_factor={count} high_cycles={count // 2} i_count=0"
+                  f" rise_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e} fall_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e})"]
+    lines += ["ansel0 nsel0 nsel0_n inverter",
+              "ansel1 nsel1 nsel1_n inverter",
+              "apick6 [fb6 nsel1_n nsel0_n] pick6 gate_and",
+              "apick7 [fb7 nsel1_n nsel0] pick7 gate_and",
+              "apick8 [fb8 nsel1 nsel0_n] pick8 gate_and",
+              "afb [pick6 pick7 pick8] fb_d gate_or",
+              f".model inverter d_inverter(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+              f".model gate_and d_and(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+              f".model gate_or d_or(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+              ""]
+
+    # interleaved detector
+    lines += ["* interleaved PFD",
+              "ahigh high tie_high",
+              ".model tie_high d_pullup",
+              "aclear enable clear inverter",
+              f"arefdelay ref_d ref_p ref_delay",
+              f".model ref_delay d_buffer(rise_delay={GATE_DELAY + max(offset, 0):.4e} fall_delay={GATE_DELAY + max(offset, 0):.4e})",
+              f"afbdelay fb_d fb_p fb_delay",
+              f".model fb_delay d_buffer(rise_delay={GATE_DELAY - min(offset, 0):.4e} fall_delay={GATE_DELAY - min(offset, 0):.4e})",
+              "arefhalf ref_low ref_p NULL clear ref_half ref_low half_flop",
+              "afbhalf fb_low fb_p NULL clear fb_half fb_low half_flop",
+              f".model half_flop d_dff(clk_delay={GATE_DELAY:.3e} set_delay={GATE_DELAY:.3e} reset_delay={GATE_DELAY:.3e}"
+              f" rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+              "auprise high ref_half NULL reset_rise up_rise NULL pfd_flop",
+              "adnrise high fb_half NULL reset_rise dn_rise NULL pfd_flop",
+              "aupfall high ref_low NULL reset_fall up_fall NULL pfd_flop",
+              "adnfall high fb_low NULL reset_fall dn_fall NULL pfd_flop",
+              f".model pfd_flop d_dff(clk_delay={flop:.4e} set_delay={GATE_DELAY:.3e} reset_delay={GATE_DELAY:.3e}"
+              f" rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+              "abothrise [up_rise dn_rise] both_rise reset_and",
+              "abothfall [up_fall dn_fall] both_fall reset_and",
+              f".model reset_and d_and(rise_delay={2 * params.detector_td_s + 100e-12:.4e} fall_delay={GATE_DELAY:.3e})",
+              "aresetrise [both_rise clear] reset_rise gate_or",
+              "aresetfall [both_fall clear] reset_fall gate_or",
+              "aupmerge [up_rise up_fall] up_merged gate_or",
+              "adnmerge [dn_rise dn_fall] dn_merged gate_or",
+              "aupleg dn_merged dn_late_n delay_leg",
+              "adnleg up_merged up_late_n delay_leg",
+              f".model delay_leg d_inverter(rise_delay={params.detector_td_s:.4e} fall_delay={params.detector_td_s:.4e})",
+              "aupgate [up_merged dn_late_n] up_wide gate_and",
+              "adngate [dn_merged up_late_n] dn_wide gate_and",
+              # Each pulse loses the same width, and a narrower one is swallowed,
+              # which reproduces the fitted charge curve.
+              "aupshrink up_wide up_d shrink",
+              "adnshrink dn_wide dn_d shrink",
+              f".model shrink d_buffer(rise_delay={GATE_DELAY + shrink:.4e} fall_delay={GATE_DELAY:.3e})",
+              "apump [up_d dn_d] [up dn] pump_bridge",
+              f".model pump_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})",
+              ""]
+
+    # pumps and filter
+    high = params.window_high_v
+    lines += ["* pumps and loop filter",
+              "npump up dn presetv b0 b1 b2 b3 vctrl vz pumps",
+              f".model pumps surlock_pump {table_parameters('im', params.icp_main_a)}",
+              f"+ {table_parameters('ia', params.icp_aux_a)}",
+              f"+ gain={gain:.6f} c1={params.c1_f:.6e} c2={params.c2_f:.6e} rz={params.rz_ohm:.6e} vmid={params.vmid}",
+              f"+ low={params.window_low_v} high={high} vth={{vdd / 2}}",
+              "acontrols [preset band0 band1 band2 band3] [presetv b0 b1 b2 b3] control_bridge",
+              f".model control_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})",
+              ""]
+
+    if control == "logic":
+        lines += logic_lines(master_args)
+    elif control == "static":
+        lines += static_lines(band, ratio)
+    else:
+        raise ModelError(f"unknown control {control}")
+
+    events = "ref_d fb_d" + (" lock enable" if control == "logic" else "")
+    lines += [".control",
+              "set num_threads=1",
+              *[f"pre_osdi {path}" for path in OSDI],
+              f"tran 10n {stop:.6e}",
+              *[f"eprint {node} > {node}_events.txt" for node in events.split()],
+              "linearize v(vctrl) v(vz)",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata filter.txt v(vctrl) v(vz)",
+              "rusage cputime",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def bus_names():
+    inputs = ["ref_d", "fb_d", "pclk_d", "presetn_d", "psel", "penable", "pwrite",
+              *[f"paddr{bit}" for bit in range(3, -1, -1)], *[f"pwdata{bit}" for bit in range(15, -1, -1)]]
+    outputs = [*[f"prdata{bit}" for bit in range(15, -1, -1)], "pready", "pslverr", "lock", "enable", "preset",
+               *[f"band{bit}" for bit in range(3, -1, -1)], "nsel1", "nsel0", "trim2", "trim1", "trim0"]
+    return inputs, outputs
+
+
+def logic_lines(master_args):
+    inputs, outputs = bus_names()
+    period = 1 / PCLK_HZ
+    arguments = " ".join(f'"{word}"' for word in master_args)
+    master_in = ["pclk_d", "presetn_d", *[f"prdata{bit}" for bit in range(15, -1, -1)], "pready", "pslverr"]
+    master_out = ["psel", "penable", "pwrite", *[f"paddr{bit}" for bit in range(3, -1, -1)],
+                  *[f"pwdata{bit}" for bit in range(15, -1, -1)], "done"]
+    return ["* bus clock and reset",
+            f"vpclk pclk 0 pulse(0 {{vdd}} {period / 4:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 - REF_EDGE:.4e} {period:.4e})",
+            f"vpresetn presetn 0 pwl(0 0 {RESET_LOW:.4e} 0 {RESET_LOW + REF_EDGE:.4e} {{vdd}})",
+            "abus [pclk presetn] [pclk_d presetn_d] bus_bridge",
+            ".model bus_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+            "",
+            "* control logic",
+            "alogic [" + " ".join(inputs) + "]",
+            "+ [" + " ".join(outputs) + "] logic",
+            f'.model logic d_cosim simulation="{LOGIC}" delay={LOGIC_DELAY:.3e}',
+            "",
+            "* bring-up code as bus master",
+            "amaster [" + " ".join(master_in) + "]",
+            "+ [" + " ".join(master_out) + "] master",
+            f'.model master d_cosim simulation="{MASTER}" delay={MASTER_DELAY:.3e} sim_args=[{arguments}]',
+            ""]
+
+
+def static_lines(band, ratio):
+    nsel = NSEL_OF_RATIO[ratio]
+    lines = ["* fixed controls, released together"]
+    for bit in range(4):
+        lines.append(f"aband{bit} band{bit} {'tie_high' if band >> bit & 1 else 'tie_low'}")
+    for bit in range(2):
+        lines.append(f"ansel{bit}fix nsel{bit} {'tie_high' if nsel >> bit & 1 else 'tie_low'}")
+    return lines + [".model tie_low d_pulldown",
+                    f"venable release 0 pwl(0 0 {STEP_RELEASE:.4e} 0 {STEP_RELEASE + REF_EDGE:.4e} {{vdd}})",
+                    "arelease [release release] [enable preset_n] ref_bridge",
+                    "apreset preset_n preset inverter",
+                    ""]
+
+
+# ----------------------------------------------------------------------------
+# Running and reading
+# ----------------------------------------------------------------------------
+
+def simulate(text, folder, name):
+    """Write and run one deck; returns the log and the CPU seconds of ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        raise ModelError(f"ngspice failed on {deck} (exit {done.returncode})" + (f": {found.group(0).strip()}" if found else ""))
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def read_events(path):
+    """(time, state) pairs of one digital node printed by eprint."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = re.findall(r"(?m)^\s*([-+0-9.eE]+)\s+([01U])([srzu]?)\s*$", path.read_text(errors="replace"))
+    if not rows:
+        raise MeasureError(f"{path}: no events")
+    times = np.array([float(row[0]) for row in rows])
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return [(time, row[1]) for time, row in zip(times, rows)]
+
+
+def rising(events):
+    return np.array([time for (time, state), (_, last) in zip(events[1:], events[:-1]) if state == "1" and last != "1"])
+
+
+def master_reports(log):
+    """Bus writes and bring-up results that the bus master printed."""
+    writes = [(int(address), int(data, 16), float(time)) for address, data, time in
+              re.findall(r"(?m)^bus write (\d+) 0x([0-9a-fA-F]{4}) at (\S+) s$", log)]
+    results = [(int(ratio), int(code), float(time)) for ratio, code, time in
+               re.findall(r"(?m)^bringup (\d+) returned (-?\d+) at (\S+) s$", log)]
+    return writes, results
+
+
+def error_codes(header=HEADER):
+    """Result codes of the bring-up code, from its header."""
+    text = Path(header).read_text()
+    codes = {name: int(value) for name, value in re.findall(r"(?m)^#define\s+SURLOCK_(\w+)\s+\(?(-?\d+)\)?\s*$", text)}
+    for name in ("OK", "ERR_CAL", "ERR_REF", "ERR_TIMEOUT"):
+        if name not in codes:
+            raise ModelError(f"{header}: no code SURLOCK_{name}")
+    return codes
+
+
+def settle_time(reference, feedback, start, limit_ps=SETTLED_PS, hold=HOLD_CYCLES):
+    """First reference edge after start from which every offset stays within limit_ps to the end."""
+    reference = np.asarray(reference, float)
+    reference = reference[reference > start]
+    if reference.size < hold:
+        raise MeasureError(f"{reference.size} reference edges after {start * 1e6:.3f} us, {hold} needed")
+    outside = np.nonzero(np.abs(edge_offsets(reference, feedback)) > limit_ps * 1e-12)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if reference.size - first < hold:
+        raise MeasureError(f"the offset stays within {limit_ps} ps for only {reference.size - first} cycles at the end")
+    return float(reference[first])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def reference_edges(stop, step_at=None, step=0.0):
+    period = 1 / REFERENCE_HZ
+    edges = np.arange(period / 2, stop, period)
+    if step_at is not None:
+        edges = np.where(edges >= step_at, edges - step, edges)
+    return edges
+
+
+def run_logic(params, folder, name, master_args, stop, ref_stop=None):
+    text = loop_deck(params, name, stop, reference_edges(stop + 1 / REFERENCE_HZ), "logic",
+                     ref_stop=ref_stop, master_args=master_args)
+    folder = Path(folder) / name
+    log, cpu = simulate(text, folder, name)
+    print(f"{name}_cpu_s = {cpu:.1f}")
+    return folder, log, cpu
+
+
+def relock_us(params, folder):
+    """Relock time from the DIVIDE write for N = 32, the loop locked at N = 24."""
+    folder, log, _ = run_logic(params, folder, "relock", ["relock", "24", "32"], RUN_US["relock"] * 1e-6)
+    writes, results = master_reports(log)
+    codes = error_codes()
+    if len(results) != 2 or any(code != codes["OK"] for _, code, _ in results):
+        raise ModelError(f"the bring-up results are {results}, two locks expected")
+    divides = [time for address, data, time in writes if address == 1 and data == NSEL_OF_RATIO[32]]
+    if not divides:
+        raise ModelError("no DIVIDE write for N = 32 in the log")
+    start = divides[-1]
+    reference, feedback = rising(read_events(folder / "ref_d_events.txt")), rising(read_events(folder / "fb_d_events.txt"))
+    locked = [time for time in rising(read_events(folder / "lock_events.txt")) if time > start]
+    if not locked:
+        raise ModelError("LOCK did not rise after the DIVIDE write")
+    settled = settle_time(reference, feedback, start)
+    return 1e6 * (max(settled, locked[0]) - start)
+
+
+def bringup(params, folder):
+    """Bring-up at N = 24, 28 and 32 from reset, and with REF removed.
+    Returns (ratios that reached lock, 1 when the REF_LOST error was returned)."""
+    codes = error_codes()
+    reached = 0
+    for ratio in (24, 28, 32):
+        _, log, _ = run_logic(params, folder, f"bringup{ratio}", ["bringup", str(ratio)], RUN_US["bringup"] * 1e-6)
+        _, results = master_reports(log)
+        if len(results) != 1 or results[0][0] != ratio:
+            raise ModelError(f"bring-up at N = {ratio} reported {results}")
+        print(f"bringup{ratio}_code = {results[0][1]}")
+        print(f"bringup{ratio}_us = {results[0][2] * 1e6:.3f}")
+        reached += results[0][1] == codes["OK"]
+    _, log, _ = run_logic(params, folder, "noref", ["bringup", "28"], RUN_US["noref"] * 1e-6, ref_stop=NOREF_STOP)
+    _, results = master_reports(log)
+    if len(results) != 1:
+        raise ModelError(f"bring-up without REF reported {results}")
+    print(f"noref_code = {results[0][1]}")
+    return reached, int(results[0][1] == codes["ERR_REF"])
+
+
+def step_response(params, folder):
+    """Reference edge times and FB minus REF offsets after a 200 ps step at
+    2.8 GHz (REF moves 200 ps earlier, so FB lags first)."""
+    band = params.band_for(STEP_RATIO * REFERENCE_HZ)
+    stop = STEP_AT + STEP_CYCLES / REFERENCE_HZ
+    edges = reference_edges(stop + 1 / REFERENCE_HZ, STEP_AT, STEP_S)
+    text = loop_deck(params, "step", stop, edges, "static", band=band, ratio=STEP_RATIO)
+    folder = Path(folder) / "step"
+    _, cpu = simulate(text, folder, "step")
+    print(f"step_cpu_s = {cpu:.1f}")
+    reference, feedback = rising(read_events(folder / "ref_d_events.txt")), rising(read_events(folder / "fb_d_events.txt"))
+    before = reference[(reference > STEP_AT - 20 / REFERENCE_HZ) & (reference < STEP_AT - STEP_S)]
+    if before.size < 10 or np.max(np.abs(edge_offsets(before, feedback))) > SETTLED_PS * 1e-12:
+        raise ModelError("the loop is not locked before the step")
+    after = reference[reference >= STEP_AT - STEP_S]
+    if after.size < STEP_CYCLES - 2:
+        raise ModelError(f"{after.size} reference edges after the step, {STEP_CYCLES - 2} expected")
+    return after, edge_offsets(after, feedback)
