@@ -18,10 +18,17 @@ CELLS        := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(CELLS:%=build/xschem/%.spice)
 MODELS       := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists models test lock vco deadzone plots signoff clean
+# d_cosim's header and Verilator shim are installed with ngspice
+NGSPICE_SHARE := $(abspath $(dir $(shell command -v ngspice))../share/ngspice)
+COSIM_SOURCE  := $(NGSPICE_SHARE)/scripts/src
+CTRL_RTL      ?= $(wildcard rtl/*.sv)
+COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
+CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
+
+.PHONY: all netlists models cosim test lock vco deadzone plots signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists models
+all: netlists models cosim
 
 # ----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -51,6 +58,25 @@ build/osdi/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
+# Control logic and bring-up code for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file and quits with status 0 when
+# Verilator fails, so the old library is removed first and looked for after.
+build/cosim/surlock_ctrl_cosim.so: model/surlock_ctrl_cosim.v $(CTRL_RTL)
+	@test -n "$(filter %/surlock_ctrl.sv,$(CTRL_RTL))" || { echo "rtl/surlock_ctrl.sv is missing"; exit 1; }
+	@mkdir -p build/cosim
+	rm -rf $@ build/cosim/surlock_ctrl_cosim_obj_dir
+	cd build/cosim && ngspice vlnggen -- --top-module surlock_ctrl_cosim -Wno-fatal $(abspath $^) > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "$@ was not built"; exit 1; }
+
+build/cosim/bringup.so: sw/bringup.c sw/cosim_master.c sw/bringup.h
+	@mkdir -p build/cosim
+	$(CC) $(CFLAGS) -fPIC -shared -I$(COSIM_SOURCE) -Isw sw/bringup.c sw/cosim_master.c -o $@
+
+# ----------------------------------------------------------------------------
 # Tests and benches
 # ----------------------------------------------------------------------------
 
@@ -60,7 +86,7 @@ $(VENV)/ok: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: $(VENV)/ok netlists models
+test: $(VENV)/ok netlists models cosim
 	$(PYTHON) -m pytest -q
 
 lock: $(VENV)/ok netlists models

@@ -17,7 +17,7 @@ from measure import MeasureError, edge_offsets                    # noqa: E402
 from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402,F401
 
 OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
-LOGIC         = ROOT / "build/cosim/surlock_ctrl.so"
+LOGIC         = ROOT / "build/cosim/surlock_ctrl_cosim.so"
 MASTER        = ROOT / "build/cosim/bringup.so"
 HEADER        = ROOT / "sw/bringup.h"
 
@@ -49,7 +49,7 @@ NOREF_STOP = 3e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|cannot open|"
-                    r"d_cosim failed|no entry function|singular matrix|master: ", re.I | re.M)
+                    r"d_cosim failed|no entry function|singular matrix|mismatched|master: ", re.I | re.M)
 
 
 class ModelError(RuntimeError):
@@ -235,6 +235,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
     lines += [".control",
               "set num_threads=1",
               *[f"pre_osdi {path}" for path in OSDI],
+              "save vctrl vz",
               f"tran 10n {stop:.6e}",
               *[f"eprint {node} > {node}_events.txt" for node in events.split()],
               "linearize v(vctrl) v(vz)",
@@ -276,7 +277,7 @@ def logic_lines(master_args):
             "* bring-up code as bus master",
             "amaster [" + " ".join(master_in) + "]",
             "+ [" + " ".join(master_out) + "] master",
-            f'.model master d_cosim simulation="{MASTER}" delay={MASTER_DELAY:.3e} sim_args=[{arguments}]',
+            f'.model master d_cosim simulation="{MASTER}" delay={MASTER_DELAY:.3e} irreversible=2 sim_args=[{arguments}]',
             ""]
 
 
@@ -388,7 +389,7 @@ def run_logic(params, folder, name, master_args, stop, ref_stop=None):
 
 def relock_us(params, folder):
     """Relock time from the DIVIDE write for N = 32, the loop locked at N = 24."""
-    folder, log, _ = run_logic(params, folder, "relock", ["relock", "24", "32"], RUN_US["relock"] * 1e-6)
+    folder, log, _ = run_logic(params, folder, "relock", ["24", "32"], RUN_US["relock"] * 1e-6)
     writes, results = master_reports(log)
     codes = error_codes()
     if len(results) != 2 or any(code != codes["OK"] for _, code, _ in results):
@@ -411,14 +412,14 @@ def bringup(params, folder):
     codes = error_codes()
     reached = 0
     for ratio in (24, 28, 32):
-        _, log, _ = run_logic(params, folder, f"bringup{ratio}", ["bringup", str(ratio)], RUN_US["bringup"] * 1e-6)
+        _, log, _ = run_logic(params, folder, f"bringup{ratio}", [str(ratio)], RUN_US["bringup"] * 1e-6)
         _, results = master_reports(log)
         if len(results) != 1 or results[0][0] != ratio:
             raise ModelError(f"bring-up at N = {ratio} reported {results}")
         print(f"bringup{ratio}_code = {results[0][1]}")
         print(f"bringup{ratio}_us = {results[0][2] * 1e6:.3f}")
         reached += results[0][1] == codes["OK"]
-    _, log, _ = run_logic(params, folder, "noref", ["bringup", "28"], RUN_US["noref"] * 1e-6, ref_stop=NOREF_STOP)
+    _, log, _ = run_logic(params, folder, "noref", ["28"], RUN_US["noref"] * 1e-6, ref_stop=NOREF_STOP)
     _, results = master_reports(log)
     if len(results) != 1:
         raise ModelError(f"bring-up without REF reported {results}")

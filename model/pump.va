@@ -56,9 +56,11 @@ module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
             default: begin icp_main = im15; icp_aux = ia15; end
         endcase
 
-        // steering, a 20 mV wide step about the threshold
-        on_up = 0.5 * (1 + tanh((V(up) - vth) / 0.02));
-        on_dn = 0.5 * (1 + tanh((V(dn) - vth) / 0.02));
+        // UP and DN steer in proportion to their level. The bridge ramps them
+        // linearly between two breakpoints, so the trapezoidal rule takes the
+        // charge of each pulse exactly, wherever other steps fall in the ramp.
+        on_up = min(max(V(up) / (2 * vth), 0), 1);
+        on_dn = min(max(V(dn) / (2 * vth), 0), 1);
         hold  = 0.5 * (1 + tanh((V(preset) - vth) / 0.02));
 
         // The source side leaves compliance at the top of the window and the

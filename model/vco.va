@@ -34,6 +34,7 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
     parameter real divide = 4      from [1:inf);    // ring cycles per output cycle
     parameter real swing  = 0.35   from (0:inf);    // output amplitude (V)
     parameter real resolution = 0.2e-12 from (0:inf);    // time step at an output edge (s)
+    parameter real steps      = 50      from [8:inf);    // time steps a cycle away from the edges
     parameter real tkick  = 50e-12 from (0:inf);    // start-up kick (s)
 
     integer band;
@@ -73,11 +74,11 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
         I(y) <+ 1e-12 * (ddt(V(y)) - omega * V(x) - 0.05 * omega * (1 - radius) * V(y));
 
         // Steps halve towards each crossing of x, so the bridge reads
-        // the edge within resolution; elsewhere they stay at a 50th
+        // the edge within resolution; elsewhere they stay at 1/steps
         // of an output cycle.
         ahead = `M_PI / 2 - atan2(V(y), V(x));
         ahead = ahead - `M_PI * floor(ahead / `M_PI);
-        $bound_step(max(resolution, min(0.5 * ahead / omega, `M_TWO_PI / (50 * omega))));
+        $bound_step(max(resolution, min(0.5 * ahead / omega, `M_TWO_PI / (steps * omega))));
 
         level = 0.5 * swing * tanh(V(x) / 0.05);
         I(outp) <+ 1e-3 * (V(outp) - level);
