@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import MeasureError, edge_offsets                    # noqa: E402
+from measure import MeasureError, edge_offsets, read_table                    # noqa: E402
 from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402,F401
 
 OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
@@ -44,7 +44,7 @@ STEP_RELEASE  = 0.1e-6
 STEP_AT       = 3e-6
 STEP_CYCLES   = 100
 
-RUN_US = {"bringup": 14.0, "noref": 6.0, "relock": 26.0}
+RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0}
 NOREF_STOP = 3e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -121,9 +121,11 @@ def table_parameters(prefix, values):
     return " ".join(f"{prefix}{band}={value:.6e}" for band, value in enumerate(values))
 
 
-def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None):
+def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None,
+              fb_edges=None):
     """The loop's deck text. control is "logic" (control logic and bus master
-    through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE)."""
+    through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE).
+    Given fb_edges, FB comes from a source instead of the oscillator."""
     gain, reach, offset, _ = detector_fit(params)
     shrink = params.detector_td_s - reach
     if shrink < 0:
@@ -148,29 +150,37 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               ".model ref_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
               ""]
 
-    # oscillator, its phase already divided by PHASE_DIVIDE
-    lines += ["* oscillator and counter",
-              "nvco vctrl vz b0 b1 b2 b3 outp outn ring",
-              f".model ring surlock_vco {table_parameters('f', params.band_hz)}",
-              f"+ {table_parameters('kv', params.kvco_hz_per_v)}",
-              f"+ {table_parameters('kz', params.kz_hz_per_v)}",
-              f"+ vmid={params.vmid} vth={{vdd / 2}} tau={params.replica_tau_s:.6e} divide={PHASE_DIVIDE}",
-              "aclock [%vd(outp outn)] [quarter] clock_bridge",
-              ".model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)"]
-    for count in (6, 7, 8):
-        lines += [f"adiv{count} quarter fb{count} divide{count}",
-                  f".model divide{count} d_fdiv(div_factor={count} high_cycles={count // 2} i_count=0"
-                  f" rise_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e} fall_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e})"]
-    lines += ["ansel0 nsel0 nsel0_n inverter",
-              "ansel1 nsel1 nsel1_n inverter",
-              "apick6 [fb6 nsel1_n nsel0_n] pick6 gate_and",
-              "apick7 [fb7 nsel1_n nsel0] pick7 gate_and",
-              "apick8 [fb8 nsel1 nsel0_n] pick8 gate_and",
-              "afb [pick6 pick7 pick8] fb_d gate_or",
-              f".model inverter d_inverter(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
+    lines += [f".model inverter d_inverter(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
               f".model gate_and d_and(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
               f".model gate_or d_or(rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
               ""]
+
+    if fb_edges is not None:
+        lines += ["* feedback from a source",
+                  ref_source(fb_edges, 1 / REFERENCE_HZ).replace("vref ref 0", "vfb fb 0"),
+                  "afb [fb] [fb_d] ref_bridge",
+                  ""]
+    else:
+        # oscillator, its phase already divided by PHASE_DIVIDE
+        lines += ["* oscillator and counter",
+                  "nvco vctrl vz b0 b1 b2 b3 outp outn ring",
+                  f".model ring surlock_vco {table_parameters('f', params.band_hz)}",
+                  f"+ {table_parameters('kv', params.kvco_hz_per_v)}",
+                  f"+ {table_parameters('kz', params.kz_hz_per_v)}",
+                  f"+ vmid={params.vmid} vth={{vdd / 2}} tau={params.replica_tau_s:.6e} divide={PHASE_DIVIDE}",
+                  "aclock [%vd(outp outn)] [quarter] clock_bridge",
+                  ".model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)"]
+        for count in (6, 7, 8):
+            lines += [f"adiv{count} quarter fb{count} divide{count}",
+                      f".model divide{count} d_fdiv(div_factor={count} high_cycles={count // 2} i_count=0"
+                      f" rise_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e} fall_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e})"]
+        lines += ["ansel0 nsel0 nsel0_n inverter",
+                  "ansel1 nsel1 nsel1_n inverter",
+                  "apick6 [fb6 nsel1_n nsel0_n] pick6 gate_and",
+                  "apick7 [fb7 nsel1_n nsel0] pick7 gate_and",
+                  "apick8 [fb8 nsel1 nsel0_n] pick8 gate_and",
+                  "afb [pick6 pick7 pick8] fb_d gate_or",
+                  ""]
 
     # interleaved detector
     lines += ["* interleaved PFD",
@@ -203,11 +213,14 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               f".model delay_leg d_inverter(rise_delay={params.detector_td_s:.4e} fall_delay={params.detector_td_s:.4e})",
               "aupgate [up_merged dn_late_n] up_wide gate_and",
               "adngate [dn_merged up_late_n] dn_wide gate_and",
-              # Each pulse loses the same width, and a narrower one is swallowed,
-              # which reproduces the fitted charge curve.
-              "aupshrink up_wide up_d shrink",
-              "adnshrink dn_wide dn_d shrink",
-              f".model shrink d_buffer(rise_delay={GATE_DELAY + shrink:.4e} fall_delay={GATE_DELAY:.3e})",
+              # Each pulse loses the same width through an AND with its own
+              # delayed copy. A buffer whose rise is slower than its fall would
+              # do the same, but XSPICE left its output high after a runt.
+              "aupslow up_wide up_slow shrink",
+              "adnslow dn_wide dn_slow shrink",
+              f".model shrink d_buffer(rise_delay={max(shrink, 1e-12):.4e} fall_delay={max(shrink, 1e-12):.4e})",
+              "aupshrink [up_wide up_slow] up_d gate_and",
+              "adnshrink [dn_wide dn_slow] dn_d gate_and",
               "apump [up_d dn_d] [up dn] pump_bridge",
               f".model pump_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})",
               ""]
@@ -337,9 +350,9 @@ def rising(events):
 def master_reports(log):
     """Bus writes and bring-up results that the bus master printed."""
     writes = [(int(address), int(data, 16), float(time)) for address, data, time in
-              re.findall(r"(?m)^bus write (\d+) 0x([0-9a-fA-F]{4}) at (\S+) s$", log)]
+              re.findall(r"\bbus write (\d+) 0x([0-9a-fA-F]{4}) at (\S+) s$", log, re.M)]
     results = [(int(ratio), int(code), float(time)) for ratio, code, time in
-               re.findall(r"(?m)^bringup (\d+) returned (-?\d+) at (\S+) s$", log)]
+               re.findall(r"\bbringup (\d+) returned (-?\d+) at (\S+) s$", log, re.M)]
     return writes, results
 
 
@@ -445,3 +458,120 @@ def step_response(params, folder):
     if after.size < STEP_CYCLES - 2:
         raise ModelError(f"{after.size} reference edges after the step, {STEP_CYCLES - 2} expected")
     return after, edge_offsets(after, feedback)
+
+
+def model_charge(params, folder):
+    """Net main pump charge per comparison of the model's detector and pump,
+    at the phase errors of the charge sweep, in the sweep's band."""
+    period = 1 / REFERENCE_HZ
+    phases = np.asarray(params.charge_phase_s, float)
+    start = STEP_RELEASE + 4 * period
+    reference = np.arange(period / 2, start + (4 * phases.size + 2) * period, period)
+    feedback = reference.copy()
+    for index, phase in enumerate(phases):
+        chosen = (reference >= start + 4 * index * period) & (reference < start + 4 * (index + 1) * period)
+        feedback[chosen] += phase
+    stop = reference[-1] + period / 2
+    text = loop_deck(params, "charge", stop, reference, "static", band=CHARGE_BAND, ratio=STEP_RATIO, fb_edges=feedback)
+    folder = Path(folder) / "charge"
+    _, cpu = simulate(text, folder, "charge")
+    print(f"charge_cpu_s = {cpu:.1f}")
+    table = read_table(folder / "filter.txt", ["v(vctrl)"])
+    sample = lambda time: float(np.interp(time, table["time"], table["v(vctrl)"]))
+    charge = []
+    for index in range(phases.size):
+        # the last two of four comparisons, one in each half of the detector
+        first = start + (4 * index + 2) * period
+        charge.append(params.c1_f * (sample(first + 2 * period) - sample(first)) / 2)
+    return phases, np.array(charge)
+
+
+def charge_miss(measured, model):
+    """Largest difference of two charge sweeps, as a share of the measured span."""
+    measured, model = np.asarray(measured, float), np.asarray(model, float)
+    if measured.size != model.size or measured.size < 2 or not np.all(np.isfinite(model)):
+        raise MeasureError("the charge sweeps differ in length or hold a value that is not finite")
+    span = measured.max() - measured.min()
+    if not span > 0:
+        raise MeasureError("the measured charge sweep is flat")
+    return float(np.max(np.abs(model - measured)) / span)
+
+
+# ----------------------------------------------------------------------------
+# Sampled loop equations
+# ----------------------------------------------------------------------------
+
+def loop_equations(params, band, ratio, cycles, step=STEP_S, linear=True):
+    """FB minus REF offset at each comparison after a REF step, from the
+    model's own equations sampled once a reference cycle. The detector is its
+    small-signal gain when linear, otherwise its fitted charge curve."""
+    from scipy.linalg import expm
+
+    gain, reach, offset, _ = detector_fit(params)
+    main, aux = params.icp_main_a[band], params.icp_aux_a[band]
+    ring = ratio * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
+    delay = params.detector_delay_s
+
+    # state: VCTRL and VZ from rest, ring frequency change, FB minus REF time
+    a = np.zeros((4, 4))
+    a[1, 1] = -1 / (params.rz_ohm * params.c2_f)
+    a[2, 0] = params.kvco_hz_per_v[band] / params.replica_tau_s
+    a[2, 1] = params.kz_hz_per_v[band] / params.replica_tau_s
+    a[2, 2] = -1 / params.replica_tau_s
+    a[3, 2] = -1 / ring
+    before, after = expm(a * delay), expm(a * (period - delay))
+
+    state = np.array([0.0, 0.0, 0.0, step])
+    offsets = []
+    for _ in range(cycles):
+        error = state[3]
+        offsets.append(error)
+        if linear:
+            share = 2 * gain * (error - offset)
+        else:
+            share = float(charge_curve(error, gain, reach, offset, 1.0))
+        state = before @ state
+        state[0] += share * main / params.c1_f
+        state[1] += share * aux / params.c2_f
+        state = after @ state
+    return np.array(offsets)
+
+
+# ----------------------------------------------------------------------------
+# Hand runs
+# ----------------------------------------------------------------------------
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Run the behavioural loop on a parameter file")
+    parser.add_argument("parameters", help="LoopParameters as JSON")
+    parser.add_argument("folder", help="run folder")
+    parser.add_argument("runs", nargs="*", default=["charge", "step", "bringup", "relock"])
+    arguments = parser.parse_args()
+    params = LoopParameters.load(arguments.parameters)
+
+    if "charge" in arguments.runs:
+        phases, charge = model_charge(params, arguments.folder)
+        print(f"charge_miss_pct = {100 * charge_miss(params.charge_c, charge):.2f}")
+    if "step" in arguments.runs:
+        band = params.band_for(STEP_RATIO * REFERENCE_HZ)
+        reference, offsets = step_response(params, arguments.folder)
+        for cycle, (time, offset) in enumerate(zip(reference, offsets)):
+            print(f"step_cycle{cycle} = {offset * 1e12:.2f}")
+        sampled = loop_equations(params, band, STEP_RATIO, offsets.size, linear=False)
+        linear = loop_equations(params, band, STEP_RATIO, offsets.size, linear=True)
+        print(f"step_undershoot_ps = {-1e12 * offsets.min():.2f}")
+        print(f"step_equations_miss_ps = {1e12 * np.max(np.abs(offsets - sampled)):.2f}")
+        print(f"step_linear_miss_ps = {1e12 * np.max(np.abs(offsets - linear)):.2f}")
+    if "bringup" in arguments.runs:
+        reached, reported = bringup(params, arguments.folder)
+        print(f"bringup_ratios = {reached}")
+        print(f"noref_reported = {reported}")
+    if "relock" in arguments.runs:
+        print(f"relock_us = {relock_us(params, arguments.folder):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -425,3 +425,49 @@ bias reference's npn13G2v diode (Q20 of vco_bias), as in note 7.5. A larger
 node shunt did not help, nor did initial conditions on the reference's nodes.
 A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
+
+10. Behavioural model
+=====================
+
+10.1 Edges on the time step grid
+--------------------------------
+
+The first model read the oscillator and REF through adc_bridge, which switches
+at the first time point past its threshold. FB edges fell on the 10 ps grid of
+the largest step, and REF switched up to half an edge late. The oscillator now
+bounds its step as it nears each crossing, halving the time left down to
+0.2 ps, and each REF edge has a PWL point just past the threshold at its
+crossing, so both bridges switch within 0.2 ps of the true time.
+
+10.2 Charge error of a few ps per comparison
+--------------------------------------------
+
+The pump model first switched with a 20 mV wide tanh in the middle of the
+bridge's 20 ps ramp. The trapezoidal rule took a different share of that edge
+wherever other devices' steps fell inside the ramp, and the locked loop
+wandered by about 8 ps. The pump now steers in proportion to the ramp, which is
+linear between two breakpoints, and the locked error is steady within 0.1 ps.
+
+10.3 DN held high after a runt
+------------------------------
+
+The pulse shrink of the detector was a buffer whose rise was slower than its
+fall. A runt of zero width from the network, at a phase error near t_d, left
+that buffer's output high, the aux pump drove VZ to the bottom of its range and
+the loop lost lock at N = 24. Each pulse is now shrunk by an AND with its own
+delayed copy, which cannot hold a runt.
+
+10.4 Second d_cosim instance crashed ngspice
+--------------------------------------------
+
+With the control logic and the bus master both on the default
+``irreversible=1``, ngspice warned of a duplicate value and stopped with a
+segmentation fault before the first step. The bus master now has
+``irreversible=2``.
+
+10.5 Singular matrix at the operating point
+-------------------------------------------
+
+While the preset switch was still open in the first operating-point iteration,
+VCTRL had only C1 and the pump on it, and ngspice reported a singular matrix.
+A 1 TOhm leak to VMID in the pump model keeps the node defined.

@@ -1,0 +1,316 @@
+# ============================================================================
+# test_behaviour.py   Measurements and deck pieces of the loop model
+# ============================================================================
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import behaviour
+from measure import MeasureError
+from typical_loop import typical_parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ----------------------------------------------------------------------------
+# Detector charge fit
+# ----------------------------------------------------------------------------
+
+PHASE = np.arange(-60, 61, 5) * 1e-12
+
+
+def test_charge_fit_known_curve():
+    charge = behaviour.charge_curve(PHASE, 1.2, 40e-12, 3e-12, 50e-6)
+    gain, reach, offset, miss = behaviour.charge_fit(PHASE, charge, 50e-6)
+    assert gain == pytest.approx(1.2, rel=0.01)
+    assert reach == pytest.approx(40e-12, abs=0.5e-12)
+    assert offset == pytest.approx(3e-12, abs=0.3e-12)
+    assert miss < 0.01
+
+
+def test_charge_fit_reads_current():
+    charge = behaviour.charge_curve(PHASE, 1.2, 40e-12, 0.0, 50e-6)
+    gain = behaviour.charge_fit(PHASE, charge, 100e-6)[0]
+    assert gain == pytest.approx(0.6, rel=0.01)
+
+
+def test_charge_fit_offset_sign():
+    early = behaviour.charge_fit(PHASE, behaviour.charge_curve(PHASE, 1.0, 30e-12, -5e-12, 50e-6), 50e-6)[2]
+    late = behaviour.charge_fit(PHASE, behaviour.charge_curve(PHASE, 1.0, 30e-12, 5e-12, 50e-6), 50e-6)[2]
+    assert early == pytest.approx(-5e-12, abs=0.3e-12)
+    assert late == pytest.approx(5e-12, abs=0.3e-12)
+
+
+def test_charge_fit_typical_sweep():
+    params = typical_parameters()
+    gain, reach, _, miss = behaviour.detector_fit(params)
+    assert 2 * gain == pytest.approx(2.35, rel=0.02)
+    assert reach == pytest.approx(35e-12, abs=2e-12)
+    assert miss < behaviour.CHARGE_LIMIT
+
+
+def test_charge_fit_refuses_falling_curve():
+    with pytest.raises(behaviour.ModelError):
+        behaviour.charge_fit(PHASE, -behaviour.charge_curve(PHASE, 1.0, 30e-12, 0.0, 50e-6), 50e-6)
+
+
+@pytest.mark.parametrize("phase, charge", [
+    (PHASE, np.full(PHASE.size, np.nan)),
+    (PHASE[:-1], behaviour.charge_curve(PHASE, 1.0, 30e-12, 0.0, 50e-6)),
+    (PHASE[:3], PHASE[:3] * 1e-4),
+])
+def test_charge_fit_refuses_garbled_sweep(phase, charge):
+    with pytest.raises(behaviour.ModelError):
+        behaviour.charge_fit(phase, charge, 50e-6)
+
+
+def test_detector_fit_refuses_poor_model():
+    params = typical_parameters()
+    params.charge_c = list(1e-15 * (PHASE / 60e-12) ** 3 + 1e-18 * PHASE / 1e-12)
+    with pytest.raises(behaviour.ModelError):
+        behaviour.detector_fit(params)
+
+
+# ----------------------------------------------------------------------------
+# ngspice event and master output
+# ----------------------------------------------------------------------------
+
+EVENTS = """
+**** Results Data ****
+
+Time or Step
+fb_d
+
+
+0.000000000e+00    0s
+1.000000000e-08    1s
+1.500000000e-08    0s
+2.000000000e-08    1s
+2.500000000e-08    0s
+"""
+
+
+def test_read_events_and_rising(tmp_path):
+    path = tmp_path / "fb_d_events.txt"
+    path.write_text(EVENTS)
+    events = behaviour.read_events(path)
+    assert len(events) == 5
+    assert np.allclose(behaviour.rising(events), [10e-9, 20e-9])
+
+
+def test_read_events_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        behaviour.read_events(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("text", ["", "**** Results Data ****\nnothing here\n",
+                                  "2.0e-08    1s\n1.0e-08    0s\n"])
+def test_read_events_garbled(tmp_path, text):
+    path = tmp_path / "events.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        behaviour.read_events(path)
+
+
+LOG = """Circuit: * surlock behavioural loop
+bus write 1 0x0002 at 1.450000000e-07 s
+bus write 0 0x0003 at 1.850000000e-07 s
+bringup 32 returned 0 at 7.865027600e-06 s
+bringup 28 returned -4 at 9.100000000e-06 s
+"""
+
+
+def test_master_reports():
+    writes, results = behaviour.master_reports(LOG)
+    assert writes == [(1, 2, 1.45e-7), (0, 3, 1.85e-7)]
+    assert results == [(32, 0, 7.8650276e-06), (28, -4, 9.1e-06)]
+
+
+def test_master_reports_garbled():
+    writes, results = behaviour.master_reports("bus write one 0x02 at then\nbringup 32 returned zero\n")
+    assert writes == [] and results == []
+
+
+def test_error_codes_from_header():
+    codes = behaviour.error_codes()
+    assert codes["OK"] == 0
+    assert len({codes[name] for name in ("OK", "ERR_CAL", "ERR_REF", "ERR_TIMEOUT")}) == 4
+
+
+def test_error_codes_missing(tmp_path):
+    header = tmp_path / "bringup.h"
+    header.write_text("#define SURLOCK_OK 0\n")
+    with pytest.raises(behaviour.ModelError):
+        behaviour.error_codes(header)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def train(offsets_ps, period=10e-9):
+    reference = period * np.arange(1, len(offsets_ps) + 1)
+    return reference, reference + np.asarray(offsets_ps) * 1e-12
+
+
+def test_settle_time_after_last_excursion():
+    reference, feedback = train([200, 100, 40, 10, -35, 5] + [2] * 60)
+    assert behaviour.settle_time(reference, feedback, 0.0) == pytest.approx(reference[5])
+
+
+def test_settle_time_excursion_order():
+    early, early_fb = train([50] + [0] * 70)
+    late, late_fb = train([0] * 10 + [50] + [0] * 60)
+    assert behaviour.settle_time(early, early_fb, 0.0) == pytest.approx(early[1])
+    assert behaviour.settle_time(late, late_fb, 0.0) == pytest.approx(late[11])
+
+
+def test_settle_time_counts_from_start():
+    reference, feedback = train([100] * 10 + [0] * 70)
+    assert behaviour.settle_time(reference, feedback, reference[20] - 1e-9) == pytest.approx(reference[20])
+
+
+def test_settle_time_unsettled():
+    reference, feedback = train([0] * 60 + [40] * 10)
+    with pytest.raises(MeasureError):
+        behaviour.settle_time(reference, feedback, 0.0)
+
+
+def test_settle_time_too_short():
+    reference, feedback = train([0] * 20)
+    with pytest.raises(MeasureError):
+        behaviour.settle_time(reference, feedback, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def test_reference_edges_step():
+    edges = behaviour.reference_edges(100e-9, step_at=50e-9, step=200e-12)
+    assert np.allclose(np.diff(edges)[:4], 10e-9, rtol=1e-6, atol=0)
+    assert np.count_nonzero(np.isclose(np.diff(edges), 10e-9 - 200e-12, rtol=1e-6, atol=0)) == 1
+
+
+def test_ref_source_breakpoint_at_threshold():
+    text = behaviour.ref_source([5e-9, 15e-9], 10e-9, stop=12e-9)
+    assert "5.000000e-09 {vup}" in text and "1.000000e-08 {vdown}" in text
+    assert "1.500000e-08" not in text
+
+
+def test_loop_deck_refuses_reach_beyond_td(tmp_path):
+    params = typical_parameters()
+    params.detector_td_s = 20e-12
+    with pytest.raises(behaviour.ModelError):
+        behaviour.loop_deck(params, "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+
+
+def test_loop_deck_refuses_short_delay():
+    params = typical_parameters()
+    params.detector_delay_s = 50e-12
+    with pytest.raises(behaviour.ModelError):
+        behaviour.loop_deck(params, "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+
+
+def test_loop_deck_supplies_as_parameters():
+    text = behaviour.loop_deck(typical_parameters(), "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+    assert ".param vdd=1.2 vcc=3.3" in text
+    assert "out_high={vdd}" in text
+    assert "set num_threads=1" in text
+
+
+# ----------------------------------------------------------------------------
+# Bring-up code against a register file
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def fake_bus(tmp_path_factory):
+    compiler = shutil.which("cc") or shutil.which("gcc")
+    if compiler is None:
+        pytest.fail("no C compiler")
+    program = tmp_path_factory.mktemp("sw") / "fake_bus"
+    subprocess.run([compiler, "-std=c11", "-O2", "-Wall", "-Werror", f"-I{ROOT / 'sw'}", str(ROOT / "sw/bringup.c"),
+                    str(ROOT / "tests/cases/fake_bus.c"), "-o", str(program)], check=True)
+    return program
+
+
+def bringup_run(program, *arguments):
+    done = subprocess.run([str(program), *map(str, arguments)], capture_output=True, text=True, check=True)
+    writes = [tuple(map(int, line.split()[1:])) for line in done.stdout.splitlines() if line.startswith("write")]
+    result, reads = done.stdout.splitlines()[-1].split()[1::2]
+    return int(result), int(reads), writes
+
+
+def test_bringup_locks(fake_bus):
+    codes = behaviour.error_codes()
+    result, reads, writes = bringup_run(fake_bus, 32, 0x3, 5)
+    assert (result, reads) == (codes["OK"], 5)
+    assert writes == [(1, 2), (0, 3)]
+
+
+@pytest.mark.parametrize("ratio, code", [(24, 0), (28, 1)])
+def test_bringup_ratio_codes(fake_bus, ratio, code):
+    assert bringup_run(fake_bus, ratio, 0x1, 1)[2][0] == (1, code)
+
+
+@pytest.mark.parametrize("status, name", [(0x10, "ERR_REF"), (0x11, "ERR_REF"), (0x6, "ERR_CAL"), (0x0, "ERR_TIMEOUT")])
+def test_bringup_errors(fake_bus, status, name):
+    assert bringup_run(fake_bus, 28, status, 3)[0] == behaviour.error_codes()[name]
+
+
+def test_bringup_poll_bound(fake_bus):
+    result, reads, _ = bringup_run(fake_bus, 28, 0x1, 10**6)
+    assert result == behaviour.error_codes()["ERR_TIMEOUT"]
+    assert 100 <= reads < 10**6
+
+
+def test_bringup_refused_ratio(fake_bus):
+    codes = behaviour.error_codes()
+    result, _, writes = bringup_run(fake_bus, 30, 0x1, 1)
+    assert result != codes["OK"] and writes == []
+    assert bringup_run(fake_bus, 28, 0x1, 1, 1)[0] != codes["OK"]
+
+
+# ----------------------------------------------------------------------------
+# Sampled loop equations and charge comparison
+# ----------------------------------------------------------------------------
+
+def test_loop_equations_small_step_is_linear():
+    params = typical_parameters()
+    linear = behaviour.loop_equations(params, 7, 28, 30, step=5e-12, linear=True)
+    curve = behaviour.loop_equations(params, 7, 28, 30, step=5e-12, linear=False)
+    assert np.allclose(linear, curve, atol=0.01e-12)
+
+
+def test_loop_equations_corrects_both_signs():
+    params = typical_parameters()
+    late = behaviour.loop_equations(params, 7, 28, 12, step=200e-12)
+    early = behaviour.loop_equations(params, 7, 28, 12, step=-200e-12)
+    assert late[0] == pytest.approx(200e-12) and late[6] < 100e-12
+    assert early[0] == pytest.approx(-200e-12) and early[6] > -100e-12
+
+
+def test_loop_equations_gain_sets_speed():
+    params = typical_parameters()
+    slow = typical_parameters()
+    slow.kvco_hz_per_v = [gain / 2 for gain in slow.kvco_hz_per_v]
+    slow.kz_hz_per_v = [gain / 2 for gain in slow.kz_hz_per_v]
+    fast_fall = 200e-12 - behaviour.loop_equations(params, 7, 28, 3, linear=True)[2]
+    slow_fall = 200e-12 - behaviour.loop_equations(slow, 7, 28, 3, linear=True)[2]
+    assert fast_fall == pytest.approx(2 * slow_fall, rel=0.15)
+
+
+def test_charge_miss_known():
+    measured = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    assert behaviour.charge_miss(measured, measured * 1.1) == pytest.approx(0.05)
+    assert behaviour.charge_miss(measured, measured[::-1]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("model", [np.zeros(4), np.array([0.0, np.nan, 0.0, 0.0, 0.0])])
+def test_charge_miss_garbled(model):
+    with pytest.raises(MeasureError):
+        behaviour.charge_miss(np.array([-2.0, -1.0, 0.0, 1.0, 2.0]), model)
