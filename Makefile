@@ -18,7 +18,7 @@ CELLS        := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(CELLS:%=build/xschem/%.spice)
 MODELS       := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlists models test lock vco deadzone plots signoff clean
+.PHONY: all netlists models test lock vco deadzone plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models
@@ -81,6 +81,26 @@ plots: $(VENV)/ok
 	  --caption "Bench loop at tt, 200 ps step at the release (schematic, all blocks)"
 	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
 	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic)"
+
+# ----------------------------------------------------------------------------
+# Control logic
+# ----------------------------------------------------------------------------
+
+RTL          := $(wildcard rtl/*.sv)
+LOGIC        := build/logic
+
+# Icarus reports warnings and still exits 0, so any text on its output fails
+# the build. Verilator stops on a warning by itself.
+logic:
+	@mkdir -p $(LOGIC)
+	@verilator --lint-only -Wall --quiet --top-module surlock_ctrl $(RTL)
+	@iverilog -g2012 -Wall -o $(LOGIC)/bench.vvp $(RTL) tb/loop_model.sv tb/surlock_ctrl_tb.sv \
+	  2>&1 | tee $(LOGIC)/bench.log
+	@iverilog -g2012 -Wall -o $(LOGIC)/reset.vvp $(RTL) tb/reset_test.sv 2>&1 | tee $(LOGIC)/reset.log
+	@if [ -s $(LOGIC)/bench.log ] || [ -s $(LOGIC)/reset.log ]; then \
+	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
+	@vvp -n $(LOGIC)/bench.vvp
+	@vvp -n $(LOGIC)/reset.vvp
 
 signoff: $(VENV)/ok netlists models
 	signoff run $(CONFIG)

@@ -1,0 +1,221 @@
+// ============================================================================
+// surlock_ctrl.sv   Control logic of the surlock clock PLL
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module surlock_ctrl (
+    input  logic        REF,
+    input  logic        FB,
+    input  logic        PCLK,
+    input  logic        PRESETN,
+    input  logic        PSEL,
+    input  logic        PENABLE,
+    input  logic        PWRITE,
+    input  logic [3:0]  PADDR,
+    input  logic [15:0] PWDATA,
+    output logic [15:0] PRDATA,
+    output logic        PREADY,
+    output logic        PSLVERR,
+    output logic        LOCK,
+    output logic        ENABLE,
+    output logic        PRESET,
+    output logic [3:0]  BAND,
+    output logic [1:0]  NSEL,
+    output logic [2:0]  TRIM
+);
+
+    localparam int COUNT_BITS = 8;
+
+    // Settings word: CAL id, ENABLE, MANUAL, BAND, NSEL, TRIM
+    localparam int               SETTINGS_BITS  = 12;
+    localparam logic [11:0]      SETTINGS_RESET = {1'b0, 1'b0, 1'b0, 4'd8, 2'd0, 3'b100};
+
+    // Status word: CAL id, searching, CAL_DONE, CAL_FAIL, locked, loss toggle, band, count
+    localparam int               STATUS_BITS    = 10 + COUNT_BITS;
+    localparam logic [17:0]      STATUS_RESET   = {6'd0, 4'd8, 8'd0};
+
+    logic                  ref_rst_n;
+    logic                  fb_rst_n;
+
+    logic [SETTINGS_BITS-1:0] settings_pclk;
+    logic [SETTINGS_BITS-1:0] settings_ref;
+    logic [STATUS_BITS-1:0]   status_ref;
+    logic [STATUS_BITS-1:0]   status_pclk;
+
+    logic                  mark_ref;
+    logic                  mark_fb;
+    logic                  count_send;
+    logic [COUNT_BITS-1:0] count_fb;
+    logic                  count_valid;
+    logic [COUNT_BITS-1:0] count_ref;
+    logic                  ref_toggle;
+
+    logic                  settings_busy;
+    logic                  settings_valid;
+    logic                  status_busy;
+    logic                  status_valid;
+    logic                  count_busy;
+
+    assign PREADY = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Reset synchronisers
+    // ------------------------------------------------------------------------
+
+    surlock_sync u_ref_reset (
+        .clk   (REF),
+        .rst_n (PRESETN),
+        .d     (1'b1),
+        .q     (ref_rst_n)
+    );
+
+    surlock_sync u_fb_reset (
+        .clk   (FB),
+        .rst_n (PRESETN),
+        .d     (1'b1),
+        .q     (fb_rst_n)
+    );
+
+    // ------------------------------------------------------------------------
+    // PCLK domain
+    // ------------------------------------------------------------------------
+
+    surlock_regs #(
+        .COUNT_BITS (COUNT_BITS)
+    ) u_regs (
+        .PCLK            (PCLK),
+        .PRESETN         (PRESETN),
+        .PSEL            (PSEL),
+        .PENABLE         (PENABLE),
+        .PWRITE          (PWRITE),
+        .PADDR           (PADDR),
+        .PWDATA          (PWDATA),
+        .PRDATA          (PRDATA),
+        .PSLVERR         (PSLVERR),
+        .LOCK            (LOCK),
+        .cfg_cal_id      (settings_pclk[11]),
+        .cfg_enable      (settings_pclk[10]),
+        .cfg_manual      (settings_pclk[9]),
+        .cfg_band        (settings_pclk[8:5]),
+        .cfg_nsel        (settings_pclk[4:3]),
+        .cfg_trim        (settings_pclk[2:0]),
+        .ref_cal_id      (status_pclk[17]),
+        .ref_searching   (status_pclk[16]),
+        .ref_cal_done    (status_pclk[15]),
+        .ref_cal_fail    (status_pclk[14]),
+        .ref_locked      (status_pclk[13]),
+        .ref_lost_toggle (status_pclk[12]),
+        .ref_band        (status_pclk[11:8]),
+        .ref_count       (status_pclk[7:0]),
+        .ref_toggle      (ref_toggle)
+    );
+
+    // ------------------------------------------------------------------------
+    // Crossings
+    // ------------------------------------------------------------------------
+
+    surlock_handshake #(
+        .WIDTH       (SETTINGS_BITS),
+        .RESET_VALUE (SETTINGS_RESET)
+    ) u_settings (
+        .src_clk   (PCLK),
+        .src_rst_n (PRESETN),
+        .src_send  (1'b1),
+        .src_data  (settings_pclk),
+        .src_busy  (settings_busy),
+        .dst_clk   (REF),
+        .dst_rst_n (ref_rst_n),
+        .dst_valid (settings_valid),
+        .dst_data  (settings_ref)
+    );
+
+    surlock_handshake #(
+        .WIDTH       (STATUS_BITS),
+        .RESET_VALUE (STATUS_RESET)
+    ) u_status (
+        .src_clk   (REF),
+        .src_rst_n (ref_rst_n),
+        .src_send  (1'b1),
+        .src_data  (status_ref),
+        .src_busy  (status_busy),
+        .dst_clk   (PCLK),
+        .dst_rst_n (PRESETN),
+        .dst_valid (status_valid),
+        .dst_data  (status_pclk)
+    );
+
+    surlock_sync u_mark (
+        .clk   (FB),
+        .rst_n (fb_rst_n),
+        .d     (mark_ref),
+        .q     (mark_fb)
+    );
+
+    surlock_handshake #(
+        .WIDTH (COUNT_BITS)
+    ) u_count (
+        .src_clk   (FB),
+        .src_rst_n (fb_rst_n),
+        .src_send  (count_send),
+        .src_data  (count_fb),
+        .src_busy  (count_busy),
+        .dst_clk   (REF),
+        .dst_rst_n (ref_rst_n),
+        .dst_valid (count_valid),
+        .dst_data  (count_ref)
+    );
+
+    // ------------------------------------------------------------------------
+    // FB domain
+    // ------------------------------------------------------------------------
+
+    surlock_fbcount #(
+        .COUNT_BITS (COUNT_BITS)
+    ) u_fbcount (
+        .clk   (FB),
+        .rst_n (fb_rst_n),
+        .mark  (mark_fb),
+        .send  (count_send),
+        .count (count_fb)
+    );
+
+    // ------------------------------------------------------------------------
+    // REF domain
+    // ------------------------------------------------------------------------
+
+    surlock_search #(
+        .COUNT_BITS (COUNT_BITS)
+    ) u_search (
+        .clk          (REF),
+        .rst_n        (ref_rst_n),
+        .cfg_cal_id   (settings_ref[11]),
+        .cfg_enable   (settings_ref[10]),
+        .cfg_manual   (settings_ref[9]),
+        .cfg_band     (settings_ref[8:5]),
+        .cfg_nsel     (settings_ref[4:3]),
+        .cfg_trim     (settings_ref[2:0]),
+        .mark         (mark_ref),
+        .count_valid  (count_valid),
+        .count        (count_ref),
+        .enable       (ENABLE),
+        .preset       (PRESET),
+        .band         (BAND),
+        .nsel         (NSEL),
+        .trim         (TRIM),
+        .cal_id       (status_ref[17]),
+        .searching    (status_ref[16]),
+        .cal_done     (status_ref[15]),
+        .cal_fail     (status_ref[14]),
+        .locked       (status_ref[13]),
+        .lost_toggle  (status_ref[12]),
+        .chosen_count (status_ref[7:0]),
+        .ref_toggle   (ref_toggle)
+    );
+
+    assign status_ref[11:8] = BAND;
+
+    logic unused;
+    assign unused = ^{settings_busy, settings_valid, status_busy, status_valid, count_busy};
+
+endmodule

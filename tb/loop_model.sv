@@ -1,0 +1,160 @@
+// ============================================================================
+// loop_model.sv   Behavioural PLL loop around the control logic
+// ============================================================================
+
+`timescale 1ns/1fs
+
+module loop_model #(
+    parameter real BAND_0_GHZ   = 1.82,
+    parameter real STEP_BOTTOM  = 0.074,
+    parameter real STEP_TOP     = 0.035,
+    parameter real FINE_RANGE   = 0.14,
+    parameter real ACQUIRE_NS   = 300.0,
+    parameter real UPDATE_NS    = 5.0,
+    parameter real LOCK_SPREAD  = 2.0e-4,
+    parameter real OFFSET_PS    = 3.3,
+    parameter int  JITTER_PS    = 20,
+    parameter real REF_MHZ      = 100.0
+) (
+    output logic       REF,
+    output logic       FB,
+    input  logic       ENABLE,
+    input  logic       PRESET,
+    input  logic [3:0] BAND,
+    input  logic [1:0] NSEL
+);
+
+    // ------------------------------------------------------------------------
+    // Bench controls
+    // ------------------------------------------------------------------------
+
+    real scale        = 1.0;    // band table multiplier
+    real ref_ppm      = 0.0;    // reference offset
+    bit  ref_running  = 1'b1;
+    bit  slipping     = 1'b0;   // loop railed just short of the target
+    real slip_per_256 = 2.1;    // cycles slipped in 256 reference cycles
+
+    // ------------------------------------------------------------------------
+    // Band table
+    // ------------------------------------------------------------------------
+
+    // Steps fall linearly from STEP_BOTTOM at band 0 to STEP_TOP at band 15
+    real band_ghz [16];
+
+    initial begin
+        band_ghz[0] = BAND_0_GHZ;
+        for (int b = 1; b < 16; b++)
+            band_ghz[b] = band_ghz[b - 1]
+                        * (1.0 + STEP_BOTTOM + (STEP_TOP - STEP_BOTTOM) * (b - 1) / 14.0);
+    end
+
+    function automatic int divide_ratio(input logic [1:0] nsel);
+        case (nsel)
+            2'd0:    return 24;
+            2'd1:    return 28;
+            default: return 32;
+        endcase
+    endfunction
+
+    function automatic real ref_period_ns();
+        return 1.0e3 / (REF_MHZ * (1.0 + ref_ppm * 1.0e-6));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+
+    real last_ref_ns = 0.0;
+
+    initial REF = 1'b0;
+
+    always begin
+        if (!ref_running && !REF)
+            wait (ref_running);
+        #(ref_period_ns() / 2.0) REF = ~REF;
+        if (REF)
+            last_ref_ns = $realtime;
+    end
+
+    // ------------------------------------------------------------------------
+    // Ring frequency
+    // ------------------------------------------------------------------------
+
+    real ring_ghz     = BAND_0_GHZ;
+    bit  phase_locked = 1'b0;
+    real band_now;
+    real target;
+    real goal;
+    bit  in_range;
+
+    always begin
+        band_now = scale * band_ghz[$isunknown(BAND) ? 4'd8 : BAND];
+        target   = divide_ratio(NSEL) * REF_MHZ * (1.0 + ref_ppm * 1.0e-6) * 1.0e-3;
+        in_range = target <= band_now * (1.0 + FINE_RANGE) && target >= band_now * (1.0 - FINE_RANGE);
+
+        if (PRESET || !ENABLE) begin
+            phase_locked = 1'b0;
+            ring_ghz     = band_now;
+        end else begin
+            if (slipping)
+                phase_locked = 1'b0;
+
+            if (slipping)
+                goal = target * (1.0 - slip_per_256 / 256.0);
+            else if (in_range)
+                goal = target;
+            else if (target > band_now)
+                goal = band_now * (1.0 + FINE_RANGE);
+            else
+                goal = band_now * (1.0 - FINE_RANGE);
+
+            // A slipping loop sits at its rail from the release on
+            if (slipping)
+                ring_ghz = goal;
+            else
+                ring_ghz = ring_ghz + (goal - ring_ghz) * UPDATE_NS / ACQUIRE_NS;
+
+            if (!slipping && in_range && ring_ghz > target * (1.0 - LOCK_SPREAD)
+                && ring_ghz < target * (1.0 + LOCK_SPREAD) && ref_running)
+                phase_locked = 1'b1;
+        end
+
+        // Without reference edges the ring runs free at its last frequency
+        if ($realtime - last_ref_ns > 2.0 * ref_period_ns())
+            phase_locked = 1'b0;
+        if (phase_locked)
+            ring_ghz = target;
+
+        #(UPDATE_NS);
+    end
+
+    // ------------------------------------------------------------------------
+    // Feedback
+    // ------------------------------------------------------------------------
+
+    int  seed = 7;
+    real edge_ps;
+
+    initial FB = 1'b0;
+
+    always begin
+        #(0.5 * divide_ratio(NSEL) / ring_ghz);
+        if (!phase_locked)
+            FB = ~FB;
+    end
+
+    // In lock the feedback edge sits a few ps either side of the next REF
+    // edge, so the window marks meet it from both sides. Each edge is
+    // scheduled a period ahead because a delay cannot be negative.
+    real edge_ns;
+
+    always @(posedge REF) begin
+        if (phase_locked) begin
+            edge_ps = OFFSET_PS + $dist_uniform(seed, -JITTER_PS, JITTER_PS);
+            edge_ns = ref_period_ns() + edge_ps * 1.0e-3;
+            FB <= #(edge_ns) 1'b1;
+            FB <= #(edge_ns + ref_period_ns() / 2.0) 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,518 @@
+// ============================================================================
+// surlock_ctrl_tb.sv   Self-checking testbench of the control logic
+// ============================================================================
+
+`timescale 1ns/1fs
+
+module surlock_ctrl_tb;
+
+    localparam logic [3:0] CTRL   = 4'd0;
+    localparam logic [3:0] DIVIDE = 4'd1;
+    localparam logic [3:0] BANDR  = 4'd2;
+    localparam logic [3:0] TRIMR  = 4'd3;
+    localparam logic [3:0] STATUS = 4'd4;
+    localparam logic [3:0] COUNT  = 4'd5;
+
+    localparam int LOCKED   = 0;
+    localparam int CAL_DONE = 1;
+    localparam int CAL_FAIL = 2;
+    localparam int LOST     = 3;
+    localparam int REF_LOST = 4;
+
+    localparam int WINDOW = 64;
+
+    logic        REF;
+    logic        FB;
+    logic        PCLK    = 1'b0;
+    logic        PRESETN = 1'b0;
+    logic        PSEL    = 1'b0;
+    logic        PENABLE = 1'b0;
+    logic        PWRITE  = 1'b0;
+    logic [3:0]  PADDR   = '0;
+    logic [15:0] PWDATA  = '0;
+    logic [15:0] PRDATA;
+    logic        PREADY;
+    logic        PSLVERR;
+    logic        LOCK;
+    logic        ENABLE;
+    logic        PRESET;
+    logic [3:0]  BAND;
+    logic [1:0]  NSEL;
+    logic [2:0]  TRIM;
+
+    surlock_ctrl dut (.*);
+
+    loop_model model (
+        .REF    (REF),
+        .FB     (FB),
+        .ENABLE (ENABLE),
+        .PRESET (PRESET),
+        .BAND   (BAND),
+        .NSEL   (NSEL)
+    );
+
+    // ------------------------------------------------------------------------
+    // Bus clock
+    // ------------------------------------------------------------------------
+
+    real pclk_mhz = 50.0;
+
+    initial begin
+        #3.7;
+        forever #(500.0 / pclk_mhz) PCLK = ~PCLK;
+    end
+
+    // ------------------------------------------------------------------------
+    // Bookkeeping
+    // ------------------------------------------------------------------------
+
+    int    failures      = 0;
+    int    cases         = 0;
+    int    case_failures = 0;
+    string case_name     = "reset";
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s: %s at %0.3f us", case_name, what, $realtime / 1000.0);
+        end
+    endtask
+
+    task automatic start_case(input string name);
+        case_name     = name;
+        case_failures = 0;
+        cases++;
+    endtask
+
+    task automatic end_case(input string detail);
+        $display("case %-24s %s  %s", case_name, case_failures == 0 ? "pass" : "FAIL", detail);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // APB master
+    // ------------------------------------------------------------------------
+
+    logic bus_error;
+
+    task automatic apb_write(input logic [3:0] addr, input logic [15:0] data);
+        @(posedge PCLK);
+        PSEL    <= 1'b1;
+        PWRITE  <= 1'b1;
+        PADDR   <= addr;
+        PWDATA  <= data;
+        PENABLE <= 1'b0;
+        @(posedge PCLK);
+        PENABLE <= 1'b1;
+        @(posedge PCLK);
+        check(PREADY === 1'b1, "PREADY not high on a write");
+        check(!$isunknown(PSLVERR), "PSLVERR unknown on a write");
+        bus_error = PSLVERR;
+        PSEL    <= 1'b0;
+        PENABLE <= 1'b0;
+        PWRITE  <= 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [3:0] addr, output logic [15:0] data);
+        @(posedge PCLK);
+        PSEL    <= 1'b1;
+        PWRITE  <= 1'b0;
+        PADDR   <= addr;
+        PENABLE <= 1'b0;
+        @(posedge PCLK);
+        PENABLE <= 1'b1;
+        @(posedge PCLK);
+        check(PREADY === 1'b1, "PREADY not high on a read");
+        check(!$isunknown(PRDATA), "PRDATA unknown");
+        check(!$isunknown(PSLVERR), "PSLVERR unknown on a read");
+        data      = PRDATA;
+        bus_error = PSLVERR;
+        PSEL    <= 1'b0;
+        PENABLE <= 1'b0;
+    endtask
+
+    // Polls STATUS until the given bit is set or the time runs out
+    task automatic poll(input int bit_index, input real limit_us, output logic [15:0] status,
+                        output real waited_us);
+        real start;
+        start = $realtime;
+        do
+            apb_read(STATUS, status);
+        while (!status[bit_index] && $realtime - start < limit_us * 1000.0);
+        waited_us = ($realtime - start) / 1000.0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------
+
+    task automatic reset_all(input real bus_mhz);
+        PRESETN            = 1'b0;
+        pclk_mhz           = bus_mhz;
+        model.scale        = 1.0;
+        model.ref_ppm      = 0.0;
+        model.ref_running  = 1'b1;
+        model.slipping     = 1'b0;
+        model.slip_per_256 = 2.1;
+        #100;
+        PRESETN = 1'b1;
+        #200;
+    endtask
+
+    // Writes DIVIDE and CAL, then waits for LOCKED or CAL_FAIL
+    task automatic calibrate(input logic [1:0] nsel, input real limit_us,
+                             output logic [15:0] status, output real lock_us);
+        real start;
+        real waited;
+        apb_write(DIVIDE, {14'd0, nsel});
+        start = $realtime;
+        apb_write(CTRL, 16'h0003);
+        poll(CAL_DONE, 10.0, status, waited);
+        if (!status[CAL_FAIL])
+            poll(LOCKED, limit_us - waited, status, waited);
+        lock_us = ($realtime - start) / 1000.0;
+    endtask
+
+    function automatic int ratio(input logic [1:0] nsel);
+        return nsel == 2'd0 ? 24 : nsel == 2'd1 ? 28 : 32;
+    endfunction
+
+    function automatic real band_error(input int b, input real target_ghz);
+        real f;
+        f = model.scale * model.band_ghz[b];
+        return f > target_ghz ? f / target_ghz - 1.0 : 1.0 - f / target_ghz;
+    endfunction
+
+    // The search may choose either of two bands that count within one of
+    // each other, so the chosen band's error may exceed the best by 1.5 counts.
+    task automatic check_band(input real target_ghz);
+        real best;
+        best = 1.0;
+        for (int b = 0; b < 16; b++)
+            if (band_error(b, target_ghz) < best)
+                best = band_error(b, target_ghz);
+        check(band_error(BAND, target_ghz) <= best + 1.5 / WINDOW,
+              $sformatf("band %0d chosen, not the nearest", BAND));
+    endtask
+
+    task automatic check_locked_pins(input logic [1:0] nsel);
+        logic [15:0] data;
+        check(LOCK === 1'b1, "LOCK pin low while locked");
+        check(ENABLE === 1'b1 && PRESET === 1'b0, "loop not released");
+        check(NSEL === nsel, "NSEL pin differs from DIVIDE");
+        apb_read(BANDR, data);
+        check(data[3:0] === BAND, "BAND register differs from the pin");
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------------
+
+    logic       enable_last = 1'b0;
+    logic [1:0] nsel_last   = 2'd0;
+    logic [2:0] trim_last   = 3'b100;
+    int         lock_rises  = 0;
+    int         lock_falls  = 0;
+
+    // Values read here are those of the cycle before the edge. The checks
+    // are called only on a miss, to keep the long runs fast.
+    always @(posedge REF) begin
+        if (PRESETN) begin
+            if (PRESET !== ~ENABLE)
+                check(1'b0, "PRESET is not the complement of ENABLE");
+            if (NSEL === 2'd3)
+                check(1'b0, "NSEL pin at 3");
+            if (NSEL !== nsel_last && (enable_last || ENABLE))
+                check(1'b0, "NSEL changed while ENABLE was high");
+            if (TRIM !== trim_last && (enable_last || ENABLE))
+                check(1'b0, "TRIM changed while ENABLE was high");
+        end
+        enable_last = ENABLE;
+        nsel_last   = NSEL;
+        trim_last   = TRIM;
+    end
+
+    always @(posedge LOCK) lock_rises++;
+    always @(negedge LOCK) lock_falls++;
+
+    always @(PREADY) if (PRESETN && PREADY !== 1'b1) check(1'b0, "PREADY fell");
+
+    // The whole bench takes about 3.4 ms of simulated time
+    initial begin
+        #5.0e6;
+        $fatal(1, "bench still running after 5 ms");
+    end
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    logic [15:0] status;
+    logic [15:0] data;
+    real         lock_us;
+    real         waited_us;
+    real         start;
+    real         target;
+    int          rises;
+    int          falls;
+    real         watchdog_mhz [3] = '{25.0, 50.0, 100.0};
+    real         watchdog_ppm [3] = '{200.0, -200.0, 200.0};
+    real         poll_mhz     [2] = '{25.0, 100.0};
+
+    initial begin
+        // Registers and error responses
+        start_case("registers");
+        reset_all(50.0);
+        check(BAND === 4'd8 && TRIM === 3'b100 && NSEL === 2'd0, "pins not at reset values");
+        check(ENABLE === 1'b0 && PRESET === 1'b1 && LOCK === 1'b0, "loop pins not at reset values");
+        apb_read(CTRL, data);   check(data === 16'h0000, "CTRL reset value");
+        apb_read(DIVIDE, data); check(data === 16'h0000, "DIVIDE reset value");
+        apb_read(BANDR, data);  check(data === 16'h0008, "BAND reset value");
+        apb_read(TRIMR, data);  check(data === 16'h0004, "TRIM reset value");
+        apb_read(STATUS, data); check(data === 16'h0000, "STATUS reset value");
+        apb_read(COUNT, data);  check(data === 16'h0000 && !bus_error, "COUNT reset value");
+        apb_write(TRIMR, 16'hffff);
+        check(!bus_error, "TRIM write refused");
+        apb_read(TRIMR, data);  check(data === 16'h0007, "TRIM reads other than its three bits");
+        apb_write(DIVIDE, 16'h0002);
+        check(!bus_error, "DIVIDE = 2 refused");
+        apb_write(DIVIDE, 16'h0003);
+        check(bus_error, "DIVIDE = 3 not refused");
+        apb_read(DIVIDE, data); check(data === 16'h0002, "DIVIDE changed by a refused write");
+        for (int a = 6; a < 16; a++) begin
+            apb_read(4'(a), data);
+            check(bus_error && data === 16'h0000, $sformatf("read of address %0d not refused", a));
+            apb_write(4'(a), 16'hffff);
+            check(bus_error, $sformatf("write of address %0d not refused", a));
+        end
+        repeat (20) @(posedge REF);
+        check(NSEL === 2'd2 && TRIM === 3'd7, "NSEL or TRIM not applied while the loop is disabled");
+        end_case("");
+
+        // Lock at each ratio
+        for (int n = 0; n < 3; n++) begin
+            start_case($sformatf("lock_n%0d", ratio(2'(n))));
+            reset_all(50.0);
+            calibrate(2'(n), 20.0, status, lock_us);
+            check(status[CAL_DONE] && !status[CAL_FAIL], "calibration failed");
+            check(status[LOCKED], "no lock within 20 us");
+            check_locked_pins(2'(n));
+            check_band(ratio(2'(n)) * 0.1);
+            apb_read(COUNT, data);
+            check(data >= WINDOW - 4 && data <= WINDOW + 4, $sformatf("count %0d off the window", data));
+            end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
+        end
+
+        // Relock from 2.4 to 3.2 GHz
+        start_case("relock_2g4_3g2");
+        reset_all(50.0);
+        calibrate(2'd0, 20.0, status, lock_us);
+        check(status[LOCKED], "no lock at 2.4 GHz");
+        calibrate(2'd2, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[CAL_FAIL], "no relock at 3.2 GHz");
+        check(lock_us <= 10.0, "relock over 10 us");
+        check_locked_pins(2'd2);
+        check_band(3.2);
+        end_case($sformatf("band %0d  relock after %0.2f us", BAND, lock_us));
+
+        // Target outside every band
+        start_case("outside_every_band");
+        reset_all(50.0);
+        model.scale = 0.6;
+        rises = lock_rises;
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[CAL_DONE] && status[CAL_FAIL], "CAL_FAIL not set");
+        apb_read(COUNT, data);
+        check(BAND === 4'd15, "search did not end at the top band");
+        check(data < WINDOW - 4, $sformatf("count %0d within the bound", data));
+        repeat (2000) @(posedge REF);
+        apb_read(STATUS, status);
+        check(!status[LOCKED] && lock_rises == rises, "locked outside every band");
+        end_case($sformatf("band %0d  count %0d", BAND, data));
+
+        // Target just below a band's frequency
+        start_case("just_below_band");
+        reset_all(50.0);
+        model.scale = 2.8 * 1.005 / model.band_ghz[7];
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(BAND === 4'd7, $sformatf("band %0d chosen, not 7", BAND));
+        apb_read(COUNT, data);
+        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
+
+        // Target between the two widest-spaced bands
+        start_case("between_bands");
+        reset_all(50.0);
+        model.scale = 2.8 / $sqrt(model.band_ghz[0] * model.band_ghz[1]);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(BAND === 4'd0 || BAND === 4'd1, $sformatf("band %0d chosen, not 0 or 1", BAND));
+        apb_read(COUNT, data);
+        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
+
+        // Target just above the top band
+        start_case("top_band");
+        reset_all(50.0);
+        model.scale = 2.8 * 0.98 / model.band_ghz[15];
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(BAND === 4'd15, $sformatf("band %0d chosen, not 15", BAND));
+        apb_read(COUNT, data);
+        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
+
+        // Manual band
+        start_case("manual_band");
+        reset_all(50.0);
+        apb_write(DIVIDE, 16'h0001);
+        apb_write(BANDR, 16'h0006);
+        apb_write(CTRL, 16'h0005);
+        poll(LOCKED, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[CAL_DONE], "no lock in manual mode");
+        check(BAND === 4'd6, "BAND pin differs from the written band");
+        apb_read(CTRL, data);
+        check(data === 16'h0005, "CTRL readback in manual mode");
+        apb_write(TRIMR, 16'h0002);
+        repeat (50) @(posedge REF);
+        check(TRIM === 3'b100, "TRIM applied while ENABLE high");
+        apb_write(CTRL, 16'h0000);
+        repeat (20) @(posedge REF);
+        check(TRIM === 3'b010 && ENABLE === 1'b0, "TRIM not applied after ENABLE fell");
+        end_case($sformatf("lock after %0.2f us", lock_us));
+
+        // Slipping loop: never locked, CAL_FAIL after 256 windows
+        start_case("slipping_loop");
+        reset_all(50.0);
+        model.slipping = 1'b1;
+        rises = lock_rises;
+        apb_write(DIVIDE, 16'h0001);
+        apb_write(CTRL, 16'h0003);
+        poll(CAL_FAIL, 200.0, status, lock_us);
+        check(status[CAL_FAIL], "CAL_FAIL not set after 256 windows");
+        check(lock_us > 256 * 0.64, $sformatf("CAL_FAIL early, %0.1f us", lock_us));
+        repeat (1000) @(posedge REF);
+        apb_read(STATUS, status);
+        check(!status[LOCKED] && lock_rises == rises, "slipping loop read as locked");
+        end_case($sformatf("CAL_FAIL after %0.1f us", lock_us));
+
+        // Loss of lock
+        start_case("loss_of_lock");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[LOCKED], "no lock");
+        model.slip_per_256 = 6.0;
+        model.slipping     = 1'b1;
+        poll(LOST, 20.0, status, waited_us);
+        check(status[LOST] && !status[LOCKED] && LOCK === 1'b0, "loss not flagged");
+        model.slipping = 1'b0;
+        apb_write(STATUS, 16'h0008);
+        apb_read(STATUS, status);
+        check(!status[LOST], "LOST not cleared by writing 1");
+        end_case($sformatf("LOST after %0.2f us", waited_us));
+
+        // Reference removed during a bus access
+        start_case("reference_loss");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[LOCKED], "no lock");
+        @(posedge PCLK);
+        PSEL    <= 1'b1;
+        PWRITE  <= 1'b0;
+        PADDR   <= STATUS;
+        @(posedge PCLK);
+        model.ref_running = 1'b0;
+        start = $realtime;
+        PENABLE <= 1'b1;
+        @(posedge PCLK);
+        check(PREADY === 1'b1 && !$isunknown(PRDATA) && PRDATA[LOCKED], "access during the loss");
+        PSEL    <= 1'b0;
+        PENABLE <= 1'b0;
+        falls = lock_falls;
+        fork
+            wait (lock_falls != falls);
+            #(80 * 1000.0 / pclk_mhz);
+        join_any
+        disable fork;
+        waited_us = ($realtime - start) * pclk_mhz / 1000.0;
+        check(LOCK === 1'b0, "LOCK still high 80 PCLK cycles after the loss");
+        check(waited_us <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", waited_us));
+        apb_read(STATUS, status);
+        check(status[REF_LOST] && !status[LOCKED], "REF_LOST not set");
+        for (int a = 0; a < 6; a++)
+            apb_read(4'(a), data);
+        apb_write(CTRL, 16'h0003);
+        apb_read(STATUS, status);
+        check(!status[REF_LOST] && !status[LOCKED], "CAL did not clear the status");
+        apb_read(CTRL, data);
+        check(data[1], "CAL not pending while REF is stopped");
+        repeat (80) @(posedge PCLK);
+        apb_read(STATUS, status);
+        check(status[REF_LOST], "REF_LOST not set again after CAL");
+        model.ref_running = 1'b1;
+        poll(CAL_DONE, 10.0, status, lock_us);
+        apb_write(STATUS, 16'h0010);
+        poll(LOCKED, 20.0, status, lock_us);
+        check(status[LOCKED] && !status[REF_LOST] && LOCK === 1'b1, "no lock after REF returned");
+        end_case($sformatf("flagged after %0.1f PCLK cycles", waited_us));
+
+        // Watchdog at three bus clocks, REF 200 ppm off
+        foreach (watchdog_mhz[i]) begin
+            start_case($sformatf("watchdog_pclk%0.0f", watchdog_mhz[i]));
+            reset_all(watchdog_mhz[i]);
+            model.ref_ppm = watchdog_ppm[i];
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[LOCKED], "no lock");
+            falls = lock_falls;
+            repeat (100000) @(posedge REF);
+            apb_read(STATUS, status);
+            check(!status[REF_LOST], "false REF_LOST");
+            check(status[LOCKED] && !status[LOST] && lock_falls == falls, "lock lost");
+            end_case($sformatf("REF %+0.0f ppm, 100000 cycles", watchdog_ppm[i]));
+        end
+
+        // Poll right after CAL
+        foreach (poll_mhz[i]) begin
+            start_case($sformatf("poll_after_cal_pclk%0.0f", poll_mhz[i]));
+            reset_all(poll_mhz[i]);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[LOCKED] && status[CAL_DONE], "no lock");
+            apb_write(CTRL, 16'h0003);
+            start = $realtime;
+            apb_read(CTRL, data);
+            check(data[1], "CAL not read back after the write");
+            do begin
+                apb_read(STATUS, status);
+                check(!status[LOCKED], "old LOCKED seen after CAL");
+                check(!status[LOST] && !status[CAL_FAIL], "old status seen after CAL");
+                if ($realtime - start < 3000.0)
+                    check(!status[CAL_DONE], "CAL_DONE before the search could end");
+            end while (!status[CAL_DONE] && $realtime - start < 10000.0);
+            poll(LOCKED, 20.0, status, lock_us);
+            check(status[LOCKED], "no lock after the second CAL");
+            end_case("");
+        end
+
+        // DIVIDE written while locked
+        start_case("divide_while_locked");
+        reset_all(25.0);
+        calibrate(2'd0, 20.0, status, lock_us);
+        check(status[LOCKED], "no lock");
+        apb_write(DIVIDE, 16'h0002);
+        #0.001;
+        check(LOCK === 1'b0, "LOCK still high after the DIVIDE write");
+        @(posedge REF);
+        check(LOCK === 1'b0, "LOCK high at the next REF edge");
+        apb_read(STATUS, status);
+        check(!status[LOCKED], "LOCKED still set after the DIVIDE write");
+        repeat (300) @(posedge REF);
+        check(NSEL === 2'd0 && ENABLE === 1'b1, "NSEL changed while the loop runs");
+        apb_write(CTRL, 16'h0003);
+        poll(LOCKED, 20.0, status, lock_us);
+        check(status[LOCKED] && NSEL === 2'd2, "no lock at the new ratio");
+        end_case("");
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule
