@@ -21,11 +21,11 @@ MODELS       := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 # d_cosim's header and Verilator shim are installed with ngspice
 NGSPICE_SHARE := $(abspath $(dir $(shell command -v ngspice))../share/ngspice)
 COSIM_SOURCE  := $(NGSPICE_SHARE)/scripts/src
-CTRL_RTL      ?= $(wildcard rtl/*.sv)
+CTRL_RTL      := $(wildcard rtl/*.sv)
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim test lock vco deadzone plots signoff clean
+.PHONY: all netlists models cosim test lock vco deadzone plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -107,6 +107,26 @@ plots: $(VENV)/ok
 	  --caption "Bench loop at tt, 200 ps step at the release (schematic, all blocks)"
 	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
 	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic)"
+
+# ----------------------------------------------------------------------------
+# Control logic
+# ----------------------------------------------------------------------------
+
+RTL          := $(wildcard rtl/*.sv)
+LOGIC        := build/logic
+
+# Icarus reports warnings and still exits 0, so any text on its output fails
+# the build. Verilator stops on a warning by itself.
+logic:
+	@mkdir -p $(LOGIC)
+	@verilator --lint-only -Wall --quiet --top-module surlock_ctrl $(RTL)
+	@iverilog -g2012 -Wall -o $(LOGIC)/bench.vvp $(RTL) tb/loop_model.sv tb/surlock_ctrl_tb.sv \
+	  2>&1 | tee $(LOGIC)/bench.log
+	@iverilog -g2012 -Wall -o $(LOGIC)/reset.vvp $(RTL) tb/reset_test.sv 2>&1 | tee $(LOGIC)/reset.log
+	@if [ -s $(LOGIC)/bench.log ] || [ -s $(LOGIC)/reset.log ]; then \
+	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
+	@vvp -n $(LOGIC)/bench.vvp
+	@vvp -n $(LOGIC)/reset.vvp
 
 signoff: $(VENV)/ok netlists models
 	signoff run $(CONFIG)

@@ -2,6 +2,8 @@
 // surlock_ctrl_cosim.v   Control logic with vector ports for d_cosim
 // ============================================================================
 
+`timescale 1ns/1ps
+
 // vlnggen reorders scalar ports, so the logic is seen through one input and
 // one output vector, most significant bit first in the d_cosim port lists.
 module surlock_ctrl_cosim (
