@@ -221,14 +221,15 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               f".model shrink d_buffer(rise_delay={max(shrink, 1e-12):.4e} fall_delay={max(shrink, 1e-12):.4e})",
               "aupshrink [up_wide up_slow] up_d gate_and",
               "adnshrink [dn_wide dn_slow] dn_d gate_and",
-              "apump [up_d dn_d] [up dn] pump_bridge",
+              "aactive [up_merged dn_merged] active_d gate_or",
+              "apump [up_d dn_d active_d] [up dn active] pump_bridge",
               f".model pump_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})",
               ""]
 
     # pumps and filter
     high = params.window_high_v
     lines += ["* pumps and loop filter",
-              "npump up dn presetv b0 b1 b2 b3 vctrl vz pumps",
+              "npump up dn active presetv b0 b1 b2 b3 vctrl vz pumps",
               f".model pumps surlock_pump {table_parameters('im', params.icp_main_a)}",
               f"+ {table_parameters('ia', params.icp_aux_a)}",
               f"+ gain={gain:.6f} c1={params.c1_f:.6e} c2={params.c2_f:.6e} rz={params.rz_ohm:.6e} vmid={params.vmid}",

@@ -471,3 +471,14 @@ segmentation fault before the first step. The bus master now has
 While the preset switch was still open in the first operating-point iteration,
 VCTRL had only C1 and the pump on it, and ngspice reported a singular matrix.
 A 1 TOhm leak to VMID in the pump model keeps the node defined.
+
+10.6 Pump charge wrong for each phase error
+-------------------------------------------
+
+The first charge sweep of the model missed the detector bench's curve by 12 %
+of its span, and not smoothly. ngspice stepped over the breakpoint that
+dac_bridge posts at the end of each UP and DN ramp, often by 30 ps or more, so
+the trapezoidal rule took a part of each pulse that depended on where the
+steps fell. A third bridge output is high while the detector is active, from
+the first merged UP or DN edge to the reset, and the pump model holds the step
+to 3 ps while it is high. The sweep then agrees within 2.4 % of its span.

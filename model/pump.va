@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
-    inout up, dn, preset, b0, b1, b2, b3, vctrl, vz;
-    electrical up, dn, preset, b0, b1, b2, b3, vctrl, vz;
+module surlock_pump(up, dn, active, preset, b0, b1, b2, b3, vctrl, vz);
+    inout up, dn, active, preset, b0, b1, b2, b3, vctrl, vz;
+    electrical up, dn, active, preset, b0, b1, b2, b3, vctrl, vz;
 
     // main pump current by band (A)
     parameter real im0  = 50e-6;  parameter real im1  = 50e-6;  parameter real im2  = 50e-6;  parameter real im3  = 50e-6;
@@ -31,6 +31,7 @@ module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
     parameter real vth     = 0.6    from (0:inf);    // logic threshold (V)
     parameter real ron     = 1e3    from (0:inf);    // preset switch (Ohm)
     parameter real rleak   = 1e12   from (0:inf);    // keeps VCTRL defined at the operating point (Ohm)
+    parameter real ramp_step = 3e-12 from (0:inf);   // time step while the detector is active (s)
 
     integer band;
     real icp_main, icp_aux, on_up, on_dn, hold, pump;
@@ -61,6 +62,13 @@ module surlock_pump(up, dn, preset, b0, b1, b2, b3, vctrl, vz);
         // charge of each pulse exactly, wherever other steps fall in the ramp.
         on_up = min(max(V(up) / (2 * vth), 0), 1);
         on_dn = min(max(V(dn) / (2 * vth), 0), 1);
+
+        // ngspice can step over the breakpoint that the bridge posts at the end
+        // of each ramp, and the trapezoidal rule then misses part of the
+        // pulse. The step is held short while the detector is active, from
+        // before the first UP or DN edge to after the last.
+        if (V(active) > 0.1 * vth)
+            $bound_step(ramp_step);
         hold  = 0.5 * (1 + tanh((V(preset) - vth) / 0.02));
 
         // The source side leaves compliance at the top of the window and the
