@@ -422,21 +422,29 @@ def relock_us(params, folder):
 
 def bringup(params, folder):
     """Bring-up at N = 24, 28 and 32 from reset, and with REF removed.
-    Returns (ratios that reached lock, 1 when the REF_LOST error was returned)."""
+    Returns (ratios that reached lock, 1 when the REF_LOST error was returned).
+    A bring-up that has not returned by the end of its run counts as failed."""
     codes = error_codes()
     reached = 0
     for ratio in (24, 28, 32):
         _, log, _ = run_logic(params, folder, f"bringup{ratio}", [str(ratio)], RUN_US["bringup"] * 1e-6)
         _, results = master_reports(log)
-        if len(results) != 1 or results[0][0] != ratio:
+        if len(results) > 1 or any(result[0] != ratio for result in results):
             raise ModelError(f"bring-up at N = {ratio} reported {results}")
+        if not results:
+            print(f"bringup{ratio}_returned = 0")
+            continue
         print(f"bringup{ratio}_code = {results[0][1]}")
         print(f"bringup{ratio}_us = {results[0][2] * 1e6:.3f}")
         reached += results[0][1] == codes["OK"]
+
     _, log, _ = run_logic(params, folder, "noref", ["28"], RUN_US["noref"] * 1e-6, ref_stop=NOREF_STOP)
     _, results = master_reports(log)
-    if len(results) != 1:
+    if len(results) > 1:
         raise ModelError(f"bring-up without REF reported {results}")
+    if not results:
+        print("noref_returned = 0")
+        return reached, 0
     print(f"noref_code = {results[0][1]}")
     return reached, int(results[0][1] == codes["ERR_REF"])
 

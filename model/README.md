@@ -1,0 +1,48 @@
+# model
+
+Behavioural loop of surlock in ngspice, run by `benches/behaviour.py` with a
+`LoopParameters` set (`model/parameters.py`) fitted at one corner.
+
+## Blocks
+
+The following table lists the pieces of the model deck.
+
+| Block | Source | Form |
+|---|---|---|
+| Ring oscillator | `vco.va` | Band tables of frequency, VCTRL gain and VZ gain; VCTRL and VZ reach the frequency through the replica pole; phase integrated as a quadrature pair at the ring frequency over 4 |
+| CML /2 /2 | `vco.va` | The phase division by 4 above, in place of the two dividers |
+| Counter /6 /7 /8 | deck | Three XSPICE d_fdiv, one picked by NSEL, 180 ps CK to FB |
+| Interleaved PFD | deck | XSPICE flops and gates: divide-by-2 halves, rising and falling PFDs, OR merge, network with t_d, equal pulse shrink |
+| Pumps and filter | `pump.va` | Main pump into C1, aux pump into VZ with Rz and C2 to VMID, currents by band, preset switches, compliance window |
+| Control logic | `surlock_ctrl_cosim.v` | `rtl/surlock_ctrl.sv` through d_cosim (Verilator, vlnggen), one input and one output vector |
+| Bus master | `sw/` | C bring-up code through a second d_cosim instance |
+
+The detector's pulse shrink, its charge gain and its lock offset are fitted to
+the corner's net charge sweep (`charge_fit`), which the fit must meet within
+10 % of the sweep's span. The sweep is taken as measured in band 8, so the
+fitted gain is relative to that band's main pump current. TRIM is not modelled,
+and the pump currents are those of the trim at which they were fitted.
+
+## Time step
+
+Three bounds keep the edges exact at a coarse step. Each REF edge has a PWL
+point at its threshold crossing. The oscillator halves its step towards each
+output crossing down to 0.2 ps and otherwise takes 50 steps a cycle of its
+divided output. The pump model holds the step to 3 ps while the detector is
+active. The trapezoidal rule lags the quadrature pair by about 0.12 % of its
+frequency at 50 steps a cycle, which the loop takes up as a small VCTRL offset.
+
+## Runs
+
+The following table gives the runs of `benches/behaviour.py` and their CPU time
+with the typical parameters of `tests/typical_loop.py` (one thread).
+
+| Function | Run | Length | CPU (s) |
+|---|---|---|---|
+| `model_charge` | Detector and pumps with FB from a source, -60 to +60 ps | 1.16 us | 0.7 |
+| `step_response` | Fixed band at 2.8 GHz, 200 ps REF step after 3 us | 4 us | 20 |
+| `bringup` | C bring-up from reset at N = 24, 28 and 32, and with REF stopped at 3 us | 3 x 10 us, 6 us | 47 to 60 each, 21 |
+| `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | 20 us | 138 |
+
+`python3 benches/behaviour.py PARAMETERS.json FOLDER [charge step bringup relock]`
+runs them by hand and prints each figure as `name = number`.
