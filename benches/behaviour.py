@@ -34,7 +34,7 @@ PCLK_HZ       = 50e6
 RESET_LOW     = 100e-9       # PRESETN
 LOGIC_DELAY   = 100e-12
 MASTER_DELAY  = 1e-9
-CHARGE_BAND   = 8            # band of the detector bench's charge sweep
+CHARGE_BAND   = 8            # band of the detector bench's charge sweep, unless the parameters give it
 CHARGE_LIMIT  = 0.10         # largest charge error over the sweep, share of its span
 SETTLED_PS    = 30.0
 HOLD_CYCLES   = 50           # reference cycles the error must stay settled
@@ -89,8 +89,12 @@ def charge_fit(phase, charge, current):
     return float(gain[best]), float(reaches[best[0]]), float(offsets[best[1]]), float(residue[best] / span)
 
 
+def charge_band(params):
+    return getattr(params, "charge_band", CHARGE_BAND)
+
+
 def detector_fit(params):
-    gain, reach, offset, miss = charge_fit(params.charge_phase_s, params.charge_c, params.icp_main_a[CHARGE_BAND])
+    gain, reach, offset, miss = charge_fit(params.charge_phase_s, params.charge_c, params.icp_main_a[charge_band(params)])
     if miss > CHARGE_LIMIT:
         raise ModelError(f"the detector model misses the charge sweep by {100 * miss:.1f} % of its span")
     return gain, reach, offset, miss
@@ -127,9 +131,10 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
     through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE).
     Given fb_edges, FB comes from a source instead of the oscillator."""
     gain, reach, offset, _ = detector_fit(params)
-    shrink = params.detector_td_s - reach
-    if shrink < 0:
-        raise ModelError(f"the charge sweep's reach {reach * 1e12:.1f} ps exceeds t_d")
+    # The net charge depends on the reach alone. Where the fitted reach exceeds
+    # t_d, the network's leg takes the reach and the pulses lose no width.
+    leg = max(params.detector_td_s, reach)
+    shrink = leg - reach
     flop = params.detector_delay_s - (3 * GATE_DELAY + GATE_DELAY + shrink + BRIDGE_EDGE / 2 + GATE_DELAY)
     if flop < GATE_DELAY:
         raise ModelError(f"the detector delay {params.detector_delay_s * 1e12:.0f} ps is shorter than the model's gates")
@@ -203,14 +208,14 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               f" rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
               "abothrise [up_rise dn_rise] both_rise reset_and",
               "abothfall [up_fall dn_fall] both_fall reset_and",
-              f".model reset_and d_and(rise_delay={2 * params.detector_td_s + 100e-12:.4e} fall_delay={GATE_DELAY:.3e})",
+              f".model reset_and d_and(rise_delay={2 * leg + 100e-12:.4e} fall_delay={GATE_DELAY:.3e})",
               "aresetrise [both_rise clear] reset_rise gate_or",
               "aresetfall [both_fall clear] reset_fall gate_or",
               "aupmerge [up_rise up_fall] up_merged gate_or",
               "adnmerge [dn_rise dn_fall] dn_merged gate_or",
               "aupleg dn_merged dn_late_n delay_leg",
               "adnleg up_merged up_late_n delay_leg",
-              f".model delay_leg d_inverter(rise_delay={params.detector_td_s:.4e} fall_delay={params.detector_td_s:.4e})",
+              f".model delay_leg d_inverter(rise_delay={leg:.4e} fall_delay={leg:.4e})",
               "aupgate [up_merged dn_late_n] up_wide gate_and",
               "adngate [dn_merged up_late_n] dn_wide gate_and",
               # Each pulse loses the same width through an AND with its own
@@ -481,7 +486,8 @@ def model_charge(params, folder):
         chosen = (reference >= start + 4 * index * period) & (reference < start + 4 * (index + 1) * period)
         feedback[chosen] += phase
     stop = reference[-1] + period / 2
-    text = loop_deck(params, "charge", stop, reference, "static", band=CHARGE_BAND, ratio=STEP_RATIO, fb_edges=feedback)
+    text = loop_deck(params, "charge", stop, reference, "static", band=charge_band(params), ratio=STEP_RATIO,
+                     fb_edges=feedback)
     folder = Path(folder) / "charge"
     _, cpu = simulate(text, folder, "charge")
     print(f"charge_cpu_s = {cpu:.1f}")

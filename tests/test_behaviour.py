@@ -202,11 +202,12 @@ def test_ref_source_breakpoint_at_threshold():
     assert "1.500000e-08" not in text
 
 
-def test_loop_deck_refuses_reach_beyond_td(tmp_path):
+def test_loop_deck_reach_beyond_td():
     params = typical_parameters()
     params.detector_td_s = 20e-12
-    with pytest.raises(behaviour.ModelError):
-        behaviour.loop_deck(params, "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+    text = behaviour.loop_deck(params, "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+    assert "delay_leg d_inverter(rise_delay=3.4000e-11" in text
+    assert "shrink d_buffer(rise_delay=1.0000e-12" in text
 
 
 def test_loop_deck_refuses_short_delay():
@@ -314,3 +315,11 @@ def test_charge_miss_known():
 def test_charge_miss_garbled(model):
     with pytest.raises(MeasureError):
         behaviour.charge_miss(np.array([-2.0, -1.0, 0.0, 1.0, 2.0]), model)
+
+
+def test_detector_fit_uses_sweep_band():
+    params = typical_parameters()
+    gain_8 = behaviour.detector_fit(params)[0]
+    params.charge_band = 2
+    gain_2 = behaviour.detector_fit(params)[0]
+    assert gain_2 / gain_8 == pytest.approx(params.icp_main_a[8] / params.icp_main_a[2], rel=1e-6)
