@@ -323,3 +323,11 @@ def test_detector_fit_uses_sweep_band():
     params.charge_band = 2
     gain_2 = behaviour.detector_fit(params)[0]
     assert gain_2 / gain_8 == pytest.approx(params.icp_main_a[8] / params.icp_main_a[2], rel=1e-6)
+
+
+@pytest.mark.parametrize("corner, band", [("tt", 7), ("ss", 11), ("ff", 3)])
+def test_datasheet_parameters_band(corner, band):
+    from typical_loop import datasheet_parameters
+    params = datasheet_parameters(corner)
+    assert params.band_for(2.8e9) in (band - 1, band)
+    assert behaviour.detector_fit(params)[3] < behaviour.CHARGE_LIMIT
