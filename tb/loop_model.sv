@@ -11,9 +11,9 @@ module loop_model #(
     parameter real FINE_RANGE   = 0.14,
     parameter real ACQUIRE_NS   = 300.0,
     parameter real UPDATE_NS    = 5.0,
-    parameter real LOCK_SPREAD  = 2.0e-4,
-    parameter real OFFSET_PS    = 3.3,
-    parameter int  JITTER_PS    = 20,
+    parameter real PULL_GAIN    = 0.05,
+    parameter real OFFSET_PS    = 0.0,
+    parameter real JITTER       = 1.0e-3,
     parameter real REF_MHZ      = 100.0
 ) (
     output logic       REF,
@@ -31,6 +31,7 @@ module loop_model #(
     real scale        = 1.0;    // band table multiplier
     real ref_ppm      = 0.0;    // reference offset
     bit  ref_running  = 1'b1;
+    bit  fb_running   = 1'b1;   // ring or divider dead when low
     bit  slipping     = 1'b0;   // loop railed just short of the target
     real slip_per_256 = 2.1;    // cycles slipped in 256 reference cycles
 
@@ -80,8 +81,12 @@ module loop_model #(
     // Ring frequency
     // ------------------------------------------------------------------------
 
-    real ring_ghz     = BAND_0_GHZ;
-    bit  phase_locked = 1'b0;
+    // ring_ghz is the integral path, which settles on the target with
+    // ACQUIRE_NS. pull is the proportional path, set from the phase of each
+    // feedback edge against the last REF edge while the loop can pull.
+    real ring_ghz = BAND_0_GHZ;
+    real pull     = 0.0;
+    bit  pulling  = 1'b0;
     real band_now;
     real target;
     real goal;
@@ -93,37 +98,25 @@ module loop_model #(
         in_range = target <= band_now * (1.0 + FINE_RANGE) && target >= band_now * (1.0 - FINE_RANGE);
 
         if (PRESET || !ENABLE) begin
-            phase_locked = 1'b0;
-            ring_ghz     = band_now;
+            ring_ghz = band_now;
+            pulling  = 1'b0;
+        end else if (slipping) begin
+            // A slipping loop sits at its rail from the release on
+            ring_ghz = target * (1.0 - slip_per_256 / 256.0);
+            pulling  = 1'b0;
         end else begin
-            if (slipping)
-                phase_locked = 1'b0;
-
-            if (slipping)
-                goal = target * (1.0 - slip_per_256 / 256.0);
-            else if (in_range)
+            if (in_range)
                 goal = target;
             else if (target > band_now)
                 goal = band_now * (1.0 + FINE_RANGE);
             else
                 goal = band_now * (1.0 - FINE_RANGE);
-
-            // A slipping loop sits at its rail from the release on
-            if (slipping)
-                ring_ghz = goal;
-            else
-                ring_ghz = ring_ghz + (goal - ring_ghz) * UPDATE_NS / ACQUIRE_NS;
-
-            if (!slipping && in_range && ring_ghz > target * (1.0 - LOCK_SPREAD)
-                && ring_ghz < target * (1.0 + LOCK_SPREAD) && ref_running)
-                phase_locked = 1'b1;
+            ring_ghz = ring_ghz + (goal - ring_ghz) * UPDATE_NS / ACQUIRE_NS;
+            pulling  = in_range && $realtime - last_ref_ns < 2.0 * ref_period_ns();
         end
 
-        // Without reference edges the ring runs free at its last frequency
-        if ($realtime - last_ref_ns > 2.0 * ref_period_ns())
-            phase_locked = 1'b0;
-        if (phase_locked)
-            ring_ghz = target;
+        if (!pulling)
+            pull = 0.0;
 
         #(UPDATE_NS);
     end
@@ -133,27 +126,25 @@ module loop_model #(
     // ------------------------------------------------------------------------
 
     int  seed = 7;
-    real edge_ps;
+    real half_ns;
+    real phase_ns;
 
     initial FB = 1'b0;
 
+    // Each half period carries a little random jitter, so in lock the
+    // feedback edges wander either side of REF and meet the window marks
+    // from both sides.
     always begin
-        #(0.5 * divide_ratio(NSEL) / ring_ghz);
-        if (!phase_locked)
+        half_ns = 0.5 * divide_ratio(NSEL) / (ring_ghz * (1.0 + pull))
+                * (1.0 + JITTER * $dist_uniform(seed, -1000, 1000) * 1.0e-3);
+        #(half_ns);
+        if (fb_running)
             FB = ~FB;
-    end
-
-    // In lock the feedback edge sits a few ps either side of the next REF
-    // edge, so the window marks meet it from both sides. Each edge is
-    // scheduled a period ahead because a delay cannot be negative.
-    real edge_ns;
-
-    always @(posedge REF) begin
-        if (phase_locked) begin
-            edge_ps = OFFSET_PS + $dist_uniform(seed, -JITTER_PS, JITTER_PS);
-            edge_ns = ref_period_ns() + edge_ps * 1.0e-3;
-            FB <= #(edge_ns) 1'b1;
-            FB <= #(edge_ns + ref_period_ns() / 2.0) 1'b0;
+        if (FB && pulling) begin
+            phase_ns = $realtime - last_ref_ns - OFFSET_PS * 1.0e-3;
+            if (phase_ns > ref_period_ns() / 2.0)
+                phase_ns = phase_ns - ref_period_ns();
+            pull = PULL_GAIN * phase_ns / ref_period_ns();
         end
     end
 

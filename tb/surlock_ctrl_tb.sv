@@ -152,6 +152,7 @@ module surlock_ctrl_tb;
         model.scale        = 1.0;
         model.ref_ppm      = 0.0;
         model.ref_running  = 1'b1;
+        model.fb_running   = 1'b1;
         model.slipping     = 1'b0;
         model.slip_per_256 = 2.1;
         #100;
@@ -329,6 +330,17 @@ module surlock_ctrl_tb;
         apb_read(STATUS, status);
         check(!status[LOCKED] && lock_rises == rises, "locked outside every band");
         end_case($sformatf("band %0d  count %0d", BAND, data));
+
+        // Feedback dead from reset on
+        start_case("feedback_stopped");
+        reset_all(50.0);
+        model.fb_running = 1'b0;
+        calibrate(2'd1, 20.0, status, lock_us);
+        apb_read(COUNT, data);
+        check(status[CAL_DONE] && status[CAL_FAIL], "CAL_FAIL not set without feedback");
+        check(data === 16'h0000 && BAND === 4'd15, "search without feedback not at band 15, count 0");
+        check(lock_us < 6.0, $sformatf("search without feedback took %0.2f us", lock_us));
+        end_case($sformatf("band %0d  count %0d  CAL_FAIL after %0.2f us", BAND, data, lock_us));
 
         // Target just below a band's frequency
         start_case("just_below_band");

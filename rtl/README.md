@@ -1,5 +1,138 @@
-# rtl
+<!-- ========================================================================
+     README.md   Control logic of surlock
+     ======================================================================== -->
 
-Synthesisable SystemVerilog of the control logic and its register block.
-Not written yet. Its rows are open in `signoff/pending` (logic_bench,
-logic_cases, logic_reset).
+# Control logic
+
+The control logic runs the band search, releases the loop, detects lock and
+its loss, watches the reference, and holds the register block. It has three
+clock domains. The sequencer runs on REF, the feedback counter on FB, and
+the APB register block with the reference watchdog on PCLK, so the bus keeps
+answering when REF stops. The top module is `surlock_ctrl` in
+`surlock_ctrl.sv`, and every file here is synthesisable SystemVerilog with a
+`timescale` of 1 ns / 1 ps.
+
+| File | Contents |
+|---|---|
+| `surlock_ctrl.sv` | Top level, reset synchronisers and crossings |
+| `surlock_regs.sv` | APB registers, status masking, reference watchdog (PCLK) |
+| `surlock_search.sv` | Sequencer, band search, lock detection (REF) |
+| `surlock_fbcount.sv` | Feedback edge counter (FB) |
+| `surlock_handshake.sv` | Toggle handshake for a word between two clocks |
+| `surlock_sync.sv` | Two-flop synchroniser, also used as reset synchroniser |
+
+## 1. Ports
+
+The ports of `surlock_ctrl` are listed in the following table.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| REF | input | 1 | 100 MHz reference, clock of the sequencer |
+| FB | input | 1 | Feedback from the counter, 100 MHz in lock and up to 214 MHz during the search |
+| PCLK | input | 1 | Bus clock, 25 to 100 MHz, independent of REF |
+| PRESETN | input | 1 | Bus reset, active low, asynchronous; resets the REF and FB domains through reset synchronisers |
+| PSEL, PENABLE, PWRITE | input | 1 | APB control |
+| PADDR | input | 4 | Word address |
+| PWDATA | input | 16 | Write data |
+| PRDATA | output | 16 | Read data, 0 outside a read |
+| PREADY | output | 1 | Always 1 |
+| PSLVERR | output | 1 | Error response for a write of NSEL = 3 to DIVIDE and for any access to addresses 6 to 15 |
+| LOCK | output | 1 | Equal to STATUS.LOCKED |
+| ENABLE | output | 1 | Loop running: PFD flops out of reset, preset switches open |
+| PRESET | output | 1 | Complement of ENABLE, from its own flop on the same edge |
+| BAND | output | 4 | Band code to the ring, 8 after reset |
+| NSEL | output | 2 | 0 for /24, 1 for /28, 2 for /32; loaded only while ENABLE is low |
+| TRIM | output | 3 | Pump trim, 3'b100 after reset; loaded only while ENABLE is low |
+
+## 2. Registers
+
+The registers are described in the following table. Addresses are word
+addresses, and bits not listed read 0.
+
+| Address | Register | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 ENABLE | R/W | 0 | Loop enable |
+| | | 1 CAL | W1, R | 0 | A write of 1 starts the band search; reads 1 until the search has released the loop |
+| | | 2 MANUAL | R/W | 0 | Use the written BAND, no search |
+| 1 | DIVIDE | 1:0 NSEL | R/W | 0 | 3 is refused with PSLVERR and leaves the register unchanged |
+| 2 | BAND | 3:0 | R/W | 8 | Written band for manual mode; reads the band in use |
+| 3 | TRIM | 2:0 PUMP_TRIM | R/W | 4 | Pump trim |
+| 4 | STATUS | 0 LOCKED | R | 0 | Locked |
+| | | 1 CAL_DONE | R | 0 | The last CAL has released the loop |
+| | | 2 CAL_FAIL | R | 0 | The last CAL failed |
+| | | 3 LOST | R/W1C | 0 | Lock was lost since the last clear or CAL |
+| | | 4 REF_LOST | R/W1C | 0 | The reference stopped; set again while it stays stopped |
+| 5 | COUNT | 7:0 | R | 0 | Feedback count of the band chosen by the last search |
+
+## 3. Sequence
+
+After reset the loop is disabled. PRESET is high, ENABLE low and BAND is 8.
+A write of CAL with ENABLE set starts the band search. The search sets bit 3,
+lets the ring settle for 20 REF cycles, counts FB edges over W = 64 REF cycles
+and keeps the bit when the count is below W, then does the same for bits 2, 1
+and 0. Band b + 1 has then been counted as the lowest code refused, unless b
+is 15, and the band whose count lies nearer W is chosen. Only when every code
+was refused is band 0 counted in a fifth step. The search takes four steps of
+about 91 REF cycles (3.6 us). PRESET falls and ENABLE rises on the same REF
+edge when the search ends. ENABLE set without CAL, and CAL in manual mode,
+release the loop after 20 REF cycles of preset with the band in use.
+
+While the loop runs, FB is counted over consecutive windows of W REF cycles.
+LOCKED is set when four consecutive windows sum to 4W ± 1 and cleared, with
+LOST set, when a sum of four leaves 4W ± 2. The windows follow each other with
+no gap, so the sum of four is exact to one count, and a loop that slips twice
+or more in 256 REF cycles never reads as locked. CAL_FAIL is set when the
+chosen band's count differs from W by more than half the largest band step plus
+two counts, or when a search is not followed by lock within 256 windows. A
+count that does not arrive within 32 REF cycles of its window (FB stopped)
+reads as 0.
+
+The watchdog in the PCLK domain synchronises a flop that REF toggles on every
+eighth edge, and sets REF_LOST when that level has not changed for 64 PCLK
+cycles. REF_LOST clears LOCKED and the LOCK pin. A write of CAL clears LOCKED,
+CAL_DONE, CAL_FAIL, LOST and REF_LOST at once, restarts the watchdog, and masks
+the REF-domain status until the REF domain echoes that request. A CAL written
+while the previous one is still unechoed joins it. A write of DIVIDE clears
+LOCKED and the LOCK pin on the PCLK edge that takes it, and LOCKED stays clear
+until the REF domain has dropped its own lock. NSEL and TRIM reach the pins
+only while ENABLE is low, one REF cycle after it fell.
+
+## 4. Clock-domain crossings
+
+Every crossing uses one of the two modules `surlock_sync` and
+`surlock_handshake`, as listed in the following table.
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| PRESETN release | PRESETN | REF, FB | Reset synchroniser (`surlock_sync`, d tied high) |
+| Settings word (CAL identifier, ENABLE, MANUAL, BAND, NSEL, TRIM) | PCLK | REF | Toggle handshake, resent whenever idle |
+| Status word (echoed CAL identifier, search running, CAL_DONE, CAL_FAIL, locked, loss toggle, band, count) | REF | PCLK | Toggle handshake, resent whenever idle |
+| Window mark | REF | FB | Two-flop synchroniser of a toggle |
+| Window count | FB | REF | Toggle handshake started by each mark |
+| Watchdog toggle | REF | PCLK | Two-flop synchroniser |
+
+The words cross whole, so the PCLK domain never sees a status made of two
+moments. The echoed CAL identifier travels inside the status word, which is
+what lets a poll right after CAL see only the new search.
+
+## 5. Parameters
+
+The parameters of `surlock_search` and `surlock_regs` are given in the
+following table.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| WINDOW | 64 | W, REF cycles of one count |
+| SETTLE | 20 | REF cycles of settling before each count (0.2 us) |
+| BAND_STEP | 5 | Largest band step in counts, 7.4 % of W rounded up |
+| LOCK_WINDOWS | 256 | Windows after a search within which lock must come |
+| WAIT_LIMIT | 32 | REF cycles to wait for a window count |
+| COUNT_BITS | 8 | Counter width, saturating at 255 |
+| WATCHDOG_LIMIT | 64 | PCLK cycles without a reference toggle before REF_LOST |
+
+## 6. Size
+
+A plain Yosys synthesis (read_slang, synth, dfflegalize to reset flops,
+abc) on the typical 1.2 V standard-cell Liberty of the PDK gives 1025 cells,
+243 of them flip-flops, and 20,250 um² of cell area. This is not the result of
+the OpenROAD flow.
