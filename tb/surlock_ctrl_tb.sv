@@ -288,6 +288,12 @@ module surlock_ctrl_tb;
         end
         repeat (20) @(posedge REF);
         check(NSEL === 2'd2 && TRIM === 3'd7, "NSEL or TRIM not applied while the loop is disabled");
+        apb_write(CTRL, 16'h0002);
+        repeat (40) @(posedge REF);
+        apb_read(CTRL, data);
+        check(data === 16'h0000, "CAL without ENABLE still pending");
+        apb_read(STATUS, data);
+        check(data === 16'h0000 && ENABLE === 1'b0 && PRESET === 1'b1, "CAL without ENABLE ran");
         end_case("");
 
         // Lock at each ratio
@@ -491,6 +497,12 @@ module surlock_ctrl_tb;
             start = $realtime;
             apb_read(CTRL, data);
             check(data[1], "CAL not read back after the write");
+            fork
+                begin
+                    #1000;
+                    check(ENABLE === 1'b0 && PRESET === 1'b1, "loop not held in preset during the search");
+                end
+            join_none
             do begin
                 apb_read(STATUS, status);
                 check(!status[LOCKED], "old LOCKED seen after CAL");

@@ -43,7 +43,7 @@ The following table lists the cases.
 
 | Case | What is checked |
 |---|---|
-| registers | Reset values of pins and registers, bit masks, DIVIDE = 3 refused, every unmapped address refused, NSEL and TRIM applied while disabled |
+| registers | Reset values of pins and registers, bit masks, DIVIDE = 3 refused, every unmapped address refused, NSEL and TRIM applied while disabled, CAL without ENABLE starts nothing |
 | lock_n24, lock_n28, lock_n32 | Search and lock at each ratio: CAL_DONE, no CAL_FAIL, nearest band, COUNT within the bound, LOCK, ENABLE, PRESET, NSEL |
 | relock_2g4_3g2 | From lock at 2.4 GHz, DIVIDE and CAL to 3.2 GHz, lock within 10 us of the CAL write |
 | outside_every_band | Band table at 0.6: CAL_FAIL from the count, band 15, never locked |
@@ -56,7 +56,7 @@ The following table lists the cases.
 | loss_of_lock | Loop slipping 6 cycles in 256 after lock: LOST set, LOCKED and LOCK cleared, LOST cleared by writing 1 |
 | reference_loss | REF stopped between the setup and access phases of a STATUS read: the read completes, LOCK falls within 68 PCLK cycles, REF_LOST set, the bus answers, CAL clears REF_LOST and it sets again, lock after REF returns |
 | watchdog_pclk25, _pclk50, _pclk100 | PCLK at 25, 50 and 100 MHz, REF +200, -200 and +200 ppm, 100,000 REF cycles in lock: no REF_LOST, no LOST, LOCK never falls |
-| poll_after_cal_pclk25, _pclk100 | CAL written while locked and STATUS read back to back: LOCKED, LOST and CAL_FAIL never seen, CAL_DONE not seen in the first 3 us |
+| poll_after_cal_pclk25, _pclk100 | CAL written while locked and STATUS read back to back: LOCKED, LOST and CAL_FAIL never seen, CAL_DONE not seen in the first 3 us, PRESET high and ENABLE low 1 us after the write |
 | divide_while_locked | DIVIDE written while locked at 25 MHz PCLK: LOCK low 1 ps after the write's edge and at the next REF edge, NSEL held while ENABLE is high, lock at the new ratio after CAL |
 
 Throughout every case the bench also checks on each REF edge that PRESET is
