@@ -253,7 +253,7 @@ module surlock_ctrl_tb;
     real         lock_us;
     real         waited_us;
     real         start;
-    real         target;
+    real         cycles;
     int          rises;
     int          falls;
     real         watchdog_mhz [3] = '{25.0, 50.0, 100.0};
@@ -450,9 +450,9 @@ module surlock_ctrl_tb;
             #(80 * 1000.0 / pclk_mhz);
         join_any
         disable fork;
-        waited_us = ($realtime - start) * pclk_mhz / 1000.0;
+        cycles = ($realtime - start) * pclk_mhz / 1000.0;
         check(LOCK === 1'b0, "LOCK still high 80 PCLK cycles after the loss");
-        check(waited_us <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", waited_us));
+        check(cycles <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", cycles));
         apb_read(STATUS, status);
         check(status[REF_LOST] && !status[LOCKED], "REF_LOST not set");
         for (int a = 0; a < 6; a++)
@@ -470,7 +470,7 @@ module surlock_ctrl_tb;
         apb_write(STATUS, 16'h0010);
         poll(LOCKED, 20.0, status, lock_us);
         check(status[LOCKED] && !status[REF_LOST] && LOCK === 1'b1, "no lock after REF returned");
-        end_case($sformatf("flagged after %0.1f PCLK cycles", waited_us));
+        end_case($sformatf("flagged after %0.1f PCLK cycles", cycles));
 
         // Watchdog at three bus clocks, REF 200 ppm off
         foreach (watchdog_mhz[i]) begin
