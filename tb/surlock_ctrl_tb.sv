@@ -152,6 +152,7 @@ module surlock_ctrl_tb;
         model.scale        = 1.0;
         model.ref_ppm      = 0.0;
         model.ref_running  = 1'b1;
+        model.fb_running   = 1'b1;
         model.slipping     = 1'b0;
         model.slip_per_256 = 2.1;
         #100;
@@ -252,7 +253,7 @@ module surlock_ctrl_tb;
     real         lock_us;
     real         waited_us;
     real         start;
-    real         target;
+    real         cycles;
     int          rises;
     int          falls;
     real         watchdog_mhz [3] = '{25.0, 50.0, 100.0};
@@ -287,6 +288,12 @@ module surlock_ctrl_tb;
         end
         repeat (20) @(posedge REF);
         check(NSEL === 2'd2 && TRIM === 3'd7, "NSEL or TRIM not applied while the loop is disabled");
+        apb_write(CTRL, 16'h0002);
+        repeat (40) @(posedge REF);
+        apb_read(CTRL, data);
+        check(data === 16'h0000, "CAL without ENABLE still pending");
+        apb_read(STATUS, data);
+        check(data === 16'h0000 && ENABLE === 1'b0 && PRESET === 1'b1, "CAL without ENABLE ran");
         end_case("");
 
         // Lock at each ratio
@@ -329,6 +336,17 @@ module surlock_ctrl_tb;
         apb_read(STATUS, status);
         check(!status[LOCKED] && lock_rises == rises, "locked outside every band");
         end_case($sformatf("band %0d  count %0d", BAND, data));
+
+        // Feedback dead from reset on
+        start_case("feedback_stopped");
+        reset_all(50.0);
+        model.fb_running = 1'b0;
+        calibrate(2'd1, 20.0, status, lock_us);
+        apb_read(COUNT, data);
+        check(status[CAL_DONE] && status[CAL_FAIL], "CAL_FAIL not set without feedback");
+        check(data === 16'h0000 && BAND === 4'd15, "search without feedback not at band 15, count 0");
+        check(lock_us < 6.0, $sformatf("search without feedback took %0.2f us", lock_us));
+        end_case($sformatf("band %0d  count %0d  CAL_FAIL after %0.2f us", BAND, data, lock_us));
 
         // Target just below a band's frequency
         start_case("just_below_band");
@@ -432,9 +450,9 @@ module surlock_ctrl_tb;
             #(80 * 1000.0 / pclk_mhz);
         join_any
         disable fork;
-        waited_us = ($realtime - start) * pclk_mhz / 1000.0;
+        cycles = ($realtime - start) * pclk_mhz / 1000.0;
         check(LOCK === 1'b0, "LOCK still high 80 PCLK cycles after the loss");
-        check(waited_us <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", waited_us));
+        check(cycles <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", cycles));
         apb_read(STATUS, status);
         check(status[REF_LOST] && !status[LOCKED], "REF_LOST not set");
         for (int a = 0; a < 6; a++)
@@ -452,7 +470,7 @@ module surlock_ctrl_tb;
         apb_write(STATUS, 16'h0010);
         poll(LOCKED, 20.0, status, lock_us);
         check(status[LOCKED] && !status[REF_LOST] && LOCK === 1'b1, "no lock after REF returned");
-        end_case($sformatf("flagged after %0.1f PCLK cycles", waited_us));
+        end_case($sformatf("flagged after %0.1f PCLK cycles", cycles));
 
         // Watchdog at three bus clocks, REF 200 ppm off
         foreach (watchdog_mhz[i]) begin
@@ -479,6 +497,12 @@ module surlock_ctrl_tb;
             start = $realtime;
             apb_read(CTRL, data);
             check(data[1], "CAL not read back after the write");
+            fork
+                begin
+                    #1000;
+                    check(ENABLE === 1'b0 && PRESET === 1'b1, "loop not held in preset during the search");
+                end
+            join_none
             do begin
                 apb_read(STATUS, status);
                 check(!status[LOCKED], "old LOCKED seen after CAL");
