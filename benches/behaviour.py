@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import MeasureError, edge_offsets, read_table                    # noqa: E402
-from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402,F401
+from measure import MeasureError, edge_offsets, read_table           # noqa: E402
+from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402
 
 OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
 LOGIC         = ROOT / "build/cosim/surlock_ctrl_cosim.so"
