@@ -427,6 +427,51 @@ A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
 
 
+9. Control logic
+================
+
+9.1 Feedback edges lost in the loop model
+-----------------------------------------
+
+The first logic bench never locked. Its loop model drove FB in lock from each
+REF edge with a delay of a few ps either way. Icarus turns a negative delay
+into a very long one, so every edge due before its REF edge never came and
+most windows counted 35 to 49 edges. The model then scheduled each feedback
+edge one reference period ahead, a drive that note 9.3 later replaced.
+
+9.2 Slipping loop read as locked
+--------------------------------
+
+The slipping-loop case saw LOCKED. The model released the slipping loop at its
+band frequency and let it settle towards the rail, so the first four windows
+slipped only 1.6 cycles in all and summed to 255, inside 4W ± 1. A loop whose
+control voltage has railed slips at its full rate from the release, so the
+model now puts a slipping loop on its rail at once. The loss-of-lock case
+missed LOST for a related reason: the model stayed phase-locked when slipping
+was switched on. It now leaves lock, and that case slips six cycles in 256,
+because 2.1 cycles keeps the sum mostly at 254, inside the loss bound of
+4W ± 2.
+
+9.3 Phase snap at lock in the loop model
+----------------------------------------
+
+In the watchdog case at 50 MHz PCLK the logic set LOCKED and then LOST. The
+model locked by moving FB onto REF in one step, which dropped two or three
+feedback edges in the window where it happened. The model now pulls the
+phase with a proportional path on each feedback edge, as a loop does, and the
+sums of four windows in lock stay within 255 to 257.
+
+9.4 Bench run time
+------------------
+
+The first complete bench took 217 s of CPU against its budget of 2 minutes.
+The monitor on every REF edge called the check task, with its string argument,
+even when nothing failed. It now calls the task only on a miss, and the bench
+takes about 35 s.
+
+10. Behavioural model
+=====================
+
 10.1 Edges on the time step grid
 --------------------------------
 
@@ -480,48 +525,3 @@ the trapezoidal rule took a part of each pulse that depended on where the
 steps fell. A third bridge output is high while the detector is active, from
 the first merged UP or DN edge to the reset, and the pump model holds the step
 to 3 ps while it is high. The sweep then agrees within 2.4 % of its span.
-=======
-9. Control logic
-================
-
-9.1 Feedback edges lost in the loop model
------------------------------------------
-
-The first logic bench never locked. Its loop model drove FB in lock from each
-REF edge with a delay of a few ps either way. Icarus turns a negative delay
-into a very long one, so every edge due before its REF edge never came and
-most windows counted 35 to 49 edges. The model then scheduled each feedback
-edge one reference period ahead, a drive that note 9.3 later replaced.
-
-9.2 Slipping loop read as locked
---------------------------------
-
-The slipping-loop case saw LOCKED. The model released the slipping loop at its
-band frequency and let it settle towards the rail, so the first four windows
-slipped only 1.6 cycles in all and summed to 255, inside 4W ± 1. A loop whose
-control voltage has railed slips at its full rate from the release, so the
-model now puts a slipping loop on its rail at once. The loss-of-lock case
-missed LOST for a related reason: the model stayed phase-locked when slipping
-was switched on. It now leaves lock, and that case slips six cycles in 256,
-because 2.1 cycles keeps the sum mostly at 254, inside the loss bound of
-4W ± 2.
-
-9.3 Phase snap at lock in the loop model
-----------------------------------------
-
-In the watchdog case at 50 MHz PCLK the logic set LOCKED and then LOST. The
-model locked by moving FB onto REF in one step, which dropped two or three
-feedback edges in the window where it happened. The model now pulls the
-phase with a proportional path on each feedback edge, as a loop does, and the
-sums of four windows in lock stay within 255 to 257.
-
-9.4 Bench run time
-------------------
-
-The first complete bench took 217 s of CPU against its budget of 2 minutes.
-The monitor on every REF edge called the check task, with its string argument,
-even when nothing failed. It now calls the task only on a miss, and the bench
-takes about 35 s.
-
-10. Behavioural model
-==============
