@@ -49,7 +49,7 @@ NOREF_STOP = 3e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|cannot open|"
-                    r"d_cosim failed|no entry function|singular matrix|mismatched|master: ", re.I | re.M)
+                    r"d_cosim failed|no entry function|singular matrix|mismatched|\bwarning\b|master: ", re.I | re.M)
 
 
 class ModelError(RuntimeError):
@@ -451,6 +451,7 @@ def bringup(params, folder):
         print("noref_returned = 0")
         return reached, 0
     print(f"noref_code = {results[0][1]}")
+    print(f"noref_us = {(results[0][2] - NOREF_STOP) * 1e6:.3f}")
     return reached, int(results[0][1] == codes["ERR_REF"])
 
 
@@ -553,6 +554,18 @@ def loop_equations(params, band, ratio, cycles, step=STEP_S, linear=True):
     return np.array(offsets)
 
 
+def step_check(params, offsets):
+    """Largest difference of a step run's offsets from the sampled equations
+    with the fitted detector curve, and from those with its small-signal gain."""
+    offsets = np.asarray(offsets, float)
+    if offsets.size < 10 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("a step check needs ten finite offsets or more")
+    band = params.band_for(STEP_RATIO * REFERENCE_HZ)
+    sampled = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=False)
+    linear = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=True)
+    return float(np.max(np.abs(offsets - sampled))), float(np.max(np.abs(offsets - linear)))
+
+
 # ----------------------------------------------------------------------------
 # Hand runs
 # ----------------------------------------------------------------------------
@@ -575,11 +588,10 @@ def main():
         reference, offsets = step_response(params, arguments.folder)
         for cycle, (time, offset) in enumerate(zip(reference, offsets)):
             print(f"step_cycle{cycle} = {offset * 1e12:.2f}")
-        sampled = loop_equations(params, band, STEP_RATIO, offsets.size, linear=False)
-        linear = loop_equations(params, band, STEP_RATIO, offsets.size, linear=True)
+        sampled, linear = step_check(params, offsets)
         print(f"step_undershoot_ps = {-1e12 * offsets.min():.2f}")
-        print(f"step_equations_miss_ps = {1e12 * np.max(np.abs(offsets - sampled)):.2f}")
-        print(f"step_linear_miss_ps = {1e12 * np.max(np.abs(offsets - linear)):.2f}")
+        print(f"step_equations_miss_ps = {1e12 * sampled:.2f}")
+        print(f"step_linear_miss_ps = {1e12 * linear:.2f}")
     if "bringup" in arguments.runs:
         reached, reported = bringup(params, arguments.folder)
         print(f"bringup_ratios = {reached}")

@@ -331,3 +331,19 @@ def test_datasheet_parameters_band(corner, band):
     params = datasheet_parameters(corner)
     assert params.band_for(2.8e9) in (band - 1, band)
     assert behaviour.detector_fit(params)[3] < behaviour.CHARGE_LIMIT
+
+
+def test_step_check_known():
+    params = typical_parameters()
+    offsets = behaviour.loop_equations(params, 7, 28, 40, linear=False)
+    sampled, linear = behaviour.step_check(params, offsets)
+    assert sampled < 1e-15 and linear > 20e-12
+    shifted = offsets.copy()
+    shifted[12] += 5e-12
+    assert behaviour.step_check(params, shifted)[0] == pytest.approx(5e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(5), np.full(20, np.nan)])
+def test_step_check_garbled(offsets):
+    with pytest.raises(MeasureError):
+        behaviour.step_check(typical_parameters(), offsets)
