@@ -238,7 +238,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               f".model pumps surlock_pump {table_parameters('im', params.icp_main_a)}",
               f"+ {table_parameters('ia', params.icp_aux_a)}",
               f"+ gain={gain:.6f} c1={params.c1_f:.6e} c2={params.c2_f:.6e} rz={params.rz_ohm:.6e} vmid={params.vmid}",
-              f"+ low={params.window_low_v} high={high} vth={{vdd / 2}}",
+              f"+ low={params.window_low_v} high={{vcc - {params.vcc - high:.4f}}} vth={{vdd / 2}}",
               "acontrols [preset band0 band1 band2 band3] [presetv b0 b1 b2 b3] control_bridge",
               f".model control_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})",
               ""]

@@ -1,3 +1,7 @@
+<!-- ========================================================================
+     README.md   Behavioural loop model of surlock
+     ======================================================================== -->
+
 # model
 
 Behavioural loop of surlock in ngspice, run by `benches/behaviour.py` with a

@@ -1,3 +1,7 @@
+<!-- ========================================================================
+     README.md   Bring-up code of surlock
+     ======================================================================== -->
+
 # sw
 
 C bring-up code of surlock and the d_cosim shim that runs it as the APB master
