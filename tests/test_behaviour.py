@@ -347,3 +347,63 @@ def test_step_check_known():
 def test_step_check_garbled(offsets):
     with pytest.raises(MeasureError):
         behaviour.step_check(typical_parameters(), offsets)
+
+
+# ----------------------------------------------------------------------------
+# Bus master shim against an APB slave
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def apb_slave(tmp_path_factory):
+    compiler = shutil.which("cc") or shutil.which("gcc")
+    simulator = shutil.which("ngspice")
+    if compiler is None or simulator is None:
+        pytest.fail("no C compiler or no ngspice")
+    include = Path(simulator).resolve().parents[1] / "share/ngspice/scripts/src"
+    if not (include / "ngspice/cosim.h").is_file():
+        pytest.fail(f"no cosim.h under {include}")
+    program = tmp_path_factory.mktemp("apb") / "apb_slave"
+    subprocess.run([compiler, "-std=c11", "-O2", "-Wall", "-Werror", f"-I{include}", f"-I{ROOT / 'sw'}",
+                    str(ROOT / "sw/bringup.c"), str(ROOT / "sw/cosim_master.c"), str(ROOT / "tests/cases/apb_slave.c"),
+                    "-o", str(program)], check=True)
+    return program
+
+
+def slave_run(program, ratio, lock_after, waits, refused=99, cycles=400):
+    done = subprocess.run([str(program), str(ratio), str(lock_after), str(waits), str(refused), str(cycles)],
+                          capture_output=True, text=True, check=True)
+    lines = done.stdout.splitlines()
+    accesses = [tuple(map(int, line.split()[1:])) for line in lines if line.startswith("access")]
+    setups = [tuple(map(int, line.split()[1:])) for line in lines if line.startswith("setup")]
+    _, results = behaviour.master_reports(done.stdout)
+    cycles_run = int(next(line for line in lines if line.startswith("cycles")).split()[1])
+    return accesses, setups, results, cycles_run
+
+
+def test_master_brings_up(apb_slave):
+    accesses, setups, results, _ = slave_run(apb_slave, 32, 3, 0)
+    assert accesses[:2] == [(1, 1, 2, 0), (1, 0, 3, 0)]
+    assert [access[:2] for access in accesses[2:]] == [(0, 4)] * 4
+    assert results[0][:2] == (32, behaviour.error_codes()["OK"])
+    assert len(setups) == len(accesses)
+
+
+def test_master_wait_states(apb_slave):
+    _, _, fast, fast_cycles = slave_run(apb_slave, 28, 3, 0)
+    _, _, slow, slow_cycles = slave_run(apb_slave, 28, 3, 2)
+    assert fast[0][1] == slow[0][1] == 0
+    assert slow_cycles - fast_cycles == 2 * 6
+
+
+def test_master_error_response(apb_slave):
+    accesses, _, results, _ = slave_run(apb_slave, 24, 3, 0, refused=1)
+    assert accesses == [(1, 1, 0, 1)]
+    assert results[0][1] == behaviour.error_codes()["ERR_BUS"]
+
+
+def test_master_keeps_polling(apb_slave):
+    accesses, _, results, cycles = slave_run(apb_slave, 28, 10**6, 0, cycles=300)
+    assert results == [] and cycles == 300
+    assert len(accesses) > 100
+    assert "bringup unfinished" in subprocess.run([str(apb_slave), "28", str(10**6), "0", "99", "50"],
+                                                  capture_output=True, text=True, check=True).stdout
