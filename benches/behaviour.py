@@ -44,7 +44,8 @@ STEP_RELEASE  = 0.1e-6
 STEP_AT       = 3e-6
 STEP_CYCLES   = 100
 
-RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0}
+RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0, "reach": 6.0}
+REACH_SHARE = 0.7            # band frequencies scaled so that 3.2 GHz lies above the top band
 NOREF_STOP = 3e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -455,6 +456,24 @@ def bringup(params, folder):
     return reached, int(results[0][1] == codes["ERR_REF"])
 
 
+def out_of_reach(params, folder):
+    """Bring-up at N = 32 with every band frequency scaled by REACH_SHARE, so
+    that 3.2 GHz lies beyond the top band. Returns 1 when the bring-up code
+    returns its CAL_FAIL error."""
+    scaled = LoopParameters(**{**vars(params), "band_hz": [REACH_SHARE * hz for hz in params.band_hz]})
+    if scaled.band_hz[-1] + scaled.kvco_hz_per_v[-1] * (scaled.window_high_v - scaled.vmid) >= 32 * REFERENCE_HZ:
+        raise ModelError("the scaled top band still reaches 3.2 GHz")
+    _, log, _ = run_logic(scaled, folder, "reach", ["32"], RUN_US["reach"] * 1e-6)
+    _, results = master_reports(log)
+    if len(results) > 1:
+        raise ModelError(f"bring-up out of reach reported {results}")
+    if not results:
+        print("reach_returned = 0")
+        return 0
+    print(f"reach_code = {results[0][1]}")
+    return int(results[0][1] == error_codes()["ERR_CAL"])
+
+
 def step_response(params, folder):
     """Reference edge times and FB minus REF offsets after a 200 ps step at
     2.8 GHz (REF moves 200 ps earlier, so FB lags first)."""
@@ -576,7 +595,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run the behavioural loop on a parameter file")
     parser.add_argument("parameters", help="LoopParameters as JSON")
     parser.add_argument("folder", help="run folder")
-    parser.add_argument("runs", nargs="*", default=["charge", "step", "bringup", "relock"])
+    parser.add_argument("runs", nargs="*", default=["charge", "step", "bringup", "reach", "relock"])
     arguments = parser.parse_args()
     params = LoopParameters.load(arguments.parameters)
 
@@ -596,6 +615,8 @@ def main():
         reached, reported = bringup(params, arguments.folder)
         print(f"bringup_ratios = {reached}")
         print(f"noref_reported = {reported}")
+    if "reach" in arguments.runs:
+        print(f"reach_reported = {out_of_reach(params, arguments.folder)}")
     if "relock" in arguments.runs:
         print(f"relock_us = {relock_us(params, arguments.folder):.3f}")
 

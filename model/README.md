@@ -47,6 +47,8 @@ with the typical parameters of `tests/typical_loop.py` (one thread).
 | `step_response` | Fixed band at 2.8 GHz, 200 ps REF step after 3 us | 4 us | 20 |
 | `bringup` | C bring-up from reset at N = 24, 28 and 32, and with REF stopped at 3 us | 3 x 10 us, 6 us | 47 to 60 each, 21 |
 | `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | 20 us | 138 |
+| `out_of_reach` | Bring-up at N = 32 with every band at 0.7 of its frequency, CAL_FAIL expected | 6 us | 47 at 8 us |
 
-`python3 benches/behaviour.py PARAMETERS.json FOLDER [charge step bringup relock]`
-runs them by hand and prints each figure as `name = number`.
+`python3 benches/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock]`
+runs them by hand (`reach` runs `out_of_reach`) and prints each figure as
+`name = number`.
