@@ -40,7 +40,7 @@ struct master {
     int             error;
 };
 
-/* d_cosim loads one instance of this library per run */
+/* the instance whose bring-up code is running */
 static struct master *bus;
 
 /* ----------------------------------------------------------------------------
@@ -129,8 +129,10 @@ static void program(void)
 
 static void resume(struct master *m)
 {
-    if (!m->finished)
-        swapcontext(&m->simulator, &m->program);
+    if (m->finished)
+        return;
+    bus = m;
+    swapcontext(&m->simulator, &m->program);
 }
 
 /* ----------------------------------------------------------------------------
@@ -205,7 +207,8 @@ static void cleanup(struct co_info *info)
     fflush(stdout);
     free(m->stack);
     free(m);
-    bus = NULL;
+    if (bus == m)
+        bus = NULL;
 }
 
 void Cosim_setup(struct co_info *info)
@@ -217,7 +220,6 @@ void Cosim_setup(struct co_info *info)
         exit(1);
     }
     m->info = info;
-    bus = m;
 
     getcontext(&m->program);
     m->program.uc_stack.ss_sp = m->stack;
