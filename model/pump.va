@@ -31,7 +31,7 @@ module surlock_pump(up, dn, active, preset, b0, b1, b2, b3, vctrl, vz);
     parameter real vth     = 0.6    from (0:inf);    // logic threshold (V)
     parameter real ron     = 1e3    from (0:inf);    // preset switch (Ohm)
     parameter real rleak   = 1e12   from (0:inf);    // keeps VCTRL defined at the operating point (Ohm)
-    parameter real ramp_step = 3e-12 from (0:inf);   // time step while the detector is active (s)
+    parameter real ramp    = 3e-12  from (0:inf);    // time step while the detector is active (s)
 
     integer band;
     real icp_main, icp_aux, on_up, on_dn, hold, pump;
@@ -57,9 +57,8 @@ module surlock_pump(up, dn, active, preset, b0, b1, b2, b3, vctrl, vz);
             default: begin icp_main = im15; icp_aux = ia15; end
         endcase
 
-        // UP and DN steer in proportion to their level. The bridge ramps them
-        // linearly between two breakpoints, so the trapezoidal rule takes the
-        // charge of each pulse exactly, wherever other steps fall in the ramp.
+        // UP and DN steer in proportion to the bridge's linear ramp, so a time
+        // point inside a ramp costs no charge.
         on_up = min(max(V(up) / (2 * vth), 0), 1);
         on_dn = min(max(V(dn) / (2 * vth), 0), 1);
 
@@ -68,7 +67,8 @@ module surlock_pump(up, dn, active, preset, b0, b1, b2, b3, vctrl, vz);
         // pulse. The step is held short while the detector is active, from
         // before the first UP or DN edge to after the last.
         if (V(active) > 0.1 * vth)
-            $bound_step(ramp_step);
+            $bound_step(ramp);
+
         hold  = 0.5 * (1 + tanh((V(preset) - vth) / 0.02));
 
         // The source side leaves compliance at the top of the window and the

@@ -28,14 +28,14 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
     parameter real kz8  = 300e6;  parameter real kz9  = 300e6;  parameter real kz10 = 300e6;  parameter real kz11 = 300e6;
     parameter real kz12 = 300e6;  parameter real kz13 = 300e6;  parameter real kz14 = 300e6;  parameter real kz15 = 300e6;
 
-    parameter real vmid   = 1.6    from (0:inf);    // V
-    parameter real vth    = 0.6    from (0:inf);    // band bit threshold (V)
-    parameter real tau    = 2e-9   from (0:inf);    // replica pole (s)
-    parameter real divide = 4      from [1:inf);    // ring cycles per output cycle
-    parameter real swing  = 0.35   from (0:inf);    // output amplitude (V)
+    parameter real vmid       = 1.6     from (0:inf);    // V
+    parameter real vth        = 0.6     from (0:inf);    // band bit threshold (V)
+    parameter real tau        = 2e-9    from (0:inf);    // replica pole (s)
+    parameter real divide     = 4       from [1:inf);    // ring cycles per output cycle
+    parameter real swing      = 0.35    from (0:inf);    // output amplitude (V)
     parameter real resolution = 0.2e-12 from (0:inf);    // time step at an output edge (s)
     parameter real steps      = 50      from [8:inf);    // time steps a cycle away from the edges
-    parameter real tkick  = 50e-12 from (0:inf);    // start-up kick (s)
+    parameter real tkick      = 50e-12  from (0:inf);    // start-up kick (s)
 
     integer band;
     real fband, kv, kz, target, omega, radius, ahead, level;
@@ -66,7 +66,7 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
         I(freq) <+ 1e-3 * (tau * ddt(V(freq)) + V(freq) - 1e-9 * target);
 
         // Phase is integrated as a quadrature pair turning at the divided
-        // frequency and held to the unit circle; the kick moves the operating
+        // frequency and held to the unit circle. The kick moves the operating
         // point off the origin, where the pair would otherwise rest.
         omega  = `M_TWO_PI * 1e9 * max(V(freq), 0.1) / divide;
         radius = V(x) * V(x) + V(y) * V(y);
