@@ -45,7 +45,7 @@ STEP_AT       = 3e-6
 STEP_CYCLES   = 100
 
 RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0, "reach": 6.0}
-REACH_SHARE = 0.7            # band frequencies scaled so that 3.2 GHz lies above the top band
+REACH_SHARE = 0.9            # top band at the window's top, over 3.2 GHz, in the out-of-reach case
 NOREF_STOP = 3e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -457,12 +457,15 @@ def bringup(params, folder):
 
 
 def out_of_reach(params, folder):
-    """Bring-up at N = 32 with every band frequency scaled by REACH_SHARE, so
-    that 3.2 GHz lies beyond the top band. Returns 1 when the bring-up code
-    returns its CAL_FAIL error."""
-    scaled = LoopParameters(**{**vars(params), "band_hz": [REACH_SHARE * hz for hz in params.band_hz]})
-    if scaled.band_hz[-1] + scaled.kvco_hz_per_v[-1] * (scaled.window_high_v - scaled.vmid) >= 32 * REFERENCE_HZ:
-        raise ModelError("the scaled top band still reaches 3.2 GHz")
+    """Bring-up at N = 32 with the band tables scaled so that the top band at
+    the top of the window gives REACH_SHARE of 3.2 GHz. Returns 1 when the
+    bring-up code returns its CAL_FAIL error."""
+    top = params.band_hz[-1] + params.kvco_hz_per_v[-1] * (params.window_high_v - params.vmid)
+    share = REACH_SHARE * 32 * REFERENCE_HZ / top
+    if not 0 < share < 1:
+        raise ModelError(f"the band tables cannot be scaled below 3.2 GHz (share {share:.3f})")
+    scaled = LoopParameters(**{**vars(params), **{name: [share * value for value in getattr(params, name)]
+                                                  for name in ("band_hz", "kvco_hz_per_v", "kz_hz_per_v")}})
     _, log, _ = run_logic(scaled, folder, "reach", ["32"], RUN_US["reach"] * 1e-6)
     _, results = master_reports(log)
     if len(results) > 1:

@@ -407,3 +407,11 @@ def test_master_keeps_polling(apb_slave):
     assert len(accesses) > 100
     assert "bringup unfinished" in subprocess.run([str(apb_slave), "28", str(10**6), "0", "99", "50"],
                                                   capture_output=True, text=True, check=True).stdout
+
+
+def test_out_of_reach_refuses_low_top(tmp_path):
+    params = typical_parameters()
+    params.band_hz = [hz / 2 for hz in params.band_hz]
+    params.kvco_hz_per_v = [gain / 2 for gain in params.kvco_hz_per_v]
+    with pytest.raises(behaviour.ModelError):
+        behaviour.out_of_reach(params, tmp_path)
