@@ -525,3 +525,13 @@ the trapezoidal rule took a part of each pulse that depended on where the
 steps fell. A third bridge output is high while the detector is active, from
 the first merged UP or DN edge to the reset, and the pump model holds the step
 to 3 ps while it is high. The sweep then agrees within 2.4 % of its span.
+
+10.7 Operating point alternating at the oscillator's bridge
+-----------------------------------------------------------
+
+The out-of-reach case stopped before its first step at ss and ff with too many
+analog and event-driven alternations at the operating point. The start-up kick
+acted on x, and the operating point of the quadrature pair is then x = 0, which
+puts the differential output exactly on the bridge's threshold, so the counter
+input flipped between passes. The kick now acts on y, which leaves the pair at
+x = -1 and the output clearly low.

@@ -67,11 +67,13 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
 
         // Phase is integrated as a quadrature pair turning at the divided
         // frequency and held to the unit circle. The kick moves the operating
-        // point off the origin, where the pair would otherwise rest.
+        // point off the origin, where the pair would otherwise rest, to x = -1.
+        // A kick on x would leave x at 0, where the output sits on the
+        // bridge's threshold and the operating point alternates without end.
         omega  = `M_TWO_PI * 1e9 * max(V(freq), 0.1) / divide;
         radius = V(x) * V(x) + V(y) * V(y);
-        I(x) <+ 1e-12 * (ddt(V(x)) + omega * V(y) - 0.05 * omega * (1 - radius) * V(x) - omega * exp(-$abstime / tkick));
-        I(y) <+ 1e-12 * (ddt(V(y)) - omega * V(x) - 0.05 * omega * (1 - radius) * V(y));
+        I(x) <+ 1e-12 * (ddt(V(x)) + omega * V(y) - 0.05 * omega * (1 - radius) * V(x));
+        I(y) <+ 1e-12 * (ddt(V(y)) - omega * V(x) - 0.05 * omega * (1 - radius) * V(y) - omega * exp(-$abstime / tkick));
 
         // Steps halve towards each crossing of x, so the bridge reads
         // the edge within resolution; elsewhere they stay at 1/steps
