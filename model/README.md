@@ -44,11 +44,11 @@ with a load of about seven on the machine's eight cores.
 
 | Function | Run | Length | CPU (s) |
 |---|---|---|---|
-| `model_charge` | Detector and pumps with FB from a source, -60 to +60 ps | 1.16 us | 0.8 |
+| `model_charge` | Detector and pumps with FB from a source, -60 to +60 ps | 1.16 us | 0.7 |
 | `step_response` | Fixed band at 2.8 GHz, 200 ps REF step after 3 us | 4 us | 19 |
-| `bringup` | C bring-up from reset at N = 24, 28 and 32, and with REF stopped at 3 us | 3 x 10 us, 6 us | 52, 56, 69, 28 |
-| `out_of_reach` | Bring-up at N = 32 with the band tables scaled so that the top band reaches 0.9 of 3.2 GHz, CAL_FAIL expected | 6 us | 40 |
-| `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | 20 us | 159 |
+| `bringup` | C bring-up from reset at N = 24, 28 and 32, and with REF stopped at 3 us | 3 x 10 us, 6 us | 55, 56, 71, 28 |
+| `out_of_reach` | Bring-up at N = 32 with the band tables scaled so that the top band reaches 0.9 of 3.2 GHz, CAL_FAIL expected | 6 us | 53 |
+| `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | 20 us | 149 |
 
 `python3 benches/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock]`
 runs them by hand (`reach` runs `out_of_reach`) and prints each figure as
