@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 
 class MeasureError(ValueError):
@@ -234,3 +235,101 @@ def flat_steps(points, share=0.25, least=5):
     if slope <= 0:
         return len(points) - 1
     return int(np.count_nonzero(np.diff(charges) / np.diff(phases) < share * slope))
+
+
+# ----------------------------------------------------------------------------
+# Replica loop settling
+# ----------------------------------------------------------------------------
+
+def ring_periods(time, difference, start=0.0):
+    """(start, end) of every full period of a differential ring output after start.
+
+    Both directions of the zero crossing are used, so periods overlap by half.
+    """
+    edges = np.sort(np.concatenate([crossings(time, difference, 0.0), crossings(time, difference, 0.0, rising=False)]))
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} zero crossings after {start:g} s, too few for a period")
+    return edges[:-2], edges[2:]
+
+
+def lag_phase(time, step_time, f_before, f_after, tau):
+    """Cycles of a first-order frequency lag from f_before to f_after, starting at step_time."""
+    late = np.maximum(np.asarray(time, float) - step_time, 0.0)
+    return f_before * np.minimum(time, step_time) + f_after * late + (f_before - f_after) * tau * (1 - np.exp(-late / tau))
+
+
+def step_time_constant(starts, ends, step_time, least_change=0.002):
+    """(time constant, frequency before, frequency after, overshoot share) of a frequency step.
+
+    Each period must hold exactly one cycle of a first-order lag that starts at
+    step_time, so the fit has no bias from averaging over a period. The
+    overshoot is the largest period frequency past the final one, as a share of
+    the change.
+    """
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    if starts.shape != ends.shape or np.any(ends <= starts):
+        raise MeasureError("periods need matching starts and later ends")
+    before, after = ends < step_time, starts > step_time
+    if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 10:
+        raise MeasureError("the record needs five periods before the step and ten after it")
+    rate = 1 / (ends - starts)
+    f_before = float(np.mean(rate[before]))
+    tail = after & (starts > starts[after][0] + 0.7 * (ends[-1] - starts[after][0]))
+    f_guess = float(np.mean(rate[tail]))
+    if abs(f_guess - f_before) < least_change * f_before:
+        raise MeasureError(f"the frequency moved by {abs(f_guess / f_before - 1):.2%} after the step, too little to fit")
+
+    span = ends[-1] - step_time
+
+    def residual(unknown):
+        low, high, tau = unknown
+        return lag_phase(ends, step_time, low, high, tau) - lag_phase(starts, step_time, low, high, tau) - 1
+
+    guess = [f_before, f_guess, span / 10]
+    bounds = ([0.5 * f_before, min(0.5 * f_guess, 2 * f_guess), span / 1e4], [2 * f_before, max(0.5 * f_guess, 2 * f_guess), span])
+    fit = optimize.least_squares(residual, guess, bounds=bounds, x_scale=[f_before, abs(f_guess), span / 10])
+    if not fit.success:
+        raise MeasureError(f"the step fit did not converge: {fit.message}")
+    low, high, tau = fit.x
+    if tau > span / 3:
+        raise MeasureError(f"time constant {tau:g} s has not settled in the {span:g} s after the step")
+    overshoot = max(0.0, float(np.max((rate[after] - high) / (high - low))))
+    return float(tau), float(low), float(high), overshoot
+
+
+# ----------------------------------------------------------------------------
+# Ring bias start-up
+# ----------------------------------------------------------------------------
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+PTAT_AREA_RATIO = 8
+POWERUP = re.compile(r"^POWERUP ramp=(\S+) order=(\S+) pe_v=(\S*) pe_early_v=(\S*) vcc_v=(\S*) vdd_v=(\S*)\s*$")
+
+
+def read_powerup(text):
+    """[(ramp in s, order, PTAT emitter volts at the end, 1 us before)] from the power-up deck."""
+    cases = []
+    for line in text.split("\n"):
+        if not line.startswith("POWERUP "):
+            continue
+        match = POWERUP.match(line)
+        try:
+            case = (float(match[1]), int(match[2]), float(match[3]), float(match[4])) if match else None
+        except ValueError:
+            case = None
+        if case is None or not all(map(math.isfinite, (case[0], case[2], case[3]))):
+            raise MeasureError(f"unreadable or failed case: {line!r}")
+        cases.append(case)
+    return cases
+
+
+def ptat_share(emitter_volts, celsius):
+    """Share of the PTAT core's nominal current, from the voltage on its emitter resistor.
+
+    The core forces Vt ln 8 across the resistor when it runs, whatever the
+    resistor's corner.
+    """
+    if not -60 <= celsius <= 200:
+        raise MeasureError(f"temperature {celsius} C is outside the kit's range")
+    return emitter_volts / (BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(PTAT_AREA_RATIO))

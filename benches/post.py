@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,9 +24,54 @@ def deadzone(text):
     return {"flat_steps": str(measure.flat_steps(points))}
 
 
+REPLICA = re.compile(r"^REPLICA band=(\d+) file=(\S+)\s*$", re.M)
+RING_START = 2e-9           # the kick's false crossings have passed
+
+
+def replica(text, folder):
+    runs = REPLICA.findall(text)
+    if len(runs) < 3:
+        raise measure.MeasureError(f"{len(runs)} bands stepped, 3 or more expected")
+    figures, worst, ringing = {}, 0.0, 0.0
+    for band, name in runs:
+        table = measure.read_table(folder / name, ["vd", "v(vz)"])
+        vz = table["v(vz)"]
+        step = measure.crossings(table["time"], vz, (vz[0] + vz[-1]) / 2, rising=vz[-1] > vz[0])
+        if step.size != 1:
+            raise measure.MeasureError(f"{name}: {step.size} VZ steps, one expected")
+        starts, ends = measure.ring_periods(table["time"], table["vd"], RING_START)
+        tau, low, high, overshoot = measure.step_time_constant(starts, ends, step[0])
+        figures[f"tau_band{band}_ns"] = f"{tau * 1e9:.3f}"
+        figures[f"step_band{band}_pct"] = f"{100 * (high / low - 1):.2f}"
+        worst, ringing = max(worst, tau), max(ringing, overshoot)
+    figures["tau_max_ns"] = f"{worst * 1e9:.3f}"
+    figures["overshoot_max_pct"] = f"{100 * ringing:.1f}"
+    return figures
+
+
+POWERUP_CASES = 6            # together, VCC first, VDD first; 1 us and 100 us
+
+
+def powerup(text, folder):
+    celsius = os.environ.get("SIGNOFF_TEMP")
+    if celsius is None:
+        raise measure.MeasureError("SIGNOFF_TEMP unset")
+    try:
+        celsius = float(celsius)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_TEMP = {celsius!r} is not a number") from None
+    cases = measure.read_powerup(text)
+    if len(cases) != POWERUP_CASES:
+        raise measure.MeasureError(f"{len(cases)} power-up cases, {POWERUP_CASES} expected")
+    shares = [measure.ptat_share(late, celsius) for _, _, late, _ in cases]
+    drifts = [abs(measure.ptat_share(late - early, celsius)) for _, _, late, early in cases]
+    return {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
+            "iref_drift_pct": f"{100 * max(drifts):.2f}"}
+
+
 def main():
     parser = argparse.ArgumentParser(description="figures from a bench's ngspice log")
-    parser.add_argument("bench", choices=["vco", "deadzone"])
+    parser.add_argument("bench", choices=["vco", "deadzone", "replica", "powerup"])
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -35,7 +81,11 @@ def main():
     try:
         if not log.is_file():
             raise measure.MeasureError(f"{log}: no such file")
-        figures = {"vco": vco, "deadzone": deadzone}[arguments.bench](log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        if arguments.bench in ("replica", "powerup"):
+            figures = {"replica": replica, "powerup": powerup}[arguments.bench](text, Path(folder))
+        else:
+            figures = {"vco": vco, "deadzone": deadzone}[arguments.bench](text)
     except measure.MeasureError as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1

@@ -255,3 +255,92 @@ def test_sweep_refuses_garbled_or_short_input():
         measure.flat_steps(measure.read_sweep(sweep_text(lambda phase: phase).split("\n", 22)[-1]))
     with pytest.raises(MeasureError):
         measure.flat_steps([(0, 0), (0, 1), (5, 2), (10, 3), (15, 4)])
+
+
+# ----------------------------------------------------------------------------
+# Replica loop settling
+# ----------------------------------------------------------------------------
+
+def lagged_ring(f_before, f_after, tau, step_time=5e-9, stop=17e-9, sample=2e-12):
+    time = np.arange(0, stop, sample)
+    return time, np.sin(2 * np.pi * measure.lag_phase(time, step_time, f_before, f_after, tau))
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 1.5e-9, 3e-9])
+def test_time_constant_of_a_known_lag(tau):
+    time, difference = lagged_ring(2.8e9, 2.9e9, tau)
+    starts, ends = measure.ring_periods(time, difference, 1e-9)
+    found, low, high, overshoot = measure.step_time_constant(starts, ends, 5e-9)
+    assert found == pytest.approx(tau, rel=0.03)
+    assert low == pytest.approx(2.8e9, rel=1e-4)
+    assert high == pytest.approx(2.9e9, rel=1e-4)
+    assert overshoot < 0.05
+
+
+def test_time_constant_of_a_falling_step():
+    time, difference = lagged_ring(3.0e9, 2.9e9, 1.2e-9)
+    starts, ends = measure.ring_periods(time, difference, 1e-9)
+    found, low, high, _ = measure.step_time_constant(starts, ends, 5e-9)
+    assert found == pytest.approx(1.2e-9, rel=0.03)
+    assert (low, high) == (pytest.approx(3.0e9, rel=1e-4), pytest.approx(2.9e9, rel=1e-4))
+
+
+def test_overshoot_of_a_ringing_step():
+    # second-order step with a damping of 0.3, which overshoots by 37 %
+    time = np.arange(0, 17e-9, 2e-12)
+    late = np.maximum(time - 5e-9, 0)
+    damping, natural = 0.3, 2 * np.pi * 300e6
+    ringing = natural * np.sqrt(1 - damping ** 2)
+    settled = 1 - np.exp(-damping * natural * late) * (np.cos(ringing * late) + damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * late))
+    rate = 2.8e9 + 0.1e9 * settled
+    phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    starts, ends = measure.ring_periods(time, np.sin(2 * np.pi * phase), 1e-9)
+    assert measure.step_time_constant(starts, ends, 5e-9)[3] == pytest.approx(0.37, abs=0.05)
+
+
+def test_time_constant_needs_a_step_and_periods():
+    time, difference = lagged_ring(2.8e9, 2.8e9, 1e-9)
+    starts, ends = measure.ring_periods(time, difference, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.step_time_constant(starts, ends, 5e-9)
+    time, difference = lagged_ring(2.8e9, 2.9e9, 1e-9)
+    starts, ends = measure.ring_periods(time, difference, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.step_time_constant(starts[:20], ends[:20], 5e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_periods(time[:50], difference[:50])
+
+
+def test_time_constant_that_has_not_settled_fails():
+    time, difference = lagged_ring(2.8e9, 2.9e9, 20e-9)
+    starts, ends = measure.ring_periods(time, difference, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.step_time_constant(starts, ends, 5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ring bias start-up
+# ----------------------------------------------------------------------------
+
+def test_ptat_share_of_a_running_core():
+    # Vt ln 8 at 27 C is 53.75 mV
+    assert measure.ptat_share(0.05375, 27) == pytest.approx(1.0, rel=1e-3)
+    assert measure.ptat_share(0.05375 / 2, 27) == pytest.approx(0.5, rel=1e-3)
+    # the same voltage is a smaller share when hot
+    assert measure.ptat_share(0.05375, 125) == pytest.approx(300.15 / 398.15, rel=1e-3)
+
+
+def test_ptat_share_refuses_a_temperature_outside_the_kit():
+    with pytest.raises(MeasureError):
+        measure.ptat_share(0.05, 300)
+
+
+def test_powerup_lines_are_read_and_failed_cases_refused():
+    text = ("POWERUP ramp=1e-6 order=0 pe_v=0.0537 pe_early_v=0.0536 vcc_v=3.3 vdd_v=1.2\n"
+            "other line\n"
+            "POWERUP ramp=1e-4 order=2 pe_v=0.001 pe_early_v=0.001 vcc_v=3.3 vdd_v=1.2\n")
+    assert measure.read_powerup(text) == [(1e-6, 0, 0.0537, 0.0536), (1e-4, 2, 0.001, 0.001)]
+    with pytest.raises(MeasureError):
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v= pe_early_v= vcc_v= vdd_v=\n")
+    with pytest.raises(MeasureError):
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=nan pe_early_v=0 vcc_v=3.3 vdd_v=1.2\n")

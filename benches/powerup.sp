@@ -1,0 +1,92 @@
+* powerup bench: ring bias reference after supply ramps from zero
+* ============================================================================
+* powerup.sp   Ring bias start-up over supply ramps
+* ============================================================================
+
+.param ramp      = 1u
+.param vcc_start = 0
+.param vdd_start = 0
+
+* Slight damping keeps trap from ringing on the quiet bias nodes, and
+* rshunt ties the kit resistors' unused thermal nodes.
+.option method=trap xmu=0.49 rshunt=1e12
+
+* ----------------------------------------------------------------------------
+* Supplies from zero
+* ----------------------------------------------------------------------------
+
+vcc vcc 0 pwl(0 0 {vcc_start + 1n} 0 {vcc_start + 1n + ramp} {vcc})
+vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
+
+* ----------------------------------------------------------------------------
+* Reset state of the logic: band 8, trim 4, preset on, pumps off
+* ----------------------------------------------------------------------------
+
+xhi  high vdd 0 sg13g2_tiehi
+xlo  low  vdd 0 sg13g2_tielo
+
+xls0 low  b0      vdd vcc 0 lvlshift
+xls1 low  b1      vdd vcc 0 lvlshift
+xls2 low  b2      vdd vcc 0 lvlshift
+xls3 high b3      vdd vcc 0 lvlshift
+xlt0 low  t0      vdd vcc 0 lvlshift
+xlt1 low  t1      vdd vcc 0 lvlshift
+xlt2 high t2      vdd vcc 0 lvlshift
+xlp  high preseth vdd vcc 0 lvlshift
+
+* UP and DN low, their complements high, from the detector's own drivers
+xup  up  high vdd 0 sg13g2_inv_4
+xupb upb low  vdd 0 sg13g2_inv_4
+xdn  dn  high vdd 0 sg13g2_inv_4
+xdnb dnb low  vdd 0 sg13g2_inv_4
+
+* ----------------------------------------------------------------------------
+* Ring bias with its loads
+* ----------------------------------------------------------------------------
+
+.include spice/pump_core.sp
+
+xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
+xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth vcc vdd 0 pump_core
+
+* Three stages load VPL and VBT. Each has its inputs on its own outputs,
+* so it holds its balanced point and the long runs need no ring steps.
+xstage1 s1n s1p s1p s1n vpl vbt vcc 0 vco_stage
+xstage2 s2n s2p s2p s2n vpl vbt vcc 0 vco_stage
+xstage3 s3n s3p s3p s3n vpl vbt vcc 0 vco_stage
+
+.control
+set noaskquit
+
+* ----------------------------------------------------------------------------
+* Together (0), VCC first (1) and VDD first (2), in 1 us and 100 us
+* ----------------------------------------------------------------------------
+
+* Every run starts at zero supplies and holds 2 us after its last ramp.
+* The largest step is a two-thousandth of a ramp.
+foreach length 1e-6 1e-4
+  foreach order 0 1 2
+    let lag_vdd = $length * ($order eq 1)
+    let lag_vcc = $length * ($order eq 2)
+    alterparam ramp = $length
+    alterparam vcc_start = $&lag_vcc
+    alterparam vdd_start = $&lag_vdd
+    reset
+    let tstop = 2 * $length + 2e-6
+    let tmax = $length / 2000
+    let late = tstop - 0.2e-6
+    let early = tstop - 1.2e-6
+    let early_end = tstop - 1e-6
+    tran 1n $&tstop 0 $&tmax
+    meas tran pe_v avg v(xbias.pe) from=$&late to=$&tstop
+    meas tran pe_early avg v(xbias.pe) from=$&early to=$&early_end
+    meas tran vcc_v find v(vcc) at=$&late
+    meas tran vdd_v find v(vdd) at=$&late
+    echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v
+  end
+end
+
+quit
+.endc
+
+.end
