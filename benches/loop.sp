@@ -40,11 +40,8 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 cfb    fb   0 10f
 
-* Locked operating point. At ff the bias reference's npn diode stalls the
-* operating point unless its nodes are hinted with the ring search's values.
+* Locked operating point
 .ic v(xpll.vctrl)={vctrl0} v(xpll.vz)={vz0} v(xpll.ringp)={vcc} v(xpll.ringn)={vcc - 0.35}
-.nodeset v(xpll.xring.xbias.pa)={pa0} v(xpll.xring.xbias.ptg)={ptg0}
-+ v(xpll.xring.xbias.nref)={nref0} v(xpll.xring.xbias.npt)={npt0}
 
 .save v(ref) v(fb) v(xpll.vctrl) v(xpll.vz) i(vcc) i(vdd)
 .tran 7p {t_stop} 0 7p

@@ -22,17 +22,21 @@ vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 * Reset state of the logic: band 8, trim 4, preset on, pumps off
 * ----------------------------------------------------------------------------
 
-xhi  high vdd 0 sg13g2_tiehi
-xlo  low  vdd 0 sg13g2_tielo
+* The static controls sit at their VCC levels through 1 kOhm. With the
+* level shifters in their place, a 100 us VDD ramp flipped the band shifter
+* slowly near 0.55 V of VDD, and the bipolar model stopped the run with a
+* time step too small there.
+rb0 b0      0   1k
+rb1 b1      0   1k
+rb2 b2      0   1k
+rb3 b3      vcc 1k
+rt0 t0      0   1k
+rt1 t1      0   1k
+rt2 t2      vcc 1k
+rp  preseth vcc 1k
 
-xls0 low  b0      vdd vcc 0 lvlshift
-xls1 low  b1      vdd vcc 0 lvlshift
-xls2 low  b2      vdd vcc 0 lvlshift
-xls3 high b3      vdd vcc 0 lvlshift
-xlt0 low  t0      vdd vcc 0 lvlshift
-xlt1 low  t1      vdd vcc 0 lvlshift
-xlt2 high t2      vdd vcc 0 lvlshift
-xlp  high preseth vdd vcc 0 lvlshift
+xhi high vdd 0 sg13g2_tiehi
+xlo low  vdd 0 sg13g2_tielo
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4
@@ -74,12 +78,11 @@ foreach length 1e-6 1e-4
     reset
     let tstop = 2 * $length + 2e-6
     let tmax = $length / 2000
-    let late = tstop - 0.2e-6
-    let early = tstop - 1.2e-6
-    let early_end = tstop - 1e-6
+    let late = tstop - 1e-9
+    let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax
-    meas tran pe_v avg v(xbias.pe) from=$&late to=$&tstop
-    meas tran pe_early avg v(xbias.pe) from=$&early to=$&early_end
+    meas tran pe_v find v(xbias.pe) at=$&late
+    meas tran pe_early find v(xbias.pe) at=$&early
     meas tran vcc_v find v(vcc) at=$&late
     meas tran vdd_v find v(vdd) at=$&late
     echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v

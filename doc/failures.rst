@@ -425,3 +425,62 @@ bias reference's npn13G2v diode (Q20 of vco_bias), as in note 7.5. A larger
 node shunt did not help, nor did initial conditions on the reference's nodes.
 A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
+
+12. Ring bias
+=============
+
+12.1 Bias reference hinted in the loop deck
+-------------------------------------------
+
+The reference of vco_bias started through a weak pull-up (0.5/20 um) that
+turned on an NMOS between the PTAT core's two nodes until the PTAT line pulled
+it off. The core kept its zero-current state, and the start-up only left it once
+the pull-up's node rose a threshold above the diode, so the loop deck needed a
+``.nodeset`` on the reference's nodes at ff (note 8.6). The start-up is now a
+current comparison. A quarter copy of the supply-referenced unit (4 uA) sinks
+against a copy of the PTAT unit (16 uA), and while the core runs below 4 uA the
+comparison node turns on a PMOS that feeds Q20. The core then has no
+zero-current solution, and once it runs the PMOS is off, so the reference is
+unchanged (Vt ln 8 on R23 to 0.1 uV at ff and ss).
+
+12.2 Power-up bench drivers wired backwards
+-------------------------------------------
+
+The first power-up bench placed the kit's inv_4 with its pins in the order
+(A, Y), where the cell's order is (Y, A). The inverters drove the tie cells'
+outputs, and the band code read 9 instead of 8. The pins now follow the cell.
+
+12.3 Power-up runs stopped in the level shifters
+------------------------------------------------
+
+With the band code, trim and preset driven through lvlshift cells from tie
+cells, three of the twelve runs at ss and ff stopped with a time step too small
+in an npn13G2v of the bias (Q20, Q21 or Q90) or at node nref: both 100 us runs
+with VCC first and the 100 us run with both together at ff. Each stop fell
+where the band shifter flipped slowly, with VDD at 0.53 to 0.65 V, and the same run
+with no shifter flipping passed. Tighter tolerances, ``itl4=100`` and gear
+integration stopped at the same time. The bench now ties the static controls to
+their VCC levels through 1 kOhm, so the level shifters' own power-up is not
+part of it.
+
+12.4 Power-up figures read between time points
+----------------------------------------------
+
+A 100 us ramp with the largest step at a two-hundredth of the ramp left no time
+point inside the 0.2 us averaging window at the end, and the measure failed at
+ss. At ff the same step stopped the run at 0.66 V of VCC with a time step too
+small in Q90. The largest step is now a two-thousandth of the ramp, and the
+figures are read at two instants, 1 ns and 1 us before the end.
+
+12.5 Replica loop at 1.6 ns not reached
+---------------------------------------
+
+Bench replica gives 1.48 to 1.89 ns at tt, 2.55 to 3.79 ns at ss and 1.11 to
+1.30 ns at ff. Broken at the replica load's gate, the loop crosses at 79 to
+123 MHz at ss and 369 to 602 MHz at ff, with 44.5 degrees of phase margin at ff
+in band 11. The loop gain follows the load PMOS's mobility and the amplifier's
+Vt, about five times from ss to ff, and the replica node's own pole near
+1.3 GHz at ff sets the margin. A quarter of the dominant capacitor raised the
+crossing at ss by 38 % and left 34 degrees at ff. VBT adds a pole of its own,
+186 MHz at ss in band 15, from the band bank's drains, and VBT reaches 2.09 V in
+band 15, which leaves no headroom for a cascode. The row stays pending.

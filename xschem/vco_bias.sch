@@ -86,27 +86,30 @@ T {PTAT line for the bank} 810 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 580 0 0 {name=R24 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 550 0 0 {name=l41 sig_type=std_logic lab=nps}
 C {lab_pin.sym} 1040 610 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 580 0 0 {name=M24 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 610 0 0 {name=l43 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1280 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 550 0 0 {name=l45 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 580 0 0 {name=M24 l=1.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 610 0 0 {name=l43 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1280 580 0 0 {name=l44 sig_type=std_logic lab=ptg}
+C {lab_pin.sym} 1320 550 0 0 {name=l45 sig_type=std_logic lab=st1}
 C {lab_pin.sym} 1320 580 0 0 {name=l46 sig_type=std_logic lab=VCC}
-T {weak pull-up} 1330 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M25 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l47 sig_type=std_logic lab=su}
-C {lab_pin.sym} -20 780 0 0 {name=l48 sig_type=std_logic lab=npt}
+T {PTAT copy, 16 uA} 1330 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 580 0 0 {name=R26 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 550 0 0 {name=l361 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1560 610 0 0 {name=l362 sig_type=std_logic lab=st1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M25 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l47 sig_type=std_logic lab=sd}
+C {lab_pin.sym} -20 780 0 0 {name=l48 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 810 0 0 {name=l49 sig_type=std_logic lab=sbs}
 C {lab_pin.sym} 20 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {clears start-up once running} 30 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 780 0 0 {name=R25 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {quarter supply unit, 4 uA, outweighed once the core runs} 30 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 780 0 0 {name=R25 w=0.5e-6 l=147.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 750 0 0 {name=l51 sig_type=std_logic lab=sbs}
 C {lab_pin.sym} 260 810 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 780 0 0 {name=M26 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 750 0 0 {name=l53 sig_type=std_logic lab=ptg}
-C {lab_pin.sym} 500 780 0 0 {name=l54 sig_type=std_logic lab=su}
-C {lab_pin.sym} 540 810 0 0 {name=l55 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 540 780 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {kicks the zero-current state} 550 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 780 0 0 {name=M26 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 810 0 0 {name=l53 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 500 780 0 0 {name=l54 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 540 750 0 0 {name=l55 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 540 780 0 0 {name=l56 sig_type=std_logic lab=VCC}
+T {feeds Q20 while the core is below 4 uA, so no zero-current state exists} 550 820 0 0 0.2 0.2 {}
 T {Unit copies} 0 1050 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1160 0 0 {name=M30 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l57 sig_type=std_logic lab=vsw}
