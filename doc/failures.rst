@@ -434,14 +434,13 @@ search, lets source stepping converge.
 
 The reference of vco_bias started through a weak pull-up (0.5/20 um) that
 turned on an NMOS between the PTAT core's two nodes until the PTAT line pulled
-it off. The core kept its zero-current state, and the start-up only left it once
-the pull-up's node rose a threshold above the diode, so the loop deck needed a
-``.nodeset`` on the reference's nodes at ff (note 8.6). The start-up is now a
-current comparison. A quarter copy of the supply-referenced unit (4 uA) sinks
-against a copy of the PTAT unit (16 uA), and while the core runs below 4 uA the
-comparison node turns on a PMOS that feeds Q20. The core then has no
-zero-current solution, and once it runs the PMOS is off, so the reference is
-unchanged (Vt ln 8 on R23 to 0.1 uV at ff and ss).
+it off. The core kept its zero-current solution, and the loop deck's operating
+point at ff was found only with a ``.nodeset`` on the reference's nodes
+(note 8.6). The start-up is now a current comparison. A quarter copy of the
+supply-referenced unit (4 uA) sinks against a copy of the PTAT unit (16 uA), and
+while the core runs below 4 uA the comparison node turns on a PMOS that feeds
+Q20. The core then has no zero-current solution, and once it runs the PMOS is
+off, so the reference is unchanged (Vt ln 8 on R23 to 0.1 uV at ff and ss).
 
 12.2 Power-up bench drivers wired backwards
 -------------------------------------------
