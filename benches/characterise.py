@@ -21,18 +21,27 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TARGET_HZ = 2.8e9
 REFERENCE_HZ = 100e6
+REFERENCE_EDGE = 80e-12
 RATIO = 28
 PHASE_STEP = 200e-12
-SETTLED = 45e-9             # feedback edges before this are the divider chain's power-up
-LOOP_CYCLES = 50
+LOOP_CYCLES = 100
 LAST_CYCLES = 10
+SLOPE_STEP = 0.25
 WINDOW_LOW = 0.8
 WINDOW_TOP = 0.9
 NSEL_OF_RATIO = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 BIAS_NODES = ("pa", "ptg", "nref", "npt")   # the ring bias reference, a hint for the loop's operating point
 
+# FB starts about 34 ns after VDD powers up (tt), while the converter's
+# self-bias recovers. The run pauses at LOOK with three FB edges after SETTLED,
+# and while the probe REF (started at PROBE_DELAY) is low; the placed REF source
+# stays low until its first edge, so REF has no jump.
+PROBE_DELAY = 1e-9
+SETTLED = 40e-9
+LOOK = 78e-9
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|undefined parameter|could not find|is not a valid", re.I | re.M)
+                    r"unable to open|undefined parameter|could not find|is not a valid|is not available", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -75,25 +84,81 @@ def kit_cells(corner, text):
     return path
 
 
-def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
-    """Run one deck in the corner's folder; returns (log text, CPU seconds)."""
+def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",)):
+    """Write one deck into the corner's folder and return its path."""
     text = (ROOT / body).read_text()
     lines = [f"* {name} at corner {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{kit_cells(corner, text)}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [f".param {key}={value!r}" if isinstance(value, float) else f".param {key}={value}" for key, value in parameters.items()]
-    lines += [text, control, ".end", ""]
+    lines += [text, ".end", ""]
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        found = ERRORS.search(log)
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode})" + (f": {found.group(0).strip()}" if found else ""))
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return deck
+
+
+def check_log(log, what):
+    if found := ERRORS.search(log):
+        raise BenchError(f"ngspice failed on {what}: {found.group(0).strip()}")
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a few commands at a time.
+
+    Each exchange ends with an echoed marker, so a reply is complete when the
+    marker comes back, whatever failed before it.
+    """
+
+    MARKER = "END_OF_EXCHANGE"
+
+    def __init__(self, corner, name, body, parameters, includes=("spice/surlock.sp",)):
+        self.name = name
+        self.log_path = corner.folder / f"{name}.log"
+        deck = write_deck(corner, name, body, parameters, includes)
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.log = []
+        self.cpu = None
+
+    def send(self, commands):
+        """Run commands and return their output; an ngspice error raises BenchError."""
+        self.process.stdin.write("\n".join([*commands, f"echo {self.MARKER}", ""]))
+        self.process.stdin.flush()
+        reply = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARKER:
+                break
+            reply.append(line)
+        else:
+            self.close()
+            raise BenchError(f"ngspice ended during {self.name}: see {self.log_path.name}")
+        text = "".join(reply)
+        self.log.append(text)
+        self.log_path.write_text("".join(self.log))
+        check_log(text, self.name)
+        return text
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        if self.cpu is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.append(self.process.stdout.read())
+            self.process.wait()
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu = (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+            self.log_path.write_text("".join(self.log))
+        return self.cpu
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def measured(log, name):
@@ -120,53 +185,60 @@ def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
-def ring_points(corner, name, points, ratio=RATIO):
-    """Frequencies in the order of the points, and VMID, from one run that steps through them.
+RING_LINE = re.compile(r"(?m)^RING band=(\d+) f_ghz=(\S*)\s*$")
 
-    A point's VCTRL of None stands for VMID, read from the operating point.
-    Each point starts from the last one, as the band search does.
-    """
-    nsel0, nsel1 = NSEL_OF_RATIO[ratio]
-    # VMID and the bias reference's nodes are kept in the const plot, which
-    # every later plot can read.
-    control = [".control", "op", "setplot const", "let middle = op1.v(vmid)"]
-    control += [f"let {node} = op1.v(xring.xbias.{node})" for node in BIAS_NODES]
-    control += ["setplot op1", "print const.middle"] + [f"print const.{node}" for node in BIAS_NODES]
-    for band, vctrl in points:
-        control += [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
-        control += [f"let level = {'const.middle' if vctrl is None else repr(float(vctrl))}", "alter vctrl dc = $&level",
-                    "tran 1p 12n 0 6p",
-                    "let vd = v(ringp) - v(ringn)",
-                    "meas tran first when vd=0 rise=2 from=1.5n",
-                    "meas tran last when vd=0 rise=12 from=1.5n",
-                    "let f_ghz = 10 / (last - first) / 1e9",
-                    f"echo RING band={band} f_ghz=$&f_ghz"]
-    control += ["quit", ".endc"]
-    log, _ = simulate(corner, name, "benches/ring_search.sp", {"nsel0": nsel0, "nsel1": nsel1},
-                      includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control="\n".join(control))
-    found = []
-    for match in re.finditer(r"(?m)^RING band=(\d+) f_ghz=(\S+)\s*$", log):
-        try:
-            found.append((int(match[1]), float(match[2]) * 1e9))
-        except ValueError:
-            raise MeasureError(f"unreadable line: {match[0]!r}") from None
-    if [band for band, _ in found] != [band for band, _ in points] or not all(np.isfinite(value) and value > 0 for _, value in found):
-        raise MeasureError(f"{name}: {len(found)} of {len(points)} ring points gave a frequency")
-    bias = {node: measured(log, f"const.{node}") for node in BIAS_NODES}
-    return [value for _, value in found], measured(log, "const.middle"), bias
+
+def ring_frequency(session, corner, band, vctrl):
+    """Ring frequency in one band at one VCTRL, from a short run that starts at its own operating point."""
+    commands = [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
+    commands += [f"alter vctrl dc = {float(vctrl)!r}",
+                 "destroy all",
+                 "tran 1p 12n 0 6p",
+                 "let vd = v(ringp) - v(ringn)",
+                 "meas tran first when vd=0 rise=2 from=1.5n",
+                 "meas tran last when vd=0 rise=12 from=1.5n",
+                 "let f_ghz = 10 / (last - first) / 1e9",
+                 f"echo RING band={band} f_ghz=$&f_ghz"]
+    reply = session.send(commands)
+    if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
+        raise MeasureError(f"band {band} at {vctrl:.3f} V: a ring measure failed")
+    found = RING_LINE.findall(reply)
+    try:
+        (number, value), = found
+        ghz = float(value)
+    except ValueError:
+        raise MeasureError(f"band {band} at {vctrl:.3f} V: no readable frequency") from None
+    if int(number) != band or not (np.isfinite(ghz) and ghz > 0):
+        raise MeasureError(f"band {band} at {vctrl:.3f} V: no readable frequency")
+    return ghz * 1e9
 
 
 def find_operating_point(corner, target=TARGET_HZ):
-    """Band nearest the target at VMID, and the VCTRL that gives the target in it."""
-    by_band, vmid, bias = ring_points(corner, "ring_bands", [(band, None) for band in range(16)])
-    band = min(range(16), key=lambda one: abs(by_band[one] - target))
+    """Band nearest the target at VMID, the VCTRL that gives the target in it, and the bias reference's nodes.
 
-    step = 0.25
-    (low, high), _, _ = ring_points(corner, "ring_slope", [(band, vmid - step), (band, vmid + step)])
-    kvco = (high - low) / (2 * step)
+    The search asks for five or six bands, and one more point in the chosen band
+    gives the slope. Every point starts from the last one, as the band search does.
+    """
+    nsel0, nsel1 = NSEL_OF_RATIO[RATIO]
+    with Session(corner, "ring_search", "benches/ring_search.sp", {"nsel0": nsel0, "nsel1": nsel1},
+                 includes=("spice/vco_ring.sp", "spice/fbdiv.sp")) as session:
+        reply = session.send(["op"] + [f"print v({node})" for node in ("vmid",) + tuple(f"xring.xbias.{name}" for name in BIAS_NODES)])
+        vmid = measured(reply, r"v\(vmid\)")
+        bias = {name: measured(reply, rf"v\(xring\.xbias\.{name}\)") for name in BIAS_NODES}
+
+        band, asked = measure.nearest_band(lambda one: ring_frequency(session, corner, one, vmid), target)
+        for one, value in sorted(asked.items()):
+            print(f"RING band={one} f_ghz={value / 1e9:.4f}")
+
+        middle = asked[band]
+        side = SLOPE_STEP if middle < target else -SLOPE_STEP
+        kvco = (ring_frequency(session, corner, band, vmid + side) - middle) / side
+        session.close()
+        print(f"cpu_ring_search_s = {session.cpu:.1f}")
+
     if kvco == 0:
         raise BenchError(f"band {band} does not tune")
-    vctrl = vmid - step + (target - low) / kvco
+    vctrl = vmid + (target - middle) / kvco
     if not WINDOW_LOW <= vctrl <= corner.vcc - WINDOW_TOP:
         raise BenchError(f"band {band} reaches {target / 1e9:g} GHz at VCTRL = {vctrl:.3f} V, outside the control window")
     return band, vctrl, vmid, kvco, bias
@@ -176,63 +248,90 @@ def find_operating_point(corner, target=TARGET_HZ):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def loop_parameters(band, vctrl, vmid, bias, ref_delay, t_enable, t_stop):
+ENABLE_EDGE = 100e-12
+LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)"]
+
+
+@dataclass
+class LoopRun:
+    reference: np.ndarray   # REF edges from the release on
+    offsets: np.ndarray     # FB minus REF at each of them
+
+
+def reference_pulse(corner, delay):
+    period = 1 / REFERENCE_HZ
+    return [0.0, corner.vdd, delay, REFERENCE_EDGE, REFERENCE_EDGE, period / 2 - REFERENCE_EDGE, period]
+
+
+def loop_parameters(corner, band, vctrl, vmid, bias, t_stop):
     nsel0, nsel1 = NSEL_OF_RATIO[RATIO]
+    _, _, _, edge, _, width, period = reference_pulse(corner, PROBE_DELAY)
     return band_bits(band) | {"nsel0": nsel0, "nsel1": nsel1, "vctrl0": float(vctrl), "vz0": float(vmid),
-                              "ref_delay": float(ref_delay), "t_enable": float(t_enable), "t_stop": float(t_stop)} | {
+                              "ref_delay": PROBE_DELAY, "ref_edge": edge, "ref_width": width, "ref_period": period,
+                              "t_enable": 1.0, "enable_edge": ENABLE_EDGE, "t_stop": float(t_stop)} | {
                               f"{node}0": float(value) for node, value in bias.items()}
 
 
-def loop_waves(corner):
-    return measure.read_table(corner.folder / "loop_waves.txt", ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vcc)", "i(vdd)"])
-
-
-def start_timing(corner, band, vctrl, vmid, bias):
-    """Reference delay and release time that put the first compared edges PHASE_STEP apart."""
-    period = 1 / REFERENCE_HZ
-    probe_delay, t_probe = 1e-9, 70e-9
-    simulate(corner, "loop_start", "benches/loop.sp", loop_parameters(band, vctrl, vmid, bias, probe_delay, 1.0, t_probe))
-    waves = loop_waves(corner)
-    threshold = corner.vdd / 2
-    feedback = measure.crossings(waves["time"], waves["v(fb)"], threshold)
-    reference = measure.crossings(waves["time"], waves["v(ref)"], threshold)
-    ref_delay, compared = measure.step_timing(reference, feedback, probe_delay, period, PHASE_STEP, SETTLED)
-    return ref_delay, compared - period / 2, compared
+def vector(values):
+    return "[ " + " ".join(repr(float(value)) for value in values) + " ]"
 
 
 def run_loop(corner):
+    """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
+
+    The run holds ENABLE low and pauses at LOOK. The FB edges seen by then place
+    the first REF edge PHASE_STEP ahead of a later FB edge, and ENABLE rises half a
+    period before it.
+    """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    ref_delay, t_enable, compared = start_timing(corner, band, vctrl, vmid, bias)
     period = 1 / REFERENCE_HZ
-    t_stop = compared + LOOP_CYCLES * period + period / 2
-    _, cpu = simulate(corner, "loop", "benches/loop.sp", loop_parameters(band, vctrl, vmid, bias, ref_delay, t_enable, t_stop))
-    waves = loop_waves(corner)
+    parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + (LOOP_CYCLES + 3) * period)
+    with Session(corner, "loop", "benches/loop.sp", parameters) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
+                      "wrdata loop_probe.txt v(ref) v(fb)"])
+        probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)"])
+        reference, feedback = measure.ref_fb_edges(probe, corner.vdd)
+        ref_delay, compared = measure.place_step(reference, feedback, PROBE_DELAY, period, PHASE_STEP, SETTLED,
+                                                 LOOK + period / 2 + ENABLE_EDGE)
+        t_enable = compared - period / 2
+        t_end = compared + LOOP_CYCLES * period + period / 2
+        session.send(["delete all",
+                      f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
+                      f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
+                      f"stop when time = {t_end!r}",
+                      "resume",
+                      "wrdata loop_waves.txt " + " ".join(LOOP_COLUMNS)])
+        cpu = session.close()
 
-    threshold = corner.vdd / 2
-    reference = measure.crossings(waves["time"], waves["v(ref)"], threshold)
-    feedback = measure.crossings(waves["time"], waves["v(fb)"], threshold)
-    reference = reference[reference > t_enable]
+    waves = measure.read_table(corner.folder / "loop_waves.txt", LOOP_COLUMNS)
+    if waves["time"][-1] < t_end - period / 4:
+        raise BenchError(f"the loop run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
+    reference, feedback = measure.loop_edges(waves, corner.vdd)
     if reference.size < LOOP_CYCLES:
         raise BenchError(f"{reference.size} reference edges after the release, {LOOP_CYCLES} expected")
-    first = measure.edge_offsets(reference[:1], feedback)[0]
+    offsets = measure.edge_offsets(reference, feedback)
     error = measure.lock_error(reference, feedback, LAST_CYCLES)
+    settle = measure.settle_difference(reference, feedback, LAST_CYCLES)
     start, stop = reference[-LAST_CYCLES] - period / 2, reference[-1] + period / 2
     count = measure.count_error(reference, feedback, start, stop)
     control = np.interp([reference[0], reference[0] + 3 * period], waves["time"], waves["v(xpll.vctrl)"])
-    sign = measure.correction_sign(control[1] - control[0], first, np.sign(kvco))
+    sign = measure.correction_sign(control[1] - control[0], offsets[0], np.sign(kvco))
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
-    print(f"first_offset_ps = {first * 1e12:.1f}")
+    print(f"cycles = {LOOP_CYCLES}")
+    print(f"first_offset_ps = {offsets[0] * 1e12:.1f}")
     print(f"lock_error_ps = {error * 1e12:.2f}")
+    print(f"settle_ps = {settle * 1e12:.2f}")
     print(f"count_error = {count}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power * 1e3:.2f}")
-    print(f"cpu_per_cycle_s = {cpu / (t_stop * REFERENCE_HZ):.2f}")
+    print(f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}")
+    return LoopRun(reference, offsets)
 
 
 # ----------------------------------------------------------------------------
@@ -246,6 +345,8 @@ def main():
     try:
         corner = Corner.from_environment()
         run_loop(corner)
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"cpu_bench_s = {sum(one.ru_utime + one.ru_stime for one in used):.1f}")
     except (BenchError, MeasureError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1

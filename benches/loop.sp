@@ -15,13 +15,13 @@ vcc  vcc  0 {vcc}
 vdd  vdd  0 pwl(0 0 0.5n {vdd})
 vddb vddb 0 {vdd}
 
-* reference through a pad driver
-vref    ref_src 0 pulse(0 {vdd} {ref_delay} 80p 80p 4.92n 10n)
+* reference through a pad driver; the bench moves its delay at the release
+vref    ref_src 0 pulse(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {ref_width} {ref_period})
 rref    ref_src ref_in 200
 xrefbuf ref ref_in vddb 0 sg13g2_buf_4
 
 * static controls through their drivers' resistance
-venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd})
+venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable + enable_edge} {vdd})
 renable enable_src enable 1k
 vpreset preset 0 0
 vband0  band0 0 {band0 * vdd}
@@ -46,11 +46,7 @@ cfb    fb   0 10f
 .nodeset v(xpll.xring.xbias.pa)={pa0} v(xpll.xring.xbias.ptg)={ptg0}
 + v(xpll.xring.xbias.nref)={nref0} v(xpll.xring.xbias.npt)={npt0}
 
-.save v(ref) v(fb) v(xpll.vctrl) v(xpll.vz) i(vcc) i(vdd)
+* The bench drives the run through ngspice's pipe mode, pausing it to place
+* the release.
+.save v(ref) v(fb) v(enable) v(xpll.vctrl) v(xpll.vz) i(vcc) i(vdd)
 .tran 7p {t_stop} 0 7p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop_waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.vz) i(vcc) i(vdd)
-.endc

@@ -85,22 +85,53 @@ def edge_offsets(reference, feedback):
     return np.where(np.abs(after - reference) < np.abs(before - reference), after, before) - reference
 
 
-def step_timing(reference, feedback, probe_delay, period, step, settled):
-    """Reference delay that makes the last settled feedback edge lag its reference edge by step.
+def ref_fb_edges(table, vdd):
+    """Every rising REF and FB edge of a loop table (columns v(ref) and v(fb)), at half VDD."""
+    if not vdd > 0:
+        raise MeasureError("VDD must be positive")
+    for name in ("time", "v(ref)", "v(fb)"):
+        if name not in table:
+            raise MeasureError(f"the loop table has no column {name}")
+    return (crossings(table["time"], table["v(ref)"], vdd / 2),
+            crossings(table["time"], table["v(fb)"], vdd / 2))
 
-    reference and feedback are rising edges of a probe run whose source starts at
-    probe_delay; the driver's delay is read from it. Returns the delay and the
-    time of that feedback edge.
+
+def loop_edges(table, vdd):
+    """Rising REF edges after ENABLE rises (column v(enable)), and every rising FB edge."""
+    reference, feedback = ref_fb_edges(table, vdd)
+    if "v(enable)" not in table:
+        raise MeasureError("the loop table has no column v(enable)")
+    release = crossings(table["time"], table["v(enable)"], vdd / 2)
+    if release.size == 0:
+        raise MeasureError("ENABLE never rises in the loop table")
+    return reference[reference > release[0]], feedback
+
+
+def place_step(reference, feedback, source_delay, period, step, settled, earliest):
+    """Source delay that puts a REF edge step ahead of the first FB edge after earliest.
+
+    reference and feedback are rising edges of the run before the release, whose REF
+    source started at source_delay; the driver's delay is read from them. The FB
+    period still drifts as the converter's bias settles, so the FB edge is
+    extrapolated from the last three edges after settled with the period's trend.
+    Returns the source delay of the placed edge and the predicted FB edge.
     """
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
-    feedback = feedback[feedback > settled]
-    if feedback.size < 2 or reference.size < 2:
-        raise MeasureError("too few reference or feedback edges in the probe run")
     if not period > 0:
         raise MeasureError("the period must be positive")
-    driver = float(np.median(reference - (probe_delay + period * np.round((reference - probe_delay) / period))))
-    compared = float(feedback[-1])
-    return (compared - step - driver) % period, compared
+    feedback = feedback[feedback > settled]
+    if feedback.size < 3 or reference.size < 1:
+        raise MeasureError("too few reference or feedback edges before the release")
+    driver = float(np.median(reference - (source_delay + period * np.round((reference - source_delay) / period))))
+    before, last = np.diff(feedback[-3:])
+    if not all(0.5 * period < spacing < 1.5 * period for spacing in (before, last)):
+        raise MeasureError(f"feedback edges {before * 1e9:.3f} and {last * 1e9:.3f} ns apart, {period * 1e9:g} ns expected")
+    compared, spacing = float(feedback[-1]), last
+    while True:
+        spacing += last - before
+        compared += spacing
+        if compared >= earliest:
+            return compared - step - driver, compared
 
 
 def lock_error(reference, feedback, cycles=10):
@@ -109,6 +140,14 @@ def lock_error(reference, feedback, cycles=10):
     if reference.size < cycles:
         raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
     return float(np.max(np.abs(edge_offsets(reference[-cycles:], feedback))))
+
+
+def settle_difference(reference, feedback, cycles=10):
+    """Lock error of the last cycles reference edges minus that of the cycles before, magnitude."""
+    reference = np.asarray(reference, float)
+    if reference.size < 2 * cycles:
+        raise MeasureError(f"{reference.size} reference edges, {2 * cycles} needed")
+    return abs(lock_error(reference, feedback, cycles) - lock_error(reference[:-cycles], feedback, cycles))
 
 
 def count_error(reference, feedback, start, stop):
@@ -131,6 +170,38 @@ def correction_sign(vctrl_change, phase_error, kvco_sign=1):
     if vctrl_change == 0:
         return -1
     return 1 if np.sign(vctrl_change) * np.sign(kvco_sign) == np.sign(phase_error) else -1
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+def nearest_band(frequency_of, target, bits=4):
+    """Band whose frequency is nearest the target, by a binary search and a look at the next band.
+
+    frequency_of(band) gives a band's frequency, which must rise with the band. Each
+    band is asked for once at most. Returns the band and {band: frequency} of those asked.
+    """
+    asked = {}
+
+    def ask(band):
+        if band not in asked:
+            value = float(frequency_of(band))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"band {band} gave no frequency")
+            asked[band] = value
+        return asked[band]
+
+    band = 0
+    for bit in reversed(range(bits)):
+        if ask(band + (1 << bit)) < target:
+            band += 1 << bit
+    if band < (1 << bits) - 1 and abs(ask(band + 1) - target) < abs(ask(band) - target):
+        band += 1
+    ask(band)
+    if any(asked[low] >= asked[high] for low in asked for high in asked if low < high):
+        raise MeasureError(f"band frequencies do not rise with the band: {sorted(asked.items())}")
+    return band, asked
 
 
 # ----------------------------------------------------------------------------

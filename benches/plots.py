@@ -37,19 +37,21 @@ def tuning(log, output, caption):
     finish(figure, axes, ("VCTRL (V)", "Frequency (GHz)"), caption, output)
 
 
-def release_time(deck):
-    """ENABLE's rise in the loop deck that wrote the waves."""
-    found = re.search(r"(?m)^\.param t_enable=(\S+)\s*$", Path(deck).read_text())
-    if not found:
-        raise measure.MeasureError(f"{deck}: no t_enable")
-    return float(found[1])
+def run_vdd(folder):
+    """VDD of the corner that a run folder was made at, from its header."""
+    header = Path(folder) / "header.spice"
+    if not header.is_file():
+        raise measure.MeasureError(f"{header}: no such file; give --vdd")
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", header.read_text())
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError):
+        raise measure.MeasureError(f"{header}: no readable vdd; give --vdd") from None
 
 
-def lock(waves, output, caption, vdd):
-    table = measure.read_table(waves, ["v(ref)", "v(fb)", "v(xpll.vctrl)"])
-    reference = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
-    feedback = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
-    reference = reference[reference > release_time(Path(waves).with_name("loop.sp"))]
+def lock(waves, output, caption, vdd=None):
+    table = measure.read_table(waves, ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)"])
+    reference, feedback = measure.loop_edges(table, vdd or run_vdd(Path(waves).parent))
     offsets = measure.edge_offsets(reference, feedback)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
     upper.plot(reference * 1e9, offsets * 1e12, marker=".", linewidth=1)
@@ -80,7 +82,7 @@ def main():
     parser.add_argument("source", help="the vco or deadzone bench's run.log, or the loop bench's loop_waves.txt")
     parser.add_argument("output")
     parser.add_argument("--caption", required=True, help="names the run and says model, schematic or extracted")
-    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run's header.spice when not given")
     arguments = parser.parse_args()
     try:
         if arguments.plot == "tuning":

@@ -38,3 +38,94 @@ def test_corner_needs_every_signoff_variable(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
         characterise.Corner.from_environment()
+
+
+# ----------------------------------------------------------------------------
+# Pipe-mode sessions
+# ----------------------------------------------------------------------------
+
+RC_DECK = """* rc
+vin in 0 pulse(0 1 1n 10p 10p 4n 10n)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 20n
+"""
+
+
+def rc_corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    return characterise.Corner("tt", 1.2, 3.3, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_session_pauses_and_resumes_a_run(tmp_path):
+    corner = rc_corner(tmp_path)
+    with characterise.Session(corner, "rc", tmp_path / "rc.sp", {}, includes=()) as session:
+        session.send(["stop when time = 5n", "run", "print v(in)"])
+        session.send(["delete all", "alter @vin[pulse] = [ 0 1 7.5e-09 1e-11 1e-11 4e-09 1e-08 ]", "resume"])
+        reply = session.send(["meas tran edge when v(in)=0.5 rise=2"])
+        assert characterise.measured(reply, "edge") == pytest.approx(7.505e-9, abs=1e-12)
+    assert session.cpu > 0
+    assert "edge" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    corner = rc_corner(tmp_path)
+    with characterise.Session(corner, "rc", tmp_path / "rc.sp", {}, includes=()) as session:
+        with pytest.raises(BenchError):
+            session.send(["run", "print v(nowhere)"])
+        with pytest.raises(BenchError):
+            session.send(["meas tran edge when v(in)=5 rise=1"])
+
+
+def test_session_fails_when_ngspice_ends(tmp_path):
+    corner = rc_corner(tmp_path)
+    with characterise.Session(corner, "rc", tmp_path / "rc.sp", {}, includes=()) as session:
+        with pytest.raises(BenchError):
+            session.send(["quit"])
+
+
+# ----------------------------------------------------------------------------
+# Ring search and release
+# ----------------------------------------------------------------------------
+
+class CannedSession:
+    def __init__(self, reply):
+        self.reply = reply
+        self.commands = []
+
+    def send(self, commands):
+        self.commands += commands
+        return self.reply
+
+
+def test_ring_frequency_reads_its_line_and_drives_the_band_from_vcc():
+    corner = characterise.Corner("ss", 1.14, 3.135, None, None, None)
+    session = CannedSession("first = 1e-9\nRING band=11 f_ghz=2.7654\n")
+    assert characterise.ring_frequency(session, corner, 11, 1.6) == pytest.approx(2.7654e9)
+    assert "alter vband0 dc = 3.135" in session.commands
+    assert "alter vband2 dc = 0.0" in session.commands
+    assert "alter vband3 dc = 3.135" in session.commands
+
+
+@pytest.mark.parametrize("reply", [
+    "",
+    "RING band=11 f_ghz=\n",
+    "RING band=11 f_ghz=abc\n",
+    "RING band=10 f_ghz=2.7\n",
+    "RING band=11 f_ghz=2.7\nRING band=11 f_ghz=2.8\n",
+    "RING band=11 f_ghz=-2.7\n",
+    "meas tran first when vd=0 rise=2 from=1.5n failed!\nRING band=11 f_ghz=2.7\n",
+])
+def test_ring_frequency_refuses_a_missing_failed_or_garbled_reply(reply):
+    corner = characterise.Corner("tt", 1.2, 3.3, None, None, None)
+    with pytest.raises(MeasureError):
+        characterise.ring_frequency(CannedSession(reply), corner, 11, 1.6)
+
+
+def test_reference_pulse_keeps_the_period_and_half_duty():
+    corner = characterise.Corner("ff", 1.26, 3.465, None, None, None)
+    low, high, delay, rise, fall, width, period = characterise.reference_pulse(corner, 73.5e-9)
+    assert (low, high, delay, period) == (0.0, 1.26, 73.5e-9, 10e-9)
+    assert width + (rise + fall) / 2 == pytest.approx(5e-9)

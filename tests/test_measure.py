@@ -43,28 +43,85 @@ def test_offset_sign_is_positive_when_feedback_lags():
     assert measure.edge_offsets(reference, reference - 200e-12) == pytest.approx(np.full(10, -200e-12))
 
 
-def test_step_timing_puts_the_reference_a_step_ahead_of_the_last_feedback_edge():
-    # probe source at 1 ns, pad driver 150 ps, feedback edges at 3.4, 13.4 and 23.4 ns
-    reference = 1e-9 + 150e-12 + np.arange(3) * 10e-9
-    feedback = np.array([3.4e-9, 13.4e-9, 23.4e-9])
-    delay, compared = measure.step_timing(reference, feedback, 1e-9, 10e-9, 200e-12, 12e-9)
-    assert compared == pytest.approx(23.4e-9)
-    assert delay == pytest.approx(3.05e-9)
-    # the reference edge of the run then leads that feedback edge by the step
-    assert compared - (delay + 150e-12 + 20e-9) == pytest.approx(200e-12)
+def loop_table(reference, feedback, release, stop, vdd=1.2, step=2e-12, edge=40e-12):
+    """A loop table with REF and FB rising at the given times (each high for 4 ns) and ENABLE at release."""
+    time = np.arange(0, stop, step)
+
+    def train(edges):
+        value = np.zeros_like(time)
+        for start in edges:
+            value = np.maximum(value, np.clip((time - start) / edge + 0.5, 0, 1) * np.clip((start + 4e-9 - time) / edge + 0.5, 0, 1))
+        return value * vdd
+
+    enable = np.clip((time - release) / edge + 0.5, 0, 1) * vdd
+    return {"time": time, "v(ref)": train(reference), "v(fb)": train(feedback), "v(enable)": enable}
 
 
-def test_step_timing_ignores_feedback_edges_before_settling():
-    reference = 1e-9 + np.arange(3) * 10e-9
+def test_loop_edges_keep_reference_edges_after_the_release():
+    reference = 3e-9 + np.arange(8) * 10e-9
+    feedback = reference + 150e-12
+    found_reference, found_feedback = measure.loop_edges(loop_table(reference, feedback, 27e-9, 90e-9), 1.2)
+    assert found_reference == pytest.approx(reference[3:], abs=0.5e-12)
+    assert found_feedback == pytest.approx(feedback, abs=0.5e-12)
+    assert measure.edge_offsets(found_reference, found_feedback) == pytest.approx(np.full(5, 150e-12), abs=0.5e-12)
+
+
+def test_loop_edges_read_at_half_of_the_given_vdd():
+    # edges read at a fixed 0.6 V would move by 10 ps with VDD at 1.0 V and 40 ps edges
+    table = loop_table([5e-9], [6e-9], 1e-9, 12e-9, vdd=1.0)
+    reference, _ = measure.loop_edges(table, 1.0)
+    assert reference == pytest.approx([5e-9], abs=0.5e-12)
+
+
+def test_loop_edges_refuse_a_table_without_a_column_or_a_release():
+    table = loop_table([5e-9], [6e-9], 1e-9, 12e-9)
+    del table["v(enable)"]
     with pytest.raises(MeasureError):
-        measure.step_timing(reference, np.array([3.4e-9, 13.4e-9]), 1e-9, 10e-9, 200e-12, 12e-9)
+        measure.loop_edges(table, 1.2)
+    with pytest.raises(MeasureError):
+        measure.loop_edges(loop_table([5e-9], [6e-9], 20e-9, 12e-9), 1.2)
+    table = loop_table([5e-9], [6e-9], 1e-9, 12e-9)
+    del table["v(fb)"]
+    with pytest.raises(MeasureError):
+        measure.ref_fb_edges(table, 1.2)
+    with pytest.raises(MeasureError):
+        measure.ref_fb_edges(loop_table([5e-9], [6e-9], 1e-9, 12e-9), 0.0)
 
 
-def test_step_timing_refuses_missing_edges_or_period():
+def test_place_step_puts_a_reference_edge_a_step_ahead_of_the_next_feedback_edge():
+    # probe source at 1 ns, driver 150 ps, feedback every 10.02 ns from 34.3 ns
+    reference = 1e-9 + 150e-12 + np.arange(7) * 10e-9
+    feedback = 34.3e-9 + np.arange(4) * 10.02e-9
+    delay, compared = measure.place_step(reference, feedback, 1e-9, 10e-9, 200e-12, 40e-9, 73.2e-9)
+    assert compared == pytest.approx(34.3e-9 + 4 * 10.02e-9)
+    assert delay + 150e-12 == pytest.approx(compared - 200e-12)
+
+
+@pytest.mark.parametrize("trend", [+12e-12, -12e-12])
+def test_place_step_follows_the_drift_of_the_feedback_period(trend):
+    reference = 1e-9 + 100e-12 + np.arange(7) * 10e-9
+    spacings = 9.96e-9 + trend * np.arange(6)
+    feedback = 34e-9 + np.concatenate([[0], np.cumsum(spacings)])
+    _, compared = measure.place_step(reference, feedback[:4], 1e-9, 10e-9, 200e-12, 40e-9, feedback[3] + 1e-9)
+    assert compared == pytest.approx(feedback[4], abs=1e-15)
+    _, compared = measure.place_step(reference, feedback[:4], 1e-9, 10e-9, 200e-12, 40e-9, feedback[4] + 1e-9)
+    assert compared == pytest.approx(feedback[5], abs=1e-15)
+
+
+def test_place_step_ignores_feedback_edges_before_settling():
+    reference = 1e-9 + np.arange(7) * 10e-9
     with pytest.raises(MeasureError):
-        measure.step_timing(np.array([]), np.array([13e-9, 23e-9]), 1e-9, 10e-9, 200e-12, 12e-9)
+        measure.place_step(reference, np.array([34.3e-9, 44.3e-9, 54.3e-9]), 1e-9, 10e-9, 200e-12, 40e-9, 73e-9)
+
+
+def test_place_step_refuses_missing_or_wrong_edges_and_period():
+    feedback = 34.3e-9 + np.arange(4) * 10e-9
     with pytest.raises(MeasureError):
-        measure.step_timing(np.array([1e-9, 11e-9]), np.array([13e-9, 23e-9]), 1e-9, 0.0, 200e-12, 12e-9)
+        measure.place_step(np.array([]), feedback, 1e-9, 10e-9, 200e-12, 30e-9, 73e-9)
+    with pytest.raises(MeasureError):
+        measure.place_step(np.array([1e-9, 11e-9]), feedback, 1e-9, 0.0, 200e-12, 30e-9, 73e-9)
+    with pytest.raises(MeasureError):
+        measure.place_step(np.array([1e-9, 11e-9]), 34.3e-9 + np.arange(4) * 5e-9, 1e-9, 10e-9, 200e-12, 30e-9, 73e-9)
 
 
 def test_lock_error_takes_the_largest_magnitude_in_either_order():
@@ -86,6 +143,30 @@ def test_lock_error_looks_only_at_the_last_cycles():
 def test_lock_error_needs_enough_edges():
     with pytest.raises(MeasureError):
         measure.lock_error(np.arange(5) * 10e-9, np.arange(5) * 10e-9)
+
+
+def test_settle_difference_compares_the_last_ten_cycles_with_the_ten_before():
+    reference = np.arange(30) * 10e-9
+    offsets = np.zeros(30)
+    offsets[15], offsets[25] = -12e-12, 5e-12
+    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(7e-12)
+    offsets[15], offsets[25] = 5e-12, -12e-12
+    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(7e-12)
+
+
+def test_settle_difference_ignores_cycles_before_the_twenty_last():
+    reference = np.arange(30) * 10e-9
+    offsets = np.full(30, 3e-12)
+    offsets[9] = 300e-12
+    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(0, abs=1e-15)
+    offsets[10] = 300e-12
+    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(297e-12)
+
+
+def test_settle_difference_needs_twenty_edges():
+    reference = np.arange(19) * 10e-9
+    with pytest.raises(MeasureError):
+        measure.settle_difference(reference, reference)
 
 
 def test_count_error_sees_a_missing_and_an_extra_edge():
@@ -114,6 +195,37 @@ def test_correction_sign_refuses_a_missing_value():
         measure.correction_sign(float("nan"), 200e-12)
     with pytest.raises(MeasureError):
         measure.correction_sign(0.01, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+BANDS = [1.9e9 * 1.05 ** band for band in range(16)]
+
+
+@pytest.mark.parametrize("target, band", [(2.8e9, 8), (2.79e9, 8), (2.85e9, 8), (2.9e9, 9), (1.0e9, 0), (9.0e9, 15)])
+def test_nearest_band_of_a_known_table(target, band):
+    found, asked = measure.nearest_band(lambda one: BANDS[one], target)
+    assert found == band
+    assert len(asked) <= 6
+    assert all(asked[one] == BANDS[one] for one in asked)
+
+
+def test_nearest_band_picks_the_nearer_of_two_neighbours_in_either_order():
+    below, above = 2.7e9, 2.95e9
+    table = [1e9 + 0.01e9 * band for band in range(16)]
+    table[7], table[8] = below, above
+    table[9:] = [3e9 + 0.1e9 * band for band in range(7)]
+    assert measure.nearest_band(lambda one: table[one], 2.80e9)[0] == 7
+    assert measure.nearest_band(lambda one: table[one], 2.86e9)[0] == 8
+
+
+def test_nearest_band_refuses_a_missing_or_falling_frequency():
+    with pytest.raises(MeasureError):
+        measure.nearest_band(lambda one: float("nan"), 2.8e9)
+    with pytest.raises(MeasureError):
+        measure.nearest_band(lambda one: BANDS[15 - one], 2.8e9)
 
 
 # ----------------------------------------------------------------------------
