@@ -32,13 +32,15 @@ WINDOW_TOP = 0.9
 NSEL_OF_RATIO = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 BIAS_NODES = ("pa", "ptg", "nref", "npt")   # the ring bias reference, a hint for the loop's operating point
 
-# FB starts about 34 ns after VDD powers up (tt), while the converter's
-# self-bias recovers. The run pauses at LOOK with three FB edges after SETTLED,
-# and while the probe REF (started at PROBE_DELAY) is low; the placed REF source
-# stays low until its first edge, so REF has no jump.
+# FB starts about 34 ns after VDD powers up (tt), and its period still drifts
+# by 10 to 20 ps a cycle while the converter's self-bias recovers. The run
+# therefore pauses twice with ENABLE low: at LOOK, while the probe REF (started
+# at PROBE_DELAY) is low, to stop REF and find the FB edge to compare, and
+# PAUSE_LEAD before that edge, to time it from the counter clock.
 PROBE_DELAY = 1e-9
 SETTLED = 40e-9
-LOOK = 78e-9
+LOOK = 68e-9
+PAUSE_LEAD = 2.5e-9
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|is not available", re.I | re.M)
@@ -279,9 +281,9 @@ def vector(values):
 def run_loop(corner):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
-    The run holds ENABLE low and pauses at LOOK. The FB edges seen by then place
-    the first REF edge PHASE_STEP ahead of a later FB edge, and ENABLE rises half a
-    period before it.
+    The run holds ENABLE low and pauses before the release. The edges seen by
+    then place the first REF edge PHASE_STEP ahead of an FB edge, and ENABLE
+    rises just after the second pause.
     """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
@@ -296,10 +298,25 @@ def run_loop(corner):
                       "wrdata loop_probe.txt v(ref) v(fb)"])
         probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)"])
         reference, feedback = measure.ref_fb_edges(probe, corner.vdd)
-        ref_delay, compared = measure.place_step(reference, feedback, PROBE_DELAY, period, PHASE_STEP, SETTLED,
-                                                 LOOK + period / 2 + ENABLE_EDGE)
-        t_enable = compared - period / 2
+        driver = measure.driver_delay(reference, PROBE_DELAY, period)
+        rough = measure.next_feedback_edge(feedback, SETTLED, LOOK + PAUSE_LEAD + period / 10, period)
+
+        pause = rough - PAUSE_LEAD
+        session.send(["delete all",
+                      f"alter @vref[pulse] = {vector(reference_pulse(corner, 1.0))}",
+                      f"stop when time = {pause!r}",
+                      "resume",
+                      "wrdata loop_probe.txt v(fb) v(xpll.xdiv.clock)"])
+        probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(fb)", "v(xpll.xdiv.clock)"])
+        clock = measure.crossings(probe["time"], probe["v(xpll.xdiv.clock)"], corner.vdd / 2)
+        feedback = measure.crossings(probe["time"], probe["v(fb)"], corner.vdd / 2)
+        compared = measure.feedback_edge_from_clock(clock, feedback, rough)
+        ref_delay = compared - PHASE_STEP - driver
+        t_enable = pause + ENABLE_EDGE
         t_end = compared + LOOP_CYCLES * period + period / 2
+        if not t_enable + ENABLE_EDGE < ref_delay:
+            raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
+
         session.send(["delete all",
                       f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
                       f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",

@@ -107,31 +107,49 @@ def loop_edges(table, vdd):
     return reference[reference > release[0]], feedback
 
 
-def place_step(reference, feedback, source_delay, period, step, settled, earliest):
-    """Source delay that puts a REF edge step ahead of the first FB edge after earliest.
-
-    reference and feedback are rising edges of the run before the release, whose REF
-    source started at source_delay; the driver's delay is read from them. The FB
-    period still drifts as the converter's bias settles, so the FB edge is
-    extrapolated from the last three edges after settled with the period's trend.
-    Returns the source delay of the placed edge and the predicted FB edge.
-    """
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+def driver_delay(reference, source_delay, period):
+    """Delay from a REF source edge, started at source_delay, to the rising REF edges seen."""
+    reference = np.asarray(reference, float)
+    if reference.size == 0:
+        raise MeasureError("no reference edge before the release")
     if not period > 0:
         raise MeasureError("the period must be positive")
+    return float(np.median(reference - (source_delay + period * np.round((reference - source_delay) / period))))
+
+
+def next_feedback_edge(feedback, settled, earliest, period):
+    """First FB edge after earliest, extrapolated from the last two edges after settled."""
+    feedback = np.asarray(feedback, float)
     feedback = feedback[feedback > settled]
-    if feedback.size < 3 or reference.size < 1:
-        raise MeasureError("too few reference or feedback edges before the release")
-    driver = float(np.median(reference - (source_delay + period * np.round((reference - source_delay) / period))))
-    before, last = np.diff(feedback[-3:])
-    if not all(0.5 * period < spacing < 1.5 * period for spacing in (before, last)):
-        raise MeasureError(f"feedback edges {before * 1e9:.3f} and {last * 1e9:.3f} ns apart, {period * 1e9:g} ns expected")
-    compared, spacing = float(feedback[-1]), last
-    while True:
-        spacing += last - before
-        compared += spacing
-        if compared >= earliest:
-            return compared - step - driver, compared
+    if feedback.size < 2:
+        raise MeasureError("fewer than two settled feedback edges")
+    spacing = feedback[-1] - feedback[-2]
+    if not 0.5 * period < spacing < 1.5 * period:
+        raise MeasureError(f"feedback edges {spacing * 1e9:.3f} ns apart, {period * 1e9:g} ns expected")
+    return float(feedback[-1] + spacing * max(1, math.ceil((earliest - feedback[-1]) / spacing)))
+
+
+def feedback_edge_from_clock(clock, feedback, rough):
+    """The FB edge near rough, timed from the counter clock's last edges.
+
+    An FB edge follows a counter clock edge by the counter's own delay, read at
+    the last FB edge seen. The clock period is read from the last two clock
+    edges, so the FB period's drift over one reference cycle does not enter.
+    """
+    clock, feedback = np.asarray(clock, float), np.asarray(feedback, float)
+    if clock.size < 2 or feedback.size == 0:
+        raise MeasureError("too few clock or feedback edges")
+    before = clock[clock < feedback[-1]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the last feedback edge")
+    delay = feedback[-1] - before[-1]
+    period = clock[-1] - clock[-2]
+    if not 0 < delay < period * 1.5:
+        raise MeasureError(f"the counter delay of {delay * 1e12:.0f} ps does not fit the clock period")
+    cycles = round((rough - delay - clock[-1]) / period)
+    if cycles < 0:
+        raise MeasureError("the feedback edge has already passed")
+    return float(clock[-1] + cycles * period + delay)
 
 
 def lock_error(reference, feedback, cycles=10):

@@ -88,40 +88,59 @@ def test_loop_edges_refuse_a_table_without_a_column_or_a_release():
         measure.ref_fb_edges(loop_table([5e-9], [6e-9], 1e-9, 12e-9), 0.0)
 
 
-def test_place_step_puts_a_reference_edge_a_step_ahead_of_the_next_feedback_edge():
-    # probe source at 1 ns, driver 150 ps, feedback every 10.02 ns from 34.3 ns
+def test_driver_delay_is_read_from_the_probe_edges():
     reference = 1e-9 + 150e-12 + np.arange(7) * 10e-9
+    assert measure.driver_delay(reference, 1e-9, 10e-9) == pytest.approx(150e-12)
+    assert measure.driver_delay(reference, 0.5e-9, 10e-9) == pytest.approx(650e-12)
+
+
+def test_driver_delay_refuses_no_edges_or_period():
+    with pytest.raises(MeasureError):
+        measure.driver_delay(np.array([]), 1e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.driver_delay(np.array([1.1e-9]), 1e-9, 0.0)
+
+
+def test_next_feedback_edge_steps_on_from_the_last_settled_edges():
     feedback = 34.3e-9 + np.arange(4) * 10.02e-9
-    delay, compared = measure.place_step(reference, feedback, 1e-9, 10e-9, 200e-12, 40e-9, 73.2e-9)
-    assert compared == pytest.approx(34.3e-9 + 4 * 10.02e-9)
-    assert delay + 150e-12 == pytest.approx(compared - 200e-12)
+    assert measure.next_feedback_edge(feedback, 40e-9, 65e-9, 10e-9) == pytest.approx(34.3e-9 + 4 * 10.02e-9)
+    assert measure.next_feedback_edge(feedback, 40e-9, 75e-9, 10e-9) == pytest.approx(34.3e-9 + 5 * 10.02e-9)
 
 
-@pytest.mark.parametrize("trend", [+12e-12, -12e-12])
-def test_place_step_follows_the_drift_of_the_feedback_period(trend):
-    reference = 1e-9 + 100e-12 + np.arange(7) * 10e-9
-    spacings = 9.96e-9 + trend * np.arange(6)
-    feedback = 34e-9 + np.concatenate([[0], np.cumsum(spacings)])
-    _, compared = measure.place_step(reference, feedback[:4], 1e-9, 10e-9, 200e-12, 40e-9, feedback[3] + 1e-9)
-    assert compared == pytest.approx(feedback[4], abs=1e-15)
-    _, compared = measure.place_step(reference, feedback[:4], 1e-9, 10e-9, 200e-12, 40e-9, feedback[4] + 1e-9)
-    assert compared == pytest.approx(feedback[5], abs=1e-15)
-
-
-def test_place_step_ignores_feedback_edges_before_settling():
-    reference = 1e-9 + np.arange(7) * 10e-9
+def test_next_feedback_edge_refuses_unsettled_or_wrong_edges():
     with pytest.raises(MeasureError):
-        measure.place_step(reference, np.array([34.3e-9, 44.3e-9, 54.3e-9]), 1e-9, 10e-9, 200e-12, 40e-9, 73e-9)
+        measure.next_feedback_edge(np.array([34.3e-9, 44.3e-9]), 40e-9, 60e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.next_feedback_edge(34.3e-9 + np.arange(4) * 5e-9, 30e-9, 60e-9, 10e-9)
 
 
-def test_place_step_refuses_missing_or_wrong_edges_and_period():
-    feedback = 34.3e-9 + np.arange(4) * 10e-9
+def clock_and_feedback(clock_period, delay, stop=72e-9):
+    clock = 30.07e-9 + np.arange(0, stop - 30.07e-9, clock_period)
+    return clock, clock[6::7] + delay
+
+
+@pytest.mark.parametrize("delay", [120e-12, 380e-12])
+def test_feedback_edge_from_clock_follows_the_clock_and_the_counter_delay(delay):
+    # the FB period drifts from 10.01 to 9.99 ns, and a rough guess 15 ps off still finds the edge
+    clock, feedback = clock_and_feedback(10e-9 / 7, delay)
+    clock = clock + np.cumsum(np.linspace(1.4e-12, -1.4e-12, clock.size))
+    feedback = clock[6::7] + delay
+    expected = clock[-1] + 2 * (clock[-1] - clock[-2]) + delay
+    found = measure.feedback_edge_from_clock(clock, feedback, expected + 15e-12)
+    assert found == pytest.approx(expected, abs=1e-15)
+    assert measure.feedback_edge_from_clock(clock, feedback, expected - 15e-12) == pytest.approx(expected, abs=1e-15)
+
+
+def test_feedback_edge_from_clock_refuses_missing_or_past_edges():
+    clock, feedback = clock_and_feedback(10e-9 / 7, 120e-12)
     with pytest.raises(MeasureError):
-        measure.place_step(np.array([]), feedback, 1e-9, 10e-9, 200e-12, 30e-9, 73e-9)
+        measure.feedback_edge_from_clock(clock[:1], feedback, 80e-9)
     with pytest.raises(MeasureError):
-        measure.place_step(np.array([1e-9, 11e-9]), feedback, 1e-9, 0.0, 200e-12, 30e-9, 73e-9)
+        measure.feedback_edge_from_clock(clock, np.array([]), 80e-9)
     with pytest.raises(MeasureError):
-        measure.place_step(np.array([1e-9, 11e-9]), 34.3e-9 + np.arange(4) * 5e-9, 1e-9, 10e-9, 200e-12, 30e-9, 73e-9)
+        measure.feedback_edge_from_clock(clock, feedback, clock[-1] - 3e-9)
+    with pytest.raises(MeasureError):
+        measure.feedback_edge_from_clock(clock[clock > 60e-9], feedback[:1], 80e-9)
 
 
 def test_lock_error_takes_the_largest_magnitude_in_either_order():
