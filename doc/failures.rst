@@ -425,3 +425,26 @@ bias reference's npn13G2v diode (Q20 of vco_bias), as in note 7.5. A larger
 node shunt did not help, nor did initial conditions on the reference's nodes.
 A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
+
+13. Closed-loop bench
+=====================
+
+13.1 Feedback period still drifting at the release
+--------------------------------------------------
+
+Bench ``loop`` once timed its release with a 70 ns probe run, and the cut
+bench first placed the REF edge from the feedback edges seen before a pause,
+one reference cycle ahead. Those edges are not yet periodic. Their spacing
+was 9.962, 9.972 and 9.985 ns at tt and 9.993, 9.973 and 9.978 ns at ss while
+the converter's self-bias recovers (note 5.8), so an edge extrapolated over a
+whole cycle can miss the 200 ps step by 10 to 20 ps. The run now pauses a
+second time, 2.5 ns before the compared feedback edge, and times that edge
+from the last edges of the counter clock and the counter's own delay.
+
+13.2 A missing vector printed only a warning
+--------------------------------------------
+
+In ngspice, ``print`` of a vector that does not exist gives only "vector ...
+is not available" and carries on. The bench's error pattern did not match
+that text, and the first test of the pipe-mode session, which asks for an
+absent node, ran on without an error. The pattern now includes that text.
