@@ -86,22 +86,71 @@ def edge_offsets(reference, feedback):
     return np.where(np.abs(after - reference) < np.abs(before - reference), after, before) - reference
 
 
-def step_timing(reference, feedback, probe_delay, period, step, settled):
-    """Reference delay that makes the last settled feedback edge lag its reference edge by step.
+def ref_fb_edges(table, vdd):
+    """Every rising REF and FB edge of a loop table (columns v(ref) and v(fb)), at half VDD."""
+    if not vdd > 0:
+        raise MeasureError("VDD must be positive")
+    for name in ("time", "v(ref)", "v(fb)"):
+        if name not in table:
+            raise MeasureError(f"the loop table has no column {name}")
+    return (crossings(table["time"], table["v(ref)"], vdd / 2),
+            crossings(table["time"], table["v(fb)"], vdd / 2))
 
-    reference and feedback are rising edges of a probe run whose source starts at
-    probe_delay; the driver's delay is read from it. Returns the delay and the
-    time of that feedback edge.
-    """
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
-    feedback = feedback[feedback > settled]
-    if feedback.size < 2 or reference.size < 2:
-        raise MeasureError("too few reference or feedback edges in the probe run")
+
+def loop_edges(table, vdd):
+    """Rising REF edges after ENABLE rises (column v(enable)), and every rising FB edge."""
+    reference, feedback = ref_fb_edges(table, vdd)
+    if "v(enable)" not in table:
+        raise MeasureError("the loop table has no column v(enable)")
+    release = crossings(table["time"], table["v(enable)"], vdd / 2)
+    if release.size == 0:
+        raise MeasureError("ENABLE never rises in the loop table")
+    return reference[reference > release[0]], feedback
+
+
+def driver_delay(reference, source_delay, period):
+    """Delay from a REF source edge, started at source_delay, to the rising REF edges seen."""
+    reference = np.asarray(reference, float)
+    if reference.size == 0:
+        raise MeasureError("no reference edge before the release")
     if not period > 0:
         raise MeasureError("the period must be positive")
-    driver = float(np.median(reference - (probe_delay + period * np.round((reference - probe_delay) / period))))
-    compared = float(feedback[-1])
-    return (compared - step - driver) % period, compared
+    return float(np.median(reference - (source_delay + period * np.round((reference - source_delay) / period))))
+
+
+def next_feedback_edge(feedback, settled, earliest, period):
+    """First FB edge after earliest, extrapolated from the last two edges after settled."""
+    feedback = np.asarray(feedback, float)
+    feedback = feedback[feedback > settled]
+    if feedback.size < 2:
+        raise MeasureError("fewer than two settled feedback edges")
+    spacing = feedback[-1] - feedback[-2]
+    if not 0.5 * period < spacing < 1.5 * period:
+        raise MeasureError(f"feedback edges {spacing * 1e9:.3f} ns apart, {period * 1e9:g} ns expected")
+    return float(feedback[-1] + spacing * max(1, math.ceil((earliest - feedback[-1]) / spacing)))
+
+
+def feedback_edge_from_clock(clock, feedback, rough):
+    """The FB edge near rough, timed from the counter clock's last edges.
+
+    An FB edge follows a counter clock edge by the counter's own delay, read at
+    the last FB edge seen. The clock period is read from the last two clock
+    edges, so the FB period's drift over one reference cycle does not enter.
+    """
+    clock, feedback = np.asarray(clock, float), np.asarray(feedback, float)
+    if clock.size < 2 or feedback.size == 0:
+        raise MeasureError("too few clock or feedback edges")
+    before = clock[clock < feedback[-1]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the last feedback edge")
+    delay = feedback[-1] - before[-1]
+    period = clock[-1] - clock[-2]
+    if not 0 < delay < period * 1.5:
+        raise MeasureError(f"the counter delay of {delay * 1e12:.0f} ps does not fit the clock period")
+    cycles = round((rough - delay - clock[-1]) / period)
+    if cycles < 0:
+        raise MeasureError("the feedback edge has already passed")
+    return float(clock[-1] + cycles * period + delay)
 
 
 def lock_error(reference, feedback, cycles=10):
@@ -110,6 +159,14 @@ def lock_error(reference, feedback, cycles=10):
     if reference.size < cycles:
         raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
     return float(np.max(np.abs(edge_offsets(reference[-cycles:], feedback))))
+
+
+def settle_difference(reference, feedback, cycles=10):
+    """Lock error of the last cycles reference edges minus that of the cycles before, magnitude."""
+    reference = np.asarray(reference, float)
+    if reference.size < 2 * cycles:
+        raise MeasureError(f"{reference.size} reference edges, {2 * cycles} needed")
+    return abs(lock_error(reference, feedback, cycles) - lock_error(reference[:-cycles], feedback, cycles))
 
 
 def count_error(reference, feedback, start, stop):
@@ -132,6 +189,38 @@ def correction_sign(vctrl_change, phase_error, kvco_sign=1):
     if vctrl_change == 0:
         return -1
     return 1 if np.sign(vctrl_change) * np.sign(kvco_sign) == np.sign(phase_error) else -1
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+def nearest_band(frequency_of, target, bits=4):
+    """Band whose frequency is nearest the target, by a binary search and a look at the next band.
+
+    frequency_of(band) gives a band's frequency, which must rise with the band. Each
+    band is asked for once at most. Returns the band and {band: frequency} of those asked.
+    """
+    asked = {}
+
+    def ask(band):
+        if band not in asked:
+            value = float(frequency_of(band))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"band {band} gave no frequency")
+            asked[band] = value
+        return asked[band]
+
+    band = 0
+    for bit in reversed(range(bits)):
+        if ask(band + (1 << bit)) < target:
+            band += 1 << bit
+    if band < (1 << bits) - 1 and abs(ask(band + 1) - target) < abs(ask(band) - target):
+        band += 1
+    ask(band)
+    if any(asked[low] >= asked[high] for low in asked for high in asked if low < high):
+        raise MeasureError(f"band frequencies do not rise with the band: {sorted(asked.items())}")
+    return band, asked
 
 
 # ----------------------------------------------------------------------------
