@@ -34,6 +34,7 @@ class LoopParameters:
     detector_delay_s: float = 0.0                      # REF edge to UP edge
     charge_phase_s: list = field(default_factory=list)   # net pump charge sweep: phase error (FB late > 0)
     charge_c: list = field(default_factory=list)         # and the main pump's net charge per comparison
+    charge_band: int = 8                                 # band of the ring bias during that sweep
     c1_f: float = 0.0
     c2_f: float = 0.0
     rz_ohm: float = 0.0
