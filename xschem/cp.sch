@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-cp_main.sch   Main charge pump into C1
+cp.sch   Charge pump into C1 or VZ
 ============================================================} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -440 0 0 {name=p1 lab=UP}
 C {ipin.sym} -240 -440 0 0 {name=p2 lab=UPB}
