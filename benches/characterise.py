@@ -241,11 +241,15 @@ def run_loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="surlock block measurements and the closed loop")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
-        run_loop(corner)
+        if arguments.bench == "model":
+            import model_bench
+            model_bench.run(corner)
+        else:
+            run_loop(corner)
     except (BenchError, MeasureError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@
 
 .include ../spice/pump_core.sp
 .param phase=0
+.csparam half={vdd / 2}
 
 * Slight damping and a 1 TOhm node shunt, as in the pump bench
 .option method=trap xmu=0.49 rshunt=1e12
@@ -49,7 +50,7 @@ xstage3 s3p s3p s3p s3n vpl vbt vcc 0 vco_stage
 .ic v(vctrl)={(vcc - 0.1) / 2} v(vz)={(vcc - 0.1) / 2}
 
 .tran 5p 29n 0 10p
-* Net charge of the comparisons at 10 and 20 ns, read on C1 (20 pF).
+* Net charge of the comparisons at 10 and 20 ns, read on C1 (40 pF).
 .control
 foreach step -60 -55 -50 -45 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
   let phase_s = $step * 1e-12
@@ -58,7 +59,15 @@ foreach step -60 -55 -50 -45 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 3
   run
   meas tran before find v(vctrl) at=8n
   meas tran after find v(vctrl) at=28n
-  let charge_fc = 20e-12 * (after - before) / 2 * 1e15
+  let charge_fc = 40e-12 * (after - before) / 2 * 1e15
   echo "DEADZONE phase_ps=$step charge_fc=$&charge_fc"
 end
+
+* REF to UP delay and UP width of the last run, with FB 60 ps late
+meas tran ref_rise when v(ref)=$&half rise=1 from=9n
+meas tran up_rise when v(up)=$&half rise=1 from=9n
+meas tran up_fall when v(up)=$&half fall=1 from=9n
+let delay_ps = (up_rise - ref_rise) * 1e12
+let width_ps = (up_fall - up_rise) * 1e12
+echo "DETECTOR delay_ps=$&delay_ps up_width_ps=$&width_ps"
 .endc

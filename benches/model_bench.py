@@ -1,0 +1,71 @@
+# ============================================================================
+# model_bench.py   Fitted loop model's bandwidth and peaking
+# ============================================================================
+
+import sys
+
+import fits
+from characterise import ROOT, BenchError
+
+sys.path.insert(0, str(ROOT / "model"))
+import loop  # noqa: E402
+from parameters import RATIOS, REFERENCE_HZ  # noqa: E402
+
+
+def ratio_figures(parameters, details, ratio):
+    """Figures of one ratio, judged in the band where it locks."""
+    band, vctrl = fits.lock_band(parameters, details["kvco"], ratio)
+    try:
+        figures = {
+            "bw_mhz": loop.bandwidth_hz(parameters, ratio, band) / 1e6,
+            "peaking_db": loop.peaking_db(parameters, ratio, band),
+            "crossover_mhz": loop.crossover_hz(parameters, ratio, band) / 1e6,
+            "phase_margin_deg": loop.phase_margin_deg(parameters, ratio, band),
+        }
+    except loop.LoopError as error:
+        raise BenchError(f"N = {ratio}: {error}") from None
+    gain = loop.detector_gain(parameters)
+    proportional = gain * parameters.icp_aux_a[band] * parameters.rz_ohm * parameters.kz_hz_per_v[band] / ratio
+    figures |= {
+        "band": band,
+        "vctrl_v": vctrl,
+        "ring_ghz": parameters.band_hz[band] / 1e9,
+        "kvco_mhz_per_v": parameters.kvco_hz_per_v[band] / 1e6,
+        "kz_mhz_per_v": parameters.kz_hz_per_v[band] / 1e6,
+        "kvco_pct_per_v": 100 * parameters.kvco_hz_per_v[band] / (ratio * REFERENCE_HZ),
+        "icp_ua": parameters.icp_main_a[band] * 1e6,
+        "icp_aux_ua": parameters.icp_aux_a[band] * 1e6,
+        "proportional_mhz": proportional / 1e6,
+        "vz_pole_over_crossover": 1 / (2 * 3.141592653589793 * parameters.rz_ohm * parameters.c2_f) / (figures["crossover_mhz"] * 1e6),
+        "replica_tau_ns": details["tau"][band] * 1e9,
+    }
+    return figures
+
+
+def run(corner):
+    try:
+        parameters, details, cpu = fits.fit(corner)
+        gain = loop.detector_gain(parameters)
+    except loop.LoopError as error:
+        raise BenchError(str(error)) from None
+    parameters.save(corner.folder / "loop_parameters.json")
+
+    by_ratio = {ratio: ratio_figures(parameters, details, ratio) for ratio in RATIOS}
+    for ratio, figures in by_ratio.items():
+        print(f"bw_mhz = {figures['bw_mhz']:.3f}")
+        print(f"peaking_db = {figures['peaking_db']:.3f}")
+    for ratio, figures in by_ratio.items():
+        for name, value in figures.items():
+            print(f"{name}_N{ratio} = {value}" if name == "band" else f"{name}_N{ratio} = {value:.4g}")
+
+    print(f"vmid_v = {parameters.vmid:.4f}")
+    print(f"detector_gain = {gain:.3f}")
+    print(f"detector_delay_ns = {parameters.detector_delay_s * 1e9:.3f}")
+    print(f"detector_td_ps = {parameters.detector_td_s * 1e12:.1f}")
+    print(f"replica_tau_ns = {parameters.replica_tau_s * 1e9:.3f}")
+    print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
+    print(f"c2_pf = {parameters.c2_f * 1e12:.4f}")
+    print(f"rz_kohm = {parameters.rz_ohm / 1e3:.3f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_fit_s = {sum(cpu.values()):.1f}")

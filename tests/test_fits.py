@@ -1,0 +1,157 @@
+# ============================================================================
+# test_fits.py   Log reading and fits of the loop model's benches
+# ============================================================================
+
+import numpy as np
+import pytest
+
+import fits
+from characterise import BenchError
+from measure import MeasureError
+from parameters import BANDS, LoopParameters
+
+
+def ring_wave(tau, start_hz=2.8e9, moved_hz=40e6, step_at=3e-9, stop=16e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    after = np.clip(time - step_at, 0, None)
+    phase = start_hz * time + moved_hz * (after - tau * (1 - np.exp(-after / tau)))
+    return time, 0.35 * np.sin(2 * np.pi * phase)
+
+
+def parameters_with(band_hz, kvco=400e6):
+    return LoopParameters(corner="tt", vdd=1.2, vcc=3.3, vmid=1.6, band_hz=band_hz,
+                          kvco_hz_per_v=[kvco] * BANDS, kz_hz_per_v=[kvco] * BANDS,
+                          icp_main_a=[50e-6] * BANDS, icp_aux_a=[50e-6] * BANDS)
+
+
+# ----------------------------------------------------------------------------
+# Replica pole
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau", [1.5e-9, 3.5e-9])
+def test_replica_tau_of_a_known_step(tau):
+    time, wave = ring_wave(tau)
+    found, moved = fits.replica_tau(time, wave, 3e-9)
+    assert found == pytest.approx(tau, rel=0.08)
+    assert moved == pytest.approx(40e6, rel=0.05)
+
+
+def test_replica_tau_keeps_the_sign_of_a_falling_step():
+    time, wave = ring_wave(2e-9, moved_hz=-40e6)
+    found, moved = fits.replica_tau(time, wave, 3e-9)
+    assert found == pytest.approx(2e-9, rel=0.08)
+    assert moved < 0
+
+
+def test_replica_tau_refuses_a_ring_that_does_not_run():
+    time = np.arange(0, 16e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        fits.replica_tau(time, 0.35 + 0 * time, 3e-9)
+
+
+def test_replica_tau_refuses_a_step_that_moves_nothing():
+    time, wave = ring_wave(2e-9, moved_hz=0.0)
+    with pytest.raises(MeasureError):
+        fits.replica_tau(time, wave, 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Log lines
+# ----------------------------------------------------------------------------
+
+GAINS = "\n".join(f"GAIN band=7 point={name} f_ghz={value}" for name, value in
+                  (("ctrl_low", 2.7), ("ctrl_high", 2.9), ("z_low", 2.71), ("z_high", 2.89)))
+
+
+def test_gain_points_read():
+    points = fits.read_gain_points(GAINS, [7])
+    assert points[7, "ctrl_high"] == pytest.approx(2.9e9)
+    assert points[7, "z_low"] == pytest.approx(2.71e9)
+
+
+@pytest.mark.parametrize("log", [GAINS.replace("f_ghz=2.9", "f_ghz=nan"), GAINS.replace("z_high", "z_top"), ""])
+def test_gain_points_refuse_missing_or_garbled_lines(log):
+    with pytest.raises(MeasureError):
+        fits.read_gain_points(log, [7])
+
+
+def test_gain_points_need_every_band():
+    with pytest.raises(MeasureError):
+        fits.read_gain_points(GAINS, [7, 8])
+
+
+PUMPS = "\n".join(f"PUMP band={band} main_up=55 main_dn=54 aux_up=53 aux_dn=52 ibm=51 iba=50" for band in range(BANDS))
+
+
+def test_pump_lines_read_in_amperes():
+    rows = fits.read_pumps(PUMPS)
+    assert rows[3]["main_dn"] == pytest.approx(54e-6)
+    assert rows[15]["aux_up"] == pytest.approx(53e-6)
+
+
+@pytest.mark.parametrize("log", [
+    PUMPS.replace("band=4 main_up=55", "band=4 main_up=-55"),
+    PUMPS.replace("band=4 main_up=55", "band=4 main_up=abc"),
+    PUMPS.replace("PUMP band=9 ", "PUMP band=99 "),
+    PUMPS.replace(" iba=50", ""),
+])
+def test_pump_lines_refuse_missing_reversed_or_garbled_values(log):
+    with pytest.raises(MeasureError):
+        fits.read_pumps(log)
+
+
+def test_filter_lines_read():
+    values = fits.read_filter("FILTER rz_ohm=10012\nFILTER c1_f=4.1e-11 c2_f=7.6e-13\n")
+    assert values == {"rz_ohm": 10012.0, "c1_f": 4.1e-11, "c2_f": 7.6e-13}
+
+
+@pytest.mark.parametrize("log", ["FILTER rz_ohm=10012\n", "FILTER rz_ohm=1e4\nFILTER c1_f=0 c2_f=1e-12\n", ""])
+def test_filter_lines_refuse_missing_values(log):
+    with pytest.raises(MeasureError):
+        fits.read_filter(log)
+
+
+def test_detector_line_read():
+    assert fits.read_detector("DETECTOR delay_ps=641.5 up_width_ps=157\n") == pytest.approx((641.5e-12, 157e-12))
+
+
+@pytest.mark.parametrize("log", ["", "DETECTOR delay_ps=-20 up_width_ps=157\n", "DETECTOR delay_ps=641 up_width_ps=x\n"])
+def test_detector_line_refuses_missing_or_garbled_values(log):
+    with pytest.raises(MeasureError):
+        fits.read_detector(log)
+
+
+# ----------------------------------------------------------------------------
+# Band tables and the locking band
+# ----------------------------------------------------------------------------
+
+def test_unmeasured_bands_scale_with_frequency():
+    band_hz = [2e9 + 1e8 * band for band in range(BANDS)]
+    filled = fits.fill_bands(band_hz, {5: 400e6, 12: 600e6})
+    assert filled[5] == 400e6 and filled[12] == 600e6
+    assert filled[3] == pytest.approx(400e6 * band_hz[3] / band_hz[5])
+    assert filled[15] == pytest.approx(600e6 * band_hz[15] / band_hz[12])
+
+
+@pytest.mark.parametrize("low, high, expected", [(2.75e9, 2.9e9, 6), (2.7e9, 2.82e9, 7)])
+def test_lock_band_is_the_nearest_at_vmid_in_both_orders(low, high, expected):
+    band_hz = [1e9] * BANDS
+    band_hz[6], band_hz[7] = low, high
+    parameters = parameters_with(band_hz)
+    band, vctrl = fits.lock_band(parameters, {6: 0, 7: 0}, 28)
+    assert band == expected
+    assert vctrl == pytest.approx(1.6 + (2.8e9 - band_hz[expected]) / 400e6)
+
+
+def test_lock_band_refuses_a_control_voltage_outside_the_window():
+    band_hz = [1e9] * BANDS
+    band_hz[6] = 2.4e9
+    with pytest.raises(BenchError, match="outside the window"):
+        fits.lock_band(parameters_with(band_hz, kvco=300e6), {6: 0}, 28)
+
+
+def test_lock_band_refuses_a_band_without_measured_gains():
+    band_hz = [1e9] * BANDS
+    band_hz[6] = 2.8e9
+    with pytest.raises(BenchError, match="no measured gain"):
+        fits.lock_band(parameters_with(band_hz), {7: 0}, 28)
