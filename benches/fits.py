@@ -11,12 +11,13 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 import measure
-from characterise import ROOT, BenchError, band_bits, measured, ring_points, simulate
+from characterise import ROOT, BenchError, measured, simulate
 from measure import MeasureError
 
 sys.path.insert(0, str(ROOT / "model"))
 from parameters import BANDS, RATIOS, REFERENCE_HZ, LoopParameters  # noqa: E402
 
+TABLE_RUN = 7.5e-9          # s, five periods of the slowest band after the 1.5 ns start
 GAIN_STEP = 0.2             # V either side of VMID for the VCTRL and VZ gains
 GAIN_RUN = 6.5e-9           # s, eight periods at 2.2 GHz after the 1.5 ns start
 REPLICA_STEP = 0.1          # V on VZ
@@ -36,6 +37,21 @@ WINDOW_TOP = 0.9
 
 def offset(volts):
     return f" + {volts!r}" if volts > 0 else f" - {-volts!r}" if volts < 0 else ""
+
+
+def band_control(corner):
+    """Control block that reads every band's frequency at VMID."""
+    control = [".control", "op", "setplot const", "let middle = op1.v(vmid)", "setplot op1", "print const.middle",
+               "let level = const.middle", "alter vctrl dc = $&level"]
+    for band in range(BANDS):
+        control += [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
+        control += [f"tran 1p {TABLE_RUN!r} 0 6p",
+                    "let vd = v(ringp) - v(ringn)",
+                    "meas tran first when vd=0 rise=2 from=1.5n",
+                    "meas tran last when vd=0 rise=7 from=1.5n",
+                    "let f_ghz = 5 / (last - first) / 1e9",
+                    f"echo GAIN band={band} point=table f_ghz=$&f_ghz"]
+    return "\n".join(control + ["quit", ".endc"])
 
 
 def gain_control(corner, bands):
@@ -63,7 +79,7 @@ def gain_control(corner, bands):
     return "\n".join(control + ["quit", ".endc"])
 
 
-def read_gain_points(log, bands):
+def read_gain_points(log, bands, names=("ctrl_low", "ctrl_high", "z_low", "z_high")):
     points = {}
     for match in re.finditer(r"(?m)^GAIN band=(\d+) point=(\w+) f_ghz=(\S+)\s*$", log):
         try:
@@ -73,7 +89,7 @@ def read_gain_points(log, bands):
         if not (np.isfinite(value) and value > 0):
             raise MeasureError(f"no ring frequency in {match[0]!r}")
         points[int(match[1]), match[2]] = value
-    wanted = {(band, name) for band in bands for name in ("ctrl_low", "ctrl_high", "z_low", "z_high")}
+    wanted = {(band, name) for band in bands for name in names}
     if missing := sorted(wanted - set(points)):
         raise MeasureError(f"no ring frequency for {missing[0]} and {len(missing) - 1} more")
     return points
@@ -121,7 +137,11 @@ def replica_tau(time, difference, step_at):
 
 def fit_ring(corner):
     """Band table at VMID, and VCTRL and VZ gains with the replica pole in the bands of the ratios."""
-    band_hz, vmid, _ = ring_points(corner, "fit_bands", [(band, None) for band in range(BANDS)])
+    log, _ = simulate(corner, "fit_bands", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+                      includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=band_control(corner))
+    table = read_gain_points(log, range(BANDS), ("table",))
+    band_hz = [table[band, "table"] for band in range(BANDS)]
+    vmid = measured(log, "const.middle")
     table = LoopParameters(corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=vmid, band_hz=band_hz,
                            kvco_hz_per_v=[0.0] * BANDS, kz_hz_per_v=[0.0] * BANDS,
                            icp_main_a=[0.0] * BANDS, icp_aux_a=[0.0] * BANDS)

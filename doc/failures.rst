@@ -425,3 +425,37 @@ bias reference's npn13G2v diode (Q20 of vco_bias), as in note 7.5. A larger
 node shunt did not help, nor did initial conditions on the reference's nodes.
 A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
+
+11. Loop dynamics
+=================
+
+11.1 Loop gain twice the plan's
+-------------------------------
+
+The linear loop built from the first loop's block figures (detector gain 2.35,
+Kvco and VZ gain 424 MHz/V, 55 uA in each pump, 20 kOhm and 1 pF on VZ) gave
+9.3 MHz and 2.0 dB of peaking at tt with N = 28, 7.8 MHz and 1.7 dB at ss, and
+11.6 MHz and 3.1 dB at ff, where 3 to 7 MHz and 1.5 dB are allowed. Kvco was
+1.4 to 2.2 times the planned 300 MHz/V, the detector gain 2.35 rather than 2,
+and the VZ pole at 8 MHz sat near the crossover. The zero resistor was halved
+to 10 kOhm, which halves the proportional gain, and C1 was doubled to 40 pF,
+which keeps the zero at 0.4 MHz and the damping near 1.4. C2 is 0.75 pF, which
+puts the VZ pole at 21 MHz. Kvco and the pumps were left as they were, so the
+fine range does not shrink.
+
+11.2 Pump currents lost between operating points
+------------------------------------------------
+
+The first pump fit subtracted the idle current of one operating point from the
+next, but every ``op`` opens a new plot in ngspice, so the idle vector was not
+found and the run stopped. The currents are now combined in the const plot,
+each read from its own plot by name (``op2.i(vhc)``).
+
+11.3 Replica time constant fitted short
+---------------------------------------
+
+The first fit of the ring frequency after a VZ step, made in seconds and hertz,
+stopped 10 to 17 % short of the known time constant of a synthetic step,
+because the solver's tolerances act on parameters eighteen decades apart. The
+fit is now made in ns and in hundredths of the starting frequency, and returns
+the known value within 8 %.
