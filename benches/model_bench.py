@@ -2,6 +2,7 @@
 # model_bench.py   Fitted loop model's bandwidth and peaking
 # ============================================================================
 
+import math
 import sys
 
 import fits
@@ -25,7 +26,8 @@ def ratio_figures(parameters, details, ratio):
     except loop.LoopError as error:
         raise BenchError(f"N = {ratio}: {error}") from None
     gain = loop.detector_gain(parameters)
-    proportional = gain * parameters.icp_aux_a[band] * parameters.rz_ohm * parameters.kz_hz_per_v[band] / ratio
+    # Unity-gain frequency of the proportional path alone
+    proportional = gain * parameters.icp_aux_a[band] * parameters.rz_ohm * parameters.kz_hz_per_v[band] / ratio / (2 * math.pi)
     figures |= {
         "band": band,
         "vctrl_v": vctrl,
@@ -36,7 +38,7 @@ def ratio_figures(parameters, details, ratio):
         "icp_ua": parameters.icp_main_a[band] * 1e6,
         "icp_aux_ua": parameters.icp_aux_a[band] * 1e6,
         "proportional_mhz": proportional / 1e6,
-        "vz_pole_over_crossover": 1 / (2 * 3.141592653589793 * parameters.rz_ohm * parameters.c2_f) / (figures["crossover_mhz"] * 1e6),
+        "vz_pole_over_crossover": 1 / (2 * math.pi * parameters.rz_ohm * parameters.c2_f) / (figures["crossover_mhz"] * 1e6),
         "replica_tau_ns": details["tau"][band] * 1e9,
     }
     return figures
