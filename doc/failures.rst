@@ -439,9 +439,13 @@ Kvco and VZ gain 424 MHz/V, 55 uA in each pump, 20 kOhm and 1 pF on VZ) gave
 1.4 to 2.2 times the planned 300 MHz/V, the detector gain 2.35 rather than 2,
 and the VZ pole at 8 MHz sat near the crossover. The zero resistor was halved
 to 10 kOhm, which halves the proportional gain, and C1 was doubled to 40 pF,
-which keeps the zero at 0.4 MHz and the damping near 1.4. C2 is 0.75 pF, which
-puts the VZ pole at 21 MHz. Kvco and the pumps were left as they were, so the
-fine range does not shrink.
+which keeps the zero at 0.4 MHz and the damping near 1.3. C2 is 0.75 pF, which
+puts the VZ pole at 21 MHz, six to eight times the crossover. Kvco and the
+pumps were left as they were, so the fine range does not shrink. Fitted at each
+corner (bench ``model``), the loop now gives 3.8 to 4.2 MHz at tt, 4.3 to
+4.4 MHz at ss and 4.5 to 5.5 MHz at ff over N = 24, 28 and 32, with at most
+0.93 dB of peaking, and the transistor loop at tt settles from the 200 ps step
+without undershoot.
 
 11.2 Pump currents lost between operating points
 ------------------------------------------------
