@@ -5,7 +5,6 @@
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
@@ -27,8 +26,6 @@ SWEEP_BAND = 8              # band of the dead-zone deck's ring bias
 SWEEP_C1 = 40e-12           # capacitance by which the dead-zone deck converts VCTRL to charge
 SWEEP_PS = (-60, -45, -30, -20, -10, -5, 0, 5, 10, 20, 30, 45, 60)
 FILTER_HZ = 10e6
-WINDOW_LOW = 0.8
-WINDOW_TOP = 0.9
 
 
 # ----------------------------------------------------------------------------
@@ -147,6 +144,8 @@ def fit_ring(corner):
                            icp_main_a=[0.0] * BANDS, icp_aux_a=[0.0] * BANDS)
     bands = sorted({table.band_for(ratio * REFERENCE_HZ) for ratio in RATIOS})
 
+    # VZ gets a source of its own. The deck's resistor from VZ to VMID then
+    # draws at most 20 uA from the VMID buffer, which only reads VMID.
     deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n" + gain_control(corner, bands))
     log, _ = simulate(corner, "fit_gains", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
                       includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
