@@ -145,7 +145,8 @@ def fit_ring(corner):
     bands = sorted({table.band_for(ratio * REFERENCE_HZ) for ratio in RATIOS})
 
     # VZ gets a source of its own. The deck's resistor from VZ to VMID then
-    # draws at most 20 uA from the VMID buffer, which only reads VMID.
+    # loads the VMID buffer with at most 10 uA, a few mV, and VMID is not in
+    # the ring's frequency path.
     deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n" + gain_control(corner, bands))
     log, _ = simulate(corner, "fit_gains", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
                       includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
