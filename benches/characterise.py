@@ -357,11 +357,15 @@ def run_loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="surlock block measurements and the closed loop")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
-        run_loop(corner)
+        if arguments.bench == "model":
+            import model_bench
+            model_bench.run(corner)
+        else:
+            run_loop(corner)
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         print(f"cpu_bench_s = {sum(one.ru_utime + one.ru_stime for one in used):.1f}")
     except (BenchError, MeasureError) as error:

@@ -470,7 +470,7 @@ even when nothing failed. It now calls the task only on a miss, and the bench
 takes about 35 s.
 
 10. Behavioural model
-=====================
+==============
 
 10.1 Edges on the time step grid
 --------------------------------
@@ -616,3 +616,41 @@ In ngspice, ``print`` of a vector that does not exist gives only "vector ...
 is not available" and carries on. The bench's error pattern did not match
 that text, and the first test of the pipe-mode session, which asks for an
 absent node, ran on without an error. The pattern now includes that text.
+=======
+11. Loop dynamics
+=================
+
+11.1 Loop gain twice the plan's
+-------------------------------
+
+The linear loop built from the first loop's block figures (detector gain 2.35,
+Kvco and VZ gain 424 MHz/V, 55 uA in each pump, 20 kOhm and 1 pF on VZ) gave
+9.3 MHz and 2.0 dB of peaking at tt with N = 28, 7.8 MHz and 1.7 dB at ss, and
+11.6 MHz and 3.1 dB at ff, where 3 to 7 MHz and 1.5 dB are allowed. Kvco was
+1.4 to 2.2 times the planned 300 MHz/V, the detector gain 2.35 rather than 2,
+and the VZ pole at 8 MHz sat near the crossover. The zero resistor was halved
+to 10 kOhm, which halves the proportional gain, and C1 was doubled to 40 pF,
+which keeps the zero at 0.4 MHz and the damping near 1.3. C2 is 0.75 pF, which
+puts the VZ pole at 21 MHz, six to eight times the crossover. Kvco and the
+pumps were left as they were, so the fine range does not shrink. Fitted at each
+corner (bench ``model``), the loop now gives 3.8 to 4.2 MHz at tt, 4.3 to
+4.4 MHz at ss and 4.5 to 5.5 MHz at ff over N = 24, 28 and 32, with at most
+0.93 dB of peaking, and the transistor loop at tt settles from the 200 ps step
+without undershoot.
+
+11.2 Pump currents lost between operating points
+------------------------------------------------
+
+The first pump fit subtracted the idle current of one operating point from the
+next, but every ``op`` opens a new plot in ngspice, so the idle vector was not
+found and the run stopped. The currents are now combined in the const plot,
+each read from its own plot by name (``op2.i(vhc)``).
+
+11.3 Replica time constant fitted short
+---------------------------------------
+
+The first fit of the ring frequency after a VZ step, made in seconds and hertz,
+stopped 10 to 17 % short of the known time constant of a synthetic step,
+because the solver's tolerances act on parameters eighteen decades apart. The
+fit is now made in ns and in hundredths of the starting frequency, and returns
+the known value within 8 %.
