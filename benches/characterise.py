@@ -86,17 +86,31 @@ def kit_cells(corner, text):
     return path
 
 
-def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",)):
+def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
     """Write one deck into the corner's folder and return its path."""
     text = (ROOT / body).read_text()
     lines = [f"* {name} at corner {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{kit_cells(corner, text)}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [f".param {key}={value!r}" if isinstance(value, float) else f".param {key}={value}" for key, value in parameters.items()]
-    lines += [text, ".end", ""]
+    lines += [text, control, ".end", ""]
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck
+
+
+def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
+    """Run one deck in batch mode in the corner's folder; returns (log text, CPU seconds)."""
+    deck = write_deck(corner, name, body, parameters, includes, control)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode})")
+    check_log(log, deck.name)
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def check_log(log, what):
