@@ -448,3 +448,14 @@ In ngspice, ``print`` of a vector that does not exist gives only "vector ...
 is not available" and carries on. The bench's error pattern did not match
 that text, and the first test of the pipe-mode session, which asks for an
 absent node, ran on without an error. The pattern now includes that text.
+
+13.3 Loop run too short to settle at ss
+---------------------------------------
+
+After 50 reference cycles the ss run was still settling, and its lock error
+over the last ten cycles differed from that of the ten before by 8.5 ps. In a
+100-cycle run at ss that difference is 3.3 ps after 65 cycles and falls below
+2 ps to stay from 70 cycles on, ending at 0.76 ps, while at tt it stays below
+2 ps from 35 cycles on. Bench ``loop`` now runs 100 cycles, one constant in
+the script. At ss a slow tail remains: the offset moves from -15 ps to
+-11.5 ps between cycles 55 and 100, about 0.8 ps every ten cycles.
