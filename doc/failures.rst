@@ -452,10 +452,10 @@ absent node, ran on without an error. The pattern now includes that text.
 13.3 Loop run too short to settle at ss
 ---------------------------------------
 
-After 50 reference cycles the ss run was still settling, and its lock error
-over the last ten cycles differed from that of the ten before by 8.5 ps. In a
-100-cycle run at ss that difference is 3.3 ps after 65 cycles and falls below
-2 ps to stay from 70 cycles on, ending at 0.76 ps, while at tt it stays below
-2 ps from 35 cycles on. Bench ``loop`` now runs 100 cycles, one constant in
-the script. At ss a slow tail remains: the offset moves from -15 ps to
--11.5 ps between cycles 55 and 100, about 0.8 ps every ten cycles.
+After 50 reference cycles the ss run was still settling. In a 100-cycle run at
+ss, the lock error over the last ten cycles differs from that of the ten before
+by 5.9 ps after 50 cycles and 3.3 ps after 64, stays below 2 ps from 69 cycles
+on, and ends at 0.76 ps. At tt it stays below 2 ps from 44 cycles on. Bench
+``loop`` now runs 100 cycles, one constant in the script. At ss a slow tail
+remains: the offset moves from -15.4 ps to -11.5 ps between cycles 55 and 100,
+about 0.9 ps every ten cycles.
