@@ -506,7 +506,120 @@ runs, so its time-out is 150 minutes.
    Ring tuning over the 16 bands and the control window, bench ``vco`` at tt
    (schematic).
 
-6. Open items
+6. Control logic
+================
+
+The control logic (``rtl/``, top module ``surlock_ctrl``) runs the band search,
+releases the loop, detects lock and its loss, watches the reference and holds
+the register block. The sequencer runs on REF, the feedback counter on FB, and
+the APB registers with the reference watchdog on PCLK, so the bus answers
+while REF is stopped. The search, lock rules and crossings are described in
+``rtl/README.md``, and the cases of the self-checking bench in ``tb/README.md``.
+
+6.1 Ports
+---------
+
+The ports of ``surlock_ctrl`` are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - REF
+     - input
+     - 100 MHz reference, clock of the sequencer
+   * - FB
+     - input
+     - Feedback from the counter, up to 214 MHz during the search
+   * - PCLK, PRESETN
+     - input
+     - Bus clock (25 to 100 MHz) and its asynchronous reset, which also resets
+       the REF and FB domains through reset synchronisers
+   * - PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[15:0]
+     - input
+     - APB access, word addresses
+   * - PRDATA[15:0], PREADY, PSLVERR
+     - output
+     - Read data, ready (always high), error response
+   * - LOCK
+     - output
+     - High while LOCKED, low at once on a DIVIDE or CAL write and on REF_LOST
+   * - ENABLE, PRESET
+     - output
+     - Loop running, preset switches closed (complements, from one edge)
+   * - BAND[3:0], NSEL[1:0], TRIM[2:0]
+     - output
+     - Band (8 after reset), ratio and pump trim to the analog top level;
+       NSEL and TRIM change only while ENABLE is low
+
+6.2 Registers
+-------------
+
+The registers are listed in the following table. Bits not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0
+     - CTRL
+     - 0 ENABLE, 1 CAL (write 1 starts the band search, reads 1 until the
+       loop is released), 2 MANUAL (use BAND as written)
+   * - 1
+     - DIVIDE
+     - 1:0 NSEL, 0 for 24, 1 for 28, 2 for 32; 3 is refused with PSLVERR
+   * - 2
+     - BAND
+     - 3:0 written band in manual mode, band in use on read
+   * - 3
+     - TRIM
+     - 2:0 PUMP_TRIM, 4 after reset
+   * - 4
+     - STATUS
+     - 0 LOCKED, 1 CAL_DONE, 2 CAL_FAIL, 3 LOST (sticky, write 1 to clear),
+       4 REF_LOST (sticky, write 1 to clear)
+   * - 5
+     - COUNT
+     - 7:0 feedback count of the band chosen by the last search
+
+6.3 Verification
+----------------
+
+Bench ``logic`` lints the logic with Verilator and Icarus, where any warning
+is a failure, and runs the self-checking testbench and the reset test in
+Icarus. The testbench closes the logic's loops around a behavioural loop in
+SystemVerilog with a table of 16 bands, and its 20 cases cover lock at each
+ratio, relock from 2.4 to 3.2 GHz, targets outside every band, just below a
+band edge and between bands, a slipping loop, loss of lock, the reference
+removed during a bus access, PCLK at 25, 50 and 100 MHz with REF 200 ppm off
+for 100,000 cycles, a poll right after CAL and DIVIDE written while locked. The
+results are given in the following table (RTL simulation, no process corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failed checks (``logic.failures``)
+     - 0
+     - 0
+   * - Cases run (``logic.cases``)
+     - 20
+     - at least 6
+   * - Outputs unknown after reset (``logic.unknown_outputs``)
+     - 0
+     - 0
+
+A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
+1025 cells, 243 of them flip-flops, and 20,250 um2 of cell area. The stock
+OpenROAD flow has not been run on the logic yet.
+
+8. Open items
 =============
 
 Every row of the specification that is not met yet, and every part not built

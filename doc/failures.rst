@@ -616,7 +616,7 @@ In ngspice, ``print`` of a vector that does not exist gives only "vector ...
 is not available" and carries on. The bench's error pattern did not match
 that text, and the first test of the pipe-mode session, which asks for an
 absent node, ran on without an error. The pattern now includes that text.
-=======
+
 11. Loop dynamics
 =================
 
@@ -654,3 +654,15 @@ stopped 10 to 17 % short of the known time constant of a synthetic step,
 because the solver's tolerances act on parameters eighteen decades apart. The
 fit is now made in ns and in hundredths of the starting frequency, and returns
 the known value within 8 %.
+=======
+
+13.3 Loop run too short to settle at ss
+---------------------------------------
+
+After 50 reference cycles the ss run was still settling. In a 100-cycle run at
+ss, the lock error over the last ten cycles differs from that of the ten before
+by 5.9 ps after 50 cycles and 3.3 ps after 64, stays below 2 ps from 69 cycles
+on, and ends at 0.76 ps. At tt it stays below 2 ps from 44 cycles on. Bench
+``loop`` now runs 100 cycles, one constant in the script. At ss a slow tail
+remains: the offset moves from -15.4 ps to -11.5 ps between cycles 55 and 100,
+about 0.9 ps every ten cycles.
