@@ -477,21 +477,22 @@ def out_of_reach(params, folder):
     return int(results[0][1] == error_codes()["ERR_CAL"])
 
 
-def step_response(params, folder):
-    """Reference edge times and FB minus REF offsets after a 200 ps step at
-    2.8 GHz (REF moves 200 ps earlier, so FB lags first)."""
-    band = params.band_for(STEP_RATIO * REFERENCE_HZ)
+def step_response(params, folder, step=STEP_S, band=None, name="step"):
+    """Reference edge times and FB minus REF offsets after a phase step at
+    2.8 GHz (REF moves step earlier, so FB lags first). The band is the one
+    nearest 2.8 GHz at VMID unless given."""
+    band = params.band_for(STEP_RATIO * REFERENCE_HZ) if band is None else band
     stop = STEP_AT + STEP_CYCLES / REFERENCE_HZ
-    edges = reference_edges(stop + 1 / REFERENCE_HZ, STEP_AT, STEP_S)
-    text = loop_deck(params, "step", stop, edges, "static", band=band, ratio=STEP_RATIO)
-    folder = Path(folder) / "step"
-    _, cpu = simulate(text, folder, "step")
-    print(f"step_cpu_s = {cpu:.1f}")
+    edges = reference_edges(stop + 1 / REFERENCE_HZ, STEP_AT, step)
+    text = loop_deck(params, name, stop, edges, "static", band=band, ratio=STEP_RATIO)
+    folder = Path(folder) / name
+    _, cpu = simulate(text, folder, name)
+    print(f"{name}_cpu_s = {cpu:.1f}")
     reference, feedback = rising(read_events(folder / "ref_d_events.txt")), rising(read_events(folder / "fb_d_events.txt"))
-    before = reference[(reference > STEP_AT - 20 / REFERENCE_HZ) & (reference < STEP_AT - STEP_S)]
+    before = reference[(reference > STEP_AT - 20 / REFERENCE_HZ) & (reference < STEP_AT - step)]
     if before.size < 10 or np.max(np.abs(edge_offsets(before, feedback))) > SETTLED_PS * 1e-12:
         raise ModelError("the loop is not locked before the step")
-    after = reference[reference >= STEP_AT - STEP_S]
+    after = reference[reference >= STEP_AT - step]
     if after.size < STEP_CYCLES - 2:
         raise ModelError(f"{after.size} reference edges after the step, {STEP_CYCLES - 2} expected")
     return after, edge_offsets(after, feedback)
@@ -576,13 +577,13 @@ def loop_equations(params, band, ratio, cycles, step=STEP_S, linear=True):
     return np.array(offsets)
 
 
-def step_check(params, offsets):
+def step_check(params, offsets, band=None):
     """Largest difference of a step run's offsets from the sampled equations
     with the fitted detector curve, and from those with its small-signal gain."""
     offsets = np.asarray(offsets, float)
     if offsets.size < 10 or not np.all(np.isfinite(offsets)):
         raise MeasureError("a step check needs ten finite offsets or more")
-    band = params.band_for(STEP_RATIO * REFERENCE_HZ)
+    band = params.band_for(STEP_RATIO * REFERENCE_HZ) if band is None else band
     sampled = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=False)
     linear = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=True)
     return float(np.max(np.abs(offsets - sampled))), float(np.max(np.abs(offsets - linear)))

@@ -270,6 +270,7 @@ LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "
 
 @dataclass
 class LoopRun:
+    band: int
     reference: np.ndarray   # REF edges from the release on
     offsets: np.ndarray     # FB minus REF at each of them
 
@@ -362,7 +363,7 @@ def run_loop(corner):
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}")
-    return LoopRun(reference, offsets)
+    return LoopRun(band, reference, offsets)
 
 
 # ----------------------------------------------------------------------------
@@ -375,11 +376,11 @@ def main():
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
+        import model_bench
         if arguments.bench == "model":
-            import model_bench
             model_bench.run(corner)
         else:
-            run_loop(corner)
+            model_bench.agreement(corner, run_loop(corner))
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         print(f"cpu_bench_s = {sum(one.ru_utime + one.ru_stime for one in used):.1f}")
     except (BenchError, MeasureError) as error:

@@ -5,12 +5,19 @@
 import math
 import sys
 
+import numpy as np
+
+import behaviour
 import fits
-from characterise import ROOT, BenchError
+from characterise import PHASE_STEP, ROOT, BenchError
 
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
 from parameters import RATIOS, REFERENCE_HZ  # noqa: E402
+
+# Inside the detector's doubled-gain region at every corner, so the model's
+# step can be held to its own small-signal transfer.
+SMALL_STEP = 20e-12
 
 
 def ratio_figures(parameters, details, ratio):
@@ -71,3 +78,47 @@ def run(corner):
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_fit_s = {sum(cpu.values()):.1f}")
+
+    behavioural_runs(parameters, by_ratio[28]["band"], corner.folder / "behaviour")
+
+
+def behavioural_runs(parameters, band, folder):
+    """Figures of the behavioural loop with the corner's fitted parameters; band is where 2.8 GHz locks."""
+    try:
+        _, charge = behaviour.model_charge(parameters, folder)
+        print(f"charge_miss_pct = {100 * behaviour.charge_miss(parameters.charge_c, charge):.2f}")
+
+        _, offsets = behaviour.step_response(parameters, folder, step=SMALL_STEP, band=band, name="small_step")
+        sampled, linear = behaviour.step_check(parameters, offsets, band=band)
+        print(f"small_step_linear_miss_pct = {100 * linear / SMALL_STEP:.2f}")
+        print(f"small_step_equations_miss_pct = {100 * sampled / SMALL_STEP:.2f}")
+
+        reached, reported = behaviour.bringup(parameters, folder)
+        print(f"bringup_ratios = {reached}")
+        print(f"noref_reported = {reported}")
+        print(f"reach_reported = {behaviour.out_of_reach(parameters, folder)}")
+        print(f"relock_us = {behaviour.relock_us(parameters, folder):.3f}")
+    except (behaviour.ModelError, behaviour.MeasureError) as error:
+        raise BenchError(f"behavioural loop: {error}") from None
+
+
+def agreement(corner, run):
+    """The model's response to the transistor loop's step, fitted at the same corner."""
+    try:
+        parameters, _, cpu = fits.fit(corner)
+        print(f"cpu_fit_s = {sum(cpu.values()):.1f}")
+        _, offsets = behaviour.step_response(parameters, corner.folder / "model", step=PHASE_STEP, band=run.band)
+    except (loop.LoopError, behaviour.ModelError, behaviour.MeasureError) as error:
+        raise BenchError(f"model step: {error}") from None
+    print(f"agreement_pct = {100 * step_agreement(run.offsets, offsets, PHASE_STEP):.2f}")
+
+
+def step_agreement(transistor, model, step):
+    """Largest difference of two step responses, cycle by cycle, as a share of the step."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    count = min(transistor.size, model.size)
+    if count < 20 or not np.all(np.isfinite(transistor[:count])) or not np.all(np.isfinite(model[:count])):
+        raise BenchError("the step responses need twenty finite offsets or more each")
+    if not step > 0:
+        raise BenchError("the step must be positive")
+    return float(np.max(np.abs(transistor[:count] - model[:count])) / step)
