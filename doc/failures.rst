@@ -474,8 +474,8 @@ figures are read at two instants, 1 ns and 1 us before the end.
 12.5 Replica loop at 1.6 ns not reached
 ---------------------------------------
 
-Bench replica gives 1.48 to 1.89 ns at tt, 2.55 to 3.79 ns at ss and 1.11 to
-1.30 ns at ff. Broken at the replica load's gate, the loop crosses at 79 to
+Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
+1.41 ns at ff. Broken at the replica load's gate, the loop crosses at 79 to
 123 MHz at ss and 369 to 602 MHz at ff, with 44.5 degrees of phase margin at ff
 in band 11. The loop gain follows the load PMOS's mobility and the amplifier's
 Vt, about five times from ss to ff, and the replica node's own pole near
