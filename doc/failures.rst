@@ -441,6 +441,8 @@ supply-referenced unit (4 uA) sinks against a copy of the PTAT unit (16 uA), and
 while the core runs below 4 uA the comparison node turns on a PMOS that feeds
 Q20. The core then has no zero-current solution, and once it runs the PMOS is
 off, so the reference is unchanged (Vt ln 8 on R23 to 0.1 uV at ff and ss).
+Bench loop at ff, with the hint removed, found its operating point by source
+stepping and locked to 7.1 ps.
 
 12.2 Power-up bench drivers wired backwards
 -------------------------------------------
@@ -475,7 +477,8 @@ figures are read at two instants, 1 ns and 1 us before the end.
 ---------------------------------------
 
 Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
-1.41 ns at ff. Broken at the replica load's gate, the loop crosses at 79 to
+1.41 ns at ff. An AC run on a copy of the cell, with the loop opened at the
+replica load's gate, shows the loop crossing at 79 to
 123 MHz at ss and 369 to 602 MHz at ff, with 44.5 degrees of phase margin at ff
 in band 11. The loop gain follows the load PMOS's mobility and the amplifier's
 Vt, about five times from ss to ff, and the replica node's own pole near
