@@ -478,11 +478,11 @@ figures are read at two instants, 1 ns and 1 us before the end.
 
 Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
 1.41 ns at ff. An AC run on a copy of the cell, with the loop opened at the
-replica load's gate, shows the loop crossing at 79 to
-123 MHz at ss and 369 to 602 MHz at ff, with 44.5 degrees of phase margin at ff
-in band 11. The loop gain follows the load PMOS's mobility and the amplifier's
-Vt, about five times from ss to ff, and the replica node's own pole near
-1.3 GHz at ff sets the margin. A quarter of the dominant capacitor raised the
-crossing at ss by 38 % and left 34 degrees at ff. VBT adds a pole of its own,
-186 MHz at ss in band 15, from the band bank's drains, and VBT reaches 2.09 V in
-band 15, which leaves no headroom for a cascode. The row stays pending.
+replica load's gate, shows the loop crossing at 79 to 123 MHz at ss and 369 to
+602 MHz at ff, with 44.5 degrees of phase margin at ff in band 11. The loop gain
+follows the load PMOS's mobility and the amplifier's Vt, about five times from
+ss to ff, and the replica node's own pole near 1.3 GHz at ff sets the margin. A
+quarter of the dominant capacitor raised the crossing at ss by 38 % and left 34
+degrees at ff. VBT adds a pole of its own, 186 MHz at ss in band 15, from the
+band bank's drains, and VBT reaches 2.09 V in band 15, which leaves no headroom
+for a cascode. The row stays pending.
