@@ -551,6 +551,8 @@ supply-referenced unit (4 uA) sinks against a copy of the PTAT unit (16 uA), and
 while the core runs below 4 uA the comparison node turns on a PMOS that feeds
 Q20. The core then has no zero-current solution, and once it runs the PMOS is
 off, so the reference is unchanged (Vt ln 8 on R23 to 0.1 uV at ff and ss).
+Bench loop at ff, with the hint removed, found its operating point by source
+stepping and locked to 7.1 ps.
 
 12.2 Power-up bench drivers wired backwards
 -------------------------------------------
@@ -593,7 +595,7 @@ Vt, about five times from ss to ff, and the replica node's own pole near
 crossing at ss by 38 % and left 34 degrees at ff. VBT adds a pole of its own,
 186 MHz at ss in band 15, from the band bank's drains, and VBT reaches 2.09 V in
 band 15, which leaves no headroom for a cascode. The row stays pending.
-=======
+
 13. Closed-loop bench
 =====================
 
@@ -666,3 +668,14 @@ on, and ends at 0.76 ps. At tt it stays below 2 ps from 44 cycles on. Bench
 ``loop`` now runs 100 cycles, one constant in the script. At ss a slow tail
 remains: the offset moves from -15.4 ps to -11.5 ps between cycles 55 and 100,
 about 0.9 ps every ten cycles.
+=======
+Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
+1.41 ns at ff. An AC run on a copy of the cell, with the loop opened at the
+replica load's gate, shows the loop crossing at 79 to 123 MHz at ss and 369 to
+602 MHz at ff, with 44.5 degrees of phase margin at ff in band 11. The loop gain
+follows the load PMOS's mobility and the amplifier's Vt, about five times from
+ss to ff, and the replica node's own pole near 1.3 GHz at ff sets the margin. A
+quarter of the dominant capacitor raised the crossing at ss by 38 % and left 34
+degrees at ff. VBT adds a pole of its own, 186 MHz at ss in band 15, from the
+band bank's drains, and VBT reaches 2.09 V in band 15, which leaves no headroom
+for a cascode. The row stays pending.
