@@ -344,6 +344,23 @@ without the detector converged, and so did the deck with the detector once VCTRL
 and VZ started at the middle of the window by ``.ic``, the level the preset
 puts them at. The loop deck does the same.
 
+7.6 Dead zone from an idle UP mirror
+------------------------------------
+
+The first dead-zone sweep at tt (bench ``deadzone``) gave 5 flat steps: from
++35 to +60 ps, where the detector gives UP alone, the net charge of the first
+two comparisons after the release was 0.04 to 0.13 fC instead of about 8 fC,
+and at 0 ps, with UP and DN both 99 ps wide, it was -5 fC, the DN pulse alone.
+The UP path steers its tail into a PMOS diode stack that mirrors it to OUT, and
+with UP off that stack carries no current. Its gate sat 0.17 V below VCC, and a
+150 ps UP pulse moved it by only 0.35 V without turning the mirror on, so the
+charge stayed on the gates and reached OUT tens of ns later. The pump bench had
+not shown it, because its pulses repeat every 10 ns and keep the mirror warm.
+A keep-alive of about 0.55 uA (1 % of the pump current) now flows through the
+mirror, and a twin sink takes its copy back from OUT. With it, UP alone at
++50 ps gives 6.6 and 8.2 fC in the first two comparisons, the same as DN alone
+at -50 ps.
+
 8. Closed loop on transistors
 =============================
 
@@ -375,23 +392,6 @@ The band search's ``.control`` block read VMID into a variable and used it as
 the run stepped through the bands at 0 V. The control block is now written into
 the deck itself, and VMID is kept in the ``const`` plot, which every later plot
 can read.
-
-7.6 Dead zone from an idle UP mirror
-------------------------------------
-
-The first dead-zone sweep at tt (bench ``deadzone``) gave 5 flat steps: from
-+35 to +60 ps, where the detector gives UP alone, the net charge of the first
-two comparisons after the release was 0.04 to 0.13 fC instead of about 8 fC,
-and at 0 ps, with UP and DN both 99 ps wide, it was -5 fC, the DN pulse alone.
-The UP path steers its tail into a PMOS diode stack that mirrors it to OUT, and
-with UP off that stack carries no current. Its gate sat 0.17 V below VCC, and a
-150 ps UP pulse moved it by only 0.35 V without turning the mirror on, so the
-charge stayed on the gates and reached OUT tens of ns later. The pump bench had
-not shown it, because its pulses repeat every 10 ns and keep the mirror warm.
-A keep-alive of about 0.55 uA (1 % of the pump current) now flows through the
-mirror, and a twin sink takes its copy back from OUT. With it, UP alone at
-+50 ps gives 6.6 and 8.2 fC in the first two comparisons, the same as DN alone
-at -50 ps.
 
 8.4 Loop started far from its locked point
 ------------------------------------------
@@ -426,9 +426,8 @@ node shunt did not help, nor did initial conditions on the reference's nodes.
 A ``.nodeset`` on its four nodes, with the values of the corner's own ring
 search, lets source stepping converge.
 
-
 9. Control logic
-==
+================
 
 9.1 Feedback edges lost in the loop model
 -----------------------------------------
@@ -470,7 +469,7 @@ even when nothing failed. It now calls the task only on a miss, and the bench
 takes about 35 s.
 
 10. Behavioural model
-==============
+=====================
 
 10.1 Edges on the time step grid
 --------------------------------
@@ -536,6 +535,46 @@ puts the differential output exactly on the bridge's threshold, so the counter
 input flipped between passes. The kick now acts on y, which leaves the pair at
 x = -1 and the output clearly low.
 =======
+
+11. Loop dynamics
+=================
+
+11.1 Loop gain twice the plan's
+-------------------------------
+
+The linear loop built from the first loop's block figures (detector gain 2.35,
+Kvco and VZ gain 424 MHz/V, 55 uA in each pump, 20 kOhm and 1 pF on VZ) gave
+9.3 MHz and 2.0 dB of peaking at tt with N = 28, 7.8 MHz and 1.7 dB at ss, and
+11.6 MHz and 3.1 dB at ff, where 3 to 7 MHz and 1.5 dB are allowed. Kvco was
+1.4 to 2.2 times the planned 300 MHz/V, the detector gain 2.35 rather than 2,
+and the VZ pole at 8 MHz sat near the crossover. The zero resistor was halved
+to 10 kOhm, which halves the proportional gain, and C1 was doubled to 40 pF,
+which keeps the zero at 0.4 MHz and the damping near 1.3. C2 is 0.75 pF, which
+puts the VZ pole at 21 MHz, six to eight times the crossover. Kvco and the
+pumps were left as they were, so the fine range does not shrink. Fitted at each
+corner (bench ``model``), the loop now gives 3.8 to 4.2 MHz at tt, 4.3 to
+4.4 MHz at ss and 4.5 to 5.5 MHz at ff over N = 24, 28 and 32, with at most
+0.93 dB of peaking, and the transistor loop at tt settles from the 200 ps step
+without undershoot.
+
+11.2 Pump currents lost between operating points
+------------------------------------------------
+
+The first pump fit subtracted the idle current of one operating point from the
+next, but every ``op`` opens a new plot in ngspice, so the idle vector was not
+found and the run stopped. The currents are now combined in the const plot,
+each read from its own plot by name (``op2.i(vhc)``).
+
+11.3 Replica time constant fitted short
+---------------------------------------
+
+The first fit of the ring frequency after a VZ step, made in seconds and hertz,
+stopped 10 to 17 % short of the known time constant of a synthetic step,
+because the solver's tolerances act on parameters eighteen decades apart. The
+fit is now made in ns and in hundredths of the starting frequency, and returns
+the known value within 8 %.
+=======
+
 12. Ring bias
 =============
 
@@ -618,45 +657,6 @@ In ngspice, ``print`` of a vector that does not exist gives only "vector ...
 is not available" and carries on. The bench's error pattern did not match
 that text, and the first test of the pipe-mode session, which asks for an
 absent node, ran on without an error. The pattern now includes that text.
-
-11. Loop dynamics
-=================
-
-11.1 Loop gain twice the plan's
--------------------------------
-
-The linear loop built from the first loop's block figures (detector gain 2.35,
-Kvco and VZ gain 424 MHz/V, 55 uA in each pump, 20 kOhm and 1 pF on VZ) gave
-9.3 MHz and 2.0 dB of peaking at tt with N = 28, 7.8 MHz and 1.7 dB at ss, and
-11.6 MHz and 3.1 dB at ff, where 3 to 7 MHz and 1.5 dB are allowed. Kvco was
-1.4 to 2.2 times the planned 300 MHz/V, the detector gain 2.35 rather than 2,
-and the VZ pole at 8 MHz sat near the crossover. The zero resistor was halved
-to 10 kOhm, which halves the proportional gain, and C1 was doubled to 40 pF,
-which keeps the zero at 0.4 MHz and the damping near 1.3. C2 is 0.75 pF, which
-puts the VZ pole at 21 MHz, six to eight times the crossover. Kvco and the
-pumps were left as they were, so the fine range does not shrink. Fitted at each
-corner (bench ``model``), the loop now gives 3.8 to 4.2 MHz at tt, 4.3 to
-4.4 MHz at ss and 4.5 to 5.5 MHz at ff over N = 24, 28 and 32, with at most
-0.93 dB of peaking, and the transistor loop at tt settles from the 200 ps step
-without undershoot.
-
-11.2 Pump currents lost between operating points
-------------------------------------------------
-
-The first pump fit subtracted the idle current of one operating point from the
-next, but every ``op`` opens a new plot in ngspice, so the idle vector was not
-found and the run stopped. The currents are now combined in the const plot,
-each read from its own plot by name (``op2.i(vhc)``).
-
-11.3 Replica time constant fitted short
----------------------------------------
-
-The first fit of the ring frequency after a VZ step, made in seconds and hertz,
-stopped 10 to 17 % short of the known time constant of a synthetic step,
-because the solver's tolerances act on parameters eighteen decades apart. The
-fit is now made in ns and in hundredths of the starting frequency, and returns
-the known value within 8 %.
-=======
 
 13.3 Loop run too short to settle at ss
 ---------------------------------------
