@@ -376,11 +376,11 @@ def main():
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
-        import model_bench
         if arguments.bench == "model":
+            import model_bench
             model_bench.run(corner)
         else:
-            model_bench.agreement(corner, run_loop(corner))
+            run_loop(corner)
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         print(f"cpu_bench_s = {sum(one.ru_utime + one.ru_stime for one in used):.1f}")
     except (BenchError, MeasureError) as error:

@@ -97,6 +97,18 @@ def ref_fb_edges(table, vdd):
             crossings(table["time"], table["v(fb)"], vdd / 2))
 
 
+def run_vdd(folder):
+    """VDD of the corner that a run folder was made at, from its header."""
+    header = Path(folder) / "header.spice"
+    if not header.is_file():
+        raise MeasureError(f"{header}: no such file")
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", header.read_text())
+    try:
+        return float(found[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{header}: no readable vdd") from None
+
+
 def loop_edges(table, vdd):
     """Rising REF edges after ENABLE rises (column v(enable)), and every rising FB edge."""
     reference, feedback = ref_fb_edges(table, vdd)

@@ -2,18 +2,22 @@
 # model_bench.py   Fitted loop model's bandwidth and peaking
 # ============================================================================
 
+import argparse
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import behaviour
 import fits
+import measure
 from characterise import PHASE_STEP, ROOT, BenchError
 
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
-from parameters import RATIOS, REFERENCE_HZ  # noqa: E402
+from parameters import RATIOS, REFERENCE_HZ, LoopParameters  # noqa: E402
 
 # Inside the detector's doubled-gain region at every corner, so the model's
 # step can be held to its own small-signal transfer.
@@ -102,15 +106,26 @@ def behavioural_runs(parameters, band, folder):
         raise BenchError(f"behavioural loop: {error}") from None
 
 
-def agreement(corner, run):
-    """The model's response to the transistor loop's step, fitted at the same corner."""
+def compare_runs(loop_folder, model_folder, run_folder):
+    """Agreement of the model fitted in one run folder with the transistor loop of another, as a share of the step.
+
+    The model runs the loop bench's step in the band that the transistor run used.
+    """
+    loop_folder, model_folder = Path(loop_folder), Path(model_folder)
+    log = loop_folder / "command.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: no such file")
+    bands = re.findall(r"(?m)^band = (\d+)\s*$", log.read_text())
+    if not bands:
+        raise BenchError(f"{log}: no line 'band = N'")
+    waves = measure.read_table(loop_folder / "loop_waves.txt", ["v(ref)", "v(fb)", "v(enable)"])
+    reference, feedback = measure.loop_edges(waves, measure.run_vdd(loop_folder))
+    parameters = LoopParameters.load(model_folder / "loop_parameters.json")
     try:
-        parameters, _, cpu = fits.fit(corner)
-        print(f"cpu_fit_s = {sum(cpu.values()):.1f}")
-        _, offsets = behaviour.step_response(parameters, corner.folder / "model", step=PHASE_STEP, band=run.band)
-    except (loop.LoopError, behaviour.ModelError, behaviour.MeasureError) as error:
+        _, model = behaviour.step_response(parameters, run_folder, step=PHASE_STEP, band=int(bands[-1]))
+    except (behaviour.ModelError, behaviour.MeasureError) as error:
         raise BenchError(f"model step: {error}") from None
-    print(f"agreement_pct = {100 * step_agreement(run.offsets, offsets, PHASE_STEP):.2f}")
+    return step_agreement(measure.edge_offsets(reference, feedback), model, PHASE_STEP)
 
 
 def step_agreement(transistor, model, step):
@@ -122,3 +137,22 @@ def step_agreement(transistor, model, step):
     if not step > 0:
         raise BenchError("the step must be positive")
     return float(np.max(np.abs(transistor[:count] - model[:count])) / step)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="agreement of a fitted model with a transistor loop run")
+    parser.add_argument("loop", help="run folder of bench loop")
+    parser.add_argument("model", help="run folder of bench model at the same corner")
+    parser.add_argument("folder", help="folder for the model's step run")
+    arguments = parser.parse_args()
+    try:
+        share = compare_runs(arguments.loop, arguments.model, arguments.folder)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    print(f"agreement_pct = {100 * share:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,21 +37,9 @@ def tuning(log, output, caption):
     finish(figure, axes, ("VCTRL (V)", "Frequency (GHz)"), caption, output)
 
 
-def run_vdd(folder):
-    """VDD of the corner that a run folder was made at, from its header."""
-    header = Path(folder) / "header.spice"
-    if not header.is_file():
-        raise measure.MeasureError(f"{header}: no such file; give --vdd")
-    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", header.read_text())
-    try:
-        return float(found[-1])
-    except (IndexError, ValueError):
-        raise measure.MeasureError(f"{header}: no readable vdd; give --vdd") from None
-
-
 def lock(waves, output, caption, vdd=None):
     table = measure.read_table(waves, ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)"])
-    reference, feedback = measure.loop_edges(table, vdd or run_vdd(Path(waves).parent))
+    reference, feedback = measure.loop_edges(table, vdd or measure.run_vdd(Path(waves).parent))
     offsets = measure.edge_offsets(reference, feedback)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
     upper.plot(reference * 1e9, offsets * 1e12, marker=".", linewidth=1)

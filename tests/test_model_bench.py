@@ -70,3 +70,11 @@ def test_agreement_is_read_over_the_shorter_response():
 def test_agreement_refuses_short_garbled_or_stepless_responses(transistor, model, step):
     with pytest.raises(BenchError):
         model_bench.step_agreement(transistor, model, step)
+
+
+def test_comparison_needs_the_loop_run_band(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        model_bench.compare_runs(tmp_path, tmp_path, tmp_path / "step")
+    (tmp_path / "command.log").write_text("lock_error_ps = 3.1\n")
+    with pytest.raises(BenchError, match="band = N"):
+        model_bench.compare_runs(tmp_path, tmp_path, tmp_path / "step")

@@ -4,13 +4,14 @@
 
 import pytest
 
+import measure
 import plots
 from measure import MeasureError
 
 
 def test_run_vdd_reads_the_corner_header(tmp_path):
     (tmp_path / "header.spice").write_text("* ss\n.temp 125\n.param vdd=1.14\n.param vcc=3.135\n")
-    assert plots.run_vdd(tmp_path) == pytest.approx(1.14)
+    assert measure.run_vdd(tmp_path) == pytest.approx(1.14)
 
 
 @pytest.mark.parametrize("text", [None, "* tt\n.param vcc=3.3\n", "* tt\n.param vdd=high\n"])
@@ -18,4 +19,4 @@ def test_run_vdd_refuses_a_missing_or_garbled_header(tmp_path, text):
     if text is not None:
         (tmp_path / "header.spice").write_text(text)
     with pytest.raises(MeasureError):
-        plots.run_vdd(tmp_path)
+        measure.run_vdd(tmp_path)
