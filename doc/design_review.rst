@@ -44,34 +44,35 @@ so plainly where that test comes with a later part.
      - After the binary search, band b + 1 is counted too and the nearer count
        is kept. Fine range of at least 14 % at every corner, centred on VPRESET.
        CAL_FAIL past half the largest step plus two counts.
-     - Logic bench cases near a band edge, between bands and outside every band,
-       and a model relock at the fast corner near 2.4 GHz. Both come with the
-       logic and the model, which are not built yet. The loop bench's own search
-       keeps the nearer of b and b + 1 already.
+     - Bench ``logic`` cases just_below_band, between_bands, outside_every_band
+       and top_band, and the model's out-of-reach case (row
+       ``model_out_of_reach``). The model's relock from 2.4 to 3.2 GHz runs at
+       every corner (row ``relock``), at the fast corner too.
    * - 3
      - The lock detector accepts a slipping loop. With VCTRL railed the loop
        slips a cycle every 0.76 us, yet a 64-cycle window counts 63 or 64.
      - serious
      - LOCKED needs four consecutive windows summing to 4W +-1. LOST is set when
        one sum leaves 4W +-2.
-     - Logic bench case with a slipping loop model, and a model case with the
-       target out of reach. Not built yet.
+     - Bench ``logic`` cases slipping_loop and loss_of_lock, and the model's
+       out-of-reach case (row ``model_out_of_reach``).
    * - 4
      - The bus hangs when REF stops, since PREADY was stretched across the
        crossing into the REF domain.
      - serious
      - Bus, registers and STATUS in the PCLK domain, fields cross by
        synchronisers and a toggle handshake, PREADY always high.
-     - Logic bench and model case that remove REF during an access, and the
-       row bringup_no_reference. Not built yet.
+     - Bench ``logic`` case reference_loss, which stops REF between the setup
+       and access phases of a STATUS read, and the model's run with REF
+       removed under the C bring-up code (row ``bringup_no_reference``).
    * - 5
      - Reference watchdog false alarm. REF sampled by PCLK can look constant for
        about 600 cycles with 200 ppm between crystals.
      - serious
      - REF toggles a flop on every eighth edge, two PCLK flops synchronise it,
        and REF_LOST needs 64 PCLK cycles without a change.
-     - Logic bench at PCLK of 25, 50 and 100 MHz with REF 200 ppm off. Not built
-       yet.
+     - Bench ``logic`` cases watchdog_pclk25, watchdog_pclk50 and
+       watchdog_pclk100, 100,000 REF cycles each with REF 200 ppm off.
    * - 6
      - The transistor lock run cannot show lock. A pole at 0.20 MHz left up to
        800 ps of error after 60 cycles.
@@ -168,8 +169,7 @@ held, with the state of its fix.
        PCLK domain, restarts the watchdog, and masks REF-domain status until
        the search is acknowledged. This also clears a REF_LOST set while PCLK
        ran before REF at power-up.
-     - Logic bench case. Not built yet, listed as ``status_after_cal`` in
-       signoff/pending.
+     - Bench ``logic`` cases poll_after_cal_pclk25 and poll_after_cal_pclk100.
    * - 15
      - The replica loop's pole is missing from the model that judges bandwidth
        and peaking. A 20 MHz pole at +25 % gain raises peaking to 2.0 dB.
@@ -177,5 +177,73 @@ held, with the state of its fix.
      - The replica loop needs at least 100 MHz of bandwidth in every band and
        corner, measured as the response to a VZ step on transistors, and its
        fitted pole goes into the model.
-     - VZ-step measurement in the model's fits. Not built yet, listed as
-       ``replica_pole`` in signoff/pending.
+     - Bench ``replica`` (row ``replica_pole``), and the VZ-step fit of bench
+       ``model``, which carries the pole into the model. The row is not met at
+       tt and ss (1.98 and 3.79 ns) and stands in signoff/pending.
+
+3. Review of the first loop
+===========================
+
+The plan was read again with the first closed loop's measured figures, and the
+linear loop was recomputed from the block benches. The table below gives the
+cases that held and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The loop gain is about twice the plan's, so bandwidth and peaking fail
+       at every corner (8 to 13.6 MHz, 2.1 to 3.4 dB), and the VZ pole at
+       8 MHz sits at the crossover.
+     - serious
+     - The zero resistor was halved to 10 kOhm, C1 doubled to 40 pF and C2 cut
+       to 0.75 pF, which puts the VZ pole at 21 MHz. Kvco was kept.
+     - Bench ``model``, rows ``bandwidth`` and ``peaking`` at N = 24, 28 and
+       32 at every corner, and the transistor loop's rows. Row ``replica_pole``
+       is still open.
+   * - 17
+     - The model's pump current would be that of band 8, while 2.8 GHz locks
+       in other bands, which misjudges the gain by -14 to +34 %.
+     - serious
+     - The fits carry Kvco, the VZ gain and both pump currents by band, and
+       each ratio is judged in the band where it locks.
+     - Bench ``model``, figures band_N24, band_N28 and band_N32 with their
+       gains. Row ``agreement`` is compared outside CI (``make agreement``)
+       and stands in signoff/pending.
+   * - 18
+     - The fine range has no room for drift of a held band over temperature.
+     - serious
+     - The fine range on each side of VPRESET must cover the search residue,
+       the drift and 2 % of margin.
+     - A drift bench that holds the band across temperature and supply. Not
+       built yet, listed as ``drift_hold`` in signoff/pending.
+   * - 19
+     - A DIVIDE write while locked reached the counter at once and left LOCK
+       high during the relock.
+     - moderate
+     - NSEL reaches the counter only while the loop is disabled, and a DIVIDE
+       write clears LOCKED and the LOCK pin at once.
+     - Bench ``logic`` case divide_while_locked.
+   * - 20
+     - CI time, and the ss loop run had not settled after 50 cycles.
+     - moderate
+     - The whole transistor run stays in CI at every corner with a fixed count
+       of cycles, long enough that the last ten cycles' lock error differs by
+       under 2 ps from the ten before.
+     - Bench ``loop``, row ``lock_settled``. .ci/run prints its wall time,
+       which the datasheet records.
+   * - 21
+     - The ring bias may not start: its reference found no operating point at
+       ff unless its nodes were hinted.
+     - serious
+     - The start-up is a current comparison that leaves the reference no
+       zero-current solution, and no deck hints a bias node.
+     - Bench ``powerup`` (VCC and VDD ramped together and apart, 1 us and
+       100 us) at every corner, row ``powerup_reference``, and the loop deck
+       with no hint.
