@@ -619,6 +619,169 @@ A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
 1025 cells, 243 of them flip-flops, and 20,250 um2 of cell area. The stock
 OpenROAD flow has not been run on the logic yet.
 
+7. Behavioural model
+====================
+
+The behavioural loop (``model/``, run by ``benches/behaviour.py``) is an
+ngspice deck of the whole loop. The oscillator and the pumps with their filter
+are Verilog-A modules compiled by OpenVAF, with the ring's phase integrated as a
+quadrature pair at a quarter of the ring frequency in place of the two CML
+dividers. The counter and the interleaved PFD are XSPICE parts with every
+delay given, the control logic runs from ``rtl/`` through d_cosim (Verilator),
+and the C bring-up code of ``sw/`` is the bus master through a second d_cosim
+instance. Bench ``model`` fits the model at each corner to block runs made in
+the same script: the ring's frequency, VCTRL gain and VZ gain by band, the
+replica time constant from a VZ step, both pump currents by band, the net
+charge of the interleaved PFD and pumps from -60 to +60 ps, the detector's
+delay, and C1, C2 and Rz from the cells. Bandwidth and peaking come from the
+loop's linear transfer (``model/loop.py``) with these parameters, each ratio in
+the band where it locks at that corner.
+
+7.1 Fitted parameters
+---------------------
+
+The following table gives the fitted parameters at 2.8 GHz (N = 28), from
+``signoff sim`` runs of bench ``model`` at each corner (model fitted to the
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Band, VCTRL for 2.8 GHz (V)
+     - 6, 1.658
+     - 11, 1.329
+     - 2, 1.717
+   * - VCTRL and VZ gain (MHz/V)
+     - 424
+     - 306
+     - 658
+   * - Main and aux pump current (uA)
+     - 50.0
+     - 60.4
+     - 44.6
+   * - Detector gain near lock, t_d (ps)
+     - 2.33, 101
+     - 2.44, 140
+     - 2.33, 72
+   * - REF to UP delay (ns)
+     - 0.64
+     - 0.89
+     - 0.46
+   * - Replica time constant, slowest band fitted (ns)
+     - 1.79
+     - 4.58
+     - 1.33
+   * - C1 (pF), C2 (pF), Rz (kOhm)
+     - 40.0, 0.756, 10.0
+     - 44.0, 0.832, 11.2
+     - 36.0, 0.681, 8.93
+
+7.2 Loop dynamics
+-----------------
+
+The following table gives the closed-loop bandwidth and peaking for each ratio
+(model). The specification allows 3 to 7 MHz and at most 1.5 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio (band at tt, ss, ff)
+     - tt
+     - ss
+     - ff
+   * - N = 24 (3, 7, 0): bandwidth (MHz), peaking (dB)
+     - 4.17, 0.83
+     - 4.28, 0.76
+     - 5.45, 0.81
+   * - N = 28 (6, 11, 2)
+     - 3.94, 0.86
+     - 4.38, 0.75
+     - 4.92, 0.87
+   * - N = 32 (9, 14, 4)
+     - 3.82, 0.88
+     - 4.26, 0.76
+     - 4.46, 0.93
+
+The phase margin is 68 to 72 degrees, and the VZ pole sits 5.9 to 8.0 times
+above the crossover. Icp Kvco at N = 28 is 21.2 uA GHz/V at tt, 18.5 at ss and
+29.3 at ff, -13 % to +38 % of typical, and Kvco/N follows f/N, so the spread of
+the bandwidth over ratios is small.
+
+7.3 Model runs
+--------------
+
+The following table gives the runs of the behavioural loop with the fitted
+parameters of each corner (model). They were made with the parameter files
+saved by the bench ``model`` runs of 7.1, by the same functions that bench
+``model`` calls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Net charge against phase error, largest miss of the transistor sweep (%)
+     - 5.67
+     - 5.38
+     - 5.62
+     - 10
+   * - Response to a 20 ps step against the linear transfer, largest miss (%)
+     - 1.55
+     - 7.44
+     - 6.64
+     - 10
+   * - Ratios at which the C bring-up code reached lock
+     - 3
+     - 3
+     - 3
+     - 3
+   * - Time from CAL to LOCKED at N = 24, 28, 32 (us)
+     - 6.71 each
+     - 6.71 each
+     - 7.59, 6.71, 6.71
+     -
+   * - REF removed: REF_LOST returned by the bring-up code, after (us)
+     - yes, 1.31
+     - yes, 1.31
+     - yes, 1.31
+     - reported
+   * - Ratio beyond every band: CAL_FAIL returned
+     - yes
+     - yes
+     - yes
+     - reported
+   * - Relock from 2.4 to 3.2 GHz, band search included (us)
+     - 6.48
+     - 6.48
+     - 6.40
+     - 10
+
+The relock time is set by the logic rather than by the loop. The band search
+takes four steps of about 91 reference cycles (3.6 us), and LOCKED follows
+once four consecutive windows of 64 cycles sum to 4W +-1. The relock figure is
+the later of LOCKED and the time from which the phase error stays within
+30 ps. The bench's fits cost about 30 CPU-minutes a corner, and the model runs
+about 6 more, measured beside six other runs on the machine's eight cores.
+
+7.4 Model against transistors
+-----------------------------
+
+``make agreement`` runs the model fitted at tt on the 200 ps step of bench
+``loop`` and compares the two responses cycle by cycle. Against the transistor
+loop of 50 cycles at tt it gives 19.7 % of the step, just inside the 20 % of
+the specification. The model falls faster over the first ten cycles
+(69 ps against 103 ps after six cycles) and undershoots to -14 ps where the
+transistors settle without undershoot at -3.7 ps. The comparison is not yet
+part of CI, since bench ``loop`` would have to fit the model again at each
+corner, and row ``agreement`` stands in ``signoff/pending``.
+
 8. Open items
 =============
 
