@@ -51,22 +51,33 @@ everything that failed is on the pending list.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, besides ngspice, xschem, OpenVAF, Python 3 and the IHP SG13G2 PDK under
-`$PDK_ROOT`. The make targets set up a Python environment in `build/venv` with
-numpy, scipy, matplotlib and pytest.
+machine, besides ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, a C
+compiler, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. The make targets
+set up a Python environment in `build/venv` with numpy, scipy, matplotlib and
+pytest. `make all` builds the netlists, the Verilog-A models, the logic's
+d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the netlists and models and runs the closed loop on transistors at the typical corner, about an hour (main job). It judges the loop's rows, and exits with an error while the row agreement, which needs the loop model, has no value |
-| `make test` | Builds the netlists and models and runs the pytest suite |
-| `make vco` | Oscillator tuning bench at the typical corner |
-| `make deadzone` | Pump charge against phase error at the typical corner |
+| `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
+| `make test` | Builds everything and runs the pytest suite |
+| `make lock` | Closed loop on transistors at tt (bench `loop`, 100 reference cycles), about 30 minutes alone on the machine and nearly two hours beside seven other runs |
+| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 40 CPU-minutes) |
+| `make agreement` | Runs the model of the last `make model` on the step of the last `make lock` and prints `agreement_pct` |
+| `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
+| `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
-| `make signoff` | The whole sign-off run over every corner, about 90 minutes on 8 cores |
+| `make signoff` | The whole sign-off run over every corner |
+
+`bash .ci/run` installs the system packages, builds everything from source,
+runs the tests, prints `signoff/pending` and runs `signoff run` on every
+configuration in `signoff/`, then prints its wall time.
 
 The datasheet is `doc/datasheet.rst`, the design review is
 `doc/design_review.rst`, and the design failures met so far are in
-`doc/failures.rst`.
+`doc/failures.rst`. The control logic is described in `rtl/README.md`, its
+testbenches in `tb/README.md`, the model in `model/README.md` and the bring-up
+code in `sw/README.md`.
 
 ## Layout of the repository
 
@@ -74,8 +85,10 @@ The datasheet is `doc/datasheet.rst`, the design review is
 |---|---|
 | xschem/ | Leaf cells |
 | spice/ | Levels above the leaves (ring, divider chain, pump core, top) |
-| benches/ | ngspice decks, the characterisation script and its measurements |
-| model/ | Behavioural blocks (Verilog-A and XSPICE) |
+| benches/ | ngspice decks, the characterisation script, the block fits and the model runs |
+| model/ | Behavioural loop (Verilog-A, d_cosim wrapper), its parameters and the linear loop |
+| rtl/, tb/ | Control logic in SystemVerilog and its testbenches |
+| sw/ | C bring-up code and its d_cosim bus master |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures, plots |
-| tests/ | pytest for the measurement code |
+| tests/ | pytest for the measurement code, test cases and faults |
