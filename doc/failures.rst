@@ -534,7 +534,6 @@ acted on x, and the operating point of the quadrature pair is then x = 0, which
 puts the differential output exactly on the bridge's threshold, so the counter
 input flipped between passes. The kick now acts on y, which leaves the pair at
 x = -1 and the output clearly low.
-=======
 
 11. Loop dynamics
 =================
@@ -573,7 +572,6 @@ stopped 10 to 17 % short of the known time constant of a synthetic step,
 because the solver's tolerances act on parameters eighteen decades apart. The
 fit is now made in ns and in hundredths of the starting frequency, and returns
 the known value within 8 %.
-=======
 
 12. Ring bias
 =============
@@ -625,15 +623,16 @@ figures are read at two instants, 1 ns and 1 us before the end.
 12.5 Replica loop at 1.6 ns not reached
 ---------------------------------------
 
-Bench replica gives 1.48 to 1.89 ns at tt, 2.55 to 3.79 ns at ss and 1.11 to
-1.30 ns at ff. Broken at the replica load's gate, the loop crosses at 79 to
-123 MHz at ss and 369 to 602 MHz at ff, with 44.5 degrees of phase margin at ff
-in band 11. The loop gain follows the load PMOS's mobility and the amplifier's
-Vt, about five times from ss to ff, and the replica node's own pole near
-1.3 GHz at ff sets the margin. A quarter of the dominant capacitor raised the
-crossing at ss by 38 % and left 34 degrees at ff. VBT adds a pole of its own,
-186 MHz at ss in band 15, from the band bank's drains, and VBT reaches 2.09 V in
-band 15, which leaves no headroom for a cascode. The row stays pending.
+Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
+1.41 ns at ff. An AC run on a copy of the cell, with the loop opened at the
+replica load's gate, shows the loop crossing at 79 to 123 MHz at ss and 369 to
+602 MHz at ff, with 44.5 degrees of phase margin at ff in band 11. The loop gain
+follows the load PMOS's mobility and the amplifier's Vt, about five times from
+ss to ff, and the replica node's own pole near 1.3 GHz at ff sets the margin. A
+quarter of the dominant capacitor raised the crossing at ss by 38 % and left 34
+degrees at ff. VBT adds a pole of its own, 186 MHz at ss in band 15, from the
+band bank's drains, and VBT reaches 2.09 V in band 15, which leaves no headroom
+for a cascode. The row stays pending.
 
 13. Closed-loop bench
 =====================
@@ -665,17 +664,14 @@ After 50 reference cycles the ss run was still settling. In a 100-cycle run at
 ss, the lock error over the last ten cycles differs from that of the ten before
 by 5.9 ps after 50 cycles and 3.3 ps after 64, stays below 2 ps from 69 cycles
 on, and ends at 0.76 ps. At tt it stays below 2 ps from 44 cycles on. Bench
-``loop`` now runs 100 cycles, one constant in the script. At ss a slow tail
+``loop`` then ran 100 cycles, one constant in the script. At ss a slow tail
 remains: the offset moves from -15.4 ps to -11.5 ps between cycles 55 and 100,
 about 0.9 ps every ten cycles.
-=======
-Bench replica gives 1.45 to 1.98 ns at tt, 2.55 to 3.79 ns at ss and 1.10 to
-1.41 ns at ff. An AC run on a copy of the cell, with the loop opened at the
-replica load's gate, shows the loop crossing at 79 to 123 MHz at ss and 369 to
-602 MHz at ff, with 44.5 degrees of phase margin at ff in band 11. The loop gain
-follows the load PMOS's mobility and the amplifier's Vt, about five times from
-ss to ff, and the replica node's own pole near 1.3 GHz at ff sets the margin. A
-quarter of the dominant capacitor raised the crossing at ss by 38 % and left 34
-degrees at ff. VBT adds a pole of its own, 186 MHz at ss in band 15, from the
-band bank's drains, and VBT reaches 2.09 V in band 15, which leaves no headroom
-for a cascode. The row stays pending.
+
+With the rebalanced filter of note 11.1 the loop no longer rings, but at ss it
+undershoots to -32.5 ps after 16 cycles and recovers slowly, by 4.3, 3.2 and
+2.5 ps over the tens of cycles ending at 30, 40 and 50. The lock error of the
+last ten cycles then differs from that of the ten before by 2.9 ps after 50
+cycles, and about 1.5 ps is expected after 70. At ff a 100-cycle run costs
+about 80 CPU-minutes beside other runs, which CI's two hours cannot carry with
+the rest. The bench now runs 70 cycles.

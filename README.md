@@ -61,7 +61,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop on transistors at tt (bench `loop`, 100 reference cycles), about 30 minutes alone on the machine and nearly two hours beside seven other runs |
+| `make lock` | Closed loop on transistors at tt (bench `loop`, 70 reference cycles), about 75 minutes beside seven other runs |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 40 CPU-minutes) |
 | `make agreement` | Runs the model of the last `make model` on the step of the last `make lock` and prints `agreement_pct` |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
