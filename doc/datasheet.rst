@@ -25,8 +25,8 @@ with an inverter-AND network. The inverter leg of that network carries a
 deliberate delay t_d, so at lock both UP and DN carry a pulse of width t_d and
 the pumps have no dead zone. Each PFD runs at 50 MHz, half the comparison rate.
 
-The main pump charges C1 (20 pF) and the aux pump drives VZ, which rests on VMID
-through 20 kOhm with C2 (1 pF) across it. Both pumps mirror a current from the
+The main pump charges C1 (40 pF) and the aux pump drives VZ, which rests on VMID
+through 10 kOhm with C2 (0.75 pF) across it. Both pumps mirror a current from the
 ring bias, so Icp follows the ring's tail current and the loop gain
 Icp Kvco / N stays nearly constant over process, as in a self-biased PLL.
 
@@ -76,14 +76,11 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - lvlshift
      - VDD, VCC
      - 1.2 V to VCC for BAND, TRIM and PRESET
-   * - Main pump
-     - cp_main
+   * - Charge pump
+     - cp
      - VCC, VDD
-     - Self-biased pump into C1 with 3-bit static trim
-   * - Aux pump
-     - cp_aux
-     - VCC, VDD
-     - Second pump into VZ
+     - Self-biased pump with 3-bit static trim, placed twice: the main pump
+       into C1 and the aux pump into VZ
    * - Loop filter
      - loop_filter
      - VCC
@@ -422,19 +419,20 @@ net charge rises at every step at tt, ss and ff, with no flat step. Near lock
 it rises by about 0.13 fC/ps at tt, 2.4 times the main pump current, as the
 detector's gain of 2.35 gives.
 
-5. Closed loop
-==============
+4.6 Ring bias start-up and replica loop
+---------------------------------------
 
-Bench ``loop`` runs the whole surlock top level on transistors, every block
-as its schematic, at 2.8 GHz (N = 28). It first measures the ring with its
-feedback divider at the corner and picks the band whose frequency at VMID is
-nearest 2.8 GHz, and the VCTRL that gives 2.8 GHz in it. The loop deck then
-starts with VCTRL, VZ and the ring nodes at that locked point, holds ENABLE low
-while the divider chain runs, and releases both divide-by-2 flops together so
-that the first compared edges are 200 ps apart (FB late). REF comes from a
-pulse source through 200 Ohm and a kit buffer with 80 ps edges, and OUTP and
-OUTN each drive 150 fF. The run lasts 50 reference cycles, and the figures
-are taken over the last ten.
+The reference of vco_bias starts by a current comparison. A quarter copy of the
+supply-referenced unit (4 uA) sinks against a copy of the PTAT unit (16 uA),
+and while the reference runs below 4 uA the comparison turns on a PMOS that
+feeds the PTAT core, so the core has no zero-current solution. Once it runs the
+PMOS is off and the reference is the same as without the start-up. No deck
+hints a node of the bias. Bench ``powerup`` loads vco_bias with the three ring
+stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
+VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
+current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
+100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
+the ring frequency. The following table gives both benches (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -443,57 +441,116 @@ are taken over the last ten.
      - tt
      - ss
      - ff
-   * - Band, and VCTRL for 2.8 GHz (V)
-     - 6, 1.657
-     - 11, 1.326
-     - 2, 1.719
-   * - Kvco in that band (MHz/V)
-     - 424
-     - 306
-     - 658
+     - Limit
+   * - Smallest reference current after the six power-ups (% of nominal)
+     - 95.9
+     - 97.1
+     - 95.0
+     - at least 90
+   * - Replica time constant, bands 0, 7 and 15 (ns)
+     - 1.68, 1.45, 1.98
+     - 2.55, 2.68, 3.79
+     - 1.25, 1.10, 1.41
+     - at most 1.6
+   * - Replica loop crossover (MHz), phase margin (degrees)
+     - 217 to 293, 60 to 67
+     - 79 to 123, 73 to 80
+     - 369 to 602, 45 to 59
+     -
+
+The crossover and margin come from an AC run of a copy of the cell with the
+loop opened at the replica load's gate, which is not part of the project's
+benches. The replica loop misses its 1.6 ns at tt and ss, because its gain
+follows the load PMOS's mobility and the amplifier's threshold, about five
+times from ss to ff, while the replica node's own pole near 1.3 GHz sets the
+margin at ff. VBT adds a pole of 0.86 ns at ss in band 15. The fitted time
+constant is part of the model, which meets bandwidth and peaking with it
+(section 7), and row ``replica_pole`` stands in ``signoff/pending``. The
+power-up bench drives the band, trim and preset controls at their reset levels
+through 1 kOhm, because with the level shifters powering up as well three of
+the twelve runs at ss and ff stopped with a time step too small (Design
+failures, note 12.3), so the level shifters' own power-up is not covered.
+
+5. Closed loop
+==============
+
+Bench ``loop`` runs the whole surlock top level on transistors, every block as
+its schematic, at 2.8 GHz (N = 28). A binary search over five or six bands of
+the ring with its feedback divider picks the band nearest 2.8 GHz at VMID and
+the VCTRL that gives 2.8 GHz in it. The loop deck starts with VCTRL, VZ and the
+ring nodes at that locked point and holds ENABLE low while the divider chain
+runs. It pauses twice in one ngspice process, reads the driver's delay and
+times the next feedback edge from the counter's clock, then places the REF edge
+200 ps ahead of it and releases both divide-by-2 flops together. REF comes from
+a pulse source through 200 Ohm and a kit buffer with 80 ps edges, and OUTP and
+OUTN each drive 150 fF. No bias node is hinted. The run lasts 70 reference
+cycles, and the figures are taken over the last ten. The following table gives
+the runs of the whole CI run of this revision (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band
+     - 6
+     - 11
+     - 2
+     -
+   * - First compared offset (ps)
+     - 200.5
+     - 200.4
+     - not read
+     - 200
    * - Largest FB - REF offset over the last ten cycles (ps)
-     - 3.96
-     - 17.4
-     - 7.11
-   * - Feedback count error over those cycles
+     - 6.36
+     - 19.81
+     - not read
+     - 60
+   * - Change of that offset from the ten cycles before (ps)
+     - 0.12
+     - 2.45
+     - not read
+     - 2
+   * - Feedback count error over the last ten cycles
      - 0
      - 0
+     - not read
      - 0
    * - Correction sign (1 when VCTRL moves to reduce the step)
      - 1
      - 1
+     - not read
      - 1
    * - Power from VCC and VDD in lock (mW)
-     - 24.8
-     - 22.5
-     - 28.1
-   * - CPU time per reference cycle, one thread (s)
-     - 40.1
-     - 37.0
-     - 57.2
+     - 24.84
+     - 22.54
+     - not read
+     - 45 at tt
+   * - CPU time per reference cycle, one thread, beside seven other runs (s)
+     - 59.8
+     - 54.7
+     - not read
+     -
 
-At tt the feedback edge crosses REF after eight cycles, undershoots to -34 ps
-and settles at about -4 ps, the static phase error of the detector and pumps at
-this point. At ss it undershoots to -82 ps and is still settling, at -15 to
--17 ps, after 50 cycles. At ff it crosses after six cycles, undershoots to
--39 ps and settles at about -7 ps. The bench measures the ring with the divider
-chain as its load and VZ at VMID, so its band and VCTRL differ from those of
-bench ``vco``. The figures come from ``signoff sim`` runs of bench ``loop`` at
-each corner. The runs at tt and ss were made just before the loop deck took the
-operating-point hint of note 8.6 of the design failures, which changes how the
-operating point is found and nothing else.
-
-The CPU time per reference cycle is above the 30 s budget, so the corner and
-mismatch runs of the loop will take the two-run form, in which the transistor
-run covers only what the comparison with the model needs. Bench ``loop`` is the
-slowest bench, at about 50 minutes at tt on one thread, of which the band
-search takes 6 and the release timing 5. At ff it took 71 minutes beside other
-runs, so its time-out is 150 minutes.
+With the rebalanced filter the loop settles at tt without undershoot. At ss it
+undershoots to about -32 ps after 16 cycles and recovers on the slow pole, so
+after 70 cycles its lock error still changes by 2.45 ps between the last two
+sets of ten cycles, above the 2 ps that the project holds it to. Row
+``lock_settled`` stands in ``signoff/pending`` for it (Design failures, note
+13.3). The whole CI run of this revision, on the machine's eight cores with
+nothing else running, took more than 86 minutes. Bench ``loop`` at ff was its
+slowest bench and had not finished when this section was written, so its
+column is not filled in here. The CPU times per cycle are those of runs beside
+seven others, which are about four times those of a run alone.
 
 .. figure:: plots/lock_tt.png
 
-   Closed loop after a 200 ps step, bench ``loop`` at tt (schematic, every
-   block on transistors).
+   Closed loop after a 200 ps step, bench ``loop`` at tt in the whole CI run of
+   this revision, 70 cycles (schematic, every block on transistors).
 
 .. figure:: plots/deadzone_tt.png
 
@@ -786,6 +843,10 @@ corner, and row ``agreement`` stands in ``signoff/pending``.
 =============
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in ``signoff/pending``. The control logic, the
-behavioural loop model with its noise budget, the C bring-up code, the drawn
-PFD and the four planted faults are not built yet.
+yet, is listed with its reason in ``signoff/pending``. Not met: the replica
+loop's time constant at tt and ss, the settling of the transistor loop at ss
+within 70 cycles, and the agreement of the model with the transistor loop,
+which is compared outside CI. Not built: the detector bench with its spurs and
+static phase error, the drawn PFD and its supply-noise bench, the jitter
+estimate, the logic's OpenROAD flow, the drift bench, the runs at the crossings
+of the specification's ranges, and three of the four planted faults.

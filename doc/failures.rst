@@ -553,8 +553,8 @@ puts the VZ pole at 21 MHz, six to eight times the crossover. Kvco and the
 pumps were left as they were, so the fine range does not shrink. Fitted at each
 corner (bench ``model``), the loop now gives 3.8 to 4.2 MHz at tt, 4.3 to
 4.4 MHz at ss and 4.5 to 5.5 MHz at ff over N = 24, 28 and 32, with at most
-0.93 dB of peaking, and the transistor loop at tt settles from the 200 ps step
-without undershoot.
+0.93 dB of peaking. After the 200 ps step the transistor loop at tt settles
+without undershoot, and at ss it undershoots to -32 ps instead of -82 ps.
 
 11.2 Pump currents lost between operating points
 ------------------------------------------------
@@ -672,6 +672,10 @@ With the rebalanced filter of note 11.1 the loop no longer rings, but at ss it
 undershoots to -32.5 ps after 16 cycles and recovers slowly, by 4.3, 3.2 and
 2.5 ps over the tens of cycles ending at 30, 40 and 50. The lock error of the
 last ten cycles then differs from that of the ten before by 2.9 ps after 50
-cycles, and about 1.5 ps is expected after 70. At ff a 100-cycle run costs
+cycles, and about 1.5 ps was expected after 70. At ff a 100-cycle run costs
 about 80 CPU-minutes beside other runs, which CI's two hours cannot carry with
-the rest. The bench now runs 70 cycles.
+the rest, so the bench was set to 70 cycles. The first whole CI run with 70
+cycles gave 2.45 ps at ss (lock error 19.81 ps), so the recovery is slower than
+the 50-cycle run suggested, and row ``lock_settled`` stands in
+``signoff/pending`` at ss. About 85 cycles would meet it, at about 15 more
+CPU-minutes a corner, or a faster slow pole in the loop.

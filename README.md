@@ -14,7 +14,7 @@ circuit on the PDK.
 
 ```
 REF 100 MHz --> interleaved PFD --UP/DN--> main pump -> C1 (VCTRL) ----> ring VCO --+--> CML buffer --> OUTP/OUTN
-                (/2 flops, rise                aux pump -> VZ (20k || C2) -> (3 CML    |    2.4-3.2 GHz
+                (/2 flops, rise                aux pump -> VZ (10k || C2) -> (3 CML    |    2.4-3.2 GHz
                  and fall PFDs,                                             stages,   |
                  OR, INV-AND)                                               4-bit     |
                    ^                                                        bands)    |
@@ -25,24 +25,28 @@ REF 100 MHz --> interleaved PFD --UP/DN--> main pump -> C1 (VCTRL) ----> ring VC
 ## Results
 
 The following table gives the figures reached so far. Each names the bench
-that made it, run with `signoff sim` at each corner from the sources of this
-revision, and whether it comes from the model, the schematic or an extracted
-layout. The loop runs at tt and ss were made just before the loop deck took
-the operating-point hint of Design failures note 8.6, which changes how the
-operating point is found and nothing else. No layout has been extracted yet.
-Rows that are not met, and parts of the specification not built yet, are listed
-in `signoff/pending`.
+that made it and whether it comes from the model or the schematic; no layout
+has been extracted yet. The figures come from the whole CI run of this
+revision, except where the datasheet says otherwise. Rows that are not met,
+and parts of the specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 50 cycles after a 200 ps step, 2.8 GHz (ps) | 3.96 | 17.4 | 7.11 | 60 | bench loop | schematic |
-| Feedback count error over those ten cycles | 0 | 0 | 0 | 0 | bench loop | schematic |
-| Power from both supplies in lock at 2.8 GHz (mW) | 24.8 | 22.5 | 28.1 | 45 at tt | bench loop | schematic |
-| CPU time per reference cycle of the loop run, one thread (s) | 40.1 | 37.0 | 57.2 | 30, budget | bench loop | schematic |
+| Lock error over the last ten of 70 cycles after a 200 ps step, 2.8 GHz (ps) | 6.36 | 19.81 | not read | 60 | bench loop | schematic |
+| Change of that error from the ten cycles before (ps) | 0.12 | 2.45 | not read | 2 (project) | bench loop | schematic |
+| Feedback count error over those ten cycles | 0 | 0 | not read | 0 | bench loop | schematic |
+| Power from both supplies in lock at 2.8 GHz (mW) | 24.8 | 22.5 | not read | 45 at tt | bench loop | schematic |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
-| Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 14.9 | at least 3 | bench vco | schematic |
-| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 | bench deadzone | schematic |
+| Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 15.0 | at least 3 | bench vco | schematic |
+| Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.17, 3.95, 3.82 | 4.28, 4.38, 4.26 | 5.45, 4.92, 4.45 | 3 to 7 | bench model | model |
+| Peaking, largest over the three ratios (dB) | 0.88 | 0.76 | 0.93 | 1.5 | bench model | model |
+| Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.40 | 10 | bench model | model |
+| Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
+| Replica time constant after a VZ step, slowest band (ns) | 1.98 | 3.79 | 1.41 | 1.6 (project) | bench replica | schematic |
+| Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
+| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic |
+| Control logic: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | 0, 6, 0 | bench logic | RTL |
 
 Only `signoff run signoff/surlock.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
