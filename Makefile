@@ -25,7 +25,7 @@ CTRL_RTL      := $(wildcard rtl/*.sv)
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim test lock vco deadzone model replica powerup agreement plots logic signoff clean
+.PHONY: all netlists models cosim test lock vco deadzone model replica powerup plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -89,7 +89,7 @@ $(VENV)/ok: requirements.txt
 test: $(VENV)/ok netlists models cosim
 	$(PYTHON) -m pytest -q
 
-lock: $(VENV)/ok netlists models
+lock: $(VENV)/ok netlists models cosim
 	signoff sim $(CONFIG) loop --corner tt
 
 vco: $(VENV)/ok netlists
@@ -107,11 +107,8 @@ replica: $(VENV)/ok netlists
 powerup: $(VENV)/ok netlists
 	signoff sim $(CONFIG) powerup --corner tt
 
-# From the last make vco, make deadzone, make lock and make model.
+# From the last make vco, make deadzone and make lock.
 SIM := build/signoff/surlock.sim
-agreement: $(VENV)/ok models cosim
-	$(PYTHON) benches/model_bench.py $(SIM).loop/spec/loop/tt $(SIM).model/spec/model/tt build/agreement
-
 plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
 	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"

@@ -477,12 +477,12 @@ def out_of_reach(params, folder):
     return int(results[0][1] == error_codes()["ERR_CAL"])
 
 
-def step_response(params, folder, step=STEP_S, band=None, name="step"):
-    """Reference edge times and FB minus REF offsets after a phase step at
-    2.8 GHz (REF moves step earlier, so FB lags first). The band is the one
-    nearest 2.8 GHz at VMID unless given."""
+def step_response(params, folder, step=STEP_S, band=None, name="step", cycles=STEP_CYCLES):
+    """Reference edge times and FB minus REF offsets of cycles - 2 or more
+    cycles after a phase step at 2.8 GHz (REF moves step earlier, so FB lags
+    first). The band is the one nearest 2.8 GHz at VMID unless given."""
     band = params.band_for(STEP_RATIO * REFERENCE_HZ) if band is None else band
-    stop = STEP_AT + STEP_CYCLES / REFERENCE_HZ
+    stop = STEP_AT + cycles / REFERENCE_HZ
     edges = reference_edges(stop + 1 / REFERENCE_HZ, STEP_AT, step)
     text = loop_deck(params, name, stop, edges, "static", band=band, ratio=STEP_RATIO)
     folder = Path(folder) / name
@@ -493,8 +493,8 @@ def step_response(params, folder, step=STEP_S, band=None, name="step"):
     if before.size < 10 or np.max(np.abs(edge_offsets(before, feedback))) > SETTLED_PS * 1e-12:
         raise ModelError("the loop is not locked before the step")
     after = reference[reference >= STEP_AT - step]
-    if after.size < STEP_CYCLES - 2:
-        raise ModelError(f"{after.size} reference edges after the step, {STEP_CYCLES - 2} expected")
+    if after.size < cycles - 2:
+        raise ModelError(f"{after.size} reference edges after the step, {cycles - 2} expected")
     return after, edge_offsets(after, feedback)
 
 

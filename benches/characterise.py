@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +25,7 @@ REFERENCE_HZ = 100e6
 REFERENCE_EDGE = 80e-12
 RATIO = 28
 PHASE_STEP = 200e-12
-LOOP_CYCLES = 70
+LOOP_CYCLES = 10
 LAST_CYCLES = 10
 SLOPE_STEP = 0.25
 WINDOW_LOW = 0.8
@@ -73,15 +74,15 @@ class Corner:
                    Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
-def kit_cells(corner, text):
-    """The kit's standard cells that a bench uses and the cells' netlist lacks, as one file."""
+def kit_cells(corner, text, name="kit_cells"):
+    """The kit's standard cells that a bench uses and the cells' netlist lacks, as one file of the given name."""
     have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", corner.netlist.read_text())}
     wanted = {name.lower() for name in re.findall(r"(?im)^x\S*\s.*\s(sg13g2_\w+)\s*$", text)} - have
     library = KIT_CELLS.read_text()
     found = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", library)}
     if missing := sorted(wanted - set(found)):
         raise BenchError(f"the kit has no cell {', '.join(missing)}")
-    path = corner.folder / "kit_cells.spice"
+    path = corner.folder / f"{name}.spice"
     path.write_text("\n".join(found[name] for name in sorted(wanted)) + "\n")
     return path
 
@@ -90,7 +91,7 @@ def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), c
     """Write one deck into the corner's folder and return its path."""
     text = (ROOT / body).read_text()
     lines = [f"* {name} at corner {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{kit_cells(corner, text)}"']
+             f'.include "{kit_cells(corner, text, f"kit_cells_{name}")}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [f".param {key}={value!r}" if isinstance(value, float) else f".param {key}={value}" for key, value in parameters.items()]
     lines += [text, control, ".end", ""]
@@ -102,15 +103,27 @@ def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), c
 def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
     """Run one deck in batch mode in the corner's folder; returns (log text, CPU seconds)."""
     deck = write_deck(corner, name, body, parameters, includes, control)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    log = process.stdout.read()
+    code, cpu = reap(process)
     (corner.folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode})")
+    if code != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code})")
     check_log(log, deck.name)
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, cpu
+
+
+def reap(process):
+    """Wait for one child and return its exit code and its own CPU seconds.
+
+    The bench runs two simulations at once, so the CPU of one child is read
+    from its own exit status rather than from the children's total.
+    """
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def check_log(log, what):
@@ -131,7 +144,6 @@ class Session:
         self.name = name
         self.log_path = corner.folder / f"{name}.log"
         deck = write_deck(corner, name, body, parameters, includes)
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.log = []
@@ -164,9 +176,7 @@ class Session:
             except BrokenPipeError:
                 pass
             self.log.append(self.process.stdout.read())
-            self.process.wait()
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu = (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+            _, self.cpu = reap(self.process)
             self.log_path.write_text("".join(self.log))
         return self.cpu
 
@@ -261,7 +271,7 @@ def find_operating_point(corner, target=TARGET_HZ):
 
 
 # ----------------------------------------------------------------------------
-# Closed loop
+# Transistor run
 # ----------------------------------------------------------------------------
 
 ENABLE_EDGE = 100e-12
@@ -273,6 +283,7 @@ class LoopRun:
     band: int
     reference: np.ndarray   # REF edges from the release on
     offsets: np.ndarray     # FB minus REF at each of them
+    figures: list           # printed lines
 
 
 def reference_pulse(corner, delay):
@@ -293,19 +304,13 @@ def vector(values):
     return "[ " + " ".join(repr(float(value)) for value in values) + " ]"
 
 
-def run_loop(corner):
+def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
     The run holds ENABLE low and pauses before the release. The edges seen by
     then place the first REF edge PHASE_STEP ahead of an FB edge, and ENABLE
     rises just after the second pause.
     """
-    band, vctrl, vmid, kvco, bias = find_operating_point(corner)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-
     period = 1 / REFERENCE_HZ
     parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + (LOOP_CYCLES + 3) * period)
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
@@ -347,23 +352,254 @@ def run_loop(corner):
     if reference.size < LOOP_CYCLES:
         raise BenchError(f"{reference.size} reference edges after the release, {LOOP_CYCLES} expected")
     offsets = measure.edge_offsets(reference, feedback)
-    error = measure.lock_error(reference, feedback, LAST_CYCLES)
-    settle = measure.settle_difference(reference, feedback, LAST_CYCLES)
     start, stop = reference[-LAST_CYCLES] - period / 2, reference[-1] + period / 2
     count = measure.count_error(reference, feedback, start, stop)
     control = np.interp([reference[0], reference[0] + 3 * period], waves["time"], waves["v(xpll.vctrl)"])
     sign = measure.correction_sign(control[1] - control[0], offsets[0], np.sign(kvco))
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
-    print(f"cycles = {LOOP_CYCLES}")
-    print(f"first_offset_ps = {offsets[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {error * 1e12:.2f}")
-    print(f"settle_ps = {settle * 1e12:.2f}")
-    print(f"count_error = {count}")
-    print(f"correction_sign = {sign}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}")
-    return LoopRun(band, reference, offsets)
+    figures = [f"cycles = {LOOP_CYCLES}",
+               f"first_offset_ps = {offsets[0] * 1e12:.1f}",
+               f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
+               f"count_error = {count}",
+               f"correction_sign = {sign}",
+               f"power_mw = {power * 1e3:.2f}",
+               f"cpu_transistor_s = {cpu:.1f}",
+               f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
+    return LoopRun(band, reference, offsets, figures)
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+
+# The phase integrator turns at FB's rate. At the ring over 4, with the
+# model's counter after it, each of its crossings cost about 30 time points of
+# the whole deck, and the run cost twice as much.
+PHASE_DIVIDE = RATIO
+SETTLING_CYCLES = 200
+# VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
+# which moves the FB period by a few ps a cycle, so the probe runs longer.
+SETTLING_LOOK = 58e-9        # REF low, between the probe's sixth and seventh edges
+SETTLING_FROM = 30e-9        # FB edges after the start-up
+SETTLING_STEP = 400e-12      # largest time step, between edges
+SETTLING_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(vctrl)", "v(vz)"]
+
+
+@dataclass
+class RingLaw:
+    band: int
+    vmid: float
+    f_band: float           # ring frequency at VMID
+    kvco: float
+    kz: float
+    tau: float
+
+
+def ring_law(corner, band, vmid, f_band):
+    """VCTRL and VZ gains and the replica pole of one band, from ring runs about VMID."""
+    import fits
+
+    deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
+            + fits.gain_control(corner, [band]))
+    nsel0, nsel1 = NSEL_OF_RATIO[RATIO]
+    log, cpu = simulate(corner, "ring_gains", "benches/ring_search.sp", {"nsel0": nsel0, "nsel1": nsel1},
+                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
+    points = fits.read_gain_points(log, [band])
+    kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * fits.GAIN_STEP)
+    kz = (points[band, "z_high"] - points[band, "z_low"]) / (2 * fits.GAIN_STEP)
+    waves = measure.read_table(corner.folder / f"replica_band{band}.txt", ["vd"])
+    tau, moved = fits.replica_tau(waves["time"], waves["vd"], fits.REPLICA_AT)
+    if np.sign(moved) != np.sign(kz) or kvco == 0:
+        raise MeasureError(f"band {band}: the ring gains are {kvco / 1e6:.1f} and {kz / 1e6:.1f} MHz/V, "
+                           f"and the VZ step moved it by {moved / 1e6:.1f} MHz")
+    return RingLaw(band, vmid, f_band, kvco, kz, tau), cpu
+
+
+def locked_control(law, vctrl, vz, measured_hz, vz_at_measure, target=TARGET_HZ):
+    """VCTRL that brings a ring measured at measured_hz, with VZ at vz_at_measure, to the target once VZ reaches vz."""
+    if not (np.isfinite(measured_hz) and measured_hz > 0) or law.kvco == 0:
+        raise MeasureError("no usable ring frequency or VCTRL gain")
+    return vctrl + (target - measured_hz - law.kz * (vz - vz_at_measure)) / law.kvco
+
+
+def settling_parameters(corner, law, vctrl, vz, t_stop):
+    _, _, _, edge, _, width, period = reference_pulse(corner, PROBE_DELAY)
+    return band_bits(law.band) | {"vctrl0": float(vctrl), "vz0": float(vz), "f_band": law.f_band, "kv": law.kvco,
+                                  "kz": law.kz, "tau": law.tau, "vmid_ring": law.vmid, "divide": PHASE_DIVIDE,
+                                  "ref_delay": PROBE_DELAY,
+                                  "ref_edge": edge, "ref_width": width, "ref_period": period, "t_enable": 1.0,
+                                  "enable_edge": ENABLE_EDGE, "t_stop": float(t_stop), "max_step": SETTLING_STEP}
+
+
+def settling_probe(session, corner):
+    """The probe's table and its REF and FB edges, with ENABLE low up to SETTLING_LOOK."""
+    session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {SETTLING_LOOK!r}", "run",
+                  "wrdata settling_probe.txt v(ref) v(fb) v(vz)"])
+    probe = measure.read_table(corner.folder / "settling_probe.txt", ["v(ref)", "v(fb)", "v(vz)"])
+    return (probe, *measure.ref_fb_edges(probe, corner.vdd))
+
+
+def settling_run(corner, law, vctrl):
+    """Detector, pumps and ring bias on transistors with FB from the ring's law, SETTLING_CYCLES after the step.
+
+    A first probe reads the FB period that the phase integrator gives at the
+    locked VCTRL, and where VZ rests while ENABLE is low, so the run proper
+    starts at the model's own locked point with VZ at rest.
+    """
+    period = 1 / REFERENCE_HZ
+    t_stop = SETTLING_LOOK + (SETTLING_CYCLES + 3) * period
+    with Session(corner, "settling_probe", "benches/settling.sp", settling_parameters(corner, law, vctrl, law.vmid, t_stop),
+                 includes=("spice/pump_core.sp",)) as session:
+        probe, _, feedback = settling_probe(session, corner)
+        probe_cpu = session.close()
+    spacing = measure.feedback_period(feedback, SETTLING_FROM)
+    vz_then = float(np.interp(feedback[-1] - spacing / 2, probe["time"], probe["v(vz)"]))
+    vz = float(probe["v(vz)"][-1])
+    vctrl = locked_control(law, vctrl, vz, RATIO / spacing, vz_then)
+
+    with Session(corner, "settling", "benches/settling.sp", settling_parameters(corner, law, vctrl, vz, t_stop),
+                 includes=("spice/pump_core.sp",)) as session:
+        _, reference, feedback = settling_probe(session, corner)
+        driver = measure.driver_delay(reference, PROBE_DELAY, period)
+        compared = measure.next_feedback_edge(feedback, SETTLING_FROM, SETTLING_LOOK + 1e-9, period)
+        ref_delay = compared - PHASE_STEP - driver
+        t_enable = SETTLING_LOOK + ENABLE_EDGE
+        t_end = compared + SETTLING_CYCLES * period + period / 2
+        if not t_enable + ENABLE_EDGE < ref_delay:
+            raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
+        session.send(["delete all",
+                      f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
+                      f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
+                      f"stop when time = {t_end!r}",
+                      "resume",
+                      "wrdata settling_waves.txt " + " ".join(SETTLING_COLUMNS)])
+        cpu = session.close()
+
+    waves = measure.read_table(corner.folder / "settling_waves.txt", SETTLING_COLUMNS)
+    if waves["time"][-1] < t_end - period / 4:
+        raise BenchError(f"the settling run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
+    reference, feedback = measure.loop_edges(waves, corner.vdd)
+    if reference.size < SETTLING_CYCLES:
+        raise BenchError(f"{reference.size} reference edges after the release, {SETTLING_CYCLES} expected")
+    reference = reference[:SETTLING_CYCLES]
+    offsets = measure.edge_offsets(reference, feedback)
+    figures = [f"settling_cycles = {SETTLING_CYCLES}",
+               f"settling_vctrl_v = {vctrl:.4f}",
+               f"settling_vz_v = {vz:.4f}",
+               f"settling_first_offset_ps = {offsets[0] * 1e12:.1f}",
+               f"lock_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
+               f"settle_ps = {measure.settle_difference(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
+               f"cpu_settling_s = {cpu + probe_cpu:.1f}",
+               f"cpu_settling_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
+    return LoopRun(law.band, reference, offsets, figures)
+
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+
+# The fewest phases whose charge curve the model's detector still fits
+# within its limit; each costs about a CPU-minute.
+MODEL_PHASES_PS = (-60, -30, -15, 15, 30, 60)
+
+
+def model_parameters(corner, law, pumps, passives, detector):
+    """LoopParameters with the locked band's ring law in every band, which a fixed-band step alone reads."""
+    import fits
+    sys.path.insert(0, str(ROOT / "model"))
+    from parameters import BANDS, LoopParameters
+
+    phase, charge, delay, td = detector
+    return LoopParameters(
+        corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=law.vmid, band_hz=[law.f_band] * BANDS,
+        kvco_hz_per_v=[law.kvco] * BANDS, kz_hz_per_v=[law.kz] * BANDS,
+        icp_main_a=[(pumps[band]["main_up"] + pumps[band]["main_dn"]) / 2 for band in range(BANDS)],
+        icp_aux_a=[(pumps[band]["aux_up"] + pumps[band]["aux_dn"]) / 2 for band in range(BANDS)],
+        replica_tau_s=law.tau, detector_td_s=td, detector_delay_s=delay,
+        charge_phase_s=phase, charge_c=charge, charge_band=fits.SWEEP_BAND,
+        c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
+
+
+def block_fits(corner):
+    """Pump currents, filter and the detector's charge curve, with their CPU seconds."""
+    import fits
+
+    log, pump_cpu = simulate(corner, "fit_pumps", "benches/pump_bands.sp", {}, control=fits.pump_control(corner))
+    pumps, passives = fits.read_pumps(log), fits.read_filter(log)
+    *detector, detector_cpu = fits.fit_detector(corner, passives["c1_f"], MODEL_PHASES_PS)
+    return pumps, passives, detector, [f"cpu_pumps_s = {pump_cpu:.1f}", f"cpu_detector_s = {detector_cpu:.1f}"]
+
+
+def loop_agreement(settling, transistor, model, step=PHASE_STEP):
+    """Largest difference of the model's step from the settling run over its length and from the
+    transistor run over its cycles, each a share of the step; returns (larger, settling part, transistor part)."""
+    import model_bench
+
+    against_settling = model_bench.step_agreement(settling, model, step, count=len(settling))
+    against_transistor = model_bench.step_agreement(transistor, model, step, count=len(transistor))
+    return max(against_settling, against_transistor), against_settling, against_transistor
+
+
+def model_run(corner, law, fitted, settling, transistor):
+    import behaviour
+
+    parameters = model_parameters(corner, law, *fitted[:3])
+    parameters.save(corner.folder / "loop_parameters.json")
+    try:
+        _, charge = behaviour.model_charge(parameters, corner.folder / "behaviour")
+        _, offsets = behaviour.step_response(parameters, corner.folder / "behaviour", step=PHASE_STEP, band=law.band,
+                                             cycles=settling.offsets.size + 2)
+    except (behaviour.ModelError, MeasureError) as error:
+        raise BenchError(f"model run: {error}") from None
+    share, against_settling, against_transistor = loop_agreement(settling.offsets, transistor.offsets, offsets)
+    return [f"model_charge_miss_pct = {100 * behaviour.charge_miss(parameters.charge_c, charge):.2f}",
+            f"model_first_offset_ps = {offsets[0] * 1e12:.1f}",
+            f"model_error_ps = {np.max(np.abs(offsets[-LAST_CYCLES:])) * 1e12:.2f}",
+            f"agreement_settling_pct = {100 * against_settling:.2f}",
+            f"agreement_transistor_pct = {100 * against_transistor:.2f}",
+            f"agreement_pct = {100 * share:.2f}"]
+
+
+# ----------------------------------------------------------------------------
+# Bench loop
+# ----------------------------------------------------------------------------
+
+def run_loop(corner):
+    """Transistor run beside the settling run, then the model's step against both.
+
+    Two ngspice processes run at once: the transistor run and then the block
+    fits in one, the ring law and the settling run in the other.
+    """
+    band, vctrl, vmid, kvco, bias = find_operating_point(corner)
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    f_band = TARGET_HZ - kvco * (vctrl - vmid)
+
+    def transistor_chain():
+        return transistor_run(corner, band, vctrl, vmid, kvco, bias), block_fits(corner)
+
+    def settling_chain():
+        law, cpu = ring_law(corner, band, vmid, f_band)
+        return law, cpu, settling_run(corner, law, law.vmid + (TARGET_HZ - f_band) / law.kvco)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.submit(transistor_chain), pool.submit(settling_chain)
+        transistor, fitted = first.result()
+        for line in transistor.figures:
+            print(line, flush=True)
+        law, law_cpu, settling = second.result()
+
+    print(f"kz_mhz_per_v = {law.kz / 1e6:.1f}")
+    print(f"kvco_fit_mhz_per_v = {law.kvco / 1e6:.1f}")
+    print(f"replica_tau_ns = {law.tau * 1e9:.3f}")
+    print(f"cpu_ring_gains_s = {law_cpu:.1f}")
+    for line in settling.figures + fitted[3]:
+        print(line)
+    for line in model_run(corner, law, fitted, settling, transistor):
+        print(line)
 
 
 # ----------------------------------------------------------------------------

@@ -265,29 +265,33 @@ def read_detector(log):
     return delay, width
 
 
-def fit_detector(corner, c1_f):
-    """Charge curve from the dead-zone deck, the REF to UP delay, and t_d from UP's width at +60 ps.
+def fit_detector(corner, c1_f, phases=SWEEP_PS):
+    """Charge curve from the dead-zone deck, the REF to UP delay, t_d from UP's width at +60 ps, and the CPU seconds.
 
     The deck includes the pump core by a path relative to itself, so its copy
     here drops that line and the run includes the pump core. The copy sweeps
-    13 of the deck's 25 phases, dense near lock, because each costs about a
-    CPU-minute.
+    the given phases in ps, by default 13 of the deck's 25, dense near lock,
+    because each costs about a CPU-minute. The last phase must be +60 ps,
+    where UP's width gives t_d.
     """
+    phases = [int(phase) for phase in phases]
+    if len(phases) < 5 or phases != sorted(set(phases)) or phases[-1] != 60:
+        raise BenchError(f"the detector sweep needs five or more rising phases ending at +60 ps, not {phases}")
     text = (ROOT / "benches/deadzone.sp").read_text()
     text = re.sub(r"(?im)^\.include\s+\S*pump_core\.sp\s*$", "", text)
-    text, found = re.subn(r"(?m)^foreach step .*$", "foreach step " + " ".join(map(str, SWEEP_PS)), text)
+    text, found = re.subn(r"(?m)^foreach step .*$", "foreach step " + " ".join(map(str, phases)), text)
     if found != 1:
         raise BenchError("the dead-zone deck has no single foreach line of phase steps")
     deck = corner.folder / "deadzone_fit.sp"
     deck.write_text(text)
-    log, _ = simulate(corner, "fit_deadzone", deck, {}, includes=("spice/pump_core.sp",))
+    log, cpu = simulate(corner, "fit_deadzone", deck, {}, includes=("spice/pump_core.sp",))
     points = measure.read_sweep(log)
-    if [point[0] for point in points] != list(SWEEP_PS):
-        raise MeasureError(f"{len(points)} points in the charge sweep, {len(SWEEP_PS)} expected")
+    if [point[0] for point in points] != phases:
+        raise MeasureError(f"{len(points)} points in the charge sweep, {len(phases)} expected")
     phase = [point[0] * 1e-12 for point in points]
     charge = [point[1] * 1e-15 * c1_f / SWEEP_C1 for point in points]
     delay, width = read_detector(log)
-    return phase, charge, delay, width - 60e-12
+    return phase, charge, delay, width - 60e-12, cpu
 
 
 # ----------------------------------------------------------------------------
@@ -306,7 +310,7 @@ def fit(corner):
     cpu["pumps"] = measure_cpu() - start
 
     start = measure_cpu()
-    phase, charge, delay, td = fit_detector(corner, passives["c1_f"])
+    phase, charge, delay, td, _ = fit_detector(corner, passives["c1_f"])
     cpu["detector"] = measure_cpu() - start
 
     parameters = LoopParameters(

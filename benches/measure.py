@@ -142,6 +142,18 @@ def next_feedback_edge(feedback, settled, earliest, period):
     return float(feedback[-1] + spacing * max(1, math.ceil((earliest - feedback[-1]) / spacing)))
 
 
+def feedback_period(feedback, settled):
+    """Spacing of the last two FB edges after settled."""
+    feedback = np.asarray(feedback, float)
+    feedback = feedback[feedback > settled]
+    if feedback.size < 2:
+        raise MeasureError("fewer than two settled feedback edges")
+    spacing = float(feedback[-1] - feedback[-2])
+    if not spacing > 0:
+        raise MeasureError("the feedback edges are out of order")
+    return spacing
+
+
 def feedback_edge_from_clock(clock, feedback, rough):
     """The FB edge near rough, timed from the counter clock's last edges.
 

@@ -2,22 +2,18 @@
 # model_bench.py   Fitted loop model's bandwidth and peaking
 # ============================================================================
 
-import argparse
 import math
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import behaviour
 import fits
-import measure
-from characterise import PHASE_STEP, ROOT, BenchError
+from characterise import ROOT, BenchError
 
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
-from parameters import RATIOS, REFERENCE_HZ, LoopParameters  # noqa: E402
+from parameters import RATIOS, REFERENCE_HZ  # noqa: E402
 
 # Inside the detector's doubled-gain region at every corner, so the model's
 # step can be held to its own small-signal transfer.
@@ -106,53 +102,21 @@ def behavioural_runs(parameters, band, folder):
         raise BenchError(f"behavioural loop: {error}") from None
 
 
-def compare_runs(loop_folder, model_folder, run_folder):
-    """Agreement of the model fitted in one run folder with the transistor loop of another, as a share of the step.
+def step_agreement(transistor, model, step, count=None):
+    """Largest difference of two step responses, cycle by cycle, as a share of the step.
 
-    The model runs the loop bench's step in the band that the transistor run used.
+    Given count, exactly the first count cycles are compared; otherwise the
+    shorter response's length, at least twenty cycles.
     """
-    loop_folder, model_folder = Path(loop_folder), Path(model_folder)
-    log = loop_folder / "command.log"
-    if not log.is_file():
-        raise BenchError(f"{log}: no such file")
-    bands = re.findall(r"(?m)^band = (\d+)\s*$", log.read_text())
-    if not bands:
-        raise BenchError(f"{log}: no line 'band = N'")
-    waves = measure.read_table(loop_folder / "loop_waves.txt", ["v(ref)", "v(fb)", "v(enable)"])
-    reference, feedback = measure.loop_edges(waves, measure.run_vdd(loop_folder))
-    parameters = LoopParameters.load(model_folder / "loop_parameters.json")
-    try:
-        _, model = behaviour.step_response(parameters, run_folder, step=PHASE_STEP, band=int(bands[-1]))
-    except (behaviour.ModelError, behaviour.MeasureError) as error:
-        raise BenchError(f"model step: {error}") from None
-    return step_agreement(measure.edge_offsets(reference, feedback), model, PHASE_STEP)
-
-
-def step_agreement(transistor, model, step):
-    """Largest difference of two step responses, cycle by cycle, as a share of the step."""
     transistor, model = np.asarray(transistor, float), np.asarray(model, float)
-    count = min(transistor.size, model.size)
-    if count < 20 or not np.all(np.isfinite(transistor[:count])) or not np.all(np.isfinite(model[:count])):
-        raise BenchError("the step responses need twenty finite offsets or more each")
+    if count is None:
+        count = min(transistor.size, model.size)
+        if count < 20:
+            raise BenchError("the step responses need twenty finite offsets or more each")
+    elif count < 1 or transistor.size < count or model.size < count:
+        raise BenchError(f"the step responses hold {transistor.size} and {model.size} offsets, {count} needed")
+    if not np.all(np.isfinite(transistor[:count])) or not np.all(np.isfinite(model[:count])):
+        raise BenchError("the step responses hold an offset that is not finite")
     if not step > 0:
         raise BenchError("the step must be positive")
     return float(np.max(np.abs(transistor[:count] - model[:count])) / step)
-
-
-def main():
-    parser = argparse.ArgumentParser(description="agreement of a fitted model with a transistor loop run")
-    parser.add_argument("loop", help="run folder of bench loop")
-    parser.add_argument("model", help="run folder of bench model at the same corner")
-    parser.add_argument("folder", help="folder for the model's step run")
-    arguments = parser.parse_args()
-    try:
-        share = compare_runs(arguments.loop, arguments.model, arguments.folder)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"model_bench.py: {error}", file=sys.stderr)
-        return 1
-    print(f"agreement_pct = {100 * share:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -129,3 +129,52 @@ def test_reference_pulse_keeps_the_period_and_half_duty():
     low, high, delay, rise, fall, width, period = characterise.reference_pulse(corner, 73.5e-9)
     assert (low, high, delay, period) == (0.0, 1.26, 73.5e-9, 10e-9)
     assert width + (rise + fall) / 2 == pytest.approx(5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Settling run and agreement
+# ----------------------------------------------------------------------------
+
+def law(kvco=400e6, kz=200e6):
+    return characterise.RingLaw(6, 1.6, 2.78e9, kvco, kz, 1.5e-9)
+
+
+def test_locked_control_moves_vctrl_against_the_frequency_error():
+    # 4 MHz high at rest needs 10 mV less on VCTRL with 400 MHz/V
+    assert characterise.locked_control(law(), 1.65, 1.6, 2.804e9, 1.6) == pytest.approx(1.64)
+    # a ring 4 MHz low with a negative gain needs 10 mV less as well
+    assert characterise.locked_control(law(kvco=-400e6), 1.65, 1.6, 2.796e9, 1.6) == pytest.approx(1.64)
+
+
+def test_locked_control_counts_the_rest_of_vz():
+    # VZ was 10 mV below its rest when measured: 2 MHz more to come through 200 MHz/V
+    assert characterise.locked_control(law(), 1.65, 1.61, 2.8e9, 1.6) == pytest.approx(1.645)
+    assert characterise.locked_control(law(), 1.65, 1.59, 2.8e9, 1.6) == pytest.approx(1.655)
+
+
+@pytest.mark.parametrize("measured_hz, kvco", [(float("nan"), 400e6), (0.0, 400e6), (2.8e9, 0.0)])
+def test_locked_control_refuses_a_missing_frequency_or_gain(measured_hz, kvco):
+    with pytest.raises(MeasureError):
+        characterise.locked_control(law(kvco=kvco), 1.65, 1.6, measured_hz, 1.6)
+
+
+def step(size, cycles, rate=0.8):
+    return [size * rate ** cycle for cycle in range(cycles)]
+
+
+def test_loop_agreement_takes_the_larger_part_in_either_order():
+    settling = step(200e-12, 200)
+    transistor = step(200e-12, 10)
+    model = list(settling)
+    model[3] += 20e-12      # 10 % from both runs
+    model[50] -= 30e-12     # 15 % from the settling run alone
+    assert characterise.loop_agreement(settling, transistor, model) == pytest.approx((0.15, 0.15, 0.10))
+    model[50] += 30e-12
+    model[8] += 50e-12      # 25 % from both, then 40 % from the transistor run
+    transistor[8] -= 30e-12
+    assert characterise.loop_agreement(settling, transistor, model) == pytest.approx((0.40, 0.25, 0.40))
+
+
+def test_loop_agreement_needs_the_model_as_long_as_the_settling_run():
+    with pytest.raises(BenchError):
+        characterise.loop_agreement(step(200e-12, 200), step(200e-12, 10), step(200e-12, 150))

@@ -155,3 +155,9 @@ def test_lock_band_refuses_a_band_without_measured_gains():
     band_hz[6] = 2.8e9
     with pytest.raises(BenchError, match="no measured gain"):
         fits.lock_band(parameters_with(band_hz), {7: 0}, 28)
+
+
+@pytest.mark.parametrize("phases", [(-60, 0, 30, 60), (-60, -30, 0, 30, 45), (-60, 0, -30, 30, 60), (-60, -30, 0, 0, 30, 60)])
+def test_detector_sweep_refuses_short_unordered_or_open_phase_lists(phases):
+    with pytest.raises(BenchError):
+        fits.fit_detector(None, 20e-12, phases)

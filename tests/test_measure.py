@@ -475,3 +475,15 @@ def test_powerup_lines_are_read_and_failed_cases_refused():
         measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v= pe_early_v= vcc_v= vdd_v=\n")
     with pytest.raises(MeasureError):
         measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=nan pe_early_v=0 vcc_v=3.3 vdd_v=1.2\n")
+
+
+def test_feedback_period_is_the_last_spacing_after_settling():
+    feedback = np.array([12.1e-9, 22.3e-9, 32.31e-9, 42.33e-9])
+    assert measure.feedback_period(feedback, 20e-9) == pytest.approx(10.02e-9)
+
+
+@pytest.mark.parametrize("feedback", [np.array([]), np.array([32.3e-9]), np.array([12.1e-9, 22.3e-9, 25e-9]),
+                                      np.array([42.3e-9, 32.3e-9])])
+def test_feedback_period_refuses_too_few_or_unordered_edges(feedback):
+    with pytest.raises(MeasureError):
+        measure.feedback_period(feedback, 24e-9)

@@ -72,9 +72,21 @@ def test_agreement_refuses_short_garbled_or_stepless_responses(transistor, model
         model_bench.step_agreement(transistor, model, step)
 
 
-def test_comparison_needs_the_loop_run_band(tmp_path):
-    with pytest.raises(BenchError, match="no such file"):
-        model_bench.compare_runs(tmp_path, tmp_path, tmp_path / "step")
-    (tmp_path / "command.log").write_text("lock_error_ps = 3.1\n")
-    with pytest.raises(BenchError, match="band = N"):
-        model_bench.compare_runs(tmp_path, tmp_path, tmp_path / "step")
+def test_agreement_over_a_given_count_of_cycles():
+    transistor = [200e-12 * 0.8 ** cycle for cycle in range(10)]
+    model = [200e-12 * 0.8 ** cycle for cycle in range(200)]
+    model[4] += 40e-12
+    model[12] += 100e-12
+    assert model_bench.step_agreement(transistor, model, 200e-12, count=10) == pytest.approx(0.2)
+    assert model_bench.step_agreement(model, transistor, 200e-12, count=10) == pytest.approx(0.2)
+    assert model_bench.step_agreement(model, model[:13], 200e-12, count=13) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("transistor, model, count", [
+    ([1e-12] * 10, [1e-12] * 30, 11),
+    ([1e-12] * 10, [1e-12] * 30, 0),
+    ([1e-12] * 9 + [math.nan], [1e-12] * 30, 10),
+])
+def test_agreement_over_a_count_refuses_short_or_garbled_responses(transistor, model, count):
+    with pytest.raises(BenchError):
+        model_bench.step_agreement(transistor, model, 200e-12, count=count)
