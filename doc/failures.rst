@@ -679,3 +679,42 @@ cycles gave 2.45 ps at ss (lock error 19.81 ps), so the recovery is slower than
 the 50-cycle run suggested, and row ``lock_settled`` stands in
 ``signoff/pending`` at ss. About 85 cycles would meet it, at about 15 more
 CPU-minutes a corner, or a faster slow pole in the loop.
+
+13.4 Settling deck's operating point failed with the phase integrator
+---------------------------------------------------------------------
+
+The settling deck first held VDD at its full value from the start, as the
+dead-zone bench does. With the behavioural oscillator attached, the operating
+point failed in gmin stepping, in source stepping and in the transient
+operating point, which stopped in the bias reference's npn (``xbias.xq20``).
+The same deck with FB from a plain pulse source converged in source stepping.
+VDD now powers up in 0.5 ns, as in the loop deck, and the operating point
+converges in dynamic gmin stepping with no node of the bias hinted.
+
+13.5 Settling run too slow with the phase integrator at the ring over 4
+-----------------------------------------------------------------------
+
+The first settling deck took FB from the oscillator model at the ring over 4
+and the model's counter dividing by 7, as the behavioural loop does. Beside
+other runs at tt it cost about 21 CPU-s a reference cycle with a 100 ps
+largest step, no less than the whole transistor deck. Each crossing of the
+oscillator's output cost about 30 time points, because its step bound halves
+towards each crossing to 0.2 ps, and a REF edge through the detector cost
+about 40. ngspice lowers trtol to 1 when XSPICE devices are present, and
+``xtrtol=7`` did not change the count. With the oscillator at the ring over 14
+and a counter of 2 a 20-cycle run cost 9.8 s a cycle, and with the oscillator
+at the ring over 28 and no counter, 7.4 s a cycle (both beside other runs),
+about 220 time points a cycle, of which about 190 fall on REF's two edges and
+the detector's pulses. The phase integrator now turns at FB's rate and drives
+FB's pad driver through a bridge.
+
+13.6 Settling run started off its locked point
+----------------------------------------------
+
+The first settling run started VZ at VMID and timed the release from the FB
+period seen up to 28 ns. With ENABLE low VZ leaves VMID by about 6 mV, so the
+FB period changed by about 5 ps a cycle and the first offset was 189.7 ps
+rather than 200 ps. A first probe now reads the FB period and where VZ rests,
+and the run proper starts VZ there with VCTRL set to the model's own locked
+point. That gave 195.7 ps, because VZ and VMID still move by 2 to 4 mV for
+about 30 ns after the power-up, so both probes now run to 58 ns.
