@@ -89,7 +89,7 @@ $(VENV)/ok: requirements.txt
 test: $(VENV)/ok netlists models cosim
 	$(PYTHON) -m pytest -q
 
-lock: $(VENV)/ok netlists models cosim
+lock: $(VENV)/ok netlists models
 	signoff sim $(CONFIG) loop --corner tt
 
 vco: $(VENV)/ok netlists
