@@ -718,3 +718,20 @@ rather than 200 ps. A first probe now reads the FB period and where VZ rests,
 and the run proper starts VZ there with VCTRL set to the model's own locked
 point. That gave 195.7 ps, because VZ and VMID still move by 2 to 4 mV for
 about 30 ns after the power-up, so both probes now run to 58 ns.
+
+13.7 Settling run and transistor run part over the first ten cycles
+-------------------------------------------------------------------
+
+In the two-run bench the model follows the settling run within 5.4 to 9.6 %
+of the step over 200 cycles, but the ten-cycle transistor run differs from
+both. Its offset ten cycles after the step is 59.9 ps at tt, -5.1 ps at ss
+and 51.4 ps at ff, against 35.1, 29.8 and 16.7 ps in the settling run, so it
+falls more slowly at tt and ff and faster at ss, by up to 25 to 35 ps. Row
+``agreement`` is therefore met at tt (18.21 %) and ss (14.31 %) and missed at
+ff (20.93 %), on the transistor part. Two causes are open and neither was run
+apart. The transistor run's FB period is still moving when the loop is
+released, from 9964 to 9988 ps over the three cycles before the release at
+tt and from 9939 to 9997 ps at ff (note 13.1), while the settling run's FB
+holds its period to within a few ps. The transistor run also starts at the
+VCTRL that the ring search interpolates over 0.25 V, while the settling run
+starts at the phase integrator's own locked point.
