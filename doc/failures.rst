@@ -731,13 +731,13 @@ falls more slowly at tt and ff and faster at ss, by up to 25 to 35 ps. Row
 ff (20.93 %), on the transistor part.
 
 The transistor run does not start at its locked point. Between the operating
-point and the release VCTRL moves from the ring search's 1.6574 V to
-1.6551 V at tt, from 1.3268 V to 1.3315 V at ss and from 1.7173 V to 1.7153 V
-at ff, and VZ leaves VMID by up to 1.3 mV. Through the fitted gains of the
-locked band that puts the ring 0.92 MHz below the ring search's locked point
-at tt, 1.85 MHz above it at ss and 1.32 MHz below it at ff at the release, so FB gains or loses 3.3, 6.6 and 4.7 ps a
-cycle against REF on top of the step: late at tt and ff and early at ss,
-which is the sign and about the size of the difference from the settling run.
-The settling run starts at its phase integrator's own locked point (note
-13.6). These figures come from the runs' own waveforms; no transistor run
-started from a corrected VCTRL has been made.
+point and the release VCTRL moves from the ring search's 1.6574 V to 1.6551 V
+at tt, from 1.3268 V to 1.3315 V at ss and from 1.7173 V to 1.7153 V at ff,
+and VZ leaves VMID by up to 1.3 mV. Through the fitted gains of the locked
+band that puts the ring 0.92 MHz below the ring search's locked point at tt,
+1.85 MHz above it at ss and 1.32 MHz below it at ff at the release, so FB
+gains or loses 3.3, 6.6 and 4.7 ps a cycle against REF on top of the step:
+late at tt and ff and early at ss, which is the sign and about the size of the
+difference from the settling run. The settling run starts at its phase
+integrator's own locked point (note 13.6). These figures come from the runs'
+own waveforms; no transistor run started from a corrected VCTRL has been made.
