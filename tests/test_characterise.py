@@ -178,3 +178,39 @@ def test_loop_agreement_takes_the_larger_part_in_either_order():
 def test_loop_agreement_needs_the_model_as_long_as_the_settling_run():
     with pytest.raises(BenchError):
         characterise.loop_agreement(step(200e-12, 200), step(200e-12, 10), step(200e-12, 150))
+
+
+def gain_log(band, low, high, z_low, z_high):
+    points = {"ctrl_low": low, "ctrl_high": high, "z_low": z_low, "z_high": z_high}
+    return "".join(f"GAIN band={band} point={name} f_ghz={value}\n" for name, value in points.items())
+
+
+def canned_ring(monkeypatch, tmp_path, log, moved_hz):
+    from test_fits import ring_wave
+
+    corner = characterise.Corner("tt", 1.2, 3.3, None, None, tmp_path)
+    time, wave = ring_wave(1.5e-9, moved_hz=moved_hz, step_at=2.5e-9, stop=14e-9)
+    (tmp_path / "replica_band6.txt").write_text("time vd\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, wave)))
+    monkeypatch.setattr(characterise, "simulate", lambda *arguments, **options: (log, 12.5))
+    return corner
+
+
+def test_ring_law_reads_both_gains_and_the_replica_pole(monkeypatch, tmp_path):
+    corner = canned_ring(monkeypatch, tmp_path, gain_log(6, 2.70, 2.86, 2.74, 2.82), 40e6)
+    law, cpu = characterise.ring_law(corner, 6, 1.6, 2.78e9)
+    assert (law.band, law.vmid, law.f_band, cpu) == (6, 1.6, 2.78e9, 12.5)
+    assert law.kvco == pytest.approx(400e6)
+    assert law.kz == pytest.approx(200e6)
+    assert law.tau == pytest.approx(1.5e-9, rel=0.05)
+
+
+@pytest.mark.parametrize("log, moved_hz", [
+    (gain_log(6, 2.70, 2.86, 2.74, 2.82), -40e6),
+    (gain_log(6, 2.70, 2.86, 2.74, "abc"), 40e6),
+    (gain_log(7, 2.70, 2.86, 2.74, 2.82), 40e6),
+    (gain_log(6, 2.78, 2.78, 2.74, 2.82), 40e6),
+])
+def test_ring_law_refuses_garbled_missing_or_contrary_gains(monkeypatch, tmp_path, log, moved_hz):
+    corner = canned_ring(monkeypatch, tmp_path, log, moved_hz)
+    with pytest.raises(MeasureError):
+        characterise.ring_law(corner, 6, 1.6, 2.78e9)
