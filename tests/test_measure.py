@@ -73,19 +73,18 @@ def test_loop_edges_read_at_half_of_the_given_vdd():
     assert reference == pytest.approx([5e-9], abs=0.5e-12)
 
 
-def test_loop_edges_refuse_a_table_without_a_column_or_a_release():
-    table = loop_table([5e-9], [6e-9], 1e-9, 12e-9)
-    del table["v(enable)"]
+@pytest.mark.parametrize("read, missing, release, vdd", [
+    (measure.loop_edges, "v(enable)", 1e-9, 1.2),
+    (measure.loop_edges, None, 20e-9, 1.2),
+    (measure.ref_fb_edges, "v(fb)", 1e-9, 1.2),
+    (measure.ref_fb_edges, None, 1e-9, 0.0),
+])
+def test_edges_refuse_a_missing_column_release_or_supply(read, missing, release, vdd):
+    table = loop_table([5e-9], [6e-9], release, 12e-9)
+    if missing:
+        del table[missing]
     with pytest.raises(MeasureError):
-        measure.loop_edges(table, 1.2)
-    with pytest.raises(MeasureError):
-        measure.loop_edges(loop_table([5e-9], [6e-9], 20e-9, 12e-9), 1.2)
-    table = loop_table([5e-9], [6e-9], 1e-9, 12e-9)
-    del table["v(fb)"]
-    with pytest.raises(MeasureError):
-        measure.ref_fb_edges(table, 1.2)
-    with pytest.raises(MeasureError):
-        measure.ref_fb_edges(loop_table([5e-9], [6e-9], 1e-9, 12e-9), 0.0)
+        read(table, vdd)
 
 
 def test_driver_delay_is_read_from_the_probe_edges():
