@@ -21,7 +21,8 @@ MODELS       := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 # d_cosim's header and Verilator shim are installed with ngspice
 NGSPICE_SHARE := $(abspath $(dir $(shell command -v ngspice))../share/ngspice)
 COSIM_SOURCE  := $(NGSPICE_SHARE)/scripts/src
-CTRL_RTL      := $(wildcard rtl/*.sv)
+# The package is compiled ahead of the modules that import it.
+RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard rtl/*.sv))
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
@@ -65,8 +66,8 @@ cosim: $(COSIM)
 
 # vlnggen names the library after the first .v file and quits with status 0 when
 # Verilator fails, so the old library is removed first and looked for after.
-build/cosim/surlock_ctrl_cosim.so: model/surlock_ctrl_cosim.v $(CTRL_RTL)
-	@test -n "$(filter %/surlock_ctrl.sv,$(CTRL_RTL))" || { echo "rtl/surlock_ctrl.sv is missing"; exit 1; }
+build/cosim/surlock_ctrl_cosim.so: model/surlock_ctrl_cosim.v $(RTL)
+	@test -n "$(filter %/surlock_ctrl.sv,$(RTL))" || { echo "rtl/surlock_ctrl.sv is missing"; exit 1; }
 	@mkdir -p build/cosim
 	rm -rf $@ build/cosim/surlock_ctrl_cosim_obj_dir
 	cd build/cosim && ngspice vlnggen -- --top-module surlock_ctrl_cosim -Wno-fatal $(abspath $^) > vlnggen.log 2>&1
@@ -124,7 +125,6 @@ plots: $(VENV)/ok
 # Control logic
 # ----------------------------------------------------------------------------
 
-RTL          := $(wildcard rtl/*.sv)
 LOGIC        := build/logic
 
 # Icarus reports warnings and still exits 0, so any text on its output fails

@@ -37,12 +37,7 @@ module surlock_regs #(
     input  logic                  ref_toggle
 );
 
-    localparam logic [3:0] ADDR_CTRL   = 4'd0;
-    localparam logic [3:0] ADDR_DIVIDE = 4'd1;
-    localparam logic [3:0] ADDR_BAND   = 4'd2;
-    localparam logic [3:0] ADDR_TRIM   = 4'd3;
-    localparam logic [3:0] ADDR_STATUS = 4'd4;
-    localparam logic [3:0] ADDR_COUNT  = 4'd5;
+    import surlock_pkg::*;
 
     logic       access;
     logic       write;
@@ -70,7 +65,7 @@ module surlock_regs #(
     assign unmapped     = PADDR > ADDR_COUNT;
     assign bad_divide   = PWRITE && PADDR == ADDR_DIVIDE && PWDATA[1:0] == 2'd3;
     assign PSLVERR      = access && (unmapped || bad_divide);
-    assign cal_write    = write && PADDR == ADDR_CTRL && PWDATA[1];
+    assign cal_write    = write && PADDR == ADDR_CTRL && PWDATA[CTRL_CAL];
     assign divide_write = write && PADDR == ADDR_DIVIDE && !bad_divide;
 
     // Status from the REF domain is stale until it echoes the latest CAL
@@ -87,15 +82,15 @@ module surlock_regs #(
             cfg_enable <= 1'b0;
             cfg_manual <= 1'b0;
             cfg_cal_id <= 1'b0;
-            cfg_band   <= 4'd8;
-            cfg_nsel   <= 2'd0;
-            cfg_trim   <= 3'b100;
+            cfg_band   <= BAND_RESET;
+            cfg_nsel   <= NSEL_RESET;
+            cfg_trim   <= TRIM_RESET;
         end else if (write) begin
             case (PADDR)
                 ADDR_CTRL: begin
-                    cfg_enable <= PWDATA[0];
-                    cfg_manual <= PWDATA[2];
-                    if (PWDATA[1] && !pending)
+                    cfg_enable <= PWDATA[CTRL_ENABLE];
+                    cfg_manual <= PWDATA[CTRL_MANUAL];
+                    if (PWDATA[CTRL_CAL] && !pending)
                         cfg_cal_id <= ~cfg_cal_id;
                 end
                 ADDR_DIVIDE: if (!bad_divide) cfg_nsel <= PWDATA[1:0];
@@ -154,14 +149,14 @@ module surlock_regs #(
                 lost <= 1'b0;
             else if (!pending && ref_lost_toggle != lost_seen)
                 lost <= 1'b1;
-            else if (write && PADDR == ADDR_STATUS && PWDATA[3])
+            else if (write && PADDR == ADDR_STATUS && PWDATA[STATUS_LOST])
                 lost <= 1'b0;
 
             if (cal_write)
                 ref_lost <= 1'b0;
             else if (watchdog_out)
                 ref_lost <= 1'b1;
-            else if (write && PADDR == ADDR_STATUS && PWDATA[4])
+            else if (write && PADDR == ADDR_STATUS && PWDATA[STATUS_REF_LOST])
                 ref_lost <= 1'b0;
 
             // LOCK falls on the edge that takes a CAL or DIVIDE write
@@ -180,12 +175,21 @@ module surlock_regs #(
         PRDATA = '0;
         if (PSEL && !PWRITE) begin
             case (PADDR)
-                ADDR_CTRL:   PRDATA[2:0] = {cfg_manual, pending || ref_searching, cfg_enable};
+                ADDR_CTRL: begin
+                    PRDATA[CTRL_ENABLE]     = cfg_enable;
+                    PRDATA[CTRL_CAL]        = pending || ref_searching;
+                    PRDATA[CTRL_MANUAL]     = cfg_manual;
+                end
                 ADDR_DIVIDE: PRDATA[1:0] = cfg_nsel;
                 ADDR_BAND:   PRDATA[3:0] = ref_band;
                 ADDR_TRIM:   PRDATA[2:0] = cfg_trim;
-                ADDR_STATUS: PRDATA[4:0] = {ref_lost, lost, ref_cal_fail && !pending,
-                                            ref_cal_done && !pending, locked};
+                ADDR_STATUS: begin
+                    PRDATA[STATUS_LOCKED]   = locked;
+                    PRDATA[STATUS_CAL_DONE] = ref_cal_done && !pending;
+                    PRDATA[STATUS_CAL_FAIL] = ref_cal_fail && !pending;
+                    PRDATA[STATUS_LOST]     = lost;
+                    PRDATA[STATUS_REF_LOST] = ref_lost;
+                end
                 ADDR_COUNT:  PRDATA[COUNT_BITS-1:0] = ref_count;
                 default:     ;
             endcase

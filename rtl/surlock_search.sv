@@ -42,6 +42,8 @@ module surlock_search #(
     output logic                  ref_toggle
 );
 
+    import surlock_pkg::*;
+
     localparam int SUM_BITS  = COUNT_BITS + 2;
     localparam int TIME_BITS = 7;
 
@@ -230,9 +232,9 @@ module surlock_search #(
     // of a settling step, one cycle after ENABLE has fallen.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band <= 4'd8;
-            nsel <= 2'd0;
-            trim <= 3'b100;
+            band <= BAND_RESET;
+            nsel <= NSEL_RESET;
+            trim <= TRIM_RESET;
         end else begin
             if (state == IDLE || (state == SETTLE_STEP && timer == '0)) begin
                 nsel <= cfg_nsel;

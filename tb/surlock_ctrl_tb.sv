@@ -6,18 +6,7 @@
 
 module surlock_ctrl_tb;
 
-    localparam logic [3:0] CTRL   = 4'd0;
-    localparam logic [3:0] DIVIDE = 4'd1;
-    localparam logic [3:0] BANDR  = 4'd2;
-    localparam logic [3:0] TRIMR  = 4'd3;
-    localparam logic [3:0] STATUS = 4'd4;
-    localparam logic [3:0] COUNT  = 4'd5;
-
-    localparam int LOCKED   = 0;
-    localparam int CAL_DONE = 1;
-    localparam int CAL_FAIL = 2;
-    localparam int LOST     = 3;
-    localparam int REF_LOST = 4;
+    import surlock_pkg::*;
 
     localparam int WINDOW = 64;
 
@@ -137,7 +126,7 @@ module surlock_ctrl_tb;
         real start;
         start = $realtime;
         do
-            apb_read(STATUS, status);
+            apb_read(ADDR_STATUS, status);
         while (!status[bit_index] && $realtime - start < limit_us * 1000.0);
         waited_us = ($realtime - start) / 1000.0;
     endtask
@@ -165,12 +154,12 @@ module surlock_ctrl_tb;
                              output logic [15:0] status, output real lock_us);
         real start;
         real waited;
-        apb_write(DIVIDE, {14'd0, nsel});
+        apb_write(ADDR_DIVIDE, {14'd0, nsel});
         start = $realtime;
-        apb_write(CTRL, 16'h0003);
-        poll(CAL_DONE, 10.0, status, waited);
-        if (!status[CAL_FAIL])
-            poll(LOCKED, limit_us - waited, status, waited);
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_CAL_DONE, 10.0, status, waited);
+        if (!status[STATUS_CAL_FAIL])
+            poll(STATUS_LOCKED, limit_us - waited, status, waited);
         lock_us = ($realtime - start) / 1000.0;
     endtask
 
@@ -201,7 +190,7 @@ module surlock_ctrl_tb;
         check(LOCK === 1'b1, "LOCK pin low while locked");
         check(ENABLE === 1'b1 && PRESET === 1'b0, "loop not released");
         check(NSEL === nsel, "NSEL pin differs from DIVIDE");
-        apb_read(BANDR, data);
+        apb_read(ADDR_BAND, data);
         check(data[3:0] === BAND, "BAND register differs from the pin");
     endtask
 
@@ -266,20 +255,20 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         check(BAND === 4'd8 && TRIM === 3'b100 && NSEL === 2'd0, "pins not at reset values");
         check(ENABLE === 1'b0 && PRESET === 1'b1 && LOCK === 1'b0, "loop pins not at reset values");
-        apb_read(CTRL, data);   check(data === 16'h0000, "CTRL reset value");
-        apb_read(DIVIDE, data); check(data === 16'h0000, "DIVIDE reset value");
-        apb_read(BANDR, data);  check(data === 16'h0008, "BAND reset value");
-        apb_read(TRIMR, data);  check(data === 16'h0004, "TRIM reset value");
-        apb_read(STATUS, data); check(data === 16'h0000, "STATUS reset value");
-        apb_read(COUNT, data);  check(data === 16'h0000 && !bus_error, "COUNT reset value");
-        apb_write(TRIMR, 16'hffff);
+        apb_read(ADDR_CTRL, data);   check(data === 16'h0000, "CTRL reset value");
+        apb_read(ADDR_DIVIDE, data); check(data === 16'h0000, "DIVIDE reset value");
+        apb_read(ADDR_BAND, data);  check(data === 16'h0008, "BAND reset value");
+        apb_read(ADDR_TRIM, data);  check(data === 16'h0004, "TRIM reset value");
+        apb_read(ADDR_STATUS, data); check(data === 16'h0000, "STATUS reset value");
+        apb_read(ADDR_COUNT, data);  check(data === 16'h0000 && !bus_error, "COUNT reset value");
+        apb_write(ADDR_TRIM, 16'hffff);
         check(!bus_error, "TRIM write refused");
-        apb_read(TRIMR, data);  check(data === 16'h0007, "TRIM reads other than its three bits");
-        apb_write(DIVIDE, 16'h0002);
+        apb_read(ADDR_TRIM, data);  check(data === 16'h0007, "TRIM reads other than its three bits");
+        apb_write(ADDR_DIVIDE, 16'h0002);
         check(!bus_error, "DIVIDE = 2 refused");
-        apb_write(DIVIDE, 16'h0003);
+        apb_write(ADDR_DIVIDE, 16'h0003);
         check(bus_error, "DIVIDE = 3 not refused");
-        apb_read(DIVIDE, data); check(data === 16'h0002, "DIVIDE changed by a refused write");
+        apb_read(ADDR_DIVIDE, data); check(data === 16'h0002, "DIVIDE changed by a refused write");
         for (int a = 6; a < 16; a++) begin
             apb_read(4'(a), data);
             check(bus_error && data === 16'h0000, $sformatf("read of address %0d not refused", a));
@@ -288,11 +277,11 @@ module surlock_ctrl_tb;
         end
         repeat (20) @(posedge REF);
         check(NSEL === 2'd2 && TRIM === 3'd7, "NSEL or TRIM not applied while the loop is disabled");
-        apb_write(CTRL, 16'h0002);
+        apb_write(ADDR_CTRL, 16'h0002);
         repeat (40) @(posedge REF);
-        apb_read(CTRL, data);
+        apb_read(ADDR_CTRL, data);
         check(data === 16'h0000, "CAL without ENABLE still pending");
-        apb_read(STATUS, data);
+        apb_read(ADDR_STATUS, data);
         check(data === 16'h0000 && ENABLE === 1'b0 && PRESET === 1'b1, "CAL without ENABLE ran");
         end_case("");
 
@@ -301,11 +290,11 @@ module surlock_ctrl_tb;
             start_case($sformatf("lock_n%0d", ratio(2'(n))));
             reset_all(50.0);
             calibrate(2'(n), 20.0, status, lock_us);
-            check(status[CAL_DONE] && !status[CAL_FAIL], "calibration failed");
-            check(status[LOCKED], "no lock within 20 us");
+            check(status[STATUS_CAL_DONE] && !status[STATUS_CAL_FAIL], "calibration failed");
+            check(status[STATUS_LOCKED], "no lock within 20 us");
             check_locked_pins(2'(n));
             check_band(ratio(2'(n)) * 0.1);
-            apb_read(COUNT, data);
+            apb_read(ADDR_COUNT, data);
             check(data >= WINDOW - 4 && data <= WINDOW + 4, $sformatf("count %0d off the window", data));
             end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
         end
@@ -314,9 +303,9 @@ module surlock_ctrl_tb;
         start_case("relock_2g4_3g2");
         reset_all(50.0);
         calibrate(2'd0, 20.0, status, lock_us);
-        check(status[LOCKED], "no lock at 2.4 GHz");
+        check(status[STATUS_LOCKED], "no lock at 2.4 GHz");
         calibrate(2'd2, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[CAL_FAIL], "no relock at 3.2 GHz");
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no relock at 3.2 GHz");
         check(lock_us <= 10.0, "relock over 10 us");
         check_locked_pins(2'd2);
         check_band(3.2);
@@ -328,13 +317,13 @@ module surlock_ctrl_tb;
         model.scale = 0.6;
         rises = lock_rises;
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[CAL_DONE] && status[CAL_FAIL], "CAL_FAIL not set");
-        apb_read(COUNT, data);
+        check(status[STATUS_CAL_DONE] && status[STATUS_CAL_FAIL], "CAL_FAIL not set");
+        apb_read(ADDR_COUNT, data);
         check(BAND === 4'd15, "search did not end at the top band");
         check(data < WINDOW - 4, $sformatf("count %0d within the bound", data));
         repeat (2000) @(posedge REF);
-        apb_read(STATUS, status);
-        check(!status[LOCKED] && lock_rises == rises, "locked outside every band");
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOCKED] && lock_rises == rises, "locked outside every band");
         end_case($sformatf("band %0d  count %0d", BAND, data));
 
         // Feedback dead from reset on
@@ -342,8 +331,8 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         model.fb_running = 1'b0;
         calibrate(2'd1, 20.0, status, lock_us);
-        apb_read(COUNT, data);
-        check(status[CAL_DONE] && status[CAL_FAIL], "CAL_FAIL not set without feedback");
+        apb_read(ADDR_COUNT, data);
+        check(status[STATUS_CAL_DONE] && status[STATUS_CAL_FAIL], "CAL_FAIL not set without feedback");
         check(data === 16'h0000 && BAND === 4'd15, "search without feedback not at band 15, count 0");
         check(lock_us < 6.0, $sformatf("search without feedback took %0.2f us", lock_us));
         end_case($sformatf("band %0d  count %0d  CAL_FAIL after %0.2f us", BAND, data, lock_us));
@@ -353,9 +342,9 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         model.scale = 2.8 * 1.005 / model.band_ghz[7];
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
         check(BAND === 4'd7, $sformatf("band %0d chosen, not 7", BAND));
-        apb_read(COUNT, data);
+        apb_read(ADDR_COUNT, data);
         end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
 
         // Target between the two widest-spaced bands
@@ -363,9 +352,9 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         model.scale = 2.8 / $sqrt(model.band_ghz[0] * model.band_ghz[1]);
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
         check(BAND === 4'd0 || BAND === 4'd1, $sformatf("band %0d chosen, not 0 or 1", BAND));
-        apb_read(COUNT, data);
+        apb_read(ADDR_COUNT, data);
         end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
 
         // Target just above the top band
@@ -373,26 +362,26 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         model.scale = 2.8 * 0.98 / model.band_ghz[15];
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[CAL_FAIL], "no lock");
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
         check(BAND === 4'd15, $sformatf("band %0d chosen, not 15", BAND));
-        apb_read(COUNT, data);
+        apb_read(ADDR_COUNT, data);
         end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
 
         // Manual band
         start_case("manual_band");
         reset_all(50.0);
-        apb_write(DIVIDE, 16'h0001);
-        apb_write(BANDR, 16'h0006);
-        apb_write(CTRL, 16'h0005);
-        poll(LOCKED, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[CAL_DONE], "no lock in manual mode");
+        apb_write(ADDR_DIVIDE, 16'h0001);
+        apb_write(ADDR_BAND, 16'h0006);
+        apb_write(ADDR_CTRL, 16'h0005);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_DONE], "no lock in manual mode");
         check(BAND === 4'd6, "BAND pin differs from the written band");
-        apb_read(CTRL, data);
+        apb_read(ADDR_CTRL, data);
         check(data === 16'h0005, "CTRL readback in manual mode");
-        apb_write(TRIMR, 16'h0002);
+        apb_write(ADDR_TRIM, 16'h0002);
         repeat (50) @(posedge REF);
         check(TRIM === 3'b100, "TRIM applied while ENABLE high");
-        apb_write(CTRL, 16'h0000);
+        apb_write(ADDR_CTRL, 16'h0000);
         repeat (20) @(posedge REF);
         check(TRIM === 3'b010 && ENABLE === 1'b0, "TRIM not applied after ENABLE fell");
         end_case($sformatf("lock after %0.2f us", lock_us));
@@ -402,46 +391,46 @@ module surlock_ctrl_tb;
         reset_all(50.0);
         model.slipping = 1'b1;
         rises = lock_rises;
-        apb_write(DIVIDE, 16'h0001);
-        apb_write(CTRL, 16'h0003);
-        poll(CAL_FAIL, 200.0, status, lock_us);
-        check(status[CAL_FAIL], "CAL_FAIL not set after 256 windows");
+        apb_write(ADDR_DIVIDE, 16'h0001);
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_CAL_FAIL, 200.0, status, lock_us);
+        check(status[STATUS_CAL_FAIL], "CAL_FAIL not set after 256 windows");
         check(lock_us > 256 * 0.64, $sformatf("CAL_FAIL early, %0.1f us", lock_us));
         repeat (1000) @(posedge REF);
-        apb_read(STATUS, status);
-        check(!status[LOCKED] && lock_rises == rises, "slipping loop read as locked");
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOCKED] && lock_rises == rises, "slipping loop read as locked");
         end_case($sformatf("CAL_FAIL after %0.1f us", lock_us));
 
         // Loss of lock
         start_case("loss_of_lock");
         reset_all(50.0);
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[LOCKED], "no lock");
+        check(status[STATUS_LOCKED], "no lock");
         model.slip_per_256 = 6.0;
         model.slipping     = 1'b1;
-        poll(LOST, 20.0, status, waited_us);
-        check(status[LOST] && !status[LOCKED] && LOCK === 1'b0, "loss not flagged");
+        poll(STATUS_LOST, 20.0, status, waited_us);
+        check(status[STATUS_LOST] && !status[STATUS_LOCKED] && LOCK === 1'b0, "loss not flagged");
         model.slipping = 1'b0;
-        apb_write(STATUS, 16'h0008);
-        apb_read(STATUS, status);
-        check(!status[LOST], "LOST not cleared by writing 1");
+        apb_write(ADDR_STATUS, 16'h0008);
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOST], "LOST not cleared by writing 1");
         end_case($sformatf("LOST after %0.2f us", waited_us));
 
         // Reference removed during a bus access
         start_case("reference_loss");
         reset_all(50.0);
         calibrate(2'd1, 20.0, status, lock_us);
-        check(status[LOCKED], "no lock");
+        check(status[STATUS_LOCKED], "no lock");
         @(posedge PCLK);
         PSEL    <= 1'b1;
         PWRITE  <= 1'b0;
-        PADDR   <= STATUS;
+        PADDR   <= ADDR_STATUS;
         @(posedge PCLK);
         model.ref_running = 1'b0;
         start = $realtime;
         PENABLE <= 1'b1;
         @(posedge PCLK);
-        check(PREADY === 1'b1 && !$isunknown(PRDATA) && PRDATA[LOCKED], "access during the loss");
+        check(PREADY === 1'b1 && !$isunknown(PRDATA) && PRDATA[STATUS_LOCKED], "access during the loss");
         PSEL    <= 1'b0;
         PENABLE <= 1'b0;
         falls = lock_falls;
@@ -453,23 +442,23 @@ module surlock_ctrl_tb;
         cycles = ($realtime - start) * pclk_mhz / 1000.0;
         check(LOCK === 1'b0, "LOCK still high 80 PCLK cycles after the loss");
         check(cycles <= 68.0, $sformatf("loss flagged after %0.1f PCLK cycles", cycles));
-        apb_read(STATUS, status);
-        check(status[REF_LOST] && !status[LOCKED], "REF_LOST not set");
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_REF_LOST] && !status[STATUS_LOCKED], "REF_LOST not set");
         for (int a = 0; a < 6; a++)
             apb_read(4'(a), data);
-        apb_write(CTRL, 16'h0003);
-        apb_read(STATUS, status);
-        check(!status[REF_LOST] && !status[LOCKED], "CAL did not clear the status");
-        apb_read(CTRL, data);
+        apb_write(ADDR_CTRL, 16'h0003);
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_REF_LOST] && !status[STATUS_LOCKED], "CAL did not clear the status");
+        apb_read(ADDR_CTRL, data);
         check(data[1], "CAL not pending while REF is stopped");
         repeat (80) @(posedge PCLK);
-        apb_read(STATUS, status);
-        check(status[REF_LOST], "REF_LOST not set again after CAL");
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_REF_LOST], "REF_LOST not set again after CAL");
         model.ref_running = 1'b1;
-        poll(CAL_DONE, 10.0, status, lock_us);
-        apb_write(STATUS, 16'h0010);
-        poll(LOCKED, 20.0, status, lock_us);
-        check(status[LOCKED] && !status[REF_LOST] && LOCK === 1'b1, "no lock after REF returned");
+        poll(STATUS_CAL_DONE, 10.0, status, lock_us);
+        apb_write(ADDR_STATUS, 16'h0010);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_REF_LOST] && LOCK === 1'b1, "no lock after REF returned");
         end_case($sformatf("flagged after %0.1f PCLK cycles", cycles));
 
         // Watchdog at three bus clocks, REF 200 ppm off
@@ -478,12 +467,12 @@ module surlock_ctrl_tb;
             reset_all(watchdog_mhz[i]);
             model.ref_ppm = watchdog_ppm[i];
             calibrate(2'd1, 20.0, status, lock_us);
-            check(status[LOCKED], "no lock");
+            check(status[STATUS_LOCKED], "no lock");
             falls = lock_falls;
             repeat (100000) @(posedge REF);
-            apb_read(STATUS, status);
-            check(!status[REF_LOST], "false REF_LOST");
-            check(status[LOCKED] && !status[LOST] && lock_falls == falls, "lock lost");
+            apb_read(ADDR_STATUS, status);
+            check(!status[STATUS_REF_LOST], "false REF_LOST");
+            check(status[STATUS_LOCKED] && !status[STATUS_LOST] && lock_falls == falls, "lock lost");
             end_case($sformatf("REF %+0.0f ppm, 100000 cycles", watchdog_ppm[i]));
         end
 
@@ -492,10 +481,10 @@ module surlock_ctrl_tb;
             start_case($sformatf("poll_after_cal_pclk%0.0f", poll_mhz[i]));
             reset_all(poll_mhz[i]);
             calibrate(2'd1, 20.0, status, lock_us);
-            check(status[LOCKED] && status[CAL_DONE], "no lock");
-            apb_write(CTRL, 16'h0003);
+            check(status[STATUS_LOCKED] && status[STATUS_CAL_DONE], "no lock");
+            apb_write(ADDR_CTRL, 16'h0003);
             start = $realtime;
-            apb_read(CTRL, data);
+            apb_read(ADDR_CTRL, data);
             check(data[1], "CAL not read back after the write");
             fork
                 begin
@@ -504,14 +493,14 @@ module surlock_ctrl_tb;
                 end
             join_none
             do begin
-                apb_read(STATUS, status);
-                check(!status[LOCKED], "old LOCKED seen after CAL");
-                check(!status[LOST] && !status[CAL_FAIL], "old status seen after CAL");
+                apb_read(ADDR_STATUS, status);
+                check(!status[STATUS_LOCKED], "old LOCKED seen after CAL");
+                check(!status[STATUS_LOST] && !status[STATUS_CAL_FAIL], "old status seen after CAL");
                 if ($realtime - start < 3000.0)
-                    check(!status[CAL_DONE], "CAL_DONE before the search could end");
-            end while (!status[CAL_DONE] && $realtime - start < 10000.0);
-            poll(LOCKED, 20.0, status, lock_us);
-            check(status[LOCKED], "no lock after the second CAL");
+                    check(!status[STATUS_CAL_DONE], "CAL_DONE before the search could end");
+            end while (!status[STATUS_CAL_DONE] && $realtime - start < 10000.0);
+            poll(STATUS_LOCKED, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock after the second CAL");
             end_case("");
         end
 
@@ -519,19 +508,19 @@ module surlock_ctrl_tb;
         start_case("divide_while_locked");
         reset_all(25.0);
         calibrate(2'd0, 20.0, status, lock_us);
-        check(status[LOCKED], "no lock");
-        apb_write(DIVIDE, 16'h0002);
+        check(status[STATUS_LOCKED], "no lock");
+        apb_write(ADDR_DIVIDE, 16'h0002);
         #0.001;
         check(LOCK === 1'b0, "LOCK still high after the DIVIDE write");
         @(posedge REF);
         check(LOCK === 1'b0, "LOCK high at the next REF edge");
-        apb_read(STATUS, status);
-        check(!status[LOCKED], "LOCKED still set after the DIVIDE write");
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOCKED], "LOCKED still set after the DIVIDE write");
         repeat (300) @(posedge REF);
         check(NSEL === 2'd0 && ENABLE === 1'b1, "NSEL changed while the loop runs");
-        apb_write(CTRL, 16'h0003);
-        poll(LOCKED, 20.0, status, lock_us);
-        check(status[LOCKED] && NSEL === 2'd2, "no lock at the new ratio");
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && NSEL === 2'd2, "no lock at the new ratio");
         end_case("");
 
         $display("failures = %0d", failures);

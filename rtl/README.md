@@ -10,7 +10,8 @@ clock domains. The sequencer runs on REF, the feedback counter on FB, and
 the APB register block with the reference watchdog on PCLK, so the bus keeps
 answering when REF stops. The top module is `surlock_ctrl` in
 `surlock_ctrl.sv`, and every file here is synthesisable SystemVerilog with a
-`timescale` of 1 ns / 1 ps.
+`timescale` of 1 ns / 1 ps. The package `surlock_pkg` must be read ahead of
+the modules, which import it.
 
 | File | Contents |
 |---|---|
@@ -20,6 +21,7 @@ answering when REF stops. The top module is `surlock_ctrl` in
 | `surlock_fbcount.sv` | Feedback edge counter (FB) |
 | `surlock_handshake.sv` | Toggle handshake for a word between two clocks |
 | `surlock_sync.sv` | Two-flop synchroniser, also used as reset synchroniser |
+| `surlock_pkg.sv` | Register addresses, field positions and reset values, shared with the bench |
 
 ## 1. Ports
 
