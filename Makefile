@@ -132,9 +132,9 @@ LOGIC        := build/logic
 logic:
 	@mkdir -p $(LOGIC)
 	@verilator --lint-only -Wall --quiet --top-module surlock_ctrl $(RTL)
-	@iverilog -g2012 -Wall -o $(LOGIC)/bench.vvp $(RTL) tb/loop_model.sv tb/surlock_ctrl_tb.sv \
+	@iverilog -g2012 -Wall -Itb -o $(LOGIC)/bench.vvp $(RTL) tb/loop_model.sv tb/surlock_ctrl_tb.sv \
 	  2>&1 | tee $(LOGIC)/bench.log
-	@iverilog -g2012 -Wall -o $(LOGIC)/reset.vvp $(RTL) tb/reset_test.sv 2>&1 | tee $(LOGIC)/reset.log
+	@iverilog -g2012 -Wall -Itb -o $(LOGIC)/reset.vvp $(RTL) tb/reset_test.sv 2>&1 | tee $(LOGIC)/reset.log
 	@if [ -s $(LOGIC)/bench.log ] || [ -s $(LOGIC)/reset.log ]; then \
 	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
 	@vvp -n $(LOGIC)/bench.vvp

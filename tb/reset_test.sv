@@ -6,26 +6,11 @@
 
 module reset_test;
 
-    logic        REF     = 1'b0;
-    logic        FB      = 1'b0;
-    logic        PCLK    = 1'b0;
-    logic        PRESETN = 1'b1;
-    logic        PSEL    = 1'b0;
-    logic        PENABLE = 1'b0;
-    logic        PWRITE  = 1'b0;
-    logic [3:0]  PADDR   = '0;
-    logic [15:0] PWDATA  = '0;
-    logic [15:0] PRDATA;
-    logic        PREADY;
-    logic        PSLVERR;
-    logic        LOCK;
-    logic        ENABLE;
-    logic        PRESET;
-    logic [3:0]  BAND;
-    logic [1:0]  NSEL;
-    logic [2:0]  TRIM;
+    logic REF     = 1'b0;
+    logic FB      = 1'b0;
+    logic PRESETN = 1'b1;
 
-    surlock_ctrl dut (.*);
+    `include "surlock_ctrl_ports.svh"
 
     bit ref_on  = 1'b0;
     bit fb_on   = 1'b0;

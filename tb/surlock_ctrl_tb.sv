@@ -10,26 +10,11 @@ module surlock_ctrl_tb;
 
     localparam int WINDOW = 64;
 
-    logic        REF;
-    logic        FB;
-    logic        PCLK    = 1'b0;
-    logic        PRESETN = 1'b0;
-    logic        PSEL    = 1'b0;
-    logic        PENABLE = 1'b0;
-    logic        PWRITE  = 1'b0;
-    logic [3:0]  PADDR   = '0;
-    logic [15:0] PWDATA  = '0;
-    logic [15:0] PRDATA;
-    logic        PREADY;
-    logic        PSLVERR;
-    logic        LOCK;
-    logic        ENABLE;
-    logic        PRESET;
-    logic [3:0]  BAND;
-    logic [1:0]  NSEL;
-    logic [2:0]  TRIM;
+    logic REF;
+    logic FB;
+    logic PRESETN = 1'b0;
 
-    surlock_ctrl dut (.*);
+    `include "surlock_ctrl_ports.svh"
 
     loop_model model (
         .REF    (REF),

@@ -11,6 +11,11 @@ A warning from either tool stops the target with an error. The bench prints
 `unknown_outputs = N`. Bench `logic` in `signoff/surlock.toml` runs the same
 target. The whole target takes about 40 s of CPU.
 
+Both benches include `surlock_ctrl_ports.svh`, which declares the bus and
+output nets and places `surlock_ctrl`. Each bench declares REF, FB and PRESETN
+itself, because it drives them in its own way. Register addresses and field
+positions come from the package `surlock_pkg` of the logic.
+
 ## 1. Loop model
 
 `loop_model.sv` closes the logic's loops. It generates REF and turns BAND,
