@@ -69,40 +69,36 @@ module surlock_ctrl_tb;
 
     logic bus_error;
 
-    task automatic apb_write(input logic [3:0] addr, input logic [15:0] data);
+    task automatic apb_transfer(input logic write, input logic [3:0] addr, input logic [15:0] write_data,
+                                output logic [15:0] read_data);
         @(posedge PCLK);
         PSEL    <= 1'b1;
-        PWRITE  <= 1'b1;
+        PWRITE  <= write;
         PADDR   <= addr;
-        PWDATA  <= data;
+        if (write)
+            PWDATA <= write_data;
         PENABLE <= 1'b0;
         @(posedge PCLK);
         PENABLE <= 1'b1;
         @(posedge PCLK);
-        check(PREADY === 1'b1, "PREADY not high on a write");
-        check(!$isunknown(PSLVERR), "PSLVERR unknown on a write");
+        check(PREADY === 1'b1, write ? "PREADY not high on a write" : "PREADY not high on a read");
+        if (!write)
+            check(!$isunknown(PRDATA), "PRDATA unknown");
+        check(!$isunknown(PSLVERR), write ? "PSLVERR unknown on a write" : "PSLVERR unknown on a read");
+        read_data = PRDATA;
         bus_error = PSLVERR;
         PSEL    <= 1'b0;
         PENABLE <= 1'b0;
         PWRITE  <= 1'b0;
     endtask
 
+    task automatic apb_write(input logic [3:0] addr, input logic [15:0] data);
+        logic [15:0] ignored;
+        apb_transfer(1'b1, addr, data, ignored);
+    endtask
+
     task automatic apb_read(input logic [3:0] addr, output logic [15:0] data);
-        @(posedge PCLK);
-        PSEL    <= 1'b1;
-        PWRITE  <= 1'b0;
-        PADDR   <= addr;
-        PENABLE <= 1'b0;
-        @(posedge PCLK);
-        PENABLE <= 1'b1;
-        @(posedge PCLK);
-        check(PREADY === 1'b1, "PREADY not high on a read");
-        check(!$isunknown(PRDATA), "PRDATA unknown");
-        check(!$isunknown(PSLVERR), "PSLVERR unknown on a read");
-        data      = PRDATA;
-        bus_error = PSLVERR;
-        PSEL    <= 1'b0;
-        PENABLE <= 1'b0;
+        apb_transfer(1'b0, addr, '0, data);
     endtask
 
     // Polls STATUS until the given bit is set or the time runs out
@@ -168,6 +164,24 @@ module surlock_ctrl_tb;
                 best = band_error(b, target_ghz);
         check(band_error(BAND, target_ghz) <= best + 1.5 / WINDOW,
               $sformatf("band %0d chosen, not the nearest", BAND));
+    endtask
+
+    // Searches for 2.8 GHz on a scaled band table and expects one of two bands
+    task automatic band_case(input string name, input real scale, input logic [3:0] first,
+                             input logic [3:0] second);
+        logic [15:0] status;
+        logic [15:0] count;
+        real         lock_us;
+        start_case(name);
+        reset_all(50.0);
+        model.scale = scale;
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
+        check(BAND === first || BAND === second,
+              first == second ? $sformatf("band %0d chosen, not %0d", BAND, first)
+                              : $sformatf("band %0d chosen, not %0d or %0d", BAND, first, second));
+        apb_read(ADDR_COUNT, count);
+        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, count, lock_us));
     endtask
 
     task automatic check_locked_pins(input logic [1:0] nsel);
@@ -322,35 +336,10 @@ module surlock_ctrl_tb;
         check(lock_us < 6.0, $sformatf("search without feedback took %0.2f us", lock_us));
         end_case($sformatf("band %0d  count %0d  CAL_FAIL after %0.2f us", BAND, data, lock_us));
 
-        // Target just below a band's frequency
-        start_case("just_below_band");
-        reset_all(50.0);
-        model.scale = 2.8 * 1.005 / model.band_ghz[7];
-        calibrate(2'd1, 20.0, status, lock_us);
-        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
-        check(BAND === 4'd7, $sformatf("band %0d chosen, not 7", BAND));
-        apb_read(ADDR_COUNT, data);
-        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
-
-        // Target between the two widest-spaced bands
-        start_case("between_bands");
-        reset_all(50.0);
-        model.scale = 2.8 / $sqrt(model.band_ghz[0] * model.band_ghz[1]);
-        calibrate(2'd1, 20.0, status, lock_us);
-        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
-        check(BAND === 4'd0 || BAND === 4'd1, $sformatf("band %0d chosen, not 0 or 1", BAND));
-        apb_read(ADDR_COUNT, data);
-        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
-
-        // Target just above the top band
-        start_case("top_band");
-        reset_all(50.0);
-        model.scale = 2.8 * 0.98 / model.band_ghz[15];
-        calibrate(2'd1, 20.0, status, lock_us);
-        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
-        check(BAND === 4'd15, $sformatf("band %0d chosen, not 15", BAND));
-        apb_read(ADDR_COUNT, data);
-        end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, data, lock_us));
+        // Target just below a band, between the widest-spaced bands, above the top band
+        band_case("just_below_band", 2.8 * 1.005 / model.band_ghz[7], 4'd7, 4'd7);
+        band_case("between_bands", 2.8 / $sqrt(model.band_ghz[0] * model.band_ghz[1]), 4'd0, 4'd1);
+        band_case("top_band", 2.8 * 0.98 / model.band_ghz[15], 4'd15, 4'd15);
 
         // Manual band
         start_case("manual_band");
