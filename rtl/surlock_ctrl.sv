@@ -25,23 +25,15 @@ module surlock_ctrl (
     output logic [2:0]  TRIM
 );
 
-    localparam int COUNT_BITS = 8;
-
-    // Settings word: CAL id, ENABLE, MANUAL, BAND, NSEL, TRIM
-    localparam int               SETTINGS_BITS  = 12;
-    localparam logic [11:0]      SETTINGS_RESET = {1'b0, 1'b0, 1'b0, 4'd8, 2'd0, 3'b100};
-
-    // Status word: CAL id, searching, CAL_DONE, CAL_FAIL, locked, loss toggle, band, count
-    localparam int               STATUS_BITS    = 10 + COUNT_BITS;
-    localparam logic [17:0]      STATUS_RESET   = {6'd0, 4'd8, 8'd0};
+    import surlock_pkg::*;
 
     logic                  ref_rst_n;
     logic                  fb_rst_n;
 
-    logic [SETTINGS_BITS-1:0] settings_pclk;
-    logic [SETTINGS_BITS-1:0] settings_ref;
-    logic [STATUS_BITS-1:0]   status_ref;
-    logic [STATUS_BITS-1:0]   status_pclk;
+    settings_t             settings_pclk;
+    settings_t             settings_ref;
+    status_t               status_ref;
+    status_t               status_pclk;
 
     logic                  mark_ref;
     logic                  mark_fb;
@@ -81,9 +73,7 @@ module surlock_ctrl (
     // PCLK domain
     // ------------------------------------------------------------------------
 
-    surlock_regs #(
-        .COUNT_BITS (COUNT_BITS)
-    ) u_regs (
+    surlock_regs u_regs (
         .PCLK            (PCLK),
         .PRESETN         (PRESETN),
         .PSEL            (PSEL),
@@ -94,20 +84,20 @@ module surlock_ctrl (
         .PRDATA          (PRDATA),
         .PSLVERR         (PSLVERR),
         .LOCK            (LOCK),
-        .cfg_cal_id      (settings_pclk[11]),
-        .cfg_enable      (settings_pclk[10]),
-        .cfg_manual      (settings_pclk[9]),
-        .cfg_band        (settings_pclk[8:5]),
-        .cfg_nsel        (settings_pclk[4:3]),
-        .cfg_trim        (settings_pclk[2:0]),
-        .ref_cal_id      (status_pclk[17]),
-        .ref_searching   (status_pclk[16]),
-        .ref_cal_done    (status_pclk[15]),
-        .ref_cal_fail    (status_pclk[14]),
-        .ref_locked      (status_pclk[13]),
-        .ref_lost_toggle (status_pclk[12]),
-        .ref_band        (status_pclk[11:8]),
-        .ref_count       (status_pclk[7:0]),
+        .cfg_cal_id      (settings_pclk.cal_id),
+        .cfg_enable      (settings_pclk.enable),
+        .cfg_manual      (settings_pclk.manual),
+        .cfg_band        (settings_pclk.band),
+        .cfg_nsel        (settings_pclk.nsel),
+        .cfg_trim        (settings_pclk.trim),
+        .ref_cal_id      (status_pclk.cal_id),
+        .ref_searching   (status_pclk.searching),
+        .ref_cal_done    (status_pclk.cal_done),
+        .ref_cal_fail    (status_pclk.cal_fail),
+        .ref_locked      (status_pclk.locked),
+        .ref_lost_toggle (status_pclk.lost_toggle),
+        .ref_band        (status_pclk.band),
+        .ref_count       (status_pclk.count),
         .ref_toggle      (ref_toggle)
     );
 
@@ -116,7 +106,7 @@ module surlock_ctrl (
     // ------------------------------------------------------------------------
 
     surlock_handshake #(
-        .WIDTH       (SETTINGS_BITS),
+        .WIDTH       ($bits(settings_t)),
         .RESET_VALUE (SETTINGS_RESET)
     ) u_settings (
         .src_clk   (PCLK),
@@ -131,7 +121,7 @@ module surlock_ctrl (
     );
 
     surlock_handshake #(
-        .WIDTH       (STATUS_BITS),
+        .WIDTH       ($bits(status_t)),
         .RESET_VALUE (STATUS_RESET)
     ) u_status (
         .src_clk   (REF),
@@ -184,17 +174,15 @@ module surlock_ctrl (
     // REF domain
     // ------------------------------------------------------------------------
 
-    surlock_search #(
-        .COUNT_BITS (COUNT_BITS)
-    ) u_search (
+    surlock_search u_search (
         .clk          (REF),
         .rst_n        (ref_rst_n),
-        .cfg_cal_id   (settings_ref[11]),
-        .cfg_enable   (settings_ref[10]),
-        .cfg_manual   (settings_ref[9]),
-        .cfg_band     (settings_ref[8:5]),
-        .cfg_nsel     (settings_ref[4:3]),
-        .cfg_trim     (settings_ref[2:0]),
+        .cfg_cal_id   (settings_ref.cal_id),
+        .cfg_enable   (settings_ref.enable),
+        .cfg_manual   (settings_ref.manual),
+        .cfg_band     (settings_ref.band),
+        .cfg_nsel     (settings_ref.nsel),
+        .cfg_trim     (settings_ref.trim),
         .mark         (mark_ref),
         .count_valid  (count_valid),
         .count        (count_ref),
@@ -203,17 +191,17 @@ module surlock_ctrl (
         .band         (BAND),
         .nsel         (NSEL),
         .trim         (TRIM),
-        .cal_id       (status_ref[17]),
-        .searching    (status_ref[16]),
-        .cal_done     (status_ref[15]),
-        .cal_fail     (status_ref[14]),
-        .locked       (status_ref[13]),
-        .lost_toggle  (status_ref[12]),
-        .chosen_count (status_ref[7:0]),
+        .cal_id       (status_ref.cal_id),
+        .searching    (status_ref.searching),
+        .cal_done     (status_ref.cal_done),
+        .cal_fail     (status_ref.cal_fail),
+        .locked       (status_ref.locked),
+        .lost_toggle  (status_ref.lost_toggle),
+        .chosen_count (status_ref.count),
         .ref_toggle   (ref_toggle)
     );
 
-    assign status_ref[11:8] = BAND;
+    assign status_ref.band = BAND;
 
     logic unused;
     assign unused = ^{settings_busy, settings_valid, status_busy, status_valid, count_busy};

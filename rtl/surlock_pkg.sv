@@ -41,4 +41,34 @@ package surlock_pkg;
     localparam logic [1:0] NSEL_RESET = 2'd0;
     localparam logic [2:0] TRIM_RESET = 3'b100;
 
+    // ------------------------------------------------------------------------
+    // Words crossing between PCLK and REF
+    // ------------------------------------------------------------------------
+
+    // Feedback count width, saturating at 255
+    localparam int COUNT_BITS = 8;
+
+    typedef struct packed {
+        logic       cal_id;
+        logic       enable;
+        logic       manual;
+        logic [3:0] band;
+        logic [1:0] nsel;
+        logic [2:0] trim;
+    } settings_t;
+
+    typedef struct packed {
+        logic                  cal_id;
+        logic                  searching;
+        logic                  cal_done;
+        logic                  cal_fail;
+        logic                  locked;
+        logic                  lost_toggle;
+        logic [3:0]            band;
+        logic [COUNT_BITS-1:0] count;
+    } status_t;
+
+    localparam settings_t SETTINGS_RESET = {3'b000, BAND_RESET, NSEL_RESET, TRIM_RESET};
+    localparam status_t   STATUS_RESET   = {6'b000000, BAND_RESET, COUNT_BITS'(0)};
+
 endpackage

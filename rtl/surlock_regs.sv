@@ -4,8 +4,9 @@
 
 `timescale 1ns/1ps
 
-module surlock_regs #(
-    parameter int COUNT_BITS     = 8,
+module surlock_regs
+    import surlock_pkg::*;
+#(
     parameter int WATCHDOG_LIMIT = 64
 ) (
     input  logic                  PCLK,
@@ -36,8 +37,6 @@ module surlock_regs #(
     input  logic [COUNT_BITS-1:0] ref_count,
     input  logic                  ref_toggle
 );
-
-    import surlock_pkg::*;
 
     logic       access;
     logic       write;

@@ -4,13 +4,14 @@
 
 `timescale 1ns/1ps
 
-module surlock_search #(
+module surlock_search
+    import surlock_pkg::*;
+#(
     parameter int WINDOW       = 64,
     parameter int SETTLE       = 20,
     parameter int BAND_STEP    = 5,
     parameter int LOCK_WINDOWS = 256,
-    parameter int WAIT_LIMIT   = 32,
-    parameter int COUNT_BITS   = 8
+    parameter int WAIT_LIMIT   = 32
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -41,8 +42,6 @@ module surlock_search #(
     output logic [COUNT_BITS-1:0] chosen_count,
     output logic                  ref_toggle
 );
-
-    import surlock_pkg::*;
 
     localparam int SUM_BITS  = COUNT_BITS + 2;
     localparam int TIME_BITS = 7;

@@ -21,7 +21,7 @@ the modules, which import it.
 | `surlock_fbcount.sv` | Feedback edge counter (FB) |
 | `surlock_handshake.sv` | Toggle handshake for a word between two clocks |
 | `surlock_sync.sv` | Two-flop synchroniser, also used as reset synchroniser |
-| `surlock_pkg.sv` | Register addresses, field positions and reset values, shared with the bench |
+| `surlock_pkg.sv` | Register addresses, field positions, reset values and the layouts of the crossing words |
 
 ## 1. Ports
 
@@ -114,13 +114,15 @@ Every crossing uses one of the two modules `surlock_sync` and
 | Watchdog toggle | REF | PCLK | Two-flop synchroniser |
 
 The words cross whole, so the PCLK domain never sees a status made of two
-moments. The echoed CAL identifier travels inside the status word, which is
+moments. Their layouts are the packed structures `settings_t` and `status_t`
+of the package. The echoed CAL identifier travels inside the status word, which is
 what lets a poll right after CAL see only the new search.
 
 ## 5. Parameters
 
 The parameters of `surlock_search` and `surlock_regs` are given in the
-following table.
+following table. COUNT_BITS is a constant of the package, because it also
+sets the width of the status word.
 
 | Parameter | Default | Meaning |
 |---|---|---|
