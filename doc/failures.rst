@@ -468,6 +468,25 @@ The monitor on every REF edge called the check task, with its string argument,
 even when nothing failed. It now calls the task only on a miss, and the bench
 takes about 35 s.
 
+9.5 Structure members in always blocks
+--------------------------------------
+
+The first layout of the crossing words passed packed structures through the
+ports of the register block and the sequencer. Icarus compiled it with a
+"sorry" for every member read inside an always_ff or always_comb block,
+because it makes such a process sensitive to the whole structure, and
+``make logic`` stopped on that text. The structures are now used only in
+``surlock_ctrl``, whose port connections name the members, and both modules
+keep their scalar ports.
+
+9.6 Empty message from the band case task
+-----------------------------------------
+
+The shared task of the band placement cases first chose its failure message
+with a conditional between two ``$sformatf`` results. Icarus returned an empty
+string, so a scratch run with a wrong expected band printed its failure with no
+text. The task now builds the message with if and else.
+
 10. Behavioural model
 =====================
 

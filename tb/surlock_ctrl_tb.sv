@@ -172,14 +172,17 @@ module surlock_ctrl_tb;
         logic [15:0] status;
         logic [15:0] count;
         real         lock_us;
+        string       expected;
         start_case(name);
         reset_all(50.0);
         model.scale = scale;
         calibrate(2'd1, 20.0, status, lock_us);
         check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL], "no lock");
-        check(BAND === first || BAND === second,
-              first == second ? $sformatf("band %0d chosen, not %0d", BAND, first)
-                              : $sformatf("band %0d chosen, not %0d or %0d", BAND, first, second));
+        if (first == second)
+            expected = $sformatf("%0d", first);
+        else
+            expected = $sformatf("%0d or %0d", first, second);
+        check(BAND === first || BAND === second, $sformatf("band %0d chosen, not %s", BAND, expected));
         apb_read(ADDR_COUNT, count);
         end_case($sformatf("band %0d  count %0d  lock after %0.2f us", BAND, count, lock_us));
     endtask
