@@ -1,5 +1,5 @@
 // ============================================================================
-// surlock_pkg.sv   Register map and reset values of the control logic
+// surlock_pkg.sv   Register map, reset values and crossing words
 // ============================================================================
 
 `timescale 1ns/1ps
