@@ -3,8 +3,6 @@
 # ============================================================================
 
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+from characterise import run_counted                                 # noqa: E402
 from measure import MeasureError, edge_offsets, read_table           # noqa: E402
 from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402
 
@@ -325,15 +324,12 @@ def simulate(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+    code, log, cpu = run_counted(["ngspice", "-b", deck.name], folder)
     (folder / f"{name}.log").write_text(log)
     found = ERRORS.search(log)
-    if done.returncode != 0 or found:
-        raise ModelError(f"ngspice failed on {deck} (exit {done.returncode})" + (f": {found.group(0).strip()}" if found else ""))
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if code != 0 or found:
+        raise ModelError(f"ngspice failed on {deck} (exit {code})" + (f": {found.group(0).strip()}" if found else ""))
+    return log, cpu
 
 
 def read_events(path):

@@ -9,6 +9,8 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -99,18 +101,38 @@ def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), c
     return deck
 
 
+# Runs may go on in several threads at once, so each run's CPU is read from
+# its own process and summed for the thread that started it.
+SPENT = threading.local()
+
+
+def run_counted(command, folder):
+    """Run one process to its end; returns (exit code, output, its CPU seconds)."""
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        text = output.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    SPENT.seconds = thread_cpu() + cpu
+    return process.returncode, text, cpu
+
+
+def thread_cpu():
+    """CPU seconds of the processes that this thread has run."""
+    return getattr(SPENT, "seconds", 0.0)
+
+
 def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
     """Run one deck in batch mode in the corner's folder; returns (log text, CPU seconds)."""
     deck = write_deck(corner, name, body, parameters, includes, control)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+    code, log, cpu = run_counted(["ngspice", "-b", deck.name], corner.folder)
     (corner.folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode})")
+    if code != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code})")
     check_log(log, deck.name)
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, cpu
 
 
 def check_log(log, what):

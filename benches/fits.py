@@ -3,14 +3,14 @@
 # ============================================================================
 
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 import measure
-from characterise import ROOT, BenchError, measured, simulate
+from characterise import ROOT, BenchError, measured, simulate, thread_cpu
 from measure import MeasureError
 
 sys.path.insert(0, str(ROOT / "model"))
@@ -295,19 +295,24 @@ def fit_detector(corner, c1_f):
 # ----------------------------------------------------------------------------
 
 def fit(corner):
-    """LoopParameters of the corner from its own block runs, and the CPU seconds they took."""
-    cpu = {}
-    start = measure_cpu()
-    band_hz, vmid, kvco, kz, tau = fit_ring(corner)
-    cpu["ring"] = measure_cpu() - start
+    """LoopParameters of the corner from its own block runs, and the CPU seconds they took.
 
-    start = measure_cpu()
-    pumps, passives = fit_pumps(corner)
-    cpu["pumps"] = measure_cpu() - start
+    The ring runs go on beside the pump and detector runs, in two threads.
+    """
+    def ring():
+        return fit_ring(corner), {"ring": thread_cpu()}
 
-    start = measure_cpu()
-    phase, charge, delay, td = fit_detector(corner, passives["c1_f"])
-    cpu["detector"] = measure_cpu() - start
+    def pumps_and_detector():
+        pumps, passives = fit_pumps(corner)
+        spent = thread_cpu()
+        detector = fit_detector(corner, passives["c1_f"])
+        return (pumps, passives, detector), {"pumps": spent, "detector": thread_cpu() - spent}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_run, detector_run = pool.submit(ring), pool.submit(pumps_and_detector)
+        (band_hz, vmid, kvco, kz, tau), cpu = ring_run.result()
+        (pumps, passives, (phase, charge, delay, td)), more = detector_run.result()
+    cpu |= more
 
     parameters = LoopParameters(
         corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=vmid, band_hz=band_hz,
@@ -318,11 +323,6 @@ def fit(corner):
         charge_phase_s=phase, charge_c=charge, charge_band=SWEEP_BAND,
         c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
     return parameters, {"kvco": kvco, "kz": kz, "tau": tau, "pumps": pumps}, cpu
-
-
-def measure_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def lock_band(parameters, measured_bands, ratio):

@@ -3,9 +3,12 @@
 # ============================================================================
 
 import argparse
+import io
 import math
 import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -86,22 +89,80 @@ def run(corner):
     behavioural_runs(parameters, by_ratio[28]["band"], corner.folder / "behaviour")
 
 
-def behavioural_runs(parameters, band, folder):
-    """Figures of the behavioural loop with the corner's fitted parameters; band is where 2.8 GHz locks."""
+class ThreadOutput:
+    """Standard output that a thread can divert into a buffer of its own."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.local = threading.local()
+
+    def write(self, text):
+        return getattr(self.local, "buffer", self.stream).write(text)
+
+    def flush(self):
+        self.stream.flush()
+
+
+def in_parallel(tasks):
+    """Run named tasks in threads and print what each printed, in the order given.
+
+    Returns {name: result}; the first task that raised, in that order, raises again.
+    """
+    output = ThreadOutput(sys.stdout)
+
+    def run(task):
+        output.local.buffer = io.StringIO()
+        try:
+            return task(), output.local.buffer.getvalue()
+        except Exception as error:
+            error.printed = output.local.buffer.getvalue()
+            raise
+
+    sys.stdout = output
     try:
+        with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+            futures = {name: pool.submit(run, task) for name, task in tasks.items()}
+            wait(futures.values())
+    finally:
+        sys.stdout = output.stream
+    results = {}
+    for name, future in futures.items():
+        if future.exception() is not None:
+            print(getattr(future.exception(), "printed", ""), end="")
+            raise future.exception()
+        results[name], printed = future.result()
+        print(printed, end="")
+    return results
+
+
+def behavioural_runs(parameters, band, folder):
+    """Figures of the behavioural loop with the corner's fitted parameters; band is where 2.8 GHz locks.
+
+    The runs are independent and go on side by side, one ngspice process each.
+    """
+    def charge():
         _, charge = behaviour.model_charge(parameters, folder)
         print(f"charge_miss_pct = {100 * behaviour.charge_miss(parameters.charge_c, charge):.2f}")
 
+    def small_step():
         _, offsets = behaviour.step_response(parameters, folder, step=SMALL_STEP, band=band, name="small_step")
         sampled, linear = behaviour.step_check(parameters, offsets, band=band)
         print(f"small_step_linear_miss_pct = {100 * linear / SMALL_STEP:.2f}")
         print(f"small_step_equations_miss_pct = {100 * sampled / SMALL_STEP:.2f}")
 
+    def bringup():
         reached, reported = behaviour.bringup(parameters, folder)
         print(f"bringup_ratios = {reached}")
         print(f"noref_reported = {reported}")
+
+    def reach():
         print(f"reach_reported = {behaviour.out_of_reach(parameters, folder)}")
+
+    def relock():
         print(f"relock_us = {behaviour.relock_us(parameters, folder):.3f}")
+
+    try:
+        in_parallel({"charge": charge, "small_step": small_step, "bringup": bringup, "reach": reach, "relock": relock})
     except (behaviour.ModelError, behaviour.MeasureError) as error:
         raise BenchError(f"behavioural loop: {error}") from None
 

@@ -2,6 +2,8 @@
 # test_characterise.py   Log reading and corner set-up of the loop bench
 # ============================================================================
 
+import sys
+
 import pytest
 
 import characterise
@@ -129,3 +131,17 @@ def test_reference_pulse_keeps_the_period_and_half_duty():
     low, high, delay, rise, fall, width, period = characterise.reference_pulse(corner, 73.5e-9)
     assert (low, high, delay, period) == (0.0, 1.26, 73.5e-9, 10e-9)
     assert width + (rise + fall) / 2 == pytest.approx(5e-9)
+
+
+def test_run_counted_gives_the_child_its_own_cpu_time(tmp_path):
+    busy = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nprint('done')"]
+    before = characterise.thread_cpu()
+    code, output, cpu = characterise.run_counted(busy, tmp_path)
+    assert code == 0 and output.strip() == "done"
+    assert 0.25 < cpu < 0.6
+    assert characterise.thread_cpu() - before == pytest.approx(cpu)
+
+
+def test_run_counted_returns_the_exit_code_and_the_error_output(tmp_path):
+    code, output, _ = characterise.run_counted([sys.executable, "-c", "import sys; sys.exit('broken deck')"], tmp_path)
+    assert code == 1 and "broken deck" in output

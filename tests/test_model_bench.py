@@ -2,6 +2,8 @@
 # test_model_bench.py   Figures of the fitted loop by ratio
 # ============================================================================
 
+import contextlib
+import io
 import math
 
 import pytest
@@ -78,3 +80,33 @@ def test_comparison_needs_the_loop_run_band(tmp_path):
     (tmp_path / "command.log").write_text("lock_error_ps = 3.1\n")
     with pytest.raises(BenchError, match="band = N"):
         model_bench.compare_runs(tmp_path, tmp_path, tmp_path / "step")
+
+
+def test_parallel_runs_print_in_the_order_given():
+    import time
+
+    def slow():
+        time.sleep(0.2)
+        print("slow = 1")
+        return 1
+
+    def fast():
+        print("fast = 2")
+        return 2
+
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        results = model_bench.in_parallel({"slow": slow, "fast": fast})
+    assert results == {"slow": 1, "fast": 2}
+    assert out.getvalue() == "slow = 1\nfast = 2\n"
+
+
+def test_a_failed_parallel_run_raises_after_its_own_output():
+    def failing():
+        print("half = 1")
+        raise BenchError("no lock")
+
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out), pytest.raises(BenchError, match="no lock"):
+        model_bench.in_parallel({"fine": lambda: print("fine = 0"), "failing": failing})
+    assert out.getvalue() == "fine = 0\nhalf = 1\n"
