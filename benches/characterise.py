@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,13 +101,26 @@ def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), c
     return deck
 
 
+SPENT = threading.local()
+
+
+def run_counted(command, folder):
+    """Run one process to its end; returns (exit code, output, its CPU seconds)."""
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    code, cpu = reap(process)
+    return code, output, cpu
+
+
+def thread_cpu():
+    """CPU seconds of the processes that this thread has run."""
+    return getattr(SPENT, "seconds", 0.0)
+
+
 def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), control=""):
     """Run one deck in batch mode in the corner's folder; returns (log text, CPU seconds)."""
     deck = write_deck(corner, name, body, parameters, includes, control)
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    log = process.stdout.read()
-    code, cpu = reap(process)
+    code, log, cpu = run_counted(["ngspice", "-b", deck.name], corner.folder)
     (corner.folder / f"{name}.log").write_text(log)
     if code != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {code})")
@@ -117,13 +131,15 @@ def simulate(corner, name, body, parameters, includes=("spice/surlock.sp",), con
 def reap(process):
     """Wait for one child and return its exit code and its own CPU seconds.
 
-    The bench runs two simulations at once, so the CPU of one child is read
-    from its own exit status rather than from the children's total.
+    Runs go on in several threads at once, so the CPU of one child is read
+    from its own exit status, and summed for the thread that started it.
     """
     process.stdout.close()
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    SPENT.seconds = thread_cpu() + cpu
+    return process.returncode, cpu
 
 
 def check_log(log, what):

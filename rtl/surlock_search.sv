@@ -4,13 +4,14 @@
 
 `timescale 1ns/1ps
 
-module surlock_search #(
+module surlock_search
+    import surlock_pkg::*;
+#(
     parameter int WINDOW       = 64,
     parameter int SETTLE       = 20,
     parameter int BAND_STEP    = 5,
     parameter int LOCK_WINDOWS = 256,
-    parameter int WAIT_LIMIT   = 32,
-    parameter int COUNT_BITS   = 8
+    parameter int WAIT_LIMIT   = 32
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -230,9 +231,9 @@ module surlock_search #(
     // of a settling step, one cycle after ENABLE has fallen.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band <= 4'd8;
-            nsel <= 2'd0;
-            trim <= 3'b100;
+            band <= BAND_RESET;
+            nsel <= NSEL_RESET;
+            trim <= TRIM_RESET;
         end else begin
             if (state == IDLE || (state == SETTLE_STEP && timer == '0)) begin
                 nsel <= cfg_nsel;

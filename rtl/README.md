@@ -10,7 +10,8 @@ clock domains. The sequencer runs on REF, the feedback counter on FB, and
 the APB register block with the reference watchdog on PCLK, so the bus keeps
 answering when REF stops. The top module is `surlock_ctrl` in
 `surlock_ctrl.sv`, and every file here is synthesisable SystemVerilog with a
-`timescale` of 1 ns / 1 ps.
+`timescale` of 1 ns / 1 ps. The package `surlock_pkg` must be read ahead of
+the modules, which import it.
 
 | File | Contents |
 |---|---|
@@ -20,6 +21,7 @@ answering when REF stops. The top module is `surlock_ctrl` in
 | `surlock_fbcount.sv` | Feedback edge counter (FB) |
 | `surlock_handshake.sv` | Toggle handshake for a word between two clocks |
 | `surlock_sync.sv` | Two-flop synchroniser, also used as reset synchroniser |
+| `surlock_pkg.sv` | Register addresses, field positions, reset values and the layouts of the crossing words |
 
 ## 1. Ports
 
@@ -112,13 +114,15 @@ Every crossing uses one of the two modules `surlock_sync` and
 | Watchdog toggle | REF | PCLK | Two-flop synchroniser |
 
 The words cross whole, so the PCLK domain never sees a status made of two
-moments. The echoed CAL identifier travels inside the status word, which is
+moments. Their layouts are the packed structures `settings_t` and `status_t`
+of the package. The echoed CAL identifier travels inside the status word, which is
 what lets a poll right after CAL see only the new search.
 
 ## 5. Parameters
 
 The parameters of `surlock_search` and `surlock_regs` are given in the
-following table.
+following table. COUNT_BITS is a constant of the package, because it also
+sets the width of the status word.
 
 | Parameter | Default | Meaning |
 |---|---|---|
