@@ -113,8 +113,8 @@ SIM := build/signoff/surlock.sim
 plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
 	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"
-	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt/loop_waves.txt doc/plots/lock_tt.png \
-	  --caption "Bench loop at tt, 200 ps step at the release (schematic, all blocks)"
+	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png \
+	  --caption "Bench loop at tt, 200 ps step: settling and transistor runs (schematic) and model"
 	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
 	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic)"
 

@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import behaviour  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -37,20 +38,37 @@ def tuning(log, output, caption):
     finish(figure, axes, ("VCTRL (V)", "Frequency (GHz)"), caption, output)
 
 
-def lock(waves, output, caption, vdd=None):
-    table = measure.read_table(waves, ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)"])
-    reference, feedback = measure.loop_edges(table, vdd or measure.run_vdd(Path(waves).parent))
-    offsets = measure.edge_offsets(reference, feedback)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
-    upper.plot(reference * 1e9, offsets * 1e12, marker=".", linewidth=1)
-    upper.axhline(0, color="0.5", linewidth=0.5)
-    upper.set_ylabel("FB - REF (ps)")
-    upper.set_title(caption, fontsize=8)
-    upper.grid(linewidth=0.3)
-    lower.plot(table["time"] * 1e9, table["v(xpll.vctrl)"], linewidth=1)
-    lower.set_xlabel("Time (ns)")
-    lower.set_ylabel("VCTRL (V)")
-    lower.grid(linewidth=0.3)
+def run_offsets(waves, vdd):
+    reference, feedback = measure.loop_edges(measure.read_table(waves, ["v(ref)", "v(fb)", "v(enable)"]), vdd)
+    return measure.edge_offsets(reference, feedback)
+
+
+def model_offsets(folder, step):
+    reference = behaviour.rising(behaviour.read_events(folder / "ref_d_events.txt"))
+    feedback = behaviour.rising(behaviour.read_events(folder / "fb_d_events.txt"))
+    return measure.edge_offsets(reference[reference >= behaviour.STEP_AT - step], feedback)
+
+
+def lock(folder, output, caption, vdd=None):
+    """FB - REF after the 200 ps step in the three runs of bench loop, from its run folder."""
+    folder = Path(folder)
+    vdd = vdd or measure.run_vdd(folder)
+    runs = {"settling run": run_offsets(folder / "settling_waves.txt", vdd),
+            "transistor run": run_offsets(folder / "loop_waves.txt", vdd),
+            "model": model_offsets(folder / "behaviour/step", behaviour.STEP_S)}
+    figure, (whole, start) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110)
+    for name, offsets in runs.items():
+        style = {"linewidth": 1, "marker": "." if name == "transistor run" else None, "markersize": 4}
+        whole.plot(np.arange(offsets.size), offsets * 1e12, label=name, **style)
+        first = offsets[:12]
+        start.plot(np.arange(first.size), first * 1e12, label=name, **style)
+    for axes in (whole, start):
+        axes.axhline(0, color="0.5", linewidth=0.5)
+        axes.set_ylabel("FB - REF (ps)")
+        axes.grid(linewidth=0.3)
+    whole.set_title(caption, fontsize=8)
+    whole.legend(fontsize=7)
+    start.set_xlabel("Reference cycle after the step")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -67,10 +85,10 @@ def deadzone(log, output, caption):
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
     parser.add_argument("plot", choices=["tuning", "lock", "deadzone"])
-    parser.add_argument("source", help="the vco or deadzone bench's run.log, or the loop bench's loop_waves.txt")
+    parser.add_argument("source", help="the vco or deadzone bench's run.log, or the loop bench's run folder")
     parser.add_argument("output")
     parser.add_argument("--caption", required=True, help="names the run and says model, schematic or extracted")
-    parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run's header.spice when not given")
+    parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run folder's header.spice when not given")
     arguments = parser.parse_args()
     try:
         if arguments.plot == "tuning":
@@ -79,7 +97,7 @@ def main():
             deadzone(arguments.source, arguments.output, arguments.caption)
         else:
             lock(arguments.source, arguments.output, arguments.caption, arguments.vdd)
-    except (OSError, measure.MeasureError) as error:
+    except (OSError, measure.MeasureError, behaviour.ModelError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,3 +20,25 @@ def test_run_vdd_refuses_a_missing_or_garbled_header(tmp_path, text):
         (tmp_path / "header.spice").write_text(text)
     with pytest.raises(MeasureError):
         measure.run_vdd(tmp_path)
+
+
+def events(path, rising_edges):
+    lines = [f"{time:.12e} 1\n{time + 2e-9:.12e} 0\n" for time in rising_edges]
+    path.write_text("0.0 0\n" + "".join(lines))
+
+
+def test_model_offsets_start_at_the_stepped_reference_edge(tmp_path):
+    period, step = 10e-9, 200e-12
+    reference = [plots.behaviour.STEP_AT - 2 * period + k * period for k in range(2)]
+    reference += [plots.behaviour.STEP_AT + k * period - step for k in range(4)]
+    feedback = [time + 0.0 for time in reference[:2]] + [time + step - 50e-12 * k for k, time in enumerate(reference[2:])]
+    events(tmp_path / "ref_d_events.txt", reference)
+    events(tmp_path / "fb_d_events.txt", feedback)
+    offsets = plots.model_offsets(tmp_path, step)
+    assert offsets * 1e12 == pytest.approx([200, 150, 100, 50])
+
+
+def test_model_offsets_refuse_a_missing_event_file(tmp_path):
+    events(tmp_path / "ref_d_events.txt", [1e-9])
+    with pytest.raises(MeasureError):
+        plots.model_offsets(tmp_path, 200e-12)
