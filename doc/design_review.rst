@@ -214,8 +214,8 @@ cases that held and their state.
      - The fits carry Kvco, the VZ gain and both pump currents by band, and
        each ratio is judged in the band where it locks.
      - Bench ``model``, figures band_N24, band_N28 and band_N32 with their
-       gains. Row ``agreement`` is compared outside CI (``make agreement``)
-       and stands in signoff/pending.
+       gains. Bench ``loop`` fits the model in the band where the transistors
+       lock and prints row ``agreement``.
    * - 18
      - The fine range has no room for drift of a held band over temperature.
      - serious
@@ -233,11 +233,14 @@ cases that held and their state.
    * - 20
      - CI time, and the ss loop run had not settled after 50 cycles.
      - moderate
-     - The whole transistor run stays in CI at every corner with a fixed count
-       of cycles, long enough that the last ten cycles' lock error differs by
-       under 2 ps from the ten before.
-     - Bench ``loop``, row ``lock_settled``. .ci/run prints its wall time,
-       which the datasheet records.
+     - The whole transistor deck costs 40 CPU-seconds a reference cycle at tt
+       on a quiet machine, so a settled run exceeds 30 minutes at every corner
+       and the two-run form serves: a 200-cycle settling run with the ring as
+       its fitted law beside a 10-cycle run of the whole deck, and the model
+       on the same step.
+     - Bench ``loop``, rows ``lock_corners``, ``lock_count``,
+       ``lock_correction``, ``agreement`` and the project's ``lock_settled``.
+       .ci/run prints its wall time, which the datasheet records.
    * - 21
      - The ring bias may not start: its reference found no operating point at
        ff unless its nodes were hinted.

@@ -32,10 +32,11 @@ and parts of the specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 70 cycles after a 200 ps step, 2.8 GHz (ps) | 6.36 | 19.81 | not read | 60 | bench loop | schematic |
-| Change of that error from the ten cycles before (ps) | 0.12 | 2.45 | not read | 2 (project) | bench loop | schematic |
-| Feedback count error over those ten cycles | 0 | 0 | not read | 0 | bench loop | schematic |
-| Power from both supplies in lock at 2.8 GHz (mW) | 24.8 | 22.5 | not read | 45 at tt | bench loop | schematic |
+| Lock error over the last ten of 200 cycles after a 200 ps step, 2.8 GHz (ps) | 0.89 | 1.02 | 1.21 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
+| Change of that error from the ten cycles before (ps) | 0.28 | 0.07 | 0.09 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
+| Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic |
+| Power from both supplies in lock at 2.8 GHz (mW) | 24.9 | 22.6 | 28.1 | 45 at tt | bench loop, transistor run | schematic |
+| Model against the transistor runs, largest difference (% of the step) | 18.2 | 14.3 | 20.9 | 20 | bench loop, model run | model |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 15.0 | at least 3 | bench vco | schematic |
@@ -65,9 +66,8 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop on transistors at tt (bench `loop`, 70 reference cycles), about 75 minutes beside seven other runs |
-| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 40 CPU-minutes) |
-| `make agreement` | Runs the model of the last `make model` on the step of the last `make lock` and prints `agreement_pct` |
+| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 200-cycle settling run, and the fitted model on the same step; about 40 minutes of wall time and 55 CPU-minutes beside other runs |
+| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 18 minutes of wall time and 30 CPU-minutes) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
