@@ -184,7 +184,7 @@ C {lab_pin.sym} 260 2090 0 0 {name=l101 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 260 2150 0 0 {name=l102 sig_type=std_logic lab=pbs}
 T {wide units keep headroom at ss} 290 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 2120 0 0 {name=M51 l=1u w=8u ng=2 m=19 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2150 0 0 {name=l103 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 540 2150 0 0 {name=l103 sig_type=std_logic lab=oc}
 C {lab_pin.sym} 500 2120 0 0 {name=l104 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 540 2090 0 0 {name=l105 sig_type=std_logic lab=po0}
 C {lab_pin.sym} 540 2120 0 0 {name=l106 sig_type=std_logic lab=VCC}
@@ -215,8 +215,9 @@ T {steers to VSS when off} 290 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2320 0 0 {name=M55 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2290 0 0 {name=l123 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 500 2320 0 0 {name=l124 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 540 2350 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2350 0 0 {name=l125 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 540 2320 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {pulls the gate to vcb, so the switch cascodes} 550 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2320 0 0 {name=M70 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2350 0 0 {name=l127 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 760 2320 0 0 {name=l128 sig_type=std_logic lab=B0}
@@ -244,7 +245,7 @@ C {lab_pin.sym} 280 2520 0 0 {name=l144 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2520 0 0 {name=M59 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2490 0 0 {name=l145 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} 500 2520 0 0 {name=l146 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 540 2550 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2550 0 0 {name=l147 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 540 2520 0 0 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2520 0 0 {name=M71 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2550 0 0 {name=l149 sig_type=std_logic lab=nb1}
@@ -273,7 +274,7 @@ C {lab_pin.sym} 280 2720 0 0 {name=l166 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2720 0 0 {name=M63 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2690 0 0 {name=l167 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 500 2720 0 0 {name=l168 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 540 2750 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2750 0 0 {name=l169 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 540 2720 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2720 0 0 {name=M72 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2750 0 0 {name=l171 sig_type=std_logic lab=nb2}
@@ -302,7 +303,7 @@ C {lab_pin.sym} 280 2920 0 0 {name=l188 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2920 0 0 {name=M67 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2890 0 0 {name=l189 sig_type=std_logic lab=nb3}
 C {lab_pin.sym} 500 2920 0 0 {name=l190 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 540 2950 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2950 0 0 {name=l191 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 540 2920 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2920 0 0 {name=M73 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2950 0 0 {name=l193 sig_type=std_logic lab=nb3}
@@ -558,3 +559,77 @@ C {lab_pin.sym} 1060 6200 0 0 {name=l358 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 6200 0 0 {name=R135 w=1e-6 l=11.77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 6170 0 0 {name=l359 sig_type=std_logic lab=ias}
 C {lab_pin.sym} 1300 6230 0 0 {name=l360 sig_type=std_logic lab=VSS}
+T {Band cascode bias} 0 6470 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6580 0 0 {name=M142 l=0.4u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6610 0 0 {name=l401 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} -20 6580 0 0 {name=l402 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 20 6550 0 0 {name=l403 sig_type=std_logic lab=oc}
+C {lab_pin.sym} 20 6580 0 0 {name=l404 sig_type=std_logic lab=VCC}
+T {offset cascode, keeps bank drains off VBT} 30 6620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 6580 0 0 {name=M140 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 6610 0 0 {name=l405 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 240 6580 0 0 {name=l406 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 280 6550 0 0 {name=l407 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 280 6580 0 0 {name=l408 sig_type=std_logic lab=VCC}
+T {switch replica sets the cascode gate} 290 6620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 6580 0 0 {name=R140 w=0.5e-6 l=61.30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 6550 0 0 {name=l409 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 520 6610 0 0 {name=l410 sig_type=std_logic lab=vcr}
+T {31.3k, bank drains at VCC - 0.5 V} 550 6620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 6580 0 0 {name=M141 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 6550 0 0 {name=l411 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 760 6580 0 0 {name=l412 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 800 6610 0 0 {name=l413 sig_type=std_logic lab=s141}
+C {lab_pin.sym} 800 6580 0 0 {name=l414 sig_type=std_logic lab=VSS}
+T {16 uA unit} 810 6620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 6580 0 0 {name=R141 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 6550 0 0 {name=l415 sig_type=std_logic lab=s141}
+C {lab_pin.sym} 1040 6610 0 0 {name=l416 sig_type=std_logic lab=VSS}
+T {VZ feed-forward} 0 6750 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6860 0 0 {name=M150 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6830 0 0 {name=l417 sig_type=std_logic lab=ffx}
+C {lab_pin.sym} -20 6860 0 0 {name=l418 sig_type=std_logic lab=VZ}
+C {lab_pin.sym} 20 6890 0 0 {name=l419 sig_type=std_logic lab=ffs}
+C {lab_pin.sym} 20 6860 0 0 {name=l420 sig_type=std_logic lab=VSS}
+T {inverts VZ} 30 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 6860 0 0 {name=R150 w=0.5e-6 l=13.72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 6830 0 0 {name=l421 sig_type=std_logic lab=ffs}
+C {lab_pin.sym} 260 6890 0 0 {name=l422 sig_type=std_logic lab=VSS}
+T {7k, 25 uA for 0.2 V} 290 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 6860 0 0 {name=R151 w=0.5e-6 l=29.40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 6830 0 0 {name=l423 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 520 6890 0 0 {name=l424 sig_type=std_logic lab=ffx}
+T {15k} 550 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 6860 0 0 {name=M152 l=1.6u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 6890 0 0 {name=l425 sig_type=std_logic lab=ffx}
+C {lab_pin.sym} 760 6860 0 0 {name=l426 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 6830 0 0 {name=l427 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 800 6860 0 0 {name=l428 sig_type=std_logic lab=VCC}
+T {triode half of the load, gain follows PMOS mobility} 810 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 6860 0 0 {name=Q150 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1060 6830 0 0 {name=l429 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1020 6860 0 0 {name=l430 sig_type=std_logic lab=ffx}
+C {lab_pin.sym} 1060 6890 0 0 {name=l431 sig_type=std_logic lab=ffe}
+C {lab_pin.sym} 1060 6860 0 0 {name=l432 sig_type=std_logic lab=VSS}
+T {follower drives the coupling caps} 1070 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 6860 0 0 {name=M151 l=2u w=4u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 6830 0 0 {name=l433 sig_type=std_logic lab=ffe}
+C {lab_pin.sym} 1280 6860 0 0 {name=l434 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1320 6890 0 0 {name=l435 sig_type=std_logic lab=s151}
+C {lab_pin.sym} 1320 6860 0 0 {name=l436 sig_type=std_logic lab=VSS}
+T {96 uA, slews the caps} 1330 6900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 7060 0 0 {name=R152 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 0 7030 0 0 {name=l437 sig_type=std_logic lab=s151}
+C {lab_pin.sym} 0 7090 0 0 {name=l438 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 260 7060 0 0 {name=C150 model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 7030 0 0 {name=l439 sig_type=std_logic lab=ffe}
+C {lab_pin.sym} 260 7090 0 0 {name=l440 sig_type=std_logic lab=VPL}
+T {moves VPL with VZ ahead of the replica loop} 290 7100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 7060 0 0 {name=C151 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 7030 0 0 {name=l441 sig_type=std_logic lab=VZ}
+C {lab_pin.sym} 520 7090 0 0 {name=l442 sig_type=std_logic lab=VBT}
+T {moves VBT with VZ ahead of fd} 550 7100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 7060 0 0 {name=C152 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 7030 0 0 {name=l443 sig_type=std_logic lab=ffe}
+C {lab_pin.sym} 780 7090 0 0 {name=l444 sig_type=std_logic lab=fd}
+T {cancels the kick of M81's gate-drain capacitance} 810 7100 0 0 0.2 0.2 {}
