@@ -634,6 +634,53 @@ degrees at ff. VBT adds a pole of its own, 186 MHz at ss in band 15, from the
 band bank's drains, and VBT reaches 2.09 V in band 15, which leaves no headroom
 for a cascode. The row stays pending.
 
+12.6 Band bank cascoded off VBT
+-------------------------------
+
+The band bank's drains sat on VBT through switches held in triode, and the
+offset source M51 drained into VBT directly, so the shared tail reference
+carried the capacitance of every selected unit. In a run of the bias with
+three static stages, VBT reached 63 % of its move 0.8 to 1.2 ns after a 0.2 V
+VZ step at tt and 1.0 to 1.4 ns at ss. Each switch now pulls its gate to vcb
+instead of VSS, so it works as a cascode, and M142 cascodes the offset. The
+gate vcb comes from a copy of the switch at 16 uA under a resistor to VCC.
+Bench replica then gave 1.27 to 1.63 ns at tt, 2.42 to 3.22 ns at ss and 0.97
+to 1.21 ns at ff. VBT was still late, because the VZ input's diode node fd
+took about 0.5 ns and first moved the wrong way through the gate-drain
+capacitance of M81, and at ss the replica loop stayed slow. The row was not
+met with this change alone.
+
+12.7 VZ fed forward to VPL, VBT and fd
+--------------------------------------
+
+The ring frequency follows VPL, and VPL saw a VZ step only through fd, VBT and
+the replica loop. An inverting stage (M150 with R150, and R151 beside the
+triode PMOS M152) and an npn follower (Q150) now drive three cmim capacitors
+from VZ. C150 steps VPL by about the move that the loop settles to, C151 steps
+VBT, and C152 cancels the kick on fd. With C150 alone the loop pushed VPL back
+while VBT lagged, since the swing fell before the tail current rose, and VPL
+still took 1.5 ns to reach 63 % at tt. M152 makes the stage's gain follow the
+PMOS mobility, so the step grows at ss, where the loads need a larger move of
+VPL, and shrinks at ff. With C150 at 11 um square, bench replica gave 0.28 to
+0.41 ns at tt with the frequency overshooting by 20.6 % of the step, so C150
+was cut to 9.8 um. Bench replica now gives 0.31 to 0.52 ns at tt, 0.68 to
+1.29 ns at ss and 0.24 to 0.45 ns at ff, against 1.6 ns. The frequency
+overshoots by up to 17.1 % at ff, where the coupling is still larger than the
+loads need, and at ss band 15 keeps a slow tail from the part of the step that
+the coupling leaves to the loop.
+
+12.8 Band bank short of headroom at ss
+--------------------------------------
+
+The first cascode gate came from a copy of the switch at a lower current
+density than the B1 and B2 switches, under 0.5 V. At ss in band 15 with VCTRL
+at its top, the drains of B1 and B2 then sat 0.15 V below their resistors, VBT
+fell by 37 mV, and bench vco's highest frequency at ss fell to 3.38 GHz. The
+copy now runs at the density of B1 and B2 (1 um at 16 uA) under 0.65 V. At
+that point the bank keeps about 0.31 V and each switch at least 0.32 V, VBT is
+within 6 mV of the bank without cascodes, and the highest frequency at ss is
+3.45 GHz.
+
 13. Closed-loop bench
 =====================
 

@@ -566,16 +566,16 @@ C {lab_pin.sym} -20 6580 0 0 {name=l402 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 20 6550 0 0 {name=l403 sig_type=std_logic lab=oc}
 C {lab_pin.sym} 20 6580 0 0 {name=l404 sig_type=std_logic lab=VCC}
 T {offset cascode, keeps bank drains off VBT} 30 6620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 6580 0 0 {name=M140 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 6580 0 0 {name=M140 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 6610 0 0 {name=l405 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 240 6580 0 0 {name=l406 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 280 6550 0 0 {name=l407 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 280 6580 0 0 {name=l408 sig_type=std_logic lab=VCC}
 T {switch replica sets the cascode gate} 290 6620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 6580 0 0 {name=R140 w=0.5e-6 l=61.30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 6580 0 0 {name=R140 w=0.5e-6 l=79.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 6550 0 0 {name=l409 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 520 6610 0 0 {name=l410 sig_type=std_logic lab=vcr}
-T {31.3k, bank drains at VCC - 0.5 V} 550 6620 0 0 0.2 0.2 {}
+T {40.6k, 0.65 V below VCC} 550 6620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 6580 0 0 {name=M141 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 6550 0 0 {name=l411 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 760 6580 0 0 {name=l412 sig_type=std_logic lab=nref}
