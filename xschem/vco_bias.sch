@@ -571,7 +571,7 @@ C {lab_pin.sym} 280 6610 0 0 {name=l405 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 240 6580 0 0 {name=l406 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 280 6550 0 0 {name=l407 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 280 6580 0 0 {name=l408 sig_type=std_logic lab=VCC}
-T {switch replica sets the cascode gate} 290 6620 0 0 0.2 0.2 {}
+T {switch copy at the B1 and B2 density sets vcb} 290 6620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 6580 0 0 {name=R140 w=0.5e-6 l=79.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 6550 0 0 {name=l409 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 520 6610 0 0 {name=l410 sig_type=std_logic lab=vcr}
