@@ -204,13 +204,12 @@ output buffer into 150 fF per side. The following table gives bench ``vco``
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step (ns)
-     - 2.0
-     - 3.1 to 3.8
-     - 1.4 to 1.6
+     - 0.31 to 0.52
+     - 0.68 to 1.29
+     - 0.24 to 0.45
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
-+35 % (ff) of its typical value, outside the +-25 % budget at ff. The replica
-loop reaches its 100 MHz bandwidth goal only at ff. The fine range near
++35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
 3.2 GHz at ss is 13.3 to 13.8 %, just under the 14 % goal. With the band held
 at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 +-5 %. These are open items of the ring.
@@ -448,28 +447,34 @@ the ring frequency. The following table gives both benches (schematic).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 1.68, 1.45, 1.98
-     - 2.55, 2.68, 3.79
-     - 1.25, 1.10, 1.41
+     - 0.52, 0.31, 0.44
+     - 0.82, 0.68, 1.29
+     - 0.45, 0.24, 0.36
      - at most 1.6
-   * - Replica loop crossover (MHz), phase margin (degrees)
-     - 217 to 293, 60 to 67
-     - 79 to 123, 73 to 80
-     - 369 to 602, 45 to 59
+   * - Largest overshoot of the ring frequency after the step (% of the step)
+     - 7.3
+     - 2.4
+     - 17.1
      -
 
-The crossover and margin come from an AC run of a copy of the cell with the
-loop opened at the replica load's gate, which is not part of the project's
-benches. The replica loop misses its 1.6 ns at tt and ss, because its gain
-follows the load PMOS's mobility and the amplifier's threshold, about five
-times from ss to ff, while the replica node's own pole near 1.3 GHz sets the
-margin at ff. VBT adds a pole of 0.86 ns at ss in band 15. The fitted time
-constant is part of the model, which meets bandwidth and peaking with it
-(section 7), and row ``replica_pole`` stands in ``signoff/pending``. The
-power-up bench drives the band, trim and preset controls at their reset levels
-through 1 kOhm, because with the level shifters powering up as well three of
-the twelve runs at ss and ff stopped with a time step too small (Design
-failures, note 12.3), so the level shifters' own power-up is not covered.
+The replica loop alone, whose gain follows the load PMOS's mobility and the
+amplifier's threshold about five times from ss to ff, settled in 1.45 to
+1.98 ns at tt and 2.55 to 3.79 ns at ss (Design failures, note 12.5). Two
+changes bring it within 1.6 ns. The band bank's switches now work as cascodes
+off VBT, with their gates at a copy of a switch at the same current density,
+so VBT no longer carries the capacitance of every selected unit. VZ is also
+fed forward to VPL, VBT and the VZ input's diode node through three MIM
+capacitors, driven by an inverting stage whose triode PMOS load makes the step
+follow the PMOS mobility and by an npn follower. The step then reaches the
+loads at once and the replica loop only trims the rest. At ff the coupling is
+larger than the loads need and the frequency overshoots by 17 % of the step;
+at ss in band 15 a slow tail remains from the part of the step left to the
+loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
+by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
+drives the band, trim and preset controls at their reset levels through
+1 kOhm, because with the level shifters powering up as well three of the twelve
+runs at ss and ff stopped with a time step too small (Design failures, note
+12.3), so the level shifters' own power-up is not covered.
 
 5. Closed loop
 ==============

@@ -44,7 +44,7 @@ and parts of the specification not built yet, are listed in `signoff/pending`.
 | Peaking, largest over the three ratios (dB) | 0.88 | 0.76 | 0.93 | 1.5 | bench model | model |
 | Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.40 | 10 | bench model | model |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
-| Replica time constant after a VZ step, slowest band (ns) | 1.98 | 3.79 | 1.41 | 1.6 (project) | bench replica | schematic |
+| Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | 0, 6, 0 | bench logic | RTL |
