@@ -178,8 +178,9 @@ held, with the state of its fix.
        corner, measured as the response to a VZ step on transistors, and its
        fitted pole goes into the model.
      - Bench ``replica`` (row ``replica_pole``), and the VZ-step fit of bench
-       ``model``, which carries the pole into the model. The row is not met at
-       tt and ss (1.98 and 3.79 ns) and stands in signoff/pending.
+       ``model``, which carries the pole into the model. With the band bank
+       cascoded and VZ fed forward to the loads the row is met, 0.45 to
+       1.29 ns over the corners.
 
 3. Review of the first loop
 ===========================
@@ -205,8 +206,7 @@ cases that held and their state.
      - The zero resistor was halved to 10 kOhm, C1 doubled to 40 pF and C2 cut
        to 0.75 pF, which puts the VZ pole at 21 MHz. Kvco was kept.
      - Bench ``model``, rows ``bandwidth`` and ``peaking`` at N = 24, 28 and
-       32 at every corner, and the transistor loop's rows. Row ``replica_pole``
-       is still open.
+       32 at every corner, and the transistor loop's rows.
    * - 17
      - The model's pump current would be that of band 8, while 2.8 GHz locks
        in other bands, which misjudges the gain by -14 to +34 %.
