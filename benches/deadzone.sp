@@ -6,8 +6,11 @@
 .param phase=0
 .csparam half={vdd / 2}
 
-* Slight damping and a 1 TOhm node shunt, as in the pump bench
-.option method=trap xmu=0.49 rshunt=1e12
+* Slight damping and a 1 TOhm node shunt, as in the pump bench. At tt and ss
+* both gmin steppings fail before source stepping finds the operating point,
+* so the deck goes to source stepping at once. Each phase's operating point
+* then takes 11 to 22 s less there, and 7 s more at ff.
+.option method=trap xmu=0.49 rshunt=1e12 noopiter gminsteps=0
 
 * supplies; the bench's own drivers sit on vddb, off the IP's power
 vcc  vcc  0 {vcc}
@@ -49,7 +52,8 @@ xstage3 s3p s3p s3p s3n vpl vbt vcc 0 vco_stage
 * where the preset puts it anyway.
 .ic v(vctrl)={(vcc - 0.1) / 2} v(vz)={(vcc - 0.1) / 2}
 
-.tran 5p 29n 0 10p
+* A 20 ps step moves the 5 ps point by 0.16 fC and the REF to UP delay by 6 ps.
+.tran 5p 28.2n 0 10p
 * Net charge of the comparisons at 10 and 20 ns, read on C1 (40 pF).
 .control
 foreach step -60 -55 -50 -45 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60
