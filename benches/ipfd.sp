@@ -127,8 +127,9 @@ while n < nrun
   alterparam phase = $&ph
   reset
 
-  * only the lock point runs on for a whole cycle of the halves
-  let tend = tstop - 3.5e-9*(ph ne 0)
+  * Only the lock point runs on for a whole cycle of the halves. The other
+  * phases stop at 19.5 ns, 1.2 ns after the end of the last pulse they read.
+  let tend = tstop - 5.5e-9*(ph ne 0)
   tran 1p $&tend 0 200p uic
 
   * widths at half supply, comparison by comparison
