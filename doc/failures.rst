@@ -679,3 +679,31 @@ cycles gave 2.45 ps at ss (lock error 19.81 ps), so the recovery is slower than
 the 50-cycle run suggested, and row ``lock_settled`` stands in
 ``signoff/pending`` at ss. About 85 cycles would meet it, at about 15 more
 CPU-minutes a corner, or a faster slow pole in the loop.
+
+14. Bench cost and faults
+=========================
+
+14.1 Dead-zone sweep at a coarser time step
+-------------------------------------------
+
+The dead-zone deck takes 10 ps steps, about 2900 points a phase, and cost 27
+CPU-minutes at tt. With a 50 ps step a phase took 680 points, but at tt the
+charge at +5 ps went from 0.38 to -0.18 fC, the charge at -60 ps from -8.32 to
+-7.78 fC, and the REF to UP delay from 634.9 to 676.7 ps. With a 20 ps step the
++5 ps point still moved to 0.22 fC and the delay by 5.7 ps. The step stays at
+10 ps. The saving came from the operating point instead. Each phase's reset
+redoes it, and at tt and ss both gmin steppings failed before source stepping
+found it, in about 2260 Newton iterations at tt and 3620 at ss. Source stepping
+alone takes about 810 and 530, and gives the same node voltages. At ff dynamic
+gmin stepping succeeded in about 480 iterations and source stepping alone takes
+1380, which costs about 7 s a phase there and moves one internal node of a
+detector flop by 0.4 mV.
+
+14.2 Power-up ramps at a coarser time step
+------------------------------------------
+
+The power-up deck took its largest step as a two-thousandth of a ramp. At a
+five-hundredth, the 100 us ramp with VDD first stopped at 119.7 us with a time
+step too small in the bias reference's npn13G2v diode (Q20 of vco_bias), as in
+note 7.5. At a thousandth all six cases ran at tt, ss and ff and gave the same
+emitter voltage as before to six digits, so the deck now uses a thousandth.
