@@ -916,10 +916,32 @@ model (Design failures, note 13.7).
 =============
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in ``signoff/pending``. Not met: the replica
-loop's time constant at tt and ss, the settling of the transistor loop at ss
-within 70 cycles, and the agreement of the model with the transistor loop,
-which is compared outside CI. Not built: the detector bench with its spurs and
-static phase error, the drawn PFD and its supply-noise bench, the jitter
-estimate, the logic's OpenROAD flow, the drift bench, the runs at the crossings
-of the specification's ranges, and three of the four planted faults.
+yet, is listed with its reason in ``signoff/pending``. Not met: the agreement
+of the model with the ten-cycle transistor run at ff. Not built: the detector
+bench with its spurs and static phase error, the drawn PFD and its
+supply-noise bench, the jitter estimate, the logic's OpenROAD flow, the drift
+bench, the runs at the crossings of the specification's ranges, the second
+circuit fault and the layout fault.
+
+9. Planted faults
+=================
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
+the project, and the row given must fail on the copy. The following table
+lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - ``lock_bound_wide``
+     - LOCKED is set on four windows summing to 4W +-2 instead of 4W +-1, the
+       loss bound
+     - ``logic_bench`` (a slipping loop reads as locked)
+   * - ``aux_bias_double``
+     - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
+       IBM and the proportional path doubles
+     - ``bandwidth`` (8.4 to 9.2 MHz at tt in a bench ``model`` run on the
+       copy, against 7 MHz)
