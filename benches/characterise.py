@@ -10,7 +10,7 @@ import resource
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -291,7 +291,24 @@ def find_operating_point(corner, target=TARGET_HZ):
 # ----------------------------------------------------------------------------
 
 ENABLE_EDGE = 100e-12
-LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)"]
+START_COLUMNS = ["v(xpll.ringp)", "v(xpll.ringn)", "v(xpll.vctrl)", "v(xpll.vz)"]
+LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)", *START_COLUMNS[:2]]
+
+
+@dataclass
+class Start:
+    ring_first: float       # ring frequency over SETTLED to the middle of the window
+    ring_last: float        # and over the middle to LOOK
+    vctrl_last: float       # VCTRL and VZ at the middle of the last half
+    vz_last: float
+    vctrl_look: float       # and at LOOK
+    vz_look: float
+
+    def ramp(self):
+        """FB's phase gain on REF a cycle over the last half, and its change from the first."""
+        period = 1 / REFERENCE_HZ
+        last = measure.phase_ramp(self.ring_last, RATIO, period)
+        return last, last - measure.phase_ramp(self.ring_first, RATIO, period)
 
 
 @dataclass
@@ -320,7 +337,38 @@ def vector(values):
     return "[ " + " ".join(repr(float(value)) for value in values) + " ]"
 
 
-def transistor_run(corner, band, vctrl, vmid, kvco, bias):
+def read_start(table):
+    """The ring, VCTRL and VZ between SETTLED and LOOK of a loop table, with ENABLE low."""
+    ring = table["v(xpll.ringp)"] - table["v(xpll.ringn)"]
+    first, last = measure.ring_halves(table["time"], ring, SETTLED, LOOK)
+    middle = (SETTLED + 3 * LOOK) / 4
+    at = lambda name, time: float(np.interp(time, table["time"], table[name]))
+    return Start(first, last, at("v(xpll.vctrl)", middle), at("v(xpll.vz)", middle),
+                 at("v(xpll.vctrl)", LOOK), at("v(xpll.vz)", LOOK))
+
+
+def transistor_probe(corner, band, vctrl, vmid, bias):
+    """Start of the whole loop from the ring search's VCTRL and VZ at VMID, up to LOOK; returns (Start, CPU seconds)."""
+    parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + 1 / REFERENCE_HZ)
+    with Session(corner, "loop_start", "benches/loop.sp", parameters) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
+                      "wrdata loop_start.txt " + " ".join(START_COLUMNS)])
+        cpu = session.close()
+    return read_start(measure.read_table(corner.folder / "loop_start.txt", START_COLUMNS)), cpu
+
+
+def start_control(law, vctrl, start):
+    """VCTRL that puts the ring on the target at LOOK, from a run that started at vctrl.
+
+    VCTRL drops by 2 to 5 mV while VDD powers up and then holds, and the
+    whole deck's ring differs from the ring search's, so the ring read in the
+    run's own last half-window sets the start, with VCTRL's and VZ's moves
+    from there to LOOK counted.
+    """
+    return locked_control(law, vctrl - (start.vctrl_look - start.vctrl_last), start.vz_look, start.ring_last, start.vz_last)
+
+
+def transistor_run(corner, band, vctrl, vz, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
     The run holds ENABLE low and pauses before the release. The edges seen by
@@ -328,7 +376,7 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     rises just after the second pause.
     """
     period = 1 / REFERENCE_HZ
-    parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + (LOOP_CYCLES + 3) * period)
+    parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) * period)
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
         session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
                       "wrdata loop_probe.txt v(ref) v(fb)"])
@@ -364,6 +412,7 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     waves = measure.read_table(corner.folder / "loop_waves.txt", LOOP_COLUMNS)
     if waves["time"][-1] < t_end - period / 4:
         raise BenchError(f"the loop run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
+    ramp, drift = read_start(waves).ramp()
     reference, feedback = measure.loop_edges(waves, corner.vdd)
     if reference.size < LOOP_CYCLES:
         raise BenchError(f"{reference.size} reference edges after the release, {LOOP_CYCLES} expected")
@@ -375,6 +424,10 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
     figures = [f"cycles = {LOOP_CYCLES}",
+               f"transistor_vctrl_v = {vctrl:.4f}",
+               f"transistor_vz_v = {vz:.4f}",
+               f"release_ramp_ps = {ramp * 1e12:.2f}",
+               f"release_drift_ps = {drift * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
                f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
                f"count_error = {count}",
@@ -582,10 +635,11 @@ def model_run(corner, law, fitted, settling, transistor):
 # ----------------------------------------------------------------------------
 
 def run_loop(corner):
-    """Transistor run beside the settling run, then the model's step against both.
+    """Transistor run beside the settling run and the block fits, then the model's step against both.
 
-    Two ngspice processes run at once: the transistor run and then the block
-    fits in one, the ring law and the settling run in the other.
+    Three ngspice processes run at once: the transistor probe and run in one,
+    the ring law and the settling run in another, and the block fits in the
+    third. The transistor run waits after its probe for the ring law's gains.
     """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
@@ -594,19 +648,33 @@ def run_loop(corner):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     f_band = TARGET_HZ - kvco * (vctrl - vmid)
 
+    law_ready = Future()
+
     def transistor_chain():
-        return transistor_run(corner, band, vctrl, vmid, kvco, bias), block_fits(corner)
+        start, probe_cpu = transistor_probe(corner, band, vctrl, vmid, bias)
+        ramp, drift = start.ramp()
+        law = law_ready.result()
+        run = transistor_run(corner, band, start_control(law, vctrl, start), start.vz_look, kvco, bias)
+        run.figures += [f"probe_ramp_ps = {ramp * 1e12:.2f}", f"probe_drift_ps = {drift * 1e12:.2f}",
+                        f"cpu_transistor_probe_s = {probe_cpu:.1f}"]
+        return run
 
     def settling_chain():
-        law, cpu = ring_law(corner, band, vmid, f_band)
+        try:
+            law, cpu = ring_law(corner, band, vmid, f_band)
+        except BaseException as error:
+            law_ready.set_exception(error)
+            raise
+        law_ready.set_result(law)
         return law, cpu, settling_run(corner, law, law.vmid + (TARGET_HZ - f_band) / law.kvco)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        first, second = pool.submit(transistor_chain), pool.submit(settling_chain)
-        transistor, fitted = first.result()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        chains = pool.submit(transistor_chain), pool.submit(settling_chain), pool.submit(block_fits, corner)
+        transistor = chains[0].result()
         for line in transistor.figures:
             print(line, flush=True)
-        law, law_cpu, settling = second.result()
+        law, law_cpu, settling = chains[1].result()
+        fitted = chains[2].result()
 
     print(f"kz_mhz_per_v = {law.kz / 1e6:.1f}")
     print(f"kvco_fit_mhz_per_v = {law.kvco / 1e6:.1f}")

@@ -45,5 +45,5 @@ cfb    fb   0 10f
 
 * The bench drives the run through ngspice's pipe mode, pausing it to place
 * the release.
-.save v(ref) v(fb) v(enable) v(xpll.vctrl) v(xpll.vz) v(xpll.xdiv.clock) i(vcc) i(vdd)
+.save v(ref) v(fb) v(enable) v(xpll.vctrl) v(xpll.vz) v(xpll.xdiv.clock) v(xpll.ringp) v(xpll.ringn) i(vcc) i(vdd)
 .tran 7p {t_stop} 0 7p

@@ -154,6 +154,22 @@ def feedback_period(feedback, settled):
     return spacing
 
 
+def ring_halves(time, difference, start, stop):
+    """Mean frequency of a differential ring output over the first and the second half of start to stop."""
+    if not start < stop:
+        raise MeasureError("the ring window is empty")
+    edges = crossings(time, difference, 0.0)
+    middle = (start + stop) / 2
+    return tuple(frequency(edges[(edges >= low) & (edges <= high)]) for low, high in ((start, middle), (middle, stop)))
+
+
+def phase_ramp(ring_hz, ratio, period):
+    """FB's phase gain on REF a cycle for a ring at ring_hz, positive when FB falls behind."""
+    if not (np.isfinite(ring_hz) and ring_hz > 0) or not ratio > 0 or not period > 0:
+        raise MeasureError("the ring frequency, ratio and period must be positive")
+    return ratio / ring_hz - period
+
+
 def feedback_edge_from_clock(clock, feedback, rough):
     """The FB edge near rough, timed from the counter clock's last edges.
 
