@@ -339,6 +339,8 @@ def vector(values):
 
 def read_start(table):
     """The ring, VCTRL and VZ between SETTLED and LOOK of a loop table, with ENABLE low."""
+    if missing := [name for name in ("time", *START_COLUMNS) if name not in table]:
+        raise MeasureError(f"the loop table has no column {', '.join(missing)}")
     ring = table["v(xpll.ringp)"] - table["v(xpll.ringn)"]
     first, last = measure.ring_halves(table["time"], ring, SETTLED, LOOK)
     middle = (SETTLED + 3 * LOOK) / 4

@@ -4,6 +4,7 @@
 
 import sys
 
+import numpy as np
 import pytest
 
 import characterise
@@ -230,3 +231,60 @@ def test_run_counted_gives_the_child_its_own_cpu_time(tmp_path):
 def test_run_counted_returns_the_exit_code_and_the_error_output(tmp_path):
     code, output, _ = characterise.run_counted([sys.executable, "-c", "import sys; sys.exit('broken deck')"], tmp_path)
     assert code == 1 and "broken deck" in output
+
+
+# ----------------------------------------------------------------------------
+# Start of the transistor run
+# ----------------------------------------------------------------------------
+
+def start(ring_first=2.8e9, ring_last=2.8e9, vctrl_last=1.64, vz_last=1.6, vctrl_look=1.64, vz_look=1.6):
+    return characterise.Start(ring_first, ring_last, vctrl_last, vz_last, vctrl_look, vz_look)
+
+
+def test_start_ramp_reads_the_last_half_and_its_drift():
+    # 28 periods of a ring 0.1 % slow are 10 ps longer than REF's
+    assert start(2.8e9 / 1.0005, 2.8e9 / 1.001).ramp() == pytest.approx((10e-12, 5e-12))
+    assert start(2.8e9 / 1.001, 2.8e9 / 1.0005).ramp() == pytest.approx((5e-12, -5e-12))
+
+
+def test_start_control_counts_the_moves_up_to_look():
+    # 4 MHz high needs 10 mV less with 400 MHz/V
+    assert characterise.start_control(law(), 1.65, start(ring_last=2.804e9)) == pytest.approx(1.64)
+    # VCTRL then rises by 1 mV on its own, so it starts 1 mV lower still
+    assert characterise.start_control(law(), 1.65, start(ring_last=2.804e9, vctrl_look=1.641)) == pytest.approx(1.639)
+    # VZ then rises by 10 mV, 2 MHz more through 200 MHz/V
+    assert characterise.start_control(law(), 1.65, start(vz_look=1.61)) == pytest.approx(1.645)
+
+
+def start_table(vctrl_rise=0.0):
+    time = np.arange(0.0, 70e-9, 2e-12)
+    slow = time >= (characterise.SETTLED + characterise.LOOK) / 2
+    frequency = np.where(slow, 2.79e9, 2.8e9)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    ring = np.sin(2 * np.pi * phase)
+    return {"time": time, "v(xpll.ringp)": 1.5 + ring / 4, "v(xpll.ringn)": 1.5 - ring / 4,
+            "v(xpll.vctrl)": 1.64 + vctrl_rise * time / 70e-9, "v(xpll.vz)": np.full(time.size, 1.6)}
+
+
+def test_read_start_reads_the_ring_in_each_half_and_the_nodes_at_look():
+    found = characterise.read_start(start_table(vctrl_rise=0.007))
+    assert (found.ring_first, found.ring_last) == pytest.approx((2.8e9, 2.79e9), rel=1e-4)
+    middle = (characterise.SETTLED + 3 * characterise.LOOK) / 4
+    assert found.vctrl_last == pytest.approx(1.64 + 0.007 * middle / 70e-9)
+    assert found.vctrl_look == pytest.approx(1.64 + 0.007 * characterise.LOOK / 70e-9)
+    assert (found.vz_last, found.vz_look) == pytest.approx((1.6, 1.6))
+
+
+@pytest.mark.parametrize("name", ["v(xpll.ringn)", "v(xpll.vctrl)", "time"])
+def test_read_start_refuses_a_missing_column(name):
+    table = start_table()
+    del table[name]
+    with pytest.raises(MeasureError):
+        characterise.read_start(table)
+
+
+def test_read_start_refuses_a_stopped_ring():
+    table = start_table()
+    table["v(xpll.ringp)"] = table["v(xpll.ringn)"] + 0.1
+    with pytest.raises(MeasureError):
+        characterise.read_start(table)

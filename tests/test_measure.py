@@ -486,3 +486,36 @@ def test_feedback_period_is_the_last_spacing_after_settling():
 def test_feedback_period_refuses_too_few_or_unordered_edges(feedback):
     with pytest.raises(MeasureError):
         measure.feedback_period(feedback, 24e-9)
+
+
+def two_rate_ring(first_hz, last_hz, change, stop, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    phase = np.where(time < change, first_hz * time, first_hz * change + last_hz * (time - change))
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_ring_halves_reads_each_half_in_its_order():
+    time, ring = two_rate_ring(2.8e9, 2.9e9, 5e-9, 9.5e-9)
+    assert measure.ring_halves(time, ring, 1e-9, 9e-9) == pytest.approx((2.8e9, 2.9e9), rel=1e-4)
+    time, ring = two_rate_ring(2.9e9, 2.8e9, 5e-9, 9.5e-9)
+    assert measure.ring_halves(time, ring, 1e-9, 9e-9) == pytest.approx((2.9e9, 2.8e9), rel=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(9e-9, 1e-9), (4e-9, 4e-9), (20e-9, 30e-9)])
+def test_ring_halves_refuses_an_empty_window_or_too_few_edges(start, stop):
+    time, ring = two_rate_ring(2.8e9, 2.8e9, 5e-9, 9.5e-9)
+    with pytest.raises(MeasureError):
+        measure.ring_halves(time, ring, start, stop)
+
+
+def test_phase_ramp_is_positive_for_a_slow_ring():
+    assert measure.phase_ramp(2.8e9, 28, 10e-9) == pytest.approx(0.0, abs=1e-18)
+    assert measure.phase_ramp(2.8e9 / 1.001, 28, 10e-9) == pytest.approx(10e-12)
+    assert measure.phase_ramp(2.8e9 / 0.999, 28, 10e-9) == pytest.approx(-10e-12)
+
+
+@pytest.mark.parametrize("ring_hz, ratio, period", [(float("nan"), 28, 10e-9), (0.0, 28, 10e-9), (-2.8e9, 28, 10e-9),
+                                                    (2.8e9, 0, 10e-9), (2.8e9, 28, 0.0)])
+def test_phase_ramp_refuses_a_missing_or_garbled_input(ring_hz, ratio, period):
+    with pytest.raises(MeasureError):
+        measure.phase_ramp(ring_hz, ratio, period)
