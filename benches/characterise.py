@@ -10,7 +10,7 @@ import resource
 import subprocess
 import sys
 import threading
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -291,18 +291,14 @@ def find_operating_point(corner, target=TARGET_HZ):
 # ----------------------------------------------------------------------------
 
 ENABLE_EDGE = 100e-12
-START_COLUMNS = ["v(xpll.ringp)", "v(xpll.ringn)", "v(xpll.vctrl)", "v(xpll.vz)"]
-LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)", *START_COLUMNS[:2]]
+START_COLUMNS = ["v(xpll.ringp)", "v(xpll.ringn)"]
+LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)", *START_COLUMNS]
 
 
 @dataclass
 class Start:
     ring_first: float       # ring frequency over SETTLED to the middle of the window
     ring_last: float        # and over the middle to LOOK
-    vctrl_last: float       # VCTRL and VZ at the middle of the last half
-    vz_last: float
-    vctrl_look: float       # and at LOOK
-    vz_look: float
 
     def ramp(self):
         """FB's phase gain on REF a cycle over the last half, and its change from the first."""
@@ -338,36 +334,11 @@ def vector(values):
 
 
 def read_start(table):
-    """The ring, VCTRL and VZ between SETTLED and LOOK of a loop table, with ENABLE low."""
+    """The ring between SETTLED and LOOK of a loop table, with ENABLE low."""
     if missing := [name for name in ("time", *START_COLUMNS) if name not in table]:
         raise MeasureError(f"the loop table has no column {', '.join(missing)}")
     ring = table["v(xpll.ringp)"] - table["v(xpll.ringn)"]
-    first, last = measure.ring_halves(table["time"], ring, SETTLED, LOOK)
-    middle = (SETTLED + 3 * LOOK) / 4
-    at = lambda name, time: float(np.interp(time, table["time"], table[name]))
-    return Start(first, last, at("v(xpll.vctrl)", middle), at("v(xpll.vz)", middle),
-                 at("v(xpll.vctrl)", LOOK), at("v(xpll.vz)", LOOK))
-
-
-def transistor_probe(corner, band, vctrl, vmid, bias):
-    """Start of the whole loop from the ring search's VCTRL and VZ at VMID, up to LOOK; returns (Start, CPU seconds)."""
-    parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + 1 / REFERENCE_HZ)
-    with Session(corner, "loop_start", "benches/loop.sp", parameters) as session:
-        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
-                      "wrdata loop_start.txt " + " ".join(START_COLUMNS)])
-        cpu = session.close()
-    return read_start(measure.read_table(corner.folder / "loop_start.txt", START_COLUMNS)), cpu
-
-
-def start_control(law, vctrl, start):
-    """VCTRL that puts the ring on the target at LOOK, from a run that started at vctrl.
-
-    VCTRL drops by 2 to 5 mV while VDD powers up and then holds, and the
-    whole deck's ring differs from the ring search's, so the ring read in the
-    run's own last half-window sets the start, with VCTRL's and VZ's moves
-    from there to LOOK counted.
-    """
-    return locked_control(law, vctrl - (start.vctrl_look - start.vctrl_last), start.vz_look, start.ring_last, start.vz_last)
+    return Start(*measure.ring_halves(table["time"], ring, SETTLED, LOOK))
 
 
 def transistor_run(corner, band, vctrl, vz, kvco, bias):
@@ -639,9 +610,8 @@ def model_run(corner, law, fitted, settling, transistor):
 def run_loop(corner):
     """Transistor run beside the settling run and the block fits, then the model's step against both.
 
-    Three ngspice processes run at once: the transistor probe and run in one,
-    the ring law and the settling run in another, and the block fits in the
-    third. The transistor run waits after its probe for the ring law's gains.
+    Three ngspice processes run at once: the transistor run in one, the ring
+    law and the settling run in another, and the block fits in the third.
     """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
@@ -650,28 +620,13 @@ def run_loop(corner):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     f_band = TARGET_HZ - kvco * (vctrl - vmid)
 
-    law_ready = Future()
-
-    def transistor_chain():
-        start, probe_cpu = transistor_probe(corner, band, vctrl, vmid, bias)
-        ramp, drift = start.ramp()
-        law = law_ready.result()
-        run = transistor_run(corner, band, start_control(law, vctrl, start), start.vz_look, kvco, bias)
-        run.figures += [f"probe_ramp_ps = {ramp * 1e12:.2f}", f"probe_drift_ps = {drift * 1e12:.2f}",
-                        f"cpu_transistor_probe_s = {probe_cpu:.1f}"]
-        return run
-
     def settling_chain():
-        try:
-            law, cpu = ring_law(corner, band, vmid, f_band)
-        except BaseException as error:
-            law_ready.set_exception(error)
-            raise
-        law_ready.set_result(law)
+        law, cpu = ring_law(corner, band, vmid, f_band)
         return law, cpu, settling_run(corner, law, law.vmid + (TARGET_HZ - f_band) / law.kvco)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
-        chains = pool.submit(transistor_chain), pool.submit(settling_chain), pool.submit(block_fits, corner)
+        chains = (pool.submit(transistor_run, corner, band, vctrl, vmid, kvco, bias), pool.submit(settling_chain),
+                  pool.submit(block_fits, corner))
         transistor = chains[0].result()
         for line in transistor.figures:
             print(line, flush=True)

@@ -760,3 +760,40 @@ late at tt and ff and early at ss, which is the sign and about the size of the
 difference from the settling run. The settling run starts at its phase
 integrator's own locked point (note 13.6). These figures come from the runs'
 own waveforms; no transistor run started from a corrected VCTRL has been made.
+
+13.8 Transistor run's start read from the ring before it had settled
+--------------------------------------------------------------------
+
+The transistor run was made to start from its own locked point, as the
+settling run does. A first probe ran the whole deck with ENABLE low up to
+68 ns and read the ring's mean frequency over 40 to 54 ns and over 54 to
+68 ns. The run proper then started VCTRL where, through the ring law's gains,
+the ring would reach 2.8 GHz over the last half, and VZ where it rested. At ff
+the probe read 2807.88 MHz and 2802.14 MHz with VCTRL held at 1.7153 V, so the
+run proper started VCTRL at 1.7141 V rather than the ring search's 1.7173 V.
+Its ring then gave FB -0.31 ps a cycle against REF over 54 to 68 ns, but it
+still slowed by 20.70 ps a cycle from the first half to the last. Ten cycles
+after the step its offset was 95.7 ps, against 51.4 ps from the ring search's
+VCTRL and 16.7 ps in the settling run, and ``agreement`` rose to 42.37 % at ff
+(8.70 % against the settling run, 42.37 % against the transistor run). The
+other rows of bench ``loop`` were met at ff. The probe cost 469 CPU-s and the
+run proper 1154 CPU-s, with the block fits in a third chain.
+
+A 150 ns copy of the probe with ENABLE low, run by hand at ff from the ring
+search's VCTRL, shows the cause. VCTRL drops by 2.6 mV while VDD powers up,
+recovers by 0.5 mV over 30 ns and then holds at 1.7153 V, and VZ rests at
+1.6790 V from 60 ns on. The ring,
+however, runs at 2870.8 MHz over 10 to 20 ns, 2809.0 MHz over 40 to 50 ns,
+2799.9 MHz over 70 to 80 ns and 2798.4 MHz over 140 to 150 ns, while the ring
+bias's VPL rises from 2.3905 V to 2.4015 V and VBT falls from 1.5093 V to
+1.4917 V. The operating point starts the ring still, with VPL at 2.088 V and VBT
+at 2.094 V, and after the fast part of the start these two nodes creep to their
+rest with a time constant of about 15 ns. FB's spacing goes from 9938.9 ps to
+10005.9 ps over the same time. The ring search's VCTRL was therefore only
+1.7 MHz below the whole deck's rest, about 5.9 ps a cycle, and the probe's reading
+at 54 to 68 ns was 3.8 MHz above that rest. The bench keeps the ring search's
+VCTRL, and prints the ring's phase ramp and its drift before the release
+(``release_ramp_ps`` and ``release_drift_ps``). A start read from the ring
+needs VPL and VBT at rest first, either from a probe of about 150 ns or with
+their rest carried into the run proper as an initial condition; neither has
+been run.

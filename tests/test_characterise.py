@@ -237,8 +237,8 @@ def test_run_counted_returns_the_exit_code_and_the_error_output(tmp_path):
 # Start of the transistor run
 # ----------------------------------------------------------------------------
 
-def start(ring_first=2.8e9, ring_last=2.8e9, vctrl_last=1.64, vz_last=1.6, vctrl_look=1.64, vz_look=1.6):
-    return characterise.Start(ring_first, ring_last, vctrl_last, vz_last, vctrl_look, vz_look)
+def start(ring_first=2.8e9, ring_last=2.8e9):
+    return characterise.Start(ring_first, ring_last)
 
 
 def test_start_ramp_reads_the_last_half_and_its_drift():
@@ -247,35 +247,23 @@ def test_start_ramp_reads_the_last_half_and_its_drift():
     assert start(2.8e9 / 1.001, 2.8e9 / 1.0005).ramp() == pytest.approx((5e-12, -5e-12))
 
 
-def test_start_control_counts_the_moves_up_to_look():
-    # 4 MHz high needs 10 mV less with 400 MHz/V
-    assert characterise.start_control(law(), 1.65, start(ring_last=2.804e9)) == pytest.approx(1.64)
-    # VCTRL then rises by 1 mV on its own, so it starts 1 mV lower still
-    assert characterise.start_control(law(), 1.65, start(ring_last=2.804e9, vctrl_look=1.641)) == pytest.approx(1.639)
-    # VZ then rises by 10 mV, 2 MHz more through 200 MHz/V
-    assert characterise.start_control(law(), 1.65, start(vz_look=1.61)) == pytest.approx(1.645)
-
-
-def start_table(vctrl_rise=0.0):
+def start_table():
     time = np.arange(0.0, 70e-9, 2e-12)
     slow = time >= (characterise.SETTLED + characterise.LOOK) / 2
     frequency = np.where(slow, 2.79e9, 2.8e9)
     phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
     ring = np.sin(2 * np.pi * phase)
-    return {"time": time, "v(xpll.ringp)": 1.5 + ring / 4, "v(xpll.ringn)": 1.5 - ring / 4,
-            "v(xpll.vctrl)": 1.64 + vctrl_rise * time / 70e-9, "v(xpll.vz)": np.full(time.size, 1.6)}
+    return {"time": time, "v(xpll.ringp)": 1.5 + ring / 4, "v(xpll.ringn)": 1.5 - ring / 4}
 
 
-def test_read_start_reads_the_ring_in_each_half_and_the_nodes_at_look():
-    found = characterise.read_start(start_table(vctrl_rise=0.007))
+def test_read_start_reads_the_ring_in_each_half():
+    found = characterise.read_start(start_table())
     assert (found.ring_first, found.ring_last) == pytest.approx((2.8e9, 2.79e9), rel=1e-4)
-    middle = (characterise.SETTLED + 3 * characterise.LOOK) / 4
-    assert found.vctrl_last == pytest.approx(1.64 + 0.007 * middle / 70e-9)
-    assert found.vctrl_look == pytest.approx(1.64 + 0.007 * characterise.LOOK / 70e-9)
-    assert (found.vz_last, found.vz_look) == pytest.approx((1.6, 1.6))
+    # 28 periods of the slower half are 35.8 ps longer than REF's, 35.8 ps more than the first half's
+    assert found.ramp() == pytest.approx((35.84e-12, 35.84e-12), rel=1e-2)
 
 
-@pytest.mark.parametrize("name", ["v(xpll.ringn)", "v(xpll.vctrl)", "time"])
+@pytest.mark.parametrize("name", ["v(xpll.ringn)", "v(xpll.ringp)", "time"])
 def test_read_start_refuses_a_missing_column(name):
     table = start_table()
     del table[name]
