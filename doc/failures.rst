@@ -794,6 +794,8 @@ rest with a time constant of about 15 ns. FB's spacing goes from 9938.9 ps to
 at 54 to 68 ns was 3.8 MHz above that rest. The bench keeps the ring search's
 VCTRL, and prints the ring's phase ramp and its drift before the release
 (``release_ramp_ps`` and ``release_drift_ps``). A start read from the ring
-needs VPL and VBT at rest first, either from a probe of about 150 ns or with
-their rest carried into the run proper as an initial condition; neither has
-been run.
+needs VPL and VBT at rest first. A copy of the probe with their rest at ff
+(2.4015 V and 1.4917 V) as initial conditions failed its first time point,
+with the time step too small in the bias reference's npn (``xbias.xq20``), so
+the next attempt is a probe of about 150 ns, at about 1100 CPU-s at ff. It has
+not been run.
