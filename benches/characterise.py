@@ -291,7 +291,20 @@ def find_operating_point(corner, target=TARGET_HZ):
 # ----------------------------------------------------------------------------
 
 ENABLE_EDGE = 100e-12
-LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)"]
+START_COLUMNS = ["v(xpll.ringp)", "v(xpll.ringn)"]
+LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "i(vcc)", "i(vdd)", *START_COLUMNS]
+
+
+@dataclass
+class Start:
+    ring_first: float       # ring frequency over SETTLED to the middle of the window
+    ring_last: float        # and over the middle to LOOK
+
+    def ramp(self):
+        """FB's phase gain on REF a cycle over the last half, and its change from the first."""
+        period = 1 / REFERENCE_HZ
+        last = measure.phase_ramp(self.ring_last, RATIO, period)
+        return last, last - measure.phase_ramp(self.ring_first, RATIO, period)
 
 
 @dataclass
@@ -320,7 +333,15 @@ def vector(values):
     return "[ " + " ".join(repr(float(value)) for value in values) + " ]"
 
 
-def transistor_run(corner, band, vctrl, vmid, kvco, bias):
+def read_start(table):
+    """The ring between SETTLED and LOOK of a loop table, with ENABLE low."""
+    if missing := [name for name in ("time", *START_COLUMNS) if name not in table]:
+        raise MeasureError(f"the loop table has no column {', '.join(missing)}")
+    ring = table["v(xpll.ringp)"] - table["v(xpll.ringn)"]
+    return Start(*measure.ring_halves(table["time"], ring, SETTLED, LOOK))
+
+
+def transistor_run(corner, band, vctrl, vz, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
     The run holds ENABLE low and pauses before the release. The edges seen by
@@ -328,7 +349,7 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     rises just after the second pause.
     """
     period = 1 / REFERENCE_HZ
-    parameters = loop_parameters(corner, band, vctrl, vmid, bias, LOOK + (LOOP_CYCLES + 3) * period)
+    parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) * period)
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
         session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
                       "wrdata loop_probe.txt v(ref) v(fb)"])
@@ -364,6 +385,7 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     waves = measure.read_table(corner.folder / "loop_waves.txt", LOOP_COLUMNS)
     if waves["time"][-1] < t_end - period / 4:
         raise BenchError(f"the loop run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
+    ramp, drift = read_start(waves).ramp()
     reference, feedback = measure.loop_edges(waves, corner.vdd)
     if reference.size < LOOP_CYCLES:
         raise BenchError(f"{reference.size} reference edges after the release, {LOOP_CYCLES} expected")
@@ -375,6 +397,10 @@ def transistor_run(corner, band, vctrl, vmid, kvco, bias):
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
     figures = [f"cycles = {LOOP_CYCLES}",
+               f"transistor_vctrl_v = {vctrl:.4f}",
+               f"transistor_vz_v = {vz:.4f}",
+               f"release_ramp_ps = {ramp * 1e12:.2f}",
+               f"release_drift_ps = {drift * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
                f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
                f"count_error = {count}",
@@ -582,10 +608,10 @@ def model_run(corner, law, fitted, settling, transistor):
 # ----------------------------------------------------------------------------
 
 def run_loop(corner):
-    """Transistor run beside the settling run, then the model's step against both.
+    """Transistor run beside the settling run and the block fits, then the model's step against both.
 
-    Two ngspice processes run at once: the transistor run and then the block
-    fits in one, the ring law and the settling run in the other.
+    Three ngspice processes run at once: the transistor run in one, the ring
+    law and the settling run in another, and the block fits in the third.
     """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
@@ -594,19 +620,18 @@ def run_loop(corner):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     f_band = TARGET_HZ - kvco * (vctrl - vmid)
 
-    def transistor_chain():
-        return transistor_run(corner, band, vctrl, vmid, kvco, bias), block_fits(corner)
-
     def settling_chain():
         law, cpu = ring_law(corner, band, vmid, f_band)
         return law, cpu, settling_run(corner, law, law.vmid + (TARGET_HZ - f_band) / law.kvco)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        first, second = pool.submit(transistor_chain), pool.submit(settling_chain)
-        transistor, fitted = first.result()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        chains = (pool.submit(transistor_run, corner, band, vctrl, vmid, kvco, bias), pool.submit(settling_chain),
+                  pool.submit(block_fits, corner))
+        transistor = chains[0].result()
         for line in transistor.figures:
             print(line, flush=True)
-        law, law_cpu, settling = second.result()
+        law, law_cpu, settling = chains[1].result()
+        fitted = chains[2].result()
 
     print(f"kz_mhz_per_v = {law.kz / 1e6:.1f}")
     print(f"kvco_fit_mhz_per_v = {law.kvco / 1e6:.1f}")

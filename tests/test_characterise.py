@@ -4,6 +4,7 @@
 
 import sys
 
+import numpy as np
 import pytest
 
 import characterise
@@ -230,3 +231,48 @@ def test_run_counted_gives_the_child_its_own_cpu_time(tmp_path):
 def test_run_counted_returns_the_exit_code_and_the_error_output(tmp_path):
     code, output, _ = characterise.run_counted([sys.executable, "-c", "import sys; sys.exit('broken deck')"], tmp_path)
     assert code == 1 and "broken deck" in output
+
+
+# ----------------------------------------------------------------------------
+# Start of the transistor run
+# ----------------------------------------------------------------------------
+
+def start(ring_first=2.8e9, ring_last=2.8e9):
+    return characterise.Start(ring_first, ring_last)
+
+
+def test_start_ramp_reads_the_last_half_and_its_drift():
+    # 28 periods of a ring 0.1 % slow are 10 ps longer than REF's
+    assert start(2.8e9 / 1.0005, 2.8e9 / 1.001).ramp() == pytest.approx((10e-12, 5e-12))
+    assert start(2.8e9 / 1.001, 2.8e9 / 1.0005).ramp() == pytest.approx((5e-12, -5e-12))
+
+
+def start_table():
+    time = np.arange(0.0, 70e-9, 2e-12)
+    slow = time >= (characterise.SETTLED + characterise.LOOK) / 2
+    frequency = np.where(slow, 2.79e9, 2.8e9)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    ring = np.sin(2 * np.pi * phase)
+    return {"time": time, "v(xpll.ringp)": 1.5 + ring / 4, "v(xpll.ringn)": 1.5 - ring / 4}
+
+
+def test_read_start_reads_the_ring_in_each_half():
+    found = characterise.read_start(start_table())
+    assert (found.ring_first, found.ring_last) == pytest.approx((2.8e9, 2.79e9), rel=1e-4)
+    # 28 periods of the slower half are 35.8 ps longer than REF's, 35.8 ps more than the first half's
+    assert found.ramp() == pytest.approx((35.84e-12, 35.84e-12), rel=1e-2)
+
+
+@pytest.mark.parametrize("name", ["v(xpll.ringn)", "v(xpll.ringp)", "time"])
+def test_read_start_refuses_a_missing_column(name):
+    table = start_table()
+    del table[name]
+    with pytest.raises(MeasureError):
+        characterise.read_start(table)
+
+
+def test_read_start_refuses_a_stopped_ring():
+    table = start_table()
+    table["v(xpll.ringp)"] = table["v(xpll.ringn)"] + 0.1
+    with pytest.raises(MeasureError):
+        characterise.read_start(table)
