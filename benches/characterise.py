@@ -341,6 +341,31 @@ def read_start(table):
     return Start(*measure.ring_halves(table["time"], ring, SETTLED, LOOK))
 
 
+def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cycles):
+    """Place REF at ref_delay, raise ENABLE at t_enable and run to t_end; ends the session.
+
+    Returns the run's table, its REF edges after the release and every FB
+    edge, and the session's CPU seconds.
+    """
+    if not t_enable + ENABLE_EDGE < ref_delay:
+        raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
+    session.send(["delete all",
+                  f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
+                  f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
+                  f"stop when time = {t_end!r}",
+                  "resume",
+                  f"wrdata {waves_name} " + " ".join(columns)])
+    cpu = session.close()
+
+    waves = measure.read_table(corner.folder / waves_name, columns)
+    if waves["time"][-1] < t_end - 1 / REFERENCE_HZ / 4:
+        raise BenchError(f"{waves_name} ends at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
+    reference, feedback = measure.loop_edges(waves, corner.vdd)
+    if reference.size < cycles:
+        raise BenchError(f"{reference.size} reference edges after the release in {waves_name}, {cycles} expected")
+    return waves, reference, feedback, cpu
+
+
 def transistor_run(corner, band, vctrl, vz, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
@@ -368,27 +393,11 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
         clock = measure.crossings(probe["time"], probe["v(xpll.xdiv.clock)"], corner.vdd / 2)
         feedback = measure.crossings(probe["time"], probe["v(fb)"], corner.vdd / 2)
         compared = measure.feedback_edge_from_clock(clock, feedback, rough)
-        ref_delay = compared - PHASE_STEP - driver
-        t_enable = pause + ENABLE_EDGE
         t_end = compared + LOOP_CYCLES * period + period / 2
-        if not t_enable + ENABLE_EDGE < ref_delay:
-            raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
+        waves, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, pause + ENABLE_EDGE,
+                                                  t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES)
 
-        session.send(["delete all",
-                      f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
-                      f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
-                      f"stop when time = {t_end!r}",
-                      "resume",
-                      "wrdata loop_waves.txt " + " ".join(LOOP_COLUMNS)])
-        cpu = session.close()
-
-    waves = measure.read_table(corner.folder / "loop_waves.txt", LOOP_COLUMNS)
-    if waves["time"][-1] < t_end - period / 4:
-        raise BenchError(f"the loop run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
     ramp, drift = read_start(waves).ramp()
-    reference, feedback = measure.loop_edges(waves, corner.vdd)
-    if reference.size < LOOP_CYCLES:
-        raise BenchError(f"{reference.size} reference edges after the release, {LOOP_CYCLES} expected")
     offsets = measure.edge_offsets(reference, feedback)
     start, stop = reference[-LAST_CYCLES] - period / 2, reference[-1] + period / 2
     count = measure.count_error(reference, feedback, start, stop)
@@ -505,25 +514,10 @@ def settling_run(corner, law, vctrl):
         _, reference, feedback = settling_probe(session, corner)
         driver = measure.driver_delay(reference, PROBE_DELAY, period)
         compared = measure.next_feedback_edge(feedback, SETTLING_FROM, SETTLING_LOOK + 1e-9, period)
-        ref_delay = compared - PHASE_STEP - driver
-        t_enable = SETTLING_LOOK + ENABLE_EDGE
         t_end = compared + SETTLING_CYCLES * period + period / 2
-        if not t_enable + ENABLE_EDGE < ref_delay:
-            raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
-        session.send(["delete all",
-                      f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
-                      f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
-                      f"stop when time = {t_end!r}",
-                      "resume",
-                      "wrdata settling_waves.txt " + " ".join(SETTLING_COLUMNS)])
-        cpu = session.close()
+        _, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, SETTLING_LOOK + ENABLE_EDGE,
+                                              t_end, "settling_waves.txt", SETTLING_COLUMNS, SETTLING_CYCLES)
 
-    waves = measure.read_table(corner.folder / "settling_waves.txt", SETTLING_COLUMNS)
-    if waves["time"][-1] < t_end - period / 4:
-        raise BenchError(f"the settling run ended at {waves['time'][-1] * 1e9:.1f} ns, {t_end * 1e9:.1f} ns expected")
-    reference, feedback = measure.loop_edges(waves, corner.vdd)
-    if reference.size < SETTLING_CYCLES:
-        raise BenchError(f"{reference.size} reference edges after the release, {SETTLING_CYCLES} expected")
     reference = reference[:SETTLING_CYCLES]
     offsets = measure.edge_offsets(reference, feedback)
     figures = [f"settling_cycles = {SETTLING_CYCLES}",

@@ -276,3 +276,34 @@ def test_read_start_refuses_a_stopped_ring():
     table["v(xpll.ringp)"] = table["v(xpll.ringn)"] + 0.1
     with pytest.raises(MeasureError):
         characterise.read_start(table)
+
+
+class WrittenRun:
+    """Stands in for a Session: each exchange writes the given table."""
+
+    def __init__(self, path, text):
+        self.path, self.text, self.sent = path, text, []
+
+    def send(self, commands):
+        self.sent += commands
+        self.path.write_text(self.text)
+
+    def close(self):
+        return 7.0
+
+
+def short_corner(tmp_path):
+    return characterise.Corner("tt", 1.2, 3.3, None, None, tmp_path)
+
+
+def test_release_refuses_a_reference_edge_before_enable(tmp_path):
+    with pytest.raises(BenchError, match="before the release"):
+        characterise.release(None, short_corner(tmp_path), 1e-9, 1e-9, 50e-9, "w.txt", ["v(ref)", "v(fb)", "v(enable)"], 1)
+
+
+def test_release_refuses_a_run_that_stopped_early(tmp_path):
+    table = "time v(ref) v(fb) v(enable)\n0 0 0 0\n20e-9 1.2 1.2 1.2\n"
+    session = WrittenRun(tmp_path / "w.txt", table)
+    with pytest.raises(BenchError, match="ends at 20.0 ns"):
+        characterise.release(session, short_corner(tmp_path), 5e-9, 1e-9, 50e-9, "w.txt", ["v(ref)", "v(fb)", "v(enable)"], 1)
+    assert "stop when time = 5e-08" in session.sent
