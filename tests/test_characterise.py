@@ -307,3 +307,28 @@ def test_release_refuses_a_run_that_stopped_early(tmp_path):
     with pytest.raises(BenchError, match="ends at 20.0 ns"):
         characterise.release(session, short_corner(tmp_path), 5e-9, 1e-9, 50e-9, "w.txt", ["v(ref)", "v(fb)", "v(enable)"], 1)
     assert "stop when time = 5e-08" in session.sent
+
+
+RELEASE_DECK = """* release
+.param vdd=1.2
+vref ref 0 pulse(0 {vdd} 1 80p 80p 4.92n 10n)
+venable enable 0 pwl(0 0 1 0)
+vfb fb 0 pulse(0 {vdd} 3.2n 80p 80p 4.92n 10n)
+rref ref 0 1k
+renable enable 0 1k
+rfb fb 0 1k
+.tran 10p 60n 0 10p
+"""
+
+
+def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
+    corner = rc_corner(tmp_path)
+    (tmp_path / "release.sp").write_text(RELEASE_DECK)
+    columns = ["v(ref)", "v(fb)", "v(enable)"]
+    with characterise.Session(corner, "release", tmp_path / "release.sp", {}, includes=()) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", "stop when time = 0.5n", "run"])
+        waves, reference, feedback, cpu = characterise.release(session, corner, 3e-9, 1e-9, 45e-9, "w.txt", columns, 4)
+    assert reference[0] == pytest.approx(3.04e-9, abs=2e-12)
+    assert np.diff(reference) == pytest.approx([10e-9] * (reference.size - 1), abs=2e-12)
+    assert characterise.measure.edge_offsets(reference, feedback) * 1e12 == pytest.approx([200] * reference.size, abs=1)
+    assert cpu > 0
