@@ -154,7 +154,10 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic).
+(schematic). The tuning range and overlap come from the whole CI run of this
+revision and the power from ``signoff sim`` runs of the same circuit. The
+other rows were read before the ring bias took its band cascodes and VZ
+feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
 
 .. list-table::
    :header-rows: 1
@@ -164,17 +167,17 @@ output buffer into 150 fF per side. The following table gives bench ``vco``
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.479
-     - 1.274
-     - 1.760
+     - 1.474
+     - 1.268
+     - 1.754
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.131
-     - 3.458
-     - 5.122
+     - 4.125
+     - 3.447
+     - 5.114
    * - Smallest overlap of adjacent bands (%)
-     - 12.5
-     - 9.6
-     - 14.9
+     - 12.6
+     - 9.7
+     - 15.1
    * - Band and VCTRL for 2.8 GHz
      - 7, 1.506 V
      - 11, 1.53 V
@@ -184,9 +187,9 @@ output buffer into 150 fF per side. The following table gives bench ``vco``
      - 299
      - 614
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 9.9
-     - 8.8
-     - 11.6
+     - 10.5
+     - 9.2
+     - 12.4
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
      - 0.62
@@ -529,8 +532,10 @@ over the last ten cycles of the settling run, and the settling figure is the
 change of that error from the ten cycles before. The agreement is the larger
 of the model's largest difference from the settling run over 200 cycles and
 from the transistor run over its ten cycles, as a share of the step. The
-following table gives the runs of ``signoff sim`` at each corner, made one
-beside the other with other work on the machine (schematic and model).
+transistor run also prints the ring's phase ramp against REF just before the
+release and how much that ramp changed over the last two windows before it,
+in ps a cycle. The following table gives the whole CI run of this revision
+(schematic and model).
 
 .. list-table::
    :header-rows: 1
@@ -546,25 +551,30 @@ beside the other with other work on the machine (schematic and model).
      - 2
      -
    * - Kvco and VZ gain of that band (MHz/V)
-     - 424
-     - 306
-     - 658
+     - 425
+     - 307
+     - 659
      -
    * - Replica pole of that band (ns)
-     - 1.63
-     - 4.08
-     - 1.22
+     - 0.37
+     - 0.79
+     - 0.38
      -
    * - Lock error, settling run (ps)
-     - 0.89
-     - 1.02
-     - 1.21
+     - 1.09
+     - 0.73
+     - 1.19
      - 60
    * - Change of the lock error from the ten cycles before (ps)
-     - 0.28
-     - 0.07
-     - 0.09
+     - 0.00
+     - 0.00
+     - 0.02
      - 2 (project)
+   * - Ring's phase ramp before the release, and its change (ps a cycle)
+     - -11.7, 22.9
+     - -16.6, 12.3
+     - -9.6, 25.7
+     -
    * - Feedback count error, transistor run
      - 0
      - 0
@@ -576,53 +586,58 @@ beside the other with other work on the machine (schematic and model).
      - 1
      - 1
    * - Power from VCC and VDD, transistor run (mW)
-     - 24.85
-     - 22.57
-     - 28.13
+     - 25.48
+     - 23.05
+     - 28.96
      - 45 at tt
    * - Model against the settling run (%)
-     - 9.58
-     - 5.37
+     - 9.10
+     - 4.97
      - 8.70
      -
    * - Model against the transistor run (%)
-     - 18.21
-     - 14.31
-     - 20.93
+     - 21.08
+     - 11.13
+     - 23.24
      -
    * - Agreement, the larger of the two (%)
-     - 18.21
-     - 14.31
-     - 20.93
+     - 21.08
+     - 11.13
+     - 23.24
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 55.7
-     - 49.3
-     - 71.8
+     - 47.0
+     - 41.0
+     - 60.9
      -
    * - CPU of the settling run per reference cycle (s)
-     - 7.23
-     - 6.98
-     - 7.20
+     - 6.05
+     - 5.94
+     - 6.18
      -
    * - CPU of the whole bench (minutes)
-     - 54.2
-     - 53.4
-     - 57.2
+     - 44.1
+     - 42.7
+     - 49.9
      -
 
 The model follows the settling run within 10 % of the step at every corner.
-The transistor run departs from both over its ten cycles, more slowly at tt and
-ff and faster at ss, by 25 to 35 ps after ten cycles, because its VCTRL has
-moved 2 to 5 mV from the ring search's locked value by the release (Design
-failures, note 13.7). The agreement at ff misses the specification's 20 % by
-0.9 % of the step, and row ``agreement`` stands in ``signoff/pending``.
+The transistor run departs from both over its ten cycles, by 25 to 50 ps after
+ten cycles, because the ring has not come to rest when the step is applied:
+its phase ramp against REF still changes by 12 to 26 ps a cycle between the
+last two windows before the release, as the ring and its bias settle after the
+power-up (Design failures, notes 13.7 and 13.8). A start corrected from the
+ring read before it had rested gave 42 % at ff. The agreement misses the
+specification's 20 % at tt and ff, and row ``agreement`` stands in
+``signoff/pending`` with two recorded attempts. The next one holds ENABLE low
+until the ring bias rests and corrects VCTRL from the settled ring, about
+eight more CPU-minutes a corner.
 
 .. figure:: plots/lock_tt.png
 
    FB - REF after the 200 ps step in the three runs of bench ``loop`` at tt:
    the settling run and the transistor run (schematic) and the model fitted at
-   tt, from ``signoff sim`` of bench ``loop`` at tt.
+   tt, from the whole CI run of this revision.
 
 .. figure:: plots/deadzone_tt.png
 
@@ -770,7 +785,7 @@ the band where it locks at that corner.
 ---------------------
 
 The following table gives the fitted parameters at 2.8 GHz (N = 28), from
-``signoff sim`` runs of bench ``model`` at each corner (model fitted to the
+bench ``model`` in the whole CI run of this revision (model fitted to the
 schematic).
 
 .. list-table::
@@ -781,29 +796,29 @@ schematic).
      - ss
      - ff
    * - Band, VCTRL for 2.8 GHz (V)
-     - 6, 1.658
-     - 11, 1.329
-     - 2, 1.717
+     - 6, 1.675
+     - 11, 1.359
+     - 2, 1.728
    * - VCTRL and VZ gain (MHz/V)
-     - 424
-     - 306
-     - 658
+     - 425
+     - 307
+     - 659
    * - Main and aux pump current (uA)
-     - 50.0
-     - 60.4
-     - 44.6
+     - 49.8
+     - 60.2
+     - 44.5
    * - Detector gain near lock, t_d (ps)
-     - 2.33, 101
-     - 2.44, 140
+     - 2.31, 101
+     - 2.45, 140
      - 2.33, 72
    * - REF to UP delay (ns)
      - 0.64
      - 0.89
      - 0.46
    * - Replica time constant, slowest band fitted (ns)
-     - 1.79
-     - 4.58
-     - 1.33
+     - 0.39
+     - 0.89
+     - 0.50
    * - C1 (pF), C2 (pF), Rz (kOhm)
      - 40.0, 0.756, 10.0
      - 44.0, 0.832, 11.2
@@ -823,19 +838,19 @@ The following table gives the closed-loop bandwidth and peaking for each ratio
      - ss
      - ff
    * - N = 24 (3, 7, 0): bandwidth (MHz), peaking (dB)
-     - 4.17, 0.83
-     - 4.28, 0.76
-     - 5.45, 0.81
+     - 4.05, 0.82
+     - 3.97, 0.72
+     - 5.38, 0.80
    * - N = 28 (6, 11, 2)
-     - 3.94, 0.86
-     - 4.38, 0.75
-     - 4.92, 0.87
+     - 3.84, 0.86
+     - 4.06, 0.71
+     - 4.86, 0.86
    * - N = 32 (9, 14, 4)
-     - 3.82, 0.88
-     - 4.26, 0.76
-     - 4.46, 0.93
+     - 3.72, 0.88
+     - 3.96, 0.73
+     - 4.41, 0.92
 
-The phase margin is 68 to 72 degrees, and the VZ pole sits 5.9 to 8.0 times
+The phase margin is 72 to 73 degrees, and the VZ pole sits 5.8 to 8.0 times
 above the crossover. Icp Kvco at N = 28 is 21.2 uA GHz/V at tt, 18.5 at ss and
 29.3 at ff, -13 % to +38 % of typical, and Kvco/N follows f/N, so the spread of
 the bandwidth over ratios is small.
@@ -844,9 +859,8 @@ the bandwidth over ratios is small.
 --------------
 
 The following table gives the runs of the behavioural loop with the fitted
-parameters of each corner (model). They were made with the parameter files
-saved by the bench ``model`` runs of 7.1, by the same functions that bench
-``model`` calls.
+parameters of each corner (model), from bench ``model`` in the whole CI run of
+this revision.
 
 .. list-table::
    :header-rows: 1
@@ -857,14 +871,14 @@ saved by the bench ``model`` runs of 7.1, by the same functions that bench
      - ff
      - Limit
    * - Net charge against phase error, largest miss of the transistor sweep (%)
-     - 5.67
-     - 5.38
-     - 5.62
+     - 5.99
+     - 5.87
+     - 5.37
      - 10
    * - Response to a 20 ps step against the linear transfer, largest miss (%)
-     - 1.55
-     - 7.44
-     - 6.64
+     - 1.74
+     - 6.62
+     - 6.63
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
@@ -889,18 +903,16 @@ saved by the bench ``model`` runs of 7.1, by the same functions that bench
    * - Relock from 2.4 to 3.2 GHz, band search included (us)
      - 6.48
      - 6.48
-     - 6.40
+     - 6.48
      - 10
 
 The relock time is set by the logic rather than by the loop. The band search
 takes four steps of about 91 reference cycles (3.6 us), and LOCKED follows
 once four consecutive windows of 64 cycles sum to 4W +-1. The relock figure is
 the later of LOCKED and the time from which the phase error stays within
-30 ps. The bench's fits cost about 24 CPU-minutes a corner and the model runs
-about 5 more. The ring fits go on beside the pump and detector fits, and the
-five model runs beside each other, so bench ``model`` at tt took 17.6 minutes
-of wall time for 29.5 CPU-minutes, with a load of about nine on the machine's
-eight cores.
+30 ps. The bench's fits cost 18 to 21 CPU-minutes a corner and the model runs
+about 5 more, 23 to 26 CPU-minutes in all in the CI run. The ring fits go on
+beside the pump and detector fits, and the five model runs beside each other.
 
 7.4 Model against transistors
 -----------------------------

@@ -32,17 +32,17 @@ and parts of the specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 200 cycles after a 200 ps step, 2.8 GHz (ps) | 0.89 | 1.02 | 1.21 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
-| Change of that error from the ten cycles before (ps) | 0.28 | 0.07 | 0.09 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
+| Lock error over the last ten of 200 cycles after a 200 ps step, 2.8 GHz (ps) | 1.09 | 0.73 | 1.19 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
+| Change of that error from the ten cycles before (ps) | 0.00 | 0.00 | 0.02 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
 | Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic |
-| Power from both supplies in lock at 2.8 GHz (mW) | 24.9 | 22.6 | 28.1 | 45 at tt | bench loop, transistor run | schematic |
-| Model against the transistor runs, largest difference (% of the step) | 18.2 | 14.3 | 20.9 | 20 | bench loop, model run | model |
-| Lowest frequency, band 0 at 0.8 V (GHz) | 1.48 | 1.27 | 1.76 | at most 2.4 | bench vco | schematic |
-| Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.13 | 3.46 | 5.12 | at least 3.2 | bench vco | schematic |
-| Smallest overlap of adjacent bands (%) | 12.5 | 9.6 | 15.0 | at least 3 | bench vco | schematic |
-| Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.17, 3.95, 3.82 | 4.28, 4.38, 4.26 | 5.45, 4.92, 4.45 | 3 to 7 | bench model | model |
-| Peaking, largest over the three ratios (dB) | 0.88 | 0.76 | 0.93 | 1.5 | bench model | model |
-| Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.40 | 10 | bench model | model |
+| Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic |
+| Model against the transistor runs, largest difference (% of the step) | 21.1 | 11.1 | 23.2 | 20 | bench loop, model run | model |
+| Lowest frequency, band 0 at 0.8 V (GHz) | 1.47 | 1.27 | 1.75 | at most 2.4 | bench vco | schematic |
+| Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.12 | 3.45 | 5.11 | at least 3.2 | bench vco | schematic |
+| Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
+| Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.05, 3.84, 3.72 | 3.97, 4.06, 3.96 | 5.38, 4.86, 4.41 | 3 to 7 | bench model | model |
+| Peaking, largest over the three ratios (dB) | 0.88 | 0.73 | 0.92 | 1.5 | bench model | model |
+| Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.48 | 10 | bench model | model |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
