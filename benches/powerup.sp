@@ -67,8 +67,7 @@ set noaskquit
 * ----------------------------------------------------------------------------
 
 * Every run starts at zero supplies and holds 2 us after its last ramp.
-* The largest step is a thousandth of a ramp. At a five-hundredth the 100 us
-* ramp with VDD first stopped in Q20 with a time step too small.
+* The largest step is a two-thousandth of a ramp.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = $length * ($order eq 1)
@@ -78,7 +77,7 @@ foreach length 1e-6 1e-4
     alterparam vdd_start = $&lag_vdd
     reset
     let tstop = 2 * $length + 2e-6
-    let tmax = $length / 1000
+    let tmax = $length / 2000
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax
