@@ -874,4 +874,8 @@ The power-up deck took its largest step as a two-thousandth of a ramp. At a
 five-hundredth, the 100 us ramp with VDD first stopped at 119.7 us with a time
 step too small in the bias reference's npn13G2v diode (Q20 of vco_bias), as in
 note 7.5. At a thousandth all six cases ran at tt, ss and ff and gave the same
-emitter voltage as before to six digits, so the deck now uses a thousandth.
+emitter voltage as before to six digits with the ring bias of that time. With
+the band cascodes and VZ feed-forward of notes 12.6 to 12.8, the whole CI run
+at a thousandth stopped at ff in the 100 us ramp at 119.4 us with a time step
+too small in Q90 of vco_bias, so the deck is back at a two-thousandth, at which
+the new bias ran at every corner.

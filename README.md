@@ -66,8 +66,8 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 200-cycle settling run, and the fitted model on the same step; about 40 minutes of wall time and 55 CPU-minutes beside other runs |
-| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 18 minutes of wall time and 30 CPU-minutes) |
+| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 200-cycle settling run, and the fitted model on the same step; about 40 minutes of wall time and 45 to 50 CPU-minutes beside other runs |
+| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 18 minutes of wall time and 25 CPU-minutes) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
