@@ -929,7 +929,7 @@ model (Design failures, note 13.7).
 
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. Not met: the agreement
-of the model with the ten-cycle transistor run at ff. Not built: the detector
+of the model with the ten-cycle transistor run at tt and ff. Not built: the detector
 bench with its spurs and static phase error, the drawn PFD and its
 supply-noise bench, the jitter estimate, the logic's OpenROAD flow, the drift
 bench, the runs at the crossings of the specification's ranges, the second

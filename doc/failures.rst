@@ -847,6 +847,13 @@ with the time step too small in the bias reference's npn (``xbias.xq20``), so
 the next attempt is a probe of about 150 ns, at about 1100 CPU-s at ff. It has
 not been run.
 
+With the band cascodes and VZ feed-forward of notes 12.6 to 12.8 the whole CI
+run gave 21.08 % at tt, 11.13 % at ss and 23.24 % at ff against the transistor
+run, and 4.97 to 9.10 % against the settling run. The ring's phase ramp against
+REF still changed by 22.9, 12.3 and 25.7 ps a cycle between the last two
+windows before the release, so the ring had not come to rest with the new bias
+either.
+
 14. Bench cost and faults
 ==================
 
