@@ -957,3 +957,35 @@ lists them.
        IBM and the proportional path doubles
      - ``bandwidth`` (8.4 to 9.2 MHz at tt in a bench ``model`` run on the
        copy, against 7 MHz)
+
+10. Sign-off run time
+=====================
+
+The whole CI run of this revision (``bash .ci/run`` on a fresh clone with an
+empty HOME, nothing else running on the machine's eight cores) spent 54.5
+minutes on the benches, whose spec check ended OPEN, and then ran the
+planted faults, against the 30 minutes that the specification aims at. The
+following table gives the longest parts, read from the run's own figures and
+file times; the benches run eight at a time, and bench ``loop`` and bench
+``model`` each run two or three ngspice processes of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (minutes)
+     - CPU (minutes, tt, ss, ff)
+   * - Bench ``loop``, three corners at once
+     - 42 to 44
+     - 51.2, 49.9, 57.6
+   * - Bench ``model``, three corners at once
+     - 22 to 28
+     - 29.1, 29.7, 29.5
+   * - Planted faults, after every bench (bench ``model`` again on the copy
+       with ``aux_bias_double``, and bench ``logic``)
+     - more than 20
+     -
+
+Bench ``loop`` at ff was the slowest bench. The planted fault on the model
+reruns bench ``model`` at every corner after the benches, so it adds its whole
+length to the run.
