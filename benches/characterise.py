@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -105,11 +106,21 @@ SPENT = threading.local()
 
 
 def run_counted(command, folder):
-    """Run one process to its end; returns (exit code, output, its CPU seconds)."""
-    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = process.stdout.read()
-    code, cpu = reap(process)
-    return code, output, cpu
+    """Run one process to its end; returns (exit code, output then error output, its CPU seconds).
+
+    ngspice writes its notes to the error stream in the middle of lines of the
+    output, so the two streams go to files of their own and are joined after.
+    """
+    with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=errors, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        text = output.read() + errors.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    SPENT.seconds = thread_cpu() + cpu
+    return process.returncode, text, cpu
 
 
 def thread_cpu():

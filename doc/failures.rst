@@ -886,3 +886,16 @@ the band cascodes and VZ feed-forward of notes 12.6 to 12.8, the whole CI run
 at a thousandth stopped at ff in the 100 us ramp at 119.4 us with a time step
 too small in Q90 of vco_bias, so the deck is back at a two-thousandth, at which
 the new bias ran at every corner.
+
+14.3 Error notes inside output lines
+------------------------------------
+
+With the fits and model runs side by side, each run's output and error
+streams were first read as one pipe. In the whole CI run the planted fault's
+bench ``model`` at tt stopped with an unreadable pump line, because ngspice
+wrote "Note: Starting dynamic gmin stepping" to its error stream in the middle
+of an echoed line. The fault was still seen at ss and ff (8.5 and 10.7 MHz at
+N = 28), but the error at tt failed the faults check and the run. Each stream
+now goes to a file of its own and the error stream follows the output, as
+before the runs went side by side. The fix has not been through a whole CI run.
+

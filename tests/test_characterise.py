@@ -332,3 +332,10 @@ def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
     assert np.diff(reference) == pytest.approx([10e-9] * (reference.size - 1), abs=2e-12)
     assert characterise.measure.edge_offsets(reference, feedback) * 1e12 == pytest.approx([200] * reference.size, abs=1)
     assert cpu > 0
+
+
+def test_run_counted_keeps_error_notes_out_of_output_lines(tmp_path):
+    mixed = [sys.executable, "-c", "import sys\nsys.stdout.write('PUMP band=1 ')\nsys.stdout.flush()\n"
+             "sys.stderr.write('Note: gmin stepping\\n')\nsys.stderr.flush()\nprint('aux=2')"]
+    _, output, _ = characterise.run_counted(mixed, tmp_path)
+    assert "PUMP band=1 aux=2\n" in output
