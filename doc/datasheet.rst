@@ -962,9 +962,12 @@ lists them.
 =====================
 
 The whole CI run of this revision (``bash .ci/run`` on a fresh clone with an
-empty HOME, nothing else running on the machine's eight cores) spent 54.5
-minutes on the benches, whose spec check ended OPEN, and then ran the
-planted faults, against the 30 minutes that the specification aims at. The
+empty HOME, nothing else running on the machine's eight cores) took 71
+minutes, against the 30 minutes that the specification aims at: 54.5 minutes
+on the benches, whose spec check ended OPEN, and 15.7 minutes on the planted
+faults. It ended SIGNOFF FAIL, because the fault ``aux_bias_double`` stopped
+with an unreadable line at tt (Design failures, note 14.3), and its fix has
+not been through a whole CI run. The
 following table gives the longest parts, read from the run's own figures and
 file times; the benches run eight at a time, and bench ``loop`` and bench
 ``model`` each run two or three ngspice processes of their own.
@@ -983,7 +986,7 @@ file times; the benches run eight at a time, and bench ``loop`` and bench
      - 29.1, 29.7, 29.5
    * - Planted faults, after every bench (bench ``model`` again on the copy
        with ``aux_bias_double``, and bench ``logic``)
-     - more than 20
+     - 15.7
      -
 
 Bench ``loop`` at ff was the slowest bench. The planted fault on the model
