@@ -113,14 +113,11 @@ def run_counted(command, folder):
     """
     with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
         process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=errors, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        code, cpu = reap(process)
         output.seek(0)
         errors.seek(0)
         text = output.read() + errors.read()
-    cpu = usage.ru_utime + usage.ru_stime
-    SPENT.seconds = thread_cpu() + cpu
-    return process.returncode, text, cpu
+    return code, text, cpu
 
 
 def thread_cpu():
@@ -145,7 +142,8 @@ def reap(process):
     Runs go on in several threads at once, so the CPU of one child is read
     from its own exit status, and summed for the thread that started it.
     """
-    process.stdout.close()
+    if process.stdout is not None:
+        process.stdout.close()
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
