@@ -41,8 +41,16 @@ BIAS_NODES = ("pa", "ptg", "nref", "npt")   # the ring bias reference, a hint fo
 # at PROBE_DELAY) is low, to stop REF and find the FB edge to compare, and
 # PAUSE_LEAD before that edge, to time it from the counter clock.
 PROBE_DELAY = 1e-9
-SETTLED = 40e-9
-LOOK = 68e-9
+# The whole deck's ring creeps to its rest with a time constant of 15 to 25 ns
+# after the operating point, which starts it still. A first run reads the
+# creep over REST_FROM to REST_TO and the run proper starts from the VCTRL
+# that brings the rest to the target, and holds ENABLE low until the creep
+# has fallen below a ps a cycle.
+REST_FROM = 30e-9
+REST_TO = 68e-9
+SETTLED = 100e-9
+LOOK = 128e-9
+REST_SHIFT = 0.05           # V, the most by which the rest may move VCTRL
 PAUSE_LEAD = 2.5e-9
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -160,7 +168,10 @@ class Session:
     """One ngspice process in pipe mode, driven a few commands at a time.
 
     Each exchange ends with an echoed marker, so a reply is complete when the
-    marker comes back, whatever failed before it.
+    marker comes back, whatever failed before it. The error stream goes to a
+    file of its own, as in run_counted, opened for appending so that reading
+    it does not move where ngspice writes; what it gained in each exchange is
+    checked with the reply and logged after it.
     """
 
     MARKER = "END_OF_EXCHANGE"
@@ -169,8 +180,10 @@ class Session:
         self.name = name
         self.log_path = corner.folder / f"{name}.log"
         deck = write_deck(corner, name, body, parameters, includes)
+        self.errors = tempfile.TemporaryFile("a+")
+        self.errors_read = 0
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stdout=subprocess.PIPE, stderr=self.errors, text=True, bufsize=1)
         self.log = []
         self.cpu = None
 
@@ -187,10 +200,17 @@ class Session:
             self.close()
             raise BenchError(f"ngspice ended during {self.name}: see {self.log_path.name}")
         text = "".join(reply)
-        self.log.append(text)
+        notes = self.new_errors()
+        self.log.append(text + notes)
         self.log_path.write_text("".join(self.log))
-        check_log(text, self.name)
+        check_log(text + notes, self.name)
         return text
+
+    def new_errors(self):
+        self.errors.seek(self.errors_read)
+        notes = self.errors.read()
+        self.errors_read = self.errors.tell()
+        return notes
 
     def close(self):
         """End ngspice and return its CPU seconds."""
@@ -202,6 +222,8 @@ class Session:
                 pass
             self.log.append(self.process.stdout.read())
             _, self.cpu = reap(self.process)
+            self.log.append(self.new_errors())
+            self.errors.close()
             self.log_path.write_text("".join(self.log))
         return self.cpu
 
@@ -375,14 +397,41 @@ def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cy
     return waves, reference, feedback, cpu
 
 
+def ring_rest(corner, band, vctrl, vz, bias):
+    """The whole deck's ring rest frequency and creep time constant with ENABLE low, and the run's CPU seconds."""
+    parameters = loop_parameters(corner, band, vctrl, vz, bias, REST_TO + 1e-9)
+    with Session(corner, "loop_rest", "benches/loop.sp", parameters) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {REST_TO!r}", "run",
+                      "wrdata loop_rest.txt " + " ".join(START_COLUMNS)])
+        cpu = session.close()
+    table = measure.read_table(corner.folder / "loop_rest.txt", START_COLUMNS)
+    rest, tau = measure.ring_rest(table["time"], table[START_COLUMNS[0]] - table[START_COLUMNS[1]], REST_FROM, REST_TO)
+    return rest, tau, cpu
+
+
+def rested_control(vctrl, rest_hz, kvco, target=TARGET_HZ):
+    """VCTRL that moves a ring resting at rest_hz with VCTRL at vctrl to the target."""
+    if not (np.isfinite(rest_hz) and rest_hz > 0) or not (np.isfinite(kvco) and kvco != 0):
+        raise MeasureError("no usable rest frequency or VCTRL gain")
+    shift = (target - rest_hz) / kvco
+    if abs(shift) > REST_SHIFT:
+        raise BenchError(f"the whole deck's ring rests at {rest_hz / 1e6:.2f} MHz, {shift * 1e3:.0f} mV of VCTRL "
+                         f"from the ring search's point")
+    return vctrl + shift
+
+
 def transistor_run(corner, band, vctrl, vz, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
-    The run holds ENABLE low and pauses before the release. The edges seen by
-    then place the first REF edge PHASE_STEP ahead of an FB edge, and ENABLE
-    rises just after the second pause.
+    A first run finds where the ring comes to rest with ENABLE low, and the run
+    proper starts from the VCTRL that puts that rest on the target. It holds
+    ENABLE low and pauses before the release. The edges seen by then place the
+    first REF edge PHASE_STEP ahead of an FB edge, and ENABLE rises just after
+    the second pause.
     """
     period = 1 / REFERENCE_HZ
+    rest, tau, rest_cpu = ring_rest(corner, band, vctrl, vz, bias)
+    vctrl = rested_control(vctrl, rest, kvco)
     parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) * period)
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
         session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
@@ -415,6 +464,8 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
     figures = [f"cycles = {LOOP_CYCLES}",
+               f"rest_mhz = {rest / 1e6:.2f}",
+               f"rest_tau_ns = {tau * 1e9:.1f}",
                f"transistor_vctrl_v = {vctrl:.4f}",
                f"transistor_vz_v = {vz:.4f}",
                f"release_ramp_ps = {ramp * 1e12:.2f}",
@@ -424,6 +475,7 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
                f"count_error = {count}",
                f"correction_sign = {sign}",
                f"power_mw = {power * 1e3:.2f}",
+               f"cpu_rest_s = {rest_cpu:.1f}",
                f"cpu_transistor_s = {cpu:.1f}",
                f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
     return LoopRun(band, reference, offsets, figures)
@@ -437,7 +489,7 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
 # model's counter after it, each of its crossings cost about 30 time points of
 # the whole deck, and the run cost twice as much.
 PHASE_DIVIDE = RATIO
-SETTLING_CYCLES = 200
+SETTLING_CYCLES = 150
 # VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
 # which moves the FB period by a few ps a cycle, so the probe runs longer.
 SETTLING_LOOK = 58e-9        # REF low, between the probe's sixth and seventh edges

@@ -165,6 +165,23 @@ def step(size, cycles, rate=0.8):
     return [size * rate ** cycle for cycle in range(cycles)]
 
 
+def test_rested_control_moves_vctrl_by_the_rest_error_either_way():
+    assert characterise.rested_control(1.67, 2.7957e9, 430e6) == pytest.approx(1.68)
+    assert characterise.rested_control(1.67, 2.8043e9, 430e6) == pytest.approx(1.66)
+    assert characterise.rested_control(1.67, 2.7957e9, -430e6) == pytest.approx(1.66)
+
+
+def test_rested_control_refuses_a_far_rest():
+    with pytest.raises(characterise.BenchError, match="rests at 2770.00 MHz"):
+        characterise.rested_control(1.67, 2.77e9, 430e6)
+
+
+@pytest.mark.parametrize("rest_hz, kvco", [(float("nan"), 430e6), (0.0, 430e6), (2.8e9, 0.0), (2.8e9, float("nan"))])
+def test_rested_control_refuses_a_missing_rest_or_gain(rest_hz, kvco):
+    with pytest.raises(MeasureError):
+        characterise.rested_control(1.67, rest_hz, kvco)
+
+
 def test_loop_agreement_takes_the_larger_part_in_either_order():
     settling = step(200e-12, 200)
     transistor = step(200e-12, 10)
@@ -248,7 +265,7 @@ def test_start_ramp_reads_the_last_half_and_its_drift():
 
 
 def start_table():
-    time = np.arange(0.0, 70e-9, 2e-12)
+    time = np.arange(0.0, characterise.LOOK + 2e-9, 2e-12)
     slow = time >= (characterise.SETTLED + characterise.LOOK) / 2
     frequency = np.where(slow, 2.79e9, 2.8e9)
     phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
