@@ -6,11 +6,12 @@
 .param phase=0
 .csparam half={vdd / 2}
 
-* Slight damping and a 1 TOhm node shunt, as in the pump bench. At tt and ss
-* both gmin steppings fail before source stepping finds the operating point,
-* so the deck goes to source stepping at once. Each phase's operating point
-* then takes 11 to 22 s less there, and 7 s more at ff.
-.option method=trap xmu=0.49 rshunt=1e12 noopiter gminsteps=0
+* Slight damping and a 1 TOhm node shunt, as in the pump bench. The
+* operating point skips the first plain iteration, which fails at ss after
+* minutes, and starts with gmin stepping, which finds it in 5 to 11 s at tt,
+* ss and ff, also with the ring bias's aux branch doubled; source stepping
+* alone failed there at tt.
+.option method=trap xmu=0.49 rshunt=1e12 noopiter
 
 * supplies; the bench's own drivers sit on vddb, off the IP's power
 vcc  vcc  0 {vcc}

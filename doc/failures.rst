@@ -897,5 +897,25 @@ wrote "Note: Starting dynamic gmin stepping" to its error stream in the middle
 of an echoed line. The fault was still seen at ss and ff (8.5 and 10.7 MHz at
 N = 28), but the error at tt failed the faults check and the run. Each stream
 now goes to a file of its own and the error stream follows the output, as
-before the runs went side by side. The fix has not been through a whole CI run.
+before the runs went side by side. The next whole CI run read every pump line;
+the ngspice sessions in pipe mode, which still merged the two streams, now
+keep them apart too, and check what the error stream gained after each
+exchange.
+
+14.4 Dead-zone operating point with the aux bias doubled
+--------------------------------------------------------
+
+In the next whole CI run the planted fault ``aux_bias_double`` (M134 and R135
+of the ring bias at m=2) failed the faults check again at tt: the charge
+sweep of bench ``model`` stopped, because the dead-zone deck's operating point
+failed in every phase. The deck went to source stepping at once (note 14.1),
+and with the doubled aux branch source stepping failed, and the transient
+operating point after it stopped with the time step too small in the bias
+reference's npn ``xbias.xq20``. Run by hand on that deck, gmin stepping found
+the point in 11 s, and the plain default order in 32 s. On the unfaulted
+deck with the present ring bias gmin stepping now finds it in 9, 11 and 11 s
+at tt, ss and ff (source stepping alone took 12 to 21 s), while the default
+order's first plain iteration failed at ss and took 219 s. The deck now skips
+only that first iteration; with the fault, gmin stepping finds the point in 5
+to 6 s at tt, ss and ff. The times were taken beside other runs.
 
