@@ -133,8 +133,8 @@ def replica_tau(time, difference, step_at):
 
 
 def fit_ring(corner):
-    """Band table at VMID, and VCTRL and VZ gains with the replica pole in the bands of the ratios."""
-    log, _ = simulate(corner, "fit_bands", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+    """Band table at VMID, VCTRL and VZ gains with the replica pole in the bands of the ratios, and the CPU seconds."""
+    log, cpu = simulate(corner, "fit_bands", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
                       includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=band_control(corner))
     table = read_gain_points(log, range(BANDS), ("table",))
     band_hz = [table[band, "table"] for band in range(BANDS)]
@@ -146,12 +146,23 @@ def fit_ring(corner):
 
     # VZ gets a source of its own. The deck's resistor from VZ to VMID then
     # loads the VMID buffer with at most 10 uA, a few mV, and VMID is not in
-    # the ring's frequency path.
-    deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n" + gain_control(corner, bands))
-    log, _ = simulate(corner, "fit_gains", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
-                      includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
-    points = read_gain_points(log, bands)
-    middle = measured(log, "const.middle")
+    # the ring's frequency path. Each band runs in a process of its own.
+    def gains(band):
+        deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
+                + gain_control(corner, [band]))
+        return simulate(corner, f"fit_gains{band}", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
+
+    with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+        runs = list(pool.map(gains, bands))
+    points = {}
+    for band, (log, _) in zip(bands, runs):
+        points |= read_gain_points(log, [band])
+    middles = [measured(log, "const.middle") for log, _ in runs]
+    if max(middles) - min(middles) > 1e-6:
+        raise MeasureError(f"VMID differs between the gain runs: {', '.join(f'{one:.6f}' for one in middles)} V")
+    middle = middles[0]
+    cpu += sum(spent for _, spent in runs)
 
     kvco, kz, tau = {}, {}, {}
     for band in bands:
@@ -161,7 +172,7 @@ def fit_ring(corner):
         tau[band], moved = replica_tau(waves["time"], waves["vd"], REPLICA_AT)
         if np.sign(moved) != np.sign(kz[band]):
             raise MeasureError(f"band {band}: the VZ step moved the ring against its VZ gain")
-    return band_hz, middle, kvco, kz, tau
+    return band_hz, middle, kvco, kz, tau, cpu
 
 
 def fill_bands(band_hz, measured_gains):
@@ -265,33 +276,58 @@ def read_detector(log):
     return delay, width
 
 
-def fit_detector(corner, c1_f, phases=SWEEP_PS):
+DETECTOR_BLOCK = re.compile(r"(?ms)^\* REF to UP delay.*?(?=^\.endc)")
+
+
+def detector_decks(text, phases, parts):
+    """The dead-zone deck's text split into parts that sweep consecutive runs of the phases.
+
+    Only the last part, which ends at +60 ps, keeps the REF to UP delay and
+    UP width measures of its last run. The deck includes the pump core by a
+    path relative to itself, so each copy drops that line.
+    """
+    text = re.sub(r"(?im)^\.include\s+\S*pump_core\.sp\s*$", "", text)
+    if len(re.findall(r"(?m)^foreach step .*$", text)) != 1:
+        raise BenchError("the dead-zone deck has no single foreach line of phase steps")
+    if len(DETECTOR_BLOCK.findall(text)) != 1:
+        raise BenchError("the dead-zone deck has no single block of REF to UP measures before .endc")
+    groups = [list(group) for group in np.array_split(np.asarray(phases), min(parts, len(phases))) if group.size]
+    decks = []
+    for index, group in enumerate(groups):
+        deck = re.sub(r"(?m)^foreach step .*$", "foreach step " + " ".join(str(int(phase)) for phase in group), text)
+        decks.append((group, deck if index == len(groups) - 1 else DETECTOR_BLOCK.sub("", deck)))
+    return decks
+
+
+def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3):
     """Charge curve from the dead-zone deck, the REF to UP delay, t_d from UP's width at +60 ps, and the CPU seconds.
 
-    The deck includes the pump core by a path relative to itself, so its copy
-    here drops that line and the run includes the pump core. The copy sweeps
-    the given phases in ps, by default 13 of the deck's 25, dense near lock,
-    because each costs about a CPU-minute. The last phase must be +60 ps,
-    where UP's width gives t_d.
+    The copies sweep the given phases in ps, by default 13 of the deck's 25,
+    dense near lock, because each costs about a CPU-minute, in parts that run
+    side by side. The last phase must be +60 ps, where UP's width gives t_d.
     """
     phases = [int(phase) for phase in phases]
     if len(phases) < 5 or phases != sorted(set(phases)) or phases[-1] != 60:
         raise BenchError(f"the detector sweep needs five or more rising phases ending at +60 ps, not {phases}")
-    text = (ROOT / "benches/deadzone.sp").read_text()
-    text = re.sub(r"(?im)^\.include\s+\S*pump_core\.sp\s*$", "", text)
-    text, found = re.subn(r"(?m)^foreach step .*$", "foreach step " + " ".join(map(str, phases)), text)
-    if found != 1:
-        raise BenchError("the dead-zone deck has no single foreach line of phase steps")
-    deck = corner.folder / "deadzone_fit.sp"
-    deck.write_text(text)
-    log, cpu = simulate(corner, "fit_deadzone", deck, {}, includes=("spice/pump_core.sp",))
-    points = measure.read_sweep(log)
-    if [point[0] for point in points] != phases:
-        raise MeasureError(f"{len(points)} points in the charge sweep, {len(phases)} expected")
+    decks = detector_decks((ROOT / "benches/deadzone.sp").read_text(), phases, parts)
+
+    def sweep(index):
+        group, text = decks[index]
+        deck = corner.folder / f"deadzone_fit{index}.sp"
+        deck.write_text(text)
+        log, cpu = simulate(corner, f"fit_deadzone{index}", deck, {}, includes=("spice/pump_core.sp",))
+        points = measure.read_sweep(log)
+        if [point[0] for point in points] != group:
+            raise MeasureError(f"{len(points)} points in part {index} of the charge sweep, {len(group)} expected")
+        return points, log, cpu
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = list(pool.map(sweep, range(len(decks))))
+    points = [point for run in runs for point in run[0]]
     phase = [point[0] * 1e-12 for point in points]
     charge = [point[1] * 1e-15 * c1_f / SWEEP_C1 for point in points]
-    delay, width = read_detector(log)
-    return phase, charge, delay, width - 60e-12, cpu
+    delay, width = read_detector(runs[-1][1])
+    return phase, charge, delay, width - 60e-12, sum(run[2] for run in runs)
 
 
 # ----------------------------------------------------------------------------
@@ -301,16 +337,18 @@ def fit_detector(corner, c1_f, phases=SWEEP_PS):
 def fit(corner):
     """LoopParameters of the corner from its own block runs, and the CPU seconds they took.
 
-    The ring runs go on beside the pump and detector runs, in two threads.
+    The ring runs go on beside the pump and detector runs, in two threads,
+    and each of them runs its bands or phases in processes side by side.
     """
     def ring():
-        return fit_ring(corner), {"ring": thread_cpu()}
+        *ring, spent = fit_ring(corner)
+        return ring, {"ring": spent}
 
     def pumps_and_detector():
         pumps, passives = fit_pumps(corner)
         spent = thread_cpu()
-        detector = fit_detector(corner, passives["c1_f"])[:4]
-        return (pumps, passives, detector), {"pumps": spent, "detector": thread_cpu() - spent}
+        *detector, detector_cpu = fit_detector(corner, passives["c1_f"])
+        return (pumps, passives, detector), {"pumps": spent, "detector": detector_cpu}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_run, detector_run = pool.submit(ring), pool.submit(pumps_and_detector)

@@ -2,6 +2,9 @@
 # test_fits.py   Log reading and fits of the loop model's benches
 # ============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -161,3 +164,26 @@ def test_lock_band_refuses_a_band_without_measured_gains():
 def test_detector_sweep_refuses_short_unordered_or_open_phase_lists(phases):
     with pytest.raises(BenchError):
         fits.fit_detector(None, 20e-12, phases)
+
+
+DEADZONE = (Path(__file__).resolve().parents[1] / "benches/deadzone.sp").read_text()
+
+
+def test_detector_decks_split_the_phases_in_order_and_measure_the_last_part():
+    decks = fits.detector_decks(DEADZONE, fits.SWEEP_PS, 3)
+    assert [group for group, _ in decks] == [[-60, -45, -30, -20, -10], [-5, 0, 5, 10], [20, 30, 45, 60]]
+    for group, text in decks:
+        assert re.findall(r"(?m)^foreach step (.*)$", text) == [" ".join(map(str, group))]
+        assert "pump_core.sp" not in text
+    assert ["DETECTOR" in text for _, text in decks] == [False, False, True]
+
+
+def test_detector_decks_keep_one_deck_for_one_part():
+    (group, text), = fits.detector_decks(DEADZONE, fits.SWEEP_PS, 1)
+    assert group == list(fits.SWEEP_PS) and "DETECTOR" in text
+
+
+@pytest.mark.parametrize("old, new", [("foreach step", "for each step"), ("* REF to UP delay", "* delay")])
+def test_detector_decks_refuse_a_deck_without_its_sweep_or_measures(old, new):
+    with pytest.raises(BenchError):
+        fits.detector_decks(DEADZONE.replace(old, new), fits.SWEEP_PS, 3)
