@@ -35,22 +35,20 @@ WINDOW_TOP = 0.9
 NSEL_OF_RATIO = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 BIAS_NODES = ("pa", "ptg", "nref", "npt")   # the ring bias reference, a hint for the loop's operating point
 
-# FB starts about 34 ns after VDD powers up (tt), and its period still drifts
-# by 10 to 20 ps a cycle while the converter's self-bias recovers. The run
-# therefore pauses twice with ENABLE low: at LOOK, while the probe REF (started
-# at PROBE_DELAY) is low, to stop REF and find the FB edge to compare, and
-# PAUSE_LEAD before that edge, to time it from the counter clock.
+# FB starts about 34 ns after VDD powers up (tt). The ring then creeps to its
+# rest with a time constant of 15 to 25 ns as the ring bias settles, because
+# the operating point starts the ring still, so ENABLE stays low until LOOK,
+# when the creep is below 0.3 MHz. The run pauses twice: at LOOK, while the
+# probe REF (started at PROBE_DELAY) is low, to read the ring, stop REF and
+# find the FB edge to compare, and PAUSE_LEAD before that edge, to time it
+# from the counter clock. After the release REF runs at the ring's frequency
+# over the last half of SETTLED to LOOK divided by the ratio, so the run starts
+# at its own locked point without a second operating point, which failed at
+# tt for a VCTRL moved by 7 mV instead.
 PROBE_DELAY = 1e-9
-# The whole deck's ring creeps to its rest with a time constant of 15 to 25 ns
-# after the operating point, which starts it still. A first run reads the
-# creep over REST_FROM to REST_TO and the run proper starts from the VCTRL
-# that brings the rest to the target, and holds ENABLE low until the creep
-# has fallen below a ps a cycle.
-REST_FROM = 30e-9
-REST_TO = 68e-9
 SETTLED = 100e-9
 LOOK = 128e-9
-REST_SHIFT = 0.05           # V, the most by which the rest may move VCTRL
+REST_SPREAD = 0.005         # the most by which REF may leave REFERENCE_HZ
 PAUSE_LEAD = 2.5e-9
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -331,11 +329,17 @@ class Start:
     ring_first: float       # ring frequency over SETTLED to the middle of the window
     ring_last: float        # and over the middle to LOOK
 
-    def ramp(self):
-        """FB's phase gain on REF a cycle over the last half, and its change from the first."""
-        period = 1 / REFERENCE_HZ
-        last = measure.phase_ramp(self.ring_last, RATIO, period)
-        return last, last - measure.phase_ramp(self.ring_first, RATIO, period)
+    def reference_period(self):
+        """REF's period that the ring over the last half locks to, refused beyond REST_SPREAD of REFERENCE_HZ."""
+        period = RATIO / self.ring_last
+        if not abs(period * REFERENCE_HZ - 1) <= REST_SPREAD:
+            raise BenchError(f"the ring rests at {self.ring_last / 1e6:.2f} MHz, more than {100 * REST_SPREAD:g} % "
+                             f"from {RATIO} times REF")
+        return period
+
+    def drift(self):
+        """FB's phase gain a cycle on REF at reference_period over the first half; zero at rest."""
+        return measure.phase_ramp(self.ring_first, RATIO, self.reference_period())
 
 
 @dataclass
@@ -346,8 +350,7 @@ class LoopRun:
     figures: list           # printed lines
 
 
-def reference_pulse(corner, delay):
-    period = 1 / REFERENCE_HZ
+def reference_pulse(corner, delay, period=1 / REFERENCE_HZ):
     return [0.0, corner.vdd, delay, REFERENCE_EDGE, REFERENCE_EDGE, period / 2 - REFERENCE_EDGE, period]
 
 
@@ -372,8 +375,8 @@ def read_start(table):
     return Start(*measure.ring_halves(table["time"], ring, SETTLED, LOOK))
 
 
-def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cycles):
-    """Place REF at ref_delay, raise ENABLE at t_enable and run to t_end; ends the session.
+def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cycles, period=1 / REFERENCE_HZ):
+    """Place REF at ref_delay with the given period, raise ENABLE at t_enable and run to t_end; ends the session.
 
     Returns the run's table, its REF edges after the release and every FB
     edge, and the session's CPU seconds.
@@ -381,7 +384,7 @@ def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cy
     if not t_enable + ENABLE_EDGE < ref_delay:
         raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
     session.send(["delete all",
-                  f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay))}",
+                  f"alter @vref[pulse] = {vector(reference_pulse(corner, ref_delay, period))}",
                   f"alter @venable[pwl] = {vector([0, 0, t_enable, 0, t_enable + ENABLE_EDGE, corner.vdd])}",
                   f"stop when time = {t_end!r}",
                   "resume",
@@ -397,48 +400,23 @@ def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cy
     return waves, reference, feedback, cpu
 
 
-def ring_rest(corner, band, vctrl, vz, bias):
-    """The whole deck's ring rest frequency and creep time constant with ENABLE low, and the run's CPU seconds."""
-    parameters = loop_parameters(corner, band, vctrl, vz, bias, REST_TO + 1e-9)
-    with Session(corner, "loop_rest", "benches/loop.sp", parameters) as session:
-        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {REST_TO!r}", "run",
-                      "wrdata loop_rest.txt " + " ".join(START_COLUMNS)])
-        cpu = session.close()
-    table = measure.read_table(corner.folder / "loop_rest.txt", START_COLUMNS)
-    rest, tau = measure.ring_rest(table["time"], table[START_COLUMNS[0]] - table[START_COLUMNS[1]], REST_FROM, REST_TO)
-    return rest, tau, cpu
-
-
-def rested_control(vctrl, rest_hz, kvco, target=TARGET_HZ):
-    """VCTRL that moves a ring resting at rest_hz with VCTRL at vctrl to the target."""
-    if not (np.isfinite(rest_hz) and rest_hz > 0) or not (np.isfinite(kvco) and kvco != 0):
-        raise MeasureError("no usable rest frequency or VCTRL gain")
-    shift = (target - rest_hz) / kvco
-    if abs(shift) > REST_SHIFT:
-        raise BenchError(f"the whole deck's ring rests at {rest_hz / 1e6:.2f} MHz, {shift * 1e3:.0f} mV of VCTRL "
-                         f"from the ring search's point")
-    return vctrl + shift
-
-
 def transistor_run(corner, band, vctrl, vz, kvco, bias):
     """The whole loop on transistors from its locked point after a PHASE_STEP step, LOOP_CYCLES reference cycles.
 
-    A first run finds where the ring comes to rest with ENABLE low, and the run
-    proper starts from the VCTRL that puts that rest on the target. It holds
-    ENABLE low and pauses before the release. The edges seen by then place the
-    first REF edge PHASE_STEP ahead of an FB edge, and ENABLE rises just after
-    the second pause.
+    The run holds ENABLE low while the ring comes to rest, and pauses before
+    the release. The ring's rest sets REF's period, and the edges seen by then
+    place the first REF edge PHASE_STEP ahead of an FB edge. ENABLE rises just
+    after the second pause.
     """
-    period = 1 / REFERENCE_HZ
-    rest, tau, rest_cpu = ring_rest(corner, band, vctrl, vz, bias)
-    vctrl = rested_control(vctrl, rest, kvco)
-    parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) * period)
+    parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) / REFERENCE_HZ * (1 + REST_SPREAD))
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
         session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
-                      "wrdata loop_probe.txt v(ref) v(fb)"])
-        probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)"])
+                      "wrdata loop_probe.txt v(ref) v(fb) " + " ".join(START_COLUMNS)])
+        probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)", *START_COLUMNS])
+        start = read_start(probe)
+        period = start.reference_period()
         reference, feedback = measure.ref_fb_edges(probe, corner.vdd)
-        driver = measure.driver_delay(reference, PROBE_DELAY, period)
+        driver = measure.driver_delay(reference, PROBE_DELAY, 1 / REFERENCE_HZ)
         rough = measure.next_feedback_edge(feedback, SETTLED, LOOK + PAUSE_LEAD + period / 10, period)
 
         pause = rough - PAUSE_LEAD
@@ -453,9 +431,8 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
         compared = measure.feedback_edge_from_clock(clock, feedback, rough)
         t_end = compared + LOOP_CYCLES * period + period / 2
         waves, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, pause + ENABLE_EDGE,
-                                                  t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES)
+                                                  t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES, period)
 
-    ramp, drift = read_start(waves).ramp()
     offsets = measure.edge_offsets(reference, feedback)
     start, stop = reference[-LAST_CYCLES] - period / 2, reference[-1] + period / 2
     count = measure.count_error(reference, feedback, start, stop)
@@ -464,18 +441,15 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
     figures = [f"cycles = {LOOP_CYCLES}",
-               f"rest_mhz = {rest / 1e6:.2f}",
-               f"rest_tau_ns = {tau * 1e9:.1f}",
                f"transistor_vctrl_v = {vctrl:.4f}",
                f"transistor_vz_v = {vz:.4f}",
-               f"release_ramp_ps = {ramp * 1e12:.2f}",
-               f"release_drift_ps = {drift * 1e12:.2f}",
+               f"reference_mhz = {1e-6 / period:.3f}",
+               f"release_drift_ps = {read_start(waves).drift() * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
                f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
                f"count_error = {count}",
                f"correction_sign = {sign}",
                f"power_mw = {power * 1e3:.2f}",
-               f"cpu_rest_s = {rest_cpu:.1f}",
                f"cpu_transistor_s = {cpu:.1f}",
                f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
     return LoopRun(band, reference, offsets, figures)

@@ -163,40 +163,6 @@ def ring_halves(time, difference, start, stop):
     return tuple(frequency(edges[(edges >= low) & (edges <= high)]) for low, high in ((start, middle), (middle, stop)))
 
 
-def ring_rest(time, difference, start, stop, window=2.5e-9):
-    """Frequency a differential ring creeps to, and its time constant, from start to stop.
-
-    The mean frequency of each window is fitted with f = f_rest + a exp(-t / tau).
-    A ring whose frequency moves by less than 10 ppm over the span is at rest
-    already, and its mean is returned with a time constant of zero. A time
-    constant longer than the span cannot be told from a ramp, so it fails.
-    """
-    if not stop - start >= 6 * window > 0:
-        raise MeasureError("the rest window holds fewer than six frequency windows")
-    edges = crossings(time, difference, 0.0)
-    lows = np.arange(start, stop - window / 2, window)
-    middle = lows + window / 2
-    frequencies = np.array([frequency(edges[(edges >= low) & (edges < low + window)]) for low in lows])
-    mean = float(frequencies.mean())
-    if np.ptp(frequencies) < 1e-5 * mean:
-        return mean, 0.0
-
-    # fitted in ns and in MHz from the mean, so the parameters are near 1
-    def creep(t_ns, rest, amount, tau_ns):
-        return rest + amount * np.exp(-(t_ns - middle[0] * 1e9) / tau_ns)
-
-    moved = (frequencies - mean) / 1e6
-    span_ns = (stop - start) * 1e9
-    try:
-        (rest, _, tau_ns), _ = optimize.curve_fit(creep, middle * 1e9, moved, p0=(moved[-1], moved[0] - moved[-1], span_ns / 4),
-                                                  bounds=([-np.inf, -np.inf, 0.05], [np.inf, np.inf, 2 * span_ns]))
-    except (RuntimeError, ValueError) as error:
-        raise MeasureError(f"no creep fit of the ring frequency: {error}") from None
-    if tau_ns > span_ns:
-        raise MeasureError(f"the ring creeps with a time constant of {tau_ns:.0f} ns, longer than the {span_ns:.0f} ns window")
-    return mean + rest * 1e6, tau_ns * 1e-9
-
-
 def phase_ramp(ring_hz, ratio, period):
     """FB's phase gain on REF a cycle for a ring at ring_hz, positive when FB falls behind."""
     if not (np.isfinite(ring_hz) and ring_hz > 0) or not ratio > 0 or not period > 0:

@@ -132,6 +132,8 @@ def test_reference_pulse_keeps_the_period_and_half_duty():
     low, high, delay, rise, fall, width, period = characterise.reference_pulse(corner, 73.5e-9)
     assert (low, high, delay, period) == (0.0, 1.26, 73.5e-9, 10e-9)
     assert width + (rise + fall) / 2 == pytest.approx(5e-9)
+    *_, width, period = characterise.reference_pulse(corner, 73.5e-9, 10.01e-9)
+    assert period == 10.01e-9 and width + (rise + fall) / 2 == pytest.approx(5.005e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -163,23 +165,6 @@ def test_locked_control_refuses_a_missing_frequency_or_gain(measured_hz, kvco):
 
 def step(size, cycles, rate=0.8):
     return [size * rate ** cycle for cycle in range(cycles)]
-
-
-def test_rested_control_moves_vctrl_by_the_rest_error_either_way():
-    assert characterise.rested_control(1.67, 2.7957e9, 430e6) == pytest.approx(1.68)
-    assert characterise.rested_control(1.67, 2.8043e9, 430e6) == pytest.approx(1.66)
-    assert characterise.rested_control(1.67, 2.7957e9, -430e6) == pytest.approx(1.66)
-
-
-def test_rested_control_refuses_a_far_rest():
-    with pytest.raises(characterise.BenchError, match="rests at 2770.00 MHz"):
-        characterise.rested_control(1.67, 2.77e9, 430e6)
-
-
-@pytest.mark.parametrize("rest_hz, kvco", [(float("nan"), 430e6), (0.0, 430e6), (2.8e9, 0.0), (2.8e9, float("nan"))])
-def test_rested_control_refuses_a_missing_rest_or_gain(rest_hz, kvco):
-    with pytest.raises(MeasureError):
-        characterise.rested_control(1.67, rest_hz, kvco)
 
 
 def test_loop_agreement_takes_the_larger_part_in_either_order():
@@ -258,10 +243,23 @@ def start(ring_first=2.8e9, ring_last=2.8e9):
     return characterise.Start(ring_first, ring_last)
 
 
-def test_start_ramp_reads_the_last_half_and_its_drift():
-    # 28 periods of a ring 0.1 % slow are 10 ps longer than REF's
-    assert start(2.8e9 / 1.0005, 2.8e9 / 1.001).ramp() == pytest.approx((10e-12, 5e-12))
-    assert start(2.8e9 / 1.001, 2.8e9 / 1.0005).ramp() == pytest.approx((5e-12, -5e-12))
+def test_start_sets_the_reference_period_from_the_last_half():
+    # 28 periods of a ring 0.1 % slow are 0.1 % longer than REF's 10 ns
+    assert start(2.8e9, 2.8e9 / 1.001).reference_period() == pytest.approx(10.01e-9)
+    assert start(2.8e9, 2.8e9 / 0.999).reference_period() == pytest.approx(9.99e-9)
+
+
+def test_start_drift_is_the_first_half_against_the_last():
+    # a first half 0.05 % slower than the last gains 5 ps a cycle on its REF
+    assert start(2.8e9 / 1.0005, 2.8e9).drift() == pytest.approx(5e-12, rel=1e-3)
+    assert start(2.8e9 / 0.9995, 2.8e9).drift() == pytest.approx(-5e-12, rel=1e-3)
+    assert start(2.8e9, 2.8e9).drift() == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("ring_last", [2.8e9 * 1.006, 2.8e9 / 1.006])
+def test_start_refuses_a_ring_far_from_its_ratio(ring_last):
+    with pytest.raises(characterise.BenchError, match="rests at"):
+        start(2.8e9, ring_last).reference_period()
 
 
 def start_table():
@@ -276,8 +274,9 @@ def start_table():
 def test_read_start_reads_the_ring_in_each_half():
     found = characterise.read_start(start_table())
     assert (found.ring_first, found.ring_last) == pytest.approx((2.8e9, 2.79e9), rel=1e-4)
-    # 28 periods of the slower half are 35.8 ps longer than REF's, 35.8 ps more than the first half's
-    assert found.ramp() == pytest.approx((35.84e-12, 35.84e-12), rel=1e-2)
+    # REF follows the slower half; the faster first half gains 35.8 ps a cycle on it
+    assert found.reference_period() == pytest.approx(28 / 2.79e9, rel=1e-4)
+    assert found.drift() == pytest.approx(-35.84e-12, rel=1e-2)
 
 
 @pytest.mark.parametrize("name", ["v(xpll.ringn)", "v(xpll.ringp)", "time"])

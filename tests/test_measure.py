@@ -508,39 +508,6 @@ def test_ring_halves_refuses_an_empty_window_or_too_few_edges(start, stop):
         measure.ring_halves(time, ring, start, stop)
 
 
-def creeping_ring(rest_hz, moved_hz, tau, stop, step=2e-12):
-    """A ring whose frequency falls or rises from rest_hz + moved_hz to rest_hz with time constant tau."""
-    time = np.arange(0.0, stop, step)
-    phase = rest_hz * time + moved_hz * tau * (1 - np.exp(-time / tau))
-    return time, np.sin(2 * np.pi * phase)
-
-
-@pytest.mark.parametrize("moved_hz", [60e6, -60e6])
-def test_ring_rest_finds_the_rest_below_or_above_the_window(moved_hz):
-    time, ring = creeping_ring(2.8e9, moved_hz, 18e-9, 70e-9)
-    rest, tau = measure.ring_rest(time, ring, 30e-9, 68e-9)
-    assert rest == pytest.approx(2.8e9, abs=0.2e6)
-    assert tau == pytest.approx(18e-9, rel=0.05)
-
-
-def test_ring_rest_of_a_ring_at_rest_is_its_frequency():
-    time, ring = creeping_ring(2.8e9, 0.0, 18e-9, 70e-9)
-    assert measure.ring_rest(time, ring, 30e-9, 68e-9) == pytest.approx((2.8e9, 0.0), abs=1e3)
-
-
-def test_ring_rest_refuses_a_creep_slower_than_its_window():
-    time, ring = creeping_ring(2.8e9, 60e6, 400e-9, 70e-9)
-    with pytest.raises(MeasureError, match="longer than"):
-        measure.ring_rest(time, ring, 30e-9, 68e-9)
-
-
-@pytest.mark.parametrize("start, stop", [(30e-9, 40e-9), (68e-9, 30e-9), (60e-9, 90e-9)])
-def test_ring_rest_refuses_a_short_or_empty_window(start, stop):
-    time, ring = creeping_ring(2.8e9, 60e6, 18e-9, 70e-9)
-    with pytest.raises(MeasureError):
-        measure.ring_rest(time, ring, start, stop)
-
-
 def test_phase_ramp_is_positive_for_a_slow_ring():
     assert measure.phase_ramp(2.8e9, 28, 10e-9) == pytest.approx(0.0, abs=1e-18)
     assert measure.phase_ramp(2.8e9 / 1.001, 28, 10e-9) == pytest.approx(10e-12)
