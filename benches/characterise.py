@@ -331,7 +331,7 @@ class Start:
 
     def reference_period(self):
         """REF's period that the ring over the last half locks to, refused beyond REST_SPREAD of REFERENCE_HZ."""
-        period = RATIO / self.ring_last
+        period = float(RATIO / self.ring_last)
         if not abs(period * REFERENCE_HZ - 1) <= REST_SPREAD:
             raise BenchError(f"the ring rests at {self.ring_last / 1e6:.2f} MHz, more than {100 * REST_SPREAD:g} % "
                              f"from {RATIO} times REF")
@@ -381,6 +381,7 @@ def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cy
     Returns the run's table, its REF edges after the release and every FB
     edge, and the session's CPU seconds.
     """
+    ref_delay, t_enable, t_end = float(ref_delay), float(t_enable), float(t_end)
     if not t_enable + ENABLE_EDGE < ref_delay:
         raise BenchError(f"the REF edge at {ref_delay * 1e9:.3f} ns comes before the release")
     session.send(["delete all",

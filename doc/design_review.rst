@@ -235,7 +235,7 @@ cases that held and their state.
      - moderate
      - The whole transistor deck costs 40 CPU-seconds a reference cycle at tt
        on a quiet machine, so a settled run exceeds 30 minutes at every corner
-       and the two-run form serves: a 200-cycle settling run with the ring as
+       and the two-run form serves: a 150-cycle settling run with the ring as
        its fitted law beside a 10-cycle run of the whole deck, and the model
        on the same step.
      - Bench ``loop``, rows ``lock_corners``, ``lock_count``,

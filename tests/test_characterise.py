@@ -350,6 +350,21 @@ def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
     assert cpu > 0
 
 
+def test_release_takes_numpy_times_and_another_period(tmp_path):
+    corner = rc_corner(tmp_path)
+    (tmp_path / "release.sp").write_text(RELEASE_DECK)
+    columns = ["v(ref)", "v(fb)", "v(enable)"]
+    with characterise.Session(corner, "release", tmp_path / "release.sp", {}, includes=()) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", "stop when time = 0.5n", "run"])
+        _, reference, _, _ = characterise.release(session, corner, np.float64(3e-9), np.float64(1e-9), np.float64(45e-9),
+                                                  "w.txt", columns, 4, np.float64(10.5e-9))
+    assert np.diff(reference) == pytest.approx([10.5e-9] * (reference.size - 1), abs=2e-12)
+
+
+def test_start_reference_period_is_a_plain_float():
+    assert type(start(2.8e9, np.float64(2.79e9)).reference_period()) is float
+
+
 def test_run_counted_keeps_error_notes_out_of_output_lines(tmp_path):
     mixed = [sys.executable, "-c", "import sys\nsys.stdout.write('PUMP band=1 ')\nsys.stdout.flush()\n"
              "sys.stderr.write('Note: gmin stepping\\n')\nsys.stderr.flush()\nprint('aux=2')"]
