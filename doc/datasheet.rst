@@ -506,9 +506,11 @@ listed in the following table.
      - short runs
      - band, Kvco, VZ gain
    * - Transistor run
-     - The whole top level on transistors, started at the locked point with
-       ENABLE low; REF placed 200 ps ahead of the compared FB edge, timed from
-       the counter clock, then ENABLE released
+     - The whole top level on transistors, started at the ring search's VCTRL
+       with ENABLE low until 128 ns, while the ring and its bias come to rest;
+       REF then runs at the ring's rest frequency over 28 and is placed 200 ps
+       ahead of the compared FB edge, timed from the counter clock, and ENABLE
+       is released
      - 10 cycles
      - count error, correction sign, power
    * - Settling run
@@ -516,12 +518,12 @@ listed in the following table.
        FB from the Verilog-A phase integrator with the ring law, turning at
        FB's rate, through 200 Ohm and a kit buffer; started at its own locked
        point
-     - 200 cycles
+     - 150 cycles
      - lock error, settling
    * - Model run
      - The behavioural loop fitted at the corner (pumps, filter and a six-phase
        detector sweep from the same script), same band and step
-     - 200 cycles
+     - 150 cycles
      - agreement with both runs
 
 REF comes from a pulse source through 200 Ohm and a kit buffer with 80 ps
@@ -530,12 +532,15 @@ transistor run and the settling run go on side by side in two ngspice
 processes of one thread each. The lock error is the largest FB - REF offset
 over the last ten cycles of the settling run, and the settling figure is the
 change of that error from the ten cycles before. The agreement is the larger
-of the model's largest difference from the settling run over 200 cycles and
+of the model's largest difference from the settling run over 150 cycles and
 from the transistor run over its ten cycles, as a share of the step. The
-transistor run also prints the ring's phase ramp against REF just before the
-release and how much that ramp changed over the last two windows before it,
-in ps a cycle. The following table gives the whole CI run of this revision
-(schematic and model).
+settling run's length was cut from 200 to 150 cycles: in the whole CI run of
+the previous revision the settling figure at 150 cycles was 0.34, 0.74 and
+0.06 ps at tt, ss and ff, against 1.41, 0.13 and 0.59 ps at 100. The
+transistor run also prints REF's frequency and the ring's drift before the
+release: FB's phase gain a cycle against that REF over 100 to 114 ns, which is
+zero for a ring at rest. The following table gives the whole CI run of this
+revision (schematic and model).
 
 .. list-table::
    :header-rows: 1

@@ -854,6 +854,34 @@ REF still changed by 22.9, 12.3 and 25.7 ps a cycle between the last two
 windows before the release, so the ring had not come to rest with the new bias
 either.
 
+13.9 Transistor run started at the whole deck's rest
+----------------------------------------------------
+
+The ring frequency of the whole deck with ENABLE low, read in 2.5 ns windows
+from the CI run's own waves, creeps to its rest as
+f = f_rest + a exp(-t / tau) with tau = 18.1, 24.4 and 15.0 ns at tt, ss and ff
+(fitted over 30 to 68 ns), from about 2900 MHz at 5 ns. The rest lies at
+2797.7, 2800.3 and 2798.0 MHz, so the ring search's VCTRL leaves the whole deck
+2.3 MHz slow at tt and 2.0 MHz slow at ff, 8 and 7 ps a cycle against REF.
+
+The third attempt first ran a 68 ns probe of the whole deck, fitted the rest
+and started the run proper from the VCTRL that puts the rest on 2.8 GHz,
+holding ENABLE low until 128 ns, where the creep is below 0.3 MHz. At ss the
+ring's phase ramp before the release was -1.99 ps a cycle and its drift 0.77
+ps, and the agreement with the transistor run 7.62 %; at ff -0.03 and 0.50 ps
+and 8.96 % (8.70 % against the settling run), so row ``agreement`` was met
+there. At tt the run proper's operating point failed in every stepping, with
+the time step too small in the bias reference's npn ``xpll.xring.xbias.xq20``,
+for a VCTRL moved by 6.6 mV from the probe's, whose operating point had
+converged. The probe cost 338 and 486 CPU-s at ss and ff.
+
+The bench therefore keeps the ring search's VCTRL and a single operating
+point: it holds ENABLE low until 128 ns, reads the ring over 114 to 128 ns,
+and runs REF after the release at that frequency over 28, 0.08 % below
+100 MHz at tt, so the run starts at its own locked point. The first run of
+this form stopped at once, because REF's period went to ngspice as a numpy
+value's representation; the times are now passed as plain numbers.
+
 14. Bench cost and faults
 ==================
 
