@@ -566,19 +566,24 @@ revision (schematic and model).
      - 0.38
      -
    * - Lock error, settling run (ps)
-     - 1.09
-     - 0.73
-     - 1.19
+     - 1.80
+     - 1.20
+     - 1.67
      - 60
    * - Change of the lock error from the ten cycles before (ps)
-     - 0.00
-     - 0.00
-     - 0.02
+     - 0.34
+     - 0.77
+     - 0.10
      - 2 (project)
-   * - Ring's phase ramp before the release, and its change (ps a cycle)
-     - -11.7, 22.9
-     - -16.6, 12.3
-     - -9.6, 25.7
+   * - REF after the release, at the rested ring's frequency over 28 (MHz)
+     - 99.945
+     - 100.030
+     - 99.934
+     -
+   * - Ring's drift before the release (ps a cycle)
+     - -0.65
+     - -0.71
+     - -0.40
      -
    * - Feedback count error, transistor run
      - 0
@@ -601,42 +606,39 @@ revision (schematic and model).
      - 8.70
      -
    * - Model against the transistor run (%)
-     - 21.08
-     - 11.13
-     - 23.24
+     - 8.97
+     - 6.51
+     - 9.31
      -
    * - Agreement, the larger of the two (%)
-     - 21.08
-     - 11.13
-     - 23.24
+     - 9.10
+     - 6.51
+     - 9.31
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 47.0
-     - 41.0
-     - 60.9
+     - 51.7
+     - 44.6
+     - 66.8
      -
    * - CPU of the settling run per reference cycle (s)
-     - 6.05
-     - 5.94
-     - 6.18
+     - 6.28
+     - 6.10
+     - 6.33
      -
    * - CPU of the whole bench (minutes)
-     - 44.1
-     - 42.7
-     - 49.9
+     - 48.0
+     - 45.7
+     - 55.2
      -
 
-The model follows the settling run within 10 % of the step at every corner.
-The transistor run departs from both over its ten cycles, by 25 to 50 ps after
-ten cycles, because the ring has not come to rest when the step is applied:
-its phase ramp against REF still changes by 12 to 26 ps a cycle between the
-last two windows before the release, as the ring and its bias settle after the
-power-up (Design failures, notes 13.7 and 13.8). A start corrected from the
-ring read before it had rested gave 42 % at ff. The agreement misses the
-specification's 20 % at tt and ff, and row ``agreement`` stands in
-``signoff/pending`` with two recorded attempts. The next one holds ENABLE low
-until the ring bias rests and corrects VCTRL from the settled ring, about
-eight more CPU-minutes a corner.
+The model follows both runs within 10 % of the step at every corner. The
+ten-cycle transistor run departed from it by up to 23 % while the ring still
+crept after the power-up: the operating point starts the ring still, and the
+ring and its bias come to rest with a time constant of 15 to 25 ns, 2 to
+3 MHz away from the ring search's point. The run now holds ENABLE low until
+128 ns and runs REF at the rested ring's frequency over 28, within 0.07 % of
+100 MHz, so the step starts from the run's own locked point (Design failures,
+notes 13.7 to 13.9).
 
 .. figure:: plots/lock_tt.png
 
@@ -878,12 +880,12 @@ this revision.
    * - Net charge against phase error, largest miss of the transistor sweep (%)
      - 5.99
      - 5.87
-     - 5.37
+     - 5.48
      - 10
    * - Response to a 20 ps step against the linear transfer, largest miss (%)
      - 1.74
      - 6.62
-     - 6.63
+     - 6.62
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
@@ -915,27 +917,28 @@ The relock time is set by the logic rather than by the loop. The band search
 takes four steps of about 91 reference cycles (3.6 us), and LOCKED follows
 once four consecutive windows of 64 cycles sum to 4W +-1. The relock figure is
 the later of LOCKED and the time from which the phase error stays within
-30 ps. The bench's fits cost 18 to 21 CPU-minutes a corner and the model runs
-about 5 more, 23 to 26 CPU-minutes in all in the CI run. The ring fits go on
-beside the pump and detector fits, and the five model runs beside each other.
+30 ps. The bench's fits cost 21.5 to 22.8 CPU-minutes a corner and the model
+runs about 5 more, 26.8 to 27.9 CPU-minutes in all in the CI run. The ring fits
+go on beside the pump and detector fits; the gain runs of the ratios' bands go
+side by side, as do three parts of the detector sweep, and so do the five
+model runs.
 
 7.4 Model against transistors
 -----------------------------
 
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5). The
-model follows the settling run within 5.4 to 9.6 % of the step over 200
-cycles. Against the ten-cycle transistor run it differs by 14.3 to 20.9 %,
-which is the transistor run's own start off its locked point rather than the
-model (Design failures, note 13.7).
+model follows the settling run within 4.97 to 9.10 % of the step over 150
+cycles and the ten-cycle transistor run within 6.51 to 9.31 %, against the
+specification's 20 %.
 
 8. Open items
 =============
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in ``signoff/pending``. Not met: the agreement
-of the model with the ten-cycle transistor run at tt and ff. Not built: the detector
-bench with its spurs and static phase error, the drawn PFD and its
+yet, is listed with its reason in ``signoff/pending``. The rows of the closed
+loop, the model and the logic that have their benches are met. Not built: the
+detector bench with its spurs and static phase error, the drawn PFD and its
 supply-noise bench, the jitter estimate, the logic's OpenROAD flow, the drift
 bench, the runs at the crossings of the specification's ranges, the second
 circuit fault and the layout fault.
@@ -960,22 +963,21 @@ lists them.
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
-     - ``bandwidth`` (8.4 to 9.2 MHz at tt in a bench ``model`` run on the
-       copy, against 7 MHz)
+     - ``bandwidth`` (8.0 to 8.8 MHz at tt, 7.9 to 8.6 at ss and 9.5 to 12.1
+       at ff over N = 24, 28 and 32 on the copy in the whole CI run, against
+       7 MHz)
 
 10. Sign-off run time
 =====================
 
 The whole CI run of this revision (``bash .ci/run`` on a fresh clone with an
-empty HOME, nothing else running on the machine's eight cores) took 71
-minutes, against the 30 minutes that the specification aims at: 54.5 minutes
-on the benches, whose spec check ended OPEN, and 15.7 minutes on the planted
-faults. It ended SIGNOFF FAIL, because the fault ``aux_bias_double`` stopped
-with an unreadable line at tt (Design failures, note 14.3), and its fix has
-not been through a whole CI run. The
-following table gives the longest parts, read from the run's own figures and
-file times; the benches run eight at a time, and bench ``loop`` and bench
-``model`` each run two or three ngspice processes of their own.
+empty HOME, nothing else running on the machine's eight cores) took 64
+minutes, against the 30 minutes that the specification aims at: about 1.5
+minutes to build and test, 49.6 minutes on the benches, whose spec check
+ended OPEN, and 13.1 minutes on the planted faults, both caught. It ended
+SIGNOFF OPEN. The following table gives the longest parts, read from the
+run's own figures and file times; the benches run eight at a time, and bench
+``loop`` and bench ``model`` each run several ngspice processes of their own.
 
 .. list-table::
    :header-rows: 1
@@ -984,16 +986,21 @@ file times; the benches run eight at a time, and bench ``loop`` and bench
      - Wall time (minutes)
      - CPU (minutes, tt, ss, ff)
    * - Bench ``loop``, three corners at once
-     - 42 to 44
-     - 51.2, 49.9, 57.6
-   * - Bench ``model``, three corners at once
-     - 22 to 28
-     - 29.1, 29.7, 29.5
+     - 37 to 47
+     - 48.0, 45.7, 55.2
+   * - Bench ``model``, tt and ss at once, ff after a slot came free
+     - 16 to 19
+     - 26.8, 27.9, 27.1
    * - Planted faults, after every bench (bench ``model`` again on the copy
        with ``aux_bias_double``, and bench ``logic``)
-     - 15.7
+     - 13.1
      -
 
-Bench ``loop`` at ff was the slowest bench. The planted fault on the model
-reruns bench ``model`` at every corner after the benches, so it adds its whole
-length to the run.
+Bench ``loop`` at ff was the slowest bench. Against the previous whole run
+(71 minutes) the settling run went from 200 to 150 cycles, which saved about
+8 CPU-minutes a corner, and the fits of bench ``model`` now run the gain
+bands and three parts of the detector sweep side by side, which cut the
+planted faults from 15.7 to 13.1 minutes. The transistor run's longer hold
+before the release (section 5) added about 5 CPU-minutes a corner. The
+planted fault on the model still reruns bench ``model`` at every corner after
+the benches, so it adds its whole length to the run.

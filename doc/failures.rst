@@ -858,9 +858,9 @@ either.
 ----------------------------------------------------
 
 The ring frequency of the whole deck with ENABLE low, read in 2.5 ns windows
-from the CI run's own waves, creeps to its rest as
-f = f_rest + a exp(-t / tau) with tau = 18.1, 24.4 and 15.0 ns at tt, ss and ff
-(fitted over 30 to 68 ns), from about 2900 MHz at 5 ns. The rest lies at
+of the CI run's waves and of the probes below, creeps from about 2900 MHz at
+5 ns to its rest as f = f_rest + a exp(-t / tau), with tau = 18.1, 24.4 and
+15.0 ns at tt, ss and ff in the probes (fitted over 30 to 68 ns). The rest lies at
 2797.7, 2800.3 and 2798.0 MHz, so the ring search's VCTRL leaves the whole deck
 2.3 MHz slow at tt and 2.0 MHz slow at ff, 8 and 7 ps a cycle against REF.
 
@@ -877,10 +877,17 @@ converged. The probe cost 338 and 486 CPU-s at ss and ff.
 
 The bench therefore keeps the ring search's VCTRL and a single operating
 point: it holds ENABLE low until 128 ns, reads the ring over 114 to 128 ns,
-and runs REF after the release at that frequency over 28, 0.08 % below
-100 MHz at tt, so the run starts at its own locked point. The first run of
-this form stopped at once, because REF's period went to ngspice as a numpy
-value's representation; the times are now passed as plain numbers.
+and runs REF after the release at that frequency over 28, so the run starts
+at its own locked point. The first run of this form stopped at the release,
+because REF's period went to ngspice as a numpy value's representation; the
+times are now passed as plain numbers. Run then with ``signoff sim`` at each
+corner, the three corners at once, REF ran at 99.945, 100.030 and 99.934 MHz
+at tt, ss and ff, the ring's drift before the release was -0.65, -0.71 and
+-0.40 ps a cycle, and the agreement with the transistor run 8.97, 6.51 and
+9.31 % (9.10, 4.97 and 8.70 % against the settling run), so row
+``agreement`` is met at every corner. The transistor run cost 1189, 1082 and
+1540 CPU-s, and the whole bench 46, 45 and 53 CPU-minutes with the settling
+run cut to 150 cycles.
 
 14. Bench cost and faults
 ==================

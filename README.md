@@ -32,11 +32,11 @@ and parts of the specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 200 cycles after a 200 ps step, 2.8 GHz (ps) | 1.09 | 0.73 | 1.19 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
-| Change of that error from the ten cycles before (ps) | 0.00 | 0.00 | 0.02 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
+| Lock error over the last ten of 150 cycles after a 200 ps step, 2.8 GHz (ps) | 1.80 | 1.20 | 1.67 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
+| Change of that error from the ten cycles before (ps) | 0.34 | 0.77 | 0.10 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
 | Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic |
 | Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic |
-| Model against the transistor runs, largest difference (% of the step) | 21.1 | 11.1 | 23.2 | 20 | bench loop, model run | model |
+| Model against the transistor runs, largest difference (% of the step) | 9.1 | 6.5 | 9.3 | 20 | bench loop, model run | model |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.47 | 1.27 | 1.75 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.12 | 3.45 | 5.11 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
@@ -66,8 +66,8 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 200-cycle settling run, and the fitted model on the same step; about 40 minutes of wall time and 45 to 50 CPU-minutes beside other runs |
-| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, about 18 minutes of wall time and 25 CPU-minutes) |
+| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 150-cycle settling run, and the fitted model on the same step; 24 minutes of wall time and 46 CPU-minutes, run beside the same bench at ss and ff |
+| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 12 minutes of wall time and 28 CPU-minutes beside other runs) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
