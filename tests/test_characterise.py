@@ -337,13 +337,19 @@ rfb fb 0 1k
 """
 
 
-def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
+def real_release(tmp_path, *times):
+    """release() on RELEASE_DECK after a first stop at 0.5 ns, with the given REF delay, ENABLE time, end and period."""
     corner = rc_corner(tmp_path)
     (tmp_path / "release.sp").write_text(RELEASE_DECK)
-    columns = ["v(ref)", "v(fb)", "v(enable)"]
     with characterise.Session(corner, "release", tmp_path / "release.sp", {}, includes=()) as session:
         session.send(["set wr_singlescale", "set wr_vecnames", "stop when time = 0.5n", "run"])
-        waves, reference, feedback, cpu = characterise.release(session, corner, 3e-9, 1e-9, 45e-9, "w.txt", columns, 4)
+        ref_delay, t_enable, t_end, *period = times
+        return characterise.release(session, corner, ref_delay, t_enable, t_end, "w.txt", ["v(ref)", "v(fb)", "v(enable)"],
+                                    4, *period)
+
+
+def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
+    waves, reference, feedback, cpu = real_release(tmp_path, 3e-9, 1e-9, 45e-9)
     assert reference[0] == pytest.approx(3.04e-9, abs=2e-12)
     assert np.diff(reference) == pytest.approx([10e-9] * (reference.size - 1), abs=2e-12)
     assert characterise.measure.edge_offsets(reference, feedback) * 1e12 == pytest.approx([200] * reference.size, abs=1)
@@ -351,13 +357,7 @@ def test_release_places_reference_and_enable_in_a_real_run(tmp_path):
 
 
 def test_release_takes_numpy_times_and_another_period(tmp_path):
-    corner = rc_corner(tmp_path)
-    (tmp_path / "release.sp").write_text(RELEASE_DECK)
-    columns = ["v(ref)", "v(fb)", "v(enable)"]
-    with characterise.Session(corner, "release", tmp_path / "release.sp", {}, includes=()) as session:
-        session.send(["set wr_singlescale", "set wr_vecnames", "stop when time = 0.5n", "run"])
-        _, reference, _, _ = characterise.release(session, corner, np.float64(3e-9), np.float64(1e-9), np.float64(45e-9),
-                                                  "w.txt", columns, 4, np.float64(10.5e-9))
+    _, reference, _, _ = real_release(tmp_path, *map(np.float64, (3e-9, 1e-9, 45e-9, 10.5e-9)))
     assert np.diff(reference) == pytest.approx([10.5e-9] * (reference.size - 1), abs=2e-12)
 
 
