@@ -487,19 +487,7 @@ def ring_law(corner, band, vmid, f_band):
     """VCTRL and VZ gains and the replica pole of one band, from ring runs about VMID."""
     import fits
 
-    deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
-            + fits.gain_control(corner, [band]))
-    nsel0, nsel1 = NSEL_OF_RATIO[RATIO]
-    log, cpu = simulate(corner, "ring_gains", "benches/ring_search.sp", {"nsel0": nsel0, "nsel1": nsel1},
-                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
-    points = fits.read_gain_points(log, [band])
-    kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * fits.GAIN_STEP)
-    kz = (points[band, "z_high"] - points[band, "z_low"]) / (2 * fits.GAIN_STEP)
-    waves = measure.read_table(corner.folder / f"replica_band{band}.txt", ["vd"])
-    tau, moved = fits.replica_tau(waves["time"], waves["vd"], fits.REPLICA_AT)
-    if np.sign(moved) != np.sign(kz) or kvco == 0:
-        raise MeasureError(f"band {band}: the ring gains are {kvco / 1e6:.1f} and {kz / 1e6:.1f} MHz/V, "
-                           f"and the VZ step moved it by {moved / 1e6:.1f} MHz")
+    (kvco, kz, tau), _, cpu = fits.band_gains(corner, band)
     return RingLaw(band, vmid, f_band, kvco, kz, tau), cpu
 
 

@@ -144,35 +144,35 @@ def fit_ring(corner):
                            icp_main_a=[0.0] * BANDS, icp_aux_a=[0.0] * BANDS)
     bands = sorted({table.band_for(ratio * REFERENCE_HZ) for ratio in RATIOS})
 
-    # VZ gets a source of its own. The deck's resistor from VZ to VMID then
-    # loads the VMID buffer with at most 10 uA, a few mV, and VMID is not in
-    # the ring's frequency path. Each band runs in a process of its own.
-    def gains(band):
-        deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
-                + gain_control(corner, [band]))
-        return simulate(corner, f"fit_gains{band}", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
-                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
-
     with ThreadPoolExecutor(max_workers=len(bands)) as pool:
-        runs = list(pool.map(gains, bands))
-    points = {}
-    for band, (log, _) in zip(bands, runs):
-        points |= read_gain_points(log, [band])
-    middles = [measured(log, "const.middle") for log, _ in runs]
-    if max(middles) - min(middles) > 1e-6:
-        raise MeasureError(f"VMID differs between the gain runs: {', '.join(f'{one:.6f}' for one in middles)} V")
-    middle = middles[0]
-    cpu += sum(spent for _, spent in runs)
+        runs = dict(zip(bands, pool.map(lambda band: band_gains(corner, band), bands)))
+    kvco = {band: run[0][0] for band, run in runs.items()}
+    kz = {band: run[0][1] for band, run in runs.items()}
+    tau = {band: run[0][2] for band, run in runs.items()}
+    middle = measured(runs[bands[0]][1], "const.middle")
+    return band_hz, middle, kvco, kz, tau, cpu + sum(run[2] for run in runs.values())
 
-    kvco, kz, tau = {}, {}, {}
-    for band in bands:
-        kvco[band] = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * GAIN_STEP)
-        kz[band] = (points[band, "z_high"] - points[band, "z_low"]) / (2 * GAIN_STEP)
-        waves = measure.read_table(corner.folder / f"replica_band{band}.txt", ["vd"])
-        tau[band], moved = replica_tau(waves["time"], waves["vd"], REPLICA_AT)
-        if np.sign(moved) != np.sign(kz[band]):
-            raise MeasureError(f"band {band}: the VZ step moved the ring against its VZ gain")
-    return band_hz, middle, kvco, kz, tau, cpu
+
+def band_gains(corner, band):
+    """VCTRL and VZ gains and the replica pole of one band from a ring run about VMID, its log and its CPU seconds.
+
+    VZ gets a source of its own. The deck's resistor from VZ to VMID then
+    loads the VMID buffer with at most 10 uA, a few mV, and VMID is not in the
+    ring's frequency path. The ring divides by 28, as in the loop.
+    """
+    deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
+            + gain_control(corner, [band]))
+    log, cpu = simulate(corner, f"ring_gains{band}", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
+    points = read_gain_points(log, [band])
+    kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * GAIN_STEP)
+    kz = (points[band, "z_high"] - points[band, "z_low"]) / (2 * GAIN_STEP)
+    waves = measure.read_table(corner.folder / f"replica_band{band}.txt", ["vd"])
+    tau, moved = replica_tau(waves["time"], waves["vd"], REPLICA_AT)
+    if np.sign(moved) != np.sign(kz) or kvco == 0:
+        raise MeasureError(f"band {band}: the ring gains are {kvco / 1e6:.1f} and {kz / 1e6:.1f} MHz/V, "
+                           f"and the VZ step moved it by {moved / 1e6:.1f} MHz")
+    return (kvco, kz, tau), log, cpu
 
 
 def fill_bands(band_hz, measured_gains):

@@ -191,12 +191,13 @@ def gain_log(band, low, high, z_low, z_high):
 
 
 def canned_ring(monkeypatch, tmp_path, log, moved_hz):
+    import fits
     from test_fits import ring_wave
 
     corner = characterise.Corner("tt", 1.2, 3.3, None, None, tmp_path)
     time, wave = ring_wave(1.5e-9, moved_hz=moved_hz, step_at=2.5e-9, stop=14e-9)
     (tmp_path / "replica_band6.txt").write_text("time vd\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, wave)))
-    monkeypatch.setattr(characterise, "simulate", lambda *arguments, **options: (log, 12.5))
+    monkeypatch.setattr(fits, "simulate", lambda *arguments, **options: (log, 12.5))
     return corner
 
 
