@@ -414,8 +414,8 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
         session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
                       "wrdata loop_probe.txt v(ref) v(fb) " + " ".join(START_COLUMNS)])
         probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)", *START_COLUMNS])
-        start = read_start(probe)
-        period = start.reference_period()
+        rest = read_start(probe)
+        period = rest.reference_period()
         reference, feedback = measure.ref_fb_edges(probe, corner.vdd)
         driver = measure.driver_delay(reference, PROBE_DELAY, 1 / REFERENCE_HZ)
         rough = measure.next_feedback_edge(feedback, SETTLED, LOOK + PAUSE_LEAD + period / 10, period)
@@ -445,7 +445,7 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
                f"transistor_vctrl_v = {vctrl:.4f}",
                f"transistor_vz_v = {vz:.4f}",
                f"reference_mhz = {1e-6 / period:.3f}",
-               f"release_drift_ps = {read_start(waves).drift() * 1e12:.2f}",
+               f"release_drift_ps = {rest.drift() * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
                f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
                f"count_error = {count}",
