@@ -966,6 +966,11 @@ lists them.
      - ``bandwidth`` (8.0 to 8.8 MHz at tt, 7.9 to 8.6 at ss and 9.5 to 12.1
        at ff over N = 24, 28 and 32 on the copy in the whole CI run, against
        7 MHz)
+   * - ``counter_select_swap``
+     - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
+       belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7
+     - ``counter_top`` (0.3 GHz at tt and ff in ``signoff sim`` on a patched
+       copy, against 1.2 GHz)
 
 10. Sign-off run time
 =====================
