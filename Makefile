@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim test lock vco deadzone model replica powerup plots logic signoff clean
+.PHONY: all netlists models cosim layout test lock vco deadzone model replica powerup plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -76,6 +76,28 @@ build/cosim/surlock_ctrl_cosim.so: model/surlock_ctrl_cosim.v $(RTL)
 build/cosim/bringup.so: sw/bringup.c sw/cosim_master.c sw/bringup.h
 	@mkdir -p build/cosim
 	$(CC) $(CFLAGS) -fPIC -shared -I$(COSIM_SOURCE) -Isw sw/bringup.c sw/cosim_master.c -o $@
+
+# ----------------------------------------------------------------------------
+# Drawn interleaved PFD
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(error PYTHON_EXE, the Python with the klayout module, is not set)
+
+layout: build/layout/ipfd.gds doc/plots/layout_ipfd.png
+
+# Magic reports a Tcl error and still exits 0, so the GDS is removed first and
+# looked for after.
+build/layout/ipfd.gds: layout/ipfd.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/ipfd.tcl) ipfd.gds < /dev/null > magic.log 2>&1
+	@test -f $@ || { grep -iE "error|ipfd.tcl" build/layout/magic.log; echo "$@ was not written"; exit 1; }
+	@grep "ipfd.tcl:" build/layout/magic.log
+
+doc/plots/layout_ipfd.png: build/layout/ipfd.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests and benches

@@ -53,19 +53,6 @@ C {lab_pin.sym} -580 150 0 1 {name=l33 sig_type=std_logic lab=fb_fall}
 C {lab_pin.sym} -620 180 0 0 {name=l34 sig_type=std_logic lab=fb_rise}
 C {lab_pin.sym} -580 210 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 180 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1000 400 0 0 {name=Cref_rise_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -1000 370 0 1 {name=l37 sig_type=std_logic lab=ref_rise}
-C {lab_pin.sym} -1000 430 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {20 um} -980 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 400 0 0 {name=Cref_fall_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -800 370 0 1 {name=l39 sig_type=std_logic lab=ref_fall}
-C {lab_pin.sym} -800 430 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 400 0 0 {name=Cfb_rise_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -600 370 0 1 {name=l41 sig_type=std_logic lab=fb_rise}
-C {lab_pin.sym} -600 430 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -400 400 0 0 {name=Cfb_fall_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -400 370 0 1 {name=l43 sig_type=std_logic lab=fb_fall}
-C {lab_pin.sym} -400 430 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {PFD on rising edges} -120 -420 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -300 0 0 {name=xup_rise VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -90 -320 0 0 {name=l45 sig_type=std_logic lab=ref_rise}
@@ -138,10 +125,6 @@ C {lab_pin.sym} 1320 -100 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -70 0 1 {name=l92 sig_type=std_logic lab=up_merged_b}
 C {lab_pin.sym} 1360 -100 0 1 {name=l93 sig_type=std_logic lab=VDD}
 T {tracks the inv_4 above} 1280 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -320 0 0 {name=Cup_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 -350 0 1 {name=l94 sig_type=std_logic lab=up_merged}
-C {lab_pin.sym} 1600 -290 0 1 {name=l95 sig_type=std_logic lab=VSS}
-T {20 um} 1620 -325 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1000 250 0 0 {name=xdn_merge VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 940 230 0 0 {name=l96 sig_type=std_logic lab=dn_rise}
 C {lab_pin.sym} 940 270 0 0 {name=l97 sig_type=std_logic lab=dn_fall}
@@ -161,10 +144,6 @@ C {lab_pin.sym} 1320 450 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 480 0 1 {name=l107 sig_type=std_logic lab=dn_merged_b}
 C {lab_pin.sym} 1360 450 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {tracks the inv_4 above} 1280 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 230 0 0 {name=Cdn_wire model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 200 0 1 {name=l109 sig_type=std_logic lab=dn_merged}
-C {lab_pin.sym} 1600 260 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {20 um} 1620 225 0 0 0.2 0.2 {}
 T {Reset pulse removal} 1880 -420 0 0 0.4 0.4 {}
 T {Output drivers} 3330 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=Mdn_leg1_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

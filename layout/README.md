@@ -1,4 +1,48 @@
+<!-- ========================================================================
+     README.md   Drawn interleaved PFD
+     ======================================================================== -->
+
 # layout
 
-Magic Tcl script that draws the interleaved PFD. Not drawn yet. The item
-ipfd_layout is open in `signoff/pending`.
+`ipfd.tcl` draws the interleaved PFD in Magic. The kit's standard cells come
+from the kit's GDS, read with `gds readonly true` so that their layers stay as
+the kit drew them. The single transistors come from the kit's Magic device
+procedures, and the script places every wire, cut and label itself.
+
+![Drawn interleaved PFD](../doc/plots/layout_ipfd.png)
+
+## Floor plan
+
+The block is two standard-cell rows that share their VDD rail, with one wiring
+channel above and one below. Each net has one Metal3 track in its channel, and
+each pin runs straight to it on Metal2, or on Metal4 where another pin lies in
+its way.
+
+| Row | Contents |
+|---|---|
+| 1 (upper) | Divide-by-2 flops and the inverters of the falling-edge clocks at the centre, the falling-edge PFD mirrored on the left, the rising-edge PFD on the right |
+| 0 (lower) | OR merge, pass gates, delay legs, INV-AND gates and drivers, the UP network mirrored on the left and the DN network on the right |
+
+The four half outputs cross from the upper channel to the lower one on Metal5
+at the centre. The two halves are mirror images, so each wire of one half has
+its twin in the other. Where the REF and FB clocks of one half, the four half
+outputs or the two delayed legs still differ, the lighter net's track is
+lengthened until the extracted wiring capacitances agree within 0.4 fF.
+
+The single transistors stand in slots of the row height between kit cells.
+Each is turned so that its width runs along the row, and the taps of the kit
+cells beside a slot tie its well and substrate.
+
+## Build and check
+
+| Command | Result |
+|---|---|
+| `make layout` | `build/layout/ipfd.gds` and the plot `doc/plots/layout_ipfd.png` |
+| `signoff extract signoff/ipfd.toml ipfd` | LVS match and `build/extracted/ipfd.spice` in seconds |
+| `signoff run signoff/ipfd.toml --only drc,lvs,pex` | DRC with the kit's KLayout deck, LVS and the extracted netlist |
+
+Magic runs as
+`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`,
+and the plot needs the klayout module of `$PYTHON_EXE`. The GDS is never
+committed. Every bench of `signoff/surlock.toml` simulates the extracted PFD,
+since ipfd has its layout key there.
