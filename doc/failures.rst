@@ -954,3 +954,55 @@ order's first plain iteration failed at ss and took 219 s. The deck now skips
 only that first iteration; with the fault, gmin stepping finds the point in 5
 to 6 s at tt, ss and ff. The times were taken beside other runs.
 
+
+15. Drawn PFD
+=============
+
+15.1 Supplies shorted through every single transistor
+-----------------------------------------------------
+
+The first drawing failed LVS with VDD and VSS as one net. Magic's ``box
+values`` gives microns once the device procedures have run, and the script
+scaled the turned device's box as internal units, so each transistor sat with
+its corner at its slot's centre, and the straps from its sources to the rails
+ran across its gate and drain. The script now sets ``units microns`` and
+centres each device from its box in microns.
+
+15.2 Tap contacts under the shared rail
+---------------------------------------
+
+With a 2.4 um gap between the UP and DN networks, the lower row sat half a
+site off the upper one, and the kit cells' tap contacts under the shared VDD
+rail overlapped those of the row above off their grid (Cnt.b and ContBar
+errors). The taps that the slots of single transistors carried added more.
+The gap is now 2.88 um, which keeps both rows on the 0.48 um site grid, and
+the slots carry no taps: the kit cells beside each slot tie its well and
+substrate.
+
+15.3 Implant notch and Metal2 spacing at the single transistors
+---------------------------------------------------------------
+
+A pMOS placed with its gate contact 0.45 um into its slot left 0.30 um between
+its pSD and that of the kit cell beside it, under the 0.31 um of pSD.b; the
+contact now sits 0.47 um in. The device procedure's drain cut runs to within
+0.25 um of the gate contact, so the Metal2 wire from an inverter's gate passed
+the drain pad 0.14 um away (M2.b asks 0.21 um). The inverters' drain cuts now
+cover half the width (``viadrn 50``), and the output wire lands where both
+drain pads overlap. Unused gate contacts, stacked cuts and the crossing cuts
+were each below the minimum metal area, and now carry a pad of 0.144 um2 or
+more.
+
+15.4 Unmatched clocks and coupled outputs
+-----------------------------------------
+
+The first placement, with the inverters of the falling-edge clocks outside the
+divide-by-2 flops and the DN flops nearest the centre, gave 16.0 fF of wiring
+on ref_rise against 8.8 fF on fb_rise, and 6.5 fF on ref_fall against 12.1 fF
+on fb_fall. The UP and DN outputs of each half ran on neighbouring tracks of
+the upper channel and coupled by 5.3 to 5.6 fF, and up_rise carried 18.0 fF
+against 11.4 fF on dn_rise. The inverters now sit inside the flops, the UP flops
+nearest the centre, the clocks and the half outputs on tracks with an empty
+track between, and the lighter net of each matched group has its track
+lengthened. The extracted wiring is 8.59 and 8.87 fF on ref_rise and fb_rise,
+6.65 and 6.76 fF on ref_fall and fb_fall, and 11.56 to 11.92 fF on the four
+half outputs.
