@@ -1000,9 +1000,23 @@ divide-by-2 flops and the DN flops nearest the centre, gave 16.0 fF of wiring
 on ref_rise against 8.8 fF on fb_rise, and 6.5 fF on ref_fall against 12.1 fF
 on fb_fall. The UP and DN outputs of each half ran on neighbouring tracks of
 the upper channel and coupled by 5.3 to 5.6 fF, and up_rise carried 18.0 fF
-against 11.4 fF on dn_rise. The inverters now sit inside the flops, the UP flops
-nearest the centre, the clocks and the half outputs on tracks with an empty
-track between, and the lighter net of each matched group has its track
-lengthened. The extracted wiring is 8.59 and 8.87 fF on ref_rise and fb_rise,
-6.65 and 6.76 fF on ref_fall and fb_fall, and 11.56 to 11.92 fF on the four
-half outputs.
+against 11.4 fF on dn_rise. The inverters now sit inside the flops, the UP
+flops nearest the centre, and the lighter net of each matched group has its
+track lengthened.
+
+15.5 Skew between the halves from coupled wiring
+------------------------------------------------
+
+With those wiring capacitances matched within 0.4 fF, the extracted PFD still
+gave a half offset of 8.67 ps at tt in bench pfd, against -0.02 ps on the
+schematic, and 22.9 ps of skew between UP and UPB. A run that printed the edge
+times of the internal nets showed ref_rise 6 ps behind fb_rise and the DN
+merge 5.6 ps slower than the UP merge in the rising-edge half. Each came from
+coupling to a net that switches the other way at the same time: ref_rise ran
+beside fb_half_b (1.8 fF), the lengthened dn_rise beside dn_nor (1.8 fF
+against 0.5 fF on up_rise), and the four crossings sat 0.6 um apart, so the two
+inner ones had twice the coupling of the outer ones. The clocks and half
+outputs now run between VSS shield tracks, each crossing has a VSS shield on
+Metal5 on either side, and the lengthening is set again. The matched groups
+then agree within 0.21 fF, and a first run of the same edge times gave ref_rise
+and fb_rise within 0.1 ps.

@@ -299,12 +299,20 @@ paint_box m1 $left -0.22 $right 0.22
 paint_box m1 $left [expr {$row_height - 0.22}] $right [expr {$row_height + 0.22}]
 paint_box m1 $left [expr {2 * $row_height - 0.22}] $right [expr {2 * $row_height + 0.22}]
 
-# both VSS rails joined at each end over the VDD rail
+# The clocks and the half outputs run between VSS shields in the upper
+# channel, since any coupling between them that differs from net to net
+# skews one half against the other.
+set shields {7 9 11 13 15 17 19}
+
+# both VSS rails and the shields joined at each end
+set shield_top [track_y 1 [lindex $shields end]]
 foreach x [list [expr {$left + 0.2}] [expr {$right - 0.2}]] {
     cut via1 $x 0
     cut via1 $x [expr {2 * $row_height}]
-    vertical m2 $x 0 [expr {2 * $row_height}]
+    vertical m2 $x 0 $shield_top
+    foreach track $shields { cut via2 $x [track_y 1 $track] }
 }
+foreach track $shields { horizontal m3 [track_y 1 $track] [expr {$left + 0.2}] [expr {$right - 0.2}] }
 
 # ----------------------------------------------------------------------------
 # Nets: name, channel track, pins. Pins of row 1 run to the upper channel,
@@ -319,24 +327,24 @@ set nets {
     high         {1 2}  {up_fall.D dn_fall.D high.L_HI dn_rise.D up_rise.D}
     ref_half_b   {1 3}  {ref_half.D ref_half.Q_N}
     fb_half_b    {1 3}  {fb_half.D fb_half.Q_N}
-    ref_rise     {1 4}  {ref_half.Q ref_fall.A up_rise.CLK}
-    fb_rise      {1 6}  {fb_half.Q fb_fall.A dn_rise.CLK}
-    ref_fall     {1 8}  {ref_fall.Y up_fall.CLK}
-    fb_fall      {1 10} {fb_fall.Y dn_fall.CLK}
+    ref_rise     {1 8}  {ref_half.Q ref_fall.A up_rise.CLK}
+    fb_rise      {1 10} {fb_half.Q fb_fall.A dn_rise.CLK}
+    ref_fall     {1 12} {ref_fall.Y up_fall.CLK}
+    fb_fall      {1 14} {fb_fall.Y dn_fall.CLK}
     reset_fall_b {1 3}  {reset_fall.Y up_fall.RESET_B dn_fall.RESET_B}
     reset_rise_b {1 3}  {reset_rise.Y up_rise.RESET_B dn_rise.RESET_B}
-    late_fall    {1 4}  {delay_fall.X reset_fall.A}
-    late_rise    {1 4}  {delay_rise.X reset_rise.A}
+    late_fall    {1 5}  {delay_fall.X reset_fall.A}
+    late_rise    {1 5}  {delay_rise.X reset_rise.A}
     both_fall    {1 5}  {both_fall.Y delay_fall.A}
     both_rise    {1 5}  {both_rise.Y delay_rise.A}
-    up_fall_b    {1 7}  {up_fall.Q_N both_fall.A}
-    up_rise_b    {1 7}  {up_rise.Q_N both_rise.A}
-    dn_fall_b    {1 9}  {dn_fall.Q_N both_fall.B}
-    dn_rise_b    {1 9}  {dn_rise.Q_N both_rise.B}
-    up_fall      {1 12}  {up_fall.Q}
-    up_rise      {1 12}  {up_rise.Q}
-    dn_fall      {1 14}  {dn_fall.Q}
-    dn_rise      {1 14}  {dn_rise.Q}
+    up_fall_b    {1 4}  {up_fall.Q_N both_fall.A}
+    up_rise_b    {1 4}  {up_rise.Q_N both_rise.A}
+    dn_fall_b    {1 6}  {dn_fall.Q_N both_fall.B}
+    dn_rise_b    {1 6}  {dn_rise.Q_N both_rise.B}
+    up_fall      {1 16} {up_fall.Q}
+    up_rise      {1 16} {up_rise.Q}
+    dn_fall      {1 18} {dn_fall.Q}
+    dn_rise      {1 18} {dn_rise.Q}
 }
 set nets_low {
     up_fall      {0 0}  {up_merge.B}
@@ -379,7 +387,7 @@ set nets_low {
 # Wiring
 # ----------------------------------------------------------------------------
 
-set crossing {up_fall -0.9 up_rise -0.3 dn_fall 0.3 dn_rise 0.9}
+set crossing {up_fall -1.8 up_rise -0.6 dn_fall 0.6 dn_rise 1.8}
 set ports_left  {REF UP UPB}
 set ports_right {FB DN DNB}
 
@@ -461,12 +469,12 @@ foreach {net where members} [concat $nets $nets_low] {
 # legs) get their track in the given channel lengthened on the side given,
 # by lengths set from this drawing's extraction.
 set lengthen {
-    ref_fall  1 right 18.0
-    up_rise   1 right 16.0
-    up_fall   1 left   7.0
-    up_fall   0 left  17.0
-    dn_rise   0 right  9.0
-    up_fall_b 1 left   7.5
+    ref_rise  1 right 11.6
+    ref_fall  1 right 10.2
+    up_rise   1 right 18.5
+    up_fall   1 left  22.1
+    dn_rise   1 right  6.8
+    dn_fall   1 left   4.1
     up_delay  0 right  1.5
     dn_late   0 right 10.0
 }
@@ -498,8 +506,24 @@ foreach {net offset} $crossing {
     vertical m5 $x $y_low $y_high
 }
 
-# two nets on one track must stay apart
+# VSS shields beside each crossing, tied to the outer shield track
+set y_low [track_y 0 1]
+set y_top [track_y 1 [lindex $shields end]]
+foreach offset {-2.4 -1.2 0 1.2 2.4} {
+    set x [expr {$centre + $offset}]
+    cut via3 $x $y_top
+    cut via4 $x $y_top
+    paint_box m4 [expr {$x - 0.11}] [expr {$y_top - 0.35}] [expr {$x + 0.11}] [expr {$y_top + 0.35}]
+    vertical m5 $x $y_low $y_top
+}
+
+# two nets on one track must stay apart, and off the shields
 foreach a $track_spans {
+    lassign $a row track x1 x2 net
+    if {$row == 1 && $track in $shields} {
+        puts "ipfd.tcl: net $net is on shield track $track"
+        set clash 1
+    }
     foreach b $track_spans {
         lassign $a row_a track_a x1_a x2_a net_a
         lassign $b row_b track_b x1_b x2_b net_b

@@ -25,9 +25,12 @@ its way.
 
 The four half outputs cross from the upper channel to the lower one on Metal5
 at the centre. The two halves are mirror images, so each wire of one half has
-its twin in the other. Where the REF and FB clocks of one half, the four half
-outputs or the two delayed legs still differ, the lighter net's track is
-lengthened until the extracted wiring capacitances agree within 0.4 fF.
+its twin in the other. The clocks of both halves and the four half outputs run
+between VSS shield tracks, and each crossing has a VSS shield on either side,
+since coupling to a net that switches the other way skews one half against
+the other. Where the REF and FB clocks of one half or the four half outputs
+still differ, the lighter net's track is lengthened until the extracted wiring
+capacitances agree within 0.25 fF.
 
 The single transistors stand in slots of the row height between kit cells.
 Each is turned so that its width runs along the row, and the taps of the kit
