@@ -1018,5 +1018,7 @@ against 0.5 fF on up_rise), and the four crossings sat 0.6 um apart, so the two
 inner ones had twice the coupling of the outer ones. The clocks and half
 outputs now run between VSS shield tracks, each crossing has a VSS shield on
 Metal5 on either side, and the lengthening is set again. The matched groups
-then agree within 0.21 fF, and a first run of the same edge times gave ref_rise
-and fb_rise within 0.1 ps.
+then agree within 0.21 fF, the same edge times put ref_rise and fb_rise within
+0.1 ps, and bench pfd gives a half offset of 1.10 ps. The skew between UP and
+UPB stays at 20.4 ps (5.4 ps on the schematic), and its cause has not been
+traced yet.
