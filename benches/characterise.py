@@ -667,13 +667,16 @@ def run_loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="surlock block measurements and the closed loop")
-    parser.add_argument("bench", choices=["loop", "model"])
+    parser.add_argument("bench", choices=["loop", "model", "pfdnoise"])
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
         if arguments.bench == "model":
             import model_bench
             model_bench.run(corner)
+        elif arguments.bench == "pfdnoise":
+            import pfdnoise
+            pfdnoise.run(corner)
         else:
             run_loop(corner)
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -684,5 +687,8 @@ def main():
     return 0
 
 
+# The bench modules import this script by name. Without the alias they would
+# load a second copy, whose BenchError main would not catch.
 if __name__ == "__main__":
+    sys.modules.setdefault("characterise", sys.modules[__name__])
     sys.exit(main())

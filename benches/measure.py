@@ -462,3 +462,63 @@ def ptat_share(emitter_volts, celsius):
     if not -60 <= celsius <= 200:
         raise MeasureError(f"temperature {celsius} C is outside the kit's range")
     return emitter_volts / (BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(PTAT_AREA_RATIO))
+
+
+# ----------------------------------------------------------------------------
+# Detector pulses under supply noise
+# ----------------------------------------------------------------------------
+
+def comparison_windows(first, period, stop):
+    """[start, end) of every whole comparison period from first up to stop."""
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    count = int(np.floor((stop - first) / period + 1e-9))
+    return [(first + k * period, first + (k + 1) * period) for k in range(max(count, 0))]
+
+
+def pulse_widths(time, value, level, windows):
+    """Width of the one pulse that rises and then falls inside each window."""
+    rises = crossings(time, value, level)
+    falls = crossings(time, value, level, rising=False)
+    widths = []
+    for start, end in windows:
+        rise = rises[(rises >= start) & (rises < end)]
+        fall = falls[(falls >= start) & (falls < end)]
+        if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+            raise MeasureError(f"{rise.size} rising and {fall.size} falling edges from {start * 1e9:.2f} to "
+                               f"{end * 1e9:.2f} ns, where one pulse was expected")
+        widths.append(fall[0] - rise[0])
+    return np.array(widths)
+
+
+def width_differences(up, dn, least=200):
+    """UP width minus DN width, comparison by comparison; fewer than least comparisons fail."""
+    up, dn = np.asarray(up, float), np.asarray(dn, float)
+    if up.shape != dn.shape:
+        raise MeasureError(f"{up.size} UP pulses against {dn.size} DN pulses")
+    if up.size < least:
+        raise MeasureError(f"{up.size} comparisons were measured, {least} are needed")
+    if not np.all(np.isfinite(up)) or not np.all(np.isfinite(dn)) or np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("a pulse width is not a positive number")
+    return up - dn
+
+
+def noise_figures(time, value, nominal, step, share=0.99):
+    """(rms, band) of a supply's deviation from nominal, resampled every step.
+
+    The band is the frequency below which share of the noise power lies.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.shape != value.shape or not step > 0:
+        raise MeasureError("the supply record needs matching time and value and a positive step")
+    grid = np.arange(time[0], time[-1], step)
+    if grid.size < 64:
+        raise MeasureError(f"the supply record holds {grid.size} steps, too few for a spectrum")
+    deviation = np.interp(grid, time, value) - nominal
+    power = np.abs(np.fft.rfft(deviation - deviation.mean())) ** 2
+    frequencies = np.fft.rfftfreq(grid.size, step)
+    cumulative = np.cumsum(power[1:])
+    if not cumulative[-1] > 0:
+        raise MeasureError("the supply carries no noise")
+    band = frequencies[1:][np.searchsorted(cumulative, share * cumulative[-1])]
+    return float(np.sqrt(np.mean(deviation ** 2))), float(band)
