@@ -3,12 +3,14 @@
 # ============================================================================
 
 import dataclasses
+import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import measure
-from characterise import REFERENCE_HZ, BenchError, simulate
+from characterise import REFERENCE_HZ, ROOT, BenchError, kit_cells, simulate
 
 NOISE_RMS = 10e-3
 NOISE_BAND = 500e6
@@ -21,6 +23,9 @@ FIRST_EDGE = 10e-9
 EDGE = 80e-12
 MAX_STEP = 250e-12
 OUTPUTS = {"": ("v(upi)", "v(dni)"), "plain_": ("v(upp)", "v(dnp)")}
+DETECTOR = "ipfd"
+LOADS = ("pfd_plain", "cp", "loop_filter")
+SCHEMATIC = "build/xschem/{}.spice"
 
 
 # ----------------------------------------------------------------------------
@@ -30,9 +35,11 @@ OUTPUTS = {"": ("v(upi)", "v(dni)"), "plain_": ("v(upp)", "v(dnp)")}
 def band_limited_noise(rms, band, step, count, seed):
     """count samples, step apart, of seeded white noise of the given rms, flat from 0 to band.
 
-    Gaussian samples are cut to the band in the frequency domain and scaled to
-    the rms exactly. The step should be a quarter of 1 / (2 band) or less, so
-    the linear steps of a PWL source lose little of the band.
+    Gaussian samples are cut to the band in the frequency domain. A PWL source
+    joins them by straight lines, which carry less power than the samples, so
+    the samples are scaled until the lines carry the rms exactly. The step
+    should be a quarter of 1 / (2 band) or less, so the lines lose little of
+    the band.
     """
     if not (rms > 0 and band > 0 and step > 0 and count >= 16):
         raise BenchError("the noise needs a positive rms, band and step, and 16 samples or more")
@@ -42,7 +49,8 @@ def band_limited_noise(rms, band, step, count, seed):
     frequencies = np.fft.rfftfreq(count, step)
     spectrum[(frequencies == 0) | (frequencies > band)] = 0
     value = np.fft.irfft(spectrum, count)
-    return value * rms / np.sqrt(np.mean(value ** 2))
+    lines = (value[:-1] ** 2 + value[:-1] * value[1:] + value[1:] ** 2) / 3
+    return value * rms / np.sqrt(np.mean(lines))
 
 
 def write_source(path, name, plus, minus, step, value):
@@ -64,13 +72,39 @@ def combined_noise(figures):
 # Bench pfdnoise
 # ----------------------------------------------------------------------------
 
-def simulate_part(corner, noise, period, stop):
+def load_cells(corner):
+    """An include file of the load cells that the corner's netlist lacks, from their schematics.
+
+    The drawn PFD's own configuration hands over the PFD alone; the plain PFD
+    and the pumps then come from their schematic netlists, with the kit cells
+    that they use. The PFD itself must be in the corner's netlist.
+    """
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", corner.netlist.read_text())}
+    if DETECTOR not in have:
+        raise BenchError(f"{corner.netlist} holds no {DETECTOR}")
+    missing = [name for name in LOADS if name not in have]
+    for name in missing:
+        if not (ROOT / SCHEMATIC.format(name)).is_file():
+            raise BenchError(f"{SCHEMATIC.format(name)} is missing: run make netlists")
+    if missing:
+        print(f"pfdnoise.py: {', '.join(missing)} from the schematic", file=sys.stderr)
+    path = corner.folder / "load_cells.spice"
+    if not missing:
+        path.write_text("* none\n")
+        return path
+    text = "".join((ROOT / SCHEMATIC.format(name)).read_text() for name in missing)
+    kit = kit_cells(corner, text, "kit_cells_loads")
+    path.write_text(f'.include "{kit}"\n' + "".join(f'.include "{ROOT / SCHEMATIC.format(name)}"\n' for name in missing))
+    return path
+
+
+def simulate_part(corner, loads, noise, period, stop):
     """One part's run in its own folder; returns (table, CPU seconds)."""
     corner.folder.mkdir(exist_ok=True)
     source = corner.folder / "supply_noise.inc"
     write_source(source, "vnoise", "vdd_pfd", "vdd_dc", NOISE_STEP, noise)
     parameters = {"tfirst": FIRST_EDGE, "period": period, "edge": EDGE, "tstop": stop, "maxstep": MAX_STEP}
-    _, cpu = simulate(corner, "pfdnoise", "benches/pfdnoise.sp", parameters, includes=("spice/pump_core.sp", source))
+    _, cpu = simulate(corner, "pfdnoise", "benches/pfdnoise.sp", parameters, includes=(loads, "spice/pump_core.sp", source))
     columns = [name for pair in OUTPUTS.values() for name in pair]
     return measure.read_table(corner.folder / "pfdnoise_waves.txt", [*columns, "v(vdd_pfd)"]), cpu
 
@@ -86,10 +120,11 @@ def run(corner):
     stop = first + COMPARISONS / PARTS * period
     samples = int(np.ceil(stop / NOISE_STEP)) + 1
     noise = band_limited_noise(NOISE_RMS, NOISE_BAND, NOISE_STEP, PARTS * samples, NOISE_SEED)
+    loads = load_cells(corner)
     folders = [dataclasses.replace(corner, folder=corner.folder / f"part{k + 1}") for k in range(PARTS)]
 
     with ThreadPoolExecutor(max_workers=PARTS) as pool:
-        runs = [pool.submit(simulate_part, part, noise[k * samples:(k + 1) * samples], period, stop)
+        runs = [pool.submit(simulate_part, part, loads, noise[k * samples:(k + 1) * samples], period, stop)
                 for k, part in enumerate(folders)]
         tables, cpu = zip(*[done.result() for done in runs])
 

@@ -59,7 +59,7 @@ xplain   refp fbp enable upp upbp dnp dnbp vdd_pfd 0 pfd_plain
 xpumpi   upi upbi dni dnbi ibmi ibai 0 0 vcc vctrli vzi vmid vcc vcc vdd 0 pump_core
 xpumpp   upp upbp dnp dnbp ibmp ibap 0 0 vcc vctrlp vzp vmid vcc vcc vdd 0 pump_core
 
-* Each bias input sinks about 53 uA at ss, near the pump reference that
+* Each bias input sinks about 57 uA at ss, near the pump reference that
 * the ring bias gives there.
 xribmi   ibmi       0          0 rppd w=1u l=120u m=1 b=0
 xribai   ibai       0          0 rppd w=1u l=120u m=1 b=0

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import pfdnoise  # noqa: E402
+import characterise  # noqa: E402
 from characterise import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -119,7 +120,9 @@ def test_garbled_widths_fail(up, dn):
 
 def test_noise_has_its_rms_and_band():
     value = pfdnoise.band_limited_noise(10e-3, 500e6, 0.25e-9, 8000, 7)
-    assert np.sqrt(np.mean(value ** 2)) == pytest.approx(10e-3, rel=1e-9)
+    fine = np.interp(np.arange(0, 7999, 0.01), np.arange(8000), value)
+    assert np.sqrt(np.mean(fine ** 2)) == pytest.approx(10e-3, rel=1e-3)
+    assert np.sqrt(np.mean(value ** 2)) == pytest.approx(10.15e-3, rel=5e-3)
     spectrum = np.abs(np.fft.rfft(value))
     frequencies = np.fft.rfftfreq(value.size, 0.25e-9)
     assert np.max(spectrum[frequencies > 500e6]) < 1e-12 * np.max(spectrum)
@@ -144,7 +147,7 @@ def test_noise_figures_of_a_pwl_record(band, low, high):
     step = 0.25e-9
     value = pfdnoise.band_limited_noise(10e-3, band, step, 8000, 3)
     rms, found = measure.noise_figures(step * np.arange(value.size), 1.14 + value, 1.14, step / 4)
-    assert rms == pytest.approx(10e-3, rel=0.03)
+    assert rms == pytest.approx(10e-3, rel=2e-3)
     assert low < found <= high
 
 
@@ -172,3 +175,31 @@ def test_source_file_holds_every_sample_at_its_time(tmp_path):
     assert rows[:, 0] == pytest.approx([0, 0.25e-9, 0.5e-9], abs=1e-18)
     assert rows[:, 1] == pytest.approx(value)
     assert lines[4] == "+ )"
+
+
+# ----------------------------------------------------------------------------
+# Cells handed over by signoff
+# ----------------------------------------------------------------------------
+
+def corner_with(tmp_path, names):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} A B\n.ends\n" for name in names))
+    return characterise.Corner("ss", 1.14, 3.135, tmp_path / "header.spice", netlist, tmp_path)
+
+
+def test_loads_missing_from_the_netlist_come_from_their_schematics(tmp_path):
+    path = pfdnoise.load_cells(corner_with(tmp_path, ["IPFD", "cp"]))
+    text = path.read_text()
+    assert "build/xschem/pfd_plain.spice" in text and "build/xschem/loop_filter.spice" in text
+    assert "build/xschem/cp.spice" not in text and "build/xschem/ipfd.spice" not in text
+    assert "sg13g2_tielo" in (tmp_path / "kit_cells_loads.spice").read_text().lower()
+
+
+def test_a_netlist_with_every_load_adds_nothing(tmp_path):
+    path = pfdnoise.load_cells(corner_with(tmp_path, ["ipfd", "pfd_plain", "cp", "loop_filter"]))
+    assert ".include" not in path.read_text()
+
+
+def test_a_netlist_without_the_pfd_fails(tmp_path):
+    with pytest.raises(BenchError, match="no ipfd"):
+        pfdnoise.load_cells(corner_with(tmp_path, ["pfd_plain", "cp", "loop_filter"]))
