@@ -954,3 +954,40 @@ order's first plain iteration failed at ss and took 219 s. The deck now skips
 only that first iteration; with the fault, gmin stepping finds the point in 5
 to 6 s at tt, ss and ff. The times were taken beside other runs.
 
+17. Detector jitter bench
+=========================
+
+17.1 Pulse widths at the default tolerance
+------------------------------------------
+
+The first runs of bench ``pfdnoise`` at ss used ngspice's default reltol of
+1e-3. Over 20 comparisons with a quiet supply the plain PFD's UP pulse came
+out at 171.5 ps, and at 154.4 ps with the noise on, against 137.4 ps in a run
+at reltol 1e-4, trtol 1 and a 50 ps step. Its UP minus DN scattered by
+0.64 ps rms with no noise at all, so the figure was the simulator's rather
+than the circuit's. The deck now runs at reltol 1e-4 with the default trtol
+and a 250 ps step. Over the same 20 comparisons the widths stay within 0.4 ps
+of the tight run and UP minus DN within 0.02 ps. The quiet scatter is
+0.012 ps rms for each PFD (0.009 and 0.012 ps in the tight run), at half the
+tight run's cost (154 against 303 CPU-s).
+
+17.2 Bench cost far above the plan
+----------------------------------
+
+The plan gave bench ``pfdnoise`` 5 CPU-minutes. Both PFDs with their four
+pumps cost about 9 CPU-s a comparison at ss (194 CPU-s for 20 comparisons
+with the noise on, 154 CPU-s without it). The noise source's PWL corners every
+0.25 ns nearly double the time points, 6808 against 3872 over 230 ns. The
+same table read by an XSPICE filesource, which sets no breakpoints, cost more
+(293 CPU-s), and plain capacitors in place of the pumps saved only 30 %, so
+neither was kept. The 200 comparisons now run as two parts of 100 side by
+side, each on its own stretch of one seeded noise record. The whole bench
+took 31 CPU-minutes and 15.6 minutes of wall time at ss, beside other runs.
+
+17.3 Pump bias at twice its current
+-----------------------------------
+
+The pumps' bias inputs were first sunk by rppd resistors of 58 um, sized from
+the loop filter's resistor at its nominal 20 kOhm. At ss (res wcs, 125 C) each
+one carried 105 uA at 1.77 V, twice the pump reference that the ring bias
+gives there. They are now 120 um long and carry 57 uA at 1.98 V.
