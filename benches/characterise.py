@@ -667,13 +667,16 @@ def run_loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="surlock block measurements and the closed loop")
-    parser.add_argument("bench", choices=["loop", "model"])
+    parser.add_argument("bench", choices=["loop", "model", "detector"])
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
         if arguments.bench == "model":
             import model_bench
             model_bench.run(corner)
+        elif arguments.bench == "detector":
+            import detector
+            detector.run(corner)
         else:
             run_loop(corner)
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -462,3 +462,74 @@ def ptat_share(emitter_volts, celsius):
     if not -60 <= celsius <= 200:
         raise MeasureError(f"temperature {celsius} C is outside the kit's range")
     return emitter_volts / (BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(PTAT_AREA_RATIO))
+
+
+# ----------------------------------------------------------------------------
+# Static phase error and spurs
+# ----------------------------------------------------------------------------
+
+def secant_zero(evaluate, start, step, steps, tolerance):
+    """Root of evaluate by the secant method, in at most steps evaluations.
+
+    The value must rise with x, as the net pump charge rises with FB's lag, so
+    the second point lies step from start on the side where the root is.
+    Returns (root, its value, [(x, value)] of every evaluation); the last
+    step must be shorter than tolerance.
+    """
+    if not steps >= 2 or not tolerance > 0 or not step > 0:
+        raise MeasureError("the search needs two steps or more, a positive step and a positive tolerance")
+    points = []
+
+    def ask(x):
+        value = float(evaluate(x))
+        if not math.isfinite(value):
+            raise MeasureError(f"no finite value at {x:g}")
+        points.append((float(x), value))
+
+    ask(start)
+    ask(start - step if points[0][1] > 0 else start + step)
+    while True:
+        (x0, y0), (x1, y1) = points[-2:]
+        slope = (y1 - y0) / (x1 - x0)
+        if not slope > 0:
+            raise MeasureError(f"the value does not rise between {x0:g} and {x1:g} ({y0:g}, {y1:g})")
+        x2 = x1 - y1 / slope
+        if abs(x2 - x1) < tolerance:
+            return x1, y1, points
+        if len(points) == steps:
+            raise MeasureError(f"no zero within {tolerance:g} after {steps} steps: {points}")
+        ask(x2)
+
+
+def fourier_amplitude(time, value, start, period, harmonic, points=4096):
+    """Amplitude of one harmonic of value over [start, start + period], its drift across the window removed.
+
+    The drift is the straight line from the window's first value to its last,
+    so a value that ends where it began keeps its waveform unchanged.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value need the same length, two points or more")
+    if not np.all(np.isfinite(value)) or not period > 0 or harmonic < 1:
+        raise MeasureError("the waveform must be finite, the period positive and the harmonic 1 or more")
+    if start < time[0] or start + period > time[-1]:
+        raise MeasureError(f"the window {start:g} to {start + period:g} s lies outside the record")
+    grid = start + period * np.arange(points + 1) / points
+    window = np.interp(grid, time, value)
+    window = window - window[0] - (window[-1] - window[0]) * np.arange(points + 1) / points
+    turn = np.exp(-2j * np.pi * harmonic * np.arange(points) / points)
+    return float(2 * abs(np.sum(window[:-1] * turn)) / points)
+
+
+def fm_spur(deviation_hz, offset_hz):
+    """Sideband of a sinusoidal frequency deviation of the given amplitude at the given offset, in dBc."""
+    if not (math.isfinite(deviation_hz) and deviation_hz > 0) or not offset_hz > 0:
+        raise MeasureError(f"a deviation of {deviation_hz:g} Hz at {offset_hz:g} Hz gives no spur")
+    return 20 * math.log10(deviation_hz / (2 * offset_hz))
+
+
+def worst_half(first, second):
+    """The larger in magnitude of two halves' values, sign kept."""
+    if not all(map(math.isfinite, (first, second))):
+        raise MeasureError("both halves need a finite value")
+    return first if abs(first) >= abs(second) else second
