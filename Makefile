@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim test lock vco deadzone model replica powerup plots logic signoff clean
+.PHONY: all netlists models cosim test lock vco deadzone detector model replica powerup plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -98,6 +98,9 @@ vco: $(VENV)/ok netlists
 
 deadzone: $(VENV)/ok netlists
 	signoff sim $(CONFIG) deadzone --corner tt
+
+detector: $(VENV)/ok netlists
+	signoff sim $(CONFIG) detector --corner tt --samples 0
 
 model: $(VENV)/ok netlists models cosim
 	signoff sim $(CONFIG) model --corner tt

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -218,11 +217,9 @@ def run(corner):
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"vz_lock_v = {vmid:.4f}")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        gains = pool.submit(ring_gains, corner, band, vctrl)
-        chain = pool.submit(detector_chain, corner, band, vctrl, vmid)
-        kvco, dfdi, (f_low, f_high, i_low, i_high), ring_cpu = gains.result()
-        offset, points, residual, table, start, detector_cpu = chain.result()
+    # One process at a time, so that the ten mismatch samples can share the cores.
+    kvco, dfdi, (f_low, f_high, i_low, i_high), ring_cpu = ring_gains(corner, band, vctrl)
+    offset, points, residual, table, start, detector_cpu = detector_chain(corner, band, vctrl, vmid)
 
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"kvco_search_mhz_per_v = {kvco_search / 1e6:.1f}")

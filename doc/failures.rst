@@ -954,3 +954,19 @@ order's first plain iteration failed at ss and took 219 s. The deck now skips
 only that first iteration; with the fault, gmin stepping finds the point in 5
 to 6 s at tt, ss and ff. The times were taken beside other runs.
 
+
+16. Detector bench
+==================
+
+16.1 Offset search that wandered on rounded readings
+----------------------------------------------------
+
+The first detector bench read VCTRL at the two ends of each locked cycle with
+``meas ... find ... at=`` and took the difference in Python. A measure comes
+back with seven significant digits, so at about 1.67 V each reading was
+rounded to 1 uV, while the net charge near lock moves VCTRL by only 4 to 10 uV
+a picosecond over a 20 ns cycle. At tt the secant search on the FB offset
+jumped between -1.0 and +0.4 ps with changes of -5 and +7 uV and stopped after
+six steps without meeting its 0.2 ps tolerance. The bench now keeps VCTRL at
+each cycle boundary as a vector in ngspice and prints only the difference, and
+the same search met its tolerance in five steps.
