@@ -163,6 +163,8 @@ def locked_offset(run):
 
 def last_cycle_figures(table, vdd, start, dfdi):
     """Phase error at the ports, the halves' VCTRL changes and the spurs of the cycle from start."""
+    if missing := [name for name in ("time", *COLUMNS) if name not in table]:
+        raise MeasureError(f"the detector table has no column {', '.join(missing)}")
     stop = start + LOCKED_CYCLE
     reference, feedback = measure.ref_fb_edges(table, vdd)
     compared = reference[(reference > start) & (reference < stop)]

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -173,6 +174,14 @@ def test_last_cycle_refuses_a_cycle_without_its_two_edges():
         detector.last_cycle_figures(table, 1.2, 45e-9, 5e9)
 
 
+def test_last_cycle_refuses_a_table_without_a_tail():
+    time = np.linspace(0, 60e-9, 6001)
+    table = ripple_table(time, np.full_like(time, 3e-3))
+    del table["i(vtail2)"]
+    with pytest.raises(MeasureError):
+        detector.last_cycle_figures(table, 1.2, 22.5e-9, 5e9)
+
+
 def test_ring_point_line_refuses_a_garbled_value():
     class Reply:
         def send(self, commands):
@@ -183,3 +192,12 @@ def test_ring_point_line_refuses_a_garbled_value():
 
     with pytest.raises(MeasureError):
         detector.ring_point(Reply(), Corner(), 6, 1.5)
+
+
+def test_metered_ring_replaces_the_one_ring(tmp_path):
+    class Corner:
+        folder = tmp_path
+
+    text = detector.metered_ring_deck(Corner()).read_text()
+    assert len(re.findall(r"(?m)^xring\s.*\svco_ring_metered$", text)) == 1
+    assert not re.search(r"(?m)\svco_ring\s*$", text)
