@@ -17,10 +17,11 @@ T_ENABLE = 2e-9
 BOUNDARY_LEAD = 2.5e-9      # cycles start this far before a compared edge, with REF and FB low
 WARM_CYCLES = 3
 RIPPLE_CYCLES = 3
-SEARCH_STEPS = 6
+SEARCH_STEPS = 8
 CYCLES_A_STEP = 2           # the first cycle after a move of FB lets VZ follow it
 FIRST_STEP = 10e-12
-TOLERANCE = 0.2e-12
+TOLERANCE = 0.2e-12         # s of FB offset across the bracket
+CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the detector's slope near lock
 MAX_STEP = 20e-12
 RING_STEP = 0.1             # V either side of the lock point
 TAILS = ("i(vtail1)", "i(vtail2)", "i(vtail3)")
@@ -140,7 +141,7 @@ class LockedRun:
 
 
 def locked_offset(run):
-    """FB offset at which VCTRL ends a locked cycle where it began, by a secant search on whole cycles.
+    """FB offset at which VCTRL ends a locked cycle where it began, by a bracketing search on whole cycles.
 
     Each offset gets CYCLES_A_STEP cycles after WARM_CYCLES at zero offset,
     and the last of them is read.
@@ -153,7 +154,7 @@ def locked_offset(run):
         run.run_to(cycle, offset)
         return run.change(cycle)
 
-    offset, _, points = measure.secant_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE)
+    offset, _, points = measure.rising_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
     return offset, points
 
 

@@ -468,37 +468,65 @@ def ptat_share(emitter_volts, celsius):
 # Static phase error and spurs
 # ----------------------------------------------------------------------------
 
-def secant_zero(evaluate, start, step, steps, tolerance):
-    """Root of evaluate by the secant method, in at most steps evaluations.
+def rising_zero(evaluate, start, step, steps, tolerance, value_tolerance):
+    """Zero of a rising function by steps out from start to a bracket, then false position (Illinois).
 
-    The value must rise with x, as the net pump charge rises with FB's lag, so
-    the second point lies step from start on the side where the root is.
-    Returns (root, its value, [(x, value)] of every evaluation); the last
-    step must be shorter than tolerance.
+    The value must rise with x, as the net pump charge rises with FB's lag.
+    The search stops when a value is within value_tolerance of zero or the
+    bracket is narrower than tolerance, and fails after steps evaluations.
+    Returns (x, its value, [(x, value)] of every evaluation), x the evaluated
+    point nearest zero in value.
     """
-    if not steps >= 2 or not tolerance > 0 or not step > 0:
-        raise MeasureError("the search needs two steps or more, a positive step and a positive tolerance")
+    if not steps >= 2 or not tolerance > 0 or not step > 0 or not value_tolerance > 0:
+        raise MeasureError("the search needs two steps or more and positive step and tolerances")
     points = []
 
     def ask(x):
+        if len(points) == steps:
+            raise MeasureError(f"no zero within {tolerance:g} after {steps} steps: {points}")
         value = float(evaluate(x))
         if not math.isfinite(value):
             raise MeasureError(f"no finite value at {x:g}")
         points.append((float(x), value))
+        return value
 
-    ask(start)
-    ask(start - step if points[0][1] > 0 else start + step)
+    def found():
+        return min(points, key=lambda point: abs(point[1]))
+
+    # out from start, doubling, until the sign changes
+    value = ask(start)
+    if abs(value) <= value_tolerance:
+        return (*found(), points)
+    direction = -1.0 if value > 0 else 1.0
+    x, reach = start, step
     while True:
-        (x0, y0), (x1, y1) = points[-2:]
-        slope = (y1 - y0) / (x1 - x0)
-        if not slope > 0:
-            raise MeasureError(f"the value does not rise between {x0:g} and {x1:g} ({y0:g}, {y1:g})")
-        x2 = x1 - y1 / slope
-        if abs(x2 - x1) < tolerance:
-            return x1, y1, points
-        if len(points) == steps:
-            raise MeasureError(f"no zero within {tolerance:g} after {steps} steps: {points}")
-        ask(x2)
+        x_next = start + direction * reach
+        value_next = ask(x_next)
+        if (value_next - value) * direction <= 0:
+            raise MeasureError(f"the value does not rise between {x:g} and {x_next:g} ({value:g}, {value_next:g})")
+        if abs(value_next) <= value_tolerance:
+            return (*found(), points)
+        if np.sign(value_next) != np.sign(value):
+            break
+        x, value, reach = x_next, value_next, 2 * reach
+
+    # false position, halving the value of an end kept twice
+    (low, y_low), (high, y_high) = sorted([(x, value), (x_next, value_next)])
+    kept = 0
+    while high - low >= tolerance:
+        x = (low * y_high - high * y_low) / (y_high - y_low)
+        y = ask(x)
+        if abs(y) <= value_tolerance:
+            break
+        if y < 0:
+            low, y_low = x, y
+            y_high = y_high / 2 if kept == -1 else y_high
+            kept = -1
+        else:
+            high, y_high = x, y
+            y_low = y_low / 2 if kept == 1 else y_low
+            kept = 1
+    return (*found(), points)
 
 
 def fourier_amplitude(time, value, start, period, harmonic, points=4096):

@@ -81,41 +81,57 @@ def test_fm_spur_refuses_no_deviation(deviation):
 # Zero of the net charge
 # ----------------------------------------------------------------------------
 
-def test_secant_finds_a_negative_zero_of_a_bent_curve():
+def test_search_finds_a_negative_zero_of_a_bent_curve():
     asked = []
 
     def charge(offset):
         asked.append(offset)
-        return 2.0 * (offset + 17e-12) + 1e10 * (offset + 17e-12) ** 2
+        return 2.0 * (offset + 17e-12) + 1e11 * (offset + 17e-12) ** 2
 
-    root, value, points = measure.secant_zero(charge, 0.0, 10e-12, 6, 0.05e-12)
+    root, value, points = measure.rising_zero(charge, 0.0, 10e-12, 10, 0.05e-12, 1e-15)
     assert root == pytest.approx(-17e-12, abs=0.05e-12)
-    assert abs(value) < 1e-13
-    assert asked[:2] == [0.0, -10e-12]
+    assert asked[:3] == [0.0, -10e-12, -20e-12]
     assert [x for x, _ in points] == asked
 
 
-def test_secant_steps_up_for_a_positive_zero():
-    root, _, points = measure.secant_zero(lambda offset: offset - 8e-12, 0.0, 10e-12, 6, 0.05e-12)
+def test_search_steps_up_for_a_positive_zero():
+    root, _, points = measure.rising_zero(lambda offset: offset - 8e-12, 0.0, 10e-12, 6, 0.05e-12, 1e-15)
     assert points[1][0] == 10e-12
     assert root == pytest.approx(8e-12, abs=1e-15)
 
 
-def test_secant_refuses_a_falling_or_flat_charge():
-    with pytest.raises(MeasureError):
-        measure.secant_zero(lambda offset: -offset - 5e-12, 0.0, 10e-12, 6, 0.1e-12)
-    with pytest.raises(MeasureError):
-        measure.secant_zero(lambda offset: 1.0, 0.0, 10e-12, 6, 0.1e-12)
+def test_search_crosses_a_flat_stretch_within_its_steps():
+    # the measured curve of one mismatch sample: steep above -8 ps, flat below
+    def charge(offset):
+        ps = offset * 1e12
+        return 1e-6 * (5.6 * (ps + 8) if ps > -8 else 0.6 * (ps + 8))
+
+    root, value, points = measure.rising_zero(charge, 0.0, 10e-12, 8, 0.2e-12, 0.2e-6)
+    assert root == pytest.approx(-8e-12, abs=0.4e-12)
+    assert abs(value) <= 0.2e-6
 
 
-def test_secant_stops_at_its_count_of_steps():
-    with pytest.raises(MeasureError):
-        measure.secant_zero(lambda offset: math.atan(offset / 1e-12 - 30), 0.0, 10e-12, 3, 0.1e-12)
+def test_search_stops_at_a_small_value():
+    root, value, points = measure.rising_zero(lambda offset: offset * 1e12 * 1e-6 + 1e-6, 0.0, 10e-12, 8, 0.01e-12, 0.05e-6)
+    assert root == pytest.approx(-1e-12, abs=0.05e-12)
+    assert len(points) <= 4
 
 
-def test_secant_refuses_a_missing_value():
+def test_search_refuses_a_falling_or_flat_charge():
     with pytest.raises(MeasureError):
-        measure.secant_zero(lambda offset: float("nan"), 0.0, 10e-12, 6, 0.1e-12)
+        measure.rising_zero(lambda offset: -offset - 5e-12, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
+    with pytest.raises(MeasureError):
+        measure.rising_zero(lambda offset: 1.0, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
+
+
+def test_search_stops_at_its_count_of_steps():
+    with pytest.raises(MeasureError):
+        measure.rising_zero(lambda offset: math.atan(offset / 1e-12 - 30), 0.0, 10e-12, 3, 0.1e-12, 1e-9)
+
+
+def test_search_refuses_a_missing_value():
+    with pytest.raises(MeasureError):
+        measure.rising_zero(lambda offset: float("nan"), 0.0, 10e-12, 6, 0.1e-12, 1e-15)
 
 
 # ----------------------------------------------------------------------------
