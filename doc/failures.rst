@@ -970,3 +970,17 @@ jumped between -1.0 and +0.4 ps with changes of -5 and +7 uV and stopped after
 six steps without meeting its 0.2 ps tolerance. The bench now keeps VCTRL at
 each cycle boundary as a vector in ngspice and prints only the difference, and
 the same search met its tolerance in five steps.
+
+16.2 Secant search stalled on a mismatch sample
+-----------------------------------------------
+
+The search began as a plain secant on the FB offset, bounded by six steps of
+two locked cycles each. It met its tolerance at tt, ss and ff without
+mismatch, but in the first mismatch sample at tt it stopped unfinished. There
+VCTRL's change over a cycle rose by 5.7 uV a picosecond from -7.9 ps up to
+0 ps and by only 0.6 uV a picosecond from -9.1 to -7.9 ps, so each secant step
+from the far side moved by 0.3 to 0.7 ps and the bound was reached at
+-7.9 ps. The search now steps out from zero offset until the change's sign
+turns, then closes the bracket by false position with the Illinois
+correction. It stops when the change is within 0.2 uV of zero or the bracket
+is narrower than 0.2 ps, and fails after eight steps.
