@@ -17,10 +17,10 @@ T_ENABLE = 2e-9
 BOUNDARY_LEAD = 2.5e-9      # cycles start this far before a compared edge, with REF and FB low
 WARM_CYCLES = 3
 RIPPLE_CYCLES = 3
-SEARCH_STEPS = 8
+SEARCH_STEPS = 9
 CYCLES_A_STEP = 2           # the first cycle after a move of FB lets VZ follow it
 FIRST_STEP = 10e-12
-TOLERANCE = 0.2e-12         # s of FB offset across the bracket
+TOLERANCE = 0.5e-12         # s of FB offset across the bracket
 CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the detector's slope near lock
 MAX_STEP = 20e-12
 RING_STEP = 0.1             # V either side of the lock point
@@ -154,7 +154,7 @@ def locked_offset(run):
         run.run_to(cycle, offset)
         return run.change(cycle)
 
-    offset, _, points = measure.rising_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
+    offset, _, points = measure.bracket_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
     return offset, points
 
 

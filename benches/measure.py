@@ -468,14 +468,15 @@ def ptat_share(emitter_volts, celsius):
 # Static phase error and spurs
 # ----------------------------------------------------------------------------
 
-def rising_zero(evaluate, start, step, steps, tolerance, value_tolerance):
-    """Zero of a rising function by steps out from start to a bracket, then false position (Illinois).
+def bracket_zero(evaluate, start, step, steps, tolerance, value_tolerance):
+    """Zero of a function that rises across its zero, by steps out from start to a bracket, then bisection.
 
-    The value must rise with x, as the net pump charge rises with FB's lag.
-    The search stops when a value is within value_tolerance of zero or the
-    bracket is narrower than tolerance, and fails after steps evaluations.
-    Returns (x, its value, [(x, value)] of every evaluation), x the evaluated
-    point nearest zero in value.
+    The net pump charge rises with FB's lag on the large scale, but a
+    sub-picosecond wiggle can make it fall locally, so the bracket is closed
+    by bisection, which needs only the sign. The search stops when a value is
+    within value_tolerance of zero or the bracket is narrower than tolerance,
+    and fails after steps evaluations. Returns (x, its value, [(x, value)] of
+    every evaluation), x the end of the last bracket nearer zero in value.
     """
     if not steps >= 2 or not tolerance > 0 or not step > 0 or not value_tolerance > 0:
         raise MeasureError("the search needs two steps or more and positive step and tolerances")
@@ -490,43 +491,37 @@ def rising_zero(evaluate, start, step, steps, tolerance, value_tolerance):
         points.append((float(x), value))
         return value
 
-    def found():
-        return min(points, key=lambda point: abs(point[1]))
-
     # out from start, doubling, until the sign changes
     value = ask(start)
     if abs(value) <= value_tolerance:
-        return (*found(), points)
+        return start, value, points
     direction = -1.0 if value > 0 else 1.0
     x, reach = start, step
     while True:
         x_next = start + direction * reach
         value_next = ask(x_next)
-        if (value_next - value) * direction <= 0:
-            raise MeasureError(f"the value does not rise between {x:g} and {x_next:g} ({value:g}, {value_next:g})")
         if abs(value_next) <= value_tolerance:
-            return (*found(), points)
+            return x_next, value_next, points
         if np.sign(value_next) != np.sign(value):
             break
+        if (value_next - value) * direction <= 0:
+            raise MeasureError(f"the value does not rise between {x:g} and {x_next:g} ({value:g}, {value_next:g})")
         x, value, reach = x_next, value_next, 2 * reach
 
-    # false position, halving the value of an end kept twice
+    # bisection
     (low, y_low), (high, y_high) = sorted([(x, value), (x_next, value_next)])
-    kept = 0
+    if not y_low < 0 < y_high:
+        raise MeasureError(f"the value falls across its zero between {low:g} and {high:g} ({y_low:g}, {y_high:g})")
     while high - low >= tolerance:
-        x = (low * y_high - high * y_low) / (y_high - y_low)
-        y = ask(x)
+        middle = (low + high) / 2
+        y = ask(middle)
         if abs(y) <= value_tolerance:
-            break
+            return middle, y, points
         if y < 0:
-            low, y_low = x, y
-            y_high = y_high / 2 if kept == -1 else y_high
-            kept = -1
+            low, y_low = middle, y
         else:
-            high, y_high = x, y
-            y_low = y_low / 2 if kept == 1 else y_low
-            kept = 1
-    return (*found(), points)
+            high, y_high = middle, y
+    return (low, y_low, points) if abs(y_low) < abs(y_high) else (high, y_high, points)
 
 
 def fourier_amplitude(time, value, start, period, harmonic, points=4096):

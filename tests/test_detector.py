@@ -88,16 +88,16 @@ def test_search_finds_a_negative_zero_of_a_bent_curve():
         asked.append(offset)
         return 2.0 * (offset + 17e-12) + 1e11 * (offset + 17e-12) ** 2
 
-    root, value, points = measure.rising_zero(charge, 0.0, 10e-12, 10, 0.05e-12, 1e-15)
+    root, value, points = measure.bracket_zero(charge, 0.0, 10e-12, 12, 0.05e-12, 1e-15)
     assert root == pytest.approx(-17e-12, abs=0.05e-12)
     assert asked[:3] == [0.0, -10e-12, -20e-12]
     assert [x for x, _ in points] == asked
 
 
 def test_search_steps_up_for_a_positive_zero():
-    root, _, points = measure.rising_zero(lambda offset: offset - 8e-12, 0.0, 10e-12, 6, 0.05e-12, 1e-15)
+    root, _, points = measure.bracket_zero(lambda offset: offset - 8e-12, 0.0, 10e-12, 12, 0.05e-12, 1e-15)
     assert points[1][0] == 10e-12
-    assert root == pytest.approx(8e-12, abs=1e-15)
+    assert root == pytest.approx(8e-12, abs=0.05e-12)
 
 
 def test_search_crosses_a_flat_stretch_within_its_steps():
@@ -106,32 +106,43 @@ def test_search_crosses_a_flat_stretch_within_its_steps():
         ps = offset * 1e12
         return 1e-6 * (5.6 * (ps + 8) if ps > -8 else 0.6 * (ps + 8))
 
-    root, value, points = measure.rising_zero(charge, 0.0, 10e-12, 8, 0.2e-12, 0.2e-6)
-    assert root == pytest.approx(-8e-12, abs=0.4e-12)
-    assert abs(value) <= 0.2e-6
+    root, value, points = measure.bracket_zero(charge, 0.0, 10e-12, 9, 0.2e-12, 0.05e-6)
+    assert root == pytest.approx(-8e-12, abs=0.2e-12)
+
+
+def test_search_crosses_a_local_fall_below_its_zero():
+    # as a second mismatch sample: -11.8 uV at -10 ps, -26.1 at -7.5, +2.3 at -6.4
+    def charge(offset):
+        return 1e-6 * np.interp(offset * 1e12, [-20, -10, -7.5, -6.8, -6.4, -6, -5, 0],
+                                [-60, -11.8, -26.1, -8.6, 2.3, 8.3, 11.4, 34.8])
+
+    root, value, points = measure.bracket_zero(charge, 0.0, 10e-12, 9, 0.5e-12, 0.2e-6)
+    assert root == pytest.approx(-6.5e-12, abs=0.5e-12)
+    assert len(points) <= 9
 
 
 def test_search_stops_at_a_small_value():
-    root, value, points = measure.rising_zero(lambda offset: offset * 1e12 * 1e-6 + 1e-6, 0.0, 10e-12, 8, 0.01e-12, 0.05e-6)
+    root, value, points = measure.bracket_zero(lambda offset: offset * 1e12 * 1e-6 + 1e-6, 0.0, 10e-12, 10, 0.01e-12, 0.05e-6)
     assert root == pytest.approx(-1e-12, abs=0.05e-12)
-    assert len(points) <= 4
+    assert abs(value) <= 0.05e-6
+    assert len(points) == 9
 
 
 def test_search_refuses_a_falling_or_flat_charge():
     with pytest.raises(MeasureError):
-        measure.rising_zero(lambda offset: -offset - 5e-12, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
+        measure.bracket_zero(lambda offset: -offset - 5e-12, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
     with pytest.raises(MeasureError):
-        measure.rising_zero(lambda offset: 1.0, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
+        measure.bracket_zero(lambda offset: 1.0, 0.0, 10e-12, 6, 0.1e-12, 1e-15)
 
 
 def test_search_stops_at_its_count_of_steps():
     with pytest.raises(MeasureError):
-        measure.rising_zero(lambda offset: math.atan(offset / 1e-12 - 30), 0.0, 10e-12, 3, 0.1e-12, 1e-9)
+        measure.bracket_zero(lambda offset: math.atan(offset / 1e-12 - 30), 0.0, 10e-12, 3, 0.1e-12, 1e-9)
 
 
 def test_search_refuses_a_missing_value():
     with pytest.raises(MeasureError):
-        measure.rising_zero(lambda offset: float("nan"), 0.0, 10e-12, 6, 0.1e-12, 1e-15)
+        measure.bracket_zero(lambda offset: float("nan"), 0.0, 10e-12, 6, 0.1e-12, 1e-15)
 
 
 # ----------------------------------------------------------------------------
