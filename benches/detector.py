@@ -15,14 +15,15 @@ LOCKED_CYCLE = 20e-9        # two reference periods: the two PFD halves take tur
 REF_DELAY = 5e-9            # first compared REF edge
 T_ENABLE = 2e-9
 BOUNDARY_LEAD = 2.5e-9      # cycles start this far before a compared edge, with REF and FB low
-WARM_CYCLES = 3
-RIPPLE_CYCLES = 3
-SEARCH_STEPS = 9
-CYCLES_A_STEP = 2           # the first cycle after a move of FB lets VZ follow it
+WARM_CYCLES = 2
+RIPPLE_CYCLES = 2
+SEARCH_STEPS = 8
 FIRST_STEP = 10e-12
-TOLERANCE = 0.5e-12         # s of FB offset across the bracket
+TOLERANCE = 1e-12           # s of FB offset across the bracket
 CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the detector's slope near lock
-MAX_STEP = 20e-12
+# A 20 ps step moved VCTRL's change over a cycle by up to 15 uV, several ps of
+# offset; 10 ps agrees with 5 ps within 0.15 uV.
+MAX_STEP = 10e-12
 RING_STEP = 0.1             # V either side of the lock point
 TAILS = ("i(vtail1)", "i(vtail2)", "i(vtail3)")
 COLUMNS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vz)", *TAILS]
@@ -143,15 +144,15 @@ class LockedRun:
 def locked_offset(run):
     """FB offset at which VCTRL ends a locked cycle where it began, by a bracketing search on whole cycles.
 
-    Each offset gets CYCLES_A_STEP cycles after WARM_CYCLES at zero offset,
-    and the last of them is read.
+    The first offset is read after WARM_CYCLES at zero offset, and each next
+    one over the cycle right after FB moves. That cycle's change differed from
+    the settled one by 0.1 uV after a sub-picosecond move and by 1.3 uV after
+    the 10 ps first step, and the search uses only its sign.
     """
-    cycles = iter(range(WARM_CYCLES, WARM_CYCLES + CYCLES_A_STEP * SEARCH_STEPS, CYCLES_A_STEP))
-
     def change(offset):
-        cycle = next(cycles)
-        run.run_to(cycle - 1, offset)
-        run.run_to(cycle, offset)
+        cycle = max(run.cycle + 1, WARM_CYCLES)
+        for one in range(run.cycle + 1, cycle + 1):
+            run.run_to(one, offset)
         return run.change(cycle)
 
     offset, _, points = measure.bracket_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
@@ -200,7 +201,7 @@ def last_cycle_figures(table, vdd, start, dfdi):
 # ----------------------------------------------------------------------------
 
 def detector_chain(corner, band, vctrl, vz):
-    cycles = WARM_CYCLES + CYCLES_A_STEP * SEARCH_STEPS + RIPPLE_CYCLES
+    cycles = WARM_CYCLES + SEARCH_STEPS + RIPPLE_CYCLES
     run = LockedRun(corner, band, vctrl, vz, cycles)
     try:
         offset, points = locked_offset(run)
