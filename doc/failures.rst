@@ -971,16 +971,22 @@ six steps without meeting its 0.2 ps tolerance. The bench now keeps VCTRL at
 each cycle boundary as a vector in ngspice and prints only the difference, and
 the same search met its tolerance in five steps.
 
-16.2 Secant search stalled on a mismatch sample
------------------------------------------------
+16.2 Offset search misled by the time step
+------------------------------------------
 
 The search began as a plain secant on the FB offset, bounded by six steps of
-two locked cycles each. It met its tolerance at tt, ss and ff without
-mismatch, but in the first mismatch sample at tt it stopped unfinished. There
-VCTRL's change over a cycle rose by 5.7 uV a picosecond from -7.9 ps up to
-0 ps and by only 0.6 uV a picosecond from -9.1 to -7.9 ps, so each secant step
-from the far side moved by 0.3 to 0.7 ps and the bound was reached at
--7.9 ps. The search now steps out from zero offset until the change's sign
-turns, then closes the bracket by false position with the Illinois
-correction. It stops when the change is within 0.2 uV of zero or the bracket
-is narrower than 0.2 ps, and fails after eight steps.
+two locked cycles each, with the deck's largest time step at 20 ps. It met
+its tolerance at tt, ss and ff without mismatch, but failed in mismatch
+samples at tt. In the first sample each step moved by only 0.3 to 0.7 ps
+and the bound was reached at -7.9 ps. In the second, a false-position search
+that replaced it ran out of steps too, because VCTRL's change over a cycle
+fell from -11.8 uV at -10 ps to -26.1 uV at -7.5 ps, the wrong way. At a fixed
+offset the change repeated to 0.1 uV from cycle to cycle, so the fall looked
+real, but it came from the time step: at 5 ps the same two points gave -24.8
+and -8.6 uV. Without mismatch at tt, -1.0 and -0.8 ps gave -5.3 and +1.6 uV at
+20 ps, -2.2 and -0.1 uV at 20 ps with reltol 1e-4, -1.28 and +0.08 uV at 10 ps
+and -1.15 and +0.04 uV at 5 ps, so a 20 ps step left errors of several ps in
+the offset. The deck now runs at 10 ps. The search steps out from zero
+offset until the change's sign turns and closes the bracket by bisection,
+which needs only the sign, to 1 ps or to a change within 0.2 uV of zero, in
+at most eight steps of one cycle each.
