@@ -21,7 +21,7 @@ SEARCH_STEPS = 8
 FIRST_STEP = 10e-12
 TOLERANCE = 1e-12           # s of FB offset across the bracket
 CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the detector's slope near lock
-# A 20 ps step moved VCTRL's change over a cycle by up to 15 uV, several ps of
+# A 20 ps step moved VCTRL's change over a cycle by up to 17 uV, several ps of
 # offset; 10 ps agrees with 5 ps within 0.15 uV.
 MAX_STEP = 10e-12
 RING_STEP = 0.1             # V either side of the lock point
