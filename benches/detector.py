@@ -180,7 +180,7 @@ def last_cycle_figures(table, vdd, start, dfdi):
     tail = sum(table[name] for name in TAILS)
 
     figures = {"phase_error_signed_ps": float(np.mean(offsets)) * 1e12,
-               "half_skew_ps": float(offsets[1] - offsets[0]) * 1e12,
+               "edge_skew_ps": float(offsets[1] - offsets[0]) * 1e12,
                "residual_uv": float(vctrl[-1] - vctrl[0]) * 1e6,
                "half_first_uv": halves[0] * 1e6,
                "half_second_uv": halves[1] * 1e6,

@@ -184,7 +184,7 @@ def test_last_cycle_phase_error_sign_and_halves():
     tail = 3e-3 + 1e-6 * np.sin(2 * np.pi * 50e6 * time)
     figures = detector.last_cycle_figures(ripple_table(time, tail, (20e-12, 10e-12), vctrl), 1.2, 22.5e-9, 5e9)
     assert figures["phase_error_signed_ps"] == pytest.approx(15, abs=1.5)
-    assert figures["half_skew_ps"] == pytest.approx(-10, abs=1.5)
+    assert figures["edge_skew_ps"] == pytest.approx(-10, abs=1.5)
     assert figures["half_first_uv"] == pytest.approx(30, abs=0.1)
     assert figures["half_second_uv"] == pytest.approx(-10, abs=0.1)
     assert figures["half_worst_uv"] == pytest.approx(30, abs=0.1)
