@@ -667,7 +667,7 @@ def run_loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="surlock block measurements and the closed loop")
-    parser.add_argument("bench", choices=["loop", "model", "pfdnoise"])
+    parser.add_argument("bench", choices=["loop", "model", "pfdnoise", "detector"])
     arguments = parser.parse_args()
     try:
         corner = Corner.from_environment()
@@ -677,6 +677,9 @@ def main():
         elif arguments.bench == "pfdnoise":
             import pfdnoise
             pfdnoise.run(corner)
+        elif arguments.bench == "detector":
+            import detector
+            detector.run(corner)
         else:
             run_loop(corner)
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -522,3 +522,97 @@ def noise_figures(time, value, nominal, step, share=0.99):
         raise MeasureError("the supply carries no noise")
     band = frequencies[1:][np.searchsorted(cumulative, share * cumulative[-1])]
     return float(np.sqrt(np.mean(deviation ** 2))), float(band)
+
+
+# ----------------------------------------------------------------------------
+# Static phase error and spurs
+# ----------------------------------------------------------------------------
+
+def bracket_zero(evaluate, start, step, steps, tolerance, value_tolerance):
+    """Zero of a function that rises across its zero, by steps out from start to a bracket, then bisection.
+
+    The net pump charge rises with FB's lag on the large scale, but a
+    sub-picosecond wiggle can make it fall locally, so the bracket is closed
+    by bisection, which needs only the sign. The search stops when a value is
+    within value_tolerance of zero or the bracket is narrower than tolerance,
+    and fails after steps evaluations. Returns (x, its value, [(x, value)] of
+    every evaluation), x the end of the last bracket nearer zero in value.
+    """
+    if not steps >= 2 or not tolerance > 0 or not step > 0 or not value_tolerance > 0:
+        raise MeasureError("the search needs two steps or more and positive step and tolerances")
+    points = []
+
+    def ask(x):
+        if len(points) == steps:
+            raise MeasureError(f"no zero within {tolerance:g} after {steps} steps: {points}")
+        value = float(evaluate(x))
+        if not math.isfinite(value):
+            raise MeasureError(f"no finite value at {x:g}")
+        points.append((float(x), value))
+        return value
+
+    # out from start, doubling, until the sign changes
+    value = ask(start)
+    if abs(value) <= value_tolerance:
+        return start, value, points
+    direction = -1.0 if value > 0 else 1.0
+    x, reach = start, step
+    while True:
+        x_next = start + direction * reach
+        value_next = ask(x_next)
+        if abs(value_next) <= value_tolerance:
+            return x_next, value_next, points
+        if np.sign(value_next) != np.sign(value):
+            break
+        if (value_next - value) * direction <= 0:
+            raise MeasureError(f"the value does not rise between {x:g} and {x_next:g} ({value:g}, {value_next:g})")
+        x, value, reach = x_next, value_next, 2 * reach
+
+    # bisection
+    (low, y_low), (high, y_high) = sorted([(x, value), (x_next, value_next)])
+    if not y_low < 0 < y_high:
+        raise MeasureError(f"the value falls across its zero between {low:g} and {high:g} ({y_low:g}, {y_high:g})")
+    while high - low >= tolerance:
+        middle = (low + high) / 2
+        y = ask(middle)
+        if abs(y) <= value_tolerance:
+            return middle, y, points
+        if y < 0:
+            low, y_low = middle, y
+        else:
+            high, y_high = middle, y
+    return (low, y_low, points) if abs(y_low) < abs(y_high) else (high, y_high, points)
+
+
+def fourier_amplitude(time, value, start, period, harmonic, points=4096):
+    """Amplitude of one harmonic of value over [start, start + period], its drift across the window removed.
+
+    The drift is the straight line from the window's first value to its last,
+    so a value that ends where it began keeps its waveform unchanged.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value need the same length, two points or more")
+    if not np.all(np.isfinite(value)) or not period > 0 or harmonic < 1:
+        raise MeasureError("the waveform must be finite, the period positive and the harmonic 1 or more")
+    if start < time[0] or start + period > time[-1]:
+        raise MeasureError(f"the window {start:g} to {start + period:g} s lies outside the record")
+    grid = start + period * np.arange(points + 1) / points
+    window = np.interp(grid, time, value)
+    window = window - window[0] - (window[-1] - window[0]) * np.arange(points + 1) / points
+    turn = np.exp(-2j * np.pi * harmonic * np.arange(points) / points)
+    return float(2 * abs(np.sum(window[:-1] * turn)) / points)
+
+
+def fm_spur(deviation_hz, offset_hz):
+    """Sideband of a sinusoidal frequency deviation of the given amplitude at the given offset, in dBc."""
+    if not (math.isfinite(deviation_hz) and deviation_hz > 0) or not offset_hz > 0:
+        raise MeasureError(f"a deviation of {deviation_hz:g} Hz at {offset_hz:g} Hz gives no spur")
+    return 20 * math.log10(deviation_hz / (2 * offset_hz))
+
+
+def worst_half(first, second):
+    """The larger in magnitude of two halves' values, sign kept."""
+    if not all(map(math.isfinite, (first, second))):
+        raise MeasureError("both halves need a finite value")
+    return first if abs(first) >= abs(second) else second

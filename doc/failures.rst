@@ -956,8 +956,7 @@ to 6 s at tt, ss and ff. The times were taken beside other runs.
 
 
 15. Drawn PFD
-=============
-
+======
 15.1 Supplies shorted through every single transistor
 -----------------------------------------------------
 
@@ -1022,6 +1021,42 @@ then agree within 0.21 fF, the same edge times put ref_rise and fb_rise within
 0.1 ps, and bench pfd gives a half offset of 1.10 ps. The skew between UP and
 UPB stays at 20.4 ps (5.4 ps on the schematic), and its cause has not been
 traced yet.
+
+16. Detector bench
+==================
+
+16.1 Offset search that wandered on rounded readings
+----------------------------------------------------
+
+The first detector bench read VCTRL at the two ends of each locked cycle with
+``meas ... find ... at=`` and took the difference in Python. A measure comes
+back with seven significant digits, so at about 1.67 V each reading was
+rounded to 1 uV, while the net charge near lock moves VCTRL by only 4 to 10 uV
+a picosecond over a 20 ns cycle. At tt the secant search on the FB offset
+jumped between -1.0 and +0.4 ps with changes of -5 and +7 uV and stopped after
+six steps without meeting its 0.2 ps tolerance. The bench now keeps VCTRL at
+each cycle boundary as a vector in ngspice and prints only the difference, and
+the same search met its tolerance in five steps.
+
+16.2 Offset search misled by the time step
+------------------------------------------
+
+The search began as a plain secant on the FB offset, bounded by six steps of
+two locked cycles each, with the deck's largest time step at 20 ps. It met
+its tolerance at tt, ss and ff without mismatch, but failed in mismatch
+samples at tt. In the first sample each step moved by only 0.3 to 0.7 ps
+and the bound was reached at -7.9 ps. In the second, a false-position search
+that replaced it ran out of steps too, because VCTRL's change over a cycle
+fell from -11.8 uV at -10 ps to -26.1 uV at -7.5 ps, the wrong way. At a fixed
+offset the change repeated to 0.1 uV from cycle to cycle, so the fall looked
+real, but it came from the time step: at 5 ps the same two points gave -24.8
+and -8.6 uV. Without mismatch at tt, -1.0 and -0.8 ps gave -5.3 and +1.6 uV at
+20 ps, -2.2 and -0.1 uV at 20 ps with reltol 1e-4, -1.28 and +0.08 uV at 10 ps
+and -1.15 and +0.04 uV at 5 ps, so a 20 ps step left errors of several ps in
+the offset. The deck now runs at 10 ps. The search steps out from zero
+offset until the change's sign turns and closes the bracket by bisection,
+which needs only the sign, to 1 ps or to a change within 0.2 uV of zero, in
+at most eight steps of one cycle each.
 
 17. Detector jitter bench
 =========================
