@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco deadzone detector model replica powerup plots logic signoff clean
+.PHONY: all netlists models cosim layout test lock vco deadzone detector pfdnoise model replica powerup plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -112,20 +112,23 @@ $(VENV)/ok: requirements.txt
 test: $(VENV)/ok netlists models cosim
 	$(PYTHON) -m pytest -q
 
-lock: $(VENV)/ok netlists models
+lock: $(VENV)/ok netlists models layout
 	signoff sim $(CONFIG) loop --corner tt
 
 vco: $(VENV)/ok netlists
 	signoff sim $(CONFIG) vco --corner tt
 
-deadzone: $(VENV)/ok netlists
+deadzone: $(VENV)/ok netlists layout
 	signoff sim $(CONFIG) deadzone --corner tt
 
-detector: $(VENV)/ok netlists
+detector: $(VENV)/ok netlists layout
 	signoff sim $(CONFIG) detector --corner tt --samples 0
 
-model: $(VENV)/ok netlists models cosim
+model: $(VENV)/ok netlists models cosim layout
 	signoff sim $(CONFIG) model --corner tt
+
+pfdnoise: $(VENV)/ok netlists layout
+	signoff sim signoff/ipfd.toml pfdnoise --corner ss
 
 replica: $(VENV)/ok netlists
 	signoff sim $(CONFIG) replica --corner tt
@@ -139,9 +142,9 @@ plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
 	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"
 	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png \
-	  --caption "Bench loop at tt, 200 ps step: settling and transistor runs (schematic) and model"
+	  --caption "Bench loop at tt, 200 ps step: settling and transistor runs (schematic, extracted PFD) and model"
 	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
-	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic)"
+	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic, extracted PFD)"
 
 # ----------------------------------------------------------------------------
 # Control logic
@@ -162,8 +165,9 @@ logic:
 	@vvp -n $(LOGIC)/bench.vvp
 	@vvp -n $(LOGIC)/reset.vvp
 
-signoff: $(VENV)/ok netlists models
+signoff: $(VENV)/ok netlists models cosim layout
 	signoff run $(CONFIG)
+	signoff run signoff/ipfd.toml
 
 clean:
 	rm -rf build

@@ -34,8 +34,9 @@ so plainly where that test comes with a later part.
        pulse. No bleed. The pumps' sg13_lv steering pairs are driven at 1.2 V
        with no level shifter in the path.
      - Dead-zone deck (bench ``deadzone``, row ``deadzone_flat_steps``) at
-       every corner. The static phase error rows come with the detector bench,
-       which is not built yet.
+       every corner, and bench ``detector`` (rows ``static_phase_error`` at
+       every corner and ``static_phase_error_mismatch`` over ten mismatch
+       samples), both on the extracted PFD.
    * - 2
      - The band search ends below the target. Keeping a bit while the count is
        below W leaves the target up to one step and one count above the band,
@@ -103,7 +104,10 @@ so plainly where that test comes with a later part.
      - The proportional path has its own node VZ (20 kOhm with C2 across it),
        converted by a second V-to-I input of vco_bias. The detector bench loads
        the pumps with the ring bias.
-     - Spur rows at every corner and over mismatch. Not built yet.
+     - Bench ``detector``, which loads the pumps with vco_bias and its three
+       stages in the band where 2.8 GHz locks: rows ``spur_half`` and
+       ``spur_ref`` at every corner, and ``spur_half_mismatch`` and
+       ``spur_ref_mismatch`` over ten mismatch samples, on the extracted PFD.
    * - 10
      - CI time. The benches add up to about 190 CPU-minutes, and the loop bench
        is a chain of at least 35 minutes.

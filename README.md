@@ -49,7 +49,7 @@ and parts of the specification not built yet, are listed in `signoff/pending`.
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | 0, 6, 0 | bench logic | RTL |
 
-Only `signoff run signoff/surlock.toml` signs these figures off. Its last line
+Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -70,8 +70,11 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 12 minutes of wall time and 28 CPU-minutes beside other runs) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
+| `make layout` | Draws the interleaved PFD in Magic (`build/layout/ipfd.gds`) and its plot `doc/plots/layout_ipfd.png` |
+| `make detector` | Static phase error and spurs at tt with the ring bias load (bench `detector`, about 7 CPU-minutes) |
+| `make pfdnoise` | Detector jitter of the extracted interleaved PFD and of the plain PFD under supply noise at ss (bench `pfdnoise`, about 19 minutes of wall time on two processes) |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
-| `make signoff` | The whole sign-off run over every corner |
+| `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfdnoise`) |
 
 `bash .ci/run` installs the system packages, builds everything from source,
 runs the tests, prints `signoff/pending` and runs `signoff run` on every
