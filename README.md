@@ -56,8 +56,9 @@ everything that failed is on the pending list.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, besides ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, a C
-compiler, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. The make targets
+machine, besides ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, Magic, a C
+compiler, Python 3, a Python with the klayout module in `$PYTHON_EXE` (for the
+layout plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. The make targets
 set up a Python environment in `build/venv` with numpy, scipy, matplotlib and
 pytest. `make all` builds the netlists, the Verilog-A models, the logic's
 d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
