@@ -92,10 +92,12 @@ set access {
     inv_2        {A {0.445 1.685} Y {0.925 0.9}}
     inv_4        {A {0.7 1.71} Y {1.925 0.9}}
     dlygate4sd1_1 {A {0.54 1.685} X {3.555 0.9}}
+    fill_2       {}
+    fill_4       {}
 }
 set widths {
     dfrbp_1 13.92 tiehi 1.92 nor2_1 1.92 nor2_2 2.88 nor2b_1 2.4 nand2_2 2.88
-    inv_2 1.92 inv_4 2.88 dlygate4sd1_1 3.84 inverter 2.88 tgate_1.5 3.36 tgate_2 3.84
+    inv_2 1.92 inv_4 2.88 dlygate4sd1_1 3.84 fill_2 0.96 fill_4 1.92 inverter 2.88 tgate_1.5 3.36 tgate_2 3.84
 }
 
 load ipfd
@@ -242,8 +244,12 @@ proc tgate {name row x0 mirrored w} {
 # left and the rising-edge PFD on the right
 # ----------------------------------------------------------------------------
 
+# Each half's flops stand a fill cell apart, and their NOR a wider one
+# further off. An output pin's wire otherwise runs within 1.1 um of the
+# neighbouring pin's, and the DN flop's output ran beside the UP flop's
+# inverted output, which falls as it rises.
 set x 0
-foreach {name type} {reset_fall nor2b_1 delay_fall dlygate4sd1_1 both_fall nor2_1 dn_fall dfrbp_1 up_fall dfrbp_1} {
+foreach {name type} {reset_fall nor2b_1 delay_fall dlygate4sd1_1 both_fall nor2_1 apart_fall_2 fill_4 dn_fall dfrbp_1 apart_fall_1 fill_2 up_fall dfrbp_1} {
     set x [place_cell $name $type 1 $x 1]
 }
 set x [place_cell ref_half dfrbp_1 1 $x 0]
@@ -251,7 +257,7 @@ set x [inverter fb_fall 1 $x 1 1.0 1.5]
 set x [place_cell high tiehi 1 $x 0]
 set x [inverter ref_fall 1 $x 0 1.0 1.5]
 set x [place_cell fb_half dfrbp_1 1 $x 1]
-foreach {name type} {up_rise dfrbp_1 dn_rise dfrbp_1 both_rise nor2_1 delay_rise dlygate4sd1_1 reset_rise nor2b_1} {
+foreach {name type} {up_rise dfrbp_1 apart_rise_1 fill_2 dn_rise dfrbp_1 apart_rise_2 fill_4 both_rise nor2_1 delay_rise dlygate4sd1_1 reset_rise nor2b_1} {
     set x [place_cell $name $type 1 $x 0]
 }
 set row1_width $x
@@ -469,14 +475,14 @@ foreach {net where members} [concat $nets $nets_low] {
 # legs) get their track in the given channel lengthened on the side given,
 # by lengths set from this drawing's extraction.
 set lengthen {
-    ref_rise  1 right 11.6
-    ref_fall  1 right 10.2
-    up_rise   1 right 18.5
-    up_fall   1 left  22.1
-    dn_rise   1 right  6.8
-    dn_fall   1 left   4.1
-    up_delay  0 right  1.5
-    dn_late   0 right 10.0
+    ref_rise  1 right 12.50
+    ref_fall  1 right 11.12
+    up_rise   1 right 18.50
+    up_fall   1 left  22.10
+    dn_rise   1 right  5.25
+    dn_fall   1 left   3.34
+    up_delay  0 right  1.50
+    dn_late   0 right 13.40
 }
 foreach {net row side extra} $lengthen {
     lassign [dict get $spans $row,$net] x1 x2
