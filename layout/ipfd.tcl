@@ -479,8 +479,8 @@ set lengthen {
     ref_fall  1 right 11.12
     up_rise   1 right 18.50
     up_fall   1 left  22.10
-    dn_rise   1 right  5.25
-    dn_fall   1 left   3.34
+    dn_rise   1 right  5.00
+    dn_fall   1 left   2.94
     up_delay  0 right  1.50
     dn_late   0 right 13.40
 }
