@@ -310,15 +310,21 @@ paint_box m1 $left [expr {2 * $row_height - 0.22}] $right [expr {2 * $row_height
 # skews one half against the other.
 set shields {7 9 11 13 15 17 19}
 
+# The inverted t_d legs fall as the legs through the pass gates rise, and
+# ran beside them. A VSS shield in the lower channel now parts the two pairs.
+set shields_low {11}
+
 # both VSS rails and the shields joined at each end
 set shield_top [track_y 1 [lindex $shields end]]
 foreach x [list [expr {$left + 0.2}] [expr {$right - 0.2}]] {
     cut via1 $x 0
     cut via1 $x [expr {2 * $row_height}]
-    vertical m2 $x 0 $shield_top
+    vertical m2 $x [track_y 0 [lindex $shields_low end]] $shield_top
     foreach track $shields { cut via2 $x [track_y 1 $track] }
+    foreach track $shields_low { cut via2 $x [track_y 0 $track] }
 }
 foreach track $shields { horizontal m3 [track_y 1 $track] [expr {$left + 0.2}] [expr {$right - 0.2}] }
+foreach track $shields_low { horizontal m3 [track_y 0 $track] [expr {$left + 0.2}] [expr {$right - 0.2}] }
 
 # ----------------------------------------------------------------------------
 # Nets: name, channel track, pins. Pins of row 1 run to the upper channel,
@@ -369,8 +375,8 @@ set nets_low {
     dn_delay     {0 6}  {dn_leg2.Y dn_late_b.A dn_late.A}
     up_late_b    {0 7}  {up_late_b.Y dn_gate_b.B}
     dn_late_b    {0 9}  {dn_late_b.Y up_gate_b.B}
-    up_late      {0 11} {up_late.B dn_gate.A}
-    dn_late      {0 13} {dn_late.B up_gate.A}
+    up_late      {0 13} {up_late.B dn_gate.A}
+    dn_late      {0 15} {dn_late.B up_gate.A}
     up_gate_b    {0 0}  {up_gate_b.Y up_drive_1.A}
     dn_gate_b    {0 0}  {dn_gate_b.Y dn_drive_1.A}
     up_gate      {0 1}  {up_gate.Y up_drive_b_1.A}
@@ -438,10 +444,12 @@ proc plan {net row track members} {
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-proc route {net row track members x1 x2} {
-    set y_track [track_y $row $track]
+# A twisted net's pins right of the centre run to its right track, and the
+# caller draws its own tracks.
+proc route {net row track members x1 x2 {track_right ""}} {
     foreach pin $members {
         lassign [dict get $::pins $pin] x y pin_row layer kind
+        set y_track [track_y $row [expr {$track_right ne "" && $x > $::centre ? $track_right : $track}]]
         if {$kind in {cell gate}} { cut via1 $x $y upright }
         if {$layer eq "m2"} {
             vertical m2 $x $y $y_track
@@ -457,7 +465,8 @@ proc route {net row track members x1 x2} {
             cut via3 $x $y_track
         }
     }
-    horizontal m3 $y_track $x1 $x2
+    set y_track [track_y $row $track]
+    if {$track_right eq ""} { horizontal m3 $y_track $x1 $x2 }
     if {$net in [concat $::ports_left $::ports_right RSTN]} {
         set x_label [expr {$net in $::ports_right ? $x2 : $x1}]
         box [um [expr {$x_label - 0.1}]] [um [expr {$y_track - 0.1}]] [um [expr {$x_label + 0.1}]] [um [expr {$y_track + 0.1}]]
@@ -470,19 +479,23 @@ foreach {net where members} [concat $nets $nets_low] {
     dict set spans [lindex $where 0],$net [plan $net {*}$where $members]
 }
 
-# Nets that must match see the same wiring capacitance: the lighter ones of
-# each group (the clocks of one half, the four half outputs, the two delayed
-# legs) get their track in the given channel lengthened on the side given,
-# by lengths set from this drawing's extraction.
+# Nets that must match see the same wiring capacitance. The lighter ones of
+# each group (the clocks of one half, the four half outputs, the two legs
+# through the pass gates) get their track in the given channel lengthened on
+# the side given, by lengths set from this drawing's extraction.
+#
+# The DN flops' outputs are left 0.19 and 0.24 fF lighter than the UP ones.
+# Each DN output still couples 0.25 fF to the falling inverted outputs of the
+# two flops of its half, against 0.13 fF on the UP output, and the lighter
+# load brings UP - DN back to the schematic's at ss and tt.
 set lengthen {
     ref_rise  1 right 12.50
     ref_fall  1 right 11.12
     up_rise   1 right 18.50
     up_fall   1 left  22.10
-    dn_rise   1 right  5.00
-    dn_fall   1 left   2.94
-    up_delay  0 right  1.50
-    dn_late   0 right 13.40
+    dn_rise   1 right  4.65
+    dn_fall   1 left   2.60
+    dn_late   0 right 15.90
 }
 foreach {net row side extra} $lengthen {
     lassign [dict get $spans $row,$net] x1 x2
@@ -491,12 +504,49 @@ foreach {net row side extra} $lengthen {
     dict set spans $row,$net [list $x1 $x2]
 }
 
+# The inverted t_d legs swap tracks at the centre, so that each runs beside
+# its own side's delayed leg, which rises as it falls. On fixed tracks the
+# UP one ran next to both delayed legs and took twice the other's coupling.
+# Each twisted net: its track right of the centre, where its left track
+# ends and its right track starts, and the layer of its jog.
+set twist {
+    up_late_b {9  0.0 0.0 m2}
+    dn_late_b {7 -0.7 0.7 m4}
+}
+
 foreach {net where members} [concat $nets $nets_low] {
     lassign $where row track
     lassign [dict get $spans $row,$net] x1 x2
-    route $net $row $track $members $x1 $x2
-    lappend track_spans [list $row $track $x1 $x2 $net]
     set track_of($row,$net) $track
+    if {![dict exists $twist $net]} {
+        route $net $row $track $members $x1 $x2
+        lappend track_spans [list $row $track $x1 $x2 $net]
+        continue
+    }
+    lassign [dict get $twist $net] track_right end_left start_right layer
+    set end_left [expr {$centre + $end_left}]
+    set start_right [expr {$centre + $start_right}]
+    route $net $row $track $members $x1 $x2 $track_right
+    horizontal m3 [track_y $row $track] $x1 $end_left
+    horizontal m3 [track_y $row $track_right] $start_right $x2
+    lappend track_spans [list $row $track $x1 $end_left $net]
+    lappend track_spans [list $row $track_right $start_right $x2 $net]
+
+    # jog between the tracks
+    set y_left [track_y $row $track]
+    set y_right [track_y $row $track_right]
+    if {$layer eq "m2"} {
+        cut via2 $end_left $y_left
+        cut via2 $start_right $y_right
+        vertical m2 $end_left $y_left $y_right
+    } else {
+        set y_mid [expr {($y_left + $y_right) / 2}]
+        cut via3 $end_left $y_left
+        cut via3 $start_right $y_right
+        vertical m4 $end_left $y_left $y_mid
+        horizontal m4 $y_mid $end_left $start_right
+        vertical m4 $start_right $y_mid $y_right
+    }
 }
 
 # crossings between the channels
@@ -526,7 +576,7 @@ foreach offset {-2.4 -1.2 0 1.2 2.4} {
 # two nets on one track must stay apart, and off the shields
 foreach a $track_spans {
     lassign $a row track x1 x2 net
-    if {$row == 1 && $track in $shields} {
+    if {($row == 1 && $track in $shields) || ($row == 0 && $track in $shields_low)} {
         puts "ipfd.tcl: net $net is on shield track $track"
         set clash 1
     }
