@@ -1023,6 +1023,71 @@ then agree within 0.21 fF, the same edge times put ref_rise and fb_rise within
 UPB stays at 20.4 ps (5.4 ps on the schematic), and its cause has not been
 traced yet.
 
+15.6 Half outputs beside the other flop's inverted output
+---------------------------------------------------------
+
+Bench ``pfdnoise`` at ss gave a jitter of 3.99 ps on the extracted PFD,
+almost all of it a fixed UP minus DN of 5.23 ps in the rising-edge half and
+2.09 ps in the falling-edge half. A short deck with the same pumps, a quiet
+supply and 12 comparisons gave 5.48 and 2.07 ps (0.89 and 0.87 ps on the
+schematic). Its edge times put the DN flop's output 3.5 ps behind the UP
+flop's in the rising-edge half and 2.4 ps in the falling-edge half, with
+both clocks within 0.2 ps. With every coupling capacitance of the netlist
+moved to ground, UP minus DN was 2.45 and -0.98 ps, with only those of the
+four half outputs moved 2.43 and -0.52 ps, and with those of the t_d legs
+moved 5.71 and 2.01 ps. The common part thus came from coupling on the half
+outputs and the difference between the halves from their total capacitance,
+24.19 fF on up_rise against 24.39 fF on dn_rise and 24.40 against 24.36 fF
+on the falling-edge pair. At ss UP minus DN moves by about 12 ps for each fF
+between the two outputs of a half. Each DN flop's output wire ran 1.1 um
+from the NOR input that carries the UP flop's inverted output, which falls
+as the DN output rises (0.23 fF), and the UP flop's output ran beside the DN
+flop's D input on the static net high (0.24 fF).
+
+Lengthening the DN flops' inverted outputs over the UP flop's output wire,
+so that each output crossed both inverted outputs, added only 0.02 fF there
+and 2.8 fF on the inverted outputs, since the coupling lay between the
+parallel Metal2 pin wires and not at the crossings. It was dropped without
+a run. A fill_2 cell now stands between the two flops of each half and a
+fill_4 cell between the DN flop and the NOR, which widens the block by
+5.76 um. The coupling to the other flop's inverted output fell to 0.09 fF
+and that to high to 0.12 fF. With the clocks and half outputs matched again
+within 0.002 fF, the short deck gave 1.85 and 2.18 ps.
+
+15.7 Remaining coupling to the inverted outputs
+-----------------------------------------------
+
+Each DN output still couples 0.25 fF to the two inverted outputs of its
+half, against 0.13 fF on the UP output. With these moved to ground the short
+deck gave 0.46 and 1.09 ps. The DN output tracks were therefore shortened
+below the match: by 0.30 and 0.40 um (0.10 and 0.13 fF lighter than UP) the
+deck gave 0.64 and 0.85 ps, by 1.0 um each -2.01 and -1.78 ps. At 0.25 and
+0.40 um (0.08 and 0.13 fF) it gave 0.86 and 0.78 ps at ss and 0.61 and
+0.44 ps at tt, against 0.66 and 0.70 ps on the schematic.
+
+15.8 Inverted t_d legs beside rising legs
+-----------------------------------------
+
+The skew between UP and UPB of note 15.5 came from the lower channel, where
+dn_late_b, which falls, ran beside up_late, which rises at the same time,
+with 2.19 fF against 0.14 fF for the mirror pair. In the short deck at tt
+DNB rose 20 ps after DN fell, against 4 ps on the UP side. A VSS shield
+track between the inverted legs and the legs through the pass gates cut the
+largest skew to 12.0 ps, but UP minus DN went to -2.67 and -2.75 ps. On its
+fixed track up_late_b ran beside both delayed legs, which rise as it falls,
+with 2.72 fF against 1.13 fF on dn_late_b, and this had offset the half
+outputs' coupling before. Each pair on neighbouring tracks between two
+shields matched them, but nearly doubled the legs' capacitance (19.2 fF on
+up_late against 9.6 fF), which would lengthen t_d, and was dropped without
+a run. The inverted legs now swap tracks at the centre, so that each runs
+beside the delayed leg of its own side. The legs' couplings then agree
+within 0.05 fF and the delayed legs need no lengthening. With the DN output
+tracks 0.60 and 0.74 um shorter than the match (0.19 and 0.24 fF lighter
+than UP), the short deck gave 0.88 and 0.80 ps at ss and 0.75 and 0.63 ps
+at tt, and a largest skew between UP and UPB of 12.1 ps at tt, against
+5.7 ps on the schematic. The block is 3004.9 um2 with 450.7 fF of wiring,
+against 2749.5 um2 and 440.3 fF before these notes.
+
 17. Detector jitter bench
 =========================
 
