@@ -20,7 +20,7 @@ its way.
 
 | Row | Contents |
 |---|---|
-| 1 (upper) | Divide-by-2 flops and the inverters of the falling-edge clocks at the centre, the falling-edge PFD mirrored on the left, the rising-edge PFD on the right |
+| 1 (upper) | Divide-by-2 flops and the inverters of the falling-edge clocks at the centre, the falling-edge PFD mirrored on the left, the rising-edge PFD on the right, its two flops and NOR set apart by fill cells |
 | 0 (lower) | OR merge, pass gates, delay legs, INV-AND gates and drivers, the UP network mirrored on the left and the DN network on the right |
 
 The four half outputs cross from the upper channel to the lower one on Metal5
@@ -28,9 +28,14 @@ at the centre. The two halves are mirror images, so each wire of one half has
 its twin in the other. The clocks of both halves and the four half outputs run
 between VSS shield tracks, and each crossing has a VSS shield on either side,
 since coupling to a net that switches the other way skews one half against
-the other. Where the REF and FB clocks of one half or the four half outputs
-still differ, the lighter net's track is lengthened until the extracted wiring
-capacitances agree within 0.25 fF.
+the other. In the lower channel a VSS shield parts the inverted t_d legs from
+the legs through the pass gates, and the two inverted legs swap tracks at the
+centre, so that each runs beside the delayed leg of its own side. Where the
+REF and FB clocks of one half or the legs through the pass gates still
+differ, the lighter net's track is lengthened until the extracted wiring
+capacitances agree within 0.01 fF. The DN flops' outputs are left 0.2 fF
+lighter than the UP ones, which offsets their larger coupling to the falling
+inverted outputs of the flops.
 
 The single transistors stand in slots of the row height between kit cells.
 Each is turned so that its width runs along the row, and the taps of the kit
