@@ -31,11 +31,11 @@ since coupling to a net that switches the other way skews one half against
 the other. In the lower channel a VSS shield parts the inverted t_d legs from
 the legs through the pass gates, and the two inverted legs swap tracks at the
 centre, so that each runs beside the delayed leg of its own side. Where the
-REF and FB clocks of one half or the legs through the pass gates still
-differ, the lighter net's track is lengthened until the extracted wiring
-capacitances agree within 0.01 fF. The DN flops' outputs are left 0.2 fF
-lighter than the UP ones, which offsets their larger coupling to the falling
-inverted outputs of the flops.
+REF and FB clocks of one half, the four half outputs or the legs through the
+pass gates still differ, the lighter net's track is lengthened until the
+extracted wiring capacitances agree within 0.01 fF. Only the DN flops'
+outputs are left 0.2 fF lighter than the UP ones, which offsets their larger
+coupling to the falling inverted outputs of the flops.
 
 The single transistors stand in slots of the row height between kit cells.
 Each is turned so that its width runs along the row, and the taps of the kit
