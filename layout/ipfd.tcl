@@ -245,9 +245,9 @@ proc tgate {name row x0 mirrored w} {
 # ----------------------------------------------------------------------------
 
 # Each half's flops stand a fill cell apart, and their NOR a wider one
-# further off. An output pin's wire otherwise runs within 1.1 um of the
-# neighbouring pin's, and the DN flop's output ran beside the UP flop's
-# inverted output, which falls as it rises.
+# further off. Without them an output pin's wire runs within 1.1 um of the
+# next pin's, and the DN flop's output beside the UP flop's inverted output,
+# which falls as it rises.
 set x 0
 foreach {name type} {reset_fall nor2b_1 delay_fall dlygate4sd1_1 both_fall nor2_1 apart_fall_2 fill_4 dn_fall dfrbp_1 apart_fall_1 fill_2 up_fall dfrbp_1} {
     set x [place_cell $name $type 1 $x 1]
@@ -310,8 +310,8 @@ paint_box m1 $left [expr {2 * $row_height - 0.22}] $right [expr {2 * $row_height
 # skews one half against the other.
 set shields {7 9 11 13 15 17 19}
 
-# The inverted t_d legs fall as the legs through the pass gates rise, and
-# ran beside them. A VSS shield in the lower channel now parts the two pairs.
+# The inverted t_d legs fall as the legs through the pass gates rise, so a
+# VSS shield in the lower channel parts the two pairs.
 set shields_low {11}
 
 # both VSS rails and the shields joined at each end
@@ -506,7 +506,8 @@ foreach {net row side extra} $lengthen {
 
 # The inverted t_d legs swap tracks at the centre, so that each runs beside
 # its own side's delayed leg, which rises as it falls. On fixed tracks the
-# UP one ran next to both delayed legs and took twice the other's coupling.
+# UP one would run next to both delayed legs and take more than twice the
+# other's coupling.
 # Each twisted net: its track right of the centre, where its left track
 # ends and its right track starts, and the layer of its jog.
 set twist {
