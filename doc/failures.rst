@@ -1063,7 +1063,9 @@ deck gave 0.46 and 1.09 ps. The DN output tracks were therefore shortened
 below the match: by 0.30 and 0.40 um (0.10 and 0.13 fF lighter than UP) the
 deck gave 0.64 and 0.85 ps, by 1.0 um each -2.01 and -1.78 ps. At 0.25 and
 0.40 um (0.08 and 0.13 fF) it gave 0.86 and 0.78 ps at ss and 0.61 and
-0.44 ps at tt, against 0.66 and 0.70 ps on the schematic.
+0.44 ps at tt, against 0.66 and 0.70 ps on the schematic. Bench
+``pfdnoise`` at ss then gave a jitter of 0.739 ps, with a mean UP minus DN
+of 0.693 ps and a spread of 0.257 ps.
 
 15.8 Inverted t_d legs beside rising legs
 -----------------------------------------
@@ -1087,6 +1089,18 @@ than UP), the short deck gave 0.88 and 0.80 ps at ss and 0.75 and 0.63 ps
 at tt, and a largest skew between UP and UPB of 12.1 ps at tt, against
 5.7 ps on the schematic. The block is 3004.9 um2 with 450.7 fF of wiring,
 against 2749.5 um2 and 440.3 fF before these notes.
+
+Bench ``pfdnoise`` at ss then gave a jitter of 0.739 ps, with a mean UP
+minus DN of 0.725 ps and a spread of 0.142 ps (0.832 ps for the plain PFD
+in the same run), in 33 CPU-minutes. Bench ``pfd`` gave a half offset of
+0.10 ps at tt, 0.13 ps at ss and 0.06 ps at ff, a skew between UP and UPB
+of 11.4, 15.1 and 7.2 ps, and t_d of 136.3, 194.1 and 93.5 ps. The drawing
+before these notes gave 1.55 ps of half offset, 28.3 ps of skew and t_d of
+201.0 ps at ss. The REF to UP delay of the rising-edge half still leads that
+of the falling-edge half by 60 ps at tt (3.8 ps on the schematic), since
+the falling-edge clocks carry their inverter and its wiring, and this was
+left as it was. At ss bench ``pfd`` stops with a width measure that finds
+no falling UP edge, on this drawing and on the one before it alike.
 
 17. Detector jitter bench
 =========================
