@@ -1096,11 +1096,12 @@ in the same run), in 33 CPU-minutes. Bench ``pfd`` gave a half offset of
 0.10 ps at tt, 0.13 ps at ss and 0.06 ps at ff, a skew between UP and UPB
 of 11.4, 15.1 and 7.2 ps, and t_d of 136.3, 194.1 and 93.5 ps. The drawing
 before these notes gave 1.55 ps of half offset, 28.3 ps of skew and t_d of
-201.0 ps at ss. The REF to UP delay of the rising-edge half still leads that
-of the falling-edge half by 60 ps at tt (3.8 ps on the schematic), since
-the falling-edge clocks carry their inverter and its wiring, and this was
-left as it was. At ss bench ``pfd`` stops with a width measure that finds
-no falling UP edge, on this drawing and on the one before it alike.
+201.0 ps at ss. The REF to UP delay of the rising-edge half is still 60 ps
+shorter than that of the falling-edge half at tt (3.8 ps longer on the
+schematic), since the falling-edge clocks pass their inverter and its
+15 fF of wiring, and this was left as it was. At ss bench ``pfd`` reports a
+width measure that finds no falling UP edge, on this drawing and on the one
+before it alike.
 
 17. Detector jitter bench
 =========================
