@@ -128,8 +128,9 @@ while n < nrun
   reset
 
   * Only the lock point runs on for a whole cycle of the halves. The other
-  * phases stop at 19.5 ns, 1.2 ns after the end of the last pulse they read.
-  let tend = tstop - 5.5e-9*(ph ne 0)
+  * phases stop at 20.5 ns, 1.2 ns after the end of the last pulse they read
+  * on the extracted PFD at ss.
+  let tend = tstop - 4.5e-9*(ph ne 0)
   tran 1p $&tend 0 200p uic
 
   * widths at half supply, comparison by comparison
