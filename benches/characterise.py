@@ -259,8 +259,12 @@ def band_bits(band):
 RING_LINE = re.compile(r"(?m)^RING band=(\d+) f_ghz=(\S*)\s*$")
 
 
-def ring_frequency(session, corner, band, vctrl):
-    """Ring frequency in one band at one VCTRL, from a short run that starts at its own operating point."""
+def ring_run(session, corner, band, vctrl, echo, measures=()):
+    """Reply of a short ring run in one band at one VCTRL that starts at its own operating point.
+
+    The run measures ten periods from first to last, then the given measures,
+    then f_ghz, and ends with the echo line.
+    """
     commands = [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
     commands += [f"alter vctrl dc = {float(vctrl)!r}",
                  "destroy all",
@@ -268,11 +272,18 @@ def ring_frequency(session, corner, band, vctrl):
                  "let vd = v(ringp) - v(ringn)",
                  "meas tran first when vd=0 rise=2 from=1.5n",
                  "meas tran last when vd=0 rise=12 from=1.5n",
+                 *measures,
                  "let f_ghz = 10 / (last - first) / 1e9",
-                 f"echo RING band={band} f_ghz=$&f_ghz"]
+                 echo]
     reply = session.send(commands)
     if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
         raise MeasureError(f"band {band} at {vctrl:.3f} V: a ring measure failed")
+    return reply
+
+
+def ring_frequency(session, corner, band, vctrl):
+    """Ring frequency in one band at one VCTRL."""
+    reply = ring_run(session, corner, band, vctrl, f"echo RING band={band} f_ghz=$&f_ghz")
     found = RING_LINE.findall(reply)
     try:
         (number, value), = found

@@ -8,7 +8,7 @@ import numpy as np
 
 import measure
 from characterise import (ENABLE_EDGE, ROOT, BenchError, Session, band_bits, find_operating_point, measured,
-                          reference_pulse, vector)
+                          reference_pulse, ring_run, vector)
 from measure import MeasureError
 
 LOCKED_CYCLE = 20e-9        # two reference periods: the two PFD halves take turns
@@ -50,21 +50,11 @@ def metered_ring_deck(corner):
 
 def ring_point(session, corner, band, vctrl):
     """Ring frequency and the stages' summed tail current, mean over ten periods, at one VCTRL."""
-    commands = [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
-    commands += [f"alter vctrl dc = {float(vctrl)!r}",
-                 "destroy all",
-                 "tran 1p 12n 0 6p",
-                 "let vd = v(ringp) - v(ringn)",
-                 "let tail = i(v.xring.vtail1) + i(v.xring.vtail2) + i(v.xring.vtail3)",
-                 "meas tran first when vd=0 rise=2 from=1.5n",
-                 "meas tran last when vd=0 rise=12 from=1.5n",
-                 "meas tran tail_mean avg tail from=$&first to=$&last",
-                 "let f_ghz = 10 / (last - first) / 1e9",
-                 "let tail_ma = tail_mean * 1e3",
-                 f"echo METER vctrl={float(vctrl)!r} f_ghz=$&f_ghz tail_ma=$&tail_ma"]
-    reply = session.send(commands)
-    if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
-        raise MeasureError(f"VCTRL = {vctrl:.3f} V: a ring measure failed")
+    measures = ["let tail = i(v.xring.vtail1) + i(v.xring.vtail2) + i(v.xring.vtail3)",
+                "meas tran tail_mean avg tail from=$&first to=$&last",
+                "let tail_ma = tail_mean * 1e3"]
+    reply = ring_run(session, corner, band, vctrl, f"echo METER vctrl={float(vctrl)!r} f_ghz=$&f_ghz tail_ma=$&tail_ma",
+                     measures)
     found = RING_POINT.findall(reply)
     try:
         (_, ghz, milliamps), = found
