@@ -128,7 +128,7 @@ while n < nrun
   reset
 
   * Only the lock point runs on for a whole cycle of the halves. The other
-  * phases stop at 20.5 ns, 1.2 ns after the end of the last pulse they read
+  * phases stop at 20.5 ns, 1.1 ns after the end of the last pulse they read
   * on the extracted PFD at ss.
   let tend = tstop - 4.5e-9*(ph ne 0)
   tran 1p $&tend 0 200p uic

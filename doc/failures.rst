@@ -1102,6 +1102,17 @@ schematic), since the falling-edge clocks pass their inverter and its
 width measure that finds no falling UP edge, on this drawing and on the one
 before it alike.
 
+15.9 Far phases of the PFD bench cut short at ss
+-----------------------------------------------
+
+Bench ``pfd`` stops every phase but the lock point at a fixed time to save
+its run. On the schematic that came 1.2 ns after the last pulse it reads,
+but on the extracted PFD at ss the REF to UP delay grew to 1.17 ns and the
+UP pulse of the +3000 ps phase ended at 19.38 ns, behind the 19.5 ns stop,
+so its width measure found no falling edge and the run, with row
+``pfd_release_dn``, was void. The far phases now run to 20.5 ns. At ss on
+the extracted PFD that pulse is 3209.5 ps wide, and the row reads 0 ps.
+
 16. Detector bench
 ==================
 
