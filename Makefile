@@ -142,7 +142,7 @@ plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
 	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"
 	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png \
-	  --caption "Bench loop at tt, 200 ps step: settling and transistor runs (schematic, extracted PFD) and model"
+	  --caption "Bench loop at tt, 200 ps step (schematic with extracted PFD, and model)"
 	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
 	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic, extracted PFD)"
 

@@ -67,7 +67,8 @@ subcircuits in ``spice/``. The following table lists the blocks.
    * - Interleaved PFD
      - ipfd
      - VDD
-     - Divide-by-2 flops, two PFDs, OR merge, inverter-AND network with t_d
+     - Divide-by-2 flops, two PFDs, OR merge, inverter-AND network with t_d;
+       drawn in Magic (section 4.7)
    * - Plain PFD
      - pfd_plain
      - VDD
@@ -271,46 +272,99 @@ miscounts during the runts. This case is open.
 4.3 Interleaved PFD
 -------------------
 
-The following table gives bench ``pfd`` (schematic), with each output loaded by
-20 fF.
+The following table gives bench ``pfd``, with each output loaded by 20 fF, on
+the schematic with its estimated wire loads (2 fF on each of six nets, from
+the whole CI run of the previous revision) and on the extracted drawing
+(section 4.7, from the whole CI run of this revision). The drawing is
+3004.9 um2.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt, schematic
+     - tt, extracted
+     - ss, schematic
+     - ss, extracted
+     - ff, schematic
+     - ff, extracted
    * - t_d (ps)
      - 96.9
+     - 136.3
      - 134.5
+     - 194.1
      - 67.6
+     - 93.5
    * - Reset pulse at lock (ps)
      - 485
+     - 595
      - 683
+     - 862
      - 347
+     - 422
    * - UP - DN slope near lock (ideal 2)
      - 2.35
+     - 1.98
      - 2.33
+     - 1.98
      - 2.55
-   * - Lock offset between the rising and falling halves (ps)
+     - 2.10
+   * - Offset between the rising and falling halves at lock, magnitude (ps)
      - 0.015
+     - 0.103
      - 0.018
+     - 0.126
      - 0.003
+     - 0.057
    * - REF to UP delay (ps)
      - 641
+     - 825
      - 895
+     - 1170
      - 460
+     - 579
+   * - REF to UP delay of the rising half minus the falling half (ps)
+     -
+     - -60.1
+     -
+     - -95.2
+     -
+     - -46.4
+   * - Largest skew of UPB against UP (ps)
+     -
+     - 11.4
+     -
+     - 15.1
+     -
+     - 7.2
    * - Power at 100 MHz (mW)
      - 0.10
+     - 0.14
      - 0.09
      - 0.12
+     - 0.12
+     - 0.15
+   * - Wiring capacitance (fF)
+     - 12
+     - 450.7
+     - 12
+     - 450.7
+     - 12
+     - 450.7
 
-The narrower of UP and DN loses width in each gate, so the gain near lock is
-17 to 28 % above the plan's 2, and it falls to 1 (the error plus t_d) once the
-narrower pulse vanishes at 35 ps (tt), 55 ps (ss) or 25 ps (ff). The transfer
-stays monotonic with no flat region. All six flops are held in reset while
-ENABLE is low, and with FB 15 ns late at the release both halves start cleared.
+The narrower of UP and DN loses width in each gate, so on the schematic the
+gain near lock is 17 to 28 % above the plan's 2, and it falls to 1 (the error
+plus t_d) once the narrower pulse vanishes at 35 ps (tt), 55 ps (ss) or 25 ps
+(ff). The extracted wiring slows every gate: t_d and the REF to UP delay grow
+by 26 to 44 %, and with the wider t_d the gain near lock comes to 1.98 to
+2.10. The transfer stays monotonic with no flat region. The falling half is
+clocked through an inverter and its 15 fF of wiring, so its pulses come 46
+to 95 ps after those of the rising half, a delay common to its REF and FB
+paths that leaves the offset between the halves at 0.06 to 0.13 ps. The
+skew of UPB against UP was 5.4 ps at tt on the schematic (in the runs made
+while the drawing was matched). All six flops are held in reset while ENABLE
+is low, and with FB 15 ns late at the release both halves start cleared (row
+``pfd_release_dn``, 0 ps at every corner on the extracted drawing).
 
 4.4 Output buffer and level shifter
 -----------------------------------
@@ -479,6 +533,163 @@ drives the band, trim and preset controls at their reset levels through
 runs at ss and ff stopped with a time step too small (Design failures, note
 12.3), so the level shifters' own power-up is not covered.
 
+4.7 Drawn interleaved PFD
+-------------------------
+
+The interleaved PFD is the one drawn block. ``layout/ipfd.tcl`` draws it in
+Magic from the kit's standard cells, read from the kit's GDS, and twenty
+single transistors from the kit's device procedures, and places every wire,
+cut and label itself (``layout/README.md`` gives the floor plan). Two
+standard-cell rows share their VDD rail. The upper row holds the divide-by-2
+flops at the centre with the falling-edge PFD mirrored on one side and the
+rising-edge PFD on the other, and the lower row holds the OR merge and the
+inverter-AND network, the UP side mirrored against the DN side. Each net has
+one Metal3 track in the channel beside its row.
+
+.. figure:: plots/layout_ipfd.png
+   :width: 100%
+
+   The drawn interleaved PFD, from ``make layout`` of this revision
+   (``build/layout/ipfd.gds``, drawn by ``layout/render.py``).
+
+The drawing, built by ``make layout``, is 3004.9 um2 with 450.7 fF of
+extracted wiring capacitance. Wiring between the halves and between UP and
+DN is matched by mirroring, by VSS shields beside every clock, half output
+and crossing, and by track lengths set against the extracted capacitance:
+at ss UP minus DN moves by about 12 ps for each femtofarad of difference
+between a matched pair (Design failures, notes 15.4 to 15.8). The first
+drawing with matched capacitances still gave 3.1 ps between the halves and
+2.8 ps of UP against DN at ss, from coupling to nets that switch the other
+way; the shields, fill cells between the flops and a twist of the inverted
+t_d legs removed it.
+
+In the whole CI run of this revision ``signoff run signoff/ipfd.toml`` found
+no DRC error in the kit's KLayout deck (density and antenna rules not run) and an
+LVS match of the flattened extraction against ``xschem/ipfd.sch`` with
+netgen. Its planted fault is caught by LVS (section 9). Every bench of
+``signoff/surlock.toml`` and the closed loop simulate the extracted netlist
+(capacitance only), since ipfd has its layout key there.
+
+4.8 Static phase error, spurs and detector jitter
+-------------------------------------------------
+
+Bench ``detector`` loads the extracted PFD and both pumps with the loop
+filter and vco_bias with its three stages, in the band where 2.8 GHz locks at
+the corner, with VCTRL at that lock point and VZ at VMID. REF and FB come
+through 200 Ohm into kit buffers with 80 ps edges. A locked cycle is two
+reference periods, since the two halves take turns. A bracketing search on
+FB's offset, one locked cycle a step, finds the offset at which VCTRL ends
+the cycle where it began (the net main-pump charge is zero); the phase error
+at the IP's REF and FB ports there is the static phase error, FB late
+positive. Two more cycles at that offset give the ripple of the stages'
+summed tail current over the last 20 ns. Ring runs in the same band at VCTRL
++-0.1 V give Kvco and df/dI, and a ripple of amplitude dI_k at offset f_k
+gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. The following table
+gives the whole CI run of this revision (schematic with the extracted PFD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band of 2.8 GHz
+     - 6
+     - 11
+     - 2
+     -
+   * - Kvco at the lock point (MHz/V)
+     - 426.2
+     - 302.2
+     - 657.6
+     -
+   * - df/dI of the stages' summed tail current (MHz/mA)
+     - 2062
+     - 1779
+     - 2757
+     -
+   * - Static phase error, untrimmed, FB late positive (ps)
+     - -0.60
+     - -1.19
+     - -1.13
+     - magnitude at most 60
+   * - Spur at 50 MHz offset (dBc)
+     - -77.1
+     - -73.1
+     - -76.7
+     - at most -35 (stretch -40)
+   * - Spur at 100 MHz offset (dBc)
+     - -48.0
+     - -47.4
+     - -47.1
+     - at most -35 (stretch -40)
+   * - CPU of the bench (s)
+     - 500
+     - 495
+     - 455
+     -
+
+Over the ten mismatch samples at tt of the same run the static phase error
+lies between -10.8 and +4.6 ps, the spur at 50 MHz between -68.8 and
+-47.1 dBc and the spur at 100 MHz between -48.6 and -46.9 dBc, so the worst
+samples keep 49 ps, 12 dB and 12 dB from the specification's limits. The
+ripple is nearly all VZ's. The aux pump kicks VZ at every compared edge, and
+the two V-to-I inputs are the same size, so VZ carries about 98 % of the
+tail ripple at 100 MHz. At 50 MHz the ripple comes from unequal charges of
+the two halves: without mismatch the drawn halves leave -73 to -77 dBc
+(-88 to -107 dBc on the schematic of the PFD, in the runs made while the
+bench was built), and the mismatch of the flops and pumps brings it to
+-47 dBc at worst.
+
+Bench ``pfdnoise`` runs the extracted interleaved PFD and, beside it, the
+plain PFD of the same flops (its schematic, with estimated wire loads of
+2 fF on the merged outputs), each driving its own pump core, on one 1.2 V
+supply that carries 10 mV rms of seeded white noise cut at 500 MHz (a PWL
+source written from numpy with a fixed seed; measured 10.01 mV rms, 99 % of
+its power below 492 MHz). REF and FB come from kit buffers on a quiet
+supply, with FB at zero offset, for 200 comparisons in two runs of 100 side
+by side. The figure is the rms of UP width minus DN width, so it counts the
+fixed offset between them with the scatter. The following table gives the
+whole CI run of this revision at ss, from ``signoff/ipfd.toml``;
+``signoff/surlock.toml`` runs the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss
+     - Interleaved (extracted)
+     - Plain (schematic)
+     - Limit
+   * - Rms of UP minus DN over 200 comparisons (ps)
+     - 0.739
+     - 0.832
+     - interleaved at most 3
+   * - Mean UP minus DN (ps)
+     - 0.725
+     - 0.831
+     -
+   * - Standard deviation of UP minus DN (ps)
+     - 0.142
+     - 0.041
+     -
+   * - UP and DN width, mean (ps)
+     - 196.6, 195.9
+     - 137.0, 136.2
+     -
+
+The interleaved PFD's figure is 0.89 times the plain one's, and both are
+set by the fixed offset of UP against DN rather than by the noise. The
+scatter about the mean is 0.142 ps on the extracted interleaved PFD against
+0.041 ps on the plain schematic: the two drawn halves still differ by a few
+tenths of a picosecond, which alternates from one comparison to the next.
+On the interleaved PFD's schematic, in the runs made while the bench was
+built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
+0.012 ps for each with a quiet supply. The run costs about 35 CPU-minutes at
+ss, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
+failures, note 17.2).
+
 5. Closed loop
 ==============
 
@@ -540,7 +751,7 @@ the previous revision the settling figure at 150 cycles was 0.34, 0.74 and
 transistor run also prints REF's frequency and the ring's drift before the
 release: FB's phase gain a cycle against that REF over 100 to 114 ns, which is
 zero for a ring at rest. The following table gives the whole CI run of this
-revision (schematic and model).
+revision (schematic with the extracted PFD, and model).
 
 .. list-table::
    :header-rows: 1
@@ -566,14 +777,14 @@ revision (schematic and model).
      - 0.38
      -
    * - Lock error, settling run (ps)
-     - 1.80
-     - 1.20
-     - 1.67
+     - 1.46
+     - 1.59
+     - 1.42
      - 60
    * - Change of the lock error from the ten cycles before (ps)
-     - 0.34
-     - 0.77
-     - 0.10
+     - 0.39
+     - 0.03
+     - 0.03
      - 2 (project)
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
      - 99.945
@@ -596,42 +807,45 @@ revision (schematic and model).
      - 1
      - 1
    * - Power from VCC and VDD, transistor run (mW)
-     - 25.48
-     - 23.05
-     - 28.96
+     - 25.52
+     - 23.08
+     - 29.00
      - 45 at tt
    * - Model against the settling run (%)
-     - 9.10
-     - 4.97
-     - 8.70
+     - 7.36
+     - 13.40
+     - 7.73
      -
    * - Model against the transistor run (%)
-     - 8.97
-     - 6.51
-     - 9.31
+     - 8.89
+     - 17.24
+     - 8.40
      -
    * - Agreement, the larger of the two (%)
-     - 9.10
-     - 6.51
-     - 9.31
+     - 8.89
+     - 17.24
+     - 8.40
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 51.7
-     - 44.6
-     - 66.8
+     - 50.0
+     - 45.5
+     - 63.7
      -
    * - CPU of the settling run per reference cycle (s)
-     - 6.28
-     - 6.10
-     - 6.33
+     - 6.68
+     - 6.66
+     - 6.68
      -
    * - CPU of the whole bench (minutes)
-     - 48.0
-     - 45.7
-     - 55.2
+     - 47.7
+     - 46.8
+     - 54.0
      -
 
-The model follows both runs within 10 % of the step at every corner. The
+The model follows both runs within 9 % of the step at tt and ff and within
+17.3 % at ss, against 6.5 % at ss on the schematic of the PFD in the previous
+revision. The model's detector is fitted from the same extracted PFD, and
+why the agreement at ss moved with the drawing has not been traced. The
 ten-cycle transistor run departed from it by up to 23 % while the ring still
 crept after the power-up: the operating point starts the ring still, and the
 ring and its bias come to rest with a time constant of 15 to 25 ns, 2 to
@@ -643,13 +857,14 @@ notes 13.7 to 13.9).
 .. figure:: plots/lock_tt.png
 
    FB - REF after the 200 ps step in the three runs of bench ``loop`` at tt:
-   the settling run and the transistor run (schematic) and the model fitted at
-   tt, from the whole CI run of this revision.
+   the settling run and the transistor run (schematic with the extracted PFD)
+   and the model fitted at tt, from the whole CI run of this revision.
 
 .. figure:: plots/deadzone_tt.png
 
    Net pump charge per comparison against phase error, bench ``deadzone`` at
-   tt (schematic). The interleaved PFD drives both pumps, which are loaded by
+   tt (schematic with the extracted PFD), from the whole CI run of this
+   revision. The interleaved PFD drives both pumps, which are loaded by
    the ring bias, and the charge is read on C1 over two comparisons.
 
 .. figure:: plots/tuning_tt.png
@@ -793,7 +1008,7 @@ the band where it locks at that corner.
 
 The following table gives the fitted parameters at 2.8 GHz (N = 28), from
 bench ``model`` in the whole CI run of this revision (model fitted to the
-schematic).
+schematic with the extracted PFD).
 
 .. list-table::
    :header-rows: 1
@@ -815,13 +1030,13 @@ schematic).
      - 60.2
      - 44.5
    * - Detector gain near lock, t_d (ps)
-     - 2.31, 101
-     - 2.45, 140
-     - 2.33, 72
+     - 2.42, 142
+     - 2.45, 199
+     - 2.43, 100
    * - REF to UP delay (ns)
-     - 0.64
-     - 0.89
-     - 0.46
+     - 0.81
+     - 1.15
+     - 0.57
    * - Replica time constant, slowest band fitted (ns)
      - 0.39
      - 0.89
@@ -845,20 +1060,23 @@ The following table gives the closed-loop bandwidth and peaking for each ratio
      - ss
      - ff
    * - N = 24 (3, 7, 0): bandwidth (MHz), peaking (dB)
-     - 4.05, 0.82
-     - 3.97, 0.72
-     - 5.38, 0.80
+     - 4.25, 0.80
+     - 3.98, 0.73
+     - 5.64, 0.78
    * - N = 28 (6, 11, 2)
-     - 3.84, 0.86
-     - 4.06, 0.71
-     - 4.86, 0.86
+     - 4.03, 0.83
+     - 4.08, 0.71
+     - 5.09, 0.83
    * - N = 32 (9, 14, 4)
-     - 3.72, 0.88
-     - 3.96, 0.73
-     - 4.41, 0.92
+     - 3.90, 0.85
+     - 3.97, 0.73
+     - 4.61, 0.89
 
-The phase margin is 72 to 73 degrees, and the VZ pole sits 5.8 to 8.0 times
-above the crossover. Icp Kvco at N = 28 is 21.2 uA GHz/V at tt, 18.5 at ss and
+The phase margin is 72 to 73 degrees, and the VZ pole sits 5.8 to 7.7 times
+above the crossover. Against the previous revision, whose PFD was its
+schematic, the extracted PFD's longer REF to UP delay and wider t_d moved
+the bandwidth by about +5 % at tt and ff and by under 1 % at ss, and the
+peaking by 0.03 dB at most. Icp Kvco at N = 28 is 21.2 uA GHz/V at tt, 18.5 at ss and
 29.3 at ff, -13 % to +38 % of typical, and Kvco/N follows f/N, so the spread of
 the bandwidth over ratios is small.
 
@@ -878,14 +1096,14 @@ this revision.
      - ff
      - Limit
    * - Net charge against phase error, largest miss of the transistor sweep (%)
-     - 5.99
-     - 5.87
-     - 5.48
+     - 3.76
+     - 5.16
+     - 3.63
      - 10
    * - Response to a 20 ps step against the linear transfer, largest miss (%)
-     - 1.74
-     - 6.62
-     - 6.62
+     - 1.18
+     - 6.78
+     - 3.59
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
@@ -928,20 +1146,19 @@ model runs.
 
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5). The
-model follows the settling run within 4.97 to 9.10 % of the step over 150
-cycles and the ten-cycle transistor run within 6.51 to 9.31 %, against the
-specification's 20 %.
+model follows the settling run within 7.36 to 13.40 % of the step over 150
+cycles and the ten-cycle transistor run within 8.40 to 17.24 %, against the
+specification's 20 %. The largest figures are at ss, where the previous
+revision, with the PFD's schematic, gave 4.97 and 6.51 %.
 
 8. Open items
 =============
 
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
-loop, the model and the logic that have their benches are met. Not built: the
-detector bench with its spurs and static phase error, the drawn PFD and its
-supply-noise bench, the jitter estimate, the logic's OpenROAD flow, the drift
-bench, the runs at the crossings of the specification's ranges, the second
-circuit fault and the layout fault.
+loop, the model, the detector, the drawn PFD and the logic that have their
+benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
+the drift bench and the runs at the crossings of the specification's ranges.
 
 9. Planted faults
 =================
@@ -966,6 +1183,10 @@ lists them.
      - ``bandwidth`` (8.0 to 8.8 MHz at tt, 7.9 to 8.6 at ss and 9.5 to 12.1
        at ff over N = 24, 28 and 32 on the copy in the whole CI run, against
        7 MHz)
+   * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
+     - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
+       the drawn block steers the pump the wrong way round on its UP side
+     - ``lvs`` (the two nets wired differently, in the whole CI run)
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

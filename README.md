@@ -25,28 +25,37 @@ REF 100 MHz --> interleaved PFD --UP/DN--> main pump -> C1 (VCTRL) ----> ring VC
 ## Results
 
 The following table gives the figures reached so far. Each names the bench
-that made it and whether it comes from the model or the schematic; no layout
-has been extracted yet. The figures come from the whole CI run of this
-revision, except where the datasheet says otherwise. Rows that are not met,
-and parts of the specification not built yet, are listed in `signoff/pending`.
+that made it and whether it comes from the model, the schematic or an
+extracted layout. The interleaved PFD is drawn, and every bench that holds it
+simulates its extracted netlist ("extracted PFD"); the other blocks are
+schematics. The figures come from the whole CI run of this revision, except
+where the datasheet says otherwise. Rows that are not met, and parts of the
+specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 150 cycles after a 200 ps step, 2.8 GHz (ps) | 1.80 | 1.20 | 1.67 | 60 | bench loop, settling run | schematic (ring as its fitted law) |
-| Change of that error from the ten cycles before (ps) | 0.34 | 0.77 | 0.10 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law) |
-| Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic |
-| Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic |
-| Model against the transistor runs, largest difference (% of the step) | 9.1 | 6.5 | 9.3 | 20 | bench loop, model run | model |
+| Lock error over the last ten of 150 cycles after a 200 ps step, 2.8 GHz (ps) | 1.46 | 1.59 | 1.42 | 60 | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
+| Change of that error from the ten cycles before (ps) | 0.39 | 0.03 | 0.03 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
+| Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic, extracted PFD |
+| Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic, extracted PFD |
+| Model against the transistor runs, largest difference (% of the step) | 8.9 | 17.2 | 8.4 | 20 | bench loop, model run | model |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.47 | 1.27 | 1.75 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.12 | 3.45 | 5.11 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
-| Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.05, 3.84, 3.72 | 3.97, 4.06, 3.96 | 5.38, 4.86, 4.41 | 3 to 7 | bench model | model |
-| Peaking, largest over the three ratios (dB) | 0.88 | 0.73 | 0.92 | 1.5 | bench model | model |
+| Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.25, 4.03, 3.90 | 3.98, 4.08, 3.97 | 5.64, 5.09, 4.61 | 3 to 7 | bench model | model |
+| Peaking, largest over the three ratios (dB) | 0.85 | 0.73 | 0.89 | 1.5 | bench model | model |
 | Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.48 | 10 | bench model | model |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
+| Static phase error, untrimmed (ps) | -0.60 | -1.19 | -1.13 | magnitude 60 | bench detector | schematic, extracted PFD |
+| Static phase error over ten mismatch samples (ps) | -10.8 to 4.6 | | | magnitude 60 | bench detector | schematic, extracted PFD |
+| Spur at 50 MHz offset (dBc) | -77.1 | -73.1 | -76.7 | -35 | bench detector | schematic, extracted PFD |
+| Spur at 100 MHz offset (dBc) | -48.0 | -47.4 | -47.1 | -35 | bench detector | schematic, extracted PFD |
+| Spurs at 50 and 100 MHz, worst of ten mismatch samples (dBc) | -47.1, -46.9 | | | -35 | bench detector | schematic, extracted PFD |
+| Detector jitter under 10 mV rms supply noise, interleaved and plain PFD (ps) | | 0.74, 0.83 | | 3 (interleaved) | bench pfdnoise | extracted PFD; plain PFD schematic |
+| Drawn PFD: area (um2), DRC errors, LVS | 3005, 0, match | | | 0 errors, match | signoff/ipfd.toml | extracted |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
-| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic |
+| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | 0, 6, 0 | bench logic | RTL |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
