@@ -1180,9 +1180,9 @@ lists them.
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
-     - ``bandwidth`` (8.0 to 8.8 MHz at tt, 7.9 to 8.6 at ss and 9.5 to 12.1
-       at ff over N = 24, 28 and 32 on the copy in the whole CI run, against
-       7 MHz)
+     - ``bandwidth`` (8.5 to 9.3 MHz at tt, 7.9 to 8.7 at ss and 10.0 to
+       12.7 at ff over N = 24, 28 and 32 on the copy in the whole CI run,
+       against 7 MHz)
    * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
@@ -1190,43 +1190,55 @@ lists them.
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7
-     - ``counter_top`` (0.3 GHz at tt and ff in ``signoff sim`` on a patched
-       copy, against 1.2 GHz)
+     - ``counter_top`` (0.3 GHz at tt, ss and ff on the copy in the whole CI
+       run, against 1.2 GHz)
 
 10. Sign-off run time
 =====================
 
 The whole CI run of this revision (``bash .ci/run`` on a fresh clone with an
-empty HOME, nothing else running on the machine's eight cores) took 64
-minutes, against the 30 minutes that the specification aims at: about 1.5
-minutes to build and test, 49.6 minutes on the benches, whose spec check
-ended OPEN, and 13.1 minutes on the planted faults, both caught. It ended
-SIGNOFF OPEN. The following table gives the longest parts, read from the
-run's own figures and file times; the benches run eight at a time, and bench
-``loop`` and bench ``model`` each run several ngspice processes of their own.
+empty HOME, nothing else running on the machine's eight cores) took 86
+minutes, against the 30 minutes that the specification aims at: under 2
+minutes to build, draw the PFD and test, then ``signoff/surlock.toml`` and
+``signoff/ipfd.toml`` side by side. The first took 68.6 minutes on the
+benches, whose spec check ended OPEN, and 16.5 minutes on its three planted
+faults, all caught, and ended SIGNOFF OPEN. The second took 30 minutes and
+ended SIGNOFF PASS. The following table gives the longest parts, read from
+the run's own figures and file times; the benches run eight at a time beside
+the second configuration, and benches ``loop``, ``model`` and ``pfdnoise``
+each run several ngspice processes of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Wall time (minutes)
-     - CPU (minutes, tt, ss, ff)
+     - CPU (minutes)
    * - Bench ``loop``, three corners at once
-     - 37 to 47
-     - 48.0, 45.7, 55.2
-   * - Bench ``model``, tt and ss at once, ff after a slot came free
-     - 16 to 19
-     - 26.8, 27.9, 27.1
-   * - Planted faults, after every bench (bench ``model`` again on the copy
-       with ``aux_bias_double``, and bench ``logic``)
-     - 13.1
+     - 35 to 49
+     - 47.7, 46.8, 54.0 (tt, ss, ff)
+   * - Bench ``detector``, three corners and ten mismatch samples at tt
+     - 10 to 15 a run, 49 in all
+     - 6.9 to 8.3 a run, 99 in all
+   * - Bench ``pfdnoise`` at ss, in each configuration
+     - 23 (surlock), 30 (ipfd)
+     - 30.6, 34.9
+   * - Bench ``deadzone``, three corners
+     - 20 to 24
+     -
+   * - Bench ``model``, three corners
+     - 13.5 to 15
+     - 22.6, 24.2, 24.1 (tt, ss, ff)
+   * - Planted faults of ``signoff/surlock.toml``, after every bench (bench
+       ``model`` again on the copy with ``aux_bias_double``, bench ``tspc``
+       with ``counter_select_swap`` and bench ``logic``)
+     - 16.5
      -
 
-Bench ``loop`` at ff was the slowest bench. Against the previous whole run
-(71 minutes) the settling run went from 200 to 150 cycles, which saved about
-8 CPU-minutes a corner, and the fits of bench ``model`` now run the gain
-bands and three parts of the detector sweep side by side, which cut the
-planted faults from 15.7 to 13.1 minutes. The transistor run's longer hold
-before the release (section 5) added about 5 CPU-minutes a corner. The
+Against the previous whole run (64 minutes) the new benches ``detector`` and
+``pfdnoise`` add about 165 CPU-minutes, and the extracted PFD, with 450 fF of
+wiring in place of 12 fF of estimates, made bench ``deadzone`` about a third
+slower. Bench ``loop`` at ff was again the slowest bench, and bench
+``deadzone`` started only once it had a slot, so it ended the spec check. The
 planted fault on the model still reruns bench ``model`` at every corner after
 the benches, so it adds its whole length to the run.
