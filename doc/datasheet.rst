@@ -466,14 +466,15 @@ from its output with a twin sink, so the mirror never idles below threshold
 detector's t_d at every corner (97 ps tt, 135 ps ss, 68 ps ff), so at lock both
 pumps deliver their full pulse. The static phase error of this table comes from
 the pumps alone, driven by kit inverters with set pulse widths. The
-specification's static phase error rows are judged with the detector bench,
-which is not built yet.
+specification's static phase error rows are judged with bench ``detector``
+(section 4.8).
 
-Bench ``deadzone`` drives both pumps from the interleaved PFD, loads them with
-the ring bias and sweeps the phase error from -60 to +60 ps in 5 ps steps. The
-net charge rises at every step at tt, ss and ff, with no flat step. Near lock
-it rises by about 0.13 fC/ps at tt, 2.4 times the main pump current, as the
-detector's gain of 2.35 gives.
+Bench ``deadzone`` drives both pumps from the extracted interleaved PFD, loads
+them with the ring bias and sweeps the phase error from -60 to +60 ps in 5 ps
+steps. In the whole CI run of this revision the net charge rises at every
+step at tt, ss and ff, with no flat step. Near lock it rises by about
+0.13 fC/ps at tt, 2.4 times the main pump current in band 8, as the model's
+fitted detector gain of 2.42 gives.
 
 4.6 Ring bias start-up and replica loop
 ---------------------------------------
