@@ -54,9 +54,11 @@ build/xschem/%.spice: xschem/%.sch
 
 models: $(MODELS)
 
+# OpenVAF compiles for the host CPU unless told otherwise, and the figures of
+# its models then differ from machine to machine.
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
-	openvaf $< -o $@
+	openvaf --target_cpu generic $< -o $@
 
 # ----------------------------------------------------------------------------
 # Control logic and bring-up code for d_cosim
