@@ -7,9 +7,9 @@ import re
 import numpy as np
 
 import measure
-from characterise import (ENABLE_EDGE, ROOT, BenchError, Session, band_bits, find_operating_point, measured,
-                          reference_pulse, ring_run, vector)
 from measure import MeasureError
+from runner import (ENABLE_EDGE, ROOT, BenchError, Session, band_bits, find_operating_point, measured, reference_pulse,
+                    ring_run, vector)
 
 LOCKED_CYCLE = 20e-9        # two reference periods: the two PFD halves take turns
 REF_DELAY = 5e-9            # first compared REF edge

@@ -3,18 +3,15 @@
 # ============================================================================
 
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 import measure
-from characterise import ROOT, BenchError, measured, simulate, thread_cpu
 from measure import MeasureError
-
-sys.path.insert(0, str(ROOT / "model"))
-from parameters import BANDS, RATIOS, REFERENCE_HZ, LoopParameters  # noqa: E402
+from parameters import BANDS, RATIOS, REFERENCE_HZ, LoopParameters
+from runner import ROOT, BenchError, measured, simulate, thread_cpu
 
 TABLE_RUN = 7.5e-9          # s, five periods of the slowest band after the 1.5 ns start
 GAIN_STEP = 0.2             # V either side of VMID for the VCTRL and VZ gains

@@ -8,15 +8,11 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 
-import numpy as np
-
 import behaviour
 import fits
-from characterise import ROOT, BenchError
-
-sys.path.insert(0, str(ROOT / "model"))
-import loop  # noqa: E402
-from parameters import RATIOS, REFERENCE_HZ  # noqa: E402
+import loop
+from parameters import RATIOS, REFERENCE_HZ
+from runner import BenchError
 
 # Inside the detector's doubled-gain region at every corner, so the model's
 # step can be held to its own small-signal transfer.
@@ -161,23 +157,3 @@ def behavioural_runs(parameters, band, folder):
         in_parallel({"charge": charge, "small_step": small_step, "bringup": bringup, "reach": reach, "relock": relock})
     except (behaviour.ModelError, behaviour.MeasureError) as error:
         raise BenchError(f"behavioural loop: {error}") from None
-
-
-def step_agreement(transistor, model, step, count=None):
-    """Largest difference of two step responses, cycle by cycle, as a share of the step.
-
-    Given count, exactly the first count cycles are compared; otherwise the
-    shorter response's length, at least twenty cycles.
-    """
-    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
-    if count is None:
-        count = min(transistor.size, model.size)
-        if count < 20:
-            raise BenchError("the step responses need twenty finite offsets or more each")
-    elif count < 1 or transistor.size < count or model.size < count:
-        raise BenchError(f"the step responses hold {transistor.size} and {model.size} offsets, {count} needed")
-    if not np.all(np.isfinite(transistor[:count])) or not np.all(np.isfinite(model[:count])):
-        raise BenchError("the step responses hold an offset that is not finite")
-    if not step > 0:
-        raise BenchError("the step must be positive")
-    return float(np.max(np.abs(transistor[:count] - model[:count])) / step)

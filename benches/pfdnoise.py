@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure
-from characterise import REFERENCE_HZ, ROOT, BenchError, kit_cells, simulate
+from runner import REFERENCE_HZ, ROOT, BenchError, kit_cells, simulate
 
 NOISE_RMS = 10e-3
 NOISE_BAND = 500e6

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import fits
-from characterise import BenchError
+from runner import BenchError
 from measure import MeasureError
 from parameters import BANDS, LoopParameters
 

@@ -10,7 +10,7 @@ import pytest
 
 import loop
 import model_bench
-from characterise import BenchError
+from runner import BenchError
 from test_loop import bandwidth_of, second_order
 
 
@@ -42,56 +42,6 @@ def test_proportional_unity_gain_frequency_in_hertz():
 def test_a_ratio_without_measured_gains_fails():
     with pytest.raises(BenchError):
         model_bench.ratio_figures(locked_in(4), {"kvco": {5: 0}, "tau": {5: 0.0}}, 28)
-
-
-# ----------------------------------------------------------------------------
-# Agreement of two step responses
-# ----------------------------------------------------------------------------
-
-def test_agreement_is_the_largest_difference_over_the_step():
-    transistor = [200e-12 * 0.8 ** cycle for cycle in range(40)]
-    model = list(transistor)
-    model[5] += 30e-12
-    model[9] -= 12e-12
-    assert model_bench.step_agreement(transistor, model, 200e-12) == pytest.approx(0.15)
-    assert model_bench.step_agreement(model, transistor, 200e-12) == pytest.approx(0.15)
-
-
-def test_agreement_is_read_over_the_shorter_response():
-    transistor = [10e-12] * 30
-    model = [10e-12] * 25 + [90e-12] * 5
-    assert model_bench.step_agreement(transistor, model[:25], 200e-12) == pytest.approx(0.0)
-    assert model_bench.step_agreement(transistor, model, 200e-12) == pytest.approx(0.4)
-
-
-@pytest.mark.parametrize("transistor, model, step", [
-    ([1e-12] * 10, [1e-12] * 30, 200e-12),
-    ([1e-12] * 30, [math.nan] * 30, 200e-12),
-    ([1e-12] * 30, [1e-12] * 30, 0.0),
-])
-def test_agreement_refuses_short_garbled_or_stepless_responses(transistor, model, step):
-    with pytest.raises(BenchError):
-        model_bench.step_agreement(transistor, model, step)
-
-
-def test_agreement_over_a_given_count_of_cycles():
-    transistor = [200e-12 * 0.8 ** cycle for cycle in range(10)]
-    model = [200e-12 * 0.8 ** cycle for cycle in range(200)]
-    model[4] += 40e-12
-    model[12] += 100e-12
-    assert model_bench.step_agreement(transistor, model, 200e-12, count=10) == pytest.approx(0.2)
-    assert model_bench.step_agreement(model, transistor, 200e-12, count=10) == pytest.approx(0.2)
-    assert model_bench.step_agreement(model, model[:13], 200e-12, count=13) == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("transistor, model, count", [
-    ([1e-12] * 10, [1e-12] * 30, 11),
-    ([1e-12] * 10, [1e-12] * 30, 0),
-    ([1e-12] * 9 + [math.nan], [1e-12] * 30, 10),
-])
-def test_agreement_over_a_count_refuses_short_or_garbled_responses(transistor, model, count):
-    with pytest.raises(BenchError):
-        model_bench.step_agreement(transistor, model, 200e-12, count=count)
 
 
 def test_parallel_runs_print_in_the_order_given():

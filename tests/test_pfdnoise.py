@@ -11,9 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import pfdnoise  # noqa: E402
-import characterise  # noqa: E402
-from characterise import BenchError  # noqa: E402
+import runner  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from runner import BenchError  # noqa: E402
 
 PERIOD = 10e-9
 EDGE = 20e-12
@@ -184,7 +184,7 @@ def test_source_file_holds_every_sample_at_its_time(tmp_path):
 def corner_with(tmp_path, names):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {name} A B\n.ends\n" for name in names))
-    return characterise.Corner("ss", 1.14, 3.135, tmp_path / "header.spice", netlist, tmp_path)
+    return runner.Corner("ss", 1.14, 3.135, tmp_path / "header.spice", netlist, tmp_path)
 
 
 def test_loads_missing_from_the_netlist_come_from_their_schematics(tmp_path):

@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+# A hand run starts here in model/, and the bench library sits in benches/.
+if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT / "benches"))
 
-from characterise import run_counted                                 # noqa: E402
 from measure import MeasureError, edge_offsets, read_table           # noqa: E402
 from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402
+from runner import run_counted                                      # noqa: E402
 
 OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
 LOGIC         = ROOT / "build/cosim/surlock_ctrl_cosim.so"

@@ -102,8 +102,8 @@ code in `sw/README.md`.
 |---|---|
 | xschem/ | Leaf cells |
 | spice/ | Levels above the leaves (ring, divider chain, pump core, top) |
-| benches/ | ngspice decks, the characterisation script, the block fits and the model runs |
-| model/ | Behavioural loop (Verilog-A, d_cosim wrapper), its parameters and the linear loop |
+| benches/ | ngspice decks, their post-script and plots, the bench runner and block fits, one script for each command bench and their entry `characterise.py` |
+| model/ | Behavioural loop (Verilog-A, d_cosim wrapper, its runs), its parameters and the linear loop |
 | rtl/, tb/ | Control logic in SystemVerilog and its testbenches |
 | sw/ | C bring-up code and its d_cosim bus master |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

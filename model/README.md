@@ -4,8 +4,10 @@
 
 # model
 
-Behavioural loop of surlock in ngspice, run by `benches/behaviour.py` with a
-`LoopParameters` set (`model/parameters.py`) fitted at one corner.
+Behavioural loop of surlock in ngspice, run by `behaviour.py` with a
+`LoopParameters` set (`parameters.py`) fitted at one corner. The runs start
+ngspice through the bench runner (`benches/runner.py`) and read their tables
+with `benches/measure.py`; neither imports the model.
 
 ## Blocks
 
@@ -38,7 +40,7 @@ frequency at 50 steps a cycle, which the loop takes up as a small VCTRL offset.
 
 ## Runs
 
-The following table gives the runs of `benches/behaviour.py` and their CPU time
+The following table gives the runs of `behaviour.py` and their CPU time
 with the typical parameters of `tests/typical_loop.py`, one thread each, taken
 with a load of about seven on the machine's eight cores.
 
@@ -50,6 +52,6 @@ with a load of about seven on the machine's eight cores.
 | `out_of_reach` | Bring-up at N = 32 with the band tables scaled so that the top band reaches 0.9 of 3.2 GHz, CAL_FAIL expected | 6 us | 53 |
 | `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | 20 us | 149 |
 
-`python3 benches/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock]`
+`python3 model/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock]`
 runs them by hand (`reach` runs `out_of_reach`) and prints each figure as
 `name = number`.

@@ -30,7 +30,7 @@ setup and access phases on each rising PCLK edge. Each bus access suspends the
 code until the access phase ends, so the code polls at the bus rate, one read
 every two or three PCLK cycles. The ratios to bring up come from the d_cosim
 `sim_args`, one bring-up each, and the shim prints each DIVIDE and CTRL write
-and each result with its simulated time for `benches/behaviour.py`.
+and each result with its simulated time for `model/behaviour.py`.
 
 The ports of the shim's d_cosim instance are listed in the following table,
 each vector with its most significant bit first.
