@@ -254,3 +254,190 @@ cases that held and their state.
      - Bench ``powerup`` (VCC and VDD ramped together and apart, 1 us and
        100 us) at every corner, row ``powerup_reference``, and the loop deck
        with no hint.
+
+4. Review of the model, the logic and the drawn PFD
+===================================================
+
+The landed design was read again side by side with its datasheet and a
+fresh-clone CI run: netlists, benches, logic, model and documents. The
+table below gives the cases that held and their state. Rows whose test comes
+with later work say so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The divider chain is proven only below the ring's reach. Band 15
+       reaches 5.11 GHz at ff inside the control window, the converter is
+       benched to 1.2 GHz, and at ss, -40 C and 1.14 V it gives runt pulses on
+       which the counter miscounts. Dropped edges would park the loop at the
+       rail in a false lock.
+     - serious
+     - The whole chain must divide at the ring's highest reachable frequency
+       with 10 % of margin at every corner and crossing, and the ring's top is
+       bounded.
+     - A chain bench with the ring in band 15 and VCTRL and VZ at their
+       extremes. Not built yet, listed as ``chain_reach`` in signoff/pending.
+   * - 23
+     - With VCC up and VDD low the pumps' NREF rises to about 2.5 V on the
+       gates of 1.2 V devices, and the level shifters' outputs are undefined.
+     - serious
+     - Every node that reaches an sg13_lv device is held within its rating
+       with VDD at 0 V, and each shifter powers up with the loop disabled and
+       PRESET active.
+     - The power-up bench with the real shifters and both supply orders. Not
+       built yet, listed as ``supply_order`` in signoff/pending.
+   * - 24
+     - The replica amplifier's tail may run out of headroom cold at low VCC
+       (0.26 V across its tail device at -40 C and 3.135 V).
+     - moderate, to be confirmed
+     - Confirm at the crossing, then fold the amplifier or replace a diode
+       shift if it fails.
+     - Crossing run of bench replica. Not run yet, listed as
+       ``bench_crossings`` in signoff/pending.
+   * - 25
+     - The lock detector passed a loop that slips once or twice in 256
+       reference cycles, because only a four-window sum bounded it.
+     - serious
+     - A signed slip count from the first locked window. LOST is set when it
+       leaves +-2 or a four-window sum leaves 4W +-2.
+     - Bench ``logic`` cases slipping once per 256 and once per 1,024 cycles
+       after lock (row ``logic_bench``).
+   * - 26
+     - A DIVIDE write during acquisition gave LOCK at the old ratio, and one
+       during a search changed the ratio between bits.
+     - serious
+     - NSEL, TRIM and manual BAND are applied only while disabled or on a
+       search's first settling cycle. LOCKED is allowed only while the
+       applied values equal the registers.
+     - Bench ``logic`` cases for DIVIDE during acquisition, during a search,
+       and the same DIVIDE rewritten while locked.
+   * - 27
+     - A CAL inside a settling step skipped the settle and counted at the old
+       ratio, so bring-up right after ENABLE could report CAL_FAIL.
+     - serious
+     - A CAL restarts the settling step with the newest settings.
+     - Bench ``logic`` cases with CAL inside a settling step at each ratio,
+       and the model's case of bring-up right after ENABLE (bench
+       ``model``).
+   * - 28
+     - A MANUAL or BAND write moved the band under a running loop while LOCK
+       stayed high for about a microsecond.
+     - moderate
+     - As row 26.
+     - Bench ``logic`` case MANUAL written while locked.
+   * - 29
+     - The transistor run's rows could pass with the pumps dead, since REF
+       runs at the ring's rest and any VCTRL change of the right sign counted.
+     - moderate
+     - The correction row needs a VCTRL change of at least half what the
+       fitted pump currents move, and FB's offset after ten cycles below the
+       step.
+     - Bench ``loop`` (row ``lock_correction``) and the tests of its
+       measurement with a tiny change and with a growing offset.
+   * - 30
+     - Row ``pfd_release_dn`` could pass without its case, since a DN that
+       never rose read 0 ps.
+     - moderate
+     - Bench ``pfd`` prints the figure only when the stale DN level before
+       the release is above VDD/2.
+     - Bench ``pfd`` in both configurations, and a test of a run where DN
+       never rises.
+   * - 31
+     - The interleaving benefit is not shown. The detector-jitter figure is
+       the fixed UP minus DN offset, and the two PFDs were compared on unlike
+       views.
+     - moderate
+     - Report mean and spread apart on like views, and sweep the supply
+       noise outside CI.
+     - Bench ``pfdnoise`` figures and a noise sweep. Not built yet, listed as
+       ``pfd_like_for_like`` in signoff/pending.
+   * - 32
+     - CI took 86 to 95 minutes and 667 CPU-minutes before the jitter bench
+       and the flow, much of it work done twice.
+     - serious
+     - A CPU budget for the whole CI, line by line. Each sweep runs once in
+       a configuration, the drawn PFD's configuration keeps its drawing checks
+       and one row, and faults aim at short benches.
+     - .ci/run prints its wall and CPU time, and the datasheet's run-time
+       section records both with each bench's CPU.
+   * - 33
+     - Self-heating is off in the npn13G2 devices, so the ring's speed loss
+       at 125 C is hidden where range_high has 8 % of margin at ss.
+     - moderate
+     - Run the top band once at the junction temperature that the stages'
+       dissipation gives.
+     - Crossing run of bench vco. Not run yet, listed as ``bench_crossings``
+       in signoff/pending.
+   * - 34
+     - A stable antiphase state of the two PFD halves exists in a
+       phase-domain model, with every count right and LOCK high.
+     - moderate
+     - The PFD's flops are reset together, and recovery is shown.
+     - The model's antiphase case in bench ``model``.
+   * - 35
+     - The extracted t_d is 1.3 times the narrowest full-charge pulse at ff,
+       against the plan's 1.5.
+     - moderate
+     - t_d tracks the pump's narrowest pulse, or is widened at ff.
+     - A row on the ratio from the pump and PFD benches. Not built yet,
+       listed as ``td_margin`` in signoff/pending.
+   * - 36
+     - After LOST the detector set LOCKED again at the next good sum, so a
+       loop slipping once per 1,000 cycles showed LOCK most of the time.
+     - serious
+     - LOST latches LOCKED and LOCK low until the next CAL or enable. The C
+       code returns success only after LOCKED has held for 16 windows and
+       treats LOST as an error.
+     - The slip cases of row 25, which check LOCK after LOST and the status
+       that the C code reads.
+   * - 37
+     - The first CPU budget was below what the plan's own rules allow.
+     - serious
+     - The budget was restated on measured costs: 400 CPU-minutes and 50
+       minutes, with 30 minutes kept as the aim.
+     - As row 32.
+   * - 38
+     - The planted circuit fault on the model reruns all of bench ``model``
+       at three corners after every bench.
+     - moderate
+     - Bench ``model`` fits only what its rows use, and the rerun has its
+       own line in the budget.
+     - The fault's cost in the datasheet's run-time section.
+   * - 39
+     - VDD can stay off for seconds, where leakage sets the floating nodes,
+       and no corner combined VCC at 3.465 V with 125 C.
+     - serious
+     - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
+       -40 C with ss and ff devices, bounds every lv device's voltage.
+     - Not built yet, listed as ``supply_order`` in signoff/pending.
+   * - 40
+     - A TRIM write while locked held LOCK low for good, and a second CAL
+       written while the first was unacknowledged was folded into it.
+     - moderate
+     - TRIM waits for the next CAL without touching LOCK and STATUS shows
+       PENDING. A CAL while one is pending restarts the search.
+     - Bench ``logic`` cases TRIM written while locked, and DIVIDE, CAL,
+       DIVIDE, CAL within 200 ns.
+   * - 41
+     - The fine-range rule was stated twice, and a finer band step alone
+       cannot meet the per-side rule of 10.9 %.
+     - moderate
+     - The per-side rule is stated once, with the combined remedies.
+     - Bench drift. Not built yet, listed as ``drift_hold`` in
+       signoff/pending.
+   * - 42
+     - Identical runs disagreed. lock_settled at ss read 0.03 ps on one
+       machine and 1.08 ps on another, because OpenVAF compiled for the host
+       CPU and the settle figure followed sub-picosecond wander.
+     - moderate
+     - Every Verilog-A model is compiled with ``--target_cpu generic``, and
+       the settle figure is the trend of the lock error over the last cycles.
+     - Bench ``loop`` (row ``lock_settled``), with its definition in the
+       datasheet.
