@@ -989,7 +989,7 @@ OpenROAD flow has not been run on the logic yet.
 7. Behavioural model
 ====================
 
-The behavioural loop (``model/``, run by ``benches/behaviour.py``) is an
+The behavioural loop (``model/``, run by ``model/behaviour.py``) is an
 ngspice deck of the whole loop. The oscillator and the pumps with their filter
 are Verilog-A modules compiled by OpenVAF, with the ring's phase integrated as a
 quadrature pair at a quarter of the ring frequency in place of the two CML
