@@ -35,7 +35,9 @@ vfb      fb_src    fb_mid    pulse(0 {vdd*(1-release)} {tref+phase} {edge} {edge
 vrstn    rstn_src  rstn_mid  pwl(0 0 1n 0 {1n+edge} {vdd*(1-release)})
 
 * release case: FB leads by 3 ns, RSTN falls while the falling-edge PFD
-* holds DN, and FB comes back 15 ns behind REF after the release
+* holds DN, and FB comes back 15 ns behind REF after the release. RSTN
+* falls 2 ns after FB's second edge, since at ss the extracted PFD takes
+* about 1 ns to raise DN, and 1 ns before REF's next edge.
 vfbrel   fb_mid    0         pwl(0 0
 +          2n    0               {2n+edge}    {vdd*release}
 +          7n    {vdd*release}   {7n+edge}    0
@@ -47,7 +49,7 @@ vfbrel   fb_mid    0         pwl(0 0
 +          55n   {vdd*release}   {55n+edge}   0)
 vrstnrel rstn_mid  0         pwl(0 0
 +          0.5n  0               {0.5n+edge}  {vdd*release}
-+          13n   {vdd*release}   {13n+edge}   0
++          14n   {vdd*release}   {14n+edge}   0
 +          22n   0               {22n+edge}   {vdd*release})
 
 * ----------------------------------------------------------------------------
@@ -82,7 +84,7 @@ tran 1p 58n 0 200p uic
 
 let half  = v(vdd)[0]/2
 let last  = length(time) - 1
-meas tran stale find v(xdut.dn_fall) at=12.9e-9 > /dev/null
+meas tran stale find v(xdut.dn_fall) when v(RSTN)=$&half fall=1 td=12e-9 > /dev/null
 let held  = (time gt 16e-9)*(time lt 22e-9)
 let flops = v(xdut.up_rise) + v(xdut.dn_rise) + v(xdut.up_fall) + v(xdut.dn_fall)
 meas tran ra when v(xdut.up_rise)=$&half rise=1 td=22e-9 > /dev/null
@@ -109,5 +111,10 @@ echo "release_held_v = $&release_held_v"
 echo "release_up_rise_ns = $&release_up_rise_ns"
 echo "release_up_fall_ns = $&release_up_fall_ns"
 echo "release_up_ns = $&release_up_ns"
-echo "release_dn_ps = $&release_dn_ps"
+
+* The DN time is printed only when the falling-edge PFD held DN before the
+* release. A DN that never rose reads 0 ps, so the case must fail instead.
+if release_stale_dn_v > half
+  echo "release_dn_ps = $&release_dn_ps"
+end
 .endc
