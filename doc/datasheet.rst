@@ -363,8 +363,14 @@ to 95 ps after those of the rising half, a delay common to its REF and FB
 paths that leaves the offset between the halves at 0.06 to 0.13 ps. The
 skew of UPB against UP was 5.4 ps at tt on the schematic (in the runs made
 while the drawing was matched). All six flops are held in reset while ENABLE
-is low, and with FB 15 ns late at the release both halves start cleared (row
-``pfd_release_dn``, 0 ps at every corner on the extracted drawing).
+is low. In the release case FB leads REF by 3 ns, RSTN falls at 14 ns while
+the falling-edge half holds DN (1.20, 1.14 and 1.26 V as RSTN crosses half
+supply at tt, ss and ff), and FB returns 15 ns behind REF after the release.
+Both halves start cleared and DN stays low (row ``pfd_release_dn``, 0 ps at
+every corner on the extracted drawing). The DN time is printed only when DN
+was above half supply as RSTN fell, so a run in which DN never rose gives no
+figure and fails the row. Until this revision RSTN fell at 13 ns, only
+0.22 ns after DN rose at ss (Design failures, note 15.10).
 
 4.4 Output buffer and level shifter
 -----------------------------------
@@ -571,6 +577,13 @@ netgen. Its planted fault is caught by LVS (section 9). Every bench of
 ``signoff/surlock.toml`` and the closed loop simulate the extracted netlist
 (capacitance only), since ipfd has its layout key there.
 
+``signoff/ipfd.toml`` holds the drawing checks and one row on the block
+alone. Its bench ``pfd`` runs the release case above on the extracted PFD at
+tt, ss and ff (``benches/ipfd_release.sp``, which shares its fixture with
+bench ``pfd`` of ``signoff/surlock.toml``), about 25 CPU-seconds a corner. The
+phase sweep of both PFDs and the detector jitter run in
+``signoff/surlock.toml`` only.
+
 4.8 Static phase error, spurs and detector jitter
 -------------------------------------------------
 
@@ -653,8 +666,8 @@ its power below 492 MHz). REF and FB come from kit buffers on a quiet
 supply, with FB at zero offset, for 200 comparisons in two runs of 100 side
 by side. The figure is the rms of UP width minus DN width, so it counts the
 fixed offset between them with the scatter. The following table gives the
-whole CI run of this revision at ss, from ``signoff/ipfd.toml``;
-``signoff/surlock.toml`` runs the same bench.
+whole CI run of this revision at ss, from ``signoff/surlock.toml``, the
+only configuration that runs it.
 
 .. list-table::
    :header-rows: 1

@@ -1113,6 +1113,18 @@ so its width measure found no falling edge and the run, with row
 ``pfd_release_dn``, was void. The far phases now run to 20.5 ns. At ss on
 the extracted PFD that pulse is 3209.5 ps wide, and the row reads 0 ps.
 
+15.10 Release case that barely happened at ss
+--------------------------------------------
+
+On the extracted PFD at ss the falling-edge half raised DN at 12.96 ns, while
+the release deck sampled the stale DN level at a fixed 12.9 ns (0.28 V) and
+RSTN crossed half supply at 13.18 ns. DN was high for only 0.22 ns before the
+reset, so the 0 ps that row ``pfd_release_dn`` read at ss rested on a case
+that only just took place, and the new precondition (DN above half supply as
+RSTN falls) failed it. RSTN's source now falls at 14 ns, about 1 ns after DN
+rises at ss and 1 ns before REF's next edge, and the stale level is sampled as
+RSTN crosses half supply. DN then reads 1.14 V at ss when the reset arrives.
+
 16. Detector bench
 ==================
 

@@ -84,7 +84,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make detector` | Static phase error and spurs at tt with the ring bias load (bench `detector`, about 7 CPU-minutes) |
 | `make pfdnoise` | Detector jitter of the extracted interleaved PFD and of the plain PFD under supply noise at ss (bench `pfdnoise`, about 19 minutes of wall time on two processes) |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
-| `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfdnoise`) |
+| `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfd`, the release case) |
 
 `bash .ci/run` installs the system packages, builds everything from source,
 runs the tests, prints `signoff/pending` and runs `signoff run` on every
