@@ -27,6 +27,7 @@ module surlock_ctrl (
 
     import surlock_pkg::*;
 
+    logic                  pclk_rst_n;
     logic                  ref_rst_n;
     logic                  fb_rst_n;
 
@@ -55,6 +56,13 @@ module surlock_ctrl (
     // Reset synchronisers
     // ------------------------------------------------------------------------
 
+    surlock_sync u_pclk_reset (
+        .clk   (PCLK),
+        .rst_n (PRESETN),
+        .d     (1'b1),
+        .q     (pclk_rst_n)
+    );
+
     surlock_sync u_ref_reset (
         .clk   (REF),
         .rst_n (PRESETN),
@@ -75,7 +83,7 @@ module surlock_ctrl (
 
     surlock_regs u_regs (
         .PCLK            (PCLK),
-        .PRESETN         (PRESETN),
+        .rst_n           (pclk_rst_n),
         .PSEL            (PSEL),
         .PENABLE         (PENABLE),
         .PWRITE          (PWRITE),
@@ -97,6 +105,8 @@ module surlock_ctrl (
         .ref_locked      (status_pclk.locked),
         .ref_lost_toggle (status_pclk.lost_toggle),
         .ref_band        (status_pclk.band),
+        .ref_nsel        (status_pclk.nsel),
+        .ref_trim        (status_pclk.trim),
         .ref_count       (status_pclk.count),
         .ref_toggle      (ref_toggle)
     );
@@ -110,7 +120,7 @@ module surlock_ctrl (
         .RESET_VALUE (SETTINGS_RESET)
     ) u_settings (
         .src_clk   (PCLK),
-        .src_rst_n (PRESETN),
+        .src_rst_n (pclk_rst_n),
         .src_send  (1'b1),
         .src_data  (settings_pclk),
         .src_busy  (settings_busy),
@@ -130,7 +140,7 @@ module surlock_ctrl (
         .src_data  (status_ref),
         .src_busy  (status_busy),
         .dst_clk   (PCLK),
-        .dst_rst_n (PRESETN),
+        .dst_rst_n (pclk_rst_n),
         .dst_valid (status_valid),
         .dst_data  (status_pclk)
     );
@@ -202,6 +212,8 @@ module surlock_ctrl (
     );
 
     assign status_ref.band = BAND;
+    assign status_ref.nsel = NSEL;
+    assign status_ref.trim = TRIM;
 
     logic unused;
     assign unused = ^{settings_busy, settings_valid, status_busy, status_valid, count_busy};

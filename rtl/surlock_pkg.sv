@@ -32,6 +32,7 @@ package surlock_pkg;
     localparam int STATUS_CAL_FAIL = 2;
     localparam int STATUS_LOST     = 3;
     localparam int STATUS_REF_LOST = 4;
+    localparam int STATUS_PENDING  = 5;
 
     // ------------------------------------------------------------------------
     // Reset values
@@ -40,6 +41,14 @@ package surlock_pkg;
     localparam logic [3:0] BAND_RESET = 4'd8;
     localparam logic [1:0] NSEL_RESET = 2'd0;
     localparam logic [2:0] TRIM_RESET = 3'b100;
+
+    // ------------------------------------------------------------------------
+    // Sequencer states
+    // ------------------------------------------------------------------------
+
+    // LOAD is the first settling cycle of a search, on which the written
+    // ratio, trim and manual band reach the pins.
+    typedef enum logic [2:0] {IDLE, LOAD, SETTLE_STEP, COUNT_STEP, WAIT_STEP, RUN} search_state_t;
 
     // ------------------------------------------------------------------------
     // Words crossing between PCLK and REF
@@ -65,10 +74,12 @@ package surlock_pkg;
         logic                  locked;
         logic                  lost_toggle;
         logic [3:0]            band;
+        logic [1:0]            nsel;
+        logic [2:0]            trim;
         logic [COUNT_BITS-1:0] count;
     } status_t;
 
     localparam settings_t SETTINGS_RESET = {3'b000, BAND_RESET, NSEL_RESET, TRIM_RESET};
-    localparam status_t   STATUS_RESET   = {6'b000000, BAND_RESET, COUNT_BITS'(0)};
+    localparam status_t   STATUS_RESET   = {6'b000000, BAND_RESET, NSEL_RESET, TRIM_RESET, COUNT_BITS'(0)};
 
 endpackage

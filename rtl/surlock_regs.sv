@@ -10,7 +10,7 @@ module surlock_regs
     parameter int WATCHDOG_LIMIT = 64
 ) (
     input  logic                  PCLK,
-    input  logic                  PRESETN,
+    input  logic                  rst_n,
     input  logic                  PSEL,
     input  logic                  PENABLE,
     input  logic                  PWRITE,
@@ -34,6 +34,8 @@ module surlock_regs
     input  logic                  ref_locked,
     input  logic                  ref_lost_toggle,
     input  logic [3:0]            ref_band,
+    input  logic [1:0]            ref_nsel,
+    input  logic [2:0]            ref_trim,
     input  logic [COUNT_BITS-1:0] ref_count,
     input  logic                  ref_toggle
 );
@@ -43,9 +45,12 @@ module surlock_regs
     logic       unmapped;
     logic       bad_divide;
     logic       cal_write;
-    logic       divide_write;
+    logic       status_write;
+    logic       unechoed;
+    logic       cal_again;
+    logic       masked;
+    logic       applied;
     logic       pending;
-    logic       lock_hold;
     logic       lost;
     logic       lost_seen;
     logic       ref_lost;
@@ -54,6 +59,19 @@ module surlock_regs
     logic [6:0] watchdog;
     logic       watchdog_out;
     logic       locked;
+
+    logic       data_enable;
+    logic       data_manual;
+    logic [3:0] data_band;
+    logic [1:0] data_nsel;
+    logic [2:0] data_trim;
+
+    logic       enable_next;
+    logic       manual_next;
+    logic       cal_id_next;
+    logic [3:0] band_next;
+    logic [1:0] nsel_next;
+    logic [2:0] trim_next;
 
     // ------------------------------------------------------------------------
     // Bus decode
@@ -65,40 +83,77 @@ module surlock_regs
     assign bad_divide   = PWRITE && PADDR == ADDR_DIVIDE && PWDATA[1:0] == 2'd3;
     assign PSLVERR      = access && (unmapped || bad_divide);
     assign cal_write    = write && PADDR == ADDR_CTRL && PWDATA[CTRL_CAL];
-    assign divide_write = write && PADDR == ADDR_DIVIDE && !bad_divide;
+    assign status_write = write && PADDR == ADDR_STATUS;
 
-    // Status from the REF domain is stale until it echoes the latest CAL
-    assign pending      = cfg_cal_id != ref_cal_id;
+    // Fields are sliced outside the process, since Icarus makes a process
+    // that selects bits of a vector sensitive to all of it, with a warning.
+    assign data_enable  = PWDATA[CTRL_ENABLE];
+    assign data_manual  = PWDATA[CTRL_MANUAL];
+    assign data_band    = PWDATA[3:0];
+    assign data_nsel    = PWDATA[1:0];
+    assign data_trim    = PWDATA[2:0];
 
     // ------------------------------------------------------------------------
     // Settings
     // ------------------------------------------------------------------------
 
-    // A CAL written while the previous one is still unacknowledged joins it,
-    // so the echoed identifier always names the newest request.
-    always_ff @(posedge PCLK or negedge PRESETN) begin
-        if (!PRESETN) begin
-            cfg_enable <= 1'b0;
-            cfg_manual <= 1'b0;
-            cfg_cal_id <= 1'b0;
-            cfg_band   <= BAND_RESET;
-            cfg_nsel   <= NSEL_RESET;
-            cfg_trim   <= TRIM_RESET;
-        end else if (write) begin
+    // A CAL written before the REF domain has echoed the previous one is
+    // held in cal_again and sent as a new request once the echo arrives, so
+    // the search restarts with the settings of the newest write.
+    assign unechoed = cfg_cal_id != ref_cal_id;
+    assign masked   = unechoed || cal_again;
+
+    always_comb begin
+        enable_next = cfg_enable;
+        manual_next = cfg_manual;
+        band_next   = cfg_band;
+        nsel_next   = cfg_nsel;
+        trim_next   = cfg_trim;
+        if (write) begin
             case (PADDR)
                 ADDR_CTRL: begin
-                    cfg_enable <= PWDATA[CTRL_ENABLE];
-                    cfg_manual <= PWDATA[CTRL_MANUAL];
-                    if (PWDATA[CTRL_CAL] && !pending)
-                        cfg_cal_id <= ~cfg_cal_id;
+                    enable_next = data_enable;
+                    manual_next = data_manual;
                 end
-                ADDR_DIVIDE: if (!bad_divide) cfg_nsel <= PWDATA[1:0];
-                ADDR_BAND:   cfg_band <= PWDATA[3:0];
-                ADDR_TRIM:   cfg_trim <= PWDATA[2:0];
+                ADDR_DIVIDE: if (!bad_divide) nsel_next = data_nsel;
+                ADDR_BAND:   band_next = data_band;
+                ADDR_TRIM:   trim_next = data_trim;
                 default:     ;
             endcase
         end
+
+        cal_id_next = cfg_cal_id;
+        if ((cal_write || cal_again) && !unechoed)
+            cal_id_next = ~cfg_cal_id;
     end
+
+    always_ff @(posedge PCLK or negedge rst_n) begin
+        if (!rst_n) begin
+            cfg_enable <= 1'b0;
+            cfg_manual <= 1'b0;
+            cfg_cal_id <= 1'b0;
+            cal_again  <= 1'b0;
+            cfg_band   <= BAND_RESET;
+            cfg_nsel   <= NSEL_RESET;
+            cfg_trim   <= TRIM_RESET;
+        end else begin
+            cfg_enable <= enable_next;
+            cfg_manual <= manual_next;
+            cfg_cal_id <= cal_id_next;
+            cfg_band   <= band_next;
+            cfg_nsel   <= nsel_next;
+            cfg_trim   <= trim_next;
+            if ((cal_write || cal_again) && !unechoed)
+                cal_again <= 1'b0;
+            else if (cal_write)
+                cal_again <= 1'b1;
+        end
+    end
+
+    // The loop runs at the written ratio and, in manual mode, the written
+    // band. TRIM is left out, since a trim still waiting does not unlock.
+    assign applied = ref_nsel == nsel_next && (!manual_next || ref_band == band_next);
+    assign pending = ref_nsel != cfg_nsel || ref_trim != cfg_trim || (cfg_manual && ref_band != cfg_band);
 
     // ------------------------------------------------------------------------
     // Reference watchdog
@@ -106,15 +161,15 @@ module surlock_regs
 
     surlock_sync u_toggle (
         .clk   (PCLK),
-        .rst_n (PRESETN),
+        .rst_n (rst_n),
         .d     (ref_toggle),
         .q     (toggle_seen)
     );
 
     assign watchdog_out = watchdog == 7'(WATCHDOG_LIMIT);
 
-    always_ff @(posedge PCLK or negedge PRESETN) begin
-        if (!PRESETN) begin
+    always_ff @(posedge PCLK or negedge rst_n) begin
+        if (!rst_n) begin
             toggle_last <= 1'b0;
             watchdog    <= '0;
         end else begin
@@ -130,37 +185,32 @@ module surlock_regs
     // Status
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge PCLK or negedge PRESETN) begin
-        if (!PRESETN) begin
-            lock_hold <= 1'b0;
+    always_ff @(posedge PCLK or negedge rst_n) begin
+        if (!rst_n) begin
             lost      <= 1'b0;
             lost_seen <= 1'b0;
             ref_lost  <= 1'b0;
             locked    <= 1'b0;
         end else begin
-            if (divide_write)
-                lock_hold <= 1'b1;
-            else if (!ref_locked)
-                lock_hold <= 1'b0;
-
             lost_seen <= ref_lost_toggle;
             if (cal_write)
                 lost <= 1'b0;
-            else if (!pending && ref_lost_toggle != lost_seen)
+            else if (!masked && ref_lost_toggle != lost_seen)
                 lost <= 1'b1;
-            else if (write && PADDR == ADDR_STATUS && PWDATA[STATUS_LOST])
+            else if (status_write && PWDATA[STATUS_LOST])
                 lost <= 1'b0;
 
             if (cal_write)
                 ref_lost <= 1'b0;
             else if (watchdog_out)
                 ref_lost <= 1'b1;
-            else if (write && PADDR == ADDR_STATUS && PWDATA[STATUS_REF_LOST])
+            else if (status_write && PWDATA[STATUS_REF_LOST])
                 ref_lost <= 1'b0;
 
-            // LOCK falls on the edge that takes a CAL or DIVIDE write
-            locked <= ref_locked && !pending && !lock_hold && !ref_lost && !watchdog_out
-                   && !cal_write && !divide_write;
+            // LOCK falls on the edge that takes a write changing the ratio,
+            // the manual band or ENABLE, and on the edge that takes a CAL.
+            locked <= ref_locked && applied && enable_next && !masked && !cal_write
+                   && !ref_lost && !watchdog_out;
         end
     end
 
@@ -176,7 +226,7 @@ module surlock_regs
             case (PADDR)
                 ADDR_CTRL: begin
                     PRDATA[CTRL_ENABLE]     = cfg_enable;
-                    PRDATA[CTRL_CAL]        = pending || ref_searching;
+                    PRDATA[CTRL_CAL]        = masked || ref_searching;
                     PRDATA[CTRL_MANUAL]     = cfg_manual;
                 end
                 ADDR_DIVIDE: PRDATA[1:0] = cfg_nsel;
@@ -184,10 +234,11 @@ module surlock_regs
                 ADDR_TRIM:   PRDATA[2:0] = cfg_trim;
                 ADDR_STATUS: begin
                     PRDATA[STATUS_LOCKED]   = locked;
-                    PRDATA[STATUS_CAL_DONE] = ref_cal_done && !pending;
-                    PRDATA[STATUS_CAL_FAIL] = ref_cal_fail && !pending;
+                    PRDATA[STATUS_CAL_DONE] = ref_cal_done && !masked;
+                    PRDATA[STATUS_CAL_FAIL] = ref_cal_fail && !masked;
                     PRDATA[STATUS_LOST]     = lost;
                     PRDATA[STATUS_REF_LOST] = ref_lost;
+                    PRDATA[STATUS_PENDING]  = pending;
                 end
                 ADDR_COUNT:  PRDATA[COUNT_BITS-1:0] = ref_count;
                 default:     ;

@@ -44,12 +44,11 @@ module surlock_search
 );
 
     localparam int SUM_BITS  = COUNT_BITS + 2;
+    localparam int SLIP_BITS = COUNT_BITS + 2;
     localparam int TIME_BITS = 7;
 
-    typedef enum logic [2:0] {IDLE, SETTLE_STEP, COUNT_STEP, WAIT_STEP, RUN} state_t;
-
-    state_t                state;
-    state_t                state_next;
+    search_state_t         state;
+    search_state_t         state_next;
     logic [TIME_BITS-1:0]  timer;
     logic [TIME_BITS-1:0]  await_timer;
     logic                  awaiting;
@@ -64,6 +63,8 @@ module surlock_search
     logic [2:0]            filled;
     logic [8:0]            lock_windows;
     logic                  watch_lock;
+    logic                  lost_hold;
+    logic signed [SLIP_BITS-1:0] slip;
     logic [2:0]            ref_divider;
 
     // ------------------------------------------------------------------------
@@ -146,15 +147,19 @@ module surlock_search
     // Sequencer
     // ------------------------------------------------------------------------
 
+    // A CAL restarts the search from LOAD in every state, so the newest
+    // settings are loaded and the settling step runs whole before a count.
     always_comb begin
         state_next = state;
         if (new_cal && cfg_enable)
-            state_next = SETTLE_STEP;
+            state_next = LOAD;
         else if (new_cal || !cfg_enable)
             state_next = IDLE;
         else begin
             case (state)
                 IDLE:
+                    state_next = LOAD;
+                LOAD:
                     state_next = SETTLE_STEP;
                 SETTLE_STEP:
                     if (settle_end && release_only)
@@ -227,25 +232,29 @@ module surlock_search
     // Band, divide ratio and trim
     // ------------------------------------------------------------------------
 
-    // NSEL and TRIM load only with ENABLE low: in IDLE, and on the first cycle
-    // of a settling step, one cycle after ENABLE has fallen.
+    // Settings load only with ENABLE low, in IDLE and at the end of LOAD, one
+    // cycle after ENABLE has fallen. A write while the loop runs waits for the
+    // next CAL or enable.
+    logic loading;
+
+    assign loading = (state == IDLE || state == LOAD) && !new_cal;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             band <= BAND_RESET;
             nsel <= NSEL_RESET;
             trim <= TRIM_RESET;
         end else begin
-            if (state == IDLE || (state == SETTLE_STEP && timer == '0)) begin
+            if (loading) begin
                 nsel <= cfg_nsel;
                 trim <= cfg_trim;
             end
 
-            if (new_cal && cfg_enable && !cfg_manual)
+            if (loading && cfg_manual)
+                band <= cfg_band;
+            else if (state == LOAD && !new_cal && !release_only)
                 band <= 4'd8;
-            else if (new_cal || !cfg_enable || state == IDLE || state == RUN || release_only) begin
-                if (cfg_manual)
-                    band <= cfg_band;
-            end else if (step_done) begin
+            else if (step_done && !new_cal) begin
                 if (need_floor)
                     band <= 4'd0;
                 else if (final_step)
@@ -298,16 +307,29 @@ module surlock_search
     // Lock detection
     // ------------------------------------------------------------------------
 
-    logic [SUM_BITS-1:0] sum;
-    logic                sum_tight;
-    logic                sum_loose;
-    logic                run_count;
+    logic [SUM_BITS-1:0]         sum;
+    logic                        sum_tight;
+    logic                        sum_loose;
+    logic                        run_count;
+    logic                        settings_match;
+    logic                        lock_now;
+    logic signed [SLIP_BITS-1:0] slip_next;
+    logic                        slip_out;
 
     assign sum = SUM_BITS'(value) + SUM_BITS'(history[0]) + SUM_BITS'(history[1])
                + SUM_BITS'(history[2]);
     assign sum_tight = sum >= SUM_BITS'(4 * WINDOW - 1) && sum <= SUM_BITS'(4 * WINDOW + 1);
     assign sum_loose = sum >= SUM_BITS'(4 * WINDOW - 2) && sum <= SUM_BITS'(4 * WINDOW + 2);
     assign run_count = state == RUN && state_next == RUN && arrived;
+
+    // Lock is judged only at the settings written
+    assign settings_match = nsel == cfg_nsel && (!cfg_manual || band == cfg_band);
+    assign lock_now       = filled == 3'd3 && sum_tight && settings_match && !lost_hold;
+
+    // The windows are contiguous, so the running sum of count minus W stays
+    // within one of the cycles slipped since the first locked window.
+    assign slip_next = slip + SLIP_BITS'(signed'({1'b0, value})) - SLIP_BITS'(WINDOW);
+    assign slip_out  = slip_next > SLIP_BITS'(2) || slip_next < -SLIP_BITS'(2);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -322,7 +344,9 @@ module surlock_search
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
             locked       <= 1'b0;
+            lost_hold    <= 1'b0;
             lost_toggle  <= 1'b0;
+            slip         <= '0;
         end else begin
             if (new_cal) begin
                 cal_id     <= cfg_cal_id;
@@ -343,27 +367,38 @@ module surlock_search
                     cal_fail <= 1'b1;
             end
 
+            // LOST holds LOCKED low until the next CAL or enable
+            if (new_cal || !cfg_enable)
+                lost_hold <= 1'b0;
+
             if (state_next != RUN) begin
                 locked <= 1'b0;
                 filled <= '0;
-            end else if (run_count) begin
+            end else if (!settings_match) begin
+                locked <= 1'b0;
+            end
+
+            if (run_count) begin
                 history[2] <= history[1];
                 history[1] <= history[0];
                 history[0] <= value;
                 if (filled != 3'd3)
                     filled <= filled + 1'b1;
 
-                if (filled == 3'd3) begin
-                    if (!locked && sum_tight) begin
-                        locked     <= 1'b1;
-                        watch_lock <= 1'b0;
-                    end else if (locked && !sum_loose) begin
+                if (!locked && lock_now) begin
+                    locked     <= 1'b1;
+                    slip       <= '0;
+                    watch_lock <= 1'b0;
+                end else if (locked && settings_match) begin
+                    slip <= slip_next;
+                    if (!sum_loose || slip_out) begin
                         locked      <= 1'b0;
+                        lost_hold   <= 1'b1;
                         lost_toggle <= ~lost_toggle;
                     end
                 end
 
-                if (watch_lock && !(filled == 3'd3 && sum_tight)) begin
+                if (watch_lock && !lock_now) begin
                     lock_windows <= lock_windows + 1'b1;
                     if (lock_windows == 9'(LOCK_WINDOWS - 1)) begin
                         cal_fail   <= 1'b1;

@@ -32,7 +32,7 @@ The ports of `surlock_ctrl` are listed in the following table.
 | REF | input | 1 | 100 MHz reference, clock of the sequencer |
 | FB | input | 1 | Feedback from the counter, 100 MHz in lock and up to 214 MHz during the search |
 | PCLK | input | 1 | Bus clock, 25 to 100 MHz, independent of REF |
-| PRESETN | input | 1 | Bus reset, active low, asynchronous; resets the REF and FB domains through reset synchronisers |
+| PRESETN | input | 1 | Bus reset, active low, asserted asynchronously and released to the PCLK, REF and FB domains through reset synchronisers |
 | PSEL, PENABLE, PWRITE | input | 1 | APB control |
 | PADDR | input | 4 | Word address |
 | PWDATA | input | 16 | Write data |
@@ -42,9 +42,9 @@ The ports of `surlock_ctrl` are listed in the following table.
 | LOCK | output | 1 | Equal to STATUS.LOCKED |
 | ENABLE | output | 1 | Loop running: PFD flops out of reset, preset switches open |
 | PRESET | output | 1 | Complement of ENABLE, from its own flop on the same edge |
-| BAND | output | 4 | Band code to the ring, 8 after reset |
-| NSEL | output | 2 | 0 for /24, 1 for /28, 2 for /32; loaded only while ENABLE is low |
-| TRIM | output | 3 | Pump trim, 3'b100 after reset; loaded only while ENABLE is low |
+| BAND | output | 4 | Band code to the ring, 8 after reset; never changes while ENABLE is high |
+| NSEL | output | 2 | 0 for /24, 1 for /28, 2 for /32; loaded only while the loop is disabled or on the first settling cycle of a search |
+| TRIM | output | 3 | Pump trim, 3'b100 after reset; loaded like NSEL |
 
 ## 2. Registers
 
@@ -56,48 +56,70 @@ addresses, and bits not listed read 0.
 | 0 | CTRL | 0 ENABLE | R/W | 0 | Loop enable |
 | | | 1 CAL | W1, R | 0 | A write of 1 starts the band search; reads 1 until the search has released the loop |
 | | | 2 MANUAL | R/W | 0 | Use the written BAND, no search |
-| 1 | DIVIDE | 1:0 NSEL | R/W | 0 | 3 is refused with PSLVERR and leaves the register unchanged |
-| 2 | BAND | 3:0 | R/W | 8 | Written band for manual mode; reads the band in use |
-| 3 | TRIM | 2:0 PUMP_TRIM | R/W | 4 | Pump trim |
-| 4 | STATUS | 0 LOCKED | R | 0 | Locked |
+| 1 | DIVIDE | 1:0 NSEL | R/W | 0 | 3 is refused with PSLVERR and leaves the register unchanged; applied by the next CAL or enable |
+| 2 | BAND | 3:0 | R/W | 8 | Written band for manual mode, applied by the next CAL or enable; reads the band in use |
+| 3 | TRIM | 2:0 PUMP_TRIM | R/W | 4 | Pump trim, applied by the next CAL or enable |
+| 4 | STATUS | 0 LOCKED | R | 0 | Locked at the written ratio and, in manual mode, the written band |
 | | | 1 CAL_DONE | R | 0 | The last CAL has released the loop |
 | | | 2 CAL_FAIL | R | 0 | The last CAL failed |
-| | | 3 LOST | R/W1C | 0 | Lock was lost since the last clear or CAL |
+| | | 3 LOST | R/W1C | 0 | Lock was lost since the last clear or CAL; LOCKED stays low until the next CAL or enable |
 | | | 4 REF_LOST | R/W1C | 0 | The reference stopped; set again while it stays stopped |
+| | | 5 PENDING | R | 0 | A written DIVIDE, TRIM or, in manual mode, BAND is not yet applied |
 | 5 | COUNT | 7:0 | R | 0 | Feedback count of the band chosen by the last search |
 
 ## 3. Sequence
 
 After reset the loop is disabled. PRESET is high, ENABLE low and BAND is 8.
-A write of CAL with ENABLE set starts the band search. The search sets bit 3,
-lets the ring settle for 20 REF cycles, counts FB edges over W = 64 REF cycles
-and keeps the bit when the count is below W, then does the same for bits 2, 1
-and 0. Band b + 1 has then been counted as the lowest code refused, unless b
-is 15, and the band whose count lies nearer W is chosen. Only when every code
-was refused is band 0 counted in a fifth step. The search takes four steps of
-about 91 REF cycles (3.6 us). PRESET falls and ENABLE rises on the same REF
-edge when the search ends. ENABLE set without CAL, and CAL in manual mode,
-release the loop after 20 REF cycles of preset with the band in use.
+A write of CAL with ENABLE set starts the band search. Its first REF cycle
+(state LOAD) loads the written NSEL and TRIM, and sets BAND to 8. The ring
+then settles for 20 REF cycles, FB edges are counted over W = 64 REF cycles,
+and bit 3 is kept when the count is below W. Bits 2, 1 and 0 follow in the same
+way. Band b + 1 has then been counted as the lowest code refused, unless b is
+15, and the band whose count lies nearer W is chosen. Only when every code was
+refused is band 0 counted in a fifth step. The search takes four steps of
+about 91 REF cycles (3.6 us). PRESET falls, ENABLE rises and the chosen band is
+applied on the same REF edge when the search ends. ENABLE set without CAL, and
+CAL in manual mode, load the settings in the same way and release the loop
+after 20 REF cycles of preset, with the band in use or the written band.
+
+A CAL restarts the search from LOAD in whatever state it arrives, a settling
+step included, so every search loads the written ratio and settles whole before
+its first count. A CAL written before the REF domain has echoed the previous
+one is held in the PCLK domain and sent as a new request as soon as the echo
+arrives, so the search restarts with the settings of the newest write.
 
 While the loop runs, FB is counted over consecutive windows of W REF cycles.
-LOCKED is set when four consecutive windows sum to 4W ± 1 and cleared, with
-LOST set, when a sum of four leaves 4W ± 2. The windows follow each other with
-no gap, so the sum of four is exact to one count, and a loop that slips twice
-or more in 256 REF cycles never reads as locked. CAL_FAIL is set when the
-chosen band's count differs from W by more than half the largest band step plus
-two counts, or when a search is not followed by lock within 256 windows. A
-count that does not arrive within 32 REF cycles of its window (FB stopped)
-reads as 0.
+LOCKED is set when four consecutive windows sum to 4W ± 1. From the next
+window on, a signed slip count accumulates each window's count minus W. The
+windows follow each other with no gap, so in phase lock this count stays within
+±1, and every slipped cycle moves it by one. LOCKED is cleared and LOST set
+when the slip count leaves ±2 or a sum of four leaves 4W ± 2, so a loop that
+slips is flagged within three slips however slowly it slips, and a loop that
+slips twice or more in 256 REF cycles never reads as locked. LOST holds LOCKED
+and the LOCK pin low until the next CAL or the next time the loop is enabled,
+even when LOST is cleared by writing 1. CAL_FAIL is set when the chosen band's
+count differs from W by more than half the largest band step plus two counts,
+or when a search is not followed by lock within 256 windows. A count that does
+not arrive within 32 REF cycles of its window (FB stopped) reads as 0.
+
+NSEL, TRIM and, in manual mode, BAND reach the pins only while the loop is
+disabled or on the LOAD cycle of a search, which is one REF cycle after ENABLE
+has fallen. A write while the loop runs therefore waits for the next CAL or
+enable, and STATUS.PENDING stays set until it is applied. LOCKED and the LOCK
+pin are allowed only while the applied NSEL equals DIVIDE and, in manual mode,
+the applied band equals BAND. The comparison uses the register values that the
+current write will leave, so a write of DIVIDE, BAND or CTRL that makes them
+differ, or clears ENABLE, drops LOCK on the PCLK edge that takes it, whether
+the loop is searching, acquiring or locked. The REF domain makes the same
+comparison, so it never reports lock at a ratio other than the written one. A
+rewrite of the same value and a TRIM write leave LOCK alone.
 
 The watchdog in the PCLK domain synchronises a flop that REF toggles on every
 eighth edge, and sets REF_LOST when that level has not changed for 64 PCLK
-cycles. REF_LOST clears LOCKED and the LOCK pin. A write of CAL clears LOCKED,
-CAL_DONE, CAL_FAIL, LOST and REF_LOST at once, restarts the watchdog, and masks
-the REF-domain status until the REF domain echoes that request. A CAL written
-while the previous one is still unechoed joins it. A write of DIVIDE clears
-LOCKED and the LOCK pin on the PCLK edge that takes it, and LOCKED stays clear
-until the REF domain has dropped its own lock. NSEL and TRIM reach the pins
-only while ENABLE is low, one REF cycle after it fell.
+cycles. REF_LOST clears LOCKED and the LOCK pin. A write of 1 to REF_LOST
+clears it only once REF toggles again. A write of CAL clears LOCKED, CAL_DONE,
+CAL_FAIL, LOST and REF_LOST at once, restarts the watchdog, and masks the
+REF-domain status until the REF domain echoes that request.
 
 ## 4. Clock-domain crossings
 
@@ -106,9 +128,9 @@ Every crossing uses one of the two modules `surlock_sync` and
 
 | Signal | From | To | Scheme |
 |---|---|---|---|
-| PRESETN release | PRESETN | REF, FB | Reset synchroniser (`surlock_sync`, d tied high) |
+| PRESETN release | PRESETN | PCLK, REF, FB | Reset synchroniser (`surlock_sync`, d tied high) |
 | Settings word (CAL identifier, ENABLE, MANUAL, BAND, NSEL, TRIM) | PCLK | REF | Toggle handshake, resent whenever idle |
-| Status word (echoed CAL identifier, search running, CAL_DONE, CAL_FAIL, locked, loss toggle, band, count) | REF | PCLK | Toggle handshake, resent whenever idle |
+| Status word (echoed CAL identifier, search running, CAL_DONE, CAL_FAIL, locked, loss toggle, applied band, NSEL and TRIM, count) | REF | PCLK | Toggle handshake, resent whenever idle |
 | Window mark | REF | FB | Two-flop synchroniser of a toggle |
 | Window count | FB | REF | Toggle handshake started by each mark |
 | Watchdog toggle | REF | PCLK | Two-flop synchroniser |
@@ -116,7 +138,9 @@ Every crossing uses one of the two modules `surlock_sync` and
 The words cross whole, so the PCLK domain never sees a status made of two
 moments. Their layouts are the packed structures `settings_t` and `status_t`
 of the package. The echoed CAL identifier travels inside the status word, which is
-what lets a poll right after CAL see only the new search.
+what lets a poll right after CAL see only the new search. The applied settings
+travel with the REF domain's lock flag, so PENDING and the comparison that
+allows LOCK see the settings of the same moment as the lock.
 
 ## 5. Parameters
 
@@ -136,7 +160,7 @@ sets the width of the status word.
 
 ## 6. Size
 
-A plain Yosys synthesis (read_slang, synth, dfflegalize to reset flops,
-abc) on the typical 1.2 V standard-cell Liberty of the PDK gives 1025 cells,
-243 of them flip-flops, and 20,250 um² of cell area. This is not the result of
-the OpenROAD flow.
+A plain Yosys synthesis (read_slang, synth, dfflegalize to flops with an
+asynchronous reset, dfflibmap, abc) on the typical 1.2 V standard-cell Liberty
+of the PDK gives 1202 cells, 267 of them flip-flops, and 22,979 um² of cell
+area, with no latch. This is not the result of the OpenROAD flow.
