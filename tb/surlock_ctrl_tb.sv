@@ -10,6 +10,14 @@ module surlock_ctrl_tb;
 
     localparam int WINDOW = 64;
 
+    // Results and hold time of the bring-up code (sw/bringup.h)
+    localparam int  BRINGUP_OK          = 0;
+    localparam int  BRINGUP_ERR_CAL     = -3;
+    localparam int  BRINGUP_ERR_REF     = -4;
+    localparam int  BRINGUP_ERR_TIMEOUT = -5;
+    localparam int  BRINGUP_ERR_LOST    = -6;
+    localparam real BRINGUP_HOLD_NS     = 10600.0;
+
     logic REF;
     logic FB;
     logic PRESETN = 1'b0;
@@ -112,6 +120,44 @@ module surlock_ctrl_tb;
         waited_us = ($realtime - start) / 1000.0;
     endtask
 
+    // STATUS polled by the rule of the bring-up code: success once LOCKED
+    // has been read for the hold time without LOST, an error on REF_LOST,
+    // CAL_FAIL or LOST, and a time-out at the limit.
+    task automatic bringup_poll(input real limit_us, output int code, output real waited_us);
+        logic [15:0] status;
+        real         start;
+        real         held;
+        bit          seen;
+        bit          decided;
+        start   = $realtime;
+        seen    = 1'b0;
+        decided = 1'b0;
+        held    = 0.0;
+        code    = BRINGUP_ERR_TIMEOUT;
+        while (!decided && $realtime - start < limit_us * 1000.0) begin
+            apb_read(ADDR_STATUS, status);
+            decided = 1'b1;
+            if (status[STATUS_REF_LOST])
+                code = BRINGUP_ERR_REF;
+            else if (status[STATUS_CAL_FAIL])
+                code = BRINGUP_ERR_CAL;
+            else if (status[STATUS_LOST])
+                code = BRINGUP_ERR_LOST;
+            else if (!status[STATUS_LOCKED]) begin
+                seen    = 1'b0;
+                decided = 1'b0;
+            end else if (!seen) begin
+                seen    = 1'b1;
+                held    = $realtime;
+                decided = 1'b0;
+            end else if ($realtime - held >= BRINGUP_HOLD_NS)
+                code = BRINGUP_OK;
+            else
+                decided = 1'b0;
+        end
+        waited_us = ($realtime - start) / 1000.0;
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequences
     // ------------------------------------------------------------------------
@@ -200,11 +246,13 @@ module surlock_ctrl_tb;
     // Monitors
     // ------------------------------------------------------------------------
 
-    logic       enable_last = 1'b0;
-    logic [1:0] nsel_last   = 2'd0;
-    logic [2:0] trim_last   = 3'b100;
-    int         lock_rises  = 0;
-    int         lock_falls  = 0;
+    logic       enable_last  = 1'b0;
+    logic [1:0] nsel_last    = 2'd0;
+    logic [2:0] trim_last    = 3'b100;
+    logic [3:0] band_last    = 4'd8;
+    int         lock_rises   = 0;
+    int         lock_falls   = 0;
+    int         nsel_changes = 0;
 
     // Values read here are those of the cycle before the edge. The checks
     // are called only on a miss, to keep the long runs fast.
@@ -218,10 +266,37 @@ module surlock_ctrl_tb;
                 check(1'b0, "NSEL changed while ENABLE was high");
             if (TRIM !== trim_last && (enable_last || ENABLE))
                 check(1'b0, "TRIM changed while ENABLE was high");
+            if (BAND !== band_last && enable_last)
+                check(1'b0, "BAND changed under the running loop");
+            if (NSEL !== nsel_last)
+                nsel_changes++;
         end
         enable_last = ENABLE;
         nsel_last   = NSEL;
         trim_last   = TRIM;
+        band_last   = BAND;
+    end
+
+    // Where each CAL meets the sequencer, and whether each CAL write came
+    // before the previous one was echoed
+    search_state_t cal_state;
+    int            cal_arrivals      = 0;
+    int            cal_writes        = 0;
+    int            cal_writes_early  = 0;
+
+    always @(posedge REF) begin
+        if (dut.u_search.new_cal) begin
+            cal_arrivals++;
+            cal_state = dut.u_search.state;
+        end
+    end
+
+    always @(posedge PCLK) begin
+        if (dut.u_regs.cal_write) begin
+            cal_writes++;
+            if (dut.u_regs.unechoed)
+                cal_writes_early++;
+        end
     end
 
     always @(posedge LOCK) lock_rises++;
@@ -229,10 +304,10 @@ module surlock_ctrl_tb;
 
     always @(PREADY) if (PRESETN && PREADY !== 1'b1) check(1'b0, "PREADY fell");
 
-    // The whole bench takes about 3.4 ms of simulated time
+    // The whole bench takes about 4 ms of simulated time
     initial begin
-        #5.0e6;
-        $fatal(1, "bench still running after 5 ms");
+        #6.0e6;
+        $fatal(1, "bench still running after 6 ms");
     end
 
     // ------------------------------------------------------------------------
@@ -247,9 +322,21 @@ module surlock_ctrl_tb;
     real         cycles;
     int          rises;
     int          falls;
+    int          writes;
+    int          reads;
+    real         writes_ns;
     real         watchdog_mhz [3] = '{25.0, 50.0, 100.0};
     real         watchdog_ppm [3] = '{200.0, -200.0, 200.0};
     real         poll_mhz     [2] = '{25.0, 100.0};
+    real         slip_rates   [2] = '{2.1, 2.5};
+    real         slow_slips   [2] = '{1.0, 0.25};
+    real         slip_cycles;
+    real         lost_us;
+    int          code;
+    int          changes;
+    int          arrivals;
+    int          early;
+    logic [3:0]  found;
 
     initial begin
         // Registers and error responses
@@ -363,20 +450,26 @@ module surlock_ctrl_tb;
         check(TRIM === 3'b010 && ENABLE === 1'b0, "TRIM not applied after ENABLE fell");
         end_case($sformatf("lock after %0.2f us", lock_us));
 
-        // Slipping loop: never locked, CAL_FAIL after 256 windows
-        start_case("slipping_loop");
-        reset_all(50.0);
-        model.slipping = 1'b1;
-        rises = lock_rises;
-        apb_write(ADDR_DIVIDE, 16'h0001);
-        apb_write(ADDR_CTRL, 16'h0003);
-        poll(STATUS_CAL_FAIL, 200.0, status, lock_us);
-        check(status[STATUS_CAL_FAIL], "CAL_FAIL not set after 256 windows");
-        check(lock_us > 256 * 0.64, $sformatf("CAL_FAIL early, %0.1f us", lock_us));
-        repeat (1000) @(posedge REF);
-        apb_read(ADDR_STATUS, status);
-        check(!status[STATUS_LOCKED] && lock_rises == rises, "slipping loop read as locked");
-        end_case($sformatf("CAL_FAIL after %0.1f us", lock_us));
+        // Slipping loop: never locked, CAL_FAIL after 256 windows. Its four-window
+        // sums fall 2 or 3 counts short of 4W, so the loss bound of 4W +-2 holds
+        // some of them and only the lock bound of 4W +-1 refuses them.
+        foreach (slip_rates[i]) begin
+            start_case($sformatf("slipping_loop_%0.0f_%0.0f", $floor(slip_rates[i]), 10.0 * (slip_rates[i] - $floor(slip_rates[i]))));
+            reset_all(50.0);
+            model.slipping     = 1'b1;
+            model.slip_per_256 = slip_rates[i];
+            rises = lock_rises;
+            apb_write(ADDR_DIVIDE, 16'h0001);
+            apb_write(ADDR_CTRL, 16'h0003);
+            poll(STATUS_CAL_FAIL, 200.0, status, lock_us);
+            check(status[STATUS_CAL_FAIL], "CAL_FAIL not set after 256 windows");
+            check(lock_us > 256 * 0.64, $sformatf("CAL_FAIL early, %0.1f us", lock_us));
+            repeat (1000) @(posedge REF);
+            apb_read(ADDR_STATUS, status);
+            check(!status[STATUS_LOCKED] && lock_rises == rises, "slipping loop read as locked");
+            check(!status[STATUS_LOST], "LOST set for a loop that never locked");
+            end_case($sformatf("%0.1f slips in 256 cycles, CAL_FAIL after %0.1f us", slip_rates[i], lock_us));
+        end
 
         // Loss of lock
         start_case("loss_of_lock");
@@ -499,6 +592,214 @@ module surlock_ctrl_tb;
         poll(STATUS_LOCKED, 20.0, status, lock_us);
         check(status[STATUS_LOCKED] && NSEL === 2'd2, "no lock at the new ratio");
         end_case("");
+
+        // Slow slips after lock: LOST within three slips and held
+        foreach (slow_slips[i]) begin
+            slip_cycles = 256.0 / slow_slips[i];
+            start_case($sformatf("slip_per_%0.0f_after_lock", slip_cycles));
+            reset_all(50.0);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            model.slip_per_256 = slow_slips[i];
+            model.slipping     = 1'b1;
+            falls = lock_falls;
+            start = $realtime;
+            poll(STATUS_LOST, 4.0 * slip_cycles / 100.0, status, lost_us);
+            check(status[STATUS_LOST] && !status[STATUS_LOCKED] && LOCK === 1'b0, "loss not flagged");
+            check(lost_us <= (3.0 * slip_cycles + WINDOW) / 100.0 + 0.5,
+                  $sformatf("LOST after %0.2f us, later than three slips", lost_us));
+            check(lost_us >= (2.0 * slip_cycles - WINDOW) / 100.0,
+                  $sformatf("LOST after %0.2f us, before two slips", lost_us));
+
+            // Every STATUS read from the loss on gives the bring-up code its LOST
+            // error. At one slip in 256 cycles the loss also comes inside the
+            // hold, so a bring-up polling from the lock returns the error.
+            bringup_poll(1.0, code, waited_us);
+            check(code == BRINGUP_ERR_LOST, $sformatf("bring-up rule returned %0d after the loss", code));
+            if (slip_cycles < 400.0)
+                check((lost_us + 0.2) * 1000.0 < BRINGUP_HOLD_NS, "loss after the bring-up hold");
+
+            // Lock held low after the loop recovers, and LOST cleared
+            model.slipping = 1'b0;
+            rises = lock_rises;
+            repeat (40 * WINDOW) @(posedge REF);
+            apb_read(ADDR_STATUS, status);
+            check(status[STATUS_LOST] && !status[STATUS_LOCKED], "LOST not held after the loop recovered");
+            apb_write(ADDR_STATUS, 16'h0008);
+            repeat (8 * WINDOW) @(posedge REF);
+            apb_read(ADDR_STATUS, status);
+            check(!status[STATUS_LOST] && !status[STATUS_LOCKED], "LOCKED back after LOST was cleared");
+            check(LOCK === 1'b0 && lock_rises == rises && lock_falls == falls + 1, "LOCK rose again after the loss");
+
+            // The next enable or CAL locks again
+            if (i == 0) begin
+                apb_write(ADDR_CTRL, 16'h0000);
+                repeat (10) @(posedge REF);
+                apb_write(ADDR_CTRL, 16'h0001);
+            end else
+                apb_write(ADDR_CTRL, 16'h0003);
+            poll(STATUS_LOCKED, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED] && LOCK === 1'b1, i == 0 ? "no lock after the next enable" : "no lock after the next CAL");
+            end_case($sformatf("LOST after %0.2f us, %0.1f slip periods", lost_us, lost_us * 100.0 / slip_cycles));
+        end
+
+        // TRIM written while locked waits for the next CAL
+        start_case("trim_while_locked");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING], "no lock");
+        falls = lock_falls;
+        apb_write(ADDR_TRIM, 16'h0002);
+        repeat (5 * WINDOW) @(posedge REF);
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_LOCKED] && LOCK === 1'b1 && lock_falls == falls, "lock lost after a TRIM write");
+        check(status[STATUS_PENDING], "PENDING not set for a waiting TRIM");
+        check(TRIM === 3'b100, "TRIM applied while the loop runs");
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && TRIM === 3'b010, "TRIM not applied by the next CAL");
+        end_case($sformatf("lock after %0.2f us", lock_us));
+
+        // DIVIDE, CAL, DIVIDE, CAL within 200 ns
+        start_case("divide_cal_divide_cal");
+        reset_all(100.0);
+        calibrate(2'd0, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock at 2.4 GHz");
+        writes = cal_writes;
+        early  = cal_writes_early;
+        start  = $realtime;
+        apb_write(ADDR_DIVIDE, 16'h0001);
+        apb_write(ADDR_CTRL, 16'h0003);
+        apb_write(ADDR_DIVIDE, 16'h0002);
+        apb_write(ADDR_CTRL, 16'h0003);
+        writes_ns = $realtime - start;
+        check(writes_ns <= 200.0, $sformatf("four writes took %0.0f ns", writes_ns));
+        check(cal_writes == writes + 2 && cal_writes_early == early + 1,
+              "the second CAL did not come before the first was echoed");
+        poll(STATUS_CAL_DONE, 10.0, status, waited_us);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL] && !status[STATUS_PENDING], "no lock after the second CAL");
+        check_locked_pins(2'd2);
+        check_band(3.2);
+        end_case($sformatf("band %0d  four writes in %0.0f ns", BAND, writes_ns));
+
+        // DIVIDE during acquisition, no CAL: never locked at the old ratio
+        start_case("divide_in_acquisition");
+        reset_all(50.0);
+        apb_write(ADDR_DIVIDE, 16'h0000);
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_CAL_DONE, 10.0, status, waited_us);
+        check(status[STATUS_CAL_DONE] && !status[STATUS_LOCKED], "search not ended, or locked at once");
+        rises = lock_rises;
+        apb_write(ADDR_DIVIDE, 16'h0002);
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_PENDING], "PENDING not set for a waiting DIVIDE");
+        start = $realtime;
+        reads = 0;
+        do begin
+            apb_read(ADDR_STATUS, status);
+            reads += status[STATUS_LOCKED];
+        end while ($realtime - start < 30000.0);
+        check(reads == 0, $sformatf("LOCKED read %0d times at the old ratio", reads));
+        check(LOCK === 1'b0 && lock_rises == rises, "LOCK rose at the old ratio");
+        check(NSEL === 2'd0 && ENABLE === 1'b1 && status[STATUS_PENDING], "DIVIDE applied while the loop runs");
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING], "no lock at the new ratio");
+        check_locked_pins(2'd2);
+        end_case($sformatf("lock at 3.2 GHz after %0.2f us", lock_us));
+
+        // DIVIDE during a search: the search ends at the old ratio, no lock
+        start_case("divide_in_search");
+        reset_all(50.0);
+        apb_write(ADDR_DIVIDE, 16'h0000);
+        apb_write(ADDR_CTRL, 16'h0003);
+        #1000;
+        apb_read(ADDR_CTRL, data);
+        check(data[CTRL_CAL] && PRESET === 1'b1, "search not running 1 us after CAL");
+        rises   = lock_rises;
+        changes = nsel_changes;
+        apb_write(ADDR_DIVIDE, 16'h0002);
+        poll(STATUS_CAL_DONE, 10.0, status, waited_us);
+        check(status[STATUS_CAL_DONE] && !status[STATUS_CAL_FAIL], "search at the old ratio failed");
+        check_band(2.4);
+        found = BAND;
+        repeat (20 * WINDOW) @(posedge REF);
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOCKED] && status[STATUS_PENDING] && LOCK === 1'b0 && lock_rises == rises,
+              "locked at the old ratio");
+        check(nsel_changes == changes && NSEL === 2'd0, "ratio changed during the search");
+        apb_write(ADDR_CTRL, 16'h0003);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock at the new ratio");
+        check_locked_pins(2'd2);
+        check_band(3.2);
+        end_case($sformatf("band %0d at 2.4 GHz, band %0d at 3.2 GHz", found, BAND));
+
+        // The same DIVIDE rewritten while locked
+        start_case("divide_rewritten_locked");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock");
+        falls = lock_falls;
+        apb_write(ADDR_DIVIDE, 16'h0001);
+        #0.001;
+        check(LOCK === 1'b1, "LOCK fell on rewriting DIVIDE");
+        repeat (5 * WINDOW) @(posedge REF);
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && lock_falls == falls, "lock lost on rewriting DIVIDE");
+        end_case("");
+
+        // CAL inside the settling step that follows ENABLE, at each ratio. The
+        // loop is enabled at a ratio that takes the other decision on bit 3
+        // (band 8 counts below W only at 32), so a count at the enabled ratio
+        // ends in the wrong half of the bands.
+        for (int n = 0; n < 3; n++) begin
+            start_case($sformatf("cal_in_settle_n%0d", ratio(2'(n))));
+            reset_all(100.0);
+            apb_write(ADDR_DIVIDE, n == 2 ? 16'h0000 : 16'h0002);
+            apb_write(ADDR_CTRL, 16'h0001);
+            fork
+                wait (dut.u_search.state == SETTLE_STEP);
+                #1000;
+            join_any
+            disable fork;
+            repeat (2) @(posedge REF);
+            arrivals = cal_arrivals;
+            apb_write(ADDR_DIVIDE, 16'(n));
+            apb_write(ADDR_CTRL, 16'h0003);
+            poll(STATUS_CAL_DONE, 10.0, status, waited_us);
+            check(cal_arrivals == arrivals + 1 && cal_state == SETTLE_STEP, "CAL did not arrive in a settling step");
+            check(status[STATUS_CAL_DONE] && !status[STATUS_CAL_FAIL], "calibration failed");
+            poll(STATUS_LOCKED, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            check_locked_pins(2'(n));
+            check_band(ratio(2'(n)) * 0.1);
+            end_case($sformatf("band %0d  lock after %0.2f us", BAND, waited_us + lock_us));
+        end
+
+        // MANUAL written while locked: the band stays until the next CAL
+        start_case("manual_while_locked");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock");
+        found = BAND;
+        falls = lock_falls;
+        apb_write(ADDR_BAND, {12'd0, found - 4'd1});
+        repeat (2 * WINDOW) @(posedge REF);
+        apb_read(ADDR_STATUS, status);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && lock_falls == falls, "BAND write unlocked in search mode");
+        apb_write(ADDR_CTRL, 16'h0005);
+        #0.001;
+        check(LOCK === 1'b0, "LOCK still high after the MANUAL write");
+        repeat (5 * WINDOW) @(posedge REF);
+        apb_read(ADDR_STATUS, status);
+        check(!status[STATUS_LOCKED] && status[STATUS_PENDING] && LOCK === 1'b0, "locked at a band other than the written one");
+        check(BAND === found && ENABLE === 1'b1, "band moved under the running loop");
+        apb_write(ADDR_CTRL, 16'h0007);
+        poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && BAND === found - 4'd1, "no lock at the written band");
+        end_case($sformatf("band %0d, then band %0d", found, BAND));
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
