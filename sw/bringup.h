@@ -27,6 +27,7 @@
 #define SURLOCK_STATUS_CAL_FAIL  0x0004u
 #define SURLOCK_STATUS_LOST      0x0008u
 #define SURLOCK_STATUS_REF_LOST  0x0010u
+#define SURLOCK_STATUS_PENDING   0x0020u
 
 /* ----------------------------------------------------------------------------
  * Result codes
@@ -38,13 +39,29 @@
 #define SURLOCK_ERR_CAL          (-3)
 #define SURLOCK_ERR_REF          (-4)
 #define SURLOCK_ERR_TIMEOUT      (-5)
+#define SURLOCK_ERR_LOST         (-6)
 
-/* STATUS reads before a bring-up gives up */
-#define SURLOCK_POLL_LIMIT       2000u
+/* ----------------------------------------------------------------------------
+ * Times (ns)
+ * ---------------------------------------------------------------------------- */
 
-/* Bus access of the platform. Each returns 0, or nonzero on an error response. */
+/* Past the logic's own time-out of 256 windows (164 us) after a search of
+ * up to 5 us, with the hold that follows the latest lock. */
+#define SURLOCK_TIMEOUT_NS       250000u
+
+/* 16 windows of 640 ns, and the status crossing's delay at 25 MHz PCLK */
+#define SURLOCK_HOLD_NS          10600u
+
+/* ----------------------------------------------------------------------------
+ * Platform
+ * ---------------------------------------------------------------------------- */
+
+/* Bus access. Each returns 0, or nonzero on an error response. */
 int surlock_bus_read(unsigned address, uint16_t *value);
 int surlock_bus_write(unsigned address, uint16_t value);
+
+/* Free-running time in ns; only differences are used, so it may wrap. */
+uint32_t surlock_time_ns(void);
 
 int surlock_read(unsigned address, uint16_t *value);
 int surlock_write(unsigned address, uint16_t value);

@@ -106,6 +106,11 @@ int surlock_bus_write(unsigned address, uint16_t value)
     return transfer(1, address, value, NULL);
 }
 
+uint32_t surlock_time_ns(void)
+{
+    return (uint32_t)(uint64_t)(bus->info->vtime * 1e9 + 0.5);
+}
+
 /* ----------------------------------------------------------------------------
  * Program: one bring-up for each ratio given in sim_args
  * ---------------------------------------------------------------------------- */

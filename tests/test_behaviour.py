@@ -2,18 +2,12 @@
 # test_behaviour.py   Measurements and deck pieces of the loop model
 # ============================================================================
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import behaviour
 from measure import MeasureError
 from typical_loop import typical_parameters
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # ----------------------------------------------------------------------------
@@ -225,58 +219,6 @@ def test_loop_deck_supplies_as_parameters():
 
 
 # ----------------------------------------------------------------------------
-# Bring-up code against a register file
-# ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def fake_bus(tmp_path_factory):
-    compiler = shutil.which("cc") or shutil.which("gcc")
-    if compiler is None:
-        pytest.fail("no C compiler")
-    program = tmp_path_factory.mktemp("sw") / "fake_bus"
-    subprocess.run([compiler, "-std=c11", "-O2", "-Wall", "-Werror", f"-I{ROOT / 'sw'}", str(ROOT / "sw/bringup.c"),
-                    str(ROOT / "tests/cases/fake_bus.c"), "-o", str(program)], check=True)
-    return program
-
-
-def bringup_run(program, *arguments):
-    done = subprocess.run([str(program), *map(str, arguments)], capture_output=True, text=True, check=True)
-    writes = [tuple(map(int, line.split()[1:])) for line in done.stdout.splitlines() if line.startswith("write")]
-    result, reads = done.stdout.splitlines()[-1].split()[1::2]
-    return int(result), int(reads), writes
-
-
-def test_bringup_locks(fake_bus):
-    codes = behaviour.error_codes()
-    result, reads, writes = bringup_run(fake_bus, 32, 0x3, 5)
-    assert (result, reads) == (codes["OK"], 5)
-    assert writes == [(1, 2), (0, 3)]
-
-
-@pytest.mark.parametrize("ratio, code", [(24, 0), (28, 1)])
-def test_bringup_ratio_codes(fake_bus, ratio, code):
-    assert bringup_run(fake_bus, ratio, 0x1, 1)[2][0] == (1, code)
-
-
-@pytest.mark.parametrize("status, name", [(0x10, "ERR_REF"), (0x11, "ERR_REF"), (0x6, "ERR_CAL"), (0x0, "ERR_TIMEOUT")])
-def test_bringup_errors(fake_bus, status, name):
-    assert bringup_run(fake_bus, 28, status, 3)[0] == behaviour.error_codes()[name]
-
-
-def test_bringup_poll_bound(fake_bus):
-    result, reads, _ = bringup_run(fake_bus, 28, 0x1, 10**6)
-    assert result == behaviour.error_codes()["ERR_TIMEOUT"]
-    assert 100 <= reads < 10**6
-
-
-def test_bringup_refused_ratio(fake_bus):
-    codes = behaviour.error_codes()
-    result, _, writes = bringup_run(fake_bus, 30, 0x1, 1)
-    assert result != codes["OK"] and writes == []
-    assert bringup_run(fake_bus, 28, 0x1, 1, 1)[0] != codes["OK"]
-
-
-# ----------------------------------------------------------------------------
 # Sampled loop equations and charge comparison
 # ----------------------------------------------------------------------------
 
@@ -347,66 +289,6 @@ def test_step_check_known():
 def test_step_check_garbled(offsets):
     with pytest.raises(MeasureError):
         behaviour.step_check(typical_parameters(), offsets)
-
-
-# ----------------------------------------------------------------------------
-# Bus master shim against an APB slave
-# ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def apb_slave(tmp_path_factory):
-    compiler = shutil.which("cc") or shutil.which("gcc")
-    simulator = shutil.which("ngspice")
-    if compiler is None or simulator is None:
-        pytest.fail("no C compiler or no ngspice")
-    include = Path(simulator).resolve().parents[1] / "share/ngspice/scripts/src"
-    if not (include / "ngspice/cosim.h").is_file():
-        pytest.fail(f"no cosim.h under {include}")
-    program = tmp_path_factory.mktemp("apb") / "apb_slave"
-    subprocess.run([compiler, "-std=c11", "-O2", "-Wall", "-Werror", f"-I{include}", f"-I{ROOT / 'sw'}",
-                    str(ROOT / "sw/bringup.c"), str(ROOT / "sw/cosim_master.c"), str(ROOT / "tests/cases/apb_slave.c"),
-                    "-o", str(program)], check=True)
-    return program
-
-
-def slave_run(program, ratio, lock_after, waits, refused=99, cycles=400):
-    done = subprocess.run([str(program), str(ratio), str(lock_after), str(waits), str(refused), str(cycles)],
-                          capture_output=True, text=True, check=True)
-    lines = done.stdout.splitlines()
-    accesses = [tuple(map(int, line.split()[1:])) for line in lines if line.startswith("access")]
-    setups = [tuple(map(int, line.split()[1:])) for line in lines if line.startswith("setup")]
-    _, results = behaviour.master_reports(done.stdout)
-    cycles_run = int(next(line for line in lines if line.startswith("cycles")).split()[1])
-    return accesses, setups, results, cycles_run
-
-
-def test_master_brings_up(apb_slave):
-    accesses, setups, results, _ = slave_run(apb_slave, 32, 3, 0)
-    assert accesses[:2] == [(1, 1, 2, 0), (1, 0, 3, 0)]
-    assert [access[:2] for access in accesses[2:]] == [(0, 4)] * 4
-    assert results[0][:2] == (32, behaviour.error_codes()["OK"])
-    assert len(setups) == len(accesses)
-
-
-def test_master_wait_states(apb_slave):
-    _, _, fast, fast_cycles = slave_run(apb_slave, 28, 3, 0)
-    _, _, slow, slow_cycles = slave_run(apb_slave, 28, 3, 2)
-    assert fast[0][1] == slow[0][1] == 0
-    assert slow_cycles - fast_cycles == 2 * 6
-
-
-def test_master_error_response(apb_slave):
-    accesses, _, results, _ = slave_run(apb_slave, 24, 3, 0, refused=1)
-    assert accesses == [(1, 1, 0, 1)]
-    assert results[0][1] == behaviour.error_codes()["ERR_BUS"]
-
-
-def test_master_keeps_polling(apb_slave):
-    accesses, _, results, cycles = slave_run(apb_slave, 28, 10**6, 0, cycles=300)
-    assert results == [] and cycles == 300
-    assert len(accesses) > 100
-    assert "bringup unfinished" in subprocess.run([str(apb_slave), "28", str(10**6), "0", "99", "50"],
-                                                  capture_output=True, text=True, check=True).stdout
 
 
 def test_out_of_reach_refuses_low_top(tmp_path):

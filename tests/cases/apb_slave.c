@@ -85,7 +85,8 @@ int main(int argc, char **argv)
                 registers[address] = vector(OUT_PWDATA, 16);
             if (!pins[OUT_PWRITE] && address == 4)
                 reads++;
-            printf("access %u %u %u %u\n", pins[OUT_PWRITE], address, pins[OUT_PWRITE] ? vector(OUT_PWDATA, 16) : data, error);
+            printf("access %u %u %u %u %u\n", pins[OUT_PWRITE], address, pins[OUT_PWRITE] ? vector(OUT_PWDATA, 16) : data, error,
+                   cycle);
             waited = 0;
         } else if (access) {
             waited++;
