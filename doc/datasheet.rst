@@ -925,14 +925,18 @@ The ports of ``surlock_ctrl`` are listed in the following table.
      - Read data, ready (always high), error response
    * - LOCK
      - output
-     - High while LOCKED, low at once on a DIVIDE or CAL write and on REF_LOST
+     - High while LOCKED. Low at once on a write that changes the ratio, the
+       manual band or ENABLE, on a CAL write and on REF_LOST. After LOST it
+       stays low until the next CAL or enable
    * - ENABLE, PRESET
      - output
      - Loop running, preset switches closed (complements, from one edge)
    * - BAND[3:0], NSEL[1:0], TRIM[2:0]
      - output
-     - Band (8 after reset), ratio and pump trim to the analog top level;
-       NSEL and TRIM change only while ENABLE is low
+     - Band (8 after reset), ratio and pump trim to the analog top level.
+       NSEL, TRIM and a manual band change only while the loop is disabled
+       or on the first cycle of a search, so BAND never moves under a
+       running loop
 
 6.2 Registers
 -------------
@@ -951,20 +955,44 @@ The registers are listed in the following table. Bits not listed read 0.
        loop is released), 2 MANUAL (use BAND as written)
    * - 1
      - DIVIDE
-     - 1:0 NSEL, 0 for 24, 1 for 28, 2 for 32; 3 is refused with PSLVERR
+     - 1:0 NSEL, 0 for 24, 1 for 28, 2 for 32; 3 is refused with PSLVERR.
+       Applied by the next CAL or enable
    * - 2
      - BAND
-     - 3:0 written band in manual mode, band in use on read
+     - 3:0 written band in manual mode, band in use on read. A written band
+       is applied by the next CAL or enable
    * - 3
      - TRIM
-     - 2:0 PUMP_TRIM, 4 after reset
+     - 2:0 PUMP_TRIM, 4 after reset. Applied by the next CAL or enable, and
+       a write leaves LOCK alone
    * - 4
      - STATUS
-     - 0 LOCKED, 1 CAL_DONE, 2 CAL_FAIL, 3 LOST (sticky, write 1 to clear),
-       4 REF_LOST (sticky, write 1 to clear)
+     - 0 LOCKED (at the written settings), 1 CAL_DONE, 2 CAL_FAIL, 3 LOST
+       (sticky, write 1 to clear; holds LOCKED low until the next CAL or
+       enable), 4 REF_LOST (sticky, write 1 to clear), 5 PENDING (a written
+       DIVIDE, TRIM or manual BAND not yet applied)
    * - 5
      - COUNT
      - 7:0 feedback count of the band chosen by the last search
+
+LOCKED is set when four consecutive windows of W = 64 reference cycles sum to
+4W +-1. From that window on a signed slip count adds each window's count minus
+W, and LOST is set and LOCKED cleared when the count leaves +-2 or a sum of
+four windows leaves 4W +-2, so a slipping loop is flagged within three slips
+however slowly it slips. LOCKED is allowed only while the applied ratio and
+manual band equal the registers. A CAL at any moment, in a settling step too,
+restarts the search from its first settling cycle with the newest settings,
+and a CAL written before the previous one is acknowledged is held until it
+is. PRESETN reaches the PCLK flops through a reset synchroniser.
+
+The C bring-up code (``sw/``) writes the ratio, sets CAL and polls STATUS
+against a bound of 250 us, longer than the logic's own time-out of 256
+windows. It returns success only after LOCKED has held for 16 windows without
+LOST, returns an error for CAL_FAIL, LOST, REF_LOST or the time-out, and
+disables the loop on every error path. After REF_LOST the next call waits for
+REF to run again before it writes CAL. A loop that slips once per 1,024
+cycles takes 32 to 48 windows to show LOST, longer than the hold, so an
+application must still watch LOST after a successful bring-up.
 
 6.3 Verification
 ----------------
@@ -972,12 +1000,16 @@ The registers are listed in the following table. Bits not listed read 0.
 Bench ``logic`` lints the logic with Verilator and Icarus, where any warning
 is a failure, and runs the self-checking testbench and the reset test in
 Icarus. The testbench closes the logic's loops around a behavioural loop in
-SystemVerilog with a table of 16 bands, and its 20 cases cover lock at each
-ratio, relock from 2.4 to 3.2 GHz, targets outside every band, just below a
-band edge and between bands, a slipping loop, loss of lock, the reference
-removed during a bus access, PCLK at 25, 50 and 100 MHz with REF 200 ppm off
-for 100,000 cycles, a poll right after CAL and DIVIDE written while locked. The
-results are given in the following table (RTL simulation, no process corner).
+SystemVerilog with a table of 16 bands. Its 32 cases (listed in
+``tb/README.md``) cover lock at each ratio, relock from 2.4 to 3.2 GHz,
+targets outside every band, just below a band edge and between bands, loss of
+lock, a loop slipping once per 256 and once per 1,024 cycles after lock, the
+reference removed during a bus access, PCLK at 25, 50 and 100 MHz with REF
+200 ppm off for 100,000 cycles, a poll right after CAL, and every mode change
+a user can make: DIVIDE during a search, during acquisition and rewritten
+while locked, TRIM and MANUAL written while locked, CAL inside a settling step
+at each ratio, and DIVIDE, CAL, DIVIDE, CAL within 200 ns. The results are
+given in the following table (RTL simulation, no process corner).
 
 .. list-table::
    :header-rows: 1
@@ -989,14 +1021,15 @@ results are given in the following table (RTL simulation, no process corner).
      - 0
      - 0
    * - Cases run (``logic.cases``)
-     - 20
+     - 32
      - at least 6
    * - Outputs unknown after reset (``logic.unknown_outputs``)
      - 0
      - 0
 
 A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
-1025 cells, 243 of them flip-flops, and 20,250 um2 of cell area. The stock
+1202 cells, 267 of them flip-flops, and 22,979 um2 of cell area, with no
+latch. The stock
 OpenROAD flow has not been run on the logic yet.
 
 7. Behavioural model

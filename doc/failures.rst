@@ -487,6 +487,40 @@ with a conditional between two ``$sformatf`` results. Icarus returned an empty
 string, so a scratch run with a wrong expected band printed its failure with no
 text. The task now builds the message with if and else.
 
+9.7 Slow slips read as locked
+-----------------------------
+
+A loop slipping once per 256 reference cycles was flagged only after
+10.26 us, four slip periods, through the four-window sum, and LOCK came back
+at the next good sum. A signed slip count from the first locked window now
+sets LOST when it leaves +-2, and LOST holds LOCKED and LOCK low until the
+next CAL or enable. The same loop is now flagged after 5.76 us.
+
+9.8 CAL inside a settling step counted at the old ratio
+-------------------------------------------------------
+
+A CAL written during a settling step left the sequencer's timer running, so
+bit 3 was counted before the new ratio was loaded. Band 8 was chosen at
+N = 24 and N = 28, and band 7 with CAL_FAIL at N = 32. Every CAL now restarts
+the search from a one-cycle load state that applies NSEL, TRIM and a manual
+band.
+
+9.9 Second CAL folded into the first
+------------------------------------
+
+A CAL written before the REF domain had acknowledged the previous one was
+joined to it, so DIVIDE, CAL, DIVIDE, CAL locked at N = 28 in band 8 instead
+of N = 32. The second CAL is now held in the PCLK domain and sent once the
+acknowledgement arrives.
+
+9.10 Band moved under a running loop
+------------------------------------
+
+The band returned to 8 on the edge where ENABLE fell, and a manual BAND
+written in RUN reached the ring at once while LOCK stayed high. A monitor in
+the bench now catches any band change while ENABLE is high, and bands load
+only in the load state or while the loop is disabled.
+
 10. Behavioural model
 =====================
 
