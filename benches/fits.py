@@ -186,15 +186,15 @@ def fill_bands(band_hz, measured_gains):
 # Pumps and filter
 # ----------------------------------------------------------------------------
 
-def pump_control(corner):
-    """Operating points idle, with UP on and with DN on in every band.
+def pump_control(corner, bands=range(BANDS)):
+    """Operating points idle, with UP on and with DN on in each of the given bands.
 
     Each op is a new plot (op1, op2, ...), so the currents are combined in the
     const plot by plot name.
     """
     control = [".control", "op", "let mid = v(vmid)", "alter vhc dc = $&mid", "alter vhz dc = $&mid"]
     plot = 1
-    for band in range(BANDS):
+    for band in bands:
         idle, up, down = plot + 1, plot + 2, plot + 3
         plot = down
         control += [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
@@ -220,7 +220,7 @@ def pump_control(corner):
     return "\n".join(control)
 
 
-def read_pumps(log):
+def read_pumps(log, bands=range(BANDS)):
     rows = {}
     for match in re.finditer(r"(?m)^PUMP band=(\d+) (.*)$", log):
         try:
@@ -233,8 +233,8 @@ def read_pumps(log):
         if not all(np.isfinite(value) and value > 0 for value in pumps):
             raise MeasureError(f"band {match[1]}: a pump gives no current ({match[2].strip()})")
         rows[int(match[1])] = values
-    if sorted(rows) != list(range(BANDS)):
-        raise MeasureError(f"pump currents for {len(rows)} of {BANDS} bands")
+    if sorted(rows) != sorted(bands):
+        raise MeasureError(f"pump currents for bands {sorted(rows)}, {sorted(bands)} expected")
     return rows
 
 
@@ -273,6 +273,15 @@ def read_detector(log):
     return delay, width
 
 
+def detector_band(text, band):
+    """The dead-zone deck's text with its ring bias in the given band rather than SWEEP_BAND."""
+    source, pins = r"(?m)^vband b3 0 \{vcc\}\s*$", r"(?m)^(xbias vctrl vz) 0 0 0 b3 "
+    if len(re.findall(source, text)) != 1 or len(re.findall(pins, text)) != 1:
+        raise BenchError(f"the dead-zone deck has no single band {SWEEP_BAND} source and ring bias line")
+    sources = "\n".join(f"vband{bit} b{bit} 0 {{{(band >> bit) & 1} * vcc}}" for bit in range(4))
+    return re.sub(pins, r"\1 b0 b1 b2 b3 ", re.sub(source, sources, text))
+
+
 DETECTOR_BLOCK = re.compile(r"(?ms)^\* REF to UP delay.*?(?=^\.endc)")
 
 
@@ -296,17 +305,19 @@ def detector_decks(text, phases, parts):
     return decks
 
 
-def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3):
+def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3, band=SWEEP_BAND):
     """Charge curve from the dead-zone deck, the REF to UP delay, t_d from UP's width at +60 ps, and the CPU seconds.
 
     The copies sweep the given phases in ps, by default 13 of the deck's 25,
     dense near lock, because each costs about a CPU-minute, in parts that run
     side by side. The last phase must be +60 ps, where UP's width gives t_d.
+    The ring bias runs in the given band.
     """
     phases = [int(phase) for phase in phases]
     if len(phases) < 5 or phases != sorted(set(phases)) or phases[-1] != 60:
         raise BenchError(f"the detector sweep needs five or more rising phases ending at +60 ps, not {phases}")
-    decks = detector_decks((ROOT / "benches/deadzone.sp").read_text(), phases, parts)
+    text = (ROOT / "benches/deadzone.sp").read_text()
+    decks = detector_decks(text if band == SWEEP_BAND else detector_band(text, band), phases, parts)
 
     def sweep(index):
         group, text = decks[index]

@@ -18,22 +18,35 @@ from runner import (ENABLE_EDGE, NSEL_OF_RATIO, RATIO, REFERENCE_HZ, TARGET_HZ, 
 PHASE_STEP = 200e-12
 LOOP_CYCLES = 10
 LAST_CYCLES = 10
+CORRECTION_CYCLES = 3
+TREND_CYCLES = 50
 
 # FB starts about 34 ns after VDD powers up (tt). The ring then creeps to its
-# rest with a time constant of 15 to 25 ns as the ring bias settles, because
-# the operating point starts the ring still, so ENABLE stays low until LOOK,
-# when the creep is below 0.3 MHz. The run pauses twice: at LOOK, while the
-# probe REF (started at PROBE_DELAY) is low, to read the ring, stop REF and
-# find the FB edge to compare, and PAUSE_LEAD before that edge, to time it
-# from the counter clock. After the release REF runs at the ring's frequency
-# over the last half of SETTLED to LOOK divided by the ratio, so the run starts
-# at its own locked point without a second operating point, which failed at
-# tt for a VCTRL moved by 7 mV instead.
+# rest as f_rest + a exp(-t / tau) as the ring bias settles, because the
+# operating point starts the ring still, so ENABLE stays low until the
+# corner's look time. The run pauses twice: then, while the probe REF (started
+# at PROBE_DELAY) is low, to read the ring, stop REF and find the FB edge to
+# compare, and PAUSE_LEAD before that edge, to time it from the counter clock.
+# After the release REF runs at the ring's frequency over the last half of
+# the READ window before the look time divided by the ratio, so the run starts at its
+# own locked point without a second operating point, which failed at tt for a
+# VCTRL moved by 7 mV instead.
 PROBE_DELAY = 1e-9
-SETTLED = 100e-9
-LOOK = 128e-9
+READ = 28e-9
 REST_SPREAD = 0.005         # the most by which REF may leave REFERENCE_HZ
 PAUSE_LEAD = 2.5e-9
+
+# The look time puts the creep at the middle of the last half under 0.3 MHz (1.1 ps a
+# cycle), from the rest's time constants of 18.1, 24.4 and 15.0 ns at tt, ss
+# and ff and the drifts of -0.65, -0.71 and -0.40 ps a cycle between the
+# halves when the run looked at 128 ns. Another corner holds as long as ss.
+LOOK_BY_CORNER = {"tt": 117e-9, "ss": 125e-9, "ff": 107e-9}
+
+
+def hold(corner_name):
+    """Start and end of the window in which the ring is read with ENABLE low."""
+    look = LOOK_BY_CORNER.get(corner_name, max(LOOK_BY_CORNER.values()))
+    return look - READ, look
 
 
 # ----------------------------------------------------------------------------
@@ -46,8 +59,8 @@ LOOP_COLUMNS = ["v(ref)", "v(fb)", "v(enable)", "v(xpll.vctrl)", "v(xpll.vz)", "
 
 @dataclass
 class Start:
-    ring_first: float       # ring frequency over SETTLED to the middle of the window
-    ring_last: float        # and over the middle to LOOK
+    ring_first: float       # ring frequency over the first half of the window
+    ring_last: float        # and over the second half, up to the look time
 
     def reference_period(self):
         """REF's period that the ring over the last half locks to, refused beyond REST_SPREAD of REFERENCE_HZ."""
@@ -68,6 +81,7 @@ class LoopRun:
     reference: np.ndarray   # REF edges from the release on
     offsets: np.ndarray     # FB minus REF at each of them
     figures: list           # printed lines
+    vctrl_change: float = float("nan")     # over the first CORRECTION_CYCLES, transistor run
 
 
 def loop_parameters(corner, band, vctrl, vmid, bias, t_stop):
@@ -79,12 +93,12 @@ def loop_parameters(corner, band, vctrl, vmid, bias, t_stop):
                               f"{node}0": float(value) for node, value in bias.items()}
 
 
-def read_start(table):
-    """The ring between SETTLED and LOOK of a loop table, with ENABLE low."""
+def read_start(table, settled, look):
+    """The ring between settled and look of a loop table, with ENABLE low."""
     if missing := [name for name in ("time", *START_COLUMNS) if name not in table]:
         raise MeasureError(f"the loop table has no column {', '.join(missing)}")
     ring = table["v(xpll.ringp)"] - table["v(xpll.ringn)"]
-    return Start(*measure.ring_halves(table["time"], ring, SETTLED, LOOK))
+    return Start(*measure.ring_halves(table["time"], ring, settled, look))
 
 
 def release(session, corner, ref_delay, t_enable, t_end, waves_name, columns, cycles, period=1 / REFERENCE_HZ):
@@ -121,16 +135,17 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
     place the first REF edge PHASE_STEP ahead of an FB edge. ENABLE rises just
     after the second pause.
     """
-    parameters = loop_parameters(corner, band, vctrl, vz, bias, LOOK + (LOOP_CYCLES + 3) / REFERENCE_HZ * (1 + REST_SPREAD))
+    settled, look = hold(corner.name)
+    parameters = loop_parameters(corner, band, vctrl, vz, bias, look + (LOOP_CYCLES + 3) / REFERENCE_HZ * (1 + REST_SPREAD))
     with Session(corner, "loop", "benches/loop.sp", parameters) as session:
-        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {LOOK!r}", "run",
+        session.send(["set wr_singlescale", "set wr_vecnames", f"stop when time = {look!r}", "run",
                       "wrdata loop_probe.txt v(ref) v(fb) " + " ".join(START_COLUMNS)])
         probe = measure.read_table(corner.folder / "loop_probe.txt", ["v(ref)", "v(fb)", *START_COLUMNS])
-        rest = read_start(probe)
+        rest = read_start(probe, settled, look)
         period = rest.reference_period()
         reference, feedback = measure.ref_fb_edges(probe, corner.vdd)
         driver = measure.driver_delay(reference, PROBE_DELAY, 1 / REFERENCE_HZ)
-        rough = measure.next_feedback_edge(feedback, SETTLED, LOOK + PAUSE_LEAD + period / 10, period)
+        rough = measure.next_feedback_edge(feedback, settled, look + PAUSE_LEAD + period / 10, period)
 
         pause = rough - PAUSE_LEAD
         session.send(["delete all",
@@ -144,28 +159,46 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
         compared = measure.feedback_edge_from_clock(clock, feedback, rough)
         t_end = compared + LOOP_CYCLES * period + period / 2
         waves, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, pause + ENABLE_EDGE,
-                                                  t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES, period)
+                                                  t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES + 1, period)
 
     offsets = measure.edge_offsets(reference, feedback)
     start, stop = reference[-LAST_CYCLES] - period / 2, reference[-1] + period / 2
     count = measure.count_error(reference, feedback, start, stop)
-    control = np.interp([reference[0], reference[0] + 3 * period], waves["time"], waves["v(xpll.vctrl)"])
-    sign = measure.correction_sign(control[1] - control[0], offsets[0], np.sign(kvco))
+    control = np.interp([reference[0], reference[0] + CORRECTION_CYCLES * period], waves["time"], waves["v(xpll.vctrl)"])
     power = measure.average_power(waves["time"], [(corner.vcc, -waves["i(vcc)"]), (corner.vdd, -waves["i(vdd)"])], start, stop)
 
     figures = [f"cycles = {LOOP_CYCLES}",
+               f"hold_ns = {look * 1e9:.0f}",
                f"transistor_vctrl_v = {vctrl:.4f}",
                f"transistor_vz_v = {vz:.4f}",
                f"reference_mhz = {1e-6 / period:.3f}",
                f"release_drift_ps = {rest.drift() * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
+               f"last_offset_ps = {offsets[LOOP_CYCLES] * 1e12:.1f}",
                f"transistor_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
                f"count_error = {count}",
-               f"correction_sign = {sign}",
                f"power_mw = {power * 1e3:.2f}",
                f"cpu_transistor_s = {cpu:.1f}",
                f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
-    return LoopRun(band, reference, offsets, figures)
+    return LoopRun(band, reference, offsets, figures, float(control[1] - control[0]))
+
+
+def correction(transistor, kvco, current, capacitance, td, step=PHASE_STEP):
+    """Correction sign of the transistor run and its figures.
+
+    The pumps as fitted should move VCTRL by current / capacitance times the
+    UP minus DN time of the first CORRECTION_CYCLES comparisons, which the
+    run's own FB offsets give, and FB's offset LOOP_CYCLES after the step must
+    be smaller than the step.
+    """
+    if transistor.offsets.size <= LOOP_CYCLES:
+        raise BenchError(f"{transistor.offsets.size} offsets in the transistor run, {LOOP_CYCLES + 1} needed")
+    expected = measure.pump_step_change(transistor.offsets[:CORRECTION_CYCLES], current, capacitance, td)
+    sign = measure.correction_sign(transistor.vctrl_change, expected, transistor.offsets[0],
+                                   transistor.offsets[LOOP_CYCLES], step, np.sign(kvco))
+    return [f"correction_vctrl_mv = {transistor.vctrl_change * 1e3:.4f}",
+            f"correction_pumps_mv = {expected * 1e3:.4f}",
+            f"correction_sign = {sign}"]
 
 
 # ----------------------------------------------------------------------------
@@ -176,7 +209,11 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
 # model's counter after it, each of its crossings cost about 30 time points of
 # the whole deck, and the run cost twice as much.
 PHASE_DIVIDE = RATIO
-SETTLING_CYCLES = 150
+
+# At tt the offset still moves by about 0.8 ps a cycle at cycle 50 and
+# 0.1 ps at cycle 100 (-8.6 ps at 50, -2.8 ps at 100 and -1.3 ps at 150), so
+# 100 cycles give settle_ps about 1.1 ps against 2.
+SETTLING_CYCLES = 100
 # VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
 # which moves the FB period by a few ps a cycle, so the probe runs longer.
 SETTLING_LOOK = 58e-9        # REF low, between the probe's sixth and seventh edges
@@ -259,7 +296,8 @@ def settling_run(corner, law, vctrl):
                f"settling_vz_v = {vz:.4f}",
                f"settling_first_offset_ps = {offsets[0] * 1e12:.1f}",
                f"lock_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
-               f"settle_ps = {measure.settle_difference(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
+               f"settle_ps = {measure.settle_trend(reference, feedback, TREND_CYCLES) * 1e12:.2f}",
+               f"settle_span_ps = {measure.settle_trend(reference, feedback, TREND_CYCLES, TREND_CYCLES - 1) * 1e12:.2f}",
                f"cpu_settling_s = {cpu + probe_cpu:.1f}",
                f"cpu_settling_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
     return LoopRun(law.band, reference, offsets, figures)
@@ -270,28 +308,31 @@ def settling_run(corner, law, vctrl):
 # ----------------------------------------------------------------------------
 
 # The fewest phases whose charge curve the model's detector still fits
-# within its limit; each costs about a CPU-minute.
+# within its limit; each costs about 25 CPU-s at tt. Two parts side by side
+# keep the bench at four ngspice processes.
 MODEL_PHASES_PS = (-60, -30, -15, 15, 30, 60)
+DETECTOR_PARTS = 2
 
 
 def model_parameters(corner, law, pumps, passives, detector):
-    """LoopParameters with the locked band's ring law in every band, which a fixed-band step alone reads."""
+    """LoopParameters with the locked band's ring law and pumps in every band, which a fixed-band step alone reads."""
     phase, charge, delay, td = detector
+    main = (pumps[law.band]["main_up"] + pumps[law.band]["main_dn"]) / 2
+    aux = (pumps[law.band]["aux_up"] + pumps[law.band]["aux_dn"]) / 2
     return LoopParameters(
         corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=law.vmid, band_hz=[law.f_band] * BANDS,
         kvco_hz_per_v=[law.kvco] * BANDS, kz_hz_per_v=[law.kz] * BANDS,
-        icp_main_a=[(pumps[band]["main_up"] + pumps[band]["main_dn"]) / 2 for band in range(BANDS)],
-        icp_aux_a=[(pumps[band]["aux_up"] + pumps[band]["aux_dn"]) / 2 for band in range(BANDS)],
+        icp_main_a=[main] * BANDS, icp_aux_a=[aux] * BANDS,
         replica_tau_s=law.tau, detector_td_s=td, detector_delay_s=delay,
-        charge_phase_s=phase, charge_c=charge, charge_band=fits.SWEEP_BAND,
+        charge_phase_s=phase, charge_c=charge, charge_band=law.band,
         c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
 
 
-def block_fits(corner):
-    """Pump currents, filter and the detector's charge curve, with their CPU seconds."""
-    log, pump_cpu = simulate(corner, "fit_pumps", "benches/pump_bands.sp", {}, control=fits.pump_control(corner))
-    pumps, passives = fits.read_pumps(log), fits.read_filter(log)
-    *detector, detector_cpu = fits.fit_detector(corner, passives["c1_f"], MODEL_PHASES_PS)
+def block_fits(corner, band):
+    """Pump currents and the detector's charge curve in the locked band, and the filter, with their CPU seconds."""
+    log, pump_cpu = simulate(corner, "fit_pumps", "benches/pump_bands.sp", {}, control=fits.pump_control(corner, [band]))
+    pumps, passives = fits.read_pumps(log, [band]), fits.read_filter(log)
+    *detector, detector_cpu = fits.fit_detector(corner, passives["c1_f"], MODEL_PHASES_PS, DETECTOR_PARTS, band)
     return pumps, passives, detector, [f"cpu_pumps_s = {pump_cpu:.1f}", f"cpu_detector_s = {detector_cpu:.1f}"]
 
 
@@ -348,8 +389,8 @@ def model_run(corner, law, fitted, settling, transistor):
 def run(corner):
     """Transistor run beside the settling run and the block fits, then the model's step against both.
 
-    Three ngspice processes run at once: the transistor run in one, the ring
-    law and the settling run in another, and the block fits in the third.
+    The transistor run goes on in one ngspice process, the ring law and the
+    settling run in another, and the block fits beside them, in at most two.
     """
     band, vctrl, vmid, kvco, bias = find_operating_point(corner)
     print(f"band = {band}")
@@ -364,7 +405,7 @@ def run(corner):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         chains = (pool.submit(transistor_run, corner, band, vctrl, vmid, kvco, bias), pool.submit(settling_chain),
-                  pool.submit(block_fits, corner))
+                  pool.submit(block_fits, corner, band))
         transistor = chains[0].result()
         for line in transistor.figures:
             print(line, flush=True)
@@ -376,6 +417,10 @@ def run(corner):
     print(f"replica_tau_ns = {law.tau * 1e9:.3f}")
     print(f"cpu_ring_gains_s = {law_cpu:.1f}")
     for line in settling.figures + fitted[3]:
+        print(line)
+    pumps, passives, (_, _, _, td) = fitted[:3]
+    main = (pumps[band]["main_up"] + pumps[band]["main_dn"]) / 2
+    for line in correction(transistor, kvco, main, passives["c1_f"], td):
         print(line)
     for line in model_run(corner, law, fitted, settling, transistor):
         print(line)

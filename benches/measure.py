@@ -201,12 +201,26 @@ def lock_error(reference, feedback, cycles=10):
     return float(np.max(np.abs(edge_offsets(reference[-cycles:], feedback))))
 
 
-def settle_difference(reference, feedback, cycles=10):
-    """Lock error of the last cycles reference edges minus that of the cycles before, magnitude."""
+def settle_trend(reference, feedback, cycles=50, span=10):
+    """Change over span cycles of the straight line fitted to the FB offsets of the last cycles reference edges, magnitude.
+
+    With span 10 this is how far the offset moves from one ten-cycle window
+    to the next, read from the least-squares line over many cycles rather than
+    from single edges, so the alternation of the two detector halves and
+    sub-picosecond numerical wander average out and the figure follows the
+    settling still under way: a loop at rest gives zero whatever its static
+    offset.
+    """
     reference = np.asarray(reference, float)
-    if reference.size < 2 * cycles:
-        raise MeasureError(f"{reference.size} reference edges, {2 * cycles} needed")
-    return abs(lock_error(reference, feedback, cycles) - lock_error(reference[:-cycles], feedback, cycles))
+    if cycles < 3 or not span > 0:
+        raise MeasureError(f"a trend needs three cycles or more and a positive span, not {cycles} and {span}")
+    if reference.size < cycles:
+        raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
+    offsets = edge_offsets(reference[-cycles:], feedback)
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("an edge offset is not finite")
+    slope = np.polyfit(np.arange(cycles, dtype=float), offsets, 1)[0]
+    return float(abs(slope) * span)
 
 
 def count_error(reference, feedback, start, stop):
@@ -219,16 +233,43 @@ def count_error(reference, feedback, start, stop):
     return abs(inside(feedback) - inside(reference))
 
 
-def correction_sign(vctrl_change, phase_error, kvco_sign=1):
-    """1 when the change of the control voltage reduces the phase error, -1 when it raises it.
+def pump_step_change(offsets, current, capacitance, td):
+    """Control voltage change that a pump of the given current moves on capacitance over the given FB offsets.
 
-    phase_error is feedback minus reference: a late feedback edge needs a faster oscillator.
+    Each comparison's UP minus DN time is twice the offset within td of lock
+    and the offset plus td beyond it, where the narrower pulse has vanished.
     """
-    if not (math.isfinite(vctrl_change) and math.isfinite(phase_error)) or phase_error == 0 or kvco_sign == 0:
-        raise MeasureError("the change and the error need finite, nonzero values")
-    if vctrl_change == 0:
+    offsets = np.asarray(offsets, float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("the offsets must be finite, one or more")
+    if not all(math.isfinite(value) and value > 0 for value in (current, capacitance, td)):
+        raise MeasureError("the pump current, capacitance and td must be positive")
+    widths = np.where(np.abs(offsets) <= td, 2 * offsets, offsets + np.sign(offsets) * td)
+    return float(current * np.sum(widths) / capacitance)
+
+
+def correction_sign(vctrl_change, expected_change, first_offset, last_offset, step, kvco_sign=1):
+    """1 when the pumps correct a phase step, 0 when they move too little, -1 when they move the wrong way.
+
+    The control voltage must move the way that reduces first_offset (FB minus
+    REF: a late FB needs a faster oscillator) by at least half of
+    expected_change in magnitude, and FB's offset at the end must be smaller
+    than the step; a change that is right but short, or an offset that has
+    not shrunk, gives 0.
+    """
+    try:
+        values = [float(value) for value in (vctrl_change, expected_change, first_offset, last_offset, step)]
+    except (TypeError, ValueError):
+        raise MeasureError("the changes and offsets must be numbers") from None
+    if not all(math.isfinite(value) for value in values) or first_offset == 0 or expected_change == 0 or kvco_sign == 0:
+        raise MeasureError("the changes and offsets need finite values, the first offset and expected change nonzero")
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    if vctrl_change != 0 and np.sign(vctrl_change) * np.sign(kvco_sign) != np.sign(first_offset):
         return -1
-    return 1 if np.sign(vctrl_change) * np.sign(kvco_sign) == np.sign(phase_error) else -1
+    if abs(vctrl_change) < abs(expected_change) / 2 or abs(last_offset) >= step:
+        return 0
+    return 1
 
 
 # ----------------------------------------------------------------------------

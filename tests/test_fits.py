@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import fits
-from runner import BenchError
+from runner import BenchError, Corner
 from measure import MeasureError
 from parameters import BANDS, LoopParameters
 
@@ -187,3 +187,30 @@ def test_detector_decks_keep_one_deck_for_one_part():
 def test_detector_decks_refuse_a_deck_without_its_sweep_or_measures(old, new):
     with pytest.raises(BenchError):
         fits.detector_decks(DEADZONE.replace(old, new), fits.SWEEP_PS, 3)
+
+
+def test_pump_lines_of_chosen_bands():
+    log = "\n".join(line for line in PUMPS.split("\n") if line.startswith("PUMP band=11 "))
+    assert fits.read_pumps(log, [11])[11]["main_up"] == pytest.approx(55e-6)
+    with pytest.raises(MeasureError):
+        fits.read_pumps(log, [6])
+    with pytest.raises(MeasureError):
+        fits.read_pumps(PUMPS, [11])
+
+
+def test_pump_control_runs_only_the_chosen_bands():
+    control = fits.pump_control(Corner("tt", 1.2, 3.3, None, None, None), [11])
+    assert re.findall(r"(?m)^echo PUMP band=(\d+) ", control) == ["11"]
+    assert re.findall(r"(?m)^alter vband(\d) dc = (\S+)$", control) == [("0", "3.3"), ("1", "3.3"), ("2", "0.0"), ("3", "3.3")]
+
+
+def test_detector_band_wires_every_bit_of_the_band():
+    text = fits.detector_band(DEADZONE, 11)
+    assert re.findall(r"(?m)^vband(\d) b\d 0 \{(\d) \* vcc\}$", text) == [("0", "1"), ("1", "1"), ("2", "0"), ("3", "1")]
+    assert re.findall(r"(?m)^xbias .*$", text) == ["xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias"]
+    assert "vband b3" not in text
+
+
+def test_detector_band_refuses_a_deck_without_its_band_lines():
+    with pytest.raises(BenchError):
+        fits.detector_band(DEADZONE.replace("vband b3 0 {vcc}", "vband b3 0 0"), 11)

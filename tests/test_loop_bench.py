@@ -126,17 +126,26 @@ def test_start_refuses_a_ring_far_from_its_ratio(ring_last):
         start(2.8e9, ring_last).reference_period()
 
 
+SETTLED, LOOK = loop_bench.hold("tt")
+
+
 def start_table():
-    time = np.arange(0.0, loop_bench.LOOK + 2e-9, 2e-12)
-    slow = time >= (loop_bench.SETTLED + loop_bench.LOOK) / 2
+    time = np.arange(0.0, LOOK + 2e-9, 2e-12)
+    slow = time >= (SETTLED + LOOK) / 2
     frequency = np.where(slow, 2.79e9, 2.8e9)
     phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
     ring = np.sin(2 * np.pi * phase)
     return {"time": time, "v(xpll.ringp)": 1.5 + ring / 4, "v(xpll.ringn)": 1.5 - ring / 4}
 
 
+def test_hold_follows_the_corner_and_holds_an_unknown_one_longest():
+    assert loop_bench.hold("tt") == pytest.approx((89e-9, 117e-9))
+    assert loop_bench.hold("ff") == pytest.approx((79e-9, 107e-9))
+    assert loop_bench.hold("ss") == loop_bench.hold("cold") == pytest.approx((97e-9, 125e-9))
+
+
 def test_read_start_reads_the_ring_in_each_half():
-    found = loop_bench.read_start(start_table())
+    found = loop_bench.read_start(start_table(), SETTLED, LOOK)
     assert (found.ring_first, found.ring_last) == pytest.approx((2.8e9, 2.79e9), rel=1e-4)
     # REF follows the slower half; the faster first half gains 35.8 ps a cycle on it
     assert found.reference_period() == pytest.approx(28 / 2.79e9, rel=1e-4)
@@ -148,14 +157,14 @@ def test_read_start_refuses_a_missing_column(name):
     table = start_table()
     del table[name]
     with pytest.raises(MeasureError):
-        loop_bench.read_start(table)
+        loop_bench.read_start(table, SETTLED, LOOK)
 
 
 def test_read_start_refuses_a_stopped_ring():
     table = start_table()
     table["v(xpll.ringp)"] = table["v(xpll.ringn)"] + 0.1
     with pytest.raises(MeasureError):
-        loop_bench.read_start(table)
+        loop_bench.read_start(table, SETTLED, LOOK)
 
 
 class WrittenRun:
@@ -227,6 +236,61 @@ def test_release_takes_numpy_times_and_another_period(tmp_path):
 
 def test_start_reference_period_is_a_plain_float():
     assert type(start(2.8e9, np.float64(2.79e9)).reference_period()) is float
+
+
+# ----------------------------------------------------------------------------
+# Correction of the step on transistors
+# ----------------------------------------------------------------------------
+
+def transistor(vctrl_change, offsets):
+    return loop_bench.LoopRun(6, np.arange(len(offsets)) * 10e-9, np.asarray(offsets), [], vctrl_change)
+
+
+def settling_offsets(last=20e-12):
+    return [200e-12, 150e-12, 50e-12] + [30e-12] * 7 + [last]
+
+
+def test_correction_compares_vctrl_with_what_the_pumps_move():
+    # 300, 250 and 100 ps of UP on 40 pF at 50 uA move 0.8125 mV
+    lines = loop_bench.correction(transistor(0.7e-3, settling_offsets()), 425e6, 50e-6, 40e-12, 100e-12)
+    assert lines == ["correction_vctrl_mv = 0.7000", "correction_pumps_mv = 0.8125", "correction_sign = 1"]
+
+
+def test_correction_with_dead_pumps_is_not_1():
+    lines = loop_bench.correction(transistor(0.01e-3, settling_offsets()), 425e6, 50e-6, 40e-12, 100e-12)
+    assert lines[-1] == "correction_sign = 0"
+    # half the pumps' move, a factor of 2 short of the fitted current, passes no more
+    lines = loop_bench.correction(transistor(0.40e-3, settling_offsets()), 425e6, 50e-6, 40e-12, 100e-12)
+    assert lines[-1] == "correction_sign = 0"
+
+
+def test_correction_with_a_growing_offset_is_not_1():
+    lines = loop_bench.correction(transistor(0.7e-3, settling_offsets(last=260e-12)), 425e6, 50e-6, 40e-12, 100e-12)
+    assert lines[-1] == "correction_sign = 0"
+    lines = loop_bench.correction(transistor(-0.7e-3, settling_offsets()), 425e6, 50e-6, 40e-12, 100e-12)
+    assert lines[-1] == "correction_sign = -1"
+
+
+@pytest.mark.parametrize("run, td", [
+    (transistor(float("nan"), settling_offsets()), 100e-12),
+    (transistor(0.7e-3, settling_offsets()[:10]), 100e-12),
+    (transistor(0.7e-3, settling_offsets()), float("nan")),
+])
+def test_correction_refuses_missing_or_garbled_input(run, td):
+    with pytest.raises((MeasureError, BenchError)):
+        loop_bench.correction(run, 425e6, 50e-6, 40e-12, td)
+
+
+def test_model_parameters_carry_the_locked_band_everywhere():
+    pumps = {6: {"main_up": 48e-6, "main_dn": 50e-6, "aux_up": 44e-6, "aux_dn": 46e-6}}
+    passives = {"c1_f": 40e-12, "c2_f": 0.76e-12, "rz_ohm": 10e3}
+    detector = ([-60e-12, 0.0, 60e-12], [-8e-15, 0.0, 8e-15], 630e-12, 93e-12)
+    corner = Corner("tt", 1.2, 3.3, None, None, None)
+    parameters = loop_bench.model_parameters(corner, law(), pumps, passives, detector)
+    assert parameters.icp_main_a == pytest.approx([49e-6] * 16)
+    assert parameters.icp_aux_a == pytest.approx([45e-6] * 16)
+    assert parameters.charge_band == 6
+    assert parameters.detector_td_s == pytest.approx(93e-12)
 
 
 # ----------------------------------------------------------------------------

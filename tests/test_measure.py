@@ -163,28 +163,43 @@ def test_lock_error_needs_enough_edges():
         measure.lock_error(np.arange(5) * 10e-9, np.arange(5) * 10e-9)
 
 
-def test_settle_difference_compares_the_last_ten_cycles_with_the_ten_before():
-    reference = np.arange(30) * 10e-9
-    offsets = np.zeros(30)
-    offsets[15], offsets[25] = -12e-12, 5e-12
-    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(7e-12)
-    offsets[15], offsets[25] = 5e-12, -12e-12
-    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(7e-12)
+def test_settle_trend_is_the_change_of_the_fitted_line_over_ten_cycles():
+    reference = np.arange(80) * 10e-9
+    # a ramp of -0.1 ps a cycle moves by 1 ps in ten cycles, in either direction
+    offsets = 20e-12 - 0.1e-12 * np.arange(80)
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(1e-12)
+    assert measure.settle_trend(reference, reference - offsets) == pytest.approx(1e-12)
+    assert measure.settle_trend(reference, reference + offsets, span=49) == pytest.approx(4.9e-12)
+    assert measure.settle_trend(reference, reference + offsets, cycles=20) == pytest.approx(1e-12)
 
 
-def test_settle_difference_ignores_cycles_before_the_twenty_last():
-    reference = np.arange(30) * 10e-9
-    offsets = np.full(30, 3e-12)
-    offsets[9] = 300e-12
-    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(0, abs=1e-15)
-    offsets[10] = 300e-12
-    assert measure.settle_difference(reference, reference + offsets) == pytest.approx(297e-12)
+def test_settle_trend_ignores_a_static_offset_and_the_alternation_of_the_halves():
+    reference = np.arange(60) * 10e-9
+    offsets = 15e-12 + 1e-12 * (-1.0) ** np.arange(60)
+    # a +-1 ps alternation gives the line over 50 cycles a slope of 6 / 2499 of its size
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(60e-12 / 2499)
+    offsets[5] = 300e-12
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(60e-12 / 2499)
 
 
-def test_settle_difference_needs_twenty_edges():
-    reference = np.arange(19) * 10e-9
+def test_settle_trend_of_a_settling_tail_is_larger_than_of_a_settled_one():
+    reference = np.arange(150) * 10e-9
+    offsets = -30e-12 * np.exp(-np.arange(150) / 20)
+    late = measure.settle_trend(reference, reference + offsets)
+    early = measure.settle_trend(reference[:100], reference[:100] + offsets[:100])
+    assert late < 0.05e-12 and early > 0.3e-12
+
+
+@pytest.mark.parametrize("edges, cycles, span", [(49, 50, 10), (10, 2, 10), (60, 50, 0)])
+def test_settle_trend_needs_enough_edges_and_a_span(edges, cycles, span):
+    reference = np.arange(edges) * 10e-9
     with pytest.raises(MeasureError):
-        measure.settle_difference(reference, reference)
+        measure.settle_trend(reference, reference, cycles, span)
+
+
+def test_settle_trend_refuses_no_feedback_edges():
+    with pytest.raises(MeasureError):
+        measure.settle_trend(np.arange(60) * 10e-9, [])
 
 
 def test_count_error_sees_a_missing_and_an_extra_edge():
@@ -199,20 +214,63 @@ def test_count_error_refuses_an_empty_window():
         measure.count_error(np.arange(5) * 1e-9, np.arange(5) * 1e-9, 2e-9, 2e-9)
 
 
+def test_pump_step_change_outside_and_inside_td():
+    # 200 ps beyond a td of 100 ps gives 300 ps of UP, 0.375 mV on 40 pF at 50 uA
+    assert measure.pump_step_change([200e-12], 50e-6, 40e-12, 100e-12) == pytest.approx(0.375e-3)
+    # 50 ps inside td gives twice the offset, 100 ps
+    assert measure.pump_step_change([50e-12], 50e-6, 40e-12, 100e-12) == pytest.approx(0.125e-3)
+    assert measure.pump_step_change([-200e-12, -50e-12], 50e-6, 40e-12, 100e-12) == pytest.approx(-0.5e-3)
+    assert measure.pump_step_change([200e-12, 150e-12, 50e-12], 50e-6, 40e-12, 100e-12) == pytest.approx(0.8125e-3)
+
+
+@pytest.mark.parametrize("offsets, current, capacitance, td", [
+    ([], 50e-6, 40e-12, 100e-12),
+    ([float("nan")], 50e-6, 40e-12, 100e-12),
+    ([200e-12], 0.0, 40e-12, 100e-12),
+    ([200e-12], 50e-6, float("inf"), 100e-12),
+    ([200e-12], 50e-6, 40e-12, -1e-12),
+])
+def test_pump_step_change_refuses_missing_or_garbled_input(offsets, current, capacitance, td):
+    with pytest.raises(MeasureError):
+        measure.pump_step_change(offsets, current, capacitance, td)
+
+
 def test_correction_sign_follows_the_error_and_the_gain():
-    assert measure.correction_sign(+0.01, +200e-12) == 1
-    assert measure.correction_sign(-0.01, +200e-12) == -1
-    assert measure.correction_sign(-0.01, -200e-12) == 1
-    assert measure.correction_sign(+0.01, -200e-12) == -1
-    assert measure.correction_sign(+0.01, +200e-12, kvco_sign=-1) == -1
-    assert measure.correction_sign(0.0, +200e-12) == -1
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, 30e-12, 200e-12) == 1
+    assert measure.correction_sign(-0.9e-3, 1e-3, +200e-12, 30e-12, 200e-12) == -1
+    assert measure.correction_sign(-0.9e-3, -1e-3, -200e-12, -30e-12, 200e-12) == 1
+    assert measure.correction_sign(+0.9e-3, -1e-3, -200e-12, -30e-12, 200e-12) == -1
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, 30e-12, 200e-12, kvco_sign=-1) == -1
 
 
-def test_correction_sign_refuses_a_missing_value():
+def test_correction_sign_needs_half_of_what_the_pumps_move():
+    # dead pumps: VCTRL barely moves, the right way or not at all
+    assert measure.correction_sign(+0.02e-3, 1e-3, +200e-12, 190e-12, 200e-12) == 0
+    assert measure.correction_sign(0.0, 1e-3, +200e-12, 190e-12, 200e-12) == 0
+    assert measure.correction_sign(+0.45e-3, 1e-3, +200e-12, 30e-12, 200e-12) == 0
+    assert measure.correction_sign(+0.55e-3, 1e-3, +200e-12, 30e-12, 200e-12) == 1
+    assert measure.correction_sign(-0.55e-3, 1e-3, -200e-12, -30e-12, 200e-12) == 1
+
+
+def test_correction_sign_needs_the_offset_to_shrink_below_the_step():
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, 250e-12, 200e-12) == 0
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, -250e-12, 200e-12) == 0
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, 200e-12, 200e-12) == 0
+    assert measure.correction_sign(+0.9e-3, 1e-3, +200e-12, 199e-12, 200e-12) == 1
+
+
+@pytest.mark.parametrize("values", [
+    (float("nan"), 1e-3, 200e-12, 30e-12, 200e-12),
+    (0.9e-3, float("inf"), 200e-12, 30e-12, 200e-12),
+    (0.9e-3, 1e-3, 0.0, 30e-12, 200e-12),
+    (0.9e-3, 0.0, 200e-12, 30e-12, 200e-12),
+    (0.9e-3, 1e-3, 200e-12, float("nan"), 200e-12),
+    (0.9e-3, 1e-3, 200e-12, 30e-12, 0.0),
+    (0.9e-3, 1e-3, 200e-12, 30e-12, None),
+])
+def test_correction_sign_refuses_a_missing_value(values):
     with pytest.raises(MeasureError):
-        measure.correction_sign(float("nan"), 200e-12)
-    with pytest.raises(MeasureError):
-        measure.correction_sign(0.01, 0.0)
+        measure.correction_sign(*values)
 
 
 # ----------------------------------------------------------------------------
