@@ -210,9 +210,9 @@ def correction(transistor, kvco, current, capacitance, td, step=PHASE_STEP):
 # the whole deck, and the run cost twice as much.
 PHASE_DIVIDE = RATIO
 
-# At tt the offset still moves by about 0.8 ps a cycle at cycle 50 and
-# 0.1 ps at cycle 100 (-8.6 ps at 50, -2.8 ps at 100 and -1.3 ps at 150), so
-# 100 cycles give settle_ps about 1.1 ps against 2.
+# The offset still creeps back after its undershoot: at tt from -8.6 ps at
+# cycle 50 to -2.8 ps at 100 and -1.3 ps at 150, at ss from -6.0 ps to -2.8 ps
+# over 50 to 100. A run of 100 cycles gives settle_ps 1.07 and 0.59 ps there.
 SETTLING_CYCLES = 100
 # VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
 # which moves the FB period by a few ps a cycle, so the probe runs longer.
