@@ -7,10 +7,6 @@
 * node (33 pA at VCC) cure both.
 .option method=trap xmu=0.49 rshunt=1e11
 
-* KLU finds the operating point in 3.5 s against 22 s at tt, with the same
-* node voltages and supply current.
-.option klu
-
 * Supplies; the bench's own drivers sit on vddb, off the IP's power. VDD
 * powers up in 0.5 ns: at full VDD the TSPC counter is ill-conditioned at DC,
 * the operating point falls back to a pseudo-transient, and that drops the
