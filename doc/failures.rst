@@ -989,6 +989,30 @@ only that first iteration; with the fault, gmin stepping finds the point in 5
 to 6 s at tt, ss and ff. The times were taken beside other runs.
 
 
+14.5 Settle figure that followed single edges
+---------------------------------------------
+
+The settle figure was the difference of two ten-cycle maxima of the offset's
+magnitude. It jumped by whole picoseconds whenever the offset crossed zero
+inside a window, so the same commit read 0.03 ps at ss on one machine and
+1.08 ps on another, and at tt it read 1.22 ps at 100 cycles while the offset
+still moved 5.3 ps over cycles 50 to 100. The figure is now the change over
+ten cycles of a straight line fitted by least squares to FB minus REF over the
+last 50 cycles. A static offset reads zero and a +-1 ps alternation of the two
+halves moves it by 0.024 ps. With it the settling run was cut from 150 to 100
+cycles (1.07 ps at tt and 0.59 ps at ss in the runs that sized it). The
+Verilog-A models are now compiled for a generic CPU as well.
+
+14.6 KLU lost the transistor loop's operating point at ff
+----------------------------------------------------------
+
+``.option klu`` found the whole deck's operating point in 3.5 s against 22 s
+at tt, with the same node voltages. At ff the same deck failed gmin and source
+stepping with a singular matrix at the loop filter's resistor and stopped in
+the ring bias's npn xq20, which is the ill-conditioned reference of note
+13.9. The deck is back on the default solver, which converges at every corner
+and costs about 20 CPU-s more a corner.
+
 15. Drawn PFD
 ======
 15.1 Supplies shorted through every single transistor
