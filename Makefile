@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco deadzone detector pfdnoise model replica powerup plots logic signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup plots logic signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -120,9 +120,6 @@ lock: $(VENV)/ok netlists models layout
 vco: $(VENV)/ok netlists
 	signoff sim $(CONFIG) vco --corner tt
 
-deadzone: $(VENV)/ok netlists layout
-	signoff sim $(CONFIG) deadzone --corner tt
-
 detector: $(VENV)/ok netlists layout
 	signoff sim $(CONFIG) detector --corner tt --samples 0
 
@@ -138,15 +135,15 @@ replica: $(VENV)/ok netlists
 powerup: $(VENV)/ok netlists
 	signoff sim $(CONFIG) powerup --corner tt
 
-# From the last make vco, make deadzone and make lock.
+# From the last make vco, make detector and make lock.
 SIM := build/signoff/surlock.sim
 plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
 	  --caption "Ring tuning, bench vco at tt (schematic), 16 bands"
 	$(PYTHON) benches/plots.py lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png \
 	  --caption "Bench loop at tt, 200 ps step (schematic with extracted PFD, and model)"
-	$(PYTHON) benches/plots.py deadzone $(SIM).deadzone/spec/deadzone/tt/run.log doc/plots/deadzone_tt.png \
-	  --caption "Net pump charge against phase error, bench deadzone at tt (schematic, extracted PFD)"
+	$(PYTHON) benches/plots.py deadzone $(SIM).detector/spec/detector/tt/command.log doc/plots/deadzone_tt.png \
+	  --caption "Net pump charge against phase error, bench detector at tt (schematic, extracted PFD)"
 
 # ----------------------------------------------------------------------------
 # Control logic

@@ -1,120 +1,237 @@
 # ============================================================================
-# detector.py   Static phase error and spurs with the ring bias load
+# detector.py   Static phase error, spurs and dead zone at the lock point
 # ============================================================================
 
+import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
 import measure
 from measure import MeasureError
-from runner import (ENABLE_EDGE, ROOT, BenchError, Session, band_bits, find_operating_point, measured, reference_pulse,
-                    ring_run, vector)
+from runner import (ENABLE_EDGE, TARGET_HZ, WINDOW_LOW, WINDOW_TOP, BenchError, Session, band_bits, measured,
+                    reference_pulse, vector)
 
 LOCKED_CYCLE = 20e-9        # two reference periods: the two PFD halves take turns
 REF_DELAY = 5e-9            # first compared REF edge
 T_ENABLE = 2e-9
+IDLE = 1e-6                 # REF and ENABLE stay low this long in a ring run
 BOUNDARY_LEAD = 2.5e-9      # cycles start this far before a compared edge, with REF and FB low
 WARM_CYCLES = 2
-RIPPLE_CYCLES = 2
-SEARCH_STEPS = 8
-FIRST_STEP = 10e-12
-TOLERANCE = 1e-12           # s of FB offset across the bracket
+RIPPLE_CYCLES = 1
+MAX_CYCLES = 48
+SEARCH_STEPS = 10
+SEARCH_STEP = 1e-12         # first step out from the search's start
+TOLERANCE = 1.5e-12         # s of FB offset across the bracket, which a straight line then closes
 CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the detector's slope near lock
+# A move of FB by more than one sweep step gets one cycle that is not read,
+# since the first cycle after a move differs from the settled one by about
+# 1.3 uV after 10 ps.
+SETTLE_MOVE = 6e-12
+# VCTRL's change over a cycle per second of FB offset near lock: two
+# comparisons at 2.4 times 50 uA into 40 pF. It only places a sample's search.
+DETECTOR_SLOPE = 6e6
 # A 20 ps step moved VCTRL's change over a cycle by up to 17 uV, several ps of
 # offset; 10 ps agrees with 5 ps within 0.15 uV.
 MAX_STEP = 10e-12
-RING_STEP = 0.1             # V either side of the lock point
+FILTER_C1 = 40e-12
+SWEEP_PS = tuple(range(-60, 61, 5))
+HOLD = 0.6e-3               # A out of RINGP through the detector's cycles
+HELD_LEAST = 0.1            # V of RINGN over RINGP while held
 TAILS = ("i(vtail1)", "i(vtail2)", "i(vtail3)")
-COLUMNS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vz)", *TAILS]
+COLUMNS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vz)", "v(ringp)", "v(ringn)", *TAILS]
 
-
-# ----------------------------------------------------------------------------
-# Ring gains at the lock point
-# ----------------------------------------------------------------------------
-
-METERED_LINE = re.compile(r"(?m)^(xring\s.*\s)vco_ring\s*$")
-RING_POINT = re.compile(r"(?m)^METER vctrl=(\S+) f_ghz=(\S+) tail_ma=(\S+)\s*$")
-
-
-def metered_ring_deck(corner):
-    """The ring search deck with the ring whose stages carry meters, written into the corner's folder."""
-    text = (ROOT / "benches/ring_search.sp").read_text()
-    text, count = METERED_LINE.subn(r"\1vco_ring_metered", text)
-    if count != 1:
-        raise BenchError("the ring search deck has no single xring line")
-    deck = corner.folder / "ring_meter_deck.sp"
-    deck.write_text(text)
-    return deck
-
-
-def ring_point(session, corner, band, vctrl):
-    """Ring frequency and the stages' summed tail current, mean over ten periods, at one VCTRL."""
-    measures = ["let tail = i(v.xring.vtail1) + i(v.xring.vtail2) + i(v.xring.vtail3)",
-                "meas tran tail_mean avg tail from=$&first to=$&last",
-                "let tail_ma = tail_mean * 1e3"]
-    reply = ring_run(session, corner, band, vctrl, f"echo METER vctrl={float(vctrl)!r} f_ghz=$&f_ghz tail_ma=$&tail_ma",
-                     measures)
-    found = RING_POINT.findall(reply)
-    try:
-        (_, ghz, milliamps), = found
-        ghz, milliamps = float(ghz), float(milliamps)
-    except ValueError:
-        raise MeasureError(f"VCTRL = {vctrl:.3f} V: no readable ring point") from None
-    if not (np.isfinite(ghz) and ghz > 0 and np.isfinite(milliamps) and milliamps > 0):
-        raise MeasureError(f"VCTRL = {vctrl:.3f} V: no ring frequency or tail current")
-    return ghz * 1e9, milliamps * 1e-3
-
-
-def ring_gains(corner, band, vctrl):
-    """Kvco and df/dI of the band from ring runs RING_STEP either side of vctrl, and the CPU seconds."""
-    with Session(corner, "ring_meter", metered_ring_deck(corner), {"nsel0": 1, "nsel1": 0},
-                 includes=("spice/vco_ring.sp", "spice/fbdiv.sp", "benches/ring_meter.sp")) as session:
-        (f_low, i_low), (f_high, i_high) = (ring_point(session, corner, band, vctrl + side * RING_STEP) for side in (-1, 1))
-        cpu = session.close()
-    if i_high == i_low or f_high == f_low:
-        raise MeasureError(f"band {band}: the ring does not tune ({f_low:g} and {f_high:g} Hz, {i_low:g} and {i_high:g} A)")
-    kvco = (f_high - f_low) / (2 * RING_STEP)
-    dfdi = (f_high - f_low) / (i_high - i_low)
-    return kvco, dfdi, (f_low, f_high, i_low, i_high), cpu
-
-
-# ----------------------------------------------------------------------------
-# Locked cycles
-# ----------------------------------------------------------------------------
 
 def boundary(cycle):
     return REF_DELAY - BOUNDARY_LEAD + cycle * LOCKED_CYCLE
 
 
-class LockedRun:
-    """The detector deck in pipe mode, run one locked cycle after another with FB at a chosen offset."""
+def sample_run():
+    """True in a mismatch sample, which signoff marks by a seed; a corner run has it empty."""
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        raise BenchError("SIGNOFF_SEED unset: run this script through signoff")
+    if seed.strip() and not seed.strip().isdigit():
+        raise BenchError(f"SIGNOFF_SEED = {seed!r} is not a seed")
+    return bool(seed.strip())
 
-    def __init__(self, corner, band, vctrl, vz, cycles):
+
+def process_cpu(pid):
+    """CPU seconds that a running process has used so far."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+# ----------------------------------------------------------------------------
+# Ring point
+# ----------------------------------------------------------------------------
+
+# The search starts in the band where the corner locked in the last runs. It
+# asks that band and its neighbour towards the target, and steps on only while
+# the target lies beyond both, so the start saves runs but never sets the answer.
+FIRST_BAND = {"tt": 6, "ss": 11, "ff": 2}
+MIDDLE_BAND = 8
+# Bands step by 3.5 % at least, so a band within half that of the target is
+# the nearest, and its neighbour is not asked.
+NEAR_BAND = 0.0175
+KVCO_GUESS = 0.15           # Kvco per volt as a share of the target, places the second VCTRL of the band
+LEAST_SPAN = 0.1            # V between the band's two VCTRL points
+RING_LINE = re.compile(r"(?m)^RING band=(\d+) vctrl=(\S+) f_ghz=(\S*) tail_ma=(\S*)\s*$")
+
+
+def read_ring_point(reply, band):
+    """(Hz, A) of one ring run from its RING line."""
+    found = RING_LINE.findall(reply)
+    try:
+        (number, _, ghz, milliamps), = found
+        ghz, milliamps = float(ghz), float(milliamps)
+    except ValueError:
+        raise MeasureError(f"band {band}: no readable ring point") from None
+    if int(number) != band or not (math.isfinite(ghz) and ghz > 0 and math.isfinite(milliamps) and milliamps > 0):
+        raise MeasureError(f"band {band}: no ring frequency or tail current")
+    return ghz * 1e9, milliamps * 1e-3
+
+
+def nearest_band_from(frequency_of, target, first, bands=16, near=0.0):
+    """Band whose frequency is nearest the target, stepping from a first band until the target is passed.
+
+    frequency_of(band) must rise with the band. Each band is asked once at
+    most, and the lower band wins a tie. A first band within the share near of
+    the target is taken at once. Returns the band and {band: frequency}.
+    """
+    if not 0 <= first < bands:
+        raise MeasureError(f"band {first} is not one of the {bands} bands")
+    asked = {}
+
+    def ask(band):
+        if band not in asked:
+            value = float(frequency_of(band))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"band {band} gave no frequency")
+            asked[band] = value
+        return asked[band]
+
+    if abs(ask(first) - target) <= near * target:
+        return first, asked
+    step = 1 if asked[first] < target else -1
+    band = first
+    while 0 <= band + step < bands and (ask(band + step) < target) == (step > 0):
+        band += step
+    candidates = sorted(one for one in (band, band + step) if 0 <= one < bands)
+    if any(asked[low] >= asked[high] for low in asked for high in asked if low < high):
+        raise MeasureError(f"band frequencies do not rise with the band: {sorted(asked.items())}")
+    return min(candidates, key=lambda one: abs(asked[one] - target)), asked
+
+
+def second_vctrl(vmid, f_mid, target, vcc):
+    """VCTRL of the band's second ring run: near the lock point by a rough Kvco, at least LEAST_SPAN from VMID."""
+    span = (target - f_mid) / (KVCO_GUESS * target)
+    if abs(span) < LEAST_SPAN:
+        span = math.copysign(LEAST_SPAN, target - f_mid)
+    return float(np.clip(vmid + span, WINDOW_LOW, vcc - WINDOW_TOP))
+
+
+def lock_point(first, second, target):
+    """(VCTRL at the target, Kvco, df/dI) from two ring points (VCTRL, Hz, A) of one band.
+
+    The fine tuning is close to straight: in the runs that centred Kvco on the
+    lock point, a secant over 0.25 V from VMID agreed with it within 0.6 %.
+    """
+    (v_first, f_first, i_first), (v_second, f_second, i_second) = first, second
+    if not all(map(math.isfinite, (*first, *second))):
+        raise MeasureError("a ring point is not finite")
+    if v_second == v_first or i_second == i_first:
+        raise MeasureError("the two ring points need different VCTRL and tail current")
+    kvco = (f_second - f_first) / (v_second - v_first)
+    dfdi = (f_second - f_first) / (i_second - i_first)
+    if not kvco > 0 or not dfdi > 0:
+        raise MeasureError(f"the ring does not speed up with VCTRL and tail current (Kvco {kvco:g} Hz/V, df/dI {dfdi:g} Hz/A)")
+    return v_first + (target - f_first) / kvco, kvco, dfdi
+
+
+# ----------------------------------------------------------------------------
+# Detector session
+# ----------------------------------------------------------------------------
+
+class DetectorRun:
+    """The detector deck in pipe mode: ring runs first, then locked cycles with FB at a chosen offset.
+
+    Every change of parameters goes through alterparam and reset, which keep
+    a mismatch sample's draw, so the ring and the detector share their devices.
+    """
+
+    def __init__(self, corner):
         self.corner = corner
         self.cycle = 0
         self.offset = 0.0
-        parameters = band_bits(band) | {"vctrl0": float(vctrl), "vz0": float(vz), "ref_delay": REF_DELAY,
-                                        "fb_offset": 0.0, "t_enable": T_ENABLE, "enable_edge": ENABLE_EDGE,
-                                        "max_step": MAX_STEP, "t_stop": boundary(cycles) + 1e-9}
+        rest = (corner.vcc - 0.1) / 2
         _, _, _, edge, _, width, period = reference_pulse(corner, REF_DELAY)
-        parameters |= {"ref_edge": edge, "ref_width": width, "ref_period": period}
-        self.session = Session(corner, "detector", "benches/detector.sp", parameters, includes=("spice/pump_core.sp",))
+        self.parameters = band_bits(MIDDLE_BAND) | {
+            "vctrl0": rest, "vz0": rest, "hold": 0.0, "ref_delay": IDLE, "fb_offset": 0.0, "t_enable": IDLE,
+            "enable_edge": ENABLE_EDGE, "max_step": MAX_STEP, "t_stop": boundary(MAX_CYCLES) + 1e-9,
+            "ref_edge": edge, "ref_width": width, "ref_period": period}
+        self.session = Session(corner, "detector", "benches/detector.sp", self.parameters, includes=("spice/pump_core.sp",))
         self.session.send(["set wr_singlescale", "set wr_vecnames"])
+        self.vmid = None
+
+    def cpu(self):
+        return process_cpu(self.session.process.pid)
+
+    def set(self, **changes):
+        commands = [f"alterparam {name} = {value!r}" for name, value in changes.items() if self.parameters[name] != value]
+        self.parameters |= changes
+        if commands:
+            self.session.send([*commands, "reset"])
+
+    def find_vmid(self):
+        reply = self.session.send(["op", "print v(vmid)"])
+        self.vmid = measured(reply, r"v\(vmid\)")
+        return self.vmid
+
+    def ring_point(self, band, vctrl):
+        """Ring frequency and the stages' summed tail current, mean over ten periods, at one band and VCTRL."""
+        self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=0.0, ref_delay=IDLE, t_enable=IDLE)
+        reply = self.session.send(["destroy all",
+                                   "tran 1p 8n 0 6p",
+                                   "let vd = v(ringp) - v(ringn)",
+                                   "meas tran first when vd=0 rise=2 from=1.5n",
+                                   "meas tran last when vd=0 rise=12 from=1.5n",
+                                   "let tail = i(vtail1) + i(vtail2) + i(vtail3)",
+                                   "meas tran tail_mean avg tail from=$&first to=$&last",
+                                   "let f_ghz = 10 / (last - first) / 1e9",
+                                   "let tail_ma = tail_mean * 1e3",
+                                   f"echo RING band={band} vctrl={float(vctrl)!r} f_ghz=$&f_ghz tail_ma=$&tail_ma"])
+        if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
+            raise MeasureError(f"band {band} at {vctrl:.3f} V: a ring measure failed")
+        return read_ring_point(reply, band)
+
+    def start_locked(self, band, vctrl, offset):
+        """Set the lock point with the ring held, ready for the first locked cycle at the given FB offset."""
+        self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=HOLD, ref_delay=REF_DELAY,
+                 t_enable=T_ENABLE, fb_offset=float(offset))
+        self.session.send(["destroy all"])
+        self.cycle, self.offset = 0, float(offset)
 
     def run_to(self, cycle, offset):
         """Move FB to offset and run to the end of the given cycle, keeping VCTRL there."""
+        if cycle > MAX_CYCLES:
+            raise BenchError(f"cycle {cycle} lies past the run's {MAX_CYCLES}")
         commands = []
         if offset != self.offset:
             commands.append(f"alter @vfb[pulse] = {vector(reference_pulse(self.corner, REF_DELAY + offset))}")
-        commands += ["delete all", f"stop when time = {boundary(cycle)!r}", "resume" if self.cycle else "run",
+        # A stop at an exact time was once passed over at 502.5 ns, and the run
+        # went on to its end; the second condition stops it one step later.
+        commands += ["delete all", f"stop when time = {boundary(cycle)!r}", f"stop when time > {boundary(cycle)!r}",
+                     "resume" if self.cycle else "run",
                      "let last = length(time) - 1",
                      f"let vctrl_at{cycle} = v(vctrl)[last]",
                      "let stopped_ns = time[last] * 1e9",
                      "echo STOP stopped_ns = $&stopped_ns"]
         reply = self.session.send(commands)
         stopped = measured(reply, "STOP stopped_ns") * 1e-9
-        if abs(stopped - boundary(cycle)) > 1e-12:
+        if not -1e-12 <= stopped - boundary(cycle) <= MAX_STEP + 1e-12:
             raise BenchError(f"the run stopped at {stopped * 1e9:.4f} ns, not at {boundary(cycle) * 1e9:.4f} ns")
         self.cycle, self.offset = cycle, offset
 
@@ -124,29 +241,82 @@ class LockedRun:
                                    "echo CHANGE change_uv = $&change_uv"])
         return measured(reply, "CHANGE change_uv") * 1e-6
 
+    def cycle_change(self, offset):
+        """VCTRL's change over the next cycle read at offset, after the warm cycles or a settling cycle."""
+        cycle = max(self.cycle + 1, WARM_CYCLES)
+        if self.cycle and abs(offset - self.offset) > SETTLE_MOVE:
+            cycle += 1
+        for one in range(self.cycle + 1, cycle + 1):
+            self.run_to(one, offset)
+        return self.change(cycle)
+
     def finish(self, name="detector_waves.txt"):
-        """Write the run's table, end ngspice and return the table and the CPU seconds."""
+        """Write the run's table and return it."""
         self.session.send([f"wrdata {name} " + " ".join(COLUMNS)])
-        cpu = self.session.close()
-        return measure.read_table(self.corner.folder / name, COLUMNS), cpu
+        return measure.read_table(self.corner.folder / name, COLUMNS)
+
+    def close(self):
+        return self.session.close()
 
 
-def locked_offset(run):
-    """FB offset at which VCTRL ends a locked cycle where it began, by a bracketing search on whole cycles.
+# ----------------------------------------------------------------------------
+# Charge sweep and the zero of the charge
+# ----------------------------------------------------------------------------
 
-    The first offset is read after WARM_CYCLES at zero offset, and each next
-    one over the cycle right after FB moves. That cycle's change differed from
-    the settled one by 0.1 uV after a sub-picosecond move and by 1.3 uV after
-    the 10 ps first step, and the search uses only its sign.
+def charge_fc(change):
+    """Net main-pump charge of one comparison, in fC, from VCTRL's change over a locked cycle of two."""
+    return FILTER_C1 * change / 2 * 1e15
+
+
+def sweep_zero(points):
+    """FB offset where the swept charge crosses zero upwards, nearest zero offset, by linear interpolation."""
+    offsets, values = np.array(points, float).T
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("the sweep needs two or more finite points in rising offset")
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if index.size == 0:
+        raise MeasureError("the swept charge never crosses zero upwards")
+    zeros = offsets[index] - values[index] * (offsets[index + 1] - offsets[index]) / (values[index + 1] - values[index])
+    return float(zeros[np.argmin(np.abs(zeros))])
+
+
+def held_margin(table):
+    """Least RINGN over RINGP through the locked cycles; the ring must stay switched by the hold."""
+    for name in ("time", "v(ringp)", "v(ringn)"):
+        if name not in table:
+            raise MeasureError(f"the detector table has no column {name}")
+    least = float(np.min(table["v(ringn)"] - table["v(ringp)"]))
+    if not least >= HELD_LEAST:
+        raise MeasureError(f"the ring left its held state: RINGN - RINGP fell to {least:.3f} V")
+    return least
+
+
+def bracket_estimate(points):
+    """Zero of the narrowest bracket among the searched points, by a straight line; a point near zero stands."""
+    points = [(float(x), float(y)) for x, y in points]
+    if not points or not all(math.isfinite(x) and math.isfinite(y) for x, y in points):
+        raise MeasureError("the search has no finite points")
+    x_last, y_last = points[-1]
+    if abs(y_last) <= CHANGE_TOLERANCE:
+        return x_last
+    pairs = [(abs(x_b - x_a), (x_a, y_a), (x_b, y_b)) for (x_a, y_a) in points for (x_b, y_b) in points
+             if x_a < x_b and y_a < 0 < y_b]
+    if not pairs:
+        raise MeasureError(f"no bracket of the zero among {points}")
+    _, (x_a, y_a), (x_b, y_b) = min(pairs)
+    return x_a - y_a * (x_b - x_a) / (y_b - y_a)
+
+
+def locked_offset(run, start):
+    """FB offset at which VCTRL ends a locked cycle where it began, by a bracketing search from start.
+
+    Each value is the cycle right after FB moves, which differed from the
+    settled one by 0.1 uV after a sub-picosecond move. The search closes the
+    bracket by its signs to 1.5 ps, and a straight line across it gives the
+    offset.
     """
-    def change(offset):
-        cycle = max(run.cycle + 1, WARM_CYCLES)
-        for one in range(run.cycle + 1, cycle + 1):
-            run.run_to(one, offset)
-        return run.change(cycle)
-
-    offset, _, points = measure.bracket_zero(change, 0.0, FIRST_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
-    return offset, points
+    _, _, points = measure.bracket_zero(run.cycle_change, start, SEARCH_STEP, SEARCH_STEPS, TOLERANCE, CHANGE_TOLERANCE)
+    return bracket_estimate(points), points
 
 
 # ----------------------------------------------------------------------------
@@ -155,7 +325,7 @@ def locked_offset(run):
 
 def last_cycle_figures(table, vdd, start, dfdi):
     """Phase error at the ports, the halves' VCTRL changes and the spurs of the cycle from start."""
-    if missing := [name for name in ("time", *COLUMNS) if name not in table]:
+    if missing := [name for name in ("time", "v(ref)", "v(fb)", "v(vctrl)", "v(vz)", *TAILS) if name not in table]:
         raise MeasureError(f"the detector table has no column {', '.join(missing)}")
     stop = start + LOCKED_CYCLE
     reference, feedback = measure.ref_fb_edges(table, vdd)
@@ -190,46 +360,83 @@ def last_cycle_figures(table, vdd, start, dfdi):
 # Bench detector
 # ----------------------------------------------------------------------------
 
-def detector_chain(corner, band, vctrl, vz):
-    cycles = WARM_CYCLES + SEARCH_STEPS + RIPPLE_CYCLES
-    run = LockedRun(corner, band, vctrl, vz, cycles)
-    try:
-        offset, points = locked_offset(run)
-        last = run.cycle + RIPPLE_CYCLES
-        for cycle in range(run.cycle + 1, last + 1):
-            run.run_to(cycle, offset)
-        residual = run.change(last)
-        table, cpu = run.finish()
-    finally:
-        run.session.close()
-    return offset, points, residual, table, boundary(last - 1), cpu
+def ring_of_run(run, corner):
+    """Band, VCTRL at the target, Kvco and df/dI from ring runs in the detector's own session."""
+    run.find_vmid()
+    points = {}
+
+    def frequency(band):
+        points[band] = run.ring_point(band, run.vmid)
+        return points[band][0]
+
+    band, asked = nearest_band_from(frequency, TARGET_HZ, FIRST_BAND.get(corner.name, MIDDLE_BAND), near=NEAR_BAND)
+    for one, value in sorted(asked.items()):
+        print(f"RING band={one} vctrl={run.vmid:.4f} f_ghz={value / 1e9:.4f} tail_ma={points[one][1] * 1e3:.4f}")
+    f_mid, i_mid = points[band]
+    vctrl = second_vctrl(run.vmid, f_mid, TARGET_HZ, corner.vcc)
+    f_side, i_side = run.ring_point(band, vctrl)
+    print(f"RING band={band} vctrl={vctrl:.4f} f_ghz={f_side / 1e9:.4f} tail_ma={i_side * 1e3:.4f}")
+    vlock, kvco, dfdi = lock_point((run.vmid, f_mid, i_mid), (vctrl, f_side, i_side), TARGET_HZ)
+    if not WINDOW_LOW <= vlock <= corner.vcc - WINDOW_TOP:
+        raise BenchError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz at VCTRL = {vlock:.3f} V, outside the control window")
+    print(f"ring_runs = {len(asked) + 1}")
+    return band, vlock, kvco, dfdi
+
+
+def sweep(run):
+    """[(FB offset, VCTRL change over the cycle)] from -60 to +60 ps, one locked cycle a point."""
+    return [(ps * 1e-12, run.cycle_change(ps * 1e-12)) for ps in SWEEP_PS]
 
 
 def run(corner):
-    band, vctrl, vmid, kvco_search, _ = find_operating_point(corner)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"vz_lock_v = {vmid:.4f}")
+    sample = sample_run()
+    detector = DetectorRun(corner)
+    try:
+        band, vlock, kvco, dfdi = ring_of_run(detector, corner)
+        print(f"band = {band}")
+        print(f"vctrl_lock_v = {vlock:.4f}")
+        print(f"vz_lock_v = {detector.vmid:.4f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"dfdi_mhz_per_ma = {dfdi / 1e9:.2f}")
+        cpu = {"ring": detector.cpu()}
+        print(f"cpu_ring_s = {cpu['ring']:.1f}", flush=True)
 
-    # One process at a time, so that the ten mismatch samples can share the cores.
-    kvco, dfdi, (f_low, f_high, i_low, i_high), ring_cpu = ring_gains(corner, band, vctrl)
-    offset, points, residual, table, start, detector_cpu = detector_chain(corner, band, vctrl, vmid)
+        # the sweep at a corner, one cycle at zero in a sample
+        detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12)
+        if sample:
+            start = -detector.cycle_change(0.0) / DETECTOR_SLOPE
+        else:
+            swept = sweep(detector)
+            for offset, change in swept:
+                print(f"DEADZONE phase_ps={offset * 1e12:g} charge_fc={charge_fc(change):.4f}")
+            print(f"flat_steps = {measure.flat_steps([(offset * 1e12, charge_fc(change)) for offset, change in swept])}")
+            start = sweep_zero(swept)
+        cpu["sweep"] = detector.cpu()
 
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"kvco_search_mhz_per_v = {kvco_search / 1e6:.1f}")
-    print(f"dfdi_mhz_per_ma = {dfdi / 1e9:.2f}")
-    print(f"ring_low_ghz = {f_low / 1e9:.4f}")
-    print(f"ring_high_ghz = {f_high / 1e9:.4f}")
-    print(f"ring_tail_low_ma = {i_low * 1e3:.4f}")
-    print(f"ring_tail_high_ma = {i_high * 1e3:.4f}")
+        offset, points = locked_offset(detector, start)
+        cpu["search"] = detector.cpu()
+        last = detector.cycle + RIPPLE_CYCLES
+        for cycle in range(detector.cycle + 1, last + 1):
+            detector.run_to(cycle, offset)
+        residual = detector.change(last)
+        table = detector.finish()
+        cpu["ripple"] = detector.cpu()
+    finally:
+        cpu_total = detector.close()
+
     for number, (x, y) in enumerate(points):
         print(f"SEARCH step={number} fb_offset_ps={x * 1e12:.3f} vctrl_change_uv={y * 1e6:.3f}")
+    print(f"search_start_ps = {start * 1e12:.3f}")
     print(f"search_steps = {len(points)}")
+    print(f"locked_cycles = {last}")
     print(f"fb_source_offset_ps = {offset * 1e12:.3f}")
     print(f"vctrl_change_uv = {residual * 1e6:.3f}")
-    figures = last_cycle_figures(table, corner.vdd, start, dfdi)
+    print(f"ring_held_v = {held_margin(table):.3f}")
+    figures = last_cycle_figures(table, corner.vdd, boundary(last - 1), dfdi)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"phase_error_ps = {abs(figures['phase_error_signed_ps']):.3f}")
-    print(f"cpu_ring_meter_s = {ring_cpu:.1f}")
-    print(f"cpu_detector_s = {detector_cpu:.1f}")
+    print(f"cpu_{'start' if sample else 'sweep'}_s = {cpu['sweep'] - cpu['ring']:.1f}")
+    print(f"cpu_search_s = {cpu['search'] - cpu['sweep']:.1f}")
+    print(f"cpu_ripple_s = {cpu['ripple'] - cpu['search']:.1f}")
+    print(f"cpu_detector_s = {cpu_total:.1f}")

@@ -1,10 +1,12 @@
 * ============================================================================
-* detector.sp   Detector, pumps and ring bias at the lock point
+* detector.sp   Detector, pumps and ring at the lock point
 * ============================================================================
 
 * Slight damping, the node shunt and the operating point's start as in the
-* dead-zone bench
+* dead-zone deck. KLU finds the operating point of each ring run and each
+* reset several times faster than the default solver, with the same figures.
 .option method=trap xmu=0.49 rshunt=1e12 noopiter
+.option klu
 
 * supplies; the bench's own drivers sit on vddb, off the IP's power
 vcc  vcc  0 {vcc}
@@ -25,32 +27,50 @@ venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable + enable_edge} {vdd})
 renable enable_src enable 1k
 vpreset preset 0 0
 
-* locked band and the nominal pump trim, at VCC levels
+* band and the nominal pump trim, at VCC levels
 vband0 b0 0 {band0 * vcc}
 vband1 b1 0 {band1 * vcc}
 vband2 b2 0 {band2 * vcc}
 vband3 b3 0 {band3 * vcc}
 vtrim  t2 0 {vcc}
 
-* detector, pumps and the ring bias that loads them
+* detector, pumps and the ring bias
 xpfd  ref fb enable up upb dn dnb vdd 0 ipfd
 xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset vcc vdd 0 pump_core
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
 
-* The three stages load VPL and VBT as in the ring, each held at its balanced
-* point by its own output. A meter in each ground lead reads its tail.
-xstage1 s1p s1p s1p s1n vpl vbt vcc s1e vco_stage
-xstage2 s2p s2p s2p s2n vpl vbt vcc s2e vco_stage
-xstage3 s3p s3p s3p s3n vpl vbt vcc s3e vco_stage
+* The ring on that bias, crossed at the first stage as in vco_ring, with a
+* meter in each stage's ground lead. One draw of the bias and stages then
+* serves the ring runs and the detector's cycles of a mismatch sample.
+xstage1 ringn ringp ring1p ring1n vpl vbt vcc s1e vco_stage
+xstage2 ring1p ring1n ring2p ring2n vpl vbt vcc s2e vco_stage
+xstage3 ring2p ring2n ringp ringn vpl vbt vcc s3e vco_stage
 vtail1  s1e 0 0
 vtail2  s2e 0 0
 vtail3  s3e 0 0
 
-* The filter starts at the lock point; from zero the bias reference's
-* operating point does not converge with the pumps attached.
+* The ring's loads in the loop: the output buffer and the first two dividers.
+* The converter and counter behind them do not move the ring's frequency.
+xout     ringp ringn outp outn vcc 0 outbuf
+cloadp   outp 0 150f
+cloadn   outn 0 150f
+xhalf    ringp ringn halfp halfn vcc 0 cml_div2
+xquarter halfp halfn quarterp quartern vcc 0 cml_div2
+
+* The ring starts from a short kick, since a noiseless run holds it at its
+* balanced point. During the detector's cycles a hold current, about 1.5
+* times a stage's tail, keeps it switched instead: the stages draw their tail
+* currents from the bias as in the loop, and a mismatch sample's ring cannot
+* start from its offsets and fill the tail meters at 5.6 GHz.
+ikick ringp 0 pulse(0 100u 20p 10p 10p 50p 1)
+ihold ringp 0 {hold}
+
+* The filter starts at the chosen VCTRL and at VMID; from zero the bias
+* reference's operating point does not converge with the pumps attached.
 .ic v(vctrl)={vctrl0} v(vz)={vz0}
 
-* The bench drives the run through ngspice's pipe mode, pausing it at each
-* cycle boundary to read the charge and move FB.
-.save v(ref) v(fb) v(enable) v(up) v(dn) v(vctrl) v(vz) i(vtail1) i(vtail2) i(vtail3)
+* The bench drives the runs through ngspice's pipe mode: ring runs by tran,
+* and the detector's cycles by this analysis, paused at each cycle boundary
+* to read the charge and move FB.
+.save v(ref) v(fb) v(enable) v(up) v(dn) v(vctrl) v(vz) v(vmid) v(ringp) v(ringn) i(vtail1) i(vtail2) i(vtail3)
 .tran 5p {t_stop} 0 {max_step}

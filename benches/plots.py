@@ -86,7 +86,7 @@ def deadzone(log, output, caption):
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
     parser.add_argument("plot", choices=["tuning", "lock", "deadzone"])
-    parser.add_argument("source", help="the vco or deadzone bench's run.log, or the loop bench's run folder")
+    parser.add_argument("source", help="the vco bench's run.log, the detector bench's command.log, or the loop bench's run folder")
     parser.add_argument("output")
     parser.add_argument("--caption", required=True, help="names the run and says model, schematic or extracted")
     parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run folder's header.spice when not given")

@@ -17,13 +17,6 @@ def vco(text):
     return {"f_low_ghz": f"{low:.4f}", "f_high_ghz": f"{high:.4f}", "overlap_pct": f"{overlap:.2f}"}
 
 
-def deadzone(text):
-    points = measure.read_sweep(text)
-    if len(points) != 25:
-        raise measure.MeasureError(f"{len(points)} points in the sweep, 25 expected (-60 to +60 ps in 5 ps steps)")
-    return {"flat_steps": str(measure.flat_steps(points))}
-
-
 REPLICA = re.compile(r"^REPLICA band=(\d+) file=(\S+)\s*$", re.M)
 RING_START = 2e-9           # the kick's false crossings have passed
 
@@ -71,7 +64,7 @@ def powerup(text, folder):
 
 def main():
     parser = argparse.ArgumentParser(description="figures from a bench's ngspice log")
-    parser.add_argument("bench", choices=["vco", "deadzone", "replica", "powerup"])
+    parser.add_argument("bench", choices=["vco", "replica", "powerup"])
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -85,7 +78,7 @@ def main():
         if arguments.bench in ("replica", "powerup"):
             figures = {"replica": replica, "powerup": powerup}[arguments.bench](text, Path(folder))
         else:
-            figures = {"vco": vco, "deadzone": deadzone}[arguments.bench](text)
+            figures = vco(text)
     except measure.MeasureError as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import detector  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from runner import BenchError  # noqa: E402
 
 PERIOD = 20e-9
 
@@ -209,22 +209,243 @@ def test_last_cycle_refuses_a_table_without_a_tail():
         detector.last_cycle_figures(table, 1.2, 22.5e-9, 5e9)
 
 
-def test_ring_point_line_refuses_a_garbled_value():
-    class Reply:
-        def send(self, commands):
-            return "METER vctrl=1.5 f_ghz=nan tail_ma=3.1\n"
+def test_held_margin_of_a_switched_ring():
+    time = np.linspace(0, 40e-9, 401)
+    table = {"time": time, "v(ringp)": np.full_like(time, 2.6), "v(ringn)": 2.98 - 0.05 * time / 40e-9}
+    assert detector.held_margin(table) == pytest.approx(0.33, abs=1e-9)
 
-    class Corner:
-        vcc = 3.3
 
+def test_held_margin_refuses_a_ring_that_started():
+    time = np.linspace(0, 40e-9, 4001)
+    swing = 0.3 * np.sin(2 * np.pi * 2.8e9 * time) * (time > 30e-9)
+    table = {"time": time, "v(ringp)": 2.8 + swing, "v(ringn)": 2.8 - swing + 0.35}
     with pytest.raises(MeasureError):
-        detector.ring_point(Reply(), Corner(), 6, 1.5)
+        detector.held_margin(table)
+    del table["v(ringn)"]
+    with pytest.raises(MeasureError):
+        detector.held_margin(table)
 
 
-def test_metered_ring_replaces_the_one_ring(tmp_path):
-    class Corner:
-        folder = tmp_path
+# ----------------------------------------------------------------------------
+# Ring point
+# ----------------------------------------------------------------------------
 
-    text = detector.metered_ring_deck(Corner()).read_text()
-    assert len(re.findall(r"(?m)^xring\s.*\svco_ring_metered$", text)) == 1
-    assert not re.search(r"(?m)\svco_ring\s*$", text)
+BANDS = {band: 1.9e9 * 1.05 ** band for band in range(16)}
+
+
+def counted(table):
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return table[band]
+    return frequency, asked
+
+
+@pytest.mark.parametrize("first", [0, 4, 7, 8, 12, 15])
+def test_nearest_band_from_any_start(first):
+    # 2.8 GHz lies between band 7 (2.673 GHz) and band 8 (2.807 GHz), nearer 8
+    frequency, asked = counted(BANDS)
+    band, found = detector.nearest_band_from(frequency, 2.8e9, first)
+    assert band == 8
+    assert len(asked) == len(set(asked)) == len(found)
+    assert set(found) >= {7, 8}
+
+
+def test_nearest_band_from_the_right_start_asks_two_bands():
+    frequency, asked = counted(BANDS)
+    assert detector.nearest_band_from(frequency, 2.70e9, 7)[0] == 7
+    assert sorted(asked) == [7, 8]
+    frequency, asked = counted(BANDS)
+    assert detector.nearest_band_from(frequency, 2.79e9, 8)[0] == 8
+    assert sorted(asked) == [7, 8]
+
+
+def test_nearest_band_from_takes_the_lower_band_of_a_tie():
+    table = {band: 2.0e9 + 0.1e9 * band for band in range(16)}
+    for first in (3, 4):
+        assert detector.nearest_band_from(counted(table)[0], 2.35e9, first)[0] == 3
+
+
+def test_nearest_band_from_stops_at_the_ends_of_the_bank():
+    assert detector.nearest_band_from(counted(BANDS)[0], 9e9, 13)[0] == 15
+    assert detector.nearest_band_from(counted(BANDS)[0], 1e9, 2)[0] == 0
+
+
+@pytest.mark.parametrize("table, first", [
+    ({band: 3e9 - 0.05e9 * band for band in range(16)}, 6),
+    ({band: float("nan") for band in range(16)}, 6),
+    (BANDS, 16),
+])
+def test_nearest_band_from_refuses_a_falling_or_missing_band(table, first):
+    with pytest.raises(MeasureError):
+        detector.nearest_band_from(counted(table)[0], 2.8e9, first)
+
+
+def test_second_vctrl_towards_the_target():
+    # 84 MHz below the target at 0.15 x 2.8 GHz per volt: 0.2 V up
+    assert detector.second_vctrl(1.6, 2.716e9, 2.8e9, 3.3) == pytest.approx(1.8)
+    assert detector.second_vctrl(1.6, 2.884e9, 2.8e9, 3.3) == pytest.approx(1.4)
+    assert detector.second_vctrl(1.6, 2.79e9, 2.8e9, 3.3) == pytest.approx(1.7)
+    assert detector.second_vctrl(1.6, 2.81e9, 2.8e9, 3.3) == pytest.approx(1.5)
+    assert detector.second_vctrl(2.3, 2.2e9, 2.8e9, 3.3) == pytest.approx(2.4)
+
+
+def ring(vctrl):
+    """A ring of 400 MHz/V and 8 GHz/mA about 2.7 GHz at 1.6 V."""
+    return vctrl, 2.7e9 + 400e6 * (vctrl - 1.6), 1e-3 + 0.05e-3 * (vctrl - 1.6)
+
+
+def test_lock_point_of_a_known_ring_in_both_orders():
+    for first, second in ((1.6, 1.8), (1.8, 1.6), (1.6, 1.5)):
+        vlock, kvco, dfdi = detector.lock_point(ring(first), ring(second), 2.8e9)
+        assert vlock == pytest.approx(1.85)
+        assert kvco == pytest.approx(400e6)
+        assert dfdi == pytest.approx(8e12)
+
+
+@pytest.mark.parametrize("first, second", [
+    ((1.6, 2.7e9, 1e-3), (1.8, 2.6e9, 1.01e-3)),
+    ((1.6, 2.7e9, 1e-3), (1.8, 2.8e9, 0.99e-3)),
+    ((1.6, 2.7e9, 1e-3), (1.6, 2.8e9, 1.01e-3)),
+    ((1.6, 2.7e9, 1e-3), (1.8, float("nan"), 1.01e-3)),
+])
+def test_lock_point_refuses_a_ring_that_does_not_tune(first, second):
+    with pytest.raises(MeasureError):
+        detector.lock_point(first, second, 2.8e9)
+
+
+def test_ring_point_line_of_a_known_reply():
+    reply = "RING band=6 vctrl=1.5949 f_ghz=2.76608 tail_ma=1.09574\n"
+    assert detector.read_ring_point(reply, 6) == pytest.approx((2.76608e9, 1.09574e-3))
+
+
+@pytest.mark.parametrize("reply", [
+    "RING band=6 vctrl=1.5 f_ghz=nan tail_ma=1.1\n",
+    "RING band=6 vctrl=1.5 f_ghz= tail_ma=1.1\n",
+    "RING band=7 vctrl=1.5 f_ghz=2.8 tail_ma=1.1\n",
+    "RING band=6 vctrl=1.5 f_ghz=2.8 tail_ma=-1.1\n",
+    "",
+])
+def test_ring_point_line_refuses_a_garbled_reply(reply):
+    with pytest.raises(MeasureError):
+        detector.read_ring_point(reply, 6)
+
+
+# ----------------------------------------------------------------------------
+# Sweep and the search's start
+# ----------------------------------------------------------------------------
+
+def test_charge_of_a_known_change():
+    # 5 uV over two comparisons on 40 pF: 0.1 fC each
+    assert detector.charge_fc(5e-6) == pytest.approx(0.1)
+    assert detector.charge_fc(-5e-6) == pytest.approx(-0.1)
+
+
+def test_sweep_zero_of_a_known_line():
+    points = [(ps * 1e-12, 6e-6 * (ps + 1.3)) for ps in range(-60, 61, 5)]
+    assert detector.sweep_zero(points) == pytest.approx(-1.3e-12)
+
+
+def test_sweep_zero_takes_the_upward_crossing_nearest_zero():
+    values = {-15: -3.0, -10: 1.0, -5: -1.0, 0: 2.0, 5: 5.0}
+    points = [(ps * 1e-12, value * 1e-6) for ps, value in values.items()]
+    assert detector.sweep_zero(points) == pytest.approx(-5e-12 + 5e-12 / 3)
+
+
+@pytest.mark.parametrize("points", [
+    [(ps * 1e-12, -6e-6 * ps) for ps in range(-60, 61, 5)],
+    [(ps * 1e-12, 1e-6) for ps in range(-60, 61, 5)],
+    [(0.0, -1e-6), (0.0, 1e-6)],
+    [(-5e-12, -1e-6), (0.0, float("nan"))],
+])
+def test_sweep_zero_refuses_a_sweep_without_its_zero(points):
+    with pytest.raises(MeasureError):
+        detector.sweep_zero(points)
+
+
+class Cycles(detector.DetectorRun):
+    """The session's cycle bookkeeping with a detector whose charge is 6 uV/ps from -2 ps."""
+
+    def __init__(self):
+        self.cycle, self.offset, self.ran = 0, 0.0, []
+
+    def run_to(self, cycle, offset):
+        self.ran.append((cycle, round(offset * 1e12, 3)))
+        self.cycle, self.offset = cycle, offset
+
+    def change(self, cycle):
+        assert cycle == self.cycle
+        return 6e6 * (self.offset + 2e-12)
+
+
+def test_cycle_change_warms_then_reads_one_cycle_a_step():
+    run = Cycles()
+    assert run.cycle_change(-60e-12) == pytest.approx(-348e-6)
+    assert run.cycle_change(-55e-12) == pytest.approx(-318e-6)
+    assert run.ran == [(1, -60), (2, -60), (3, -55)]
+
+
+def test_cycle_change_settles_one_cycle_after_a_large_move():
+    run = Cycles()
+    run.cycle_change(60e-12)
+    run.cycle_change(-1e-12)
+    assert run.ran == [(1, 60), (2, 60), (3, -1), (4, -1)]
+
+
+def test_sweep_and_search_of_a_known_detector():
+    run = Cycles()
+    swept = detector.sweep(run)
+    assert len(swept) == 25 and swept[0][0] == pytest.approx(-60e-12) and swept[-1][0] == pytest.approx(60e-12)
+    assert run.cycle == 26
+    start = detector.sweep_zero(swept)
+    assert start == pytest.approx(-2e-12)
+    offset, points = detector.locked_offset(run, start)
+    assert offset == pytest.approx(-2e-12, abs=0.5e-12)
+    assert len(points) <= 3
+
+
+@pytest.mark.parametrize("seed, sample", [("", False), ("  ", False), ("3", True)])
+def test_sample_run_from_the_seed(monkeypatch, seed, sample):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert detector.sample_run() is sample
+
+
+@pytest.mark.parametrize("seed", [None, "three", "-1"])
+def test_sample_run_refuses_a_missing_or_garbled_seed(monkeypatch, seed):
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    with pytest.raises(BenchError):
+        detector.sample_run()
+
+
+def test_nearest_band_from_takes_a_near_first_band_alone():
+    frequency, asked = counted(BANDS)
+    # band 8 is 0.27 % from 2.8 GHz, inside 1.75 %; band 7 is 4.5 % off
+    assert detector.nearest_band_from(frequency, 2.8e9, 8, near=0.0175) == (8, {8: BANDS[8]})
+    frequency, asked = counted(BANDS)
+    assert detector.nearest_band_from(frequency, 2.8e9, 7, near=0.0175)[0] == 8
+    assert sorted(asked) == [7, 8]
+
+
+def test_bracket_estimate_closes_the_narrowest_bracket_by_a_line():
+    points = [(0.0, 6e-6), (-10e-12, -54e-6), (-5e-12, -24e-6), (-2.5e-12, -9e-6), (-1.25e-12, -1.5e-6)]
+    assert detector.bracket_estimate(points) == pytest.approx(-1.0e-12)
+    assert detector.bracket_estimate([(3e-12, -2e-6), (4e-12, 4e-6)]) == pytest.approx(3.333333e-12)
+
+
+def test_bracket_estimate_keeps_a_last_point_near_zero():
+    assert detector.bracket_estimate([(0.0, 6e-6), (-1e-12, 0.1e-6)]) == -1e-12
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.0, 6e-6), (-1e-12, 1e-6)],
+    [(0.0, 6e-6), (-1e-12, float("nan"))],
+    [(0.0, -6e-6), (-1e-12, 6e-6)],
+])
+def test_bracket_estimate_refuses_a_search_without_a_bracket(points):
+    with pytest.raises(MeasureError):
+        detector.bracket_estimate(points)

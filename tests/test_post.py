@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 import measure
-from test_measure import band_text, sweep_text
+from test_measure import band_text
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post.py"
 
@@ -31,18 +31,9 @@ def test_vco_figures_from_a_known_log(tmp_path):
     assert "f_high_ghz = 3.8000" in done.stdout
 
 
-def test_deadzone_figure_from_a_known_log(tmp_path):
-    done = post(tmp_path, "deadzone", sweep_text(lambda phase: 0.1 * phase))
-    assert done.returncode == 0
-    assert done.stdout.strip() == "flat_steps = 0"
-
-
 @pytest.mark.parametrize("bench, text", [
     ("vco", None),
     ("vco", "VCO band=0 vctrl=0.8 f_ghz=2.0\n"),
-    ("deadzone", None),
-    ("deadzone", "DEADZONE phase_ps=0 charge_fc=abc\n"),
-    ("deadzone", "\n".join(sweep_text(lambda phase: phase).split("\n")[:20])),
 ])
 def test_post_fails_on_a_missing_or_garbled_log(tmp_path, bench, text):
     done = post(tmp_path, bench, text)
