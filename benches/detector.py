@@ -69,8 +69,9 @@ def process_cpu(pid):
 # ----------------------------------------------------------------------------
 
 # The search starts in the band where the corner locked in the last runs. It
-# asks that band and its neighbour towards the target, and steps on only while
-# the target lies beyond both, so the start saves runs but never sets the answer.
+# asks that band, then its neighbour towards the target unless the band is
+# near enough, and steps on only while the target lies beyond both, so the
+# start saves runs but never sets the answer.
 FIRST_BAND = {"tt": 6, "ss": 11, "ff": 2}
 MIDDLE_BAND = 8
 # Bands step by 3.5 % at least, so a band within half that of the target is

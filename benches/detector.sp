@@ -49,13 +49,13 @@ vtail1  s1e 0 0
 vtail2  s2e 0 0
 vtail3  s3e 0 0
 
-* The ring's loads in the loop: the output buffer and the first two dividers.
-* The converter and counter behind them do not move the ring's frequency.
-xout     ringp ringn outp outn vcc 0 outbuf
-cloadp   outp 0 150f
-cloadn   outn 0 150f
-xhalf    ringp ringn halfp halfn vcc 0 cml_div2
-xquarter halfp halfn quarterp quartern vcc 0 cml_div2
+* The ring's loads in the loop: the output buffer and the first divider. The
+* chain behind that divider moved the ring's frequency by 11 ppm at tt, and
+* is left out, since every device costs time in each of the detector's cycles.
+xout   ringp ringn outp outn vcc 0 outbuf
+cloadp outp 0 150f
+cloadn outn 0 150f
+xhalf  ringp ringn halfp halfn vcc 0 cml_div2
 
 * The ring starts from a short kick, since a noiseless run holds it at its
 * balanced point. During the detector's cycles a hold current, about 1.5
