@@ -252,8 +252,9 @@ class DetectorRun:
         return self.change(cycle)
 
     def finish(self, name="detector_waves.txt"):
-        """Write the run's table and return it."""
-        self.session.send([f"wrdata {name} " + " ".join(COLUMNS)])
+        """Run 1 ns past the last cycle, so that the record holds it whole, then write the table and return it."""
+        self.session.send(["delete all", f"stop when time > {boundary(self.cycle) + 1e-9!r}", "resume",
+                           f"wrdata {name} " + " ".join(COLUMNS)])
         return measure.read_table(self.corner.folder / name, COLUMNS)
 
     def close(self):
@@ -384,6 +385,11 @@ def ring_of_run(run, corner):
     return band, vlock, kvco, dfdi
 
 
+def print_cpu(part, now, before):
+    print(f"cpu_{part}_s = {now - before:.1f}", flush=True)
+    return now
+
+
 def sweep(run):
     """[(FB offset, VCTRL change over the cycle)] from -60 to +60 ps, one locked cycle a point."""
     return [(ps * 1e-12, run.cycle_change(ps * 1e-12)) for ps in SWEEP_PS]
@@ -399,8 +405,8 @@ def run(corner):
         print(f"vz_lock_v = {detector.vmid:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
         print(f"dfdi_mhz_per_ma = {dfdi / 1e9:.2f}")
-        cpu = {"ring": detector.cpu()}
-        print(f"cpu_ring_s = {cpu['ring']:.1f}", flush=True)
+        spent = detector.cpu()
+        print(f"cpu_ring_s = {spent:.1f}", flush=True)
 
         # the sweep at a corner, one cycle at zero in a sample
         detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12)
@@ -412,18 +418,18 @@ def run(corner):
                 print(f"DEADZONE phase_ps={offset * 1e12:g} charge_fc={charge_fc(change):.4f}")
             print(f"flat_steps = {measure.flat_steps([(offset * 1e12, charge_fc(change)) for offset, change in swept])}")
             start = sweep_zero(swept)
-        cpu["sweep"] = detector.cpu()
+        spent = print_cpu("start" if sample else "sweep", detector.cpu(), spent)
 
         offset, points = locked_offset(detector, start)
-        cpu["search"] = detector.cpu()
+        spent = print_cpu("search", detector.cpu(), spent)
         last = detector.cycle + RIPPLE_CYCLES
         for cycle in range(detector.cycle + 1, last + 1):
             detector.run_to(cycle, offset)
         residual = detector.change(last)
         table = detector.finish()
-        cpu["ripple"] = detector.cpu()
+        print_cpu("ripple", detector.cpu(), spent)
     finally:
-        cpu_total = detector.close()
+        print(f"cpu_detector_s = {detector.close():.1f}")
 
     for number, (x, y) in enumerate(points):
         print(f"SEARCH step={number} fb_offset_ps={x * 1e12:.3f} vctrl_change_uv={y * 1e6:.3f}")
@@ -437,7 +443,3 @@ def run(corner):
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"phase_error_ps = {abs(figures['phase_error_signed_ps']):.3f}")
-    print(f"cpu_{'start' if sample else 'sweep'}_s = {cpu['sweep'] - cpu['ring']:.1f}")
-    print(f"cpu_search_s = {cpu['search'] - cpu['sweep']:.1f}")
-    print(f"cpu_ripple_s = {cpu['ripple'] - cpu['search']:.1f}")
-    print(f"cpu_detector_s = {cpu_total:.1f}")
