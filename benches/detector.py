@@ -14,14 +14,14 @@ from measure import MeasureError
 from runner import (ENABLE_EDGE, TARGET_HZ, WINDOW_LOW, WINDOW_TOP, BenchError, Session, band_bits, measured,
                     reference_pulse, vector)
 
-LOCKED_CYCLE = 20e-9        # two reference periods: the two PFD halves take turns
+PERIOD = 10e-9              # one comparison, by one PFD half
+LOCKED_CYCLE = 2 * PERIOD   # the two PFD halves take turns
 REF_DELAY = 5e-9            # first compared REF edge
 T_ENABLE = 2e-9
 IDLE = 1e-6                 # REF and ENABLE stay low this long in a ring run
 BOUNDARY_LEAD = 2.5e-9      # cycles start this far before a compared edge, with REF and FB low
-WARM_CYCLES = 2
-RIPPLE_CYCLES = 1
-MAX_CYCLES = 48
+WARM_PERIODS = 4
+MAX_PERIODS = 72
 SEARCH_STEPS = 10
 SEARCH_STEP = 1e-12         # first step out from the search's start
 TOLERANCE = 1.5e-12         # s of FB offset across the bracket, which a straight line then closes
@@ -44,8 +44,8 @@ TAILS = ("i(vtail1)", "i(vtail2)", "i(vtail3)")
 COLUMNS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vz)", "v(ringp)", "v(ringn)", *TAILS]
 
 
-def boundary(cycle):
-    return REF_DELAY - BOUNDARY_LEAD + cycle * LOCKED_CYCLE
+def boundary(period):
+    return REF_DELAY - BOUNDARY_LEAD + period * PERIOD
 
 
 def sample_run():
@@ -157,7 +157,7 @@ def lock_point(first, second, target):
 # ----------------------------------------------------------------------------
 
 class DetectorRun:
-    """The detector deck in pipe mode: ring runs first, then locked cycles with FB at a chosen offset.
+    """The detector deck in pipe mode: ring runs first, then reference periods with FB at a chosen offset.
 
     Every change of parameters goes through alterparam and reset, which keep
     a mismatch sample's draw, so the ring and the detector share their devices.
@@ -165,13 +165,13 @@ class DetectorRun:
 
     def __init__(self, corner):
         self.corner = corner
-        self.cycle = 0
+        self.period = 0
         self.offset = 0.0
         rest = (corner.vcc - 0.1) / 2
         _, _, _, edge, _, width, period = reference_pulse(corner, REF_DELAY)
         self.parameters = band_bits(MIDDLE_BAND) | {
             "vctrl0": rest, "vz0": rest, "hold": 0.0, "ref_delay": IDLE, "fb_offset": 0.0, "t_enable": IDLE,
-            "enable_edge": ENABLE_EDGE, "max_step": MAX_STEP, "t_stop": boundary(MAX_CYCLES) + 1e-9,
+            "enable_edge": ENABLE_EDGE, "max_step": MAX_STEP, "t_stop": boundary(MAX_PERIODS) + 1e-9,
             "ref_edge": edge, "ref_width": width, "ref_period": period}
         self.session = Session(corner, "detector", "benches/detector.sp", self.parameters, includes=("spice/pump_core.sp",))
         self.session.send(["set wr_singlescale", "set wr_vecnames"])
@@ -209,51 +209,55 @@ class DetectorRun:
         return read_ring_point(reply, band)
 
     def start_locked(self, band, vctrl, offset):
-        """Set the lock point with the ring held, ready for the first locked cycle at the given FB offset."""
+        """Set the lock point with the ring held, ready for the first period at the given FB offset."""
         self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=HOLD, ref_delay=REF_DELAY,
                  t_enable=T_ENABLE, fb_offset=float(offset))
         self.session.send(["destroy all"])
-        self.cycle, self.offset = 0, float(offset)
+        self.period, self.offset = 0, float(offset)
 
-    def run_to(self, cycle, offset):
-        """Move FB to offset and run to the end of the given cycle, keeping VCTRL there."""
-        if cycle > MAX_CYCLES:
-            raise BenchError(f"cycle {cycle} lies past the run's {MAX_CYCLES}")
+    def run_to(self, period, offset):
+        """Move FB to offset and run to the end of the given period, keeping VCTRL there."""
+        if period > MAX_PERIODS:
+            raise BenchError(f"period {period} lies past the run's {MAX_PERIODS}")
         commands = []
         if offset != self.offset:
             commands.append(f"alter @vfb[pulse] = {vector(reference_pulse(self.corner, REF_DELAY + offset))}")
         # A stop at an exact time was once passed over at 502.5 ns, and the run
         # went on to its end; the second condition stops it one step later.
-        commands += ["delete all", f"stop when time = {boundary(cycle)!r}", f"stop when time > {boundary(cycle)!r}",
-                     "resume" if self.cycle else "run",
+        commands += ["delete all", f"stop when time = {boundary(period)!r}", f"stop when time > {boundary(period)!r}",
+                     "resume" if self.period else "run",
                      "let last = length(time) - 1",
-                     f"let vctrl_at{cycle} = v(vctrl)[last]",
+                     f"let vctrl_at{period} = v(vctrl)[last]",
                      "let stopped_ns = time[last] * 1e9",
                      "echo STOP stopped_ns = $&stopped_ns"]
         reply = self.session.send(commands)
         stopped = measured(reply, "STOP stopped_ns") * 1e-9
-        if not -1e-12 <= stopped - boundary(cycle) <= MAX_STEP + 1e-12:
-            raise BenchError(f"the run stopped at {stopped * 1e9:.4f} ns, not at {boundary(cycle) * 1e9:.4f} ns")
-        self.cycle, self.offset = cycle, offset
+        if not -1e-12 <= stopped - boundary(period) <= MAX_STEP + 1e-12:
+            raise BenchError(f"the run stopped at {stopped * 1e9:.4f} ns, not at {boundary(period) * 1e9:.4f} ns")
+        self.period, self.offset = period, offset
 
-    def change(self, cycle):
-        """VCTRL's change over a cycle that the run has passed, read in ngspice to keep its precision."""
-        reply = self.session.send([f"let change_uv = (vctrl_at{cycle} - vctrl_at{cycle - 1}) * 1e6",
+    def change(self, first, last):
+        """VCTRL's change from the end of one period to the end of a later one, read in ngspice to keep its precision."""
+        reply = self.session.send([f"let change_uv = (vctrl_at{last} - vctrl_at{first}) * 1e6",
                                    "echo CHANGE change_uv = $&change_uv"])
         return measured(reply, "CHANGE change_uv") * 1e-6
 
-    def cycle_change(self, offset):
-        """VCTRL's change over the next cycle read at offset, after the warm cycles or a settling cycle."""
-        cycle = max(self.cycle + 1, WARM_CYCLES)
-        if self.cycle and abs(offset - self.offset) > SETTLE_MOVE:
-            cycle += 1
-        for one in range(self.cycle + 1, cycle + 1):
+    def read_change(self, offset, periods, warm=WARM_PERIODS):
+        """VCTRL's change over the next periods at offset, after the warm periods or a settling cycle."""
+        last = max(self.period + periods, warm)
+        if self.period and abs(offset - self.offset) > SETTLE_MOVE:
+            last += 2
+        for one in range(self.period + 1, last + 1):
             self.run_to(one, offset)
-        return self.change(cycle)
+        return self.change(last - periods, last)
+
+    def cycle_change(self, offset, warm=WARM_PERIODS):
+        """VCTRL's change over the next locked cycle at offset: both halves compare once."""
+        return self.read_change(offset, 2, warm)
 
     def finish(self, name="detector_waves.txt"):
-        """Run 1 ns past the last cycle, so that the record holds it whole, then write the table and return it."""
-        self.session.send(["delete all", f"stop when time > {boundary(self.cycle) + 1e-9!r}", "resume",
+        """Run 1 ns past the last period, so that the record holds it whole, then write the table and return it."""
+        self.session.send(["delete all", f"stop when time > {boundary(self.period) + 1e-9!r}", "resume",
                            f"wrdata {name} " + " ".join(COLUMNS)])
         return measure.read_table(self.corner.folder / name, COLUMNS)
 
@@ -265,9 +269,9 @@ class DetectorRun:
 # Charge sweep and the zero of the charge
 # ----------------------------------------------------------------------------
 
-def charge_fc(change):
-    """Net main-pump charge of one comparison, in fC, from VCTRL's change over a locked cycle of two."""
-    return FILTER_C1 * change / 2 * 1e15
+def charge_fc(change, comparisons=1):
+    """Net main-pump charge of one comparison, in fC, from VCTRL's change over the given comparisons."""
+    return FILTER_C1 * change / comparisons * 1e15
 
 
 def sweep_zero(points):
@@ -391,8 +395,13 @@ def print_cpu(part, now, before):
 
 
 def sweep(run):
-    """[(FB offset, VCTRL change over the cycle)] from -60 to +60 ps, one locked cycle a point."""
-    return [(ps * 1e-12, run.cycle_change(ps * 1e-12)) for ps in SWEEP_PS]
+    """[(FB offset, VCTRL change over one comparison)] from -60 to +60 ps, one reference period a point.
+
+    The halves take the points in turn. At the corners they differ by a few
+    tenths of a picosecond, a twentieth of a step, and a locked cycle a point
+    would double the sweep's cost.
+    """
+    return [(ps * 1e-12, run.read_change(ps * 1e-12, 1)) for ps in SWEEP_PS]
 
 
 def run(corner):
@@ -408,10 +417,10 @@ def run(corner):
         spent = detector.cpu()
         print(f"cpu_ring_s = {spent:.1f}", flush=True)
 
-        # the sweep at a corner, one cycle at zero in a sample
+        # the sweep at a corner, one cycle at zero after one period in a sample
         detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12)
         if sample:
-            start = -detector.cycle_change(0.0) / DETECTOR_SLOPE
+            start = -detector.cycle_change(0.0, warm=3) / DETECTOR_SLOPE
         else:
             swept = sweep(detector)
             for offset, change in swept:
@@ -422,10 +431,8 @@ def run(corner):
 
         offset, points = locked_offset(detector, start)
         spent = print_cpu("search", detector.cpu(), spent)
-        last = detector.cycle + RIPPLE_CYCLES
-        for cycle in range(detector.cycle + 1, last + 1):
-            detector.run_to(cycle, offset)
-        residual = detector.change(last)
+        residual = detector.cycle_change(offset)
+        last = detector.period
         table = detector.finish()
         print_cpu("ripple", detector.cpu(), spent)
     finally:
@@ -435,11 +442,11 @@ def run(corner):
         print(f"SEARCH step={number} fb_offset_ps={x * 1e12:.3f} vctrl_change_uv={y * 1e6:.3f}")
     print(f"search_start_ps = {start * 1e12:.3f}")
     print(f"search_steps = {len(points)}")
-    print(f"locked_cycles = {last}")
+    print(f"periods = {last}")
     print(f"fb_source_offset_ps = {offset * 1e12:.3f}")
     print(f"vctrl_change_uv = {residual * 1e6:.3f}")
     print(f"ring_held_v = {held_margin(table):.3f}")
-    figures = last_cycle_figures(table, corner.vdd, boundary(last - 1), dfdi)
+    figures = last_cycle_figures(table, corner.vdd, boundary(last - 2), dfdi)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"phase_error_ps = {abs(figures['phase_error_signed_ps']):.3f}")

@@ -337,9 +337,10 @@ def test_ring_point_line_refuses_a_garbled_reply(reply):
 # ----------------------------------------------------------------------------
 
 def test_charge_of_a_known_change():
-    # 5 uV over two comparisons on 40 pF: 0.1 fC each
-    assert detector.charge_fc(5e-6) == pytest.approx(0.1)
-    assert detector.charge_fc(-5e-6) == pytest.approx(-0.1)
+    # 5 uV on 40 pF: 0.2 fC from one comparison, 0.1 fC each from two
+    assert detector.charge_fc(5e-6) == pytest.approx(0.2)
+    assert detector.charge_fc(5e-6, 2) == pytest.approx(0.1)
+    assert detector.charge_fc(-5e-6) == pytest.approx(-0.2)
 
 
 def test_sweep_zero_of_a_known_line():
@@ -364,40 +365,48 @@ def test_sweep_zero_refuses_a_sweep_without_its_zero(points):
         detector.sweep_zero(points)
 
 
-class Cycles(detector.DetectorRun):
-    """The session's cycle bookkeeping with a detector whose charge is 6 uV/ps from -2 ps."""
+class Periods(detector.DetectorRun):
+    """The session's period bookkeeping with a detector of 3 uV/ps a comparison from -2 ps."""
 
     def __init__(self):
-        self.cycle, self.offset, self.ran = 0, 0.0, []
+        self.period, self.offset, self.ran, self.vctrl = 0, 0.0, [], {0: 0.0}
 
-    def run_to(self, cycle, offset):
-        self.ran.append((cycle, round(offset * 1e12, 3)))
-        self.cycle, self.offset = cycle, offset
+    def run_to(self, period, offset):
+        assert period == self.period + 1
+        self.ran.append((period, round(offset * 1e12, 3)))
+        self.vctrl[period] = self.vctrl[self.period] + 3e6 * (offset + 2e-12)
+        self.period, self.offset = period, offset
 
-    def change(self, cycle):
-        assert cycle == self.cycle
-        return 6e6 * (self.offset + 2e-12)
-
-
-def test_cycle_change_warms_then_reads_one_cycle_a_step():
-    run = Cycles()
-    assert run.cycle_change(-60e-12) == pytest.approx(-348e-6)
-    assert run.cycle_change(-55e-12) == pytest.approx(-318e-6)
-    assert run.ran == [(1, -60), (2, -60), (3, -55)]
+    def change(self, first, last):
+        return self.vctrl[last] - self.vctrl[first]
 
 
-def test_cycle_change_settles_one_cycle_after_a_large_move():
-    run = Cycles()
-    run.cycle_change(60e-12)
-    run.cycle_change(-1e-12)
-    assert run.ran == [(1, 60), (2, 60), (3, -1), (4, -1)]
+def test_read_change_warms_then_reads_one_period_a_step():
+    run = Periods()
+    assert run.read_change(-60e-12, 1) == pytest.approx(-174e-6)
+    assert run.read_change(-55e-12, 1) == pytest.approx(-159e-6)
+    assert run.ran == [(1, -60), (2, -60), (3, -60), (4, -60), (5, -55)]
+
+
+def test_cycle_change_reads_both_halves_and_settles_after_a_large_move():
+    run = Periods()
+    run.read_change(60e-12, 1)
+    assert run.cycle_change(-1e-12) == pytest.approx(6e-6)
+    assert run.ran == [(1, 60), (2, 60), (3, 60), (4, 60), (5, -1), (6, -1), (7, -1), (8, -1)]
+
+
+def test_cycle_change_of_a_sample_after_one_period():
+    run = Periods()
+    assert run.cycle_change(0.0, warm=3) == pytest.approx(12e-6)
+    assert run.ran == [(1, 0), (2, 0), (3, 0)]
 
 
 def test_sweep_and_search_of_a_known_detector():
-    run = Cycles()
+    run = Periods()
     swept = detector.sweep(run)
     assert len(swept) == 25 and swept[0][0] == pytest.approx(-60e-12) and swept[-1][0] == pytest.approx(60e-12)
-    assert run.cycle == 26
+    assert detector.charge_fc(swept[0][1]) == pytest.approx(-6.96)
+    assert run.period == 28
     start = detector.sweep_zero(swept)
     assert start == pytest.approx(-2e-12)
     offset, points = detector.locked_offset(run, start)
