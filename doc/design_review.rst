@@ -33,10 +33,10 @@ so plainly where that test comes with a later part.
        t_d of about 120 ps at the slow corner, so UP and DN always carry a full
        pulse. No bleed. The pumps' sg13_lv steering pairs are driven at 1.2 V
        with no level shifter in the path.
-     - Dead-zone deck (bench ``deadzone``, row ``deadzone_flat_steps``) at
-       every corner, and bench ``detector`` (rows ``static_phase_error`` at
-       every corner and ``static_phase_error_mismatch`` over ten mismatch
-       samples), both on the extracted PFD.
+     - Bench ``detector``: its -60 to +60 ps sweep of the net pump charge
+       (row ``deadzone_flat_steps``) and rows ``static_phase_error`` at every
+       corner and ``static_phase_error_mismatch`` over ten mismatch samples,
+       on the extracted PFD.
    * - 2
      - The band search ends below the target. Keeping a bit while the count is
        below W leaves the target up to one step and one count above the band,

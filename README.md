@@ -55,7 +55,7 @@ specification not built yet, are listed in `signoff/pending`.
 | Drawn PFD: area (um2), DRC errors, LVS | 3005, 0, match | | | 0 errors, match | signoff/ipfd.toml | extracted |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
-| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic, extracted PFD |
+| Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
@@ -79,11 +79,11 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 150-cycle settling run, and the fitted model on the same step; 24 minutes of wall time and 46 CPU-minutes, run beside the same bench at ss and ff |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 12 minutes of wall time and 28 CPU-minutes beside other runs) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
-| `make vco`, `make replica`, `make powerup`, `make deadzone` | Ring tuning, replica settling, bias power-up and pump charge sweep at tt |
+| `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
 | `make layout` | Draws the interleaved PFD in Magic (`build/layout/ipfd.gds`) and its plot `doc/plots/layout_ipfd.png` |
-| `make detector` | Static phase error and spurs at tt with the ring bias load (bench `detector`, about 7 CPU-minutes) |
+| `make detector` | Static phase error, spurs and the -60 to +60 ps pump charge sweep at tt, with the ring and its bias as load (bench `detector`, about 6 CPU-minutes) |
 | `make pfdnoise` | Detector jitter of the extracted interleaved PFD and of the plain PFD under supply noise at ss (bench `pfdnoise`, about 19 minutes of wall time on two processes) |
-| `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
+| `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make detector` and `make lock` |
 | `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfd`, the release case) |
 
 `bash .ci/run` installs the system packages, builds everything from source,
