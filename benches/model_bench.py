@@ -12,11 +12,15 @@ import behaviour
 import fits
 import loop
 from parameters import RATIOS, REFERENCE_HZ
-from runner import BenchError
+from runner import BenchError, limit_processes
 
 # Inside the detector's doubled-gain region at every corner, so the model's
 # step can be held to its own small-signal transfer.
 SMALL_STEP = 20e-12
+
+# ngspice processes of one corner at once; the block fits and the model runs
+# queue for them.
+PROCESSES = 3
 
 
 def ratio_figures(parameters, details, ratio):
@@ -51,6 +55,7 @@ def ratio_figures(parameters, details, ratio):
 
 
 def run(corner):
+    limit_processes(PROCESSES)
     try:
         parameters, details, cpu = fits.fit(corner)
         gain = loop.detector_gain(parameters)

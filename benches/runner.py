@@ -86,6 +86,27 @@ def write_deck(corner, name, body, parameters, includes=("spice/surlock.sp",), c
 
 
 SPENT = threading.local()
+PROCESS_SLOTS = None
+
+
+def limit_processes(count):
+    """Hold this script to at most count ngspice processes at once, from here on."""
+    global PROCESS_SLOTS
+    if count < 1:
+        raise BenchError(f"a limit of {count} ngspice processes runs nothing")
+    PROCESS_SLOTS = threading.BoundedSemaphore(count)
+
+
+def take_slot():
+    slots = PROCESS_SLOTS
+    if slots is not None:
+        slots.acquire()
+    return slots
+
+
+def give_slot(slots):
+    if slots is not None:
+        slots.release()
 
 
 def run_counted(command, folder):
@@ -94,12 +115,16 @@ def run_counted(command, folder):
     ngspice writes its notes to the error stream in the middle of lines of the
     output, so the two streams go to files of their own and are joined after.
     """
-    with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
-        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=errors, text=True)
-        code, cpu = reap(process)
-        output.seek(0)
-        errors.seek(0)
-        text = output.read() + errors.read()
+    slots = take_slot()
+    try:
+        with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=errors, text=True)
+            code, cpu = reap(process)
+            output.seek(0)
+            errors.seek(0)
+            text = output.read() + errors.read()
+    finally:
+        give_slot(slots)
     return code, text, cpu
 
 
@@ -157,8 +182,13 @@ class Session:
         deck = write_deck(corner, name, body, parameters, includes)
         self.errors = tempfile.TemporaryFile("a+")
         self.errors_read = 0
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=self.errors, text=True, bufsize=1)
+        self.slots = take_slot()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=corner.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=self.errors, text=True, bufsize=1)
+        except OSError:
+            give_slot(self.slots)
+            raise
         self.log = []
         self.cpu = None
 
@@ -197,6 +227,7 @@ class Session:
                 pass
             self.log.append(self.process.stdout.read())
             _, self.cpu = reap(self.process)
+            give_slot(self.slots)
             self.log.append(self.new_errors())
             self.errors.close()
             self.log_path.write_text("".join(self.log))
