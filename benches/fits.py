@@ -11,7 +11,7 @@ from scipy.optimize import curve_fit
 import measure
 from measure import MeasureError
 from parameters import BANDS, RATIOS, REFERENCE_HZ, LoopParameters
-from runner import ROOT, BenchError, measured, simulate, thread_cpu
+from runner import ROOT, BenchError, Session, measured, simulate, thread_cpu
 
 TABLE_RUN = 7.5e-9          # s, five periods of the slowest band after the 1.5 ns start
 GAIN_STEP = 0.2             # V either side of VMID for the VCTRL and VZ gains
@@ -150,7 +150,7 @@ def fit_ring(corner):
     return band_hz, middle, kvco, kz, tau, cpu + sum(run[2] for run in runs.values())
 
 
-def band_gains(corner, band):
+def band_gains(corner, band, klu=False):
     """VCTRL and VZ gains and the replica pole of one band from a ring run about VMID, its log and its CPU seconds.
 
     VZ gets a source of its own. The deck's resistor from VZ to VMID then
@@ -160,7 +160,7 @@ def band_gains(corner, band):
     deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
             + gain_control(corner, [band]))
     log, cpu = simulate(corner, f"ring_gains{band}", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
-                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp"), control=deck)
+                        includes=("spice/vco_ring.sp", "spice/fbdiv.sp", *solver_include(corner, klu)), control=deck)
     points = read_gain_points(log, [band])
     kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * GAIN_STEP)
     kz = (points[band, "z_high"] - points[band, "z_low"]) / (2 * GAIN_STEP)
@@ -186,15 +186,15 @@ def fill_bands(band_hz, measured_gains):
 # Pumps and filter
 # ----------------------------------------------------------------------------
 
-def pump_control(corner):
-    """Operating points idle, with UP on and with DN on in every band.
+def pump_control(corner, bands=range(BANDS)):
+    """Operating points idle, with UP on and with DN on in each band, by default every band.
 
     Each op is a new plot (op1, op2, ...), so the currents are combined in the
     const plot by plot name.
     """
     control = [".control", "op", "let mid = v(vmid)", "alter vhc dc = $&mid", "alter vhz dc = $&mid"]
     plot = 1
-    for band in range(BANDS):
+    for band in bands:
         idle, up, down = plot + 1, plot + 2, plot + 3
         plot = down
         control += [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
@@ -220,7 +220,7 @@ def pump_control(corner):
     return "\n".join(control)
 
 
-def read_pumps(log):
+def read_pumps(log, bands=range(BANDS)):
     rows = {}
     for match in re.finditer(r"(?m)^PUMP band=(\d+) (.*)$", log):
         try:
@@ -233,8 +233,8 @@ def read_pumps(log):
         if not all(np.isfinite(value) and value > 0 for value in pumps):
             raise MeasureError(f"band {match[1]}: a pump gives no current ({match[2].strip()})")
         rows[int(match[1])] = values
-    if sorted(rows) != list(range(BANDS)):
-        raise MeasureError(f"pump currents for {len(rows)} of {BANDS} bands")
+    if sorted(rows) != sorted(bands):
+        raise MeasureError(f"pump currents for {len(rows)} of {len(bands)} bands")
     return rows
 
 
@@ -296,7 +296,7 @@ def detector_decks(text, phases, parts):
     return decks
 
 
-def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3):
+def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3, klu=False):
     """Charge curve from the dead-zone deck, the REF to UP delay, t_d from UP's width at +60 ps, and the CPU seconds.
 
     The copies sweep the given phases in ps, by default 13 of the deck's 25,
@@ -312,7 +312,8 @@ def fit_detector(corner, c1_f, phases=SWEEP_PS, parts=3):
         group, text = decks[index]
         deck = corner.folder / f"deadzone_fit{index}.sp"
         deck.write_text(text)
-        log, cpu = simulate(corner, f"fit_deadzone{index}", deck, {}, includes=("spice/pump_core.sp",))
+        log, cpu = simulate(corner, f"fit_deadzone{index}", deck, {},
+                            includes=("spice/pump_core.sp", *solver_include(corner, klu)))
         points = measure.read_sweep(log)
         if [point[0] for point in points] != group:
             raise MeasureError(f"{len(points)} points in part {index} of the charge sweep, {len(group)} expected")
@@ -374,3 +375,242 @@ def lock_band(parameters, measured_bands, ratio):
     if not parameters.window_low_v <= vctrl <= parameters.window_high_v:
         raise BenchError(f"N = {ratio}: band {band} reaches {target / 1e9:g} GHz at VCTRL = {vctrl:.3f} V, outside the window")
     return band, vctrl
+
+
+# ----------------------------------------------------------------------------
+# Lean fits of bench model
+# ----------------------------------------------------------------------------
+
+SEARCH_WINDOW = 64          # reference cycles of one count of the band search
+COUNTER_HZ = 700e6          # counter clock at 2.8 GHz
+COUNTER_SETTLE = 10         # counter clock cycles after the supply ramp
+COUNTER_EDGES = 3           # FB edges whose delay is averaged
+COUNTER_RAMP = 2e-9         # s, the counter deck's supply ramp
+
+
+def search_walk(frequency_of, target_hz, bits=4, window=SEARCH_WINDOW):
+    """Bands that the logic's band search may count for one target, given frequency_of(band) at VMID.
+
+    A bit is kept while its band runs below the target. A band within one and
+    a half counts of the window (1.5 / window of the target) may count either
+    side of it, so both ways are walked there. The search ends on the kept band b and
+    counts b + 1 as well, or band 0 when no bit was kept.
+    """
+    walked = set()
+    margin = 1.5 / window
+
+    def frequency(band):
+        value = float(frequency_of(band))
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"band {band} gave no frequency")
+        walked.add(band)
+        return value
+
+    def walk(band, bit):
+        value = frequency(band)
+        outcomes = [keep for keep, possible in ((True, value < target_hz * (1 + margin)),
+                                                (False, value > target_hz * (1 - margin))) if possible]
+        for keep in outcomes:
+            kept = band if keep else band & ~(1 << bit)
+            if bit > 0:
+                walk(kept | (1 << (bit - 1)), bit - 1)
+                continue
+            frequency(kept)
+            if kept + 1 < 1 << bits:
+                frequency(kept + 1)
+
+    walk(1 << (bits - 1), bits - 1)
+    return walked
+
+
+def fill_by_band(measured, bands=BANDS):
+    """A value for every band code, linear in the code through the measured bands and beyond them."""
+    known = sorted(measured)
+    if len(known) < 2 or known[0] < 0 or known[-1] >= bands:
+        raise MeasureError(f"{len(known)} measured bands, two or more from 0 to {bands - 1} needed")
+    values = np.array([measured[band] for band in known], float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a measured band holds a value that is not finite")
+    filled = []
+    for band in range(bands):
+        if band in measured:
+            filled.append(float(measured[band]))
+            continue
+        above = np.searchsorted(known, band)
+        low, high = (0, 1) if above == 0 else (len(known) - 2, len(known) - 1) if above == len(known) else (above - 1, above)
+        share = (band - known[low]) / (known[high] - known[low])
+        filled.append(float(values[low] + share * (values[high] - values[low])))
+    return filled
+
+
+def table_commands(corner, band):
+    """Session commands that read one band's frequency at VMID, as the band table run does."""
+    commands = [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
+    return commands + [f"tran 1p {TABLE_RUN!r} 0 6p",
+                       "let vd = v(ringp) - v(ringn)",
+                       "meas tran first when vd=0 rise=2 from=1.5n",
+                       "meas tran last when vd=0 rise=7 from=1.5n",
+                       "let f_ghz = 5 / (last - first) / 1e9",
+                       f"echo GAIN band={band} point=table f_ghz=$&f_ghz",
+                       "destroy all"]
+
+
+def fit_walked_table(corner, ratios=RATIOS, klu=True):
+    """Frequencies at VMID of the bands that the search walks for the ratios, VMID, and the CPU seconds."""
+    with Session(corner, "fit_table", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+                 includes=("spice/vco_ring.sp", "spice/fbdiv.sp", *solver_include(corner, klu))) as session:
+        reply = session.send(["op", "print v(vmid)"])
+        vmid = measured(reply, r"v\(vmid\)")
+        session.send([f"alter vctrl dc = {vmid!r}"])
+        table = {}
+
+        def frequency_of(band):
+            if band not in table:
+                reply = session.send(table_commands(corner, band))
+                if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
+                    raise MeasureError(f"band {band}: a ring measure failed")
+                table[band] = read_gain_points(reply, [band], ("table",))[band, "table"]
+            return table[band]
+
+        for ratio in ratios:
+            search_walk(frequency_of, ratio * REFERENCE_HZ)
+        cpu = session.close()
+    if any(table[low] >= table[high] for low in table for high in table if low < high):
+        raise MeasureError(f"band frequencies do not rise with the band: {sorted(table.items())}")
+    return table, vmid, cpu
+
+
+def solver_include(corner, klu):
+    """An include that turns KLU on, or none."""
+    if not klu:
+        return ()
+    path = corner.folder / "klu.sp"
+    path.write_text(".option klu\n")
+    return (path,)
+
+
+def fit_pump_bands(corner, bands, klu=True):
+    """Pump currents in the given bands, the filter's values, and the CPU seconds."""
+    bands = sorted(set(bands))
+    log, cpu = simulate(corner, "fit_pumps", "benches/pump_bands.sp", {},
+                        includes=("spice/surlock.sp", *solver_include(corner, klu)), control=pump_control(corner, bands))
+    return read_pumps(log, bands), read_filter(log), cpu
+
+# Phases of the lean sweep: dense within 10 ps of lock, where the detector
+# gain is read, and +-45 ps left out, which moves the fitted reach by 4 ps.
+LEAN_PS = (-60, -30, -20, -10, -5, 0, 5, 10, 20, 30, 60)
+
+
+# ----------------------------------------------------------------------------
+# Counter delay
+# ----------------------------------------------------------------------------
+
+def counter_deck(text, ratio=28):
+    """The counter deck's circuit with a control block that writes CK and FB of one short run.
+
+    The counter divides by ratio / 4 with CK at COUNTER_HZ; the run covers the
+    supply ramp, COUNTER_SETTLE clock cycles and COUNTER_EDGES + 1 FB periods.
+    """
+    modulus = ratio // 4
+    nsel1, nsel0 = divmod(RATIOS.index(ratio), 2)
+    period = 1 / COUNTER_HZ
+    stop = COUNTER_RAMP + (COUNTER_SETTLE + (COUNTER_EDGES + 1) * modulus) * period
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {period / 200:.4g} {stop:.4g} 0 {period / 50:.4g}",
+               "linearize v(ck) v(fb)", "wrdata counter.txt v(ck) v(fb)", ".endc"]
+    lines = text.split("\n")
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
+        raise BenchError("the counter deck does not start with its title line")
+    body = "\n".join(lines[1:])
+    for pattern, new in ((r"(?m)^\.param\s+vdd=.*$",
+                          f".param fck={COUNTER_HZ!r} sel0={nsel0} sel1={nsel1} swing=0.35"),
+                         (r"(?ms)^\.control\b.*?^\.endc\b[^\n]*", "\n".join(control))):
+        body, count = re.subn(pattern, lambda _: new, body)
+        if count != 1:
+            raise BenchError(f"the counter deck has {count} blocks of {pattern!r}, one expected")
+    return body, stop
+
+
+def counter_delay(time, clock, feedback, threshold, start):
+    """Mean delay from each FB rise after start to the CK rise before it."""
+    clock_edges = measure.crossings(time, clock, threshold, rising=True)
+    feedback_edges = measure.crossings(time, feedback, threshold, rising=True)
+    feedback_edges = feedback_edges[feedback_edges > start]
+    if feedback_edges.size < 2:
+        raise MeasureError(f"{feedback_edges.size} FB edges after {start * 1e9:.2f} ns, two or more expected")
+    delays = []
+    for edge in feedback_edges:
+        before = clock_edges[clock_edges < edge]
+        if before.size == 0:
+            raise MeasureError(f"no CK edge before the FB edge at {edge * 1e9:.3f} ns")
+        delays.append(edge - before[-1])
+    delays = np.array(delays)
+    period = np.median(np.diff(clock_edges)) if clock_edges.size > 1 else np.inf
+    if not (np.all(delays > 0) and np.ptp(delays) < 0.1 * period):
+        raise MeasureError(f"the CK to FB delays {np.round(delays * 1e12, 1)} ps do not agree")
+    return float(delays.mean())
+
+
+def fit_counter(corner, ratio=28):
+    """The counter's CK to FB delay at the clock of the given ratio, and the CPU seconds."""
+    body, stop = counter_deck((ROOT / "benches/tspc_div678.sp").read_text(), ratio)
+    deck = corner.folder / "counter_delay.sp"
+    deck.write_text(body)
+    _, cpu = simulate(corner, "fit_counter", deck, {}, includes=())
+    waves = measure.read_table(corner.folder / "counter.txt", ["v(ck)", "v(fb)"])
+    start = COUNTER_RAMP + COUNTER_SETTLE / COUNTER_HZ
+    return counter_delay(waves["time"], waves["v(ck)"], waves["v(fb)"], corner.vdd / 2, start), cpu
+
+
+# ----------------------------------------------------------------------------
+# Whole lean fit
+# ----------------------------------------------------------------------------
+
+def fit_lean(corner, klu=True):
+    """LoopParameters of the corner from the block runs that bench model's rows use, and the CPU seconds.
+
+    The band table holds the bands that the search walks for N = 24, 28 and
+    32, the gains, replica pole and pump currents the bands where those
+    ratios lock (with the sweep's band), and every other band is filled
+    linearly in the band code. The detector sweep runs beside the ring.
+    """
+    def ring():
+        table, vmid, table_cpu = fit_walked_table(corner, klu=klu)
+        band_hz = fill_by_band(table)
+        rough = LoopParameters(corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=vmid, band_hz=band_hz,
+                               kvco_hz_per_v=[0.0] * BANDS, kz_hz_per_v=[0.0] * BANDS,
+                               icp_main_a=[0.0] * BANDS, icp_aux_a=[0.0] * BANDS)
+        bands = sorted({rough.band_for(ratio * REFERENCE_HZ) for ratio in RATIOS})
+        with ThreadPoolExecutor(max_workers=len(bands) + 1) as pool:
+            pumps = pool.submit(fit_pump_bands, corner, [*bands, SWEEP_BAND], klu)
+            runs = dict(zip(bands, pool.map(lambda band: band_gains(corner, band, klu), bands)))
+            pumps, passives, pump_cpu = pumps.result()
+        gains = {band: run[0] for band, run in runs.items()}
+        cpu = {"ring": table_cpu + sum(run[2] for run in runs.values()), "pumps": pump_cpu}
+        return table, band_hz, vmid, gains, pumps, passives, cpu
+
+    def detector():
+        # The sweep's charge is scaled to C1 once the filter is read, so it starts at once.
+        return fit_detector(corner, SWEEP_C1, LEAN_PS, klu=klu)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ring_run, detector_run, counter_run = pool.submit(ring), pool.submit(detector), pool.submit(fit_counter, corner)
+        table, band_hz, vmid, gains, pumps, passives, cpu = ring_run.result()
+        phase, charge, delay, td, detector_cpu = detector_run.result()
+        counter, counter_cpu = counter_run.result()
+    cpu |= {"detector": detector_cpu, "counter": counter_cpu}
+
+    kvco = {band: gain[0] for band, gain in gains.items()}
+    kz = {band: gain[1] for band, gain in gains.items()}
+    tau = {band: gain[2] for band, gain in gains.items()}
+    main = {band: (pumps[band]["main_up"] + pumps[band]["main_dn"]) / 2 for band in pumps}
+    aux = {band: (pumps[band]["aux_up"] + pumps[band]["aux_dn"]) / 2 for band in pumps}
+    parameters = LoopParameters(
+        corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=vmid, band_hz=band_hz,
+        kvco_hz_per_v=fill_bands(band_hz, kvco), kz_hz_per_v=fill_bands(band_hz, kz),
+        icp_main_a=fill_by_band(main), icp_aux_a=fill_by_band(aux),
+        replica_tau_s=max(tau.values()), detector_td_s=td, detector_delay_s=delay, counter_delay_s=counter,
+        charge_phase_s=phase, charge_c=[value * passives["c1_f"] / SWEEP_C1 for value in charge],
+        charge_band=SWEEP_BAND, c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
+    details = {"kvco": kvco, "kz": kz, "tau": tau, "pumps": pumps, "table": table}
+    return parameters, details, cpu

@@ -57,7 +57,7 @@ def ratio_figures(parameters, details, ratio):
 def run(corner):
     limit_processes(PROCESSES)
     try:
-        parameters, details, cpu = fits.fit(corner)
+        parameters, details, cpu = fits.fit_lean(corner)
         gain = loop.detector_gain(parameters)
     except loop.LoopError as error:
         raise BenchError(str(error)) from None
@@ -74,6 +74,8 @@ def run(corner):
     print(f"vmid_v = {parameters.vmid:.4f}")
     print(f"detector_gain = {gain:.3f}")
     print(f"detector_delay_ns = {parameters.detector_delay_s * 1e9:.3f}")
+    print(f"counter_delay_ns = {parameters.counter_delay_s * 1e9:.4f}")
+    print(f"table_bands = {len(details['table'])}")
     print(f"detector_td_ps = {parameters.detector_td_s * 1e12:.1f}")
     print(f"replica_tau_ns = {parameters.replica_tau_s * 1e9:.3f}")
     print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
@@ -83,7 +85,7 @@ def run(corner):
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_fit_s = {sum(cpu.values()):.1f}")
 
-    behavioural_runs(parameters, by_ratio[28]["band"], corner.folder / "behaviour")
+    behavioural_runs(parameters, {ratio: figures["band"] for ratio, figures in by_ratio.items()}, corner.folder / "behaviour")
 
 
 class ThreadOutput:
@@ -132,8 +134,19 @@ def in_parallel(tasks):
     return results
 
 
-def behavioural_runs(parameters, band, folder):
-    """Figures of the behavioural loop with the corner's fitted parameters; band is where 2.8 GHz locks.
+def worst_miss(misses):
+    """The ratio whose small-step miss is largest, and that miss; misses is {ratio: miss}."""
+    if not misses:
+        raise BenchError("no small-step miss to judge")
+    for ratio, miss in misses.items():
+        if not (math.isfinite(miss) and miss >= 0):
+            raise BenchError(f"N = {ratio}: the small-step miss {miss} is not a finite magnitude")
+    ratio = max(misses, key=lambda one: (misses[one], one))
+    return ratio, misses[ratio]
+
+
+def behavioural_runs(parameters, bands, folder):
+    """Figures of the behavioural loop with the corner's fitted parameters; bands is {ratio: band where it locks}.
 
     The runs are independent and go on side by side, one ngspice process each.
     """
@@ -141,11 +154,13 @@ def behavioural_runs(parameters, band, folder):
         _, charge = behaviour.model_charge(parameters, folder)
         print(f"charge_miss_pct = {100 * behaviour.charge_miss(parameters.charge_c, charge):.2f}")
 
-    def small_step():
-        _, offsets = behaviour.step_response(parameters, folder, step=SMALL_STEP, band=band, name="small_step")
-        sampled, linear = behaviour.step_check(parameters, offsets, band=band)
-        print(f"small_step_linear_miss_pct = {100 * linear / SMALL_STEP:.2f}")
-        print(f"small_step_equations_miss_pct = {100 * sampled / SMALL_STEP:.2f}")
+    def small_step(ratio):
+        _, offsets = behaviour.step_response(parameters, folder, step=SMALL_STEP, band=bands[ratio],
+                                             name=f"small_step{ratio}", ratio=ratio)
+        sampled, linear = behaviour.step_check(parameters, offsets, band=bands[ratio], ratio=ratio)
+        print(f"small_step_linear_miss_pct_N{ratio} = {100 * linear / SMALL_STEP:.2f}")
+        print(f"small_step_equations_miss_pct_N{ratio} = {100 * sampled / SMALL_STEP:.2f}")
+        return linear / SMALL_STEP
 
     def bringup():
         reached, reported = behaviour.bringup(parameters, folder)
@@ -158,7 +173,12 @@ def behavioural_runs(parameters, band, folder):
     def relock():
         print(f"relock_us = {behaviour.relock_us(parameters, folder):.3f}")
 
+    tasks = {"relock": relock, "bringup": bringup, "reach": reach, "charge": charge}
+    tasks |= {f"small_step{ratio}": (lambda ratio=ratio: small_step(ratio)) for ratio in sorted(bands)}
     try:
-        in_parallel({"charge": charge, "small_step": small_step, "bringup": bringup, "reach": reach, "relock": relock})
+        results = in_parallel(tasks)
     except (behaviour.ModelError, behaviour.MeasureError) as error:
         raise BenchError(f"behavioural loop: {error}") from None
+    ratio, miss = worst_miss({ratio: results[f"small_step{ratio}"] for ratio in bands})
+    print(f"small_step_linear_miss_pct = {100 * miss:.2f}")
+    print(f"small_step_worst_ratio = {ratio}")

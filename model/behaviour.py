@@ -27,7 +27,7 @@ HEADER        = ROOT / "sw/bringup.h"
 # ----------------------------------------------------------------------------
 
 PHASE_DIVIDE  = 4            # the oscillator's output runs at the ring over 4, for the two CML /2
-COUNTER_DELAY = 180e-12      # TSPC CK to FB
+COUNTER_DELAY = 180e-12      # TSPC CK to FB, for parameter sets fitted without it
 GATE_DELAY    = 20e-12
 BRIDGE_EDGE   = 20e-12
 REF_EDGE      = 50e-12
@@ -127,6 +127,14 @@ def table_parameters(prefix, values):
     return " ".join(f"{prefix}{band}={value:.6e}" for band, value in enumerate(values))
 
 
+def counter_delay(params):
+    """The counter's CK to FB delay: the fitted one, or COUNTER_DELAY where the parameter set has none."""
+    delay = getattr(params, "counter_delay_s", 0.0) or COUNTER_DELAY
+    if not (np.isfinite(delay) and 2 * GATE_DELAY < delay < 2e-9):
+        raise ModelError(f"the counter delay {delay * 1e12:.0f} ps is outside the model's reach")
+    return delay
+
+
 def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None,
               fb_edges=None):
     """The loop's deck text. control is "logic" (control logic and bus master
@@ -169,6 +177,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
                   ""]
     else:
         # oscillator, its phase already divided by PHASE_DIVIDE
+        counter = counter_delay(params)
         lines += ["* oscillator and counter",
                   "nvco vctrl vz b0 b1 b2 b3 outp outn ring",
                   f".model ring surlock_vco {table_parameters('f', params.band_hz)}",
@@ -180,7 +189,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
         for count in (6, 7, 8):
             lines += [f"adiv{count} quarter fb{count} divide{count}",
                       f".model divide{count} d_fdiv(div_factor={count} high_cycles={count // 2} i_count=0"
-                      f" rise_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e} fall_delay={COUNTER_DELAY - 2 * GATE_DELAY:.3e})"]
+                      f" rise_delay={counter - 2 * GATE_DELAY:.3e} fall_delay={counter - 2 * GATE_DELAY:.3e})"]
         lines += ["ansel0 nsel0 nsel0_n inverter",
                   "ansel1 nsel1 nsel1_n inverter",
                   "apick6 [fb6 nsel1_n nsel0_n] pick6 gate_and",
@@ -475,14 +484,15 @@ def out_of_reach(params, folder):
     return int(results[0][1] == error_codes()["ERR_CAL"])
 
 
-def step_response(params, folder, step=STEP_S, band=None, name="step", cycles=STEP_CYCLES):
+def step_response(params, folder, step=STEP_S, band=None, name="step", cycles=STEP_CYCLES, ratio=STEP_RATIO):
     """Reference edge times and FB minus REF offsets of cycles - 2 or more
-    cycles after a phase step at 2.8 GHz (REF moves step earlier, so FB lags
-    first). The band is the one nearest 2.8 GHz at VMID unless given."""
-    band = params.band_for(STEP_RATIO * REFERENCE_HZ) if band is None else band
+    cycles after a phase step at the ratio, by default 2.8 GHz (REF moves step
+    earlier, so FB lags first). The band is the one nearest the ratio's
+    frequency at VMID unless given."""
+    band = params.band_for(ratio * REFERENCE_HZ) if band is None else band
     stop = STEP_AT + cycles / REFERENCE_HZ
     edges = reference_edges(stop + 1 / REFERENCE_HZ, STEP_AT, step)
-    text = loop_deck(params, name, stop, edges, "static", band=band, ratio=STEP_RATIO)
+    text = loop_deck(params, name, stop, edges, "static", band=band, ratio=ratio)
     folder = Path(folder) / name
     _, cpu = simulate(text, folder, name)
     print(f"{name}_cpu_s = {cpu:.1f}")
@@ -575,15 +585,15 @@ def loop_equations(params, band, ratio, cycles, step=STEP_S, linear=True):
     return np.array(offsets)
 
 
-def step_check(params, offsets, band=None):
+def step_check(params, offsets, band=None, ratio=STEP_RATIO):
     """Largest difference of a step run's offsets from the sampled equations
     with the fitted detector curve, and from those with its small-signal gain."""
     offsets = np.asarray(offsets, float)
     if offsets.size < 10 or not np.all(np.isfinite(offsets)):
         raise MeasureError("a step check needs ten finite offsets or more")
-    band = params.band_for(STEP_RATIO * REFERENCE_HZ) if band is None else band
-    sampled = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=False)
-    linear = loop_equations(params, band, STEP_RATIO, offsets.size, step=offsets[0], linear=True)
+    band = params.band_for(ratio * REFERENCE_HZ) if band is None else band
+    sampled = loop_equations(params, band, ratio, offsets.size, step=offsets[0], linear=False)
+    linear = loop_equations(params, band, ratio, offsets.size, step=offsets[0], linear=True)
     return float(np.max(np.abs(offsets - sampled))), float(np.max(np.abs(offsets - linear)))
 
 

@@ -32,6 +32,7 @@ class LoopParameters:
     replica_tau_s: float = 0.0                         # ring frequency's time constant after a VZ step
     detector_td_s: float = 0.0                         # inverter-leg delay t_d of the interleaved PFD
     detector_delay_s: float = 0.0                      # REF edge to UP edge
+    counter_delay_s: float = 0.0                       # counter CK edge to FB edge, 0 where not fitted
     charge_phase_s: list = field(default_factory=list)   # net pump charge sweep: phase error (FB late > 0)
     charge_c: list = field(default_factory=list)         # and the main pump's net charge per comparison
     charge_band: int = 8                                 # band of the ring bias during that sweep
