@@ -45,7 +45,7 @@ STEP_RELEASE  = 0.1e-6
 STEP_AT       = 3e-6
 STEP_CYCLES   = 100
 
-RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0, "reach": 6.0}
+RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0, "reach": 6.0, "early": 10.0, "antiphase": 10.0}
 REACH_SHARE = 0.9            # top band at the window's top, over 3.2 GHz, in the out-of-reach case
 NOREF_STOP = 3e-6
 
@@ -136,10 +136,11 @@ def counter_delay(params):
 
 
 def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None,
-              fb_edges=None):
+              fb_edges=None, antiphase=False):
     """The loop's deck text. control is "logic" (control logic and bus master
     through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE).
-    Given fb_edges, FB comes from a source instead of the oscillator."""
+    Given fb_edges, FB comes from a source instead of the oscillator. With
+    antiphase, the reset sets FB's divide-by-2 flop where it clears REF's."""
     gain, reach, offset, _ = detector_fit(params)
     # The net charge depends on the reach alone. Where the fitted reach exceeds
     # t_d, the network's leg takes the reach and the pulses lose no width.
@@ -208,7 +209,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               f"afbdelay fb_d fb_p fb_delay",
               f".model fb_delay d_buffer(rise_delay={GATE_DELAY - min(offset, 0):.4e} fall_delay={GATE_DELAY - min(offset, 0):.4e})",
               "arefhalf ref_low ref_p NULL clear ref_half ref_low half_flop",
-              "afbhalf fb_low fb_p NULL clear fb_half fb_low half_flop",
+              f"afbhalf fb_low fb_p {'clear NULL' if antiphase else 'NULL clear'} fb_half fb_low half_flop",
               f".model half_flop d_dff(clk_delay={GATE_DELAY:.3e} set_delay={GATE_DELAY:.3e} reset_delay={GATE_DELAY:.3e}"
               f" rise_delay={GATE_DELAY:.3e} fall_delay={GATE_DELAY:.3e})",
               "auprise high ref_half NULL reset_rise up_rise NULL pfd_flop",
@@ -261,7 +262,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
     else:
         raise ModelError(f"unknown control {control}")
 
-    events = "ref_d fb_d" + (" lock enable" if control == "logic" else "")
+    events = "ref_d fb_d" + (" lock enable" if control == "logic" else "") + (" ref_half fb_half" if antiphase else "")
     lines += [".control",
               "set num_threads=1",
               *[f"pre_osdi {path}" for path in OSDI],
@@ -405,9 +406,9 @@ def reference_edges(stop, step_at=None, step=0.0):
     return edges
 
 
-def run_logic(params, folder, name, master_args, stop, ref_stop=None):
+def run_logic(params, folder, name, master_args, stop, ref_stop=None, antiphase=False):
     text = loop_deck(params, name, stop, reference_edges(stop + 1 / REFERENCE_HZ), "logic",
-                     ref_stop=ref_stop, master_args=master_args)
+                     ref_stop=ref_stop, master_args=master_args, antiphase=antiphase)
     folder = Path(folder) / name
     log, cpu = simulate(text, folder, name)
     print(f"{name}_cpu_s = {cpu:.1f}")
@@ -482,6 +483,81 @@ def out_of_reach(params, folder):
         return 0
     print(f"reach_code = {results[0][1]}")
     return int(results[0][1] == error_codes()["ERR_CAL"])
+
+
+def early_cal(params, folder, ratio, before):
+    """Bring-up code called right after an ENABLE write, with DIVIDE first written for the ratio before.
+
+    The CAL then lands inside the first settling step, which runs at the
+    ratio before. Returns the bring-up's result code and its time from reset,
+    or None when it has not returned by the end of the run.
+    """
+    _, log, _ = run_logic(params, folder, f"early{ratio}", [f"divide={before}", "enable", str(ratio)],
+                          RUN_US["early"] * 1e-6)
+    _, results = master_reports(log)
+    if len(results) > 1 or any(result[0] != ratio for result in results):
+        raise ModelError(f"bring-up right after ENABLE at N = {ratio} reported {results}")
+    return (results[0][1], results[0][2]) if results else None
+
+
+def high_intervals(events, stop):
+    """(start, end) of each stretch in which a digital node is high, the last ending at stop."""
+    intervals, start = [], None
+    for time, state in events:
+        if state == "1" and start is None:
+            start = time
+        elif state != "1" and start is not None:
+            intervals.append((start, time))
+            start = None
+    if start is not None:
+        intervals.append((start, stop))
+    return intervals
+
+
+def half_states(reference_half, feedback_half, period=1 / REFERENCE_HZ, tolerance=0.25):
+    """State of the PFD halves at each rise of REF's half: 1 in phase, -1 in antiphase, 0 neither.
+
+    In phase FB's half rises within tolerance of a period of REF's; in
+    antiphase one period away, FB's edges then aligned with REF's but
+    compared with the other half.
+    """
+    reference_half, feedback_half = np.asarray(reference_half, float), np.asarray(feedback_half, float)
+    if reference_half.size == 0 or feedback_half.size == 0:
+        raise MeasureError("a PFD half never rose")
+    states = []
+    for edge in reference_half:
+        offset = np.min(np.abs(feedback_half - edge))
+        states.append(1 if offset < tolerance * period else -1 if abs(offset - period) < tolerance * period else 0)
+    return np.array(states)
+
+
+def antiphase_figures(reference_half, feedback_half, lock_events, stop):
+    """Figures of a start in antiphase: (time from the first antiphase edge to the last, in s, or to stop
+    when the halves never leave it; 1 when they left it for phase; 1 when LOCK was high in antiphase)."""
+    reference_half = np.asarray(reference_half, float)
+    states = half_states(reference_half, feedback_half)
+    inside = np.flatnonzero(states == -1)
+    if inside.size == 0:
+        raise MeasureError("the halves never sat in antiphase")
+    first, last = reference_half[inside[0]], reference_half[inside[-1]]
+    after = states[inside[-1] + 1:]
+    left = int(after.size >= 10 and np.all(after[-10:] == 1))
+    end = last if left else stop
+    high = [(start, finish) for start, finish in high_intervals(lock_events, stop) if start < end and finish > first]
+    in_antiphase = [edge for edge in reference_half[inside] if any(start <= edge <= finish for start, finish in high)]
+    return end - first, left, int(bool(in_antiphase))
+
+
+def antiphase_start(params, folder, ratio=STEP_RATIO):
+    """Bring-up at the ratio with the PFD halves released in antiphase; antiphase_figures and the result code."""
+    stop = RUN_US["antiphase"] * 1e-6
+    folder, log, _ = run_logic(params, folder, "antiphase", [str(ratio)], stop, antiphase=True)
+    _, results = master_reports(log)
+    if len(results) > 1:
+        raise ModelError(f"bring-up in antiphase reported {results}")
+    reference, feedback = (rising(read_events(folder / f"{node}_events.txt")) for node in ("ref_half", "fb_half"))
+    figures = antiphase_figures(reference, feedback, read_events(folder / "lock_events.txt"), stop)
+    return figures, results[0][1] if results else None
 
 
 def step_response(params, folder, step=STEP_S, band=None, name="step", cycles=STEP_CYCLES, ratio=STEP_RATIO):

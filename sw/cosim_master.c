@@ -107,19 +107,34 @@ int surlock_bus_write(unsigned address, uint16_t value)
 }
 
 /* ----------------------------------------------------------------------------
- * Program: one bring-up for each ratio given in sim_args
+ * Program: the steps given in sim_args, in order
  * ---------------------------------------------------------------------------- */
 
+/* "enable" writes CTRL.ENABLE alone, "divide=N" writes DIVIDE for ratio N,
+ * and a bare ratio runs the bring-up code for it. */
 static void program(void)
 {
     struct master *m = bus;
     unsigned index;
 
     for (index = 0; index < m->info->sim_argc; index++) {
-        unsigned ratio = (unsigned)strtoul(m->info->sim_argv[index], NULL, 10);
-        int result = surlock_bringup(ratio);
+        const char *word = m->info->sim_argv[index];
 
-        printf("bringup %u returned %d at %.9e s\n", ratio, result, m->info->vtime);
+        if (strcmp(word, "enable") == 0) {
+            if (surlock_write(SURLOCK_CTRL, SURLOCK_CTRL_ENABLE) != SURLOCK_OK)
+                printf("master: enable refused\n");
+        } else if (strncmp(word, "divide=", 7) == 0) {
+            unsigned ratio = (unsigned)strtoul(word + 7, NULL, 10);
+            unsigned code = ratio == 24 ? 0u : ratio == 28 ? 1u : ratio == 32 ? 2u : 3u;
+
+            if (surlock_write(SURLOCK_DIVIDE, (uint16_t)code) != SURLOCK_OK)
+                printf("master: divide %u refused\n", ratio);
+        } else {
+            unsigned ratio = (unsigned)strtoul(word, NULL, 10);
+            int result = surlock_bringup(ratio);
+
+            printf("bringup %u returned %d at %.9e s\n", ratio, result, m->info->vtime);
+        }
         fflush(stdout);
     }
     m->finished = 1;

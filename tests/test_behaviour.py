@@ -415,3 +415,72 @@ def test_out_of_reach_refuses_low_top(tmp_path):
     params.kvco_hz_per_v = [gain / 2 for gain in params.kvco_hz_per_v]
     with pytest.raises(behaviour.ModelError):
         behaviour.out_of_reach(params, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Start in antiphase
+# ----------------------------------------------------------------------------
+
+def halves(offsets, period=10e-9, start=1e-6):
+    """Rises of REF's half every two periods and of FB's half at the given offsets from them."""
+    reference = start + 2 * period * np.arange(len(offsets))
+    return reference, reference + np.asarray(offsets, float)
+
+
+def test_half_states_tell_phase_antiphase_and_acquisition():
+    reference, feedback = halves([0.1e-9, -0.2e-9, 10.1e-9, 9.8e-9, 5e-9])
+    assert list(behaviour.half_states(reference, feedback)) == [1, 1, -1, -1, 0]
+
+
+def test_half_states_refuse_a_half_that_never_rose():
+    with pytest.raises(MeasureError):
+        behaviour.half_states([1e-6, 1.02e-6], [])
+
+
+def test_antiphase_left_for_phase_with_lock_low():
+    offsets = [5e-9] * 3 + [10e-9] * 20 + [0.0] * 30
+    reference, feedback = halves(offsets)
+    lock = [(0.0, "0"), (reference[40], "1")]
+    seconds, left, lock_high = behaviour.antiphase_figures(reference, feedback, lock, 3e-6)
+    assert seconds == pytest.approx(reference[22] - reference[3])
+    assert (left, lock_high) == (1, 0)
+
+
+def test_antiphase_held_to_the_end_with_lock_high():
+    offsets = [5e-9] * 3 + [10e-9] * 40
+    reference, feedback = halves(offsets)
+    lock = [(0.0, "0"), (reference[20], "1")]
+    seconds, left, lock_high = behaviour.antiphase_figures(reference, feedback, lock, 3e-6)
+    assert seconds == pytest.approx(3e-6 - reference[3])
+    assert (left, lock_high) == (0, 1)
+
+
+def test_antiphase_figures_refuse_a_start_that_never_sat_in_antiphase():
+    reference, feedback = halves([0.0] * 20)
+    with pytest.raises(MeasureError):
+        behaviour.antiphase_figures(reference, feedback, [(0.0, "0")], 3e-6)
+
+
+def test_high_intervals_close_at_the_stop():
+    events = [(0.0, "0"), (1.0, "1"), (2.0, "0"), (3.0, "1")]
+    assert behaviour.high_intervals(events, 5.0) == [(1.0, 2.0), (3.0, 5.0)]
+
+
+# ----------------------------------------------------------------------------
+# Fitted counter delay
+# ----------------------------------------------------------------------------
+
+def test_counter_delay_is_the_fitted_one_in_the_deck():
+    params = typical_parameters()
+    params.counter_delay_s = 250e-12
+    assert behaviour.counter_delay(params) == pytest.approx(250e-12)
+    deck = behaviour.loop_deck(params, "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+    assert f"rise_delay={250e-12 - 2 * behaviour.GATE_DELAY:.3e}" in deck
+
+
+def test_counter_delay_of_an_unfitted_set_and_out_of_reach():
+    params = typical_parameters()
+    assert behaviour.counter_delay(params) == behaviour.COUNTER_DELAY
+    params.counter_delay_s = 10e-12
+    with pytest.raises(behaviour.ModelError):
+        behaviour.counter_delay(params)

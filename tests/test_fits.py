@@ -103,6 +103,15 @@ def test_pump_lines_refuse_missing_reversed_or_garbled_values(log):
         fits.read_pumps(log)
 
 
+def test_pump_lines_of_some_bands_read_and_must_all_be_there():
+    some = "\n".join(line for line in PUMPS.split("\n") if re.match(r"PUMP band=(3|8|9) ", line))
+    assert sorted(fits.read_pumps(some, [3, 8, 9])) == [3, 8, 9]
+    with pytest.raises(MeasureError):
+        fits.read_pumps(some, [3, 8, 9, 12])
+    with pytest.raises(MeasureError):
+        fits.read_pumps(some)
+
+
 def test_filter_lines_read():
     values = fits.read_filter("FILTER rz_ohm=10012\nFILTER c1_f=4.1e-11 c2_f=7.6e-13\n")
     assert values == {"rz_ohm": 10012.0, "c1_f": 4.1e-11, "c2_f": 7.6e-13}
@@ -187,3 +196,107 @@ def test_detector_decks_keep_one_deck_for_one_part():
 def test_detector_decks_refuse_a_deck_without_its_sweep_or_measures(old, new):
     with pytest.raises(BenchError):
         fits.detector_decks(DEADZONE.replace(old, new), fits.SWEEP_PS, 3)
+
+
+# ----------------------------------------------------------------------------
+# Lean fits
+# ----------------------------------------------------------------------------
+
+def linear_table(low=1.9e9, step=0.13e9):
+    return lambda band: low + step * band
+
+
+def test_search_walk_follows_the_binary_search_and_the_next_band():
+    # 2.8 GHz lies between band 6 (2.68) and band 7 (2.81), within 1.5 counts of band 7
+    walked = fits.search_walk(linear_table(), 2.8e9)
+    assert walked == {8, 4, 6, 7}
+    assert fits.search_walk(linear_table(), 2.75e9) == {8, 4, 6, 7}
+
+
+def test_search_walk_takes_both_ways_at_a_band_near_the_target():
+    # Band 8 at 2.94 GHz is 0.7 % above 2.92 GHz, so its count may fall either side
+    walked = fits.search_walk(linear_table(), 2.92e9)
+    assert {8, 9, 4, 6, 7} <= walked
+    far = fits.search_walk(linear_table(), 2.5e9)
+    assert 9 not in far and 12 not in far
+
+
+def test_search_walk_ends_on_band_zero_and_top_band():
+    assert fits.search_walk(linear_table(), 1.0e9) == {8, 4, 2, 1, 0}
+    assert fits.search_walk(linear_table(), 9.0e9) == {8, 12, 14, 15}
+
+
+def test_search_walk_refuses_a_band_without_frequency():
+    with pytest.raises(MeasureError):
+        fits.search_walk(lambda band: float("nan"), 2.8e9)
+
+
+def test_fill_by_band_interpolates_and_extrapolates_linearly():
+    filled = fits.fill_by_band({2: 20.0, 6: 60.0, 8: 100.0})
+    assert filled[2] == 20.0 and filled[6] == 60.0
+    assert filled[4] == pytest.approx(40.0)
+    assert filled[7] == pytest.approx(80.0)
+    assert filled[0] == pytest.approx(0.0)
+    assert filled[15] == pytest.approx(240.0)
+    assert len(filled) == BANDS
+
+
+@pytest.mark.parametrize("measured", [{}, {3: 1.0}, {3: 1.0, 16: 2.0}, {3: 1.0, 5: float("inf")}])
+def test_fill_by_band_refuses_too_few_or_bad_bands(measured):
+    with pytest.raises(MeasureError):
+        fits.fill_by_band(measured)
+
+
+def clock_and_feedback(delay, period=1 / 700e6, modulus=7, stop=60e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    clock = 1.2 * ((time % period) < period / 2)
+    feedback_time = time - delay
+    feedback = 1.2 * ((np.floor(feedback_time / period) % modulus == 0) & (feedback_time >= 0))
+    return time, clock, feedback
+
+
+@pytest.mark.parametrize("delay", [150e-12, 320e-12])
+def test_counter_delay_of_a_known_shift(delay):
+    time, clock, feedback = clock_and_feedback(delay)
+    assert fits.counter_delay(time, clock, feedback, 0.6, 5e-9) == pytest.approx(delay, abs=3e-12)
+
+
+def test_counter_delay_refuses_a_counter_that_never_rises():
+    time, clock, _ = clock_and_feedback(150e-12)
+    with pytest.raises(MeasureError):
+        fits.counter_delay(time, clock, 0 * time, 0.6, 5e-9)
+
+
+def test_counter_delay_refuses_delays_that_disagree():
+    time, clock, feedback = clock_and_feedback(150e-12)
+    late = (time > 30e-9)
+    shifted = np.interp(time - 400e-12, time, feedback)
+    feedback = np.where(late, shifted, feedback)
+    with pytest.raises(MeasureError):
+        fits.counter_delay(time, clock, feedback, 0.6, 5e-9)
+
+
+COUNTER_DECK = """tspc_div678 testbench
+.param vdd=1.2 vcc=3.3 fck=700e6 sel0=0 sel1=0 swing=0.35
+xdut ck nsel0 nsel1 fb vdut 0 tspc_div678
+.control
+foreach f 300e6
+end
+.endc
+"""
+
+
+@pytest.mark.parametrize("ratio, sel0, sel1", [(24, 0, 0), (28, 1, 0), (32, 0, 1)])
+def test_counter_deck_selects_the_ratio_and_leaves_the_supplies_to_the_corner(ratio, sel0, sel1):
+    body, stop = fits.counter_deck(COUNTER_DECK, ratio)
+    assert "testbench" not in body and "vdd=1.2" not in body
+    assert f"sel0={sel0} sel1={sel1}" in body
+    assert "foreach" not in body and "wrdata counter.txt v(ck) v(fb)" in body
+    assert stop == pytest.approx(2e-9 + (10 + 4 * ratio // 4) / 700e6)
+
+
+@pytest.mark.parametrize("deck", [COUNTER_DECK.replace(".control", "* no control"),
+                                  "* a comment first\n" + COUNTER_DECK.split("\n", 1)[1]])
+def test_counter_deck_refuses_a_deck_without_its_parts(deck):
+    with pytest.raises(BenchError):
+        fits.counter_deck(deck)

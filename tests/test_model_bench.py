@@ -72,3 +72,20 @@ def test_a_failed_parallel_run_raises_after_its_own_output():
     with contextlib.redirect_stdout(out), pytest.raises(BenchError, match="no lock"):
         model_bench.in_parallel({"fine": lambda: print("fine = 0"), "failing": failing})
     assert out.getvalue() == "fine = 0\nhalf = 1\n"
+
+
+# ----------------------------------------------------------------------------
+# Largest small-step miss
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("misses, expected", [({24: 0.02, 28: 0.05, 32: 0.01}, (28, 0.05)),
+                                              ({24: 0.05, 28: 0.02, 32: 0.01}, (24, 0.05)),
+                                              ({24: 0.01, 28: 0.02, 32: 0.05}, (32, 0.05))])
+def test_worst_miss_is_the_largest_in_any_order(misses, expected):
+    assert model_bench.worst_miss(misses) == expected
+
+
+@pytest.mark.parametrize("misses", [{}, {24: float("nan"), 28: 0.01}, {24: -0.01, 28: 0.01}])
+def test_worst_miss_refuses_missing_or_garbled_misses(misses):
+    with pytest.raises(BenchError):
+        model_bench.worst_miss(misses)
