@@ -22,6 +22,10 @@ SMALL_STEP = 20e-12
 # queue for them.
 PROCESSES = 3
 
+# Ratio written to DIVIDE before ENABLE in the early CAL case, each unlike the
+# ratio that the bring-up code then asks for.
+EARLY_BEFORE = {24: 32, 28: 24, 32: 24}
+
 
 def ratio_figures(parameters, details, ratio):
     """Figures of one ratio, judged in the band where it locks."""
@@ -173,7 +177,26 @@ def behavioural_runs(parameters, bands, folder):
     def relock():
         print(f"relock_us = {behaviour.relock_us(parameters, folder):.3f}")
 
-    tasks = {"relock": relock, "bringup": bringup, "reach": reach, "charge": charge}
+    # CAL inside the first settling step, which runs at the ratio written before
+    def early(ratio):
+        result = behaviour.early_cal(parameters, folder, ratio, EARLY_BEFORE[ratio])
+        if result is None:
+            print(f"early{ratio}_returned = 0")
+            return 0
+        print(f"early{ratio}_code = {result[0]}")
+        print(f"early{ratio}_us = {result[1] * 1e6:.3f}")
+        return int(result[0] == behaviour.error_codes()["OK"])
+
+    def antiphase():
+        (seconds, left, lock_high), code = behaviour.antiphase_start(parameters, folder)
+        print(f"antiphase_us = {seconds * 1e6:.3f}")
+        print(f"antiphase_left = {left}")
+        print(f"antiphase_lock_high = {lock_high}")
+        print(f"antiphase_code = {'none' if code is None else code}")
+
+    tasks = {"relock": relock, "bringup": bringup, "reach": reach, "antiphase": antiphase}
+    tasks |= {f"early{ratio}": (lambda ratio=ratio: early(ratio)) for ratio in sorted(EARLY_BEFORE)}
+    tasks |= {"charge": charge}
     tasks |= {f"small_step{ratio}": (lambda ratio=ratio: small_step(ratio)) for ratio in sorted(bands)}
     try:
         results = in_parallel(tasks)
@@ -182,3 +205,4 @@ def behavioural_runs(parameters, bands, folder):
     ratio, miss = worst_miss({ratio: results[f"small_step{ratio}"] for ratio in bands})
     print(f"small_step_linear_miss_pct = {100 * miss:.2f}")
     print(f"small_step_worst_ratio = {ratio}")
+    print(f"early_cal_ratios = {sum(results[f'early{ratio}'] for ratio in EARLY_BEFORE)}")
