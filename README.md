@@ -56,7 +56,7 @@ specification not built yet, are listed in `signoff/pending`.
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench deadzone | schematic, extracted PFD |
-| Control logic: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | 0, 6, 0 | bench logic | RTL |
+| Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -84,7 +84,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make detector` | Static phase error and spurs at tt with the ring bias load (bench `detector`, about 7 CPU-minutes) |
 | `make pfdnoise` | Detector jitter of the extracted interleaved PFD and of the plain PFD under supply noise at ss (bench `pfdnoise`, about 19 minutes of wall time on two processes) |
 | `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make deadzone` and `make lock` |
-| `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfdnoise`) |
+| `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfd`, the release case) |
 
 `bash .ci/run` installs the system packages, builds everything from source,
 runs the tests, prints `signoff/pending` and runs `signoff run` on every
