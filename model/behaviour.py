@@ -45,7 +45,9 @@ STEP_RELEASE  = 0.1e-6
 STEP_AT       = 3e-6
 STEP_CYCLES   = 100
 
-RUN_US = {"bringup": 10.0, "noref": 6.0, "relock": 20.0, "reach": 6.0, "early": 10.0, "antiphase": 10.0}
+# Longest runs; a run with the bus master ends when its program has returned,
+# except the antiphase start, which is watched for its whole length.
+RUN_US = {"bringup": 30.0, "noref": 10.0, "relock": 50.0, "reach": 10.0, "early": 30.0, "antiphase": 10.0}
 REACH_SHARE = 0.9            # top band at the window's top, over 3.2 GHz, in the out-of-reach case
 NOREF_STOP = 3e-6
 
@@ -136,11 +138,12 @@ def counter_delay(params):
 
 
 def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None,
-              fb_edges=None, antiphase=False):
+              fb_edges=None, antiphase=False, until_done=False):
     """The loop's deck text. control is "logic" (control logic and bus master
     through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE).
     Given fb_edges, FB comes from a source instead of the oscillator. With
-    antiphase, the reset sets FB's divide-by-2 flop where it clears REF's."""
+    antiphase, the reset sets FB's divide-by-2 flop where it clears REF's.
+    With until_done, the run ends when the bus master's program has returned."""
     gain, reach, offset, _ = detector_fit(params)
     # The net charge depends on the reach alone. Where the fitted reach exceeds
     # t_d, the network's leg takes the reach and the pulses lose no width.
@@ -257,6 +260,8 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
 
     if control == "logic":
         lines += logic_lines(master_args)
+        if until_done:
+            lines += ["adone [done] [done_a] control_bridge", ""]
     elif control == "static":
         lines += static_lines(band, ratio)
     else:
@@ -267,6 +272,7 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
               "set num_threads=1",
               *[f"pre_osdi {path}" for path in OSDI],
               "save vctrl vz",
+              *([f"stop when v(done_a) > {params.vdd / 2}"] if until_done and control == "logic" else []),
               f"tran 10n {stop:.6e}",
               *[f"eprint {node} > {node}_events.txt" for node in events.split()],
               "linearize v(vctrl) v(vz)",
@@ -408,7 +414,7 @@ def reference_edges(stop, step_at=None, step=0.0):
 
 def run_logic(params, folder, name, master_args, stop, ref_stop=None, antiphase=False):
     text = loop_deck(params, name, stop, reference_edges(stop + 1 / REFERENCE_HZ), "logic",
-                     ref_stop=ref_stop, master_args=master_args, antiphase=antiphase)
+                     ref_stop=ref_stop, master_args=master_args, antiphase=antiphase, until_done=not antiphase)
     folder = Path(folder) / name
     log, cpu = simulate(text, folder, name)
     print(f"{name}_cpu_s = {cpu:.1f}")
@@ -441,8 +447,11 @@ def bringup(params, folder):
     codes = error_codes()
     reached = 0
     for ratio in (24, 28, 32):
-        _, log, _ = run_logic(params, folder, f"bringup{ratio}", [str(ratio)], RUN_US["bringup"] * 1e-6)
+        run_folder, log, _ = run_logic(params, folder, f"bringup{ratio}", [str(ratio)], RUN_US["bringup"] * 1e-6)
         _, results = master_reports(log)
+        locked = rising(read_events(run_folder / "lock_events.txt"))
+        if locked.size:
+            print(f"bringup{ratio}_lock_us = {locked[0] * 1e6:.3f}")
         if len(results) > 1 or any(result[0] != ratio for result in results):
             raise ModelError(f"bring-up at N = {ratio} reported {results}")
         if not results:

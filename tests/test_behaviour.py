@@ -366,3 +366,18 @@ def test_counter_delay_of_an_unfitted_set_and_out_of_reach():
     params.counter_delay_s = 10e-12
     with pytest.raises(behaviour.ModelError):
         behaviour.counter_delay(params)
+
+
+def test_logic_runs_end_when_the_master_returns_and_antiphase_sets_the_feedback_half(tmp_path, monkeypatch):
+    monkeypatch.setattr(behaviour, "LOGIC", tmp_path / "logic.so")
+    monkeypatch.setattr(behaviour, "MASTER", tmp_path / "master.so")
+    monkeypatch.setattr(behaviour, "OSDI", (tmp_path / "vco.osdi", tmp_path / "pump.osdi"))
+    for path in (behaviour.LOGIC, behaviour.MASTER, *behaviour.OSDI):
+        path.write_text("")
+    params = typical_parameters()
+    ended = behaviour.loop_deck(params, "bringup28", 10e-6, [5e-9], "logic", master_args=["28"], until_done=True)
+    assert "stop when v(done_a) > 0.6" in ended and "adone [done] [done_a]" in ended
+    watched = behaviour.loop_deck(params, "antiphase", 10e-6, [5e-9], "logic", master_args=["28"], antiphase=True)
+    assert "stop when" not in watched
+    assert "afbhalf fb_low fb_p clear NULL fb_half" in watched
+    assert "afbhalf fb_low fb_p NULL clear fb_half" in ended
