@@ -271,7 +271,8 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
     lines += [".control",
               "set num_threads=1",
               *[f"pre_osdi {path}" for path in OSDI],
-              "save vctrl vz",
+              # The stop condition reads a node, so it must be saved too.
+              "save vctrl vz done_a" if until_done and control == "logic" else "save vctrl vz",
               *([f"stop when v(done_a) > {params.vdd / 2}"] if until_done and control == "logic" else []),
               f"tran 10n {stop:.6e}",
               *[f"eprint {node} > {node}_events.txt" for node in events.split()],

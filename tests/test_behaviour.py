@@ -377,6 +377,7 @@ def test_logic_runs_end_when_the_master_returns_and_antiphase_sets_the_feedback_
     params = typical_parameters()
     ended = behaviour.loop_deck(params, "bringup28", 10e-6, [5e-9], "logic", master_args=["28"], until_done=True)
     assert "stop when v(done_a) > 0.6" in ended and "adone [done] [done_a]" in ended
+    assert "save vctrl vz done_a" in ended
     watched = behaviour.loop_deck(params, "antiphase", 10e-6, [5e-9], "logic", master_args=["28"], antiphase=True)
     assert "stop when" not in watched
     assert "afbhalf fb_low fb_p clear NULL fb_half" in watched
