@@ -496,10 +496,6 @@ def fit_pump_bands(corner, bands, klu=True):
                         includes=("spice/surlock.sp", *solver_include(corner, klu)), control=pump_control(corner, bands))
     return read_pumps(log, bands), read_filter(log), cpu
 
-# Phases of the lean sweep: dense within 10 ps of lock, where the detector
-# gain is read, and +-45 ps left out, which moves the fitted reach by 4 ps.
-LEAN_PS = (-60, -30, -20, -10, -5, 0, 5, 10, 20, 30, 60)
-
 
 # ----------------------------------------------------------------------------
 # Counter delay
@@ -591,7 +587,7 @@ def fit_lean(corner, klu=True):
 
     def detector():
         # The sweep's charge is scaled to C1 once the filter is read, so it starts at once.
-        return fit_detector(corner, SWEEP_C1, LEAN_PS, klu=klu)
+        return fit_detector(corner, SWEEP_C1, SWEEP_PS, klu=klu)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring_run, detector_run, counter_run = pool.submit(ring), pool.submit(detector), pool.submit(fit_counter, corner)
