@@ -588,6 +588,43 @@ puts the differential output exactly on the bridge's threshold, so the counter
 input flipped between passes. The kick now acts on y, which leaves the pair at
 x = -1 and the output clearly low.
 
+10.8 Model runs that went their full length
+-------------------------------------------
+
+The runs with the C bus master were made to end when the master's program
+returns, since a bring-up now holds LOCKED for 16 windows and returns about
+17.3 us after reset. The deck saved only VCTRL and VZ, so the stop condition
+read an unsaved node, every logic run went its full length, and the bench
+failed with "no such node". The master's done node is now saved, and a test
+checks the deck's stop and save lines.
+
+10.9 Charge sweep in one transient
+----------------------------------
+
+To cut bench model's CPU the detector's 13 phases were tried in one transient,
+pair after pair. VCTRL still drifts after the preset release, so every later
+pair read 0.4 to 0.5 fC high, and reading VCTRL earlier than 23 to 28 ns
+leaves about 2 fC of the same drift. Dense breakpoints with a 25 or 50 ps
+largest step saved no CPU and moved the +60 ps point from 9.38 to 9.30 fC, and
+KLU left the sweep's CPU unchanged. Each phase keeps its own run.
+
+10.10 Lean sweep that hid the worst phase
+-----------------------------------------
+
+The sweep was cut from 13 to 11 phases by leaving out +-45 ps. At ss that
+halved the charge miss (5.16 to 2.29 %) because the worst point was no longer
+judged, so the 13 phases were restored.
+
+10.11 Antiphase state kept with LOCK high
+-----------------------------------------
+
+A model run released with FB's divide-by-2 flop set, so that the two PFD
+halves compare edges half a reference period apart, stayed in that state for
+the rest of its 10 us at tt, ss and ff, with every count right and LOCK high.
+The IP cannot reach this state from a normal release, since all six flops of
+the PFD leave reset together, but the lock detector cannot see it either. It
+stands in the pending list until the logic can detect or leave it.
+
 11. Loop dynamics
 =================
 
