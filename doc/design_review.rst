@@ -324,8 +324,8 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - A CAL restarts the settling step with the newest settings.
      - Bench ``logic`` cases with CAL inside a settling step at each ratio,
-       and the model's case of bring-up right after ENABLE (bench
-       ``model``).
+       and the model's case of bring-up right after ENABLE at each ratio
+       (bench ``model``, figure early_cal_ratios).
    * - 28
      - A MANUAL or BAND write moved the band under a running loop while LOCK
        stayed high for about a microsecond.
@@ -380,7 +380,10 @@ with later work say so, and the part stands in ``signoff/pending``.
        phase-domain model, with every count right and LOCK high.
      - moderate
      - The PFD's flops are reset together, and recovery is shown.
-     - The model's antiphase case in bench ``model``.
+     - The model's antiphase case in bench ``model`` (figures
+       antiphase_left and antiphase_lock_high). Released in antiphase, the
+       model stays there with LOCK high at every corner, so the case is
+       listed as ``model_antiphase`` in signoff/pending.
    * - 35
      - The extracted t_d is 1.3 times the narrowest full-charge pulse at ff,
        against the plan's 1.5.
