@@ -475,12 +475,15 @@ the pumps alone, driven by kit inverters with set pulse widths. The
 specification's static phase error rows are judged with bench ``detector``
 (section 4.8).
 
-Bench ``deadzone`` drives both pumps from the extracted interleaved PFD, loads
-them with the ring bias and sweeps the phase error from -60 to +60 ps in 5 ps
-steps. In the whole CI run of this revision the net charge rises at every
-step at tt, ss and ff, with no flat step. Near lock it rises by about
-0.13 fC/ps at tt, 2.4 times the main pump current in band 8, as the model's
-fitted detector gain of 2.42 gives.
+Bench ``detector`` (section 4.8) also sweeps the phase error from -60 to
++60 ps in 5 ps steps at the lock point, one reference period a step, the two
+halves taking the steps in turn. In the whole CI run of this revision the net
+charge rises at every step at tt, ss and ff, with no flat step (row
+``deadzone_flat_steps``). In the runs made while the bench was reworked the
+smallest step was 1.93, 1.48 and 1.54 times the flat threshold at tt, ss and
+ff, and near lock the charge rises by about 0.114 fC/ps in the band where
+2.8 GHz locks. This sweep replaces the separate dead-zone bench of earlier
+revisions, which swept the same detector, pumps and ring bias in band 8.
 
 4.6 Ring bias start-up and replica loop
 ---------------------------------------
@@ -587,19 +590,29 @@ phase sweep of both PFDs and the detector jitter run in
 4.8 Static phase error, spurs and detector jitter
 -------------------------------------------------
 
-Bench ``detector`` loads the extracted PFD and both pumps with the loop
-filter and vco_bias with its three stages, in the band where 2.8 GHz locks at
-the corner, with VCTRL at that lock point and VZ at VMID. REF and FB come
-through 200 Ohm into kit buffers with 80 ps edges. A locked cycle is two
-reference periods, since the two halves take turns. A bracketing search on
-FB's offset, one locked cycle a step, finds the offset at which VCTRL ends
-the cycle where it began (the net main-pump charge is zero); the phase error
-at the IP's REF and FB ports there is the static phase error, FB late
-positive. Two more cycles at that offset give the ripple of the stages'
-summed tail current over the last 20 ns. Ring runs in the same band at VCTRL
-+-0.1 V give Kvco and df/dI, and a ripple of amplitude dI_k at offset f_k
-gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. The following table
-gives the whole CI run of this revision (schematic with the extracted PFD).
+Bench ``detector`` runs the extracted PFD, both pumps, the loop filter and the
+ring with its bias in one ngspice session, so that a mismatch sample's single
+draw serves the ring and the detector. The ring is loaded by the output
+buffer and the first divider; the rest of the chain moved the ring by 11 ppm
+at tt and is left out. Ring runs at VMID find the band nearest 2.8 GHz,
+starting from the band where the corner locked in earlier runs (tt 6, ss 11,
+ff 2), which saves runs but does not set the answer: the search steps until
+two bands bracket the target. One more run in that band gives the lock
+point, and Kvco and df/dI as a secant from VMID. During the detector's
+periods a 0.6 mA current out of RINGP holds the ring switched, so that the
+stages carry their DC tail current as in the earlier static load, and the
+bench checks that RINGN - RINGP stays above 0.1 V (``ring_held_v``). REF and
+FB come through 200 Ohm into kit buffers with 80 ps edges. At a corner the
+sweep of section 4.5 comes first. A bracketing search on FB's offset, from
+the sweep's zero at a corner and from one locked cycle in a sample, then
+finds the offset at which VCTRL ends the cycle where it began (the net
+main-pump charge is zero). The phase error at the IP's REF and FB ports there
+is the static phase error, FB late positive. One more locked cycle gives the
+ripple of the stages' summed tail current, and a ripple of amplitude dI_k at
+offset f_k gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. KLU is
+used for the operating points, with every printed figure the same as with
+the default solver at tt. The following table gives the whole CI run of this
+revision (schematic with the extracted PFD).
 
 .. list-table::
    :header-rows: 1
@@ -615,40 +628,47 @@ gives the whole CI run of this revision (schematic with the extracted PFD).
      - 2
      -
    * - Kvco at the lock point (MHz/V)
-     - 426.2
-     - 302.2
-     - 657.6
+     - 426.5
+     - 306.1
+     - 657.5
      -
    * - df/dI of the stages' summed tail current (MHz/mA)
-     - 2062
+     - 2067
      - 1779
-     - 2757
+     - 2756
      -
    * - Static phase error, untrimmed, FB late positive (ps)
-     - -0.60
+     - -0.75
+     - -1.10
      - -1.19
-     - -1.13
      - magnitude at most 60
    * - Spur at 50 MHz offset (dBc)
-     - -77.1
-     - -73.1
-     - -76.7
+     - -76.4
+     - -73.4
+     - -75.3
      - at most -35 (stretch -40)
    * - Spur at 100 MHz offset (dBc)
-     - -48.0
+     - -47.9
      - -47.4
      - -47.1
      - at most -35 (stretch -40)
+   * - Flat steps of the -60 to +60 ps sweep
+     - 0
+     - 0
+     - 0
+     - 0 (project)
    * - CPU of the bench (s)
-     - 500
-     - 495
-     - 455
+     - 476
+     - 472
+     - 449
      -
 
 Over the ten mismatch samples at tt of the same run the static phase error
-lies between -10.8 and +4.6 ps, the spur at 50 MHz between -68.8 and
--47.1 dBc and the spur at 100 MHz between -48.6 and -46.9 dBc, so the worst
-samples keep 49 ps, 12 dB and 12 dB from the specification's limits. The
+lies between -10.5 and +4.5 ps, the spur at 50 MHz between -69.2 and
+-46.8 dBc and the spur at 100 MHz between -48.4 and -47.1 dBc, so the worst
+samples keep 49 ps, 11.8 dB and 12.1 dB from the specification's limits. A
+sample cost 158 to 294 CPU-s. Until this revision the ring was measured in a
+deck of its own, whose mismatch draw differed from the detector's. The
 ripple is nearly all VZ's. The aux pump kicks VZ at every compared edge, and
 the two V-to-I inputs are the same size, so VZ carries about 98 % of the
 tail ripple at 100 MHz. At 50 MHz the ripple comes from unequal charges of

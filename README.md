@@ -46,11 +46,11 @@ specification not built yet, are listed in `signoff/pending`.
 | Peaking, largest over the three ratios (dB) | 0.85 | 0.73 | 0.89 | 1.5 | bench model | model |
 | Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.48 | 10 | bench model | model |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
-| Static phase error, untrimmed (ps) | -0.60 | -1.19 | -1.13 | magnitude 60 | bench detector | schematic, extracted PFD |
-| Static phase error over ten mismatch samples (ps) | -10.8 to 4.6 | | | magnitude 60 | bench detector | schematic, extracted PFD |
-| Spur at 50 MHz offset (dBc) | -77.1 | -73.1 | -76.7 | -35 | bench detector | schematic, extracted PFD |
-| Spur at 100 MHz offset (dBc) | -48.0 | -47.4 | -47.1 | -35 | bench detector | schematic, extracted PFD |
-| Spurs at 50 and 100 MHz, worst of ten mismatch samples (dBc) | -47.1, -46.9 | | | -35 | bench detector | schematic, extracted PFD |
+| Static phase error, untrimmed (ps) | -0.75 | -1.10 | -1.19 | magnitude 60 | bench detector | schematic, extracted PFD |
+| Static phase error over ten mismatch samples (ps) | -10.5 to 4.5 | | | magnitude 60 | bench detector | schematic, extracted PFD |
+| Spur at 50 MHz offset (dBc) | -76.4 | -73.4 | -75.3 | -35 | bench detector | schematic, extracted PFD |
+| Spur at 100 MHz offset (dBc) | -47.9 | -47.4 | -47.1 | -35 | bench detector | schematic, extracted PFD |
+| Spurs at 50 and 100 MHz, worst of ten mismatch samples (dBc) | -46.8, -47.1 | | | -35 | bench detector | schematic, extracted PFD |
 | Detector jitter under 10 mV rms supply noise, interleaved and plain PFD (ps) | | 0.74, 0.83 | | 3 (interleaved) | bench pfdnoise | extracted PFD; plain PFD schematic |
 | Drawn PFD: area (um2), DRC errors, LVS | 3005, 0, match | | | 0 errors, match | signoff/ipfd.toml | extracted |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
