@@ -752,7 +752,8 @@ listed in the following table.
      - band, Kvco, VZ gain
    * - Transistor run
      - The whole top level on transistors, started at the ring search's VCTRL
-       with ENABLE low until 128 ns, while the ring and its bias come to rest;
+       with ENABLE low until 117, 125 or 107 ns (tt, ss, ff), while the ring
+       and its bias come to rest;
        REF then runs at the ring's rest frequency over 28 and is placed 200 ps
        ahead of the compared FB edge, timed from the counter clock, and ENABLE
        is released
@@ -763,28 +764,45 @@ listed in the following table.
        FB from the Verilog-A phase integrator with the ring law, turning at
        FB's rate, through 200 Ohm and a kit buffer; started at its own locked
        point
-     - 150 cycles
+     - 100 cycles
      - lock error, settling
    * - Model run
-     - The behavioural loop fitted at the corner (pumps, filter and a six-phase
-       detector sweep from the same script), same band and step
-     - 150 cycles
+     - The behavioural loop fitted at the corner (pumps and a six-phase
+       detector sweep in the locked band, and the filter, from the same
+       script), same band and step
+     - 100 cycles
      - agreement with both runs
 
 REF comes from a pulse source through 200 Ohm and a kit buffer with 80 ps
 edges, OUTP and OUTN each drive 150 fF, and no bias node is hinted. The
-transistor run and the settling run go on side by side in two ngspice
-processes of one thread each. The lock error is the largest FB - REF offset
-over the last ten cycles of the settling run, and the settling figure is the
-change of that error from the ten cycles before. The agreement is the larger
-of the model's largest difference from the settling run over 150 cycles and
-from the transistor run over its ten cycles, as a share of the step. The
-settling run's length was cut from 200 to 150 cycles: in the whole CI run of
-the previous revision the settling figure at 150 cycles was 0.34, 0.74 and
-0.06 ps at tt, ss and ff, against 1.41, 0.13 and 0.59 ps at 100. The
-transistor run also prints REF's frequency and the ring's drift before the
-release: FB's phase gain a cycle against that REF over 100 to 114 ns, which is
-zero for a ring at rest. The following table gives the whole CI run of this
+transistor run, the settling run and the model's block fits go on side by
+side. The lock error is the largest FB - REF offset over the last ten cycles
+of the settling run. The settling figure is the change over ten reference
+cycles of the straight line fitted by least squares to FB - REF over the last
+50 cycles of the settling run, as a magnitude. It reads how far the offset
+still moves from one ten-cycle window to the next from the trend of 50
+cycles rather than from single edges, so a static offset reads zero and a
++-1 ps alternation of the two halves moves it by 0.024 ps. The earlier figure,
+the difference of two ten-cycle maxima, jumped by whole picoseconds when the
+offset crossed zero inside a window, and read 0.03 and 1.08 ps at ss for the
+same commit on two machines (Design failures, note 14.5). The bench also
+prints the line's change across all 50 cycles (settle_span_ps). The settling
+run was cut from 150 to 100 cycles with that figure. The agreement is the
+larger of the model's largest difference from the settling run over its 100
+cycles and from the transistor run over its ten cycles, as a share of the
+step.
+
+The correction sign is 1 only when VCTRL moves the right way over the
+transistor run's first three comparisons by at least half of what the pumps
+fitted in the same bench should move, and FB's offset after the ten cycles
+is below the 200 ps step. The expected move is (I_main / C1) sum w(e_k) over
+those comparisons, where e_k is FB's offset at each and w(e) = 2e inside
++-t_d and e + t_d sign(e) beyond it, the UP minus DN time of section 4.3.
+The sign is 0 when the move is too small or the offset has not shrunk, and
+-1 when VCTRL moves the wrong way, so a loop with its pumps dead fails the
+row. The transistor run also prints REF's frequency and the ring's drift
+before the release, FB's phase gain a cycle against that REF, which is zero
+for a ring at rest. The following table gives the whole CI run of this
 revision (schematic with the extracted PFD, and model).
 
 .. list-table::
@@ -811,30 +829,35 @@ revision (schematic with the extracted PFD, and model).
      - 0.38
      -
    * - Lock error, settling run (ps)
-     - 1.46
-     - 1.59
-     - 1.42
+     - 3.57
+     - 2.97
+     - 2.60
      - 60
-   * - Change of the lock error from the ten cycles before (ps)
-     - 0.39
-     - 0.03
-     - 0.03
+   * - Settling figure, change of the fitted line over ten cycles (ps)
+     - 1.07
+     - 0.59
+     - 0.98
      - 2 (project)
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
-     - 99.945
-     - 100.030
-     - 99.934
+     - 99.949
+     - 100.031
+     - 99.943
      -
    * - Ring's drift before the release (ps a cycle)
-     - -0.65
-     - -0.71
-     - -0.40
+     - -1.28
+     - -0.87
+     - -1.91
      -
    * - Feedback count error, transistor run
      - 0
      - 0
      - 0
      - 0
+   * - VCTRL move over the first three comparisons, and the pumps' expected move (mV)
+     - 1.195, 1.224
+     - 1.475, 1.528
+     - 1.029, 1.044
+     -
    * - Correction sign, transistor run (1 when VCTRL moves to reduce the step)
      - 1
      - 1
@@ -842,51 +865,51 @@ revision (schematic with the extracted PFD, and model).
      - 1
    * - Power from VCC and VDD, transistor run (mW)
      - 25.52
-     - 23.08
+     - 23.09
      - 29.00
      - 45 at tt
    * - Model against the settling run (%)
-     - 7.36
-     - 13.40
-     - 7.73
+     - 6.85
+     - 5.74
+     - 5.67
      -
    * - Model against the transistor run (%)
-     - 8.89
-     - 17.24
-     - 8.40
+     - 9.06
+     - 6.58
+     - 7.78
      -
    * - Agreement, the larger of the two (%)
-     - 8.89
-     - 17.24
-     - 8.40
+     - 9.06
+     - 6.58
+     - 7.78
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 50.0
-     - 45.5
-     - 63.7
+     - 37.4
+     - 32.8
+     - 48.2
      -
    * - CPU of the settling run per reference cycle (s)
-     - 6.68
-     - 6.66
-     - 6.68
+     - 4.72
+     - 4.60
+     - 4.74
      -
    * - CPU of the whole bench (minutes)
-     - 47.7
-     - 46.8
-     - 54.0
+     - 29.4
+     - 28.5
+     - 33.5
      -
 
-The model follows both runs within 9 % of the step at tt and ff and within
-17.3 % at ss, against 6.5 % at ss on the schematic of the PFD in the previous
-revision. The model's detector is fitted from the same extracted PFD, and
-why the agreement at ss moved with the drawing has not been traced. The
-ten-cycle transistor run departed from it by up to 23 % while the ring still
-crept after the power-up: the operating point starts the ring still, and the
-ring and its bias come to rest with a time constant of 15 to 25 ns, 2 to
-3 MHz away from the ring search's point. The run now holds ENABLE low until
-128 ns and runs REF at the rested ring's frequency over 28, within 0.07 % of
-100 MHz, so the step starts from the run's own locked point (Design failures,
-notes 13.7 to 13.9).
+The model follows both runs within 9.1 % of the step at every corner. At ss
+it was 17.2 % in the previous revision, with the model's pump currents and
+detector fitted in band 8 while the transistors lock in band 11; both now
+come from the locked band. The ten-cycle transistor run holds ENABLE low
+while the ring and its bias come to rest after the operating point (time
+constant 15 to 25 ns), and the hold of each corner ends when the ring's creep
+is below 0.3 MHz. REF then runs at the rested ring's frequency over 28,
+within 0.06 % of 100 MHz, so the step starts from the run's own locked point
+(Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
+a generic CPU, and the transistor run's deck uses the default solver, since
+KLU lost its operating point at ff (note 14.6).
 
 .. figure:: plots/lock_tt.png
 
@@ -896,10 +919,10 @@ notes 13.7 to 13.9).
 
 .. figure:: plots/deadzone_tt.png
 
-   Net pump charge per comparison against phase error, bench ``deadzone`` at
+   Net pump charge per comparison against phase error, bench ``detector`` at
    tt (schematic with the extracted PFD), from the whole CI run of this
    revision. The interleaved PFD drives both pumps, which are loaded by
-   the ring bias, and the charge is read on C1 over two comparisons.
+   the ring bias, and the charge is read on C1, one comparison a point.
 
 .. figure:: plots/tuning_tt.png
 

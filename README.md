@@ -34,11 +34,11 @@ specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 150 cycles after a 200 ps step, 2.8 GHz (ps) | 1.46 | 1.59 | 1.42 | 60 | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
-| Change of that error from the ten cycles before (ps) | 0.39 | 0.03 | 0.03 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
+| Lock error over the last ten of 100 cycles after a 200 ps step, 2.8 GHz (ps) | 3.57 | 2.97 | 2.60 | 60 | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
+| Settling: change over ten cycles of a line fitted to the last 50 (ps) | 1.07 | 0.59 | 0.98 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
 | Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic, extracted PFD |
 | Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic, extracted PFD |
-| Model against the transistor runs, largest difference (% of the step) | 8.9 | 17.2 | 8.4 | 20 | bench loop, model run | model |
+| Model against the transistor runs, largest difference (% of the step) | 9.1 | 6.6 | 7.8 | 20 | bench loop, model run | model |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.47 | 1.27 | 1.75 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.12 | 3.45 | 5.11 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
