@@ -127,7 +127,7 @@ model: $(VENV)/ok netlists models cosim layout
 	signoff sim $(CONFIG) model --corner tt
 
 pfdnoise: $(VENV)/ok netlists layout
-	signoff sim signoff/ipfd.toml pfdnoise --corner ss
+	signoff sim $(CONFIG) pfdnoise --corner ss
 
 replica: $(VENV)/ok netlists
 	signoff sim $(CONFIG) replica --corner tt

@@ -76,7 +76,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 150-cycle settling run, and the fitted model on the same step; 24 minutes of wall time and 46 CPU-minutes, run beside the same bench at ss and ff |
+| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 12 minutes of wall time and 28 CPU-minutes beside other runs) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
