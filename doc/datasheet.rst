@@ -1089,7 +1089,13 @@ instance. Bench ``model`` fits the model at each corner to block runs made in
 the same script: the ring's frequency, VCTRL gain and VZ gain by band, the
 replica time constant from a VZ step, both pump currents by band, the net
 charge of the interleaved PFD and pumps from -60 to +60 ps, the detector's
-delay, and C1, C2 and Rz from the cells. Bandwidth and peaking come from the
+delay, the counter's CK to FB delay from a short counter run, and C1, C2 and
+Rz from the cells. The band table holds only the bands that the search walks
+for N = 24, 28 and 32 (10, 10 and 8 bands at tt, ss and ff), taking both ways
+where a band lies within 1.5 counts of W, and the bands not measured are
+filled linearly in the band code (within 0.8 % of the full table at tt). The
+pump currents are fitted in the three lock bands and band 8. KLU is used in
+the fit decks, which gave the same figures as the default solver at tt. Bandwidth and peaking come from the
 loop's linear transfer (``model/loop.py``) with these parameters, each ratio in
 the band where it locks at that corner.
 
@@ -1127,6 +1133,10 @@ schematic with the extracted PFD).
      - 0.81
      - 1.15
      - 0.57
+   * - Counter CK to FB delay (ps)
+     - 176
+     - 244
+     - 134
    * - Replica time constant, slowest band fitted (ns)
      - 0.39
      - 0.89
@@ -1190,25 +1200,41 @@ this revision.
      - 5.16
      - 3.63
      - 10
-   * - Response to a 20 ps step against the linear transfer, largest miss (%)
-     - 1.18
-     - 6.78
-     - 3.59
+   * - Response to a 20 ps step against the linear transfer, largest miss
+       over N = 24, 28, 32 (%)
+     - 1.66 (N = 24)
+     - 6.99 (N = 28)
+     - 4.18 (N = 28)
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
      - 3
      - 3
      - 3
-   * - Time from CAL to LOCKED at N = 24, 28, 32 (us)
-     - 6.71 each
-     - 6.71 each
-     - 7.59, 6.71, 6.71
+   * - Time from reset to LOCKED at N = 24, 28, 32 (us)
+     - 6.69 each
+     - 6.69 each
+     - 7.57, 6.69, 6.69
      -
+   * - Time to the bring-up code's success, after 16 windows of LOCKED (us)
+     - 17.31 each
+     - 17.31 each
+     - 18.19, 17.31, 17.31
+     -
+   * - CAL written right after ENABLE at another ratio: ratios locked
+     - 3
+     - 3
+     - 3
+     -
+   * - Released with the PFD halves in antiphase: left the state, LOCK high
+     - no, yes
+     - no, yes
+     - no, yes
+     - pending
    * - REF removed: REF_LOST returned by the bring-up code, after (us)
-     - yes, 1.31
-     - yes, 1.31
-     - yes, 1.31
+     - yes, 1.35
+     - yes, 1.35
+     - yes, 1.35
      - reported
    * - Ratio beyond every band: CAL_FAIL returned
      - yes
@@ -1216,30 +1242,46 @@ this revision.
      - yes
      - reported
    * - Relock from 2.4 to 3.2 GHz, band search included (us)
-     - 6.48
-     - 6.48
-     - 6.48
+     - 6.50
+     - 6.50
+     - 6.50
      - 10
 
 The relock time is set by the logic rather than by the loop. The band search
 takes four steps of about 91 reference cycles (3.6 us), and LOCKED follows
 once four consecutive windows of 64 cycles sum to 4W +-1. The relock figure is
 the later of LOCKED and the time from which the phase error stays within
-30 ps. The bench's fits cost 21.5 to 22.8 CPU-minutes a corner and the model
-runs about 5 more, 26.8 to 27.9 CPU-minutes in all in the CI run. The ring fits
-go on beside the pump and detector fits; the gain runs of the ratios' bands go
-side by side, as do three parts of the detector sweep, and so do the five
-model runs.
+30 ps. Each search now begins with a one-cycle load of the written
+settings, which adds 20 ns against the previous revision. The bring-up code
+returns success only after LOCKED has held for 16 windows (10.24 us), so the
+model runs with the bus master end when its program returns rather than at a
+fixed length. A CAL written right after ENABLE, with DIVIDE changed just
+before, reaches lock at the new ratio at every ratio and corner. A loop
+released with FB's divide-by-2 flop set, so that the two halves compare edges
+half a reference period apart, stayed in that state with LOCK high for the
+rest of its 10 us run at every corner (Design failures, note 10.11). The IP
+cannot enter it from a normal release, since all six flops leave reset
+together, but the lock detector cannot see it, and the case stands in
+``signoff/pending`` as ``model_antiphase``.
+
+In the whole CI run of this revision bench ``model`` cost 20.5 to 21.1
+CPU-minutes a corner: fits 11.5 to 12.0 (the detector sweep 7.1 to 7.8 of
+them) and model runs about 9. The new bring-up rule roughly doubles the
+runs with the bus master, and the two new cases add about 3 CPU-minutes a
+corner, so the bench is over its line of 15 CPU-minutes a corner
+(section 10).
 
 7.4 Model against transistors
 -----------------------------
 
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
-step of the transistor runs, in the band where they lock (section 5). The
-model follows the settling run within 7.36 to 13.40 % of the step over 150
-cycles and the ten-cycle transistor run within 8.40 to 17.24 %, against the
-specification's 20 %. The largest figures are at ss, where the previous
-revision, with the PFD's schematic, gave 4.97 and 6.51 %.
+step of the transistor runs, in the band where they lock (section 5), with
+the pump currents and the six-phase detector sweep fitted in that band. The
+model follows the 100-cycle settling run within 5.67 to 6.85 % of the step
+and the ten-cycle transistor run within 6.58 to 9.06 %, against the
+specification's 20 %. The loop bench's model takes the counter's delay as
+the 180 ps that the counter benches gave at tt, since its fits do not yet
+include the counter run of bench ``model``.
 
 8. Open items
 =============

@@ -44,7 +44,7 @@ specification not built yet, are listed in `signoff/pending`.
 | Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
 | Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.25, 4.03, 3.90 | 3.98, 4.08, 3.97 | 5.64, 5.09, 4.61 | 3 to 7 | bench model | model |
 | Peaking, largest over the three ratios (dB) | 0.85 | 0.73 | 0.89 | 1.5 | bench model | model |
-| Relock from 2.4 to 3.2 GHz with band search (us) | 6.48 | 6.48 | 6.48 | 10 | bench model | model |
+| Relock from 2.4 to 3.2 GHz with band search (us) | 6.50 | 6.50 | 6.50 | 10 | bench model | model |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
 | Static phase error, untrimmed (ps) | -0.75 | -1.10 | -1.19 | magnitude 60 | bench detector | schematic, extracted PFD |
 | Static phase error over ten mismatch samples (ps) | -10.5 to 4.5 | | | magnitude 60 | bench detector | schematic, extracted PFD |
@@ -77,7 +77,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
-| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 12 minutes of wall time and 28 CPU-minutes beside other runs) |
+| `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
 | `make layout` | Draws the interleaved PFD in Magic (`build/layout/ipfd.gds`) and its plot `doc/plots/layout_ipfd.png` |
