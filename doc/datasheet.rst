@@ -1280,7 +1280,7 @@ the pump currents and the six-phase detector sweep fitted in that band. The
 model follows the 100-cycle settling run within 5.67 to 6.85 % of the step
 and the ten-cycle transistor run within 6.58 to 9.06 %, against the
 specification's 20 %. The loop bench's model takes the counter's delay as
-the 180 ps that the counter benches gave at tt, since its fits do not yet
+a fixed 180 ps, since its fits do not yet
 include the counter run of bench ``model``.
 
 8. Open items
