@@ -1290,7 +1290,11 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD and the logic that have their
 benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
-the drift bench and the runs at the crossings of the specification's ranges.
+the drift bench, the runs at the crossings of the specification's ranges,
+the divider chain at the ring's reach, the supply-order protection, the
+like-for-like comparison of the two PFDs and a row on t_d's margin over the
+pump's narrowest pulse. The model's antiphase case is run and stands open,
+since the state is kept with LOCK high (section 7.3).
 
 9. Planted faults
 =================
@@ -1308,12 +1312,14 @@ lists them.
    * - ``lock_bound_wide``
      - LOCKED is set on four windows summing to 4W +-2 instead of 4W +-1, the
        loss bound
-     - ``logic_bench`` (a slipping loop reads as locked)
+     - ``logic_bench`` (6 failed checks in the whole CI run, in the two
+       cases of a loop slipping 2.1 and 2.5 cycles in 256, which read as
+       locked)
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
-     - ``bandwidth`` (8.5 to 9.3 MHz at tt, 7.9 to 8.7 at ss and 10.0 to
-       12.7 at ff over N = 24, 28 and 32 on the copy in the whole CI run,
+     - ``bandwidth`` (8.50 to 9.34 MHz at tt, 7.92 to 8.66 at ss and 10.02
+       to 12.74 at ff over N = 24, 28 and 32 on the copy in the whole CI run,
        against 7 MHz)
    * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
@@ -1328,49 +1334,74 @@ lists them.
 10. Sign-off run time
 =====================
 
-The whole CI run of this revision (``bash .ci/run`` on a fresh clone with an
-empty HOME, nothing else running on the machine's eight cores) took 86
-minutes, against the 30 minutes that the specification aims at: under 2
-minutes to build, draw the PFD and test, then ``signoff/surlock.toml`` and
-``signoff/ipfd.toml`` side by side. The first took 68.6 minutes on the
-benches, whose spec check ended OPEN, and 16.5 minutes on its three planted
-faults, all caught, and ended SIGNOFF OPEN. The second took 30 minutes and
-ended SIGNOFF PASS. The following table gives the longest parts, read from
-the run's own figures and file times; the benches run eight at a time beside
-the second configuration, and benches ``loop``, ``model`` and ``pfdnoise``
-each run several ngspice processes of their own.
+The whole CI run of this revision (``bash .ci/run`` on a fresh clone of
+51fd8c3 with an empty HOME and nothing beside it, nothing else running on
+the machine's eight cores) took 53 minutes and 347.7 CPU-minutes (user and
+system time of .ci/run and every child it waited for, as .ci/run prints
+them). The budget is 400 CPU-minutes and 50 minutes of wall time, and the
+specification aims at 30 minutes, so the run is within its CPU budget, 3
+minutes over its wall-time budget and 23 minutes over the aim. The previous
+whole run took 86 minutes and about 667 CPU-minutes. ``signoff/surlock.toml``
+and ``signoff/ipfd.toml`` run side by side. The first spent 37 minutes on its
+benches (spec check OPEN, 36 of 40 items, the four open ones in
+``signoff/pending``) and 15 minutes on its three planted faults, all caught.
+The second took about 1.5 minutes and ended SIGNOFF PASS. signoff starts the
+benches in the order of the configuration, so benches ``loop``,
+``detector``, ``pfdnoise`` and ``model`` start first, and the planted fault
+on the model reruns bench ``model`` at every corner after the benches, which
+sets the last 15 minutes.
+
+The following table gives the CPU of each part from the run's own figures
+(``cpu_bench_s`` of each command bench, summed over its corners and samples)
+against its line of the budget. The remainder is the difference between the
+whole run and the parts listed, since the deck benches print no CPU figure of
+their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Wall time (minutes)
      - CPU (minutes)
-   * - Bench ``loop``, three corners at once
-     - 35 to 49
-     - 47.7, 46.8, 54.0 (tt, ss, ff)
-   * - Bench ``detector``, three corners and ten mismatch samples at tt
-     - 10 to 15 a run, 49 in all
-     - 6.9 to 8.3 a run, 99 in all
-   * - Bench ``pfdnoise`` at ss, in each configuration
-     - 23 (surlock), 30 (ipfd)
-     - 30.6, 34.9
-   * - Bench ``deadzone``, three corners
-     - 20 to 24
-     -
-   * - Bench ``model``, three corners
-     - 13.5 to 15
-     - 22.6, 24.2, 24.1 (tt, ss, ff)
-   * - Planted faults of ``signoff/surlock.toml``, after every bench (bench
-       ``model`` again on the copy with ``aux_bias_double``, bench ``tspc``
-       with ``counter_select_swap`` and bench ``logic``)
-     - 16.5
-     -
+     - Budget (minutes)
+   * - Bench ``loop``, tt, ss, ff
+     - 29.4, 28.5, 33.5, 91.4 in all
+     - 120
+   * - Bench ``detector``, tt, ss, ff and ten mismatch samples at tt, with the
+       dead-zone sweep at the corners
+     - 7.9, 7.9, 7.5 and 2.6 to 4.9 a sample, 56.5 in all
+     - 80
+   * - Bench ``pfdnoise`` at ss, ``signoff/surlock.toml`` only
+     - 24.3
+     - 35
+   * - Bench ``model``, tt, ss, ff
+     - 20.5, 21.1, 20.9, 62.5 in all
+     - 45
+   * - Planted fault ``aux_bias_double``, bench ``model`` again at every
+       corner
+     - 18.2, 19.1, 17.0, 54.3 in all
+     - 50 for every fault
+   * - Remainder: build, layout, tests, block benches, bench ``logic``,
+       ``signoff/ipfd.toml`` (DRC, LVS, extraction, bench ``pfd`` at about
+       25 CPU-s a corner and its fault), the other two faults and signoff's
+       own work
+     - 58.7
+     - 51 (build 5, block benches 35, logic 1, flow 10)
+   * - Whole run
+     - 347.7
+     - 400 (jitter 15 and flow 10 still to come)
 
-Against the previous whole run (64 minutes) the new benches ``detector`` and
-``pfdnoise`` add about 165 CPU-minutes, and the extracted PFD, with 450 fF of
-wiring in place of 12 fF of estimates, made bench ``deadzone`` about a third
-slower. Bench ``loop`` at ff was again the slowest bench, and bench
-``deadzone`` started only once it had a slot, so it ended the spec check. The
-planted fault on the model still reruns bench ``model`` at every corner after
-the benches, so it adds its whole length to the run.
+Bench ``model`` is over its line. Its fits were cut by fitting only the
+bands that the search walks and the ratios' lock bands, but the detector
+sweep keeps all 13 phases (Design failures, notes 10.9 and 10.10), and the
+bring-up rule that holds LOCKED for 16 windows, with the two new model cases,
+added about 9 CPU-minutes a corner of model runs. Its fault's rerun is over
+the whole faults line for the same reason. Bench ``loop`` fell from 47.7 to
+54.0 CPU-minutes a corner in the previous run to 28.5 to 33.5, because the
+settling run is 100 cycles long, the transistor run's hold follows the ring's
+rest, and its model fits only the locked band. Bench ``detector`` with the
+dead-zone sweep costs 56.5 CPU-minutes against 99 plus 65 for the two
+benches before, because its ring is measured in its own session with two or
+three ring runs and its sweep takes one reference period a point. Bench
+``pfdnoise`` no longer runs in ``signoff/ipfd.toml`` as well. The CPU figures
+of one bench differ by up to a factor of 1.8 between a quiet machine and the
+CI run, where up to 15 processes share the eight cores.
