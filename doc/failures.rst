@@ -1256,6 +1256,34 @@ offset until the change's sign turns and closes the bracket by bisection,
 which needs only the sign, to 1 ps or to a change within 0.2 uV of zero, in
 at most eight steps of one cycle each.
 
+16.3 Exact-time stop passed over
+--------------------------------
+
+Once the ring's runs and the dead-zone sweep moved into the detector's own
+session, ``stop when time = 502.5 ns`` did not stop the run at tt, with and
+without KLU alike, and the run went on to its end. The cause inside ngspice
+was not found. Each period now also sets ``stop when time >`` the same time
+and accepts a stop up to one largest step late.
+
+16.4 Ripple window past the record
+----------------------------------
+
+After that change the last cycle's Fourier window ended a hair past the
+written record, and the tt run failed. The session now runs 1 ns past the
+last period before it writes the record.
+
+16.5 Bench cost with the sweep
+------------------------------
+
+With the dead-zone sweep moved into bench ``detector``, one locked cycle (two
+reference periods) a sweep point gave about 580 CPU-s at tt and a projected
+104 CPU-minutes for the bench in CI, over its line of 80. The sweep now takes
+one reference period a point, the two halves taking the points in turn, a
+sample's search starts after one warm period, and the ring is loaded by the
+output buffer and the first divider alone, since the rest of the chain moved
+it by 11 ppm. The whole CI run then gave 56.5 CPU-minutes for the three
+corners and ten samples.
+
 17. Detector jitter bench
 =========================
 
