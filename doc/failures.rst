@@ -1050,6 +1050,18 @@ the ring bias's npn xq20, which is the ill-conditioned reference of note
 13.9. The deck is back on the default solver, which converges at every corner
 and costs about 20 CPU-s more a corner.
 
+14.7 CI over its wall-time budget
+---------------------------------
+
+The whole CI run of 51fd8c3 took 53 minutes against the budget of 50, within
+its 400 CPU-minutes (347.7). The planted fault on the model reruns bench
+``model`` at every corner after all the benches, about 15 minutes at the end
+of the run, and bench ``model`` is over its CPU line for the reasons of
+notes 10.9 and 10.10 and the 16-window hold of the bring-up code. The three
+attempts at its detector sweep are those of note 10.9. Cutting the model
+runs with the bus master (the early-CAL case at one ratio, for example) or a
+cheaper detector deck for the fits is what remains.
+
 15. Drawn PFD
 ======
 15.1 Supplies shorted through every single transistor
