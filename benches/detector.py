@@ -95,37 +95,6 @@ def read_ring_point(reply, band):
     return ghz * 1e9, milliamps * 1e-3
 
 
-def nearest_band_from(frequency_of, target, first, bands=16, near=0.0):
-    """Band whose frequency is nearest the target, stepping from a first band until the target is passed.
-
-    frequency_of(band) must rise with the band. Each band is asked once at
-    most, and the lower band wins a tie. A first band within the share near of
-    the target is taken at once. Returns the band and {band: frequency}.
-    """
-    if not 0 <= first < bands:
-        raise MeasureError(f"band {first} is not one of the {bands} bands")
-    asked = {}
-
-    def ask(band):
-        if band not in asked:
-            value = float(frequency_of(band))
-            if not (math.isfinite(value) and value > 0):
-                raise MeasureError(f"band {band} gave no frequency")
-            asked[band] = value
-        return asked[band]
-
-    if abs(ask(first) - target) <= near * target:
-        return first, asked
-    step = 1 if asked[first] < target else -1
-    band = first
-    while 0 <= band + step < bands and (ask(band + step) < target) == (step > 0):
-        band += step
-    candidates = sorted(one for one in (band, band + step) if 0 <= one < bands)
-    if any(asked[low] >= asked[high] for low in asked for high in asked if low < high):
-        raise MeasureError(f"band frequencies do not rise with the band: {sorted(asked.items())}")
-    return min(candidates, key=lambda one: abs(asked[one] - target)), asked
-
-
 def second_vctrl(vmid, f_mid, target, vcc):
     """VCTRL of the band's second ring run: near the lock point by a rough Kvco, at least LEAST_SPAN from VMID."""
     span = (target - f_mid) / (KVCO_GUESS * target)
@@ -375,7 +344,7 @@ def ring_of_run(run, corner):
         points[band] = run.ring_point(band, run.vmid)
         return points[band][0]
 
-    band, asked = nearest_band_from(frequency, TARGET_HZ, FIRST_BAND.get(corner.name, MIDDLE_BAND), near=NEAR_BAND)
+    band, asked = measure.nearest_band_from(frequency, TARGET_HZ, FIRST_BAND.get(corner.name, MIDDLE_BAND), near=NEAR_BAND)
     for one, value in sorted(asked.items()):
         print(f"RING band={one} vctrl={run.vmid:.4f} f_ghz={value / 1e9:.4f} tail_ma={points[one][1] * 1e3:.4f}")
     f_mid, i_mid = points[band]

@@ -276,32 +276,64 @@ def correction_sign(vctrl_change, expected_change, first_offset, last_offset, st
 # Band search
 # ----------------------------------------------------------------------------
 
+class BandFrequencies(dict):
+    """{band: frequency} of the bands asked, each asked once and checked."""
+
+    def __init__(self, frequency_of):
+        super().__init__()
+        self.frequency_of = frequency_of
+
+    def ask(self, band):
+        if band not in self:
+            value = float(self.frequency_of(band))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"band {band} gave no frequency")
+            self[band] = value
+        return self[band]
+
+    def rising(self):
+        """These frequencies, refused unless they rise with the band."""
+        if any(self[low] >= self[high] for low in self for high in self if low < high):
+            raise MeasureError(f"band frequencies do not rise with the band: {sorted(self.items())}")
+        return dict(self)
+
+
 def nearest_band(frequency_of, target, bits=4):
     """Band whose frequency is nearest the target, by a binary search and a look at the next band.
 
     frequency_of(band) gives a band's frequency, which must rise with the band. Each
     band is asked for once at most. Returns the band and {band: frequency} of those asked.
     """
-    asked = {}
-
-    def ask(band):
-        if band not in asked:
-            value = float(frequency_of(band))
-            if not (math.isfinite(value) and value > 0):
-                raise MeasureError(f"band {band} gave no frequency")
-            asked[band] = value
-        return asked[band]
-
+    asked = BandFrequencies(frequency_of)
     band = 0
     for bit in reversed(range(bits)):
-        if ask(band + (1 << bit)) < target:
+        if asked.ask(band + (1 << bit)) < target:
             band += 1 << bit
-    if band < (1 << bits) - 1 and abs(ask(band + 1) - target) < abs(ask(band) - target):
+    if band < (1 << bits) - 1 and abs(asked.ask(band + 1) - target) < abs(asked.ask(band) - target):
         band += 1
-    ask(band)
-    if any(asked[low] >= asked[high] for low in asked for high in asked if low < high):
-        raise MeasureError(f"band frequencies do not rise with the band: {sorted(asked.items())}")
-    return band, asked
+    asked.ask(band)
+    return band, asked.rising()
+
+
+def nearest_band_from(frequency_of, target, first, bands=16, near=0.0):
+    """Band whose frequency is nearest the target, stepping from a first band until the target is passed.
+
+    frequency_of(band) must rise with the band. Each band is asked once at
+    most, and the lower band wins a tie. A first band within the share near of
+    the target is taken at once. Returns the band and {band: frequency}.
+    """
+    if not 0 <= first < bands:
+        raise MeasureError(f"band {first} is not one of the {bands} bands")
+    asked = BandFrequencies(frequency_of)
+    if abs(asked.ask(first) - target) <= near * target:
+        return first, asked.rising()
+    step = 1 if asked[first] < target else -1
+    band = first
+    while 0 <= band + step < bands and (asked.ask(band + step) < target) == (step > 0):
+        band += step
+    candidates = sorted(one for one in (band, band + step) if 0 <= one < bands)
+    asked = asked.rising()
+    return min(candidates, key=lambda one: abs(asked[one] - target)), asked
 
 
 # ----------------------------------------------------------------------------

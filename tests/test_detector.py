@@ -246,7 +246,7 @@ def counted(table):
 def test_nearest_band_from_any_start(first):
     # 2.8 GHz lies between band 7 (2.673 GHz) and band 8 (2.807 GHz), nearer 8
     frequency, asked = counted(BANDS)
-    band, found = detector.nearest_band_from(frequency, 2.8e9, first)
+    band, found = measure.nearest_band_from(frequency, 2.8e9, first)
     assert band == 8
     assert len(asked) == len(set(asked)) == len(found)
     assert set(found) >= {7, 8}
@@ -254,22 +254,22 @@ def test_nearest_band_from_any_start(first):
 
 def test_nearest_band_from_the_right_start_asks_two_bands():
     frequency, asked = counted(BANDS)
-    assert detector.nearest_band_from(frequency, 2.70e9, 7)[0] == 7
+    assert measure.nearest_band_from(frequency, 2.70e9, 7)[0] == 7
     assert sorted(asked) == [7, 8]
     frequency, asked = counted(BANDS)
-    assert detector.nearest_band_from(frequency, 2.79e9, 8)[0] == 8
+    assert measure.nearest_band_from(frequency, 2.79e9, 8)[0] == 8
     assert sorted(asked) == [7, 8]
 
 
 def test_nearest_band_from_takes_the_lower_band_of_a_tie():
     table = {band: 2.0e9 + 0.1e9 * band for band in range(16)}
     for first in (3, 4):
-        assert detector.nearest_band_from(counted(table)[0], 2.35e9, first)[0] == 3
+        assert measure.nearest_band_from(counted(table)[0], 2.35e9, first)[0] == 3
 
 
 def test_nearest_band_from_stops_at_the_ends_of_the_bank():
-    assert detector.nearest_band_from(counted(BANDS)[0], 9e9, 13)[0] == 15
-    assert detector.nearest_band_from(counted(BANDS)[0], 1e9, 2)[0] == 0
+    assert measure.nearest_band_from(counted(BANDS)[0], 9e9, 13)[0] == 15
+    assert measure.nearest_band_from(counted(BANDS)[0], 1e9, 2)[0] == 0
 
 
 @pytest.mark.parametrize("table, first", [
@@ -279,7 +279,7 @@ def test_nearest_band_from_stops_at_the_ends_of_the_bank():
 ])
 def test_nearest_band_from_refuses_a_falling_or_missing_band(table, first):
     with pytest.raises(MeasureError):
-        detector.nearest_band_from(counted(table)[0], 2.8e9, first)
+        measure.nearest_band_from(counted(table)[0], 2.8e9, first)
 
 
 def test_second_vctrl_towards_the_target():
@@ -433,9 +433,9 @@ def test_sample_run_refuses_a_missing_or_garbled_seed(monkeypatch, seed):
 def test_nearest_band_from_takes_a_near_first_band_alone():
     frequency, asked = counted(BANDS)
     # band 8 is 0.27 % from 2.8 GHz, inside 1.75 %; band 7 is 4.5 % off
-    assert detector.nearest_band_from(frequency, 2.8e9, 8, near=0.0175) == (8, {8: BANDS[8]})
+    assert measure.nearest_band_from(frequency, 2.8e9, 8, near=0.0175) == (8, {8: BANDS[8]})
     frequency, asked = counted(BANDS)
-    assert detector.nearest_band_from(frequency, 2.8e9, 7, near=0.0175)[0] == 8
+    assert measure.nearest_band_from(frequency, 2.8e9, 7, near=0.0175)[0] == 8
     assert sorted(asked) == [7, 8]
 
 
