@@ -3,8 +3,6 @@
 * cml2cmos.sp   Converter duty cycle, edges, power and lv stress
 * ============================================================================
 
-.param vcc   = 3.3
-.param vdd   = 1.2
 .param fout  = 800e6
 .param tin   = {0.5/fout}
 .param swing = 0.35

@@ -3,8 +3,6 @@
 * cml_div2.sp   Divider chain division, maximum frequency and power
 * ============================================================================
 
-.param vcc   = 3.3
-.param vdd   = 1.2
 .param fin   = 1e9
 .param tin   = {1/fin}
 .param swing = 0.35

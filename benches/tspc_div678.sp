@@ -3,7 +3,7 @@ tspc_div678 testbench
 * tspc_div678.sp   Division, delay and power of the TSPC counter
 * ============================================================================
 
-.param vdd=1.2 vcc=3.3 fck=700e6 sel0=0 sel1=0 swing=0.35
+.param fck=700e6 sel0=0 sel1=0 swing=0.35
 .options method=trap
 
 * ----------------------------------------------------------------------------

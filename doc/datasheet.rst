@@ -265,9 +265,50 @@ per side with 25 % edges.
      - 0.05 to 0.06
      - 0.07 to 0.08
 
-At the slow-cold crossing (ss at -40 C, 1.14 V) the converter gives runt pulses
-for about 15 ns at 1.2 GHz before it settles at 32 % duty, and the counter
-miscounts during the runts. This case is open.
+The highest divider input frequency above is the top of the bench's own
+sweep (10 GHz), so it is a lower bound, and so is the counter's 2 GHz. These
+figures were taken before the benches stopped overriding the corner's
+supplies (Design failures, note 5.9) and have not been rerun since.
+
+Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
+VZ at VMID + 0.6 V through both dividers, the converter and the counter at
+N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
+same chain from a CML source of the ring's swing through 400 Ohm at 1.1, 1.4
+and 1.8 times the ring's frequency. The following table gives the runs made
+so far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - slow_cold
+   * - Ring frequency at the reach (GHz)
+     - 4.618
+     - 3.803
+     - 3.973
+   * - Count error over 20 FB periods (ring cycles)
+     - 0
+     - 0
+     - 0
+   * - Converter duty cycle, period by period (%)
+     - 50.0 to 50.5
+     - 49.5 to 50.1
+     - 50.8 to 51.0
+   * - Highest swept input frequency with an exact count (GHz)
+     - 8.31
+     - 6.84
+     - 6.36
+   * - Reach ratio
+     - 1.8
+     - 1.8
+     - 1.6
+
+At tt and ss the top of the sweep (1.8 times) still divides, so those reach
+ratios are lower bounds. The slow_cold run was made with pulse sources and a
+finer sweep (1.1, 1.25, 1.4, 1.6 and 1.8 times), and failed at 1.8 times.
+The ff corner and the other crossings are not yet recorded.
 
 4.3 Interleaved PFD
 -------------------
