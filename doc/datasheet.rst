@@ -283,32 +283,47 @@ so far.
    * - Figure
      - tt
      - ss
+     - ff
      - slow_cold
+     - fast_bipolar_slow_mos
    * - Ring frequency at the reach (GHz)
      - 4.618
      - 3.803
+     - 5.731
      - 3.973
+     - 4.227
    * - Count error over 20 FB periods (ring cycles)
+     - 0
+     - 0
      - 0
      - 0
      - 0
    * - Converter duty cycle, period by period (%)
      - 50.0 to 50.5
      - 49.5 to 50.1
+     - 50.4 to 50.8
      - 50.8 to 51.0
+     - 50.7 to 51.1
    * - Highest swept input frequency with an exact count (GHz)
      - 8.31
      - 6.84
+     - 10.32
      - 6.36
+     - 4.65
    * - Reach ratio
      - 1.8
      - 1.8
+     - 1.8
      - 1.6
+     - 1.1
 
-At tt and ss the top of the sweep (1.8 times) still divides, so those reach
-ratios are lower bounds. The slow_cold run was made with pulse sources and a
+The chain's highest dividing frequency at the ring's reach is 5.73 GHz (ff),
+so the flow's FB clock is 239 MHz. At tt, ss and ff the top of the sweep
+(1.8 times) still divides, so those reach ratios are lower bounds. At
+fast_bipolar_slow_mos the count is one cycle off at 1.4 times, and the
+margin is no more than the required 10 %. The slow_cold run was made with pulse sources and a
 finer sweep (1.1, 1.25, 1.4, 1.6 and 1.8 times), and failed at 1.8 times.
-The ff corner and the other crossings are not yet recorded.
+The slow_bipolar_fast_mos crossing is not yet recorded.
 
 4.3 Interleaved PFD
 -------------------
