@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup plots logic signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup plots logic crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -163,6 +163,31 @@ logic:
 	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
 	@vvp -n $(LOGIC)/bench.vvp
 	@vvp -n $(LOGIC)/reset.vvp
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS         := benches/crossings.toml
+CROSSINGS_RUNS    := build/crossings
+CROSSINGS_JOBS    ?= 2
+CROSSING_BENCHES  ?= $(shell python3 benches/crossings.py benches)
+CROSSING_CORNERS  ?= $(shell python3 benches/crossings.py corners)
+
+# Each run has its own out folder, with its log, CPU time and commit beside
+# it. A run that fails does not stop the others, and the table is written
+# before the target fails.
+crossings: $(VENV)/ok netlists models layout
+	$(PYTHON) benches/crossings.py check --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
+	@mkdir -p $(CROSSINGS_RUNS)
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$corner-$$bench; done; done | \
+	  xargs -P $(CROSSINGS_JOBS) -I RUN bash -c 'corner=$${1%%-*}; bench=$${1#*-}; run=$(CROSSINGS_RUNS)/$$1; \
+	    rm -rf $$run $$run.log $$run.time; \
+	    { git rev-parse HEAD; git status --porcelain -- xschem spice benches signoff; } > $$run.commit; \
+	    /usr/bin/time -f "%U %S %x" -o $$run.time signoff sim $(CROSSINGS) $$bench --corner $$corner \
+	      --out $$run -j 1 > $$run.log 2>&1; echo "$$1: $$(tail -1 $$run.log)"' _ RUN
+	$(PYTHON) benches/crossings.py table --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
+	  --output doc/crossings.rst
 
 signoff: $(VENV)/ok netlists models cosim layout
 	signoff run $(CONFIG)
