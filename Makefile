@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup plots logic crossings signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup plots logic crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -188,6 +188,18 @@ crossings: $(VENV)/ok netlists models layout
 	      --out $$run -j 1 > $$run.log 2>&1; echo "$$1: $$(tail -1 $$run.log)"' _ RUN
 	$(PYTHON) benches/crossings.py table --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
 	  --output doc/crossings.rst
+
+# Self-heating is off in the ring's npn13G2, so bench vco is run once more at
+# ss and the junction temperature that bench selfheat gives (125 C and its
+# largest rise, rounded up to half a degree).
+JUNCTION_TEMP     ?= 127.5
+crossings-junction: $(VENV)/ok netlists
+	@mkdir -p $(CROSSINGS_RUNS)
+	/usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss-selfheat.time signoff sim $(CROSSINGS) selfheat \
+	  --corner ss --out $(CROSSINGS_RUNS)/ss-selfheat -j 1 2>&1 | tee $(CROSSINGS_RUNS)/ss-selfheat.log
+	/usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss_junction-vco.time signoff sim $(CROSSINGS) vco \
+	  --corner ss --at temp=$(JUNCTION_TEMP) --out $(CROSSINGS_RUNS)/ss_junction-vco -j 1 2>&1 \
+	  | tee $(CROSSINGS_RUNS)/ss_junction-vco.log
 
 signoff: $(VENV)/ok netlists models cosim layout
 	signoff run $(CONFIG)

@@ -13,10 +13,11 @@ from pathlib import Path
 # The characterisation and logic benches run at the three corners alone.
 COMMAND_BENCHES = ("loop", "detector", "pfdnoise", "model", "logic")
 
-# Figures shown for benches that feed no row
+# Figures shown beside a bench's rows, or in their place
 KEY_FIGURES = {
-    "pfd":      ["td_ps", "ref_to_up_ps", "gain_inner", "power_mw"],
-    "pump":     ["icp_over_ib", "icp_aux_up_ua", "icp_aux_dn_ua", "narrowest_ps_up", "narrowest_ps_dn"],
+    "replica":  ["tail_v_band15", "tail_vds_band0", "tail_vds_band15"],
+    "pfd":      ["td_ps", "gain_inner", "power_mw"],
+    "pump":     ["icp_over_ib", "icp_aux_up_ua", "narrowest_ps_rup", "narrowest_ps_rdn", "spe_ps_mid"],
     "outbuf":   ["swing_mv", "power_mw"],
     "lvlshift": ["delay_rise_ns", "delay_fall_ns", "y_high_v", "y_low_v"],
 }
@@ -180,7 +181,7 @@ def run_result(folder, bench, corner, parts):
                 run_log = next(iter(sorted((folder / "spec" / bench).glob("*/run.log"))), run_log)
             result["figures"] = read_figures(run_log, KEY_FIGURES[bench])
     except CrossingError as error:
-        result["outcome"], result["reason"] = "failed", str(error)
+        result["outcome"], result["reason"] = "failed", str(error).replace(f"{folder.parent}/", "")
         return result
     statuses = [row["status"] for row in result["rows"]]
     if any(not word.startswith(("met", "missed", "measured")) for word in statuses):
@@ -195,14 +196,6 @@ def run_result(folder, bench, corner, parts):
     return result
 
 
-def worst(results, key):
-    """The result with the largest key, ignoring those without one."""
-    present = [result for result in results if result.get(key) is not None]
-    if not present:
-        return None
-    return max(present, key=lambda result: result[key])
-
-
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
@@ -214,7 +207,7 @@ def cell_text(result):
     for row in result["rows"]:
         lines.append((row["row"], row["limit"], f"{row['worst']} {row['unit']}".strip(), row["status"]))
     for figure, value in result["figures"].items():
-        lines.append((figure, "no row", f"{value:.5g}", "ran"))
+        lines.append((figure, "", f"{value:.5g}", "printed"))
     return lines or [("", "", "", result["outcome"])]
 
 

@@ -95,6 +95,13 @@ foreach code 0 7 15
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   tran 1p 23n 0 5p
+
+  * replica amplifier's tail node and tail device at the operating point
+  let tail_v = v(xring.xbias.at)[0]
+  let tail_vds = v(xring.xbias.at)[0] - v(xring.xbias.ate)[0]
+  echo "tail_v_band$code = $&tail_v"
+  echo "tail_vds_band$code = $&tail_vds"
+
   let vd = v(outp) - v(outn)
   set record = "replica_band{$code}.txt"
   wrdata $record vd v(vz) v(xring.vpl) v(xring.vbt)
