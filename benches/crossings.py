@@ -15,7 +15,7 @@ COMMAND_BENCHES = ("loop", "detector", "pfdnoise", "model", "logic")
 
 # Figures shown beside a bench's rows, or in their place
 KEY_FIGURES = {
-    "replica":  ["tail_v_band15", "tail_vds_band0", "tail_vds_band15"],
+    "replica":  ["tail_v_band15", "tail_vds_band15", "tail_vdsat_band15"],
     "pfd":      ["td_ps", "gain_inner", "power_mw"],
     "pump":     ["icp_over_ib", "icp_aux_up_ua", "narrowest_ps_rup", "narrowest_ps_rdn", "spe_ps_mid"],
     "outbuf":   ["swing_mv", "power_mw"],

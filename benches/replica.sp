@@ -94,13 +94,17 @@ foreach code 0 7 15
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
-  tran 1p 23n 0 5p
 
   * replica amplifier's tail node and tail device at the operating point
-  let tail_v = v(xring.xbias.at)[0]
-  let tail_vds = v(xring.xbias.at)[0] - v(xring.xbias.ate)[0]
+  op
+  let tail_v = v(xring.xbias.at)
+  let tail_vds = v(xring.xbias.at) - v(xring.xbias.ate)
+  let tail_vdsat = @n.xring.xbias.xm110.nsg13_hv_nmos[vdss]
   echo "tail_v_band$code = $&tail_v"
   echo "tail_vds_band$code = $&tail_vds"
+  echo "tail_vdsat_band$code = $&tail_vdsat"
+
+  tran 1p 23n 0 5p
 
   let vd = v(outp) - v(outn)
   set record = "replica_band{$code}.txt"
