@@ -74,6 +74,10 @@ def make_run(root, name, table=None, values=None, status=0, cpu=("12.5", "0.5"))
         (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
     (root / "runs" / f"{name}.time").write_text(f"{cpu[0]} {cpu[1]} {status}\n")
     (root / "runs" / f"{name}.log").write_text("div cold: fmax_ghz=10\n")
+    (root / "runs" / f"{name}.commit").write_text("5a6b8939cc820e5725054afb2ce7aba5dfc368bb\n")
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "cml_div2.schematic.spice").write_text("")
+    (folder / "netlists" / "ipfd.spice").write_text("")
     return folder
 
 
@@ -88,6 +92,8 @@ def test_known_run_read_back(project):
     run = result(project, "cold-div")
     assert run["outcome"] == "met"
     assert run["cpu_s"] == pytest.approx(13.0)
+    assert run["commit"] == "5a6b893"
+    assert run["netlists"] == ["cml_div2 (schematic)", "ipfd (extracted)"]
     assert [(row["row"], row["values"], row["status"]) for row in run["rows"]] == [
         ("div_top", [10.0], "met on the schematic"), ("div_power", [2.65], "met on the schematic")]
 
@@ -174,3 +180,12 @@ def test_key_figures(tmp_path):
         crossings.read_figures(log, ["swing_mv", "power_mw"])
     with pytest.raises(crossings.CrossingError):
         crossings.read_figures(tmp_path / "none.log", ["swing_mv"])
+
+
+def test_uncommitted_changes_are_marked(tmp_path):
+    record = tmp_path / "run.commit"
+    record.write_text("5a6b8939cc820e5725054afb2ce7aba5dfc368bb\n M benches/replica.sp\n")
+    assert crossings.read_commit(record) == "5a6b893+"
+    record.write_text("not a commit\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_commit(record)
