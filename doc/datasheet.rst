@@ -266,9 +266,13 @@ per side with 25 % edges.
      - 0.07 to 0.08
 
 The highest divider input frequency above is the top of the bench's own
-sweep (10 GHz), so it is a lower bound, and so is the counter's 2 GHz. These
-figures were taken before the benches stopped overriding the corner's
-supplies (Design failures, note 5.9) and have not been rerun since.
+sweep (10 GHz), so it is a lower bound, and so is the counter's 2 GHz. The
+benches were rerun at tt, ss and ff once they stopped overriding the
+corner's supplies (Design failures, note 5.9), with ``signoff sim
+signoff/surlock.toml cml_div2 cml2cmos tspc`` on the schematic at 569b84f.
+Both dividers still divide at 10 GHz and the counter at 2 GHz at every
+corner, and the converter's duty cycle from 300 MHz to 1.2 GHz lies between
+48.96 % (ss) and 50.06 % (ff).
 
 Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
 VZ at VMID + 0.6 V through both dividers, the converter and the counter at
