@@ -131,11 +131,11 @@ set noaskquit
 * Run 0 is the ring at its reach. The sweep then runs the listed ratios of
 * the ring's frequency, upward from 1.1 while the count is exact, or
 * downward from 1.0 when 1.1 fails. A sweep point costs about as much as
-* the ring run, so the steps are coarse. Every run skips two FB periods and
+* the ring run, since the idle half is still evaluated, so the steps are
+* coarse and stop at 1.4. Every run skips two FB periods and
 * checks the next 20.
-compose ratios_up   values 1.1 1.4 1.8
+compose ratios_up   values 1.1 1.4
 compose ratios_down values 1.0 0.8 0.6
-let vsupply   = 1.2
 let skip      = 2
 let checked   = 20
 let ratio     = 1.1
@@ -188,7 +188,7 @@ while done eq 0
     alterparam sweep_on = 1
     alterparam fin = $&fin_now
     reset
-    let tstep = 1 / (32 * fin_now)
+    let tstep = 1 / (50 * fin_now)
     let tstop = 1n + (skip + checked + 1.5) * 24 / fin_now
     tran $&tstep $&tstop 0 $&tstep
     linearize v(sp) v(sn) v(fbs) v(clocks) v(vddsl)

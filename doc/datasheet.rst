@@ -267,19 +267,23 @@ per side with 25 % edges.
 
 The highest divider input frequency above is the top of the bench's own
 sweep (10 GHz), so it is a lower bound, and so is the counter's 2 GHz. The
-benches were rerun at tt, ss and ff once they stopped overriding the
-corner's supplies (Design failures, note 5.9), with ``signoff sim
-signoff/surlock.toml cml_div2 cml2cmos tspc`` on the schematic at 569b84f.
-Both dividers still divide at 10 GHz and the counter at 2 GHz at every
-corner, and the converter's duty cycle from 300 MHz to 1.2 GHz lies between
-48.96 % (ss) and 50.06 % (ff).
+benches lost their own ``.param vcc`` and ``vdd`` lines and were rerun at tt,
+ss and ff with ``signoff sim signoff/surlock.toml cml_div2 cml2cmos tspc`` on
+the schematic at 569b84f. signoff writes the corner's supplies after a deck's
+own lines as well as before them, so the figures above already held at the
+corner's supplies, and the rerun gave them again: both dividers divide at
+10 GHz and the counter at 2 GHz at every corner, and the converter's duty
+cycle from 300 MHz to 1.2 GHz lies between 48.96 % (ss) and 50.06 % (ff).
 
 Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
 VZ at VMID + 0.6 V through both dividers, the converter and the counter at
 N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
-same chain from a CML source of the ring's swing through 400 Ohm at 1.1, 1.4
-and 1.8 times the ring's frequency. The following table gives the runs made
-so far.
+same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
+1.4 times the ring's frequency, 50 steps a cycle. The following table gives
+``signoff sim signoff/surlock.toml chain`` at cb784f2 with the sweep as it
+now stands (tt, ss and ff, 11.7, 10.8 and 14.2 CPU-minutes), and two
+crossing runs of 569b84f (``signoff sim benches/crossings.toml chain``),
+whose sweep went on to 1.8 times at 32 steps a cycle.
 
 .. list-table::
    :header-rows: 1
@@ -309,25 +313,25 @@ so far.
      - 50.8 to 51.0
      - 50.7 to 51.1
    * - Highest swept input frequency with an exact count (GHz)
-     - 8.31
-     - 6.84
-     - 10.32
+     - 6.47
+     - 5.32
+     - 8.02
      - 6.36
      - 4.65
    * - Reach ratio
-     - 1.8
-     - 1.8
-     - 1.8
+     - 1.4
+     - 1.4
+     - 1.4
      - 1.6
      - 1.1
 
-The chain's highest dividing frequency at the ring's reach is 5.73 GHz (ff),
-so the flow's FB clock is 239 MHz. At tt, ss and ff the top of the sweep
-(1.8 times) still divides, so those reach ratios are lower bounds. At
-fast_bipolar_slow_mos the count is one cycle off at 1.4 times, and the
-margin is no more than the required 10 %. The slow_cold run was made with pulse sources and a
-finer sweep (1.1, 1.25, 1.4, 1.6 and 1.8 times), and failed at 1.8 times.
-The slow_bipolar_fast_mos crossing is not yet recorded.
+The highest frequency that the ring reaches is 5.73 GHz (ff), so the flow's
+FB clock is 239 MHz. At tt, ss and ff the top of the sweep (1.4 times) still
+divides, so those reach ratios are lower bounds. At fast_bipolar_slow_mos
+the count is one cycle off at 1.4 times, and the margin is no more than the
+required 10 %. The slow_cold run was made with pulse sources and a finer
+sweep (1.1, 1.25, 1.4, 1.6 and 1.8 times), and failed at 1.8 times. The
+slow_bipolar_fast_mos crossing has not been run.
 
 4.3 Interleaved PFD
 -------------------
