@@ -280,7 +280,7 @@ VZ at VMID + 0.6 V through both dividers, the converter and the counter at
 N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
 same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` at cb784f2 with the sweep as it
+``signoff sim signoff/surlock.toml chain`` of this revision, with the sweep as it
 now stands (tt, ss and ff, 11.7, 10.8 and 14.2 CPU-minutes), and two
 crossing runs of 569b84f (``signoff sim benches/crossings.toml chain``),
 whose sweep went on to 1.8 times at 32 steps a cycle.
