@@ -529,7 +529,7 @@ def counter_deck(text, ratio=28):
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
         raise BenchError("the counter deck does not start with its title line")
     body = "\n".join(lines[1:])
-    for pattern, new in ((r"(?m)^\.param\s+vdd=.*$",
+    for pattern, new in ((r"(?m)^\.param\s+fck=.*$",
                           f".param fck={COUNTER_HZ!r} sel0={nsel0} sel1={nsel1} swing=0.35"),
                          (r"(?ms)^\.control\b.*?^\.endc\b[^\n]*", "\n".join(control))):
         body, count = re.subn(pattern, lambda _: new, body)

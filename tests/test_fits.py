@@ -304,7 +304,7 @@ def test_counter_delay_refuses_delays_that_disagree():
 
 
 COUNTER_DECK = """tspc_div678 testbench
-.param vdd=1.2 vcc=3.3 fck=700e6 sel0=0 sel1=0 swing=0.35
+.param fck=700e6 sel0=0 sel1=0 swing=0.35
 xdut ck nsel0 nsel1 fb vdut 0 tspc_div678
 .control
 foreach f 300e6
@@ -316,13 +316,21 @@ end
 @pytest.mark.parametrize("ratio, sel0, sel1", [(24, 0, 0), (28, 1, 0), (32, 0, 1)])
 def test_counter_deck_selects_the_ratio_and_leaves_the_supplies_to_the_corner(ratio, sel0, sel1):
     body, stop = fits.counter_deck(COUNTER_DECK, ratio)
-    assert "testbench" not in body and "vdd=1.2" not in body
+    assert "testbench" not in body and "fck=700e6" not in body
     assert f"sel0={sel0} sel1={sel1}" in body
     assert "foreach" not in body and "wrdata counter.txt v(ck) v(fb)" in body
     assert stop == pytest.approx(2e-9 + (10 + 4 * ratio // 4) / 700e6)
 
 
+def test_counter_deck_takes_the_counter_bench_as_it_stands():
+    text = (fits.ROOT / "benches/tspc_div678.sp").read_text()
+    body, _ = fits.counter_deck(text, 32)
+    assert "sel0=0 sel1=1" in body and "wrdata counter.txt" in body
+    assert not re.search(r"(?m)^\.param\s+(vdd|vcc)\b", body)
+
+
 @pytest.mark.parametrize("deck", [COUNTER_DECK.replace(".control", "* no control"),
+                                  COUNTER_DECK.replace(".param fck", ".param vdd=1.2 fck"),
                                   "* a comment first\n" + COUNTER_DECK.split("\n", 1)[1]])
 def test_counter_deck_refuses_a_deck_without_its_parts(deck):
     with pytest.raises(BenchError):
