@@ -345,7 +345,9 @@ let b = zup * 1e6
 let c = zdn * 1e6
 let f = ivcc * 1e6
 let g = (iup[1] + idn[1]) / (2 * ib[1])
+let h = iaux / imain
 echo "icp_over_ib = $&g"
+echo "aux_over_main = $&h"
 echo "icp_aux_up_ua = $&b"
 echo "icp_aux_dn_ua = $&c"
 echo "up_window_span_pct = $&d"
