@@ -983,7 +983,7 @@ at tt, ss and ff, the ring's drift before the release was -0.65, -0.71 and
 run cut to 150 cycles.
 
 14. Bench cost and faults
-==================
+=========================
 
 
 14.1 Dead-zone sweep at a coarser time step
@@ -1083,6 +1083,30 @@ notes 10.9 and 10.10 and the 16-window hold of the bring-up code. The three
 attempts at its detector sweep are those of note 10.9. Cutting the model
 runs with the bus master (the early-CAL case at one ratio, for example) or a
 cheaper detector deck for the fits is what remains.
+
+14.8 Bench model stopped at every corner
+----------------------------------------
+
+The whole CI run of 3d1ce38 failed row ``bandwidth`` and the eight other
+rows of bench ``model`` at tt, ss and ff, since the bench exited before its
+first fit. Its counter-delay fit rewrites the counter bench's parameter line,
+found by ``.param vdd=``, and that commit had taken the supplies out of the
+counter bench's line so that the corner sets them. The tests of the rewrite
+used a copy of the old deck and still passed. The fit now looks for the
+bench's own ``.param fck=`` line, and a test reads the counter bench as it
+stands. The bench then met every row at the three corners, at 18 CPU-minutes a
+corner.
+
+14.9 Planted aux-bias fault on the longest bench
+------------------------------------------------
+
+Fault ``aux_bias_double`` was caught by row ``bandwidth``, so each CI run
+reran bench ``model`` at every corner for it, 54 CPU-minutes and the last 15
+minutes of the run. The doubled bias copy shows directly in the aux pump's
+current, so bench ``pump`` (which biases both pumps from the ring bias) now
+prints the aux over main current and row ``pump_aux_ratio`` holds it between
+0.9 and 1.1. On the faulted copy it reads 2.00 at tt against 1.00, in 2.2
+CPU-minutes.
 
 15. Drawn PFD
 ======
