@@ -56,9 +56,10 @@ set noaskquit
 * Output rates
 * ----------------------------------------------------------------------------
 
-* 300 MHz covers the lowest band of the search, 1200 MHz its highest.
-set labels = ( f300 f600 f800 f1200 )
-compose rates values 300e6 600e6 800e6 1200e6
+* 300 MHz covers the lowest band of the search, 1200 MHz its highest. The
+* 1580 MHz point is the ring's reach at ff over four, with 10 % margin.
+set labels = ( f300 f600 f800 f1200 f1580 )
+compose rates values 300e6 600e6 800e6 1200e6 1580e6
 let settle  = 4
 let periods = 8
 

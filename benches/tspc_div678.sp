@@ -54,10 +54,11 @@ set noaskquit
 let fmax = 0
 let failed = 0
 
-* NSEL 0 to 2 at 700 MHz and 1.2 GHz, 0 and 3 at 300 MHz, 1 at 2 GHz.
-* NSEL = 3 decodes like 2, so it stands in for 2 at 300 MHz. fmax_ghz is the
-* highest of these frequencies up to which every case divides correctly.
-foreach f 300e6 700e6 1.2e9 2.0e9
+* NSEL 0 to 2 at 700 MHz, 1.2 GHz and 1.58 GHz, 0 and 3 at 300 MHz, 1 at
+* 2 GHz. NSEL = 3 decodes like 2, so it stands in for 2 at 300 MHz. fmax_ghz
+* is the highest of these frequencies up to which every case divides
+* correctly. 1.58 GHz is the ring's reach at ff over four, with 10 % margin.
+foreach f 300e6 700e6 1.2e9 1.58e9 2.0e9
   let tag = $f / 1e6
   let tck = 1 / $f
   let allok = 1
@@ -69,7 +70,7 @@ foreach f 300e6 700e6 1.2e9 2.0e9
     else
       let todo = $sel lt 3
     end
-    if $f gt 1.2e9
+    if $f gt 1.58e9
       let todo = ($sel eq 1) & (failed eq 0)
     end
 
@@ -143,7 +144,7 @@ foreach f 300e6 700e6 1.2e9 2.0e9
         let allok = 0
       end
 
-      if $f le 1.2e9
+      if $f le 1.58e9
         echo "ratio_n{$sel}_$&tag = $&ratio"
         echo "spread_n{$sel}_$&tag = $&spread"
       end
