@@ -256,6 +256,22 @@ def write_table(results, command, stream):
           file=stream)
     print("", file=stream)
 
+    # Benches left out of the command are named, so a short table is not
+    # read as a clean one.
+    missing = {}
+    for result in results:
+        if result["outcome"] == "not run":
+            missing.setdefault(result["bench"], []).append(result["corner"])
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    everywhere = [bench for bench, names in missing.items() if len(names) == len(corners)]
+    partly = [f"{bench} at {', '.join(names)}" for bench, names in missing.items() if bench not in everywhere]
+    if everywhere:
+        print(f"Not run at any crossing: {', '.join(everywhere)}.", file=stream)
+    if partly:
+        print(f"Not run at some crossings: {'; '.join(partly)}.", file=stream)
+    if missing:
+        print("", file=stream)
+
     cells = {}
     for result in results:
         cells.setdefault(result["bench"], {}).update(dict.fromkeys(result["netlists"]))

@@ -16,6 +16,14 @@ vdd = 1.14
 temp = -40
 """
 
+HOT = """
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.14
+temp = 125
+"""
+
 PROJECT = """
 [[corner]]
 name = "tt"
@@ -108,7 +116,20 @@ def test_table_names_every_run(project):
     assert "div_top" in text and "10 GHz" in text and "2.65 mW" in text
     # bench buf, also a block bench of the project, was not run
     assert "buf" in text and "not run" in text
+    assert "Not run at any crossing: buf." in text
+    assert "Not run at some crossings" not in text
     assert " loop " not in text
+
+
+def test_table_names_a_bench_run_at_some_crossings(project):
+    (project / "crossings.toml").write_text(CONFIG + HOT)
+    make_run(project, "cold-div", TOP_MET + POWER_MET,
+             "div_top,cold,10.0,GHz,schematic\ndiv_power,cold,2.65,mW,schematic\n")
+    crossings.main(["table", "--config", "crossings.toml", "--benches", "div buf", "--corners", "cold hot",
+                    "--runs", "runs", "--output", "table.rst"])
+    text = (project / "table.rst").read_text()
+    assert "Not run at any crossing: buf." in text
+    assert "Not run at some crossings: div at hot." in text
 
 
 @pytest.mark.parametrize("order", [(TOP_MISSED, POWER_MET), (TOP_MET, POWER_MISSED)])
