@@ -1355,3 +1355,30 @@ The pumps' bias inputs were first sunk by rppd resistors of 58 um, sized from
 the loop filter's resistor at its nominal 20 kOhm. At ss (res wcs, 125 C) each
 one carried 105 uA at 1.77 V, twice the pump reference that the ring bias
 gives there. They are now 120 um long and carry 57 uA at 1.98 V.
+
+18. Crossings
+=============
+
+18.1 Replica time constant with slow MOS and fast passives
+----------------------------------------------------------
+
+At slow_devices_fast_passives (ss MOS, 125 C, 1.14 V and 3.135 V, bcs
+resistors and capacitors, wcs bipolars) bench ``replica`` gave 1.154, 1.142
+and 2.149 ns in bands 0, 7 and 15, against at most 1.6 ns (row
+``replica_pole``, run ``slow_devices_fast_passives-replica`` of 0defae4). The
+ss corner differs only in its passives and gives 1.29 ns in band 15. Two
+runs of the same bench with one passive corner changed at a time found the
+cause in the resistors: bcs resistors with wcs capacitors gave 2.025 ns in
+band 15, and wcs resistors with bcs capacitors 1.319 ns. No fix has been
+tried yet. The row stands missed at that crossing.
+
+18.2 Replica amplifier tail in triode cold at low VCC
+-----------------------------------------------------
+
+At -40 C and VCC 3.135 V the tail node of the replica amplifier sits at
+0.305 V (slow_cold) and 0.314 V (cold_low_vcc_ff) in band 15, leaving 0.184
+and 0.187 V across the tail device M110 against a saturation voltage of 0.300
+and 0.320 V, so M110 is in triode. fast_bipolar_slow_mos gives 0.214 against
+0.297 V. The replica time constant still meets its row there (at most
+0.572 ns), so the loop works with a reduced tail current. Folding the
+amplifier or trading a diode shift for a resistor shift has not been tried.
