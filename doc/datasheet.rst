@@ -221,9 +221,16 @@ at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 4.2 Feedback dividers
 ---------------------
 
-The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc``
-(schematic). The divider chain bench drives the first divider through 400 Ohm
-per side with 25 % edges.
+The chain must divide correctly up to the highest frequency that the ring can
+reach with VCTRL and VZ past the control window, 5.731 GHz at ff (bench
+``chain`` below), with 10 % of margin. The dividers therefore need 6.3 GHz,
+and the converter and the counter 1.58 GHz (5.731 GHz over four, with the
+margin). The flow's FB clock is that frequency over 24, 239 MHz.
+
+The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
+the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
+at 0defae4. Bench ``cml_div2`` drives the first divider through 400 Ohm per side with 25 %
+edges.
 
 .. list-table::
    :header-rows: 1
@@ -244,15 +251,19 @@ per side with 25 % edges.
      - 3.47
      - 2.84
      - 4.28
-   * - Converter duty cycle, 300 MHz to 1.2 GHz (%)
-     - 49.3 to 49.9
-     - 49.0 to 49.8
-     - 49.9 to 50.1
+   * - Converter duty cycle, 300 MHz to 1.58 GHz (%)
+     - 49.00 to 49.91
+     - 48.96 to 49.80
+     - 49.85 to 50.06
+   * - Converter duty cycle at 1.58 GHz (%)
+     - 49.00
+     - 49.18
+     - 49.85
    * - Converter power at 800 MHz (mW)
      - 0.22
      - 0.19
      - 0.29
-   * - Counter ratios at 300 MHz, 700 MHz and 1.2 GHz
+   * - Counter ratios at 300 MHz, 700 MHz, 1.2 GHz and 1.58 GHz
      - 6, 7, 8
      - 6, 7, 8
      - 6, 7, 8
@@ -263,27 +274,29 @@ per side with 25 % edges.
    * - Counter power at 700 MHz (mW)
      - 0.06 to 0.07
      - 0.05 to 0.06
-     - 0.07 to 0.08
+     - 0.06 to 0.08
+   * - CPU of the run, cml_div2, cml2cmos, tspc (s)
+     - 43, 76, 110
+     - 44, 67, 101
+     - 51, 65, 107
 
-The highest divider input frequency above is the top of the bench's own
-sweep (10 GHz), so it is a lower bound, and so is the counter's 2 GHz. The
-benches lost their own ``.param vcc`` and ``vdd`` lines and were rerun at tt,
-ss and ff with ``signoff sim signoff/surlock.toml cml_div2 cml2cmos tspc`` on
-the schematic at 569b84f. signoff writes the corner's supplies after a deck's
-own lines as well as before them, so the figures above already held at the
-corner's supplies, and the rerun gave them again: both dividers divide at
-10 GHz and the counter at 2 GHz at every corner, and the converter's duty
-cycle from 300 MHz to 1.2 GHz lies between 48.96 % (ss) and 50.06 % (ff).
+The dividers' 10 GHz is the top of bench ``cml_div2``'s own sweep, and the
+counter's 2 GHz is the top of bench ``tspc``'s, at which only the ratio of 7
+is run. Both are lower bounds and not measured maxima. The rows
+``divider_top`` (at least 6.3 GHz) and ``counter_top`` (at least 1.58 GHz)
+are met at every corner, and so are ``converter_duty_low`` and
+``converter_duty_high`` (45 to 55 %) over the sweep that now ends at
+1.58 GHz. The converter keeps its design, since the lowest duty cycle of the
+sweep is 48.96 % (ss, 1.2 GHz).
 
 Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
 VZ at VMID + 0.6 V through both dividers, the converter and the counter at
 N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
 same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` of this revision, with the sweep as it
-now stands (tt, ss and ff, 11.7, 10.8 and 14.2 CPU-minutes), and two
-crossing runs of 569b84f (``signoff sim benches/crossings.toml chain``),
-whose sweep went on to 1.8 times at 32 steps a cycle.
+``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
+14.2 CPU-minutes), run before this revision with the same circuits and
+bench. Section 4.9 gives the chain at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -292,17 +305,11 @@ whose sweep went on to 1.8 times at 32 steps a cycle.
      - tt
      - ss
      - ff
-     - slow_cold
-     - fast_bipolar_slow_mos
    * - Ring frequency at the reach (GHz)
      - 4.618
      - 3.803
      - 5.731
-     - 3.973
-     - 4.227
    * - Count error over 20 FB periods (ring cycles)
-     - 0
-     - 0
      - 0
      - 0
      - 0
@@ -310,28 +317,17 @@ whose sweep went on to 1.8 times at 32 steps a cycle.
      - 50.0 to 50.5
      - 49.5 to 50.1
      - 50.4 to 50.8
-     - 50.8 to 51.0
-     - 50.7 to 51.1
    * - Highest swept input frequency with an exact count (GHz)
      - 6.47
      - 5.32
      - 8.02
-     - 6.36
-     - 4.65
    * - Reach ratio
      - 1.4
      - 1.4
      - 1.4
-     - 1.6
-     - 1.1
 
-The highest frequency that the ring reaches is 5.73 GHz (ff), so the flow's
-FB clock is 239 MHz. At tt, ss and ff the top of the sweep (1.4 times) still
-divides, so those reach ratios are lower bounds. At fast_bipolar_slow_mos
-the count is one cycle off at 1.4 times, and the margin is no more than the
-required 10 %. The slow_cold run was made with pulse sources and a finer
-sweep (1.1, 1.25, 1.4, 1.6 and 1.8 times), and failed at 1.8 times. The
-slow_bipolar_fast_mos crossing has not been run.
+The top of the sweep (1.4 times) still divides at every corner, so these
+reach ratios are lower bounds.
 
 4.3 Interleaved PFD
 -------------------
@@ -787,6 +783,285 @@ built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
 0.012 ps for each with a quiet supply. The run costs about 35 CPU-minutes at
 ss, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
 failures, note 17.2).
+
+4.9 Crossings
+-------------
+
+The three corners tie each process to one temperature and supply. The block
+benches were also run once at seven crossings of the specification's ranges,
+on the schematic, with ``make crossings CROSSINGS_JOBS=3
+CROSSING_BENCHES="vco replica cml_div2 cml2cmos tspc chain pfd outbuf"`` at
+0defae4. The PFD bench simulates the drawn PFD's extracted netlist, as at the
+corners. The following table gives the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - VDD (V)
+     - VCC (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Bipolars
+   * - slow_cold
+     - ss
+     - 1.14
+     - 3.135
+     - -40
+     - wcs
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 3.135
+     - 125
+     - bcs
+     - bcs
+   * - fast_devices_slow_passives
+     - ff
+     - 1.26
+     - 3.465
+     - -40
+     - wcs
+     - bcs
+   * - slow_devices_fast_passives
+     - ss
+     - 1.14
+     - 3.135
+     - 125
+     - bcs
+     - wcs
+   * - fast_bipolar_slow_mos
+     - ss
+     - 1.14
+     - 3.135
+     - -40
+     - wcs
+     - bcs
+   * - slow_bipolar_fast_mos
+     - ff
+     - 1.26
+     - 3.465
+     - -40
+     - bcs
+     - wcs
+   * - cold_low_vcc_ff
+     - ff
+     - 1.14
+     - 3.135
+     - -40
+     - bcs
+     - bcs
+
+Each run is named by its crossing and bench (for example
+``slow_cold-chain``), and every one was made at 0defae4 with no change under
+xschem, spice, benches or signoff. The generated table Crossing runs holds
+every row and printed figure with each run's CPU. The following table gives
+the results. Benches ``pump``, ``lvlshift`` and ``powerup`` were not run,
+because their cells are being changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_devices_slow_passives
+     - slow_devices_fast_passives
+     - fast_bipolar_slow_mos
+     - slow_bipolar_fast_mos
+     - cold_low_vcc_ff
+   * - Lowest frequency in the control window, band 0 (GHz)
+     - 1.190
+     - 1.825
+     - 1.278
+     - 1.689
+     - 1.213
+     - 1.714
+     - 1.745
+   * - Highest frequency in the control window, band 15 (GHz)
+     - 3.490
+     - 4.942
+     - 3.875
+     - 4.576
+     - 3.690
+     - 4.764
+     - 4.976
+   * - Smallest band overlap (%)
+     - 13.1
+     - 9.8
+     - 15.2
+     - 9.5
+     - 13.7
+     - 14.2
+     - 13.3
+   * - Replica time constant, largest (ns)
+     - 0.57
+     - 1.33
+     - 0.42
+     - 2.15
+     - 0.54
+     - 0.46
+     - 0.55
+   * - Replica tail node, band 15 (V)
+     - 0.305
+     - 0.837
+     - 0.594
+     - 0.797
+     - 0.339
+     - 0.550
+     - 0.314
+   * - M110 drain-source and saturation voltage, band 15 (V)
+     - 0.184, 0.300
+     - 0.661, 0.437
+     - 0.433, 0.302
+     - 0.633, 0.440
+     - 0.214, 0.297
+     - 0.393, 0.324
+     - 0.187, 0.320
+   * - Highest divider input frequency searched, divides (GHz)
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - Converter duty cycle, 300 MHz to 1.58 GHz (%)
+     - 46.7 to 50.4
+     - 49.5 to 50.0
+     - 49.5 to 50.2
+     - 49.1 to 49.9
+     - 48.2 to 50.3
+     - 49.7 to 50.1
+     - 49.1 to 50.1
+   * - Counter top, all ratios to 1.58 GHz (GHz)
+     - 1.58
+     - 2.00
+     - 2.00
+     - 2.00
+     - 1.58
+     - 2.00
+     - 2.00
+   * - Chain: ring frequency at the reach (GHz)
+     - 3.972
+     - 5.430
+     - 4.356
+     - 4.991
+     - 4.227
+     - 5.304
+     - 5.659
+   * - Chain: count error (ring cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Chain: reach ratio
+     - 1.4
+     - 1.4
+     - 1.4
+     - 1.4
+     - 1.1
+     - 1.4
+     - 1.4
+   * - PFD: DN time after a release (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - PFD: t_d (ps)
+     - 190
+     - 116
+     - 94
+     - 194
+     - 190
+     - 94
+     - 115
+   * - Output swing at 3.2 GHz (mV)
+     - 341
+     - 375
+     - 393
+     - 361
+     - 346
+     - 406
+     - 364
+   * - CPU of the crossing's eight runs (minutes)
+     - 30.2
+     - 26.8
+     - 34.0
+     - 28.7
+     - 31.3
+     - 31.5
+     - 30.5
+
+Every row is met at every crossing but one. Bench ``replica`` misses
+``replica_pole`` at slow_devices_fast_passives, with 2.149 ns in band 15
+against at most 1.6 ns. Two more runs of that bench with one passive corner
+changed at a time put the cause in the resistors (2.025 ns with bcs
+resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
+capacitors). The block is not mended yet (Design failures, note 18.1).
+
+The divider chain divides by 24 with no count error at every crossing, with
+the ring at the top of band 15 and VCTRL and VZ at their extremes. The
+highest ring frequency of the crossings is 5.659 GHz (cold_low_vcc_ff), below
+the 5.731 GHz of ff, so the chain's top stated in section 4.2 stands. The
+reach ratio is at least 1.4 everywhere except at fast_bipolar_slow_mos, where
+the count is one cycle off at 1.4 times (5.92 GHz) and the reach is 1.1,
+exactly the required margin. At slow_cold and fast_bipolar_slow_mos the
+counter's bench fails at 2 GHz (ratio of 7) and passes every ratio at
+1.58 GHz. The converter's lowest duty cycle is 46.7 % (slow_cold), inside
+45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops of
+their benches' sweeps, so they are lower bounds.
+
+The replica amplifier's tail runs out of headroom cold at low VCC, as the
+design review expected. At -40 C and VCC 3.135 V the tail node in band 15 is
+at 0.305 V with ss devices (slow_cold) and 0.314 V with ff devices
+(cold_low_vcc_ff), leaving 0.184 and 0.187 V across M110 against a
+saturation voltage of 0.300 and 0.320 V, so the tail device is in triode.
+The replica time constant there is still 0.57 and 0.55 ns at most, within
+its row, so the loop keeps working on a reduced tail current (Design
+failures, note 18.2).
+
+Self-heating is off in every npn13G2 of the ring, so ``make
+crossings-junction`` first runs bench ``selfheat`` at ss, which works out
+the junction rise of a ring stage in band 15 at the top of the control
+window from its operating point and the thermal resistances of the
+npn13G2 model card. The following table gives that run and bench ``vco`` at
+ss with the temperature raised to 127.5 C (125 C and the largest rise,
+rounded up to half a degree), both on the schematic at 0defae4 (runs
+``ss-selfheat`` and ``ss_junction-vco``, 2.5 and 270.7 CPU-seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Power in the stage's differential pair, in its tail (uW)
+     - 214.6, 467.5
+   * - Junction rise of the pair, of the tail (K)
+     - 2.44, 2.45
+   * - Lowest frequency in the control window at 127.5 C (GHz)
+     - 1.269
+   * - Highest frequency in the control window at 127.5 C (GHz)
+     - 3.447
+   * - Smallest band overlap at 127.5 C (%)
+     - 9.61
+
+The top of the range at the junction temperature is 3.447 GHz, the same to
+four digits as the 125 C figure of section 4.1, so ``range_high`` keeps
+7.7 % of margin over 3.2 GHz at ss.
+
+The whole ``make crossings`` run took 79 minutes of wall time and 213.2
+CPU-minutes (user and system time of make and every child), with three runs
+side by side and other work on the machine. It ends with an error because of
+the missed row above.
 
 5. Closed loop
 ==============
@@ -1354,11 +1629,13 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD and the logic that have their
 benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
-the drift bench, the runs at the crossings of the specification's ranges,
-the divider chain at the ring's reach, the supply-order protection, the
-like-for-like comparison of the two PFDs and a row on t_d's margin over the
-pump's narrowest pulse. The model's antiphase case is run and stands open,
-since the state is kept with LOCK high (section 7.3).
+the drift bench, the supply-order protection, the like-for-like comparison
+of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
+The model's antiphase case is run and stands open, since the state is kept
+with LOCK high (section 7.3). The crossings of section 4.9 are run for every
+block bench except ``pump``, ``lvlshift`` and ``powerup``, and leave the
+replica time constant missed at slow_devices_fast_passives and the replica
+amplifier's tail in triode cold at low VCC.
 
 9. Planted faults
 =================
