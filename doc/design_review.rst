@@ -158,13 +158,13 @@ held, with the state of its fix.
        divider that drops pulses makes the search keep too high a band.
      - serious
      - Both CML dividers divide above the ring's highest frequency, and the
-       converter and counter run to 1.2 GHz at every corner. The logic's
-       FB-domain constraints follow.
+       converter and counter run to that frequency over four at every corner.
+       The logic's FB-domain constraints follow.
      - Benches ``cml_div2``, ``cml2cmos`` and ``tspc`` at every corner, rows
-       ``divider_top``, ``converter_duty_low``, ``converter_duty_high`` and
-       ``counter_top``. The converter at the slow-cold crossing still gives runt
-       pulses at 1.2 GHz, and the ring's top band gives it 1.28 GHz at ff. Both
-       cases are open under ``bench_crossings`` in signoff/pending.
+       ``divider_top`` (6.3 GHz), ``converter_duty_low``,
+       ``converter_duty_high`` (300 MHz to 1.58 GHz) and ``counter_top``
+       (1.58 GHz), all met at tt, ss and ff at 0defae4 and at the seven
+       crossings of ``make crossings`` (datasheet, sections 4.2 and 4.9).
    * - 14
      - Old STATUS bits answer the bring-up code before a new search has started,
        so it can report lock at the old ratio.
@@ -282,8 +282,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - The whole chain must divide at the ring's highest reachable frequency
        with 10 % of margin at every corner and crossing, and the ring's top is
        bounded.
-     - A chain bench with the ring in band 15 and VCTRL and VZ at their
-       extremes. Not built yet, listed as ``chain_reach`` in signoff/pending.
+     - Bench ``chain`` (rows ``chain_count`` and ``chain_reach``) at tt, ss
+       and ff, and its runs at the seven crossings of ``make crossings`` at
+       0defae4, slow_bipolar_fast_mos and fast_bipolar_slow_mos among them
+       (datasheet, section 4.9). Every run counts exactly. The reach at
+       fast_bipolar_slow_mos is 1.1, exactly the required margin.
    * - 23
      - With VCC up and VDD low the pumps' NREF rises to about 2.5 V on the
        gates of 1.2 V devices, and the level shifters' outputs are undefined.
@@ -299,8 +302,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - moderate, to be confirmed
      - Confirm at the crossing, then fold the amplifier or replace a diode
        shift if it fails.
-     - Crossing run of bench replica. Not run yet, listed as
-       ``bench_crossings`` in signoff/pending.
+     - Runs ``slow_cold-replica`` and ``cold_low_vcc_ff-replica`` of
+       ``make crossings`` at 0defae4 (datasheet, section 4.9). The tail device
+       is in triode there (0.18 V across it against 0.30 and 0.32 V of
+       saturation voltage), while the replica time constant stays within its
+       row. The fix is not made yet.
    * - 25
      - The lock detector passed a loop that slips once or twice in 256
        reference cycles, because only a four-window sum bounded it.
@@ -373,8 +379,9 @@ with later work say so, and the part stands in ``signoff/pending``.
      - moderate
      - Run the top band once at the junction temperature that the stages'
        dissipation gives.
-     - Crossing run of bench vco. Not run yet, listed as ``bench_crossings``
-       in signoff/pending.
+     - Runs ``ss-selfheat`` and ``ss_junction-vco`` of ``make
+       crossings-junction`` at 0defae4: a rise of 2.45 K, and 3.447 GHz at the
+       top of the range at ss and 127.5 C (datasheet, section 4.9).
    * - 34
      - A stable antiphase state of the two PFD halves exists in a
        phase-domain model, with every count right and LOCK high.
