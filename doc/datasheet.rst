@@ -1010,8 +1010,8 @@ capacitors). The block is not mended yet (Design failures, note 18.1).
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
-highest ring frequency of the crossings is 5.659 GHz (cold_low_vcc_ff), below
-the 5.731 GHz of ff, so the chain's top stated in section 4.2 stands. The
+highest ring frequency of the crossings is 5.659 GHz (cold_low_vcc_ff),
+below the chain's top given in section 4.2, which therefore stands. The
 reach ratio is at least 1.4 everywhere except at fast_bipolar_slow_mos, where
 the count is one cycle off at 1.4 times (5.92 GHz) and the reach is 1.1,
 exactly the required margin. At slow_cold and fast_bipolar_slow_mos the
