@@ -224,13 +224,13 @@ at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 The chain must divide correctly up to the highest frequency that the ring can
 reach with VCTRL and VZ past the control window, 5.731 GHz at ff (bench
 ``chain`` below), with 10 % of margin. The dividers therefore need 6.3 GHz,
-and the converter and the counter 1.58 GHz (5.731 GHz over four, with the
-margin). The flow's FB clock is that frequency over 24, 239 MHz.
+and the converter and the counter 1.58 GHz (the ring's top over four, with
+the margin). The flow's FB clock is the ring's top over 24, 239 MHz.
 
 The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
 the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
-at 0defae4. Bench ``cml_div2`` drives the first divider through 400 Ohm per side with 25 %
-edges.
+at 0defae4. Bench ``cml_div2`` drives the first divider through 400 Ohm
+per side with 25 % edges.
 
 .. list-table::
    :header-rows: 1
@@ -283,10 +283,9 @@ edges.
 The dividers' 10 GHz is the top of bench ``cml_div2``'s own sweep, and the
 counter's 2 GHz is the top of bench ``tspc``'s, at which only the ratio of 7
 is run. Both are lower bounds and not measured maxima. The rows
-``divider_top`` (at least 6.3 GHz) and ``counter_top`` (at least 1.58 GHz)
-are met at every corner, and so are ``converter_duty_low`` and
-``converter_duty_high`` (45 to 55 %) over the sweep that now ends at
-1.58 GHz. The converter keeps its design, since the lowest duty cycle of the
+``divider_top`` and ``counter_top`` are met at every corner, and so are
+``converter_duty_low`` and ``converter_duty_high`` (45 to 55 %) over the
+sweep that now ends at 1.58 GHz. The converter keeps its design, since the lowest duty cycle of the
 sweep is 48.96 % (ss, 1.2 GHz).
 
 Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
