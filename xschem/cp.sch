@@ -325,9 +325,10 @@ C {lab_pin.sym} 1100 3060 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {cascode unit like MKD} 1125 3098 0 0 0.2 0.2 {}
 T {VDD-low hold} -400 3220 0 0 0.4 0.4 {}
 T {With VCC up and VDD low, MRS is off and the follower MSF would lift NREF to about VCC - Vth on the
-lv tail gates. HOLD rises to VCC while VDD is below about 0.45 to 0.8 V (hysteresis from MHP) and MHC
-then clamps NREF to VSS. MHD1, MHD2 and MHW keep HOLD defined from a cold start, and with VDD valid they
-leave only leakage, under 10 nA at every corner.} -400 3260 0 0 0.25 0.25 {}
+lv tail gates. HOLD rises towards VCC while VDD is low and MHC then clamps NREF to VSS. MHW pulls HOLD up
+through two diodes, which starve it once VDD is up, so MHN takes HOLD low with only leakage left. The
+sense has no hysteresis, unlike the level shifters' own, because a sharp release of NREF stopped the
+power-up bench with a time step too small.} -400 3260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=MHD1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3470 0 0 {name=l187 sig_type=std_logic lab=hd1}
 C {lab_pin.sym} -20 3440 0 0 {name=l188 sig_type=std_logic lab=hd1}
@@ -346,30 +347,12 @@ C {lab_pin.sym} 700 3440 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 3410 0 0 {name=l197 sig_type=std_logic lab=hd2}
 C {lab_pin.sym} 740 3440 0 0 {name=l198 sig_type=std_logic lab=VCC}
 T {start-up pull-up, off with VDD up} 765 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3440 0 0 {name=MHP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 3470 0 0 {name=l199 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1060 3440 0 0 {name=l200 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1100 3410 0 0 {name=l201 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1100 3440 0 0 {name=l202 sig_type=std_logic lab=VCC}
-T {feedback, weak so MHN trips near 0.8 V} 1125 3478 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 3440 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 3410 0 0 {name=l203 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1420 3440 0 0 {name=l204 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 3470 0 0 {name=l205 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 3440 0 0 {name=l206 sig_type=std_logic lab=VSS}
 T {VDD sense} 1485 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3660 0 0 {name=MHIP l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3690 0 0 {name=l207 sig_type=std_logic lab=READY}
-C {lab_pin.sym} -20 3660 0 0 {name=l208 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 20 3630 0 0 {name=l209 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 20 3660 0 0 {name=l210 sig_type=std_logic lab=VCC}
-T {inverter, weak high side} 45 3698 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 3660 0 0 {name=MHIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3630 0 0 {name=l211 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 340 3660 0 0 {name=l212 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 380 3690 0 0 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 3660 0 0 {name=l214 sig_type=std_logic lab=VSS}
-T {wins with HOLD part way up} 405 3698 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 3660 0 0 {name=MHC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 3630 0 0 {name=l215 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 700 3660 0 0 {name=l216 sig_type=std_logic lab=HOLD}
