@@ -67,7 +67,8 @@ set noaskquit
 * Every run starts at zero supplies and holds 2 us after its last ramp.
 * With VCC first, VDD stays off for 20 us after VCC is up, and the
 * shifters are read as VDD starts to rise. The largest step is a
-* two-thousandth of a ramp.
+* two-thousandth of a ramp, with 10 ns more for the 1 us ramps, so that
+* their 20 us wait costs few steps.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = ($length + 20e-6) * ($order eq 1)
@@ -77,7 +78,7 @@ foreach length 1e-6 1e-4
     alterparam vdd_start = $&lag_vdd
     reset
     let tstop = lag_vdd + lag_vcc + $length + 2e-6
-    let tmax = $length / 2000
+    let tmax = $length / 2000 + 10e-9 * ($length < 2e-5)
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax

@@ -1355,3 +1355,56 @@ The pumps' bias inputs were first sunk by rppd resistors of 58 um, sized from
 the loop filter's resistor at its nominal 20 kOhm. At ss (res wcs, 125 C) each
 one carried 105 uA at 1.77 V, twice the pump reference that the ring bias
 gives there. They are now 120 um long and carry 57 uA at 1.98 V.
+
+18. Supply order
+================
+
+18.1 NREF on thin-oxide gates with VDD off
+------------------------------------------
+
+With VCC up and VDD at 0 V the pumps' return device MRS, whose gate is VDD,
+is off, so the follower MSF lifted NREF to about VCC - Vth. Bench ``vddoff``
+on the previous revision read 2.52 V at -40 C and 2.56 V at 125 C (tt, VCC
+3.465 V) on the gates of MRN, MTU, MTD, MTK and MTC, and across MRS. Each pump
+now has a VDD sense on hv devices whose output HOLD drives an hv clamp from
+NREF to VSS while VDD is low.
+
+18.2 Level shifters undefined with VDD off
+------------------------------------------
+
+With VDD low both pull-downs of a shifter's latch are off, and the same run
+left every output at VCC, which is band 15 and trim 7. Each shifter now has
+the same VDD sense, and HOLD drives one hv pull-down on the latch. Two
+variants set the output low (lvlshift) or at VCC (lvlshift_set), and the top
+level places them so that the outputs come up in the logic's reset state of
+band 8, trim 4 and PRESET active.
+
+18.3 No operating point with the shifters held
+----------------------------------------------
+
+With the outputs held low (band 0, trim 0, or either one alone), the whole
+top level with VDD at 0 V found no operating point at -40 C. Dynamic and true
+gmin stepping, source stepping and the transient operating point all failed,
+and so did ``itl1=1000`` with 100 gmin and source steps, KLU, and a DC sweep of
+VCC from zero, which stopped at 2.25 V after 5 CPU-minutes. With the outputs
+all at VCC, as the held latches gave before, gmin stepping converged. In the
+reset state it is reached by ngspice's transient operating point, after gmin
+and source stepping fail.
+
+18.4 Sharp NREF release stopped the power-up bench
+--------------------------------------------------
+
+The pumps' VDD sense first had the shifters' hysteresis, a weak feedback
+pull-up and an inverter. In the 100 us run with VCC first at tt, the run
+stopped with a time step too small in an npn13G2 of the ring bias at
+187.3 us, with VDD at 0.81 V, where the sense released NREF at once. The same
+run with the pumps' feedback removed passed, and with the shifters' feedback
+removed it stopped at the same time. The pumps' sense now has no hysteresis,
+so NREF is released over a range of VDD, as MRS released it before.
+
+18.5 Power-up bench cost of the VDD wait
+----------------------------------------
+
+Holding VDD off for 20 us after a 1 us VCC ramp, at the largest step of a
+two-thousandth of the ramp, took over three minutes for that one run at tt.
+The 1 us ramps now allow 10 ns more in the largest step.
