@@ -30,11 +30,11 @@ xlo low  vdd 0 sg13g2_tielo
 xband0  low  b0      vdd vcc 0 lvlshift
 xband1  low  b1      vdd vcc 0 lvlshift
 xband2  low  b2      vdd vcc 0 lvlshift
-xband3  high b3      vdd vcc 0 lvlshift_set
+xband3  high b3      vdd vcc 0 lvlshift
 xtrim0  low  t0      vdd vcc 0 lvlshift
 xtrim1  low  t1      vdd vcc 0 lvlshift
-xtrim2  high t2      vdd vcc 0 lvlshift_set
-xpreset high preseth vdd vcc 0 lvlshift_set
+xtrim2  high t2      vdd vcc 0 lvlshift
+xpreset high preseth vdd vcc 0 lvlshift
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4

@@ -1373,23 +1373,25 @@ NREF to VSS while VDD is low.
 ------------------------------------------
 
 With VDD low both pull-downs of a shifter's latch are off, and the same run
-left every output at VCC, which is band 15 and trim 7. Each shifter now has
-the same VDD sense, and HOLD drives one hv pull-down on the latch. Two
-variants set the output low (lvlshift) or at VCC (lvlshift_set), and the top
-level places them so that the outputs come up in the logic's reset state of
-band 8, trim 4 and PRESET active.
+left every output at VCC only by the latch's own imbalance. Each shifter now
+has the same VDD sense as the pumps, with hysteresis, and HOLD drives an hv
+pull-down on Y_BAR, so the output is at VCC while VDD is low. PRESET is then
+active and the band and trim codes read 15 and 7 until the logic drives its
+reset state of band 8 and trim 4.
 
-18.3 No operating point with the shifters held
-----------------------------------------------
+18.3 No operating point with some shifters held low
+---------------------------------------------------
 
-With the outputs held low (band 0, trim 0, or either one alone), the whole
-top level with VDD at 0 V found no operating point at -40 C. Dynamic and true
-gmin stepping, source stepping and the transient operating point all failed,
-and so did ``itl1=1000`` with 100 gmin and source steps, KLU, and a DC sweep of
-VCC from zero, which stopped at 2.25 V after 5 CPU-minutes. With the outputs
-all at VCC, as the held latches gave before, gmin stepping converged. In the
-reset state it is reached by ngspice's transient operating point, after gmin
-and source stepping fail.
+A first version had a second cell, lvlshift_set, and held BAND and TRIM low
+(or at the reset state, band 8 and trim 4) with PRESET at VCC. In hand runs
+of the deck of bench ``vddoff`` (tt), the whole top level with VDD at 0 V
+then found no operating point at -40 C or at 125 C. Dynamic and true gmin
+stepping and source stepping failed every time, and ngspice's transient
+operating point passed in one of four tries. ``itl1=1000`` with 100 gmin and
+source steps, KLU, a 100 us transient operating point and a DC sweep of VCC
+from zero (stopped at 2.25 V after 5 CPU-minutes) failed as well. With every
+output at VCC, dynamic gmin stepping converged in 6 CPU-s, so every shifter
+is now held at VCC and the second cell was dropped.
 
 18.4 Sharp NREF release stopped the power-up bench
 --------------------------------------------------
