@@ -8,7 +8,9 @@
 * nodes grows with it, and each corner is solved at -40 C and at 125 C.
 .param vcc_top = 3.465
 
-.option rshunt=1e12
+* gmin is ten times the default, because at tt and 125 C no operating
+* point was found with the default (Design failures, note 18.6).
+.option rshunt=1e12 gmin=1e-11
 
 * ----------------------------------------------------------------------------
 * Supplies: VDD off, VCC at its top

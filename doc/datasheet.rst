@@ -76,12 +76,13 @@ subcircuits in ``spice/``. The following table lists the blocks.
    * - Level shifter
      - lvlshift
      - VDD, VCC
-     - 1.2 V to VCC for BAND, TRIM and PRESET
+     - 1.2 V to VCC for BAND, TRIM and PRESET, output at VCC while VDD is
+       low
    * - Charge pump
      - cp
      - VCC, VDD
      - Self-biased pump with 3-bit static trim, placed twice: the main pump
-       into C1 and the aux pump into VZ
+       into C1 and the aux pump into VZ; NREF clamped while VDD is low
    * - Loop filter
      - loop_filter
      - VCC
@@ -602,10 +603,8 @@ larger than the loads need and the frequency overshoots by 17 % of the step;
 at ss in band 15 a slow tail remains from the part of the step left to the
 loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
 by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
-drives the band, trim and preset controls at their reset levels through
-1 kOhm, because with the level shifters powering up as well three of the twelve
-runs at ss and ff stopped with a time step too small (Design failures, note
-12.3), so the level shifters' own power-up is not covered.
+drives the band, trim and preset controls through the IP's own level
+shifters from tie cells in the logic's reset state (section 4.9).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -787,6 +786,98 @@ built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
 0.012 ps for each with a quiet supply. The run costs about 35 CPU-minutes at
 ss, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
 failures, note 17.2).
+
+4.9 Supply order
+----------------
+
+VCC can be up while VDD is still low or off. Each pump and each level shifter
+therefore carries a VDD sense on sg13_hv devices, powered from VCC. Its output
+HOLD is pulled towards VCC through a long PMOS (W/L 0.3/10 um) under two PMOS
+diodes while VDD is low, and an NMOS with its gate on VDD takes HOLD low once
+VDD passes about one threshold. The diodes starve the pull-up once VDD is up,
+so only leakage remains. In the pumps HOLD drives an hv clamp from NREF to VSS,
+which takes the follower's current while MRS, whose gate is VDD, is off. In
+the level shifters HOLD drives an hv pull-down on Y_BAR, so every shifter
+output is at VCC: PRESET is active and the band and trim codes read 15 and 7
+until the logic drives its reset state (band 8, trim 4). The shifters' sense
+has hysteresis from a weak feedback pull-up. The pumps' has none, because a
+sharp release of NREF stopped the power-up bench (Design failures, note
+18.4). With VDD valid the sense leaves the pump currents of section 4.5
+unchanged (bench ``pump`` at tt gave the same currents to 0.001 uA as the
+previous revision), and the shifter's static current of section 4.4 includes
+its sense.
+
+Bench ``powerup`` (section 4.6) now drives the band, trim and preset inputs
+through the IP's own shifters from tie cells at VDD. With VCC first, VDD stays
+at 0 V for 20 us after VCC is up, and the eight shifter outputs are read just
+before VDD starts to rise. Row ``powerup_safe`` counts the outputs below 90 %
+of VCC there, over the 1 us and 100 us ramps. The following table gives the
+bench at each corner (bench ``powerup`` at tt, ss and ff through signoff sim,
+schematic).
+
+@@POWERUP_TABLE@@
+
+Bench ``vddoff`` solves the operating point of the whole analog top level
+(``surlock``) with VDD at 0 V and VCC at 3.465 V, at -40 C and at 125 C, at
+each corner's devices. The deck sets VCC and both temperatures itself, and
+raises gmin to 1e-11 (Design failures, note 18.6). The logic's outputs come
+from unpowered kit cells. Its post script reads ngspice's expanded listing for
+every sg13_lv device under the top level (562, the bench's own drivers left
+out) and the node voltages of each operating point, and prints the largest
+\|Vgs\|, \|Vgd\| and \|Vds\| with the device and nodes where each occurs.
+Row ``vddoff_lv_voltage`` holds the largest of the three to 1.5 V, the lower of
+the two maxima the kit states for its thin-oxide devices (the SG13G2 Process
+Specification, sections 2.1 and 2.2, gives VGS up to 1.65 V at 125 C, and the
+header of the kit's low-voltage MOS corner library a drain-source voltage of
+1.5 V). The following table gives the bench (bench ``vddoff`` at tt, ss and ff
+through signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Largest \|Vgs\| (V)
+     - Largest \|Vgd\| (V)
+     - Largest \|Vds\| (V)
+     - NREF (mV)
+   * - tt, -40 C
+     - 0.544, xaux.xmcl (gate nc1)
+     - 1.078, xaux.xmsub (gate UPB, drain aub)
+     - 1.089, xmain.xmsdb (adb to csd)
+     - 73
+   * - tt, 125 C
+     - 0.627, xaux.xmcl (gate nc1)
+     - 1.291, xaux.xmsub (gate UPB, drain aub)
+     - 1.290, xaux.xmsdb (adb to csd)
+     - 129
+   * - ss, -40 C
+     - 0.578, xaux.xmcl (gate nc1)
+     - 1.084, xmain.xmsub (gate UPB, drain aub)
+     - 1.118, xmain.xmsdb (adb to csd)
+     - 73
+   * - ss, 125 C
+     - 0.651, xmain.xmcl (gate nc1)
+     - 1.370, xaux.xmsub (gate UPB, drain aub)
+     - 1.370, xaux.xmsdb (adb to csd)
+     - 125
+   * - ff, -40 C
+     - 0.513, xaux.xmcl (gate nc1)
+     - 1.046, xaux.xmsub (gate UPB, drain aub)
+     - 1.048, xaux.xmsdb (adb to csd)
+     - 74
+   * - ff, 125 C
+     - 0.608, xaux.xmcl (gate nc1)
+     - 1.242, xaux.xmsub (gate UPB, drain aub)
+     - 1.242, xaux.xmsdb (adb to csd)
+     - 134
+
+Devices are named under ``xpll.xpump``. The largest voltage is 1.37 V at ss and
+125 C, across the dump-side steering switch of a pump, whose drain sits about
+one threshold below VCASN while UPB, DNB and their sources are at 0 V. The
+previous revision gave 2.52 V at -40 C and 2.56 V at 125 C at tt, on NREF.
+At ss the default gmin gave the same figures to 1 mV. Each corner's run cost
+22 to 27 CPU-s. The deck at tt with the pumps' clamp held off (the planted
+fault ``nref_hold_off``, section 9) gave @@FAULT@@.
 
 5. Closed loop
 ==============

@@ -291,8 +291,10 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every node that reaches an sg13_lv device is held within its rating
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
-     - The power-up bench with the real shifters and both supply orders. Not
-       built yet, listed as ``supply_order`` in signoff/pending.
+     - Bench ``powerup`` with the IP's shifters, both supply orders and VDD
+       off for 20 us after VCC, row ``powerup_safe``; bench ``vddoff``, row
+       ``vddoff_lv_voltage``; both at tt, ss and ff through signoff sim on the
+       schematic (datasheet, section 4.9).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -419,7 +421,9 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
        -40 C with ss and ff devices, bounds every lv device's voltage.
-     - Not built yet, listed as ``supply_order`` in signoff/pending.
+     - Bench ``vddoff`` (VDD at 0 V, VCC at 3.465 V, -40 C and 125 C) at tt,
+       ss and ff through signoff sim on the schematic, row
+       ``vddoff_lv_voltage`` (datasheet, section 4.9).
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

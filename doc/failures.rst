@@ -1410,3 +1410,14 @@ so NREF is released over a range of VDD, as MRS released it before.
 Holding VDD off for 20 us after a 1 us VCC ramp, at the largest step of a
 two-thousandth of the ramp, took over three minutes for that one run at tt.
 The 1 us ramps now allow 10 ns more in the largest step.
+
+18.6 No operating point at tt and 125 C
+---------------------------------------
+
+With every shifter held at VCC, bench ``vddoff`` found its operating points
+at ss and ff at both temperatures and at tt at -40 C by dynamic gmin
+stepping, but at tt and 125 C gmin stepping, source stepping and the
+transient operating point all failed. ``abstol=1e-11`` with ``vntol=1e-5``
+failed as well in a hand run of the same deck. With ``gmin=1e-11``, ten times
+the default, dynamic gmin stepping converged in 11 CPU-s, and the deck now
+sets it at every corner.
