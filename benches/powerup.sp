@@ -78,7 +78,7 @@ foreach length 1e-6 1e-4
     alterparam vdd_start = $&lag_vdd
     reset
     let tstop = lag_vdd + lag_vcc + $length + 2e-6
-    let tmax = $length / 2000 + 10e-9 * ($length < 2e-5)
+    let tmax = $length / 2000 + 10e-9 * ($length lt 2e-5)
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax

@@ -458,13 +458,18 @@ The following table gives benches ``outbuf`` and ``lvlshift`` (schematic).
      - 5.47
      - 8.09
    * - Level shifter delay with its 20 fF wire, rise and fall (ns)
-     - 0.38, 0.94
-     - 0.63, 1.44
-     - 0.24, 0.65
-   * - Level shifter static current (nA)
-     - 0.05
-     - 0.46
-     - 0.05
+     - 0.39, 0.97
+     - 0.65, 1.49
+     - 0.25, 0.67
+   * - Level shifter static current with its VDD sense (nA)
+     - 0.19
+     - 1.29
+     - 0.13
+
+The level shifter rows come from bench ``lvlshift`` at tt, ss and ff through
+signoff sim on this revision, whose shifter carries the VDD sense of section
+4.9. Against the previous revision the sense adds 0.1 to 0.8 nA of static
+current and 0.01 to 0.05 ns of delay.
 
 4.5 Charge pumps and loop filter
 --------------------------------
@@ -1446,7 +1451,7 @@ yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD and the logic that have their
 benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
 the drift bench, the runs at the crossings of the specification's ranges,
-the divider chain at the ring's reach, the supply-order protection, the
+the divider chain at the ring's reach, the
 like-for-like comparison of the two PFDs and a row on t_d's margin over the
 pump's narrowest pulse. The model's antiphase case is run and stands open,
 since the state is kept with LOCK high (section 7.3).
@@ -1480,6 +1485,10 @@ lists them.
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
      - ``lvs`` (the two nets wired differently, in the whole CI run)
+   * - ``nref_hold_off``
+     - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
+       VDD off the follower lifts NREF on the lv tail gates
+     - ``vddoff_lv_voltage`` (@@FAULTROW@@)
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7
