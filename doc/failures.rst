@@ -1409,7 +1409,12 @@ so NREF is released over a range of VDD, as MRS released it before.
 
 Holding VDD off for 20 us after a 1 us VCC ramp, at the largest step of a
 two-thousandth of the ramp, took over three minutes for that one run at tt.
-The 1 us ramps now allow 10 ns more in the largest step.
+The 1 us ramps were given 10 ns more in the largest step, chosen in the
+control block by ``($length < 2e-5)``. ngspice read the ``<`` as a
+redirection, the largest step fell to the 1 ns print step, and the bench ran
+past signoff's 30 minutes at tt and ss (a 20 us stretch took 1000 steps a
+microsecond). The comparison is now written ``lt``, and the same stretch
+takes 418 time points in all.
 
 18.6 No operating point at tt and 125 C
 ---------------------------------------
