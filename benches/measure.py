@@ -542,8 +542,8 @@ def ptat_share(emitter_volts, celsius):
 # ----------------------------------------------------------------------------
 
 SHIFTERS = re.compile(r"^SHIFTERS ramp=(\S+) order=(\S+) time=(\S+) vcc_v=(\S*)((?: \w+=\S*)+)\s*$")
-SHIFTER_SAFE_HIGH = ("preseth", "b0", "b1", "b2", "b3", "t0", "t1", "t2")
-SHIFTER_SAFE_LOW = ()
+SHIFTER_SAFE_HIGH = ("preseth", "b3", "t2")
+SHIFTER_SAFE_LOW = ("b0", "b1", "b2", "t0", "t1")
 
 
 def read_shifters(text):
@@ -569,7 +569,7 @@ def read_shifters(text):
 
 
 def unsafe_outputs(vcc, outputs, margin=0.1):
-    """Shifter outputs more than the margin away from their power-up level at VCC."""
+    """Shifter outputs away from the reset state (band 8, trim 4, PRESET active) by more than the margin."""
     if not (math.isfinite(vcc) and vcc > 0):
         raise MeasureError(f"VCC of {vcc} V is not a supply")
     high = [name for name in SHIFTER_SAFE_HIGH if outputs[name] < (1 - margin) * vcc]

@@ -30,11 +30,11 @@ xlo low  vdd 0 sg13g2_tielo
 xband0  low  b0      vdd vcc 0 lvlshift
 xband1  low  b1      vdd vcc 0 lvlshift
 xband2  low  b2      vdd vcc 0 lvlshift
-xband3  high b3      vdd vcc 0 lvlshift
+xband3  high b3      vdd vcc 0 lvlshift_set
 xtrim0  low  t0      vdd vcc 0 lvlshift
 xtrim1  low  t1      vdd vcc 0 lvlshift
-xtrim2  high t2      vdd vcc 0 lvlshift
-xpreset high preseth vdd vcc 0 lvlshift
+xtrim2  high t2      vdd vcc 0 lvlshift_set
+xpreset high preseth vdd vcc 0 lvlshift_set
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4
@@ -67,8 +67,9 @@ set noaskquit
 * Every run starts at zero supplies and holds 2 us after its last ramp.
 * With VCC first, VDD stays off for 20 us after VCC is up, and the
 * shifters are read as VDD starts to rise. The largest step is a
-* two-thousandth of a ramp, with 10 ns more for the 1 us ramps, so that
-* their 20 us wait costs few steps.
+* two-thousandth of a ramp, and 1 ns for the 1 us ramps, so that their
+* 20 us wait costs half the steps. At 10 ns the bias stopped with a time
+* step too small as VDD rose.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = ($length + 20e-6) * ($order eq 1)
@@ -78,7 +79,7 @@ foreach length 1e-6 1e-4
     alterparam vdd_start = $&lag_vdd
     reset
     let tstop = lag_vdd + lag_vcc + $length + 2e-6
-    let tmax = $length / 2000 + 10e-9 * ($length lt 2e-5)
+    let tmax = $length / 2000 + 0.5e-9 * ($length lt 2e-5)
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================} -420 -320 0 0 0.3 0.3 {}
-T {lvlshift.sch   Static 1.2 V to VCC level shifter, high at power-up} -420 -290 0 0 0.3 0.3 {}
+T {lvlshift.sch   Static 1.2 V to VCC level shifter, low at power-up} -420 -290 0 0 0.3 0.3 {}
 T {============================================================} -420 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -200 0 0 {name=p2 lab=Y}
@@ -118,8 +118,8 @@ C {lab_pin.sym} -80 810 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 780 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {inverter, weak high side} -60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 780 0 0 {name=MHL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 750 0 0 {name=l65 sig_type=std_logic lab=Y_BAR}
+C {lab_pin.sym} 120 750 0 0 {name=l65 sig_type=std_logic lab=Y_COPY}
 C {lab_pin.sym} 80 780 0 0 {name=l66 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 120 810 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {holds Y at VCC, beats MP1} 140 830 0 0 0.2 0.2 {}
+T {holds Y low, beats MP2} 140 830 0 0 0.2 0.2 {}
