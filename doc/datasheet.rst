@@ -74,10 +74,10 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - VDD
      - Conventional PFD of the same flops, for the comparison bench only
    * - Level shifter
-     - lvlshift
+     - lvlshift, lvlshift_set
      - VDD, VCC
-     - 1.2 V to VCC for BAND, TRIM and PRESET, output at VCC while VDD is
-       low
+     - 1.2 V to VCC for BAND, TRIM and PRESET, output low (lvlshift) or at
+       VCC (lvlshift_set) while VDD is low
    * - Charge pump
      - cp
      - VCC, VDD
@@ -802,10 +802,12 @@ diodes while VDD is low, and an NMOS with its gate on VDD takes HOLD low once
 VDD passes about one threshold. The diodes starve the pull-up once VDD is up,
 so only leakage remains. In the pumps HOLD drives an hv clamp from NREF to VSS,
 which takes the follower's current while MRS, whose gate is VDD, is off. In
-the level shifters HOLD drives an hv pull-down on Y_BAR, so every shifter
-output is at VCC: PRESET is active and the band and trim codes read 15 and 7
-until the logic drives its reset state (band 8, trim 4). The shifters' sense
-has hysteresis from a weak feedback pull-up. The pumps' has none, because a
+the level shifters HOLD drives an hv pull-down on one side of the latch. The
+shifter comes in two variants, lvlshift (output low while VDD is low) and
+lvlshift_set (output at VCC), placed so that the outputs power up in the
+logic's reset state: PRESET active, band 8 (B3 only) and trim 4 (T2 only).
+Nothing then switches when VDD comes up and the logic leaves reset. The
+shifters' sense has hysteresis from a weak feedback pull-up. The pumps' has none, because a
 sharp release of NREF stopped the power-up bench (Design failures, note
 18.4). With VDD valid the sense leaves the pump currents of section 4.5
 unchanged (bench ``pump`` at tt gave the same currents to 0.001 uA as the
@@ -820,7 +822,44 @@ of VCC there, over the 1 us and 100 us ramps. The following table gives the
 bench at each corner (bench ``powerup`` at tt, ss and ff through signoff sim,
 schematic).
 
-@@POWERUP_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Reference current after each of the six power-ups (% of nominal)
+     - 95.9
+     - 97.1
+     - 95.0
+     - at least 90
+   * - VCC first, 1 us and 100 us ramps, read at 21 and 120 us: lowest of
+       PRESETH, B3 and T2 (V)
+     - 3.300
+     - 3.135
+     - 3.465
+     - above 0.9 VCC
+   * - The same reads: highest of B0 to B2, T0 and T1 (uV)
+     - 0.001
+     - 0.09
+     - 0.003
+     - below 0.1 VCC
+   * - Shifter outputs out of the reset state (row ``powerup_safe``)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU of the bench (s)
+     - 176
+     - 169
+     - 184
+     -
+
+The reference current is the same in all six power-ups at each corner, and
+equal to the previous revision's to the 0.1 % printed, whose bench tied the
+controls through 1 kOhm.
 
 Bench ``vddoff`` solves the operating point of the whole analog top level
 (``surlock``) with VDD at 0 V and VCC at 3.465 V, at -40 C and at 125 C, at
@@ -834,8 +873,17 @@ Row ``vddoff_lv_voltage`` holds the largest of the three to 1.5 V, the lower of
 the two maxima the kit states for its thin-oxide devices (the SG13G2 Process
 Specification, sections 2.1 and 2.2, gives VGS up to 1.65 V at 125 C, and the
 header of the kit's low-voltage MOS corner library a drain-source voltage of
-1.5 V). The following table gives the bench (bench ``vddoff`` at tt, ss and ff
-through signoff sim, schematic).
+1.5 V).
+
+With the shifters held in the reset state, as in this revision, ngspice finds
+no operating point of the deck at any corner (Design failures, notes 18.3 and
+18.8), so the row is open and listed in ``signoff/pending``. The following
+table gives the bench on the previous version of this change, which held
+every shifter at VCC (band 15, trim 7) and is otherwise the same circuit
+(bench ``vddoff`` at tt, ss and ff through signoff sim, schematic, cells of
+commit 4f99899 with the deck of a987308). The band and trim codes set which
+band and trim units conduct, so these figures bound this revision's only
+where those units do not reach an lv device.
 
 .. list-table::
    :header-rows: 1
@@ -876,13 +924,14 @@ through signoff sim, schematic).
      - 1.242, xaux.xmsdb (adb to csd)
      - 134
 
-Devices are named under ``xpll.xpump``. The largest voltage is 1.37 V at ss and
-125 C, across the dump-side steering switch of a pump, whose drain sits about
-one threshold below VCASN while UPB, DNB and their sources are at 0 V. The
-previous revision gave 2.52 V at -40 C and 2.56 V at 125 C at tt, on NREF.
-At ss the default gmin gave the same figures to 1 mV. Each corner's run cost
-22 to 27 CPU-s. The deck at tt with the pumps' clamp held off (the planted
-fault ``nref_hold_off``, section 9) gave @@FAULT@@.
+Devices are named under ``xpll.xpump``. On that version the largest voltage
+is 1.37 V at ss and 125 C, across the dump-side steering switch of a pump,
+whose drain sits about one threshold below VCASN while UPB, DNB and their
+sources are at 0 V. The revision before this change gave 2.52 V at -40 C and
+2.56 V at 125 C at tt, on NREF. At ss the default gmin gave the same figures
+to 1 mV. Each corner's run cost 22 to 27 CPU-s. The same version at tt with
+the pumps' clamp held off (the planted fault ``nref_hold_off``, section 9)
+gave 2.562 V on NREF.
 
 5. Closed loop
 ==============
@@ -1451,7 +1500,8 @@ yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD and the logic that have their
 benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
 the drift bench, the runs at the crossings of the specification's ranges,
-the divider chain at the ring's reach, the
+the divider chain at the ring's reach, the operating point with VDD off in
+the shifters' reset state (row ``vddoff_lv_voltage``, section 4.9), the
 like-for-like comparison of the two PFDs and a row on t_d's margin over the
 pump's narrowest pulse. The model's antiphase case is run and stands open,
 since the state is kept with LOCK high (section 7.3).
@@ -1488,7 +1538,8 @@ lists them.
    * - ``nref_hold_off``
      - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
        VDD off the follower lifts NREF on the lv tail gates
-     - ``vddoff_lv_voltage`` (@@FAULTROW@@)
+     - ``vddoff_lv_voltage`` (2.562 V at tt on the version that held every
+       shifter at VCC, against 1.5 V; not run on this revision)
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

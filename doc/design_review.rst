@@ -292,9 +292,9 @@ with later work say so, and the part stands in ``signoff/pending``.
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
      - Bench ``powerup`` with the IP's shifters, both supply orders and VDD
-       off for 20 us after VCC, row ``powerup_safe``; bench ``vddoff``, row
-       ``vddoff_lv_voltage``; both at tt, ss and ff through signoff sim on the
-       schematic (datasheet, section 4.9).
+       off for 20 us after VCC, row ``powerup_safe``, met at tt, ss and ff;
+       bench ``vddoff``, row ``vddoff_lv_voltage``, open (finding 39); both
+       through signoff sim on the schematic (datasheet, section 4.9).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -423,7 +423,9 @@ with later work say so, and the part stands in ``signoff/pending``.
        -40 C with ss and ff devices, bounds every lv device's voltage.
      - Bench ``vddoff`` (VDD at 0 V, VCC at 3.465 V, -40 C and 125 C) at tt,
        ss and ff through signoff sim on the schematic, row
-       ``vddoff_lv_voltage`` (datasheet, section 4.9).
+       ``vddoff_lv_voltage`` (datasheet, section 4.9). Met on the version
+       that held every shifter at VCC; open in this revision, whose
+       operating point is not found, and listed in signoff/pending.
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

@@ -1374,24 +1374,23 @@ NREF to VSS while VDD is low.
 
 With VDD low both pull-downs of a shifter's latch are off, and the same run
 left every output at VCC only by the latch's own imbalance. Each shifter now
-has the same VDD sense as the pumps, with hysteresis, and HOLD drives an hv
-pull-down on Y_BAR, so the output is at VCC while VDD is low. PRESET is then
-active and the band and trim codes read 15 and 7 until the logic drives its
-reset state of band 8 and trim 4.
+has the same VDD sense as the pumps, with hysteresis, and HOLD drives one hv
+pull-down on the latch. Two variants set the output low (lvlshift) or at VCC
+(lvlshift_set), and the top level places them so that the outputs come up in
+the logic's reset state of band 8, trim 4 and PRESET active.
 
 18.3 No operating point with some shifters held low
 ---------------------------------------------------
 
-A first version had a second cell, lvlshift_set, and held BAND and TRIM low
-(or at the reset state, band 8 and trim 4) with PRESET at VCC. In hand runs
-of the deck of bench ``vddoff`` (tt), the whole top level with VDD at 0 V
-then found no operating point at -40 C or at 125 C. Dynamic and true gmin
-stepping and source stepping failed every time, and ngspice's transient
-operating point passed in one of four tries. ``itl1=1000`` with 100 gmin and
-source steps, KLU, a 100 us transient operating point and a DC sweep of VCC
-from zero (stopped at 2.25 V after 5 CPU-minutes) failed as well. With every
-output at VCC, dynamic gmin stepping converged in 6 CPU-s, so every shifter
-is now held at VCC and the second cell was dropped.
+With BAND and TRIM held low, or at the reset state, and PRESET at VCC, the
+whole top level with VDD at 0 V found no operating point at tt in hand runs
+of the deck of bench ``vddoff``. Dynamic and true gmin stepping and source
+stepping failed every time, and ngspice's transient operating point passed
+in one of four tries. ``itl1=1000`` with 100 gmin and source steps, KLU, a
+100 us transient operating point, ``gmin=1e-11`` and a DC sweep of VCC from
+zero (stopped at 2.25 V after 5 CPU-minutes) failed as well. With every output
+at VCC, dynamic gmin stepping converged in 6 CPU-s, and that version was
+tried next (note 18.7).
 
 18.4 Sharp NREF release stopped the power-up bench
 --------------------------------------------------
@@ -1426,3 +1425,25 @@ transient operating point all failed. ``abstol=1e-11`` with ``vntol=1e-5``
 failed as well in a hand run of the same deck. With ``gmin=1e-11``, ten times
 the default, dynamic gmin stepping converged in 11 CPU-s, and the deck now
 sets it at every corner.
+
+18.7 Shifters flipping as VDD rose stopped the power-up bench
+-------------------------------------------------------------
+
+With every shifter held at VCC (band 15, trim 7), bench ``vddoff`` converged
+at tt, ss and ff (largest lv voltage 1.29, 1.37 and 1.24 V). In bench
+``powerup`` the band and trim shifters then flipped to the reset state as VDD
+rose, and one or two of the three 100 us runs at each corner stopped with a
+time step too small in an npn13G2 of the ring bias, as in note 12.3. The
+shifters were put back to power up in the reset state, where none flips, and
+the 100 us runs then passed at every corner.
+
+18.8 No operating point in the reset state
+------------------------------------------
+
+With the shifters back in the reset state (note 18.7), bench ``vddoff``
+through signoff sim failed dynamic and true gmin stepping and source stepping
+at -40 C at tt, ss and ff, with ``gmin=1e-11``. Hand runs of the deck at tt
+with ``rshunt`` at 1e10 and 1e11 failed the same way, so nodes left floating
+by the switched-off band and trim units are not the cause. Row
+``vddoff_lv_voltage`` stays open in ``signoff/pending`` with the figures of
+the version that held every shifter at VCC.
