@@ -458,18 +458,23 @@ The following table gives benches ``outbuf`` and ``lvlshift`` (schematic).
      - 5.47
      - 8.09
    * - Level shifter delay with its 20 fF wire, rise and fall (ns)
+     - 0.38, 0.95
+     - 0.63, 1.46
+     - 0.24, 0.66
+   * - lvlshift_set delay with its 20 fF wire, rise and fall (ns)
      - 0.39, 0.97
      - 0.65, 1.49
      - 0.25, 0.67
-   * - Level shifter static current with its VDD sense (nA)
+   * - Level shifter static current with its VDD sense, mean of the two
+       variants (nA)
      - 0.19
      - 1.29
      - 0.13
 
 The level shifter rows come from bench ``lvlshift`` at tt, ss and ff through
-signoff sim on this revision, whose shifter carries the VDD sense of section
-4.9. Against the previous revision the sense adds 0.1 to 0.8 nA of static
-current and 0.01 to 0.05 ns of delay.
+signoff sim on this revision, whose shifters carry the VDD sense of section
+4.9. Each variant has its own driver and load. Against the previous revision
+the sense adds 0.1 to 0.8 nA of static current and at most 0.05 ns of delay.
 
 4.5 Charge pumps and loop filter
 --------------------------------
