@@ -814,10 +814,12 @@ logic's reset state: PRESET active, band 8 (B3 only) and trim 4 (T2 only).
 Nothing then switches when VDD comes up and the logic leaves reset. The
 shifters' sense has hysteresis from a weak feedback pull-up. The pumps' has none, because a
 sharp release of NREF stopped the power-up bench (Design failures, note
-18.4). With VDD valid the sense leaves the pump currents of section 4.5
-unchanged (bench ``pump`` at tt gave the same currents to 0.001 uA as the
-previous revision), and the shifter's static current of section 4.4 includes
-its sense.
+18.4). With VDD valid the sense leaves the pumps unchanged. Bench ``pump`` at tt,
+ss and ff through signoff sim gave the same pump currents to 0.001 uA as the
+same bench on a copy of the previous revision, and every other figure within
+0.1 %, but for the net charge at the window centre at ss, a residue of
+0.018 fC that moved by 0.13 %. The shifters' static current of section 4.4
+includes their sense.
 
 Bench ``powerup`` (section 4.6) now drives the band, trim and preset inputs
 through the IP's own shifters from tie cells at VDD. With VCC first, VDD stays
