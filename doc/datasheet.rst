@@ -812,10 +812,10 @@ shifter comes in two variants, lvlshift (output low while VDD is low) and
 lvlshift_set (output at VCC), placed so that the outputs power up in the
 logic's reset state: PRESET active, band 8 (B3 only) and trim 4 (T2 only).
 Nothing then switches when VDD comes up and the logic leaves reset. The
-shifters' sense has hysteresis from a weak feedback pull-up. The pumps' has none, because a
-sharp release of NREF stopped the power-up bench (Design failures, note
-18.4). With VDD valid the sense leaves the pumps unchanged. Bench ``pump`` at tt,
-ss and ff through signoff sim gave the same pump currents to 0.001 uA as the
+shifters' sense has hysteresis from a weak feedback pull-up. The pumps' has
+none, because a sharp release of NREF stopped the power-up bench (Design
+failures, note 18.4). With VDD valid the sense leaves the pumps unchanged.
+Bench ``pump`` at tt, ss and ff through signoff sim gave the same pump currents to 0.001 uA as the
 same bench on a copy of the previous revision, and every other figure within
 0.1 %, but for the net charge at the window centre at ss, a residue of
 0.018 fC that moved by 0.13 %. The shifters' static current of section 4.4
@@ -824,8 +824,8 @@ includes their sense.
 Bench ``powerup`` (section 4.6) now drives the band, trim and preset inputs
 through the IP's own shifters from tie cells at VDD. With VCC first, VDD stays
 at 0 V for 20 us after VCC is up, and the eight shifter outputs are read just
-before VDD starts to rise. Row ``powerup_safe`` counts the outputs below 90 %
-of VCC there, over the 1 us and 100 us ramps. The following table gives the
+before VDD starts to rise. Row ``powerup_safe`` counts the outputs more than
+10 % of VCC away from the reset state there, over the 1 us and 100 us ramps. The following table gives the
 bench at each corner (bench ``powerup`` at tt, ss and ff through signoff sim,
 schematic).
 
@@ -884,7 +884,8 @@ header of the kit's low-voltage MOS corner library a drain-source voltage of
 
 With the shifters held in the reset state, as in this revision, ngspice finds
 no operating point of the deck at any corner (Design failures, notes 18.3 and
-18.8), so the row is open and listed in ``signoff/pending``. The following
+18.8), so the row is open and listed in ``signoff/pending``. Each corner's
+failing run costs about 7 CPU-minutes (420 CPU-s at tt). The following
 table gives the bench on the previous version of this change, which held
 every shifter at VCC (band 15, trim 7) and is otherwise the same circuit
 (bench ``vddoff`` at tt, ss and ff through signoff sim, schematic, cells of
