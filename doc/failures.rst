@@ -1441,8 +1441,9 @@ the 100 us runs then passed at every corner.
 ------------------------------------------
 
 With the shifters back in the reset state (note 18.7), bench ``vddoff``
-through signoff sim failed dynamic and true gmin stepping and source stepping
-at -40 C at tt, ss and ff, with ``gmin=1e-11``. Hand runs of the deck at tt
+through signoff sim, with ``gmin=1e-11``, failed dynamic and true gmin
+stepping, source stepping and the transient operating point at both
+temperatures at tt, ss and ff (418 to 425 CPU-s a corner). Hand runs of the deck at tt
 with ``rshunt`` at 1e10 and 1e11 failed the same way, so nodes left floating
 by the switched-off band and trim units are not the cause. Row
 ``vddoff_lv_voltage`` stays open in ``signoff/pending`` with the figures of
