@@ -1445,6 +1445,8 @@ through signoff sim, with ``gmin=1e-11``, failed dynamic and true gmin
 stepping, source stepping and the transient operating point at both
 temperatures at tt, ss and ff (418 to 425 CPU-s a corner). Hand runs of the deck at tt
 with ``rshunt`` at 1e10 and 1e11 failed the same way, so nodes left floating
-by the switched-off band and trim units are not the cause. Row
+by the switched-off band and trim units are not the cause, and so did
+``noopiter``, ``itl1=500`` with 50 gmin and source steps, and
+``pivrel=1e-2`` at -40 C. Row
 ``vddoff_lv_voltage`` stays open in ``signoff/pending`` with the figures of
 the version that held every shifter at VCC.
