@@ -1406,3 +1406,98 @@ and 0.320 V, so M110 is in triode. fast_bipolar_slow_mos gives 0.214 against
 0.297 V. The replica time constant still meets its row there (at most
 0.572 ns), so the loop works with a reduced tail current. Folding the
 amplifier or trading a diode shift for a resistor shift has not been tried.
+
+19. Supply order
+================
+
+19.1 NREF on thin-oxide gates with VDD off
+------------------------------------------
+
+With VCC up and VDD at 0 V the pumps' return device MRS, whose gate is VDD,
+is off, so the follower MSF lifted NREF to about VCC - Vth. Bench ``vddoff``
+on the previous revision read 2.52 V at -40 C and 2.56 V at 125 C (tt, VCC
+3.465 V) on the gates of MRN, MTU, MTD, MTK and MTC, and across MRS. Each pump
+now has a VDD sense on hv devices whose output HOLD drives an hv clamp from
+NREF to VSS while VDD is low.
+
+19.2 Level shifters undefined with VDD off
+------------------------------------------
+
+With VDD low both pull-downs of a shifter's latch are off, and the same run
+left every output at VCC only by the latch's own imbalance. Each shifter now
+has the same VDD sense as the pumps, with hysteresis, and HOLD drives one hv
+pull-down on the latch. Two variants set the output low (lvlshift) or at VCC
+(lvlshift_set), and the top level places them so that the outputs come up in
+the logic's reset state of band 8, trim 4 and PRESET active.
+
+19.3 No operating point with some shifters held low
+---------------------------------------------------
+
+With BAND and TRIM held low, or at the reset state, and PRESET at VCC, the
+whole top level with VDD at 0 V found no operating point at tt in hand runs
+of the deck of bench ``vddoff``. Dynamic and true gmin stepping and source
+stepping failed every time, and ngspice's transient operating point passed
+in one of four tries. ``itl1=1000`` with 100 gmin and source steps, KLU, a
+100 us transient operating point, ``gmin=1e-11`` and a DC sweep of VCC from
+zero (stopped at 2.25 V after 5 CPU-minutes) failed as well. With every output
+at VCC, dynamic gmin stepping converged in 6 CPU-s, and that version was
+tried next (note 19.7).
+
+19.4 Sharp NREF release stopped the power-up bench
+--------------------------------------------------
+
+The pumps' VDD sense first had the shifters' hysteresis, a weak feedback
+pull-up and an inverter. In the 100 us run with VCC first at tt, the run
+stopped with a time step too small in an npn13G2 of the ring bias at
+187.3 us, with VDD at 0.81 V, where the sense released NREF at once. The same
+run with the pumps' feedback removed passed, and with the shifters' feedback
+removed it stopped at the same time. The pumps' sense now has no hysteresis,
+so NREF is released over a range of VDD, as MRS released it before.
+
+19.5 Power-up bench cost of the VDD wait
+----------------------------------------
+
+Holding VDD off for 20 us after a 1 us VCC ramp, at the largest step of a
+two-thousandth of the ramp, took over three minutes for that one run at tt.
+The 1 us ramps were given 10 ns more in the largest step, chosen in the
+control block by ``($length < 2e-5)``. ngspice read the ``<`` as a
+redirection, the largest step fell to the 1 ns print step, and the bench ran
+past signoff's 30 minutes at tt and ss (a 20 us stretch took 1000 steps a
+microsecond). The comparison is now written ``lt``, and the same stretch
+takes 418 time points in all.
+
+19.6 No operating point at tt and 125 C
+---------------------------------------
+
+With every shifter held at VCC, bench ``vddoff`` found its operating points
+at ss and ff at both temperatures and at tt at -40 C by dynamic gmin
+stepping, but at tt and 125 C gmin stepping, source stepping and the
+transient operating point all failed. ``abstol=1e-11`` with ``vntol=1e-5``
+failed as well in a hand run of the same deck. With ``gmin=1e-11``, ten times
+the default, dynamic gmin stepping converged in 11 CPU-s, and the deck now
+sets it at every corner.
+
+19.7 Shifters flipping as VDD rose stopped the power-up bench
+-------------------------------------------------------------
+
+With every shifter held at VCC (band 15, trim 7), bench ``vddoff`` converged
+at tt, ss and ff (largest lv voltage 1.29, 1.37 and 1.24 V). In bench
+``powerup`` the band and trim shifters then flipped to the reset state as VDD
+rose, and one or two of the three 100 us runs at each corner stopped with a
+time step too small in an npn13G2 of the ring bias, as in note 12.3. The
+shifters were put back to power up in the reset state, where none flips, and
+the 100 us runs then passed at every corner.
+
+19.8 No operating point in the reset state
+------------------------------------------
+
+With the shifters back in the reset state (note 19.7), bench ``vddoff``
+through signoff sim, with ``gmin=1e-11``, failed dynamic and true gmin
+stepping, source stepping and the transient operating point at both
+temperatures at tt, ss and ff (418 to 425 CPU-s a corner). Hand runs of the deck at tt
+with ``rshunt`` at 1e10 and 1e11 failed the same way, so nodes left floating
+by the switched-off band and trim units are not the cause, and so did
+``noopiter``, ``itl1=500`` with 50 gmin and source steps, and
+``pivrel=1e-2`` at -40 C. Row
+``vddoff_lv_voltage`` stays open in ``signoff/pending`` with the figures of
+the version that held every shifter at VCC.
