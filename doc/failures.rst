@@ -1501,3 +1501,13 @@ by the switched-off band and trim units are not the cause, and so did
 ``pivrel=1e-2`` at -40 C. Row
 ``vddoff_lv_voltage`` stays open in ``signoff/pending`` with the figures of
 the version that held every shifter at VCC.
+
+Further hand runs of the tt deck, one temperature at a time, showed that -40
+C is the failing point. At 125 C alone, source stepping completed after both
+gmin steppings failed whenever ``optran`` was given in the deck, even with
+its default values (36 CPU-s, NREF at 69 mV in both pumps). At -40 C it
+failed with ``optran`` as given, with supply ramping, with ``gmin=1e-10``,
+and on a copy whose ring stages were each tied on themselves, so the ring's
+loop is not the cause. The kit resistor model warned of terminal voltages
+over its limit in the ring bias's resistors during the gmin steps. The row
+stays open.
