@@ -1007,11 +1007,16 @@ corners. The following table gives the crossings.
      - bcs
 
 Each run is named by its crossing and bench (for example
-``slow_cold-chain``), and every one was made at 0defae4 with no change under
-xschem, spice, benches or signoff. The generated table Crossing runs holds
+``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
+pfd and outbuf were run at 0defae4, before the supply-order change of section
+4.9, and benches pump, lvlshift and powerup at b47bd8f, after it, each with
+no change under xschem, spice, benches or signoff. The supply-order change
+touches only the pumps and the level shifters, so the first eight benches'
+circuits are those of this revision. Bench ``vddoff`` sets its own
+temperatures and finds no operating point at the corners (section 4.9), so
+it was not run at the crossings. The generated table Crossing runs holds
 every row and printed figure with each run's CPU. The following table gives
-the results. Benches ``pump``, ``lvlshift`` and ``powerup`` were not run,
-because their cells are being changed.
+the results.
 
 .. list-table::
    :header-rows: 1
@@ -1144,6 +1149,38 @@ because their cells are being changed.
      - 346
      - 406
      - 364
+   * - Aux over main pump current
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+   * - Narrowest full-charge pulse, UP and DN (ps)
+     - 71, 71
+     - 65, 57
+     - 93, 71
+     - 76, 89
+     - 71, 71
+     - 72, 53
+     - 59, 56
+   * - Level shifter delay, rising and falling (ns)
+     - 0.48, 0.99
+     - 0.39, 1.12
+     - 0.25, 0.67
+     - 0.61, 1.43
+     - 0.48, 0.99
+     - 0.24, 0.66
+     - 0.28, 0.74
+   * - Power-up: least reference current (%), shifter outputs out of the reset state
+     - stopped
+     - 97.4, 0
+     - stopped
+     - 97.1, 0
+     - stopped
+     - 95.0, 0
+     - 94.8, 0
    * - CPU of the crossing's eight runs (minutes)
      - 30.2
      - 26.8
@@ -1159,6 +1196,16 @@ against at most 1.6 ns. Two more runs of that bench with one passive corner
 changed at a time put the cause in the resistors (2.025 ns with bcs
 resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
 capacitors). The block is not mended yet (Design failures, note 18.1).
+
+Bench ``powerup`` did not finish at the three crossings that put wcs
+resistors at -40 C (slow_cold, fast_devices_slow_passives and
+fast_bipolar_slow_mos), and finished at the other four. ngspice stopped each
+run with a time step too small in an npn13G2 of the ring bias (Q20 at
+170.8 us, Q90 at 28.3 us), as in the earlier 100 us runs of Design failures,
+notes 12.3 and 19.7, so neither power-up row is measured there. These are
+simulator stops, not a bias that fails to start, but the runs prove nothing
+at those crossings, and the case stands open in ``signoff/pending``
+(Design failures, note 18.3).
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The

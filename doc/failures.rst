@@ -1407,6 +1407,18 @@ and 0.320 V, so M110 is in triode. fast_bipolar_slow_mos gives 0.214 against
 0.572 ns), so the loop works with a reduced tail current. Folding the
 amplifier or trading a diode shift for a resistor shift has not been tried.
 
+18.3 Power-up runs stopped cold with slow resistors
+---------------------------------------------------
+
+Bench ``powerup`` with the IP's level shifters stopped with a time step too
+small in an npn13G2 of the ring bias at slow_cold, fast_devices_slow_passives
+and fast_bipolar_slow_mos (Q20 at 170.8 us, Q90 at 28.3 us), the three
+crossings with wcs resistors at -40 C, in runs of b47bd8f. It finished at the
+other four crossings and at tt, ss and ff, with the reference at 94.8 % or
+more and every shifter in its reset state. The stop is the one of notes 12.3
+and 19.7, in a run of 100 us ramps. No fix has been tried yet, and the
+crossings stand open.
+
 19. Supply order
 ================
 
