@@ -1833,9 +1833,10 @@ state (row ``vddoff_lv_voltage``, section 4.9), the like-for-like comparison
 of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.10 are run for every
-block bench except ``pump``, ``lvlshift``, ``powerup`` and ``vddoff``, and
-leave the replica time constant missed at slow_devices_fast_passives and the
-replica amplifier's tail in triode cold at low VCC.
+block bench except ``vddoff``. They leave the replica time constant missed
+at slow_devices_fast_passives, the replica amplifier's tail in triode cold at
+low VCC, and bench ``powerup`` stopped by the simulator at the three cold
+crossings with wcs resistors.
 
 9. Planted faults
 =================
