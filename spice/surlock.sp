@@ -10,17 +10,14 @@
 + OUTP OUTN FB VCC VDD VSS
 
 * static controls to VCC levels
-* Each shifter holds its output while VDD is low, at the logic's reset
-* state (band 8, trim 4, PRESET active), so nothing switches when VDD
-* comes up and the logic leaves reset.
 xband0  BAND0  B0      VDD VCC VSS lvlshift
 xband1  BAND1  B1      VDD VCC VSS lvlshift
 xband2  BAND2  B2      VDD VCC VSS lvlshift
-xband3  BAND3  B3      VDD VCC VSS lvlshift_set
+xband3  BAND3  B3      VDD VCC VSS lvlshift
 xtrim0  TRIM0  T0      VDD VCC VSS lvlshift
 xtrim1  TRIM1  T1      VDD VCC VSS lvlshift
-xtrim2  TRIM2  T2      VDD VCC VSS lvlshift_set
-xpreset PRESET PRESETH VDD VCC VSS lvlshift_set
+xtrim2  TRIM2  T2      VDD VCC VSS lvlshift
+xpreset PRESET PRESETH VDD VCC VSS lvlshift
 
 * oscillator and output
 xring VCTRL VZ B0 B1 B2 B3 RINGP RINGN VMID IBM IBA VCC VSS vco_ring

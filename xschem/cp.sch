@@ -323,39 +323,3 @@ C {lab_pin.sym} 1060 3060 0 0 {name=l184 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1100 3090 0 0 {name=l185 sig_type=std_logic lab=oc}
 C {lab_pin.sym} 1100 3060 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {cascode unit like MKD} 1125 3098 0 0 0.2 0.2 {}
-T {VDD-low hold} -400 3220 0 0 0.4 0.4 {}
-T {With VCC up and VDD low, MRS is off and the follower MSF would lift NREF to about VCC - Vth on the
-lv tail gates. HOLD rises towards VCC while VDD is low and MHC then clamps NREF to VSS. MHW pulls HOLD up
-through two diodes, which starve it once VDD is up, so MHN takes HOLD low with only leakage left. The
-sense has no hysteresis, unlike the level shifters' own, because a sharp release of NREF stopped the
-power-up bench with a time step too small.} -400 3260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3440 0 0 {name=MHD1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3470 0 0 {name=l187 sig_type=std_logic lab=hd1}
-C {lab_pin.sym} -20 3440 0 0 {name=l188 sig_type=std_logic lab=hd1}
-C {lab_pin.sym} 20 3410 0 0 {name=l189 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 20 3440 0 0 {name=l190 sig_type=std_logic lab=VCC}
-T {two diodes starve MHW once VDD is up} 45 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 3440 0 0 {name=MHD2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 3470 0 0 {name=l191 sig_type=std_logic lab=hd2}
-C {lab_pin.sym} 340 3440 0 0 {name=l192 sig_type=std_logic lab=hd2}
-C {lab_pin.sym} 380 3410 0 0 {name=l193 sig_type=std_logic lab=hd1}
-C {lab_pin.sym} 380 3440 0 0 {name=l194 sig_type=std_logic lab=VCC}
-T {second diode} 405 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3440 0 0 {name=MHW l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 3470 0 0 {name=l195 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 700 3440 0 0 {name=l196 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 3410 0 0 {name=l197 sig_type=std_logic lab=hd2}
-C {lab_pin.sym} 740 3440 0 0 {name=l198 sig_type=std_logic lab=VCC}
-T {start-up pull-up, off with VDD up} 765 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 3440 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 3410 0 0 {name=l203 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1420 3440 0 0 {name=l204 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1460 3470 0 0 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 3440 0 0 {name=l206 sig_type=std_logic lab=VSS}
-T {VDD sense} 1485 3478 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 3660 0 0 {name=MHC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 3630 0 0 {name=l215 sig_type=std_logic lab=NREF}
-C {lab_pin.sym} 700 3660 0 0 {name=l216 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 740 3690 0 0 {name=l217 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 3660 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {NREF clamp, takes the follower's current} 765 3698 0 0 0.2 0.2 {}

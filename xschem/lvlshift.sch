@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================} -420 -320 0 0 0.3 0.3 {}
-T {lvlshift.sch   Static 1.2 V to VCC level shifter, low at power-up} -420 -290 0 0 0.3 0.3 {}
+T {lvlshift.sch   Static 1.2 V to VCC level shifter} -420 -290 0 0 0.3 0.3 {}
 T {============================================================} -420 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -200 0 0 {name=p2 lab=Y}
@@ -72,54 +72,3 @@ C {sg13g2_pr/cap_cpara.sym} 440 220 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 440 190 0 0 {name=l35 sig_type=std_logic lab=A_BAR}
 C {lab_pin.sym} 440 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {local wire to MN2} 460 210 0 0 0.2 0.2 {}
-
-T {VDD-low hold} -360 320 0 0 0.25 0.25 {}
-T {HOLD is at VCC while VDD is below about 0.45 to 0.8 V (hysteresis from MHP), so the latch has a
-defined state with both input pull-downs off. MHD1, MHD2 and MHW set HOLD from a cold start and are
-starved once VDD is up.} -360 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 480 0 0 {name=MHD1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 510 0 0 {name=l37 sig_type=std_logic lab=HD1}
-C {lab_pin.sym} -320 480 0 0 {name=l38 sig_type=std_logic lab=HD1}
-C {lab_pin.sym} -280 450 0 0 {name=l39 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -280 480 0 0 {name=l40 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 600 0 0 {name=MHD2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 630 0 0 {name=l41 sig_type=std_logic lab=HD2}
-C {lab_pin.sym} -320 600 0 0 {name=l42 sig_type=std_logic lab=HD2}
-C {lab_pin.sym} -280 570 0 0 {name=l43 sig_type=std_logic lab=HD1}
-C {lab_pin.sym} -280 600 0 0 {name=l44 sig_type=std_logic lab=VCC}
-T {two diodes starve MHW} -260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 480 0 0 {name=MHW l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 510 0 0 {name=l45 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} -120 480 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -80 450 0 0 {name=l47 sig_type=std_logic lab=HD2}
-C {lab_pin.sym} -80 480 0 0 {name=l48 sig_type=std_logic lab=VCC}
-T {start-up pull-up} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 480 0 0 {name=MHP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 510 0 0 {name=l49 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 80 480 0 0 {name=l50 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 120 450 0 0 {name=l51 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 120 480 0 0 {name=l52 sig_type=std_logic lab=VCC}
-T {weak feedback, trip near 0.8 V} 140 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 0 {name=l53 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 280 480 0 0 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 510 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 480 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {VDD sense} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 680 0 0 {name=MHIP l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 710 0 0 {name=l57 sig_type=std_logic lab=READY}
-C {lab_pin.sym} -120 680 0 0 {name=l58 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} -80 650 0 0 {name=l59 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -80 680 0 0 {name=l60 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 780 0 0 {name=MHIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 750 0 0 {name=l61 sig_type=std_logic lab=READY}
-C {lab_pin.sym} -120 780 0 0 {name=l62 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} -80 810 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 780 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {inverter, weak high side} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 780 0 0 {name=MHL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 750 0 0 {name=l65 sig_type=std_logic lab=Y_COPY}
-C {lab_pin.sym} 80 780 0 0 {name=l66 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 120 810 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {holds Y low, beats MP2} 140 830 0 0 0.2 0.2 {}
