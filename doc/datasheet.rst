@@ -74,15 +74,14 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - VDD
      - Conventional PFD of the same flops, for the comparison bench only
    * - Level shifter
-     - lvlshift, lvlshift_set
+     - lvlshift
      - VDD, VCC
-     - 1.2 V to VCC for BAND, TRIM and PRESET, output low (lvlshift) or at
-       VCC (lvlshift_set) while VDD is low
+     - 1.2 V to VCC for BAND, TRIM and PRESET
    * - Charge pump
      - cp
      - VCC, VDD
      - Self-biased pump with 3-bit static trim, placed twice: the main pump
-       into C1 and the aux pump into VZ; NREF clamped while VDD is low
+       into C1 and the aux pump into VZ
    * - Loop filter
      - loop_filter
      - VCC
@@ -296,7 +295,7 @@ same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
 ``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
 14.2 CPU-minutes), run before this revision with the same circuits and
-bench. Section 4.10 gives the chain at the crossings.
+bench. Section 4.9 gives the chain at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -453,23 +452,13 @@ The following table gives benches ``outbuf`` and ``lvlshift`` (schematic).
      - 5.47
      - 8.09
    * - Level shifter delay with its 20 fF wire, rise and fall (ns)
-     - 0.38, 0.95
-     - 0.63, 1.46
-     - 0.24, 0.66
-   * - lvlshift_set delay with its 20 fF wire, rise and fall (ns)
-     - 0.39, 0.97
-     - 0.65, 1.49
-     - 0.25, 0.67
-   * - Level shifter static current with its VDD sense, mean of the two
-       variants (nA)
-     - 0.19
-     - 1.29
-     - 0.13
-
-The level shifter rows come from bench ``lvlshift`` at tt, ss and ff through
-signoff sim on this revision, whose shifters carry the VDD sense of section
-4.9. Each variant has its own driver and load. Against the previous revision
-the sense adds 0.1 to 0.8 nA of static current and at most 0.05 ns of delay.
+     - 0.38, 0.94
+     - 0.63, 1.44
+     - 0.24, 0.65
+   * - Level shifter static current (nA)
+     - 0.05
+     - 0.46
+     - 0.05
 
 4.5 Charge pumps and loop filter
 --------------------------------
@@ -608,8 +597,10 @@ larger than the loads need and the frequency overshoots by 17 % of the step;
 at ss in band 15 a slow tail remains from the part of the step left to the
 loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
 by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
-drives the band, trim and preset controls through the IP's own level
-shifters from tie cells in the logic's reset state (section 4.9).
+drives the band, trim and preset controls at their reset levels through
+1 kOhm, because with the level shifters powering up as well three of the twelve
+runs at ss and ff stopped with a time step too small (Design failures, note
+12.3), so the level shifters' own power-up is not covered.
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -792,152 +783,8 @@ built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
 ss, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
 failures, note 17.2).
 
-4.9 Supply order
-----------------
-
-VCC can be up while VDD is still low or off. Each pump and each level shifter
-therefore carries a VDD sense on sg13_hv devices, powered from VCC. Its output
-HOLD is pulled towards VCC through a long PMOS (W/L 0.3/10 um) under two PMOS
-diodes while VDD is low, and an NMOS with its gate on VDD takes HOLD low once
-VDD passes about one threshold. The diodes starve the pull-up once VDD is up,
-so only leakage remains. In the pumps HOLD drives an hv clamp from NREF to VSS,
-which takes the follower's current while MRS, whose gate is VDD, is off. In
-the level shifters HOLD drives an hv pull-down on one side of the latch. The
-shifter comes in two variants, lvlshift (output low while VDD is low) and
-lvlshift_set (output at VCC), placed so that the outputs power up in the
-logic's reset state: PRESET active, band 8 (B3 only) and trim 4 (T2 only).
-Nothing then switches when VDD comes up and the logic leaves reset. The
-shifters' sense has hysteresis from a weak feedback pull-up. The pumps' has
-none, because a sharp release of NREF stopped the power-up bench (Design
-failures, note 19.4). With VDD valid the sense leaves the pumps unchanged.
-Bench ``pump`` at tt, ss and ff through signoff sim gave the same pump currents to 0.001 uA as the
-same bench on a copy of the previous revision, and every other figure within
-0.1 %, but for the net charge at the window centre at ss, a residue of
-0.018 fC that moved by 0.13 %. The shifters' static current of section 4.4
-includes their sense.
-
-Bench ``powerup`` (section 4.6) now drives the band, trim and preset inputs
-through the IP's own shifters from tie cells at VDD. With VCC first, VDD stays
-at 0 V for 20 us after VCC is up, and the eight shifter outputs are read just
-before VDD starts to rise. Row ``powerup_safe`` counts the outputs more than
-10 % of VCC away from the reset state there, over the 1 us and 100 us ramps. The following table gives the
-bench at each corner (bench ``powerup`` at tt, ss and ff through signoff sim,
-schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Reference current after each of the six power-ups (% of nominal)
-     - 95.9
-     - 97.1
-     - 95.0
-     - at least 90
-   * - VCC first, 1 us and 100 us ramps, read at 21 and 120 us: lowest of
-       PRESETH, B3 and T2 (V)
-     - 3.300
-     - 3.135
-     - 3.465
-     - above 0.9 VCC
-   * - The same reads: highest of B0 to B2, T0 and T1 (uV)
-     - 0.001
-     - 0.09
-     - 0.003
-     - below 0.1 VCC
-   * - Shifter outputs out of the reset state (row ``powerup_safe``)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - CPU of the bench (s)
-     - 176
-     - 169
-     - 184
-     -
-
-The reference current is the same in all six power-ups at each corner, and
-equal to the previous revision's to the 0.1 % printed, whose bench tied the
-controls through 1 kOhm.
-
-Bench ``vddoff`` solves the operating point of the whole analog top level
-(``surlock``) with VDD at 0 V and VCC at 3.465 V, at -40 C and at 125 C, at
-each corner's devices. The deck sets VCC and both temperatures itself, and
-raises gmin to 1e-11 (Design failures, note 19.6). The logic's outputs come
-from unpowered kit cells. Its post script reads ngspice's expanded listing for
-every sg13_lv device under the top level (562, the bench's own drivers left
-out) and the node voltages of each operating point, and prints the largest
-\|Vgs\|, \|Vgd\| and \|Vds\| with the device and nodes where each occurs.
-Row ``vddoff_lv_voltage`` holds the largest of the three to 1.5 V, the lower of
-the two maxima the kit states for its thin-oxide devices (the SG13G2 Process
-Specification, sections 2.1 and 2.2, gives VGS up to 1.65 V at 125 C, and the
-header of the kit's low-voltage MOS corner library a drain-source voltage of
-1.5 V).
-
-With the shifters held in the reset state, as in this revision, ngspice finds
-no operating point of the deck at any corner (Design failures, notes 19.3 and
-19.8), so the row is open and listed in ``signoff/pending``. Each corner's
-failing run costs about 7 CPU-minutes (420 CPU-s at tt). The following
-table gives the bench on the previous version of this change, which held
-every shifter at VCC (band 15, trim 7) and is otherwise the same circuit
-(bench ``vddoff`` at tt, ss and ff through signoff sim, schematic, cells of
-commit 4f99899 with the deck of a987308). The band and trim codes set which
-band and trim units conduct, so these figures bound this revision's only
-where those units do not reach an lv device.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, temperature
-     - Largest \|Vgs\| (V)
-     - Largest \|Vgd\| (V)
-     - Largest \|Vds\| (V)
-     - NREF (mV)
-   * - tt, -40 C
-     - 0.544, xaux.xmcl (gate nc1)
-     - 1.078, xaux.xmsub (gate UPB, drain aub)
-     - 1.089, xmain.xmsdb (adb to csd)
-     - 73
-   * - tt, 125 C
-     - 0.627, xaux.xmcl (gate nc1)
-     - 1.291, xaux.xmsub (gate UPB, drain aub)
-     - 1.290, xaux.xmsdb (adb to csd)
-     - 129
-   * - ss, -40 C
-     - 0.578, xaux.xmcl (gate nc1)
-     - 1.084, xmain.xmsub (gate UPB, drain aub)
-     - 1.118, xmain.xmsdb (adb to csd)
-     - 73
-   * - ss, 125 C
-     - 0.651, xmain.xmcl (gate nc1)
-     - 1.370, xaux.xmsub (gate UPB, drain aub)
-     - 1.370, xaux.xmsdb (adb to csd)
-     - 125
-   * - ff, -40 C
-     - 0.513, xaux.xmcl (gate nc1)
-     - 1.046, xaux.xmsub (gate UPB, drain aub)
-     - 1.048, xaux.xmsdb (adb to csd)
-     - 74
-   * - ff, 125 C
-     - 0.608, xaux.xmcl (gate nc1)
-     - 1.242, xaux.xmsub (gate UPB, drain aub)
-     - 1.242, xaux.xmsdb (adb to csd)
-     - 134
-
-Devices are named under ``xpll.xpump``. On that version the largest voltage
-is 1.37 V at ss and 125 C, across the dump-side steering switch of a pump,
-whose drain sits about one threshold below VCASN while UPB, DNB and their
-sources are at 0 V. The revision before this change gave 2.52 V at -40 C and
-2.56 V at 125 C at tt, on NREF. At ss the default gmin gave the same figures
-to 1 mV. Each corner's run cost 22 to 27 CPU-s. The same version at tt with
-the pumps' clamp held off (the planted fault ``nref_hold_off``, section 9)
-gave 2.562 V on NREF.
-
-4.10 Crossings
---------------
+4.9 Crossings
+-------------
 
 The three corners tie each process to one temperature and supply. The block
 benches were also run once at seven crossings of the specification's ranges,
@@ -1008,15 +855,13 @@ corners. The following table gives the crossings.
 
 Each run is named by its crossing and bench (for example
 ``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
-pfd and outbuf were run at 0defae4, before the supply-order change of section
-4.9, and benches pump, lvlshift and powerup at b47bd8f, after it, each with
-no change under xschem, spice, benches or signoff. The supply-order change
-touches only the pumps and the level shifters, so the first eight benches'
-circuits are those of this revision. Bench ``vddoff`` sets its own
-temperatures and finds no operating point at the corners (section 4.9), so
-it was not run at the crossings. The generated table Crossing runs holds
-every row and printed figure with each run's CPU. The following table gives
-the results.
+pfd and outbuf were run at 0defae4 with no change under xschem, spice,
+benches or signoff, on the circuits of this revision. Benches pump, lvlshift
+and powerup were run at b47bd8f, on pumps and level shifters that carried a
+VDD sense for the supply order, since taken out again (section 8), so their
+columns below describe those circuits and not this revision's. The
+generated table Crossing runs holds every row and printed figure with each
+run's CPU. The following table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -1173,7 +1018,7 @@ the results.
      - 0.48, 0.99
      - 0.24, 0.66
      - 0.28, 0.74
-   * - Power-up: least reference current (%), shifter outputs out of the reset state
+   * - Power-up with the VDD-sense shifters: least reference current (%), outputs out of the reset state
      - stopped
      - 97.4, 0
      - stopped
@@ -1197,15 +1042,16 @@ changed at a time put the cause in the resistors (2.025 ns with bcs
 resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
 capacitors). The block is not mended yet (Design failures, note 18.1).
 
-Bench ``powerup`` did not finish at the three crossings that put wcs
-resistors at -40 C (slow_cold, fast_devices_slow_passives and
+Bench ``powerup`` with the VDD-sense shifters did not finish at the three
+crossings that put wcs resistors at -40 C (slow_cold, fast_devices_slow_passives and
 fast_bipolar_slow_mos), and finished at the other four. ngspice stopped each
 run with a time step too small in an npn13G2 of the ring bias (Q20 at
 170.8 us, Q90 at 28.3 us), as in the earlier 100 us runs of Design failures,
 notes 12.3 and 19.7, so neither power-up row is measured there. These are
 simulator stops, not a bias that fails to start, but the runs prove nothing
-at those crossings, and the case stands open in ``signoff/pending``
-(Design failures, note 18.3).
+at those crossings (Design failures, note 18.3). The power-up bench of this
+revision, with resistor ties in place of the shifters, has not been run at
+the crossings.
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
@@ -1828,15 +1674,22 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD and the logic that have their
 benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
-the drift bench, the operating point with VDD off in the shifters' reset
-state (row ``vddoff_lv_voltage``, section 4.9), the like-for-like comparison
+the drift bench, the supply-order protection, the like-for-like comparison
 of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
-with LOCK high (section 7.3). The crossings of section 4.10 are run for every
-block bench except ``vddoff``. They leave the replica time constant missed
-at slow_devices_fast_passives, the replica amplifier's tail in triode cold at
-low VCC, and bench ``powerup`` stopped by the simulator at the three cold
-crossings with wcs resistors.
+with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
+time constant missed at slow_devices_fast_passives and the replica
+amplifier's tail in triode cold at low VCC.
+
+A supply-order protection was built and taken out again. Each pump and each
+level shifter carried a VDD sense on sg13_hv devices, powered from VCC, that
+clamped NREF to VSS and held the shifters in the logic's reset state while
+VDD was low. Bench ``powerup`` with the real shifters met its rows at tt, ss
+and ff, but no operating point was found with VDD off (bench ``vddoff``), and
+in the whole CI run of 9265992 bench ``loop`` found no operating point of the
+top level at tt, ss and ff, with every row of the other benches met. The
+circuits were therefore taken out, and Design failures, notes 19.1 to 19.9
+record the attempts.
 
 9. Planted faults
 =================
@@ -1867,11 +1720,6 @@ lists them.
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
      - ``lvs`` (the two nets wired differently, in the whole CI run)
-   * - ``nref_hold_off``
-     - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
-       VDD off the follower lifts NREF on the lv tail gates
-     - ``vddoff_lv_voltage`` (2.562 V at tt on the version that held every
-       shifter at VCC, against 1.5 V; not run on this revision)
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

@@ -164,7 +164,7 @@ held, with the state of its fix.
        ``divider_top`` (6.3 GHz), ``converter_duty_low``,
        ``converter_duty_high`` (300 MHz to 1.58 GHz) and ``counter_top``
        (1.58 GHz), all met at tt, ss and ff at 0defae4 and at the seven
-       crossings of ``make crossings`` (datasheet, sections 4.2 and 4.10).
+       crossings of ``make crossings`` (datasheet, sections 4.2 and 4.9).
    * - 14
      - Old STATUS bits answer the bring-up code before a new search has started,
        so it can report lock at the old ratio.
@@ -285,7 +285,7 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Bench ``chain`` (rows ``chain_count`` and ``chain_reach``) at tt, ss
        and ff, and its runs at the seven crossings of ``make crossings`` at
        0defae4, slow_bipolar_fast_mos and fast_bipolar_slow_mos among them
-       (datasheet, section 4.10). Every run counts exactly. The reach at
+       (datasheet, section 4.9). Every run counts exactly. The reach at
        fast_bipolar_slow_mos is 1.1, exactly the required margin.
    * - 23
      - With VCC up and VDD low the pumps' NREF rises to about 2.5 V on the
@@ -294,10 +294,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every node that reaches an sg13_lv device is held within its rating
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
-     - Bench ``powerup`` with the IP's shifters, both supply orders and VDD
-       off for 20 us after VCC, row ``powerup_safe``, met at tt, ss and ff;
-       bench ``vddoff``, row ``vddoff_lv_voltage``, open (finding 39); both
-       through signoff sim on the schematic (datasheet, section 4.9).
+     - Open, listed as ``supply_order`` in signoff/pending. A VDD sense with
+       an NREF clamp and power-on shifters met a power-up bench with the real
+       shifters at tt, ss and ff, but was taken out because bench ``loop``
+       then found no operating point (datasheet, section 8; Design failures,
+       notes 19.1 to 19.9).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -305,7 +306,7 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Confirm at the crossing, then fold the amplifier or replace a diode
        shift if it fails.
      - Runs ``slow_cold-replica`` and ``cold_low_vcc_ff-replica`` of
-       ``make crossings`` at 0defae4 (datasheet, section 4.10). The tail device
+       ``make crossings`` at 0defae4 (datasheet, section 4.9). The tail device
        is in triode there (0.18 V across it against 0.30 and 0.32 V of
        saturation voltage), while the replica time constant stays within its
        row. The fix is not made yet.
@@ -383,7 +384,7 @@ with later work say so, and the part stands in ``signoff/pending``.
        dissipation gives.
      - Runs ``ss-selfheat`` and ``ss_junction-vco`` of ``make
        crossings-junction`` at 0defae4: a rise of 2.45 K, and 3.447 GHz at the
-       top of the range at ss and 127.5 C (datasheet, section 4.10).
+       top of the range at ss and 127.5 C (datasheet, section 4.9).
    * - 34
      - A stable antiphase state of the two PFD halves exists in a
        phase-domain model, with every count right and LOCK high.
@@ -428,11 +429,10 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
        -40 C with ss and ff devices, bounds every lv device's voltage.
-     - Bench ``vddoff`` (VDD at 0 V, VCC at 3.465 V, -40 C and 125 C) at tt,
-       ss and ff through signoff sim on the schematic, row
-       ``vddoff_lv_voltage`` (datasheet, section 4.9). Met on the version
-       that held every shifter at VCC; open in this revision, whose
-       operating point is not found, and listed in signoff/pending.
+     - Open, listed as ``supply_order`` in signoff/pending. A bench of that
+       operating point was built for the VDD-sense circuits and found no
+       operating point in the shifters' reset state (Design failures, notes
+       19.3 and 19.8); it was taken out with them.
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

@@ -1523,3 +1523,18 @@ and on a copy whose ring stages were each tied on themselves, so the ring's
 loop is not the cause. The kit resistor model warned of terminal voltages
 over its limit in the ring bias's resistors during the gmin steps. The row
 stays open.
+
+19.9 Closed loop without an operating point
+-------------------------------------------
+
+The whole CI run of 9265992, the first with the VDD sense in the pumps and
+the level shifters, met every row of benches detector, model, chain, pump,
+powerup and the block benches, but bench ``loop`` stopped at tt, ss and ff.
+Its deck of the whole top level found no operating point with VDD at
+1.2 V: dynamic and true gmin stepping, source stepping and the transient
+operating point all failed, where the same deck had converged before the
+change. The bench's runs of the parts had not included the top level with
+VDD up. The sense circuits, bench ``vddoff``, row ``powerup_safe`` and the
+planted fault on the NREF clamp were taken out again, so that the loop's rows
+hold, and the supply order stands open. The next attempt must run bench
+``loop`` at one corner before anything else.
