@@ -1713,9 +1713,10 @@ lists them.
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
-     - ``bandwidth`` (8.50 to 9.34 MHz at tt, 7.92 to 8.66 at ss and 10.02
-       to 12.74 at ff over N = 24, 28 and 32 on the copy in the whole CI run,
-       against 7 MHz)
+     - ``pump_aux_ratio`` (2.00 at tt on the copy through signoff sim,
+       against 0.9 to 1.1, and caught in the whole CI run of 7b8ff08). It
+       also lifts ``bandwidth`` above 7 MHz, but bench ``model`` costs 54
+       CPU-minutes over the corners against about 7 for bench ``pump``
    * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
@@ -1728,6 +1729,15 @@ lists them.
 
 10. Sign-off run time
 =====================
+
+The whole CI run of 7b8ff08 (``bash .ci/run`` on a fresh clone with an empty
+HOME and nothing else running) passed with SIGNOFF OPEN for
+``signoff/surlock.toml`` (39 of 43 rows met, the four open ones in
+``signoff/pending``, all three faults caught) and SIGNOFF PASS for
+``signoff/ipfd.toml``. It took 51 minutes and 298.6 CPU-minutes, within the
+CPU budget and one minute over the 50 minutes of wall time. Bench ``chain``
+started about 30 minutes into the run, after the command benches, and set
+its end. The figures below are those of the earlier run of 51fd8c3.
 
 The whole CI run of this revision (``bash .ci/run`` on a fresh clone of
 51fd8c3 with an empty HOME and nothing beside it, nothing else running on

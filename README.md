@@ -93,7 +93,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 
 `bash .ci/run` installs the system packages, builds everything from source,
 runs the tests, prints `signoff/pending` and runs `signoff run` on every
-configuration in `signoff/`, then prints its wall time and its CPU time (the last whole run: 53 minutes and 348 CPU-minutes, datasheet section 10).
+configuration in `signoff/`, then prints its wall time and its CPU time (the last whole run: 51 minutes and 299 CPU-minutes, datasheet section 10).
 
 The datasheet is `doc/datasheet.rst`, the design review is
 `doc/design_review.rst`, and the design failures met so far are in
