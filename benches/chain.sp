@@ -283,7 +283,12 @@ while done eq 0
     let count_error  = error
     let duty_min_pct = duty_low
     let duty_max_pct = duty_high
-    print ring_ghz count_error duty_min_pct duty_max_pct
+* Each figure has its own print, because a print of vectors from different
+* plots prefixes each with its plot's name (const.ring_ghz, tran2.duty_min_pct).
+    print ring_ghz
+    print count_error
+    print duty_min_pct
+    print duty_max_pct
     if ring_ghz eq 0
       let done = 1
     end

@@ -20,7 +20,7 @@ KEY_FIGURES = {
     "pump":     ["icp_over_ib", "icp_aux_up_ua", "narrowest_ps_rup", "narrowest_ps_rdn", "spe_ps_mid"],
     "outbuf":   ["swing_mv", "power_mw"],
     "lvlshift": ["delay_rise_ns", "delay_fall_ns", "y_high_v", "y_low_v"],
-    "chain":    ["const.ring_ghz", "tran2.duty_min_pct", "tran2.duty_max_pct", "fmax_ghz"],
+    "chain":    ["ring_ghz", "duty_min_pct", "duty_max_pct", "fmax_ghz"],
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

@@ -204,13 +204,24 @@ def test_key_figures(tmp_path):
         crossings.read_figures(tmp_path / "none.log", ["swing_mv"])
 
 
-def test_dotted_figure_names(tmp_path):
+def test_chain_figures_by_plain_name(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("const.ring_ghz = 5.731\nring_ghz = 2.0\n")
-    assert crossings.read_figures(log, ["const.ring_ghz"]) == {"const.ring_ghz": 5.731}
-    log.write_text("const.ring_ghz = 5.731\nconst.ring_ghz = 5.7\n")
-    with pytest.raises(crossings.CrossingError):
-        crossings.read_figures(log, ["const.ring_ghz"])
+    log.write_text("vcset = 3.135e+00\nring_ghz = 3.9722520426e+00\ncount_error = 0.0e+00\n"
+                   "duty_min_pct = 5.0796385408e+01\nduty_max_pct = 5.1013410002e+01\n"
+                   "sweep_ghz_1 = 4.3694772468e+00\nfmax_ghz = 5.5611528596e+00\n")
+    assert crossings.read_figures(log, crossings.KEY_FIGURES["chain"]) == {
+        "ring_ghz": 3.9722520426, "duty_min_pct": 50.796385408, "duty_max_pct": 51.013410002,
+        "fmax_ghz": 5.5611528596}
+
+    # Plot-prefixed lines of an older deck are not read as the plain names.
+    log.write_text("const.ring_ghz = 3.97\ntran2.duty_min_pct = 50.8\ntran2.duty_max_pct = 51.0\n"
+                   "fmax_ghz = 5.56\n")
+    with pytest.raises(crossings.CrossingError, match="ring_ghz, duty_min_pct, duty_max_pct"):
+        crossings.read_figures(log, crossings.KEY_FIGURES["chain"])
+    log.write_text("ring_ghz = 3.97\nduty_min_pct = 50.8\nduty_max_pct = 51.0\nfmax_ghz = 5.56\n"
+                   "ring_ghz = 4.2\n")
+    with pytest.raises(crossings.CrossingError, match="ring_ghz printed more than once"):
+        crossings.read_figures(log, crossings.KEY_FIGURES["chain"])
 
 
 def test_uncommitted_changes_are_marked(tmp_path):
