@@ -790,8 +790,10 @@ The three corners tie each process to one temperature and supply. The block
 benches were also run once at seven crossings of the specification's ranges,
 on the schematic, with ``make crossings CROSSINGS_JOBS=3
 CROSSING_BENCHES="vco replica cml_div2 cml2cmos tspc chain pfd outbuf"`` at
-0defae4. The PFD bench simulates the drawn PFD's extracted netlist, as at the
-corners. The following table gives the crossings.
+0defae4 and ``make crossings CROSSING_BENCHES="pump lvlshift powerup"
+CROSSINGS_JOBS=2`` at 01f5da0. The PFD bench simulates the drawn PFD's
+extracted netlist, as at the corners. The following table gives the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -855,13 +857,11 @@ corners. The following table gives the crossings.
 
 Each run is named by its crossing and bench (for example
 ``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
-pfd and outbuf were run at 0defae4 with no change under xschem, spice,
-benches or signoff, on the circuits of this revision. Benches pump, lvlshift
-and powerup were run at b47bd8f, on pumps and level shifters that carried a
-VDD sense for the supply order, since taken out again (section 8), so their
-columns below describe those circuits and not this revision's. The
-generated table Crossing runs holds every row and printed figure with each
-run's CPU. The following table gives the results.
+pfd and outbuf were run at 0defae4, and benches pump, lvlshift and powerup at
+01f5da0, each with no change under xschem, spice, benches or signoff. The
+circuits under xschem and spice are the same at both commits and are those
+of this revision. The generated table Crossing runs holds every row and
+printed figure with each run's CPU. The following table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -1011,22 +1011,22 @@ run's CPU. The following table gives the results.
      - 72, 53
      - 59, 56
    * - Level shifter delay, rising and falling (ns)
-     - 0.48, 0.99
-     - 0.39, 1.12
+     - 0.48, 0.98
+     - 0.39, 1.11
      - 0.25, 0.67
-     - 0.61, 1.43
-     - 0.48, 0.99
-     - 0.24, 0.66
-     - 0.28, 0.74
-   * - Power-up with the VDD-sense shifters: least reference current (%), outputs out of the reset state
-     - stopped
-     - 97.4, 0
-     - stopped
-     - 97.1, 0
-     - stopped
-     - 95.0, 0
-     - 94.8, 0
-   * - CPU of the crossing's eight runs (minutes)
+     - 0.61, 1.41
+     - 0.48, 0.98
+     - 0.24, 0.65
+     - 0.28, 0.73
+   * - Smallest reference current after the six power-ups (% of nominal)
+     - 94.8
+     - 97.4
+     - 94.9
+     - 97.1
+     - 94.8
+     - 95.0
+     - 94.8
+   * - CPU of the eight runs of 0defae4 (minutes)
      - 30.2
      - 26.8
      - 34.0
@@ -1034,6 +1034,14 @@ run's CPU. The following table gives the results.
      - 31.3
      - 31.5
      - 30.5
+   * - CPU of the pump, lvlshift and powerup runs of 01f5da0 (minutes)
+     - 3.2
+     - 3.5
+     - 3.4
+     - 3.2
+     - 3.0
+     - 3.2
+     - 3.9
 
 Every row is met at every crossing but one. Bench ``replica`` misses
 ``replica_pole`` at slow_devices_fast_passives, with 2.149 ns in band 15
@@ -1042,16 +1050,18 @@ changed at a time put the cause in the resistors (2.025 ns with bcs
 resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
 capacitors). The block is not mended yet (Design failures, note 18.1).
 
-Bench ``powerup`` with the VDD-sense shifters did not finish at the three
-crossings that put wcs resistors at -40 C (slow_cold, fast_devices_slow_passives and
-fast_bipolar_slow_mos), and finished at the other four. ngspice stopped each
-run with a time step too small in an npn13G2 of the ring bias (Q20 at
-170.8 us, Q90 at 28.3 us), as in the earlier 100 us runs of Design failures,
-notes 12.3 and 19.7, so neither power-up row is measured there. These are
-simulator stops, not a bias that fails to start, but the runs prove nothing
-at those crossings (Design failures, note 18.3). The power-up bench of this
-revision, with resistor ties in place of the shifters, has not been run at
-the crossings.
+Bench ``powerup`` of this revision, which drives the band, trim and preset
+controls through 1 kOhm ties (section 4.6), finished all six power-ups at
+every crossing, and the reference reached 94.8 % of nominal or more. This
+includes the three crossings with wcs resistors at -40 C (slow_cold,
+fast_devices_slow_passives and fast_bipolar_slow_mos), where the runs of
+b47bd8f, with the VDD-sense level shifters in place of the ties, stopped with
+a time step too small in an npn13G2 of the ring bias (Design failures, note
+18.3). The level shifters' own power-up is not covered at the crossings, as
+at the corners. Against the runs of b47bd8f, the pump figures are the same
+to within 0.001 ps, the level shifters' falling delay is 0.004 to 0.016 ns
+shorter with the VDD sense taken out, and the reference current is the same
+at the four crossings where those runs finished.
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
@@ -1103,10 +1113,12 @@ The top of the range at the junction temperature is 3.447 GHz, the same to
 four digits as the 125 C figure of section 4.1, so ``range_high`` keeps
 7.7 % of margin over 3.2 GHz at ss.
 
-The whole ``make crossings`` run took 79 minutes of wall time and 213.2
-CPU-minutes (user and system time of make and every child), with three runs
-side by side and other work on the machine. It ends with an error because of
-the missed row above.
+The whole ``make crossings`` run of 0defae4 took 79 minutes of wall time and
+213.2 CPU-minutes (user and system time of make and every child), with three
+runs side by side and other work on the machine. It ends with an error because
+of the missed row above. The run of pump, lvlshift and powerup at 01f5da0 took
+12 minutes of wall time with two runs side by side, and its 21 runs took
+23.5 CPU-minutes. It ended without an error.
 
 5. Closed loop
 ==============

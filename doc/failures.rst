@@ -1416,8 +1416,14 @@ and fast_bipolar_slow_mos (Q20 at 170.8 us, Q90 at 28.3 us), the three
 crossings with wcs resistors at -40 C, in runs of b47bd8f. It finished at the
 other four crossings and at tt, ss and ff, with the reference at 94.8 % or
 more and every shifter in its reset state. The stop is the one of notes 12.3
-and 19.7, in a run of 100 us ramps. No fix has been tried yet, and the
-crossings stand open.
+and 19.7, in a run of 100 us ramps.
+
+The VDD-sense shifters were then taken out (note 19.9), and the bench drives
+the band, trim and preset controls through 1 kOhm ties again. In runs of
+01f5da0 it finished all six power-ups at every crossing, with the reference
+at 94.8 % or more at the three cold crossings with wcs resistors, so the stop
+was not seen again. The ties leave the level shifters' own power-up out of
+the bench, as in note 12.3.
 
 19. Supply order
 ================
