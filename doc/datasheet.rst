@@ -295,7 +295,11 @@ same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
 ``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
 14.2 CPU-minutes), run before this revision with the same circuits and
-bench. Section 4.9 gives the chain at the crossings.
+bench. The bench now prints the ring run's figures one to a line, so each
+comes out under its plain name (ring_ghz, count_error, duty_min_pct and
+duty_max_pct) and not prefixed with the name of the ngspice plot that holds
+it. Its run at tt at 1ce00a4 gave the same tt figures in 13.9 CPU-minutes.
+Section 4.9 gives the chain at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -791,9 +795,12 @@ benches were also run once at seven crossings of the specification's ranges,
 on the schematic, with ``make crossings CROSSINGS_JOBS=3
 CROSSING_BENCHES="vco replica cml_div2 cml2cmos tspc chain pfd outbuf"`` at
 0defae4 and ``make crossings CROSSING_BENCHES="pump lvlshift powerup"
-CROSSINGS_JOBS=2`` at 01f5da0. The PFD bench simulates the drawn PFD's
-extracted netlist, as at the corners. The following table gives the
-crossings.
+CROSSINGS_JOBS=2`` at 01f5da0. Bench chain was run again at baabd33, after
+its figures were given plain names (section 4.2), with ``make crossings
+CROSSING_BENCHES="chain" CROSSINGS_JOBS=1`` twice side by side, each given
+part of the crossings in ``CROSSING_CORNERS``. The PFD bench simulates the
+drawn PFD's extracted netlist, as at the corners. The following table gives
+the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -856,12 +863,14 @@ crossings.
      - bcs
 
 Each run is named by its crossing and bench (for example
-``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
-pfd and outbuf were run at 0defae4, and benches pump, lvlshift and powerup at
-01f5da0, each with no change under xschem, spice, benches or signoff. The
-circuits under xschem and spice are the same at both commits and are those
-of this revision. The generated table Crossing runs holds every row and
-printed figure with each run's CPU. The following table gives the results.
+``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, pfd
+and outbuf were run at 0defae4, benches pump, lvlshift and powerup at
+01f5da0, and bench chain at baabd33, each with no change under xschem, spice,
+benches or signoff. The circuits under xschem and spice are the same at the
+three commits and are those of this revision. Every chain figure of baabd33
+is the same as in the runs of 0defae4. The generated table Crossing runs
+holds every row and printed figure with each run's CPU. The following table
+gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -1026,14 +1035,22 @@ printed figure with each run's CPU. The following table gives the results.
      - 94.8
      - 95.0
      - 94.8
-   * - CPU of the eight runs of 0defae4 (minutes)
-     - 30.2
-     - 26.8
-     - 34.0
-     - 28.7
-     - 31.3
-     - 31.5
-     - 30.5
+   * - CPU of the seven runs of 0defae4 (minutes)
+     - 13.3
+     - 12.6
+     - 13.8
+     - 13.2
+     - 13.4
+     - 14.0
+     - 13.5
+   * - CPU of the chain run of baabd33 (minutes)
+     - 15.9
+     - 12.1
+     - 15.9
+     - 12.4
+     - 15.2
+     - 15.0
+     - 14.5
    * - CPU of the pump, lvlshift and powerup runs of 01f5da0 (minutes)
      - 3.2
      - 3.5
@@ -1118,7 +1135,9 @@ The whole ``make crossings`` run of 0defae4 took 79 minutes of wall time and
 runs side by side and other work on the machine. It ends with an error because
 of the missed row above. The run of pump, lvlshift and powerup at 01f5da0 took
 12 minutes of wall time with two runs side by side, and its 21 runs took
-23.5 CPU-minutes. It ended without an error.
+23.5 CPU-minutes. It ended without an error. The two runs of bench chain at
+baabd33 took 64 minutes of wall time together, and the seven chain runs took
+101.0 CPU-minutes. Both ended without an error.
 
 5. Closed loop
 ==============
