@@ -98,7 +98,7 @@ foreach code 0 7 15
   * replica amplifier's tail node and tail device at the operating point
   op
   let tail_v = v(xring.xbias.at)
-  let tail_vds = v(xring.xbias.at) - v(xring.xbias.ate)
+  let tail_vds = @n.xring.xbias.xm110.nsg13_hv_nmos[vds]
   let tail_vdsat = @n.xring.xbias.xm110.nsg13_hv_nmos[vdss]
   echo "tail_v_band$code = $&tail_v"
   echo "tail_vds_band$code = $&tail_vds"
