@@ -104,6 +104,17 @@ foreach code 0 7 15
   echo "tail_vds_band$code = $&tail_vds"
   echo "tail_vdsat_band$code = $&tail_vdsat"
 
+  * smallest tail Vds over Vdsat, kept in a set variable because each tran
+  * starts a plot without the last one's vectors
+  let headroom = tail_vds / tail_vdsat
+  if $code = 0
+    set headroom_min = "$&headroom"
+  else
+    if headroom < $headroom_min
+      set headroom_min = "$&headroom"
+    end
+  end
+
   tran 1p 23n 0 5p
 
   let vd = v(outp) - v(outn)
@@ -111,6 +122,7 @@ foreach code 0 7 15
   wrdata $record vd v(vz) v(xring.vpl) v(xring.vbt)
   echo REPLICA band=$code file=$record
 end
+echo "tail_headroom_min = $headroom_min"
 
 quit
 .endc
