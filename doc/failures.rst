@@ -1393,8 +1393,8 @@ and 2.149 ns in bands 0, 7 and 15, against at most 1.6 ns (row
 ss corner differs only in its passives and gives 1.29 ns in band 15. Two
 runs of the same bench with one passive corner changed at a time found the
 cause in the resistors: bcs resistors with wcs capacitors gave 2.025 ns in
-band 15, and wcs resistors with bcs capacitors 1.319 ns. No fix has been
-tried yet. The row stands missed at that crossing.
+band 15, and wcs resistors with bcs capacitors 1.319 ns. Notes 18.4 to 18.6
+give the cause and the fix.
 
 18.2 Replica amplifier tail in triode cold at low VCC
 -----------------------------------------------------
@@ -1404,8 +1404,8 @@ At -40 C and VCC 3.135 V the tail node of the replica amplifier sits at
 and 0.187 V across the tail device M110 against a saturation voltage of 0.300
 and 0.320 V, so M110 is in triode. fast_bipolar_slow_mos gives 0.214 against
 0.297 V. The replica time constant still meets its row there (at most
-0.572 ns), so the loop works with a reduced tail current. Folding the
-amplifier or trading a diode shift for a resistor shift has not been tried.
+0.572 ns), so the loop works with a reduced tail current. Note 18.6 gives
+the fix.
 
 18.3 Power-up runs stopped cold with slow resistors
 ---------------------------------------------------
@@ -1418,6 +1418,55 @@ other four crossings and at tt, ss and ff, with the reference at 94.8 % or
 more and every shifter in its reset state. The stop is the one of notes 12.3
 and 19.7, in a run of 100 us ramps. No fix has been tried yet, and the
 crossings stand open.
+
+18.4 Replica loop gain falls with the loads' overdrive
+------------------------------------------------------
+
+Hand runs of the replica deck with the loop opened at the gate of M100 (an AC
+source in series, one operating point and one AC run a band) found the cause
+of note 18.1. The ring loads and M100 work in triode at a Vds of 0.35 V, so
+their gm is set by Vds while their gds grows with the overdrive. The bcs
+resistors raise every reference current, and at slow_devices_fast_passives in
+band 15 M100 needs 0.87 V of overdrive, with a gm of 0.18 mS against a gds of
+0.66 mS. The gain from VPL to the replica node is then 0.21, against 1.62 at
+fast_devices_slow_passives. The amplifier's gm follows its tail over Vt, so
+the loop crossed at 57.7 MHz (86 degrees) at slow_devices_fast_passives and
+at 556 MHz (47 degrees) at fast_devices_slow_passives, and the replica node's
+own pole holds the fast end. Two plain changes were tried on a copy of the
+cell. Without C100 the slow end crossed at 81.7 MHz and the fast end kept 34
+degrees, and with the output mirrors doubled the slow end crossed at 114 MHz
+and the fast end kept 11.5 degrees. Neither was kept.
+
+18.5 Overdrive-shaped tail, first cut
+-------------------------------------
+
+The tail then took part of its current from M160, a PMOS of the loads' length
+with its gate on VPL, whose current grows as the square of the loads'
+overdrive. With 0.3 of the old tail left beside it, the slow end rose only to
+68.7 MHz. The old tail, which follows the ring current, was replaced by a PTAT
+tail (M110 from two PTAT units), whose gm does not move with temperature, and
+M160 was given an offset of nref units, so that it adds tail current only
+where the overdrive is large. The second Vbe shift of each input follower
+became a 14 kOhm resistor, for the headroom of note 18.2. On the same hand
+runs the resistor and Q114's input capacitance made a pole near 230 MHz,
+which left 34 to 44 degrees, and at slow_devices_fast_passives in band 15 the
+larger tail pulled the 4 um mirror PMOS down to 1.13 V, below the pair's base
+at 1.71 V, so Q114 saturated and the loop gain fell to -10 dB.
+
+18.6 Replica amplifier mended
+-----------------------------
+
+A 10 um cmim capacitor now bypasses each level-shift resistor, the mirror
+PMOS are 24 um and the output NMOS 8 um wide, and M160 is five 8 um devices
+against an offset of 25 nref units (400 uA), copied to the tail by M162 and
+M163. On the hand runs the loop crosses at 102.9 to 358 MHz with at least 50.7
+degrees over bands 0, 7 and 15 at tt, ss, ff and the seven crossings, and
+Q114 keeps 0.12 V of Vcb at slow_devices_fast_passives in band 15. Bench
+replica at cf8e45d gave 1.279 ns at slow_devices_fast_passives (band 15),
+0.459 ns at slow_cold, 0.418 ns at cold_low_vcc_ff and 0.260 ns at
+fast_bipolar_slow_mos, and 0.377, 0.703 and 0.327 ns at tt, ss and ff. The
+tail node sits at 0.720 V or more at -40 C and VCC 3.135 V, with 0.152 to
+0.158 V of Vdsat on M110.
 
 19. Supply order
 ================
