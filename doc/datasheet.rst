@@ -155,10 +155,12 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic). The tuning range and overlap come from the whole CI run of this
-revision and the power from ``signoff sim`` runs of the same circuit. The
-other rows were read before the ring bias took its band cascodes and VZ
-feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
+(schematic). The tuning range, overlap and power come from ``signoff sim``
+runs of bench vco at cf8e45d, and the replica time constant from bench
+replica at 79ec53a (section 4.6). The other rows were read on earlier
+revisions of the ring bias, before its band cascodes and VZ feed-forward,
+which moved the gains at 2.8 GHz by 0.3 % at most, and before the replica
+amplifier's present tail (section 4.6).
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +170,17 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.474
-     - 1.268
-     - 1.754
+     - 1.485
+     - 1.277
+     - 1.767
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.125
-     - 3.447
-     - 5.114
+     - 4.139
+     - 3.450
+     - 5.134
    * - Smallest overlap of adjacent bands (%)
-     - 12.6
-     - 9.7
-     - 15.1
+     - 12.5
+     - 9.5
+     - 14.8
    * - Band and VCTRL for 2.8 GHz
      - 7, 1.506 V
      - 11, 1.53 V
@@ -188,9 +190,9 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - 299
      - 614
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 10.5
-     - 9.2
-     - 12.4
+     - 11.5
+     - 10.7
+     - 13.2
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
      - 0.62
@@ -208,9 +210,9 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step (ns)
-     - 0.31 to 0.52
-     - 0.68 to 1.29
-     - 0.24 to 0.45
+     - 0.16 to 0.38
+     - 0.39 to 0.70
+     - 0.19 to 0.33
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
 +35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
@@ -557,7 +559,11 @@ stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
 VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
 current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
-the ring frequency. The following table gives both benches (schematic).
+the ring frequency, and reads the tail device M110 of the replica amplifier at
+each band's operating point. The following table gives both benches
+(schematic). The replica rows come from ``signoff sim`` runs at 79ec53a, and
+the power-up row from the earlier ring bias described in the paragraph after
+the table.
 
 .. list-table::
    :header-rows: 1
@@ -573,15 +579,20 @@ the ring frequency. The following table gives both benches (schematic).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.52, 0.31, 0.44
-     - 0.82, 0.68, 1.29
-     - 0.45, 0.24, 0.36
+     - 0.198, 0.164, 0.377
+     - 0.387, 0.629, 0.703
+     - 0.229, 0.191, 0.327
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 7.3
-     - 2.4
-     - 17.1
+     - 10.2
+     - 9.4
+     - 10.2
      -
+   * - M110 drain-source over saturation voltage, smallest of the three bands
+     - 4.99
+     - 4.07
+     - 5.96
+     - at least 2 (project)
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
 amplifier's threshold about five times from ss to ff, settled in 1.45 to
@@ -601,6 +612,26 @@ drives the band, trim and preset controls at their reset levels through
 1 kOhm, because with the level shifters powering up as well three of the twelve
 runs at ss and ff stopped with a time step too small (Design failures, note
 12.3), so the level shifters' own power-up is not covered.
+
+The replica amplifier is an npn pair under PMOS mirrors whose push-pull output
+drives VPL, and C100 with the loads' gates is its dominant capacitance. The
+loads and M100 work in triode, so the gain from VPL to the replica node falls
+as their overdrive grows, from 2.0 with ff devices at -40 C in band 7 to 0.21
+with ss devices at 125 C and bcs resistors in band 15. With a tail that followed the ring
+current, the loop crossed at 58 to 556 MHz over the corners and crossings,
+too slow at one end and short of phase margin at the other (Design failures,
+notes 18.1 and 18.4). The tail now has two parts. M110 carries four times two
+PTAT units (128 uA at 27 C), so the pair's gm does not move with temperature.
+M160, a PMOS of the loads' length with its gate on VPL, carries the square of
+the loads' overdrive, and whatever it carries above 25 nref units (400 uA) is
+copied to the tail by M162 and M163, so the tail grows only where the loads'
+gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
+bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
+tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
+replica's deck at cf8e45d, with the loop opened at M100's gate, put the
+crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in
+bands 0, 7 and 15 at the three corners and the seven crossings of section
+4.9. The new branches add about 1 mW to the ring and bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -1100,8 +1131,10 @@ rounded up to half a degree), both on the schematic at 0defae4 (runs
      - 9.61
 
 The top of the range at the junction temperature is 3.447 GHz, the same to
-four digits as the 125 C figure of section 4.1, so ``range_high`` keeps
-7.7 % of margin over 3.2 GHz at ss.
+four digits as bench vco at 125 C on the ring bias of 0defae4, so
+``range_high`` kept 7.7 % of margin over 3.2 GHz at ss. With the present
+replica amplifier bench vco gives 3.450 GHz at 125 C (section 4.1), and the
+junction run has not been repeated.
 
 The whole ``make crossings`` run took 79 minutes of wall time and 213.2
 CPU-minutes (user and system time of make and every child), with three runs
