@@ -411,7 +411,7 @@ T {32 uA followers} 30 4880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 4840 0 0 {name=R111 w=1e-6 l=54.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 4810 0 0 {name=l255 sig_type=std_logic lab=fa1}
 C {lab_pin.sym} 260 4870 0 0 {name=l257 sig_type=std_logic lab=fa}
-T {14k, 0.45 V shift; a second Vbe left the tail no room cold} 290 4880 0 0 0.2 0.2 {}
+T {14k, 0.45 V shift, leaves the tail room cold} 290 4880 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 4840 0 0 {name=Q112 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 540 4810 0 0 {name=l259 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 500 4840 0 0 {name=l260 sig_type=std_logic lab=vsw}
