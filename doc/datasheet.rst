@@ -561,9 +561,10 @@ current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
 the ring frequency, and reads the tail device M110 of the replica amplifier at
 each band's operating point. The following table gives both benches
-(schematic). The replica rows come from ``signoff sim`` runs at 79ec53a, and
-the power-up row from the earlier ring bias described in the paragraph after
-the table.
+(schematic). The replica rows and the power-up figure at tt come from
+``signoff sim`` runs at 79ec53a, and the power-up figures at ss and ff from
+the ring bias before its present replica amplifier tail (described after the
+table).
 
 .. list-table::
    :header-rows: 1
