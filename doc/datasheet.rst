@@ -631,8 +631,8 @@ bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
 tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
 replica's deck at cf8e45d, with the loop opened at M100's gate, put the
 crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in
-bands 0, 7 and 15 at the three corners and the seven crossings of section
-4.9. The new branches add about 1 mW to the ring and bias (section 4.1).
+bands 0, 7 and 15 at the three corners and at five crossings of section 4.9
+(all but fast_hot_low and slow_bipolar_fast_mos). The new branches add about 1 mW to the ring and bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------

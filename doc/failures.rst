@@ -1448,25 +1448,26 @@ tail (M110 from two PTAT units), whose gm does not move with temperature, and
 M160 was given an offset of nref units, so that it adds tail current only
 where the overdrive is large. The second Vbe shift of each input follower
 became a 14 kOhm resistor, for the headroom of note 18.2. On the same hand
-runs the resistor and Q114's input capacitance made a pole near 230 MHz,
-which left 34 to 44 degrees, and at slow_devices_fast_passives in band 15 the
-larger tail pulled the 4 um mirror PMOS down to 1.13 V, below the pair's base
-at 1.71 V, so Q114 saturated and the loop gain fell to -10 dB.
+runs the resistor and Q114's input capacitance added a pole that left 33.9 to
+44.8 degrees in band 15 at tt, ff and the cold crossings, and at
+slow_devices_fast_passives in band 15 the larger tail pulled the 4 um mirror
+PMOS down to 1.13 V, below the pair's base at 1.71 V, so Q114 saturated and
+the loop gain fell to -10 dB.
 
 18.6 Replica amplifier mended
 -----------------------------
 
-A 10 um cmim capacitor now bypasses each level-shift resistor, the mirror
-PMOS are 24 um and the output NMOS 8 um wide, and M160 is five 8 um devices
-against an offset of 25 nref units (400 uA), copied to the tail by M162 and
-M163. On the hand runs the loop crosses at 102.9 to 358 MHz with at least 50.7
-degrees over bands 0, 7 and 15 at tt, ss, ff and the seven crossings, and
-Q114 keeps 0.12 V of Vcb at slow_devices_fast_passives in band 15. Bench
-replica at cf8e45d gave 1.279 ns at slow_devices_fast_passives (band 15),
-0.459 ns at slow_cold, 0.418 ns at cold_low_vcc_ff and 0.260 ns at
-fast_bipolar_slow_mos, and 0.377, 0.703 and 0.327 ns at tt, ss and ff. The
-tail node sits at 0.720 V or more at -40 C and VCC 3.135 V, with 0.152 to
-0.158 V of Vdsat on M110.
+A 10 um cmim capacitor now bypasses each level-shift resistor, the mirror PMOS
+are 24 um and the output NMOS 8 um wide, and M160 is five 8 um devices against
+an offset of 25 nref units (400 uA), copied to the tail by M162 and M163. On
+the hand runs the loop crosses at 102.9 to 358 MHz with at least 50.7 degrees
+over bands 0, 7 and 15 at tt, ss, ff and five crossings (all but fast_hot_low
+and slow_bipolar_fast_mos), and Q114 keeps 0.12 V of Vcb at
+slow_devices_fast_passives in band 15. Bench replica at cf8e45d gave 1.279 ns
+at slow_devices_fast_passives (band 15), 0.459 ns at slow_cold, 0.418 ns at
+cold_low_vcc_ff and 0.260 ns at fast_bipolar_slow_mos, and 0.377, 0.703 and
+0.327 ns at tt, ss and ff. The tail node sits at 0.720 V or more at -40 C and
+VCC 3.135 V, with 0.152 to 0.158 V of Vdsat on M110.
 
 19. Supply order
 ================
