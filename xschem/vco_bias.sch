@@ -642,32 +642,32 @@ C {lab_pin.sym} 500 7440 0 0 {name=l452 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 540 7470 0 0 {name=l453 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 7440 0 0 {name=l454 sig_type=std_logic lab=VSS}
 T {PTAT gm cancels the pair's Vt} 550 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 7440 0 0 {name=M160 l=0.8u w=8u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 7440 0 0 {name=M160 l=0.8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 7470 0 0 {name=l455 sig_type=std_logic lab=ov}
 C {lab_pin.sym} 760 7440 0 0 {name=l456 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 800 7410 0 0 {name=l457 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 7440 0 0 {name=l458 sig_type=std_logic lab=VCC}
 T {load L, square of the loads' overdrive} 810 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 7440 0 0 {name=M161 l=2u w=4u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 7440 0 0 {name=M161 l=2u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 7410 0 0 {name=l459 sig_type=std_logic lab=ov}
 C {lab_pin.sym} 1020 7440 0 0 {name=l460 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1060 7470 0 0 {name=l461 sig_type=std_logic lab=s161}
 C {lab_pin.sym} 1060 7440 0 0 {name=l462 sig_type=std_logic lab=VSS}
-T {400 uA offset, only a large overdrive adds tail} 1070 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 7440 0 0 {name=R161 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=25}
+T {80 uA offset, few gates on nref, whose 125k sets a slow pole} 1070 7480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 7440 0 0 {name=R161 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=5}
 C {lab_pin.sym} 1300 7410 0 0 {name=l463 sig_type=std_logic lab=s161}
 C {lab_pin.sym} 1300 7470 0 0 {name=l464 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 7640 0 0 {name=M162 l=1u w=20u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 7640 0 0 {name=M162 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7610 0 0 {name=l465 sig_type=std_logic lab=ov}
 C {lab_pin.sym} -20 7640 0 0 {name=l466 sig_type=std_logic lab=ov}
 C {lab_pin.sym} 20 7670 0 0 {name=l467 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 7640 0 0 {name=l468 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 7640 0 0 {name=M163 l=1u w=20u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 7640 0 0 {name=M163 l=1u w=8u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 7610 0 0 {name=l469 sig_type=std_logic lab=at}
 C {lab_pin.sym} 240 7640 0 0 {name=l470 sig_type=std_logic lab=ov}
 C {lab_pin.sym} 280 7670 0 0 {name=l471 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 7640 0 0 {name=l472 sig_type=std_logic lab=VSS}
-T {tail share where the loads' gain is low (ss, hot, top bands)} 290 7680 0 0 0.2 0.2 {}
+T {5x, tail share where the loads' gain is low (ss, hot, top bands)} 290 7680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 7640 0 0 {name=C111 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 7610 0 0 {name=l473 sig_type=std_logic lab=fa1}
 C {lab_pin.sym} 520 7670 0 0 {name=l474 sig_type=std_logic lab=fa}
