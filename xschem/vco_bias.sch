@@ -642,7 +642,7 @@ C {lab_pin.sym} 500 7440 0 0 {name=l452 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 540 7470 0 0 {name=l453 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 7440 0 0 {name=l454 sig_type=std_logic lab=VSS}
 T {PTAT gm cancels the pair's Vt} 550 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 7440 0 0 {name=M160 l=0.8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 7440 0 0 {name=M160 l=0.8u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 7470 0 0 {name=l455 sig_type=std_logic lab=ov}
 C {lab_pin.sym} 760 7440 0 0 {name=l456 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 800 7410 0 0 {name=l457 sig_type=std_logic lab=VCC}
