@@ -1458,16 +1458,44 @@ the loop gain fell to -10 dB.
 -----------------------------
 
 A 10 um cmim capacitor now bypasses each level-shift resistor, the mirror PMOS
-are 24 um and the output NMOS 8 um wide, and M160 is five 8 um devices against
-an offset of 25 nref units (400 uA), copied to the tail by M162 and M163. On
-the hand runs the loop crosses at 102.9 to 358 MHz with at least 50.7 degrees
-over bands 0, 7 and 15 at tt, ss, ff and five crossings (all but fast_hot_low
-and slow_bipolar_fast_mos), and Q114 keeps 0.12 V of Vcb at
+are 24 um and the output NMOS 8 um wide, and M160 was five 8 um devices against
+an offset of 25 nref units (400 uA), copied to the tail by M162 and M163. On the
+hand runs of that circuit (cf8e45d) the loop crosses at 102.9 to 358 MHz with at
+least 50.7 degrees over bands 0, 7 and 15 at tt, ss, ff and five crossings (all
+but fast_hot_low and slow_bipolar_fast_mos), and Q114 keeps 0.12 V of Vcb at
 slow_devices_fast_passives in band 15. Bench replica at cf8e45d gave 1.279 ns
 at slow_devices_fast_passives (band 15), 0.459 ns at slow_cold, 0.418 ns at
 cold_low_vcc_ff and 0.260 ns at fast_bipolar_slow_mos, and 0.377, 0.703 and
 0.327 ns at tt, ss and ff. The tail node sits at 0.720 V or more at -40 C and
 VCC 3.135 V, with 0.152 to 0.158 V of Vdsat on M110.
+
+18.7 Ring creeps to its rest through nref
+-----------------------------------------
+
+With the circuit of note 18.6 bench loop stopped at tt and ff, because the ring
+still crept at the end of the hold with ENABLE low and rested 0.55 % (tt) and
+1.2 % (ff) away from 28 times REF. The ring fell from 2902 to 2814 MHz between
+15 and 115 ns at tt, with a time constant of about 40 ns against 18 ns in the
+bench's own notes. The 25 sink devices of M161 doubled the gate load on nref,
+the supply unit's diode node, which sits behind 125 kOhm (R10), and nref sets
+the swing reference and the followers. The overdrive branch is now a fifth as
+large: M160 is one 8 um device against five nref units (80 uA), and M163 copies
+M162 five times, so the tail current is unchanged and nref carries five more
+gates. Bench loop at tt then met every row.
+
+18.8 No operating point of the top level at ff
+----------------------------------------------
+
+With the branch of note 18.7, bench loop at ff stopped at the transistor run's
+operating point (gmin and source stepping failed, time step too small at Q90).
+The circuit of note 18.6 had found it. A copy of the run's deck reduced to the
+transient's operating point reproduced the stop in 26 s. Among six variants
+tried on that copy, a 25, 51 or 102 kOhm resistor from the branch's node to
+VSS found ff and lost tt, two-finger copy devices (M162 and M163) lost ff, and
+a branch twice as large lost ff. M160 drawn as two fingers of 4 um found tt, ss
+and ff, and that is the circuit now. The top level's operating point is
+sensitive to small changes of the ring bias, as in Design failures note 19.9,
+and this fix is one of convergence, not of the circuit's function.
 
 19. Supply order
 ================
