@@ -624,15 +624,18 @@ too slow at one end and short of phase margin at the other (Design failures,
 notes 18.1 and 18.4). The tail now has two parts. M110 carries four times two
 PTAT units (128 uA at 27 C), so the pair's gm does not move with temperature.
 M160, a PMOS of the loads' length with its gate on VPL, carries the square of
-the loads' overdrive, and whatever it carries above 25 nref units (400 uA) is
-copied to the tail by M162 and M163, so the tail grows only where the loads'
-gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
+the loads' overdrive, and five times what it carries above five nref units
+(80 uA) is copied to the tail by M162 and M163, so the tail grows only where
+the loads' gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
 bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
 tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
 replica's deck at cf8e45d, with the loop opened at M100's gate, put the
 crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in
 bands 0, 7 and 15 at the three corners and at five crossings of section 4.9
-(all but fast_hot_low and slow_bipolar_fast_mos). The new branches add about 1 mW to the ring and bias (section 4.1).
+(all but fast_hot_low and slow_bipolar_fast_mos). That circuit drew the
+overdrive branch five times as large, and its 25 sink gates on nref slowed
+the ring's rest enough to stop bench loop at tt and ff (Design failures,
+notes 18.7 and 18.8). The new branches add about 1 mW to the ring and bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -891,8 +894,12 @@ pfd and outbuf were run at 0defae4 with no change under xschem, spice,
 benches or signoff, on the circuits of this revision. Benches pump, lvlshift
 and powerup were run at b47bd8f, on pumps and level shifters that carried a
 VDD sense for the supply order, since taken out again (section 8), so their
-columns below describe those circuits and not this revision's. The
-generated table Crossing runs holds every row and printed figure with each
+columns below describe those circuits and not this revision's. Bench
+replica was run again at every crossing at 152296d, on the replica amplifier
+of section 4.6 (``make crossings CROSSING_BENCHES=replica
+CROSSINGS_JOBS=1``), and its rows below come from those runs. The other
+benches ran on the ring bias before that amplifier. The generated table
+Crossing runs holds every row and printed figure with each
 run's CPU. The following table gives the results.
 
 .. list-table::
@@ -931,29 +938,37 @@ run's CPU. The following table gives the results.
      - 14.2
      - 13.3
    * - Replica time constant, largest (ns)
-     - 0.57
+     - 0.45
+     - 1.02
+     - 0.25
      - 1.33
-     - 0.42
-     - 2.15
-     - 0.54
-     - 0.46
-     - 0.55
+     - 0.33
+     - 0.39
+     - 0.47
    * - Replica tail node, band 15 (V)
-     - 0.305
-     - 0.837
-     - 0.594
-     - 0.797
-     - 0.339
-     - 0.550
-     - 0.314
+     - 0.732
+     - 1.003
+     - 0.945
+     - 0.975
+     - 0.756
+     - 0.919
+     - 0.719
    * - M110 drain-source and saturation voltage, band 15 (V)
-     - 0.184, 0.300
-     - 0.661, 0.437
-     - 0.433, 0.302
-     - 0.633, 0.440
-     - 0.214, 0.297
-     - 0.393, 0.324
-     - 0.187, 0.320
+     - 0.732, 0.152
+     - 1.003, 0.254
+     - 0.945, 0.150
+     - 0.975, 0.259
+     - 0.756, 0.152
+     - 0.919, 0.159
+     - 0.719, 0.158
+   * - M110 drain-source over saturation voltage, smallest band
+     - 4.82
+     - 3.95
+     - 6.32
+     - 3.77
+     - 4.97
+     - 5.80
+     - 4.55
    * - Highest divider input frequency searched, divides (GHz)
      - 10
      - 10
@@ -1063,16 +1078,19 @@ run's CPU. The following table gives the results.
      - 26.8
      - 34.0
      - 28.7
-     - 31.3
+     - 31.2
      - 31.5
      - 30.5
 
-Every row is met at every crossing but one. Bench ``replica`` misses
-``replica_pole`` at slow_devices_fast_passives, with 2.149 ns in band 15
-against at most 1.6 ns. Two more runs of that bench with one passive corner
-changed at a time put the cause in the resistors (2.025 ns with bcs
-resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
-capacitors). The block is not mended yet (Design failures, note 18.1).
+Every measured row is met at every crossing. With the earlier replica
+amplifier, bench ``replica`` missed ``replica_pole`` at
+slow_devices_fast_passives with 2.149 ns in band 15, because the bcs
+resistors raise the loads' overdrive and with it cut the replica loop's gain
+(Design failures, notes 18.1 and 18.4). The present amplifier gives 1.331 ns
+there and 1.018 ns at fast_hot_low, the two hot crossings with bcs
+resistors, and 0.47 ns or less elsewhere. The frequency overshoots the step by
+up to 39.2 % at fast_devices_slow_passives (46.0 % with the earlier
+amplifier), where the VZ coupling is larger than the loads need.
 
 Bench ``powerup`` with the VDD-sense shifters did not finish at the three
 crossings that put wcs resistors at -40 C (slow_cold, fast_devices_slow_passives and
@@ -1097,14 +1115,13 @@ counter's bench fails at 2 GHz (ratio of 7) and passes every ratio at
 45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops of
 their benches' sweeps, so they are lower bounds.
 
-The replica amplifier's tail runs out of headroom cold at low VCC, as the
-design review expected. At -40 C and VCC 3.135 V the tail node in band 15 is
-at 0.305 V with ss devices (slow_cold) and 0.314 V with ff devices
-(cold_low_vcc_ff), leaving 0.184 and 0.187 V across M110 against a
-saturation voltage of 0.300 and 0.320 V, so the tail device is in triode.
-The replica time constant there is still 0.57 and 0.55 ns at most, within
-its row, so the loop keeps working on a reduced tail current (Design
-failures, note 18.2).
+The earlier replica amplifier's tail ran out of headroom cold at low VCC, as
+the design review expected, with 0.184 V across M110 at slow_cold and 0.187 V
+at cold_low_vcc_ff against a saturation voltage of 0.300 and 0.320 V
+(Design failures, note 18.2). With one Vbe and a resistor in each level shift
+and the PTAT tail of section 4.6, the tail node at -40 C and VCC 3.135 V is at
+0.719 V or more, and M110 has at least 3.77 times its saturation voltage at
+every crossing, against 2 in the project's row ``replica_tail_headroom``.
 
 Self-heating is off in every npn13G2 of the ring, so ``make
 crossings-junction`` first runs bench ``selfheat`` at ss, which works out
@@ -1139,8 +1156,9 @@ junction run has not been repeated.
 
 The whole ``make crossings`` run took 79 minutes of wall time and 213.2
 CPU-minutes (user and system time of make and every child), with three runs
-side by side and other work on the machine. It ends with an error because of
-the missed row above.
+side by side and other work on the machine. It ended with an error because of
+the replica row then missed. The rerun of bench replica took 6.3 CPU-minutes
+for the seven crossings.
 
 5. Closed loop
 ==============

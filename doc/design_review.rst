@@ -183,8 +183,10 @@ held, with the state of its fix.
        fitted pole goes into the model.
      - Bench ``replica`` (row ``replica_pole``), and the VZ-step fit of bench
        ``model``, which carries the pole into the model. With the band bank
-       cascoded and VZ fed forward to the loads the row is met, 0.45 to
-       1.29 ns over the corners.
+       cascoded and VZ fed forward to the loads the row was met, and with the
+       replica amplifier's PTAT and overdrive-shaped tail (datasheet, section
+       4.6) it is 0.22 to 0.85 ns over the corners and at most 1.33 ns at the
+       crossings.
 
 3. Review of the first loop
 ===========================
@@ -309,7 +311,10 @@ with later work say so, and the part stands in ``signoff/pending``.
        ``make crossings`` at 0defae4 (datasheet, section 4.9). The tail device
        is in triode there (0.18 V across it against 0.30 and 0.32 V of
        saturation voltage), while the replica time constant stays within its
-       row. The fix is not made yet.
+       row. Each level shift is now one Vbe and a bypassed resistor, and the
+       tail a PTAT mirror without degeneration, so at 152296d M110 has at
+       least 3.77 times its saturation voltage at every crossing (row
+       ``replica_tail_headroom``, datasheet section 4.9).
    * - 25
      - The lock detector passed a loop that slips once or twice in 256
        reference cycles, because only a four-window sum bounded it.

@@ -1393,7 +1393,7 @@ and 2.149 ns in bands 0, 7 and 15, against at most 1.6 ns (row
 ss corner differs only in its passives and gives 1.29 ns in band 15. Two
 runs of the same bench with one passive corner changed at a time found the
 cause in the resistors: bcs resistors with wcs capacitors gave 2.025 ns in
-band 15, and wcs resistors with bcs capacitors 1.319 ns. Notes 18.4 to 18.6
+band 15, and wcs resistors with bcs capacitors 1.319 ns. Notes 18.4 to 18.8
 give the cause and the fix.
 
 18.2 Replica amplifier tail in triode cold at low VCC
@@ -1404,8 +1404,8 @@ At -40 C and VCC 3.135 V the tail node of the replica amplifier sits at
 and 0.187 V across the tail device M110 against a saturation voltage of 0.300
 and 0.320 V, so M110 is in triode. fast_bipolar_slow_mos gives 0.214 against
 0.297 V. The replica time constant still meets its row there (at most
-0.572 ns), so the loop works with a reduced tail current. Note 18.6 gives
-the fix.
+0.572 ns), so the loop works with a reduced tail current. Notes 18.5 and
+18.6 give the fix.
 
 18.3 Power-up runs stopped cold with slow resistors
 ---------------------------------------------------
