@@ -156,8 +156,8 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
 (schematic). The tuning range, overlap and power come from ``signoff sim``
-runs of bench vco at cf8e45d, and the replica time constant from bench
-replica at 79ec53a (section 4.6). The other rows were read on earlier
+runs of bench vco at 3968bee, and the replica time constant from bench
+replica at 3968bee (section 4.6). The other rows were read on earlier
 revisions of the ring bias, before its band cascodes and VZ feed-forward,
 which moved the gains at 2.8 GHz by 0.3 % at most, and before the replica
 amplifier's present tail (section 4.6).
@@ -210,9 +210,9 @@ amplifier's present tail (section 4.6).
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step (ns)
-     - 0.16 to 0.38
-     - 0.39 to 0.70
-     - 0.19 to 0.33
+     - 0.25 to 0.41
+     - 0.57 to 0.85
+     - 0.22 to 0.41
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
 +35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
@@ -562,7 +562,7 @@ current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 the ring frequency, and reads the tail device M110 of the replica amplifier at
 each band's operating point. The following table gives both benches
 (schematic). The replica rows and the power-up figure at tt come from
-``signoff sim`` runs at 79ec53a, and the power-up figures at ss and ff from
+``signoff sim`` runs at 3968bee, and the power-up figures at ss and ff from
 the ring bias before its present replica amplifier tail (described after the
 table).
 
@@ -580,19 +580,19 @@ table).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.198, 0.164, 0.377
-     - 0.387, 0.629, 0.703
-     - 0.229, 0.191, 0.327
+     - 0.362, 0.253, 0.414
+     - 0.568, 0.601, 0.849
+     - 0.408, 0.219, 0.364
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 10.2
-     - 9.4
-     - 10.2
+     - 5.6
+     - 5.4
+     - 11.8
      -
    * - M110 drain-source over saturation voltage, smallest of the three bands
-     - 4.99
+     - 4.98
      - 4.07
-     - 5.96
+     - 5.95
      - at least 2 (project)
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
@@ -1346,6 +1346,70 @@ within 0.06 % of 100 MHz, so the step starts from the run's own locked point
 (Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
 a generic CPU, and the transistor run's deck uses the default solver, since
 KLU lost its operating point at ff (note 14.6).
+
+The table above comes from the ring bias before the replica amplifier's
+present tail (section 4.6). ``signoff sim`` runs of bench loop on that tail,
+at 3968bee, met every row of the bench at tt, ss and ff. The following table
+gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band, and its Kvco (MHz/V)
+     - 6, 429.8
+     - 10, 310.6
+     - 2, 654.8
+     -
+   * - Replica pole of that band (ns)
+     - 0.426
+     - 0.566
+     - 0.428
+     -
+   * - Lock error, settling run (ps)
+     - 3.49
+     - 2.83
+     - 2.69
+     - 60
+   * - Settling figure (ps)
+     - 1.10
+     - 0.62
+     - 1.00
+     - 2 (project)
+   * - Ring's drift before the release (ps a cycle)
+     - -4.11
+     - -1.35
+     - -7.00
+     -
+   * - Feedback count error, and correction sign
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - Power from VCC and VDD, transistor run (mW)
+     - 25.68
+     - 24.58
+     - 29.10
+     - 45 at tt
+   * - Model against the settling run and the transistor run (%)
+     - 7.31, 16.05
+     - 6.17, 5.29
+     - 6.04, 15.09
+     - 20 (larger)
+   * - CPU of the whole bench (minutes)
+     - 20.1
+     - 19.4
+     - 24.4
+     -
+
+The ring still drifts two to four times as fast at the release as with the
+earlier tail, because the overdrive branch's five sink gates slow nref
+(Design failures, notes 18.7 and 18.8), and the model's agreement with the
+transistor run falls to 16.05 % at tt and 15.09 % at ff, against 20 %.
 
 .. figure:: plots/lock_tt.png
 
