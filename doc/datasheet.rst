@@ -1406,10 +1406,11 @@ gives their figures.
      - 24.4
      -
 
-The ring still drifts two to four times as fast at the release as with the
-earlier tail, because the overdrive branch's five sink gates slow nref
-(Design failures, notes 18.7 and 18.8), and the model's agreement with the
-transistor run falls to 16.05 % at tt and 15.09 % at ff, against 20 %.
+The ring still drifts 1.5 to 3.7 times as fast at the release as with the
+earlier tail, most likely because the overdrive branch's five sink gates
+still slow nref (Design failures, notes 18.7 and 18.8), and the model's
+agreement with the transistor run falls to 16.05 % at tt and 15.09 % at ff,
+against 20 %.
 
 .. figure:: plots/lock_tt.png
 

@@ -1494,8 +1494,12 @@ tried on that copy, a 25, 51 or 102 kOhm resistor from the branch's node to
 VSS found ff and lost tt, two-finger copy devices (M162 and M163) lost ff, and
 a branch twice as large lost ff. M160 drawn as two fingers of 4 um found tt, ss
 and ff, and that is the circuit now. The top level's operating point is
-sensitive to small changes of the ring bias, as in Design failures note 19.9,
-and this fix is one of convergence, not of the circuit's function.
+sensitive to small changes of the ring bias, as in note 19.9, and this fix is
+one of convergence, not of the circuit's function. Bench loop at 3968bee then
+met every row at tt, ss and ff (lock error 3.49, 2.83 and 2.69 ps, agreement
+16.05, 6.17 and 15.09 %). The ring's drift before the release is -4.11, -1.35
+and -7.00 ps a cycle, against -1.28, -0.87 and -1.91 with the earlier tail, so
+nref still settles more slowly than before.
 
 19. Supply order
 ================
