@@ -174,9 +174,9 @@ amplifier's present tail (section 4.6).
      - 1.277
      - 1.767
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.139
-     - 3.450
-     - 5.134
+     - 4.138
+     - 3.449
+     - 5.133
    * - Smallest overlap of adjacent bands (%)
      - 12.5
      - 9.5
@@ -190,9 +190,9 @@ amplifier's present tail (section 4.6).
      - 299
      - 614
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 11.5
      - 10.7
-     - 13.2
+     - 9.8
+     - 12.4
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
      - 0.62
@@ -605,9 +605,8 @@ fed forward to VPL, VBT and the VZ input's diode node through three MIM
 capacitors, driven by an inverting stage whose triode PMOS load makes the step
 follow the PMOS mobility and by an npn follower. The step then reaches the
 loads at once and the replica loop only trims the rest. At ff the coupling is
-larger than the loads need and the frequency overshoots by 17 % of the step;
-at ss in band 15 a slow tail remains from the part of the step left to the
-loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
+larger than the loads need, and the frequency overshot by 17 % of the step
+with the earlier amplifier tail and by 11.8 % now (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
 by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
 drives the band, trim and preset controls at their reset levels through
 1 kOhm, because with the level shifters powering up as well three of the twelve
@@ -635,7 +634,8 @@ bands 0, 7 and 15 at the three corners and at five crossings of section 4.9
 (all but fast_hot_low and slow_bipolar_fast_mos). That circuit drew the
 overdrive branch five times as large, and its 25 sink gates on nref slowed
 the ring's rest enough to stop bench loop at tt and ff (Design failures,
-notes 18.7 and 18.8). The new branches add about 1 mW to the ring and bias (section 4.1).
+notes 18.7 and 18.8). The new branches add up to 0.6 mW to the ring and
+bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -1151,7 +1151,7 @@ rounded up to half a degree), both on the schematic at 0defae4 (runs
 The top of the range at the junction temperature is 3.447 GHz, the same to
 four digits as bench vco at 125 C on the ring bias of 0defae4, so
 ``range_high`` kept 7.7 % of margin over 3.2 GHz at ss. With the present
-replica amplifier bench vco gives 3.450 GHz at 125 C (section 4.1), and the
+replica amplifier bench vco gives 3.449 GHz at 125 C (section 4.1), and the
 junction run has not been repeated.
 
 The whole ``make crossings`` run took 79 minutes of wall time and 213.2
