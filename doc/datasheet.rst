@@ -617,25 +617,25 @@ The replica amplifier is an npn pair under PMOS mirrors whose push-pull output
 drives VPL, and C100 with the loads' gates is its dominant capacitance. The
 loads and M100 work in triode, so the gain from VPL to the replica node falls
 as their overdrive grows, from 2.0 with ff devices at -40 C in band 7 to 0.21
-with ss devices at 125 C and bcs resistors in band 15. With a tail that followed the ring
-current, the loop crossed at 58 to 556 MHz over the corners and crossings,
-too slow at one end and short of phase margin at the other (Design failures,
-notes 18.1 and 18.4). The tail now has two parts. M110 carries four times two
-PTAT units (128 uA at 27 C), so the pair's gm does not move with temperature.
-M160, a PMOS of the loads' length with its gate on VPL, carries the square of
-the loads' overdrive, and five times what it carries above five nref units
-(80 uA) is copied to the tail by M162 and M163, so the tail grows only where
-the loads' gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
+with ss devices at 125 C and bcs resistors in band 15. With a tail that
+followed the ring current, the loop crossed at 58 to 556 MHz over the corners
+and crossings, too slow at one end and short of phase margin at the other
+(Design failures, notes 18.1 and 18.4). The tail now has two parts. M110
+carries four times two PTAT units (121 uA at tt on the hand runs below), so
+the pair's gm, the tail over Vt, hardly moves with temperature. M160, a PMOS
+of the loads' length with its gate on VPL, carries the square of the loads'
+overdrive, and five times what it carries above five nref units (80 uA) is
+copied to the tail by M162 and M163, so the tail grows only where the loads'
+gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
 bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
 tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
 replica's deck at cf8e45d, with the loop opened at M100's gate, put the
-crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in
-bands 0, 7 and 15 at the three corners and at five crossings of section 4.9
-(all but fast_hot_low and slow_bipolar_fast_mos). That circuit drew the
-overdrive branch five times as large, and its 25 sink gates on nref slowed
-the ring's rest enough to stop bench loop at tt and ff (Design failures,
-notes 18.7 and 18.8). The new branches add up to 0.6 mW to the ring and
-bias (section 4.1).
+crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in bands
+0, 7 and 15 at the three corners and at five crossings of section 4.9 (all but
+fast_hot_low and slow_bipolar_fast_mos). That circuit drew the overdrive
+branch five times as large, and its 25 sink gates on nref slowed the ring's
+rest enough to stop bench loop at tt and ff (Design failures, notes 18.7 and
+18.8). The new branches add up to 0.6 mW to the ring and bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------
