@@ -155,10 +155,12 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic). The tuning range and overlap come from the whole CI run of this
-revision and the power from ``signoff sim`` runs of the same circuit. The
-other rows were read before the ring bias took its band cascodes and VZ
-feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
+(schematic). The tuning range, overlap and power come from ``signoff sim``
+runs of bench vco at 3968bee, and the replica time constant from bench
+replica at 3968bee (section 4.6). The other rows were read on earlier
+revisions of the ring bias, before its band cascodes and VZ feed-forward,
+which moved the gains at 2.8 GHz by 0.3 % at most, and before the replica
+amplifier's present tail (section 4.6).
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +170,17 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.474
-     - 1.268
-     - 1.754
+     - 1.485
+     - 1.277
+     - 1.767
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.125
-     - 3.447
-     - 5.114
+     - 4.138
+     - 3.449
+     - 5.133
    * - Smallest overlap of adjacent bands (%)
-     - 12.6
-     - 9.7
-     - 15.1
+     - 12.5
+     - 9.5
+     - 14.8
    * - Band and VCTRL for 2.8 GHz
      - 7, 1.506 V
      - 11, 1.53 V
@@ -188,8 +190,8 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - 299
      - 614
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 10.5
-     - 9.2
+     - 10.7
+     - 9.8
      - 12.4
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
@@ -208,9 +210,9 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step (ns)
-     - 0.31 to 0.52
-     - 0.68 to 1.29
-     - 0.24 to 0.45
+     - 0.25 to 0.41
+     - 0.57 to 0.85
+     - 0.22 to 0.41
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
 +35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
@@ -561,7 +563,12 @@ stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
 VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
 current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
-the ring frequency. The following table gives both benches (schematic).
+the ring frequency, and reads the tail device M110 of the replica amplifier at
+each band's operating point. The following table gives both benches
+(schematic). The replica rows and the power-up figure at tt come from
+``signoff sim`` runs at 3968bee, and the power-up figures at ss and ff from
+the ring bias before its present replica amplifier tail (described after the
+table).
 
 .. list-table::
    :header-rows: 1
@@ -577,15 +584,20 @@ the ring frequency. The following table gives both benches (schematic).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.52, 0.31, 0.44
-     - 0.82, 0.68, 1.29
-     - 0.45, 0.24, 0.36
+     - 0.362, 0.253, 0.414
+     - 0.568, 0.601, 0.849
+     - 0.408, 0.219, 0.364
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 7.3
-     - 2.4
-     - 17.1
+     - 5.6
+     - 5.4
+     - 11.8
      -
+   * - M110 drain-source over saturation voltage, smallest of the three bands
+     - 4.98
+     - 4.07
+     - 5.95
+     - at least 2 (project)
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
 amplifier's threshold about five times from ss to ff, settled in 1.45 to
@@ -597,14 +609,37 @@ fed forward to VPL, VBT and the VZ input's diode node through three MIM
 capacitors, driven by an inverting stage whose triode PMOS load makes the step
 follow the PMOS mobility and by an npn follower. The step then reaches the
 loads at once and the replica loop only trims the rest. At ff the coupling is
-larger than the loads need and the frequency overshoots by 17 % of the step;
-at ss in band 15 a slow tail remains from the part of the step left to the
-loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
+larger than the loads need, and the frequency overshot by 17 % of the step
+with the earlier amplifier tail and by 11.8 % now (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
 by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
 drives the band, trim and preset controls at their reset levels through
 1 kOhm, because with the level shifters powering up as well three of the twelve
 runs at ss and ff stopped with a time step too small (Design failures, note
 12.3), so the level shifters' own power-up is not covered.
+
+The replica amplifier is an npn pair under PMOS mirrors whose push-pull output
+drives VPL, and C100 with the loads' gates is its dominant capacitance. The
+loads and M100 work in triode, so the gain from VPL to the replica node falls
+as their overdrive grows, from 2.0 with ff devices at -40 C in band 7 to 0.21
+with ss devices at 125 C and bcs resistors in band 15. With a tail that
+followed the ring current, the loop crossed at 58 to 556 MHz over the corners
+and crossings, too slow at one end and short of phase margin at the other
+(Design failures, notes 18.1 and 18.4). The tail now has two parts. M110
+carries four times two PTAT units (121 uA at tt on the hand runs below), so
+the pair's gm, the tail over Vt, hardly moves with temperature. M160, a PMOS
+of the loads' length with its gate on VPL, carries the square of the loads'
+overdrive, and five times what it carries above five nref units (80 uA) is
+copied to the tail by M162 and M163, so the tail grows only where the loads'
+gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
+bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
+tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
+replica's deck at cf8e45d, with the loop opened at M100's gate, put the
+crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in bands
+0, 7 and 15 at the three corners and at five crossings of section 4.9 (all but
+fast_hot_low and slow_bipolar_fast_mos). That circuit drew the overdrive
+branch five times as large, and its 25 sink gates on nref slowed the ring's
+rest enough to stop bench loop at tt and ff (Design failures, notes 18.7 and
+18.8). The new branches add up to 0.6 mW to the ring and bias (section 4.1).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -863,14 +898,14 @@ the crossings.
      - bcs
 
 Each run is named by its crossing and bench (for example
-``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, pfd
-and outbuf were run at 0defae4, benches pump, lvlshift and powerup at
-01f5da0, and bench chain at baabd33, each with no change under xschem, spice,
-benches or signoff. The circuits under xschem and spice are the same at the
-three commits and are those of this revision. Every chain figure of baabd33
-is the same as in the runs of 0defae4. The generated table Crossing runs
-holds every row and printed figure with each run's CPU. The following table
-gives the results.
+``slow_cold-chain``). Benches cml_div2, cml2cmos, tspc, pfd and outbuf
+were run at 0defae4, benches pump, lvlshift and powerup at 01f5da0, bench
+chain at baabd33 and bench replica at 152296d, each with no change under
+xschem, spice, benches or signoff. Only bench replica ran on the replica
+amplifier of section 4.6. The others ran on the ring bias before it, which
+their figures below describe. The generated table Crossing runs holds every
+row and printed figure with each run's CPU. The following table gives the
+results.
 
 .. list-table::
    :header-rows: 1
@@ -908,29 +943,37 @@ gives the results.
      - 14.2
      - 13.3
    * - Replica time constant, largest (ns)
-     - 0.57
+     - 0.45
+     - 1.02
+     - 0.25
      - 1.33
-     - 0.42
-     - 2.15
-     - 0.54
-     - 0.46
-     - 0.55
+     - 0.33
+     - 0.39
+     - 0.47
    * - Replica tail node, band 15 (V)
-     - 0.305
-     - 0.837
-     - 0.594
-     - 0.797
-     - 0.339
-     - 0.550
-     - 0.314
+     - 0.732
+     - 1.003
+     - 0.945
+     - 0.975
+     - 0.756
+     - 0.919
+     - 0.719
    * - M110 drain-source and saturation voltage, band 15 (V)
-     - 0.184, 0.300
-     - 0.661, 0.437
-     - 0.433, 0.302
-     - 0.633, 0.440
-     - 0.214, 0.297
-     - 0.393, 0.324
-     - 0.187, 0.320
+     - 0.732, 0.152
+     - 1.003, 0.254
+     - 0.945, 0.150
+     - 0.975, 0.259
+     - 0.756, 0.152
+     - 0.919, 0.159
+     - 0.719, 0.158
+   * - M110 drain-source over saturation voltage, smallest band
+     - 4.82
+     - 3.95
+     - 6.32
+     - 3.77
+     - 4.97
+     - 5.80
+     - 4.55
    * - Highest divider input frequency searched, divides (GHz)
      - 10
      - 10
@@ -1060,12 +1103,15 @@ gives the results.
      - 3.2
      - 3.9
 
-Every row is met at every crossing but one. Bench ``replica`` misses
-``replica_pole`` at slow_devices_fast_passives, with 2.149 ns in band 15
-against at most 1.6 ns. Two more runs of that bench with one passive corner
-changed at a time put the cause in the resistors (2.025 ns with bcs
-resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
-capacitors). The block is not mended yet (Design failures, note 18.1).
+Every measured row is met at every crossing. With the earlier replica
+amplifier, bench ``replica`` missed ``replica_pole`` at
+slow_devices_fast_passives with 2.149 ns in band 15, because the bcs
+resistors raise the loads' overdrive and with it cut the replica loop's gain
+(Design failures, notes 18.1 and 18.4). The present amplifier gives 1.331 ns
+there and 1.018 ns at fast_hot_low, the two hot crossings with bcs
+resistors, and 0.47 ns or less elsewhere. The frequency overshoots the step by
+up to 39.2 % at fast_devices_slow_passives (46.0 % with the earlier
+amplifier), where the VZ coupling is larger than the loads need.
 
 Bench ``powerup`` of this revision, which drives the band, trim and preset
 controls through 1 kOhm ties (section 4.6), finished all six power-ups at
@@ -1092,14 +1138,13 @@ counter's bench fails at 2 GHz (ratio of 7) and passes every ratio at
 45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops of
 their benches' sweeps, so they are lower bounds.
 
-The replica amplifier's tail runs out of headroom cold at low VCC, as the
-design review expected. At -40 C and VCC 3.135 V the tail node in band 15 is
-at 0.305 V with ss devices (slow_cold) and 0.314 V with ff devices
-(cold_low_vcc_ff), leaving 0.184 and 0.187 V across M110 against a
-saturation voltage of 0.300 and 0.320 V, so the tail device is in triode.
-The replica time constant there is still 0.57 and 0.55 ns at most, within
-its row, so the loop keeps working on a reduced tail current (Design
-failures, note 18.2).
+The earlier replica amplifier's tail ran out of headroom cold at low VCC, as
+the design review expected, with 0.184 V across M110 at slow_cold and 0.187 V
+at cold_low_vcc_ff against a saturation voltage of 0.300 and 0.320 V
+(Design failures, note 18.2). With one Vbe and a resistor in each level shift
+and the PTAT tail of section 4.6, the tail node at -40 C and VCC 3.135 V is at
+0.719 V or more, and M110 has at least 3.77 times its saturation voltage at
+every crossing, against 2 in the project's row ``replica_tail_headroom``.
 
 Self-heating is off in every npn13G2 of the ring, so ``make
 crossings-junction`` first runs bench ``selfheat`` at ss, which works out
@@ -1127,17 +1172,20 @@ rounded up to half a degree), both on the schematic at 0defae4 (runs
      - 9.61
 
 The top of the range at the junction temperature is 3.447 GHz, the same to
-four digits as the 125 C figure of section 4.1, so ``range_high`` keeps
-7.7 % of margin over 3.2 GHz at ss.
+four digits as bench vco at 125 C on the ring bias of 0defae4, so
+``range_high`` kept 7.7 % of margin over 3.2 GHz at ss. With the present
+replica amplifier bench vco gives 3.449 GHz at 125 C (section 4.1), and the
+junction run has not been repeated.
 
 The whole ``make crossings`` run of 0defae4 took 79 minutes of wall time and
 213.2 CPU-minutes (user and system time of make and every child), with three
-runs side by side and other work on the machine. It ends with an error because
-of the missed row above. The run of pump, lvlshift and powerup at 01f5da0 took
+runs side by side and other work on the machine. It ended with an error because
+of the replica row then missed. The run of pump, lvlshift and powerup at 01f5da0 took
 12 minutes of wall time with two runs side by side, and its 21 runs took
 23.5 CPU-minutes. It ended without an error. The two runs of bench chain at
 baabd33 took 64 minutes of wall time together, and the seven chain runs took
-101.0 CPU-minutes. Both ended without an error.
+101.0 CPU-minutes. Both ended without an error. The rerun of bench replica took 6.3
+CPU-minutes for the seven crossings.
 
 5. Closed loop
 ==============
@@ -1325,6 +1373,71 @@ within 0.06 % of 100 MHz, so the step starts from the run's own locked point
 (Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
 a generic CPU, and the transistor run's deck uses the default solver, since
 KLU lost its operating point at ff (note 14.6).
+
+The table above comes from the ring bias before the replica amplifier's
+present tail (section 4.6). ``signoff sim`` runs of bench loop on that tail,
+at 3968bee, met every row of the bench at tt, ss and ff. The following table
+gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band, and its Kvco (MHz/V)
+     - 6, 429.8
+     - 10, 310.6
+     - 2, 654.8
+     -
+   * - Replica pole of that band (ns)
+     - 0.426
+     - 0.566
+     - 0.428
+     -
+   * - Lock error, settling run (ps)
+     - 3.49
+     - 2.83
+     - 2.69
+     - 60
+   * - Settling figure (ps)
+     - 1.10
+     - 0.62
+     - 1.00
+     - 2 (project)
+   * - Ring's drift before the release (ps a cycle)
+     - -4.11
+     - -1.35
+     - -7.00
+     -
+   * - Feedback count error, and correction sign
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - Power from VCC and VDD, transistor run (mW)
+     - 25.68
+     - 24.58
+     - 29.10
+     - 45 at tt
+   * - Model against the settling run and the transistor run (%)
+     - 7.31, 16.05
+     - 6.17, 5.29
+     - 6.04, 15.09
+     - 20 (larger)
+   * - CPU of the whole bench (minutes)
+     - 20.1
+     - 19.4
+     - 24.4
+     -
+
+The ring still drifts 1.5 to 3.7 times as fast at the release as with the
+earlier tail, most likely because the overdrive branch's five sink gates
+still slow nref (Design failures, notes 18.7 and 18.8), and the model's
+agreement with the transistor run falls to 16.05 % at tt and 15.09 % at ff,
+against 20 %.
 
 .. figure:: plots/lock_tt.png
 
