@@ -24,7 +24,7 @@ xdrive  a in vdd_drive 0 sg13g2_inv_1
 * Shifter and its load
 * ----------------------------------------------------------------------------
 
-x1     a y vdd_dut vcc 0 lvlshift
+x1     a y 0 vdd_dut vcc 0 lvlshift
 cload  y 0  30f
 
 * ----------------------------------------------------------------------------
