@@ -538,6 +538,109 @@ def ptat_share(emitter_volts, celsius):
 
 
 # ----------------------------------------------------------------------------
+# Supply order
+# ----------------------------------------------------------------------------
+
+SHIFTERS = re.compile(r"^SHIFTERS ramp=(\S+) order=(\S+) time=(\S+) vcc_v=(\S*)((?: \w+=\S*)+)\s*$")
+SHIFTER_SAFE_HIGH = ("preseth", "b3", "t2")
+SHIFTER_SAFE_LOW = ("b0", "b1", "b2", "t0", "t1")
+
+
+def read_shifters(text):
+    """[(ramp in s, order, time in s, VCC, {output: volts})] from the power-up deck's shifter lines."""
+    cases = []
+    for line in text.split("\n"):
+        if not line.startswith("SHIFTERS "):
+            continue
+        match = SHIFTERS.match(line)
+        try:
+            outputs = dict((name, float(value)) for name, value in
+                           (pair.split("=") for pair in match[5].split())) if match else None
+            case = (float(match[1]), int(match[2]), float(match[3]), float(match[4]), outputs) if match else None
+        except ValueError:
+            case = None
+        if case is None or not all(map(math.isfinite, (case[0], case[2], case[3], *outputs.values()))):
+            raise MeasureError(f"unreadable or failed shifter line: {line!r}")
+        missing = sorted(set(SHIFTER_SAFE_HIGH + SHIFTER_SAFE_LOW) - set(outputs))
+        if missing:
+            raise MeasureError(f"no {', '.join(missing)} in {line!r}")
+        cases.append(case)
+    return cases
+
+
+def unsafe_outputs(vcc, outputs, margin=0.1):
+    """Shifter outputs away from the reset state (band 8, trim 4, PRESET active) by more than the margin."""
+    if not (math.isfinite(vcc) and vcc > 0):
+        raise MeasureError(f"VCC of {vcc} V is not a supply")
+    high = [name for name in SHIFTER_SAFE_HIGH if outputs[name] < (1 - margin) * vcc]
+    low = [name for name in SHIFTER_SAFE_LOW if outputs[name] > margin * vcc]
+    return sorted(high + low)
+
+
+LISTING_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+LV_MODEL = re.compile(r":sg13g2_lv_[np]mos_psp(_rf)?$")
+LV_INSTANCE = re.compile(r"^n\.(.+)\.nsg13_lv_[np]mos$")
+
+
+def read_lv_devices(text, prefix):
+    """{instance: (drain, gate, source, bulk)} of the sg13_lv MOS under prefix in an expanded ngspice listing."""
+    devices = {}
+    for line in text.split("\n"):
+        match = LISTING_DEVICE.match(line)
+        if not match or not LV_MODEL.search(match[6]):
+            continue
+        instance = LV_INSTANCE.match(match[1])
+        if not instance:
+            raise MeasureError(f"an sg13_lv model on an unexpected instance: {match[1]}")
+        if instance[1].startswith(prefix + "."):
+            devices[instance[1]] = tuple(node.lower() for node in match.group(2, 3, 4, 5))
+    if not devices:
+        raise MeasureError(f"no sg13_lv device under {prefix} in the listing")
+    return devices
+
+
+NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def read_node_voltages(text):
+    """{node: volts} from ngspice's print all after an operating point; branch currents are left out."""
+    voltages = {"0": 0.0}
+    for number, line in enumerate(text.split("\n"), start=1):
+        if not line.strip():
+            continue
+        match = NODE_LINE.match(line.strip())
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number}: not a finite 'node = value': {line.strip()!r}")
+        if "#" not in match[1]:
+            voltages[match[1].lower()] = value
+    if len(voltages) < 2:
+        raise MeasureError("no node voltage in the table")
+    return voltages
+
+
+DEVICE_PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2)}
+
+
+def lv_stress(devices, voltages):
+    """{vgs, vgd, vds: (largest magnitude in volts, instance, first node, second node)} over the devices."""
+    worst = {}
+    for kind, (first, second) in DEVICE_PAIRS.items():
+        for instance in sorted(devices):
+            nodes = devices[instance]
+            try:
+                value = abs(voltages[nodes[first]] - voltages[nodes[second]])
+            except KeyError as missing:
+                raise MeasureError(f"{instance}: node {missing} has no voltage") from None
+            if kind not in worst or value > worst[kind][0]:
+                worst[kind] = (value, instance, nodes[first], nodes[second])
+    return worst
+
+
+# ----------------------------------------------------------------------------
 # Detector pulses under supply noise
 # ----------------------------------------------------------------------------
 

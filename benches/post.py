@@ -43,6 +43,7 @@ def replica(text, folder):
 
 
 POWERUP_CASES = 6            # together, VCC first, VDD first; 1 us and 100 us
+VCC_FIRST = 1
 
 
 def powerup(text, folder):
@@ -58,30 +59,86 @@ def powerup(text, folder):
         raise measure.MeasureError(f"{len(cases)} power-up cases, {POWERUP_CASES} expected")
     shares = [measure.ptat_share(late, celsius) for _, _, late, _ in cases]
     drifts = [abs(measure.ptat_share(late - early, celsius)) for _, _, late, early in cases]
-    return {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
-            "iref_drift_pct": f"{100 * max(drifts):.2f}"}
+    figures = {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
+               "iref_drift_pct": f"{100 * max(drifts):.2f}"}
+
+    # shifter states with VCC up and VDD still off
+    shifters = measure.read_shifters(text)
+    ramps = sorted(ramp for ramp, order, *_ in shifters if order == VCC_FIRST)
+    expected = sorted(ramp for ramp, order, *_ in cases if order == VCC_FIRST)
+    if len(shifters) != len(expected) or ramps != expected:
+        raise measure.MeasureError(f"shifter states for ramps {ramps}, {expected} expected (VCC first)")
+    notes, unsafe = [], 0
+    for ramp, _, time, vcc, outputs in shifters:
+        wrong = measure.unsafe_outputs(vcc, outputs)
+        unsafe += len(wrong)
+        levels = ", ".join(f"{name.upper()} {value:.3f}" for name, value in outputs.items())
+        verdict = "safe" if not wrong else "out of the safe state: " + ", ".join(name.upper() for name in wrong)
+        notes.append(f"shifters at {time * 1e6:.2f} us, ramp {ramp * 1e6:g} us, VCC {vcc:.3f} V, VDD off: "
+                     f"{levels} V, {verdict}")
+    figures["unsafe_outputs"] = str(unsafe)
+    return figures, notes
+
+
+VDDOFF = re.compile(r"^VDDOFF temp=(\S+) file=(\S+)\s*$", re.M)
+VDDOFF_TEMPS = [-40.0, 125.0]
+DUT = "xpll"
+
+
+def vddoff(text, folder):
+    runs = VDDOFF.findall(text)
+    try:
+        temperatures = sorted(float(celsius) for celsius, _ in runs)
+    except ValueError:
+        raise measure.MeasureError(f"unreadable temperature in {runs}") from None
+    if temperatures != VDDOFF_TEMPS:
+        raise measure.MeasureError(f"operating points at {temperatures} C, {VDDOFF_TEMPS} expected")
+    listing = folder / "vddoff_listing.txt"
+    if not listing.is_file():
+        raise measure.MeasureError(f"{listing}: no such file")
+    devices = measure.read_lv_devices(listing.read_text(errors="replace"), DUT)
+
+    worst, notes = {}, [f"{len(devices)} sg13_lv devices under {DUT}"]
+    for celsius, name in runs:
+        table = folder / name
+        if not table.is_file():
+            raise measure.MeasureError(f"{table}: no such file")
+        stress = measure.lv_stress(devices, measure.read_node_voltages(table.read_text(errors="replace")))
+        for kind, (volts, instance, first, second) in stress.items():
+            notes.append(f"largest |{kind}| at {float(celsius):g} C: {volts:.3f} V on {instance} "
+                         f"({kind[1]} {first}, {kind[2]} {second})")
+            if kind not in worst or volts > worst[kind]:
+                worst[kind] = volts
+    figures = {f"lv_{kind}_max_v": f"{volts:.3f}" for kind, volts in worst.items()}
+    figures["lv_max_v"] = f"{max(worst.values()):.3f}"
+    return figures, notes
 
 
 def main():
     parser = argparse.ArgumentParser(description="figures from a bench's ngspice log")
-    parser.add_argument("bench", choices=["vco", "replica", "powerup"])
+    parser.add_argument("bench", choices=["vco", "replica", "powerup", "vddoff"])
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("post.py: SIGNOFF_DIR unset: run the bench through signoff", file=sys.stderr)
         return 1
     log = Path(folder) / "run.log"
+    notes = []
     try:
         if not log.is_file():
             raise measure.MeasureError(f"{log}: no such file")
         text = log.read_text(errors="replace")
-        if arguments.bench in ("replica", "powerup"):
-            figures = {"replica": replica, "powerup": powerup}[arguments.bench](text, Path(folder))
+        if arguments.bench == "replica":
+            figures = replica(text, Path(folder))
+        elif arguments.bench in ("powerup", "vddoff"):
+            figures, notes = {"powerup": powerup, "vddoff": vddoff}[arguments.bench](text, Path(folder))
         else:
             figures = vco(text)
     except measure.MeasureError as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

@@ -1,6 +1,6 @@
 * powerup bench: ring bias reference after supply ramps from zero
 * ============================================================================
-* powerup.sp   Ring bias start-up over supply ramps
+* powerup.sp   Ring bias and shifter start-up over supply ramps
 * ============================================================================
 
 .param ramp      = 1u
@@ -19,24 +19,24 @@ vcc vcc 0 pwl(0 0 {vcc_start + 1n} 0 {vcc_start + 1n + ramp} {vcc})
 vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 
 * ----------------------------------------------------------------------------
-* Reset state of the logic: band 8, trim 4, preset on, pumps off
+* Logic in reset, supply check and the IP's level shifters
 * ----------------------------------------------------------------------------
 
-* The static controls sit at their VCC levels through 1 kOhm. With the
-* level shifters in their place, a 100 us VDD ramp flipped the band shifter
-* slowly near 0.55 V of VDD, and the bipolar model stopped the run with a
-* time step too small there.
-rb0 b0      0   1k
-rb1 b1      0   1k
-rb2 b2      0   1k
-rb3 b3      vcc 1k
-rt0 t0      0   1k
-rt1 t1      0   1k
-rt2 t2      vcc 1k
-rp  preseth vcc 1k
-
+* The logic's reset state is band 8, trim 4 and PRESET on. Its outputs
+* follow VDD up, so the shifters see them only once VDD is up.
 xhi high vdd 0 sg13g2_tiehi
 xlo low  vdd 0 sg13g2_tielo
+
+xvddok vdd hold vcc 0 vddok
+
+xband0  low  b0      hold vdd vcc 0 lvlshift
+xband1  low  b1      hold vdd vcc 0 lvlshift
+xband2  low  b2      hold vdd vcc 0 lvlshift
+xband3  high b3      hold vdd vcc 0 lvlshift_set
+xtrim0  low  t0      hold vdd vcc 0 lvlshift
+xtrim1  low  t1      hold vdd vcc 0 lvlshift
+xtrim2  high t2      hold vdd vcc 0 lvlshift_set
+xpreset high preseth hold vdd vcc 0 lvlshift_set
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4
@@ -51,7 +51,7 @@ xdnb dnb low  vdd 0 sg13g2_inv_4
 .include spice/pump_core.sp
 
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
-xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth vcc vdd 0 pump_core
+xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth hold vcc vdd 0 pump_core
 
 * Three stages load VPL and VBT. Each has its inputs on its own outputs,
 * so it holds its balanced point and the long runs need no ring steps.
@@ -67,17 +67,21 @@ set noaskquit
 * ----------------------------------------------------------------------------
 
 * Every run starts at zero supplies and holds 2 us after its last ramp.
-* The largest step is a two-thousandth of a ramp.
+* With VCC first, VDD stays off for 20 us after VCC is up, and the
+* shifters are read as VDD starts to rise. The largest step is a
+* two-thousandth of a ramp, and 1 ns for the 1 us ramps, so that their
+* 20 us wait costs half the steps. At 10 ns the bias stopped with a time
+* step too small as VDD rose.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
-    let lag_vdd = $length * ($order eq 1)
+    let lag_vdd = ($length + 20e-6) * ($order eq 1)
     let lag_vcc = $length * ($order eq 2)
     alterparam ramp = $length
     alterparam vcc_start = $&lag_vcc
     alterparam vdd_start = $&lag_vdd
     reset
-    let tstop = 2 * $length + 2e-6
-    let tmax = $length / 2000
+    let tstop = lag_vdd + lag_vcc + $length + 2e-6
+    let tmax = $length / 2000 + 0.5e-9 * ($length lt 2e-5)
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax
@@ -86,6 +90,20 @@ foreach length 1e-6 1e-4
     meas tran vcc_v find v(vcc) at=$&late
     meas tran vdd_v find v(vdd) at=$&late
     echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v
+    if $order eq 1
+      meas tran vcc_off find v(vcc) at=$&lag_vdd
+      meas tran vdd_off find v(vdd) at=$&lag_vdd
+      meas tran preseth_v find v(preseth) at=$&lag_vdd
+      meas tran b0_v find v(b0) at=$&lag_vdd
+      meas tran b1_v find v(b1) at=$&lag_vdd
+      meas tran b2_v find v(b2) at=$&lag_vdd
+      meas tran b3_v find v(b3) at=$&lag_vdd
+      meas tran t0_v find v(t0) at=$&lag_vdd
+      meas tran t1_v find v(t1) at=$&lag_vdd
+      meas tran t2_v find v(t2) at=$&lag_vdd
+      meas tran hold_v find v(hold) at=$&lag_vdd
+      echo SHIFTERS ramp=$length order=$order time=$&lag_vdd vcc_v=$&vcc_off vdd=$&vdd_off preseth=$&preseth_v b0=$&b0_v b1=$&b1_v b2=$&b2_v b3=$&b3_v t0=$&t0_v t1=$&t1_v t2=$&t2_v hold=$&hold_v
+    end
   end
 end
 

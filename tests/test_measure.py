@@ -577,3 +577,31 @@ def test_phase_ramp_is_positive_for_a_slow_ring():
 def test_phase_ramp_refuses_a_missing_or_garbled_input(ring_hz, ratio, period):
     with pytest.raises(MeasureError):
         measure.phase_ramp(ring_hz, ratio, period)
+
+
+# ----------------------------------------------------------------------------
+# Supply order
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names", [("xpll.a", "xpll.b"), ("xpll.b", "xpll.a")])
+def test_lv_stress_takes_the_larger_device_in_either_order(names):
+    nodes = {"xpll.a": ("d1", "g1", "0", "0"), "xpll.b": ("d2", "g2", "0", "0")}
+    devices = {name: nodes[name] for name in names}
+    voltages = {"0": 0.0, "d1": 0.2, "g1": -1.6, "d2": 0.9, "g2": 0.4}
+    worst = measure.lv_stress(devices, voltages)
+    assert worst["vgs"][0] == pytest.approx(1.6) and worst["vgs"][1] == "xpll.a"
+    assert worst["vgd"][0] == pytest.approx(1.8) and worst["vgd"][1] == "xpll.a"
+    assert worst["vds"][0] == pytest.approx(0.9) and worst["vds"][1] == "xpll.b"
+
+
+def test_lv_stress_fails_on_a_node_without_voltage():
+    with pytest.raises(MeasureError):
+        measure.lv_stress({"xpll.a": ("d1", "g1", "0", "0")}, {"0": 0.0, "d1": 0.1})
+
+
+@pytest.mark.parametrize("outputs, wrong", [
+    ({"preseth": 3.3, "b0": 0, "b1": 0, "b2": 0, "b3": 3.3, "t0": 0, "t1": 0, "t2": 3.3}, []),
+    ({"preseth": 2.9, "b0": 0.4, "b1": 0, "b2": 0, "b3": 3.3, "t0": 0, "t1": 0, "t2": 3.3}, ["b0", "preseth"]),
+])
+def test_unsafe_outputs_names_those_off_the_reset_state(outputs, wrong):
+    assert measure.unsafe_outputs(3.3, outputs) == wrong

@@ -78,34 +78,144 @@ def test_replica_fails_on_a_garbled_record(tmp_path):
     assert "post.py:" in done.stderr
 
 
-def powerup_text(shares, celsius=27):
+SAFE_LEVELS = {"preseth": 3.3, "b0": 0.0, "b1": 0.0, "b2": 0.0, "b3": 3.3, "t0": 0.0, "t1": 0.0, "t2": 3.3}
+
+
+def shifter_line(ramp, levels):
+    outputs = " ".join(f"{name}={value}" for name, value in levels.items())
+    return f"SHIFTERS ramp={ramp} order=1 time={float(ramp) + 20e-6} vcc_v=3.3 vdd=0 {outputs}\n"
+
+
+def powerup_text(shares, celsius=27, levels=(SAFE_LEVELS, SAFE_LEVELS)):
     volts = [share * measure.BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * np.log(8) for share in shares]
     cases = [(ramp, order) for ramp in ("1e-6", "1e-4") for order in range(3)]
-    return "".join(f"POWERUP ramp={ramp} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2\n"
+    text = "".join(f"POWERUP ramp={ramp} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2\n"
                    for (ramp, order), value in zip(cases, volts))
+    return text + "".join(shifter_line(ramp, level) for ramp, level in zip(("1e-6", "1e-4"), levels))
+
+
+def run_powerup(folder, text, temperature="27"):
+    (folder / "run.log").write_text(text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_TEMP", None)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
+    return subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("shares", [[1.0, 0.98, 1.01, 0.5, 1.0, 0.99], [0.5, 0.98, 1.01, 1.0, 1.0, 0.99]])
 def test_powerup_reports_the_lowest_case(tmp_path, shares):
-    (tmp_path / "run.log").write_text(powerup_text(shares))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
-    done = subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
+    done = run_powerup(tmp_path, powerup_text(shares))
     assert done.returncode == 0, done.stderr
     assert "iref_min_pct = 50.0" in done.stdout
     assert "iref_max_pct = 101.0" in done.stdout
+    assert "unsafe_outputs = 0" in done.stdout
+
+
+@pytest.mark.parametrize("levels, count", [
+    ((dict(SAFE_LEVELS, preseth=0.2), SAFE_LEVELS), 1),
+    ((SAFE_LEVELS, dict(SAFE_LEVELS, preseth=0.2, b0=3.3, t2=1.65)), 3),
+    ((dict(SAFE_LEVELS, b1=0.33), dict(SAFE_LEVELS, t2=2.9)), 1),
+])
+def test_powerup_counts_shifters_out_of_the_reset_state(tmp_path, levels, count):
+    done = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=levels))
+    assert done.returncode == 0, done.stderr
+    assert f"unsafe_outputs = {count}" in done.stdout
+
+
+def test_powerup_counts_every_ramp_in_either_order(tmp_path):
+    unsafe = dict(SAFE_LEVELS, b2=3.3)
+    first = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(unsafe, SAFE_LEVELS)))
+    second = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(SAFE_LEVELS, unsafe)))
+    assert "unsafe_outputs = 1" in first.stdout and "unsafe_outputs = 1" in second.stdout
+    assert "B2" in first.stdout and "B2" in second.stdout
 
 
 @pytest.mark.parametrize("text, temperature", [
     (powerup_text([1.0] * 5), "27"),
     (re.sub(r" pe_v=\S+", " pe_v=", powerup_text([1.0] * 6), count=1), "27"),
     (powerup_text([1.0] * 6), None),
+    (powerup_text([1.0] * 6).replace("b3=3.3", "b3=", 1), "27"),
+    (powerup_text([1.0] * 6).replace(" t1=0.0", "", 1), "27"),
+    ("".join(line + "\n" for line in powerup_text([1.0] * 6).split("\n") if line.startswith("POWERUP")), "27"),
 ])
-def test_powerup_fails_on_a_missing_case_or_temperature(tmp_path, text, temperature):
-    (tmp_path / "run.log").write_text(text)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    environment.pop("SIGNOFF_TEMP", None)
-    if temperature is not None:
-        environment["SIGNOFF_TEMP"] = temperature
-    done = subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
+def test_powerup_fails_on_a_missing_case_output_or_temperature(tmp_path, text, temperature):
+    done = run_powerup(tmp_path, text, temperature)
     assert done.returncode != 0
     assert "post.py:" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Device voltages with VDD off
+# ----------------------------------------------------------------------------
+
+LISTING = """\t* vddoff
+     1 : vdd vdd 0 0
+   391 : n.xpll.xpump.xmain.xmrn.nsg13_lv_nmos xpll.xpump.xmain.nr1 xpll.xpump.xmain.nref 0 0 xpll.xpump.xmain.xmrn:sg13g2_lv_nmos_psp w=1e-06 l=2e-06
+   518 : n.xpll.xband0.xmi2.nsg13_lv_pmos xpll.xband0.a_bar xpll.band0 vdd vdd xpll.xband0.xmi2:sg13g2_lv_pmos_psp w=1e-06
+   391 : n.xpll.xband0.xmn1.nsg13_hv_nmos xpll.xband0.y_bar xpll.band0 0 0 xpll.xband0.xmn1:sg13g2_hv_nmos_psp w=4e-06
+   391 : n.xlo.xn0.nsg13_lv_nmos xlo.net3 xlo.net2 0 0 xlo.xn0:sg13g2_lv_nmos_psp w=3.85e-07
+"""
+
+
+def node_table(nref, a_bar):
+    return (f"vdd = 0.000000e+00\nxpll.xpump.xmain.nref = {nref}\nxpll.xpump.xmain.nr1 = 1.0e-02\n"
+            f"xpll.band0 = 0.0\nxpll.xband0.a_bar = {a_bar}\nxpll.xband0.y_bar = 3.4\n"
+            "xlo.net3 = 2.9\nxlo.net2 = 0.0\nvdd#branch = -1.0e-09\n")
+
+
+def vddoff_folder(folder, tables):
+    (folder / "vddoff_listing.txt").write_text(LISTING)
+    lines = []
+    for celsius, table in tables.items():
+        (folder / f"vddoff_nodes_{celsius}").write_text(table)
+        lines.append(f"VDDOFF temp={celsius} file=vddoff_nodes_{celsius}")
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(done):
+    return dict(line.split(" = ") for line in done.stdout.strip().split("\n") if " = " in line)
+
+
+@pytest.mark.parametrize("cold, hot", [((0.05, 0.7), (1.3, 0.1)), ((1.3, 0.1), (0.05, 0.7))])
+def test_vddoff_takes_the_largest_voltage_of_either_temperature(tmp_path, cold, hot):
+    text = vddoff_folder(tmp_path, {"-40": node_table(*cold), "125": node_table(*hot)})
+    done = post(tmp_path, "vddoff", text)
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done)
+    assert float(figures["lv_vgs_max_v"]) == pytest.approx(1.3)
+    assert float(figures["lv_vgd_max_v"]) == pytest.approx(1.29)
+    assert float(figures["lv_vds_max_v"]) == pytest.approx(0.7)
+    assert float(figures["lv_max_v"]) == pytest.approx(1.3)
+    assert "xpll.xpump.xmain.xmrn (g xpll.xpump.xmain.nref, s 0)" in done.stdout
+    assert "xlo" not in done.stdout
+
+
+def test_vddoff_reads_magnitudes(tmp_path):
+    text = vddoff_folder(tmp_path, {"-40": node_table(-1.4, 0.0), "125": node_table(0.0, 0.0)})
+    done = post(tmp_path, "vddoff", text)
+    assert done.returncode == 0, done.stderr
+    assert float(figures_of(done)["lv_vgs_max_v"]) == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("tables, listing", [
+    ({"-40": node_table(0.1, 0.1)}, LISTING),
+    ({"-40": node_table(0.1, 0.1), "125": node_table(0.1, 0.1).replace("= 0.0\n", "= nan\n", 1)}, LISTING),
+    ({"-40": node_table(0.1, 0.1), "125": node_table(0.1, 0.1).replace("xpll.xpump.xmain.nr1 = 1.0e-02\n", "")},
+     LISTING),
+    ({"-40": node_table(0.1, 0.1), "125": "Index   v-sweep\n0   1.0\n"}, LISTING),
+    ({"-40": node_table(0.1, 0.1), "125": node_table(0.1, 0.1)}, LISTING.replace("lv_", "hv_")),
+])
+def test_vddoff_fails_on_a_missing_or_garbled_input(tmp_path, tables, listing):
+    text = vddoff_folder(tmp_path, tables)
+    (tmp_path / "vddoff_listing.txt").write_text(listing)
+    done = post(tmp_path, "vddoff", text)
+    assert done.returncode != 0
+    assert "post.py:" in done.stderr
+
+
+def test_vddoff_fails_without_its_listing(tmp_path):
+    text = vddoff_folder(tmp_path, {"-40": node_table(0.1, 0.1), "125": node_table(0.1, 0.1)})
+    (tmp_path / "vddoff_listing.txt").unlink()
+    done = post(tmp_path, "vddoff", text)
+    assert done.returncode != 0
