@@ -69,9 +69,10 @@ set noaskquit
 * Every run starts at zero supplies and holds 2 us after its last ramp.
 * With VCC first, VDD stays off for 20 us after VCC is up, and the
 * shifters are read as VDD starts to rise. The largest step is a
-* two-thousandth of a ramp, and 1 ns for the 1 us ramps, so that their
-* 20 us wait costs half the steps. At 10 ns the bias stopped with a time
-* step too small as VDD rose.
+* ten-thousandth of a ramp, and 1 ns for the 1 us ramps. At 50 ns the
+* 100 us run with both supplies together stopped with a time step too
+* small in the bias, as the band 3 shifter flipped to its safe state at
+* 0.92 V of VCC (Design failures, note 19.10).
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = ($length + 20e-6) * ($order eq 1)
@@ -81,7 +82,7 @@ foreach length 1e-6 1e-4
     alterparam vdd_start = $&lag_vdd
     reset
     let tstop = lag_vdd + lag_vcc + $length + 2e-6
-    let tmax = $length / 2000 + 0.5e-9 * ($length lt 2e-5)
+    let tmax = $length / 10000 + 0.9e-9 * ($length lt 2e-5)
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax
