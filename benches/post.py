@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -44,6 +45,7 @@ def replica(text, folder):
 
 POWERUP_CASES = 6            # together, VCC first, VDD first; 1 us and 100 us
 VCC_FIRST = 1
+NREF_OFF = re.compile(r"^NREF ramp=(\S+) order=1 main=(\S*) aux=(\S*)\s*$", re.M)
 
 
 def powerup(text, folder):
@@ -77,6 +79,21 @@ def powerup(text, folder):
         notes.append(f"shifters at {time * 1e6:.2f} us, ramp {ramp * 1e6:g} us, VCC {vcc:.3f} V, VDD off: "
                      f"{levels} V, {verdict}")
     figures["unsafe_outputs"] = str(unsafe)
+
+    # pump NREF with VCC up and VDD still off
+    levels = []
+    for ramp, main, aux in NREF_OFF.findall(text):
+        try:
+            values = [float(main), float(aux)]
+        except ValueError:
+            raise measure.MeasureError(f"unreadable NREF line for ramp {ramp}") from None
+        if not all(map(math.isfinite, values)):
+            raise measure.MeasureError(f"NREF of ramp {ramp} is not a number")
+        levels.append(values)
+        notes.append(f"NREF with VDD off, ramp {float(ramp) * 1e6:g} us: main {values[0]:.3f} V, aux {values[1]:.3f} V")
+    if len(levels) != len(expected):
+        raise measure.MeasureError(f"{len(levels)} NREF lines, {len(expected)} expected (VCC first)")
+    figures["nref_off_max_v"] = f"{max(max(pair) for pair in levels):.3f}"
     return figures, notes
 
 

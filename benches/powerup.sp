@@ -103,6 +103,9 @@ foreach length 1e-6 1e-4
       meas tran t1_v find v(t1) at=$&lag_vdd
       meas tran t2_v find v(t2) at=$&lag_vdd
       meas tran hold_v find v(hold) at=$&lag_vdd
+      meas tran nref_main find v(xpump.xmain.nref) at=$&lag_vdd
+      meas tran nref_aux find v(xpump.xaux.nref) at=$&lag_vdd
+      echo NREF ramp=$length order=$order main=$&nref_main aux=$&nref_aux
       echo SHIFTERS ramp=$length order=$order time=$&lag_vdd vcc_v=$&vcc_off vdd=$&vdd_off preseth=$&preseth_v b0=$&b0_v b1=$&b1_v b2=$&b2_v b3=$&b3_v t0=$&t0_v t1=$&t1_v t2=$&t2_v hold=$&hold_v
     end
   end

@@ -86,11 +86,16 @@ def shifter_line(ramp, levels):
     return f"SHIFTERS ramp={ramp} order=1 time={float(ramp) + 20e-6} vcc_v=3.3 vdd=0 {outputs}\n"
 
 
-def powerup_text(shares, celsius=27, levels=(SAFE_LEVELS, SAFE_LEVELS)):
+def nref_line(ramp, main, aux):
+    return f"NREF ramp={ramp} order=1 main={main} aux={aux}\n"
+
+
+def powerup_text(shares, celsius=27, levels=(SAFE_LEVELS, SAFE_LEVELS), nref=((0.03, 0.03), (0.03, 0.03))):
     volts = [share * measure.BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * np.log(8) for share in shares]
     cases = [(ramp, order) for ramp in ("1e-6", "1e-4") for order in range(3)]
     text = "".join(f"POWERUP ramp={ramp} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2\n"
                    for (ramp, order), value in zip(cases, volts))
+    text += "".join(nref_line(ramp, *pair) for ramp, pair in zip(("1e-6", "1e-4"), nref))
     return text + "".join(shifter_line(ramp, level) for ramp, level in zip(("1e-6", "1e-4"), levels))
 
 
@@ -131,7 +136,18 @@ def test_powerup_counts_every_ramp_in_either_order(tmp_path):
     assert "B2" in first.stdout and "B2" in second.stdout
 
 
+@pytest.mark.parametrize("nref", [((0.04, 2.5), (0.03, 0.05)), ((0.03, 0.05), (2.5, 0.04))])
+def test_powerup_takes_the_highest_nref_of_either_ramp_and_pump(tmp_path, nref):
+    done = run_powerup(tmp_path, powerup_text([1.0] * 6, nref=nref))
+    assert done.returncode == 0, done.stderr
+    assert "nref_off_max_v = 2.500" in done.stdout
+
+
 @pytest.mark.parametrize("text, temperature", [
+    (powerup_text([1.0] * 6).replace(" aux=0.03", " aux=", 1), "27"),
+    (powerup_text([1.0] * 6).replace(" main=0.03", " main=nan", 1), "27"),
+    ("".join(line + "\n" for line in powerup_text([1.0] * 6).split("\n") if line and not line.startswith("NREF")),
+     "27"),
     (powerup_text([1.0] * 5), "27"),
     (re.sub(r" pe_v=\S+", " pe_v=", powerup_text([1.0] * 6), count=1), "27"),
     (powerup_text([1.0] * 6), None),
