@@ -72,7 +72,7 @@ set noaskquit
 * ten-thousandth of a ramp, and 1 ns for the 1 us ramps. At 50 ns the
 * 100 us run with both supplies together stopped with a time step too
 * small in the bias, as the band 3 shifter flipped to its safe state at
-* 0.92 V of VCC (Design failures, note 19.10).
+* 0.92 V of VCC (Design failures, note 19.11).
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = ($length + 20e-6) * ($order eq 1)

@@ -1538,3 +1538,70 @@ VDD up. The sense circuits, bench ``vddoff``, row ``powerup_safe`` and the
 planted fault on the NREF clamp were taken out again, so that the loop's rows
 hold, and the supply order stands open. The next attempt must run bench
 ``loop`` at one corner before anything else.
+
+19.10 Reset-state shifters stop the loop's operating point at ss and ff
+-----------------------------------------------------------------------
+
+The second design has one VDD-valid detector (vddok, a ratioed inverter with
+no feedback) whose output HOLD drives an hv clamp on NREF in each pump and an
+hv device in each level shifter that sets the logic's reset state. Bench
+``loop`` met every row at tt (run loop-tt), but at ss and ff its deck of the
+whole top level found no operating point. Dynamic and true gmin stepping,
+source stepping and the transient operating point all failed, with the
+time step too small in Q20 of the ring bias. Note that the deck takes its
+operating point with VDD at 0 V (VDD rises in its first 0.5 ns), not at
+1.2 V as note 19.9 read it, so HOLD is asserted there. Hand runs of the ss
+deck, one change at a time, found the cause in the band shifters. With HOLD
+on the pumps alone, on PRESET alone or on the trim shifters alone, dynamic
+gmin stepping converged in 13 to 17 CPU-s. With HOLD on the band shifters
+(band 8) it failed, also with VDD at 1.14 V from the start and every shifter
+input low. Without HOLD the unheld latches fall to VCC (band 15), and that
+state converges. The reset state of the bands therefore cannot be held in
+this deck as long as the ring bias finds no operating point in band 8.
+
+19.11 Band shifter flip stopped the 100 us power-up
+---------------------------------------------------
+
+With the real shifters, bench ``powerup`` at tt stopped with a time step
+too small in Q20 of the ring bias at 28.06 us of the 100 us run that ramps
+both supplies together. There, at 0.92 V of VCC and 0.34 V of VDD, HOLD
+(0.5 V) overcame the band 3 latch, which had come up low, and B3 rose to VCC
+in a few nanoseconds. The run passes with a largest step of 10 ns (a
+ten-thousandth of the ramp) in place of 50 ns, and the bench now uses it.
+The bench then costs 4.3 CPU-minutes at tt.
+
+19.12 Weaker shifter hold
+-------------------------
+
+The shifters' hold devices (1 um by 0.45 um) were tried at 0.3 um by 1 um,
+so that a driven input pull-down wins over HOLD while both pull-downs off
+still leave the latch to HOLD. A hand test of the shifters alone kept that
+order from W/L 0.1 to 0.75 at ss, ff, sf and fs, -40 and 125 C. The loop
+deck at ss and ff still found no operating point, so the size was not
+changed.
+
+19.13 Solver options and a clamp-only copy
+------------------------------------------
+
+On the ss and ff loop decks, ``gmin=1e-11``, KLU, and VDD starting at 0.8 V
+(above the detector's threshold, so HOLD is low at the operating point and
+the bands follow their inputs) all failed the same way in hand runs. On a
+copy whose shifters have HOLD tied to VSS, so that only the detector and the
+pumps' NREF clamps act, bench ``loop`` met every row at ss (lock error
+2.96 ps, 20.7 CPU-minutes, run clamponly-loop-ss) and at ff (2.67 ps,
+23.4 CPU-minutes, run clamponly-loop-ff). The clamp is thus compatible with
+the loop, and the shifters' reset state is what blocks it. The shifter
+hold stays in this revision and bench ``loop`` stays open at ss and ff.
+
+19.14 No operating point with VDD off at 125 C
+----------------------------------------------
+
+Bench ``vddoff`` at tt found its operating point at -40 C by the transient
+operating point (NREF 31 mV in both pumps), but at 125 C every method
+failed (211 CPU-s in all, run vddoff-tt). A hand run at 125 C with the
+default gmin failed as well (211 CPU-s), and a DC sweep of temperature
+from the -40 C point failed at its first point. A long transient from VDD up
+to VDD off was not built, because the ring runs from VCC with VDD off and its
+oscillation would hold every step to a few picoseconds. The NREF of both
+pumps with VDD off is read by bench ``powerup`` instead (row
+``powerup_nref_off``), and row ``vddoff_lv_voltage`` stays open.
