@@ -74,14 +74,19 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - VDD
      - Conventional PFD of the same flops, for the comparison bench only
    * - Level shifter
-     - lvlshift
+     - lvlshift, lvlshift_set
      - VDD, VCC
-     - 1.2 V to VCC for BAND, TRIM and PRESET
+     - 1.2 V to VCC for BAND, TRIM and PRESET; low (lvlshift) or high
+       (lvlshift_set) while HOLD is asserted
+   * - VDD-valid detector
+     - vddok
+     - VCC
+     - Ratioed sg13_hv inverter; HOLD at VCC while VDD is low, placed once
    * - Charge pump
      - cp
      - VCC, VDD
-     - Self-biased pump with 3-bit static trim, placed twice: the main pump
-       into C1 and the aux pump into VZ
+     - Self-biased pump with 3-bit static trim and an NREF clamp on HOLD,
+       placed twice: the main pump into C1 and the aux pump into VZ
    * - Loop filter
      - loop_filter
      - VCC
@@ -596,11 +601,9 @@ loads at once and the replica loop only trims the rest. At ff the coupling is
 larger than the loads need and the frequency overshoots by 17 % of the step;
 at ss in band 15 a slow tail remains from the part of the step left to the
 loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
-by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
-drives the band, trim and preset controls at their reset levels through
-1 kOhm, because with the level shifters powering up as well three of the twelve
-runs at ss and ff stopped with a time step too small (Design failures, note
-12.3), so the level shifters' own power-up is not covered.
+by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. In the power-up
+bench the band, trim and preset controls come from the IP's own level
+shifters and VDD-valid detector (section 4.10).
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -858,7 +861,7 @@ Each run is named by its crossing and bench (for example
 pfd and outbuf were run at 0defae4 with no change under xschem, spice,
 benches or signoff, on the circuits of this revision. Benches pump, lvlshift
 and powerup were run at b47bd8f, on pumps and level shifters that carried a
-VDD sense for the supply order, since taken out again (section 8), so their
+VDD sense for the supply order, since replaced (section 4.10), so their
 columns below describe those circuits and not this revision's. The
 generated table Crossing runs holds every row and printed figure with each
 run's CPU. The following table gives the results.
@@ -1107,6 +1110,145 @@ The whole ``make crossings`` run took 79 minutes of wall time and 213.2
 CPU-minutes (user and system time of make and every child), with three runs
 side by side and other work on the machine. It ends with an error because of
 the missed row above.
+
+4.10 Supply order
+-----------------
+
+VCC can be up while VDD is still low or off. One VDD-valid detector (vddok)
+is placed in the top level. It is a single ratioed inverter of sg13_hv
+devices with no feedback, a 2 um by 0.5 um NMOS whose gate is VDD against a
+0.3 um by 40 um PMOS load from VCC, and its output HOLD is at VCC while VDD
+is low. HOLD drives an sg13_hv clamp from NREF to VSS in each pump and an
+sg13_hv pull-down in each level shifter, which sets the shifter's latch to the
+logic's reset state (band 8, trim 4, PRESETH high). Band 3, trim 2 and PRESET
+use the lvlshift_set variant, whose pull-down is on the other side of the
+latch. With VDD valid, HOLD is within a few millivolts of VSS, so every added
+device is off and the rest of the top level is the circuit of the previous
+revision. The following table gives a DC sweep of VDD on the detector alone,
+run by hand on the kit's models at tt, ss and ff, at -40, 27 and 125 C, with
+VCC at 3.135 and 3.465 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - VDD at which HOLD crosses VCC/2 (V)
+     - 0.45 (ff, 125 C)
+     - 0.71 (ss, -40 C)
+   * - HOLD with VDD at 1.14 V (mV)
+     - 1.5
+     - 2.7
+   * - Detector current from VCC with VDD at 1.14 V (uA)
+     - 0.46
+     - 1.12
+
+With VDD at 0 V the detector draws no current. Bench ``powerup`` ramps VCC and
+VDD from zero together, VCC first and VDD first, in 1 us and 100 us, with the
+IP's shifters, detector, pumps and ring bias, and the logic's reset state
+from kit tie cells on VDD. In the VCC-first runs VDD stays off for 20 us
+after VCC is up, and the shifter outputs and both pumps' NREF are read at
+the end of that wait. The following table gives runs powerup2-tt,
+powerup2-ss and powerup2-ff (schematic, 3.9, 4.0 and 4.0 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRESETH, B3 and T2 with VDD off, both ramps (V)
+     - 3.300
+     - 3.135
+     - 3.465
+     -
+   * - B0, B1, B2, T0 and T1 with VDD off, both ramps (nV)
+     - 0.8
+     - 92
+     - 2.9
+     -
+   * - Shifter outputs out of the reset state (row ``powerup_safe``)
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - NREF of either pump with VDD off (V, row ``powerup_nref_off``)
+     - 0.041
+     - 0.059
+     - 0.033
+     - at most 1.5 (project)
+   * - Smallest reference current after the six power-ups (% of nominal)
+     - 95.9
+     - 97.1
+     - 95.0
+     - at least 90
+
+Bench ``vddoff`` solves the operating point of the whole top level with VDD
+at 0 V and VCC at 3.465 V at -40 and 125 C, with the logic's outputs from
+unpowered kit buffers, and prints the largest |Vgs|, |Vgd| and |Vds| over the
+562 sg13_lv devices. The rating is that of the kit. SG13G2 Process
+Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) gives VGS up to
+1.65 V at 125 C, and the header of the kit's low-voltage MOS corner library
+gives a maximum drain-source voltage of 1.5 V, so row ``vddoff_lv_voltage``
+holds every pair to 1.5 V. The operating point was found at some points
+only (Design failures, note 19.14), so the row has no value. The following
+table gives every point, read from the node tables of runs vddoff-tt,
+vddoff-ss and vddoff-ff (schematic, 3.5, 3.1 and 3.2 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Largest lv voltage (V)
+     - Where
+     - NREF (V)
+   * - tt, -40 C
+     - 1.19
+     - |Vds| of MTK in the aux pump
+     - 0.031
+   * - tt, 125 C
+     - no operating point
+     -
+     -
+   * - ss, -40 C
+     - no operating point
+     -
+     -
+   * - ss, 125 C
+     - 1.26
+     - |Vgd| of MSUB and |Vds| of MSDB in the main pump
+     - 0.060
+   * - ff, -40 C
+     - 0.95
+     - |Vds| of MSDB in the aux pump
+     - 0.033
+   * - ff, 125 C
+     - no operating point
+     -
+     -
+
+Every shifter output was in the reset state at these points. Before the
+clamp, NREF reached 2.52 to 2.56 V (note 19.1), and the planted fault
+``nref_clamp_off`` gives 2.384 V at tt in bench ``powerup`` (section 9).
+
+The pumps' figures are unchanged. Bench ``pump`` at tt gives the same pump
+currents as a run of main (01f5da0) in its own folder, 55.222 and 55.249 uA
+for UP and DN at the window centre and 0.99903 for row ``pump_aux_ratio``
+(runs pump-tt and main-pump-tt, 1.6 and 1.9 CPU-minutes). Bench ``lvlshift``
+now drives both variants, and the set variant matches lvlshift within 3 %
+in delay at tt, ss and ff (0.39 and 0.97 ns rise and fall at tt).
+
+Bench ``loop`` met every row at tt with the protection in place (run
+loop-tt: lock error 3.6 ps, settling 1.08 ps, 25.51 mW, 21.5 CPU-minutes),
+but at ss and ff its deck found no operating point (runs loop-ss and
+loop-ff, 11.1 and 11.3 CPU-minutes). The deck takes its operating point with
+VDD at 0 V, where HOLD holds the bands at 8, and the top level converges
+there only in band 15 (Design failures, notes 19.10 to 19.13). A copy with
+the shifters' HOLD tied to VSS, keeping the detector and the NREF clamps,
+met every row of bench ``loop`` at ss and ff.
 
 5. Closed loop
 ==============
@@ -1671,25 +1813,22 @@ include the counter run of bench ``model``.
 =============
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in ``signoff/pending``. The rows of the closed
-loop, the model, the detector, the drawn PFD and the logic that have their
-benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
-the drift bench, the supply-order protection, the like-for-like comparison
-of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
+yet, is listed with its reason in ``signoff/pending``. The rows of the model,
+the detector, the drawn PFD and the logic that have their benches are met,
+and those of the closed loop at tt. Not built: the jitter estimate, the
+logic's OpenROAD flow, the drift bench, the like-for-like comparison of the
+two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica
 amplifier's tail in triode cold at low VCC.
 
-A supply-order protection was built and taken out again. Each pump and each
-level shifter carried a VDD sense on sg13_hv devices, powered from VCC, that
-clamped NREF to VSS and held the shifters in the logic's reset state while
-VDD was low. Bench ``powerup`` with the real shifters met its rows at tt, ss
-and ff, but no operating point was found with VDD off (bench ``vddoff``), and
-in the whole CI run of 9265992 bench ``loop`` found no operating point of the
-top level at tt, ss and ff, with every row of the other benches met. The
-circuits were therefore taken out, and Design failures, notes 19.1 to 19.9
-record the attempts.
+The supply-order protection of section 4.10 is built. Rows ``powerup_safe``
+and ``powerup_nref_off`` are met at tt, ss and ff, but with it bench ``loop``
+finds no operating point at ss and ff, and bench ``vddoff`` finds its
+operating point at three of its six points (largest lv voltage 1.26 V), so rows
+``vddoff_lv_voltage`` and the loop's rows at ss and ff stand open (Design
+failures, notes 19.10 to 19.14).
 
 9. Planted faults
 =================
@@ -1721,6 +1860,11 @@ lists them.
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
      - ``lvs`` (the two nets wired differently, in the whole CI run)
+   * - ``nref_clamp_off``
+     - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
+       VDD off the follower and the trim switches lift NREF
+     - ``powerup_nref_off`` (2.384 V at tt on the copy through signoff sim,
+       run fault-powerup-tt, against 1.5 V; 3.9 CPU-minutes)
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

@@ -294,11 +294,14 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every node that reaches an sg13_lv device is held within its rating
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
-     - Open, listed as ``supply_order`` in signoff/pending. A VDD sense with
-       an NREF clamp and power-on shifters met a power-up bench with the real
-       shifters at tt, ss and ff, but was taken out because bench ``loop``
-       then found no operating point (datasheet, section 8; Design failures,
-       notes 19.1 to 19.9).
+     - Open, listed as ``supply_order`` in signoff/pending. A shared
+       VDD-valid detector with an NREF clamp in each pump and a power-on
+       state in each shifter meets rows ``powerup_safe`` (0 outputs out of
+       the reset state) and ``powerup_nref_off`` (NREF 0.041, 0.059 and
+       0.033 V) in runs powerup2-tt, powerup2-ss and powerup2-ff, but bench
+       ``loop`` then finds no operating point at ss and ff (runs loop-ss and
+       loop-ff; datasheet, section 4.10; Design failures, notes 19.10 to
+       19.13).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -429,10 +432,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
        -40 C with ss and ff devices, bounds every lv device's voltage.
-     - Open, listed as ``supply_order`` in signoff/pending. A bench of that
-       operating point was built for the VDD-sense circuits and found no
-       operating point in the shifters' reset state (Design failures, notes
-       19.3 and 19.8); it was taken out with them.
+     - Open, listed as ``vddoff_lv_voltage`` in signoff/pending. Bench
+       ``vddoff`` (row ``vddoff_lv_voltage``) converged at tt and -40 C
+       (1.19 V, run vddoff-tt), at ss and 125 C (1.26 V, run vddoff-ss) and
+       at ff and -40 C (0.95 V, run vddoff-ff), but not at the other points (datasheet, section 4.10; Design
+       failures, note 19.14).
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

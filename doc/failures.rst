@@ -1598,7 +1598,8 @@ hold stays in this revision and bench ``loop`` stays open at ss and ff.
 
 Bench ``vddoff`` at tt found its operating point at -40 C by the transient
 operating point (NREF 31 mV in both pumps), but at 125 C every method
-failed (211 CPU-s in all, run vddoff-tt). A hand run at 125 C with the
+failed (211 CPU-s in all, run vddoff-tt). At ss only 125 C converged and at
+ff only -40 C (runs vddoff-ss and vddoff-ff, 186 and 192 CPU-s). A hand run at 125 C with the
 default gmin failed as well (211 CPU-s), and a DC sweep of temperature
 from the -40 C point failed at its first point. A long transient from VDD up
 to VDD off was not built, because the ring runs from VCC with VDD off and its
