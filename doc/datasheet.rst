@@ -1144,7 +1144,7 @@ VCC at 3.135 and 3.465 V.
      - 0.46
      - 1.12
 
-With VDD at 0 V the detector draws no current. Bench ``powerup`` ramps VCC and
+With VDD at 0 V the detector draws only its sense device's leakage. Bench ``powerup`` ramps VCC and
 VDD from zero together, VCC first and VDD first, in 1 us and 100 us, with the
 IP's shifters, detector, pumps and ring bias, and the logic's reset state
 from kit tie cells on VDD. In the VCC-first runs VDD stays off for 20 us
