@@ -1545,8 +1545,9 @@ hold, and the supply order stands open. The next attempt must run bench
 The second design has one VDD-valid detector (vddok, a ratioed inverter with
 no feedback) whose output HOLD drives an hv clamp on NREF in each pump and an
 hv device in each level shifter that sets the logic's reset state. Bench
-``loop`` met every row at tt (run loop-tt), but at ss and ff its deck of the
-whole top level found no operating point. Dynamic and true gmin stepping,
+``loop`` met every row at tt (run loop-tt, 21.5 CPU-minutes), but at ss and
+ff its deck of the whole top level found no operating point (runs loop-ss and
+loop-ff, 11.1 and 11.3 CPU-minutes). Dynamic and true gmin stepping,
 source stepping and the transient operating point all failed, with the
 time step too small in Q20 of the ring bias. Note that the deck takes its
 operating point with VDD at 0 V (VDD rises in its first 0.5 ns), not at
