@@ -1150,7 +1150,7 @@ IP's shifters, detector, pumps and ring bias, and the logic's reset state
 from kit tie cells on VDD. In the VCC-first runs VDD stays off for 20 us
 after VCC is up, and the shifter outputs and both pumps' NREF are read at
 the end of that wait. The following table gives runs powerup2-tt,
-powerup2-ss and powerup2-ff (schematic, 3.9, 4.0 and 4.0 CPU-minutes).
+powerup2-ss and powerup2-ff (schematic, 3.9, 4.0 and 3.9 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
