@@ -860,9 +860,10 @@ Each run is named by its crossing and bench (for example
 ``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
 pfd and outbuf were run at 0defae4 with no change under xschem, spice,
 benches or signoff, on the circuits of this revision. Benches pump, lvlshift
-and powerup were run at b47bd8f, on pumps and level shifters that carried a
-VDD sense for the supply order, since replaced (section 4.10), so their
-columns below describe those circuits and not this revision's. The
+and powerup were rerun on the circuits of section 4.10 with ``make crossings
+CROSSING_BENCHES="pump lvlshift powerup" CROSSINGS_JOBS=2`` at 9830da3
+(slow_cold's power-up at ef3bb58, whose circuits and benches are the same),
+41.9 CPU-minutes for the 21 runs. The
 generated table Crossing runs holds every row and printed figure with each
 run's CPU. The following table gives the results.
 
@@ -1021,14 +1022,14 @@ run's CPU. The following table gives the results.
      - 0.48, 0.99
      - 0.24, 0.66
      - 0.28, 0.74
-   * - Power-up with the VDD-sense shifters: least reference current (%), outputs out of the reset state
-     - stopped
-     - 97.4, 0
-     - stopped
-     - 97.1, 0
-     - stopped
-     - 95.0, 0
-     - 94.8, 0
+   * - Power-up: least reference current (%), outputs out of the reset state, NREF with VDD off (V)
+     - 94.8, 0, 0.027
+     - 97.4, 0, 0.066
+     - 94.9, 0, 0.027
+     - 97.1, 0, 0.071
+     - 94.8, 0, 0.027
+     - 95.0, 0, 0.033
+     - 94.8, 0, 0.031
    * - CPU of the crossing's eight runs (minutes)
      - 30.2
      - 26.8
@@ -1045,16 +1046,12 @@ changed at a time put the cause in the resistors (2.025 ns with bcs
 resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
 capacitors). The block is not mended yet (Design failures, note 18.1).
 
-Bench ``powerup`` with the VDD-sense shifters did not finish at the three
-crossings that put wcs resistors at -40 C (slow_cold, fast_devices_slow_passives and
-fast_bipolar_slow_mos), and finished at the other four. ngspice stopped each
-run with a time step too small in an npn13G2 of the ring bias (Q20 at
-170.8 us, Q90 at 28.3 us), as in the earlier 100 us runs of Design failures,
-notes 12.3 and 19.7, so neither power-up row is measured there. These are
-simulator stops, not a bias that fails to start, but the runs prove nothing
-at those crossings (Design failures, note 18.3). The power-up bench of this
-revision, with resistor ties in place of the shifters, has not been run at
-the crossings.
+Bench ``powerup`` now finishes at every crossing and meets its three rows
+there, slow_cold, fast_devices_slow_passives and fast_bipolar_slow_mos
+included, where the version with a VDD sense in each shifter stopped with a
+time step too small in the ring bias (Design failures, note 18.3). Its
+100 us runs take a largest step of 10 ns (note 19.11). The pump and level
+shifter figures are the same as those of the earlier runs.
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
