@@ -19,7 +19,6 @@ vcc     vcc        0  {vcc}
 * A rises at 5 ns and falls at 25 ns
 vin     in  0  pulse({vdd} 0 5n 50p 50p 20n 60n)
 xdrive  a in vdd_drive 0 sg13g2_inv_1
-xdrives aset in vdd_drive 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Shifter and its load
@@ -27,10 +26,6 @@ xdrives aset in vdd_drive 0 sg13g2_inv_1
 
 x1     a y     0 vdd_dut vcc 0 lvlshift
 cload  y 0     30f
-
-* the variant that is high while VDD is low
-x2     aset yset 0 vdd_dut vcc 0 lvlshift_set
-cset   yset 0  30f
 
 * ----------------------------------------------------------------------------
 * Transient and measures
@@ -45,10 +40,6 @@ cset   yset 0  30f
 .meas tran edge_fall   trig v(y) val={0.9*vcc}    fall=1  targ v(y) val={0.1*vcc}    fall=1
 .meas tran y_high      avg v(y)    from=20n to=24n
 .meas tran y_low       avg v(y)    from=40n to=44n
-.meas tran set_rise    trig v(aset) val={vdd/2}   rise=1  targ v(yset) val={vcc/2}   rise=1
-.meas tran set_fall    trig v(aset) val={vdd/2}   fall=1  targ v(yset) val={vcc/2}   fall=1
-.meas tran set_high    avg v(yset) from=20n to=24n
-.meas tran set_low     avg v(yset) from=40n to=44n
 .meas tran icc_high    avg i(vcc)  from=20n to=24n
 .meas tran idd_high    avg i(vdd)  from=20n to=24n
 .meas tran icc_low     avg i(vcc)  from=40n to=44n
@@ -60,10 +51,6 @@ cset   yset 0  30f
 .meas tran edge_fall_ns    param='edge_fall*1e9'
 .meas tran y_high_v        param='y_high'
 .meas tran y_low_v         param='y_low'
-.meas tran set_rise_ns     param='set_rise*1e9'
-.meas tran set_fall_ns     param='set_fall*1e9'
-.meas tran set_high_v      param='set_high'
-.meas tran set_low_v       param='set_low'
 * static currents are per shifter, half of the pair's
 .meas tran static_high_na  param='(abs(icc_high)+abs(idd_high))*1e9/2'
 .meas tran static_low_na   param='(abs(icc_low)+abs(idd_low))*1e9/2'

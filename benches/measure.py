@@ -542,8 +542,7 @@ def ptat_share(emitter_volts, celsius):
 # ----------------------------------------------------------------------------
 
 SHIFTERS = re.compile(r"^SHIFTERS ramp=(\S+) order=(\S+) time=(\S+) vcc_v=(\S*)((?: \w+=\S*)+)\s*$")
-SHIFTER_SAFE_HIGH = ("preseth", "b3", "t2")
-SHIFTER_SAFE_LOW = ("b0", "b1", "b2", "t0", "t1")
+SHIFTER_SAFE_HIGH = ("preseth", "b0", "b1", "b2", "b3", "t0", "t1", "t2")
 
 
 def read_shifters(text):
@@ -561,7 +560,7 @@ def read_shifters(text):
             case = None
         if case is None or not all(map(math.isfinite, (case[0], case[2], case[3], *outputs.values()))):
             raise MeasureError(f"unreadable or failed shifter line: {line!r}")
-        missing = sorted(set(SHIFTER_SAFE_HIGH + SHIFTER_SAFE_LOW) - set(outputs))
+        missing = sorted(set(SHIFTER_SAFE_HIGH) - set(outputs))
         if missing:
             raise MeasureError(f"no {', '.join(missing)} in {line!r}")
         cases.append(case)
@@ -569,12 +568,10 @@ def read_shifters(text):
 
 
 def unsafe_outputs(vcc, outputs, margin=0.1):
-    """Shifter outputs away from the reset state (band 8, trim 4, PRESET active) by more than the margin."""
+    """Shifter outputs away from the power-on state (band 15, trim 7, PRESET active) by more than the margin."""
     if not (math.isfinite(vcc) and vcc > 0):
         raise MeasureError(f"VCC of {vcc} V is not a supply")
-    high = [name for name in SHIFTER_SAFE_HIGH if outputs[name] < (1 - margin) * vcc]
-    low = [name for name in SHIFTER_SAFE_LOW if outputs[name] > margin * vcc]
-    return sorted(high + low)
+    return sorted(name for name in SHIFTER_SAFE_HIGH if outputs[name] < (1 - margin) * vcc)
 
 
 LISTING_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")

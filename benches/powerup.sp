@@ -23,7 +23,8 @@ vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 * ----------------------------------------------------------------------------
 
 * The logic's reset state is band 8, trim 4 and PRESET on. Its outputs
-* follow VDD up, so the shifters see them only once VDD is up.
+* follow VDD up, so the shifters see them only once VDD is up, and until
+* then HOLD keeps every shifter high.
 xhi high vdd 0 sg13g2_tiehi
 xlo low  vdd 0 sg13g2_tielo
 
@@ -32,11 +33,11 @@ xvddok vdd hold vcc 0 vddok
 xband0  low  b0      hold vdd vcc 0 lvlshift
 xband1  low  b1      hold vdd vcc 0 lvlshift
 xband2  low  b2      hold vdd vcc 0 lvlshift
-xband3  high b3      hold vdd vcc 0 lvlshift_set
+xband3  high b3      hold vdd vcc 0 lvlshift
 xtrim0  low  t0      hold vdd vcc 0 lvlshift
 xtrim1  low  t1      hold vdd vcc 0 lvlshift
-xtrim2  high t2      hold vdd vcc 0 lvlshift_set
-xpreset high preseth hold vdd vcc 0 lvlshift_set
+xtrim2  high t2      hold vdd vcc 0 lvlshift
+xpreset high preseth hold vdd vcc 0 lvlshift
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4

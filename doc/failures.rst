@@ -1695,3 +1695,18 @@ to VDD off was not built, because the ring runs from VCC with VDD off and its
 oscillation would hold every step to a few picoseconds. The NREF of both
 pumps with VDD off is read by bench ``powerup`` instead (row
 ``powerup_nref_off``), and row ``vddoff_lv_voltage`` stays open.
+
+19.15 Power-on state moved to band 15
+-------------------------------------
+
+With the replica amplifier of note 18.4 as well, the reset-state shifters of
+note 19.10 stopped bench ``loop`` at tt, ss and ff (no operating point,
+Q20 of the ring bias, trial runs of the merged circuits). The unheld latches
+of the earlier revision fall to VCC, and that state converged, so HOLD now
+sets every shifter high: band 15, trim 7 and PRESET active. The loop is
+disabled as before, because PRESET holds VCTRL and VZ and the logic keeps
+ENABLE low in reset. The hold-low variant of the shifter is no longer
+needed, and the single cell ``lvlshift`` carries the hold-high device. As
+VDD comes up the logic's reset state (band 8, trim 4) flips five shifters
+low, which the power-up bench covers with its 10 ns largest step (note
+19.11).

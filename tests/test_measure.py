@@ -600,8 +600,8 @@ def test_lv_stress_fails_on_a_node_without_voltage():
 
 
 @pytest.mark.parametrize("outputs, wrong", [
-    ({"preseth": 3.3, "b0": 0, "b1": 0, "b2": 0, "b3": 3.3, "t0": 0, "t1": 0, "t2": 3.3}, []),
-    ({"preseth": 2.9, "b0": 0.4, "b1": 0, "b2": 0, "b3": 3.3, "t0": 0, "t1": 0, "t2": 3.3}, ["b0", "preseth"]),
+    ({"preseth": 3.3, "b0": 3.3, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}, []),
+    ({"preseth": 2.9, "b0": 0.4, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}, ["b0", "preseth"]),
 ])
-def test_unsafe_outputs_names_those_off_the_reset_state(outputs, wrong):
+def test_unsafe_outputs_names_those_off_the_power_on_state(outputs, wrong):
     assert measure.unsafe_outputs(3.3, outputs) == wrong

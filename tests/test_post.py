@@ -78,7 +78,7 @@ def test_replica_fails_on_a_garbled_record(tmp_path):
     assert "post.py:" in done.stderr
 
 
-SAFE_LEVELS = {"preseth": 3.3, "b0": 0.0, "b1": 0.0, "b2": 0.0, "b3": 3.3, "t0": 0.0, "t1": 0.0, "t2": 3.3}
+SAFE_LEVELS = {"preseth": 3.3, "b0": 3.3, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}
 
 
 def shifter_line(ramp, levels):
@@ -119,17 +119,17 @@ def test_powerup_reports_the_lowest_case(tmp_path, shares):
 
 @pytest.mark.parametrize("levels, count", [
     ((dict(SAFE_LEVELS, preseth=0.2), SAFE_LEVELS), 1),
-    ((SAFE_LEVELS, dict(SAFE_LEVELS, preseth=0.2, b0=3.3, t2=1.65)), 3),
-    ((dict(SAFE_LEVELS, b1=0.33), dict(SAFE_LEVELS, t2=2.9)), 1),
+    ((SAFE_LEVELS, dict(SAFE_LEVELS, preseth=0.2, b0=0.0, t2=1.65)), 3),
+    ((dict(SAFE_LEVELS, b1=3.0), dict(SAFE_LEVELS, t2=2.9)), 1),
 ])
-def test_powerup_counts_shifters_out_of_the_reset_state(tmp_path, levels, count):
+def test_powerup_counts_shifters_out_of_the_power_on_state(tmp_path, levels, count):
     done = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=levels))
     assert done.returncode == 0, done.stderr
     assert f"unsafe_outputs = {count}" in done.stdout
 
 
 def test_powerup_counts_every_ramp_in_either_order(tmp_path):
-    unsafe = dict(SAFE_LEVELS, b2=3.3)
+    unsafe = dict(SAFE_LEVELS, b2=0.0)
     first = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(unsafe, SAFE_LEVELS)))
     second = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(SAFE_LEVELS, unsafe)))
     assert "unsafe_outputs = 1" in first.stdout and "unsafe_outputs = 1" in second.stdout
@@ -152,7 +152,7 @@ def test_powerup_takes_the_highest_nref_of_either_ramp_and_pump(tmp_path, nref):
     (re.sub(r" pe_v=\S+", " pe_v=", powerup_text([1.0] * 6), count=1), "27"),
     (powerup_text([1.0] * 6), None),
     (powerup_text([1.0] * 6).replace("b3=3.3", "b3=", 1), "27"),
-    (powerup_text([1.0] * 6).replace(" t1=0.0", "", 1), "27"),
+    (powerup_text([1.0] * 6).replace(" t1=3.3", "", 1), "27"),
     ("".join(line + "\n" for line in powerup_text([1.0] * 6).split("\n") if line.startswith("POWERUP")), "27"),
 ])
 def test_powerup_fails_on_a_missing_case_output_or_temperature(tmp_path, text, temperature):
