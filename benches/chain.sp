@@ -45,10 +45,10 @@ rz    vz_src vz 10k
 cz    vz 0 0.76p
 
 * band code at VDD levels through the IP's level shifters
-xls0 vddl b0 0 vddl vccl 0 lvlshift
-xls1 vddl b1 0 vddl vccl 0 lvlshift
-xls2 vddl b2 0 vddl vccl 0 lvlshift
-xls3 vddl b3 0 vddl vccl 0 lvlshift
+xls0 vddl b0 vddl vccl 0 lvlshift
+xls1 vddl b1 vddl vccl 0 lvlshift
+xls2 vddl b2 vddl vccl 0 lvlshift
+xls3 vddl b3 vddl vccl 0 lvlshift
 
 * ----------------------------------------------------------------------------
 * Ring with its output buffer and the whole chain at N = 24

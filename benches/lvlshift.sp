@@ -24,8 +24,8 @@ xdrive  a in vdd_drive 0 sg13g2_inv_1
 * Shifter and its load
 * ----------------------------------------------------------------------------
 
-x1     a y     0 vdd_dut vcc 0 lvlshift
-cload  y 0     30f
+x1     a y vdd_dut vcc 0 lvlshift
+cload  y 0  30f
 
 * ----------------------------------------------------------------------------
 * Transient and measures
@@ -51,8 +51,7 @@ cload  y 0     30f
 .meas tran edge_fall_ns    param='edge_fall*1e9'
 .meas tran y_high_v        param='y_high'
 .meas tran y_low_v         param='y_low'
-* static currents are per shifter, half of the pair's
-.meas tran static_high_na  param='(abs(icc_high)+abs(idd_high))*1e9/2'
-.meas tran static_low_na   param='(abs(icc_low)+abs(idd_low))*1e9/2'
+.meas tran static_high_na  param='(abs(icc_high)+abs(idd_high))*1e9'
+.meas tran static_low_na   param='(abs(icc_low)+abs(idd_low))*1e9'
 
 .end

@@ -541,39 +541,6 @@ def ptat_share(emitter_volts, celsius):
 # Supply order
 # ----------------------------------------------------------------------------
 
-SHIFTERS = re.compile(r"^SHIFTERS ramp=(\S+) order=(\S+) time=(\S+) vcc_v=(\S*)((?: \w+=\S*)+)\s*$")
-SHIFTER_SAFE_HIGH = ("preseth", "b0", "b1", "b2", "b3", "t0", "t1", "t2")
-
-
-def read_shifters(text):
-    """[(ramp in s, order, time in s, VCC, {output: volts})] from the power-up deck's shifter lines."""
-    cases = []
-    for line in text.split("\n"):
-        if not line.startswith("SHIFTERS "):
-            continue
-        match = SHIFTERS.match(line)
-        try:
-            outputs = dict((name, float(value)) for name, value in
-                           (pair.split("=") for pair in match[5].split())) if match else None
-            case = (float(match[1]), int(match[2]), float(match[3]), float(match[4]), outputs) if match else None
-        except ValueError:
-            case = None
-        if case is None or not all(map(math.isfinite, (case[0], case[2], case[3], *outputs.values()))):
-            raise MeasureError(f"unreadable or failed shifter line: {line!r}")
-        missing = sorted(set(SHIFTER_SAFE_HIGH) - set(outputs))
-        if missing:
-            raise MeasureError(f"no {', '.join(missing)} in {line!r}")
-        cases.append(case)
-    return cases
-
-
-def unsafe_outputs(vcc, outputs, margin=0.1):
-    """Shifter outputs away from the power-on state (band 15, trim 7, PRESET active) by more than the margin."""
-    if not (math.isfinite(vcc) and vcc > 0):
-        raise MeasureError(f"VCC of {vcc} V is not a supply")
-    return sorted(name for name in SHIFTER_SAFE_HIGH if outputs[name] < (1 - margin) * vcc)
-
-
 LISTING_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 LV_MODEL = re.compile(r":sg13g2_lv_[np]mos_psp(_rf)?$")
 LV_INSTANCE = re.compile(r"^n\.(.+)\.nsg13_lv_[np]mos$")

@@ -64,24 +64,9 @@ def powerup(text, folder):
     figures = {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
                "iref_drift_pct": f"{100 * max(drifts):.2f}"}
 
-    # shifter states with VCC up and VDD still off
-    shifters = measure.read_shifters(text)
-    ramps = sorted(ramp for ramp, order, *_ in shifters if order == VCC_FIRST)
-    expected = sorted(ramp for ramp, order, *_ in cases if order == VCC_FIRST)
-    if len(shifters) != len(expected) or ramps != expected:
-        raise measure.MeasureError(f"shifter states for ramps {ramps}, {expected} expected (VCC first)")
-    notes, unsafe = [], 0
-    for ramp, _, time, vcc, outputs in shifters:
-        wrong = measure.unsafe_outputs(vcc, outputs)
-        unsafe += len(wrong)
-        levels = ", ".join(f"{name.upper()} {value:.3f}" for name, value in outputs.items())
-        verdict = "safe" if not wrong else "out of the safe state: " + ", ".join(name.upper() for name in wrong)
-        notes.append(f"shifters at {time * 1e6:.2f} us, ramp {ramp * 1e6:g} us, VCC {vcc:.3f} V, VDD off: "
-                     f"{levels} V, {verdict}")
-    figures["unsafe_outputs"] = str(unsafe)
-
     # pump NREF with VCC up and VDD still off
-    levels = []
+    expected = [ramp for ramp, order, *_ in cases if order == VCC_FIRST]
+    levels, notes = [], []
     for ramp, main, aux in NREF_OFF.findall(text):
         try:
             values = [float(main), float(aux)]

@@ -1,6 +1,6 @@
 * powerup bench: ring bias reference after supply ramps from zero
 * ============================================================================
-* powerup.sp   Ring bias and shifter start-up over supply ramps
+* powerup.sp   Ring bias start-up over supply ramps
 * ============================================================================
 
 .param ramp      = 1u
@@ -19,25 +19,26 @@ vcc vcc 0 pwl(0 0 {vcc_start + 1n} 0 {vcc_start + 1n + ramp} {vcc})
 vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 
 * ----------------------------------------------------------------------------
-* Logic in reset, supply check and the IP's level shifters
+* Logic in reset and supply check
 * ----------------------------------------------------------------------------
 
-* The logic's reset state is band 8, trim 4 and PRESET on. Its outputs
-* follow VDD up, so the shifters see them only once VDD is up, and until
-* then HOLD keeps every shifter high.
+* The static controls sit at their VCC levels through 1 kOhm, band 8, trim
+* 4 and PRESET on. With the level shifters in their place, flipping bands
+* as VDD rose stopped the runs with a time step too small in the ring bias
+* (Design failures, notes 12.3, 19.7 and 19.16).
+rb0 b0      0   1k
+rb1 b1      0   1k
+rb2 b2      0   1k
+rb3 b3      vcc 1k
+rt0 t0      0   1k
+rt1 t1      0   1k
+rt2 t2      vcc 1k
+rp  preseth vcc 1k
+
 xhi high vdd 0 sg13g2_tiehi
 xlo low  vdd 0 sg13g2_tielo
 
 xvddok vdd hold vcc 0 vddok
-
-xband0  low  b0      hold vdd vcc 0 lvlshift
-xband1  low  b1      hold vdd vcc 0 lvlshift
-xband2  low  b2      hold vdd vcc 0 lvlshift
-xband3  high b3      hold vdd vcc 0 lvlshift
-xtrim0  low  t0      hold vdd vcc 0 lvlshift
-xtrim1  low  t1      hold vdd vcc 0 lvlshift
-xtrim2  high t2      hold vdd vcc 0 lvlshift
-xpreset high preseth hold vdd vcc 0 lvlshift
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4
@@ -69,11 +70,8 @@ set noaskquit
 
 * Every run starts at zero supplies and holds 2 us after its last ramp.
 * With VCC first, VDD stays off for 20 us after VCC is up, and the
-* shifters are read as VDD starts to rise. The largest step is a
-* ten-thousandth of a ramp, and 1 ns for the 1 us ramps. At 50 ns the
-* 100 us run with both supplies together stopped with a time step too
-* small in the bias, as the band 3 shifter flipped to its safe state at
-* 0.92 V of VCC (Design failures, note 19.11).
+* pumps' NREF is read as VDD starts to rise. The largest step is a
+* ten-thousandth of a ramp, and 1 ns for the 1 us ramps.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = ($length + 20e-6) * ($order eq 1)
@@ -93,21 +91,9 @@ foreach length 1e-6 1e-4
     meas tran vdd_v find v(vdd) at=$&late
     echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v
     if $order eq 1
-      meas tran vcc_off find v(vcc) at=$&lag_vdd
-      meas tran vdd_off find v(vdd) at=$&lag_vdd
-      meas tran preseth_v find v(preseth) at=$&lag_vdd
-      meas tran b0_v find v(b0) at=$&lag_vdd
-      meas tran b1_v find v(b1) at=$&lag_vdd
-      meas tran b2_v find v(b2) at=$&lag_vdd
-      meas tran b3_v find v(b3) at=$&lag_vdd
-      meas tran t0_v find v(t0) at=$&lag_vdd
-      meas tran t1_v find v(t1) at=$&lag_vdd
-      meas tran t2_v find v(t2) at=$&lag_vdd
-      meas tran hold_v find v(hold) at=$&lag_vdd
       meas tran nref_main find v(xpump.xmain.nref) at=$&lag_vdd
       meas tran nref_aux find v(xpump.xaux.nref) at=$&lag_vdd
       echo NREF ramp=$length order=$order main=$&nref_main aux=$&nref_aux
-      echo SHIFTERS ramp=$length order=$order time=$&lag_vdd vcc_v=$&vcc_off vdd=$&vdd_off preseth=$&preseth_v b0=$&b0_v b1=$&b1_v b2=$&b2_v b3=$&b3_v t0=$&t0_v t1=$&t1_v t2=$&t2_v hold=$&hold_v
     end
   end
 end

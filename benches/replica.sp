@@ -34,10 +34,10 @@ vb0 a0 0 0
 vb1 a1 0 0
 vb2 a2 0 0
 vb3 a3 0 0
-xls0 a0 b0 0 vdd vccl 0 lvlshift
-xls1 a1 b1 0 vdd vccl 0 lvlshift
-xls2 a2 b2 0 vdd vccl 0 lvlshift
-xls3 a3 b3 0 vdd vccl 0 lvlshift
+xls0 a0 b0 vdd vccl 0 lvlshift
+xls1 a1 b1 vdd vccl 0 lvlshift
+xls2 a2 b2 vdd vccl 0 lvlshift
+xls3 a3 b3 vdd vccl 0 lvlshift
 
 * ----------------------------------------------------------------------------
 * Ring with its loads

@@ -10,21 +10,19 @@
 + OUTP OUTN FB VCC VDD VSS
 
 * supply check
-* HOLD is at VCC until VDD is valid. It clamps the pumps' NREF and sets
-* every shifter high (band 15, trim 7, PRESET active). With band 8 held
-* instead, the top level found no operating point with VDD off at ss and ff
-* (Design failures, note 19.15).
+* HOLD is at VCC until VDD is valid, and clamps the pumps' NREF. The level
+* shifters are not held (Design failures, notes 19.10 to 19.16).
 xvddok  VDD HOLD VCC VSS vddok
 
 * static controls to VCC levels
-xband0  BAND0  B0      HOLD VDD VCC VSS lvlshift
-xband1  BAND1  B1      HOLD VDD VCC VSS lvlshift
-xband2  BAND2  B2      HOLD VDD VCC VSS lvlshift
-xband3  BAND3  B3      HOLD VDD VCC VSS lvlshift
-xtrim0  TRIM0  T0      HOLD VDD VCC VSS lvlshift
-xtrim1  TRIM1  T1      HOLD VDD VCC VSS lvlshift
-xtrim2  TRIM2  T2      HOLD VDD VCC VSS lvlshift
-xpreset PRESET PRESETH HOLD VDD VCC VSS lvlshift
+xband0  BAND0  B0      VDD VCC VSS lvlshift
+xband1  BAND1  B1      VDD VCC VSS lvlshift
+xband2  BAND2  B2      VDD VCC VSS lvlshift
+xband3  BAND3  B3      VDD VCC VSS lvlshift
+xtrim0  TRIM0  T0      VDD VCC VSS lvlshift
+xtrim1  TRIM1  T1      VDD VCC VSS lvlshift
+xtrim2  TRIM2  T2      VDD VCC VSS lvlshift
+xpreset PRESET PRESETH VDD VCC VSS lvlshift
 
 * oscillator and output
 xring VCTRL VZ B0 B1 B2 B3 RINGP RINGN VMID IBM IBA VCC VSS vco_ring

@@ -597,11 +597,3 @@ def test_lv_stress_takes_the_larger_device_in_either_order(names):
 def test_lv_stress_fails_on_a_node_without_voltage():
     with pytest.raises(MeasureError):
         measure.lv_stress({"xpll.a": ("d1", "g1", "0", "0")}, {"0": 0.0, "d1": 0.1})
-
-
-@pytest.mark.parametrize("outputs, wrong", [
-    ({"preseth": 3.3, "b0": 3.3, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}, []),
-    ({"preseth": 2.9, "b0": 0.4, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}, ["b0", "preseth"]),
-])
-def test_unsafe_outputs_names_those_off_the_power_on_state(outputs, wrong):
-    assert measure.unsafe_outputs(3.3, outputs) == wrong

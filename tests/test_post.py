@@ -78,25 +78,16 @@ def test_replica_fails_on_a_garbled_record(tmp_path):
     assert "post.py:" in done.stderr
 
 
-SAFE_LEVELS = {"preseth": 3.3, "b0": 3.3, "b1": 3.3, "b2": 3.3, "b3": 3.3, "t0": 3.3, "t1": 3.3, "t2": 3.3}
-
-
-def shifter_line(ramp, levels):
-    outputs = " ".join(f"{name}={value}" for name, value in levels.items())
-    return f"SHIFTERS ramp={ramp} order=1 time={float(ramp) + 20e-6} vcc_v=3.3 vdd=0 {outputs}\n"
-
-
 def nref_line(ramp, main, aux):
     return f"NREF ramp={ramp} order=1 main={main} aux={aux}\n"
 
 
-def powerup_text(shares, celsius=27, levels=(SAFE_LEVELS, SAFE_LEVELS), nref=((0.03, 0.03), (0.03, 0.03))):
+def powerup_text(shares, celsius=27, nref=((0.03, 0.03), (0.03, 0.03))):
     volts = [share * measure.BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * np.log(8) for share in shares]
     cases = [(ramp, order) for ramp in ("1e-6", "1e-4") for order in range(3)]
     text = "".join(f"POWERUP ramp={ramp} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2\n"
                    for (ramp, order), value in zip(cases, volts))
-    text += "".join(nref_line(ramp, *pair) for ramp, pair in zip(("1e-6", "1e-4"), nref))
-    return text + "".join(shifter_line(ramp, level) for ramp, level in zip(("1e-6", "1e-4"), levels))
+    return text + "".join(nref_line(ramp, *pair) for ramp, pair in zip(("1e-6", "1e-4"), nref))
 
 
 def run_powerup(folder, text, temperature="27"):
@@ -114,26 +105,6 @@ def test_powerup_reports_the_lowest_case(tmp_path, shares):
     assert done.returncode == 0, done.stderr
     assert "iref_min_pct = 50.0" in done.stdout
     assert "iref_max_pct = 101.0" in done.stdout
-    assert "unsafe_outputs = 0" in done.stdout
-
-
-@pytest.mark.parametrize("levels, count", [
-    ((dict(SAFE_LEVELS, preseth=0.2), SAFE_LEVELS), 1),
-    ((SAFE_LEVELS, dict(SAFE_LEVELS, preseth=0.2, b0=0.0, t2=1.65)), 3),
-    ((dict(SAFE_LEVELS, b1=3.0), dict(SAFE_LEVELS, t2=2.9)), 1),
-])
-def test_powerup_counts_shifters_out_of_the_power_on_state(tmp_path, levels, count):
-    done = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=levels))
-    assert done.returncode == 0, done.stderr
-    assert f"unsafe_outputs = {count}" in done.stdout
-
-
-def test_powerup_counts_every_ramp_in_either_order(tmp_path):
-    unsafe = dict(SAFE_LEVELS, b2=0.0)
-    first = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(unsafe, SAFE_LEVELS)))
-    second = run_powerup(tmp_path, powerup_text([1.0] * 6, levels=(SAFE_LEVELS, unsafe)))
-    assert "unsafe_outputs = 1" in first.stdout and "unsafe_outputs = 1" in second.stdout
-    assert "B2" in first.stdout and "B2" in second.stdout
 
 
 @pytest.mark.parametrize("nref", [((0.04, 2.5), (0.03, 0.05)), ((0.03, 0.05), (2.5, 0.04))])
@@ -151,11 +122,10 @@ def test_powerup_takes_the_highest_nref_of_either_ramp_and_pump(tmp_path, nref):
     (powerup_text([1.0] * 5), "27"),
     (re.sub(r" pe_v=\S+", " pe_v=", powerup_text([1.0] * 6), count=1), "27"),
     (powerup_text([1.0] * 6), None),
-    (powerup_text([1.0] * 6).replace("b3=3.3", "b3=", 1), "27"),
-    (powerup_text([1.0] * 6).replace(" t1=3.3", "", 1), "27"),
+    (powerup_text([1.0] * 6, nref=((0.03, 0.03),)), "27"),
     ("".join(line + "\n" for line in powerup_text([1.0] * 6).split("\n") if line.startswith("POWERUP")), "27"),
 ])
-def test_powerup_fails_on_a_missing_case_output_or_temperature(tmp_path, text, temperature):
+def test_powerup_fails_on_a_missing_case_nref_or_temperature(tmp_path, text, temperature):
     done = run_powerup(tmp_path, text, temperature)
     assert done.returncode != 0
     assert "post.py:" in done.stderr

@@ -5,11 +5,10 @@ V {}
 S {}
 E {}
 T {============================================================} -420 -320 0 0 0.3 0.3 {}
-T {lvlshift.sch   Static 1.2 V to VCC level shifter, high on HOLD} -420 -290 0 0 0.3 0.3 {}
+T {lvlshift.sch   Static 1.2 V to VCC level shifter} -420 -290 0 0 0.3 0.3 {}
 T {============================================================} -420 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -200 0 0 {name=p2 lab=Y}
-C {ipin.sym} -300 -170 0 0 {name=p6 lab=HOLD}
 C {iopin.sym} -200 -200 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 -170 0 0 {name=p4 lab=VCC}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=VSS}
@@ -73,13 +72,3 @@ C {sg13g2_pr/cap_cpara.sym} 440 220 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 440 190 0 0 {name=l35 sig_type=std_logic lab=A_BAR}
 C {lab_pin.sym} 440 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {local wire to MN2} 460 210 0 0 0.2 0.2 {}
-
-T {VDD-low hold} -360 320 0 0 0.25 0.25 {}
-T {While HOLD is high (VDD below its valid level) MHL sets the latch with both input pull-downs off.
-With VDD up HOLD is at VSS and MHL is off.} -360 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 480 0 0 {name=MHL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 0 {name=l37 sig_type=std_logic lab=Y_BAR}
-C {lab_pin.sym} 80 480 0 0 {name=l38 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 120 510 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 480 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {holds Y at VCC, beats MP1} 140 530 0 0 0.2 0.2 {}

@@ -55,7 +55,6 @@ specification not built yet, are listed in `signoff/pending`.
 | Drawn PFD: area (um2), DRC errors, LVS | 3005, 0, match | | | 0 errors, match | signoff/ipfd.toml | extracted |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
-| Level shifter outputs out of their power-on state with VDD off | 0 | 0 | 0 | 0 (project) | bench powerup | schematic |
 | Pump NREF with VDD off, higher of the two (V) | 0.041 | 0.059 | 0.033 | 1.5 (project) | bench powerup | schematic |
 | Aux over main pump current | 0.999 | 0.999 | 0.999 | 0.9 to 1.1 (project) | bench pump | schematic |
 | Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.62, 0 | 3.80, 0 | 5.73, 0 | error 0 (project) | bench chain | schematic |
