@@ -74,10 +74,9 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - VDD
      - Conventional PFD of the same flops, for the comparison bench only
    * - Level shifter
-     - lvlshift, lvlshift_set
+     - lvlshift
      - VDD, VCC
-     - 1.2 V to VCC for BAND, TRIM and PRESET; low (lvlshift) or high
-       (lvlshift_set) while HOLD is asserted
+     - 1.2 V to VCC for BAND, TRIM and PRESET
    * - VDD-valid detector
      - vddok
      - VCC
@@ -1176,15 +1175,12 @@ VCC can be up while VDD is still low or off. One VDD-valid detector (vddok)
 is placed in the top level. It is a single ratioed inverter of sg13_hv
 devices with no feedback, a 2 um by 0.5 um NMOS whose gate is VDD against a
 0.3 um by 40 um PMOS load from VCC, and its output HOLD is at VCC while VDD
-is low. HOLD drives an sg13_hv clamp from NREF to VSS in each pump and an
-sg13_hv pull-down in each level shifter, which sets the shifter's latch to the
-logic's reset state (band 8, trim 4, PRESETH high). Band 3, trim 2 and PRESET
-use the lvlshift_set variant, whose pull-down is on the other side of the
-latch. With VDD valid, HOLD is within a few millivolts of VSS, so every added
-device is off and the rest of the top level is the circuit of the previous
-revision. The following table gives a DC sweep of VDD on the detector alone,
-run by hand on the kit's models at tt, ss and ff, at -40, 27 and 125 C, with
-VCC at 3.135 and 3.465 V.
+is low. HOLD drives an sg13_hv clamp from NREF to VSS in each pump, which
+takes the follower's and the trim switches' current while the pumps' return
+device, whose gate is VDD, is off. With VDD valid, HOLD is within a few
+millivolts of VSS and the clamp is off. The following table gives a DC sweep
+of VDD on the detector alone, run by hand on the kit's models at tt, ss and
+ff, at -40, 27 and 125 C, with VCC at 3.135 and 3.465 V.
 
 .. list-table::
    :header-rows: 1
@@ -1202,13 +1198,21 @@ VCC at 3.135 and 3.465 V.
      - 0.46
      - 1.12
 
-With VDD at 0 V the detector draws only its sense device's leakage. Bench ``powerup`` ramps VCC and
-VDD from zero together, VCC first and VDD first, in 1 us and 100 us, with the
-IP's shifters, detector, pumps and ring bias, and the logic's reset state
-from kit tie cells on VDD. In the VCC-first runs VDD stays off for 20 us
-after VCC is up, and the shifter outputs and both pumps' NREF are read at
-the end of that wait. The following table gives runs powerup2-tt,
-powerup2-ss and powerup2-ff (schematic, 3.9, 4.0 and 3.9 CPU-minutes).
+With VDD at 0 V the detector draws only its sense device's leakage. The level
+shifters have no power-on state in this revision. Their latches come up by
+their own imbalance, at VCC in every run below, but nothing defines it, so
+``supply_order`` stays open in ``signoff/pending``. Holding them in the
+logic's reset state (band 8) stopped bench ``loop``, and holding them high
+stopped bench ``powerup`` as five of them flipped while VDD rose (Design
+failures, notes 19.10 to 19.16).
+
+Bench ``powerup`` ramps VCC and VDD from zero together, VCC first and VDD
+first, in 1 us and 100 us, with the detector, both pumps and the ring bias,
+and the band, trim and preset controls at the logic's reset levels through
+1 kOhm. In the VCC-first runs VDD stays off for 20 us after VCC is up, and
+both pumps' NREF is read at the end of that wait. The following table gives
+runs powerup-tt, powerup-ss and powerup-ff of 6dfd8a9 (schematic,
+3.4, 3.4 and 3.5 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
@@ -1218,21 +1222,6 @@ powerup2-ss and powerup2-ff (schematic, 3.9, 4.0 and 3.9 CPU-minutes).
      - ss
      - ff
      - Limit
-   * - PRESETH, B3 and T2 with VDD off, both ramps (V)
-     - 3.300
-     - 3.135
-     - 3.465
-     -
-   * - B0, B1, B2, T0 and T1 with VDD off, both ramps (nV)
-     - 0.8
-     - 92
-     - 2.9
-     -
-   * - Shifter outputs out of the reset state (row ``powerup_safe``)
-     - 0
-     - 0
-     - 0
-     - 0 (project)
    * - NREF of either pump with VDD off (V, row ``powerup_nref_off``)
      - 0.041
      - 0.059
@@ -1251,62 +1240,50 @@ unpowered kit buffers, and prints the largest |Vgs|, |Vgd| and |Vds| over the
 Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) gives VGS up to
 1.65 V at 125 C, and the header of the kit's low-voltage MOS corner library
 gives a maximum drain-source voltage of 1.5 V, so row ``vddoff_lv_voltage``
-holds every pair to 1.5 V. The operating point was found at some points
-only (Design failures, note 19.14), so the row has no value. The following
-table gives every point, read from the node tables of runs vddoff-tt,
-vddoff-ss and vddoff-ff (schematic, 3.5, 3.1 and 3.2 CPU-minutes).
+holds every pair to 1.5 V. The following table gives runs vddoff-tt,
+vddoff-ss and vddoff-ff of 6dfd8a9 (schematic, 0.35, 0.28 and 0.30
+CPU-minutes).
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Largest lv voltage (V)
-     - Where
-     - NREF (V)
+     - Largest |Vgs| (V)
+     - Largest |Vgd| (V)
+     - Largest |Vds| (V)
    * - tt, -40 C
-     - 1.19
-     - |Vds| of MTK in the aux pump
-     - 0.031
+     - 0.544, MCL of the aux pump
+     - 1.078, MSUB of the main pump
+     - 1.088, MSDB of the main pump
    * - tt, 125 C
-     - no operating point
-     -
-     -
+     - 0.627, MCL of the aux pump
+     - 1.291, MSUB of the main pump
+     - 1.290, MSDB of the main pump
    * - ss, -40 C
-     - no operating point
-     -
-     -
+     - 0.578, MCL of the aux pump
+     - 1.084, MSUB of the main pump
+     - 1.117, MSDB of the aux pump
    * - ss, 125 C
-     - 1.26
-     - |Vgd| of MSUB and |Vds| of MSDB in the main pump
-     - 0.060
+     - 0.651, MCL of the aux pump
+     - 1.370, MSUB of the main pump
+     - 1.370, MSDB of the aux pump
    * - ff, -40 C
-     - 0.95
-     - |Vds| of MSDB in the aux pump
-     - 0.033
+     - 0.513, MCL of the aux pump
+     - 1.046, MSUB of the aux pump
+     - 1.048, MSDB of the main pump
    * - ff, 125 C
-     - no operating point
-     -
-     -
+     - 0.608, MCL of the main pump
+     - 1.242, MSUB of the main pump
+     - 1.242, MSDB of the aux pump
 
-Every shifter output was in the reset state at these points. Before the
-clamp, NREF reached 2.52 to 2.56 V (note 19.1), and the planted fault
-``nref_clamp_off`` gives 2.384 V at tt in bench ``powerup`` (section 9).
-
-The pumps' figures are unchanged. Bench ``pump`` at tt gives the same pump
-currents as a run of main (01f5da0) in its own folder, 55.222 and 55.249 uA
-for UP and DN at the window centre and 0.99903 for row ``pump_aux_ratio``
-(runs pump-tt and main-pump-tt, 1.6 and 1.9 CPU-minutes). Bench ``lvlshift``
-now drives both variants, and the set variant matches lvlshift within 3 %
-in delay at tt, ss and ff (0.39 and 0.97 ns rise and fall at tt).
-
-Bench ``loop`` met every row at tt with the protection in place (run
-loop-tt: lock error 3.6 ps, settling 1.08 ps, 25.51 mW, 21.5 CPU-minutes),
-but at ss and ff its deck found no operating point (runs loop-ss and
-loop-ff, 11.1 and 11.3 CPU-minutes). The deck takes its operating point with
-VDD at 0 V, where HOLD holds the bands at 8, and the top level converges
-there only in band 15 (Design failures, notes 19.10 to 19.13). A copy with
-the shifters' HOLD tied to VSS, keeping the detector and the NREF clamps,
-met every row of bench ``loop`` at ss and ff.
+Before the clamp, NREF reached 2.52 to 2.56 V (note 19.1), and the planted
+fault ``nref_clamp_off`` gives 2.562 V in bench ``vddoff`` at tt (section
+9). The clamp leaves the pumps' currents unchanged. Bench ``pump`` at tt gave
+55.222 and 55.249 uA for UP and DN at the window centre and 0.99903 for row
+``pump_aux_ratio`` with the clamp (9830da3) and without it (01f5da0), both
+on the ring bias before the amplifier of section 4.6. Bench
+``loop`` with the clamp and the unheld shifters gives the figures of
+section 5 (@LOOP_NOTE@).
 
 5. Closed loop
 ==============
@@ -1942,16 +1919,14 @@ and those of the closed loop at tt. Not built: the jitter estimate, the
 logic's OpenROAD flow, the drift bench, the like-for-like comparison of the
 two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
-with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
-time constant missed at slow_devices_fast_passives and the replica
-amplifier's tail in triode cold at low VCC.
+with LOCK high (section 7.3). The crossings of section 4.9 are not all rerun
+on the present ring bias.
 
-The supply-order protection of section 4.10 is built. Rows ``powerup_safe``
-and ``powerup_nref_off`` are met at tt, ss and ff, but with it bench ``loop``
-finds no operating point at ss and ff, and bench ``vddoff`` finds its
-operating point at three of its six points (largest lv voltage 1.26 V), so rows
-``vddoff_lv_voltage`` and the loop's rows at ss and ff stand open (Design
-failures, notes 19.10 to 19.14).
+The VDD-valid detector and the pumps' NREF clamps of section 4.10 are built,
+and rows ``vddoff_lv_voltage`` and ``powerup_nref_off`` are met at tt, ss and
+ff. The level shifters have no defined power-on output, so ``supply_order``
+stands open after three recorded attempts (Design failures, notes 19.1 to
+19.16).
 
 9. Planted faults
 =================
@@ -1986,8 +1961,10 @@ lists them.
    * - ``nref_clamp_off``
      - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
        VDD off the follower and the trim switches lift NREF
-     - ``powerup_nref_off`` (2.384 V at tt on the copy through signoff sim,
-       run fault-powerup-tt, against 1.5 V; 3.9 CPU-minutes)
+     - ``vddoff_lv_voltage`` (2.562 V at tt on the copy through signoff sim,
+       run fault-vddoff-tt, against 1.5 V; under half a CPU-minute). On
+       9830da3 it lifted ``powerup_nref_off`` to 2.384 V at tt, in 3.9
+       CPU-minutes
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

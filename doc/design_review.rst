@@ -296,14 +296,14 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every node that reaches an sg13_lv device is held within its rating
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
-     - Open, listed as ``supply_order`` in signoff/pending. A shared
-       VDD-valid detector with an NREF clamp in each pump and a power-on
-       state in each shifter meets rows ``powerup_safe`` (0 outputs out of
-       the reset state) and ``powerup_nref_off`` (NREF 0.041, 0.059 and
-       0.033 V) in runs powerup2-tt, powerup2-ss and powerup2-ff, but bench
-       ``loop`` then finds no operating point at ss and ff (runs loop-ss and
-       loop-ff; datasheet, section 4.10; Design failures, notes 19.10 to
-       19.13).
+     - Open for the shifters, listed as ``supply_order`` in signoff/pending.
+       A shared VDD-valid detector clamps each pump's NREF while VDD is low.
+       Bench ``vddoff`` (row ``vddoff_lv_voltage``) and bench ``powerup``
+       (row ``powerup_nref_off``) hold the lv devices within 1.5 V at tt, ss
+       and ff (runs vddoff-tt, -ss and -ff and powerup-tt, -ss and -ff of
+       6dfd8a9). The shifters have no power-on state. Held in band 8 they
+       stopped bench ``loop``, and held high they stopped bench ``powerup``
+       (datasheet, section 4.10; Design failures, notes 19.10 to 19.16).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -437,11 +437,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
        -40 C with ss and ff devices, bounds every lv device's voltage.
-     - Open, listed as ``vddoff_lv_voltage`` in signoff/pending. Bench
-       ``vddoff`` (row ``vddoff_lv_voltage``) converged at tt and -40 C
-       (1.19 V, run vddoff-tt), at ss and 125 C (1.26 V, run vddoff-ss) and
-       at ff and -40 C (0.95 V, run vddoff-ff), but not at the other points (datasheet, section 4.10; Design
-       failures, note 19.14).
+     - Bench ``vddoff`` (row ``vddoff_lv_voltage``) at tt, ss and ff, each at
+       -40 and 125 C with VCC at 3.465 V, runs vddoff-tt, -ss and -ff of
+       6dfd8a9: at most 1.370 V (|Vgd| of a pump switch at ss and 125 C)
+       against 1.5 V (datasheet, section 4.10). The fault
+       ``nref_clamp_off`` gives 2.562 V there.
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

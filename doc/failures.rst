@@ -1696,17 +1696,34 @@ oscillation would hold every step to a few picoseconds. The NREF of both
 pumps with VDD off is read by bench ``powerup`` instead (row
 ``powerup_nref_off``), and row ``vddoff_lv_voltage`` stays open.
 
-19.15 Power-on state moved to band 15
--------------------------------------
+19.15 Shifters held high stop the power-up bench
+------------------------------------------------
 
 With the replica amplifier of note 18.4 as well, the reset-state shifters of
-note 19.10 stopped bench ``loop`` at tt, ss and ff (no operating point,
-Q20 of the ring bias, trial runs of the merged circuits). The unheld latches
-of the earlier revision fall to VCC, and that state converged, so HOLD now
-sets every shifter high: band 15, trim 7 and PRESET active. The loop is
-disabled as before, because PRESET holds VCTRL and VZ and the logic keeps
-ENABLE low in reset. The hold-low variant of the shifter is no longer
-needed, and the single cell ``lvlshift`` carries the hold-high device. As
-VDD comes up the logic's reset state (band 8, trim 4) flips five shifters
-low, which the power-up bench covers with its 10 ns largest step (note
-19.11).
+note 19.10 stopped bench ``loop`` at tt, ss and ff (no operating point, Q20
+of the ring bias, in runs of the merged circuits). The unheld latches of the
+earlier revision fall to VCC, and that state converged, so HOLD was made to
+set every shifter high (band 15, trim 7, PRESET active) at 252e6de. Bench
+``loop`` then met every row at tt, ss and ff (lock error 3.57, 2.87 and 2.69
+ps, agreement 16.63, 5.82 and 15.53 %), and bench ``vddoff`` found every
+operating point for the first time (largest lv voltage 1.291, 1.370 and 1.242
+V). Bench ``powerup`` with the real shifters, however, stopped with a time
+step too small in the ring bias (Q20, Q90 or its node nref) at tt, ss and ff,
+each time with VDD between 0.64 and 0.78 V, where HOLD lets go and five
+shifters flip to the logic's band 8 and trim 4. A largest step of 2 ns in
+place of 10 ns, and gear integration in place of damped trap, stopped at the
+same points at ss. Runs with the controls tied through 1 kOhm, on the same
+ring bias without the supply-order circuits, finished at ss and ff (97.1 and
+95.0 %).
+
+19.16 Shifters left without a power-on state
+--------------------------------------------
+
+The third design keeps the VDD-valid detector and the pumps' NREF clamps and
+takes the hold out of the level shifters, whose latches again come up by
+their own imbalance. NREF stays clamped with VDD off, and rows
+``vddoff_lv_voltage`` and ``powerup_nref_off`` are met, but the shifters'
+power-on output is not defined and ``supply_order`` stays open. A power-on
+state that neither flips the bands as VDD rises nor holds them at 8 needs the
+ring bias to start and to switch bands without the solver stopping, which the
+three attempts of notes 19.1 to 19.15 did not reach.
