@@ -228,10 +228,14 @@ at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 ---------------------
 
 The chain must divide correctly up to the highest frequency that the ring can
-reach with VCTRL and VZ past the control window, 5.731 GHz at ff (bench
-``chain`` below), with 10 % of margin. The dividers therefore need 6.3 GHz,
-and the converter and the counter 1.58 GHz (the ring's top over four, with
-the margin). The flow's FB clock is the ring's top over 24, 239 MHz.
+reach with VCTRL and VZ past the control window, 5.748 GHz at ff (bench
+``chain`` below), with 10 % of margin. The dividers therefore need 6.33 GHz.
+The rows of the converter and the counter (1.58 GHz, the ring's top over
+four with the margin) were set from the 5.731 GHz of the ring bias before
+the amplifier of section 4.6, and leave 9.95 % of margin over the present
+top. Bench ``chain`` holds the whole chain at 1.1 times the ring's
+own top at every corner. The flow's FB clock is the ring's top over 24,
+240 MHz.
 
 The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
 the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
@@ -299,12 +303,8 @@ VZ at VMID + 0.6 V through both dividers, the converter and the counter at
 N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
 same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
-14.2 CPU-minutes), run before this revision with the same circuits and
-bench. The bench now prints the ring run's figures one to a line, so each
-comes out under its plain name (ring_ghz, count_error, duty_min_pct and
-duty_max_pct) and not prefixed with the name of the ngspice plot that holds
-it. Its run at tt at 1ce00a4 gave the same tt figures in 13.9 CPU-minutes.
+``signoff sim signoff/surlock.toml chain`` at tt, ss and ff at 6dfd8a9
+(runs chain-tt, chain-ss and chain-ff, 14.7, 13.7 and 17.6 CPU-minutes).
 Section 4.9 gives the chain at the crossings.
 
 .. list-table::
@@ -315,9 +315,9 @@ Section 4.9 gives the chain at the crossings.
      - ss
      - ff
    * - Ring frequency at the reach (GHz)
-     - 4.618
-     - 3.803
-     - 5.731
+     - 4.629
+     - 3.791
+     - 5.748
    * - Count error over 20 FB periods (ring cycles)
      - 0
      - 0
@@ -327,16 +327,19 @@ Section 4.9 gives the chain at the crossings.
      - 49.5 to 50.1
      - 50.4 to 50.8
    * - Highest swept input frequency with an exact count (GHz)
-     - 6.47
-     - 5.32
-     - 8.02
+     - 5.09
+     - 5.31
+     - 8.05
    * - Reach ratio
-     - 1.4
+     - 1.1
      - 1.4
      - 1.4
 
-The top of the sweep (1.4 times) still divides at every corner, so these
-reach ratios are lower bounds.
+At ss and ff the top of the sweep (1.4 times) still divides, so those reach
+ratios are lower bounds. At tt the chain miscounts by one ring cycle at 1.4
+times (6.48 GHz, 1.62 GHz at the counter, above the counter bench's 1.58 GHz
+sweep), and divides exactly at 1.1 times, the row's limit. The run of 1ce00a4,
+on the earlier ring bias, divided exactly at 6.47 GHz there.
 
 4.3 Interleaved PFD
 -------------------
@@ -1282,8 +1285,11 @@ fault ``nref_clamp_off`` gives 2.562 V in bench ``vddoff`` at tt (section
 55.222 and 55.249 uA for UP and DN at the window centre and 0.99903 for row
 ``pump_aux_ratio`` with the clamp (9830da3) and without it (01f5da0), both
 on the ring bias before the amplifier of section 4.6. Bench
-``loop`` with the clamp and the unheld shifters gives the figures of
-section 5 (@LOOP_NOTE@).
+``loop`` with the clamp and the unheld shifters met every row at tt, ss and
+ff (runs loop-tt, loop-ss and loop-ff of 6dfd8a9, 22.6, 22.7 and 25.5
+CPU-minutes): lock error 3.57, 2.87 and 2.69 ps, agreement 16.02, 5.82 and
+15.44 %. At ff its operating point came from source stepping after both gmin
+steppings failed.
 
 5. Closed loop
 ==============

@@ -161,7 +161,7 @@ held, with the state of its fix.
        converter and counter run to that frequency over four at every corner.
        The logic's FB-domain constraints follow.
      - Benches ``cml_div2``, ``cml2cmos`` and ``tspc`` at every corner, rows
-       ``divider_top`` (6.3 GHz), ``converter_duty_low``,
+       ``divider_top`` (6.33 GHz), ``converter_duty_low``,
        ``converter_duty_high`` (300 MHz to 1.58 GHz) and ``counter_top``
        (1.58 GHz), all met at tt, ss and ff at 0defae4 and at the seven
        crossings of ``make crossings`` (datasheet, sections 4.2 and 4.9).

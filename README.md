@@ -58,8 +58,8 @@ specification not built yet, are listed in `signoff/pending`.
 | Pump NREF with VDD off, higher of the two (V) | 0.041 | 0.059 | 0.033 | 1.5 (project) | bench powerup | schematic |
 | Largest sg13_lv terminal voltage with VDD at 0 V, -40 and 125 C (V) | 1.291 | 1.370 | 1.242 | 1.5 (project) | bench vddoff | schematic |
 | Aux over main pump current | 0.999 | 0.999 | 0.999 | 0.9 to 1.1 (project) | bench pump | schematic |
-| Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.62, 0 | 3.80, 0 | 5.73, 0 | error 0 (project) | bench chain | schematic |
-| Chain's highest exact frequency over the ring's (sweep top 1.4) | at least 1.4 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
+| Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.63, 0 | 3.79, 0 | 5.75, 0 | error 0 (project) | bench chain | schematic |
+| Chain's highest exact frequency over the ring's (sweep top 1.4) | 1.1 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
 
