@@ -1507,6 +1507,19 @@ met every row at tt, ss and ff (lock error 3.49, 2.83 and 2.69 ps, agreement
 and -7.00 ps a cycle, against -1.28, -0.87 and -1.91 with the earlier tail, so
 nref still settles more slowly than before.
 
+18.9 Chain sweep without an operating point cold
+------------------------------------------------
+
+On the ring bias of note 18.6, bench ``chain`` at slow_cold and
+fast_bipolar_slow_mos counted exactly with the ring at its reach (3.981 and
+4.235 GHz, count error 0), but the operating point of its sweep run, with
+the ring stopped and the chain driven from the CML source, failed dynamic
+and true gmin stepping, source stepping and the transient operating point,
+with the time step too small in Q20 of the ring bias (runs slow_cold-chain
+and fast_bipolar_slow_mos-chain of bd1dd21). The same runs on the earlier
+ring bias passed (baabd33). Rows ``chain_count`` and ``chain_reach`` have no
+value there, and the crossings stay open. No fix has been tried.
+
 19. Supply order
 ================
 
