@@ -832,14 +832,14 @@ failures, note 17.2).
 
 The three corners tie each process to one temperature and supply. The block
 benches were also run once at seven crossings of the specification's ranges,
-on the schematic, with ``make crossings CROSSINGS_JOBS=3
-CROSSING_BENCHES="vco replica cml_div2 cml2cmos tspc chain pfd outbuf"`` at
-0defae4 and ``make crossings CROSSING_BENCHES="pump lvlshift powerup"
-CROSSINGS_JOBS=2`` at 01f5da0. Bench chain was run again at baabd33, after
-its figures were given plain names (section 4.2), with ``make crossings
-CROSSING_BENCHES="chain" CROSSINGS_JOBS=1`` twice side by side, each given
-part of the crossings in ``CROSSING_CORNERS``. The PFD bench simulates the
-drawn PFD's extracted netlist, as at the corners. The following table gives
+on the schematic, with ``make crossings`` and ``CROSSING_BENCHES`` and
+``CROSSING_CORNERS`` set to parts of the list. Benches cml2cmos, tspc, pfd
+and outbuf ran at 0defae4, whose circuits are this revision's for those
+blocks. Bench replica ran at 152296d, on the present ring bias. Benches vco,
+chain, pump, lvlshift, powerup, cml_div2 and vddoff ran at bd1dd21 and
+90ee8be, which differ from this revision in documents and in the text of
+row ``divider_top`` only. The PFD bench simulates the drawn PFD's extracted
+netlist, as at the corners. The following table gives
 the crossings.
 
 .. list-table::
@@ -903,15 +903,8 @@ the crossings.
      - bcs
 
 Each run is named by its crossing and bench (for example
-``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, chain,
-pfd and outbuf were run at 0defae4 with no change under xschem, spice,
-benches or signoff, on the circuits of this revision. Benches pump, lvlshift
-and powerup were rerun on the circuits of section 4.10 with ``make crossings
-CROSSING_BENCHES="pump lvlshift powerup" CROSSINGS_JOBS=2`` at 9830da3
-(slow_cold's power-up at ef3bb58, whose circuits and benches are the same),
-41.9 CPU-minutes for the 21 runs. The
-generated table Crossing runs holds every row and printed figure with each
-run's CPU. The following table gives the results.
+``slow_cold-chain``). The generated table Crossing runs holds every row and
+printed figure with each run's CPU. The following table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -925,29 +918,29 @@ run's CPU. The following table gives the results.
      - slow_bipolar_fast_mos
      - cold_low_vcc_ff
    * - Lowest frequency in the control window, band 0 (GHz)
-     - 1.190
-     - 1.825
-     - 1.278
-     - 1.689
-     - 1.213
-     - 1.714
-     - 1.745
+     - 1.196
+     - 1.835
+     - 1.289
+     - 1.699
+     - 1.219
+     - 1.727
+     - 1.756
    * - Highest frequency in the control window, band 15 (GHz)
-     - 3.490
-     - 4.942
-     - 3.875
-     - 4.576
-     - 3.690
-     - 4.764
-     - 4.976
+     - 3.501
+     - 4.946
+     - 3.891
+     - 4.554
+     - 3.700
+     - 4.786
+     - 4.991
    * - Smallest band overlap (%)
+     - 12.9
+     - 9.7
+     - 14.9
+     - 9.1
+     - 13.5
+     - 14.0
      - 13.1
-     - 9.8
-     - 15.2
-     - 9.5
-     - 13.7
-     - 14.2
-     - 13.3
    * - Replica time constant, largest (ns)
      - 0.45
      - 1.02
@@ -1005,13 +998,13 @@ run's CPU. The following table gives the results.
      - 2.00
      - 2.00
    * - Chain: ring frequency at the reach (GHz)
-     - 3.972
-     - 5.430
-     - 4.356
-     - 4.991
-     - 4.227
-     - 5.304
-     - 5.659
+     - 3.981
+     - 5.420
+     - 4.370
+     - 4.919
+     - 4.235
+     - 5.324
+     - 5.670
    * - Chain: count error (ring cycles)
      - 0
      - 0
@@ -1021,11 +1014,11 @@ run's CPU. The following table gives the results.
      - 0
      - 0
    * - Chain: reach ratio
+     - no value
      - 1.4
      - 1.4
      - 1.4
-     - 1.4
-     - 1.1
+     - no value
      - 1.4
      - 1.4
    * - PFD: DN time after a release (ps)
@@ -1072,26 +1065,34 @@ run's CPU. The following table gives the results.
      - 0.48, 0.98
      - 0.39, 1.11
      - 0.25, 0.67
-     - 0.61, 1.43
-     - 0.48, 0.99
-     - 0.24, 0.66
-     - 0.28, 0.74
-   * - Power-up: least reference current (%), outputs out of the reset state, NREF with VDD off (V)
-     - 94.8, 0, 0.027
-     - 97.4, 0, 0.066
-     - 94.9, 0, 0.027
-     - 97.1, 0, 0.071
-     - 94.8, 0, 0.027
-     - 95.0, 0, 0.033
-     - 94.8, 0, 0.031
-   * - CPU of the crossing's eight runs (minutes)
-     - 30.2
-     - 26.8
-     - 34.0
-     - 28.7
-     - 31.3
-     - 31.5
-     - 30.5
+     - 0.61, 1.41
+     - 0.48, 0.98
+     - 0.24, 0.65
+     - 0.28, 0.73
+   * - Power-up: least reference current (%), NREF with VDD off (V)
+     - 94.8, 0.027
+     - 97.4, 0.066
+     - 94.9, 0.027
+     - 97.1, 0.071
+     - 94.8, 0.027
+     - 95.0, 0.033
+     - 94.8, 0.031
+   * - Largest sg13_lv terminal voltage with VDD at 0 V, -40 and 125 C (V)
+     - 1.370
+     - 1.242
+     - 1.163
+     - 1.450
+     - 1.375
+     - 1.237
+     - 1.242
+   * - CPU of this revision's runs of benches vco, chain, pump, lvlshift, powerup, cml_div2 and vddoff (minutes)
+     - 16.1
+     - 22.6
+     - 26.2
+     - 22.6
+     - 15.9
+     - 25.7
+     - 24.6
 
 Every measured row is met at every crossing. With the earlier replica
 amplifier, bench ``replica`` missed ``replica_pole`` at
@@ -1103,24 +1104,24 @@ resistors, and 0.47 ns or less elsewhere. The frequency overshoots the step by
 up to 39.2 % at fast_devices_slow_passives (46.0 % with the earlier
 amplifier), where the VZ coupling is larger than the loads need.
 
-Bench ``powerup`` now finishes at every crossing and meets its three rows
-there, slow_cold, fast_devices_slow_passives and fast_bipolar_slow_mos
-included, where the version with a VDD sense in each shifter stopped with a
-time step too small in the ring bias (Design failures, note 18.3). Its
-100 us runs take a largest step of 10 ns (note 19.11). The pump and level
-shifter figures are the same as those of the earlier runs.
+Bench ``powerup``, with the controls tied through 1 kOhm as at the corners
+(section 4.10), finishes at every crossing and meets its rows there, and
+bench ``vddoff`` holds every sg13_lv device within 1.5 V, at most 1.450 V at
+slow_devices_fast_passives. The level shifters' own power-up is not covered.
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
-highest ring frequency of the crossings is 5.659 GHz (cold_low_vcc_ff),
+highest ring frequency of the crossings is 5.670 GHz (cold_low_vcc_ff),
 below the chain's top given in section 4.2, which therefore stands. The
-reach ratio is at least 1.4 everywhere except at fast_bipolar_slow_mos, where
-the count is one cycle off at 1.4 times (5.92 GHz) and the reach is 1.1,
-exactly the required margin. At slow_cold and fast_bipolar_slow_mos the
+reach ratio is 1.4, the top of the sweep, at five crossings. At slow_cold and
+fast_bipolar_slow_mos the sweep run, with the ring stopped, found no
+operating point on the present ring bias, so ``chain_reach`` has no value
+there (Design failures, note 18.9). On the earlier ring bias (baabd33) the
+reach there was 1.4 and 1.1. At slow_cold and fast_bipolar_slow_mos the
 counter's bench fails at 2 GHz (ratio of 7) and passes every ratio at
-1.58 GHz. The converter's lowest duty cycle is 46.7 % (slow_cold), inside
-45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops of
-their benches' sweeps, so they are lower bounds.
+1.58 GHz (0defae4). The converter's lowest duty cycle is 46.7 % (slow_cold),
+inside 45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops
+of their benches' sweeps, so they are lower bounds.
 
 The earlier replica amplifier's tail ran out of headroom cold at low VCC, as
 the design review expected, with 0.184 V across M110 at slow_cold and 0.187 V
@@ -1163,13 +1164,9 @@ junction run has not been repeated.
 
 The whole ``make crossings`` run of 0defae4 took 79 minutes of wall time and
 213.2 CPU-minutes (user and system time of make and every child), with three
-runs side by side and other work on the machine. It ended with an error because
-of the replica row then missed. The run of pump, lvlshift and powerup at 01f5da0 took
-12 minutes of wall time with two runs side by side, and its 21 runs took
-23.5 CPU-minutes. It ended without an error. The two runs of bench chain at
-baabd33 took 64 minutes of wall time together, and the seven chain runs took
-101.0 CPU-minutes. Both ended without an error. The rerun of bench replica took 6.3
-CPU-minutes for the seven crossings.
+runs side by side and other work on the machine. The 49 runs of bd1dd21 and
+90ee8be took 153.7 CPU-minutes, and the rerun of bench replica at 152296d
+6.3 CPU-minutes.
 
 4.10 Supply order
 -----------------

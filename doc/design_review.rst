@@ -286,9 +286,12 @@ with later work say so, and the part stands in ``signoff/pending``.
        bounded.
      - Bench ``chain`` (rows ``chain_count`` and ``chain_reach``) at tt, ss
        and ff, and its runs at the seven crossings of ``make crossings`` at
-       0defae4, slow_bipolar_fast_mos and fast_bipolar_slow_mos among them
-       (datasheet, section 4.9). Every run counts exactly. The reach at
-       fast_bipolar_slow_mos is 1.1, exactly the required margin.
+       bd1dd21 and 90ee8be (datasheet, sections 4.2 and 4.9). Every run
+       counts exactly with the ring at its reach. The reach is 1.1 at tt,
+       exactly the required margin, and 1.4 elsewhere. At slow_cold and
+       fast_bipolar_slow_mos the sweep run found no operating point on the
+       present ring bias, so the reach there stands open (Design failures,
+       note 18.9).
    * - 23
      - With VCC up and VDD low the pumps' NREF rises to about 2.5 V on the
        gates of 1.2 V devices, and the level shifters' outputs are undefined.
