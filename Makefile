@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup chain vddoff plots logic crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup chain plots logic crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -137,9 +137,6 @@ powerup: $(VENV)/ok netlists
 
 chain: $(VENV)/ok netlists
 	signoff sim $(CONFIG) chain --corner tt
-
-vddoff: $(VENV)/ok netlists
-	signoff sim $(CONFIG) vddoff --corner tt
 
 # From the last make vco, make detector and make lock.
 SIM := build/signoff/surlock.sim

@@ -36,7 +36,7 @@ vtrim  t2 0 {vcc}
 
 * detector, pumps and the ring bias
 xpfd  ref fb enable up upb dn dnb vdd 0 ipfd
-xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset 0 vcc vdd 0 pump_core
+xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset vcc vdd 0 pump_core
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
 
 * The ring on that bias, crossed at the first stage as in vco_ring, with a

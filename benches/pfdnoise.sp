@@ -56,8 +56,8 @@ xplain   refp fbp enable upp upbp dnp dnbp vdd_pfd 0 pfd_plain
 * Each PFD drives the steering pairs of its own main and aux pump. The
 * preset holds VCTRL and VZ at VMID, so the outputs stay inside the window
 * over the whole run.
-xpumpi   upi upbi dni dnbi ibmi ibai 0 0 vcc vctrli vzi vmid vcc 0 vcc vdd 0 pump_core
-xpumpp   upp upbp dnp dnbp ibmp ibap 0 0 vcc vctrlp vzp vmid vcc 0 vcc vdd 0 pump_core
+xpumpi   upi upbi dni dnbi ibmi ibai 0 0 vcc vctrli vzi vmid vcc vcc vdd 0 pump_core
+xpumpp   upp upbp dnp dnbp ibmp ibap 0 0 vcc vctrlp vzp vmid vcc vcc vdd 0 pump_core
 
 * Each bias input sinks about 57 uA at ss, near the pump reference that
 * the ring bias gives there.

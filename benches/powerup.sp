@@ -19,13 +19,13 @@ vcc vcc 0 pwl(0 0 {vcc_start + 1n} 0 {vcc_start + 1n + ramp} {vcc})
 vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 
 * ----------------------------------------------------------------------------
-* Logic in reset and supply check
+* Reset state of the logic: band 8, trim 4, preset on, pumps off
 * ----------------------------------------------------------------------------
 
-* The static controls sit at their VCC levels through 1 kOhm, band 8, trim
-* 4 and PRESET on. With the level shifters in their place, flipping bands
-* as VDD rose stopped the runs with a time step too small in the ring bias
-* (Design failures, notes 12.3, 19.7 and 19.16).
+* The static controls sit at their VCC levels through 1 kOhm. With the
+* level shifters in their place, a 100 us VDD ramp flipped the band shifter
+* slowly near 0.55 V of VDD, and the bipolar model stopped the run with a
+* time step too small there.
 rb0 b0      0   1k
 rb1 b1      0   1k
 rb2 b2      0   1k
@@ -37,8 +37,6 @@ rp  preseth vcc 1k
 
 xhi high vdd 0 sg13g2_tiehi
 xlo low  vdd 0 sg13g2_tielo
-
-xvddok vdd hold vcc 0 vddok
 
 * UP and DN low, their complements high, from the detector's own drivers
 xup  up  high vdd 0 sg13g2_inv_4
@@ -53,7 +51,7 @@ xdnb dnb low  vdd 0 sg13g2_inv_4
 .include spice/pump_core.sp
 
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
-xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth hold vcc vdd 0 pump_core
+xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth vcc vdd 0 pump_core
 
 * Three stages load VPL and VBT. Each has its inputs on its own outputs,
 * so it holds its balanced point and the long runs need no ring steps.
@@ -69,19 +67,17 @@ set noaskquit
 * ----------------------------------------------------------------------------
 
 * Every run starts at zero supplies and holds 2 us after its last ramp.
-* With VCC first, VDD stays off for 20 us after VCC is up, and the
-* pumps' NREF is read as VDD starts to rise. The largest step is a
-* ten-thousandth of a ramp, and 1 ns for the 1 us ramps.
+* The largest step is a two-thousandth of a ramp.
 foreach length 1e-6 1e-4
   foreach order 0 1 2
-    let lag_vdd = ($length + 20e-6) * ($order eq 1)
+    let lag_vdd = $length * ($order eq 1)
     let lag_vcc = $length * ($order eq 2)
     alterparam ramp = $length
     alterparam vcc_start = $&lag_vcc
     alterparam vdd_start = $&lag_vdd
     reset
-    let tstop = lag_vdd + lag_vcc + $length + 2e-6
-    let tmax = $length / 10000 + 0.9e-9 * ($length lt 2e-5)
+    let tstop = 2 * $length + 2e-6
+    let tmax = $length / 2000
     let late = tstop - 1e-9
     let early = tstop - 1e-6
     tran 1n $&tstop 0 $&tmax
@@ -90,11 +86,6 @@ foreach length 1e-6 1e-4
     meas tran vcc_v find v(vcc) at=$&late
     meas tran vdd_v find v(vdd) at=$&late
     echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v
-    if $order eq 1
-      meas tran nref_main find v(xpump.xmain.nref) at=$&lag_vdd
-      meas tran nref_aux find v(xpump.xaux.nref) at=$&lag_vdd
-      echo NREF ramp=$length order=$order main=$&nref_main aux=$&nref_aux
-    end
   end
 end
 

@@ -187,7 +187,7 @@ vt1   T1 0 0
 vt2   T2 0 {vcc}
 vpr   PRESET 0 0
 
-x1 UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESET 0 VCC VDD 0 pump_core
+x1 UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESET VCC VDD 0 pump_core
 
 * VCTRL and VZ are held by sources, the limit of a large capacitor, so the
 * charge of a period is read from their currents. The 10 Ohm resistors damp

@@ -45,7 +45,7 @@ rdnb  dnb_src dnb 1k
 vt2   t2 0 {vcc}
 vpr   preset 0 0
 
-xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset 0 vcc vdd 0 pump_core
+xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset vcc vdd 0 pump_core
 
 * VCTRL and VZ are held by sources, so the pump currents are read from them.
 vhc   vctrl 0 {(vcc - 0.1) / 2}

@@ -98,22 +98,11 @@ foreach code 0 7 15
   * replica amplifier's tail node and tail device at the operating point
   op
   let tail_v = v(xring.xbias.at)
-  let tail_vds = @n.xring.xbias.xm110.nsg13_hv_nmos[vds]
+  let tail_vds = v(xring.xbias.at) - v(xring.xbias.ate)
   let tail_vdsat = @n.xring.xbias.xm110.nsg13_hv_nmos[vdss]
   echo "tail_v_band$code = $&tail_v"
   echo "tail_vds_band$code = $&tail_vds"
   echo "tail_vdsat_band$code = $&tail_vdsat"
-
-  * smallest tail Vds over Vdsat, kept in a set variable because each tran
-  * starts a plot without the last one's vectors
-  let headroom = tail_vds / tail_vdsat
-  if $code = 0
-    set headroom_min = "$&headroom"
-  else
-    if headroom < $headroom_min
-      set headroom_min = "$&headroom"
-    end
-  end
 
   tran 1p 23n 0 5p
 
@@ -122,7 +111,6 @@ foreach code 0 7 15
   wrdata $record vd v(vz) v(xring.vpl) v(xring.vbt)
   echo REPLICA band=$code file=$record
 end
-echo "tail_headroom_min = $headroom_min"
 
 quit
 .endc

@@ -29,7 +29,7 @@ vtrim   t2 0 {vcc}
 
 * detector, pumps and the ring bias that loads them
 xpfd  ref fb enable up upb dn dnb vdd 0 ipfd
-xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset 0 vcc vdd 0 pump_core
+xpump up upb dn dnb ibm iba 0 0 t2 vctrl vz vmid preset vcc vdd 0 pump_core
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
 
 * The three stages load VPL and VBT as in the ring, each held at its

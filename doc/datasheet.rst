@@ -77,15 +77,11 @@ subcircuits in ``spice/``. The following table lists the blocks.
      - lvlshift
      - VDD, VCC
      - 1.2 V to VCC for BAND, TRIM and PRESET
-   * - VDD-valid detector
-     - vddok
-     - VCC
-     - Ratioed sg13_hv inverter; HOLD at VCC while VDD is low, placed once
    * - Charge pump
      - cp
      - VCC, VDD
-     - Self-biased pump with 3-bit static trim and an NREF clamp on HOLD,
-       placed twice: the main pump into C1 and the aux pump into VZ
+     - Self-biased pump with 3-bit static trim, placed twice: the main pump
+       into C1 and the aux pump into VZ
    * - Loop filter
      - loop_filter
      - VCC
@@ -159,12 +155,10 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic). The tuning range, overlap and power come from ``signoff sim``
-runs of bench vco at 3968bee, and the replica time constant from bench
-replica at 3968bee (section 4.6). The other rows were read on earlier
-revisions of the ring bias, before its band cascodes and VZ feed-forward,
-which moved the gains at 2.8 GHz by 0.3 % at most, and before the replica
-amplifier's present tail (section 4.6).
+(schematic). The tuning range and overlap come from the whole CI run of this
+revision and the power from ``signoff sim`` runs of the same circuit. The
+other rows were read before the ring bias took its band cascodes and VZ
+feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
 
 .. list-table::
    :header-rows: 1
@@ -174,17 +168,17 @@ amplifier's present tail (section 4.6).
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.485
-     - 1.277
-     - 1.767
+     - 1.474
+     - 1.268
+     - 1.754
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.138
-     - 3.449
-     - 5.133
+     - 4.125
+     - 3.447
+     - 5.114
    * - Smallest overlap of adjacent bands (%)
-     - 12.5
-     - 9.5
-     - 14.8
+     - 12.6
+     - 9.7
+     - 15.1
    * - Band and VCTRL for 2.8 GHz
      - 7, 1.506 V
      - 11, 1.53 V
@@ -194,8 +188,8 @@ amplifier's present tail (section 4.6).
      - 299
      - 614
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 10.7
-     - 9.8
+     - 10.5
+     - 9.2
      - 12.4
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
@@ -214,9 +208,9 @@ amplifier's present tail (section 4.6).
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step (ns)
-     - 0.25 to 0.41
-     - 0.57 to 0.85
-     - 0.22 to 0.41
+     - 0.31 to 0.52
+     - 0.68 to 1.29
+     - 0.24 to 0.45
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
 +35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
@@ -228,14 +222,10 @@ at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 ---------------------
 
 The chain must divide correctly up to the highest frequency that the ring can
-reach with VCTRL and VZ past the control window, 5.748 GHz at ff (bench
-``chain`` below), with 10 % of margin. The dividers therefore need 6.33 GHz.
-The rows of the converter and the counter (1.58 GHz, the ring's top over
-four with the margin) were set from the 5.731 GHz of the ring bias before
-the amplifier of section 4.6, and leave 9.95 % of margin over the present
-top. Bench ``chain`` holds the whole chain at 1.1 times the ring's
-own top at every corner. The flow's FB clock is the ring's top over 24,
-240 MHz.
+reach with VCTRL and VZ past the control window, 5.731 GHz at ff (bench
+``chain`` below), with 10 % of margin. The dividers therefore need 6.3 GHz,
+and the converter and the counter 1.58 GHz (the ring's top over four, with
+the margin). The flow's FB clock is the ring's top over 24, 239 MHz.
 
 The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
 the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
@@ -303,8 +293,12 @@ VZ at VMID + 0.6 V through both dividers, the converter and the counter at
 N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
 same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
 1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` at tt, ss and ff at 6dfd8a9
-(runs chain-tt, chain-ss and chain-ff, 14.7, 13.7 and 17.6 CPU-minutes).
+``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
+14.2 CPU-minutes), run before this revision with the same circuits and
+bench. The bench now prints the ring run's figures one to a line, so each
+comes out under its plain name (ring_ghz, count_error, duty_min_pct and
+duty_max_pct) and not prefixed with the name of the ngspice plot that holds
+it. Its run at tt at 1ce00a4 gave the same tt figures in 13.9 CPU-minutes.
 Section 4.9 gives the chain at the crossings.
 
 .. list-table::
@@ -315,9 +309,9 @@ Section 4.9 gives the chain at the crossings.
      - ss
      - ff
    * - Ring frequency at the reach (GHz)
-     - 4.629
-     - 3.791
-     - 5.748
+     - 4.618
+     - 3.803
+     - 5.731
    * - Count error over 20 FB periods (ring cycles)
      - 0
      - 0
@@ -327,19 +321,16 @@ Section 4.9 gives the chain at the crossings.
      - 49.5 to 50.1
      - 50.4 to 50.8
    * - Highest swept input frequency with an exact count (GHz)
-     - 5.09
-     - 5.31
-     - 8.05
+     - 6.47
+     - 5.32
+     - 8.02
    * - Reach ratio
-     - 1.1
+     - 1.4
      - 1.4
      - 1.4
 
-At ss and ff the top of the sweep (1.4 times) still divides, so those reach
-ratios are lower bounds. At tt the chain miscounts by one ring cycle at 1.4
-times (6.48 GHz, 1.62 GHz at the counter, above the counter bench's 1.58 GHz
-sweep), and divides exactly at 1.1 times, the row's limit. The run of 1ce00a4,
-on the earlier ring bias, divided exactly at 6.47 GHz there.
+The top of the sweep (1.4 times) still divides at every corner, so these
+reach ratios are lower bounds.
 
 4.3 Interleaved PFD
 -------------------
@@ -570,12 +561,7 @@ stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
 VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
 current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
-the ring frequency, and reads the tail device M110 of the replica amplifier at
-each band's operating point. The following table gives both benches
-(schematic). The replica rows and the power-up figure at tt come from
-``signoff sim`` runs at 3968bee, and the power-up figures at ss and ff from
-the ring bias before its present replica amplifier tail (described after the
-table).
+the ring frequency. The following table gives both benches (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -591,20 +577,15 @@ table).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.362, 0.253, 0.414
-     - 0.568, 0.601, 0.849
-     - 0.408, 0.219, 0.364
+     - 0.52, 0.31, 0.44
+     - 0.82, 0.68, 1.29
+     - 0.45, 0.24, 0.36
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 5.6
-     - 5.4
-     - 11.8
+     - 7.3
+     - 2.4
+     - 17.1
      -
-   * - M110 drain-source over saturation voltage, smallest of the three bands
-     - 4.98
-     - 4.07
-     - 5.95
-     - at least 2 (project)
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
 amplifier's threshold about five times from ss to ff, settled in 1.45 to
@@ -616,35 +597,14 @@ fed forward to VPL, VBT and the VZ input's diode node through three MIM
 capacitors, driven by an inverting stage whose triode PMOS load makes the step
 follow the PMOS mobility and by an npn follower. The step then reaches the
 loads at once and the replica loop only trims the rest. At ff the coupling is
-larger than the loads need, and the frequency overshot by 17 % of the step
-with the earlier amplifier tail and by 11.8 % now (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
-by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. In the power-up
-bench the band, trim and preset controls come from the IP's own level
-shifters and VDD-valid detector (section 4.10).
-
-The replica amplifier is an npn pair under PMOS mirrors whose push-pull output
-drives VPL, and C100 with the loads' gates is its dominant capacitance. The
-loads and M100 work in triode, so the gain from VPL to the replica node falls
-as their overdrive grows, from 2.0 with ff devices at -40 C in band 7 to 0.21
-with ss devices at 125 C and bcs resistors in band 15. With a tail that
-followed the ring current, the loop crossed at 58 to 556 MHz over the corners
-and crossings, too slow at one end and short of phase margin at the other
-(Design failures, notes 18.1 and 18.4). The tail now has two parts. M110
-carries four times two PTAT units (121 uA at tt on the hand runs below), so
-the pair's gm, the tail over Vt, hardly moves with temperature. M160, a PMOS
-of the loads' length with its gate on VPL, carries the square of the loads'
-overdrive, and five times what it carries above five nref units (80 uA) is
-copied to the tail by M162 and M163, so the tail grows only where the loads'
-gain is low. Each input follower shifts by one Vbe and by a 14 kOhm resistor
-bypassed by a 10 um cmim capacitor, in place of a second Vbe, which put the
-tail node at 0.30 V at -40 C and VCC 3.135 V. Hand runs of a copy of bench
-replica's deck at cf8e45d, with the loop opened at M100's gate, put the
-crossing at 103 to 358 MHz with at least 50.7 degrees of phase margin in bands
-0, 7 and 15 at the three corners and at five crossings of section 4.9 (all but
-fast_hot_low and slow_bipolar_fast_mos). That circuit drew the overdrive
-branch five times as large, and its 25 sink gates on nref slowed the ring's
-rest enough to stop bench loop at tt and ff (Design failures, notes 18.7 and
-18.8). The new branches add up to 0.6 mW to the ring and bias (section 4.1).
+larger than the loads need and the frequency overshoots by 17 % of the step;
+at ss in band 15 a slow tail remains from the part of the step left to the
+loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
+by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
+drives the band, trim and preset controls at their reset levels through
+1 kOhm, because with the level shifters powering up as well three of the twelve
+runs at ss and ff stopped with a time step too small (Design failures, note
+12.3), so the level shifters' own power-up is not covered.
 
 4.7 Drawn interleaved PFD
 -------------------------
@@ -832,14 +792,14 @@ failures, note 17.2).
 
 The three corners tie each process to one temperature and supply. The block
 benches were also run once at seven crossings of the specification's ranges,
-on the schematic, with ``make crossings`` and ``CROSSING_BENCHES`` and
-``CROSSING_CORNERS`` set to parts of the list. Benches cml2cmos, tspc, pfd
-and outbuf ran at 0defae4, whose circuits are this revision's for those
-blocks. Bench replica ran at 152296d, on the present ring bias. Benches vco,
-chain, pump, lvlshift, powerup, cml_div2 and vddoff ran at bd1dd21 and
-90ee8be, which differ from this revision in documents and in the text of
-row ``divider_top`` only. The PFD bench simulates the drawn PFD's extracted
-netlist, as at the corners. The following table gives
+on the schematic, with ``make crossings CROSSINGS_JOBS=3
+CROSSING_BENCHES="vco replica cml_div2 cml2cmos tspc chain pfd outbuf"`` at
+0defae4 and ``make crossings CROSSING_BENCHES="pump lvlshift powerup"
+CROSSINGS_JOBS=2`` at 01f5da0. Bench chain was run again at baabd33, after
+its figures were given plain names (section 4.2), with ``make crossings
+CROSSING_BENCHES="chain" CROSSINGS_JOBS=1`` twice side by side, each given
+part of the crossings in ``CROSSING_CORNERS``. The PFD bench simulates the
+drawn PFD's extracted netlist, as at the corners. The following table gives
 the crossings.
 
 .. list-table::
@@ -903,8 +863,14 @@ the crossings.
      - bcs
 
 Each run is named by its crossing and bench (for example
-``slow_cold-chain``). The generated table Crossing runs holds every row and
-printed figure with each run's CPU. The following table gives the results.
+``slow_cold-chain``). Benches vco, replica, cml_div2, cml2cmos, tspc, pfd
+and outbuf were run at 0defae4, benches pump, lvlshift and powerup at
+01f5da0, and bench chain at baabd33, each with no change under xschem, spice,
+benches or signoff. The circuits under xschem and spice are the same at the
+three commits and are those of this revision. Every chain figure of baabd33
+is the same as in the runs of 0defae4. The generated table Crossing runs
+holds every row and printed figure with each run's CPU. The following table
+gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -918,61 +884,53 @@ printed figure with each run's CPU. The following table gives the results.
      - slow_bipolar_fast_mos
      - cold_low_vcc_ff
    * - Lowest frequency in the control window, band 0 (GHz)
-     - 1.196
-     - 1.835
-     - 1.289
-     - 1.699
-     - 1.219
-     - 1.727
-     - 1.756
+     - 1.190
+     - 1.825
+     - 1.278
+     - 1.689
+     - 1.213
+     - 1.714
+     - 1.745
    * - Highest frequency in the control window, band 15 (GHz)
-     - 3.501
-     - 4.946
-     - 3.891
-     - 4.554
-     - 3.700
-     - 4.786
-     - 4.991
+     - 3.490
+     - 4.942
+     - 3.875
+     - 4.576
+     - 3.690
+     - 4.764
+     - 4.976
    * - Smallest band overlap (%)
-     - 12.9
-     - 9.7
-     - 14.9
-     - 9.1
-     - 13.5
-     - 14.0
      - 13.1
+     - 9.8
+     - 15.2
+     - 9.5
+     - 13.7
+     - 14.2
+     - 13.3
    * - Replica time constant, largest (ns)
-     - 0.45
-     - 1.02
-     - 0.25
+     - 0.57
      - 1.33
-     - 0.33
-     - 0.39
-     - 0.47
+     - 0.42
+     - 2.15
+     - 0.54
+     - 0.46
+     - 0.55
    * - Replica tail node, band 15 (V)
-     - 0.732
-     - 1.003
-     - 0.945
-     - 0.975
-     - 0.756
-     - 0.919
-     - 0.719
+     - 0.305
+     - 0.837
+     - 0.594
+     - 0.797
+     - 0.339
+     - 0.550
+     - 0.314
    * - M110 drain-source and saturation voltage, band 15 (V)
-     - 0.732, 0.152
-     - 1.003, 0.254
-     - 0.945, 0.150
-     - 0.975, 0.259
-     - 0.756, 0.152
-     - 0.919, 0.159
-     - 0.719, 0.158
-   * - M110 drain-source over saturation voltage, smallest band
-     - 4.82
-     - 3.95
-     - 6.32
-     - 3.77
-     - 4.97
-     - 5.80
-     - 4.55
+     - 0.184, 0.300
+     - 0.661, 0.437
+     - 0.433, 0.302
+     - 0.633, 0.440
+     - 0.214, 0.297
+     - 0.393, 0.324
+     - 0.187, 0.320
    * - Highest divider input frequency searched, divides (GHz)
      - 10
      - 10
@@ -998,13 +956,13 @@ printed figure with each run's CPU. The following table gives the results.
      - 2.00
      - 2.00
    * - Chain: ring frequency at the reach (GHz)
-     - 3.981
-     - 5.420
-     - 4.370
-     - 4.919
-     - 4.235
-     - 5.324
-     - 5.670
+     - 3.972
+     - 5.430
+     - 4.356
+     - 4.991
+     - 4.227
+     - 5.304
+     - 5.659
    * - Chain: count error (ring cycles)
      - 0
      - 0
@@ -1014,11 +972,11 @@ printed figure with each run's CPU. The following table gives the results.
      - 0
      - 0
    * - Chain: reach ratio
-     - no value
      - 1.4
      - 1.4
      - 1.4
-     - no value
+     - 1.4
+     - 1.1
      - 1.4
      - 1.4
    * - PFD: DN time after a release (ps)
@@ -1069,67 +1027,79 @@ printed figure with each run's CPU. The following table gives the results.
      - 0.48, 0.98
      - 0.24, 0.65
      - 0.28, 0.73
-   * - Power-up: least reference current (%), NREF with VDD off (V)
-     - 94.8, 0.027
-     - 97.4, 0.066
-     - 94.9, 0.027
-     - 97.1, 0.071
-     - 94.8, 0.027
-     - 95.0, 0.033
-     - 94.8, 0.031
-   * - Largest sg13_lv terminal voltage with VDD at 0 V, -40 and 125 C (V)
-     - 1.370
-     - 1.242
-     - 1.163
-     - 1.450
-     - 1.375
-     - 1.237
-     - 1.242
-   * - CPU of this revision's runs of benches vco, chain, pump, lvlshift, powerup, cml_div2 and vddoff (minutes)
-     - 16.1
-     - 22.6
-     - 26.2
-     - 22.6
+   * - Smallest reference current after the six power-ups (% of nominal)
+     - 94.8
+     - 97.4
+     - 94.9
+     - 97.1
+     - 94.8
+     - 95.0
+     - 94.8
+   * - CPU of the seven runs of 0defae4 (minutes)
+     - 13.3
+     - 12.6
+     - 13.8
+     - 13.2
+     - 13.4
+     - 14.0
+     - 13.5
+   * - CPU of the chain run of baabd33 (minutes)
      - 15.9
-     - 25.7
-     - 24.6
+     - 12.1
+     - 15.9
+     - 12.4
+     - 15.2
+     - 15.0
+     - 14.5
+   * - CPU of the pump, lvlshift and powerup runs of 01f5da0 (minutes)
+     - 3.2
+     - 3.5
+     - 3.4
+     - 3.2
+     - 3.0
+     - 3.2
+     - 3.9
 
-Every measured row is met at every crossing. With the earlier replica
-amplifier, bench ``replica`` missed ``replica_pole`` at
-slow_devices_fast_passives with 2.149 ns in band 15, because the bcs
-resistors raise the loads' overdrive and with it cut the replica loop's gain
-(Design failures, notes 18.1 and 18.4). The present amplifier gives 1.331 ns
-there and 1.018 ns at fast_hot_low, the two hot crossings with bcs
-resistors, and 0.47 ns or less elsewhere. The frequency overshoots the step by
-up to 39.2 % at fast_devices_slow_passives (46.0 % with the earlier
-amplifier), where the VZ coupling is larger than the loads need.
+Every row is met at every crossing but one. Bench ``replica`` misses
+``replica_pole`` at slow_devices_fast_passives, with 2.149 ns in band 15
+against at most 1.6 ns. Two more runs of that bench with one passive corner
+changed at a time put the cause in the resistors (2.025 ns with bcs
+resistors and wcs capacitors, 1.319 ns with wcs resistors and bcs
+capacitors). The block is not mended yet (Design failures, note 18.1).
 
-Bench ``powerup``, with the controls tied through 1 kOhm as at the corners
-(section 4.10), finishes at every crossing and meets its rows there, and
-bench ``vddoff`` holds every sg13_lv device within 1.5 V, at most 1.450 V at
-slow_devices_fast_passives. The level shifters' own power-up is not covered.
+Bench ``powerup`` of this revision, which drives the band, trim and preset
+controls through 1 kOhm ties (section 4.6), finished all six power-ups at
+every crossing, and the reference reached 94.8 % of nominal or more. This
+includes the three crossings with wcs resistors at -40 C (slow_cold,
+fast_devices_slow_passives and fast_bipolar_slow_mos), where the runs of
+b47bd8f, with the VDD-sense level shifters in place of the ties, stopped with
+a time step too small in an npn13G2 of the ring bias (Design failures, note
+18.3). The level shifters' own power-up is not covered at the crossings, as
+at the corners. Against the runs of b47bd8f, the pump figures are the same
+to within 0.001 ps, the level shifters' falling delay is 0.004 to 0.016 ns
+shorter with the VDD sense taken out, and the reference current is the same
+at the four crossings where those runs finished.
 
 The divider chain divides by 24 with no count error at every crossing, with
 the ring at the top of band 15 and VCTRL and VZ at their extremes. The
-highest ring frequency of the crossings is 5.670 GHz (cold_low_vcc_ff),
+highest ring frequency of the crossings is 5.659 GHz (cold_low_vcc_ff),
 below the chain's top given in section 4.2, which therefore stands. The
-reach ratio is 1.4, the top of the sweep, at five crossings. At slow_cold and
-fast_bipolar_slow_mos the sweep run, with the ring stopped, found no
-operating point on the present ring bias, so ``chain_reach`` has no value
-there (Design failures, note 18.9). On the earlier ring bias (baabd33) the
-reach there was 1.4 and 1.1. At slow_cold and fast_bipolar_slow_mos the
+reach ratio is at least 1.4 everywhere except at fast_bipolar_slow_mos, where
+the count is one cycle off at 1.4 times (5.92 GHz) and the reach is 1.1,
+exactly the required margin. At slow_cold and fast_bipolar_slow_mos the
 counter's bench fails at 2 GHz (ratio of 7) and passes every ratio at
-1.58 GHz (0defae4). The converter's lowest duty cycle is 46.7 % (slow_cold),
-inside 45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops
-of their benches' sweeps, so they are lower bounds.
+1.58 GHz. The converter's lowest duty cycle is 46.7 % (slow_cold), inside
+45 to 55 %. The dividers' 10 GHz and the counter's 2 GHz are the tops of
+their benches' sweeps, so they are lower bounds.
 
-The earlier replica amplifier's tail ran out of headroom cold at low VCC, as
-the design review expected, with 0.184 V across M110 at slow_cold and 0.187 V
-at cold_low_vcc_ff against a saturation voltage of 0.300 and 0.320 V
-(Design failures, note 18.2). With one Vbe and a resistor in each level shift
-and the PTAT tail of section 4.6, the tail node at -40 C and VCC 3.135 V is at
-0.719 V or more, and M110 has at least 3.77 times its saturation voltage at
-every crossing, against 2 in the project's row ``replica_tail_headroom``.
+The replica amplifier's tail runs out of headroom cold at low VCC, as the
+design review expected. At -40 C and VCC 3.135 V the tail node in band 15 is
+at 0.305 V with ss devices (slow_cold) and 0.314 V with ff devices
+(cold_low_vcc_ff), leaving 0.184 and 0.187 V across M110 against a
+saturation voltage of 0.300 and 0.320 V, so the tail device is in triode.
+The replica time constant there is still 0.57 and 0.55 ns at most, within
+its row, so the loop keeps working on a reduced tail current (Design
+failures, note 18.2).
 
 Self-heating is off in every npn13G2 of the ring, so ``make
 crossings-junction`` first runs bench ``selfheat`` at ss, which works out
@@ -1157,136 +1127,17 @@ rounded up to half a degree), both on the schematic at 0defae4 (runs
      - 9.61
 
 The top of the range at the junction temperature is 3.447 GHz, the same to
-four digits as bench vco at 125 C on the ring bias of 0defae4, so
-``range_high`` kept 7.7 % of margin over 3.2 GHz at ss. With the present
-replica amplifier bench vco gives 3.449 GHz at 125 C (section 4.1), and the
-junction run has not been repeated.
+four digits as the 125 C figure of section 4.1, so ``range_high`` keeps
+7.7 % of margin over 3.2 GHz at ss.
 
 The whole ``make crossings`` run of 0defae4 took 79 minutes of wall time and
 213.2 CPU-minutes (user and system time of make and every child), with three
-runs side by side and other work on the machine. The 49 runs of bd1dd21 and
-90ee8be took 153.7 CPU-minutes, and the rerun of bench replica at 152296d
-6.3 CPU-minutes.
-
-4.10 Supply order
------------------
-
-VCC can be up while VDD is still low or off. One VDD-valid detector (vddok)
-is placed in the top level. It is a single ratioed inverter of sg13_hv
-devices with no feedback, a 2 um by 0.5 um NMOS whose gate is VDD against a
-0.3 um by 40 um PMOS load from VCC, and its output HOLD is at VCC while VDD
-is low. HOLD drives an sg13_hv clamp from NREF to VSS in each pump, which
-takes the follower's and the trim switches' current while the pumps' return
-device, whose gate is VDD, is off. With VDD valid, HOLD is within a few
-millivolts of VSS and the clamp is off. The following table gives a DC sweep
-of VDD on the detector alone, run by hand on the kit's models at tt, ss and
-ff, at -40, 27 and 125 C, with VCC at 3.135 and 3.465 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Least
-     - Greatest
-   * - VDD at which HOLD crosses VCC/2 (V)
-     - 0.45 (ff, 125 C)
-     - 0.71 (ss, -40 C)
-   * - HOLD with VDD at 1.14 V (mV)
-     - 1.5
-     - 2.7
-   * - Detector current from VCC with VDD at 1.14 V (uA)
-     - 0.46
-     - 1.12
-
-With VDD at 0 V the detector draws only its sense device's leakage. The level
-shifters have no power-on state in this revision. Their latches come up by
-their own imbalance, at VCC in every run below, but nothing defines it, so
-``supply_order`` stays open in ``signoff/pending``. Holding them in the
-logic's reset state (band 8) stopped bench ``loop``, and holding them high
-stopped bench ``powerup`` as five of them flipped while VDD rose (Design
-failures, notes 19.10 to 19.16).
-
-Bench ``powerup`` ramps VCC and VDD from zero together, VCC first and VDD
-first, in 1 us and 100 us, with the detector, both pumps and the ring bias,
-and the band, trim and preset controls at the logic's reset levels through
-1 kOhm. In the VCC-first runs VDD stays off for 20 us after VCC is up, and
-both pumps' NREF is read at the end of that wait. The following table gives
-runs powerup-tt, powerup-ss and powerup-ff of 6dfd8a9 (schematic,
-3.4, 3.4 and 3.5 CPU-minutes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - NREF of either pump with VDD off (V, row ``powerup_nref_off``)
-     - 0.041
-     - 0.059
-     - 0.033
-     - at most 1.5 (project)
-   * - Smallest reference current after the six power-ups (% of nominal)
-     - 95.9
-     - 97.1
-     - 95.0
-     - at least 90
-
-Bench ``vddoff`` solves the operating point of the whole top level with VDD
-at 0 V and VCC at 3.465 V at -40 and 125 C, with the logic's outputs from
-unpowered kit buffers, and prints the largest |Vgs|, |Vgd| and |Vds| over the
-562 sg13_lv devices. The rating is that of the kit. SG13G2 Process
-Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) gives VGS up to
-1.65 V at 125 C, and the header of the kit's low-voltage MOS corner library
-gives a maximum drain-source voltage of 1.5 V, so row ``vddoff_lv_voltage``
-holds every pair to 1.5 V. The following table gives runs vddoff-tt,
-vddoff-ss and vddoff-ff of 6dfd8a9 (schematic, 0.35, 0.28 and 0.30
-CPU-minutes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Largest |Vgs| (V)
-     - Largest |Vgd| (V)
-     - Largest |Vds| (V)
-   * - tt, -40 C
-     - 0.544, MCL of the aux pump
-     - 1.078, MSUB of the main pump
-     - 1.088, MSDB of the main pump
-   * - tt, 125 C
-     - 0.627, MCL of the aux pump
-     - 1.291, MSUB of the main pump
-     - 1.290, MSDB of the main pump
-   * - ss, -40 C
-     - 0.578, MCL of the aux pump
-     - 1.084, MSUB of the main pump
-     - 1.117, MSDB of the aux pump
-   * - ss, 125 C
-     - 0.651, MCL of the aux pump
-     - 1.370, MSUB of the main pump
-     - 1.370, MSDB of the aux pump
-   * - ff, -40 C
-     - 0.513, MCL of the aux pump
-     - 1.046, MSUB of the aux pump
-     - 1.048, MSDB of the main pump
-   * - ff, 125 C
-     - 0.608, MCL of the main pump
-     - 1.242, MSUB of the main pump
-     - 1.242, MSDB of the aux pump
-
-Before the clamp, NREF reached 2.52 to 2.56 V (note 19.1), and the planted
-fault ``nref_clamp_off`` gives 2.562 V in bench ``vddoff`` at tt (section
-9). The clamp leaves the pumps' currents unchanged. Bench ``pump`` at tt gave
-55.222 and 55.249 uA for UP and DN at the window centre and 0.99903 for row
-``pump_aux_ratio`` with the clamp (9830da3) and without it (01f5da0), both
-on the ring bias before the amplifier of section 4.6. Bench
-``loop`` with the clamp and the unheld shifters met every row at tt, ss and
-ff (runs loop-tt, loop-ss and loop-ff of 6dfd8a9, 22.6, 22.7 and 25.5
-CPU-minutes): lock error 3.57, 2.87 and 2.69 ps, agreement 16.02, 5.82 and
-15.44 %. At ff its operating point came from source stepping after both gmin
-steppings failed.
+runs side by side and other work on the machine. It ends with an error because
+of the missed row above. The run of pump, lvlshift and powerup at 01f5da0 took
+12 minutes of wall time with two runs side by side, and its 21 runs took
+23.5 CPU-minutes. It ended without an error. The two runs of bench chain at
+baabd33 took 64 minutes of wall time together, and the seven chain runs took
+101.0 CPU-minutes. Both ended without an error.
 
 5. Closed loop
 ==============
@@ -1474,71 +1325,6 @@ within 0.06 % of 100 MHz, so the step starts from the run's own locked point
 (Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
 a generic CPU, and the transistor run's deck uses the default solver, since
 KLU lost its operating point at ff (note 14.6).
-
-The table above comes from the ring bias before the replica amplifier's
-present tail (section 4.6). ``signoff sim`` runs of bench loop on that tail,
-at 3968bee, met every row of the bench at tt, ss and ff. The following table
-gives their figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Band, and its Kvco (MHz/V)
-     - 6, 429.8
-     - 10, 310.6
-     - 2, 654.8
-     -
-   * - Replica pole of that band (ns)
-     - 0.426
-     - 0.566
-     - 0.428
-     -
-   * - Lock error, settling run (ps)
-     - 3.49
-     - 2.83
-     - 2.69
-     - 60
-   * - Settling figure (ps)
-     - 1.10
-     - 0.62
-     - 1.00
-     - 2 (project)
-   * - Ring's drift before the release (ps a cycle)
-     - -4.11
-     - -1.35
-     - -7.00
-     -
-   * - Feedback count error, and correction sign
-     - 0, 1
-     - 0, 1
-     - 0, 1
-     - 0, 1
-   * - Power from VCC and VDD, transistor run (mW)
-     - 25.68
-     - 24.58
-     - 29.10
-     - 45 at tt
-   * - Model against the settling run and the transistor run (%)
-     - 7.31, 16.05
-     - 6.17, 5.29
-     - 6.04, 15.09
-     - 20 (larger)
-   * - CPU of the whole bench (minutes)
-     - 20.1
-     - 19.4
-     - 24.4
-     -
-
-The ring still drifts 1.5 to 3.7 times as fast at the release as with the
-earlier tail, most likely because the overdrive branch's five sink gates
-still slow nref (Design failures, notes 18.7 and 18.8), and the model's
-agreement with the transistor run falls to 16.05 % at tt and 15.09 % at ff,
-against 20 %.
 
 .. figure:: plots/lock_tt.png
 
@@ -1916,20 +1702,25 @@ include the counter run of bench ``model``.
 =============
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in ``signoff/pending``. The rows of the model,
-the detector, the drawn PFD and the logic that have their benches are met,
-and those of the closed loop at tt. Not built: the jitter estimate, the
-logic's OpenROAD flow, the drift bench, the like-for-like comparison of the
-two PFDs and a row on t_d's margin over the pump's narrowest pulse.
+yet, is listed with its reason in ``signoff/pending``. The rows of the closed
+loop, the model, the detector, the drawn PFD and the logic that have their
+benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
+the drift bench, the supply-order protection, the like-for-like comparison
+of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
-with LOCK high (section 7.3). The crossings of section 4.9 are not all rerun
-on the present ring bias.
+with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
+time constant missed at slow_devices_fast_passives and the replica
+amplifier's tail in triode cold at low VCC.
 
-The VDD-valid detector and the pumps' NREF clamps of section 4.10 are built,
-and rows ``vddoff_lv_voltage`` and ``powerup_nref_off`` are met at tt, ss and
-ff. The level shifters have no defined power-on output, so ``supply_order``
-stands open after three recorded attempts (Design failures, notes 19.1 to
-19.16).
+A supply-order protection was built and taken out again. Each pump and each
+level shifter carried a VDD sense on sg13_hv devices, powered from VCC, that
+clamped NREF to VSS and held the shifters in the logic's reset state while
+VDD was low. Bench ``powerup`` with the real shifters met its rows at tt, ss
+and ff, but no operating point was found with VDD off (bench ``vddoff``), and
+in the whole CI run of 9265992 bench ``loop`` found no operating point of the
+top level at tt, ss and ff, with every row of the other benches met. The
+circuits were therefore taken out, and Design failures, notes 19.1 to 19.9
+record the attempts.
 
 9. Planted faults
 =================
@@ -1961,13 +1752,6 @@ lists them.
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
      - ``lvs`` (the two nets wired differently, in the whole CI run)
-   * - ``nref_clamp_off``
-     - The pumps' NREF clamp has its gate on VSS in place of HOLD, so with
-       VDD off the follower and the trim switches lift NREF
-     - ``vddoff_lv_voltage`` (2.562 V at tt on the copy through signoff sim,
-       run fault-vddoff-tt, against 1.5 V; under half a CPU-minute). On
-       9830da3 it lifted ``powerup_nref_off`` to 2.384 V at tt, in 3.9
-       CPU-minutes
    * - ``counter_select_swap``
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7

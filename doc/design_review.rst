@@ -161,7 +161,7 @@ held, with the state of its fix.
        converter and counter run to that frequency over four at every corner.
        The logic's FB-domain constraints follow.
      - Benches ``cml_div2``, ``cml2cmos`` and ``tspc`` at every corner, rows
-       ``divider_top`` (6.33 GHz), ``converter_duty_low``,
+       ``divider_top`` (6.3 GHz), ``converter_duty_low``,
        ``converter_duty_high`` (300 MHz to 1.58 GHz) and ``counter_top``
        (1.58 GHz), all met at tt, ss and ff at 0defae4 and at the seven
        crossings of ``make crossings`` (datasheet, sections 4.2 and 4.9).
@@ -183,10 +183,8 @@ held, with the state of its fix.
        fitted pole goes into the model.
      - Bench ``replica`` (row ``replica_pole``), and the VZ-step fit of bench
        ``model``, which carries the pole into the model. With the band bank
-       cascoded and VZ fed forward to the loads the row was met, and with the
-       replica amplifier's PTAT and overdrive-shaped tail (datasheet, section
-       4.6) it is 0.22 to 0.85 ns over the corners and at most 1.33 ns at the
-       crossings.
+       cascoded and VZ fed forward to the loads the row is met, 0.45 to
+       1.29 ns over the corners.
 
 3. Review of the first loop
 ===========================
@@ -286,12 +284,9 @@ with later work say so, and the part stands in ``signoff/pending``.
        bounded.
      - Bench ``chain`` (rows ``chain_count`` and ``chain_reach``) at tt, ss
        and ff, and its runs at the seven crossings of ``make crossings`` at
-       bd1dd21 and 90ee8be (datasheet, sections 4.2 and 4.9). Every run
-       counts exactly with the ring at its reach. The reach is 1.1 at tt,
-       exactly the required margin, and 1.4 elsewhere. At slow_cold and
-       fast_bipolar_slow_mos the sweep run found no operating point on the
-       present ring bias, so the reach there stands open (Design failures,
-       note 18.9).
+       0defae4, slow_bipolar_fast_mos and fast_bipolar_slow_mos among them
+       (datasheet, section 4.9). Every run counts exactly. The reach at
+       fast_bipolar_slow_mos is 1.1, exactly the required margin.
    * - 23
      - With VCC up and VDD low the pumps' NREF rises to about 2.5 V on the
        gates of 1.2 V devices, and the level shifters' outputs are undefined.
@@ -299,14 +294,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every node that reaches an sg13_lv device is held within its rating
        with VDD at 0 V, and each shifter powers up with the loop disabled and
        PRESET active.
-     - Open for the shifters, listed as ``supply_order`` in signoff/pending.
-       A shared VDD-valid detector clamps each pump's NREF while VDD is low.
-       Bench ``vddoff`` (row ``vddoff_lv_voltage``) and bench ``powerup``
-       (row ``powerup_nref_off``) hold the lv devices within 1.5 V at tt, ss
-       and ff (runs vddoff-tt, -ss and -ff and powerup-tt, -ss and -ff of
-       6dfd8a9). The shifters have no power-on state. Held in band 8 they
-       stopped bench ``loop``, and held high they stopped bench ``powerup``
-       (datasheet, section 4.10; Design failures, notes 19.10 to 19.16).
+     - Open, listed as ``supply_order`` in signoff/pending. A VDD sense with
+       an NREF clamp and power-on shifters met a power-up bench with the real
+       shifters at tt, ss and ff, but was taken out because bench ``loop``
+       then found no operating point (datasheet, section 8; Design failures,
+       notes 19.1 to 19.9).
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -317,10 +309,7 @@ with later work say so, and the part stands in ``signoff/pending``.
        ``make crossings`` at 0defae4 (datasheet, section 4.9). The tail device
        is in triode there (0.18 V across it against 0.30 and 0.32 V of
        saturation voltage), while the replica time constant stays within its
-       row. Each level shift is now one Vbe and a bypassed resistor, and the
-       tail a PTAT mirror without degeneration, so at 152296d M110 has at
-       least 3.77 times its saturation voltage at every crossing (row
-       ``replica_tail_headroom``, datasheet section 4.9).
+       row. The fix is not made yet.
    * - 25
      - The lock detector passed a loop that slips once or twice in 256
        reference cycles, because only a four-window sum bounded it.
@@ -440,11 +429,10 @@ with later work say so, and the part stands in ``signoff/pending``.
      - serious
      - An operating point with VDD at 0 V and VCC at 3.465 V, at 125 C and
        -40 C with ss and ff devices, bounds every lv device's voltage.
-     - Bench ``vddoff`` (row ``vddoff_lv_voltage``) at tt, ss and ff, each at
-       -40 and 125 C with VCC at 3.465 V, runs vddoff-tt, -ss and -ff of
-       6dfd8a9: at most 1.370 V (|Vgd| of a pump switch at ss and 125 C)
-       against 1.5 V (datasheet, section 4.10). The fault
-       ``nref_clamp_off`` gives 2.562 V there.
+     - Open, listed as ``supply_order`` in signoff/pending. A bench of that
+       operating point was built for the VDD-sense circuits and found no
+       operating point in the shifters' reset state (Design failures, notes
+       19.3 and 19.8); it was taken out with them.
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.

@@ -1740,3 +1740,20 @@ power-on output is not defined and ``supply_order`` stays open. A power-on
 state that neither flips the bands as VDD rises nor holds them at 8 needs the
 ring bias to start and to switch bands without the solver stopping, which the
 three attempts of notes 19.1 to 19.15 did not reach.
+
+19.17 Ring bias and supply-order circuits taken out again
+---------------------------------------------------------
+
+The whole CI run of 1d1989c, the first with the replica amplifier of note
+18.6 and the NREF clamps of note 19.16, met the loop, chain, power-up and
+VDD-off rows, but bench ``detector`` found no operating point at tt and in
+eight of its ten mismatch samples, and the fits of bench ``model`` found
+none at ss (dynamic and true gmin stepping, source stepping and the
+transient operating point failed, with the time step too small in Q20 of the
+ring bias and singular matrices at the new devices M161 and R113). Neither
+bench had been run on that ring bias before the merge. The ring bias, the
+VDD-valid detector, the NREF clamps and their benches, rows and fault were
+taken out, so the circuits are again those of 3a2cbfe, whose rows met in the
+whole CI run of 7b8ff08. The designs stay in the history (merges ee37d3c and
+d4a4673, commit 6dfd8a9). A next attempt at the ring bias must run benches
+``detector`` and ``model`` at tt, ss and ff as well as ``loop``.

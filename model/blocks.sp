@@ -78,7 +78,7 @@ aout [up_out up_n dn_out dn_n] [UP UPB DN DNB] logic_out
 * Pumps and loop filter
 * ----------------------------------------------------------------------------
 
-.subckt pump_core_model UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESET HOLD VCC VDD VSS
+.subckt pump_core_model UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESET VCC VDD VSS
 + icp=50u c1=20p c2=1p rz=20k
 nmain UP DN VCTRL VDD pump_law
 naux UP DN VZ VDD pump_law

@@ -9,11 +9,6 @@
 .subckt surlock REF ENABLE PRESET BAND0 BAND1 BAND2 BAND3 NSEL0 NSEL1 TRIM0 TRIM1 TRIM2
 + OUTP OUTN FB VCC VDD VSS
 
-* supply check
-* HOLD is at VCC until VDD is valid, and clamps the pumps' NREF. The level
-* shifters are not held (Design failures, notes 19.10 to 19.16).
-xvddok  VDD HOLD VCC VSS vddok
-
 * static controls to VCC levels
 xband0  BAND0  B0      VDD VCC VSS lvlshift
 xband1  BAND1  B1      VDD VCC VSS lvlshift
@@ -31,5 +26,5 @@ xout  RINGP RINGN OUTP OUTN VCC VSS outbuf
 * feedback, detector and pumps
 xdiv  RINGP RINGN NSEL0 NSEL1 FB VCC VDD VSS fbdiv
 xpfd  REF FB ENABLE UP UPB DN DNB VDD VSS ipfd
-xpump UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESETH HOLD VCC VDD VSS pump_core
+xpump UP UPB DN DNB IBM IBA T0 T1 T2 VCTRL VZ VMID PRESETH VCC VDD VSS pump_core
 .ends surlock

@@ -577,23 +577,3 @@ def test_phase_ramp_is_positive_for_a_slow_ring():
 def test_phase_ramp_refuses_a_missing_or_garbled_input(ring_hz, ratio, period):
     with pytest.raises(MeasureError):
         measure.phase_ramp(ring_hz, ratio, period)
-
-
-# ----------------------------------------------------------------------------
-# Supply order
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("names", [("xpll.a", "xpll.b"), ("xpll.b", "xpll.a")])
-def test_lv_stress_takes_the_larger_device_in_either_order(names):
-    nodes = {"xpll.a": ("d1", "g1", "0", "0"), "xpll.b": ("d2", "g2", "0", "0")}
-    devices = {name: nodes[name] for name in names}
-    voltages = {"0": 0.0, "d1": 0.2, "g1": -1.6, "d2": 0.9, "g2": 0.4}
-    worst = measure.lv_stress(devices, voltages)
-    assert worst["vgs"][0] == pytest.approx(1.6) and worst["vgs"][1] == "xpll.a"
-    assert worst["vgd"][0] == pytest.approx(1.8) and worst["vgd"][1] == "xpll.a"
-    assert worst["vds"][0] == pytest.approx(0.9) and worst["vds"][1] == "xpll.b"
-
-
-def test_lv_stress_fails_on_a_node_without_voltage():
-    with pytest.raises(MeasureError):
-        measure.lv_stress({"xpll.a": ("d1", "g1", "0", "0")}, {"0": 0.0, "d1": 0.1})

@@ -16,7 +16,6 @@ C {ipin.sym} 400 -440 0 0 {name=p6 lab=T0}
 C {ipin.sym} -400 -400 0 0 {name=p7 lab=T1}
 C {ipin.sym} -240 -400 0 0 {name=p8 lab=T2}
 C {opin.sym} -80 -400 0 0 {name=p9 lab=OUT}
-C {ipin.sym} 560 -400 0 0 {name=p13 lab=HOLD}
 C {iopin.sym} 80 -400 0 0 {name=p10 lab=VCC}
 C {iopin.sym} 240 -400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} 400 -400 0 0 {name=p12 lab=VSS}
@@ -324,13 +323,3 @@ C {lab_pin.sym} 1060 3060 0 0 {name=l184 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1100 3090 0 0 {name=l185 sig_type=std_logic lab=oc}
 C {lab_pin.sym} 1100 3060 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {cascode unit like MKD} 1125 3098 0 0 0.2 0.2 {}
-T {VDD-low clamp} -400 3220 0 0 0.4 0.4 {}
-T {With VCC up and VDD low, MRS is off and the follower MSF would lift NREF to about VCC - Vth on the
-lv tail gates. HOLD from the shared detector (vddok) is at VCC until VDD is valid, and MHC then takes the
-follower's and the trim switches' current to VSS. With VDD up HOLD is within a few mV of VSS and MHC is off.} -400 3260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3440 0 0 {name=MHC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3410 0 0 {name=l187 sig_type=std_logic lab=NREF}
-C {lab_pin.sym} -20 3440 0 0 {name=l188 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 20 3470 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 3440 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {NREF clamp, holds NREF near 0.1 V at IB/2} 45 3478 0 0 0.2 0.2 {}

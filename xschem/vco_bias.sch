@@ -408,18 +408,22 @@ C {lab_pin.sym} -20 4840 0 0 {name=l252 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 20 4870 0 0 {name=l253 sig_type=std_logic lab=fa1}
 C {lab_pin.sym} 20 4840 0 0 {name=l254 sig_type=std_logic lab=VSS}
 T {32 uA followers} 30 4880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 4840 0 0 {name=R111 w=1e-6 l=54.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 4810 0 0 {name=l255 sig_type=std_logic lab=fa1}
-C {lab_pin.sym} 260 4870 0 0 {name=l257 sig_type=std_logic lab=fa}
-T {14k, 0.45 V shift, leaves the tail room cold} 290 4880 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 4840 0 0 {name=Q111 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 280 4810 0 0 {name=l255 sig_type=std_logic lab=fa1}
+C {lab_pin.sym} 240 4840 0 0 {name=l256 sig_type=std_logic lab=fa1}
+C {lab_pin.sym} 280 4870 0 0 {name=l257 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 280 4840 0 0 {name=l258 sig_type=std_logic lab=VSS}
+T {second Vbe shift for headroom} 290 4880 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 4840 0 0 {name=Q112 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 540 4810 0 0 {name=l259 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 500 4840 0 0 {name=l260 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 540 4870 0 0 {name=l261 sig_type=std_logic lab=fb1}
 C {lab_pin.sym} 540 4840 0 0 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 780 4840 0 0 {name=R113 w=1e-6 l=54.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 4810 0 0 {name=l263 sig_type=std_logic lab=fb1}
-C {lab_pin.sym} 780 4870 0 0 {name=l265 sig_type=std_logic lab=fb}
+C {sg13g2_pr/npn13G2.sym} 780 4840 0 0 {name=Q113 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 800 4810 0 0 {name=l263 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 760 4840 0 0 {name=l264 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 800 4870 0 0 {name=l265 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 800 4840 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1040 4840 0 0 {name=Q114 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1060 4810 0 0 {name=l267 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1020 4840 0 0 {name=l268 sig_type=std_logic lab=fa}
@@ -431,40 +435,43 @@ C {lab_pin.sym} 1320 4810 0 0 {name=l271 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1280 4840 0 0 {name=l272 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1320 4870 0 0 {name=l273 sig_type=std_logic lab=at}
 C {lab_pin.sym} 1320 4840 0 0 {name=l274 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5040 0 0 {name=M110 l=1u w=8u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5040 0 0 {name=M110 l=1u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5010 0 0 {name=l275 sig_type=std_logic lab=at}
-C {lab_pin.sym} -20 5040 0 0 {name=l276 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 5070 0 0 {name=l277 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 5040 0 0 {name=l276 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 20 5070 0 0 {name=l277 sig_type=std_logic lab=ate}
 C {lab_pin.sym} 20 5040 0 0 {name=l278 sig_type=std_logic lab=VSS}
-T {PTAT tail, 4x M118, low Vdsat for -40 C at 3.135 V} 30 5080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 5040 0 0 {name=M111 l=0.4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail tracks ring current} 30 5080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 5040 0 0 {name=R110 w=1e-6 l=5.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 260 5010 0 0 {name=l279 sig_type=std_logic lab=ate}
+C {lab_pin.sym} 260 5070 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 5040 0 0 {name=M111 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 5070 0 0 {name=l281 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 500 5040 0 0 {name=l282 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 540 5010 0 0 {name=l283 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 540 5040 0 0 {name=l284 sig_type=std_logic lab=VCC}
-T {min L, wide so the pair keeps Vcb at 0.6 mA} 550 5080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 5040 0 0 {name=M112 l=0.4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {min L for speed} 550 5080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 5040 0 0 {name=M112 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 5070 0 0 {name=l285 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 760 5040 0 0 {name=l286 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 800 5010 0 0 {name=l287 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 5040 0 0 {name=l288 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 5040 0 0 {name=M113 l=0.4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 5040 0 0 {name=M113 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 5070 0 0 {name=l289 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 1020 5040 0 0 {name=l290 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1060 5010 0 0 {name=l291 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1060 5040 0 0 {name=l292 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 5040 0 0 {name=M114 l=0.4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 5040 0 0 {name=M114 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 5070 0 0 {name=l293 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1280 5040 0 0 {name=l294 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1320 5010 0 0 {name=l295 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1320 5040 0 0 {name=l296 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5240 0 0 {name=M115 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5240 0 0 {name=M115 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5210 0 0 {name=l297 sig_type=std_logic lab=nc}
 C {lab_pin.sym} -20 5240 0 0 {name=l298 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 20 5270 0 0 {name=l299 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 5240 0 0 {name=l300 sig_type=std_logic lab=VSS}
-T {output reaches 1.1 V at ss with 0.3 mA a side} 30 5280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 5240 0 0 {name=M116 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output reaches 0.6 V at ss} 30 5280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 5240 0 0 {name=M116 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 5210 0 0 {name=l301 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 240 5240 0 0 {name=l302 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 280 5270 0 0 {name=l303 sig_type=std_logic lab=VSS}
@@ -626,52 +633,3 @@ C {sg13g2_pr/cap_cmim.sym} 780 7060 0 0 {name=C152 model=cap_cmim w=4.47e-6 l=4.
 C {lab_pin.sym} 780 7030 0 0 {name=l443 sig_type=std_logic lab=ffe}
 C {lab_pin.sym} 780 7090 0 0 {name=l444 sig_type=std_logic lab=fd}
 T {cancels the kick of M81's gate-drain capacitance} 810 7100 0 0 0.2 0.2 {}
-T {Swing amplifier tail and level-shift bypass} 0 7330 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 7440 0 0 {name=M117 l=1.5u w=6u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 7470 0 0 {name=l445 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -20 7440 0 0 {name=l446 sig_type=std_logic lab=ptg}
-C {lab_pin.sym} 20 7410 0 0 {name=l447 sig_type=std_logic lab=pts}
-C {lab_pin.sym} 20 7440 0 0 {name=l448 sig_type=std_logic lab=VCC}
-T {two PTAT units, 32 uA} 30 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 7440 0 0 {name=R117 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=2}
-C {lab_pin.sym} 260 7410 0 0 {name=l449 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 260 7470 0 0 {name=l450 sig_type=std_logic lab=pts}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 7440 0 0 {name=M118 l=1u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7410 0 0 {name=l451 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 500 7440 0 0 {name=l452 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 540 7470 0 0 {name=l453 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 7440 0 0 {name=l454 sig_type=std_logic lab=VSS}
-T {PTAT gm cancels the pair's Vt} 550 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 7440 0 0 {name=M160 l=0.8u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 7470 0 0 {name=l455 sig_type=std_logic lab=ov}
-C {lab_pin.sym} 760 7440 0 0 {name=l456 sig_type=std_logic lab=VPL}
-C {lab_pin.sym} 800 7410 0 0 {name=l457 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 800 7440 0 0 {name=l458 sig_type=std_logic lab=VCC}
-T {load L, square of the loads' overdrive} 810 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 7440 0 0 {name=M161 l=2u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 7410 0 0 {name=l459 sig_type=std_logic lab=ov}
-C {lab_pin.sym} 1020 7440 0 0 {name=l460 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1060 7470 0 0 {name=l461 sig_type=std_logic lab=s161}
-C {lab_pin.sym} 1060 7440 0 0 {name=l462 sig_type=std_logic lab=VSS}
-T {80 uA offset, few gates on nref, whose 125k sets a slow pole} 1070 7480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 7440 0 0 {name=R161 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=5}
-C {lab_pin.sym} 1300 7410 0 0 {name=l463 sig_type=std_logic lab=s161}
-C {lab_pin.sym} 1300 7470 0 0 {name=l464 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 7640 0 0 {name=M162 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 7610 0 0 {name=l465 sig_type=std_logic lab=ov}
-C {lab_pin.sym} -20 7640 0 0 {name=l466 sig_type=std_logic lab=ov}
-C {lab_pin.sym} 20 7670 0 0 {name=l467 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 7640 0 0 {name=l468 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 7640 0 0 {name=M163 l=1u w=8u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 7610 0 0 {name=l469 sig_type=std_logic lab=at}
-C {lab_pin.sym} 240 7640 0 0 {name=l470 sig_type=std_logic lab=ov}
-C {lab_pin.sym} 280 7670 0 0 {name=l471 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 7640 0 0 {name=l472 sig_type=std_logic lab=VSS}
-T {5x, tail share where the loads' gain is low (ss, hot, top bands)} 290 7680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 7640 0 0 {name=C111 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 7610 0 0 {name=l473 sig_type=std_logic lab=fa1}
-C {lab_pin.sym} 520 7670 0 0 {name=l474 sig_type=std_logic lab=fa}
-T {bypasses R111, whose pole with Q114 fell near the crossover} 550 7680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 7640 0 0 {name=C113 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 7610 0 0 {name=l475 sig_type=std_logic lab=fb1}
-C {lab_pin.sym} 780 7670 0 0 {name=l476 sig_type=std_logic lab=fb}

@@ -55,11 +55,9 @@ specification not built yet, are listed in `signoff/pending`.
 | Drawn PFD: area (um2), DRC errors, LVS | 3005, 0, match | | | 0 errors, match | signoff/ipfd.toml | extracted |
 | Replica time constant after a VZ step, slowest band (ns) | 0.52 | 1.29 | 0.45 | 1.6 (project) | bench replica | schematic |
 | Reference current after six power-ups, least (%) | 95.9 | 97.1 | 95.0 | 90 (project) | bench powerup | schematic |
-| Pump NREF with VDD off, higher of the two (V) | 0.041 | 0.059 | 0.033 | 1.5 (project) | bench powerup | schematic |
-| Largest sg13_lv terminal voltage with VDD at 0 V, -40 and 125 C (V) | 1.291 | 1.370 | 1.242 | 1.5 (project) | bench vddoff | schematic |
 | Aux over main pump current | 0.999 | 0.999 | 0.999 | 0.9 to 1.1 (project) | bench pump | schematic |
-| Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.63, 0 | 3.79, 0 | 5.75, 0 | error 0 (project) | bench chain | schematic |
-| Chain's highest exact frequency over the ring's (sweep top 1.4) | 1.1 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
+| Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.62, 0 | 3.80, 0 | 5.73, 0 | error 0 (project) | bench chain | schematic |
+| Chain's highest exact frequency over the ring's (sweep top 1.4) | at least 1.4 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
 
@@ -84,8 +82,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
-| `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling, and bias power-up with the pumps' NREF while VDD is off, at tt |
-| `make vddoff` | Largest thin-oxide device voltage with VDD at 0 V and VCC at 3.465 V, at -40 and 125 C (bench `vddoff`, under a CPU-minute) |
+| `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
 | `make chain` | The divider chain from the ring at its reach, then from a CML source above it, at tt (bench `chain`, about 12 CPU-minutes) |
 | `make crossings` | Each block bench once at every crossing corner of `benches/crossings.toml`, outside CI, and the table `doc/crossings.rst` (about 250 CPU-minutes; `make crossings-junction` adds bench vco at the junction temperature) |
 | `make layout` | Draws the interleaved PFD in Magic (`build/layout/ipfd.gds`) and its plot `doc/plots/layout_ipfd.png` |
