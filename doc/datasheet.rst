@@ -1722,6 +1722,19 @@ top level at tt, ss and ff, with every row of the other benches met. The
 circuits were therefore taken out, and Design failures, notes 19.1 to 19.9
 record the attempts.
 
+Two more designs shared one VDD-valid detector (a ratioed sg13_hv inverter
+with no feedback) among the pumps and shifters. Holding the shifters in
+band 8 stopped bench ``loop`` at ss and ff, and holding them high stopped
+bench ``powerup`` as five shifters flipped while VDD rose. With the detector
+clamping NREF alone, bench ``vddoff`` held every sg13_lv device within 1.5 V
+at tt, ss and ff and at the seven crossings (1.450 V at most), and bench
+``loop`` met its rows. A replica amplifier with a PTAT and overdrive-shaped
+tail met ``replica_pole`` at every crossing (1.331 ns at most). The whole CI
+run of 1d1989c then found that benches ``detector`` and ``model`` lose their
+operating point on that ring bias, so both changes were taken out again
+(Design failures, notes 18.4 to 18.9 and 19.10 to 19.17). The designs are
+kept in the history (merges ee37d3c and d4a4673, commit 6dfd8a9).
+
 9. Planted faults
 =================
 

@@ -298,7 +298,8 @@ with later work say so, and the part stands in ``signoff/pending``.
        an NREF clamp and power-on shifters met a power-up bench with the real
        shifters at tt, ss and ff, but was taken out because bench ``loop``
        then found no operating point (datasheet, section 8; Design failures,
-       notes 19.1 to 19.9).
+       notes 19.1 to 19.9). Two later designs with one shared VDD-valid
+       detector are recorded in notes 19.10 to 19.17.
    * - 24
      - The replica amplifier's tail may run out of headroom cold at low VCC
        (0.26 V across its tail device at -40 C and 3.135 V).
@@ -432,7 +433,9 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Open, listed as ``supply_order`` in signoff/pending. A bench of that
        operating point was built for the VDD-sense circuits and found no
        operating point in the shifters' reset state (Design failures, notes
-       19.3 and 19.8); it was taken out with them.
+       19.3 and 19.8); it was taken out with them. With the later NREF clamp
+       alone it met 1.5 V at tt, ss, ff and the crossings, and was taken out
+       with that clamp (notes 19.16 and 19.17).
    * - 40
      - A TRIM write while locked held LOCK low for good, and a second CAL
        written while the first was unacknowledged was folded into it.
