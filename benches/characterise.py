@@ -11,7 +11,8 @@ import sys
 from measure import MeasureError
 from runner import ROOT, BenchError, Corner
 
-BENCHES = {"loop": "loop_bench", "model": "model_bench", "pfdnoise": "pfdnoise", "detector": "detector"}
+BENCHES = {"loop": "loop_bench", "model": "model_bench", "pfdnoise": "pfdnoise", "detector": "detector",
+           "jitter": "jitter", "drift": "drift"}
 
 
 def main():
