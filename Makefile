@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model replica powerup chain plots logic crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -129,6 +129,12 @@ model: $(VENV)/ok netlists models cosim layout
 pfdnoise: $(VENV)/ok netlists layout
 	signoff sim $(CONFIG) pfdnoise --corner ss
 
+jitter: $(VENV)/ok netlists models layout
+	signoff sim $(CONFIG) jitter --corner tt
+
+drift: $(VENV)/ok netlists
+	signoff sim $(CONFIG) drift --corner tt
+
 replica: $(VENV)/ok netlists
 	signoff sim $(CONFIG) replica --corner tt
 
@@ -138,7 +144,7 @@ powerup: $(VENV)/ok netlists
 chain: $(VENV)/ok netlists
 	signoff sim $(CONFIG) chain --corner tt
 
-# From the last make vco, make detector and make lock.
+# From the last make vco, make detector, make lock and make jitter.
 SIM := build/signoff/surlock.sim
 plots: $(VENV)/ok
 	$(PYTHON) benches/plots.py tuning $(SIM).vco/spec/vco/tt/run.log doc/plots/tuning_tt.png \
@@ -147,6 +153,8 @@ plots: $(VENV)/ok
 	  --caption "Bench loop at tt, 200 ps step (schematic with extracted PFD, and model)"
 	$(PYTHON) benches/plots.py deadzone $(SIM).detector/spec/detector/tt/command.log doc/plots/deadzone_tt.png \
 	  --caption "Net pump charge against phase error, bench detector at tt (schematic, extracted PFD)"
+	$(PYTHON) benches/plots.py phase_noise $(SIM).jitter/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise_tt.png \
+	  --caption "Phase noise by source at 2.8 GHz, bench jitter at tt (estimate from ISF and .noise, schematic, extracted PFD)"
 
 # ----------------------------------------------------------------------------
 # Control logic

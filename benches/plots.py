@@ -83,10 +83,38 @@ def deadzone(log, output, caption):
     finish(figure, axes, ("FB - REF (ps)", "Net pump charge per comparison (fC)"), caption, output)
 
 
+def read_spectra(path):
+    """Offsets and the dBc/Hz column of each source and the total from bench jitter's phase_noise.txt."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("offset_hz ") or lines[0].split()[-1] != "total":
+        raise measure.MeasureError(f"{path}: no header of offsets, sources and total")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: a line that is not numbers") from None
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{path}: {len(names)} columns expected on every line")
+    return values[:, 0], {name: values[:, k] for k, name in enumerate(names) if k}
+
+
+def phase_noise(path, output, caption):
+    offsets, columns = read_spectra(path)
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
+    for name, dbc in columns.items():
+        total = name == "total"
+        axes.semilogx(offsets, dbc, linewidth=1.6 if total else 0.9, color="k" if total else None,
+                      label=name.replace("_", " "))
+    axes.set_ylim(max(min(columns["total"]) - 60, -200), max(columns["total"]) + 10)
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, axes, ("Offset (Hz)", "Phase noise L(f) (dBc/Hz)"), caption, output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
-    parser.add_argument("plot", choices=["tuning", "lock", "deadzone"])
-    parser.add_argument("source", help="the vco bench's run.log, the detector bench's command.log, or the loop bench's run folder")
+    parser.add_argument("plot", choices=["tuning", "lock", "deadzone", "phase_noise"])
+    parser.add_argument("source", help="the vco bench's run.log, the detector bench's command.log, the loop bench's run folder, "
+                        "or the jitter bench's phase_noise.txt")
     parser.add_argument("output")
     parser.add_argument("--caption", required=True, help="names the run and says model, schematic or extracted")
     parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run folder's header.spice when not given")
@@ -96,6 +124,8 @@ def main():
             tuning(arguments.source, arguments.output, arguments.caption)
         elif arguments.plot == "deadzone":
             deadzone(arguments.source, arguments.output, arguments.caption)
+        elif arguments.plot == "phase_noise":
+            phase_noise(arguments.source, arguments.output, arguments.caption)
         else:
             lock(arguments.source, arguments.output, arguments.caption, arguments.vdd)
     except (OSError, measure.MeasureError, behaviour.ModelError) as error:

@@ -42,3 +42,21 @@ def test_model_offsets_refuse_a_missing_event_file(tmp_path):
     events(tmp_path / "ref_d_events.txt", [1e-9])
     with pytest.raises(MeasureError):
         plots.model_offsets(tmp_path, 200e-12)
+
+
+def test_spectra_are_read_by_column(tmp_path):
+    path = tmp_path / "phase_noise.txt"
+    path.write_text("offset_hz ring_stages pfd total\n1e4 -60 -120 -59.9\n1e6 -100 -125 -99.5\n")
+    offsets, columns = plots.read_spectra(path)
+    assert list(offsets) == [1e4, 1e6]
+    assert list(columns) == ["ring_stages", "pfd", "total"]
+    assert list(columns["pfd"]) == [-120, -125]
+
+
+@pytest.mark.parametrize("text", ["", "offset_hz ring total\n1e4 -60\n1e6 -90 -89\n",
+                                  "offset_hz ring\n1e4 -60\n1e6 -90\n", "offset_hz ring total\n1e4 -60 x\n1e6 -90 -89\n"])
+def test_garbled_spectra_fail(tmp_path, text):
+    path = tmp_path / "phase_noise.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        plots.read_spectra(path)
