@@ -52,7 +52,10 @@ TEMPERATURE_LINE = re.compile(r"(?m)^Doing analysis at TEMP = (\S+)")
 # ----------------------------------------------------------------------------
 
 def window_count(ring_hz, target_hz, window=SEARCH_WINDOW):
-    """FB edges in a window of W reference cycles: whole FB periods, as a window opened on an edge counts."""
+    """FB edges that a window of W reference cycles counts when it opens on an edge.
+
+    A window that opens at another phase can count one edge more.
+    """
     if not (math.isfinite(ring_hz) and ring_hz > 0 and math.isfinite(target_hz) and target_hz > 0):
         raise MeasureError(f"no count for a ring at {ring_hz!r} Hz and a target of {target_hz!r} Hz")
     return math.floor(window * ring_hz / target_hz)
@@ -96,8 +99,8 @@ def pick_band(count_of, window=SEARCH_WINDOW, bits=BITS):
 def ring_frequency(time, difference, start=START, periods=PERIODS):
     """(Hz, least steps a cycle) over whole periods of RINGP - RINGN after the first rising edge past start.
 
-    Returns None for the frequency when the run holds too few edges, so
-    that the caller can run longer.
+    Returns (None, None) when the run holds too few edges, so that the
+    caller can run longer.
     """
     time, difference = np.asarray(time, float), np.asarray(difference, float)
     edges = measure.crossings(time, difference, 0.0)
@@ -310,15 +313,25 @@ class Case:
                 if neighbour in self.table else math.nan)
         held = self.held
         to_low, to_high = self.margins
-        counts = ",".join(f"{band}:{count}" for band, count in self.counts.items())
-        return (f"DRIFT n={self.ratio} search={self.search} hold={self.hold} band={self.band} counts={counts} "
-                f"search_ghz={searched / 1e9:.4f} residue_pct={100 * (searched / self.target - 1):.3f} "
-                f"step_pct={100 * step:.3f} held_mid_ghz={held.middle_hz / 1e9:.4f} "
-                f"drift_pct={100 * (held.middle_hz / searched - 1):.3f} vctrl_v={held.vctrl:.4f} "
-                f"extrapolated={int(held.extrapolated)} to_low_v={to_low:.4f} to_high_v={to_high:.4f} "
-                f"end={held.end} end_ghz={held.end_hz / 1e9:.4f} "
-                f"fine_pct={100 * (held.end_hz / held.middle_hz - 1):.3f} headroom_pct={self.headroom:.3f} "
-                f"runs={held.runs}")
+        fields = {"n": self.ratio, "search": self.search, "hold": self.hold, "band": self.band,
+                  "counts": ",".join(f"{band}:{count}" for band, count in self.counts.items()),
+                  "search_ghz": f"{searched / 1e9:.4f}",
+                  "residue_pct": f"{100 * (searched / self.target - 1):.3f}",
+                  "step_pct": f"{100 * step:.3f}",
+                  "held_mid_ghz": f"{held.middle_hz / 1e9:.4f}",
+                  "drift_pct": f"{100 * (held.middle_hz / searched - 1):.3f}",
+                  "vctrl_v": f"{held.vctrl:.4f}",
+                  "extrapolated": int(held.extrapolated),
+                  "to_low_v": f"{to_low:.4f}",
+                  "to_high_v": f"{to_high:.4f}",
+                  "end": held.end,
+                  "end_ghz": f"{held.end_hz / 1e9:.4f}",
+                  "fine_pct": f"{100 * (held.end_hz / held.middle_hz - 1):.3f}",
+                  "headroom_pct": f"{self.headroom:.3f}",
+                  "runs": held.runs}
+        if held.other_hz is not None:
+            fields["other_end_ghz"] = f"{held.other_hz / 1e9:.4f}"
+        return "DRIFT " + " ".join(f"{key}={value}" for key, value in fields.items())
 
     def figures(self):
         to_low, to_high = self.margins

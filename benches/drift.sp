@@ -7,8 +7,8 @@
 * node (33 pA at VCC) cure both.
 .option method=trap xmu=0.49 rshunt=1e11
 
-* KLU ran this deck 1.5 to 2 times faster than Sparse 1.3, with the same
-* ring frequencies to 1e-8.
+* KLU ran single ring runs of this deck 1.5 to 1.8 times faster than
+* Sparse 1.3, with the same frequencies to 1e-8.
 .option klu
 
 vcc vcc 0 {vcc}

@@ -219,3 +219,13 @@ def test_worst_refuses_no_cases_and_a_garbled_case():
         drift.worst([])
     with pytest.raises(MeasureError):
         drift.worst([case(3.0e9, math.nan)])
+
+
+def test_case_line_and_figures():
+    held = Hold(vctrl=2.0, middle_hz=2.7e9, end="top", end_hz=2.9e9, other_hz=None, extrapolated=False, runs=3)
+    one = Case(28, "cold", "hot", 6, {8: 71, 4: 59, 6: 64, 7: 66}, {6: 2.8e9, 7: 2.94e9}, WINDOW, held)
+    line = one.line()
+    for field in ("band=6", "residue_pct=0.000", "step_pct=5.000", "drift_pct=-3.571", "to_low_v=1.2000",
+                  "to_high_v=0.4000", "fine_pct=7.407", "headroom_pct=3.571"):
+        assert f" {field} " in line
+    assert one.figures()["n28_cold_hot_headroom_pct"] == pytest.approx(100 / 28)
