@@ -28,7 +28,7 @@ def run(corner):
     print(f"vctrl_v = {vctrl:.4f}")
 
     results = in_parallel({
-        "ring": lambda: ring_noise.ring_sources(corner, band, vctrl, vmid, bias),
+        "ring": lambda: ring_noise.ring_sources(corner, band, vctrl, vmid, bias, kvco),
         "loop": lambda: loop_noise.loop_sources(corner, band, vctrl, vmid, bias, kvco),
     })
     ring_sources, ring_figures = results["ring"]
