@@ -15,60 +15,61 @@ from runner import NSEL_OF_RATIO, RATIO, TARGET_HZ, BenchError, Session, simulat
 # Charge kicks
 # ----------------------------------------------------------------------------
 
-KICK_CHARGE = 0.2e-15             # about 1 % of a ring node's swing charge
-CHECK_FACTOR = 2                  # charge of the linearity check
-KICKS = 24
-CHECK_KICKS = 8
-KICK_EDGE = 1e-12
-KICK_FLAT = 1e-12
-HARMONICS = 5
-STEPS_PER_CYCLE = 210             # over the 200 that jitter needs, for a ring a little fast
-# The replica loop settles VPL for about 7 ns after the ring starts (a 62 ppm
-# drift of the period at ss when the kicks began at 3.7 ns), so the kicks
-# start later.
+KICK_CHARGE       = 0.2e-15       # C, about 1 % of a ring node's swing charge
+CHECK_FACTOR      = 2             # charge of the linearity check kicks
+KICKS             = 24
+CHECK_KICKS       = 8
+KICK_EDGE         = 1e-12
+KICK_FLAT         = 1e-12
+HARMONICS         = 5
+STEPS_PER_CYCLE   = 210           # at least 200 for a ring a little above 2.8 GHz
+REFERENCE_CYCLES  = 3
+END_CYCLES        = 6
+SETTLE_CYCLES     = 2.0
+GUARD_CYCLES      = 0.05
+
+# The replica loop settles VPL for about 7 ns after the ring starts, which
+# drifted the period by 62 ppm at ss with the kicks from 3.7 ns on, so the
+# kicks begin later.
 FIRST_KICK_CYCLES = 22.5
-REFERENCE_CYCLES = 3
-END_CYCLES = 6
-SETTLE_CYCLES = 2.0
-GUARD_CYCLES = 0.05                # a crossing this near a kick moves with its charge
 
 # Kicks go alternately into OUTP and OUTN, 3.118 cycles apart. A kick into
 # OUTN is a kick into OUTP half a cycle on, so the pooled phases step by the
 # golden ratio and cover the cycle evenly whatever the ring's exact period.
-GOLDEN = (np.sqrt(5) - 1) / 2
-GAP_CYCLES = 3 + (GOLDEN + 0.5) % 1
+GOLDEN            = (np.sqrt(5) - 1) / 2
+GAP_CYCLES        = 3 + (GOLDEN + 0.5) % 1
 
-KICKED = ("xring.ring2p", "xring.ring2n")
-WAVES = "ring_isf_waves.txt"
-COLUMNS = ("v(xring.ring2p)", "v(xring.ring2n)", "v(xring.ring1p)", "v(xring.ring1n)")
-STATE_COLUMNS = ("v(xring.ring1p)", "v(xring.ring1n)", "v(xring.ring2p)", "v(xring.ring2n)")   # inputs, then outputs
+KICKED            = ("xring.ring2p", "xring.ring2n")
+WAVES             = "ring_isf_waves.txt"
+COLUMNS           = ("v(xring.ring2p)", "v(xring.ring2n)", "v(xring.ring1p)", "v(xring.ring1n)")
+STATE_COLUMNS     = ("v(xring.ring1p)", "v(xring.ring1n)", "v(xring.ring2p)", "v(xring.ring2n)")
 
 # ----------------------------------------------------------------------------
 # Frozen stage and ring bias
 # ----------------------------------------------------------------------------
 
-BIAS_POINTS = 16
-STAGES = 3
-STAGE_SWEEP = "dec 2 1e4 1e8 1"   # the top point, where flicker is gone, gives the white part
-BIAS_SWEEP = "dec 5 1e4 1e8 1"
-AC_HZ = 1e3
-STAGE_DEVICES = ("xdut", "xnext", "xthird")
+BIAS_POINTS       = 16
+STAGES            = 3
+STAGE_SWEEP       = "dec 2 1e4 1e8 1"     # its top point, past the flicker, gives the white part
+BIAS_SWEEP        = "dec 5 1e4 1e8 1"
+AC_HZ             = 1e3
+STAGE_DEVICES     = ("xdut", "xnext", "xthird")
+REPORT_OFFSETS_HZ = (1e6, 10e6)
+REPORTED_DEVICES  = 6
 
 # Devices of vco_bias by source; every device not named here is in bias_core.
 BIAS_SOURCES = {
     "tail_reference": ("xq90", "xr90"),
-    "vtoi_inputs": ("xm80", "xr80", "xm81", "xr81", "xm82", "xr82", "xm83", "xr83"),
-    "band_bank": ("xm31", "xr31", "xm35", "xr35", "xm50", "xr50", "xm51", "xr51", "xm52", "xr52", "xm53", "xm54",
-                  "xm55", "xm56", "xr56", "xm57", "xm58", "xm59", "xm60", "xr60", "xm61", "xm62", "xm63", "xm64",
-                  "xr64", "xm65", "xm66", "xm67", "xm70", "xm71", "xm72", "xm73", "xm140", "xr140", "xm141",
-                  "xr141", "xm142"),
-    "replica": ("xm30", "xr30", "xr40", "xm32", "xr32", "xm33", "xr33", "xm100", "xr100", "xq100", "xr101", "xq101",
-                "xr102", "xq110", "xq111", "xq112", "xq113", "xq114", "xq115", "xm110", "xr110", "xm111", "xm112",
-                "xm113", "xm114", "xm115", "xm116"),
+    "vtoi_inputs":    ("xm80", "xr80", "xm81", "xr81", "xm82", "xr82", "xm83", "xr83"),
+    "band_bank":      ("xm31", "xr31", "xm35", "xr35", "xm50", "xr50", "xm51", "xr51", "xm52", "xr52", "xm53",
+                       "xm54", "xm55", "xm56", "xr56", "xm57", "xm58", "xm59", "xm60", "xr60", "xm61", "xm62",
+                       "xm63", "xm64", "xr64", "xm65", "xm66", "xm67", "xm70", "xm71", "xm72", "xm73", "xm140",
+                       "xr140", "xm141", "xr141", "xm142"),
+    "replica":        ("xm30", "xr30", "xr40", "xm32", "xr32", "xm33", "xr33", "xm100", "xr100", "xq100", "xr101",
+                       "xq101", "xr102", "xq110", "xq111", "xq112", "xq113", "xq114", "xq115", "xm110", "xr110",
+                       "xm111", "xm112", "xm113", "xm114", "xm115", "xm116"),
 }
 OTHER_BIAS = "bias_core"
-REPORT_OFFSETS_HZ = (1e6, 10e6)
-REPORTED_DEVICES = 6
 
 
 # ----------------------------------------------------------------------------
@@ -85,7 +86,12 @@ def kick_schedule(period, count=KICKS + CHECK_KICKS):
 
 
 def kick_sources(times, nodes, charges):
-    """Two PWL current sources, one into each kicked node, as netlist lines."""
+    """Two PWL current sources, one into each kicked node, as netlist lines.
+
+    The kicked nodes lie inside the ring's subcircuit. A top-level element
+    reaches them by their flattened names (xring.ring2p), which ngspice
+    joins to the subcircuit's own nodes.
+    """
     lines = []
     for node, name in enumerate(KICKED):
         points = [(0.0, 0.0)]

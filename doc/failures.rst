@@ -1757,3 +1757,75 @@ taken out, so the circuits are again those of 3a2cbfe, whose rows met in the
 whole CI run of 7b8ff08. The designs stay in the history (merges ee37d3c and
 d4a4673, commit 6dfd8a9). A next attempt at the ring bias must run benches
 ``detector`` and ``model`` at tt, ss and ff as well as ``loop``.
+
+20. Ring noise in bench jitter
+==============================
+
+20.1 Kicks beside a crossing
+----------------------------
+
+The first impulse-sensitivity run read each kick's phase shift from the last
+zero crossing before the next kick. Where the next kick fell within a few
+picoseconds after that crossing, its pulse, which begins 1.5 ps before its
+centre, had already moved the crossing, so the kick before it read about half
+its shift (0.35 against 0.71 ps at phase 0.88 at tt, against a run with the
+kicks 14 cycles apart) and the fitted ISF left a residual of 20 % of its rms.
+A window now closes at the last crossing 0.05 of a cycle or more before the
+next kick. The residual is 0.60 % at tt, and kicks of twice the charge agree
+with the fit within 0.82 %.
+
+20.2 A stage held by its inputs alone
+-------------------------------------
+
+The first frozen stage held only its inputs at the cycle's values and referred
+the noise at each output to a node current by the node's impedance. Its
+outputs then sat at the DC response to those inputs, which leads the cycle by
+a stage delay, so the loads were in a state that the cycle does not have at
+that phase. The ring's gain from VPL came out small and of the wrong sign,
+and the ISF predicted a VCTRL gain of -26 MHz/V against the 427 MHz/V that
+the ring search measured at tt. The outputs are now held at the cycle's values
+as well, and the holding sources carry the node currents directly. The ISF
+then predicts 492, 337 and 788 MHz/V against 427, 303 and 654 MHz/V at tt, ss
+and ff.
+
+20.3 Period still drifting when the kicks began
+-----------------------------------------------
+
+With the first kick 3.7 ns after the ring started, the period at ss rose by
+62 ppm between the clean cycles before the first kick and those after the
+last, and the kicks of twice the charge departed from the fit by 8.3 %. A
+run at 7 ps steps showed VPL settling for about 7 ns after the start, as the
+replica loop follows the ring's average current. The kicks now begin after
+22.5 cycles (8 ns). The drift is then under 1 ppm at every corner and the
+check kicks agree within 1.1 % at ss.
+
+20.4 Ring noise over its budget lines
+-------------------------------------
+
+Bench jitter's ring half, shaped by the datasheet's loop figures at each
+corner in place of the loop half, gives the following jitter in ps rms. No
+circuit was changed.
+
+========================  ======  ======  ======  ======
+Source                    Budget  tt      ss      ff
+========================  ======  ======  ======  ======
+ring_stages               2.0     4.08    4.54    3.80
+tail_reference            1.5     0.58    0.57    0.65
+vtoi_inputs                       1.28    1.14    1.47
+band_bank                         2.84    3.84    1.99
+replica                           4.09    5.91    3.98
+bias_core                         4.08    5.66    2.81
+Ring and reference alone          7.76    10.20   6.70
+========================  ======  ======  ======  ======
+
+The shared tail reference itself meets its line, but the rest of the ring bias
+reaches the ring through VBT and VPL and is not in the budget. The largest
+single shares of the ring's phase noise at 1 MHz and 10 MHz are R23 of the
+PTAT core (23 and 13 % at ss), R40 (17 %) and R30 (7 %) of the swing
+reference at ss, the load PMOS M1 and M2 of the stages (5 to 8 % each at 1 MHz,
+11 to 12 % at 10 MHz), R50 of the band bank's feed (6 %) and the replica's
+load M100 (6 to 7 % at ff). The ring stages' own noise is white above about
+100 kHz and set mostly by the loads (M2 66 %, R2 22 % and the pair Q2 11 % of
+the white node current at OUTP at the first point at tt). L(1 MHz) of the
+ring alone is -76.5, -74.2 and -76.9 dBc/Hz at tt, ss and ff. The ring's share
+at ss exceeds the 9 ps limit before the loop's own sources are added.
