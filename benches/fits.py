@@ -10,10 +10,11 @@ from scipy.optimize import curve_fit
 
 import measure
 from measure import MeasureError
-from parameters import BANDS, RATIOS, REFERENCE_HZ, LoopParameters
+from parameters import BANDS, EXTREMES, RATIOS, REFERENCE_HZ, LoopParameters
 from runner import ROOT, BenchError, Session, measured, simulate, thread_cpu
 
 TABLE_RUN = 7.5e-9          # s, five periods of the slowest band after the 1.5 ns start
+TABLE_START = 1.5e-9        # s, ring start-up before the first measured crossing
 GAIN_STEP = 0.2             # V either side of VMID for the VCTRL and VZ gains
 GAIN_RUN = 6.5e-9           # s, eight periods at 2.2 GHz after the 1.5 ns start
 REPLICA_STEP = 0.1          # V on VZ
@@ -399,13 +400,14 @@ COUNTER_EDGES = 3           # FB edges whose delay is averaged
 COUNTER_RAMP = 2e-9         # s, the counter deck's supply ramp
 
 
-def search_walk(frequency_of, target_hz, bits=4, window=SEARCH_WINDOW):
+def search_walk(frequency_of, target_hz, bits=4, window=SEARCH_WINDOW, ends=None):
     """Bands that the logic's band search may count for one target, given frequency_of(band) at VMID.
 
     A bit is kept while its band runs below the target. A band within one and
     a half counts of the window (1.5 / window of the target) may count either
     side of it, so both ways are walked there. The search ends on the kept band b and
-    counts b + 1 as well, or band 0 when no bit was kept.
+    counts b + 1 as well, or band 0 when no bit was kept. Given a set as ends,
+    the bands that the search may pick in the end are added to it.
     """
     walked = set()
     margin = 1.5 / window
@@ -429,6 +431,8 @@ def search_walk(frequency_of, target_hz, bits=4, window=SEARCH_WINDOW):
             frequency(kept)
             if kept + 1 < 1 << bits:
                 frequency(kept + 1)
+            if ends is not None:
+                ends.update(band for band in (kept, kept + 1) if band < 1 << bits)
 
     walk(1 << (bits - 1), bits - 1)
     return walked
@@ -454,13 +458,18 @@ def fill_by_band(measured, bands=BANDS):
     return filled
 
 
-def table_commands(corner, band):
-    """Session commands that read one band's frequency at VMID, as the band table run does."""
-    commands = [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
-    return commands + [f"tran 1p {TABLE_RUN!r} 0 6p",
+def table_commands(corner, band, vcc=None, run=TABLE_RUN):
+    """Session commands that read one band's frequency at VMID, as the band table run does.
+
+    The band bits are driven to the given VCC, by default the corner's, and
+    the run lasts the given time, which must hold seven periods after TABLE_START.
+    """
+    vcc = corner.vcc if vcc is None else vcc
+    commands = [f"alter vband{bit} dc = {vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
+    return commands + [f"tran 1p {run!r} 0 6p",
                        "let vd = v(ringp) - v(ringn)",
-                       "meas tran first when vd=0 rise=2 from=1.5n",
-                       "meas tran last when vd=0 rise=7 from=1.5n",
+                       f"meas tran first when vd=0 rise=2 from={TABLE_START!r}",
+                       f"meas tran last when vd=0 rise=7 from={TABLE_START!r}",
                        "let f_ghz = 5 / (last - first) / 1e9",
                        f"echo GAIN band={band} point=table f_ghz=$&f_ghz",
                        "destroy all"]
@@ -489,6 +498,129 @@ def fit_walked_table(corner, ratios=RATIOS, klu=True):
     if any(table[low] >= table[high] for low in table for high in table if low < high):
         raise MeasureError(f"band frequencies do not rise with the band: {sorted(table.items())}")
     return table, vmid, cpu
+
+
+# ----------------------------------------------------------------------------
+# Band tables at the ends of the temperature and supply range
+# ----------------------------------------------------------------------------
+
+DRIFT_RATIOS = (28, 32)
+NEAR_SHARE = 0.06           # a band estimated nearer a target than this is run at an end
+EXTREME_PERIODS = 9         # ring periods of a band's estimate in its run after TABLE_START
+TEMPERATURE_LINE = re.compile(r"(?m)^\s*Doing analysis at TEMP = (\S+) and TNOM")
+
+
+def extreme_commands(name):
+    """Session commands that move the deck to one end of EXTREMES and take its operating point.
+
+    alterparam acts only through reset, and reset reloads the deck with the
+    header's own .temp, so the temperature is set after it.
+    """
+    temperature, vdd, vcc = EXTREMES[name]
+    return [f"alterparam vdd={vdd!r}", f"alterparam vcc={vcc!r}", "reset", f"option temp={temperature!r}",
+            "op", "print v(vmid) v(vcc)"]
+
+
+def check_temperature(reply, temperature):
+    """Every analysis in a session's reply ran at the given temperature; the count of analyses."""
+    found = TEMPERATURE_LINE.findall(reply)
+    if not found:
+        raise MeasureError("no analysis temperature in the reply")
+    for text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"unreadable analysis temperature {text!r}") from None
+        if not abs(value - temperature) < 1e-6:
+            raise MeasureError(f"an analysis ran at {value:g} C, {temperature:g} C expected")
+    return len(found)
+
+
+def scaled_table(measured, corner_hz):
+    """A frequency for every band at an end of the range: the measured ones, and each other band's
+    frequency in the corner's table scaled as the measured band nearest it was."""
+    if not measured or any(not (np.isfinite(value) and value > 0) for value in measured.values()):
+        raise MeasureError("an end of the range needs measured band frequencies, each finite and positive")
+    if len(corner_hz) != BANDS or not all(np.isfinite(value) and value > 0 for value in corner_hz):
+        raise MeasureError(f"the corner's band table needs {BANDS} finite positive frequencies")
+    table = []
+    for band in range(BANDS):
+        nearest = min(measured, key=lambda one: (abs(one - band), one))
+        table.append(float(measured[band]) if band in measured else corner_hz[band] * measured[nearest] / corner_hz[nearest])
+    if np.any(np.diff(table) <= 0):
+        raise MeasureError(f"the band table at an end does not rise with the band: {np.round(np.array(table) / 1e9, 4)}")
+    return table
+
+
+def fit_extreme_tables(corner, corner_hz, ratios=DRIFT_RATIOS, klu=False):
+    """Band tables at VMID at each end of EXTREMES, VMID there, and the CPU seconds.
+
+    At each end the search is walked for the ratios on band frequencies
+    scaled from the corner's table, corner_hz, by the nearest band run there.
+    Band 8, where every search starts, is run, and so is every band estimated
+    within NEAR_SHARE of a target, and every band that the search may pick at
+    the other end, which a band held from there drifts into. Each run lasts
+    EXTREME_PERIODS of the band's estimate. KLU is off by default: at tt it
+    lost the operating point of band 10 at 125 C and saved nothing on these
+    runs. Returns ({name: measured {band: Hz}}, {name: every band's Hz},
+    {name: VMID}, CPU seconds).
+    """
+    with Session(corner, "fit_extremes", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
+                 includes=("spice/vco_ring.sp", "spice/fbdiv.sp", *solver_include(corner, klu))) as session:
+        tables = {name: {} for name in EXTREMES}
+        middles, ends, at = {}, {name: set() for name in EXTREMES}, [None]
+
+        def move_to(name):
+            if at[0] == name:
+                return
+            reply = session.send(extreme_commands(name))
+            check_temperature(reply, EXTREMES[name][0])
+            if abs(measured(reply, r"v\(vcc\)") - EXTREMES[name][2]) > 1e-6:
+                raise MeasureError(f"VCC did not follow the {name} end")
+            middles[name] = measured(reply, r"v\(vmid\)")
+            session.send([f"alter vctrl dc = {middles[name]!r}"])
+            at[0] = name
+
+        def estimate(name, band):
+            table = tables[name]
+            if not table:
+                return corner_hz[band]
+            nearest = min(table, key=lambda one: (abs(one - band), one))
+            return corner_hz[band] * table[nearest] / corner_hz[nearest]
+
+        def run_band(name, band):
+            if band in tables[name]:
+                return tables[name][band]
+            move_to(name)
+            run = TABLE_START + EXTREME_PERIODS / estimate(name, band)
+            reply = session.send(table_commands(corner, band, EXTREMES[name][2], run))
+            check_temperature(reply, EXTREMES[name][0])
+            if re.search(r"(?im)^\s*meas\w*\s.*failed|^\s*error:? measure", reply):
+                raise MeasureError(f"band {band} at the {name} end: a ring measure failed")
+            tables[name][band] = read_gain_points(reply, [band], ("table",))[band, "table"]
+            return tables[name][band]
+
+        def frequency_at(name, band, target):
+            if band in tables[name]:
+                return tables[name][band]
+            guess = estimate(name, band)
+            if band == BANDS // 2 or abs(guess / target - 1) < NEAR_SHARE:
+                return run_band(name, band)
+            return guess
+
+        names = list(EXTREMES)
+        for name in names:
+            for ratio in ratios:
+                target = ratio * REFERENCE_HZ
+                search_walk(lambda band: frequency_at(name, band, target), target, ends=ends[name])
+        # the other end's picks, the end run last first to save a move
+        for name, other in ((names[1], names[0]), (names[0], names[1])):
+            for band in sorted(ends[other]):
+                run_band(name, band)
+        cpu = session.close()
+
+    filled = {name: scaled_table(table, corner_hz) for name, table in tables.items()}
+    return tables, filled, middles, cpu
 
 
 def solver_include(corner, klu):
@@ -579,7 +711,8 @@ def fit_lean(corner, klu=True):
     The band table holds the bands that the search walks for N = 24, 28 and
     32, the gains, replica pole and pump currents the bands where those
     ratios lock (with the sweep's band), and every other band is filled
-    linearly in the band code. The detector sweep runs beside the ring.
+    linearly in the band code. The band tables at the ends of EXTREMES
+    follow the corner's table. The detector sweep runs beside the ring.
     """
     def ring():
         table, vmid, table_cpu = fit_walked_table(corner, klu=klu)
@@ -588,13 +721,15 @@ def fit_lean(corner, klu=True):
                                kvco_hz_per_v=[0.0] * BANDS, kz_hz_per_v=[0.0] * BANDS,
                                icp_main_a=[0.0] * BANDS, icp_aux_a=[0.0] * BANDS)
         bands = sorted({rough.band_for(ratio * REFERENCE_HZ) for ratio in RATIOS})
-        with ThreadPoolExecutor(max_workers=len(bands) + 1) as pool:
+        with ThreadPoolExecutor(max_workers=len(bands) + 2) as pool:
             pumps = pool.submit(fit_pump_bands, corner, [*bands, SWEEP_BAND], klu)
+            extremes = pool.submit(fit_extreme_tables, corner, band_hz)
             runs = dict(zip(bands, pool.map(lambda band: band_gains(corner, band, klu), bands)))
             pumps, passives, pump_cpu = pumps.result()
+            *extremes, extremes_cpu = extremes.result()
         gains = {band: run[0] for band, run in runs.items()}
-        cpu = {"ring": table_cpu + sum(run[2] for run in runs.values()), "pumps": pump_cpu}
-        return table, band_hz, vmid, gains, pumps, passives, cpu
+        cpu = {"ring": table_cpu + sum(run[2] for run in runs.values()), "pumps": pump_cpu, "extremes": extremes_cpu}
+        return table, band_hz, vmid, gains, pumps, passives, extremes, cpu
 
     def detector():
         # The sweep's charge is scaled to C1 once the filter is read, so it starts at once.
@@ -602,7 +737,7 @@ def fit_lean(corner, klu=True):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring_run, detector_run, counter_run = pool.submit(ring), pool.submit(detector), pool.submit(fit_counter, corner)
-        table, band_hz, vmid, gains, pumps, passives, cpu = ring_run.result()
+        table, band_hz, vmid, gains, pumps, passives, (measured_ends, ends, middles), cpu = ring_run.result()
         phase, charge, delay, td, detector_cpu = detector_run.result()
         counter, counter_cpu = counter_run.result()
     cpu |= {"detector": detector_cpu, "counter": counter_cpu}
@@ -618,6 +753,7 @@ def fit_lean(corner, klu=True):
         icp_main_a=fill_by_band(main), icp_aux_a=fill_by_band(aux),
         replica_tau_s=max(tau.values()), detector_td_s=td, detector_delay_s=delay, counter_delay_s=counter,
         charge_phase_s=phase, charge_c=[value * passives["c1_f"] / SWEEP_C1 for value in charge],
-        charge_band=SWEEP_BAND, c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
-    details = {"kvco": kvco, "kz": kz, "tau": tau, "pumps": pumps, "table": table}
+        charge_band=SWEEP_BAND, c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"],
+        cold_band_hz=ends["cold"], hot_band_hz=ends["hot"], cold_vmid=middles["cold"], hot_vmid=middles["hot"])
+    details = {"kvco": kvco, "kz": kz, "tau": tau, "pumps": pumps, "table": table, "extremes": measured_ends}
     return parameters, details, cpu

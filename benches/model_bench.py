@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, wait
 import behaviour
 import fits
 import loop
-from parameters import RATIOS, REFERENCE_HZ
+from parameters import EXTREMES, RATIOS, REFERENCE_HZ
 from runner import BenchError, limit_processes
 
 # Inside the detector's doubled-gain region at every corner, so the model's
@@ -25,6 +25,10 @@ PROCESSES = 3
 # Ratio written to DIVIDE before ENABLE in the early CAL case, each unlike the
 # ratio that the bring-up code then asks for.
 EARLY_BEFORE = {24: 32, 28: 24, 32: 24}
+
+# Drift cases: ratio, the end of the range where the loop calibrates, the end
+# it drifts to. 3.2 GHz has the least fine range.
+DRIFT_CASES = ((32, "cold", "hot"), (32, "hot", "cold"))
 
 
 def ratio_figures(parameters, details, ratio):
@@ -85,6 +89,10 @@ def run(corner):
     print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
     print(f"c2_pf = {parameters.c2_f * 1e12:.4f}")
     print(f"rz_kohm = {parameters.rz_ohm / 1e3:.3f}")
+    for name in EXTREMES:
+        print(f"{name}_vmid_v = {getattr(parameters, f'{name}_vmid'):.4f}")
+        for band, hz in sorted(details["extremes"][name].items()):
+            print(f"{name}_band{band}_ghz = {hz / 1e9:.4f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_fit_s = {sum(cpu.values()):.1f}")
@@ -187,6 +195,13 @@ def behavioural_runs(parameters, bands, folder):
         print(f"early{ratio}_us = {result[1] * 1e6:.3f}")
         return int(result[0] == behaviour.error_codes()["OK"])
 
+    def drift(ratio, start, end):
+        figures = behaviour.drift_case(parameters, folder, ratio, start, end)
+        for name, value in figures.items():
+            print(f"drift{ratio}_{start}_{name} = {value:.4g}" if isinstance(value, float)
+                  else f"drift{ratio}_{start}_{name} = {value}")
+        return figures["handled"]
+
     def antiphase():
         (seconds, left, lock_high), code = behaviour.antiphase_start(parameters, folder)
         print(f"antiphase_us = {seconds * 1e6:.3f}")
@@ -194,7 +209,9 @@ def behavioural_runs(parameters, bands, folder):
         print(f"antiphase_lock_high = {lock_high}")
         print(f"antiphase_code = {'none' if code is None else code}")
 
-    tasks = {"relock": relock, "bringup": bringup, "reach": reach, "antiphase": antiphase}
+    tasks = {"relock": relock, "bringup": bringup}
+    tasks |= {f"drift{ratio}_{start}": (lambda case=(ratio, start, end): drift(*case)) for ratio, start, end in DRIFT_CASES}
+    tasks |= {"reach": reach, "antiphase": antiphase}
     tasks |= {f"early{ratio}": (lambda ratio=ratio: early(ratio)) for ratio in sorted(EARLY_BEFORE)}
     tasks |= {"charge": charge}
     tasks |= {f"small_step{ratio}": (lambda ratio=ratio: small_step(ratio)) for ratio in sorted(bands)}
@@ -206,3 +223,4 @@ def behavioural_runs(parameters, bands, folder):
     print(f"small_step_linear_miss_pct = {100 * miss:.2f}")
     print(f"small_step_worst_ratio = {ratio}")
     print(f"early_cal_ratios = {sum(results[f'early{ratio}'] for ratio in EARLY_BEFORE)}")
+    print(f"drift_handled = {int(all(results[f'drift{ratio}_{start}'] for ratio, start, _ in DRIFT_CASES))}")

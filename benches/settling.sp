@@ -41,7 +41,7 @@ xstage3 s3p s3p s3p s3n vpl vbt vcc 0 vco_stage
 * Ring and dividers as one phase integrator with the corner's law of the
 * locked band, turning at the ring over 28: every band's entry holds that law,
 * so the band pins need no care.
-nvco vctrl vz b0 b1 b2 b3 phasep phasen ring
+nvco vctrl vz b0 b1 b2 b3 0 phasep phasen ring
 .model ring surlock_vco
 + f0={f_band} f1={f_band} f2={f_band} f3={f_band} f4={f_band} f5={f_band} f6={f_band} f7={f_band}
 + f8={f_band} f9={f_band} f10={f_band} f11={f_band} f12={f_band} f13={f_band} f14={f_band} f15={f_band}

@@ -4,6 +4,7 @@
 
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ if __name__ == "__main__":
     sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, edge_offsets, read_table           # noqa: E402
-from parameters import NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402
+from parameters import BANDS, EXTREMES, NSEL_OF_RATIO, REFERENCE_HZ, LoopParameters  # noqa: E402
 from runner import run_counted                                      # noqa: E402
 
 OSDI          = (ROOT / "build/osdi/vco.osdi", ROOT / "build/osdi/pump.osdi")
@@ -47,9 +48,19 @@ STEP_CYCLES   = 100
 
 # Longest runs; a run with the bus master ends when its program has returned,
 # except the antiphase start, which is watched for its whole length.
-RUN_US = {"bringup": 30.0, "noref": 10.0, "relock": 50.0, "reach": 10.0, "early": 30.0, "antiphase": 10.0}
+RUN_US = {"bringup": 30.0, "noref": 10.0, "relock": 50.0, "reach": 10.0, "early": 30.0, "antiphase": 10.0,
+          "drift": 40.0}
 REACH_SHARE = 0.9            # top band at the window's top, over 3.2 GHz, in the out-of-reach case
 NOREF_STOP = 3e-6
+
+# Drift cases: the ramp starts 0.8 us after LOCK rises, inside the bring-up's
+# hold, and a case ends at the first time from DRIFT_JUDGE on that LOCK is
+# high with VCTRL at least RAIL_MARGIN inside the window.
+DRIFT_AT      = 7.5e-6       # s
+DRIFT_RAMP    = 3e-6         # s
+DRIFT_JUDGE   = 12.5e-6      # s, three windows after the ramp
+RAIL_MARGIN   = 0.05         # V, VCTRL nearer a window edge than this at the end counts as railed
+SLIP_LIMIT    = 3
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|cannot open|"
@@ -138,12 +149,16 @@ def counter_delay(params):
 
 
 def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args=None, band=None, ratio=None,
-              fb_edges=None, antiphase=False, until_done=False):
+              fb_edges=None, antiphase=False, until_done=False, drift=None):
     """The loop's deck text. control is "logic" (control logic and bus master
     through d_cosim) or "static" (band and ratio fixed, released at STEP_RELEASE).
     Given fb_edges, FB comes from a source instead of the oscillator. With
     antiphase, the reset sets FB's divide-by-2 flop where it clears REF's.
-    With until_done, the run ends when the bus master's program has returned."""
+    With until_done, the run ends when the bus master's program has returned.
+    Given drift as (band shifts in Hz, start, length, judgement time in s),
+    the oscillator's drift input ramps from 0 to 1 V, moving each band by its
+    shift, and the run also ends when LOCK is high from the judgement time on
+    with VCTRL at least RAIL_MARGIN inside the window."""
     gain, reach, offset, _ = detector_fit(params)
     # The net charge depends on the reach alone. Where the fitted reach exceeds
     # t_d, the network's leg takes the reach and the pulses lose no width.
@@ -183,10 +198,11 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
         # oscillator, its phase already divided by PHASE_DIVIDE
         counter = counter_delay(params)
         lines += ["* oscillator and counter",
-                  "nvco vctrl vz b0 b1 b2 b3 outp outn ring",
+                  f"nvco vctrl vz b0 b1 b2 b3 {'drift' if drift else '0'} outp outn ring",
                   f".model ring surlock_vco {table_parameters('f', params.band_hz)}",
                   f"+ {table_parameters('kv', params.kvco_hz_per_v)}",
                   f"+ {table_parameters('kz', params.kz_hz_per_v)}",
+                  *([f"+ {table_parameters('df', drift[0])}"] if drift else []),
                   f"+ vmid={params.vmid} vth={{vdd / 2}} tau={params.replica_tau_s:.6e} divide={PHASE_DIVIDE}",
                   "aclock [%vd(outp outn)] [quarter] clock_bridge",
                   ".model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)"]
@@ -201,6 +217,13 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
                   "apick8 [fb8 nsel1 nsel0_n] pick8 gate_and",
                   "afb [pick6 pick7 pick8] fb_d gate_or",
                   ""]
+        if drift:
+            shifts, start, length, judge = drift
+            if len(shifts) != BANDS or not (0 < start < start + length <= judge < stop):
+                raise ModelError(f"a drift ramp needs {BANDS} band shifts, a start, a length and a judgement time in order")
+            lines += ["* temperature and supply drift",
+                      f"vdrift drift 0 pwl(0 0 {start:.6e} 0 {start + length:.6e} 1)",
+                      ""]
 
     # interleaved detector
     lines += ["* interleaved PFD",
@@ -262,19 +285,38 @@ def loop_deck(params, name, stop, ref_edges, control, ref_stop=None, master_args
         lines += logic_lines(master_args)
         if until_done:
             lines += ["adone [done] [done_a] control_bridge", ""]
+        if drift:
+            lines += ["* end of a drift case, LOCK high with VCTRL off the window's edges",
+                      f"vjudge judge 0 pwl(0 0 {drift[3]:.6e} 0 {drift[3] + REF_EDGE:.6e} {{vdd}})",
+                      "ajudge [judge] [judge_d] ref_bridge",
+                      "aabove [vctrl] [above_low] above_bridge",
+                      f".model above_bridge adc_bridge(in_low={params.window_low_v + RAIL_MARGIN:.4f}"
+                      f" in_high={params.window_low_v + RAIL_MARGIN:.4f} rise_delay=1p fall_delay=1p)",
+                      "anear [vctrl] [near_high] near_bridge",
+                      f".model near_bridge adc_bridge(in_low={params.window_high_v - RAIL_MARGIN:.4f}"
+                      f" in_high={params.window_high_v - RAIL_MARGIN:.4f} rise_delay=1p fall_delay=1p)",
+                      "abelow near_high below_high inverter",
+                      "asettled [lock judge_d above_low below_high] settled gate_and",
+                      "asettledout [settled] [settled_a] control_bridge",
+                      ""]
     elif control == "static":
         lines += static_lines(band, ratio)
     else:
         raise ModelError(f"unknown control {control}")
 
-    events = "ref_d fb_d" + (" lock enable" if control == "logic" else "") + (" ref_half fb_half" if antiphase else "")
+    events = ("ref_d fb_d" + (" lock enable" if control == "logic" else "") + (" ref_half fb_half" if antiphase else "")
+              + (" band0 band1 band2 band3" if drift and control == "logic" else ""))
     lines += [".control",
               "set num_threads=1",
               *[f"pre_osdi {path}" for path in OSDI],
-              # The stop condition reads a node, so it must be saved too.
-              "save vctrl vz done_a" if until_done and control == "logic" else "save vctrl vz",
+              # The stop conditions read nodes, so they must be saved too.
+              "save vctrl vz" + (" done_a" if until_done and control == "logic" else "")
+              + (" settled_a" if drift and control == "logic" else ""),
               *([f"stop when v(done_a) > {params.vdd / 2}"] if until_done and control == "logic" else []),
+              *([f"stop when v(settled_a) > {params.vdd / 2}"] if drift and control == "logic" else []),
               f"tran 10n {stop:.6e}",
+              # linearize pads a stopped run to its full length
+              *(["let run_end = time[length(time) - 1]", "echo run_end = $&run_end"] if drift else []),
               *[f"eprint {node} > {node}_events.txt" for node in events.split()],
               "linearize v(vctrl) v(vz)",
               "set wr_singlescale",
@@ -378,6 +420,7 @@ def master_reports(log):
     return writes, results
 
 
+
 def error_codes(header=HEADER):
     """Result codes of the bring-up code, from its header."""
     text = Path(header).read_text()
@@ -413,9 +456,10 @@ def reference_edges(stop, step_at=None, step=0.0):
     return edges
 
 
-def run_logic(params, folder, name, master_args, stop, ref_stop=None, antiphase=False):
+def run_logic(params, folder, name, master_args, stop, ref_stop=None, antiphase=False, drift=None):
     text = loop_deck(params, name, stop, reference_edges(stop + 1 / REFERENCE_HZ), "logic",
-                     ref_stop=ref_stop, master_args=master_args, antiphase=antiphase, until_done=not antiphase)
+                     ref_stop=ref_stop, master_args=master_args, antiphase=antiphase, until_done=not antiphase,
+                     drift=drift)
     folder = Path(folder) / name
     log, cpu = simulate(text, folder, name)
     print(f"{name}_cpu_s = {cpu:.1f}")
@@ -568,6 +612,136 @@ def antiphase_start(params, folder, ratio=STEP_RATIO):
     reference, feedback = (rising(read_events(folder / f"{node}_events.txt")) for node in ("ref_half", "fb_half"))
     figures = antiphase_figures(reference, feedback, read_events(folder / "lock_events.txt"), stop)
     return figures, results[0][1] if results else None
+
+
+# ----------------------------------------------------------------------------
+# Drift over temperature and supply
+# ----------------------------------------------------------------------------
+
+def drift_parameters(params, start, end):
+    """The parameter set on the band table of one end of the range, and each band's shift to the other's.
+
+    The model's VMID and compliance window do not move with the supplies, so
+    the window is held at the narrower end's margins about VMID throughout.
+    """
+    if start not in EXTREMES or end not in EXTREMES or start == end:
+        raise ModelError(f"no drift from {start!r} to {end!r}")
+    tables = {name: [float(value) for value in getattr(params, f"{name}_band_hz")] for name in (start, end)}
+    middles = {name: float(getattr(params, f"{name}_vmid")) for name in (start, end)}
+    for name, table in tables.items():
+        if len(table) != BANDS or not all(np.isfinite(table)) or min(table) <= 0 or not middles[name] > 0:
+            raise ModelError(f"the parameter set holds no band table or VMID at the {name} end")
+    headroom = params.vcc - params.window_high_v
+    below = min(middles[name] - params.window_low_v for name in tables)
+    above = min(EXTREMES[name][2] - headroom - middles[name] for name in tables)
+    if not (below > 0 and above > 0):
+        raise ModelError("VMID lies outside the compliance window at an end of the range")
+    drifted = replace(params, band_hz=tables[start], window_low_v=params.vmid - below,
+                      window_high_v=params.vmid + above)
+    return drifted, [late - early for early, late in zip(tables[start], tables[end])]
+
+
+def slip_count(reference, feedback, start, end):
+    """Largest number of whole cycles by which FB gained on REF or fell behind it from start to end.
+
+    The edge counts are compared in the middle of each reference period, away
+    from the edges of a locked FB.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size < 3 or feedback.size < 2 or np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("the slip count needs REF and FB edges in time order")
+    if not end > start:
+        raise MeasureError("the slip count needs an end after its start")
+    middles = (reference[1:] + reference[:-1]) / 2
+    middles = middles[(middles >= start) & (middles <= end)]
+    if middles.size < 2:
+        raise MeasureError(f"fewer than two reference periods from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    gained = np.searchsorted(feedback, middles) - np.searchsorted(reference, middles)
+    return int(np.max(np.abs(gained - gained[0])))
+
+
+def band_at(band_events, time):
+    """Band code that the logic drove at the given time, from the events of band0 to band3."""
+    code = 0
+    for bit, events in enumerate(band_events):
+        states = [state for when, state in events if when <= time]
+        if not states or states[-1] not in ("0", "1"):
+            raise MeasureError(f"band bit {bit} has no level at {time * 1e6:.3f} us")
+        code |= int(states[-1]) << bit
+    return code
+
+
+def run_end(log):
+    """Time at which a stopped run ended, as its deck echoed it."""
+    found = re.findall(r"(?m)^\s*run_end = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} run_end lines in the log, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"unreadable run_end {found[0]!r}") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"run_end {value} is not a positive time")
+    return value
+
+
+def cal_writes(writes):
+    """Times of the bus writes of CTRL that set CAL."""
+    return [time for address, data, time in writes if address == 0 and data & 0x2]
+
+
+def drift_case(params, folder, ratio, start, end):
+    """Bring-up at the ratio at the start end of the range, with the bands ramped to the end's from DRIFT_AT.
+
+    The master brings the loop up again where the bring-up returned an error,
+    which recalibrates. The run ends at DRIFT_JUDGE when LOCK is still high
+    with VCTRL off the window's edges, otherwise once it is so again, or when
+    the master has returned. Returns the case's figures by name;
+    handled is 1 when the loop held lock without LOST to the end, or lost it
+    within SLIP_LIMIT slips, the bring-up returned LOST and LOCK rose again
+    after a new CAL. railed is 1 when VCTRL ends within RAIL_MARGIN of the
+    window's edges, where the loop can still hold lock on VZ.
+    """
+    drifted, shifts = drift_parameters(params, start, end)
+    name = f"drift{ratio}_{start}"
+    folder, log, _ = run_logic(drifted, folder, name, [str(ratio), f"retry={ratio}"], RUN_US["drift"] * 1e-6,
+                               drift=(shifts, DRIFT_AT, DRIFT_RAMP, DRIFT_JUDGE))
+    codes = error_codes()
+    writes, results = master_reports(log)
+    if len(results) > 2 or any(result[0] != ratio for result in results):
+        raise ModelError(f"{name}: the master reported bring-ups {results}")
+
+    table = read_table(folder / "filter.txt", ["v(vctrl)"])
+    stop = run_end(log)
+    before = table["time"] <= stop
+    if not np.any(before):
+        raise MeasureError(f"{name}: no VCTRL point before the end of the run")
+    lock = read_events(folder / "lock_events.txt")
+    reference, feedback = (rising(read_events(folder / f"{node}_events.txt")) for node in ("ref_d", "fb_d"))
+    bands = [read_events(folder / f"band{bit}_events.txt") for bit in range(4)]
+    intervals = high_intervals(lock, stop)
+    held = [(rise, fall) for rise, fall in intervals if rise < DRIFT_AT < fall]
+    if not held:
+        raise ModelError(f"{name}: LOCK was low when the drift ramp started")
+    rise, fall = held[0]
+
+    vctrl = float(table["v(vctrl)"][before][-1])
+    figures = {"band_start": band_at(bands, DRIFT_AT), "band_end": band_at(bands, stop), "vctrl_end_v": vctrl,
+               "vctrl_margin_v": min(vctrl - drifted.window_low_v, drifted.window_high_v - vctrl),
+               "end_us": 1e6 * stop}
+    figures["railed"] = int(figures["vctrl_margin_v"] < RAIL_MARGIN)
+    locked_at_end = lock[-1][1] == "1"
+    if fall >= stop:
+        figures["held"] = int(stop >= DRIFT_JUDGE and all(result[1] == codes["OK"] for result in results))
+        return figures | {"lost": 0, "handled": figures["held"]}
+
+    slips = slip_count(reference, feedback, rise, fall)
+    reported = bool(results) and results[0][1] == codes["ERR_LOST"]
+    again = [time for time in cal_writes(writes) if time > fall]
+    relocked = int(bool(again) and locked_at_end and intervals[-1][0] > again[0])
+    return figures | {"held": 0, "lost": 1, "lost_us": 1e6 * (fall - DRIFT_AT), "slips": slips,
+                      "reported": int(reported), "relocked": relocked,
+                      "handled": int(slips <= SLIP_LIMIT and reported and relocked)}
 
 
 def step_response(params, folder, step=STEP_S, band=None, name="step", cycles=STEP_CYCLES, ratio=STEP_RATIO):

@@ -11,6 +11,12 @@ REFERENCE_HZ = 100e6
 RATIOS = (24, 28, 32)
 NSEL_OF_RATIO = {24: 0, 28: 1, 32: 2}
 
+# Ends of the temperature and supply range: (temperature in C, VDD, VCC)
+EXTREMES = {
+    "cold": (-40.0, 1.26, 3.465),
+    "hot":  (125.0, 1.14, 3.135),
+}
+
 
 @dataclass
 class LoopParameters:
@@ -41,12 +47,19 @@ class LoopParameters:
     rz_ohm: float = 0.0
     window_low_v: float = 0.8                          # pump compliance window
     window_high_v: float = 0.0                         # VCC - 0.9 V
+    cold_band_hz: list = field(default_factory=list)   # ring frequency by band at each end of EXTREMES,
+    hot_band_hz: list = field(default_factory=list)    # empty where not fitted
+    cold_vmid: float = 0.0                             # VMID at each end, 0 where not fitted
+    hot_vmid: float = 0.0
 
     def __post_init__(self):
         for name in ("band_hz", "kvco_hz_per_v", "kz_hz_per_v", "icp_main_a", "icp_aux_a"):
             values = getattr(self, name)
             if len(values) != BANDS:
                 raise ValueError(f"{name} holds {len(values)} values, {BANDS} expected")
+        for name in ("cold_band_hz", "hot_band_hz"):
+            if len(getattr(self, name)) not in (0, BANDS):
+                raise ValueError(f"{name} holds {len(getattr(self, name))} values, none or {BANDS} expected")
         if len(self.charge_phase_s) != len(self.charge_c):
             raise ValueError("charge_phase_s and charge_c differ in length")
         if not self.window_high_v:

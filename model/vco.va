@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
-    inout vctrl, vz, b0, b1, b2, b3, outp, outn;
-    electrical vctrl, vz, b0, b1, b2, b3, outp, outn;
+module surlock_vco(vctrl, vz, b0, b1, b2, b3, drift, outp, outn);
+    inout vctrl, vz, b0, b1, b2, b3, drift, outp, outn;
+    electrical vctrl, vz, b0, b1, b2, b3, drift, outp, outn;
     electrical freq, x, y;
 
     // ring frequency at VMID by band (Hz)
@@ -28,6 +28,12 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
     parameter real kz8  = 300e6;  parameter real kz9  = 300e6;  parameter real kz10 = 300e6;  parameter real kz11 = 300e6;
     parameter real kz12 = 300e6;  parameter real kz13 = 300e6;  parameter real kz14 = 300e6;  parameter real kz15 = 300e6;
 
+    // band frequency change at a drift input of 1 V (Hz)
+    parameter real df0  = 0;      parameter real df1  = 0;      parameter real df2  = 0;      parameter real df3  = 0;
+    parameter real df4  = 0;      parameter real df5  = 0;      parameter real df6  = 0;      parameter real df7  = 0;
+    parameter real df8  = 0;      parameter real df9  = 0;      parameter real df10 = 0;      parameter real df11 = 0;
+    parameter real df12 = 0;      parameter real df13 = 0;      parameter real df14 = 0;      parameter real df15 = 0;
+
     parameter real vmid       = 1.6     from (0:inf);    // V
     parameter real vth        = 0.6     from (0:inf);    // band bit threshold (V)
     parameter real tau        = 2e-9    from (0:inf);    // replica pole (s)
@@ -38,31 +44,31 @@ module surlock_vco(vctrl, vz, b0, b1, b2, b3, outp, outn);
     parameter real tkick      = 50e-12  from (0:inf);    // start-up kick (s)
 
     integer band;
-    real fband, kv, kz, target, omega, radius, ahead, level;
+    real fband, kv, kz, shift, target, omega, radius, ahead, level;
 
     analog begin
         band = (V(b0) > vth) + 2 * (V(b1) > vth) + 4 * (V(b2) > vth) + 8 * (V(b3) > vth);
         case (band)
-             0: begin fband = f0;  kv = kv0;  kz = kz0;  end
-             1: begin fband = f1;  kv = kv1;  kz = kz1;  end
-             2: begin fband = f2;  kv = kv2;  kz = kz2;  end
-             3: begin fband = f3;  kv = kv3;  kz = kz3;  end
-             4: begin fband = f4;  kv = kv4;  kz = kz4;  end
-             5: begin fband = f5;  kv = kv5;  kz = kz5;  end
-             6: begin fband = f6;  kv = kv6;  kz = kz6;  end
-             7: begin fband = f7;  kv = kv7;  kz = kz7;  end
-             8: begin fband = f8;  kv = kv8;  kz = kz8;  end
-             9: begin fband = f9;  kv = kv9;  kz = kz9;  end
-            10: begin fband = f10; kv = kv10; kz = kz10; end
-            11: begin fband = f11; kv = kv11; kz = kz11; end
-            12: begin fband = f12; kv = kv12; kz = kz12; end
-            13: begin fband = f13; kv = kv13; kz = kz13; end
-            14: begin fband = f14; kv = kv14; kz = kz14; end
-            default: begin fband = f15; kv = kv15; kz = kz15; end
+             0: begin fband = f0;  kv = kv0;  kz = kz0;  shift = df0;  end
+             1: begin fband = f1;  kv = kv1;  kz = kz1;  shift = df1;  end
+             2: begin fband = f2;  kv = kv2;  kz = kz2;  shift = df2;  end
+             3: begin fband = f3;  kv = kv3;  kz = kz3;  shift = df3;  end
+             4: begin fband = f4;  kv = kv4;  kz = kz4;  shift = df4;  end
+             5: begin fband = f5;  kv = kv5;  kz = kz5;  shift = df5;  end
+             6: begin fband = f6;  kv = kv6;  kz = kz6;  shift = df6;  end
+             7: begin fband = f7;  kv = kv7;  kz = kz7;  shift = df7;  end
+             8: begin fband = f8;  kv = kv8;  kz = kz8;  shift = df8;  end
+             9: begin fband = f9;  kv = kv9;  kz = kz9;  shift = df9;  end
+            10: begin fband = f10; kv = kv10; kz = kz10; shift = df10; end
+            11: begin fband = f11; kv = kv11; kz = kz11; shift = df11; end
+            12: begin fband = f12; kv = kv12; kz = kz12; shift = df12; end
+            13: begin fband = f13; kv = kv13; kz = kz13; shift = df13; end
+            14: begin fband = f14; kv = kv14; kz = kz14; shift = df14; end
+            default: begin fband = f15; kv = kv15; kz = kz15; shift = df15; end
         endcase
 
         // tuning law through the replica pole, frequency node in GHz
-        target = fband + kv * (V(vctrl) - vmid) + kz * (V(vz) - vmid);
+        target = fband + shift * V(drift) + kv * (V(vctrl) - vmid) + kz * (V(vz) - vmid);
         I(freq) <+ 1e-3 * (tau * ddt(V(freq)) + V(freq) - 1e-9 * target);
 
         // Phase is integrated as a quadrature pair turning at the divided

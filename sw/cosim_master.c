@@ -116,11 +116,14 @@ uint32_t surlock_time_ns(void)
  * ---------------------------------------------------------------------------- */
 
 /* "enable" writes CTRL.ENABLE alone, "divide=N" writes DIVIDE for ratio N,
- * and a bare ratio runs the bring-up code for it. */
+ * and a bare ratio runs the bring-up code for it. "retry=N" runs the
+ * bring-up for ratio N only when the last one returned an error, as a caller
+ * does after LOST. */
 static void program(void)
 {
     struct master *m = bus;
     unsigned index;
+    int last = SURLOCK_OK;
 
     for (index = 0; index < m->info->sim_argc; index++) {
         const char *word = m->info->sim_argv[index];
@@ -134,11 +137,18 @@ static void program(void)
 
             if (surlock_write(SURLOCK_DIVIDE, (uint16_t)code) != SURLOCK_OK)
                 printf("master: divide %u refused\n", ratio);
+        } else if (strncmp(word, "retry=", 6) == 0) {
+            unsigned ratio = (unsigned)strtoul(word + 6, NULL, 10);
+
+            if (last != SURLOCK_OK) {
+                last = surlock_bringup(ratio);
+                printf("bringup %u returned %d at %.9e s\n", ratio, last, m->info->vtime);
+            }
         } else {
             unsigned ratio = (unsigned)strtoul(word, NULL, 10);
-            int result = surlock_bringup(ratio);
 
-            printf("bringup %u returned %d at %.9e s\n", ratio, result, m->info->vtime);
+            last = surlock_bringup(ratio);
+            printf("bringup %u returned %d at %.9e s\n", ratio, last, m->info->vtime);
         }
         fflush(stdout);
     }

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import behaviour
+import fits
 from measure import MeasureError
 from typical_loop import typical_parameters
 
@@ -382,3 +383,159 @@ def test_logic_runs_end_when_the_master_returns_and_antiphase_sets_the_feedback_
     assert "stop when" not in watched
     assert "afbhalf fb_low fb_p clear NULL fb_half" in watched
     assert "afbhalf fb_low fb_p NULL clear fb_half" in ended
+
+
+# ----------------------------------------------------------------------------
+# Drift over temperature and supply
+# ----------------------------------------------------------------------------
+
+def drifting_parameters():
+    params = typical_parameters()
+    params.cold_band_hz = [1.04 * hz for hz in params.band_hz]
+    params.hot_band_hz = [0.95 * hz for hz in params.band_hz]
+    params.cold_vmid, params.hot_vmid = 1.68, 1.51
+    return params
+
+
+def test_drift_parameters_shift_bands_and_narrow_the_window():
+    params = drifting_parameters()
+    drifted, shifts = behaviour.drift_parameters(params, "cold", "hot")
+    assert drifted.band_hz == params.cold_band_hz
+    assert shifts[7] == pytest.approx(-0.09 * params.band_hz[7])
+    assert behaviour.drift_parameters(params, "hot", "cold")[1][7] == pytest.approx(0.09 * params.band_hz[7])
+    # hot: 1.51 - 0.8 below VMID and 3.135 - 0.9 - 1.51 above
+    assert drifted.window_low_v == pytest.approx(params.vmid - 0.71)
+    assert drifted.window_high_v == pytest.approx(params.vmid + 0.725)
+    assert params.band_hz != drifted.band_hz and params.window_high_v == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("change", [{"hot_band_hz": []}, {"cold_vmid": 0.0}, {"start": "warm"}, {"start": "hot"}])
+def test_drift_parameters_refuse_missing_ends(change):
+    params = drifting_parameters()
+    start = change.pop("start", "cold")
+    for name, value in change.items():
+        setattr(params, name, value)
+    with pytest.raises(behaviour.ModelError):
+        behaviour.drift_parameters(params, start, "hot")
+
+
+def slipping(reference, gained_at=(), lost_at=()):
+    """FB 30 ps after each REF edge, with one cycle gained or lost at each given time."""
+    feedback = list(reference + 30e-12)
+    for time in gained_at:
+        feedback.append(time)
+    for time in lost_at:
+        feedback.remove(min(feedback, key=lambda edge: abs(edge - time)))
+    return np.array(sorted(feedback))
+
+
+def test_slip_count_counts_whole_cycles_either_way():
+    reference = np.arange(100) * 10e-9
+    assert behaviour.slip_count(reference, slipping(reference), 0.0, 1e-6) == 0
+    assert behaviour.slip_count(reference, slipping(reference, gained_at=[203e-9, 405e-9, 607e-9]), 0.0, 1e-6) == 3
+    assert behaviour.slip_count(reference, slipping(reference, lost_at=[300e-9, 500e-9]), 0.0, 1e-6) == 2
+    assert behaviour.slip_count(reference, slipping(reference, gained_at=[203e-9, 405e-9], lost_at=[700e-9]),
+                                0.0, 1e-6) == 2
+    assert behaviour.slip_count(reference, slipping(reference, gained_at=[203e-9, 405e-9, 607e-9]), 0.0, 500e-9) == 2
+
+
+@pytest.mark.parametrize("reference, feedback, start, end", [
+    (np.array([]), np.array([1e-9, 2e-9]), 0.0, 1e-6),
+    (np.arange(100) * 10e-9, np.arange(100)[::-1] * 10e-9, 0.0, 1e-6),
+    (np.arange(100) * 10e-9, np.arange(100) * 10e-9, 5e-7, 4e-7),
+    (np.arange(100) * 10e-9, np.arange(100) * 10e-9, 2e-6, 3e-6),
+])
+def test_slip_count_garbled(reference, feedback, start, end):
+    with pytest.raises(MeasureError):
+        behaviour.slip_count(reference, feedback, start, end)
+
+
+def test_band_at_reads_the_bits():
+    bits = [[(0.0, "0"), (1e-6, "1")], [(0.0, "1")], [(0.0, "0"), (2e-6, "1")], [(0.0, "1"), (1e-6, "0")]]
+    assert behaviour.band_at(bits, 0.5e-6) == 0b1010
+    assert behaviour.band_at(bits, 1.5e-6) == 0b0011
+    assert behaviour.band_at(bits, 3e-6) == 0b0111
+    with pytest.raises(MeasureError):
+        behaviour.band_at([[(1e-6, "1")]] * 4, 0.5e-6)
+    with pytest.raises(MeasureError):
+        behaviour.band_at([[(0.0, "U")]] * 4, 0.5e-6)
+
+
+def test_run_end_and_cal_writes():
+    assert behaviour.run_end("Circuit\nrun_end = 1.250010e-05\nmore\n") == pytest.approx(12.5001e-6)
+    for log in ("nothing\n", "run_end = 1e-6\nrun_end = 2e-6\n", "run_end = nan\n", "run_end = 1e-6x\n"):
+        with pytest.raises(MeasureError):
+            behaviour.run_end(log)
+    writes, _ = behaviour.master_reports(LOG + "bus write 0 0x0000 at 1.2e-05 s\nbus write 0 0x0003 at 1.3e-05 s\n")
+    assert behaviour.cal_writes(writes) == [pytest.approx(1.85e-7), pytest.approx(1.3e-5)]
+
+
+def test_loop_deck_with_drift_ramps_the_bands(tmp_path, monkeypatch):
+    monkeypatch.setattr(behaviour, "LOGIC", tmp_path / "logic.so")
+    monkeypatch.setattr(behaviour, "MASTER", tmp_path / "master.so")
+    monkeypatch.setattr(behaviour, "OSDI", (tmp_path / "vco.osdi", tmp_path / "pump.osdi"))
+    for path in (behaviour.LOGIC, behaviour.MASTER, *behaviour.OSDI):
+        path.write_text("")
+    drifted, shifts = behaviour.drift_parameters(drifting_parameters(), "cold", "hot")
+    drift = (shifts, 7.5e-6, 3e-6, 12.5e-6)
+    deck = behaviour.loop_deck(drifted, "drift32_cold", 40e-6, [5e-9], "logic", master_args=["32", "retry=32"],
+                               until_done=True, drift=drift)
+    assert "nvco vctrl vz b0 b1 b2 b3 drift outp outn ring" in deck
+    assert f"df7={shifts[7]:.6e}" in deck
+    assert "vdrift drift 0 pwl(0 0 7.500000e-06 0 1.050000e-05 1)" in deck
+    assert "stop when v(settled_a) > 0.6" in deck and "stop when v(done_a) > 0.6" in deck
+    assert f"in_high={drifted.window_high_v - behaviour.RAIL_MARGIN:.4f}" in deck
+    assert "eprint band3 > band3_events.txt" in deck and "echo run_end" in deck
+    plain = behaviour.loop_deck(typical_parameters(), "step", 1e-6, [5e-9], "static", band=7, ratio=28)
+    assert "nvco vctrl vz b0 b1 b2 b3 0 outp outn ring" in plain and "df7=" not in plain and "vdrift" not in plain
+    with pytest.raises(behaviour.ModelError):
+        behaviour.loop_deck(drifted, "drift32_cold", 11e-6, [5e-9], "logic", master_args=["32"], drift=drift)
+
+
+# ----------------------------------------------------------------------------
+# Band tables at the ends of the range
+# ----------------------------------------------------------------------------
+
+def test_extreme_commands_set_the_temperature_after_reset():
+    commands = fits.extreme_commands("hot")
+    assert commands[:4] == ["alterparam vdd=1.14", "alterparam vcc=3.135", "reset", "option temp=125.0"]
+    assert "op" in commands[4:]
+
+
+def test_check_temperature_reads_every_analysis():
+    reply = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nGAIN band=8\n"
+             "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    assert fits.check_temperature(reply, -40.0) == 2
+    for text, temperature in ((reply, 125.0), (reply.replace("-40.000000", "27.000000", 1), -40.0),
+                              ("GAIN band=8\n", -40.0), ("Doing analysis at TEMP = cold and TNOM = 27\n", -40.0)):
+        with pytest.raises(MeasureError):
+            fits.check_temperature(text, temperature)
+
+
+def test_scaled_table_follows_the_nearest_measured_band():
+    corner = [2e9 + 0.1e9 * band for band in range(16)]
+    table = fits.scaled_table({4: 1.05 * corner[4], 9: 1.02 * corner[9]}, corner)
+    assert table[4] == pytest.approx(1.05 * corner[4]) and table[9] == pytest.approx(1.02 * corner[9])
+    assert table[0] == pytest.approx(1.05 * corner[0]) and table[6] == pytest.approx(1.05 * corner[6])
+    assert table[7] == pytest.approx(1.02 * corner[7]) and table[15] == pytest.approx(1.02 * corner[15])
+
+
+@pytest.mark.parametrize("measured, corner", [
+    ({}, [2e9] * 16),
+    ({4: float("nan")}, [2e9 + 0.1e9 * band for band in range(16)]),
+    ({4: 2.4e9, 5: 2.3e9}, [2e9 + 0.1e9 * band for band in range(16)]),
+    ({4: 2.4e9}, [2e9] * 15),
+])
+def test_scaled_table_garbled(measured, corner):
+    with pytest.raises(MeasureError):
+        fits.scaled_table(measured, corner)
+
+
+def test_search_walk_gives_the_bands_it_may_pick():
+    table = lambda band: 2.0e9 * 1.08 ** band
+    ends = set()
+    fits.search_walk(table, 1.04 * table(7), ends=ends)
+    assert ends == {7, 8}
+    ends = set()
+    fits.search_walk(table, 1.01 * table(7), ends=ends)
+    assert ends == {6, 7, 8}

@@ -195,3 +195,11 @@ def test_master_keeps_polling(apb_slave):
     assert len(accesses) > 90
     assert "bringup unfinished" in subprocess.run([str(apb_slave), "28", str(10**6), "0", str(NO_ADDRESS), "50"],
                                                   capture_output=True, text=True, check=True).stdout
+
+
+def test_master_retries_only_after_an_error(apb_slave):
+    _, _, results, _ = slave_run(apb_slave, "28,retry=28", 3, 0)
+    assert [result[:2] for result in results] == [(28, CODES["OK"])]
+    accesses, _, results, _ = slave_run(apb_slave, "24,retry=24", 3, 0, refused=DIVIDE)
+    assert [result[:2] for result in results] == [(24, CODES["ERR_BUS"])] * 2
+    assert [access[:2] for access in accesses].count((1, DIVIDE)) == 2

@@ -38,24 +38,27 @@ static void set_input(struct co_info *info, unsigned index, unsigned value)
     (*info->in_fn)(info, index, &level);
 }
 
-/* apb_slave RATIO LOCK_AFTER_READS WAIT_STATES REFUSED_ADDRESS CYCLES */
+/* apb_slave STEPS LOCK_AFTER_READS WAIT_STATES REFUSED_ADDRESS CYCLES,
+ * with the master's steps separated by commas */
 int main(int argc, char **argv)
 {
-    static const char *ratio[1];
+    static const char *steps[4];
     struct co_info info;
-    unsigned lock_after, waits, refused, cycles, cycle, reads = 0, waited = 0, bit;
+    unsigned lock_after, waits, refused, cycles, cycle, reads = 0, waited = 0, bit, count = 0;
+    char *word;
 
     if (argc < 6)
         return 2;
-    ratio[0] = argv[1];
+    for (word = strtok(argv[1], ","); word && count < 4; word = strtok(NULL, ","))
+        steps[count++] = word;
     lock_after = (unsigned)strtoul(argv[2], NULL, 0);
     waits = (unsigned)strtoul(argv[3], NULL, 0);
     refused = (unsigned)strtoul(argv[4], NULL, 0);
     cycles = (unsigned)strtoul(argv[5], NULL, 0);
 
     memset(&info, 0, sizeof info);
-    *(unsigned *)&info.sim_argc = 1;
-    *(const char *const **)&info.sim_argv = ratio;
+    *(unsigned *)&info.sim_argc = count;
+    *(const char *const **)&info.sim_argv = steps;
     info.out_fn = accept_output;
     Cosim_setup(&info);
     if (info.in_count != IN_COUNT || info.out_count != OUT_COUNT)
