@@ -53,12 +53,13 @@ RUN_US = {"bringup": 30.0, "noref": 10.0, "relock": 50.0, "reach": 10.0, "early"
 REACH_SHARE = 0.9            # top band at the window's top, over 3.2 GHz, in the out-of-reach case
 NOREF_STOP = 3e-6
 
-# Drift cases: the ramp starts 0.8 us after LOCK rises, inside the bring-up's
-# hold, and a case ends at the first time from DRIFT_JUDGE on that LOCK is
-# high with VCTRL at least RAIL_MARGIN inside the window.
-DRIFT_AT      = 7.5e-6       # s
+# Drift cases: LOCK rises 6.7 to 7.6 us after reset, and the ramp starts
+# after it, inside the bring-up's hold. A case ends at the first time from
+# DRIFT_JUDGE on that LOCK is high with VCTRL at least RAIL_MARGIN inside the
+# window.
+DRIFT_AT      = 8.5e-6       # s
 DRIFT_RAMP    = 3e-6         # s
-DRIFT_JUDGE   = 12.5e-6      # s, three windows after the ramp
+DRIFT_JUDGE   = 13.5e-6      # s, three windows after the ramp
 RAIL_MARGIN   = 0.05         # V, VCTRL nearer a window edge than this at the end counts as railed
 SLIP_LIMIT    = 3
 

@@ -15,7 +15,7 @@ The following table lists the pieces of the model deck.
 
 | Block | Source | Form |
 |---|---|---|
-| Ring oscillator | `vco.va` | Band tables of frequency, VCTRL gain and VZ gain; VCTRL and VZ reach the frequency through the replica pole; phase integrated as a quadrature pair at the ring frequency over 4 |
+| Ring oscillator | `vco.va` | Band tables of frequency, VCTRL gain and VZ gain; VCTRL and VZ reach the frequency through the replica pole; phase integrated as a quadrature pair at the ring frequency over 4; a drift input that moves every band by its own shift |
 | CML /2 /2 | `vco.va` | The phase division by 4 above, in place of the two dividers |
 | Counter /6 /7 /8 | deck | Three XSPICE d_fdiv, one picked by NSEL, CK to FB as fitted by the counter deck at the corner (180 ps in a parameter set without it) |
 | Interleaved PFD | deck | XSPICE flops and gates: divide-by-2 halves, rising and falling PFDs, OR merge, network with t_d, equal pulse shrink |
@@ -28,6 +28,57 @@ the corner's net charge sweep (`charge_fit`), which the fit must meet within
 10 % of the sweep's span. The sweep is taken as measured in band 8, so the
 fitted gain is relative to that band's main pump current. TRIM is not modelled,
 and the pump currents are those of the trim at which they were fitted.
+
+## Drift input
+
+The oscillator's `drift` pin is a voltage share from 0 to 1 V. At a share s,
+band b runs at `f<b> + s * df<b>` at VMID, so a PWL source on the pin moves
+the band table continuously from one table to another. Every deck but the
+drift cases ties the pin to ground and leaves each `df<b>` at 0.
+
+| Pin or parameter | Meaning |
+|---|---|
+| `drift` | Share of the band shifts, 0 to 1 V |
+| `df0` to `df15` | Frequency change of each band at a share of 1 (Hz) |
+
+The drift cases start from the band table at one end of the temperature and
+supply range and shift each band to the other end's table. Bench model fits
+both tables in one ngspice session of the ring deck (`fit_extreme_tables` in
+`benches/fits.py`). The ends are listed in the following table.
+
+| End | Temperature | VDD | VCC |
+|---|---|---|---|
+| cold | -40 C | 1.26 V | 3.465 V |
+| hot | 125 C | 1.14 V | 3.135 V |
+
+The session moves to an end by `alterparam vdd` and `alterparam vcc`, then
+`reset`, then `option temp`, because reset reloads the header's own `.temp`.
+Every analysis there must report the end's temperature. At tt, band 10 at the
+hot end gave 3.25477 GHz and VMID 1.51339 V both ways, in this session and in
+a deck whose header held `.temp 125` and the hot supplies, so the kit's
+devices follow the temperature set this way. KLU is off in this session,
+since it lost band 10's operating point there.
+
+At each end the band search is walked for 2.8 and 3.2 GHz on the corner's
+band table scaled by the nearest band run at that end. Band 8 and every band
+estimated within 6 % of a target are run, as are the bands that the search
+may pick at the other end. Each run is a band table run cut to nine periods
+of the band's estimate. Bands not run take the scaled estimate. The VCTRL
+and VZ gains, the pump currents and VMID stay those of the corner, so the
+pumps' compliance window is held at the narrower end's margins about VMID.
+
+A drift case (`drift_case`) runs the bring-up at 3.2 GHz from reset on one
+end's table. LOCK rises 6.7 to 7.6 us after reset, the share ramps from 0 at
+8.5 us to 1 at 11.5 us, and from 13.5 us the run ends as soon as LOCK is high
+with VCTRL at least 50 mV inside the window. The bus master's steps are the ratio and
+`retry=32`, so a bring-up that returns LOST is followed by a new bring-up,
+which recalibrates at the drifted table. The case has held lock when LOCK
+stays high from before the ramp to the end without LOST. It has been lost and
+relocked when LOCK fell within three cycles slipped since it rose (FB edges
+counted against REF in the middle of each reference period), the bring-up
+returned its LOST error, and LOCK rose again after the new CAL. A case whose
+VCTRL ends within 50 mV of a window edge is printed as railed, because the
+loop can still hold lock on VZ there.
 
 ## Time step
 
@@ -53,6 +104,7 @@ with a load of about seven on the machine's eight cores.
 | `relock_us` | Bring-up at N = 24, then N = 32 from the DIVIDE write | until both return | 149 (20 us run) |
 | `early_cal` | DIVIDE written for another ratio, ENABLE, then the bring-up, whose CAL lands in the first settling step | until it returns | |
 | `antiphase_start` | Bring-up at N = 28 with the reset setting FB's divide-by-2 flop, watched for leaving antiphase and for LOCK | 10 us | |
+| `drift_case` | Bring-up at N = 32 on the band table of one end of the range, drifted to the other's, and a second bring-up after LOST | 13.5 us, or until LOCK is back | |
 
 A run with the bus master ends once the master's program has returned (a
 `stop when` on its done output), since a bring-up holds LOCKED for 16 windows

@@ -33,6 +33,13 @@ slips, so at one slip in 1,024 REF cycles the loss comes 32 to 48 windows after
 lock, after the bring-up has returned success. The application must watch
 STATUS.LOST or the LOCK pin after bring-up.
 
+A loop whose held band drifts out of its fine range with temperature or
+supply slips, and the logic sets LOST. The bring-up code never recalibrates
+by itself: LOST ends the bring-up with `SURLOCK_ERR_LOST`, or shows in STATUS
+after it has returned, and the loop is left disabled. The caller then calls
+`surlock_bringup` again, whose CAL clears LOST and searches the band anew at
+the present temperature and supply.
+
 The results of `surlock_bringup` are given in the following table.
 
 | Code | Name | Meaning |
@@ -50,9 +57,11 @@ code as a coroutine (ucontext) beside ngspice and moves the APB through its
 setup and access phases on each rising PCLK edge. Each bus access suspends the
 code until the access phase ends, so the code polls at the bus rate, one read
 every two or three PCLK cycles. Its `surlock_time_ns` is the simulator's time.
-The ratios to bring up come from the d_cosim `sim_args`, one bring-up each,
-and the shim prints each bus write and each result with its simulated time for
-`model/behaviour.py`. In the model with the typical parameters of
+The steps come from the d_cosim `sim_args`. A bare ratio runs one bring-up,
+and `retry=N` runs the bring-up for N only when the one before it returned an
+error, as a caller does after LOST (`enable` and `divide=N` write CTRL and
+DIVIDE alone). The shim prints each bus write and each result with its
+simulated time for `model/behaviour.py`. In the model with the typical parameters of
 `tests/typical_loop.py` and its 50 MHz PCLK, a bring-up at N = 28 read LOCKED
 6.7 us after reset and returned success at 17.3 us, after the hold.
 
