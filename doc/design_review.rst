@@ -226,7 +226,11 @@ cases that held and their state.
      - The fine range on each side of VPRESET must cover the search residue,
        the drift and 2 % of margin.
      - A drift bench that holds the band across temperature and supply. Not
-       built yet, listed as ``drift_hold`` in signoff/pending.
+       built yet, listed as ``drift_hold`` in signoff/pending. Bench
+       ``model`` calibrates at 3.2 GHz at each end of the temperature and
+       supply range and ramps the ring's band tables to the other end. The
+       loop must hold lock, or lose it within three slips and lock again
+       after a second bring-up (row ``model_drift``).
    * - 19
      - A DIVIDE write while locked reached the counter at once and left LOCK
        high during the relock.
