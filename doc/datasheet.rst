@@ -1698,6 +1698,65 @@ specification's 20 %. The loop bench's model takes the counter's delay as
 a fixed 180 ps, since its fits do not yet
 include the counter run of bench ``model``.
 
+7.5 Drift over temperature and supply
+-------------------------------------
+
+Bench ``model`` also reads the ring's band frequencies at VMID at both ends
+of the temperature and supply range, cold (-40 C, VDD 1.26 V, VCC 3.465 V)
+and hot (125 C, VDD 1.14 V, VCC 3.135 V), in one ngspice session of the ring
+deck (``model/README.md`` gives the method). The VCTRL and VZ gains, the pump
+currents and VMID stay the corner's, and the pumps' window is held at the
+narrower end's margins about VMID. In each drift case the C bring-up code
+calibrates at 3.2 GHz on one end's table, LOCK rises, and the oscillator's
+drift input moves every band to the other end's table from 8.5 to 11.5 us.
+The bus master runs the bring-up again after a LOST error. The following
+table gives the cases at each corner (model), from bench ``model`` run at one
+corner at a time with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Calibrated cold, drifted hot: band, VCTRL at the end (V), margin to
+       the window (V)
+     - 8, 2.171, 0.145
+     - 13, 1.955, 0.280
+     - 4, 2.164, 0.232
+     -
+   * - Calibrated hot, drifted cold: band, VCTRL at the end (V), margin to
+       the window (V)
+     - 10, 1.130, 0.249
+     - 14, 1.282, 0.482
+     - 6, 1.293, 0.332
+     -
+   * - Both cases held lock without LOST (``drift_handled``)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - CPU of the two cases, and of the band tables' session (s)
+     - 113.5, 115.8
+     - 92.5, 101.6
+     - 103.6, 73.3
+     -
+
+No case railed or lost lock, so the recalibration after LOST did not run at
+any corner. The tightest case is tt calibrated cold, whose band 8 moves from
+3.146 to 2.979 GHz and leaves VCTRL 0.145 V below the top of the window. A
+hand run at tt with the hot table set to 0.82 of the cold one, beyond the
+ring's drift, and the ramp then from 7.5 to 10.5 us, was lost 4.3 us after
+the ramp started at three slips, the bring-up returned LOST, and the second
+bring-up locked in band 14. With 0.90 of the cold table, VCTRL ended 58 mV
+above the window's top while LOCK held on VZ without LOST, which the cases
+count as held and print as railed. The 2.8 GHz cases are not run,
+since two more would take the cases past 2 CPU-minutes a corner. The CPU
+figures were taken beside other runs, at a load of four to five on eight
+cores.
+
 8. Open items
 =============
 

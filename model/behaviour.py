@@ -697,11 +697,11 @@ def drift_case(params, folder, ratio, start, end):
     The master brings the loop up again where the bring-up returned an error,
     which recalibrates. The run ends at DRIFT_JUDGE when LOCK is still high
     with VCTRL off the window's edges, otherwise once it is so again, or when
-    the master has returned. Returns the case's figures by name;
-    handled is 1 when the loop held lock without LOST to the end, or lost it
-    within SLIP_LIMIT slips, the bring-up returned LOST and LOCK rose again
-    after a new CAL. railed is 1 when VCTRL ends within RAIL_MARGIN of the
-    window's edges, where the loop can still hold lock on VZ.
+    the master has returned. Returns the case's figures by name. handled is 1
+    when the loop held lock without LOST to the end, or lost it within
+    SLIP_LIMIT slips, the bring-up returned LOST and LOCK rose again after a
+    new CAL. railed is 1 when VCTRL ends within RAIL_MARGIN of the window's
+    edges, where the loop can still hold lock on VZ.
     """
     drifted, shifts = drift_parameters(params, start, end)
     name = f"drift{ratio}_{start}"
@@ -892,6 +892,10 @@ def main():
         print(f"reach_reported = {out_of_reach(params, arguments.folder)}")
     if "relock" in arguments.runs:
         print(f"relock_us = {relock_us(params, arguments.folder):.3f}")
+    if "drift" in arguments.runs:
+        for start, end in (("cold", "hot"), ("hot", "cold")):
+            for name, value in drift_case(params, arguments.folder, 32, start, end).items():
+                print(f"drift32_{start}_{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ drift cases ties the pin to ground and leaves each `df<b>` at 0.
 | `df0` to `df15` | Frequency change of each band at a share of 1 (Hz) |
 
 The drift cases start from the band table at one end of the temperature and
-supply range and shift each band to the other end's table. Bench model fits
+supply range and shift each band to the other end's table. Bench `model` fits
 both tables in one ngspice session of the ring deck (`fit_extreme_tables` in
 `benches/fits.py`). The ends are listed in the following table.
 
@@ -56,29 +56,32 @@ The session moves to an end by `alterparam vdd` and `alterparam vcc`, then
 Every analysis there must report the end's temperature. At tt, band 10 at the
 hot end gave 3.25477 GHz and VMID 1.51339 V both ways, in this session and in
 a deck whose header held `.temp 125` and the hot supplies, so the kit's
-devices follow the temperature set this way. KLU is off in this session,
-since it lost band 10's operating point there.
+devices follow the temperature set this way. At ss, whose corner is the hot
+end, the corner's table and the hot end's both gave 3.184 GHz in band 14 and a
+VMID of 1.5059 V. KLU is off in this session, since it lost band 10's
+operating point at the hot end at tt.
 
-At each end the band search is walked for 2.8 and 3.2 GHz on the corner's
-band table scaled by the nearest band run at that end. Band 8 and every band
-estimated within 6 % of a target are run, as are the bands that the search
-may pick at the other end. Each run is a band table run cut to nine periods
-of the band's estimate. Bands not run take the scaled estimate. The VCTRL
-and VZ gains, the pump currents and VMID stay those of the corner, so the
-pumps' compliance window is held at the narrower end's margins about VMID.
+At each end the band search is walked for 2.8 and 3.2 GHz on the corner's band
+table scaled by the nearest band run at that end. Band 8 and every band
+estimated within 6 % of a target are run, as are the bands that the search may
+pick at the other end. Each run is a band table run cut to nine periods of the
+band's estimate. Bands not run take the scaled estimate. The VCTRL and VZ
+gains, the pump currents and VMID stay those of the corner, so the pumps'
+compliance window is held at the narrower end's margins about VMID.
 
 A drift case (`drift_case`) runs the bring-up at 3.2 GHz from reset on one
 end's table. LOCK rises 6.7 to 7.6 us after reset, the share ramps from 0 at
 8.5 us to 1 at 11.5 us, and from 13.5 us the run ends as soon as LOCK is high
-with VCTRL at least 50 mV inside the window. The bus master's steps are the ratio and
-`retry=32`, so a bring-up that returns LOST is followed by a new bring-up,
-which recalibrates at the drifted table. The case has held lock when LOCK
-stays high from before the ramp to the end without LOST. It has been lost and
-relocked when LOCK fell within three cycles slipped since it rose (FB edges
-counted against REF in the middle of each reference period), the bring-up
-returned its LOST error, and LOCK rose again after the new CAL. A case whose
-VCTRL ends within 50 mV of a window edge is printed as railed, because the
-loop can still hold lock on VZ there.
+with VCTRL at least 50 mV inside the window, or when the bus master's program
+has returned. The bus master's steps are the ratio and `retry=32`, so a
+bring-up that returns LOST is followed by a new bring-up, which recalibrates
+at the drifted table. The case has held lock when LOCK stays high from before
+the ramp to the end without LOST. It has been lost and relocked when LOCK fell
+within three slipped cycles of its rise, the bring-up returned its LOST error,
+and LOCK rose again after the new CAL. The slips are counted as FB edges less
+REF edges, read in the middle of each reference period. A case whose VCTRL
+ends within 50 mV of a window edge is printed as railed, because the loop can
+still hold lock on VZ there.
 
 ## Time step
 
@@ -110,6 +113,7 @@ A run with the bus master ends once the master's program has returned (a
 `stop when` on its done output), since a bring-up holds LOCKED for 16 windows
 before it returns; `RUN_US` gives each run's longest length.
 
-`python3 model/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock]`
-runs them by hand (`reach` runs `out_of_reach`) and prints each figure as
-`name = number`.
+`python3 model/behaviour.py PARAMETERS.json FOLDER [charge step bringup reach relock drift]`
+runs them by hand (`reach` runs `out_of_reach`, and `drift` both drift cases
+at 3.2 GHz on a parameter set that holds the two ends' tables) and prints each
+figure as `name = number`.
