@@ -23,6 +23,7 @@ SWEEP_BAND = 8              # band of the dead-zone deck's ring bias
 SWEEP_C1 = 40e-12           # capacitance by which the dead-zone deck converts VCTRL to charge
 SWEEP_PS = (-60, -45, -30, -20, -10, -5, 0, 5, 10, 20, 30, 45, 60)
 FILTER_HZ = 10e6
+GAIN_POINTS = (("ctrl_low", -1, 0), ("ctrl_high", 1, 0), ("z_low", 0, -1), ("z_high", 0, 1))
 
 
 # ----------------------------------------------------------------------------
@@ -48,13 +49,13 @@ def band_control(corner):
     return "\n".join(control + ["quit", ".endc"])
 
 
-def gain_control(corner, bands):
+def gain_control(corner, bands, points=GAIN_POINTS):
     """Control block that steps VCTRL and VZ about VMID in each band, then steps VZ in each band."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op", "setplot const", "let middle = op1.v(vmid)",
                "setplot op1", "print const.middle"]
     for band in bands:
         control += [f"alter vband{bit} dc = {corner.vcc * ((band >> bit) & 1)!r}" for bit in range(4)]
-        for name, control_step, zero_step in (("ctrl_low", -1, 0), ("ctrl_high", 1, 0), ("z_low", 0, -1), ("z_high", 0, 1)):
+        for name, control_step, zero_step in points:
             control += [f"let level = const.middle{offset(control_step * GAIN_STEP)}", "alter vctrl dc = $&level",
                         f"let zlevel = const.middle{offset(zero_step * GAIN_STEP)}",
                         "alter @vzset[pwl] = [ 0 $&zlevel 1 $&zlevel ]",
@@ -73,7 +74,7 @@ def gain_control(corner, bands):
     return "\n".join(control + ["quit", ".endc"])
 
 
-def read_gain_points(log, bands, names=("ctrl_low", "ctrl_high", "z_low", "z_high")):
+def read_gain_points(log, bands, names=tuple(point[0] for point in GAIN_POINTS)):
     points = {}
     for match in re.finditer(r"(?m)^GAIN band=(\d+) point=(\w+) f_ghz=(\S+)\s*$", log):
         try:
@@ -150,19 +151,23 @@ def fit_ring(corner):
     return band_hz, middle, kvco, kz, tau, cpu + sum(run[2] for run in runs.values())
 
 
-def band_gains(corner, band, klu=False):
+def band_gains(corner, band, klu=False, kvco=None):
     """VCTRL and VZ gains and the replica pole of one band from a ring run about VMID, its log and its CPU seconds.
 
     VZ gets a source of its own. The deck's resistor from VZ to VMID then
     loads the VMID buffer with at most 10 uA, a few mV, and VMID is not in the
-    ring's frequency path. The ring divides by 28, as in the loop.
+    ring's frequency path. The ring divides by 28, as in the loop. A VCTRL
+    gain already measured in the band may be given, and the run then steps
+    VZ alone.
     """
+    steps = GAIN_POINTS if kvco is None else [step for step in GAIN_POINTS if not step[1]]
     deck = ("vzset vz 0 dc {(vcc - 0.1) / 2} pwl(0 {(vcc - 0.1) / 2} 1 {(vcc - 0.1) / 2})\n"
-            + gain_control(corner, [band]))
+            + gain_control(corner, [band], steps))
     log, cpu = simulate(corner, f"ring_gains{band}", "benches/ring_search.sp", {"nsel0": 1, "nsel1": 0},
                         includes=("spice/vco_ring.sp", "spice/fbdiv.sp", *solver_include(corner, klu)), control=deck)
-    points = read_gain_points(log, [band])
-    kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * GAIN_STEP)
+    points = read_gain_points(log, [band], [step[0] for step in steps])
+    if kvco is None:
+        kvco = (points[band, "ctrl_high"] - points[band, "ctrl_low"]) / (2 * GAIN_STEP)
     kz = (points[band, "z_high"] - points[band, "z_low"]) / (2 * GAIN_STEP)
     waves = measure.read_table(corner.folder / f"replica_band{band}.txt", ["vd"])
     tau, moved = replica_tau(waves["time"], waves["vd"], REPLICA_AT)
