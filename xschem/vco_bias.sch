@@ -120,22 +120,22 @@ T {swing reference} 30 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1160 0 0 {name=R30 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1130 0 0 {name=l61 sig_type=std_logic lab=s30}
 C {lab_pin.sym} 260 1190 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1160 0 0 {name=M31 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1160 0 0 {name=M31 l=2u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1130 0 0 {name=l63 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 500 1160 0 0 {name=l64 sig_type=std_logic lab=npt}
 C {lab_pin.sym} 540 1190 0 0 {name=l65 sig_type=std_logic lab=s31}
 C {lab_pin.sym} 540 1160 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {bank feed, PTAT half} 550 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1160 0 0 {name=R31 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {bank feed, five PTAT units lift the band current 30 % from cold to hot, where the ring is slower} 550 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1160 0 0 {name=R31 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=5}
 C {lab_pin.sym} 780 1130 0 0 {name=l67 sig_type=std_logic lab=s31}
 C {lab_pin.sym} 780 1190 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1160 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1160 0 0 {name=M35 l=2u w=4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l69 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 1020 1160 0 0 {name=l70 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1060 1190 0 0 {name=l71 sig_type=std_logic lab=s35}
 C {lab_pin.sym} 1060 1160 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {bank feed, supply half} 1070 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1160 0 0 {name=R35 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {bank feed, three supply units, since more PTAT overshoots the top bands at ss} 1070 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1160 0 0 {name=R35 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 1300 1130 0 0 {name=l73 sig_type=std_logic lab=s35}
 C {lab_pin.sym} 1300 1190 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1360 0 0 {name=M32 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
@@ -173,13 +173,13 @@ C {lab_pin.sym} 260 1710 0 0 {name=l95 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 260 1770 0 0 {name=l96 sig_type=std_logic lab=VCC}
 T {filters reference noise} 290 1780 0 0 0.2 0.2 {}
 T {Band bank (8 uA units)} 0 2010 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2120 0 0 {name=M50 l=1u w=8u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2120 0 0 {name=M50 l=1u w=8u ng=2 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2150 0 0 {name=l97 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} -20 2120 0 0 {name=l98 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 20 2090 0 0 {name=l99 sig_type=std_logic lab=pbs}
 C {lab_pin.sym} 20 2120 0 0 {name=l100 sig_type=std_logic lab=VCC}
-T {32 uA, 8 uA a unit} 30 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2120 0 0 {name=R50 w=0.5e-6 l=36.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=4}
+T {128 uA, 8 uA a unit} 30 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 2120 0 0 {name=R50 w=0.5e-6 l=36.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=16}
 C {lab_pin.sym} 260 2090 0 0 {name=l101 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 260 2150 0 0 {name=l102 sig_type=std_logic lab=pbs}
 T {wide units keep headroom at ss} 290 2160 0 0 0.2 0.2 {}
