@@ -142,7 +142,7 @@ held, with the state of its fix.
        over the full temperature and supply ranges. Kvco and Icp are to be
        rebalanced once the drift is measured.
      - A bench that keeps the band found at one extreme and reads VCTRL at the
-       other. Not built yet, listed as ``drift_hold`` in signoff/pending.
+       other (bench ``drift``, row ``drift_hold``).
    * - 12
      - The PFD latches were not reset with the divide-by-2 flops, so after a
        relock the loop can settle with its halves in antiphase, every count
@@ -225,8 +225,8 @@ cases that held and their state.
      - serious
      - The fine range on each side of VPRESET must cover the search residue,
        the drift and 2 % of margin.
-     - A drift bench that holds the band across temperature and supply. Not
-       built yet, listed as ``drift_hold`` in signoff/pending.
+     - A drift bench that holds the band across temperature and supply (bench
+       ``drift``, row ``drift_hold``).
    * - 19
      - A DIVIDE write while locked reached the counter at once and left LOCK
        high during the relock.
@@ -449,8 +449,7 @@ with later work say so, and the part stands in ``signoff/pending``.
        cannot meet the per-side rule of 10.9 %.
      - moderate
      - The per-side rule is stated once, with the combined remedies.
-     - Bench drift. Not built yet, listed as ``drift_hold`` in
-       signoff/pending.
+     - Bench drift, row ``drift_hold``.
    * - 42
      - Identical runs disagreed. lock_settled at ss read 0.03 ps on one
        machine and 1.08 ps on another, because OpenVAF compiled for the host

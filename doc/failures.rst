@@ -1757,3 +1757,195 @@ taken out, so the circuits are again those of 3a2cbfe, whose rows met in the
 whole CI run of 7b8ff08. The designs stay in the history (merges ee37d3c and
 d4a4673, commit 6dfd8a9). A next attempt at the ring bias must run benches
 ``detector`` and ``model`` at tt, ss and ff as well as ``loop``.
+
+20. Held band over temperature
+==============================
+
+20.1 Held band slower hot
+-------------------------
+
+Bench ``drift`` gave 5.359 % at tt, 1.758 % at ss and 1.535 % at ff against
+at least 2 % (row ``drift_hold``). The worst cases were searched cold and held
+hot: N = 28 in band 9 at ss (VCTRL 2.081 V, 0.154 V below the window top) and
+N = 32 in band 4 at ff (2.132 V, 0.103 V below it). The held band's frequency
+at VMID fell by 4.8 to 7.4 % from cold to hot. The bank feed was one PTAT unit
+(M31) and one supply unit (M35) into a diode of four (M50).
+
+DC runs of a copy of vco_bias with its three stage loads, over -40 to 125 C,
+gave the units' temperature coefficients in the following table (band 8,
+VCTRL and VZ at VMID). The supply unit hardly moves with temperature but
+follows VCC, so from the cold extreme (3.465 V) to the hot one (3.135 V) it
+falls by 14 % while the PTAT unit rises by 68 %. The old feed therefore rose
+by 20 % from cold to hot. The fine current from VCTRL and VZ fell with VMID
+(191 to 164 uA at tt), and the tail reference in band 8 rose by 8 % in all
+(553.6 to 597.9 uA), yet the band's frequency at VMID fell by 5.3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PTAT unit at 3.3 V, -40 to 125 C (uA)
+     - Supply unit at 3.3 V, -40 to 125 C (uA)
+     - PTAT unit, cold to hot extreme (uA)
+     - Supply unit, cold to hot extreme (uA)
+   * - tt
+     - 11.67 to 19.72 (+69 %)
+     - 15.66 to 15.35 (-2.0 %)
+     - 11.69 to 19.68
+     - 16.72 to 14.36
+   * - ss
+     - 10.60 to 17.87 (+68.5 %)
+     - 14.00 to 13.77 (-1.7 %)
+     - 10.63 to 17.83
+     - 14.97 to 12.86
+   * - ff
+     - 12.95 to 21.93 (+69 %)
+     - 17.69 to 17.30 (-2.2 %)
+     - 12.98 to 21.89
+     - 18.87 to 16.19
+
+Ring runs of the same copy at VMID in every band, at both extremes, showed
+that the drift depends on the band, because the bank's share of the tail
+current grows with the band. At tt the old feed drifted by -7.0 % in band 3
+and -1.6 % in band 15, and a feed of three PTAT units to one by +0.9 % and
++9.0 %. No single mix zeroes every band, so the mix was chosen by the least
+headroom that the drift bench's own search and hold gave on such copies
+(outside signoff, same corners). Two PTAT units and one supply unit into a
+diode of six lost the drift deck's transient operating point at tt (hot,
+band 6, singular matrix in the first divider), and seven and three into a
+diode of twenty overshot at ss, where N = 32 was searched cold in band 15 and
+held hot 6.1 % fast, below the window's bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PTAT, supply and diode units
+     - tt (%)
+     - ss (%)
+     - ff (%)
+   * - 1, 1, 4 (before)
+     - 5.359
+     - 1.758
+     - 1.535
+   * - 5, 3, 16
+     - 8.340
+     - 4.104
+     - 8.204
+   * - 2, 1, 6
+     - no operating point
+     - 3.228
+     - 9.314
+   * - 7, 3, 20
+     - 6.726
+     - -1.243
+     - not run
+
+20.2 Bank feed of five PTAT and three supply units
+--------------------------------------------------
+
+M31 and R31 are now five units, M35 and R35 three, and M50 and R50 sixteen,
+so a unit keeps its current at tt (7.60 uA against 7.64 uA before, DC at
+27 C) and the band current rises by 30 % from cold to hot. The held band now
+moves by -3.1 to -0.2 % from cold to hot at tt, -2.2 to +2.3 % at ss and -4.0
+to -2.6 % at ff, and row ``drift_hold`` is met at every corner. The feed draws
+about 90 uA more from VCC. As expected, ss runs faster and ff slower, and the
+band table's spread over corners narrows. Every row run on the
+change is met, as the following table shows (signoff sim of 2e5d8f0, before
+figures from the same bench where it was run, otherwise from the results
+table of the README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench, corner)
+     - Before
+     - After
+     - Limit
+   * - drift_hold (drift, tt, ss, ff)
+     - 5.359, 1.758, 1.535 %
+     - 8.340, 4.104, 8.204 %
+     - at least 2 %
+   * - range_low (vco, tt, ss, ff)
+     - 1.47, 1.27, 1.75 GHz
+     - 1.4707, 1.2944, 1.7202 GHz
+     - at most 2.4 GHz
+   * - range_high (vco, tt, ss, ff)
+     - 4.12, 3.45, 5.11 GHz
+     - 4.1134, 3.5301, 4.9929 GHz
+     - at least 3.2 GHz
+   * - band_overlap (vco, tt, ss, ff)
+     - 12.6, 9.7, 15.1 %
+     - 12.66, 9.21, 15.77 %
+     - at least 3 %
+   * - replica_pole (replica, ss)
+     - 1.29 ns
+     - 1.248 ns
+     - at most 1.6 ns
+   * - pump_aux_ratio (pump, tt)
+     - 0.999033
+     - 0.999033
+     - 0.9 to 1.1
+   * - chain_count, chain_reach (chain, ff)
+     - 0, 1.4 (ring 5.73 GHz)
+     - 0, 1.4 (ring 5.615 GHz)
+     - 0, at least 1.1
+   * - bandwidth (model, ss; N = 24, 28, 32)
+     - 3.98, 4.08, 3.97 MHz
+     - 4.036, 3.957, 3.874 MHz
+     - 3 to 7 MHz
+   * - bandwidth (model, ff; N = 24, 28, 32)
+     - 5.64, 5.09, 4.61 MHz
+     - 5.531, 5.136, 4.638 MHz
+     - 3 to 7 MHz
+   * - peaking (model, ss, ff)
+     - 0.73, 0.89 dB
+     - 0.737, 0.889 dB
+     - at most 1.5 dB
+   * - relock, bringup, bringup_no_reference (model, ss, ff)
+     - 6.50 us, 3, 1
+     - 6.5 us, 3, 1
+     - at most 10 us, 3, 1
+   * - model_charge_fit, model_linear (model, ss)
+     - not in the results table
+     - 5.39, 6.77 %
+     - at most 10 %
+   * - model_charge_fit, model_linear (model, ff)
+     - not in the results table
+     - 3.76, 4.35 %
+     - at most 10 %
+   * - model_out_of_reach (model, ss, ff)
+     - 1
+     - 1
+     - at least 1
+   * - spur_half, spur_ref (detector, tt)
+     - -76.4, -47.9 dBc
+     - -76.366, -47.872 dBc
+     - at most -35 dBc
+   * - static_phase_error (detector, tt)
+     - -0.75 ps
+     - -0.734 ps
+     - magnitude 60 ps
+   * - deadzone_flat_steps (detector, tt)
+     - 0
+     - 0
+     - 0
+   * - lock_corners, lock_settled (loop, ss)
+     - 2.97, 0.59 ps
+     - 2.87, 0.64 ps
+     - at most 60 and 2 ps
+   * - lock_count, lock_correction (loop, ss)
+     - 0, 1
+     - 0, 1
+     - 0, at least 1
+   * - agreement (loop, ss)
+     - 6.6 %
+     - 12.71 %
+     - at most 20 %
+
+Benches detector and model found their operating points, unlike the ring
+bias changes of notes 18.6 and 19.17. The model's agreement with the
+transistor run at ss rose from 6.6 to 12.71 % (9.96 % against the settling
+run), and its cause has not been looked into. Note 19.17 asks for benches
+detector and model at tt, ss and ff as well as loop. Bench detector at ss and
+ff, bench model at tt and bench loop at tt and ff were not run on this change,
+nor were benches ``powerup``, ``jitter`` and the crossings.
