@@ -195,6 +195,8 @@ def test_bias_devices_go_to_their_sources():
     assert rn.bias_source("xbias.xq90") == "tail_reference"
     assert rn.bias_source("xbias.xm83") == "vtoi_inputs"
     assert rn.bias_source("xbias.xm64") == "band_bank"
+    assert rn.bias_source("xbias.xr36") == "band_bank"
+    assert rn.bias_source("xbias.xr37") == "band_bank"
     assert rn.bias_source("xbias.xr40") == "replica"
     assert rn.bias_source("xbias.xr23") == rn.OTHER_BIAS
 

@@ -122,7 +122,7 @@ C {lab_pin.sym} 260 1130 0 0 {name=l61 sig_type=std_logic lab=s30}
 C {lab_pin.sym} 260 1190 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1160 0 0 {name=M31 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1130 0 0 {name=l63 sig_type=std_logic lab=pbg}
-C {lab_pin.sym} 500 1160 0 0 {name=l64 sig_type=std_logic lab=npt}
+C {lab_pin.sym} 500 1160 0 0 {name=l64 sig_type=std_logic lab=npt_filtered}
 C {lab_pin.sym} 540 1190 0 0 {name=l65 sig_type=std_logic lab=s31}
 C {lab_pin.sym} 540 1160 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {bank feed, PTAT half} 550 1200 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 780 1130 0 0 {name=l67 sig_type=std_logic lab=s31}
 C {lab_pin.sym} 780 1190 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1160 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l69 sig_type=std_logic lab=pbg}
-C {lab_pin.sym} 1020 1160 0 0 {name=l70 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1020 1160 0 0 {name=l70 sig_type=std_logic lab=nref_filtered}
 C {lab_pin.sym} 1060 1190 0 0 {name=l71 sig_type=std_logic lab=s35}
 C {lab_pin.sym} 1060 1160 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {bank feed, supply half} 1070 1200 0 0 0.2 0.2 {}
@@ -163,15 +163,31 @@ T {VMID buffer tail} 1070 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1360 0 0 {name=R34 w=0.5e-6 l=36.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=12}
 C {lab_pin.sym} 1300 1330 0 0 {name=l91 sig_type=std_logic lab=s34}
 C {lab_pin.sym} 1300 1390 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1560 1160 0 0 {name=R36 w=0.5e-6 l=490e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1130 0 0 {name=l445 sig_type=std_logic lab=npt}
+C {lab_pin.sym} 1560 1190 0 0 {name=l446 sig_type=std_logic lab=npt_filtered}
+T {250k, a gate line, so no drop and no flicker} 1590 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 1160 0 0 {name=C36 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1130 0 0 {name=l447 sig_type=std_logic lab=npt_filtered}
+C {lab_pin.sym} 1820 1190 0 0 {name=l448 sig_type=std_logic lab=VSS}
+T {0.46 MHz with R36, and 0.34 us keeps start-up within 2 us} 1850 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1360 0 0 {name=R37 w=0.5e-6 l=490e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1330 0 0 {name=l449 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1560 1390 0 0 {name=l450 sig_type=std_logic lab=nref_filtered}
+T {250k, as R36} 1590 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 1360 0 0 {name=C37 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 0 {name=l451 sig_type=std_logic lab=nref_filtered}
+C {lab_pin.sym} 1820 1390 0 0 {name=l452 sig_type=std_logic lab=VSS}
+T {0.46 MHz with R37, keeps the supply unit off the bank} 1850 1400 0 0 0.2 0.2 {}
 T {Swing reference} 0 1630 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1740 0 0 {name=R40 w=1e-6 l=85.92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1710 0 0 {name=l93 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 1770 0 0 {name=l94 sig_type=std_logic lab=vsw}
 T {21.9k, 350 mV at 16 uA} 30 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1740 0 0 {name=C40 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1740 0 0 {name=C40 model=cap_cmim w=30e-6 l=30e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 260 1710 0 0 {name=l95 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 260 1770 0 0 {name=l96 sig_type=std_logic lab=VCC}
-T {filters reference noise} 290 1780 0 0 0.2 0.2 {}
+T {8.1 pF, 0.9 MHz with R40, well under the loop bandwidth} 290 1780 0 0 0.2 0.2 {}
 T {Band bank (8 uA units)} 0 2010 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2120 0 0 {name=M50 l=1u w=8u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2150 0 0 {name=l97 sig_type=std_logic lab=pbg}
@@ -310,6 +326,10 @@ C {lab_pin.sym} 800 2950 0 0 {name=l193 sig_type=std_logic lab=nb3}
 C {lab_pin.sym} 760 2920 0 0 {name=l194 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 800 2890 0 0 {name=l195 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 2920 0 0 {name=l196 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/cap_cmim.sym} 1560 2120 0 0 {name=C50 model=cap_cmim w=30e-6 l=30e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1560 2090 0 0 {name=l453 sig_type=std_logic lab=pbg}
+C {lab_pin.sym} 1560 2150 0 0 {name=l454 sig_type=std_logic lab=VCC}
+T {5.4 pF, 2 MHz on the diode itself. A series resistor would hold a band switch's kick through the count window.} 1590 2160 0 0 0.2 0.2 {}
 T {Fine and proportional V-to-I} 0 3190 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=M80 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l197 sig_type=std_logic lab=fd}
