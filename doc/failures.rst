@@ -1829,3 +1829,69 @@ load M100 (6 to 7 % at ff). The ring stages' own noise is white above about
 the white node current at OUTP at the first point at tt). L(1 MHz) of the
 ring alone is -76.5, -74.2 and -76.9 dBc/Hz at tt, ss and ff. The ring's share
 at ss exceeds the 9 ps limit before the loop's own sources are added.
+
+20.5 Reference noise filtered off the ring
+------------------------------------------
+
+The .noise contributions of note 20.4 reach the ring by three lines that are
+not in the tuning path: the swing reference vsw, the bank feed's diode node
+pbg, and the gate lines of M31 (npt) and M35 (nref) that feed it. R23 and
+the rest of the PTAT core reach the ring only through M31. The following
+filters were added, and no operating point moved.
+
+========  ==========================  ==============================
+Device    Size                        Corner at tt
+========  ==========================  ==============================
+C40       6 x 30 x 30 um (8.1 pF)     0.89 MHz with R40 (was 11.7)
+C50       4 x 30 x 30 um (5.4 pF)     2.0 MHz on pbg (was 9.0)
+R36, C36  250 kOhm, 30 x 30 um        0.46 MHz in M31's gate line
+R37, C37  250 kOhm, 30 x 30 um        0.46 MHz in M35's gate line
+========  ==========================  ==============================
+
+The bank units' own gate line was not filtered. A hand transient of the
+ring bias with three held stages at ss, stepping from band 8 to band 12
+with 250 kOhm and 1.35 pF between pbg and the unit gates, left the stage
+tail current 0.67 % off its final value on average over the count window
+(0.2 to 0.84 us after the step), and 2.4 % for band 0 to band 15. The
+switched units' drains swing by about 1.5 V and kick the line through their
+gate-drain capacitance, and the kick's error integrated over its recovery
+grows with the series resistance, not with the capacitance. C50 on the
+diode itself leaves 0.01 %. The gate lines of M31 and M35 carry one small
+gate each and see no switching. R36 and R37 are counted in band_bank.
+
+Bench jitter's ring half, shaped by the datasheet's loop figures, gives the
+following jitter in ps rms, before and after.
+
+========================  ======  ======  ======  ======  ======  ======
+Source                    tt      tt      ss      ss      ff      ff
+                          before  after   before  after   before  after
+========================  ======  ======  ======  ======  ======  ======
+ring_stages               4.08    4.08    4.54    4.54    3.80    3.80
+tail_reference            0.58    0.58    0.57    0.57    0.65    0.65
+vtoi_inputs               1.28    1.28    1.14    1.14    1.47    1.47
+band_bank                 2.84    1.86    3.84    2.27    1.99    1.32
+replica                   4.09    2.51    5.91    2.91    3.98    2.68
+bias_core                 4.08    0.83    5.66    1.06    2.81    0.58
+Ring and reference alone  7.76    5.40    10.20   6.08    6.70    5.14
+========================  ======  ======  ======  ======  ======  ======
+
+The stage loads M1 and M2 now hold the largest shares at 1 MHz and 10 MHz
+(10 to 12 % and 19 to 27 % each), then R40 (8 to 12 % at 1 MHz), R50 (8 to
+10 %) and the replica load M100 (5 to 8 %). Bench vco gives the same range
+and overlap as before (1.474 to 4.125 GHz and 12.6 % at tt, 1.268 to
+3.447 GHz and 9.65 % at ss, 1.754 to 5.114 GHz and 15.06 % at ff), and
+bench jitter's ring search found the same bands within 0.1 MHz. Bench
+powerup at ss gives 97.1 % as before. A hand power-up run at ss (both
+supplies in 1 us) put the stage tail current at 91.7 % of its final value
+1 us after the ramp and 98.9 % 2 us after it, against 100 % before. Bench
+replica at ss gives 0.781, 0.603 and 0.917 ns in bands 0, 7 and 15
+against 0.818, 0.679 and 1.285 ns before, with the same step sizes. A run
+without C50 gave 1.108 ns in band 15, so the VZ step had kicked pbg and nref
+through gate-drain capacitance, and the filters now hold both. Bench
+detector at tt without samples met every row (static phase error 0.747 ps,
+spurs -76.1 and -47.9 dBc, no flat step), and bench model at ss met every
+row with the same bandwidth and peaking as before (3.97 to 4.08 MHz, 0.71
+to 0.73 dB), its fits finding their operating points.
+
+The added MIM area is 10,400 um2 (15.6 pF), and R36 and R37 are 490 um of
+0.5 um rppd each.
