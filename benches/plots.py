@@ -100,13 +100,14 @@ def read_spectra(path):
 
 def phase_noise(path, output, caption):
     offsets, columns = read_spectra(path)
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
-    for name, dbc in columns.items():
-        total = name == "total"
-        axes.semilogx(offsets, dbc, linewidth=1.6 if total else 0.9, color="k" if total else None,
-                      label=name.replace("_", " "))
+    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=110)
+    sources = [name for name in columns if name != "total"]
+    for k, name in enumerate(sources):
+        axes.semilogx(offsets, columns[name], linewidth=0.9, color=plt.cm.tab20(k % 20),
+                      linestyle=("-", "--")[k // 10 % 2], label=name.replace("_", " "))
+    axes.semilogx(offsets, columns["total"], linewidth=1.6, color="k", label="total")
     axes.set_ylim(max(min(columns["total"]) - 60, -200), max(columns["total"]) + 10)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=3, loc="lower left")
     finish(figure, axes, ("Offset (Hz)", "Phase noise L(f) (dBc/Hz)"), caption, output)
 
 

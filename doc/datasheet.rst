@@ -1139,6 +1139,65 @@ of the missed row above. The run of pump, lvlshift and powerup at 01f5da0 took
 baabd33 took 64 minutes of wall time together, and the seven chain runs took
 101.0 CPU-minutes. Both ended without an error.
 
+4.10 Held band over temperature and supply
+------------------------------------------
+
+The band found by the logic's search is held while temperature and supply
+move, so the fine range must take up the search residue and the held band's
+drift. Bench ``drift`` searches the band for 2.4, 2.8 and 3.2 GHz at one end
+of the range, cold (-40 C, VCC 3.465 V, VDD 1.26 V) or hot (125 C, 3.135 V,
+1.14 V), by the logic's rule (count over 64 reference cycles at VMID, bit 3
+down, then b and b + 1 compared). It then holds that band at the other end
+and finds the VCTRL that gives the target. The headroom is the held band's
+frequency at the nearer end of the control window over the target, less one.
+Row ``drift_hold`` (project) holds the least headroom of the six cases at
+2 % or more, which is left for mismatch, the loop's excursion during
+acquisition and supply ripple.
+
+The bank feed is five PTAT units and three supply units into a diode of 16
+units (Design failures, note 21.2). The PTAT share makes the band current rise
+by about 30 % from cold to hot, which cancels most of the ring's slowing when
+hot. The following table gives bench ``drift`` (schematic), run at one corner
+at a time with ``signoff sim`` before and after that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Least headroom, first bank feed (%)
+     - 5.359
+     - 1.758
+     - 1.535
+     - 2
+   * - Least headroom (%)
+     - 8.340
+     - 4.104
+     - 8.204
+     - 2
+   * - Held band's change at VMID from cold to hot (%)
+     - -3.1 to -0.2
+     - -2.2 to +2.3
+     - -4.0 to -2.6
+     -
+   * - CPU of the bench (s)
+     - 117
+     - 112
+     - 146
+     -
+
+With the first bank feed the held band fell by 4.8 to 7.4 % from cold to hot,
+and the worst cases were searched cold and held hot (N = 28 in band 9 at ss,
+N = 32 in band 4 at ff, VCTRL 0.154 and 0.103 V below the top of the window).
+The drift depends on the band (from -7.0 % in band 3 to -1.6 % in band 15 at
+tt with the first feed), so no mix of units cancels it in every band. The
+bench's deck is the ring with its level shifters, the output buffer and the
+first divider as loads, with KLU on, since it computes many operating points.
+The CPU figures were taken beside other runs.
+
 5. Closed loop
 ==============
 
@@ -1343,6 +1402,126 @@ KLU lost its operating point at ff (note 14.6).
 
    Ring tuning over the 16 bands and the control window, bench ``vco`` at tt
    (schematic).
+
+5.1 Random jitter
+-----------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the random jitter is an estimate from simulated sensitivities
+and device noise, never from the jitter of a noiseless run. Bench ``jitter``
+finds the 2.8 GHz band at the corner and takes the ring's impulse sensitivity
+function from 24 charge kicks of 0.2 fC into both outputs of the second stage
+in one transient (trap, 210 steps a cycle), each at its own phase. Eight
+kicks of twice the charge agree with the fitted ISF within 0.8 to 2.1 % of
+its rms, so the phase shift is linear. One stage is then frozen at 16 points
+of the cycle, its inputs and outputs held at the transient's values, and
+.noise there gives the noise current at both outputs (sparse solver). The
+ISF weights the white part and its mean the flicker part. The ring bias's
+noise reaches every stage together through VBT and VPL and is converted to
+frequency by the ring's gains on those lines.
+
+The pumps' .noise (both pumps biased by the ring bias at the lock point)
+gives the current noise into VCTRL and VZ, the switched part weighted by the
+share of the period that UP and DN are on. The PFD, the dividers, the
+converter and the counter give edge jitter as node noise over the edge's
+slope, referred to the reference edge. Every source is shaped by the loop
+fitted in the same bench (the ring's gains and replica pole in the band,
+the pump currents and filter, and the detector's near-lock slope from a
+three-point charge sweep), which gives 3.99, 3.96 and 5.21 MHz of bandwidth
+at N = 28 at tt, ss and ff. The reference floor of -150 dBc/Hz is an
+assumption of the estimate.
+
+The following table gives the jitter of each source, integrated from 10 kHz
+to 50 MHz at 2.8 GHz, in ps rms (schematic with the extracted PFD), from
+``signoff sim`` runs of 49adacd at one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Ring stages (thermal and flicker)
+     - 4.343
+     - 4.729
+     - 3.988
+   * - Ring bias core (PTAT core, supply unit)
+     - 1.750
+     - 2.162
+     - 1.400
+   * - Replica and swing reference
+     - 3.030
+     - 3.714
+     - 3.129
+   * - Band bank and its feed
+     - 2.206
+     - 2.662
+     - 1.818
+   * - V-to-I inputs
+     - 1.429
+     - 1.274
+     - 1.587
+   * - Shared tail reference
+     - 0.628
+     - 0.611
+     - 0.688
+   * - Main pump
+     - 0.164
+     - 0.175
+     - 0.143
+   * - Aux pump
+     - 0.231
+     - 0.234
+     - 0.232
+   * - VZ filter resistor and C2
+     - 0.226
+     - 0.199
+     - 0.255
+   * - VMID buffer, through VZ
+     - 0.548
+     - 0.481
+     - 0.594
+   * - PFD and its flops
+     - 0.042
+     - 0.067
+     - 0.029
+   * - Dividers, converter and counter
+     - 0.065
+     - 0.101
+     - 0.044
+   * - Reference, -150 dBc/Hz floor (assumed)
+     - 0.169
+     - 0.165
+     - 0.193
+   * - Total (limit 9, stretch 6)
+     - 6.235
+     - 7.093
+     - 5.872
+   * - L(1 MHz) of the free-running ring (dBc/Hz)
+     - -78.9
+     - -77.9
+     - -78.1
+   * - CPU of the bench (s)
+     - 289
+     - 312
+     - 317
+
+The limit of 9 ps is met at every corner. The stretch goal of 6 ps is met at
+ff and missed at tt and ss. The largest source left is the ring stages,
+whose white noise comes mostly from the sg13_hv PMOS loads (about two thirds
+of the node current) and the parallel rppd loads. The bias sources were
+larger before the reference lines were filtered (Design failures, notes 20.4
+and 20.5): the swing reference's vsw, the bank feed's diode node and the gate
+lines of the bank feed's PTAT and supply units now have corners of 0.46 to
+2 MHz, which adds 10,400 um2 of MIM capacitance. The shared tail reference
+meets its budget line of 1.5 ps. The CPU figures were taken beside other runs.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Single-sideband phase noise of each source and the total at the output,
+   closed loop, bench ``jitter`` at tt (estimate from the ISF and .noise,
+   schematic with the extracted PFD), ``signoff sim`` run of 49adacd.
 
 6. Control logic
 ================
@@ -1762,10 +1941,10 @@ cores.
 
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
-loop, the model, the detector, the drawn PFD and the logic that have their
-benches are met. Not built: the jitter estimate, the logic's OpenROAD flow,
-the drift bench, the supply-order protection, the like-for-like comparison
-of the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
+loop, the model, the detector, the drawn PFD, the jitter estimate, the held
+band and the logic that have their benches are met. Not built: the logic's
+OpenROAD flow, the supply-order protection, the like-for-like comparison of
+the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica

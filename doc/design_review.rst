@@ -96,7 +96,10 @@ so plainly where that test comes with a later part.
      - moderate
      - Budget line of 1.5 ps. The tail reference runs at 0.2 mA or more with
        0.5 V or more of degeneration.
-     - .noise on vco_bias in the jitter table and the jitter row. Not built yet.
+     - Bench ``jitter`` (.noise of vco_bias through VBT and VPL, sources
+       tail_reference, bias_core, replica, band_bank and vtoi_inputs, row
+       ``jitter``). The tail reference gives 0.61 to 0.69 ps; the rest of the
+       bias was filtered off the ring (Design failures, note 20.5).
    * - 9
      - C2 on the current summing node forms no pole, so the aux pump's charge
        reaches the tails unfiltered (about -38 dBc at 100 MHz).

@@ -45,6 +45,9 @@ specification not built yet, are listed in `signoff/pending`.
 | Closed-loop bandwidth, N = 24, 28, 32 (MHz) | 4.25, 4.03, 3.90 | 3.98, 4.08, 3.97 | 5.64, 5.09, 4.61 | 3 to 7 | bench model | model |
 | Peaking, largest over the three ratios (dB) | 0.85 | 0.73 | 0.89 | 1.5 | bench model | model |
 | Relock from 2.4 to 3.2 GHz with band search (us) | 6.50 | 6.50 | 6.50 | 10 | bench model | model |
+| Drift cases calibrated at 3.2 GHz at one end of temperature and supply and held to the other, handled | 1 | 1 | 1 | 1 (project) | bench model | model |
+| Random jitter, 10 kHz to 50 MHz at 2.8 GHz (ps rms, estimate from ISF and .noise) | 6.23 | 7.09 | 5.87 | 9 (stretch 6) | bench jitter | schematic, extracted PFD |
+| Least headroom of a band searched at one end of temperature and supply and held at the other (%) | 8.34 | 4.11 | 8.20 | 2 (project) | bench drift | schematic |
 | Ratios locked by the C bring-up code, and REF loss reported | 3, yes | 3, yes | 3, yes | 3, yes | bench model | model |
 | Static phase error, untrimmed (ps) | -0.75 | -1.10 | -1.19 | magnitude 60 | bench detector | schematic, extracted PFD |
 | Static phase error over ten mismatch samples (ps) | -10.5 to 4.5 | | | magnitude 60 | bench detector | schematic, extracted PFD |
@@ -82,13 +85,15 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
+| `make jitter` | Random jitter estimate at tt from the ring's impulse sensitivity and .noise of every block, by source (bench `jitter`, about 5 CPU-minutes) |
+| `make drift` | Band searched at one end of temperature and supply and held at the other, for 2.4, 2.8 and 3.2 GHz at tt (bench `drift`, about 2 CPU-minutes) |
 | `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
 | `make chain` | The divider chain from the ring at its reach, then from a CML source above it, at tt (bench `chain`, about 12 CPU-minutes) |
 | `make crossings` | Each block bench once at every crossing corner of `benches/crossings.toml`, outside CI, and the table `doc/crossings.rst` (about 250 CPU-minutes; `make crossings-junction` adds bench vco at the junction temperature) |
 | `make layout` | Draws the interleaved PFD in Magic (`build/layout/ipfd.gds`) and its plot `doc/plots/layout_ipfd.png` |
 | `make detector` | Static phase error, spurs and the -60 to +60 ps pump charge sweep at tt, with the ring and its bias as load (bench `detector`, about 6 CPU-minutes) |
 | `make pfdnoise` | Detector jitter of the extracted interleaved PFD and of the plain PFD under supply noise at ss (bench `pfdnoise`, about 19 minutes of wall time on two processes) |
-| `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make detector` and `make lock` |
+| `make plots` | Redraws the plots in `doc/plots` from the last `make vco`, `make detector`, `make lock` and `make jitter` |
 | `make signoff` | The whole sign-off run over every corner, of `signoff/surlock.toml` and then of `signoff/ipfd.toml` (the drawn PFD: DRC, LVS, extraction and bench `pfd`, the release case) |
 
 `bash .ci/run` installs the system packages, builds everything from source,
