@@ -266,7 +266,8 @@ def fit_pumps(corner):
 # Detector
 # ----------------------------------------------------------------------------
 
-def read_detector(log):
+def read_detector(log, least_width=60e-12):
+    """REF to UP delay and UP's width at the last run of a charge sweep, in s."""
     match = re.search(r"(?m)^DETECTOR delay_ps=(\S+) up_width_ps=(\S+)\s*$", log)
     if not match:
         raise MeasureError("no detector delay in the log")
@@ -274,7 +275,7 @@ def read_detector(log):
         delay, width = float(match[1]) * 1e-12, float(match[2]) * 1e-12
     except ValueError:
         raise MeasureError(f"unreadable line: {match[0]!r}") from None
-    if not (0 < delay < 5e-9 and 60e-12 < width < 1e-9):
+    if not (0 < delay < 5e-9 and least_width < width < 1e-9):
         raise MeasureError(f"detector delay {delay * 1e12:g} ps or UP width {width * 1e12:g} ps out of reason")
     return delay, width
 

@@ -56,17 +56,8 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # ----------------------------------------------------------------------------
 
 def read_lock_pulse(log):
-    """REF to UP delay and UP's width at the last run of a charge sweep, in s."""
-    match = re.search(r"(?m)^DETECTOR delay_ps=(\S+) up_width_ps=(\S+)\s*$", log)
-    if not match:
-        raise MeasureError("no detector delay in the log")
-    try:
-        delay, width = float(match[1]) * 1e-12, float(match[2]) * 1e-12
-    except ValueError:
-        raise MeasureError(f"unreadable line: {match[0]!r}") from None
-    if not (0 < delay < 5e-9 and 20e-12 < width < 1e-9):
-        raise MeasureError(f"REF to UP delay {delay * 1e12:g} ps or UP width {width * 1e12:g} ps out of reason")
-    return delay, width
+    """REF to UP delay and UP's width at the lock run, which may be narrower than the sweep's widest."""
+    return fits.read_detector(log, least_width=20e-12)
 
 
 def with_waves(text, path, vectors):
@@ -166,20 +157,7 @@ def read_noise_table(path):
             names[-1] += " " + word
     if not names or names[0] != "frequency":
         raise MeasureError(f"{path}: the first line is not a header that starts with frequency")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
+    data = measure.read_rows(path, lines, len(names))
     if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
         raise MeasureError(f"{path}: a density is negative or not a finite number")
     frequency = data[:, 0]
@@ -223,17 +201,7 @@ def band_power(frequency, density):
         raise MeasureError("a noise integral needs rising frequencies above zero, one density each")
     if not np.all(np.isfinite(s)):
         raise MeasureError("a noise density is not a finite number")
-    total = 0.0
-    for f0, f1, s0, s1 in zip(f[:-1], f[1:], s[:-1], s[1:]):
-        if s0 <= 0 or s1 <= 0:
-            total += (s0 + s1) / 2 * (f1 - f0)
-            continue
-        slope = np.log(s1 / s0) / np.log(f1 / f0)
-        if abs(slope + 1) < 1e-9:
-            total += s0 * f0 * np.log(f1 / f0)
-        else:
-            total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
-    return float(total)
+    return pn.power_law_integral(f, s)
 
 
 def on_offsets(frequency, density, offsets=pn.OFFSETS_HZ):

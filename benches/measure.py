@@ -18,6 +18,24 @@ class MeasureError(ValueError):
 # Waveform tables
 # ----------------------------------------------------------------------------
 
+def read_rows(path, lines, width):
+    """The rows of numbers after a header line, two or more, each of the given width."""
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {width} columns")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return np.array(rows)
+
+
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -31,20 +49,7 @@ def read_table(path, names):
     missing = [name for name in ("time", *names) if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
+    data = read_rows(path, lines, len(header))
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not a finite number")
     table = {name: data[:, columns[name.lower()]] for name in ("time", *names)}

@@ -188,9 +188,14 @@ def integrated_jitter_s(offset_hz, phase_noise, carrier_hz, low_hz=BAND_LOW_HZ, 
     if offset[0] > low_hz * (1 + 1e-9) or offset[-1] < high_hz * (1 - 1e-9):
         raise NoiseError(f"the offsets {offset[0]:g} to {offset[-1]:g} Hz do not span {low_hz:g} to {high_hz:g} Hz")
     inside = (offset >= low_hz * (1 - 1e-9)) & (offset <= high_hz * (1 + 1e-9))
-    f, s = offset[inside], density[inside]
+    total = power_law_integral(offset[inside], density[inside])
+    return float(np.sqrt(total) / (2 * np.pi * carrier_hz))
+
+
+def power_law_integral(frequency, density):
+    """Integral of a density over rising frequencies, each segment taken as a power law."""
     total = 0.0
-    for f0, f1, s0, s1 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+    for f0, f1, s0, s1 in zip(frequency[:-1], frequency[1:], density[:-1], density[1:]):
         if s0 <= 0 or s1 <= 0:
             total += (s0 + s1) / 2 * (f1 - f0)
             continue
@@ -199,7 +204,7 @@ def integrated_jitter_s(offset_hz, phase_noise, carrier_hz, low_hz=BAND_LOW_HZ, 
             total += s0 * f0 * np.log(f1 / f0)
         else:
             total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
-    return float(np.sqrt(total) / (2 * np.pi * carrier_hz))
+    return float(total)
 
 
 def single_sideband_dbc(phase_noise):
