@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic logic-rules crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -174,6 +174,26 @@ logic:
 	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
 	@vvp -n $(LOGIC)/bench.vvp
 	@vvp -n $(LOGIC)/reset.vvp
+
+# Each planted logic fault is applied to a copy of rtl/ and tb/, which runs
+# make logic as the fault's sign-off run does. The target fails when a copy
+# does not run or passes every check.
+LOGIC_FAULTS := lock_bound_wide settings_not_held settings_flip_unechoed settings_word_live \
+                settings_disable_merged settings_flag_kept ref_lost_hold_on_write lost_as_toggle \
+                lost_under_mask cal_again_dropped slip_not_cleared loss_sum_removed
+
+logic-rules:
+	@rm -rf $(LOGIC)/rules; missed=0; \
+	for fault in $(LOGIC_FAULTS); do \
+	  copy=$(LOGIC)/rules/$$fault; mkdir -p $$copy; cp -r rtl tb $$copy; \
+	  patch -s -p1 -d $$copy < tests/faults/$$fault.patch; \
+	  if ! $(MAKE) -s --no-print-directory -C $$copy -f $(CURDIR)/Makefile logic > $$copy/logic.log 2>&1; then \
+	    echo "$$fault: make logic did not run (log in $$copy/logic.log)"; missed=1; continue; fi; \
+	  failures=$$(sed -n 's/^failures = //p' $$copy/logic.log); \
+	  failed=$$(awk '$$1 == "case" && $$3 == "FAIL" { printf " %s", $$2 }' $$copy/logic.log); \
+	  echo "$$fault: $${failures:-no} failed checks, in$${failed:- no case}"; \
+	  [ "$${failures:-0}" -gt 0 ] || missed=1; \
+	done; exit $$missed
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

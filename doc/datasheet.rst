@@ -1562,9 +1562,11 @@ The ports of ``surlock_ctrl`` are listed in the following table.
      - Read data, ready (always high), error response
    * - LOCK
      - output
-     - High while LOCKED. Low at once on a write that changes the ratio, the
-       manual band or ENABLE, on a CAL write and on REF_LOST. After LOST it
-       stays low until the next CAL or enable
+     - High while LOCKED. Low at once on a CAL write and on a write that
+       changes ENABLE, MANUAL, the ratio or the manual band, until the REF
+       domain has echoed it. Low on REF_LOST until the REF domain echoes a
+       CAL or a settings change made after the stop. After LOST it stays low
+       until the next CAL or enable
    * - ENABLE, PRESET
      - output
      - Loop running, preset switches closed (complements, from one edge)
@@ -1604,9 +1606,10 @@ The registers are listed in the following table. Bits not listed read 0.
        a write leaves LOCK alone
    * - 4
      - STATUS
-     - 0 LOCKED (at the written settings), 1 CAL_DONE, 2 CAL_FAIL, 3 LOST
-       (sticky, write 1 to clear; holds LOCKED low until the next CAL or
-       enable), 4 REF_LOST (sticky, write 1 to clear), 5 PENDING (a written
+     - 0 LOCKED (at the written settings, as echoed by the REF domain),
+       1 CAL_DONE, 2 CAL_FAIL, 3 LOST (sticky, write 1 to clear; holds LOCKED
+       low until the next CAL or enable), 4 REF_LOST (sticky, write 1 to
+       clear; holds LOCKED low until the next echo), 5 PENDING (a written
        DIVIDE, TRIM or manual BAND not yet applied)
    * - 5
      - COUNT
@@ -1621,6 +1624,20 @@ manual band equal the registers. A CAL at any moment, in a settling step too,
 restarts the search from its first settling cycle with the newest settings,
 and a CAL written before the previous one is acknowledged is held until it
 is. PRESETN reaches the PCLK flops through a reset synchroniser.
+
+A write that changes ENABLE, MANUAL, the ratio or the manual band flips a
+settings identifier that crosses to the REF domain with the settings of that
+moment, and the REF domain echoes it on the edge at which it acts on them,
+clearing its lock flag there. The identifier flips again only after the echo,
+and a write that clears ENABLE waits for a flip that carries it, so ENABLE
+written 0 then 1 always disables the loop and enables it again, which applies
+a waiting TRIM without CAL. LOCKED and LOCK stay low from the write until the
+echo. After REF_LOST they stay low until the next echo of a CAL or a settings
+change, because the REF domain keeps its lock flag while REF is stopped, and
+a write of 1 to REF_LOST does not end this. LOST crosses as a level that the
+next search clears, and STATUS.LOST is set on its rise only while the status
+is not masked by a CAL, so a loss of the old lock is never read after a new
+CAL.
 
 The C bring-up code (``sw/``) writes the ratio, sets CAL and polls STATUS
 against a bound of 250 us, longer than the logic's own time-out of 256
@@ -1637,16 +1654,22 @@ application must still watch LOST after a successful bring-up.
 Bench ``logic`` lints the logic with Verilator and Icarus, where any warning
 is a failure, and runs the self-checking testbench and the reset test in
 Icarus. The testbench closes the logic's loops around a behavioural loop in
-SystemVerilog with a table of 16 bands. Its 32 cases (listed in
+SystemVerilog with a table of 16 bands. Its 46 cases (listed in
 ``tb/README.md``) cover lock at each ratio, relock from 2.4 to 3.2 GHz,
 targets outside every band, just below a band edge and between bands, loss of
-lock, a loop slipping once per 256 and once per 1,024 cycles after lock, the
-reference removed during a bus access, PCLK at 25, 50 and 100 MHz with REF
-200 ppm off for 100,000 cycles, a poll right after CAL, and every mode change
-a user can make: DIVIDE during a search, during acquisition and rewritten
-while locked, TRIM and MANUAL written while locked, CAL inside a settling step
-at each ratio, and DIVIDE, CAL, DIVIDE, CAL within 200 ns. The results are
-given in the following table (RTL simulation, no process corner).
+lock, a loop slipping once per 256 and once per 1,024 cycles after lock and
+its relock judged by the bring-up rule, a phase swing of 3.6 cycles that only
+the four-window sums flag, the reference removed during a bus access and for
+3 us while locked, PCLK at 25, 50 and 100 MHz with REF 200 ppm off for
+100,000 cycles, a poll right after CAL, 72 CALs timed against a loss, and
+every mode change a user can make: DIVIDE during a search, during acquisition
+and rewritten while locked, TRIM and MANUAL written while locked, CAL inside a
+settling step at each ratio, DIVIDE, CAL, DIVIDE, CAL within 200 ns, and CTRL
+written 0 then 1 at the shortest APB spacing and with gaps, with and without
+REF, at PCLK 25, 50 and 100 MHz. On every edge the bench checks that LOCK is
+never high with PRESET high, without a reference, or within four windows of
+the loop's restart. The results are given in the following table (RTL
+simulation, no process corner, ``make logic``, 18 s of CPU).
 
 .. list-table::
    :header-rows: 1
@@ -1658,14 +1681,21 @@ given in the following table (RTL simulation, no process corner).
      - 0
      - 0
    * - Cases run (``logic.cases``)
-     - 32
+     - 46
      - at least 6
    * - Outputs unknown after reset (``logic.unknown_outputs``)
      - 0
      - 0
 
+Each rule of the settings and LOST crossings, and the rules of the lock
+detector that no case caught before, has a planted fault that takes it out
+(section 9). ``make logic-rules`` runs the bench on a copy with each applied,
+and every one fails at least one case. ``tb/README.md`` names the cases. In
+a sign-off run the twelve logic faults cost one ``make -s logic`` each, 3.7
+CPU-minutes in all by the CPU of ``make logic-rules``.
+
 A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
-1202 cells, 267 of them flip-flops, and 22,979 um2 of cell area, with no
+1291 cells, 285 of them flip-flops, and 24,655 um2 of cell area, with no
 latch. The stock
 OpenROAD flow has not been run on the logic yet.
 
@@ -1992,6 +2022,11 @@ lists them.
      - ``logic_bench`` (6 failed checks in the whole CI run, in the two
        cases of a loop slipping 2.1 and 2.5 cycles in 256, which read as
        locked)
+   * - ``settings_not_held`` and ten more logic faults
+     - Each takes out one rule of the settings and LOST crossings or of the
+       lock detector (``tb/README.md``, section 3)
+     - ``logic_bench`` (2 to 69 failed checks each in ``make logic-rules``,
+       not yet run in a whole CI run)
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles

@@ -59,6 +59,7 @@ package surlock_pkg;
 
     typedef struct packed {
         logic       cal_id;
+        logic       settings_id;
         logic       enable;
         logic       manual;
         logic [3:0] band;
@@ -68,18 +69,19 @@ package surlock_pkg;
 
     typedef struct packed {
         logic                  cal_id;
+        logic                  settings_id;
         logic                  searching;
         logic                  cal_done;
         logic                  cal_fail;
         logic                  locked;
-        logic                  lost_toggle;
+        logic                  lost;
         logic [3:0]            band;
         logic [1:0]            nsel;
         logic [2:0]            trim;
         logic [COUNT_BITS-1:0] count;
     } status_t;
 
-    localparam settings_t SETTINGS_RESET = {3'b000, BAND_RESET, NSEL_RESET, TRIM_RESET};
-    localparam status_t   STATUS_RESET   = {6'b000000, BAND_RESET, NSEL_RESET, TRIM_RESET, COUNT_BITS'(0)};
+    localparam settings_t SETTINGS_RESET = {4'b0000, BAND_RESET, NSEL_RESET, TRIM_RESET};
+    localparam status_t   STATUS_RESET   = {7'b0000000, BAND_RESET, NSEL_RESET, TRIM_RESET, COUNT_BITS'(0)};
 
 endpackage

@@ -19,6 +19,7 @@ module surlock_search
     input  logic                  cfg_enable,
     input  logic                  cfg_manual,
     input  logic                  cfg_cal_id,
+    input  logic                  cfg_settings_id,
     input  logic [3:0]            cfg_band,
     input  logic [1:0]            cfg_nsel,
     input  logic [2:0]            cfg_trim,
@@ -34,11 +35,12 @@ module surlock_search
     output logic [2:0]            trim,
 
     output logic                  cal_id,
+    output logic                  settings_id,
     output logic                  searching,
     output logic                  cal_done,
     output logic                  cal_fail,
     output logic                  locked,
-    output logic                  lost_toggle,
+    output logic                  lost,
     output logic [COUNT_BITS-1:0] chosen_count,
     output logic                  ref_toggle
 );
@@ -63,7 +65,6 @@ module surlock_search
     logic [2:0]            filled;
     logic [8:0]            lock_windows;
     logic                  watch_lock;
-    logic                  lost_hold;
     logic signed [SLIP_BITS-1:0] slip;
     logic [2:0]            ref_divider;
 
@@ -72,6 +73,7 @@ module surlock_search
     // ------------------------------------------------------------------------
 
     logic                  new_cal;
+    logic                  new_settings;
     logic                  settle_end;
     logic                  window_end;
     logic                  arrived;
@@ -82,14 +84,15 @@ module surlock_search
     logic                  search_release;
     logic                  entering_run;
 
-    assign new_cal    = cfg_cal_id != cal_id;
-    assign settle_end = state == SETTLE_STEP && timer == TIME_BITS'(SETTLE - 1);
-    assign window_end = (state == COUNT_STEP || state == RUN) && timer == TIME_BITS'(WINDOW - 1);
+    assign new_cal      = cfg_cal_id != cal_id;
+    assign new_settings = cfg_settings_id != settings_id;
+    assign settle_end   = state == SETTLE_STEP && timer == TIME_BITS'(SETTLE - 1);
+    assign window_end   = (state == COUNT_STEP || state == RUN) && timer == TIME_BITS'(WINDOW - 1);
 
     // A missing count (feedback stopped) reads as zero after WAIT_LIMIT cycles.
-    assign arrived    = awaiting && (count_valid || await_timer == TIME_BITS'(WAIT_LIMIT - 1));
-    assign value      = count_valid ? count : '0;
-    assign step_done  = state == WAIT_STEP && arrived;
+    assign arrived      = awaiting && (count_valid || await_timer == TIME_BITS'(WAIT_LIMIT - 1));
+    assign value        = count_valid ? count : '0;
+    assign step_done    = state == WAIT_STEP && arrived;
 
     // ------------------------------------------------------------------------
     // Search step
@@ -320,11 +323,11 @@ module surlock_search
                + SUM_BITS'(history[2]);
     assign sum_tight = sum >= SUM_BITS'(4 * WINDOW - 1) && sum <= SUM_BITS'(4 * WINDOW + 1);
     assign sum_loose = sum >= SUM_BITS'(4 * WINDOW - 2) && sum <= SUM_BITS'(4 * WINDOW + 2);
-    assign run_count = state == RUN && state_next == RUN && arrived;
+    assign run_count = state == RUN && state_next == RUN && arrived && !new_settings;
 
     // Lock is judged only at the settings written
     assign settings_match = nsel == cfg_nsel && (!cfg_manual || band == cfg_band);
-    assign lock_now       = filled == 3'd3 && sum_tight && settings_match && !lost_hold;
+    assign lock_now       = filled == 3'd3 && sum_tight && settings_match && !lost;
 
     // The windows are contiguous, so the running sum of count minus W stays
     // within one of the cycles slipped since the first locked window.
@@ -341,13 +344,15 @@ module surlock_search
             watch_lock   <= 1'b0;
             searching    <= 1'b0;
             cal_id       <= 1'b0;
+            settings_id  <= 1'b0;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
             locked       <= 1'b0;
-            lost_hold    <= 1'b0;
-            lost_toggle  <= 1'b0;
+            lost         <= 1'b0;
             slip         <= '0;
         end else begin
+            settings_id <= cfg_settings_id;
+
             if (new_cal) begin
                 cal_id     <= cfg_cal_id;
                 searching  <= cfg_enable;
@@ -369,9 +374,11 @@ module surlock_search
 
             // LOST holds LOCKED low until the next CAL or enable
             if (new_cal || !cfg_enable)
-                lost_hold <= 1'b0;
+                lost <= 1'b0;
 
-            if (state_next != RUN) begin
+            // The echo of a settings change leaves with the lock judged
+            // afresh, so no flag from before the change reaches LOCK.
+            if (state_next != RUN || new_settings) begin
                 locked <= 1'b0;
                 filled <= '0;
             end else if (!settings_match) begin
@@ -392,9 +399,8 @@ module surlock_search
                 end else if (locked && settings_match) begin
                     slip <= slip_next;
                     if (!sum_loose || slip_out) begin
-                        locked      <= 1'b0;
-                        lost_hold   <= 1'b1;
-                        lost_toggle <= ~lost_toggle;
+                        locked <= 1'b0;
+                        lost   <= 1'b1;
                     end
                 end
 

@@ -34,6 +34,8 @@ module loop_model #(
     bit  fb_running   = 1'b1;   // ring or divider dead when low
     bit  slipping     = 1'b0;   // loop railed just short of the target
     real slip_per_256 = 2.1;    // cycles slipped in 256 reference cycles
+    real swing_cycles = 0.0;    // peak-to-peak phase swing of FB, 0 for none
+    real swing_ns     = 2560.0; // time of each ramp of the swing
 
     // ------------------------------------------------------------------------
     // Band table
@@ -91,14 +93,28 @@ module loop_model #(
     real target;
     real goal;
     bit  in_range;
+    real swing_start = -1.0;
+    int  ramp;
 
     always begin
         band_now = scale * band_ghz[$isunknown(BAND) ? 4'd8 : BAND];
         target   = divide_ratio(NSEL) * REF_MHZ * (1.0 + ref_ppm * 1.0e-6) * 1.0e-3;
         in_range = target <= band_now * (1.0 + FINE_RANGE) && target >= band_now * (1.0 - FINE_RANGE);
 
+        if (swing_cycles == 0.0)
+            swing_start = -1.0;
+
         if (PRESET || !ENABLE) begin
             ring_ghz = band_now;
+            pulling  = 1'b0;
+        end else if (swing_cycles != 0.0) begin
+            // The phase ramps up and down by swing_cycles about the phase it
+            // had when the swing began, so it starts half way up a ramp.
+            if (swing_start < 0.0)
+                swing_start = $realtime - 0.5 * swing_ns;
+            ramp     = $rtoi(($realtime - swing_start) / swing_ns);
+            ring_ghz = target * (1.0 + (ramp % 2 == 0 ? 1.0 : -1.0) * swing_cycles
+                     / (swing_ns * REF_MHZ * 1.0e-3));
             pulling  = 1'b0;
         end else if (slipping) begin
             // A slipping loop sits at its rail from the release on

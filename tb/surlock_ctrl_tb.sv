@@ -37,11 +37,20 @@ module surlock_ctrl_tb;
     // Bus clock
     // ------------------------------------------------------------------------
 
-    real pclk_mhz = 50.0;
+    real pclk_mhz   = 50.0;
+    real pclk_delay = 0.0;
 
+    // A case moves PCLK against REF by setting pclk_delay, which stretches
+    // the next high phase once.
     initial begin
         #3.7;
-        forever #(500.0 / pclk_mhz) PCLK = ~PCLK;
+        forever begin
+            #(500.0 / pclk_mhz) PCLK = ~PCLK;
+            if (PCLK && pclk_delay > 0.0) begin
+                #(pclk_delay);
+                pclk_delay = 0.0;
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -68,7 +77,7 @@ module surlock_ctrl_tb;
     endtask
 
     task automatic end_case(input string detail);
-        $display("case %-24s %s  %s", case_name, case_failures == 0 ? "pass" : "FAIL", detail);
+        $display("case %-34s %s  %s", case_name, case_failures == 0 ? "pass" : "FAIL", detail);
     endtask
 
     // ------------------------------------------------------------------------
@@ -107,6 +116,39 @@ module surlock_ctrl_tb;
 
     task automatic apb_read(input logic [3:0] addr, output logic [15:0] data);
         apb_transfer(1'b0, addr, '0, data);
+    endtask
+
+    // A write whose setup phase starts at once, so a call right after
+    // another write follows it at the shortest spacing. apb_idle ends a run.
+    task automatic apb_write_next(input logic [3:0] addr, input logic [15:0] data);
+        PSEL    <= 1'b1;
+        PWRITE  <= 1'b1;
+        PADDR   <= addr;
+        PWDATA  <= data;
+        PENABLE <= 1'b0;
+        @(posedge PCLK);
+        PENABLE <= 1'b1;
+        @(posedge PCLK);
+        check(PSLVERR === 1'b0, "write of a run refused");
+    endtask
+
+    task automatic apb_idle(input int cycles);
+        PSEL    <= 1'b0;
+        PENABLE <= 1'b0;
+        PWRITE  <= 1'b0;
+        repeat (cycles) @(posedge PCLK);
+    endtask
+
+    // Two writes with the given number of idle cycles between them
+    task automatic apb_write_pair(input logic [3:0] first_addr, input logic [15:0] first_data,
+                                  input logic [3:0] second_addr, input logic [15:0] second_data,
+                                  input int idle);
+        @(posedge PCLK);
+        apb_write_next(first_addr, first_data);
+        if (idle > 0)
+            apb_idle(idle);
+        apb_write_next(second_addr, second_data);
+        apb_idle(0);
     endtask
 
     // Polls STATUS until the given bit is set or the time runs out
@@ -242,6 +284,34 @@ module surlock_ctrl_tb;
         check(data[3:0] === BAND, "BAND register differs from the pin");
     endtask
 
+    // Returns 1 ns after the REF edge that closes a window. The sequencer is
+    // sampled on the falling edge, where nothing moves.
+    task automatic window_boundary();
+        do
+            @(negedge REF);
+        while (!dut.u_search.window_end);
+        @(posedge REF);
+        #1;
+    endtask
+
+    // Stops REF low just after a window has closed, so the window that spans
+    // the stop still has most of its cycles to run when REF returns.
+    task automatic stop_reference();
+        window_boundary();
+        model.ref_running = 1'b0;
+    endtask
+
+    // A write of 1 clears REF_LOST only once REF toggles again
+    task automatic clear_ref_lost(output logic [15:0] status);
+        real begun;
+        begun = $realtime;
+        do begin
+            apb_write(ADDR_STATUS, 16'h0010);
+            apb_read(ADDR_STATUS, status);
+        end while (status[STATUS_REF_LOST] && $realtime - begun < 2000.0);
+        check(!status[STATUS_REF_LOST], "REF_LOST not cleared after REF returned");
+    endtask
+
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
@@ -283,6 +353,7 @@ module surlock_ctrl_tb;
     int            cal_arrivals      = 0;
     int            cal_writes        = 0;
     int            cal_writes_early  = 0;
+    real           cal_write_ns;
 
     always @(posedge REF) begin
         if (dut.u_search.new_cal) begin
@@ -294,7 +365,8 @@ module surlock_ctrl_tb;
     always @(posedge PCLK) begin
         if (dut.u_regs.cal_write) begin
             cal_writes++;
-            if (dut.u_regs.unechoed)
+            cal_write_ns = $realtime;
+            if (dut.u_regs.cal_unechoed)
                 cal_writes_early++;
         end
     end
@@ -304,10 +376,83 @@ module surlock_ctrl_tb;
 
     always @(PREADY) if (PRESETN && PREADY !== 1'b1) check(1'b0, "PREADY fell");
 
-    // The whole bench takes about 4 ms of simulated time
+    // LOCK against the loop: never with PRESET high, never while REF is
+    // stopped past the watchdog's 64 PCLK cycles, and never before four
+    // windows have passed since the loop was released, REF returned or the
+    // case restarted the loop.
+    real restart_ns     = 0.0;
+    real ref_stopped_ns = 0.0;
+    int  preset_rises   = 0;
+    bit  lock_without_reference;
+
+    always @(LOCK or PRESET)
+        if (PRESETN && LOCK === 1'b1 && PRESET === 1'b1)
+            check(1'b0, "LOCK high while PRESET is high");
+
+    always @(posedge ENABLE) restart_ns = $realtime;
+    always @(posedge PRESET) preset_rises++;
+
+    always @(model.ref_running) begin
+        if (model.ref_running)
+            restart_ns = $realtime;
+        else
+            ref_stopped_ns = $realtime;
+        lock_without_reference = 1'b0;
+    end
+
+    always @(posedge LOCK) begin
+        if (!model.ref_running)
+            check(1'b0, "LOCK rose while REF is stopped");
+        if ($realtime - restart_ns < 4 * WINDOW * 10.0 * 0.999)
+            check(1'b0, $sformatf("LOCK rose %0.0f ns after the loop restarted, before a new lock",
+                                  $realtime - restart_ns));
+    end
+
+    always @(posedge PCLK)
+        if (!model.ref_running && LOCK === 1'b1 && !lock_without_reference
+            && $realtime - ref_stopped_ns > 68 * 1000.0 / pclk_mhz) begin
+            lock_without_reference = 1'b1;
+            check(1'b0, "LOCK high without a reference");
+        end
+
+    // Settings carried by each CAL's arrival and loaded by each LOAD cycle
+    int arrival_nsel [$];
+    int load_nsel    [$];
+
+    always @(posedge REF) begin
+        if (dut.u_search.new_cal)
+            arrival_nsel.push_back(int'(dut.u_search.cfg_nsel));
+        else if (dut.u_search.state == LOAD)
+            load_nsel.push_back(int'(dut.u_search.cfg_nsel));
+    end
+
+    // Whether each DIVIDE write came after a CAL had reached the sequencer
+    // and before its echo
+    int  divide_writes_early = 0;
+    real divide_write_ns;
+
+    always @(posedge PCLK) begin
+        if (dut.u_regs.write && PADDR == ADDR_DIVIDE)
+            divide_write_ns = $realtime;
+        if (dut.u_regs.write && PADDR == ADDR_DIVIDE && dut.u_regs.cal_unechoed
+            && dut.u_search.cal_id == dut.u_regs.word_cal_id)
+            divide_writes_early++;
+    end
+
+    // Largest slip count seen while locked, and the time of the last loss
+    int  slip_largest = 0;
+    real lost_ns      = 0.0;
+
+    always @(posedge REF)
+        if (dut.u_search.locked && (dut.u_search.slip > slip_largest || -dut.u_search.slip > slip_largest))
+            slip_largest = dut.u_search.slip > 0 ? int'(dut.u_search.slip) : -int'(dut.u_search.slip);
+
+    always @(posedge dut.u_search.lost) lost_ns = $realtime;
+
+    // The whole bench takes about 5.4 ms of simulated time
     initial begin
-        #6.0e6;
-        $fatal(1, "bench still running after 6 ms");
+        #8.0e6;
+        $fatal(1, "bench still running after 8 ms");
     end
 
     // ------------------------------------------------------------------------
@@ -335,6 +480,17 @@ module surlock_ctrl_tb;
     int          code;
     int          changes;
     int          arrivals;
+    int          loads;
+    int          divides;
+    int          presets;
+    int          reads_locked;
+    int          offsets_lost;
+    real         window_ns;
+    real         offset_first;
+    real         offset_last;
+    logic [2:0]  trim_new;
+    int          toggle_gaps  [7] = '{0, 1, 2, 3, 4, 6, 8};
+    real         pclk_sweep   [3] = '{25.0, 50.0, 100.0};
     int          early;
     logic [3:0]  found;
 
@@ -631,16 +787,20 @@ module surlock_ctrl_tb;
             check(!status[STATUS_LOST] && !status[STATUS_LOCKED], "LOCKED back after LOST was cleared");
             check(LOCK === 1'b0 && lock_rises == rises && lock_falls == falls + 1, "LOCK rose again after the loss");
 
-            // The next enable or CAL locks again
+            // The next enable or CAL locks again, judged by the bring-up rule
             if (i == 0) begin
                 apb_write(ADDR_CTRL, 16'h0000);
                 repeat (10) @(posedge REF);
                 apb_write(ADDR_CTRL, 16'h0001);
             end else
                 apb_write(ADDR_CTRL, 16'h0003);
-            poll(STATUS_LOCKED, 20.0, status, lock_us);
-            check(status[STATUS_LOCKED] && LOCK === 1'b1, i == 0 ? "no lock after the next enable" : "no lock after the next CAL");
-            end_case($sformatf("LOST after %0.2f us, %0.1f slip periods", lost_us, lost_us * 100.0 / slip_cycles));
+            bringup_poll(30.0, code, waited_us);
+            if (i == 0)
+                check(code == BRINGUP_OK && LOCK === 1'b1, $sformatf("bring-up rule returned %0d after the next enable", code));
+            else
+                check(code == BRINGUP_OK && LOCK === 1'b1, $sformatf("bring-up rule returned %0d after the next CAL", code));
+            end_case($sformatf("LOST after %0.2f us, %0.1f slip periods, relock held after %0.2f us",
+                               lost_us, lost_us * 100.0 / slip_cycles, waited_us));
         end
 
         // TRIM written while locked waits for the next CAL
@@ -660,24 +820,37 @@ module surlock_ctrl_tb;
         check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && TRIM === 3'b010, "TRIM not applied by the next CAL");
         end_case($sformatf("lock after %0.2f us", lock_us));
 
-        // DIVIDE, CAL, DIVIDE, CAL within 200 ns
+        // DIVIDE, CAL, DIVIDE, CAL within 200 ns. The second pair starts when
+        // the word with the first CAL leaves the REF side's synchroniser, two
+        // REF cycles before the sequencer takes it. At 100 MHz its DIVIDE then
+        // lands after that CAL has reached the sequencer (the first search
+        // loads 28), and its CAL one PCLK cycle before the echo.
         start_case("divide_cal_divide_cal");
         reset_all(100.0);
         calibrate(2'd0, 20.0, status, lock_us);
         check(status[STATUS_LOCKED], "no lock at 2.4 GHz");
-        writes = cal_writes;
-        early  = cal_writes_early;
-        start  = $realtime;
-        apb_write(ADDR_DIVIDE, 16'h0001);
-        apb_write(ADDR_CTRL, 16'h0003);
-        apb_write(ADDR_DIVIDE, 16'h0002);
-        apb_write(ADDR_CTRL, 16'h0003);
-        writes_ns = $realtime - start;
+        writes   = cal_writes;
+        early    = cal_writes_early;
+        arrivals = cal_arrivals;
+        loads    = load_nsel.size();
+        divides  = divide_writes_early;
+        apb_write_pair(ADDR_DIVIDE, 16'h0001, ADDR_CTRL, 16'h0003, 0);
+        start = divide_write_ns;
+        wait (dut.u_settings.hold[$bits(settings_t) - 1] == dut.u_regs.word_cal_id);
+        @(dut.u_settings.request_seen);
+        apb_write_pair(ADDR_DIVIDE, 16'h0002, ADDR_CTRL, 16'h0003, 0);
+        writes_ns = cal_write_ns - start;
         check(writes_ns <= 200.0, $sformatf("four writes took %0.0f ns", writes_ns));
+        check(divide_writes_early == divides + 1, "the second DIVIDE did not land between the first CAL's arrival and its echo");
         check(cal_writes == writes + 2 && cal_writes_early == early + 1,
               "the second CAL did not come before the first was echoed");
         poll(STATUS_CAL_DONE, 10.0, status, waited_us);
         poll(STATUS_LOCKED, 20.0, status, lock_us);
+        check(arrival_nsel.size() == arrivals + 2, $sformatf("%0d CAL arrivals, not 2", arrival_nsel.size() - arrivals));
+        if (arrival_nsel.size() >= arrivals + 2)
+            check(arrival_nsel[arrivals] == 1 && arrival_nsel[arrivals + 1] == 2 && load_nsel.size() >= loads + 2
+                  && load_nsel[loads] == 1 && load_nsel[loads + 1] == 2,
+                  "the searches did not load 28, then 32");
         check(status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL] && !status[STATUS_PENDING], "no lock after the second CAL");
         check_locked_pins(2'd2);
         check_band(3.2);
@@ -800,6 +973,176 @@ module surlock_ctrl_tb;
         poll(STATUS_LOCKED, 20.0, status, lock_us);
         check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && BAND === found - 4'd1, "no lock at the written band");
         end_case($sformatf("band %0d, then band %0d", found, BAND));
+
+        // CTRL written 0 then 1 while locked, at the shortest APB spacing and
+        // with idle cycles between. Each pair restarts the loop and applies a
+        // TRIM written before it.
+        foreach (pclk_sweep[i]) begin
+            start_case($sformatf("enable_toggle_pclk%0.0f", pclk_sweep[i]));
+            reset_all(pclk_sweep[i]);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            foreach (toggle_gaps[g]) begin
+                trim_new = 3'(g + 5);
+                apb_write(ADDR_TRIM, {13'd0, trim_new});
+                presets = preset_rises;
+                apb_write_pair(ADDR_CTRL, 16'h0000, ADDR_CTRL, 16'h0001, toggle_gaps[g]);
+                restart_ns = $realtime;
+                check(LOCK === 1'b0, $sformatf("LOCK high after CTRL 0 then 1, %0d idle cycles", toggle_gaps[g]));
+                poll(STATUS_LOCKED, 10.0, status, lock_us);
+                check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && LOCK === 1'b1,
+                      $sformatf("no lock after CTRL 0 then 1, %0d idle cycles", toggle_gaps[g]));
+                check(preset_rises == presets + 1 && TRIM === trim_new,
+                      $sformatf("CTRL 0 then 1 did not restart the loop, %0d idle cycles", toggle_gaps[g]));
+            end
+
+            // MANUAL set with the band in use, then CTRL 0 and 1, back to
+            // back: the second and third writes come while the first crosses
+            found = BAND;
+            apb_write(ADDR_BAND, {12'd0, found});
+            apb_write(ADDR_TRIM, 16'h0004);
+            presets = preset_rises;
+            @(posedge PCLK);
+            apb_write_next(ADDR_CTRL, 16'h0005);
+            apb_write_next(ADDR_CTRL, 16'h0004);
+            apb_write_next(ADDR_CTRL, 16'h0005);
+            apb_idle(0);
+            restart_ns = $realtime;
+            check(LOCK === 1'b0, "LOCK high after MANUAL, then CTRL 0 and 1");
+            poll(STATUS_LOCKED, 10.0, status, lock_us);
+            check(status[STATUS_LOCKED] && !status[STATUS_PENDING] && LOCK === 1'b1 && BAND === found,
+                  "no lock in manual mode after MANUAL, then CTRL 0 and 1");
+            check(preset_rises == presets + 1 && TRIM === 3'b100, "MANUAL, then CTRL 0 and 1 did not restart the loop");
+            end_case($sformatf("%0d pairs, 0 to %0d idle cycles, and a run of three", $size(toggle_gaps),
+                               toggle_gaps[$size(toggle_gaps) - 1]));
+        end
+
+        // REF stopped for 3 us while locked, then REF_LOST cleared: LOCK stays
+        // low until the next CAL
+        foreach (pclk_sweep[i]) begin
+            start_case($sformatf("reference_stop_pclk%0.0f", pclk_sweep[i]));
+            reset_all(pclk_sweep[i]);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            rises = lock_rises;
+            stop_reference();
+            #3000;
+            apb_read(ADDR_STATUS, status);
+            check(status[STATUS_REF_LOST] && !status[STATUS_LOCKED], "REF_LOST not set after 3 us");
+            model.ref_running = 1'b1;
+            clear_ref_lost(status);
+            start        = $realtime;
+            reads_locked = 0;
+            do begin
+                apb_read(ADDR_STATUS, status);
+                reads_locked += status[STATUS_LOCKED];
+            end while ($realtime - start < 8 * WINDOW * 10.0);
+            check(reads_locked == 0 && lock_rises == rises, "LOCKED back after REF_LOST was cleared");
+            check(status[STATUS_LOST], "LOST not set for the window that spans the stop");
+            apb_write(ADDR_CTRL, 16'h0003);
+            poll(STATUS_LOCKED, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED] && LOCK === 1'b1, "no lock after the next CAL");
+            end_case($sformatf("lock %0.2f us after the CAL", lock_us));
+        end
+
+        // REF stopped, and CTRL written 0 then 1 before it returns: LOCK stays
+        // low, and the loop restarts once REF is back
+        foreach (pclk_sweep[i]) begin
+            start_case($sformatf("enable_without_reference_pclk%0.0f", pclk_sweep[i]));
+            reset_all(pclk_sweep[i]);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            stop_reference();
+            start = $realtime;
+            repeat (70) @(posedge PCLK);
+            apb_write_pair(ADDR_CTRL, 16'h0000, ADDR_CTRL, 16'h0001, 0);
+            #($realtime - start < 2500.0 ? 3000.0 - ($realtime - start) : 500.0);
+            presets = preset_rises;
+            model.ref_running = 1'b1;
+            clear_ref_lost(status);
+            poll(STATUS_LOCKED, 10.0, status, lock_us);
+            check(status[STATUS_LOCKED] && LOCK === 1'b1, "no lock after REF returned");
+            check(preset_rises == presets + 1, "loop not restarted after REF returned");
+            end_case($sformatf("lock %0.2f us after REF returned", lock_us));
+        end
+
+        // REF stopped, and MANUAL set with the band in use before it returns.
+        // The sequencer keeps running on the same band, so only the settings
+        // echo tells the PCLK domain that its lock flag is stale.
+        foreach (pclk_sweep[i]) begin
+            start_case($sformatf("manual_without_reference_pclk%0.0f", pclk_sweep[i]));
+            reset_all(pclk_sweep[i]);
+            calibrate(2'd1, 20.0, status, lock_us);
+            check(status[STATUS_LOCKED], "no lock");
+            found = BAND;
+            apb_write(ADDR_BAND, {12'd0, found});
+            stop_reference();
+            start = $realtime;
+            repeat (70) @(posedge PCLK);
+            apb_write(ADDR_CTRL, 16'h0005);
+            #($realtime - start < 2500.0 ? 3000.0 - ($realtime - start) : 500.0);
+            presets = preset_rises;
+            model.ref_running = 1'b1;
+            clear_ref_lost(status);
+            poll(STATUS_LOCKED, 10.0, status, lock_us);
+            check(status[STATUS_LOCKED] && LOCK === 1'b1 && BAND === found, "no lock in the band in use");
+            check(preset_rises == presets, "loop restarted by MANUAL");
+            end_case($sformatf("band %0d", BAND));
+        end
+
+        // CAL written against a loss at 50 MHz PCLK: the loop slips 32 cycles
+        // in 256 from a window boundary, so the sequencer flags LOST when that
+        // window's count arrives, about 70 ns after the window. The CAL is
+        // swept in steps of one PCLK cycle from about four cycles before the
+        // window end to five after it, eight times over, and the bring-up rule
+        // polls each new search. PCLK is moved 7 ns against REF before each
+        // CAL, so the clocks and both crossings meet at a new phase each time.
+        start_case("cal_against_lost");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock");
+        offsets_lost = 0;
+        offset_first = 1.0e9;
+        offset_last  = -1.0e9;
+        for (int k = 0; k < 72; k++) begin
+            pclk_delay = 7.0;
+            window_boundary();
+            model.slip_per_256 = 32.0;
+            model.slipping     = 1'b1;
+            lost_ns            = 0.0;
+            window_ns = $realtime + WINDOW * 10.0;
+            #(window_ns + (k % 9 - 6) * 1000.0 / pclk_mhz - $realtime);
+            apb_write(ADDR_CTRL, 16'h0003);
+            model.slipping = 1'b0;
+            bringup_poll(30.0, code, waited_us);
+            check(code == BRINGUP_OK, $sformatf("bring-up rule returned %0d, CAL %0.0f ns after the window end",
+                                                code, cal_write_ns - window_ns));
+            if (lost_ns > 0.0) begin
+                offsets_lost++;
+                offset_first = $min(offset_first, cal_write_ns - lost_ns);
+                offset_last  = $max(offset_last, cal_write_ns - lost_ns);
+            end
+        end
+        end_case($sformatf("72 CALs, %0d against a loss, from %0.0f to %0.0f ns after it",
+                           offsets_lost, offset_first, offset_last));
+
+        // Phase swing of 3.6 cycles peak to peak, one ramp every four windows
+        // from a window boundary. The slip count stays inside +-2, and the
+        // four-window sums leave 4W +-2.
+        start_case("phase_swing");
+        reset_all(50.0);
+        calibrate(2'd1, 20.0, status, lock_us);
+        check(status[STATUS_LOCKED], "no lock");
+        window_boundary();
+        slip_largest       = 0;
+        model.swing_ns     = 4 * WINDOW * 10.0;
+        model.swing_cycles = 3.6;
+        poll(STATUS_LOST, 20.0, status, lost_us);
+        check(status[STATUS_LOST], "phase swing not flagged as LOST");
+        check(!status[STATUS_LOCKED] && LOCK === 1'b0, "LOCK high through the phase swing");
+        check(slip_largest <= 2, $sformatf("slip count reached %0d", slip_largest));
+        model.swing_cycles = 0.0;
+        end_case($sformatf("LOST after %0.2f us, slip count within %0d", lost_us, slip_largest));
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -62,7 +62,7 @@ specification not built yet, are listed in `signoff/pending`.
 | Divider chain from the ring in band 15 at its rails: ring (GHz), count error | 4.62, 0 | 3.80, 0 | 5.73, 0 | error 0 (project) | bench chain | schematic |
 | Chain's highest exact frequency over the ring's (sweep top 1.4) | at least 1.4 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
-| Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
+| Control logic: failed checks, cases, unknown outputs after reset | 0, 46, 0 | | | 0, 6, 0 | bench logic | RTL |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -85,6 +85,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
+| `make logic-rules` | Runs `make logic` on a copy with each planted logic fault applied, and prints the cases that fail (about 4 CPU-minutes) |
 | `make jitter` | Random jitter estimate at tt from the ring's impulse sensitivity and .noise of every block, by source (bench `jitter`, about 5 CPU-minutes) |
 | `make drift` | Band searched at one end of temperature and supply and held at the other, for 2.4, 2.8 and 3.2 GHz at tt (bench `drift`, about 2 CPU-minutes) |
 | `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |

@@ -59,11 +59,11 @@ addresses, and bits not listed read 0.
 | 1 | DIVIDE | 1:0 NSEL | R/W | 0 | 3 is refused with PSLVERR and leaves the register unchanged; applied by the next CAL or enable |
 | 2 | BAND | 3:0 | R/W | 8 | Written band for manual mode, applied by the next CAL or enable; reads the band in use |
 | 3 | TRIM | 2:0 PUMP_TRIM | R/W | 4 | Pump trim, applied by the next CAL or enable |
-| 4 | STATUS | 0 LOCKED | R | 0 | Locked at the written ratio and, in manual mode, the written band |
+| 4 | STATUS | 0 LOCKED | R | 0 | Locked at the written ratio and, in manual mode, the written band, with no settings change waiting or crossing |
 | | | 1 CAL_DONE | R | 0 | The last CAL has released the loop |
 | | | 2 CAL_FAIL | R | 0 | The last CAL failed |
 | | | 3 LOST | R/W1C | 0 | Lock was lost since the last clear or CAL; LOCKED stays low until the next CAL or enable |
-| | | 4 REF_LOST | R/W1C | 0 | The reference stopped; set again while it stays stopped |
+| | | 4 REF_LOST | R/W1C | 0 | The reference stopped; set again while it stays stopped. LOCKED stays low until the REF domain has echoed a CAL or a settings change made after the stop |
 | | | 5 PENDING | R | 0 | A written DIVIDE, TRIM or, in manual mode, BAND is not yet applied |
 | 5 | COUNT | 7:0 | R | 0 | Feedback count of the band chosen by the last search |
 
@@ -114,10 +114,37 @@ the loop is searching, acquiring or locked. The REF domain makes the same
 comparison, so it never reports lock at a ratio other than the written one. A
 rewrite of the same value and a TRIM write leave LOCK alone.
 
+A write that changes ENABLE, MANUAL, NSEL or, in manual mode, BAND marks the
+settings pending. A pending change flips the settings identifier of the
+settings word, and the word takes the register values at that flip. The flip
+waits until the REF domain has echoed the previous one, and the changes
+written meanwhile go with the next flip, so two writes in a row never cancel.
+A write that clears ENABLE is kept until a flip carries ENABLE low, even when
+ENABLE has been written 1 again by then. ENABLE written 0 then 1 therefore
+reaches the sequencer as two words, which disable the loop and enable it
+again, however close the writes are. The REF domain
+registers the echo on the edge at which it acts on the word, and on that edge
+it clears its lock flag and its window history. LOCKED and the LOCK pin stay
+low from the write until the echo arrives, so the lock flag that comes back
+with the echo is judged afresh on the new settings. A CAL has an identifier of
+its own, and a CAL written while a settings flip is crossing is sent at once
+with the newest values, since it restarts the search anyway.
+
 The watchdog in the PCLK domain synchronises a flop that REF toggles on every
 eighth edge, and sets REF_LOST when that level has not changed for 64 PCLK
-cycles. REF_LOST clears LOCKED and the LOCK pin. A write of 1 to REF_LOST
-clears it only once REF toggles again. A write of CAL clears LOCKED, CAL_DONE,
+cycles. REF_LOST clears LOCKED and the LOCK pin, and it also sets a hold,
+because the REF domain keeps its lock flag through the stop. The hold keeps
+LOCK low until the next echo of a CAL or of a settings change, which only a
+running REF domain can send, and a write alone never ends it. A write of 1 to
+REF_LOST clears the bit only once REF toggles again. A window that spans the
+stop counts the loop as lost, so STATUS.LOST is normally set too. A CAL or
+ENABLE written 0 then 1 restarts the loop once REF returns.
+
+LOST crosses to the PCLK domain as a level. The REF domain sets it with the
+loss and clears it on the edge that takes a CAL or sees ENABLE low, which is
+also the edge that echoes the CAL. STATUS.LOST is set on the rising edge of
+that level, and only while the status is not masked, so a loss of the old lock
+is never reported after a new CAL. A write of CAL clears LOCKED, CAL_DONE,
 CAL_FAIL, LOST and REF_LOST at once, restarts the watchdog, and masks the
 REF-domain status until the REF domain echoes that request.
 
@@ -129,18 +156,19 @@ Every crossing uses one of the two modules `surlock_sync` and
 | Signal | From | To | Scheme |
 |---|---|---|---|
 | PRESETN release | PRESETN | PCLK, REF, FB | Reset synchroniser (`surlock_sync`, d tied high) |
-| Settings word (CAL identifier, ENABLE, MANUAL, BAND, NSEL, TRIM) | PCLK | REF | Toggle handshake, resent whenever idle |
-| Status word (echoed CAL identifier, search running, CAL_DONE, CAL_FAIL, locked, loss toggle, applied band, NSEL and TRIM, count) | REF | PCLK | Toggle handshake, resent whenever idle |
+| Settings word (CAL and settings identifiers, ENABLE, MANUAL, BAND, NSEL, TRIM) | PCLK | REF | Toggle handshake, resent whenever idle; the values other than TRIM are those of the last identifier flip |
+| Status word (echoed CAL and settings identifiers, search running, CAL_DONE, CAL_FAIL, locked, LOST level, applied band, NSEL and TRIM, count) | REF | PCLK | Toggle handshake, resent whenever idle |
 | Window mark | REF | FB | Two-flop synchroniser of a toggle |
 | Window count | FB | REF | Toggle handshake started by each mark |
 | Watchdog toggle | REF | PCLK | Two-flop synchroniser |
 
 The words cross whole, so the PCLK domain never sees a status made of two
 moments. Their layouts are the packed structures `settings_t` and `status_t`
-of the package. The echoed CAL identifier travels inside the status word, which is
-what lets a poll right after CAL see only the new search. The applied settings
-travel with the REF domain's lock flag, so PENDING and the comparison that
-allows LOCK see the settings of the same moment as the lock.
+of the package. The echoed identifiers travel inside the status word, which is
+what lets a poll right after CAL see only the new search, and LOCK see only a
+lock flag judged on the settings written. The applied settings travel with the
+REF domain's lock flag, so PENDING and the comparison that allows LOCK see the
+settings of the same moment as the lock.
 
 ## 5. Parameters
 
@@ -162,5 +190,5 @@ sets the width of the status word.
 
 A plain Yosys synthesis (read_slang, synth, dfflegalize to flops with an
 asynchronous reset, dfflibmap, abc) on the typical 1.2 V standard-cell Liberty
-of the PDK gives 1202 cells, 267 of them flip-flops, and 22,979 um² of cell
+of the PDK gives 1291 cells, 285 of them flip-flops, and 24,655 um² of cell
 area, with no latch. This is not the result of the OpenROAD flow.
