@@ -1669,7 +1669,7 @@ written 0 then 1 at the shortest APB spacing and with gaps, with and without
 REF, at PCLK 25, 50 and 100 MHz. On every edge the bench checks that LOCK is
 never high with PRESET high, without a reference, or within four windows of
 the loop's restart. The results are given in the following table (RTL
-simulation, no process corner, ``make logic``, 18 s of CPU).
+simulation, no process corner, ``make logic`` at d959956, 18 s of CPU).
 
 .. list-table::
    :header-rows: 1
@@ -1691,8 +1691,8 @@ Each rule of the settings and LOST crossings, and the rules of the lock
 detector that no case caught before, has a planted fault that takes it out
 (section 9). ``make logic-rules`` runs the bench on a copy with each applied,
 and every one fails at least one case. ``tb/README.md`` names the cases. In
-a sign-off run the twelve logic faults cost one ``make -s logic`` each, 3.7
-CPU-minutes in all by the CPU of ``make logic-rules``.
+a sign-off run the twelve logic faults cost one ``make -s logic`` each, about
+3.8 CPU-minutes in all by the CPU of ``make logic-rules`` at d959956.
 
 A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
 1291 cells, 285 of them flip-flops, and 24,655 um2 of cell area, with no
@@ -1895,6 +1895,16 @@ runs with the bus master, and the two new cases add about 3 CPU-minutes a
 corner, so the bench is over its line of 15 CPU-minutes a corner
 (section 10).
 
+The logic's settings and LOST crossings changed at d959956, and bench
+``model`` was run once more at tt alone with that logic (``signoff sim
+signoff/surlock.toml model --corner tt``, 17.1 CPU-minutes). Every row was
+met: bandwidth 4.22, 3.99 and 3.86 MHz and peaking 0.80, 0.84 and 0.85 dB at
+N = 24, 28 and 32, charge fit 3.72 %, step response within 1.77 % of the
+linear transfer, lock at every ratio after the C bring-up, REF_LOST returned,
+CAL_FAIL returned beyond every band and both drift cases handled. LOCKED came 6.69 us after
+reset, success 17.31 us after it, REF_LOST after 1.35 us and the relock took
+6.50 us, the same times as in the table above. ss and ff were not run again.
+
 7.4 Model against transistors
 -----------------------------
 
@@ -2025,8 +2035,8 @@ lists them.
    * - ``settings_not_held`` and ten more logic faults
      - Each takes out one rule of the settings and LOST crossings or of the
        lock detector (``tb/README.md``, section 3)
-     - ``logic_bench`` (2 to 69 failed checks each in ``make logic-rules``,
-       not yet run in a whole CI run)
+     - ``logic_bench`` (2 to 69 failed checks each in ``make logic-rules``
+       at d959956, not yet run in a whole CI run)
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles

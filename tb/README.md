@@ -9,7 +9,7 @@ logic and both benches with `iverilog -g2012 -Wall`, and runs them in Icarus.
 A warning from either tool stops the target with an error. The bench prints
 `failures = N` and `cases = N`, and the reset test prints
 `unknown_outputs = N`. Bench `logic` in `signoff/surlock.toml` runs the same
-target. The whole target takes about 18 s of CPU.
+target. The whole target took 18 s of CPU at d959956.
 
 Both benches include `surlock_ctrl_ports.svh`, which declares the bus and
 output nets and places `surlock_ctrl`. Each bench declares REF, FB and PRESETN
@@ -109,9 +109,9 @@ taken out by a patch in `tests/faults/`, and bench `logic` must fail on a copy
 with it applied. `make logic-rules` applies each patch to a copy of `rtl/` and
 `tb/` under `build/logic/rules/`, runs `make logic` there, and prints the
 failed checks and the cases that fail. The target fails when a copy does not
-run or passes. The following table gives the result of `make logic-rules` on
-this revision. Each patch is also a fault of `signoff/surlock.toml` on row
-`logic_bench`.
+run or passes. The following table gives the result of `make logic-rules` at
+d959956, which took 3.8 minutes of CPU. Each patch is also a fault of
+`signoff/surlock.toml` on row `logic_bench`.
 
 | Patch | Rule taken out | Failed checks | Cases that fail |
 |---|---|---|---|
