@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic flow crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -174,6 +174,15 @@ logic:
 	  echo "Icarus warnings in the logic or its benches"; exit 1; fi
 	@vvp -n $(LOGIC)/bench.vvp
 	@vvp -n $(LOGIC)/reset.vvp
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the control logic
+# ----------------------------------------------------------------------------
+
+# The flow starts afresh in build/flow on every run and prints the figures of
+# bench flow last.
+flow:
+	python3 flow/logic_flow.py
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI
