@@ -1664,10 +1664,124 @@ given in the following table (RTL simulation, no process corner).
      - 0
      - 0
 
-A plain Yosys synthesis on the kit's typical 1.2 V standard-cell library gives
-1202 cells, 267 of them flip-flops, and 22,979 um2 of cell area, with no
-latch. The stock
-OpenROAD flow has not been run on the logic yet.
+6.4 Routed logic
+----------------
+
+Bench ``flow`` (``make flow``, described in ``flow/README.md``) takes the
+logic through the stock OpenROAD flow scripts on the platform ihp-sg13g2, from
+synthesis to the routed and filled layout. Timing is repaired at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a derate of 0.95 early
+and 1.05 late on cells and nets and a hold margin of 0.1 ns. REF and PCLK are
+constrained at 100 MHz and FB at 239 MHz (section 4.2). The layout is then
+timed with its extracted parasitics at both corners and checked for routing
+DRC, antenna and Liberty's slew, capacitance and fanout limits. The following
+table gives the run of 8d3cd22 (``signoff sim signoff/surlock.toml flow
+--corner tt``), which took 4.6 CPU-minutes and 3.0 minutes of wall time on
+two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - Worst setup slack, recovery and crossing bounds included
+       (``flow.setup_slack_ns``, ns)
+     - 1.365
+     - 2.960
+     - at least 0
+   * - Worst hold slack, removal included (``flow.hold_slack_ns``, ns)
+     - 0.260
+     - 0.108
+     - at least 0
+   * - Routing DRC markers, antenna nets, slew, capacitance and fanout
+       violations (``flow.violations``)
+     - 0, 0, 0
+     -
+     - 0 in all
+
+The figures of the layout are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell area without fill (um2)
+     - 31,108, 47 % of the 66,625 um2 core
+   * - Cells without fill
+     - 1,724: 267 flip-flops, 89 clock buffers, 23 clock inverters, 141
+       repair buffers, 58 inverters and 1,146 other gates
+   * - Die
+     - 294.6 um by 294.6 um, with the power ring
+   * - Power at typical, 1.2 V and 25 C (mW)
+     - 4.102: 1.947 in flip-flops, 1.821 in the clock trees, 0.335 in the
+       gates
+
+The worst setup path at the slow corner runs from PADDR through the read
+multiplexer to PRDATA, with 3 ns outside the block at each end. The worst
+hold slack is that of a synchroniser's second flop at the fast corner, which
+the hold margin of the repair sets. Power is computed with every clock at its
+constrained rate, so FB runs at 239 MHz instead of its 100 MHz in lock, and
+with the data inputs making 0.1 transitions a clock period, propagated
+through the logic. It is an upper estimate. The flow's LVS is not run.
+
+6.5 Crossing constraints
+------------------------
+
+The three clocks are asynchronous groups with their paths kept, and every
+path from one clock to another is bounded to one period of the destination
+clock, from the source flop and without clock latency, with no hold check. A
+handshake word is loaded with its request toggle and taken two destination
+edges after the first edge that samples the toggle, so it has at least two
+destination periods and the bound leaves one to spare. For a synchroniser
+the bound limits the delay that it adds. The crossings of the logic and
+their constraints are listed in the following table. In the run of 8d3cd22
+the least slack of these bounds is 3.629 ns (window mark, slow corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Scheme
+     - Constraint
+   * - PRESETN release
+     - PRESETN
+     - PCLK, REF, FB
+     - Reset synchroniser in each domain
+     - PRESETN to the synchronisers within 4.184 ns (one FB period), no hold
+       check. Each synchroniser's output is timed for recovery and removal
+       in its own domain
+   * - Settings word
+     - PCLK
+     - REF
+     - Toggle handshake
+     - Word and request within 10 ns (REF), acknowledge within 10 ns (PCLK
+       at 100 MHz)
+   * - Status word
+     - REF
+     - PCLK
+     - Toggle handshake
+     - Word and request within 10 ns (PCLK at 100 MHz), acknowledge within
+       10 ns (REF)
+   * - Window mark
+     - REF
+     - FB
+     - Two-flop synchroniser of a toggle
+     - 4.184 ns (FB)
+   * - Window count
+     - FB
+     - REF
+     - Toggle handshake started by each mark
+     - Word and request within 10 ns (REF), acknowledge within 4.184 ns (FB)
+   * - Watchdog toggle
+     - REF
+     - PCLK
+     - Two-flop synchroniser
+     - 10 ns (PCLK at 100 MHz)
 
 7. Behavioural model
 ====================
@@ -1942,8 +2056,8 @@ cores.
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD, the jitter estimate, the held
-band and the logic that have their benches are met. Not built: the logic's
-OpenROAD flow, the supply-order protection, the like-for-like comparison of
+band and the logic, with its OpenROAD flow, that have their benches are met.
+Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica

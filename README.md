@@ -63,6 +63,8 @@ specification not built yet, are listed in `signoff/pending`.
 | Chain's highest exact frequency over the ring's (sweep top 1.4) | at least 1.4 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 32, 0 | | | 0, 6, 0 | bench logic | RTL |
+| Routed logic: worst setup and hold slack with 5 % derate, slow and fast Liberty corners (ns) | | 1.365, 0.260 (slow) | 2.960, 0.108 (fast) | at least 0 | bench flow | routed layout |
+| Routed logic: routing DRC, antenna and electrical violations | 0, 0, 0 | | | 0 | bench flow | routed layout |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -72,8 +74,9 @@ everything that failed is on the pending list.
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, besides ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, Magic, a C
-compiler, Python 3, a Python with the klayout module in `$PYTHON_EXE` (for the
-layout plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. The make targets
+compiler, Python 3, OpenROAD, Yosys, the OpenROAD flow scripts in
+`$FLOW_HOME` (default `/opt/orfs/flow`), a Python with the klayout module in
+`$PYTHON_EXE` (for the layout plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. The make targets
 set up a Python environment in `build/venv` with numpy, scipy, matplotlib and
 pytest. `make all` builds the netlists, the Verilog-A models, the logic's
 d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
@@ -85,6 +88,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 | `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
+| `make flow` | The control logic through the OpenROAD flow on ihp-sg13g2, timed at the slow and fast corners and checked (bench `flow`, about 5 CPU-minutes on two cores) |
 | `make jitter` | Random jitter estimate at tt from the ring's impulse sensitivity and .noise of every block, by source (bench `jitter`, about 5 CPU-minutes) |
 | `make drift` | Band searched at one end of temperature and supply and held at the other, for 2.4, 2.8 and 3.2 GHz at tt (bench `drift`, about 2 CPU-minutes) |
 | `make vco`, `make replica`, `make powerup` | Ring tuning, replica settling and bias power-up at tt |
@@ -103,8 +107,9 @@ configuration in `signoff/`, then prints its wall time and its CPU time (the las
 The datasheet is `doc/datasheet.rst`, the design review is
 `doc/design_review.rst`, and the design failures met so far are in
 `doc/failures.rst`. The control logic is described in `rtl/README.md`, its
-testbenches in `tb/README.md`, the model in `model/README.md` and the bring-up
-code in `sw/README.md`.
+testbenches in `tb/README.md` and its OpenROAD flow in `flow/README.md`. The
+model is described in `model/README.md` and the bring-up code in
+`sw/README.md`.
 
 ## Layout of the repository
 
@@ -115,6 +120,7 @@ code in `sw/README.md`.
 | benches/ | ngspice decks, their post-script and plots, the bench runner and block fits, one script for each command bench and their entry `characterise.py` |
 | model/ | Behavioural loop (Verilog-A, d_cosim wrapper, its runs), its parameters and the linear loop |
 | rtl/, tb/ | Control logic in SystemVerilog and its testbenches |
+| flow/ | OpenROAD flow settings, constraints and report of the control logic |
 | sw/ | C bring-up code and its d_cosim bus master |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures, plots |
