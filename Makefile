@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic logic-rules crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic logic-rules flow crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -194,6 +194,15 @@ logic-rules:
 	  echo "$$fault: $${failures:-no} failed checks, in$${failed:- no case}"; \
 	  [ "$${failures:-0}" -gt 0 ] || missed=1; \
 	done; exit $$missed
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the control logic
+# ----------------------------------------------------------------------------
+
+# The flow starts afresh in build/flow on every run and prints the figures of
+# bench flow last.
+flow:
+	python3 flow/logic_flow.py
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI
