@@ -40,8 +40,11 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 cfb    fb   0 10f
 
-* Locked operating point
-.ic v(xpll.vctrl)={vctrl0} v(xpll.vz)={vz0} v(xpll.ringp)={vcc} v(xpll.ringn)={vcc - 0.35}
+* Locked operating point. The ring starts from a short current kick, as
+* in ring_search.sp: holding its outputs at VCC and VCC - 0.35 V by .ic
+* left the operating point without a solution at tt.
+.ic v(xpll.vctrl)={vctrl0} v(xpll.vz)={vz0}
+ikick xpll.ringp 0 pulse(0 100u 20p 10p 10p 50p 1)
 
 * The bench drives the run through ngspice's pipe mode, pausing it to place
 * the release.

@@ -2088,3 +2088,52 @@ run), and its cause has not been looked into. Note 19.17 asks for benches
 detector and model at tt, ss and ff as well as loop. Bench detector at ss and
 ff, bench model at tt and bench loop at tt and ff were not run on this change,
 nor were benches ``powerup``, ``jitter`` and the crossings.
+
+21.3 Loop deck without an operating point at tt
+-----------------------------------------------
+
+The whole CI run of 18a7022, the first on the bank feed of note 21.2 and the
+reference filters of note 20.5 together, stopped bench ``loop`` at tt in the
+transistor run's operating point. Gmin stepping, source stepping and the
+pseudo-transient all failed. The message named Q20 of the ring bias, which is
+only the first device of the subcircuit and says nothing of the cause. The
+deck held the ring's outputs by ``.ic`` at VCC and VCC - 0.35 V, besides
+VCTRL and VZ at their locked values. Run by hand from the CI's own deck, the
+operating point was found at once with the two ring entries taken out and
+not with VDD at its full value from t = 0, so the held ring was the cause.
+Why the combined bias has no solution with the ring held there, while ss and
+ff had one, was not looked into.
+
+The ring now starts from a 100 uA, 50 ps current kick into RINGP, as in
+bench ``ring_search``, and the run still holds ENABLE low for 107 to 125 ns
+while the ring comes to rest. The following table gives bench ``loop`` at
+every corner with the kick (``signoff sim signoff/surlock.toml loop``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock_error_ps, settle_ps
+     - 3.48, 1.08
+     - 2.91, 0.62
+     - 2.96, 1.04
+     - at most 60 and 2
+   * - count_error, correction_sign
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, at least 1
+   * - power_mw
+     - 25.81
+     - 23.52
+     - 29.12
+     - at most 45
+   * - agreement_pct
+     - 8.41
+     - 14.07
+     - 7.86
+     - at most 20
