@@ -2098,7 +2098,11 @@ yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD, the jitter estimate, the held
 band and the logic, with its OpenROAD flow, that have their benches are met.
 Not built: the supply-order protection, the like-for-like comparison of
-the two PFDs and a row on t_d's margin over the pump's narrowest pulse.
+the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
+PFD's antiphase flag, a settle figure that sees ringing, the measured
+detector curve in the model with a circuit fault on a model row, decks that
+take their operating point at full supplies, and a chain bench that measures
+the ring's reach (design review, rows 43 to 60).
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica

@@ -466,3 +466,191 @@ with later work say so, and the part stands in ``signoff/pending``.
        the settle figure is the trend of the lock error over the last cycles.
      - Bench ``loop`` (row ``lock_settled``), with its definition in the
        datasheet.
+   * - 43
+     - Row ``lock_settled`` passes a loop that keeps ringing. The settle
+       figure keeps only the slope of a line fitted to the last 50 FB offsets,
+       and a sustained 40 ps oscillation with a period of 8 to 25 cycles reads
+       0.77 to 1.56 ps against the 2 ps limit.
+     - serious
+     - The settle figure judges the larger of the fitted line's change over
+       ten cycles and the largest residual of the pair-averaged offsets from
+       that line, over the last 50 cycles, and the settling run counts FB
+       against REF edges.
+     - Tests of the settle measurement with the four ringing cases, a +-1 ps
+       alternation, a static offset and a one-cycle slip. Not built yet,
+       listed as ``settle_ringing`` in signoff/pending.
+   * - 44
+     - The model runs a detector 35 % steeper near lock than the transistors
+       (3.41 against 2.5 times Icp within +-15 ps at tt), so the bandwidth it
+       reports is not its own, and the transistor curve's gain step between
+       15 and 30 ps is not explained.
+     - serious
+     - The model carries the measured charge curve, bandwidth and peaking are
+       read from the model's own small-signal response, and the gain step is
+       found from the transistor waveforms and mended or stated.
+     - Row ``model_charge_fit`` judging the near-lock slope and
+       ``model_linear`` built on the measured slope. Not built yet, listed as
+       ``model_detector_curve`` in signoff/pending.
+   * - 45
+     - No planted circuit fault moves a row of the model. Fault
+       aux_bias_double fails ``pump_aux_ratio`` of bench ``pump`` and
+       counter_select_swap fails ``counter_top`` of bench ``tspc``.
+     - serious
+     - The fault on the proportional path's bias copy is caught by the
+       model's bandwidth row, on a lean bench with its own budget line.
+     - signoff's fault entry on a bandwidth row, caught at every corner. Not
+       built yet, listed as ``model_circuit_fault`` in signoff/pending.
+   * - 46
+     - Solver stops that took out three supply-order designs were read at the
+       device the message names, which is only the first device of the
+       subcircuit.
+     - serious (process)
+     - A stop is read by its time and the nodes moving fastest there, from a
+       run saved up to that time.
+     - Each supply-order and bias change names the nodes at its stop in its
+       failure note, and a bias bench sweeps VCC up and down in bands 0, 8 and
+       15 (one DC solution). Not built yet, part of ``supply_order`` in
+       signoff/pending.
+   * - 47
+     - The level shifters have no power-on state and resolve only at 0.69 to
+       0.73 V of VDD, so band, trim and PRESET are random until then, while
+       bench ``powerup`` drives the controls through 1 kOhm ties.
+     - serious
+     - A VDD-valid detector on hv devices forces each shifter's output to the
+       logic's reset state after the latch.
+     - Bench ``powerup`` with the real shifters in both orders and both ramps
+       at every corner and the -40 C crossings. Not built yet, part of
+       ``supply_order`` in signoff/pending.
+   * - 48
+     - The loop deck takes its operating point with VDD at 0 V and live
+       inputs into the shifters, so it starts in band 15 while the run is in
+       another band, and acts as a hidden power-up test.
+     - serious
+     - The loop, detector, model and chain decks take their operating point
+       with both supplies at their values from t = 0 and every control at its
+       run value, and no deck hints a bias node.
+     - Benches ``loop``, ``detector`` and ``model`` at tt, ss and ff on each
+       supply-order change. Not built yet, listed as ``deck_operating_point``
+       in signoff/pending.
+   * - 49
+     - The mended replica amplifier's overdrive branch set its own tail
+       through a threshold (27 nA to 386 uA over corners and bands), which
+       made benches ``detector`` and ``model`` lose their operating point.
+     - moderate
+     - Keep the level shifts, wider mirrors and PTAT tail, and replace the
+       overdrive branch by a static tail increment switched by the band bits.
+     - Bench ``replica`` at every crossing with the tail headroom, and
+       benches ``loop``, ``detector`` and ``model`` at tt, ss and ff. Not
+       built yet, listed as ``replica_crossing`` and ``replica_tail_headroom``
+       in signoff/pending.
+   * - 50
+     - LOCK rose from a stale lock flag after ENABLE was written 0 then 1
+       (LOCK high while PRESET was high) and after REF_LOST was cleared
+       (LOCK high for 320 ns with no reference), because the REF domain's
+       lock flag was trusted as soon as ENABLE was high.
+     - serious
+     - A settings toggle crosses with every write that changes ENABLE, NSEL
+       or BAND and is echoed by the REF domain. LOCK stays low until the
+       echo, and REF_LOST holds it low until an echo or a CAL acknowledge.
+     - Bench ``logic`` cases enable_toggle, reference_stop and
+       enable_without_reference, each at PCLK 25, 50 and 100 MHz, with LOCK
+       checked on every edge against PRESET and a running REF, and planted
+       faults settings_not_held, settings_flip_unechoed and
+       ref_lost_hold_on_write (tb/README.md, section 3).
+   * - 51
+     - A LOST of the old lock was reported after a new CAL, when the REF
+       domain's loss toggle and the CAL's echo came in one status word, and
+       the bring-up code returned its LOST error.
+     - moderate
+     - LOST crosses as a level that the new search clears, and STATUS.LOST
+       is set on its rising edge only while the status is not masked.
+     - Bench ``logic`` case cal_against_lost: 72 CALs swept across the
+       loss, the bring-up rule never returning the old LOST. Planted faults
+       lost_as_toggle and lost_under_mask fail it.
+   * - 52
+     - The two halves of the interleaved PFD can settle in antiphase after a
+       phase excursion just past a half's 20 ns range, with every count right
+       and LOCK high, so the detector gain halves and pump mismatch becomes a
+       50 MHz spur.
+     - serious
+     - Kit flops in the PFD sample each half's UP with the other half's DN
+       on REF's falling edge. The logic holds LOCKED low while the flag is
+       set and after four cycles pulses the six-flop reset for one reference
+       cycle.
+     - The model's kicked case and release-phase sweep, the extracted PFD
+       started in antiphase, and a logic case of the reset pulse. Not built
+       yet, listed as ``pfd_antiphase_flag`` and ``model_antiphase`` in
+       signoff/pending.
+   * - 53
+     - Four logic bench cases could not fail: DIVIDE-CAL-DIVIDE-CAL, the
+       relock after LOST, LOST against a CAL, and the 4W +-2 check each
+       passed with their rule removed.
+     - moderate
+     - The cases are rebuilt so that each fails without its rule.
+     - Bench ``logic`` cases divide_cal_divide_cal (two arrivals, the first
+       at 28), slip_per_256_after_lock and slip_per_1024_after_lock (relock
+       judged by the bring-up rule over 16 windows), cal_against_lost and
+       phase_swing (3.6 cycles, slip count within +-2). Planted faults
+       cal_again_dropped, slip_not_cleared, lost_under_mask and
+       loss_sum_removed fail them (tb/README.md, section 3).
+   * - 54
+     - The chain bench set the ring's reach by constants (VZ at VMID +
+       0.6 V, the sweep source's swing and impedance typed in), counted only
+       N = 24 and simulated the idle ring in every sweep point.
+     - moderate
+     - The reach is measured with VCTRL and VZ driven by the IP's pumps into
+       the real filter, the sweep source follows the ring run, and the sweep
+       is a circuit of its own.
+     - Bench ``chain`` at every corner and at the crossings. Not built yet,
+       listed as ``chain_reach_measured`` in signoff/pending.
+   * - 55
+     - Benches used constants where they could measure: the detector's
+       starting band taken within 1.75 % of 2.8 GHz, a fixed 180 ps counter
+       delay in bench loop's model, a typed junction temperature, and 40 pF
+       of filter capacitance at every corner.
+     - moderate
+     - Every model parameter is fitted at its corner and benches search from
+       measured values.
+     - The detector asks the neighbour band towards the target, and
+       behaviour's counter delay refuses a missing value. Not built yet,
+       listed as ``bench_constants`` in signoff/pending.
+   * - 56
+     - A parity flag (REF/2 XOR FB/2) is also set by a correctly paired FB 5
+       to 15 ns from REF, which ordinary acquisition reaches, so its reset
+       would force slips.
+     - serious
+     - Antiphase is recognised by its signs, sampled before the OR merge on
+       REF's falling edge, and the reset is released on REF's falling edge.
+     - As row 52.
+   * - 57
+     - A second settings write cancelled the toggle: two CTRL writes 20 ns
+       apart left the toggle equal to its echo, and with REF stopped an
+       enable ended REF_LOST's hold on a frozen flag.
+     - serious
+     - A change is marked pending and flips the toggle only after the
+       previous flip's echo. LOCK is low while pending or in flight.
+     - Bench ``logic`` cases enable_toggle (CTRL 0 and 1 back to back and
+       with 1 to 8 idle cycles) and enable_without_reference, at PCLK 25, 50
+       and 100 MHz. Planted faults settings_word_live and
+       settings_disable_merged fail them.
+   * - 58
+     - The CPU budget could not hold the bandwidth fault's rerun as written
+       (bench model 62.5 and its rerun 54.3 CPU-minutes against 45).
+     - moderate
+     - The budget is rebuilt from the last measured CI, with lines of their
+       own for the bench that prints the bandwidth rows and its rerun.
+     - The datasheet's run-time table against the new lines. The bandwidth
+       bench is not built yet (``model_circuit_fault`` in signoff/pending).
+   * - 59
+     - The antiphase tests first adopted could not fail, since LOCKED needs
+       four windows, the kick checked no LOCK, and entries were counted by
+       FB/2's offset.
+     - moderate
+     - As row 56.
+     - As row 52, each case run once with its rule removed.
+   * - 60
+     - The plan gave about 20 kOhm on VZ in one place and 10 kOhm in another.
+     - minor (text)
+     - 10 kOhm, as the loop dynamics need.
+     - None needed. The filter has 10 kOhm on VZ (datasheet, section 2);
+       rows 6 and 9 record the plan's first value.
