@@ -1705,9 +1705,10 @@ and 1.05 late on cells and nets and a hold margin of 0.1 ns. REF and PCLK are
 constrained at 100 MHz and FB at 239 MHz (section 4.2). The layout is then
 timed with its extracted parasitics at both corners and checked for routing
 DRC, antenna and Liberty's slew, capacitance and fanout limits. The following
-table gives the run of 8d3cd22 (``signoff sim signoff/surlock.toml flow
---corner tt``), which took 4.6 CPU-minutes and 3.0 minutes of wall time on
-two cores.
+table gives the run of 68bee5d (``signoff sim signoff/surlock.toml flow
+--corner tt``), on the logic of section 6.2. The same flow on the logic before
+its settings identifier (8d3cd22) took 4.6 CPU-minutes and 3.0 minutes of
+wall time on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1718,12 +1719,12 @@ two cores.
      - Limit
    * - Worst setup slack, recovery and crossing bounds included
        (``flow.setup_slack_ns``, ns)
-     - 1.365
-     - 2.960
+     - 1.836
+     - 3.129
      - at least 0
    * - Worst hold slack, removal included (``flow.hold_slack_ns``, ns)
-     - 0.260
-     - 0.108
+     - 0.250
+     - 0.101
      - at least 0
    * - Routing DRC markers, antenna nets, slew, capacitance and fanout
        violations (``flow.violations``)
@@ -1739,14 +1740,14 @@ The figures of the layout are given in the following table.
    * - Figure
      - Value
    * - Cell area without fill (um2)
-     - 31,108, 47 % of the 66,625 um2 core
+     - 32,705, 44 % of the 74,463 um2 core
    * - Cells without fill
-     - 1,724: 267 flip-flops, 89 clock buffers, 23 clock inverters, 141
-       repair buffers, 58 inverters and 1,146 other gates
+     - 1,914: 285 flip-flops, 95 clock buffers, 21 clock inverters, 170
+       repair buffers, 71 inverters and 1,272 other gates
    * - Die
-     - 294.6 um by 294.6 um, with the power ring
+     - 309.3 um by 309.3 um, with the power ring
    * - Power at typical, 1.2 V and 25 C (mW)
-     - 4.102: 1.947 in flip-flops, 1.821 in the clock trees, 0.335 in the
+     - 3.795: 1.969 in flip-flops, 1.539 in the clock trees, 0.288 in the
        gates
 
 The worst setup path at the slow corner runs from PADDR through the read
@@ -1767,8 +1768,9 @@ handshake word is loaded with its request toggle and taken two destination
 edges after the first edge that samples the toggle, so it has at least two
 destination periods and the bound leaves one to spare. For a synchroniser
 the bound limits the delay that it adds. The crossings of the logic and
-their constraints are listed in the following table. In the run of 8d3cd22
-the least slack of these bounds is 3.629 ns (window mark, slow corner).
+their constraints are listed in the following table. In the run of 68bee5d
+the worst crossing path reported has 3.643 ns of slack (the window count's
+acknowledge, slow corner).
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ specification not built yet, are listed in `signoff/pending`.
 | Chain's highest exact frequency over the ring's (sweep top 1.4) | at least 1.4 | at least 1.4 | at least 1.4 | 1.1 (project) | bench chain | schematic |
 | Flat steps of the -60 to +60 ps pump charge sweep | 0 | 0 | 0 | 0 (project) | bench detector | schematic, extracted PFD |
 | Control logic: failed checks, cases, unknown outputs after reset | 0, 46, 0 | | | 0, 6, 0 | bench logic | RTL |
-| Routed logic: worst setup and hold slack with 5 % derate, slow and fast Liberty corners (ns) | | 1.365, 0.260 (slow) | 2.960, 0.108 (fast) | at least 0 | bench flow | routed layout |
+| Routed logic: worst setup and hold slack over the slow and fast Liberty corners with 5 % derate (ns) | 1.836 (slow), 0.101 (fast) | | | at least 0 | bench flow | routed layout |
 | Routed logic: routing DRC, antenna and electrical violations | 0, 0, 0 | | | 0 | bench flow | routed layout |
 
 Only `signoff run` of `signoff/surlock.toml` and of `signoff/ipfd.toml` signs these figures off. Its last line
