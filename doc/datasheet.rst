@@ -155,10 +155,11 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 
 The ring is loaded by the first divider, which drives the second, and by the
 output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic). The tuning range and overlap come from the whole CI run of this
-revision and the power from ``signoff sim`` runs of the same circuit. The
-other rows were read before the ring bias took its band cascodes and VZ
-feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
+(schematic). The tuning range and overlap come from the whole CI run of
+7f5c440, and the band, VCTRL, Kvco and VMID at 2.8 GHz from bench ``model``'s
+ring fits in the same run. The power, tail reference and pump reference rows
+were read before the ring bias took its band cascodes, VZ feed-forward and
+bank feed (section 4.6, Design failures, note 21.2) and were not read again.
 
 .. list-table::
    :header-rows: 1
@@ -168,25 +169,25 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.474
-     - 1.268
-     - 1.754
+     - 1.471
+     - 1.294
+     - 1.720
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.125
-     - 3.447
-     - 5.114
+     - 4.113
+     - 3.530
+     - 4.993
    * - Smallest overlap of adjacent bands (%)
-     - 12.6
-     - 9.7
-     - 15.1
+     - 12.7
+     - 9.2
+     - 15.8
    * - Band and VCTRL for 2.8 GHz
-     - 7, 1.506 V
-     - 11, 1.53 V
-     - 3, 1.55 V
+     - 6, 1.691 V
+     - 10, 1.512 V
+     - 3, 1.543 V
    * - Kvco at 2.8 GHz (MHz/V)
-     - 402
-     - 299
-     - 614
+     - 426
+     - 308
+     - 643
    * - Ring and bias power, band 7 at 1.6 V (mW)
      - 10.5
      - 9.2
@@ -207,13 +208,14 @@ feed-forward (section 4.6), which moved the gains at 2.8 GHz by 0.3 % at most.
      - 1.595
      - 1.506
      - 1.679
-   * - Replica loop time constant after a VZ step (ns)
-     - 0.31 to 0.52
-     - 0.68 to 1.29
-     - 0.24 to 0.45
+   * - Replica loop time constant after a VZ step, bands 0, 7 and 15 (ns)
+     - 0.23 to 0.48
+     - 0.62 to 1.13
+     - 0.22 to 0.43
 
-Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco moves from -14 % (ss) to
-+35 % (ff) of its typical value, outside the +-25 % budget at ff. The fine range near
+Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco at N = 28 moves from
+-14 % (ss) to +41 % (ff) of its typical value (bench ``model``'s fits in the
+same run), outside the +-25 % budget at ff. The fine range near
 3.2 GHz at ss is 13.3 to 13.8 %, just under the 14 % goal. With the band held
 at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 +-5 %. These are open items of the ring.
@@ -540,7 +542,7 @@ specification's static phase error rows are judged with bench ``detector``
 
 Bench ``detector`` (section 4.8) also sweeps the phase error from -60 to
 +60 ps in 5 ps steps at the lock point, one reference period a step, the two
-halves taking the steps in turn. In the whole CI run of this revision the net
+halves taking the steps in turn. In the whole CI run of 7f5c440 the net
 charge rises at every step at tt, ss and ff, with no flat step (row
 ``deadzone_flat_steps``). In the runs made while the bench was reworked the
 smallest step was 1.93, 1.48 and 1.54 times the flat threshold at tt, ss and
@@ -561,7 +563,8 @@ stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
 VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
 current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
 100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
-the ring frequency. The following table gives both benches (schematic).
+the ring frequency. The following table gives both benches in the whole CI
+run of 7f5c440 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -577,14 +580,14 @@ the ring frequency. The following table gives both benches (schematic).
      - 95.0
      - at least 90
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.52, 0.31, 0.44
-     - 0.82, 0.68, 1.29
-     - 0.45, 0.24, 0.36
+     - 0.48, 0.32, 0.35
+     - 0.76, 0.62, 1.13
+     - 0.43, 0.23, 0.22
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 7.3
-     - 2.4
-     - 17.1
+     - 8.7
+     - 1.4
+     - 19.5
      -
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
@@ -597,7 +600,7 @@ fed forward to VPL, VBT and the VZ input's diode node through three MIM
 capacitors, driven by an inverting stage whose triode PMOS load makes the step
 follow the PMOS mobility and by an npn follower. The step then reaches the
 loads at once and the replica loop only trims the rest. At ff the coupling is
-larger than the loads need and the frequency overshoots by 17 % of the step;
+larger than the loads need and the frequency overshoots by 19.5 % of the step;
 at ss in band 15 a slow tail remains from the part of the step left to the
 loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
 by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
@@ -636,7 +639,7 @@ drawing with matched capacitances still gave 3.1 ps between the halves and
 way; the shields, fill cells between the flops and a twist of the inverted
 t_d legs removed it.
 
-In the whole CI run of this revision ``signoff run signoff/ipfd.toml`` found
+In the whole CI run of 7f5c440 ``signoff run signoff/ipfd.toml`` found
 no DRC error in the kit's KLayout deck (density and antenna rules not run) and an
 LVS match of the flattened extraction against ``xschem/ipfd.sch`` with
 netgen. Its planted fault is caught by LVS (section 9). Every bench of
@@ -674,8 +677,8 @@ is the static phase error, FB late positive. One more locked cycle gives the
 ripple of the stages' summed tail current, and a ripple of amplitude dI_k at
 offset f_k gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. KLU is
 used for the operating points, with every printed figure the same as with
-the default solver at tt. The following table gives the whole CI run of this
-revision (schematic with the extracted PFD).
+the default solver at tt. The following table gives the whole CI run of
+7f5c440 (schematic with the extracted PFD).
 
 .. list-table::
    :header-rows: 1
@@ -687,32 +690,32 @@ revision (schematic with the extracted PFD).
      - Limit
    * - Band of 2.8 GHz
      - 6
-     - 11
-     - 2
+     - 10
+     - 3
      -
    * - Kvco at the lock point (MHz/V)
      - 426.5
-     - 306.1
-     - 657.5
+     - 310.0
+     - 646.8
      -
    * - df/dI of the stages' summed tail current (MHz/mA)
      - 2067
-     - 1779
-     - 2756
+     - 1780
+     - 2744
      -
    * - Static phase error, untrimmed, FB late positive (ps)
-     - -0.75
-     - -1.10
-     - -1.19
+     - -0.73
+     - -0.87
+     - -1.56
      - magnitude at most 60
    * - Spur at 50 MHz offset (dBc)
-     - -76.4
-     - -73.4
-     - -75.3
+     - -76.1
+     - -73.1
+     - -77.2
      - at most -35 (stretch -40)
    * - Spur at 100 MHz offset (dBc)
      - -47.9
-     - -47.4
+     - -47.3
      - -47.1
      - at most -35 (stretch -40)
    * - Flat steps of the -60 to +60 ps sweep
@@ -721,16 +724,16 @@ revision (schematic with the extracted PFD).
      - 0
      - 0 (project)
    * - CPU of the bench (s)
-     - 476
-     - 472
-     - 449
+     - 310
+     - 340
+     - 324
      -
 
 Over the ten mismatch samples at tt of the same run the static phase error
-lies between -10.5 and +4.5 ps, the spur at 50 MHz between -69.2 and
--46.8 dBc and the spur at 100 MHz between -48.4 and -47.1 dBc, so the worst
-samples keep 49 ps, 11.8 dB and 12.1 dB from the specification's limits. A
-sample cost 158 to 294 CPU-s. Until this revision the ring was measured in a
+lies between -10.3 and +4.6 ps, the spur at 50 MHz between -69.5 and
+-46.9 dBc and the spur at 100 MHz between -48.6 and -47.4 dBc, so the worst
+samples keep 49.7 ps, 11.9 dB and 12.4 dB from the specification's limits. A
+sample cost 113 to 208 CPU-s. In earlier revisions the ring was measured in a
 deck of its own, whose mismatch draw differed from the detector's. The
 ripple is nearly all VZ's. The aux pump kicks VZ at every compared edge, and
 the two V-to-I inputs are the same size, so VZ carries about 98 % of the
@@ -749,7 +752,7 @@ its power below 492 MHz). REF and FB come from kit buffers on a quiet
 supply, with FB at zero offset, for 200 comparisons in two runs of 100 side
 by side. The figure is the rms of UP width minus DN width, so it counts the
 fixed offset between them with the scatter. The following table gives the
-whole CI run of this revision at ss, from ``signoff/surlock.toml``, the
+whole CI run of 7f5c440 at ss, from ``signoff/surlock.toml``, the
 only configuration that runs it.
 
 .. list-table::
@@ -783,8 +786,8 @@ scatter about the mean is 0.142 ps on the extracted interleaved PFD against
 tenths of a picosecond, which alternates from one comparison to the next.
 On the interleaved PFD's schematic, in the runs made while the bench was
 built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
-0.012 ps for each with a quiet supply. The run costs about 35 CPU-minutes at
-ss, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
+0.012 ps for each with a quiet supply. The run cost 17.4 CPU-minutes at ss in
+the whole CI run of 7f5c440, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
 failures, note 17.2).
 
 4.9 Crossings
@@ -1276,8 +1279,8 @@ The sign is 0 when the move is too small or the offset has not shrunk, and
 -1 when VCTRL moves the wrong way, so a loop with its pumps dead fails the
 row. The transistor run also prints REF's frequency and the ring's drift
 before the release, FB's phase gain a cycle against that REF, which is zero
-for a ring at rest. The following table gives the whole CI run of this
-revision (schematic with the extracted PFD, and model).
+for a ring at rest. The following table gives the whole CI run of 7f5c440
+(schematic with the extracted PFD, and model).
 
 .. list-table::
    :header-rows: 1
@@ -1289,38 +1292,38 @@ revision (schematic with the extracted PFD, and model).
      - Limit
    * - Band
      - 6
-     - 11
-     - 2
+     - 10
+     - 3
      -
    * - Kvco and VZ gain of that band (MHz/V)
-     - 425
-     - 307
-     - 659
+     - 426
+     - 308
+     - 643
      -
    * - Replica pole of that band (ns)
-     - 0.37
-     - 0.79
-     - 0.38
+     - 0.36
+     - 0.76
+     - 0.34
      -
    * - Lock error, settling run (ps)
-     - 3.57
-     - 2.97
-     - 2.60
+     - 3.48
+     - 2.91
+     - 2.96
      - 60
    * - Settling figure, change of the fitted line over ten cycles (ps)
-     - 1.07
-     - 0.59
-     - 0.98
+     - 1.08
+     - 0.62
+     - 1.04
      - 2 (project)
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
-     - 99.949
-     - 100.031
-     - 99.943
+     - 99.938
+     - 99.992
+     - 100.130
      -
    * - Ring's drift before the release (ps a cycle)
-     - -1.28
-     - -0.87
-     - -1.91
+     - -0.51
+     - -0.56
+     - -0.44
      -
    * - Feedback count error, transistor run
      - 0
@@ -1328,9 +1331,9 @@ revision (schematic with the extracted PFD, and model).
      - 0
      - 0
    * - VCTRL move over the first three comparisons, and the pumps' expected move (mV)
-     - 1.195, 1.224
-     - 1.475, 1.528
-     - 1.029, 1.044
+     - 1.194, 1.219
+     - 1.473, 1.498
+     - 1.030, 1.085
      -
    * - Correction sign, transistor run (1 when VCTRL moves to reduce the step)
      - 1
@@ -1338,49 +1341,51 @@ revision (schematic with the extracted PFD, and model).
      - 1
      - 1
    * - Power from VCC and VDD, transistor run (mW)
-     - 25.52
-     - 23.09
-     - 29.00
+     - 25.81
+     - 23.52
+     - 29.12
      - 45 at tt
    * - Model against the settling run (%)
-     - 6.85
-     - 5.74
-     - 5.67
+     - 6.72
+     - 9.73
+     - 7.52
      -
    * - Model against the transistor run (%)
-     - 9.06
-     - 6.58
-     - 7.78
+     - 8.41
+     - 14.07
+     - 7.86
      -
    * - Agreement, the larger of the two (%)
-     - 9.06
-     - 6.58
-     - 7.78
+     - 8.41
+     - 14.07
+     - 7.86
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 37.4
-     - 32.8
-     - 48.2
+     - 25.3
+     - 24.5
+     - 31.9
      -
    * - CPU of the settling run per reference cycle (s)
-     - 4.72
-     - 4.60
-     - 4.74
+     - 3.19
+     - 3.15
+     - 3.14
      -
    * - CPU of the whole bench (minutes)
-     - 29.4
-     - 28.5
-     - 33.5
+     - 19.7
+     - 19.9
+     - 22.0
      -
 
-The model follows both runs within 9.1 % of the step at every corner. At ss
-it was 17.2 % in the previous revision, with the model's pump currents and
-detector fitted in band 8 while the transistors lock in band 11; both now
-come from the locked band. The ten-cycle transistor run holds ENABLE low
-while the ring and its bias come to rest after the operating point (time
-constant 15 to 25 ns), and the hold of each corner ends when the ring's creep
+The model follows both runs within 14.1 % of the step at every corner, the
+largest difference being against the transistor run at ss. It was 6.6 % at
+ss in the whole CI run before 69f6832, before the ring bias took its bank
+feed (Design failures, note 21.2) and the ring was started by a current kick
+(note 21.3), and the cause of the rise has not been examined. The model's
+pump currents and detector are fitted in the locked band. The ten-cycle
+transistor run holds ENABLE low while the ring and its bias come to rest
+after the operating point (time constant 15 to 25 ns), and the hold of each corner ends when the ring's creep
 is below 0.3 MHz. REF then runs at the rested ring's frequency over 28,
-within 0.06 % of 100 MHz, so the step starts from the run's own locked point
+within 0.13 % of 100 MHz, so the step starts from the run's own locked point
 (Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
 a generic CPU, and the transistor run's deck uses the default solver, since
 KLU lost its operating point at ff (note 14.6).
@@ -1389,19 +1394,19 @@ KLU lost its operating point at ff (note 14.6).
 
    FB - REF after the 200 ps step in the three runs of bench ``loop`` at tt:
    the settling run and the transistor run (schematic with the extracted PFD)
-   and the model fitted at tt, from the whole CI run of this revision.
+   and the model fitted at tt, from the whole CI run of 7f5c440.
 
 .. figure:: plots/deadzone_tt.png
 
    Net pump charge per comparison against phase error, bench ``detector`` at
-   tt (schematic with the extracted PFD), from the whole CI run of this
-   revision. The interleaved PFD drives both pumps, which are loaded by
+   tt (schematic with the extracted PFD), from the whole CI run of 7f5c440.
+   The interleaved PFD drives both pumps, which are loaded by
    the ring bias, and the charge is read on C1, one comparison a point.
 
 .. figure:: plots/tuning_tt.png
 
    Ring tuning over the 16 bands and the control window, bench ``vco`` at tt
-   (schematic).
+   (schematic), from the whole CI run of 7f5c440.
 
 5.1 Random jitter
 -----------------
@@ -1521,7 +1526,7 @@ meets its budget line of 1.5 ps. The CPU figures were taken beside other runs.
 
    Single-sideband phase noise of each source and the total at the output,
    closed loop, bench ``jitter`` at tt (estimate from the ISF and .noise,
-   schematic with the extracted PFD), ``signoff sim`` run of 49adacd.
+   schematic with the extracted PFD), from the whole CI run of 7f5c440.
 
 6. Control logic
 ================
@@ -1843,7 +1848,7 @@ the band where it locks at that corner.
 ---------------------
 
 The following table gives the fitted parameters at 2.8 GHz (N = 28), from
-bench ``model`` in the whole CI run of this revision (model fitted to the
+bench ``model`` in the whole CI run of 7f5c440 (model fitted to the
 schematic with the extracted PFD).
 
 .. list-table::
@@ -1854,21 +1859,21 @@ schematic with the extracted PFD).
      - ss
      - ff
    * - Band, VCTRL for 2.8 GHz (V)
-     - 6, 1.675
-     - 11, 1.359
-     - 2, 1.728
+     - 6, 1.691
+     - 10, 1.512
+     - 3, 1.543
    * - VCTRL and VZ gain (MHz/V)
-     - 425
-     - 307
-     - 659
+     - 426
+     - 308
+     - 643
    * - Main and aux pump current (uA)
-     - 49.8
-     - 60.2
-     - 44.5
+     - 49.7
+     - 59.1
+     - 46.3
    * - Detector gain near lock, t_d (ps)
-     - 2.42, 142
-     - 2.45, 199
-     - 2.43, 100
+     - 2.40, 142
+     - 2.43, 199
+     - 2.42, 100
    * - REF to UP delay (ns)
      - 0.81
      - 1.15
@@ -1878,9 +1883,9 @@ schematic with the extracted PFD).
      - 244
      - 134
    * - Replica time constant, slowest band fitted (ns)
-     - 0.39
-     - 0.89
-     - 0.50
+     - 0.38
+     - 0.76
+     - 0.46
    * - C1 (pF), C2 (pF), Rz (kOhm)
      - 40.0, 0.756, 10.0
      - 44.0, 0.832, 11.2
@@ -1890,7 +1895,8 @@ schematic with the extracted PFD).
 -----------------
 
 The following table gives the closed-loop bandwidth and peaking for each ratio
-(model). The specification allows 3 to 7 MHz and at most 1.5 dB.
+(model, from the linear transfer on the fitted parameters, whole CI run of
+7f5c440). The specification allows 3 to 7 MHz and at most 1.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1900,24 +1906,21 @@ The following table gives the closed-loop bandwidth and peaking for each ratio
      - ss
      - ff
    * - N = 24 (3, 7, 0): bandwidth (MHz), peaking (dB)
-     - 4.25, 0.80
-     - 3.98, 0.73
-     - 5.64, 0.78
-   * - N = 28 (6, 11, 2)
-     - 4.03, 0.83
-     - 4.08, 0.71
-     - 5.09, 0.83
-   * - N = 32 (9, 14, 4)
-     - 3.90, 0.85
-     - 3.97, 0.73
-     - 4.61, 0.89
+     - 4.22, 0.80
+     - 4.03, 0.72
+     - 5.53, 0.79
+   * - N = 28 (6, 10, 3)
+     - 3.99, 0.84
+     - 3.96, 0.73
+     - 5.14, 0.83
+   * - N = 32 (9, 13, 5)
+     - 3.86, 0.85
+     - 3.87, 0.74
+     - 4.64, 0.89
 
-The phase margin is 72 to 73 degrees, and the VZ pole sits 5.8 to 7.7 times
-above the crossover. Against the previous revision, whose PFD was its
-schematic, the extracted PFD's longer REF to UP delay and wider t_d moved
-the bandwidth by about +5 % at tt and ff and by under 1 % at ss, and the
-peaking by 0.03 dB at most. Icp Kvco at N = 28 is 21.2 uA GHz/V at tt, 18.5 at ss and
-29.3 at ff, -13 % to +38 % of typical, and Kvco/N follows f/N, so the spread of
+The phase margin is 71.9 to 72.8 degrees, and the VZ pole sits 5.9 to 7.7
+times above the crossover. Icp Kvco at N = 28 is 21.1 uA GHz/V at tt, 18.2 at
+ss and 29.8 at ff, -14 % to +41 % of typical, and Kvco/N follows f/N, so the spread of
 the bandwidth over ratios is small.
 
 7.3 Model runs
@@ -1925,7 +1928,7 @@ the bandwidth over ratios is small.
 
 The following table gives the runs of the behavioural loop with the fitted
 parameters of each corner (model), from bench ``model`` in the whole CI run of
-this revision.
+7f5c440.
 
 .. list-table::
    :header-rows: 1
@@ -1936,15 +1939,15 @@ this revision.
      - ff
      - Limit
    * - Net charge against phase error, largest miss of the transistor sweep (%)
+     - 3.72
+     - 5.39
      - 3.76
-     - 5.16
-     - 3.63
      - 10
    * - Response to a 20 ps step against the linear transfer, largest miss
        over N = 24, 28, 32 (%)
-     - 1.66 (N = 24)
-     - 6.99 (N = 28)
-     - 4.18 (N = 28)
+     - 1.77 (N = 24)
+     - 6.77 (N = 24)
+     - 4.36 (N = 28)
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
@@ -2004,32 +2007,23 @@ cannot enter it from a normal release, since all six flops leave reset
 together, but the lock detector cannot see it, and the case stands in
 ``signoff/pending`` as ``model_antiphase``.
 
-In the whole CI run of this revision bench ``model`` cost 20.5 to 21.1
-CPU-minutes a corner: fits 11.5 to 12.0 (the detector sweep 7.1 to 7.8 of
-them) and model runs about 9. The new bring-up rule roughly doubles the
-runs with the bus master, and the two new cases add about 3 CPU-minutes a
-corner, so the bench is over its line of 15 CPU-minutes a corner
-(section 10).
+In the whole CI run of 7f5c440 bench ``model`` cost 16.9 to 17.7
+CPU-minutes a corner: fits 8.5 to 9.2 (the detector sweep 4.7 to 5.1 of
+them) and model runs about 8.5, so the bench is over its line of 15
+CPU-minutes a corner (section 10).
 
-The logic's settings and LOST crossings changed at d959956, and bench
-``model`` was run once more at tt alone with that logic (``signoff sim
-signoff/surlock.toml model --corner tt``, 17.1 CPU-minutes). Every row was
-met: bandwidth 4.22, 3.99 and 3.86 MHz and peaking 0.80, 0.84 and 0.85 dB at
-N = 24, 28 and 32, charge fit 3.72 %, step response within 1.77 % of the
-linear transfer, lock at every ratio after the C bring-up, REF_LOST returned,
-CAL_FAIL returned beyond every band and both drift cases handled. LOCKED came 6.69 us after
-reset, success 17.31 us after it, REF_LOST after 1.35 us and the relock took
-6.50 us, the same times as in the table above. ss and ff were not run again.
+The run has the logic with the settings identifier and LOST as a level
+(d959956).
 
 7.4 Model against transistors
 -----------------------------
 
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5), with
-the pump currents and the six-phase detector sweep fitted in that band. The
-model follows the 100-cycle settling run within 5.67 to 6.85 % of the step
-and the ten-cycle transistor run within 6.58 to 9.06 %, against the
-specification's 20 %. The loop bench's model takes the counter's delay as
+the pump currents and the six-phase detector sweep fitted in that band. In
+the whole CI run of 7f5c440 the model follows the 100-cycle settling run
+within 6.72 to 9.73 % of the step and the ten-cycle transistor run within
+7.86 to 14.07 %, against the specification's 20 %. The loop bench's model takes the counter's delay as
 a fixed 180 ps, since its fits do not yet
 include the counter run of bench ``model``.
 
@@ -2099,6 +2093,8 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD, the jitter estimate, the held
 band and the logic, with its OpenROAD flow, that have their benches are met.
+The jitter's stretch goal of 6 ps is missed at tt (6.23 ps) and ss
+(7.09 ps), where the ring stages' loads give the largest share (section 5.1).
 Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
 PFD's antiphase flag, a settle figure that sees ringing, the measured
@@ -2149,21 +2145,27 @@ lists them.
    * - ``lock_bound_wide``
      - LOCKED is set on four windows summing to 4W +-2 instead of 4W +-1, the
        loss bound
-     - ``logic_bench`` (6 failed checks in the whole CI run, in the two
-       cases of a loop slipping 2.1 and 2.5 cycles in 256, which read as
-       locked)
+     - ``logic_bench`` (6 failed checks in the whole CI run of 7f5c440, in
+       the two cases of a loop slipping 2.1 and 2.5 cycles in 256, which read
+       as locked)
    * - ``settings_not_held`` and ten more logic faults
      - Each takes out one rule of the settings and LOST crossings or of the
        lock detector (``tb/README.md``, section 3)
-     - ``logic_bench`` (2 to 69 failed checks each in ``make logic-rules``
-       at d959956, not yet run in a whole CI run)
+     - ``logic_bench`` (2 to 69 failed checks each in the whole CI run of
+       7f5c440: ``loss_sum_removed`` 2, ``settings_flag_kept`` 3,
+       ``cal_again_dropped`` 5, ``ref_lost_hold_on_write`` 6,
+       ``lost_as_toggle`` 7, ``settings_disable_merged`` 8,
+       ``settings_word_live`` 14, ``lost_under_mask`` 15,
+       ``settings_not_held`` 43, ``settings_flip_unechoed`` 44 and
+       ``slip_not_cleared`` 69)
    * - ``aux_bias_double``
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
-     - ``pump_aux_ratio`` (2.00 at tt on the copy through signoff sim,
-       against 0.9 to 1.1, and caught in the whole CI run of 7b8ff08). It
-       also lifts ``bandwidth`` above 7 MHz, but bench ``model`` costs 54
-       CPU-minutes over the corners against about 7 for bench ``pump``
+     - ``pump_aux_ratio`` (1.94 to 2.00 at tt, ss and ff on the copy in the
+       whole CI run of 7f5c440, against 0.9 to 1.1). Its effect on
+       ``bandwidth`` is not checked, since a rerun of bench ``model`` costs
+       about 52 CPU-minutes over the corners (``model_circuit_fault`` in
+       ``signoff/pending``)
    * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
        the drawn block steers the pump the wrong way round on its UP side
@@ -2172,42 +2174,30 @@ lists them.
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7
      - ``counter_top`` (0.3 GHz at tt, ss and ff on the copy in the whole CI
-       run, against 1.2 GHz)
+       run of 7f5c440, against at least 1.58 GHz)
 
 10. Sign-off run time
 =====================
 
-The whole CI run of 7b8ff08 (``bash .ci/run`` on a fresh clone with an empty
-HOME and nothing else running) passed with SIGNOFF OPEN for
-``signoff/surlock.toml`` (39 of 43 rows met, the four open ones in
-``signoff/pending``, all three faults caught) and SIGNOFF PASS for
-``signoff/ipfd.toml``. It took 51 minutes and 298.6 CPU-minutes, within the
-CPU budget and one minute over the 50 minutes of wall time. Bench ``chain``
-started about 30 minutes into the run, after the command benches, and set
-its end. The figures below are those of the earlier run of 51fd8c3.
-
-The whole CI run of this revision (``bash .ci/run`` on a fresh clone of
-51fd8c3 with an empty HOME and nothing beside it, nothing else running on
-the machine's eight cores) took 53 minutes and 347.7 CPU-minutes (user and
-system time of .ci/run and every child it waited for, as .ci/run prints
-them). The budget is 400 CPU-minutes and 50 minutes of wall time, and the
-specification aims at 30 minutes, so the run is within its CPU budget, 3
-minutes over its wall-time budget and 23 minutes over the aim. The previous
-whole run took 86 minutes and about 667 CPU-minutes. ``signoff/surlock.toml``
-and ``signoff/ipfd.toml`` run side by side. The first spent 37 minutes on its
-benches (spec check OPEN, 36 of 40 items, the four open ones in
-``signoff/pending``) and 15 minutes on its three planted faults, all caught.
-The second took about 1.5 minutes and ended SIGNOFF PASS. signoff starts the
-benches in the order of the configuration, so benches ``loop``,
-``detector``, ``pfdnoise`` and ``model`` start first, and the planted fault
-on the model reruns bench ``model`` at every corner after the benches, which
-sets the last 15 minutes.
+The whole CI run of 7f5c440 (``bash .ci/run`` on a fresh clone with an empty
+HOME, on eight cores) passed with SIGNOFF PASS for ``signoff/surlock.toml``
+(45 of 45 rows and 14 of 14 planted faults) and for ``signoff/ipfd.toml``.
+It took 48 minutes and 292.9 CPU-minutes (user and system time of .ci/run
+and every child it waited for, as .ci/run prints them), within the budget of
+400 CPU-minutes and 50 minutes of wall time and 18 minutes over the
+specification's aim of 30. Builds and tests in other checkouts, with no
+simulation, ran on the same machine during the run. The spec
+check of ``signoff/surlock.toml`` took 43 minutes and the planted faults 5
+minutes. signoff starts the benches in the order of the configuration, so
+benches ``loop``, ``detector``, ``pfdnoise``, ``jitter``, ``drift`` and
+``model`` start first, and bench ``chain``, the longest deck bench, sets the
+end of the spec check.
 
 The following table gives the CPU of each part from the run's own figures
 (``cpu_bench_s`` of each command bench, summed over its corners and samples)
-against its line of the budget. The remainder is the difference between the
-whole run and the parts listed, since the deck benches print no CPU figure of
-their own.
+against its line of the budget (architecture, section 5.7). The remainder is
+the difference between the whole run and the parts listed, since the deck
+benches print no CPU figure of their own.
 
 .. list-table::
    :header-rows: 1
@@ -2216,44 +2206,35 @@ their own.
      - CPU (minutes)
      - Budget (minutes)
    * - Bench ``loop``, tt, ss, ff
-     - 29.4, 28.5, 33.5, 91.4 in all
-     - 120
+     - 19.7, 19.9, 22.0, 61.6 in all
+     - 75
    * - Bench ``detector``, tt, ss, ff and ten mismatch samples at tt, with the
        dead-zone sweep at the corners
-     - 7.9, 7.9, 7.5 and 2.6 to 4.9 a sample, 56.5 in all
-     - 80
-   * - Bench ``pfdnoise`` at ss, ``signoff/surlock.toml`` only
-     - 24.3
-     - 35
-   * - Bench ``model``, tt, ss, ff
-     - 20.5, 21.1, 20.9, 62.5 in all
+     - 5.2, 5.7, 5.4 and 1.9 to 3.5 a sample, 39.3 in all
      - 45
-   * - Planted fault ``aux_bias_double``, bench ``model`` again at every
-       corner
-     - 18.2, 19.1, 17.0, 54.3 in all
-     - 50 for every fault
-   * - Remainder: build, layout, tests, block benches, bench ``logic``,
-       ``signoff/ipfd.toml`` (DRC, LVS, extraction, bench ``pfd`` at about
-       25 CPU-s a corner and its fault), the other two faults and signoff's
-       own work
-     - 58.7
-     - 51 (build 5, block benches 35, logic 1, flow 10)
+   * - Bench ``pfdnoise`` at ss
+     - 17.4
+     - 25
+   * - Bench ``model``, tt, ss, ff
+     - 16.9, 17.7, 17.1, 51.7 in all
+     - 45
+   * - Bench ``jitter``, tt, ss, ff
+     - 5.0, 5.3, 5.5, 15.8 in all
+     - 15
+   * - Bench ``drift``, tt, ss, ff
+     - 1.7, 1.6, 1.9, 5.2 in all
+     - in the block benches
+   * - Remainder: build, layout, tests, block benches (chain among them),
+       benches ``logic`` and ``flow``, ``signoff/ipfd.toml``, the 14 planted
+       faults (308 s of wall time) and signoff's own work
+     - 101.9
+     - 5 (build), 45 (block benches), 11 (logic and flow), 10 (faults)
    * - Whole run
-     - 347.7
-     - 400 (jitter 15 and flow 10 still to come)
+     - 292.9
+     - 400
 
-Bench ``model`` is over its line. Its fits were cut by fitting only the
-bands that the search walks and the ratios' lock bands, but the detector
-sweep keeps all 13 phases (Design failures, notes 10.9 and 10.10), and the
-bring-up rule that holds LOCKED for 16 windows, with the two new model cases,
-added about 9 CPU-minutes a corner of model runs. Its fault's rerun is over
-the whole faults line for the same reason. Bench ``loop`` fell from 47.7 to
-54.0 CPU-minutes a corner in the previous run to 28.5 to 33.5, because the
-settling run is 100 cycles long, the transistor run's hold follows the ring's
-rest, and its model fits only the locked band. Bench ``detector`` with the
-dead-zone sweep costs 56.5 CPU-minutes against 99 plus 65 for the two
-benches before, because its ring is measured in its own session with two or
-three ring runs and its sweep takes one reference period a point. Bench
-``pfdnoise`` no longer runs in ``signoff/ipfd.toml`` as well. The CPU figures
-of one bench differ by up to a factor of 1.8 between a quiet machine and the
-CI run, where up to 15 processes share the eight cores.
+Bench ``model`` is 6.7 CPU-minutes over its line and bench ``jitter`` 0.8
+over its own. The planted fault ``aux_bias_double`` is caught by bench
+``pump``, so no fault reruns bench ``model``. The CPU figures of one bench
+differ by up to a factor of 1.8 between a quiet machine and the CI run,
+where up to 15 processes share the eight cores.
