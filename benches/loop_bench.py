@@ -82,6 +82,7 @@ class LoopRun:
     offsets: np.ndarray     # FB minus REF at each of them
     figures: list           # printed lines
     vctrl_change: float = float("nan")     # over the first CORRECTION_CYCLES, transistor run
+    counter_delay: float = float("nan")    # counter clock to FB before the release, transistor run
 
 
 def loop_parameters(corner, band, vctrl, vmid, bias, t_stop):
@@ -157,6 +158,8 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
         clock = measure.crossings(probe["time"], probe["v(xpll.xdiv.clock)"], corner.vdd / 2)
         feedback = measure.crossings(probe["time"], probe["v(fb)"], corner.vdd / 2)
         compared = measure.feedback_edge_from_clock(clock, feedback, rough)
+        counter = fits.counter_delay(probe["time"], probe["v(xpll.xdiv.clock)"], probe["v(fb)"], corner.vdd / 2,
+                                     settled)
         t_end = compared + LOOP_CYCLES * period + period / 2
         waves, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, pause + ENABLE_EDGE,
                                                   t_end, "loop_waves.txt", LOOP_COLUMNS, LOOP_CYCLES + 1, period)
@@ -171,6 +174,7 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
                f"hold_ns = {look * 1e9:.0f}",
                f"transistor_vctrl_v = {vctrl:.4f}",
                f"transistor_vz_v = {vz:.4f}",
+               f"counter_delay_ps = {counter * 1e12:.1f}",
                f"reference_mhz = {1e-6 / period:.3f}",
                f"release_drift_ps = {rest.drift() * 1e12:.2f}",
                f"first_offset_ps = {offsets[0] * 1e12:.1f}",
@@ -180,7 +184,7 @@ def transistor_run(corner, band, vctrl, vz, kvco, bias):
                f"power_mw = {power * 1e3:.2f}",
                f"cpu_transistor_s = {cpu:.1f}",
                f"cpu_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
-    return LoopRun(band, reference, offsets, figures, float(control[1] - control[0]))
+    return LoopRun(band, reference, offsets, figures, float(control[1] - control[0]), counter)
 
 
 def correction(transistor, kvco, current, capacitance, td, step=PHASE_STEP):
@@ -212,7 +216,8 @@ PHASE_DIVIDE = RATIO
 
 # The offset still creeps back after its undershoot: at tt from -8.6 ps at
 # cycle 50 to -2.8 ps at 100 and -1.3 ps at 150, at ss from -6.0 ps to -2.8 ps
-# over 50 to 100. A run of 100 cycles gives settle_ps 1.07 and 0.59 ps there.
+# over 50 to 100. A run of 100 cycles gave the fitted line's change 1.07 and
+# 0.59 ps there.
 SETTLING_CYCLES = 100
 # VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
 # which moves the FB period by a few ps a cycle, so the probe runs longer.
@@ -295,12 +300,24 @@ def settling_run(corner, law, vctrl):
                f"settling_vctrl_v = {vctrl:.4f}",
                f"settling_vz_v = {vz:.4f}",
                f"settling_first_offset_ps = {offsets[0] * 1e12:.1f}",
-               f"lock_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
-               f"settle_ps = {measure.settle_trend(reference, feedback, TREND_CYCLES) * 1e12:.2f}",
-               f"settle_span_ps = {measure.settle_trend(reference, feedback, TREND_CYCLES, TREND_CYCLES - 1) * 1e12:.2f}",
+               *settling_figures(reference, feedback),
                f"cpu_settling_s = {cpu + probe_cpu:.1f}",
                f"cpu_settling_per_cycle_s = {cpu / (t_end * REFERENCE_HZ):.2f}"]
     return LoopRun(law.band, reference, offsets, figures)
+
+
+def settling_figures(reference, feedback):
+    """Lock error, settle figure and its parts, and FB's count over the last TREND_CYCLES of the settling run.
+
+    The count goes with the settle figure because FB's offset to the nearest
+    REF edge cannot see a whole cycle slipped.
+    """
+    line, ringing = measure.settle_trend(reference, feedback, TREND_CYCLES)
+    return [f"lock_error_ps = {measure.lock_error(reference, feedback, LAST_CYCLES) * 1e12:.2f}",
+            f"settle_line_ps = {line * 1e12:.2f}",
+            f"settle_ringing_ps = {ringing * 1e12:.2f}",
+            f"settle_ps = {max(line, ringing) * 1e12:.2f}",
+            f"settling_count_error = {measure.last_count_error(reference, feedback, TREND_CYCLES)}"]
 
 
 # ----------------------------------------------------------------------------
@@ -314,16 +331,18 @@ MODEL_PHASES_PS = (-60, -30, -15, 15, 30, 60)
 DETECTOR_PARTS = 2
 
 
-def model_parameters(corner, law, pumps, passives, detector):
+def model_parameters(corner, law, pumps, passives, detector, counter_delay):
     """LoopParameters with the locked band's ring law and pumps in every band, which a fixed-band step alone reads."""
     phase, charge, delay, td = detector
+    if not (isinstance(counter_delay, float) and np.isfinite(counter_delay) and counter_delay > 0):
+        raise BenchError("the model needs the counter delay of the transistor run")
     main = (pumps[law.band]["main_up"] + pumps[law.band]["main_dn"]) / 2
     aux = (pumps[law.band]["aux_up"] + pumps[law.band]["aux_dn"]) / 2
     return LoopParameters(
         corner=corner.name, vdd=corner.vdd, vcc=corner.vcc, vmid=law.vmid, band_hz=[law.f_band] * BANDS,
         kvco_hz_per_v=[law.kvco] * BANDS, kz_hz_per_v=[law.kz] * BANDS,
         icp_main_a=[main] * BANDS, icp_aux_a=[aux] * BANDS,
-        replica_tau_s=law.tau, detector_td_s=td, detector_delay_s=delay,
+        replica_tau_s=law.tau, detector_td_s=td, detector_delay_s=delay, counter_delay_s=counter_delay,
         charge_phase_s=phase, charge_c=charge, charge_band=law.band,
         c1_f=passives["c1_f"], c2_f=passives["c2_f"], rz_ohm=passives["rz_ohm"])
 
@@ -365,7 +384,7 @@ def loop_agreement(settling, transistor, model, step=PHASE_STEP):
 
 
 def model_run(corner, law, fitted, settling, transistor):
-    parameters = model_parameters(corner, law, *fitted[:3])
+    parameters = model_parameters(corner, law, *fitted[:3], transistor.counter_delay)
     parameters.save(corner.folder / "loop_parameters.json")
     try:
         _, charge = behaviour.model_charge(parameters, corner.folder / "behaviour")

@@ -207,25 +207,49 @@ def lock_error(reference, feedback, cycles=10):
 
 
 def settle_trend(reference, feedback, cycles=50, span=10):
-    """Change over span cycles of the straight line fitted to the FB offsets of the last cycles reference edges, magnitude.
+    """(line, ringing) of the FB offsets at the last cycles reference edges, both magnitudes.
 
-    With span 10 this is how far the offset moves from one ten-cycle window
-    to the next, read from the least-squares line over many cycles rather than
-    from single edges, so the alternation of the two detector halves and
-    sub-picosecond numerical wander average out and the figure follows the
-    settling still under way: a loop at rest gives zero whatever its static
-    offset.
+    line is the change over span cycles of the straight line fitted to the
+    offsets by least squares, which a loop at rest holds at zero whatever its
+    static offset. ringing is the largest departure from that line of the
+    offsets averaged in pairs, each pair a locked cycle of both detector
+    halves: the halves' alternation cancels in a pair, while a loop that keeps
+    ringing with a period of a few cycles keeps most of its swing.
     """
     reference = np.asarray(reference, float)
-    if cycles < 3 or not span > 0:
-        raise MeasureError(f"a trend needs three cycles or more and a positive span, not {cycles} and {span}")
+    if cycles < 4 or cycles % 2 or not span > 0:
+        raise MeasureError(f"a trend needs an even count of four cycles or more and a positive span, "
+                           f"not {cycles} and {span}")
     if reference.size < cycles:
         raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
+    if not np.all(np.isfinite(reference)) or np.any(np.diff(reference) <= 0):
+        raise MeasureError("the reference edges are not finite and rising")
     offsets = edge_offsets(reference[-cycles:], feedback)
     if not np.all(np.isfinite(offsets)):
         raise MeasureError("an edge offset is not finite")
-    slope = np.polyfit(np.arange(cycles, dtype=float), offsets, 1)[0]
-    return float(abs(slope) * span)
+    cycle = np.arange(cycles, dtype=float)
+    slope, intercept = np.polyfit(cycle, offsets, 1)
+    pairs = (offsets - (slope * cycle + intercept)).reshape(-1, 2).mean(axis=1)
+    return float(abs(slope) * span), float(np.max(np.abs(pairs)))
+
+
+def settle_figure(reference, feedback, cycles=50, span=10):
+    """The larger of settle_trend's line and ringing."""
+    return max(settle_trend(reference, feedback, cycles, span))
+
+
+def last_count_error(reference, feedback, cycles=50):
+    """count_error over the last cycles reference edges, from half a period before the first to half after the last."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if cycles < 2 or reference.size < cycles:
+        raise MeasureError(f"{reference.size} reference edges, {max(cycles, 2)} needed")
+    last = reference[-cycles:]
+    if not np.all(np.isfinite(last)) or np.any(np.diff(last) <= 0):
+        raise MeasureError("the reference edges are not finite and rising")
+    if not np.all(np.isfinite(feedback)):
+        raise MeasureError("a feedback edge is not finite")
+    half = float(np.median(np.diff(last))) / 2
+    return count_error(last, feedback, last[0] - half, last[-1] + half)
 
 
 def count_error(reference, feedback, start, stop):

@@ -1232,18 +1232,18 @@ listed in the following table.
        ahead of the compared FB edge, timed from the counter clock, and ENABLE
        is released
      - 10 cycles
-     - count error, correction sign, power
+     - count error, correction sign, power, counter delay
    * - Settling run
      - ipfd, pump_core and vco_bias with three vco_stage loads on transistors;
        FB from the Verilog-A phase integrator with the ring law, turning at
        FB's rate, through 200 Ohm and a kit buffer; started at its own locked
        point
      - 100 cycles
-     - lock error, settling
+     - lock error, settling, count over the last 50 cycles
    * - Model run
      - The behavioural loop fitted at the corner (pumps and a six-phase
        detector sweep in the locked band, and the filter, from the same
-       script), same band and step
+       script, and the transistor run's counter delay), same band and step
      - 100 cycles
      - agreement with both runs
 
@@ -1251,20 +1251,31 @@ REF comes from a pulse source through 200 Ohm and a kit buffer with 80 ps
 edges, OUTP and OUTN each drive 150 fF, and no bias node is hinted. The
 transistor run, the settling run and the model's block fits go on side by
 side. The lock error is the largest FB - REF offset over the last ten cycles
-of the settling run. The settling figure is the change over ten reference
-cycles of the straight line fitted by least squares to FB - REF over the last
-50 cycles of the settling run, as a magnitude. It reads how far the offset
-still moves from one ten-cycle window to the next from the trend of 50
-cycles rather than from single edges, so a static offset reads zero and a
-+-1 ps alternation of the two halves moves it by 0.024 ps. The earlier figure,
-the difference of two ten-cycle maxima, jumped by whole picoseconds when the
-offset crossed zero inside a window, and read 0.03 and 1.08 ps at ss for the
-same commit on two machines (Design failures, note 14.5). The bench also
-prints the line's change across all 50 cycles (settle_span_ps). The settling
-run was cut from 150 to 100 cycles with that figure. The agreement is the
-larger of the model's largest difference from the settling run over its 100
-cycles and from the transistor run over its ten cycles, as a share of the
-step.
+of the settling run.
+
+The settling figure (``settle_ps``) is read over the last 50 cycles of the
+settling run. A straight line is fitted by least squares to FB - REF there,
+and the offsets are averaged in pairs of consecutive cycles, each pair one
+comparison of both PFD halves. The figure is the larger of two magnitudes:
+the line's change over ten cycles (``settle_line_ps``), which reads how far
+the offset still creeps, and the largest departure of a pair's mean from the
+line (``settle_ringing_ps``), which reads a loop that keeps ringing. A
+sustained 40 ps ring with a period of 8 to 25 cycles gives 36 to 45 ps, where
+the line alone can stay under 1 ps. A static offset reads zero, and a +-1 ps
+alternation of the two halves 0.06 ps. The offset to the nearest REF edge
+cannot show a whole cycle slipped, so the settling run also counts FB edges
+against REF edges over the same 50 cycles, from half a period before the
+first to half a period after the last (``settling_count_error``, project row
+``lock_settled_count``, limit 0). An earlier figure, the difference of two
+ten-cycle maxima, jumped by whole picoseconds when the offset crossed zero
+inside a window, and read 0.03 and 1.08 ps at ss for the same commit on two
+machines (Design failures, note 14.5).
+
+The agreement is the larger of the model's largest difference from the
+settling run over its 100 cycles and from the transistor run over its ten
+cycles, as a share of the step. The model takes the counter's delay from its
+clock to FB as measured in the transistor run before the release, from the
+FB edges after the ring has come to rest (``counter_delay_ps``).
 
 The correction sign is 1 only when VCTRL moves the right way over the
 transistor run's first three comparisons by at least half of what the pumps

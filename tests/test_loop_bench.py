@@ -281,16 +281,80 @@ def test_correction_refuses_missing_or_garbled_input(run, td):
         loop_bench.correction(run, 425e6, 50e-6, 40e-12, td)
 
 
-def test_model_parameters_carry_the_locked_band_everywhere():
+def block_fit():
     pumps = {6: {"main_up": 48e-6, "main_dn": 50e-6, "aux_up": 44e-6, "aux_dn": 46e-6}}
     passives = {"c1_f": 40e-12, "c2_f": 0.76e-12, "rz_ohm": 10e3}
     detector = ([-60e-12, 0.0, 60e-12], [-8e-15, 0.0, 8e-15], 630e-12, 93e-12)
-    corner = Corner("tt", 1.2, 3.3, None, None, None)
-    parameters = loop_bench.model_parameters(corner, law(), pumps, passives, detector)
+    return Corner("tt", 1.2, 3.3, None, None, None), law(), pumps, passives, detector
+
+
+def test_model_parameters_carry_the_locked_band_everywhere():
+    parameters = loop_bench.model_parameters(*block_fit(), 244e-12)
     assert parameters.icp_main_a == pytest.approx([49e-6] * 16)
     assert parameters.icp_aux_a == pytest.approx([45e-6] * 16)
     assert parameters.charge_band == 6
     assert parameters.detector_td_s == pytest.approx(93e-12)
+
+
+def test_model_parameters_take_the_transistor_runs_counter_delay():
+    import behaviour
+
+    parameters = loop_bench.model_parameters(*block_fit(), 244e-12)
+    assert parameters.counter_delay_s == pytest.approx(244e-12)
+    assert behaviour.counter_delay(parameters) == pytest.approx(244e-12)
+    assert loop_bench.model_parameters(*block_fit(), np.float64(134e-12)).counter_delay_s == pytest.approx(134e-12)
+
+
+@pytest.mark.parametrize("delay", [None, 0.0, -180e-12, float("nan"), "180e-12"])
+def test_model_parameters_refuse_a_missing_counter_delay(delay):
+    with pytest.raises(BenchError):
+        loop_bench.model_parameters(*block_fit(), delay)
+
+
+# ----------------------------------------------------------------------------
+# Settling figures
+# ----------------------------------------------------------------------------
+
+def figures(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def settling_edges(offsets):
+    reference = 60e-9 + np.arange(len(offsets)) * 10e-9
+    return reference, reference + np.asarray(offsets)
+
+
+def test_settling_figures_of_a_settled_loop():
+    # a static 3 ps offset with the halves 1 ps either side of it
+    read = figures(loop_bench.settling_figures(*settling_edges(3e-12 + 1e-12 * (-1.0) ** np.arange(100))))
+    assert read["lock_error_ps"] == pytest.approx(4.0)
+    assert read["settle_ps"] <= 0.06 and read["settling_count_error"] == 0
+
+
+def test_settling_figures_of_a_creeping_loop():
+    # 0.15 ps a cycle moves the line by 1.5 ps in ten cycles
+    read = figures(loop_bench.settling_figures(*settling_edges(-20e-12 + 0.15e-12 * np.arange(100))))
+    assert read["settle_line_ps"] == pytest.approx(1.5) and read["settle_ringing_ps"] == pytest.approx(0.0)
+    assert read["settle_ps"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("period", [8, 12.5, 20, 25])
+def test_settling_figures_of_a_ringing_loop(period):
+    read = figures(loop_bench.settling_figures(*settling_edges(40e-12 * np.sin(2 * np.pi * np.arange(100) / period))))
+    assert read["settle_ps"] > 30 and read["settle_ps"] == read["settle_ringing_ps"]
+
+
+def test_settling_figures_count_a_slipped_cycle():
+    reference, feedback = settling_edges(np.full(100, 2e-12))
+    read = figures(loop_bench.settling_figures(reference, np.sort(np.append(feedback, reference[80] + 5e-9))))
+    assert read["settle_ps"] == 0.0 and read["settling_count_error"] == 1
+    read = figures(loop_bench.settling_figures(reference, np.delete(feedback, 80)))
+    assert read["settle_ps"] > 2 and read["settling_count_error"] == 1
+
+
+def test_settling_figures_refuse_a_short_run():
+    with pytest.raises(MeasureError):
+        loop_bench.settling_figures(*settling_edges(np.zeros(40)))
 
 
 # ----------------------------------------------------------------------------

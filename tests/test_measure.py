@@ -167,39 +167,112 @@ def test_settle_trend_is_the_change_of_the_fitted_line_over_ten_cycles():
     reference = np.arange(80) * 10e-9
     # a ramp of -0.1 ps a cycle moves by 1 ps in ten cycles, in either direction
     offsets = 20e-12 - 0.1e-12 * np.arange(80)
-    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(1e-12)
-    assert measure.settle_trend(reference, reference - offsets) == pytest.approx(1e-12)
-    assert measure.settle_trend(reference, reference + offsets, span=49) == pytest.approx(4.9e-12)
-    assert measure.settle_trend(reference, reference + offsets, cycles=20) == pytest.approx(1e-12)
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx((1e-12, 0.0), abs=1e-18)
+    assert measure.settle_trend(reference, reference - offsets) == pytest.approx((1e-12, 0.0), abs=1e-18)
+    assert measure.settle_trend(reference, reference + offsets, span=49)[0] == pytest.approx(4.9e-12)
+    assert measure.settle_trend(reference, reference + offsets, cycles=20)[0] == pytest.approx(1e-12)
+    assert measure.settle_figure(reference, reference + offsets) == pytest.approx(1e-12)
 
 
 def test_settle_trend_ignores_a_static_offset_and_the_alternation_of_the_halves():
     reference = np.arange(60) * 10e-9
     offsets = 15e-12 + 1e-12 * (-1.0) ** np.arange(60)
-    # a +-1 ps alternation gives the line over 50 cycles a slope of 6 / 2499 of its size
-    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(60e-12 / 2499)
+    # a +-1 ps alternation gives the line over 50 cycles a slope of 6 / 2499 of
+    # its size, whose value at the pairs' centres is the whole residual
+    line, ringing = measure.settle_trend(reference, reference + offsets)
+    assert line == pytest.approx(60e-12 / 2499)
+    assert ringing == pytest.approx(24 * 6e-12 / 2499)
+    assert measure.settle_figure(reference, reference + offsets) < 0.1e-12
     offsets[5] = 300e-12
-    assert measure.settle_trend(reference, reference + offsets) == pytest.approx(60e-12 / 2499)
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx((line, ringing))
+    assert measure.settle_figure(reference, reference + 37e-12) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_settle_trend_reads_one_pair_off_the_line():
+    reference = np.arange(50) * 10e-9
+    offsets = np.zeros(50)
+    offsets[24:26] = 4e-12
+    # the line sits at 8 / 50 ps with no slope, so the pair stands 3.84 ps off it
+    assert measure.settle_trend(reference, reference + offsets) == pytest.approx((0.0, 3.84e-12), abs=1e-18)
+    offsets[24:26] = -4e-12
+    assert measure.settle_figure(reference, reference + offsets) == pytest.approx(3.84e-12)
+
+
+@pytest.mark.parametrize("period", [8, 12.5, 20, 25])
+def test_settle_figure_fails_a_loop_that_keeps_ringing(period):
+    reference = np.arange(100) * 10e-9
+    offsets = 40e-12 * np.sin(2 * np.pi * np.arange(100) / period)
+    line, ringing = measure.settle_trend(reference, reference + offsets)
+    # pairs keep cos(pi / period) of the swing, and the line tilts where the
+    # window holds no whole number of periods
+    assert 0.9 * 40e-12 * np.cos(np.pi / period) < ringing < 1.15 * 40e-12
+    assert measure.settle_figure(reference, reference + offsets) > 2e-12
 
 
 def test_settle_trend_of_a_settling_tail_is_larger_than_of_a_settled_one():
     reference = np.arange(150) * 10e-9
     offsets = -30e-12 * np.exp(-np.arange(150) / 20)
-    late = measure.settle_trend(reference, reference + offsets)
-    early = measure.settle_trend(reference[:100], reference[:100] + offsets[:100])
+    late = measure.settle_figure(reference, reference + offsets)
+    early = measure.settle_figure(reference[:100], reference[:100] + offsets[:100])
     assert late < 0.05e-12 and early > 0.3e-12
 
 
-@pytest.mark.parametrize("edges, cycles, span", [(49, 50, 10), (10, 2, 10), (60, 50, 0)])
-def test_settle_trend_needs_enough_edges_and_a_span(edges, cycles, span):
+def test_settle_figure_fails_a_slipped_cycle():
+    reference = np.arange(100) * 10e-9
+    # one FB edge missing from the last 50 stands a whole period off its REF edge
+    feedback = np.delete(reference + 2e-12, 70)
+    assert measure.settle_figure(reference, feedback) > 1e-9
+    assert measure.last_count_error(reference, feedback) == 1
+
+
+def test_last_count_error_sees_what_the_offsets_cannot():
+    reference = np.arange(100) * 10e-9
+    assert measure.last_count_error(reference, reference + 2e-12) == 0
+    # an extra FB edge halfway between two REF edges leaves every nearest offset alone
+    feedback = np.sort(np.append(reference + 2e-12, 805e-9))
+    assert measure.settle_figure(reference, feedback) == pytest.approx(0.0, abs=1e-18)
+    assert measure.last_count_error(reference, feedback) == 1
+    # FB slipping a whole cycle over the window counts one edge short
+    slipping = np.arange(99) * 10e-9 * 100 / 99
+    assert measure.last_count_error(reference, slipping) == 1
+    assert measure.settle_figure(reference, slipping) > 2e-12
+
+
+def test_last_count_error_looks_only_at_the_last_cycles():
+    reference = np.arange(100) * 10e-9
+    feedback = np.delete(reference, 30)
+    assert measure.last_count_error(reference, feedback) == 0
+    assert measure.last_count_error(reference, feedback, cycles=80) == 1
+
+
+@pytest.mark.parametrize("reference, feedback, cycles", [
+    (np.arange(49) * 10e-9, np.arange(49) * 10e-9, 50),
+    (np.arange(60) * 10e-9, np.array([1e-9, float("nan")]), 50),
+    (np.append(np.arange(59) * 10e-9, float("nan")), np.arange(60) * 10e-9, 50),
+    (np.arange(60)[::-1] * 10e-9, np.arange(60) * 10e-9, 50),
+    (np.arange(60) * 10e-9, np.arange(60) * 10e-9, 1),
+])
+def test_last_count_error_refuses_short_or_garbled_edges(reference, feedback, cycles):
+    with pytest.raises(MeasureError):
+        measure.last_count_error(reference, feedback, cycles)
+
+
+@pytest.mark.parametrize("edges, cycles, span", [(49, 50, 10), (10, 2, 10), (60, 50, 0), (60, 49, 10)])
+def test_settle_trend_needs_enough_edges_an_even_count_and_a_span(edges, cycles, span):
     reference = np.arange(edges) * 10e-9
     with pytest.raises(MeasureError):
         measure.settle_trend(reference, reference, cycles, span)
 
 
-def test_settle_trend_refuses_no_feedback_edges():
+@pytest.mark.parametrize("reference, feedback", [
+    (np.arange(60) * 10e-9, []),
+    (np.arange(60) * 10e-9, [float("nan")] * 60),
+    (np.append(np.arange(59) * 10e-9, float("nan")), np.arange(60) * 10e-9),
+    (np.arange(60)[::-1] * 10e-9, np.arange(60) * 10e-9),
+])
+def test_settle_figure_refuses_missing_or_garbled_edges(reference, feedback):
     with pytest.raises(MeasureError):
-        measure.settle_trend(np.arange(60) * 10e-9, [])
+        measure.settle_figure(reference, feedback)
 
 
 def test_count_error_sees_a_missing_and_an_extra_edge():
