@@ -291,9 +291,14 @@ def settling_run(corner, law, vctrl):
         driver = measure.driver_delay(reference, PROBE_DELAY, period)
         compared = measure.next_feedback_edge(feedback, SETTLING_FROM, SETTLING_LOOK + 1e-9, period)
         t_end = compared + SETTLING_CYCLES * period + period / 2
-        _, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver, SETTLING_LOOK + ENABLE_EDGE,
-                                              t_end, "settling_waves.txt", SETTLING_COLUMNS, SETTLING_CYCLES)
+        waves, reference, feedback, cpu = release(session, corner, compared - PHASE_STEP - driver,
+                                                  SETTLING_LOOK + ENABLE_EDGE, t_end, "settling_waves.txt",
+                                                  SETTLING_COLUMNS, SETTLING_CYCLES)
 
+    enabled = measure.crossings(waves["time"], waves["v(enable)"], corner.vdd / 2)[0]
+    if not measure.halves_paired(enabled, reference, feedback):
+        raise BenchError("the settling run's first FB edge after the release is not the compared one, "
+                         "so the detector halves start out of step")
     reference = reference[:SETTLING_CYCLES]
     offsets = measure.edge_offsets(reference, feedback)
     figures = [f"settling_cycles = {SETTLING_CYCLES}",
@@ -307,7 +312,7 @@ def settling_run(corner, law, vctrl):
 
 
 def settling_figures(reference, feedback):
-    """Lock error, settle figure and its parts, and FB's count over the last TREND_CYCLES of the settling run.
+    """Lock error, settle figure and its parts, and FB's count over the last TREND_CYCLES REF edges from the release.
 
     The count goes with the settle figure because FB's offset to the nearest
     REF edge cannot see a whole cycle slipped.

@@ -215,6 +215,11 @@ def settle_trend(reference, feedback, cycles=50, span=10):
     offsets averaged in pairs, each pair a locked cycle of both detector
     halves: the halves' alternation cancels in a pair, while a loop that keeps
     ringing with a period of a few cycles keeps most of its swing.
+
+    The edges count from the release, whose first edge is the rising half's,
+    so a pair is a rising half's comparison and the falling half's after it.
+    An odd count ahead of the window would pair across two locked cycles and
+    is refused.
     """
     reference = np.asarray(reference, float)
     if cycles < 4 or cycles % 2 or not span > 0:
@@ -222,6 +227,8 @@ def settle_trend(reference, feedback, cycles=50, span=10):
                            f"not {cycles} and {span}")
     if reference.size < cycles:
         raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
+    if (reference.size - cycles) % 2:
+        raise MeasureError(f"{reference.size} reference edges leave the last {cycles} starting on the falling half")
     if not np.all(np.isfinite(reference)) or np.any(np.diff(reference) <= 0):
         raise MeasureError("the reference edges are not finite and rising")
     offsets = edge_offsets(reference[-cycles:], feedback)
@@ -250,6 +257,26 @@ def last_count_error(reference, feedback, cycles=50):
         raise MeasureError("a feedback edge is not finite")
     half = float(np.median(np.diff(last))) / 2
     return count_error(last, feedback, last[0] - half, last[-1] + half)
+
+
+def halves_paired(release, reference, feedback):
+    """True when the first FB edge after the release is the one nearest the first REF edge after it.
+
+    Both halves' divide-by-2 flops leave reset at the release. Any other FB
+    edge first would give the rising half's first comparison the wrong FB
+    edge, and an extra one starts the halves in antiphase.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if not math.isfinite(release):
+        raise MeasureError("the release time is not finite")
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("the reference and feedback edges must be finite, feedback rising")
+    later = reference[reference > release]
+    if later.size == 0:
+        raise MeasureError("no reference edge after the release")
+    compared = later[0] + edge_offsets(later[:1], feedback)[0]
+    after = feedback[feedback > release]
+    return bool(after.size > 0 and after[0] == compared)
 
 
 def count_error(reference, feedback, start, stop):

@@ -340,8 +340,9 @@ def test_settling_figures_of_a_creeping_loop():
 
 @pytest.mark.parametrize("period", [8, 12.5, 20, 25])
 def test_settling_figures_of_a_ringing_loop(period):
-    read = figures(loop_bench.settling_figures(*settling_edges(40e-12 * np.sin(2 * np.pi * np.arange(100) / period))))
-    assert read["settle_ps"] > 30 and read["settle_ps"] == read["settle_ringing_ps"]
+    read = figures(loop_bench.settling_figures(*settling_edges(40e-12 * np.cos(2 * np.pi * np.arange(100) / period))))
+    assert read["settle_line_ps"] < 2 and 30 < read["lock_error_ps"] <= 40
+    assert read["settle_ps"] > 36 and read["settle_ps"] == read["settle_ringing_ps"]
 
 
 def test_settling_figures_count_a_slipped_cycle():
@@ -350,6 +351,15 @@ def test_settling_figures_count_a_slipped_cycle():
     assert read["settle_ps"] == 0.0 and read["settling_count_error"] == 1
     read = figures(loop_bench.settling_figures(reference, np.delete(feedback, 80)))
     assert read["settle_ps"] > 2 and read["settling_count_error"] == 1
+
+
+def test_settling_figures_pair_the_halves_from_the_release():
+    # the halves 1 ps either side of 3 ps, and one locked cycle 4 ps late
+    offsets = 3e-12 + 1e-12 * (-1.0) ** np.arange(100)
+    offsets[74:76] += 4e-12
+    assert figures(loop_bench.settling_figures(*settling_edges(offsets)))["settle_ps"] == pytest.approx(3.84, abs=0.02)
+    with pytest.raises(MeasureError):
+        loop_bench.settling_figures(*settling_edges(offsets[:99]))
 
 
 def test_settling_figures_refuse_a_short_run():

@@ -198,15 +198,45 @@ def test_settle_trend_reads_one_pair_off_the_line():
     assert measure.settle_figure(reference, reference + offsets) == pytest.approx(3.84e-12)
 
 
+def test_settle_trend_reads_the_worst_of_two_pairs_in_either_order():
+    reference = np.arange(50) * 10e-9
+    offsets = np.zeros(50)
+    # pairs 14 cycles either side of the centre: the line's mean is 0.08 ps,
+    # its slope 6 * 28 / 10412.5 ps a cycle, so the larger stands 3.694 ps off
+    offsets[10:12], offsets[38:40] = 4e-12, -2e-12
+    assert measure.settle_trend(reference, reference + offsets)[1] == pytest.approx(3.6941e-12, rel=1e-4)
+    offsets[10:12], offsets[38:40] = -2e-12, 4e-12
+    assert measure.settle_trend(reference, reference + offsets)[1] == pytest.approx(3.6941e-12, rel=1e-4)
+
+
+def test_settle_trend_pairs_each_rising_half_with_the_falling_half_after_it():
+    # 100 edges from the release leave 50 ahead of the window, so its first
+    # edge is the rising half's
+    reference = np.arange(100) * 10e-9
+    offsets = 3e-12 + 1e-12 * (-1.0) ** np.arange(100)
+    offsets[74:76] += 4e-12
+    assert measure.settle_trend(reference, reference + offsets)[1] == pytest.approx(3.84e-12, abs=0.02e-12)
+    # the same rise over the falling half and the next rising half splits over two pairs
+    offsets[74:76] -= 4e-12
+    offsets[75:77] += 4e-12
+    assert measure.settle_trend(reference, reference + offsets)[1] == pytest.approx(1.84e-12, abs=0.02e-12)
+    with pytest.raises(MeasureError):
+        measure.settle_trend(reference[:99], reference[:99] + offsets[:99])
+
+
 @pytest.mark.parametrize("period", [8, 12.5, 20, 25])
 def test_settle_figure_fails_a_loop_that_keeps_ringing(period):
     reference = np.arange(100) * 10e-9
-    offsets = 40e-12 * np.sin(2 * np.pi * np.arange(100) / period)
+    # the line alone reads 1.56, 0.96, 0.77 and 0.96 ps for these, under the limit
+    offsets = 40e-12 * np.cos(2 * np.pi * np.arange(100) / period)
     line, ringing = measure.settle_trend(reference, reference + offsets)
+    assert line == pytest.approx({8: 1.56e-12, 12.5: 0.96e-12, 20: 0.77e-12, 25: 0.96e-12}[period], abs=0.01e-12)
     # pairs keep cos(pi / period) of the swing, and the line tilts where the
     # window holds no whole number of periods
     assert 0.9 * 40e-12 * np.cos(np.pi / period) < ringing < 1.15 * 40e-12
-    assert measure.settle_figure(reference, reference + offsets) > 2e-12
+    assert measure.settle_figure(reference, reference + offsets) == ringing
+    offsets = 40e-12 * np.sin(2 * np.pi * np.arange(100) / period)
+    assert 0.9 * 40e-12 * np.cos(np.pi / period) < measure.settle_figure(reference, reference + offsets) < 1.15 * 40e-12
 
 
 def test_settle_trend_of_a_settling_tail_is_larger_than_of_a_settled_one():
@@ -273,6 +303,37 @@ def test_settle_trend_needs_enough_edges_an_even_count_and_a_span(edges, cycles,
 def test_settle_figure_refuses_missing_or_garbled_edges(reference, feedback):
     with pytest.raises(MeasureError):
         measure.settle_figure(reference, feedback)
+
+
+def released(offset):
+    reference = 60e-9 + np.arange(20) * 10e-9
+    return reference, np.concatenate([[50e-9], reference]) + offset
+
+
+def test_halves_paired_when_the_first_fb_edge_after_the_release_is_compared():
+    reference, feedback = released(2e-12)
+    assert measure.halves_paired(55e-9, reference, feedback)
+    # FB 200 ps ahead of REF is still the first edge after a release at 55 ns
+    assert measure.halves_paired(55e-9, *released(-200e-12))
+
+
+def test_halves_paired_refuses_an_fb_edge_ahead_of_the_compared_one():
+    reference, feedback = released(2e-12)
+    assert not measure.halves_paired(55e-9, reference, np.sort(np.append(feedback, 57e-9)))
+    # the compared edge 200 ps ahead of REF falls before a release at 59.9 ns
+    assert not measure.halves_paired(59.9e-9, *released(-200e-12))
+
+
+@pytest.mark.parametrize("release, reference, feedback", [
+    (float("nan"), np.arange(20) * 10e-9, np.arange(20) * 10e-9),
+    (55e-9, np.arange(5) * 10e-9, np.arange(20) * 10e-9),
+    (55e-9, np.arange(20) * 10e-9, []),
+    (55e-9, np.arange(20) * 10e-9, np.append(np.arange(19) * 10e-9, float("nan"))),
+    (55e-9, np.arange(20) * 10e-9, np.arange(20)[::-1] * 10e-9),
+])
+def test_halves_paired_refuses_missing_or_garbled_edges(release, reference, feedback):
+    with pytest.raises(MeasureError):
+        measure.halves_paired(release, reference, feedback)
 
 
 def test_count_error_sees_a_missing_and_an_extra_edge():
