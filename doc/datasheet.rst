@@ -1255,21 +1255,28 @@ of the settling run.
 
 The settling figure (``settle_ps``) is read over the last 50 cycles of the
 settling run. A straight line is fitted by least squares to FB - REF there,
-and the offsets are averaged in pairs of consecutive cycles, each pair one
-comparison of both PFD halves. The figure is the larger of two magnitudes:
-the line's change over ten cycles (``settle_line_ps``), which reads how far
-the offset still creeps, and the largest departure of a pair's mean from the
-line (``settle_ringing_ps``), which reads a loop that keeps ringing. A
-sustained 40 ps ring with a period of 8 to 25 cycles gives 36 to 45 ps, where
-the line alone can stay under 1 ps. A static offset reads zero, and a +-1 ps
-alternation of the two halves 0.06 ps. The offset to the nearest REF edge
-cannot show a whole cycle slipped, so the settling run also counts FB edges
-against REF edges over the same 50 cycles, from half a period before the
-first to half a period after the last (``settling_count_error``, project row
-``lock_settled_count``, limit 0). An earlier figure, the difference of two
-ten-cycle maxima, jumped by whole picoseconds when the offset crossed zero
-inside a window, and read 0.03 and 1.08 ps at ss for the same commit on two
-machines (Design failures, note 14.5).
+and the offsets are averaged in pairs of consecutive cycles. Each pair is one
+locked cycle of both PFD halves, the rising half's comparison and the falling
+half's after it, counted from the first REF edge after the release, which is
+the rising half's because both divide-by-2 flops leave reset together. The
+figure is the larger of two magnitudes: the line's change over ten cycles
+(``settle_line_ps``), which reads how far the offset still creeps, and the
+largest departure of a pair's mean from the line (``settle_ringing_ps``),
+which reads a loop that keeps ringing. A sustained 40 ps ring with a period
+of 8, 12.5, 20 or 25 cycles reads 37.5 to 40.9 ps, where the line alone reads
+0.77 to 1.56 ps. A static offset reads zero, and a +-1 ps alternation of the
+two halves 0.06 ps. The run is refused when the first FB edge after the
+release is not the one compared with the first REF edge, since the halves
+would then start out of step.
+
+The offset to the nearest REF edge cannot show a whole cycle slipped, so the
+settling run also counts FB edges against REF edges over the same 50 cycles,
+from half a period before the first to half a period after the last
+(``settling_count_error``, project row ``lock_settled_count``). An
+earlier figure, the difference of two ten-cycle maxima, jumped by whole
+picoseconds when the offset crossed zero inside a window, and read 0.03 and
+1.08 ps at ss for the same commit on two machines (Design failures, note
+14.5).
 
 The agreement is the larger of the model's largest difference from the
 settling run over its 100 cycles and from the transistor run over its ten
