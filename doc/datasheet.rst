@@ -1294,8 +1294,9 @@ The sign is 0 when the move is too small or the offset has not shrunk, and
 -1 when VCTRL moves the wrong way, so a loop with its pumps dead fails the
 row. The transistor run also prints REF's frequency and the ring's drift
 before the release, FB's phase gain a cycle against that REF, which is zero
-for a ring at rest. The following table gives the whole CI run of this
-revision (schematic with the extracted PFD, and model).
+for a ring at rest. The following table gives bench ``loop`` at commit
+a1b0748, run with ``signoff sim`` one corner at a time (schematic with the
+extracted PFD, and model).
 
 .. list-table::
    :header-rows: 1
@@ -1307,38 +1308,58 @@ revision (schematic with the extracted PFD, and model).
      - Limit
    * - Band
      - 6
-     - 11
-     - 2
+     - 10
+     - 3
      -
    * - Kvco and VZ gain of that band (MHz/V)
-     - 425
-     - 307
-     - 659
+     - 425.5
+     - 308.0
+     - 642.9
      -
    * - Replica pole of that band (ns)
-     - 0.37
-     - 0.79
-     - 0.38
+     - 0.36
+     - 0.76
+     - 0.34
      -
    * - Lock error, settling run (ps)
-     - 3.57
-     - 2.97
-     - 2.60
+     - 3.48
+     - 2.91
+     - 2.96
      - 60
-   * - Settling figure, change of the fitted line over ten cycles (ps)
-     - 1.07
-     - 0.59
-     - 0.98
+   * - Settling figure, the larger of the two below (ps)
+     - 1.08
+     - 0.62
+     - 1.04
      - 2 (project)
+   * - Change of the fitted line over ten cycles (ps)
+     - 1.08
+     - 0.62
+     - 1.04
+     -
+   * - Largest departure of a pair's mean from the line (ps)
+     - 0.85
+     - 0.56
+     - 0.66
+     -
+   * - Feedback count error over the last 50 cycles, settling run
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - Counter clock to FB before the release, transistor run (ps)
+     - 172.8
+     - 242.3
+     - 126.9
+     -
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
-     - 99.949
-     - 100.031
-     - 99.943
+     - 99.938
+     - 99.992
+     - 100.130
      -
    * - Ring's drift before the release (ps a cycle)
-     - -1.28
-     - -0.87
-     - -1.91
+     - -0.51
+     - -0.56
+     - -0.44
      -
    * - Feedback count error, transistor run
      - 0
@@ -1346,9 +1367,9 @@ revision (schematic with the extracted PFD, and model).
      - 0
      - 0
    * - VCTRL move over the first three comparisons, and the pumps' expected move (mV)
-     - 1.195, 1.224
-     - 1.475, 1.528
-     - 1.029, 1.044
+     - 1.194, 1.219
+     - 1.473, 1.498
+     - 1.030, 1.085
      -
    * - Correction sign, transistor run (1 when VCTRL moves to reduce the step)
      - 1
@@ -1356,52 +1377,52 @@ revision (schematic with the extracted PFD, and model).
      - 1
      - 1
    * - Power from VCC and VDD, transistor run (mW)
-     - 25.52
-     - 23.09
-     - 29.00
+     - 25.81
+     - 23.52
+     - 29.12
      - 45 at tt
    * - Model against the settling run (%)
-     - 6.85
-     - 5.74
-     - 5.67
+     - 6.69
+     - 9.83
+     - 7.52
      -
    * - Model against the transistor run (%)
-     - 9.06
-     - 6.58
-     - 7.78
+     - 8.38
+     - 14.16
+     - 7.89
      -
    * - Agreement, the larger of the two (%)
-     - 9.06
-     - 6.58
-     - 7.78
+     - 8.38
+     - 14.16
+     - 7.89
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 37.4
-     - 32.8
-     - 48.2
+     - 22.61
+     - 21.98
+     - 30.38
      -
    * - CPU of the settling run per reference cycle (s)
-     - 4.72
-     - 4.60
-     - 4.74
+     - 2.80
+     - 2.80
+     - 3.12
      -
    * - CPU of the whole bench (minutes)
-     - 29.4
-     - 28.5
-     - 33.5
+     - 17.6
+     - 18.1
+     - 20.8
      -
 
-The model follows both runs within 9.1 % of the step at every corner. At ss
-it was 17.2 % in the previous revision, with the model's pump currents and
-detector fitted in band 8 while the transistors lock in band 11; both now
-come from the locked band. The ten-cycle transistor run holds ENABLE low
-while the ring and its bias come to rest after the operating point (time
-constant 15 to 25 ns), and the hold of each corner ends when the ring's creep
-is below 0.3 MHz. REF then runs at the rested ring's frequency over 28,
-within 0.06 % of 100 MHz, so the step starts from the run's own locked point
-(Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
-a generic CPU, and the transistor run's deck uses the default solver, since
-KLU lost its operating point at ff (note 14.6).
+The model follows both runs within 14.2 % of the step at every corner, the
+most at ss against the transistor run. It was 17.2 % at ss when the model's
+pump currents and detector were fitted in band 8 while the transistors lock
+in band 11; both now come from the locked band. The ten-cycle transistor run
+holds ENABLE low while the ring and its bias come to rest after the operating
+point (time constant 15 to 25 ns), and the hold of each corner ends when the
+ring's creep is below 0.3 MHz. REF then runs at the rested ring's frequency
+over 28, within 0.13 % of 100 MHz, so the step starts from the run's own
+locked point (Design failures, notes 13.7 to 13.9). The Verilog-A models are
+compiled for a generic CPU, and the transistor run's deck uses the default
+solver, since KLU lost its operating point at ff (note 14.6).
 
 .. figure:: plots/lock_tt.png
 
@@ -2045,11 +2066,11 @@ reset, success 17.31 us after it, REF_LOST after 1.35 us and the relock took
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5), with
 the pump currents and the six-phase detector sweep fitted in that band. The
-model follows the 100-cycle settling run within 5.67 to 6.85 % of the step
-and the ten-cycle transistor run within 6.58 to 9.06 %, against the
-specification's 20 %. The loop bench's model takes the counter's delay as
-a fixed 180 ps, since its fits do not yet
-include the counter run of bench ``model``.
+model follows the 100-cycle settling run within 6.69 to 9.83 % of the step
+and the ten-cycle transistor run within 7.89 to 14.16 % (commit a1b0748),
+against the specification's 20 %. The loop bench's model takes the
+counter's delay from the transistor run of the same corner, 126.9 to
+242.3 ps.
 
 7.5 Drift over temperature and supply
 -------------------------------------
@@ -2119,10 +2140,10 @@ loop, the model, the detector, the drawn PFD, the jitter estimate, the held
 band and the logic, with its OpenROAD flow, that have their benches are met.
 Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
-PFD's antiphase flag, a settle figure that sees ringing, the measured
-detector curve in the model with a circuit fault on a model row, decks that
-take their operating point at full supplies, and a chain bench that measures
-the ring's reach (design review, rows 43 to 60).
+PFD's antiphase flag, the measured detector curve in the model with a
+circuit fault on a model row, decks that take their operating point at full
+supplies, and a chain bench that measures the ring's reach (design review,
+rows 44 to 60).
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica

@@ -476,9 +476,13 @@ with later work say so, and the part stands in ``signoff/pending``.
        ten cycles and the largest residual of the pair-averaged offsets from
        that line, over the last 50 cycles, and the settling run counts FB
        against REF edges.
-     - Tests of the settle measurement with the four ringing cases, a +-1 ps
-       alternation, a static offset and a one-cycle slip. Not built yet,
-       listed as ``settle_ringing`` in signoff/pending.
+     - Tests of the settle measurement and of the settling figures: the four
+       ringing cases read 37.5 to 40.9 ps where the line alone reads 0.77 to
+       1.56 ps, a +-1 ps alternation 0.06 ps, a static offset zero, pairs
+       counted from the release, and a one-cycle slip fails
+       ``lock_settled_count`` even where the offsets hide it. Bench ``loop`` at
+       a1b0748 at tt, ss and ff (schematic): ``settle_ps`` 1.08, 0.62 and
+       1.04 ps, count error 0.
    * - 44
      - The model runs a detector 35 % steeper near lock than the transistors
        (3.41 against 2.5 times Icp within +-15 ps at tt), so the bandwidth it

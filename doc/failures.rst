@@ -2137,3 +2137,47 @@ every corner with the kick (``signoff sim signoff/surlock.toml loop``).
      - 14.07
      - 7.86
      - at most 20
+
+22. Settle figure
+=================
+
+22.1 A ringing loop read as settled
+-----------------------------------
+
+The settle figure of note 14.5 kept only the slope of the line fitted to the
+last 50 FB offsets of the settling run. A loop that keeps ringing 40 ps with a
+period of 8, 12.5, 20 or 25 cycles has almost none, and read 1.56, 0.96, 0.77
+and 0.96 ps against the 2 ps limit, with a lock error of 40 ps against 60. An
+FB edge slipped or added left every offset to the nearest REF edge in place.
+The figure now also takes the largest departure from the line of the offsets
+averaged in pairs, each pair one locked cycle of both PFD halves counted from
+the release, which reads 37.5 to 40.9 ps for those cases. The settling run
+counts FB against REF edges over the same 50 cycles (row
+``lock_settled_count``) and is refused when its first FB edge after the
+release is not the compared one. Bench ``loop`` at a1b0748 met both rows at
+every corner with the settling run still 100 cycles long, as the following
+table gives (``signoff sim``, schematic with the extracted PFD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - settle_line_ps, settle_ringing_ps
+     - 1.08, 0.85
+     - 0.62, 0.56
+     - 1.04, 0.66
+     -
+   * - settle_ps
+     - 1.08
+     - 0.62
+     - 1.04
+     - at most 2
+   * - settling_count_error
+     - 0
+     - 0
+     - 0
+     - 0
