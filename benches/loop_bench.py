@@ -216,8 +216,8 @@ PHASE_DIVIDE = RATIO
 
 # The offset still creeps back after its undershoot: at tt from -8.6 ps at
 # cycle 50 to -2.8 ps at 100 and -1.3 ps at 150, at ss from -6.0 ps to -2.8 ps
-# over 50 to 100. A run of 100 cycles gave the fitted line's change 1.07 and
-# 0.59 ps there.
+# over 50 to 100. A run of 100 cycles gives settle_ps 1.08, 0.62 and 1.04 ps at
+# tt, ss and ff, the line's change above the pairs' departure from it.
 SETTLING_CYCLES = 100
 # VZ and VMID still move by 2 to 4 mV for about 30 ns after the power-up,
 # which moves the FB period by a few ps a cycle, so the probe runs longer.

@@ -34,11 +34,12 @@ specification not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock error over the last ten of 100 cycles after a 200 ps step, 2.8 GHz (ps) | 3.57 | 2.97 | 2.60 | 60 | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
-| Settling: change over ten cycles of a line fitted to the last 50 (ps) | 1.07 | 0.59 | 0.98 | 2 (project) | bench loop, settling run | schematic (ring as its fitted law), extracted PFD |
-| Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop, transistor run | schematic, extracted PFD |
-| Power from both supplies in lock at 2.8 GHz (mW) | 25.5 | 23.1 | 29.0 | 45 at tt | bench loop, transistor run | schematic, extracted PFD |
-| Model against the transistor runs, largest difference (% of the step) | 9.1 | 6.6 | 7.8 | 20 | bench loop, model run | model |
+| Lock error over the last ten of 100 cycles after a 200 ps step, 2.8 GHz (ps) | 3.48 | 2.91 | 2.96 | 60 | bench loop at a1b0748, settling run | schematic (ring as its fitted law), extracted PFD |
+| Settling over the last 50 cycles: the larger of a fitted line's change over ten cycles and a pair's largest departure from it (ps) | 1.08 | 0.62 | 1.04 | 2 (project) | bench loop at a1b0748, settling run | schematic (ring as its fitted law), extracted PFD |
+| Feedback count error over the last 50 cycles of the settling run | 0 | 0 | 0 | 0 (project) | bench loop at a1b0748, settling run | schematic (ring as its fitted law), extracted PFD |
+| Feedback count error over ten cycles after the step | 0 | 0 | 0 | 0 | bench loop at a1b0748, transistor run | schematic, extracted PFD |
+| Power from both supplies in lock at 2.8 GHz (mW) | 25.8 | 23.5 | 29.1 | 45 at tt | bench loop at a1b0748, transistor run | schematic, extracted PFD |
+| Model against the transistor runs, largest difference (% of the step) | 8.4 | 14.2 | 7.9 | 20 | bench loop at a1b0748, model run | model |
 | Lowest frequency, band 0 at 0.8 V (GHz) | 1.47 | 1.27 | 1.75 | at most 2.4 | bench vco | schematic |
 | Highest frequency, band 15 at VCC - 0.9 V (GHz) | 4.12 | 3.45 | 5.11 | at least 3.2 | bench vco | schematic |
 | Smallest overlap of adjacent bands (%) | 12.6 | 9.7 | 15.1 | at least 3 | bench vco | schematic |
@@ -85,7 +86,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 |---|---|
 | `make all` | Netlists, Verilog-A models, the logic through Verilator and the C bring-up code for d_cosim |
 | `make test` | Builds everything and runs the pytest suite |
-| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 11 minutes of wall time and 21 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
+| `make lock` | Closed loop at tt (bench `loop`): ring search, a 10-cycle run of the whole deck on transistors beside a 100-cycle settling run, and the fitted model on the same step; about 10 minutes of wall time and 18 CPU-minutes on a quiet machine, 29 CPU-minutes in CI |
 | `make model` | Fits the behavioural loop at tt and runs it: bandwidth and peaking for each ratio, C bring-up, relock (bench `model`, 21 CPU-minutes in CI) |
 | `make logic` | Lints the control logic and runs its self-checking testbench and reset test in Icarus (bench `logic`, under a minute) |
 | `make logic-rules` | Runs `make logic` on a copy with each planted logic fault applied, and prints the cases that fail (about 4 CPU-minutes) |
