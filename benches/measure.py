@@ -207,25 +207,76 @@ def lock_error(reference, feedback, cycles=10):
 
 
 def settle_trend(reference, feedback, cycles=50, span=10):
-    """Change over span cycles of the straight line fitted to the FB offsets of the last cycles reference edges, magnitude.
+    """(line, ringing) of the FB offsets at the last cycles reference edges, both magnitudes.
 
-    With span 10 this is how far the offset moves from one ten-cycle window
-    to the next, read from the least-squares line over many cycles rather than
-    from single edges, so the alternation of the two detector halves and
-    sub-picosecond numerical wander average out and the figure follows the
-    settling still under way: a loop at rest gives zero whatever its static
-    offset.
+    line is the change over span cycles of the straight line fitted to the
+    offsets by least squares, which a loop at rest holds at zero whatever its
+    static offset. ringing is the largest departure from that line of the
+    offsets averaged in pairs, each pair a locked cycle of both detector
+    halves: the halves' alternation cancels in a pair, while a loop that keeps
+    ringing with a period of a few cycles keeps most of its swing.
+
+    The edges count from the release, whose first edge is the rising half's,
+    so a pair is a rising half's comparison and the falling half's after it.
+    An odd count ahead of the window would pair across two locked cycles and
+    is refused.
     """
     reference = np.asarray(reference, float)
-    if cycles < 3 or not span > 0:
-        raise MeasureError(f"a trend needs three cycles or more and a positive span, not {cycles} and {span}")
+    if cycles < 4 or cycles % 2 or not span > 0:
+        raise MeasureError(f"a trend needs an even count of four cycles or more and a positive span, "
+                           f"not {cycles} and {span}")
     if reference.size < cycles:
         raise MeasureError(f"{reference.size} reference edges, {cycles} needed")
+    if (reference.size - cycles) % 2:
+        raise MeasureError(f"{reference.size} reference edges leave the last {cycles} starting on the falling half")
+    if not np.all(np.isfinite(reference)) or np.any(np.diff(reference) <= 0):
+        raise MeasureError("the reference edges are not finite and rising")
     offsets = edge_offsets(reference[-cycles:], feedback)
     if not np.all(np.isfinite(offsets)):
         raise MeasureError("an edge offset is not finite")
-    slope = np.polyfit(np.arange(cycles, dtype=float), offsets, 1)[0]
-    return float(abs(slope) * span)
+    cycle = np.arange(cycles, dtype=float)
+    slope, intercept = np.polyfit(cycle, offsets, 1)
+    pairs = (offsets - (slope * cycle + intercept)).reshape(-1, 2).mean(axis=1)
+    return float(abs(slope) * span), float(np.max(np.abs(pairs)))
+
+
+def settle_figure(reference, feedback, cycles=50, span=10):
+    """The larger of settle_trend's line and ringing."""
+    return max(settle_trend(reference, feedback, cycles, span))
+
+
+def last_count_error(reference, feedback, cycles=50):
+    """count_error over the last cycles reference edges, from half a period before the first to half after the last."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if cycles < 2 or reference.size < cycles:
+        raise MeasureError(f"{reference.size} reference edges, {max(cycles, 2)} needed")
+    last = reference[-cycles:]
+    if not np.all(np.isfinite(last)) or np.any(np.diff(last) <= 0):
+        raise MeasureError("the reference edges are not finite and rising")
+    if not np.all(np.isfinite(feedback)):
+        raise MeasureError("a feedback edge is not finite")
+    half = float(np.median(np.diff(last))) / 2
+    return count_error(last, feedback, last[0] - half, last[-1] + half)
+
+
+def halves_paired(release, reference, feedback):
+    """True when the first FB edge after the release is the one nearest the first REF edge after it.
+
+    Both halves' divide-by-2 flops leave reset at the release. Any other FB
+    edge first would give the rising half's first comparison the wrong FB
+    edge, and an extra one starts the halves in antiphase.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if not math.isfinite(release):
+        raise MeasureError("the release time is not finite")
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("the reference and feedback edges must be finite, feedback rising")
+    later = reference[reference > release]
+    if later.size == 0:
+        raise MeasureError("no reference edge after the release")
+    compared = later[0] + edge_offsets(later[:1], feedback)[0]
+    after = feedback[feedback > release]
+    return bool(after.size > 0 and after[0] == compared)
 
 
 def count_error(reference, feedback, start, stop):

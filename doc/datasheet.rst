@@ -1235,18 +1235,18 @@ listed in the following table.
        ahead of the compared FB edge, timed from the counter clock, and ENABLE
        is released
      - 10 cycles
-     - count error, correction sign, power
+     - count error, correction sign, power, counter delay
    * - Settling run
      - ipfd, pump_core and vco_bias with three vco_stage loads on transistors;
        FB from the Verilog-A phase integrator with the ring law, turning at
        FB's rate, through 200 Ohm and a kit buffer; started at its own locked
        point
      - 100 cycles
-     - lock error, settling
+     - lock error, settling, count over the last 50 cycles
    * - Model run
      - The behavioural loop fitted at the corner (pumps and a six-phase
        detector sweep in the locked band, and the filter, from the same
-       script), same band and step
+       script, and the transistor run's counter delay), same band and step
      - 100 cycles
      - agreement with both runs
 
@@ -1254,20 +1254,38 @@ REF comes from a pulse source through 200 Ohm and a kit buffer with 80 ps
 edges, OUTP and OUTN each drive 150 fF, and no bias node is hinted. The
 transistor run, the settling run and the model's block fits go on side by
 side. The lock error is the largest FB - REF offset over the last ten cycles
-of the settling run. The settling figure is the change over ten reference
-cycles of the straight line fitted by least squares to FB - REF over the last
-50 cycles of the settling run, as a magnitude. It reads how far the offset
-still moves from one ten-cycle window to the next from the trend of 50
-cycles rather than from single edges, so a static offset reads zero and a
-+-1 ps alternation of the two halves moves it by 0.024 ps. The earlier figure,
-the difference of two ten-cycle maxima, jumped by whole picoseconds when the
-offset crossed zero inside a window, and read 0.03 and 1.08 ps at ss for the
-same commit on two machines (Design failures, note 14.5). The bench also
-prints the line's change across all 50 cycles (settle_span_ps). The settling
-run was cut from 150 to 100 cycles with that figure. The agreement is the
-larger of the model's largest difference from the settling run over its 100
-cycles and from the transistor run over its ten cycles, as a share of the
-step.
+of the settling run.
+
+The settling figure (``settle_ps``) is read over the last 50 cycles of the
+settling run. A straight line is fitted by least squares to FB - REF there,
+and the offsets are averaged in pairs of consecutive cycles. Each pair is one
+locked cycle of both PFD halves, the rising half's comparison and the falling
+half's after it, counted from the first REF edge after the release, which is
+the rising half's because both divide-by-2 flops leave reset together. The
+figure is the larger of two magnitudes: the line's change over ten cycles
+(``settle_line_ps``), which reads how far the offset still creeps, and the
+largest departure of a pair's mean from the line (``settle_ringing_ps``),
+which reads a loop that keeps ringing. A sustained 40 ps ring with a period
+of 8, 12.5, 20 or 25 cycles reads 37.5 to 40.9 ps, where the line alone reads
+0.77 to 1.56 ps. A static offset reads zero, and a +-1 ps alternation of the
+two halves 0.06 ps. The run is refused when the first FB edge after the
+release is not the one compared with the first REF edge, since the halves
+would then start out of step.
+
+The offset to the nearest REF edge cannot show a whole cycle slipped, so the
+settling run also counts FB edges against REF edges over the same 50 cycles,
+from half a period before the first to half a period after the last
+(``settling_count_error``, project row ``lock_settled_count``). An
+earlier figure, the difference of two ten-cycle maxima, jumped by whole
+picoseconds when the offset crossed zero inside a window, and read 0.03 and
+1.08 ps at ss for the same commit on two machines (Design failures, note
+14.5).
+
+The agreement is the larger of the model's largest difference from the
+settling run over its 100 cycles and from the transistor run over its ten
+cycles, as a share of the step. The model takes the counter's delay from its
+clock to FB as measured in the transistor run before the release, from the
+FB edges after the ring has come to rest (``counter_delay_ps``).
 
 The correction sign is 1 only when VCTRL moves the right way over the
 transistor run's first three comparisons by at least half of what the pumps
@@ -1279,8 +1297,9 @@ The sign is 0 when the move is too small or the offset has not shrunk, and
 -1 when VCTRL moves the wrong way, so a loop with its pumps dead fails the
 row. The transistor run also prints REF's frequency and the ring's drift
 before the release, FB's phase gain a cycle against that REF, which is zero
-for a ring at rest. The following table gives the whole CI run of 7f5c440
-(schematic with the extracted PFD, and model).
+for a ring at rest. The following table gives bench ``loop`` at commit
+a1b0748, run with ``signoff sim`` one corner at a time (schematic with the
+extracted PFD, and model).
 
 .. list-table::
    :header-rows: 1
@@ -1296,9 +1315,9 @@ for a ring at rest. The following table gives the whole CI run of 7f5c440
      - 3
      -
    * - Kvco and VZ gain of that band (MHz/V)
-     - 426
-     - 308
-     - 643
+     - 425.5
+     - 308.0
+     - 642.9
      -
    * - Replica pole of that band (ns)
      - 0.36
@@ -1310,11 +1329,31 @@ for a ring at rest. The following table gives the whole CI run of 7f5c440
      - 2.91
      - 2.96
      - 60
-   * - Settling figure, change of the fitted line over ten cycles (ps)
+   * - Settling figure, the larger of the two below (ps)
      - 1.08
      - 0.62
      - 1.04
      - 2 (project)
+   * - Change of the fitted line over ten cycles (ps)
+     - 1.08
+     - 0.62
+     - 1.04
+     -
+   * - Largest departure of a pair's mean from the line (ps)
+     - 0.85
+     - 0.56
+     - 0.66
+     -
+   * - Feedback count error over the last 50 cycles, settling run
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - Counter clock to FB before the release, transistor run (ps)
+     - 172.8
+     - 242.3
+     - 126.9
+     -
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
      - 99.938
      - 99.992
@@ -1346,49 +1385,49 @@ for a ring at rest. The following table gives the whole CI run of 7f5c440
      - 29.12
      - 45 at tt
    * - Model against the settling run (%)
-     - 6.72
-     - 9.73
+     - 6.69
+     - 9.83
      - 7.52
      -
    * - Model against the transistor run (%)
-     - 8.41
-     - 14.07
-     - 7.86
+     - 8.38
+     - 14.16
+     - 7.89
      -
    * - Agreement, the larger of the two (%)
-     - 8.41
-     - 14.07
-     - 7.86
+     - 8.38
+     - 14.16
+     - 7.89
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 25.3
-     - 24.5
-     - 31.9
+     - 22.61
+     - 21.98
+     - 30.38
      -
    * - CPU of the settling run per reference cycle (s)
-     - 3.19
-     - 3.15
-     - 3.14
+     - 2.80
+     - 2.80
+     - 3.12
      -
    * - CPU of the whole bench (minutes)
-     - 19.7
-     - 19.9
-     - 22.0
+     - 17.6
+     - 18.1
+     - 20.8
      -
 
-The model follows both runs within 14.1 % of the step at every corner, the
-largest difference being against the transistor run at ss. It was 6.6 % at
-ss in the whole CI run before 69f6832, before the ring bias took its bank
-feed (Design failures, note 21.2) and the ring was started by a current kick
-(note 21.3), and the cause of the rise has not been examined. The model's
-pump currents and detector are fitted in the locked band. The ten-cycle
-transistor run holds ENABLE low while the ring and its bias come to rest
-after the operating point (time constant 15 to 25 ns), and the hold of each corner ends when the ring's creep
-is below 0.3 MHz. REF then runs at the rested ring's frequency over 28,
-within 0.13 % of 100 MHz, so the step starts from the run's own locked point
-(Design failures, notes 13.7 to 13.9). The Verilog-A models are compiled for
-a generic CPU, and the transistor run's deck uses the default solver, since
-KLU lost its operating point at ff (note 14.6).
+The model follows both runs within 14.2 % of the step at every corner, the
+most at ss against the transistor run. At ss it was 6.6 % in the whole CI run
+before 69f6832, before the ring bias took its bank feed (Design failures,
+note 21.2) and the ring was started by a current kick (note 21.3), and the
+cause of the rise has not been examined. The model's pump currents and
+detector are fitted in the locked band. The ten-cycle transistor run
+holds ENABLE low while the ring and its bias come to rest after the operating
+point (time constant 15 to 25 ns), and the hold of each corner ends when the
+ring's creep is below 0.3 MHz. REF then runs at the rested ring's frequency
+over 28, within 0.13 % of 100 MHz, so the step starts from the run's own
+locked point (Design failures, notes 13.7 to 13.9). The Verilog-A models are
+compiled for a generic CPU, and the transistor run's deck uses the default
+solver, since KLU lost its operating point at ff (note 14.6).
 
 .. figure:: plots/lock_tt.png
 
@@ -2020,12 +2059,12 @@ The run has the logic with the settings identifier and LOST as a level
 
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5), with
-the pump currents and the six-phase detector sweep fitted in that band. In
-the whole CI run of 7f5c440 the model follows the 100-cycle settling run
-within 6.72 to 9.73 % of the step and the ten-cycle transistor run within
-7.86 to 14.07 %, against the specification's 20 %. The loop bench's model takes the counter's delay as
-a fixed 180 ps, since its fits do not yet
-include the counter run of bench ``model``.
+the pump currents and the six-phase detector sweep fitted in that band. The
+model follows the 100-cycle settling run within 6.69 to 9.83 % of the step
+and the ten-cycle transistor run within 7.89 to 14.16 % (commit a1b0748),
+against the specification's 20 %. The loop bench's model takes the
+counter's delay from the transistor run of the same corner, 126.9 to
+242.3 ps.
 
 7.5 Drift over temperature and supply
 -------------------------------------
@@ -2097,10 +2136,10 @@ The jitter's stretch goal of 6 ps is missed at tt (6.23 ps) and ss
 (7.09 ps), where the ring stages' loads give the largest share (section 5.1).
 Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
-PFD's antiphase flag, a settle figure that sees ringing, the measured
-detector curve in the model with a circuit fault on a model row, decks that
-take their operating point at full supplies, and a chain bench that measures
-the ring's reach (design review, rows 43 to 60).
+PFD's antiphase flag, the measured detector curve in the model with a
+circuit fault on a model row, decks that take their operating point at full
+supplies, and a chain bench that measures the ring's reach (design review,
+rows 44 to 60).
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica
