@@ -30,13 +30,13 @@ CHANGE_TOLERANCE = 0.2e-6   # V of VCTRL over a cycle, about 0.05 ps at the dete
 # since the first cycle after a move differs from the settled one by about
 # 1.3 uV after 10 ps.
 SETTLE_MOVE = 6e-12
-# VCTRL's change over a cycle per second of FB offset near lock: two
-# comparisons at 2.4 times 50 uA into 40 pF. It only places a sample's search.
-DETECTOR_SLOPE = 6e6
+# Charge of a locked cycle per second of FB offset near lock: two
+# comparisons at 2.4 times 50 uA. It only places a sample's search.
+NEAR_LOCK_CURRENT = 240e-6
 # A 20 ps step moved VCTRL's change over a cycle by up to 17 uV, several ps of
 # offset; 10 ps agrees with 5 ps within 0.15 uV.
 MAX_STEP = 10e-12
-FILTER_C1 = 40e-12
+FILTER_HZ = 10e6
 SWEEP_PS = tuple(range(-60, 61, 5))
 HOLD = 0.6e-3               # A out of RINGP through the detector's cycles
 HELD_LEAST = 0.1            # V of RINGN over RINGP while held
@@ -69,14 +69,11 @@ def process_cpu(pid):
 # ----------------------------------------------------------------------------
 
 # The search starts in the band where the corner locked in the last runs. It
-# asks that band, then its neighbour towards the target unless the band is
-# near enough, and steps on only while the target lies beyond both, so the
-# start saves runs but never sets the answer.
+# asks that band and its neighbour towards the target, and steps on only
+# while the target lies beyond both, so the start saves runs but never sets
+# the answer.
 FIRST_BAND = {"tt": 6, "ss": 11, "ff": 2}
 MIDDLE_BAND = 8
-# Bands step by 3.5 % at least, so a band within half that of the target is
-# the nearest, and its neighbour is not asked.
-NEAR_BAND = 0.0175
 KVCO_GUESS = 0.15           # Kvco per volt as a share of the target, places the second VCTRL of the band
 LEAST_SPAN = 0.1            # V between the band's two VCTRL points
 RING_LINE = re.compile(r"(?m)^RING band=(\d+) vctrl=(\S+) f_ghz=(\S*) tail_ma=(\S*)\s*$")
@@ -160,6 +157,15 @@ class DetectorRun:
         self.vmid = measured(reply, r"v\(vmid\)")
         return self.vmid
 
+    def filter_c1(self):
+        """C1 of the spare loop filter at the corner's capacitor models, from its current at FILTER_HZ."""
+        reply = self.session.send(["destroy all",
+                                   f"ac lin 1 {FILTER_HZ!r} {FILTER_HZ!r}",
+                                   f"let c1_pf = abs(imag(i(vfc))) / (2 * pi * {FILTER_HZ!r}) * 1e12",
+                                   "echo FILTER c1_pf = $&c1_pf",
+                                   "destroy all"])
+        return read_filter_c1(reply)
+
     def ring_point(self, band, vctrl):
         """Ring frequency and the stages' summed tail current, mean over ten periods, at one band and VCTRL."""
         self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=0.0, ref_delay=IDLE, t_enable=IDLE)
@@ -238,9 +244,19 @@ class DetectorRun:
 # Charge sweep and the zero of the charge
 # ----------------------------------------------------------------------------
 
-def charge_fc(change, comparisons=1):
-    """Net main-pump charge of one comparison, in fC, from VCTRL's change over the given comparisons."""
-    return FILTER_C1 * change / comparisons * 1e15
+def read_filter_c1(reply):
+    """C1 in farads from the FILTER line of the spare filter's AC run, refused outside 10 to 100 pF."""
+    value = measured(reply, "FILTER c1_pf") * 1e-12
+    if not 10e-12 <= value <= 100e-12:
+        raise MeasureError(f"C1 of {value * 1e12:g} pF is not a loop filter's")
+    return value
+
+
+def charge_fc(change, capacitance, comparisons=1):
+    """Net main-pump charge of one comparison, in fC, from VCTRL's change on C1 over the given comparisons."""
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise MeasureError(f"C1 of {capacitance!r} F converts no charge")
+    return capacitance * change / comparisons * 1e15
 
 
 def sweep_zero(points):
@@ -344,7 +360,7 @@ def ring_of_run(run, corner):
         points[band] = run.ring_point(band, run.vmid)
         return points[band][0]
 
-    band, asked = measure.nearest_band_from(frequency, TARGET_HZ, FIRST_BAND.get(corner.name, MIDDLE_BAND), near=NEAR_BAND)
+    band, asked = measure.nearest_band_from(frequency, TARGET_HZ, FIRST_BAND.get(corner.name, MIDDLE_BAND))
     for one, value in sorted(asked.items()):
         print(f"RING band={one} vctrl={run.vmid:.4f} f_ghz={value / 1e9:.4f} tail_ma={points[one][1] * 1e3:.4f}")
     f_mid, i_mid = points[band]
@@ -377,6 +393,8 @@ def run(corner):
     sample = sample_run()
     detector = DetectorRun(corner)
     try:
+        c1 = detector.filter_c1()
+        print(f"c1_pf = {c1 * 1e12:.3f}")
         band, vlock, kvco, dfdi = ring_of_run(detector, corner)
         print(f"band = {band}")
         print(f"vctrl_lock_v = {vlock:.4f}")
@@ -389,12 +407,12 @@ def run(corner):
         # the sweep at a corner, one cycle at zero after one period in a sample
         detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12)
         if sample:
-            start = -detector.cycle_change(0.0, warm=3) / DETECTOR_SLOPE
+            start = -detector.cycle_change(0.0, warm=3) * c1 / NEAR_LOCK_CURRENT
         else:
             swept = sweep(detector)
             for offset, change in swept:
-                print(f"DEADZONE phase_ps={offset * 1e12:g} charge_fc={charge_fc(change):.4f}")
-            print(f"flat_steps = {measure.flat_steps([(offset * 1e12, charge_fc(change)) for offset, change in swept])}")
+                print(f"DEADZONE phase_ps={offset * 1e12:g} charge_fc={charge_fc(change, c1):.4f}")
+            print(f"flat_steps = {measure.flat_steps([(offset * 1e12, charge_fc(change, c1)) for offset, change in swept])}")
             start = sweep_zero(swept)
         spent = print_cpu("start" if sample else "sweep", detector.cpu(), spent)
 

@@ -65,6 +65,12 @@ xhalf  ringp ringn halfp halfn vcc 0 cml_div2
 ikick ringp 0 pulse(0 100u 20p 10p 10p 50p 1)
 ihold ringp 0 {hold}
 
+* A spare filter on sources of its own, from which the bench reads C1 at the
+* corner's capacitor models
+xspare fctrl fz fz preset vcc 0 loop_filter
+vfc    fctrl 0 dc {(vcc - 0.1) / 2} ac 1
+vfz    fz    0 {(vcc - 0.1) / 2}
+
 * The filter starts at the chosen VCTRL and at VMID; from zero the bias
 * reference's operating point does not converge with the pumps attached.
 .ic v(vctrl)={vctrl0} v(vz)={vz0}

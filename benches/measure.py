@@ -290,7 +290,10 @@ class BandFrequencies(dict):
 
     def ask(self, band):
         if band not in self:
-            value = float(self.frequency_of(band))
+            try:
+                value = float(self.frequency_of(band))
+            except (TypeError, ValueError):
+                raise MeasureError(f"band {band} gave no frequency") from None
             if not (math.isfinite(value) and value > 0):
                 raise MeasureError(f"band {band} gave no frequency")
             self[band] = value
@@ -320,19 +323,18 @@ def nearest_band(frequency_of, target, bits=4):
     return band, asked.rising()
 
 
-def nearest_band_from(frequency_of, target, first, bands=16, near=0.0):
+def nearest_band_from(frequency_of, target, first, bands=16):
     """Band whose frequency is nearest the target, stepping from a first band until the target is passed.
 
-    frequency_of(band) must rise with the band. Each band is asked once at
-    most, and the lower band wins a tie. A first band within the share near of
-    the target is taken at once. Returns the band and {band: frequency}.
+    frequency_of(band) must rise with the band. The first band's neighbour
+    towards the target is always asked, so the answer never rests on a
+    guessed band step. Each band is asked once at most, and the lower band
+    wins a tie. Returns the band and {band: frequency}.
     """
     if not 0 <= first < bands:
         raise MeasureError(f"band {first} is not one of the {bands} bands")
     asked = BandFrequencies(frequency_of)
-    if abs(asked.ask(first) - target) <= near * target:
-        return first, asked.rising()
-    step = 1 if asked[first] < target else -1
+    step = 1 if asked.ask(first) < target else -1
     band = first
     while 0 <= band + step < bands and (asked.ask(band + step) < target) == (step > 0):
         band += step

@@ -337,10 +337,29 @@ def test_ring_point_line_refuses_a_garbled_reply(reply):
 # ----------------------------------------------------------------------------
 
 def test_charge_of_a_known_change():
-    # 5 uV on 40 pF: 0.2 fC from one comparison, 0.1 fC each from two
-    assert detector.charge_fc(5e-6) == pytest.approx(0.2)
-    assert detector.charge_fc(5e-6, 2) == pytest.approx(0.1)
-    assert detector.charge_fc(-5e-6) == pytest.approx(-0.2)
+    # 5 uV on 40 pF: 0.2 fC from one comparison, 0.1 fC each from two; on 36 pF, 0.18 fC
+    assert detector.charge_fc(5e-6, 40e-12) == pytest.approx(0.2)
+    assert detector.charge_fc(5e-6, 40e-12, 2) == pytest.approx(0.1)
+    assert detector.charge_fc(-5e-6, 40e-12) == pytest.approx(-0.2)
+    assert detector.charge_fc(5e-6, 36e-12) == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -40e-12, float("nan"), float("inf")])
+def test_charge_refuses_a_capacitance_that_is_not_one(capacitance):
+    with pytest.raises(MeasureError):
+        detector.charge_fc(5e-6, capacitance)
+
+
+def test_filter_c1_of_a_known_reply():
+    assert detector.read_filter_c1("FILTER c1_pf = 3.61422e+01\n") == pytest.approx(36.1422e-12)
+    assert detector.read_filter_c1("FILTER c1_pf = 44.0\n") == pytest.approx(44e-12)
+
+
+@pytest.mark.parametrize("reply", ["", "FILTER c1_pf = \n", "FILTER c1_pf = nan\n", "FILTER c1_pf = 4.0e-11\n",
+                                   "FILTER c1_pf = 400\n", "FILTER c1_pf = -40\n", "c1_pf = 40\n"])
+def test_filter_c1_refuses_a_missing_or_garbled_reply(reply):
+    with pytest.raises(MeasureError):
+        detector.read_filter_c1(reply)
 
 
 def test_sweep_zero_of_a_known_line():
@@ -405,7 +424,7 @@ def test_sweep_and_search_of_a_known_detector():
     run = Periods()
     swept = detector.sweep(run)
     assert len(swept) == 25 and swept[0][0] == pytest.approx(-60e-12) and swept[-1][0] == pytest.approx(60e-12)
-    assert detector.charge_fc(swept[0][1]) == pytest.approx(-6.96)
+    assert detector.charge_fc(swept[0][1], 40e-12) == pytest.approx(-6.96)
     assert run.period == 28
     start = detector.sweep_zero(swept)
     assert start == pytest.approx(-2e-12)
@@ -430,13 +449,41 @@ def test_sample_run_refuses_a_missing_or_garbled_seed(monkeypatch, seed):
         detector.sample_run()
 
 
-def test_nearest_band_from_takes_a_near_first_band_alone():
-    frequency, asked = counted(BANDS)
-    # band 8 is 0.27 % from 2.8 GHz, inside 1.75 %; band 7 is 4.5 % off
-    assert measure.nearest_band_from(frequency, 2.8e9, 8, near=0.0175) == (8, {8: BANDS[8]})
-    frequency, asked = counted(BANDS)
-    assert measure.nearest_band_from(frequency, 2.8e9, 7, near=0.0175)[0] == 8
-    assert sorted(asked) == [7, 8]
+# Bands 2.5 % apart near 2.8 GHz, as at tt, so a band 1.5 % off can have a nearer neighbour
+FINE = {band: 2.8e9 * 1.025 ** (band - 6) for band in range(16)}
+
+
+@pytest.mark.parametrize("first", [5, 6])
+def test_nearest_band_from_asks_the_neighbour_of_a_close_first_band(first):
+    # band 5 1.5 % below 2.8 GHz, band 6 1.0 % above: 6 from either start
+    table = {**FINE, 5: 2.8e9 * 0.985, 6: 2.8e9 * 1.010}
+    frequency, asked = counted(table)
+    assert measure.nearest_band_from(frequency, 2.8e9, first)[0] == 6
+    assert sorted(asked) == [5, 6]
+
+
+@pytest.mark.parametrize("first", [5, 6])
+def test_nearest_band_from_keeps_the_lower_band_when_it_is_nearer(first):
+    # band 5 1.0 % below 2.8 GHz, band 6 1.5 % above: 5 from either start
+    table = {**FINE, 5: 2.8e9 * 0.990, 6: 2.8e9 * 1.015}
+    frequency, asked = counted(table)
+    assert measure.nearest_band_from(frequency, 2.8e9, first)[0] == 5
+    assert sorted(asked) == [5, 6]
+
+
+@pytest.mark.parametrize("value", [None, "2.8 GHz", "", 0.0, -2.8e9, float("inf")])
+@pytest.mark.parametrize("first", [5, 6, 7])
+def test_nearest_band_from_refuses_a_garbled_frequency(value, first):
+    # band 6 lies on the target, so every start asks band 5
+    table = {**FINE, 5: value}
+    with pytest.raises(MeasureError):
+        measure.nearest_band_from(counted(table)[0], 2.8e9, first)
+
+
+def test_nearest_band_from_refuses_a_band_left_out():
+    table = {band: value for band, value in FINE.items() if band != 5}
+    with pytest.raises(MeasureError):
+        measure.nearest_band_from(table.get, 2.75e9, 6)
 
 
 def test_bracket_estimate_closes_the_narrowest_bracket_by_a_line():
