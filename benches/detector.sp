@@ -78,5 +78,5 @@ vfz    fz    0 {(vcc - 0.1) / 2}
 * The bench drives the runs through ngspice's pipe mode: ring runs by tran,
 * and the detector's cycles by this analysis, paused at each cycle boundary
 * to read the charge and move FB.
-.save v(ref) v(fb) v(enable) v(up) v(dn) v(vctrl) v(vz) v(vmid) v(ringp) v(ringn) i(vtail1) i(vtail2) i(vtail3)
+.save v(ref) v(fb) v(enable) v(up) v(dn) v(vctrl) v(vz) v(vmid) v(ringp) v(ringn) i(vtail1) i(vtail2) i(vtail3) i(vfc)
 .tran 5p {t_stop} 0 {max_step}

@@ -83,6 +83,34 @@ def deadzone(log, output, caption):
     finish(figure, axes, ("FB - REF (ps)", "Net pump charge per comparison (fC)"), caption, output)
 
 
+def corner_logs(text):
+    """{corner: log path} from CORNER=PATH,CORNER=PATH, each corner once."""
+    logs = {}
+    for source in text.split(","):
+        corner, _, path = source.partition("=")
+        if not corner or not path or corner in logs:
+            raise measure.MeasureError(f"{source!r} is not CORNER=LOG of a corner not given before")
+        logs[corner] = Path(path)
+    return logs
+
+
+def charge_curves(source, output, caption):
+    """The detector's net charge against phase error at several corners, one bench detector log each."""
+    curves = {corner: np.array(measure.read_sweep(path.read_text(errors="replace")))
+              for corner, path in corner_logs(source).items()}
+    for corner, points in curves.items():
+        if points.ndim != 2 or len(points) < 2:
+            raise measure.MeasureError(f"{corner}: no charge sweep in the log")
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, points in curves.items():
+        phase, charge = points.T
+        axes.plot(phase, charge, marker=".", markersize=4, linewidth=1, label=corner)
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.axvline(0, color="0.5", linewidth=0.5)
+    axes.legend(fontsize=7)
+    finish(figure, axes, ("FB - REF (ps)", "Net main pump charge per comparison (fC)"), caption, output)
+
+
 def read_spectra(path):
     """Offsets and the dBc/Hz column of each source and the total from bench jitter's phase_noise.txt."""
     lines = Path(path).read_text(errors="replace").splitlines()
@@ -113,15 +141,17 @@ def phase_noise(path, output, caption):
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
-    parser.add_argument("plot", choices=["tuning", "lock", "deadzone", "phase_noise"])
+    parser.add_argument("plot", choices=["tuning", "lock", "deadzone", "charge", "phase_noise"])
     parser.add_argument("source", help="the vco bench's run.log, the detector bench's command.log, the loop bench's run folder, "
-                        "or the jitter bench's phase_noise.txt")
+                        "or the jitter bench's phase_noise.txt; for charge, CORNER=LOG,CORNER=LOG of bench detector")
     parser.add_argument("output")
     parser.add_argument("--caption", required=True, help="names the run and says model, schematic or extracted")
     parser.add_argument("--vdd", type=float, help="the corner's VDD, read from the run folder's header.spice when not given")
     arguments = parser.parse_args()
     try:
-        if arguments.plot == "tuning":
+        if arguments.plot == "charge":
+            charge_curves(arguments.source, arguments.output, arguments.caption)
+        elif arguments.plot == "tuning":
             tuning(arguments.source, arguments.output, arguments.caption)
         elif arguments.plot == "deadzone":
             deadzone(arguments.source, arguments.output, arguments.caption)

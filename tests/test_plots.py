@@ -60,3 +60,28 @@ def test_garbled_spectra_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         plots.read_spectra(path)
+
+
+def sweep_log(path, slope):
+    path.write_text("".join(f"DEADZONE phase_ps={ps} charge_fc={slope * ps:.4f}\n" for ps in range(-60, 61, 5)))
+    return path
+
+
+def test_charge_curves_read_each_corner(tmp_path):
+    logs = {corner: sweep_log(tmp_path / f"{corner}.log", slope) for corner, slope in (("tt", 0.1), ("ss", 0.12))}
+    assert plots.corner_logs(f"tt={logs['tt']},ss={logs['ss']}") == logs
+    output = tmp_path / "charge.png"
+    plots.charge_curves(f"tt={logs['tt']},ss={logs['ss']}", output, "test")
+    assert output.stat().st_size > 0
+
+
+@pytest.mark.parametrize("text", ["", "tt", "tt=", "=a.log", "tt=a.log,tt=b.log"])
+def test_corner_logs_refuse_a_garbled_list(text):
+    with pytest.raises(MeasureError):
+        plots.corner_logs(text)
+
+
+def test_charge_curves_refuse_a_log_without_its_sweep(tmp_path):
+    (tmp_path / "tt.log").write_text("flat_steps = 0\n")
+    with pytest.raises(MeasureError):
+        plots.charge_curves(f"tt={tmp_path / 'tt.log'}", tmp_path / "charge.png", "test")
