@@ -26,7 +26,7 @@ RTL           := rtl/surlock_pkg.sv $(filter-out rtl/surlock_pkg.sv,$(wildcard r
 COSIM         := build/cosim/surlock_ctrl_cosim.so build/cosim/bringup.so
 CFLAGS        := -std=c11 -O2 -Wall -Wextra -Werror
 
-.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots logic logic-rules flow crossings crossings-junction signoff clean
+.PHONY: all netlists models cosim layout test lock vco detector pfdnoise model jitter drift replica powerup chain plots charge-plot logic logic-rules flow crossings crossings-junction signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists models cosim
@@ -155,6 +155,14 @@ plots: $(VENV)/ok
 	  --caption "Net pump charge against phase error, bench detector at tt (schematic, extracted PFD)"
 	$(PYTHON) benches/plots.py phase_noise $(SIM).jitter/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise_tt.png \
 	  --caption "Phase noise by source at 2.8 GHz, bench jitter at tt (estimate from ISF and .noise, schematic, extracted PFD)"
+
+# From signoff sim ... detector --corner C --samples 0 --out build/sim-detector-C
+# at tt, ss and ff, made at the commit RUN.
+RUN          ?= $(shell git rev-parse --short HEAD)
+DETECTOR_LOG  = $(1)=build/sim-detector-$(1)/spec/detector/$(1)/command.log
+charge-plot: $(VENV)/ok
+	$(PYTHON) benches/plots.py charge $(call DETECTOR_LOG,tt),$(call DETECTOR_LOG,ss),$(call DETECTOR_LOG,ff) doc/plots/charge_corners.png \
+	  --caption "Bench detector at tt, ss and ff, $(RUN) (schematic, extracted PFD)"
 
 # ----------------------------------------------------------------------------
 # Control logic

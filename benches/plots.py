@@ -108,7 +108,7 @@ def charge_curves(source, output, caption):
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.axvline(0, color="0.5", linewidth=0.5)
     axes.legend(fontsize=7)
-    finish(figure, axes, ("FB - REF (ps)", "Net main pump charge per comparison (fC)"), caption, output)
+    finish(figure, axes, ("FB - REF (ps)", "Net charge per comparison (fC)"), caption, output)
 
 
 def read_spectra(path):

@@ -2137,3 +2137,70 @@ every corner with the kick (``signoff sim signoff/surlock.toml loop``).
      - 14.07
      - 7.86
      - at most 20
+
+22. Detector gain step
+======================
+
+22.1 Complementary pump inputs lost from 22 ps
+----------------------------------------------
+
+The charge curve of bench ``detector`` at tt rose 0.126 fC/ps within 10 ps
+of lock, 0.30 fC/ps from 20 to 30 ps and about 0.11 fC/ps beyond, while
+section 5.5 of the plan expects 2 x Icp (about 0.10 fC/ps) across the whole
+sweep, since t_d (136 ps on the extracted PFD) is wider than the sweep. A
+short deck of the bench's circuit at tt (extracted PFD, band 6, VCTRL
+1.691 V, FB held at each offset for five comparisons, meters on each pump's
+UP and DN output branches) reproduced the bench's charges within 0.15 fC.
+
+The reset pulse (595 ps, ending 450 ps after UP and DN), the interleaving
+(the two halves' charges agree within 0.1 fC) and the filter split (the
+metered main pump charge moves with phase as C1 times VCTRL's change, 1.240
+against 1.237 fC from 0 to +10 ps, and the aux pump's follows it within
+0.02 fC) play no part. UP and DN are sound: their widths move by 0.90 to
+1.04 ps for each ps of phase error. The fault is in the complementary
+inputs UPB and DNB, which come from nor2_2 gates whose output rises through
+two series pMOS into the next inverter and its wiring. At lock the NOR output
+is cut off at 0.99 V, before it reaches VDD, so the runt that follows
+shrinks faster than its input window. The low pulse of DNB is 130.6 ps wide
+at lock, 110.8 ps at +10 ps and 72.9 ps at +20 ps, and at +25 ps DNB never
+falls below 0.79 V, while DN is still 113 ps wide. UPB behaves the same for
+FB early. The narrower pump then runs with both steering gates high and its
+current divides between the output and the dump side: the metered DN charge
+falls from 45.7 uA times the DN width at lock to 30 uA at +25 ps and 20 uA
+at +40 ps. The complement's double rate gives the excess gain near lock,
+and its loss gives the step. The schematic of ipfd shows the same step
+(DNB lost at +25 ps with DN 67 ps wide).
+
+Attempts at a mend on the schematic of ipfd, in the same deck at tt, are
+listed in notes 22.2 to 22.4. None was carried into the drawing, and the
+fault stands open under ``model_detector_curve`` in signoff/pending.
+
+22.2 Complement taken from the NAND
+-----------------------------------
+
+UPB and DNB were taken from the NAND output through a pass gate and two
+inverters, with the NOR, its first inverter and the pass gates that fed the
+NOR removed. No UP or DN pulse remained at lock. Without the pass gates'
+load the merged edge came 19 ps earlier and the delayed leg 49 ps earlier,
+so the NAND's window shrank from 108.6 to 79 ps and its output fell only to
+0.36 V. The pass gates on the merged and delayed nodes are part of t_d.
+
+22.3 Complement taken from the first driver
+-------------------------------------------
+
+With those pass gates kept, UPB and DNB were taken from the first inverter
+after the NAND through a pass gate into the output inv_4. The extra load on
+that inv_2 cut UP to 36.6 ps at lock and the slope near lock rose to
+0.29 fC/ps. Taking them from the second inverter through one more inv_2
+left UP 87.4 ps wide, UPB 37 ps late, and 0.168 fC/ps near lock.
+
+22.4 Lighter NOR load
+---------------------
+
+An inv_1 in place of the inv_2 after each NOR gave 0.119 fC/ps near lock
+and 0.248 fC/ps from 20 to 25 ps, and DNB was still lost at +25 ps. The
+output network's gates pass the pulses near t_d with little margin on the
+schematic (UP is 99 ps wide at lock, and the NAND's window 108.6 ps), so a
+mend needs the complementary path rebuilt from the same gate as the true
+output, with the drivers and t_d sized again for the extracted loads and
+the coupling matches of notes 15.5 to 15.8 made again.
