@@ -544,8 +544,8 @@ halves taking the steps in turn. In the whole CI run of this revision the net
 charge rises at every step at tt, ss and ff, with no flat step (row
 ``deadzone_flat_steps``). In the runs made while the bench was reworked the
 smallest step was 1.93, 1.48 and 1.54 times the flat threshold at tt, ss and
-ff, and near lock the charge rises by about 0.114 fC/ps in the band where
-2.8 GHz locks. This sweep replaces the separate dead-zone bench of earlier
+ff. Section 4.8 gives the curve at each corner and the cause of its
+changes of slope. This sweep replaces the separate dead-zone bench of earlier
 revisions, which swept the same detector, pumps and ring bias in band 8.
 
 4.6 Ring bias start-up and replica loop
@@ -657,11 +657,14 @@ Bench ``detector`` runs the extracted PFD, both pumps, the loop filter and the
 ring with its bias in one ngspice session, so that a mismatch sample's single
 draw serves the ring and the detector. The ring is loaded by the output
 buffer and the first divider; the rest of the chain moved the ring by 11 ppm
-at tt and is left out. Ring runs at VMID find the band nearest 2.8 GHz,
-starting from the band where the corner locked in earlier runs (tt 6, ss 11,
-ff 2), which saves runs but does not set the answer: the search steps until
-two bands bracket the target. One more run in that band gives the lock
-point, and Kvco and df/dI as a secant from VMID. During the detector's
+at tt and is left out. Ring runs at VMID find the band nearest 2.8 GHz.
+The search starts from the band where the corner locked in earlier runs
+(tt 6, ss 11, ff 2), always asks that band's neighbour towards the target,
+and steps on until two bands bracket it, so the start saves runs but does
+not set the answer. One more run in that band gives the lock point, and
+Kvco and df/dI as a secant from VMID. VCTRL's change is converted to charge
+by C1 as the corner's capacitor models give it, read by an AC run at 10 MHz
+on a spare loop filter of the same deck. During the detector's
 periods a 0.6 mA current out of RINGP holds the ring switched, so that the
 stages carry their DC tail current as in the earlier static load, and the
 bench checks that RINGN - RINGP stays above 0.1 V (``ring_held_v``). REF and
@@ -674,8 +677,8 @@ is the static phase error, FB late positive. One more locked cycle gives the
 ripple of the stages' summed tail current, and a ripple of amplitude dI_k at
 offset f_k gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. KLU is
 used for the operating points, with every printed figure the same as with
-the default solver at tt. The following table gives the whole CI run of this
-revision (schematic with the extracted PFD).
+the default solver at tt. The following table gives the last whole CI run
+before the band search and C1 above (schematic with the extracted PFD).
 
 .. list-table::
    :header-rows: 1
@@ -739,6 +742,179 @@ the two halves: without mismatch the drawn halves leave -73 to -77 dBc
 (-88 to -107 dBc on the schematic of the PFD, in the runs made while the
 bench was built), and the mismatch of the flops and pumps brings it to
 -47 dBc at worst.
+
+The following table gives ``signoff sim`` runs of e015d44, one corner at a
+time without samples, with the band search and C1 described above
+(schematic with the extracted PFD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band of 2.8 GHz
+     - 6
+     - 10
+     - 3
+     -
+   * - Neighbour asked
+     - 7
+     - 11
+     - 2
+     -
+   * - Band and neighbour from 2.8 GHz at VMID (%)
+     - -1.46, +3.26
+     - -0.07, +4.17
+     - +3.11, -3.23
+     -
+   * - C1 at the corner (pF)
+     - 39.99
+     - 43.99
+     - 36.00
+     -
+   * - Kvco at the lock point (MHz/V)
+     - 426.5
+     - 310.0
+     - 646.8
+     -
+   * - df/dI of the stages' summed tail current (MHz/mA)
+     - 2067
+     - 1780
+     - 2744
+     -
+   * - Static phase error, untrimmed, FB late positive (ps)
+     - -0.73
+     - -0.87
+     - -1.56
+     - magnitude at most 60
+   * - Spur at 50 MHz offset (dBc)
+     - -76.1
+     - -73.1
+     - -77.2
+     - at most -35 (stretch -40)
+   * - Spur at 100 MHz offset (dBc)
+     - -47.9
+     - -47.3
+     - -47.1
+     - at most -35 (stretch -40)
+   * - Flat steps of the -60 to +60 ps sweep
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - CPU of the bench (s)
+     - 301
+     - 327
+     - 318
+     -
+
+Near 2.8 GHz the bands step by 4.8, 4.3 and 6.6 % at tt, ss and ff, and
+the chosen band is the nearer of the two in every case. With a fixed 40 pF
+the sweep's charges would read 9 % low at ss and 11 % high at ff.
+
+.. figure:: plots/charge_corners.png
+
+   Net main pump charge per comparison against phase error, bench
+   ``detector`` at tt, ss and ff from the runs of the table above
+   (schematic with the extracted PFD), one comparison a point, C1 of the
+   corner.
+
+The charge curve is not the straight line of twice the pump current that
+t_d (136 ps at tt on the extracted PFD, wider than the sweep) should give.
+At tt it rises 0.125 fC/ps within 10 ps of lock, 0.30 fC/ps from 20 to
+30 ps and 0.11 fC/ps beyond, and ss and ff show steps of the same kind
+further out and nearer lock. The cause is a fault of ipfd and is not mended
+(Design failures, section 22). UP and DN follow the phase error, but the
+complementary inputs UPB and DNB come from NOR gates whose output is cut off
+before it reaches VDD, at 0.99 V at lock. Their runts shrink about twice as
+fast as UP and DN, which gives the excess gain near lock, and the narrower
+one is lost at 22 to 25 ps at tt. The pump on the narrower pulse then has
+both steering gates high, its current divides between output and dump, and
+the charge curve steps up. The loop's gain therefore depends on the size of
+the phase error, and the model must carry the measured curve
+(section 7).
+
+The following table gives the widths at VDD/2 of one comparison of the
+rising-edge half, from a short deck of bench ``detector``'s circuit at tt
+(extracted PFD, band 6, VCTRL 1.691 V from the tt run of the table above,
+FB held at each offset for five comparisons, third and fourth comparisons
+read). Its net charges agree with the bench's sweep within 0.15 fC. A dash
+marks a complementary input that never crosses VDD/2, with its lowest
+voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FB - REF (ps)
+     - UP (ps)
+     - DN (ps)
+     - UPB low (ps)
+     - DNB low (ps)
+     - Net charge (fC)
+   * - -40
+     - 96.9
+     - 179.3
+     - \- (1.17 V)
+     - 183.0
+     - -6.48
+   * - -25
+     - 114.3
+     - 163.2
+     - \- (0.62 V)
+     - 165.9
+     - -3.97
+   * - -20
+     - 120.3
+     - 157.9
+     - 78.2
+     - 159.7
+     - -2.61
+   * - -10
+     - 129.2
+     - 147.6
+     - 112.9
+     - 146.2
+     - -1.14
+   * - 0
+     - 138.5
+     - 137.7
+     - 132.1
+     - 130.6
+     - 0.09
+   * - +10
+     - 148.3
+     - 128.6
+     - 147.4
+     - 110.8
+     - 1.34
+   * - +20
+     - 158.6
+     - 119.6
+     - 160.7
+     - 72.9
+     - 2.84
+   * - +25
+     - 163.9
+     - 113.2
+     - 166.9
+     - \- (0.79 V)
+     - 4.35
+   * - +40
+     - 179.9
+     - 96.2
+     - 183.8
+     - \- (1.17 V)
+     - 6.61
+
+In the same deck the metered DN branch of the main pump delivers 45.7 uA
+times the DN width at lock, 30 uA at +25 ps and 20 uA at +40 ps. The reset
+pulse, the interleaving and the split between VCTRL and VZ play no part:
+the reset pulse ends 450 ps after UP and DN, the two halves' charges agree
+within 0.1 fC, and the aux pump's metered charge follows the main pump's
+within 0.02 fC.
 
 Bench ``pfdnoise`` runs the extracted interleaved PFD and, beside it, the
 plain PFD of the same flops (its schematic, with estimated wire loads of
@@ -2101,8 +2277,10 @@ loop, the model, the detector, the drawn PFD, the jitter estimate, the held
 band and the logic, with its OpenROAD flow, that have their benches are met.
 Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
-PFD's antiphase flag, a settle figure that sees ringing, the measured
-detector curve in the model with a circuit fault on a model row, decks that
+PFD's antiphase flag, a settle figure that sees ringing, the mend of the
+PFD's complementary outputs, whose loss sets the detector's gain step
+(section 4.8), the measured detector curve in the model with a circuit
+fault on a model row, decks that
 take their operating point at full supplies, and a chain bench that measures
 the ring's reach (design review, rows 43 to 60).
 The model's antiphase case is run and stands open, since the state is kept

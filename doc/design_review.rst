@@ -490,7 +490,11 @@ with later work say so, and the part stands in ``signoff/pending``.
        found from the transistor waveforms and mended or stated.
      - Row ``model_charge_fit`` judging the near-lock slope and
        ``model_linear`` built on the measured slope. Not built yet, listed as
-       ``model_detector_curve`` in signoff/pending.
+       ``model_detector_curve`` in signoff/pending. The gain step's cause was
+       found on the waveforms of bench ``detector``'s circuit at tt
+       (extracted PFD, e015d44): ipfd's NOR-formed UPB and DNB shrink twice
+       as fast as UP and DN and are lost at 22 to 25 ps. It is not mended
+       (Design failures, section 22; datasheet, section 4.8).
    * - 45
      - No planted circuit fault moves a row of the model. Fault
        aux_bias_double fails ``pump_aux_ratio`` of bench ``pump`` and
@@ -611,9 +615,12 @@ with later work say so, and the part stands in ``signoff/pending``.
      - moderate
      - Every model parameter is fitted at its corner and benches search from
        measured values.
-     - The detector asks the neighbour band towards the target, and
-       behaviour's counter delay refuses a missing value. Not built yet,
-       listed as ``bench_constants`` in signoff/pending.
+     - The detector asks the neighbour band towards the target and reads C1
+       at the corner from a spare filter in its own deck (``signoff sim``
+       runs of e015d44 at tt, ss and ff: bands 6, 10 and 3, C1 39.99, 43.99
+       and 36.00 pF, with tests of the band choice). Behaviour's counter
+       delay refusing a missing value, and the rest of the row, are not
+       built yet, listed as ``bench_constants`` in signoff/pending.
    * - 56
      - A parity flag (REF/2 XOR FB/2) is also set by a correctly paired FB 5
        to 15 ns from REF, which ordinary acquisition reaches, so its reset
