@@ -825,17 +825,21 @@ the sweep's charges would read 9 % low at ss and 11 % high at ff.
 The charge curve is not the straight line of twice the pump current that
 t_d (136 ps at tt on the extracted PFD, wider than the sweep) should give.
 At tt it rises 0.125 fC/ps within 10 ps of lock, 0.30 fC/ps from 20 to
-30 ps and 0.11 fC/ps beyond, and ss and ff show steps of the same kind
-further out and nearer lock. The cause is a fault of ipfd and is not mended
+30 ps and 0.11 fC/ps beyond. The cause is a fault of ipfd and is not mended
 (Design failures, section 22). UP and DN follow the phase error, but the
 complementary inputs UPB and DNB come from NOR gates whose output is cut off
 before it reaches VDD, at 0.99 V at lock. Their runts shrink about twice as
 fast as UP and DN, which gives the excess gain near lock, and the narrower
 one is lost at 22 to 25 ps at tt. The pump on the narrower pulse then has
 both steering gates high, its current divides between output and dump, and
-the charge curve steps up. The loop's gain therefore depends on the size of
-the phase error, and the model must carry the measured curve
-(section 7).
+the charge curve steps up. The same deck at ss and ff (bands 10 and 3 at
+the lock points of the runs above) loses DNB between 30 and 40 ps at ss,
+with DN still 155 ps wide, and between 10 and 20 ps at ff, where the sweeps
+step at 30 to 40 ps and 10 to 20 ps. At ff DN itself vanishes between 40
+and 50 ps (41 ps wide at 40 ps), which gives the second step, and beyond it
+the slope falls to 0.071 fC/ps, about the UP pump alone. The loop's gain
+therefore depends on the size of the phase error, and the model must carry
+the measured curve (section 7).
 
 The following table gives the widths at VDD/2 of one comparison of the
 rising-edge half, from a short deck of bench ``detector``'s circuit at tt

@@ -2169,7 +2169,9 @@ current divides between the output and the dump side: the metered DN charge
 falls from 45.7 uA times the DN width at lock to 30 uA at +25 ps and 20 uA
 at +40 ps. The complement's double rate gives the excess gain near lock,
 and its loss gives the step. The schematic of ipfd shows the same step
-(DNB lost at +25 ps with DN 67 ps wide).
+(DNB lost at +25 ps with DN 67 ps wide), and the same deck loses DNB
+between 30 and 40 ps at ss and between 10 and 20 ps at ff, where those
+corners' sweeps step.
 
 Attempts at a mend on the schematic of ipfd, in the same deck at tt, are
 listed in notes 22.2 to 22.4. None was carried into the drawing, and the
