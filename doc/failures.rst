@@ -2194,7 +2194,10 @@ With those pass gates kept, UPB and DNB were taken from the first inverter
 after the NAND through a pass gate into the output inv_4. The extra load on
 that inv_2 cut UP to 36.6 ps at lock and the slope near lock rose to
 0.29 fC/ps. Taking them from the second inverter through one more inv_2
-left UP 87.4 ps wide, UPB 37 ps late, and 0.168 fC/ps near lock.
+left UP 87.4 ps wide, UPB 37 ps late, and 0.168 fC/ps near lock. A second
+nand2_2 on the NAND's own inputs, with a pass gate and two inverters after
+it, gave a UPB low pulse 18 ps narrower than UP at lock and a DNB of
+36.7 ps at +10 ps, lost by +20 ps, and 0.153 fC/ps near lock.
 
 22.4 Lighter NOR load
 ---------------------
