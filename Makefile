@@ -230,15 +230,17 @@ crossings: $(VENV)/ok netlists models layout
 	  --output doc/crossings.rst
 
 # Self-heating is off in the ring's npn13G2, so bench vco is run once more at
-# ss and the junction temperature that bench selfheat gives (125 C and its
-# largest rise, rounded up to half a degree).
-JUNCTION_TEMP     ?= 127.5
+# ss and the junction temperature that bench selfheat gives (the corner's
+# temperature and the printed rise, rounded up to half a degree). The target
+# stops when the rise is missing.
 crossings-junction: $(VENV)/ok netlists
 	@mkdir -p $(CROSSINGS_RUNS)
 	/usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss-selfheat.time signoff sim $(CROSSINGS) selfheat \
 	  --corner ss --out $(CROSSINGS_RUNS)/ss-selfheat -j 1 2>&1 | tee $(CROSSINGS_RUNS)/ss-selfheat.log
-	/usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss_junction-vco.time signoff sim $(CROSSINGS) vco \
-	  --corner ss --at temp=$(JUNCTION_TEMP) --out $(CROSSINGS_RUNS)/ss_junction-vco -j 1 2>&1 \
+	junction=$$($(PYTHON) benches/junction.py $(CROSSINGS_RUNS)/ss-selfheat --config $(CROSSINGS) --corner ss); \
+	  echo "junction temperature: $$junction C"; \
+	  /usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss_junction-vco.time signoff sim $(CROSSINGS) vco \
+	  --corner ss --at temp=$$junction --out $(CROSSINGS_RUNS)/ss_junction-vco -j 1 2>&1 \
 	  | tee $(CROSSINGS_RUNS)/ss_junction-vco.log
 
 signoff: $(VENV)/ok netlists models cosim layout
