@@ -237,8 +237,8 @@ crossings-junction: $(VENV)/ok netlists
 	@mkdir -p $(CROSSINGS_RUNS)
 	/usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss-selfheat.time signoff sim $(CROSSINGS) selfheat \
 	  --corner ss --out $(CROSSINGS_RUNS)/ss-selfheat -j 1 2>&1 | tee $(CROSSINGS_RUNS)/ss-selfheat.log
-	junction=$$($(PYTHON) benches/junction.py $(CROSSINGS_RUNS)/ss-selfheat --config $(CROSSINGS) --corner ss); \
-	  echo "junction temperature: $$junction C"; \
+	junction=$$($(PYTHON) benches/junction.py $(CROSSINGS_RUNS)/ss-selfheat --config $(CROSSINGS) --corner ss) && \
+	  echo "junction temperature: $$junction C" && \
 	  /usr/bin/time -f "%U %S %x" -o $(CROSSINGS_RUNS)/ss_junction-vco.time signoff sim $(CROSSINGS) vco \
 	  --corner ss --at temp=$$junction --out $(CROSSINGS_RUNS)/ss_junction-vco -j 1 2>&1 \
 	  | tee $(CROSSINGS_RUNS)/ss_junction-vco.log
