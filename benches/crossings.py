@@ -198,9 +198,10 @@ def run_result(folder, bench, corner, parts):
         fault = re.search(rf"^{re.escape(bench)} .*?: (.*(?:runs failed|error|failed|no line).*)$", text, re.M)
         result["rows"] = read_rows(folder, parts)
         if bench in KEY_FIGURES:
-            run_log = folder / "spec" / bench / corner / "run.log"
-            if not run_log.is_file():
-                run_log = next(iter(sorted((folder / "spec" / bench).glob("*/run.log"))), run_log)
+            # A deck bench prints into run.log, a command bench into command.log.
+            logs = [folder / "spec" / bench / corner / name for name in ("run.log", "command.log")]
+            logs += sorted((folder / "spec" / bench).glob("*/run.log")) + sorted((folder / "spec" / bench).glob("*/command.log"))
+            run_log = next((log for log in logs if log.is_file()), logs[0])
             result["figures"] = read_figures(run_log, KEY_FIGURES[bench])
     except CrossingError as error:
         result["outcome"], result["reason"] = "failed", str(error).replace(f"{folder.parent}/", "")

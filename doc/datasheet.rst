@@ -288,49 +288,56 @@ is run. Both are lower bounds and not measured maxima. The rows
 sweep that now ends at 1.58 GHz. The converter keeps its design, since the lowest duty cycle of the
 sweep is 48.96 % (ss, 1.2 GHz).
 
-Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
-VZ at VMID + 0.6 V through both dividers, the converter and the counter at
-N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
-same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
-1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
-14.2 CPU-minutes), run before this revision with the same circuits and
-bench. The bench now prints the ring run's figures one to a line, so each
-comes out under its plain name (ring_ghz, count_error, duty_min_pct and
-duty_max_pct) and not prefixed with the name of the ngspice plot that holds
-it. Its run at tt at 1ce00a4 gave the same tt figures in 13.9 CPU-minutes.
-Section 4.9 gives the chain at the crossings.
+Bench ``chain`` (schematic) runs the ring in band 15 with the IP's own pumps
+held UP at trim code 7 into the loop filter, so VCTRL and VZ rest where the
+pumps can drive them, through both dividers, the converter and the counter,
+with FB loaded by the PFD's input flop and 20 fF. It runs once at N = 24 and
+once at N = 32, side by side, and counts 20 FB periods after two. After the
+count the N = 24 run draws 50 uA from each ring output for ten periods, and
+the shift of their common mode gives the outputs' resistance. The chain
+alone is then driven through that resistance from a clipped sine of the
+ring's swing, common mode and crossing slope, with the output buffer on the
+same nets, at 1.1 and 1.4 times the ring's frequency and at both ratios, 50
+steps a cycle. The following table gives ``signoff sim
+signoff/surlock.toml chain --corner tt`` at d3656f5 (schematic). The bench
+has not yet run at ss and ff in this form.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
+   * - VCTRL with the main pump held UP (V)
+     - 3.295
+   * - VZ above VMID with the aux pump held UP (V)
+     - 1.168
    * - Ring frequency at the reach (GHz)
-     - 4.618
-     - 3.803
-     - 5.731
-   * - Count error over 20 FB periods (ring cycles)
-     - 0
-     - 0
-     - 0
+     - 4.797
+   * - Count error over 20 FB periods, N = 24 and 32 (ring cycles)
+     - 0, 0
    * - Converter duty cycle, period by period (%)
-     - 50.0 to 50.5
-     - 49.5 to 50.1
-     - 50.4 to 50.8
-   * - Highest swept input frequency with an exact count (GHz)
-     - 6.47
-     - 5.32
-     - 8.02
+     - 49.93 to 50.52
+   * - Ring output swing, single-ended peak to peak (V)
+     - 0.155
+   * - Ring output common mode (V)
+     - 3.151
+   * - Ring output resistance (Ohm)
+     - 446
    * - Reach ratio
-     - 1.4
-     - 1.4
-     - 1.4
+     - 1.4 (6.716 GHz, the top of the sweep)
+   * - CPU of the ring runs at N = 24 and 32, of the sweep (s)
+     - 258, 329, 342
 
-The top of the sweep (1.4 times) still divides at every corner, so these
-reach ratios are lower bounds.
+VZ rises 1.168 V above VMID at tt, not the 0.6 V that the bench held before,
+and the ring reaches 4.797 GHz against 4.618 GHz. The ring's outputs swing
+only 155 mV at that frequency and are close to a sine (crossing slope 0.90
+times a sine's), so the source takes a plain sine. The bench before this
+change took 11.7, 10.8 and 14.2 CPU-minutes at tt, ss and ff (earlier runs,
+not measured again). It now takes 15.5 CPU-minutes at tt (929.6 CPU-s and
+525 s of wall time with two ngspice processes, other work on the machine),
+more than before, because the N = 32 ring run and the sweep at both ratios
+were added (Design failures, note 22.1). Section 4.9 gives the chain at the
+crossings, from the bench before this change.
 
 4.3 Interleaved PFD
 -------------------

@@ -601,8 +601,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - The reach is measured with VCTRL and VZ driven by the IP's pumps into
        the real filter, the sweep source follows the ring run, and the sweep
        is a circuit of its own.
-     - Bench ``chain`` at every corner and at the crossings. Not built yet,
-       listed as ``chain_reach_measured`` in signoff/pending.
+     - Bench ``chain`` at d3656f5 (schematic) at tt: VCTRL 3.295 V and VZ
+       1.168 V above VMID with the pumps held UP, 4.797 GHz, no count error
+       at N = 24 and 32 (datasheet, section 4.2). The runs at ss and ff and
+       at the crossings are not made yet, listed as ``chain_reach_measured``
+       in signoff/pending.
    * - 55
      - Benches used constants where they could measure: the detector's
        starting band taken within 1.75 % of 2.8 GHz, a fixed 180 ps counter
@@ -612,8 +615,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - Every model parameter is fitted at its corner and benches search from
        measured values.
      - The detector asks the neighbour band towards the target, and
-       behaviour's counter delay refuses a missing value. Not built yet,
-       listed as ``bench_constants`` in signoff/pending.
+       behaviour's counter delay refuses a missing value. ``make
+       crossings-junction`` now reads the junction temperature from bench
+       selfheat's printed rise and stops when it is missing (tested, not run
+       at this revision). The rest is not built yet, listed as
+       ``bench_constants`` in signoff/pending.
    * - 56
      - A parity flag (REF/2 XOR FB/2) is also set by a correctly paired FB 5
        to 15 ns from REF, which ordinary acquisition reaches, so its reset

@@ -2137,3 +2137,17 @@ every corner with the kick (``signoff sim signoff/surlock.toml loop``).
      - 14.07
      - 7.86
      - at most 20
+
+22. Divider chain at the ring's reach
+=====================================
+
+22.1 Bench cost with the second ratio
+-------------------------------------
+
+Bench ``chain`` was to cost less once its sweep left out the idle ring. At
+tt (d3656f5) a sweep run of the chain alone took 85 CPU-s on average
+against 258 CPU-s for the ring run at N = 24, but the ring run at N = 32
+(329 CPU-s) and the sweep at both ratios raised the bench from 11.7 to 15.5
+CPU-minutes. Sweeping N = 32 at the ring's frequency alone, or running the
+ring decks with KLU after a comparison of their figures, are the cuts left
+to try.
