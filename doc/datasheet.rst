@@ -299,34 +299,45 @@ alone is then driven through that resistance from a clipped sine of the
 ring's swing, common mode and crossing slope, with the output buffer on the
 same nets, at 1.1 and 1.4 times the ring's frequency and at both ratios, 50
 steps a cycle. The following table gives ``signoff sim
-signoff/surlock.toml chain --corner tt`` at d3656f5 (schematic). The bench
-has not yet run at ss and ff in this form.
+signoff/surlock.toml chain`` at tt and ss at d3656f5 (schematic). The bench
+has not yet run at ff in this form.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - VCTRL with the main pump held UP (V)
      - 3.295
+     - 3.128
    * - VZ above VMID with the aux pump held UP (V)
      - 1.168
+     - 1.004
    * - Ring frequency at the reach (GHz)
      - 4.797
+     - 3.952
    * - Count error over 20 FB periods, N = 24 and 32 (ring cycles)
+     - 0, 0
      - 0, 0
    * - Converter duty cycle, period by period (%)
      - 49.93 to 50.52
+     - 49.41 to 50.14
    * - Ring output swing, single-ended peak to peak (V)
      - 0.155
+     - 0.137
    * - Ring output common mode (V)
      - 3.151
+     - 2.987
    * - Ring output resistance (Ohm)
      - 446
+     - 467
    * - Reach ratio
      - 1.4 (6.716 GHz, the top of the sweep)
+     - 1.4 (5.533 GHz, the top of the sweep)
    * - CPU of the ring runs at N = 24 and 32, of the sweep (s)
      - 258, 329, 342
+     - 218, 276, 312
 
 VZ rises 1.168 V above VMID at tt, not the 0.6 V that the bench held before,
 and the ring reaches 4.797 GHz against 4.618 GHz. The ring's outputs swing
@@ -335,7 +346,7 @@ times a sine's), so the source takes a plain sine. The bench before this
 change took 11.7, 10.8 and 14.2 CPU-minutes at tt, ss and ff (earlier runs,
 not measured again). It now takes 15.5 CPU-minutes at tt (929.6 CPU-s and
 525 s of wall time with two ngspice processes, other work on the machine),
-more than before, because the N = 32 ring run and the sweep at both ratios
+and 13.5 CPU-minutes at ss (807.4 CPU-s), more than before, because the N = 32 ring run and the sweep at both ratios
 were added (Design failures, note 22.1). Section 4.9 gives the chain at the
 crossings, from the bench before this change.
 

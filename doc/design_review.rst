@@ -603,8 +603,8 @@ with later work say so, and the part stands in ``signoff/pending``.
        is a circuit of its own.
      - Bench ``chain`` at d3656f5 (schematic) at tt: VCTRL 3.295 V and VZ
        1.168 V above VMID with the pumps held UP, 4.797 GHz, no count error
-       at N = 24 and 32 (datasheet, section 4.2). The runs at ss and ff and
-       at the crossings are not made yet, listed as ``chain_reach_measured``
+       at N = 24 and 32, and the same at ss with 3.952 GHz (datasheet,
+       section 4.2). The runs at ff and at the crossings are not made yet, listed as ``chain_reach_measured``
        in signoff/pending.
    * - 55
      - Benches used constants where they could measure: the detector's
