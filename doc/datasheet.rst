@@ -224,10 +224,14 @@ at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
 ---------------------
 
 The chain must divide correctly up to the highest frequency that the ring can
-reach with VCTRL and VZ past the control window, 5.731 GHz at ff (bench
-``chain`` below), with 10 % of margin. The dividers therefore need 6.3 GHz,
-and the converter and the counter 1.58 GHz (the ring's top over four, with
-the margin). The flow's FB clock is the ring's top over 24, 239 MHz.
+reach with VCTRL and VZ past the control window, 5.871 GHz at ff (bench
+``chain`` below), with 10 % of margin. The dividers therefore need 6.46 GHz,
+and the converter and the counter 1.61 GHz (the ring's top over four, with
+the margin). The sweeps of benches ``cml2cmos`` and ``tspc`` below were set
+for the earlier reach of 5.731 GHz and stop at 1.58 GHz, 7.6 % above the
+present reach over four, while bench ``chain`` divides exactly at 1.4 times
+the reach at every corner. The flow's FB clock is the ring's top over 24,
+245 MHz.
 
 The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
 the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
@@ -290,18 +294,19 @@ is run. Both are lower bounds and not measured maxima. The rows
 sweep that now ends at 1.58 GHz. The converter keeps its design, since the lowest duty cycle of the
 sweep is 48.96 % (ss, 1.2 GHz).
 
-Bench ``chain`` (schematic) runs the ring in band 15 with VCTRL at VCC and
-VZ at VMID + 0.6 V through both dividers, the converter and the counter at
-N = 24, with FB loaded by the PFD's input flop and 20 fF. It then drives the
-same chain from a CML source of the ring's swing through 400 Ohm at 1.1 and
-1.4 times the ring's frequency, 50 steps a cycle. The following table gives
-``signoff sim signoff/surlock.toml chain`` at tt, ss and ff (11.7, 10.8 and
-14.2 CPU-minutes), run before this revision with the same circuits and
-bench. The bench now prints the ring run's figures one to a line, so each
-comes out under its plain name (ring_ghz, count_error, duty_min_pct and
-duty_max_pct) and not prefixed with the name of the ngspice plot that holds
-it. Its run at tt at 1ce00a4 gave the same tt figures in 13.9 CPU-minutes.
-Section 4.9 gives the chain at the crossings.
+Bench ``chain`` (schematic) runs the ring in band 15 with the IP's own pumps
+held UP at trim code 7 into the loop filter, so VCTRL and VZ rest where the
+pumps can drive them, through both dividers, the converter and the counter,
+with FB loaded by the PFD's input flop and 20 fF. It runs once at N = 24 and
+once at N = 32, side by side, and counts 20 FB periods after two. After the
+count the N = 24 run draws 50 uA from each ring output for ten periods, and
+the shift of their common mode gives the outputs' resistance. The chain
+alone is then driven through that resistance from a clipped sine of the
+ring's swing, common mode and crossing slope, with the output buffer on the
+same nets, at 1.1 and 1.4 times the ring's frequency and at both ratios, 50
+steps a cycle. The following table gives ``signoff sim
+signoff/surlock.toml chain`` at tt and ss at d3656f5 and at ff on the same
+sources (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -310,29 +315,65 @@ Section 4.9 gives the chain at the crossings.
      - tt
      - ss
      - ff
+   * - VCTRL with the main pump held UP (V)
+     - 3.295
+     - 3.128
+     - 3.461
+   * - VZ above VMID with the aux pump held UP (V)
+     - 1.168
+     - 1.004
+     - 1.204
    * - Ring frequency at the reach (GHz)
-     - 4.618
-     - 3.803
-     - 5.731
-   * - Count error over 20 FB periods (ring cycles)
-     - 0
-     - 0
-     - 0
+     - 4.797
+     - 3.952
+     - 5.871
+   * - Count error over 20 FB periods, N = 24 and 32 (ring cycles)
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Converter duty cycle, period by period (%)
-     - 50.0 to 50.5
-     - 49.5 to 50.1
-     - 50.4 to 50.8
-   * - Highest swept input frequency with an exact count (GHz)
-     - 6.47
-     - 5.32
-     - 8.02
+     - 49.93 to 50.52
+     - 49.41 to 50.14
+     - 50.42 to 50.82
+   * - Ring output swing, single-ended peak to peak (V)
+     - 0.155
+     - 0.137
+     - 0.159
+   * - Ring output common mode (V)
+     - 3.151
+     - 2.987
+     - 3.315
+   * - Ring output resistance (Ohm)
+     - 446
+     - 467
+     - 424
    * - Reach ratio
-     - 1.4
-     - 1.4
-     - 1.4
+     - 1.4 (6.716 GHz, the top of the sweep)
+     - 1.4 (5.533 GHz, the top of the sweep)
+     - 1.4 (8.220 GHz, the top of the sweep)
+   * - CPU of the ring runs at N = 24 and 32, of the sweep (s)
+     - 258, 329, 342
+     - 218, 276, 312
+     - 310, 385, 392
 
-The top of the sweep (1.4 times) still divides at every corner, so these
-reach ratios are lower bounds.
+VZ rises 1.168 V above VMID at tt, not the 0.6 V that the bench held before,
+and the ring reaches 4.797 GHz against 4.618 GHz. The ring's outputs swing
+only 155 mV at that frequency and are close to a sine (crossing slope 0.90
+times a sine's), so the source takes a plain sine. The bench before this
+change took 11.7, 10.8 and 14.2 CPU-minutes at tt, ss and ff (earlier runs,
+not measured again). It now takes 15.5 CPU-minutes at tt (929.6 CPU-s and
+525 s of wall time with two ngspice processes, other work on the machine),
+13.5 CPU-minutes at ss (807.4 CPU-s) and 18.1 CPU-minutes at ff (1088.3
+CPU-s, 612 s of wall time), more than before, because the N = 32 ring run
+and the sweep at both ratios were added (Design failures, note 24.1).
+Section 4.9 gives the chain at the crossings, from the bench before this
+change.
+
+At ff the ring now reaches 5.871 GHz, above the 5.731 GHz of the bench
+before. The chain divides exactly up to the sweep's 8.22 GHz there, the
+converter and counter see 1.468 GHz against the 1.58 GHz of their own
+benches, and the FB clock of the routed logic's constraints follows the new
+reach (4.087 ns, section 6.5).
 
 4.3 Interleaved PFD
 -------------------
@@ -1927,11 +1968,12 @@ logic through the stock OpenROAD flow scripts on the platform ihp-sg13g2, from
 synthesis to the routed and filled layout. Timing is repaired at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a derate of 0.95 early
 and 1.05 late on cells and nets and a hold margin of 0.1 ns. REF and PCLK are
-constrained at 100 MHz and FB at 239 MHz (section 4.2). The layout is then
+constrained at 100 MHz and FB at 245 MHz (section 4.2). The layout is then
 timed with its extracted parasitics at both corners and checked for routing
 DRC, antenna and Liberty's slew, capacitance and fanout limits. The following
 table gives the run of 68bee5d (``signoff sim signoff/surlock.toml flow
---corner tt``), on the logic of section 6.2. The same flow on the logic before
+--corner tt``), on the logic of section 6.2, with FB then constrained at
+4.184 ns for the earlier reach of 5.731 GHz. The same flow on the logic before
 its settings identifier (8d3cd22) took 4.6 CPU-minutes and 3.0 minutes of
 wall time on two cores.
 
@@ -1979,7 +2021,7 @@ The worst setup path at the slow corner runs from PADDR through the read
 multiplexer to PRDATA, with 3 ns outside the block at each end. The worst
 hold slack is that of a synchroniser's second flop at the fast corner, which
 the hold margin of the repair sets. Power is computed with every clock at its
-constrained rate, so FB runs at 239 MHz instead of its 100 MHz in lock, and
+constrained rate, so FB runs at 245 MHz instead of its 100 MHz in lock, and
 with the data inputs making 0.1 transitions a clock period, propagated
 through the logic. It is an upper estimate. The flow's LVS is not run.
 
@@ -2009,7 +2051,7 @@ acknowledge, slow corner).
      - PRESETN
      - PCLK, REF, FB
      - Reset synchroniser in each domain
-     - PRESETN to the synchronisers within 4.184 ns (one FB period), no hold
+     - PRESETN to the synchronisers within 4.087 ns (one FB period), no hold
        check. Each synchroniser's output is timed for recovery and removal
        in its own domain
    * - Settings word
@@ -2028,12 +2070,12 @@ acknowledge, slow corner).
      - REF
      - FB
      - Two-flop synchroniser of a toggle
-     - 4.184 ns (FB)
+     - 4.087 ns (FB)
    * - Window count
      - FB
      - REF
      - Toggle handshake started by each mark
-     - Word and request within 10 ns (REF), acknowledge within 4.184 ns (FB)
+     - Word and request within 10 ns (REF), acknowledge within 4.087 ns (FB)
    * - Watchdog toggle
      - REF
      - PCLK

@@ -609,8 +609,11 @@ with later work say so, and the part stands in ``signoff/pending``.
      - The reach is measured with VCTRL and VZ driven by the IP's pumps into
        the real filter, the sweep source follows the ring run, and the sweep
        is a circuit of its own.
-     - Bench ``chain`` at every corner and at the crossings. Not built yet,
-       listed as ``chain_reach_measured`` in signoff/pending.
+     - Bench ``chain`` at d3656f5 (schematic) at tt: VCTRL 3.295 V and VZ
+       1.168 V above VMID with the pumps held UP, 4.797 GHz, no count error
+       at N = 24 and 32, and the same at ss with 3.952 GHz (datasheet,
+       section 4.2). The runs at ff and at the crossings are not made yet, listed as ``chain_reach_measured``
+       in signoff/pending.
    * - 55
      - Benches used constants where they could measure: the detector's
        starting band taken within 1.75 % of 2.8 GHz, a fixed 180 ps counter
@@ -622,9 +625,13 @@ with later work say so, and the part stands in ``signoff/pending``.
      - The detector asks the neighbour band towards the target and reads C1
        at the corner from a spare filter in its own deck (``signoff sim``
        runs of e015d44 at tt, ss and ff: bands 6, 10 and 3, C1 39.99, 43.99
-       and 36.00 pF, with tests of the band choice). Behaviour's counter
-       delay refusing a missing value, and the rest of the row, are not
-       built yet, listed as ``bench_constants`` in signoff/pending.
+       and 36.00 pF, with tests of the band choice). Bench loop's model takes
+       the counter delay measured in its own transistor run (a1b0748: 172.8,
+       242.3 and 126.9 ps at tt, ss and ff). ``make crossings-junction``
+       reads the junction temperature from bench selfheat's printed rise and
+       stops when it is missing (tested, not run at this revision).
+       Behaviour's counter delay refusing a missing value is not built yet,
+       listed as ``bench_constants`` in signoff/pending.
    * - 56
      - A parity flag (REF/2 XOR FB/2) is also set by a correctly paired FB 5
        to 15 ns from REF, which ordinary acquisition reaches, so its reset

@@ -2253,3 +2253,18 @@ schematic (UP is 99 ps wide at lock, and the NAND's window 108.6 ps), so a
 mend needs the complementary path rebuilt from the same gate as the true
 output, with the drivers and t_d sized again for the extracted loads and
 the coupling matches of notes 15.5 to 15.8 made again.
+
+24. Divider chain at the ring's reach
+=====================================
+
+24.1 Bench cost with the second ratio
+-------------------------------------
+
+Bench ``chain`` was to cost less once its sweep left out the idle ring. At
+tt (d3656f5) a sweep run of the chain alone took 85 CPU-s on average
+against 258 CPU-s for the ring run at N = 24, but the ring run at N = 32
+(329 CPU-s) and the sweep at both ratios raised the bench from 11.7 to 15.5
+CPU-minutes (14.3, 13.4 and 18.1 at tt, ss and ff in the runs of the
+datasheet, section 4.2). Sweeping N = 32 at the ring's frequency alone, or running the
+ring decks with KLU after a comparison of their figures, are the cuts left
+to try.
