@@ -2361,9 +2361,9 @@ Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
 PFD's antiphase flag, the mend of the PFD's complementary outputs, whose
 loss sets the detector's gain step (section 4.8), the measured detector
-curve in the model with a circuit fault on a model row, decks that take
-their operating point at full supplies, and a chain bench that measures the
-ring's reach (design review, rows 44 to 60).
+curve in the model with a circuit fault on a model row (built on a branch
+and not merged, Design failures, note 25.1), and decks that take their
+operating point at full supplies (design review, rows 44 to 60).
 The model's antiphase case is run and stands open, since the state is kept
 with LOCK high (section 7.3). The crossings of section 4.9 leave the replica
 time constant missed at slow_devices_fast_passives and the replica

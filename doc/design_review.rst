@@ -507,7 +507,9 @@ with later work say so, and the part stands in ``signoff/pending``.
      - The fault on the proportional path's bias copy is caught by the
        model's bandwidth row, on a lean bench with its own budget line.
      - signoff's fault entry on a bandwidth row, caught at every corner. Not
-       built yet, listed as ``model_circuit_fault`` in signoff/pending.
+       built on the main line; the lean bench built on a branch caught it at
+       tt and ss but was not merged (Design failures, note 25.1), listed as
+       ``model_circuit_fault`` in signoff/pending.
    * - 46
      - Solver stops that took out three supply-order designs were read at the
        device the message names, which is only the first device of the

@@ -2268,3 +2268,27 @@ CPU-minutes (14.3, 13.4 and 18.1 at tt, ss and ff in the runs of the
 datasheet, section 4.2). Sweeping N = 32 at the ring's frequency alone, or running the
 ring decks with KLU after a comparison of their figures, are the cuts left
 to try.
+
+25. Model with the measured detector curve
+==========================================
+
+25.1 Small step unsettled at ss, N = 32
+---------------------------------------
+
+The model was given the measured charge curve as a table of 25 knots, and
+bench ``model`` was made lean (the acquisition and drift cases moved to a
+bench of their own) with bandwidth and peaking read from the model's own
+response to a 10 ps REF step, less the same run without the step. The work
+is kept on branch bandwidth (9d0db9f) and has not been merged. Its runs
+(``signoff sim``, schematic) gave at tt 4.11 to 4.44 MHz and 1.12 to
+1.22 dB, and at ff 4.72 to 5.93 MHz and 1.16 to 1.32 dB, with the near-lock
+slope within 0.72 % of the transistors' and the step within 9.71 % of the
+linear transfer. At ss the N = 32 step failed its own settling check: FB
+departed by 0.5 ps (5 % of the step) from 2.24 us after the step in the
+stepped run only, with VZ falling 0.1 mV, so the bench printed no figure.
+The cause was not found. The planted fault aux_bias_double on that branch
+raised the bandwidth to 8.79 to 9.68 MHz at tt and 7.68 to 9.28 MHz at ss,
+so it is caught by ``bandwidth``, but the lean bench still cost 10.7
+CPU-minutes at tt (640 CPU-s), twice the 5 a corner that the fault's rerun
+allows. A bench that crashes at one corner cannot land, so bench ``model``
+keeps its earlier detector and the fault stays on ``pump_aux_ratio``.
