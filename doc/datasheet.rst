@@ -2442,6 +2442,19 @@ lists them.
 10. Sign-off run time
 =====================
 
+The last whole CI run, of a37ebc9 (fresh clone, empty HOME, nothing else
+running), passed with SIGNOFF PASS for ``signoff/surlock.toml`` (46 of 46
+rows and 14 of 14 planted faults) and for ``signoff/ipfd.toml``. It took 52
+minutes and 357.7 CPU-minutes, within the CPU budget and 2 minutes over the
+50 minutes of wall time. The command benches printed, summed over their
+corners and samples: ``loop`` 75.2, ``detector`` 50.3, ``pfdnoise`` 20.8,
+``model`` 60.0, ``jitter`` 18.5, ``drift`` 6.1 and ``chain`` 55.0
+CPU-minutes, 71.8 CPU-minutes being left for the rest. Bench ``chain``, now a
+command bench with a second ring run and a sweep at both ratios, started
+last and set the end (section 4.2). The same benches cost 10 to 30 % less in
+the run of 7f5c440 below, where fewer processes shared the cores. Bench
+``loop`` and bench ``model`` are over their lines of 75 and 45.
+
 The whole CI run of 7f5c440 (``bash .ci/run`` on a fresh clone with an empty
 HOME, on eight cores) passed with SIGNOFF PASS for ``signoff/surlock.toml``
 (45 of 45 rows and 14 of 14 planted faults) and for ``signoff/ipfd.toml``.

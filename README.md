@@ -104,7 +104,7 @@ d_cosim library and the C bring-up code, and `make test` runs the pytest suite.
 
 `bash .ci/run` installs the system packages, builds everything from source,
 runs the tests, prints `signoff/pending` and runs `signoff run` on every
-configuration in `signoff/`, then prints its wall time and its CPU time (the last whole run: 48 minutes and 292.9 CPU-minutes, datasheet section 10).
+configuration in `signoff/`, then prints its wall time and its CPU time (the last whole run: 52 minutes and 357.7 CPU-minutes, datasheet section 10).
 
 The datasheet is `doc/datasheet.rst`, the design review is
 `doc/design_review.rst`, and the design failures met so far are in
