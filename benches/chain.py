@@ -1,11 +1,8 @@
-#!/usr/bin/env python3
 # ============================================================================
 # chain.py   Divider chain at the ring's reach
 # ============================================================================
 
 import math
-import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -14,7 +11,7 @@ from scipy import optimize
 
 import measure
 from measure import MeasureError
-from runner import NSEL_OF_RATIO, BenchError, Corner, Session, limit_processes, measured, simulate
+from runner import NSEL_OF_RATIO, BenchError, Session, limit_processes, measured, simulate
 
 RATIOS = (24, 32)
 SWEEP_RATIOS = (24, 32)
@@ -364,18 +361,3 @@ def run(corner):
     print(f"fmax_capped = {capped}")
     print(f"reach_ratio = {best:.2f}")
     print(f"cpu_sweep_s = {sweep_cpu:.1f}")
-
-
-def main():
-    try:
-        run(Corner.from_environment())
-        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        print(f"cpu_bench_s = {sum(one.ru_utime + one.ru_stime for one in used):.1f}")
-    except (BenchError, MeasureError) as error:
-        print(f"chain.py: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

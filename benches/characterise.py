@@ -12,7 +12,7 @@ from measure import MeasureError
 from runner import ROOT, BenchError, Corner
 
 BENCHES = {"loop": "loop_bench", "model": "model_bench", "pfdnoise": "pfdnoise", "detector": "detector",
-           "jitter": "jitter", "drift": "drift"}
+           "jitter": "jitter", "drift": "drift", "chain": "chain"}
 
 
 def main():
