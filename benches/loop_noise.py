@@ -170,7 +170,9 @@ def device_densities(columns):
     """Output noise density (V/sqrt(Hz)) of each device, by instance path, from a noise table's columns.
 
     A device's total is the column that no other column's name extends by
-    "_" and a suffix; its parts are left out. The instance path drops the
+    "_" and a suffix; its parts are left out. The totals of one instance
+    (the kit's npn13G2 holds a transistor, Rsub and Rt) add in power, and all
+    of them must add up to onoise_spectrum. The instance path drops the
     simulator's device letter before the first dot and the model's device
     after the last one (n.xpump.xmain.xmtu.nsg13_lv_nmos is xpump.xmain.xmtu).
     """
@@ -186,10 +188,11 @@ def device_densities(columns):
         densities[device] = densities.get(device, 0.0) + columns[name] ** 2
     if not densities:
         raise MeasureError("the noise table holds no device contributions")
-    if "onoise_spectrum" in columns:
-        total = np.sqrt(sum(densities.values()))
-        if not np.allclose(total, columns["onoise_spectrum"], rtol=1e-3, atol=1e-30):
-            raise MeasureError("the device contributions do not add up to the output noise")
+    if "onoise_spectrum" not in columns:
+        raise MeasureError("the noise table has no onoise_spectrum to check the devices against")
+    total = np.sqrt(sum(densities.values()))
+    if not np.allclose(total, columns["onoise_spectrum"], rtol=1e-3, atol=1e-30):
+        raise MeasureError("the device contributions do not add up to the output noise")
     return {device: np.sqrt(power) for device, power in densities.items()}
 
 

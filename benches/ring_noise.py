@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+import loop_noise
 import measure
 import phase_noise as pn
 from measure import MeasureError
@@ -188,43 +189,11 @@ def cycle_states(time, difference, nodes, before, points=BIAS_POINTS):
 # Noise tables
 # ----------------------------------------------------------------------------
 
-NAME_LINE = re.compile(r"^\s+(onoise_.+?)\s*:\s", re.M)
-
-
-def device_totals(display):
-    """Names of the per-device total noise vectors in ngspice's display of a noise plot."""
-    names = NAME_LINE.findall(display)
-    totals = sorted({name for name in names if " " not in name and any(other.startswith(name + "_") for other in names)})
-    if not totals:
-        raise MeasureError("the noise plot holds no per-device contributions")
-    return totals
-
-
-def device_of(vector):
-    """Instance path of a per-device noise vector (onoise_q.xbias.xq90.qnpn13g2v: xbias.xq90)."""
-    path = vector.split("_", 1)[1].split(".")
-    return ".".join(path[1:-1]) if len(path) > 2 else path[0]
-
-
-def read_spectra(path, names):
-    """Frequencies and the named columns of an ngspice wrdata file of a noise plot."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError:
-        raise MeasureError(f"{path.name}: no such file") from None
-    if not lines or lines[0][0] != "frequency":
-        raise MeasureError(f"{path.name}: no header that starts with frequency")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path.name}: no column {', '.join(missing[:3])}")
-    try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path.name}: a row that is not numbers") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name}: rows of the wrong length or values that are not numbers")
-    return data[:, 0], {name: data[:, header.index(name)] for name in names}
+def device_noise(path, wanted):
+    """Densities (V/rtHz) of the wanted devices in a wrdata file of a whole noise plot: {device: density}."""
+    frequencies, columns = loop_noise.read_noise_table(path)
+    densities = {device: value for device, value in loop_noise.device_densities(columns).items() if wanted(device)}
+    return frequencies, densities
 
 
 # ----------------------------------------------------------------------------
@@ -320,24 +289,16 @@ class FrozenStage:
         self.folder = corner.folder
         self.session = Session(corner, "ring_stage_noise", "benches/ring_stage_noise.sp", parameters, includes=())
         self.session.send(["set wr_singlescale", "set wr_vecnames"])
-        self.totals = None
 
     def noise(self, output, sweep, wanted, name):
         """Densities (V/rtHz) at one output of the wanted devices: {device: density by frequency}."""
-        commands = ["destroy all", f"noise {output} vctrl {sweep}", "setplot noise1"]
-        if self.totals is None:
-            commands.append("display")
-        reply = self.session.send(commands)
-        if self.totals is None:
-            self.totals = device_totals(reply)
-        names = [vector for vector in self.totals if wanted(device_of(vector))]
-        if not names:
-            raise BenchError(f"no device of the noise plot belongs to {name}")
         path = self.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
-        self.session.send([f"wrdata {path.name} {' '.join(names)}"])
-        frequencies, columns = read_spectra(path, names)
-        return frequencies, {device_of(vector): value for vector, value in columns.items()}
+        self.session.send(["destroy all", f"noise {output} vctrl {sweep}", "setplot noise1", f"wrdata {path.name} all"])
+        frequencies, densities = device_noise(path, wanted)
+        if not densities:
+            raise BenchError(f"no device of the noise plot belongs to {name}")
+        return frequencies, densities
 
     def transfers(self, sources, outputs):
         """Real transfers at AC_HZ from one or two sources to each output: {source: [output values]}.

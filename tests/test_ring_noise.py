@@ -205,49 +205,62 @@ def test_bias_devices_go_to_their_sources():
 # Noise tables
 # ----------------------------------------------------------------------------
 
-DISPLAY = """    frequency           : frequency, real, 9 long, grid = xlog [default scale]
-    onoise_n.xdut.xm1.nsg13_hv_pmos: voltage-density, real, 9 long
-    onoise_n.xdut.xm1.nsg13_hv_pmos_flicker: voltage-density, real, 9 long
-    onoise_n.xdut.xr1.nr1: voltage-density, real, 9 long
-    onoise_n.xdut.xr1.nr1_body 1/f noise: voltage-density, real, 9 long
-    onoise_q.xbias.xq90.qnpn13g2v: voltage-density, real, 9 long
-    onoise_q.xbias.xq90.qnpn13g2v_ic: voltage-density, real, 9 long
-    onoise_spectrum     : voltage-density, real, 9 long
-"""
+# One npn13G2 of the kit: the transistor and its two resistors, each with a part
+NPN = {"onoise_q.xdut.xq1.qnpn13g2": 3e-9, "onoise_q.xdut.xq1.qnpn13g2_ic": 3e-9,
+       "onoise_r.xdut.xq1.rsub": 4e-9, "onoise_r.xdut.xq1.rsub_thermal": 4e-9,
+       "onoise_r.xdut.xq1.rt": 12e-9, "onoise_r.xdut.xq1.rt_thermal": 12e-9}
+OTHERS = {"onoise_n.xdut.xm1.nsg13_hv_pmos": 2e-9, "onoise_n.xdut.xm1.nsg13_hv_pmos_flicker": 1e-9,
+          "onoise_q.xbias.xq90.qnpn13g2v": 5e-9, "onoise_q.xbias.xq90.qnpn13g2v_ic": 5e-9}
 
 
-def test_device_totals_and_their_instances():
-    totals = rn.device_totals(DISPLAY)
-    assert totals == ["onoise_n.xdut.xm1.nsg13_hv_pmos", "onoise_n.xdut.xr1.nr1", "onoise_q.xbias.xq90.qnpn13g2v"]
-    assert [rn.device_of(name) for name in totals] == ["xdut.xm1", "xdut.xr1", "xbias.xq90"]
-    assert rn.device_of("onoise_rband0") == "rband0"
+def noise_table(tmp_path, columns, spectrum=True, scale=1.0):
+    totals = [value for name, value in columns.items() if not name.endswith(("_ic", "_thermal", "_flicker"))]
+    names = ["frequency", *columns] + (["onoise_spectrum"] if spectrum else [])
+    row = [*columns.values()] + ([scale * np.sqrt(np.sum(np.square(totals)))] if spectrum else [])
+    path = tmp_path / "stage_noise.txt"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in [f, *row])
+                                                        for f in (1e4, 1e8)) + "\n")
+    return path
+
+
+def test_a_kit_npn_keeps_its_transistor_and_both_resistors(tmp_path):
+    frequencies, densities = rn.device_noise(noise_table(tmp_path, NPN | OTHERS), rn.in_stage)
+    assert frequencies.tolist() == [1e4, 1e8]
+    assert set(densities) == {"xdut.xq1", "xdut.xm1"}
+    assert densities["xdut.xq1"] == pytest.approx([13e-9] * 2, rel=1e-9)
+    assert densities["xdut.xm1"] == pytest.approx([2e-9] * 2, rel=1e-9)
+
+
+def test_bias_devices_are_kept_apart_from_the_stage(tmp_path):
+    _, densities = rn.device_noise(noise_table(tmp_path, NPN | OTHERS), rn.in_bias)
+    assert set(densities) == {"xbias.xq90"}
+    assert densities["xbias.xq90"] == pytest.approx([5e-9] * 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, 1.01])
+def test_devices_that_do_not_add_up_to_the_output_fail(tmp_path, scale):
     with pytest.raises(MeasureError):
-        rn.device_totals("    onoise_spectrum     : voltage-density, real, 9 long\n")
+        rn.device_noise(noise_table(tmp_path, NPN | OTHERS, scale=scale), rn.in_stage)
 
 
-def test_spectra_are_read_by_name(tmp_path):
-    path = tmp_path / "spectra.txt"
-    path.write_text(" frequency a b\n 1e4 1e-9 2e-9\n 1e5 3e-9 4e-9\n")
-    frequencies, columns = rn.read_spectra(path, ["b"])
-    assert frequencies.tolist() == [1e4, 1e5]
-    assert columns["b"].tolist() == [2e-9, 4e-9]
-
-
-@pytest.mark.parametrize("text", [
-    " time a\n 1 2\n 2 3\n",
-    " frequency a\n 1e4 1e-9\n 1e5\n",
-    " frequency a\n 1e4 x\n 1e5 1e-9\n",
-    " frequency a\n 1e4 nan\n 1e5 1e-9\n",
-    " frequency c\n 1e4 1e-9\n 1e5 1e-9\n",
-    "",
-])
-def test_garbled_spectra_fail(tmp_path, text):
-    path = tmp_path / "spectra.txt"
-    path.write_text(text)
+def test_a_device_left_out_of_the_table_fails(tmp_path):
+    path = noise_table(tmp_path, NPN | OTHERS)
+    lines = path.read_text().split("\n")
+    keep = [k for k, name in enumerate(lines[0].split()) if not name.startswith("onoise_r.xdut.xq1.rt")]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines if line) + "\n")
     with pytest.raises(MeasureError):
-        rn.read_spectra(path, ["a"])
+        rn.device_noise(path, rn.in_stage)
 
 
-def test_a_missing_table_fails(tmp_path):
+def test_a_table_without_its_total_fails(tmp_path):
     with pytest.raises(MeasureError):
-        rn.read_spectra(tmp_path / "none.txt", ["a"])
+        rn.device_noise(noise_table(tmp_path, NPN | OTHERS, spectrum=False), rn.in_stage)
+
+
+def test_a_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        rn.device_noise(tmp_path / "none.txt", rn.in_stage)
+    path = noise_table(tmp_path, NPN | OTHERS)
+    path.write_text(path.read_text().replace("3.0000000000e-09", "nan", 1))
+    with pytest.raises(MeasureError):
+        rn.device_noise(path, rn.in_stage)
