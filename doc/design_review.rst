@@ -674,3 +674,10 @@ with later work say so, and the part stands in ``signoff/pending``.
      - 10 kOhm, as the loop dynamics need.
      - None needed. The filter has 10 kOhm on VZ (datasheet, section 2);
        rows 6 and 9 record the plan's first value.
+   * - 61
+     - Bench jitter dropped the npn13G2 transistors' own noise, hiding
+       10.38 ps at ss.
+     - serious
+     - Every noise vector summed and checked against the total; stages twice
+       as wide, replica half a stage.
+     - ``tests/test_ring_noise.py``; row ``jitter`` at every corner.

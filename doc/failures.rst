@@ -2292,3 +2292,74 @@ so it is caught by ``bandwidth``, but the lean bench still cost 10.7
 CPU-minutes at tt (640 CPU-s), twice the 5 a corner that the fault's rerun
 allows. A bench that crashes at one corner cannot land, so bench ``model``
 keeps its earlier detector and the fault stays on ``pump_aux_ratio``.
+
+26. Ring noise with every device counted
+========================================
+
+26.1 Transistor noise left out of bench jitter
+----------------------------------------------
+
+The kit's npn13G2 and npn13G2v are subcircuits of the VBIC transistor and two
+resistors, Rsub and Rt, so the frozen stage's noise plot holds three vectors
+for each of them under one instance path. Bench ``jitter`` kept one density
+for each path, the last written (Rt, 1 GOhm to ground), and so dropped the
+transistors' own shot and resistance noise in the ring stages and in
+vco_bias. Its unit test gave one vector to each device, and the sum of the
+devices was never compared with the output's total. The bench now reads the
+whole noise table and sums the power of every vector of an instance, and the
+devices must add up to onoise_spectrum at each output. At ss (band 10) the
+mean white node current rose from 3.95e-23 to 7.02e-23 A^2/Hz and the jitter
+from 7.09 to 10.38 ps against 9, with 8.52 ps from the ring stages. The
+stage's pair Q1 and Q2 then hold 19 % each of the ring's phase noise at
+1 MHz and 28 % at 10 MHz, and the loads M1 and M2 7 to 10 % each.
+
+26.2 Stage of twice the width slows the replica loop
+----------------------------------------------------
+
+The stage's noise current falls with its current at a fixed frequency and
+swing only in relative terms, so the stage was doubled whole: the pair and
+the tail Nx = 2, R3, R1 and R2 twice as wide, the loads 80 um, C1 two cells
+and 12 fF of wire on each output. The replica keeps its size, so it becomes a
+quarter of a stage at the same density, and the bias is otherwise unchanged.
+``signoff sim`` at ss gave 8.59 ps (band 8), but bench ``replica`` gave
+2.163 ns in band 15 against replica_pole's 1.6 ns, because six load gates of
+twice the width now sit on VPL beside C100.
+
+26.3 C100 taken out
+-------------------
+
+With C100 (18 x 18 um) removed the load gates alone set VPL's dominant pole,
+and bench ``replica`` gave 1.428 ns at ss in band 15 and at most 2.1 %
+overshoot. Bench ``jitter`` gave 7.31, 8.70 and 6.65 ps at tt, ss and ff,
+with the replica's share at ss up from 3.68 to 3.99 ps, since C100 had also
+filtered the replica's white noise on VPL. The quarter-size replica load M100
+held 7 to 10 % of the ring's phase noise at 10 MHz at tt and ff.
+
+26.4 Replica at half a stage again
+----------------------------------
+
+The replica was doubled to half of the new stage (M100 40 um, R100 and R102
+twice as wide, Q101 Nx = 2), 0.2 to 0.4 mA more. Bench ``jitter`` gave 7.08,
+8.47 and 6.30 ps at tt, ss and ff, and bench ``replica`` 0.759, 1.442 and
+0.654 ns at most. Benches ``loop``, ``model``, ``vco`` and ``powerup`` met
+every row at the three corners; the loop draws 29.05 mW at tt.
+
+26.5 Benches that lost their runs on the wider stage
+----------------------------------------------------
+
+Three benches stopped on the design of note 26.4, and bench ``detector`` on
+that of note 26.3 as well. Bench ``detector`` at ff stopped with a time step
+too small at 14.63 ns (28.05 ns with the default solver) of its first locked
+period, naming xbias.nref. A rerun of the same commands, saved to the stop, showed accepted steps
+of 10 ps up to it and no node faster than the first divider's 8e9 V/s, with
+RINGN - RINGP at 11 mV and that divider running free: the hold current of
+0.6 mA, set as 1.5 stage tails of the old stage, now roughly equalled one
+tail (0.57 to 0.60 mA at ff in band 1), so the ring sat near balance. The hold is now
+1.5 times the largest stage tail measured by the bench's own ring runs. The
+first operating point of bench ``detector`` and the cold search's of bench
+``drift`` at ss were lost by KLU with every gmin and source stepping, and
+found by the default solver, which both decks now keep. Bench ``chain`` at
+ss measured 4.55 GHz over the ring's first periods at its reach but 4.21 GHz
+once VZ had settled under the held pumps, and its probe window, sized from
+the first figure, held ten periods instead of eleven. Its windows now allow
+the ring to run 10 % slower than its start.

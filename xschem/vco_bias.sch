@@ -384,13 +384,13 @@ C {lab_pin.sym} 520 3850 0 0 {name=l227 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 520 3910 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {route to three stages} 550 3920 0 0 0.2 0.2 {}
 T {Replica of one stage (half size)} 0 4150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4260 0 0 {name=M100 l=0.8u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4260 0 0 {name=M100 l=0.8u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4290 0 0 {name=l229 sig_type=std_logic lab=rep}
 C {lab_pin.sym} -20 4260 0 0 {name=l230 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 20 4230 0 0 {name=l231 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 4260 0 0 {name=l232 sig_type=std_logic lab=VCC}
 T {half a load} 30 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 4260 0 0 {name=R100 w=1e-6 l=19.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 4260 0 0 {name=R100 w=2e-6 l=19.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 4230 0 0 {name=l233 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 260 4290 0 0 {name=l234 sig_type=std_logic lab=rep}
 T {twice the load shunt} 290 4300 0 0 0.2 0.2 {}
@@ -404,19 +404,16 @@ C {sg13g2_pr/rppd.sym} 780 4260 0 0 {name=R101 w=1e-6 l=3.9e-6 model=rppd body=V
 C {lab_pin.sym} 780 4230 0 0 {name=l239 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 780 4290 0 0 {name=l240 sig_type=std_logic lab=rb}
 T {base resistor aids the operating point} 810 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 1040 4260 0 0 {name=Q101 model=npn13G2v spiceprefix=X Nx=1 El=2.5 format="@spiceprefix@name @pinlist @model Nx=@Nx El=@El selft=0"}
+C {sg13g2_pr/npn13G2v.sym} 1040 4260 0 0 {name=Q101 model=npn13G2v spiceprefix=X Nx=2 El=2.5 format="@spiceprefix@name @pinlist @model Nx=@Nx El=@El selft=0"}
 C {lab_pin.sym} 1060 4230 0 0 {name=l241 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1020 4260 0 0 {name=l242 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 1060 4290 0 0 {name=l243 sig_type=std_logic lab=rte}
 C {lab_pin.sym} 1060 4260 0 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1300 4260 0 0 {name=R102 w=1e-6 l=16.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 4260 0 0 {name=R102 w=2e-6 l=16.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 4230 0 0 {name=l245 sig_type=std_logic lab=rte}
 C {lab_pin.sym} 1300 4290 0 0 {name=l246 sig_type=std_logic lab=VSS}
-T {4.28k, half a tail} 1330 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4460 0 0 {name=C100 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4430 0 0 {name=l247 sig_type=std_logic lab=VPL}
-C {lab_pin.sym} 0 4490 0 0 {name=l248 sig_type=std_logic lab=VSS}
-T {dominant pole, 45 deg at ff} 30 4500 0 0 0.2 0.2 {}
+T {2.14k, half a tail} 1330 4300 0 0 0.2 0.2 {}
+T {the six load gates on VPL set the dominant pole} 0 4500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 4460 0 0 {name=C101 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 260 4430 0 0 {name=l249 sig_type=std_logic lab=VPL}
 C {lab_pin.sym} 260 4490 0 0 {name=l250 sig_type=std_logic lab=VSS}
