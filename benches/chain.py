@@ -20,6 +20,7 @@ SKIP = 2                    # FB periods left out after the start
 CHECKED = 20                # FB periods counted
 STEPS_PER_CYCLE = 50
 STEP_MARGIN = 1.02          # the counted run's step allows the ring to run this much faster than its start
+RATE_MARGIN = 1.1           # and its windows this much slower, as VZ settles under the held pumps
 START = 1e-9                # s before the first FB period
 FIRST_STOP = 3e-9           # s, the short run that finds the ring's period
 FIRST_STEP = 2.5e-12
@@ -271,11 +272,11 @@ def ring_run(corner, ratio, probe):
             raise MeasureError(f"{name}: the ring does not run")
 
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * start_hz)
-        counted = START + (SKIP + CHECKED + 1.5) * ratio / start_hz
+        counted = START + (SKIP + CHECKED + 1.5) * ratio * RATE_MARGIN / start_hz
         stop, probe_stop = counted, None
         commands = []
         if probe:
-            width = PROBE_SETTLE + (PROBE_CYCLES + 1.5) / start_hz
+            width = PROBE_SETTLE + (PROBE_CYCLES + 1.5) * RATE_MARGIN / start_hz
             probe_stop = counted + width
             stop = probe_stop + width
             commands += [f"alterparam iprobe = {PROBE_CURRENT!r}", f"alterparam tprobe = {counted!r}",

@@ -38,7 +38,8 @@ NEAR_LOCK_CURRENT = 240e-6
 MAX_STEP = 10e-12
 FILTER_HZ = 10e6
 SWEEP_PS = tuple(range(-60, 61, 5))
-HOLD = 0.6e-3               # A out of RINGP through the detector's cycles
+HOLD_TAILS = 1.5            # stage tails drawn out of RINGP through the detector's cycles
+STAGES = 3
 HELD_LEAST = 0.1            # V of RINGN over RINGP while held
 TAILS = ("i(vtail1)", "i(vtail2)", "i(vtail3)")
 COLUMNS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vz)", "v(ringp)", "v(ringn)", *TAILS]
@@ -183,9 +184,9 @@ class DetectorRun:
             raise MeasureError(f"band {band} at {vctrl:.3f} V: a ring measure failed")
         return read_ring_point(reply, band)
 
-    def start_locked(self, band, vctrl, offset):
+    def start_locked(self, band, vctrl, offset, hold):
         """Set the lock point with the ring held, ready for the first period at the given FB offset."""
-        self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=HOLD, ref_delay=REF_DELAY,
+        self.set(**band_bits(band), vctrl0=float(vctrl), vz0=self.vmid, hold=float(hold), ref_delay=REF_DELAY,
                  t_enable=T_ENABLE, fb_offset=float(offset))
         self.session.send(["destroy all"])
         self.period, self.offset = 0, float(offset)
@@ -269,6 +270,14 @@ def sweep_zero(points):
         raise MeasureError("the swept charge never crosses zero upwards")
     zeros = offsets[index] - values[index] * (offsets[index + 1] - offsets[index]) / (values[index + 1] - values[index])
     return float(zeros[np.argmin(np.abs(zeros))])
+
+
+def hold_current(tails):
+    """Current that holds the ring switched: HOLD_TAILS stage tails, from the largest summed tail measured."""
+    tails = [float(tail) for tail in tails]
+    if not tails or not all(math.isfinite(tail) and tail > 0 for tail in tails):
+        raise MeasureError(f"summed tail currents {tails} give no hold current")
+    return HOLD_TAILS * max(tails) / STAGES
 
 
 def held_margin(table):
@@ -371,7 +380,7 @@ def ring_of_run(run, corner):
     if not WINDOW_LOW <= vlock <= corner.vcc - WINDOW_TOP:
         raise BenchError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz at VCTRL = {vlock:.3f} V, outside the control window")
     print(f"ring_runs = {len(asked) + 1}")
-    return band, vlock, kvco, dfdi
+    return band, vlock, kvco, dfdi, hold_current([i_mid, i_side])
 
 
 def print_cpu(part, now, before):
@@ -395,17 +404,18 @@ def run(corner):
     try:
         c1 = detector.filter_c1()
         print(f"c1_pf = {c1 * 1e12:.3f}")
-        band, vlock, kvco, dfdi = ring_of_run(detector, corner)
+        band, vlock, kvco, dfdi, hold = ring_of_run(detector, corner)
         print(f"band = {band}")
         print(f"vctrl_lock_v = {vlock:.4f}")
         print(f"vz_lock_v = {detector.vmid:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
         print(f"dfdi_mhz_per_ma = {dfdi / 1e9:.2f}")
+        print(f"hold_ma = {hold * 1e3:.4f}")
         spent = detector.cpu()
         print(f"cpu_ring_s = {spent:.1f}", flush=True)
 
         # the sweep at a corner, one cycle at zero after one period in a sample
-        detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12)
+        detector.start_locked(band, vlock, 0.0 if sample else SWEEP_PS[0] * 1e-12, hold)
         if sample:
             start = -detector.cycle_change(0.0, warm=3) * c1 / NEAR_LOCK_CURRENT
         else:

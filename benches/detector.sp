@@ -3,10 +3,9 @@
 * ============================================================================
 
 * Slight damping, the node shunt and the operating point's start as in the
-* dead-zone deck. KLU finds the operating point of each ring run and each
-* reset several times faster than the default solver, with the same figures.
+* dead-zone deck. KLU found the operating points faster, but lost the first
+* one at ss, so the deck keeps the default solver.
 .option method=trap xmu=0.49 rshunt=1e12 noopiter
-.option klu
 
 * supplies; the bench's own drivers sit on vddb, off the IP's power
 vcc  vcc  0 {vcc}
@@ -58,8 +57,8 @@ cloadn outn 0 150f
 xhalf  ringp ringn halfp halfn vcc 0 cml_div2
 
 * The ring starts from a short kick, since a noiseless run holds it at its
-* balanced point. During the detector's cycles a hold current, about 1.5
-* times a stage's tail, keeps it switched instead: the stages draw their tail
+* balanced point. During the detector's cycles a hold current, 1.5 times a
+* stage's tail as measured, keeps it switched instead: the stages draw their tail
 * currents from the bias as in the loop, and a mismatch sample's ring cannot
 * start from its offsets and fill the tail meters at 5.6 GHz.
 ikick ringp 0 pulse(0 100u 20p 10p 10p 50p 1)

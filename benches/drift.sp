@@ -8,8 +8,8 @@
 .option method=trap xmu=0.49 rshunt=1e11
 
 * KLU ran single ring runs of this deck 1.5 to 1.8 times faster than
-* Sparse 1.3, with the same frequencies to 1e-8.
-.option klu
+* Sparse 1.3, but lost the cold search's operating point at ss, so the deck
+* keeps the default solver.
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}

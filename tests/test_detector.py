@@ -209,6 +209,17 @@ def test_last_cycle_refuses_a_table_without_a_tail():
         detector.last_cycle_figures(table, 1.2, 22.5e-9, 5e9)
 
 
+def test_hold_is_one_and_a_half_tails_of_the_largest_run():
+    assert detector.hold_current([1.2e-3, 2.4e-3]) == pytest.approx(1.2e-3)
+    assert detector.hold_current([2.4e-3, 1.2e-3]) == pytest.approx(1.2e-3)
+
+
+@pytest.mark.parametrize("tails", [[], [1e-3, float("nan")], [1e-3, -1e-3], [0.0]])
+def test_hold_refuses_tails_that_are_not_currents(tails):
+    with pytest.raises(MeasureError):
+        detector.hold_current(tails)
+
+
 def test_held_margin_of_a_switched_ring():
     time = np.linspace(0, 40e-9, 401)
     table = {"time": time, "v(ringp)": np.full_like(time, 2.6), "v(ringn)": 2.98 - 0.05 * time / 40e-9}
