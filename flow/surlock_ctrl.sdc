@@ -19,8 +19,8 @@ proc surlock_ports {patterns} {
 
 set ref_period  10.0
 set pclk_period 10.0
-# FB at the ring's highest reach (5.871 GHz at ff) over 24
-set fb_period   4.087
+# FB at the ring's highest reach (6.366 GHz at ff) over 24
+set fb_period   3.770
 
 create_clock -name REF  -period $ref_period  [surlock_ports REF]
 create_clock -name PCLK -period $pclk_period [surlock_ports PCLK]

@@ -46,7 +46,7 @@ The flow's LVS (`make lvs`) is not run, since it fails as installed.
 ## 2. Constraints
 
 REF and PCLK are constrained at 100 MHz, PCLK's fastest rate. FB is
-constrained at 245 MHz, the ring's highest reach of 5.871 GHz (ff, bench
+constrained at 265 MHz, the ring's highest reach of 6.366 GHz (ff, bench
 `chain`) over 24. The three clocks are one asynchronous group each, with
 `-allow_paths`, because without it OpenSTA drops the crossing paths together
 with their bounds. Every path from one clock to another is bounded by
@@ -78,7 +78,7 @@ The violations are the routing DRC markers of the detailed router's check of
 the final layout, the nets that break the antenna rule, and the pins over
 Liberty's slew, capacitance and fanout limits at either corner. Area and
 cell count leave out the fill cells. Power is that of the typical corner
-(1.2 V, 25 C) with the clocks at their constrained rates, FB at 245 MHz
+(1.2 V, 25 C) with the clocks at their constrained rates, FB at 265 MHz
 where it runs at 100 MHz in lock, and data inputs at 0.1 transitions a clock
 period. A step of the flow that fails, a section missing from the report, a
 line that cannot be read, or an endpoint that `check_setup` finds unclocked or
