@@ -564,24 +564,56 @@ def step_time_constant(starts, ends, step_time, least_change=0.002):
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 PTAT_AREA_RATIO = 8
-POWERUP = re.compile(r"^POWERUP ramp=(\S+) order=(\S+) pe_v=(\S*) pe_early_v=(\S*) vcc_v=(\S*) vdd_v=(\S*)\s*$")
+POWERUP = re.compile(r"^POWERUP ramp=(\S+) order=(\S+) pe_v=(\S*) pe_early_v=(\S*) vcc_v=(\S*) vdd_v=(\S*) "
+                     r"ready=(\S*) file=(\S+)\s*$")
 
 
 def read_powerup(text):
-    """[(ramp in s, order, PTAT emitter volts at the end, 1 us before)] from the power-up deck."""
+    """[(ramp in s, order, PTAT emitter volts at the end, 1 us before, both supplies in range, wave file)]."""
     cases = []
     for line in text.split("\n"):
         if not line.startswith("POWERUP "):
             continue
         match = POWERUP.match(line)
         try:
-            case = (float(match[1]), int(match[2]), float(match[3]), float(match[4])) if match else None
+            case = (float(match[1]), int(match[2]), float(match[3]), float(match[4]), float(match[7]), match[8]) if match else None
         except ValueError:
             case = None
-        if case is None or not all(map(math.isfinite, (case[0], case[2], case[3]))):
+        if case is None or not all(map(math.isfinite, (case[0], case[2], case[3], case[4]))):
             raise MeasureError(f"unreadable or failed case: {line!r}")
         cases.append(case)
     return cases
+
+
+def settled_after(time, value, start, tolerance):
+    """Time after start from which value stays within tolerance (a share) of its last value.
+
+    The last value stands for the final one, so the record must hold on well
+    past the settling: it fails when settling ends in the later half of the
+    time after start.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("the record needs finite values, one for each time point")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the record's time does not rise")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record")
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"a tolerance of {tolerance:g} is not a share")
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("the record ends at zero, so no share of it can be held")
+    band = tolerance * abs(final)
+    outside = np.nonzero((np.abs(value - final) > band) & (time > start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    edge = final + np.sign(value[last] - final) * band
+    moment = time[last] + (edge - value[last]) * (time[last + 1] - time[last]) / (value[last + 1] - value[last])
+    if moment - start > (time[-1] - start) / 2:
+        raise MeasureError(f"still settling {(moment - start) * 1e6:.2f} us after the start, in the later half of the record")
+    return float(moment - start)
 
 
 def ptat_share(emitter_volts, celsius):

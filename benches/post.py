@@ -43,6 +43,8 @@ def replica(text, folder):
 
 
 POWERUP_CASES = 6            # together, VCC first, VDD first; 1 us and 100 us
+POWERUP_ORDERS = ("together", "vcc_first", "vdd_first")
+SETTLED_SHARE = 0.01         # of the pump reference's final current
 
 
 def powerup(text, folder):
@@ -56,10 +58,21 @@ def powerup(text, folder):
     cases = measure.read_powerup(text)
     if len(cases) != POWERUP_CASES:
         raise measure.MeasureError(f"{len(cases)} power-up cases, {POWERUP_CASES} expected")
-    shares = [measure.ptat_share(late, celsius) for _, _, late, _ in cases]
-    drifts = [abs(measure.ptat_share(late - early, celsius)) for _, _, late, early in cases]
-    return {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
-            "iref_drift_pct": f"{100 * max(drifts):.2f}"}
+    shares = [measure.ptat_share(case[2], celsius) for case in cases]
+    drifts = [abs(measure.ptat_share(case[2] - case[3], celsius)) for case in cases]
+    figures = {"iref_min_pct": f"{100 * min(shares):.1f}", "iref_max_pct": f"{100 * max(shares):.1f}",
+               "iref_drift_pct": f"{100 * max(drifts):.2f}"}
+
+    # Pump reference settling after both supplies are in range
+    settled = []
+    for ramp, order, _, _, ready, name in cases:
+        if order not in range(len(POWERUP_ORDERS)):
+            raise measure.MeasureError(f"power-up order {order} is not one of the deck's")
+        table = measure.read_table(folder / name, ["i(vibm)"])
+        settled.append(measure.settled_after(table["time"], table["i(vibm)"], ready, SETTLED_SHARE))
+        figures[f"ibm_settled_{ramp * 1e6:g}us_{POWERUP_ORDERS[order]}_us"] = f"{settled[-1] * 1e6:.3f}"
+    figures["ibm_settled_max_us"] = f"{max(settled) * 1e6:.3f}"
+    return figures
 
 
 def main():

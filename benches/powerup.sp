@@ -51,7 +51,8 @@ xdnb dnb low  vdd 0 sg13g2_inv_4
 .include spice/pump_core.sp
 
 xbias vctrl vz b0 b1 b2 b3 vpl vbt vmid ibm iba vcc 0 vco_bias
-xpump up upb dn dnb ibm iba t0 t1 t2 vctrl vz vmid preseth vcc vdd 0 pump_core
+vibm  ibm ibm_pump 0
+xpump up upb dn dnb ibm_pump iba t0 t1 t2 vctrl vz vmid preseth vcc vdd 0 pump_core
 
 * Three stages load VPL and VBT. Each has its inputs on its own outputs,
 * so it holds its balanced point and the long runs need no ring steps.
@@ -66,8 +67,11 @@ set noaskquit
 * Together (0), VCC first (1) and VDD first (2), in 1 us and 100 us
 * ----------------------------------------------------------------------------
 
-* Every run starts at zero supplies and holds 2 us after its last ramp.
-* The largest step is a two-thousandth of a ramp.
+* Every run starts at zero supplies and holds 6 us after its last ramp, so
+* that the pump reference's last 1 % of settling ends in the hold's first
+* half. The largest step is a two-thousandth of a ramp.
+set wr_singlescale
+set wr_vecnames
 foreach length 1e-6 1e-4
   foreach order 0 1 2
     let lag_vdd = $length * ($order eq 1)
@@ -76,16 +80,19 @@ foreach length 1e-6 1e-4
     alterparam vcc_start = $&lag_vcc
     alterparam vdd_start = $&lag_vdd
     reset
-    let tstop = 2 * $length + 2e-6
+    let tstop = 2 * $length + 6e-6
     let tmax = $length / 2000
     let late = tstop - 1e-9
     let early = tstop - 1e-6
+    let ready = 1e-9 + $length + lag_vcc + lag_vdd
     tran 1n $&tstop 0 $&tmax
     meas tran pe_v find v(xbias.pe) at=$&late
     meas tran pe_early find v(xbias.pe) at=$&early
     meas tran vcc_v find v(vcc) at=$&late
     meas tran vdd_v find v(vdd) at=$&late
-    echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v
+    set record = "powerup_ramp{$length}_order{$order}.txt"
+    wrdata $record i(vibm)
+    echo POWERUP ramp=$length order=$order pe_v=$&pe_v pe_early_v=$&pe_early vcc_v=$&vcc_v vdd_v=$&vdd_v ready=$&ready file=$record
   end
 end
 

@@ -658,14 +658,69 @@ def test_ptat_share_refuses_a_temperature_outside_the_kit():
 
 
 def test_powerup_lines_are_read_and_failed_cases_refused():
-    text = ("POWERUP ramp=1e-6 order=0 pe_v=0.0537 pe_early_v=0.0536 vcc_v=3.3 vdd_v=1.2\n"
+    text = ("POWERUP ramp=1e-6 order=0 pe_v=0.0537 pe_early_v=0.0536 vcc_v=3.3 vdd_v=1.2 ready=1.001e-6 file=a.txt\n"
             "other line\n"
-            "POWERUP ramp=1e-4 order=2 pe_v=0.001 pe_early_v=0.001 vcc_v=3.3 vdd_v=1.2\n")
-    assert measure.read_powerup(text) == [(1e-6, 0, 0.0537, 0.0536), (1e-4, 2, 0.001, 0.001)]
+            "POWERUP ramp=1e-4 order=2 pe_v=0.001 pe_early_v=0.001 vcc_v=3.3 vdd_v=1.2 ready=2.00001e-4 file=b.txt\n")
+    assert measure.read_powerup(text) == [(1e-6, 0, 0.0537, 0.0536, 1.001e-6, "a.txt"),
+                                          (1e-4, 2, 0.001, 0.001, 2.00001e-4, "b.txt")]
     with pytest.raises(MeasureError):
-        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v= pe_early_v= vcc_v= vdd_v=\n")
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v= pe_early_v= vcc_v= vdd_v= ready= file=a.txt\n")
     with pytest.raises(MeasureError):
-        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=nan pe_early_v=0 vcc_v=3.3 vdd_v=1.2\n")
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=nan pe_early_v=0 vcc_v=3.3 vdd_v=1.2 ready=1e-6 file=a.txt\n")
+    with pytest.raises(MeasureError):
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=0.05 pe_early_v=0.05 vcc_v=3.3 vdd_v=1.2 ready=x file=a.txt\n")
+    with pytest.raises(MeasureError):
+        measure.read_powerup("POWERUP ramp=1e-6 order=1 pe_v=0.05 pe_early_v=0.05 vcc_v=3.3 vdd_v=1.2\n")
+
+
+def settling(final=50e-6, start=1e-6, tau=0.5e-6, stop=8e-6, sign=-1):
+    """A current that rises (sign -1) or falls (sign 1) to its final value from start."""
+    time = np.linspace(0, stop, 16001)
+    value = final * (1 + sign * np.exp(-np.maximum(time - start, 0) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_settling_ends_where_the_error_falls_under_the_share(sign):
+    # exp(-t / tau) = 0.01 at t = tau ln 100
+    time, value = settling(sign=sign)
+    assert measure.settled_after(time, value, 1e-6, 0.01) == pytest.approx(0.5e-6 * np.log(100), rel=1e-3)
+    assert measure.settled_after(time, -value, 1e-6, 0.01) == pytest.approx(0.5e-6 * np.log(100), rel=1e-3)
+    assert measure.settled_after(time, value, 1e-6, 0.02) == pytest.approx(0.5e-6 * np.log(50), rel=1e-3)
+
+
+def test_settling_counts_from_the_given_start():
+    time, value = settling()
+    assert measure.settled_after(time, value, 2e-6, 0.01) == pytest.approx(0.5e-6 * np.log(100) - 1e-6, rel=1e-3)
+    assert measure.settled_after(time, value, 4e-6, 0.01) == 0.0
+
+
+def test_a_late_excursion_sets_the_settling():
+    time, value = settling(tau=0.2e-6)
+    value = value + np.where((time > 2.9e-6) & (time < 3.0e-6), 2e-6, 0.0)
+    assert measure.settled_after(time, value, 1e-6, 0.01) == pytest.approx(2e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["unsettled", "zero", "backwards", "nan", "start", "share", "short"])
+def test_settling_refuses_a_record_it_cannot_judge(case):
+    time, value = settling()
+    start, share = 1e-6, 0.01
+    if case == "unsettled":
+        time, value = settling(tau=2e-6)
+    elif case == "zero":
+        value = value - value[-1]
+    elif case == "backwards":
+        time = time[::-1].copy()
+    elif case == "nan":
+        value[100] = np.nan
+    elif case == "start":
+        start = 9e-6
+    elif case == "share":
+        share = 1.5
+    elif case == "short":
+        value = value[:-1]
+    with pytest.raises(MeasureError):
+        measure.settled_after(time, value, start, share)
 
 
 def test_feedback_period_is_the_last_spacing_after_settling():

@@ -78,16 +78,25 @@ def test_replica_fails_on_a_garbled_record(tmp_path):
     assert "post.py:" in done.stderr
 
 
-def powerup_text(shares, celsius=27):
+def powerup_text(shares, folder, celsius=27, taus=(0.5e-6,) * 6):
+    """Power-up log of six cases and the pump reference's record of each, settling with the given tau."""
     volts = [share * measure.BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * np.log(8) for share in shares]
-    cases = [(ramp, order) for ramp in ("1e-6", "1e-4") for order in range(3)]
-    return "".join(f"POWERUP ramp={ramp} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2\n"
-                   for (ramp, order), value in zip(cases, volts))
+    cases = [(ramp, order) for ramp in (1e-6, 1e-4) for order in range(3)]
+    lines = []
+    for (ramp, order), value, tau in zip(cases, volts, taus):
+        ready = 1e-9 + ramp * (1 + (order > 0))
+        time = np.linspace(0, ready + 6e-6, 4001)
+        current = -50e-6 * (1 - np.exp(-np.maximum(time - ready, 0) / tau))
+        name = f"powerup_ramp{ramp:g}_order{order}.txt"
+        (folder / name).write_text("time i(vibm)\n" + "".join(f"{t:.12e} {i:.12e}\n" for t, i in zip(time, current)))
+        lines.append(f"POWERUP ramp={ramp:g} order={order} pe_v={value} pe_early_v={value} vcc_v=3.3 vdd_v=1.2 "
+                     f"ready={ready!r} file={name}\n")
+    return "".join(lines)
 
 
 @pytest.mark.parametrize("shares", [[1.0, 0.98, 1.01, 0.5, 1.0, 0.99], [0.5, 0.98, 1.01, 1.0, 1.0, 0.99]])
 def test_powerup_reports_the_lowest_case(tmp_path, shares):
-    (tmp_path / "run.log").write_text(powerup_text(shares))
+    (tmp_path / "run.log").write_text(powerup_text(shares, tmp_path))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
     done = subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -95,17 +104,36 @@ def test_powerup_reports_the_lowest_case(tmp_path, shares):
     assert "iref_max_pct = 101.0" in done.stdout
 
 
-@pytest.mark.parametrize("text, temperature", [
-    (powerup_text([1.0] * 5), "27"),
-    (re.sub(r" pe_v=\S+", " pe_v=", powerup_text([1.0] * 6), count=1), "27"),
-    (powerup_text([1.0] * 6), None),
-])
-def test_powerup_fails_on_a_missing_case_or_temperature(tmp_path, text, temperature):
+@pytest.mark.parametrize("taus", [(0.5e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.3e-6),
+                                  (0.3e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.5e-6)])
+def test_powerup_reports_each_settling_and_the_largest(tmp_path, taus):
+    (tmp_path / "run.log").write_text(powerup_text([1.0] * 6, tmp_path, taus=taus))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    names = [f"ibm_settled_{ramp}us_{order}_us" for ramp in (1, 100) for order in ("together", "vcc_first", "vdd_first")]
+    for name, tau in zip(names, taus):
+        assert float(figures[name]) == pytest.approx(tau * 1e6 * np.log(100), rel=0.01)
+    assert float(figures["ibm_settled_max_us"]) == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["five", "blank", "temperature", "record", "unsettled"])
+def test_powerup_fails_on_a_missing_case_or_temperature(tmp_path, case):
+    text = powerup_text([1.0] * 6, tmp_path, taus=(0.5e-6,) * 5 + ((4e-6,) if case == "unsettled" else (0.5e-6,)))
+    if case == "five":
+        text = "".join(text.splitlines(keepends=True)[:5])
+    elif case == "blank":
+        text = re.sub(r" pe_v=\S+", " pe_v=", text, count=1)
+    elif case == "record":
+        (tmp_path / "powerup_ramp0.0001_order1.txt").unlink()
     (tmp_path / "run.log").write_text(text)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     environment.pop("SIGNOFF_TEMP", None)
-    if temperature is not None:
-        environment["SIGNOFF_TEMP"] = temperature
+    if case != "temperature":
+        environment["SIGNOFF_TEMP"] = "27"
     done = subprocess.run([sys.executable, str(SCRIPT), "powerup"], env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "post.py:" in done.stderr
+
+
