@@ -153,13 +153,17 @@ each schematic carries its estimated wire loads as kit wire capacitors.
 4.1 Ring oscillator
 -------------------
 
-The ring is loaded by the first divider, which drives the second, and by the
-output buffer into 150 fF per side. The following table gives bench ``vco``
-(schematic). The tuning range and overlap come from the whole CI run of
-7f5c440, and the band, VCTRL, Kvco and VMID at 2.8 GHz from bench ``model``'s
-ring fits in the same run. The power, tail reference and pump reference rows
-were read before the ring bias took its band cascodes, VZ feed-forward and
-bank feed (section 4.6, Design failures, note 21.2) and were not read again.
+Each stage steers 0.6 to 0.8 mA at 2.8 GHz through a pair and a tail of two
+npn13G2 emitters into 80 um sg13_hv PMOS loads with 1.25 kOhm shunts, a size
+set by the ring's noise (section 5.1). The ring is loaded by the first
+divider, which drives the second, and by the output buffer into 150 fF per
+side. The following table gives bench ``vco`` (schematic). The tuning range,
+overlap and power come from the whole CI run of fc32da3, and the band, VCTRL,
+Kvco and VMID at 2.8 GHz from bench ``model``'s ring fits in the same run. The
+tail reference and pump reference rows were read before the ring bias took
+its band cascodes, VZ feed-forward and bank feed (section 4.6, Design
+failures, note 21.2) and before the stages were made twice as wide, and were
+not read again.
 
 .. list-table::
    :header-rows: 1
@@ -169,29 +173,29 @@ bank feed (section 4.6, Design failures, note 21.2) and were not read again.
      - ss
      - ff
    * - Lowest frequency, band 0 at 0.8 V (GHz)
-     - 1.471
-     - 1.294
-     - 1.720
+     - 1.562
+     - 1.375
+     - 1.828
    * - Highest frequency, band 15 at VCC - 0.9 V (GHz)
-     - 4.113
-     - 3.530
-     - 4.993
+     - 4.433
+     - 3.773
+     - 5.418
    * - Smallest overlap of adjacent bands (%)
-     - 12.7
-     - 9.2
-     - 15.8
+     - 12.3
+     - 8.9
+     - 15.5
    * - Band and VCTRL for 2.8 GHz
-     - 6, 1.691 V
-     - 10, 1.512 V
-     - 3, 1.543 V
+     - 5, 1.539 V
+     - 9, 1.314 V
+     - 1, 1.778 V
    * - Kvco at 2.8 GHz (MHz/V)
-     - 426
-     - 308
-     - 643
+     - 467
+     - 323
+     - 769
    * - Ring and bias power, band 7 at 1.6 V (mW)
-     - 10.5
-     - 9.2
-     - 12.4
+     - 15.2
+     - 13.7
+     - 17.4
    * - Tail reference current at 2.8 GHz (mA)
      - 0.53
      - 0.62
@@ -209,29 +213,31 @@ bank feed (section 4.6, Design failures, note 21.2) and were not read again.
      - 1.506
      - 1.679
    * - Replica loop time constant after a VZ step, bands 0, 7 and 15 (ns)
-     - 0.23 to 0.48
-     - 0.62 to 1.13
-     - 0.22 to 0.43
+     - 0.46 to 0.76
+     - 0.96 to 1.44
+     - 0.37 to 0.65
 
 Kvco is above the plan's 300 MHz/V at tt, and Icp Kvco at N = 28 moves from
--14 % (ss) to +41 % (ff) of its typical value (bench ``model``'s fits in the
-same run), outside the +-25 % budget at ff. The fine range near
-3.2 GHz at ss is 13.3 to 13.8 %, just under the 14 % goal. With the band held
-at 2.8 GHz (tt), VCTRL moves 0.25 V from -40 to 125 C and 2 mV over VCC
-+-5 %. These are open items of the ring.
+-18 % (ss) to +44 % (ff) of its typical value (bench ``model``'s fits in the
+same run), outside the +-25 % budget at ff. In earlier runs, before the
+stages were made twice as wide, the fine range near 3.2 GHz at ss was 13.3 to
+13.8 %, just under the 14 % goal, and with the band held at 2.8 GHz (tt)
+VCTRL moved 0.25 V from -40 to 125 C and 2 mV over VCC +-5 %. These are
+open items of the ring.
 
 4.2 Feedback dividers
 ---------------------
 
 The chain must divide correctly up to the highest frequency that the ring can
-reach with VCTRL and VZ past the control window, 5.871 GHz at ff (bench
-``chain`` below), with 10 % of margin. The dividers therefore need 6.46 GHz,
-and the converter and the counter 1.61 GHz (the ring's top over four, with
+reach with VCTRL and VZ past the control window, 6.366 GHz at ff (bench
+``chain`` below), with 10 % of margin. The dividers therefore need 7.00 GHz,
+and the converter and the counter 1.75 GHz (the ring's top over four, with
 the margin). The sweeps of benches ``cml2cmos`` and ``tspc`` below were set
-for the earlier reach of 5.731 GHz and stop at 1.58 GHz, 7.6 % above the
-present reach over four, while bench ``chain`` divides exactly at 1.4 times
-the reach at every corner. The flow's FB clock is the ring's top over 24,
-245 MHz.
+for an earlier reach of 5.731 GHz and stop at 1.58 GHz, just under the
+present reach over four (1.59 GHz), so the margin of the converter and the
+counter rests on bench ``chain``, which divides exactly at 1.4 times the
+reach at every corner. The flow's FB clock is the ring's top over 24,
+265 MHz.
 
 The following table gives benches ``cml_div2``, ``cml2cmos`` and ``tspc`` on
 the schematic, run with ``signoff sim signoff/surlock.toml`` at tt, ss and ff
@@ -304,9 +310,10 @@ the shift of their common mode gives the outputs' resistance. The chain
 alone is then driven through that resistance from a clipped sine of the
 ring's swing, common mode and crossing slope, with the output buffer on the
 same nets, at 1.1 and 1.4 times the ring's frequency and at both ratios, 50
-steps a cycle. The following table gives ``signoff sim
-signoff/surlock.toml chain`` at tt and ss at d3656f5 and at ff on the same
-sources (schematic).
+steps a cycle. Its count and probe windows allow the ring to run 10 %
+slower than over its first periods, since at ss the ring at its reach slows
+by about 8 % as VZ settles (Design failures, note 26.5). The following table
+gives the whole CI run of fc32da3 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -320,60 +327,52 @@ sources (schematic).
      - 3.128
      - 3.461
    * - VZ above VMID with the aux pump held UP (V)
-     - 1.168
-     - 1.004
-     - 1.204
+     - 1.167
+     - 1.011
+     - 1.203
    * - Ring frequency at the reach (GHz)
-     - 4.797
-     - 3.952
-     - 5.871
+     - 5.148
+     - 4.214
+     - 6.366
    * - Count error over 20 FB periods, N = 24 and 32 (ring cycles)
      - 0, 0
      - 0, 0
      - 0, 0
    * - Converter duty cycle, period by period (%)
-     - 49.93 to 50.52
-     - 49.41 to 50.14
-     - 50.42 to 50.82
+     - 49.59 to 50.37
+     - 49.65 to 50.20
+     - 50.36 to 50.76
    * - Ring output swing, single-ended peak to peak (V)
-     - 0.155
-     - 0.137
-     - 0.159
+     - 0.153
+     - 0.135
+     - 0.156
    * - Ring output common mode (V)
-     - 3.151
-     - 2.987
-     - 3.315
+     - 3.152
+     - 2.988
+     - 3.316
    * - Ring output resistance (Ohm)
-     - 446
-     - 467
-     - 424
+     - 222
+     - 235
+     - 210
    * - Reach ratio
-     - 1.4 (6.716 GHz, the top of the sweep)
-     - 1.4 (5.533 GHz, the top of the sweep)
-     - 1.4 (8.220 GHz, the top of the sweep)
+     - 1.4 (7.207 GHz, the top of the sweep)
+     - 1.4 (5.899 GHz, the top of the sweep)
+     - 1.4 (8.913 GHz, the top of the sweep)
    * - CPU of the ring runs at N = 24 and 32, of the sweep (s)
-     - 258, 329, 342
-     - 218, 276, 312
-     - 310, 385, 392
+     - 435, 532, 433
+     - 386, 479, 420
+     - 507, 638, 533
 
-VZ rises 1.168 V above VMID at tt, not the 0.6 V that the bench held before,
-and the ring reaches 4.797 GHz against 4.618 GHz. The ring's outputs swing
-only 155 mV at that frequency and are close to a sine (crossing slope 0.90
-times a sine's), so the source takes a plain sine. The bench before this
-change took 11.7, 10.8 and 14.2 CPU-minutes at tt, ss and ff (earlier runs,
-not measured again). It now takes 15.5 CPU-minutes at tt (929.6 CPU-s and
-525 s of wall time with two ngspice processes, other work on the machine),
-13.5 CPU-minutes at ss (807.4 CPU-s) and 18.1 CPU-minutes at ff (1088.3
-CPU-s, 612 s of wall time), more than before, because the N = 32 ring run
-and the sweep at both ratios were added (Design failures, note 24.1).
-Section 4.9 gives the chain at the crossings, from the bench before this
-change.
-
-At ff the ring now reaches 5.871 GHz, above the 5.731 GHz of the bench
-before. The chain divides exactly up to the sweep's 8.22 GHz there, the
-converter and counter see 1.468 GHz against the 1.58 GHz of their own
-benches, and the FB clock of the routed logic's constraints follows the new
-reach (4.087 ns, section 6.5).
+The ring's outputs swing only 135 to 156 mV at the reach and are close to a
+sine (crossing slope 0.86 to 0.94 times a sine's), so the source takes a
+plain sine. The ring stages of twice the width reach 6.366 GHz at ff, against
+5.871 GHz before, and halve the outputs' resistance. The chain divides
+exactly up to the sweep's 8.913 GHz there, where the converter and counter
+see 2.23 GHz, and the FB clock of the routed logic's constraints follows the
+reach (3.770 ns, section 6.5). The bench took 23.4, 21.4 and 28.0
+CPU-minutes at tt, ss and ff in that run, with up to 18 processes on eight
+cores (section 10). Section 4.9 gives the chain at the crossings, from an
+earlier bench and ring.
 
 4.3 Interleaved PFD
 -------------------
@@ -583,7 +582,7 @@ specification's static phase error rows are judged with bench ``detector``
 
 Bench ``detector`` (section 4.8) also sweeps the phase error from -60 to
 +60 ps in 5 ps steps at the lock point, one reference period a step, the two
-halves taking the steps in turn. In the whole CI run of 7f5c440 the net
+halves taking the steps in turn. In the whole CI run of fc32da3 the net
 charge rises at every step at tt, ss and ff, with no flat step (row
 ``deadzone_flat_steps``). In the runs made while the bench was reworked the
 smallest step was 1.93, 1.48 and 1.54 times the flat threshold at tt, ss and
@@ -602,10 +601,14 @@ PMOS is off and the reference is the same as without the start-up. No deck
 hints a node of the bias. Bench ``powerup`` loads vco_bias with the three ring
 stages, both pumps and the loop filter, ramps VCC and VDD from zero together,
 VCC first and VDD first, each in 1 us and in 100 us, and reads the reference
-current at the end of each ramp. Bench ``replica`` steps VZ by 0.2 V through
-100 Ohm in bands 0, 7 and 15 of the loaded ring and fits the time constant of
-the ring frequency. The following table gives both benches in the whole CI
-run of 7f5c440 (schematic).
+current 6 us after the last ramp. It also meters IBM into the pumps and
+prints the time after both supplies are in range from which IBM stays within
+1 % of its final value. A first CAL must wait 2.0 us after both supplies are
+in range, the largest of those times at tt, ss and ff rounded up (1.98 us at
+ss, supplies ramped in 1 us, whole CI run of fc32da3). Bench ``replica``
+steps VZ by 0.2 V through 100 Ohm in bands 0, 7 and 15 of the loaded ring and
+fits the time constant of the ring frequency. The following table gives both benches in the whole CI
+run of fc32da3 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -620,15 +623,21 @@ run of 7f5c440 (schematic).
      - 97.1
      - 95.0
      - at least 90
+   * - IBM within 1 % of its final value, time after both supplies are in
+       range, largest of the six power-ups (us)
+     - 1.50
+     - 1.98
+     - 1.09
+     -
    * - Replica time constant, bands 0, 7 and 15 (ns)
-     - 0.48, 0.32, 0.35
-     - 0.76, 0.62, 1.13
-     - 0.43, 0.23, 0.22
+     - 0.76, 0.46, 0.56
+     - 1.15, 0.96, 1.44
+     - 0.65, 0.37, 0.38
      - at most 1.6
    * - Largest overshoot of the ring frequency after the step (% of the step)
-     - 8.7
-     - 1.4
-     - 19.5
+     - 0.9
+     - 2.6
+     - 1.3
      -
 
 The replica loop alone, whose gain follows the load PMOS's mobility and the
@@ -640,11 +649,14 @@ so VBT no longer carries the capacitance of every selected unit. VZ is also
 fed forward to VPL, VBT and the VZ input's diode node through three MIM
 capacitors, driven by an inverting stage whose triode PMOS load makes the step
 follow the PMOS mobility and by an npn follower. The step then reaches the
-loads at once and the replica loop only trims the rest. At ff the coupling is
-larger than the loads need and the frequency overshoots by 19.5 % of the step;
-at ss in band 15 a slow tail remains from the part of the step left to the
-loop (notes 12.6 to 12.8). The VCTRL and VZ gains in the band of 2.8 GHz moved
-by 0.3 % at most, and the ring draws 0.5 to 0.8 mW more. The power-up bench
+loads at once and the replica loop only trims the rest (notes 12.6 to 12.8).
+Since the stages were made twice as wide, their six load gates set VPL's
+dominant pole, and the MIM capacitor that did so before was taken out, which
+brought the slowest band at ss from 2.16 to 1.44 ns (notes 26.2 to 26.4). The
+frequency now overshoots the step by 2.6 % at most, against 19.5 % at ff
+before. IBM is within 1 % at the end of every 100 us ramp. After a 1 us
+ramp it settles at the same time after VCC's ramp whichever supply comes
+first, so the case with VCC first reads 1 us less. The power-up bench
 drives the band, trim and preset controls at their reset levels through
 1 kOhm, because with the level shifters powering up as well three of the twelve
 runs at ss and ff stopped with a time step too small (Design failures, note
@@ -680,7 +692,7 @@ drawing with matched capacitances still gave 3.1 ps between the halves and
 way; the shields, fill cells between the flops and a twist of the inverted
 t_d legs removed it.
 
-In the whole CI run of 7f5c440 ``signoff run signoff/ipfd.toml`` found
+In the whole CI run of fc32da3 ``signoff run signoff/ipfd.toml`` found
 no DRC error in the kit's KLayout deck (density and antenna rules not run) and an
 LVS match of the flattened extraction against ``xschem/ipfd.sch`` with
 netgen. Its planted fault is caught by LVS (section 9). Every bench of
@@ -709,7 +721,8 @@ not set the answer. One more run in that band gives the lock point, and
 Kvco and df/dI as a secant from VMID. VCTRL's change is converted to charge
 by C1 as the corner's capacitor models give it, read by an AC run at 10 MHz
 on a spare loop filter of the same deck. During the detector's
-periods a 0.6 mA current out of RINGP holds the ring switched, so that the
+periods a current out of RINGP of 1.5 stage tails, from the largest summed
+tail of the bench's own ring runs, holds the ring switched, so that the
 stages carry their DC tail current as in the earlier static load, and the
 bench checks that RINGN - RINGP stays above 0.1 V (``ring_held_v``). REF and
 FB come through 200 Ohm into kit buffers with 80 ps edges. At a corner the
@@ -719,11 +732,10 @@ finds the offset at which VCTRL ends the cycle where it began (the net
 main-pump charge is zero). The phase error at the IP's REF and FB ports there
 is the static phase error, FB late positive. One more locked cycle gives the
 ripple of the stages' summed tail current, and a ripple of amplitude dI_k at
-offset f_k gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. KLU is
-used for the operating points, with every printed figure the same as with
-the default solver at tt. The following table gives the whole CI run of
-7f5c440, before the band search and C1 above (schematic with the extracted
-PFD).
+offset f_k gives a sideband of 20 log10(df/dI dI_k / (2 f_k)) dBc. The
+deck uses the default solver, since KLU lost its first operating point at ss
+(Design failures, note 26.5). The following table gives the whole CI run of
+fc32da3 (schematic with the extracted PFD).
 
 .. list-table::
    :header-rows: 1
@@ -733,87 +745,15 @@ PFD).
      - ss
      - ff
      - Limit
-   * - Band of 2.8 GHz
-     - 6
-     - 10
-     - 3
-     -
-   * - Kvco at the lock point (MHz/V)
-     - 426.5
-     - 310.0
-     - 646.8
-     -
-   * - df/dI of the stages' summed tail current (MHz/mA)
-     - 2067
-     - 1780
-     - 2744
-     -
-   * - Static phase error, untrimmed, FB late positive (ps)
-     - -0.73
-     - -0.87
-     - -1.56
-     - magnitude at most 60
-   * - Spur at 50 MHz offset (dBc)
-     - -76.1
-     - -73.1
-     - -77.2
-     - at most -35 (stretch -40)
-   * - Spur at 100 MHz offset (dBc)
-     - -47.9
-     - -47.3
-     - -47.1
-     - at most -35 (stretch -40)
-   * - Flat steps of the -60 to +60 ps sweep
-     - 0
-     - 0
-     - 0
-     - 0 (project)
-   * - CPU of the bench (s)
-     - 310
-     - 340
-     - 324
-     -
-
-Over the ten mismatch samples at tt of the same run the static phase error
-lies between -10.3 and +4.6 ps, the spur at 50 MHz between -69.5 and
--46.9 dBc and the spur at 100 MHz between -48.6 and -47.4 dBc, so the worst
-samples keep 49.7 ps, 11.9 dB and 12.4 dB from the specification's limits. A
-sample cost 113 to 208 CPU-s. In earlier revisions the ring was measured in a
-deck of its own, whose mismatch draw differed from the detector's. The
-ripple is nearly all VZ's. The aux pump kicks VZ at every compared edge, and
-the two V-to-I inputs are the same size, so VZ carries about 98 % of the
-tail ripple at 100 MHz. At 50 MHz the ripple comes from unequal charges of
-the two halves: without mismatch the drawn halves leave -73 to -77 dBc
-(-88 to -107 dBc on the schematic of the PFD, in the runs made while the
-bench was built), and the mismatch of the flops and pumps brings it to
--47 dBc at worst.
-
-The following table gives ``signoff sim`` runs of e015d44, one corner at a
-time without samples, with the band search and C1 described above
-(schematic with the extracted PFD).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Band of 2.8 GHz
-     - 6
-     - 10
-     - 3
-     -
-   * - Neighbour asked
-     - 7
-     - 11
-     - 2
+   * - Band of 2.8 GHz, and the neighbour that brackets it
+     - 5, 4
+     - 9, 8
+     - 1, 2
      -
    * - Band and neighbour from 2.8 GHz at VMID (%)
-     - -1.46, +3.26
-     - -0.07, +4.17
-     - +3.11, -3.23
+     - +0.93, -4.37
+     - +2.19, -2.30
+     - -2.68, +4.57
      -
    * - C1 at the corner (pF)
      - 39.99
@@ -821,29 +761,34 @@ time without samples, with the band search and C1 described above
      - 36.00
      -
    * - Kvco at the lock point (MHz/V)
-     - 426.5
-     - 310.0
-     - 646.8
+     - 466.8
+     - 321.6
+     - 761.4
      -
    * - df/dI of the stages' summed tail current (MHz/mA)
-     - 2067
-     - 1780
-     - 2744
+     - 1152
+     - 951
+     - 1602
+     -
+   * - Hold current out of RINGP (mA)
+     - 1.02
+     - 1.23
+     - 0.90
      -
    * - Static phase error, untrimmed, FB late positive (ps)
-     - -0.73
-     - -0.87
-     - -1.56
+     - -0.99
+     - -1.14
+     - -1.21
      - magnitude at most 60
    * - Spur at 50 MHz offset (dBc)
-     - -76.1
-     - -73.1
-     - -77.2
+     - -75.8
+     - -73.0
+     - -74.6
      - at most -35 (stretch -40)
    * - Spur at 100 MHz offset (dBc)
-     - -47.9
-     - -47.3
-     - -47.1
+     - -47.6
+     - -47.4
+     - -46.3
      - at most -35 (stretch -40)
    * - Flat steps of the -60 to +60 ps sweep
      - 0
@@ -851,19 +796,32 @@ time without samples, with the band search and C1 described above
      - 0
      - 0 (project)
    * - CPU of the bench (s)
-     - 301
-     - 327
-     - 318
+     - 564
+     - 622
+     - 530
      -
 
-Near 2.8 GHz the bands step by 4.8, 4.3 and 6.6 % at tt, ss and ff, and
-the chosen band is the nearer of the two in every case. With a fixed 40 pF
+Over the ten mismatch samples at tt of the same run the static phase error
+lies between -10.6 and +4.6 ps, the spur at 50 MHz between -68.9 and
+-46.8 dBc and the spur at 100 MHz between -48.1 and -46.8 dBc, so the worst
+samples keep 49.4 ps, 11.8 dB and 11.8 dB from the specification's limits. A
+sample cost 208 to 317 CPU-s. The
+ripple is nearly all VZ's. The aux pump kicks VZ at every compared edge, and
+the two V-to-I inputs are the same size, so VZ carries about 98 % of the
+tail ripple at 100 MHz. At 50 MHz the ripple comes from unequal charges of
+the two halves: without mismatch the drawn halves leave -73 to -76 dBc
+(-88 to -107 dBc on the schematic of the PFD, in the runs made while the
+bench was built), and the mismatch of the flops and pumps brings it to
+-47 dBc at worst.
+
+Near 2.8 GHz the bands step by 5.1 to 5.5, 4.3 to 4.6 and 7.4 % at tt, ss
+and ff, and the chosen band is the nearer of the two in every case. With a fixed 40 pF
 the sweep's charges would read 9 % low at ss and 11 % high at ff.
 
 .. figure:: plots/charge_corners.png
 
    Net main pump charge per comparison against phase error, bench
-   ``detector`` at tt, ss and ff from the runs of the table above
+   ``detector`` at tt, ss and ff from the whole CI run of fc32da3
    (schematic with the extracted PFD), one comparison a point, C1 of the
    corner.
 
@@ -974,7 +932,7 @@ its power below 492 MHz). REF and FB come from kit buffers on a quiet
 supply, with FB at zero offset, for 200 comparisons in two runs of 100 side
 by side. The figure is the rms of UP width minus DN width, so it counts the
 fixed offset between them with the scatter. The following table gives the
-whole CI run of 7f5c440 at ss, from ``signoff/surlock.toml``, the
+whole CI run of fc32da3 at ss, from ``signoff/surlock.toml``, the
 only configuration that runs it.
 
 .. list-table::
@@ -1008,8 +966,9 @@ scatter about the mean is 0.142 ps on the extracted interleaved PFD against
 tenths of a picosecond, which alternates from one comparison to the next.
 On the interleaved PFD's schematic, in the runs made while the bench was
 built, the scatter was 0.025 ps against 0.038 ps for the plain one, and
-0.012 ps for each with a quiet supply. The run cost 17.4 CPU-minutes at ss in
-the whole CI run of 7f5c440, about 9 CPU-seconds a comparison for both PFDs and their pumps (Design
+0.012 ps for each with a quiet supply. The run cost 26.0 CPU-minutes at ss in
+the whole CI run of fc32da3, about 8 CPU-seconds a comparison for both PFDs
+and their pumps with up to 18 runnable processes on the eight cores (Design
 failures, note 17.2).
 
 4.9 Crossings
@@ -1383,7 +1342,9 @@ The bank feed is five PTAT units and three supply units into a diode of 16
 units (Design failures, note 21.2). The PTAT share makes the band current rise
 by about 30 % from cold to hot, which cancels most of the ring's slowing when
 hot. The following table gives bench ``drift`` (schematic), run at one corner
-at a time with ``signoff sim`` before and after that change.
+at a time with ``signoff sim`` before and after that change, and the least
+headroom and CPU of the whole CI run of fc32da3, on the stages of twice the
+width.
 
 .. list-table::
    :header-rows: 1
@@ -1398,20 +1359,25 @@ at a time with ``signoff sim`` before and after that change.
      - 1.758
      - 1.535
      - 2
-   * - Least headroom (%)
+   * - Least headroom, second bank feed (%)
      - 8.340
      - 4.104
      - 8.204
      - 2
-   * - Held band's change at VMID from cold to hot (%)
+   * - Held band's change at VMID from cold to hot, second bank feed (%)
      - -3.1 to -0.2
      - -2.2 to +2.3
      - -4.0 to -2.6
      -
-   * - CPU of the bench (s)
-     - 117
-     - 112
-     - 146
+   * - Least headroom, stages of twice the width, fc32da3 (%)
+     - 5.393
+     - 5.623
+     - 5.226
+     - 2
+   * - CPU of the bench, fc32da3 (s)
+     - 140
+     - 147
+     - 167
      -
 
 With the first bank feed the held band fell by 4.8 to 7.4 % from cold to hot,
@@ -1420,7 +1386,8 @@ N = 32 in band 4 at ff, VCTRL 0.154 and 0.103 V below the top of the window).
 The drift depends on the band (from -7.0 % in band 3 to -1.6 % in band 15 at
 tt with the first feed), so no mix of units cancels it in every band. The
 bench's deck is the ring with its level shifters, the output buffer and the
-first divider as loads, with KLU on, since it computes many operating points.
+first divider as loads, on the default solver, since KLU lost the cold
+search's operating point at ss (Design failures, note 26.5).
 The CPU figures were taken beside other runs.
 
 5. Closed loop
@@ -1519,9 +1486,8 @@ The sign is 0 when the move is too small or the offset has not shrunk, and
 -1 when VCTRL moves the wrong way, so a loop with its pumps dead fails the
 row. The transistor run also prints REF's frequency and the ring's drift
 before the release, FB's phase gain a cycle against that REF, which is zero
-for a ring at rest. The following table gives bench ``loop`` at commit
-a1b0748, run with ``signoff sim`` one corner at a time (schematic with the
-extracted PFD, and model).
+for a ring at rest. The following table gives bench ``loop`` in the whole CI
+run of fc32da3 (schematic with the extracted PFD, and model).
 
 .. list-table::
    :header-rows: 1
@@ -1532,39 +1498,39 @@ extracted PFD, and model).
      - ff
      - Limit
    * - Band
-     - 6
-     - 10
-     - 3
+     - 5
+     - 9
+     - 1
      -
    * - Kvco and VZ gain of that band (MHz/V)
-     - 425.5
-     - 308.0
-     - 642.9
+     - 466.2, 466.5
+     - 319.5, 323.4
+     - 758.4, 769.1
      -
    * - Replica pole of that band (ns)
-     - 0.36
-     - 0.76
-     - 0.34
+     - 0.53
+     - 0.90
+     - 0.64
      -
    * - Lock error, settling run (ps)
-     - 3.48
-     - 2.91
-     - 2.96
+     - 3.42
+     - 3.31
+     - 2.47
      - 60
    * - Settling figure, the larger of the two below (ps)
-     - 1.08
-     - 0.62
-     - 1.04
+     - 1.00
+     - 0.60
+     - 0.91
      - 2 (project)
    * - Change of the fitted line over ten cycles (ps)
-     - 1.08
-     - 0.62
-     - 1.04
+     - 1.00
+     - 0.55
+     - 0.91
      -
    * - Largest departure of a pair's mean from the line (ps)
-     - 0.85
-     - 0.56
-     - 0.66
+     - 0.57
+     - 0.60
+     - 0.70
      -
    * - Feedback count error over the last 50 cycles, settling run
      - 0
@@ -1577,14 +1543,14 @@ extracted PFD, and model).
      - 126.9
      -
    * - REF after the release, at the rested ring's frequency over 28 (MHz)
-     - 99.938
-     - 99.992
-     - 100.130
+     - 100.026
+     - 100.034
+     - 99.885
      -
    * - Ring's drift before the release (ps a cycle)
      - -0.51
-     - -0.56
-     - -0.44
+     - -0.58
+     - -0.82
      -
    * - Feedback count error, transistor run
      - 0
@@ -1592,9 +1558,9 @@ extracted PFD, and model).
      - 0
      - 0
    * - VCTRL move over the first three comparisons, and the pumps' expected move (mV)
-     - 1.194, 1.219
-     - 1.473, 1.498
-     - 1.030, 1.085
+     - 1.097, 1.152
+     - 1.359, 1.421
+     - 0.952, 0.956
      -
    * - Correction sign, transistor run (1 when VCTRL moves to reduce the step)
      - 1
@@ -1602,46 +1568,45 @@ extracted PFD, and model).
      - 1
      - 1
    * - Power from VCC and VDD, transistor run (mW)
-     - 25.81
-     - 23.52
-     - 29.12
+     - 29.05
+     - 27.20
+     - 32.35
      - 45 at tt
    * - Model against the settling run (%)
-     - 6.69
-     - 9.83
-     - 7.52
+     - 8.30
+     - 2.72
+     - 5.37
      -
    * - Model against the transistor run (%)
-     - 8.38
-     - 14.16
-     - 7.89
+     - 9.39
+     - 6.29
+     - 6.75
      -
    * - Agreement, the larger of the two (%)
-     - 8.38
-     - 14.16
-     - 7.89
+     - 9.39
+     - 6.29
+     - 6.75
      - 20
    * - CPU of the transistor run per reference cycle (s)
-     - 22.61
-     - 21.98
-     - 30.38
+     - 38.08
+     - 37.30
+     - 47.88
      -
    * - CPU of the settling run per reference cycle (s)
-     - 2.80
-     - 2.80
-     - 3.12
+     - 4.53
+     - 4.55
+     - 4.51
      -
    * - CPU of the whole bench (minutes)
-     - 17.6
-     - 18.1
-     - 20.8
+     - 28.7
+     - 29.5
+     - 32.1
      -
 
-The model follows both runs within 14.2 % of the step at every corner, the
-most at ss against the transistor run. At ss it was 6.6 % in the whole CI run
-before 69f6832, before the ring bias took its bank feed (Design failures,
-note 21.2) and the ring was started by a current kick (note 21.3), and the
-cause of the rise has not been examined. The model's pump currents and
+The model follows both runs within 9.4 % of the step at every corner, the
+most at tt against the transistor run. At ss it read 14.2 % against the
+transistor run with the stages of half the width (a1b0748), and the cause of
+its fall to 6.3 % was not examined. The model's pump currents and
 detector are fitted in the locked band. The ten-cycle transistor run
 holds ENABLE low while the ring and its bias come to rest after the operating
 point (time constant 15 to 25 ns), and the hold of each corner ends when the
@@ -1655,19 +1620,19 @@ solver, since KLU lost its operating point at ff (note 14.6).
 
    FB - REF after the 200 ps step in the three runs of bench ``loop`` at tt:
    the settling run and the transistor run (schematic with the extracted PFD)
-   and the model fitted at tt, from the whole CI run of 7f5c440.
+   and the model fitted at tt, from the whole CI run of fc32da3.
 
 .. figure:: plots/deadzone_tt.png
 
    Net pump charge per comparison against phase error, bench ``detector`` at
-   tt (schematic with the extracted PFD), from the whole CI run of 7f5c440.
+   tt (schematic with the extracted PFD), from the whole CI run of fc32da3.
    The interleaved PFD drives both pumps, which are loaded by
    the ring bias, and the charge is read on C1, one comparison a point.
 
 .. figure:: plots/tuning_tt.png
 
    Ring tuning over the 16 bands and the control window, bench ``vco`` at tt
-   (schematic), from the whole CI run of 7f5c440.
+   (schematic), from the whole CI run of fc32da3.
 
 5.1 Random jitter
 -----------------
@@ -1678,10 +1643,13 @@ and device noise, never from the jitter of a noiseless run. Bench ``jitter``
 finds the 2.8 GHz band at the corner and takes the ring's impulse sensitivity
 function from 24 charge kicks of 0.2 fC into both outputs of the second stage
 in one transient (trap, 210 steps a cycle), each at its own phase. Eight
-kicks of twice the charge agree with the fitted ISF within 0.8 to 2.1 % of
+kicks of twice the charge agree with the fitted ISF within 0.9 to 2.7 % of
 its rms, so the phase shift is linear. One stage is then frozen at 16 points
 of the cycle, its inputs and outputs held at the transient's values, and
 .noise there gives the noise current at both outputs (sparse solver). The
+kit's npn13G2 is a subcircuit of the transistor and two resistors, so every
+noise vector of one device is summed in power, and the bench stops unless
+the devices add up to each output's total noise. The
 ISF weights the white part and its mean the flicker part. The ring bias's
 noise reaches every stage together through VBT and VPL and is converted to
 frequency by the ring's gains on those lines.
@@ -1693,13 +1661,13 @@ converter and the counter give edge jitter as node noise over the edge's
 slope, referred to the reference edge. Every source is shaped by the loop
 fitted in the same bench (the ring's gains and replica pole in the band,
 the pump currents and filter, and the detector's near-lock slope from a
-three-point charge sweep), which gives 3.99, 3.96 and 5.21 MHz of bandwidth
+three-point charge sweep), which gives 4.23, 3.96 and 5.48 MHz of bandwidth
 at N = 28 at tt, ss and ff. The reference floor of -150 dBc/Hz is an
 assumption of the estimate.
 
 The following table gives the jitter of each source, integrated from 10 kHz
-to 50 MHz at 2.8 GHz, in ps rms (schematic with the extracted PFD), from
-``signoff sim`` runs of 49adacd at one corner at a time.
+to 50 MHz at 2.8 GHz, in ps rms (schematic with the extracted PFD), from the
+whole CI run of fc32da3.
 
 .. list-table::
    :header-rows: 1
@@ -1709,85 +1677,92 @@ to 50 MHz at 2.8 GHz, in ps rms (schematic with the extracted PFD), from
      - ss
      - ff
    * - Ring stages (thermal and flicker)
-     - 4.343
-     - 4.729
-     - 3.988
+     - 5.500
+     - 6.610
+     - 4.657
    * - Ring bias core (PTAT core, supply unit)
-     - 1.750
-     - 2.162
-     - 1.400
+     - 1.915
+     - 2.376
+     - 1.399
    * - Replica and swing reference
-     - 3.030
-     - 3.714
-     - 3.129
+     - 2.881
+     - 3.608
+     - 2.978
    * - Band bank and its feed
-     - 2.206
-     - 2.662
-     - 1.818
+     - 2.154
+     - 2.622
+     - 1.580
    * - V-to-I inputs
-     - 1.429
-     - 1.274
-     - 1.587
+     - 1.507
+     - 1.299
+     - 1.844
    * - Shared tail reference
-     - 0.628
-     - 0.611
      - 0.688
+     - 0.651
+     - 0.788
    * - Main pump
-     - 0.164
-     - 0.175
-     - 0.143
+     - 0.161
+     - 0.171
+     - 0.156
    * - Aux pump
-     - 0.231
-     - 0.234
-     - 0.232
+     - 0.236
+     - 0.235
+     - 0.264
    * - VZ filter resistor and C2
-     - 0.226
-     - 0.199
-     - 0.255
+     - 0.242
+     - 0.209
+     - 0.299
    * - VMID buffer, through VZ
-     - 0.548
-     - 0.481
-     - 0.594
+     - 0.587
+     - 0.505
+     - 0.698
    * - PFD and its flops
      - 0.042
-     - 0.067
-     - 0.029
+     - 0.066
+     - 0.030
    * - Dividers, converter and counter
-     - 0.065
+     - 0.067
      - 0.101
-     - 0.044
+     - 0.045
    * - Reference, -150 dBc/Hz floor (assumed)
-     - 0.169
-     - 0.165
-     - 0.193
+     - 0.173
+     - 0.164
+     - 0.197
    * - Total (limit 9, stretch 6)
-     - 6.235
-     - 7.093
-     - 5.872
+     - 7.079
+     - 8.471
+     - 6.305
    * - L(1 MHz) of the free-running ring (dBc/Hz)
-     - -78.9
-     - -77.9
-     - -78.1
+     - -77.8
+     - -76.9
+     - -77.5
    * - CPU of the bench (s)
-     - 289
-     - 312
-     - 317
+     - 403
+     - 451
+     - 447
 
-The limit of 9 ps is met at every corner. The stretch goal of 6 ps is met at
-ff and missed at tt and ss. The largest source left is the ring stages,
-whose white noise comes mostly from the sg13_hv PMOS loads (about two thirds
-of the node current) and the parallel rppd loads. The bias sources were
-larger before the reference lines were filtered (Design failures, notes 20.4
-and 20.5): the swing reference's vsw, the bank feed's diode node and the gate
-lines of the bank feed's PTAT and supply units now have corners of 0.46 to
-2 MHz, which adds 10,400 um2 of MIM capacitance. The shared tail reference
-meets its budget line of 1.5 ps. The CPU figures were taken beside other runs.
+The limit of 9 ps is met at every corner, with 0.53 ps to spare at ss, and
+the stretch goal of 6 ps is missed at every corner. The ring stages are the
+largest source. In the kicked stage the pair Q1 and Q2 hold 15 to 17 % each
+of the ring's phase noise at 1 MHz and 20 to 27 % each at 10 MHz, and the
+loads M1 and M2 5 to 6 % and 8 to 9 %: the pair's noise is largest near
+balance, where the stage's input stays for much of a cycle at 2.8 GHz. The
+stages are sized for this noise: at a fixed swing and frequency the charge
+at each node grows with the stage's width and current faster than the
+noise does, and the stages of twice the earlier width brought the ring's
+L(1 MHz) at ss from -75.3 to -76.9 dBc/Hz and the jitter at ss from 10.38 to
+8.47 ps (Design failures, section 26). The bias sources were larger before the reference
+lines were filtered (Design failures, notes 20.4 and 20.5): the swing
+reference's vsw, the bank feed's diode node and the gate lines of the bank
+feed's PTAT and supply units have corners of 0.46 to 2 MHz, which adds
+10,400 um2 of MIM capacitance. The shared tail reference meets its budget
+line of 1.5 ps. The CPU figures were taken in the CI run.
 
 .. figure:: plots/phase_noise_tt.png
 
    Single-sideband phase noise of each source and the total at the output,
    closed loop, bench ``jitter`` at tt (estimate from the ISF and .noise,
-   schematic with the extracted PFD), from the whole CI run of 7f5c440.
+   schematic with the extracted PFD), from the whole CI run of fc32da3.
 
 6. Control logic
 ================
@@ -1968,14 +1943,12 @@ logic through the stock OpenROAD flow scripts on the platform ihp-sg13g2, from
 synthesis to the routed and filled layout. Timing is repaired at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a derate of 0.95 early
 and 1.05 late on cells and nets and a hold margin of 0.1 ns. REF and PCLK are
-constrained at 100 MHz and FB at 245 MHz (section 4.2). The layout is then
+constrained at 100 MHz and FB at 265 MHz (section 4.2). The layout is then
 timed with its extracted parasitics at both corners and checked for routing
 DRC, antenna and Liberty's slew, capacitance and fanout limits. The following
-table gives the run of 68bee5d (``signoff sim signoff/surlock.toml flow
---corner tt``), on the logic of section 6.2, with FB then constrained at
-4.184 ns for the earlier reach of 5.731 GHz. The same flow on the logic before
-its settings identifier (8d3cd22) took 4.6 CPU-minutes and 3.0 minutes of
-wall time on two cores.
+table gives the whole CI run of fc32da3, with FB constrained at 3.770 ns for
+the reach of 6.366 GHz. The flow took 8.1 CPU-minutes and 10.6 minutes of
+wall time in that run.
 
 .. list-table::
    :header-rows: 1
@@ -1986,12 +1959,12 @@ wall time on two cores.
      - Limit
    * - Worst setup slack, recovery and crossing bounds included
        (``flow.setup_slack_ns``, ns)
-     - 1.836
-     - 3.129
+     - 1.573
+     - 2.892
      - at least 0
    * - Worst hold slack, removal included (``flow.hold_slack_ns``, ns)
-     - 0.250
-     - 0.101
+     - 0.258
+     - 0.107
      - at least 0
    * - Routing DRC markers, antenna nets, slew, capacitance and fanout
        violations (``flow.violations``)
@@ -1999,7 +1972,9 @@ wall time on two cores.
      -
      - 0 in all
 
-The figures of the layout are given in the following table.
+The figures of the layout are given in the following table, from the same
+run except the breakdowns of cells and power, which come from the run of
+68bee5d on the earlier FB constraint (32,705 um2, 1,914 cells, 3.795 mW).
 
 .. list-table::
    :header-rows: 1
@@ -2007,21 +1982,21 @@ The figures of the layout are given in the following table.
    * - Figure
      - Value
    * - Cell area without fill (um2)
-     - 32,705, 44 % of the 74,463 um2 core
+     - 32,703, 44 % of the 74,463 um2 core
    * - Cells without fill
-     - 1,914: 285 flip-flops, 95 clock buffers, 21 clock inverters, 170
+     - 1,915; at 68bee5d 1,914: 285 flip-flops, 95 clock buffers, 21 clock inverters, 170
        repair buffers, 71 inverters and 1,272 other gates
    * - Die
      - 309.3 um by 309.3 um, with the power ring
    * - Power at typical, 1.2 V and 25 C (mW)
-     - 3.795: 1.969 in flip-flops, 1.539 in the clock trees, 0.288 in the
+     - 3.893; at 68bee5d 3.795: 1.969 in flip-flops, 1.539 in the clock trees, 0.288 in the
        gates
 
 The worst setup path at the slow corner runs from PADDR through the read
 multiplexer to PRDATA, with 3 ns outside the block at each end. The worst
 hold slack is that of a synchroniser's second flop at the fast corner, which
 the hold margin of the repair sets. Power is computed with every clock at its
-constrained rate, so FB runs at 245 MHz instead of its 100 MHz in lock, and
+constrained rate, so FB runs at 265 MHz instead of its 100 MHz in lock, and
 with the data inputs making 0.1 transitions a clock period, propagated
 through the logic. It is an upper estimate. The flow's LVS is not run.
 
@@ -2051,7 +2026,7 @@ acknowledge, slow corner).
      - PRESETN
      - PCLK, REF, FB
      - Reset synchroniser in each domain
-     - PRESETN to the synchronisers within 4.087 ns (one FB period), no hold
+     - PRESETN to the synchronisers within 3.770 ns (one FB period), no hold
        check. Each synchroniser's output is timed for recovery and removal
        in its own domain
    * - Settings word
@@ -2070,12 +2045,12 @@ acknowledge, slow corner).
      - REF
      - FB
      - Two-flop synchroniser of a toggle
-     - 4.087 ns (FB)
+     - 3.770 ns (FB)
    * - Window count
      - FB
      - REF
      - Toggle handshake started by each mark
-     - Word and request within 10 ns (REF), acknowledge within 4.087 ns (FB)
+     - Word and request within 10 ns (REF), acknowledge within 3.770 ns (FB)
    * - Watchdog toggle
      - REF
      - PCLK
@@ -2110,7 +2085,7 @@ the band where it locks at that corner.
 ---------------------
 
 The following table gives the fitted parameters at 2.8 GHz (N = 28), from
-bench ``model`` in the whole CI run of 7f5c440 (model fitted to the
+bench ``model`` in the whole CI run of fc32da3 (model fitted to the
 schematic with the extracted PFD).
 
 .. list-table::
@@ -2121,21 +2096,21 @@ schematic with the extracted PFD).
      - ss
      - ff
    * - Band, VCTRL for 2.8 GHz (V)
-     - 6, 1.691
-     - 10, 1.512
-     - 3, 1.543
+     - 5, 1.539
+     - 9, 1.314
+     - 1, 1.778
    * - VCTRL and VZ gain (MHz/V)
-     - 426
-     - 308
-     - 643
+     - 467
+     - 323
+     - 769
    * - Main and aux pump current (uA)
-     - 49.7
-     - 59.1
-     - 46.3
+     - 46.9
+     - 55.7
+     - 40.9
    * - Detector gain near lock, t_d (ps)
-     - 2.40, 142
-     - 2.43, 199
-     - 2.42, 100
+     - 2.41, 142
+     - 2.45, 199
+     - 2.41, 100
    * - REF to UP delay (ns)
      - 0.81
      - 1.15
@@ -2145,9 +2120,9 @@ schematic with the extracted PFD).
      - 244
      - 134
    * - Replica time constant, slowest band fitted (ns)
-     - 0.38
-     - 0.76
-     - 0.46
+     - 0.67
+     - 1.07
+     - 0.73
    * - C1 (pF), C2 (pF), Rz (kOhm)
      - 40.0, 0.756, 10.0
      - 44.0, 0.832, 11.2
@@ -2158,7 +2133,7 @@ schematic with the extracted PFD).
 
 The following table gives the closed-loop bandwidth and peaking for each ratio
 (model, from the linear transfer on the fitted parameters, whole CI run of
-7f5c440). The specification allows 3 to 7 MHz and at most 1.5 dB.
+fc32da3). The specification allows 3 to 7 MHz and at most 1.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -2167,30 +2142,31 @@ The following table gives the closed-loop bandwidth and peaking for each ratio
      - tt
      - ss
      - ff
-   * - N = 24 (3, 7, 0): bandwidth (MHz), peaking (dB)
-     - 4.22, 0.80
-     - 4.03, 0.72
-     - 5.53, 0.79
-   * - N = 28 (6, 10, 3)
-     - 3.99, 0.84
-     - 3.96, 0.73
-     - 5.14, 0.83
-   * - N = 32 (9, 13, 5)
-     - 3.86, 0.85
-     - 3.87, 0.74
-     - 4.64, 0.89
+   * - N = 24 (2, 5, 0): bandwidth (MHz), peaking (dB)
+     - 4.55, 0.77
+     - 3.92, 0.74
+     - 6.37, 0.72
+   * - N = 28 (5, 9, 1)
+     - 4.17, 0.81
+     - 3.98, 0.73
+     - 5.48, 0.80
+   * - N = 32 (8, 12, 3)
+     - 3.96, 0.84
+     - 3.86, 0.74
+     - 4.85, 0.87
 
-The phase margin is 71.9 to 72.8 degrees, and the VZ pole sits 5.9 to 7.7
-times above the crossover. Icp Kvco at N = 28 is 21.1 uA GHz/V at tt, 18.2 at
-ss and 29.8 at ff, -14 % to +41 % of typical, and Kvco/N follows f/N, so the spread of
-the bandwidth over ratios is small.
+The phase margin is 71.1 to 72.5 degrees, and the VZ pole sits 5.9 to 7.4
+times above the crossover. Icp Kvco at N = 28 is 21.9 uA GHz/V at tt, 18.0 at
+ss and 31.5 at ff, -18 % to +44 % of typical. The ring stages of twice the
+width raised Kvco at ff by 19 % (band 1 against band 3 before), so N = 24 at
+ff now reads 6.37 MHz, 0.63 MHz inside the 7 MHz limit.
 
 7.3 Model runs
 --------------
 
 The following table gives the runs of the behavioural loop with the fitted
 parameters of each corner (model), from bench ``model`` in the whole CI run of
-7f5c440.
+fc32da3.
 
 .. list-table::
    :header-rows: 1
@@ -2201,15 +2177,15 @@ parameters of each corner (model), from bench ``model`` in the whole CI run of
      - ff
      - Limit
    * - Net charge against phase error, largest miss of the transistor sweep (%)
-     - 3.72
-     - 5.39
-     - 3.76
+     - 3.78
+     - 4.94
+     - 3.78
      - 10
    * - Response to a 20 ps step against the linear transfer, largest miss
        over N = 24, 28, 32 (%)
-     - 1.77 (N = 24)
-     - 6.77 (N = 24)
-     - 4.36 (N = 28)
+     - 1.70 (N = 32)
+     - 7.88 (N = 28)
+     - 3.86 (N = 28)
      - 10
    * - Ratios at which the C bring-up code reached lock
      - 3
@@ -2269,9 +2245,9 @@ cannot enter it from a normal release, since all six flops leave reset
 together, but the lock detector cannot see it, and the case stands in
 ``signoff/pending`` as ``model_antiphase``.
 
-In the whole CI run of 7f5c440 bench ``model`` cost 16.9 to 17.7
-CPU-minutes a corner: fits 8.5 to 9.2 (the detector sweep 4.7 to 5.1 of
-them) and model runs about 8.5, so the bench is over its line of 15
+In the whole CI run of fc32da3 bench ``model`` cost 24.6 to 25.4
+CPU-minutes a corner: fits 12.5 to 13.4 (the detector sweep 6.9 to 7.3 of
+them) and model runs about 12, so the bench is over its line of 15
 CPU-minutes a corner (section 10).
 
 The run has the logic with the settings identifier and LOST as a level
@@ -2283,9 +2259,9 @@ The run has the logic with the settings identifier and LOST as a level
 Bench ``loop`` fits the model at its own corner and runs it on the 200 ps
 step of the transistor runs, in the band where they lock (section 5), with
 the pump currents and the six-phase detector sweep fitted in that band. The
-model follows the 100-cycle settling run within 6.69 to 9.83 % of the step
-and the ten-cycle transistor run within 7.89 to 14.16 % (commit a1b0748),
-against the specification's 20 %. The loop bench's model takes the
+model follows the 100-cycle settling run within 2.72 to 8.30 % of the step
+and the ten-cycle transistor run within 6.29 to 9.39 % (whole CI run of
+fc32da3), against the specification's 20 %. The loop bench's model takes the
 counter's delay from the transistor run of the same corner, 126.9 to
 242.3 ps.
 
@@ -2301,8 +2277,8 @@ narrower end's margins about VMID. In each drift case the C bring-up code
 calibrates at 3.2 GHz on one end's table, LOCK rises, and the oscillator's
 drift input moves every band to the other end's table from 8.5 to 11.5 us.
 The bus master runs the bring-up again after a LOST error. The following
-table gives the cases at each corner (model), from bench ``model`` run at one
-corner at a time with ``signoff sim``.
+table gives the cases at each corner (model), from bench ``model`` in the
+whole CI run of fc32da3.
 
 .. list-table::
    :header-rows: 1
@@ -2314,15 +2290,15 @@ corner at a time with ``signoff sim``.
      - Limit
    * - Calibrated cold, drifted hot: band, VCTRL at the end (V), margin to
        the window (V)
-     - 8, 2.171, 0.145
-     - 13, 1.955, 0.280
-     - 4, 2.164, 0.232
+     - 7, 1.818, 0.499
+     - 12, 1.427, 0.627
+     - 3, 1.964, 0.432
      -
    * - Calibrated hot, drifted cold: band, VCTRL at the end (V), margin to
        the window (V)
-     - 10, 1.130, 0.249
-     - 14, 1.282, 0.482
-     - 6, 1.293, 0.332
+     - 8, 1.344, 0.463
+     - 12, 1.436, 0.636
+     - 4, 1.541, 0.579
      -
    * - Both cases held lock without LOST (``drift_handled``)
      - 1
@@ -2330,22 +2306,22 @@ corner at a time with ``signoff sim``.
      - 1
      - 1
    * - CPU of the two cases, and of the band tables' session (s)
-     - 113.5, 115.8
-     - 92.5, 101.6
-     - 103.6, 73.3
+     - 101.7, 77.9
+     - 103.3, 94.6
+     - 103.4, 89.0
      -
 
 No case railed or lost lock, so the recalibration after LOST did not run at
-any corner. The tightest case is tt calibrated cold, whose band 8 moves from
-3.146 to 2.979 GHz and leaves VCTRL 0.145 V below the top of the window. A
-hand run at tt with the hot table set to 0.82 of the cold one, beyond the
+any corner. The tightest case is ff calibrated cold, which leaves VCTRL
+0.432 V inside the window. A hand run at tt on the stages of half the
+width, with the hot table set to 0.82 of the cold one, beyond the
 ring's drift, and the ramp then from 7.5 to 10.5 us, was lost 4.3 us after
 the ramp started at three slips, the bring-up returned LOST, and the second
 bring-up locked in band 14. With 0.90 of the cold table, VCTRL ended 58 mV
 above the window's top while LOCK held on VZ without LOST, which the cases
 count as held and print as railed. The 2.8 GHz cases are not run,
 since two more would take the cases past 2 CPU-minutes a corner. The CPU
-figures were taken beside other runs, at a load of four to five on eight
+figures were taken in the CI run, with up to 18 runnable processes on eight
 cores.
 
 8. Open items
@@ -2355,8 +2331,10 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in ``signoff/pending``. The rows of the closed
 loop, the model, the detector, the drawn PFD, the jitter estimate, the held
 band and the logic, with its OpenROAD flow, that have their benches are met.
-The jitter's stretch goal of 6 ps is missed at tt (6.23 ps) and ss
-(7.09 ps), where the ring stages' loads give the largest share (section 5.1).
+The jitter's stretch goal of 6 ps is missed at every corner (7.08, 8.47 and
+6.30 ps at tt, ss and ff), where the ring stages' pair gives the largest
+share (section 5.1). The whole CI run takes 67 minutes and 457.0
+CPU-minutes, over its budget of 50 minutes and 400 CPU-minutes (section 10).
 Not built: the supply-order protection, the like-for-like comparison of
 the two PFDs, a row on t_d's margin over the pump's narrowest pulse, the
 PFD's antiphase flag, the mend of the PFD's complementary outputs, whose
@@ -2408,14 +2386,14 @@ lists them.
    * - ``lock_bound_wide``
      - LOCKED is set on four windows summing to 4W +-2 instead of 4W +-1, the
        loss bound
-     - ``logic_bench`` (6 failed checks in the whole CI run of 7f5c440, in
+     - ``logic_bench`` (6 failed checks in the whole CI run of fc32da3, in
        the two cases of a loop slipping 2.1 and 2.5 cycles in 256, which read
        as locked)
    * - ``settings_not_held`` and ten more logic faults
      - Each takes out one rule of the settings and LOST crossings or of the
        lock detector (``tb/README.md``, section 3)
      - ``logic_bench`` (2 to 69 failed checks each in the whole CI run of
-       7f5c440: ``loss_sum_removed`` 2, ``settings_flag_kept`` 3,
+       fc32da3: ``loss_sum_removed`` 2, ``settings_flag_kept`` 3,
        ``cal_again_dropped`` 5, ``ref_lost_hold_on_write`` 6,
        ``lost_as_toggle`` 7, ``settings_disable_merged`` 8,
        ``settings_word_live`` 14, ``lost_under_mask`` 15,
@@ -2425,9 +2403,9 @@ lists them.
      - The aux pump's bias copy in vco_bias drawn as two units, so IBA is twice
        IBM and the proportional path doubles
      - ``pump_aux_ratio`` (1.94 to 2.00 at tt, ss and ff on the copy in the
-       whole CI run of 7f5c440, against 0.9 to 1.1). Its effect on
+       whole CI run of fc32da3, against 0.9 to 1.1). Its effect on
        ``bandwidth`` is not checked, since a rerun of bench ``model`` costs
-       about 52 CPU-minutes over the corners (``model_circuit_fault`` in
+       about 75 CPU-minutes over the corners (``model_circuit_fault`` in
        ``signoff/pending``)
    * - ``ipfd_outputs_swapped`` (in ``signoff/ipfd.toml``)
      - Ports UP and UPB of the drawn PFD labelled on each other's driver, so
@@ -2437,37 +2415,34 @@ lists them.
      - The AND leg of the counter's modulus decode takes NSEL0 where NSEL1
        belongs, so NSEL = 1 stops dividing by 7 and NSEL = 2 divides by 7
      - ``counter_top`` (0.3 GHz at tt, ss and ff on the copy in the whole CI
-       run of 7f5c440, against at least 1.58 GHz)
+       run of fc32da3, against at least 1.58 GHz)
 
 10. Sign-off run time
 =====================
 
-The last whole CI run, of a37ebc9 (fresh clone, empty HOME, nothing else
-running), passed with SIGNOFF PASS for ``signoff/surlock.toml`` (46 of 46
-rows and 14 of 14 planted faults) and for ``signoff/ipfd.toml``. It took 52
-minutes and 357.7 CPU-minutes, within the CPU budget and 2 minutes over the
-50 minutes of wall time. The command benches printed, summed over their
-corners and samples: ``loop`` 75.2, ``detector`` 50.3, ``pfdnoise`` 20.8,
-``model`` 60.0, ``jitter`` 18.5, ``drift`` 6.1 and ``chain`` 55.0
-CPU-minutes, 71.8 CPU-minutes being left for the rest. Bench ``chain``, now a
-command bench with a second ring run and a sweep at both ratios, started
-last and set the end (section 4.2). The same benches cost 10 to 30 % less in
-the run of 7f5c440 below, where fewer processes shared the cores. Bench
-``loop`` and bench ``model`` are over their lines of 75 and 45.
+The last whole CI run, of fc32da3 (``bash .ci/run`` on a fresh clone with an
+empty HOME, on eight cores, nothing else running), passed with SIGNOFF PASS
+for ``signoff/surlock.toml`` (46 of 46 rows and 14 of 14 planted faults) and
+for ``signoff/ipfd.toml``. It took 67 minutes and 457.0 CPU-minutes (user and
+system time of .ci/run and every child it waited for, as .ci/run prints
+them), over both the budget of 400 CPU-minutes and 50 minutes of wall time
+and the specification's aim of 30 minutes. The spec check of
+``signoff/surlock.toml`` took 59 minutes and the planted faults 7 minutes.
+signoff starts the benches in the order of the configuration, so benches
+``loop``, ``detector``, ``pfdnoise``, ``jitter``, ``drift`` and ``model``
+start first, and bench ``chain``, which started last, set the end of the
+spec check, as in the run of a37ebc9 (52 minutes and 357.7 CPU-minutes).
 
-The whole CI run of 7f5c440 (``bash .ci/run`` on a fresh clone with an empty
-HOME, on eight cores) passed with SIGNOFF PASS for ``signoff/surlock.toml``
-(45 of 45 rows and 14 of 14 planted faults) and for ``signoff/ipfd.toml``.
-It took 48 minutes and 292.9 CPU-minutes (user and system time of .ci/run
-and every child it waited for, as .ci/run prints them), within the budget of
-400 CPU-minutes and 50 minutes of wall time and 18 minutes over the
-specification's aim of 30. Builds and tests in other checkouts, with no
-simulation, ran on the same machine during the run. The spec
-check of ``signoff/surlock.toml`` took 43 minutes and the planted faults 5
-minutes. signoff starts the benches in the order of the configuration, so
-benches ``loop``, ``detector``, ``pfdnoise``, ``jitter``, ``drift`` and
-``model`` start first, and bench ``chain``, the longest deck bench, sets the
-end of the spec check.
+Against that run, benches ``detector``, ``chain``, ``loop`` and ``model``
+each gained 15 to 20 CPU-minutes. Bench ``detector`` now runs on the default
+solver in place of KLU, bench ``chain`` has longer windows and a ring at a
+higher reach, and every transistor deck carries the stages of twice the
+width. The shares of these changes and of the higher load (up to 18 runnable
+processes on the eight cores, against 15) were not separated, since no bench
+was timed on a quiet machine. The cuts left are to start bench ``chain`` first, to give bench
+``detector`` the new lock bands (5, 9 and 1) as its starting bands, which
+saves up to two ring runs a corner, and those of the plan (architecture,
+section 5.7).
 
 The following table gives the CPU of each part from the run's own figures
 (``cpu_bench_s`` of each command bench, summed over its corners and samples)
@@ -2482,35 +2457,38 @@ benches print no CPU figure of their own.
      - CPU (minutes)
      - Budget (minutes)
    * - Bench ``loop``, tt, ss, ff
-     - 19.7, 19.9, 22.0, 61.6 in all
+     - 28.7, 29.5, 32.1, 90.3 in all
      - 75
    * - Bench ``detector``, tt, ss, ff and ten mismatch samples at tt, with the
        dead-zone sweep at the corners
-     - 5.2, 5.7, 5.4 and 1.9 to 3.5 a sample, 39.3 in all
+     - 9.4, 10.4, 8.8 and 3.5 to 5.3 a sample, 70.7 in all
      - 45
    * - Bench ``pfdnoise`` at ss
-     - 17.4
+     - 26.0
      - 25
    * - Bench ``model``, tt, ss, ff
-     - 16.9, 17.7, 17.1, 51.7 in all
+     - 24.7, 25.4, 24.6, 74.7 in all
      - 45
    * - Bench ``jitter``, tt, ss, ff
-     - 5.0, 5.3, 5.5, 15.8 in all
+     - 6.7, 7.5, 7.5, 21.7 in all
      - 15
    * - Bench ``drift``, tt, ss, ff
-     - 1.7, 1.6, 1.9, 5.2 in all
+     - 2.3, 2.5, 2.8, 7.6 in all
      - in the block benches
-   * - Remainder: build, layout, tests, block benches (chain among them),
-       benches ``logic`` and ``flow``, ``signoff/ipfd.toml``, the 14 planted
-       faults (308 s of wall time) and signoff's own work
-     - 101.9
+   * - Bench ``chain``, tt, ss, ff
+     - 23.4, 21.4, 28.0, 72.8 in all
+     - in the block benches
+   * - Remainder: build, layout, tests, block benches, benches ``logic`` and
+       ``flow``, ``signoff/ipfd.toml``, the 14 planted faults (429 s of wall
+       time) and signoff's own work
+     - 93.2
      - 5 (build), 45 (block benches), 11 (logic and flow), 10 (faults)
    * - Whole run
-     - 292.9
+     - 457.0
      - 400
 
-Bench ``model`` is 6.7 CPU-minutes over its line and bench ``jitter`` 0.8
-over its own. The planted fault ``aux_bias_double`` is caught by bench
-``pump``, so no fault reruns bench ``model``. The CPU figures of one bench
-differ by up to a factor of 1.8 between a quiet machine and the CI run,
-where up to 15 processes share the eight cores.
+Benches ``loop``, ``detector``, ``model`` and ``jitter`` are over their lines,
+and bench ``chain`` alone takes more than the block benches' line. The
+planted fault ``aux_bias_double`` is caught by bench ``pump``, so no fault
+reruns bench ``model``. The CPU figures of one bench differ by up to a
+factor of 1.8 between a quiet machine and a CI run.

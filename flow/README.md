@@ -84,19 +84,18 @@ period. A step of the flow that fails, a section missing from the report, a
 line that cannot be read, or an endpoint that `check_setup` finds unclocked or
 unconstrained stops the script with an error and no figures.
 
-The figures of the run of 68bee5d (`signoff sim signoff/surlock.toml flow
---corner tt`) are given in the following table. The flow took 4.6
-CPU-minutes and 3.0 minutes of wall time on the logic of 8d3cd22, beside a CI
-run on the same machine.
+The figures of the whole CI run of fc32da3 are given in the following table.
+The flow took 8.1 CPU-minutes and 10.6 minutes of wall time in that run,
+beside the other benches.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow and fast (ns) | 1.836, 3.129 |
-| Worst hold slack, slow and fast (ns) | 0.250, 0.101 |
+| Worst setup slack, slow and fast (ns) | 1.573, 2.892 |
+| Worst hold slack, slow and fast (ns) | 0.258, 0.107 |
 | Routing DRC markers, antenna nets, electrical violations | 0, 0, 0 |
-| Cell area without fill (um2) | 32,705 |
-| Cells without fill | 1,914 |
-| Power at typical (mW) | 3.795 |
+| Cell area without fill (um2) | 32,703 |
+| Cells without fill | 1,915 |
+| Power at typical (mW) | 3.893 |
 
 The tests in `tests/test_flow.py` read the report of a routed run and the
 same layout with tightened constraints and moved flops

@@ -13,9 +13,13 @@ for the bus, and `surlock_time_ns`, a free-running time in ns that may wrap,
 since only differences of under 4 s are taken. The code knows nothing of the
 simulator, so the same files build for a target that gives these functions.
 
-The bring-up first makes sure that REF runs. When STATUS shows REF_LOST, it
-writes 1 to clear it and reads again until the bit stays clear, which the
-watchdog allows only once REF toggles again. It then writes DIVIDE, writes
+The bring-up first makes sure that REF runs. It must be called no sooner
+than 2.0 us after both supplies are in range, since the ring bias's pump
+reference IBM settles within 1 % only 1.98 us after that at worst (bench
+`powerup` at tt, ss and ff, largest at ss, whole CI run of fc32da3), and a
+search started earlier counts bands on a ring that still runs slow. When
+STATUS shows REF_LOST, it writes 1 to clear it and reads again until the bit
+stays clear, which the watchdog allows only once REF toggles again. It then writes DIVIDE, writes
 CTRL with ENABLE and CAL, and polls STATUS. It returns success only when
 LOCKED has been read on every poll for `SURLOCK_HOLD_NS` without LOST. The
 hold of 10.6 us covers 16 windows of 640 ns and the delay of the status
