@@ -73,7 +73,7 @@ def process_cpu(pid):
 # asks that band and its neighbour towards the target, and steps on only
 # while the target lies beyond both, so the start saves runs but never sets
 # the answer.
-FIRST_BAND = {"tt": 6, "ss": 11, "ff": 2}
+FIRST_BAND = {"tt": 5, "ss": 9, "ff": 1}
 MIDDLE_BAND = 8
 KVCO_GUESS = 0.15           # Kvco per volt as a share of the target, places the second VCTRL of the band
 LEAST_SPAN = 0.1            # V between the band's two VCTRL points

@@ -715,7 +715,7 @@ draw serves the ring and the detector. The ring is loaded by the output
 buffer and the first divider; the rest of the chain moved the ring by 11 ppm
 at tt and is left out. Ring runs at VMID find the band nearest 2.8 GHz.
 The search starts from the band where the corner locked in earlier runs
-(tt 6, ss 11, ff 2), always asks that band's neighbour towards the target,
+(tt 5, ss 9, ff 1), always asks that band's neighbour towards the target,
 and steps on until two bands bracket it, so the start saves runs but does
 not set the answer. One more run in that band gives the lock point, and
 Kvco and df/dI as a secant from VMID. VCTRL's change is converted to charge
@@ -2439,10 +2439,12 @@ solver in place of KLU, bench ``chain`` has longer windows and a ring at a
 higher reach, and every transistor deck carries the stages of twice the
 width. The shares of these changes and of the higher load (up to 18 runnable
 processes on the eight cores, against 15) were not separated, since no bench
-was timed on a quiet machine. The cuts left are to start bench ``chain`` first, to give bench
-``detector`` the new lock bands (5, 9 and 1) as its starting bands, which
-saves up to two ring runs a corner, and those of the plan (architecture,
-section 5.7).
+was timed on a quiet machine. Bench ``detector`` has since started its
+band search from the new lock bands (5, 9 and 1), which saves one ring run
+at tt and two at ss with the same figures (``signoff sim`` at tt and ss,
+schematic with the extracted PFD); no whole CI run was made with it. The
+cuts left are to start bench ``chain`` first and those of the plan
+(architecture, section 5.7).
 
 The following table gives the CPU of each part from the run's own figures
 (``cpu_bench_s`` of each command bench, summed over its corners and samples)
